@@ -1,0 +1,40 @@
+SHELL := /bin/bash
+CONFIG := signoff/howlringclock.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all deps test pytest loop bench signoff pending clean
+
+all: test
+
+# PYTHON PACKAGES
+deps: build/.deps
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+-include mk/rtl.mk
+
+# TESTS
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+test: deps cosim rtl-test pytest
+
+# MAIN JOB: the settling run at the typical corner
+loop: deps cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# ONE BENCH AT ONE CORNER: make bench BENCH=vco CORNER=ss
+bench: deps cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: deps cosim
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

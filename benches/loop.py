@@ -1,0 +1,147 @@
+"""Settling run: behavioural ring and divider fitted at the corner, every other block as
+transistors, the integral path as RTL through d_cosim."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from howl import behave, measure, pllbench, rtl, spice
+from howl.measure import MeasurementError
+
+RATIO = 20
+FREF = pllbench.FREF
+PERIOD = 1 / FREF
+START = 60e-12        # ring late at the first sample, against the reference edge
+RELEASE = 6           # reference cycles with the ring held, while vi settles on the preset
+CYCLES = 110          # reference cycles after the release
+LAST = 40             # cycles over which lock is judged
+VP_STEP = 0.05
+CODE_STEP = 100
+TRIM = 8
+KF, KP = 16, 8
+INTEGRAL_STEP = 60e3  # Hz a reference cycle from one bang-bang decision
+LINEAR = 0.15         # V of held difference taken as the sampler's linear range
+
+
+def main():
+    clock = spice.Stopwatch()
+    corner = spice.Corner.from_env()
+    folder = corner.folder / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    target = RATIO * FREF
+
+    # DAC TRANSFER AND REFERENCES
+    dac_slope, dac_offset, vref = pllbench.dac_transfer(corner, folder)
+    vi_of = lambda code: dac_offset + dac_slope * code
+    vi_mid = vi_of(256)
+
+    # BAND AND FIT OF THE RING AT THIS CORNER
+    band, _ = pllbench.search_band(corner, folder, vref, vi_mid, target, RATIO)
+    points = [(vref, vi_mid), (vref - VP_STEP, vi_mid), (vref + VP_STEP, vi_mid),
+              (vref, vi_of(256 - CODE_STEP)), (vref, vi_of(256 + CODE_STEP))]
+    runs = [pllbench.run_oscillator(corner, folder, "fit%d" % i, band, vp, vi, ratio=RATIO,
+                                    stop=7e-9 if i == 0 else 3.5e-9, divider=(i == 0))
+            for i, (vp, vi) in enumerate(points)]
+    fit = behave.fit_ring([p[0] for p in points], [p[1] for p in points],
+                          [r.frequency for r in runs], vref, vi_mid)
+    centre = runs[0]
+    fit.tap_slope, fit.tap_low, fit.tap_high = centre.slope, centre.low, centre.high
+    fit.divider_delay, fit.divider_edge, fit.ratio = centre.divider_delay, centre.divider_edge, RATIO
+
+    vi_target = pllbench.solve_vi(fit, vref, target, vi_of(pllbench.CLAMP_LOW), vi_of(pllbench.CLAMP_HIGH))
+    code = (vi_target - dac_offset) / dac_slope
+    preset = int(round(code * 128))
+    ki = int(np.clip(round(128 * INTEGRAL_STEP / (fit.ki * dac_slope)), 1, 255))
+
+    # PHASE AT THE FIRST COUNTED SAMPLE
+    # The ring's total phase is fnom*t + theta; tap0 rises at whole cycles, fdiv at whole
+    # ratios after the divider's delay. The first counted reference edge comes RELEASE
+    # cycles after the first one; the ring crosses START later, and the divided edge is
+    # put within half a ring period of the reference edge.
+    first = 1e-9
+    release = first + RELEASE * PERIOD
+    delay_cycles = fit.divider_delay * target
+    whole = round(delay_cycles + START * target)
+    theta0 = whole - START * target - target * (release + 10e-12)
+    theta0 -= RATIO * round(theta0 / RATIO)
+    stop = release + CYCLES * PERIOD + 0.5e-9
+
+    # LOOP DECK
+    cvp, cvi = pllbench.varactor_load(corner, folder, band, vref, vi_target)
+    lines = [
+        behave.ring_subckt(fit, target, vdd),
+        "Vdd vdd 0 {vdd}",
+        "Iib vdd ibias 20u",
+        "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
+        "Nbandload iband iband 0 0 nmos_lvt l=40n nfin=4",
+        "xsamp vdd 0 refclk tap0 tap180 holdp holdn pump strobe sampler",
+        "xgm vdd 0 holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ivr vp gmpump",
+        "xfilt vp vref pfilter",
+        "xcmp vdd 0 holdp holdn strobe cmp comparator",
+        "xpfd vdd 0 refclk fdiv wide clear up dn upflag dnflag dzpfd",
+        "xcp vdd 0 up dn icp vp chargepump",
+        "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
+        "xdbuf vdd 0 idac vdac vi dacbuf",
+        "* ring varactors, fitted at the corner",
+        "Cvp vp 0 %.6g" % cvp,
+        "Cvi vi 0 %.6g" % cvi,
+        "xring vp vi run tapr0 tapr180 fdivr theta ringmodel",
+        "* output resistance of the auxiliary buffers and the divider's last stage",
+        "Rtap0 tapr0 tap0 100",
+        "Rtap180 tapr180 tap180 100",
+        "Rfdiv fdivr fdiv 100",
+        "Vrun run 0 pwl(0 0 %.6g 0 %.6g 1)" % (release - 0.5e-9, release - 0.5e-9 + 1e-12),
+        "Vref refsrc 0 pulse(0 {vdd} %.6g 20p 20p %.6g %.6g)" % (first, PERIOD / 2 - 20e-12, PERIOD),
+        "Rref refsrc refclk 100",
+        "Vrst rstsrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (release - 2e-9, release - 2e-9 + 20e-12),
+        "Rrst rstsrc rst_n 1k",
+    ]
+    lines += pllbench.static_inputs("ptrim", TRIM, 4, vdd)
+    lines += pllbench.static_net("pen", 1, vdd)
+    lines += pllbench.static_net("wide", 1, vdd)
+    lines += pllbench.logic(ki, KF, KP, preset, vdd)
+    lines += [".ic v(theta)=%.9g v(vi)=%.6g" % (theta0, vi_target),
+              ".tran 1p %.6g" % stop,
+              ".control", "run",
+              spice.wrdata("loop.txt", ["v(refclk)", "v(tap0)", "v(holdp)", "v(holdn)", "v(vp)",
+                                        "v(vi)", "v(theta)", "v(fdiv)", "v(up)", "v(dn)"]),
+              ".endc", ".end", ""]
+    deck = corner.preamble("settling run at %s" % corner.name) + "\n".join(lines)
+    log = spice.run(deck, "loop", folder)
+    rtl.check_cosim_log(log, "loop")
+
+    # PHASE ERROR OF EVERY CYCLE
+    table = spice.read_table(folder / "loop.txt", ["time", "v(refclk)", "v(tap0)", "v(holdp)",
+                                                   "v(holdn)", "v(vp)", "v(vi)"])
+    t = table["time"]
+    edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
+    edges = edges[edges > release - 0.5e-9]
+    edges = edges[edges < t[-1] - 0.6e-9]
+    if edges.size < CYCLES - 2:
+        raise MeasurementError("only %d reference edges after the release" % edges.size)
+    taps = measure.crossings(t, table["v(tap0)"], 0.5 * (fit.tap_low + fit.tap_high), "rise")
+    offset = measure.offsets(edges, taps, 1 / target)
+    held = measure.sample(t, table["v(holdp)"] - table["v(holdn)"], edges + 0.5e-9)
+    errors = measure.phase_errors(offset, held, LINEAR)
+    last = errors[-LAST:]
+    window = (edges[-LAST], edges[-1])
+
+    # FIGURES
+    spice.figure("lock_error_ps", 1e12 * float(np.max(np.abs(last))))
+    spice.figure("start_error_ps", 1e12 * abs(float(errors[0])))
+    spice.figure("vp_ripple_mv", 1e3 * measure.ripple(t, table["v(vp)"], *window))
+    spice.figure("vi_ripple_mv", 1e3 * measure.ripple(t, table["v(vi)"], *window))
+    spice.figure("band", band)
+    spice.figure("preset_code", preset / 128)
+    spice.figure("ki", ki)
+    spice.figure("fit_kvco_p_mhz_per_v", fit.kp / 1e6)
+    spice.figure("fit_kvco_i_mhz_per_v", fit.ki / 1e6)
+    spice.figure("run_minutes", clock.minutes())
+
+
+if __name__ == "__main__":
+    main()

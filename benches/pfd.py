@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from howl import spice
+from howl.measure import MeasurementError, crossings, sample
+from howl.pfd import cycle_pulses, effective_window, window_bracket
+
+PERIOD = 4e-9
+EDGE = 20e-12
+START = 1e-9                # first reference edge, a settling cycle at zero error
+LOAD = 2e3                  # proportional filter resistor seen by the pump
+STEPS = ("5p", "2p")        # maximum steps; the kit flops can stop a run with "timestep too small"
+SWING = 0.15                # vp excursion over which the pump must hold its current
+SPAN = (1.5e-9, 1.5e-9)     # window around each reference edge that holds its pulses
+
+# Search of the dead-zone edges, in seconds of divided-edge error
+COARSE = {0: [100e-12], 1: [200e-12, 700e-12]}
+EXTEND = {0: 100e-12, 1: 300e-12}
+FINE = 2.5e-12
+LEAD = 5e-12                # least excess of the edge over error less width
+RESOLUTION = 1.01 * FINE
+POINTS = 5
+PASSES = 4
+DPIN = "0.59f"              # D pin of a synchronising flop, from the kit Liberty at tt
+
+
+def header(corner, title):
+    # Trap integration stops at ff with "timestep too small" on the clock pin of the kit flops.
+    return corner.preamble(title) + ".options method=gear\nVdd vdd 0 {vdd}\n"
+
+
+def ps(seconds):
+    return "%.6gp" % (seconds * 1e12)
+
+
+# CHARGE PUMP
+
+def pump_deck(corner):
+    return header(corner, "pfd bench: charge pump currents") + f"""
+Vx vx 0 {{vdd/2}}
+Vsa vx vpa 0
+Vsb vx vpb 0
+Ia 0 ina 20u
+Ib 0 inb 20u
+Xba vdd 0 ina nca ia nda nea nfa nga vra bias
+Xbb vdd 0 inb ncb ib ndb neb nfb ngb vrb bias
+* Other consumers of the bias currents
+Rt1 nca 0 30k
+Rt2 nda 0 30k
+Rt3 nea 0 20k
+Rt4 ncb 0 30k
+Rt5 ndb 0 30k
+Rt6 neb 0 20k
+Rua vdd upa 1k
+Rda dna 0 1k
+Rub upb 0 1k
+Rdb vdd dnb 1k
+Xa vdd 0 upa dna ia vpa chargepump
+Xb vdd 0 upb dnb ib vpb chargepump
+.dc Vx {{vdd/2-{SWING}}} {{vdd/2+{SWING}}} {SWING / 2}
+.control
+run
+{spice.wrdata("pump.dat", ["v(vx)", "i(vsa)", "i(vsb)"])}.endc
+.end
+"""
+
+
+def measure_pump(corner):
+    spice.run(pump_deck(corner), "pump", corner.folder)
+    table = spice.read_table(corner.folder / "pump.dat", ["v(vx)", "i(vsa)", "i(vsb)"])
+    vp = table["v(vx)"]
+    if vp.size != 5:
+        raise MeasurementError("pump sweep has %d points, not 5" % vp.size)
+    # Current leaves the pump into vp through Vsa, and enters it from vp through Vsb
+    source = -table["i(vsa)"]
+    sink = table["i(vsb)"]
+    middle = int(np.argmin(np.abs(vp - corner.vdd / 2)))
+    up, dn = source[middle], sink[middle]
+    if up <= 0 or dn <= 0:
+        raise MeasurementError("pump current has the wrong sign (up %.3g A, dn %.3g A)" % (up, dn))
+    droop = max(np.max(1 - source / up), np.max(1 - sink / dn))
+    return {"cp_up_ua": up * 1e6, "cp_dn_ua": dn * 1e6,
+            "cp_mismatch_pct": 200 * abs(up - dn) / (up + dn),
+            "cp_droop_pct": 100 * droop}
+
+
+# PFD DECKS
+
+def pwl(points):
+    return " ".join("%s %s" % (ps(time), level) for time, level in points)
+
+
+def levels(changes, initial):
+    """PWL of a logic level through 1 kohm: (time, high) changes with 20 ps edges."""
+    points, state = [(0, "{vdd}" if initial else 0)], initial
+    for time, high in changes:
+        if high != state:
+            points += [(time, "{vdd}" if state else 0), (time + EDGE, "{vdd}" if high else 0)]
+            state = high
+    return pwl(points)
+
+
+def pfd_deck(corner, plan, name, clears=(), flops=False, step=STEPS[0]):
+    """plan: (wide, error) for each reference cycle; clears: (rise, fall) times of clear."""
+    stop = START + len(plan) * PERIOD - 0.5e-9
+    divided = [(0, 0)]
+    for k, (_, skew) in enumerate(plan):
+        edge = START + k * PERIOD + skew
+        divided += [(edge - EDGE / 2, 0), (edge + EDGE / 2, "{vdd}"),
+                    (edge + PERIOD / 2 - EDGE / 2, "{vdd}"), (edge + PERIOD / 2 + EDGE / 2, 0)]
+    wide = [(START + k * PERIOD - 2.5e-9, bool(w)) for k, (w, _) in enumerate(plan) if k]
+    # Clear is high from the start, as the logic holds it in reset, so the flags start low
+    clears = [(0.0, START + 2e-9)] + list(clears)
+    clear = [(rise, True) for rise, _ in clears] + [(fall, False) for _, fall in clears]
+    if flops:
+        # Held clock: a clocked kit flop here makes each time point four times slower.
+        flags = ("Xsu 0 vdd 0 upflag squ DFFHQNx1_ASAP7_75t_L\n"
+                 "Xsd 0 vdd 0 dnflag sqd DFFHQNx1_ASAP7_75t_L\n")
+    else:
+        # The flags do not enter the window, and even an idle kit flop slows the run by 70%.
+        flags = "Csu upflag 0 %s\nCsd dnflag 0 %s\n" % (DPIN, DPIN)
+    vectors = ["v(refclk)", "v(fdiv)", "v(up)", "v(dn)", "v(xpfd.upr)", "v(xpfd.dnr)"]
+    if flops:
+        vectors += ["v(upflag)", "v(dnflag)"]
+    return header(corner, "pfd bench: " + name) + f"""
+* STIMULI
+Vref rs 0 pulse(0 {{vdd}} {ps(START - EDGE / 2)} {ps(EDGE)} {ps(EDGE)} {ps(PERIOD / 2 - EDGE)} {ps(PERIOD)})
+Vdiv ds 0 pwl({pwl(divided)})
+Vwide ws 0 pwl({levels(wide, bool(plan[0][0]))})
+Vclear cs 0 pwl({levels(sorted(clear)[1:], True)})
+Rref rs refclk 100
+Rlog rs logclk 100
+Rdiv ds fdiv 100
+Rwide ws wide 1k
+Rclear cs clear 1k
+Cwref refclk 0 {{0.15f*wireload*cscale}}
+Cwdiv fdiv 0 {{0.15f*wireload*cscale}}
+
+* BLOCKS AND LOADS
+Xpfd vdd 0 refclk fdiv wide clear up dn upflag dnflag dzpfd
+{flags}Iin 0 iin 20u
+Xbias vdd 0 iin iband icp idac ivr vrefl vrefh vref bias
+* Other consumers of the bias currents
+Riband iband 0 30k
+Ridac idac 0 30k
+Rivr ivr 0 20k
+Xcp vdd 0 up dn icp vp chargepump
+Rload vp vref {{{LOAD:g}*rscale}}
+
+.tran 1p {ps(stop)} 0 {step}
+.control
+run
+{spice.wrdata(name + ".dat", vectors)}.endc
+.end
+"""
+
+
+def run_pfd(corner, plan, name, **options):
+    """Runs a deck and returns its table, reference edges and measured errors."""
+    for step in STEPS:
+        try:
+            spice.run(pfd_deck(corner, plan, name, step=step, **options), name, corner.folder)
+            break
+        except spice.SimulationError:
+            log = (corner.folder / (name + ".log")).read_text(errors="replace")
+            if "timestep too small" not in log.lower() or step == STEPS[-1]:
+                raise
+    table = spice.read_table(corner.folder / (name + ".dat"))
+    t = table["time"]
+    half = corner.vdd / 2
+    references = crossings(t, table["v(refclk)"], half, "rise")
+    divided = crossings(t, table["v(fdiv)"], half, "rise")
+    if references.size != len(plan) or divided.size != len(plan):
+        raise MeasurementError("%s: %d reference and %d divided edges for %d cycles"
+                               % (name, references.size, divided.size, len(plan)))
+    skew = divided - references
+    planned = np.array([s for _, s in plan])
+    if np.max(np.abs(skew - planned)) > 3e-12:
+        raise MeasurementError("%s: measured error departs from the plan by %.3g s"
+                               % (name, np.max(np.abs(skew - planned))))
+    pulses = {n: cycle_pulses(t, table["v(%s)" % n], half, references[1:], *SPAN)
+              for n in ("up", "dn", "xpfd.upr", "xpfd.dnr")}
+    return table, references, skew, pulses
+
+
+# WINDOW SEARCH
+
+def search(corner):
+    keys = [(wide, sign) for wide in (0, 1) for sign in (1, -1)]
+    bounds = {key: (0.0, float("inf")) for key in keys}
+    found = {n: [] for n in ("wide", "skew", "up", "dn", "upr", "dnr")}
+    plan = [(0, 0.0), (1, 0.0)] + [(w, s * m) for w, s in keys for m in COARSE[w]]
+
+    for number in range(PASSES):
+        _, _, skew, pulses = run_pfd(corner, [(0, 0.0)] + plan, "sweep%d" % number)
+        found["wide"] += [w for w, _ in plan]
+        found["skew"] += list(skew[1:])
+        for short, long in (("up", "up"), ("dn", "dn"), ("upr", "xpfd.upr"), ("dnr", "xpfd.dnr")):
+            found[short] += list(pulses[long])
+        data = {n: np.array(v) for n, v in found.items()}
+
+        plan = []
+        for wide, sign in keys:
+            chosen = data["wide"] == wide
+            silent, pulsing = window_bracket(data["skew"][chosen], data["up"][chosen],
+                                             data["dn"][chosen], sign)
+            bounds[(wide, sign)] = (silent, pulsing)
+            if pulsing - silent <= RESOLUTION:
+                continue
+            if np.isinf(pulsing):
+                grid = silent + EXTEND[wide] * np.arange(1, 3)
+            else:
+                # A filtered pulse grows one for one with the error, so the narrowest pulse
+                # seen puts the edge 5 to 15 ps above its error less its width.
+                width = data["up" if sign > 0 else "dn"][chosen]
+                magnitude = sign * data["skew"][chosen]
+                narrow = np.argmin(np.where(width > 0, magnitude, np.inf))
+                base = max(silent, magnitude[narrow] - width[narrow] + LEAD)
+                grid = base + FINE * np.arange(POINTS)
+                grid = grid[(grid > silent + 0.2 * FINE) & (grid < pulsing - 0.2 * FINE)]
+                if grid.size < 2:
+                    grid = np.linspace(silent, pulsing, POINTS + 2)[1:-1]
+            plan += [(wide, sign * m) for m in grid]
+        if not plan:
+            break
+    return data, bounds
+
+
+def flag_check(corner, data):
+    """Narrowest filtered pulse of each kind, then clear for one reference cycle."""
+    plan, events = [(0, 0.0)], []
+    for wide in (0, 1):
+        for sign, flag in ((1, "upflag"), (-1, "dnflag")):
+            chosen = (data["wide"] == wide) & (data["up" if sign > 0 else "dn"] > 0)
+            magnitude = np.min(sign * data["skew"][chosen])
+            events.append((len(plan), wide, sign, flag))
+            plan += [(wide, sign * (magnitude + 0.5e-12)), (wide, 0.0), (wide, 0.0)]
+    # The logic raises clear one flop delay after the edge that reads the flag
+    clears = [(START + (k + 1) * PERIOD + 50e-12, START + (k + 2) * PERIOD + 50e-12)
+              for k, _, _, _ in events]
+    table, references, _, pulses = run_pfd(corner, plan, "flags", clears=clears, flops=True)
+    t = table["time"]
+    half = corner.vdd / 2
+    ok = True
+    for k, wide, sign, flag in events:
+        other = "dnflag" if flag == "upflag" else "upflag"
+        width = pulses["up" if sign > 0 else "dn"][k - 1]
+        if width <= 0:
+            raise MeasurementError("no filtered pulse at the narrowest error (wide %d, sign %d)"
+                                   % (wide, sign))
+        read, after = references[k + 1], references[k + 2]
+        held = sample(t, table["v(%s)" % flag], [read - 0.1e-9])[0] > half
+        stray = sample(t, table["v(%s)" % other], [read - 0.1e-9])[0] > half
+        cleared = sample(t, table["v(%s)" % flag], [after - 0.1e-9])[0] < half
+        ok &= held and cleared and not stray
+    return ok
+
+
+def main():
+    watch = spice.Stopwatch()
+    corner = spice.Corner.from_env()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+
+    pump = measure_pump(corner)
+    data, _ = search(corner)
+
+    windows = {}
+    for wide in (0, 1):
+        chosen = data["wide"] == wide
+        for sign in (1, -1):
+            windows[(wide, sign)] = effective_window(
+                data["skew"][chosen], data["up"][chosen], data["dn"][chosen], sign, RESOLUTION)
+
+    zero = np.abs(data["skew"]) < 1e-12
+    if not np.any(zero):
+        raise MeasurementError("no cycle at zero error")
+    reset = max(np.max(data["upr"][zero]), np.max(data["dnr"][zero]))
+    if reset <= 0:
+        raise MeasurementError("no reset pulse at zero error")
+
+    flags_ok = flag_check(corner, data)
+
+    da = [windows[(0, 1)] * 1e12, windows[(0, -1)] * 1e12]
+    d = [windows[(1, 1)] * 1e12, windows[(1, -1)] * 1e12]
+    spice.figure("da_eff_up_ps", da[0], "%.1f")
+    spice.figure("da_eff_dn_ps", da[1], "%.1f")
+    spice.figure("da_eff_ps", min(da), "%.1f")
+    spice.figure("da_eff_max_ps", max(da), "%.1f")
+    spice.figure("d_eff_up_ps", d[0], "%.1f")
+    spice.figure("d_eff_dn_ps", d[1], "%.1f")
+    spice.figure("d_eff_ps", min(d), "%.1f")
+    spice.figure("d_margin_ps", min(d) - max(da) - 150, "%.1f")
+    spice.figure("reset_pulse_ps", reset * 1e12, "%.1f")
+    spice.figure("flag_min_ok", 1 if flags_ok else 0, "%d")
+    for name, value in pump.items():
+        spice.figure(name, value, "%.2f")
+    spice.figure("run_minutes", watch.minutes(), "%.2f")
+
+
+if __name__ == "__main__":
+    main()

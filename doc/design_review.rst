@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and had only the requirements and the plan. Each fault below comes with a failing case, worked step by step. The plan was fixed before design work started, and no limit of the specification was eased. A second reading of the plan added the cases R2-1 to R2-3. The last column names the run or test that shows the fault gone, or says plainly that it is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Counting the divided clock over 64 reference cycles resolves only 1.56%, so at ss the chosen band can sit 2.9% from 5.0 GHz while the DAC reaches 1.76%. The integrator clamps, the search repeats with the same counts, and no error is raised.
+     - serious
+     - A gated ripple counter on the divide-by-2 output (0.2% a count), the nearer of the last two bands kept, one band toward a clamp and back to acquisition, and a failure code when an end band clamps outward.
+     - counter bench rows ``counter_exact`` and ``counter_hold`` (known frequency counted exactly, count held after the gate closes). The logic bench case with a band 2.9% off and the model's lock time with the target at a band edge are not built yet.
+   * - DR2
+     - A DAC spanning 0 to vdd against a buffer that follows 0.15 to 0.50 V leaves codes 0 to 115 and 385 to 511 dead at 0.665 V, and the range figures would be read at vi values the loop cannot make.
+     - serious
+     - R-2R between vrefl and vrefh inside the buffer's range. The vco bench drives vi through dac and dacbuf at the clamp codes.
+     - dac bench rows ``dac_dead_codes`` and ``dac_monotonic`` at every corner; vco bench range figures taken through the DAC.
+   * - DR3
+     - At ff and 4.0 GHz, D of 140 ps less a 30 ps reset pulse leaves a silent window of 110 ps each side, narrower than half the 250 ps ring period, so for some divider delays no lock point lies inside and the PFD fires every cycle.
+     - serious
+     - The effective window, D less the reset pulse, measured as the largest error that gives no filtered pulse, budgeted at Da + 150 ps or more.
+     - pfd bench figures ``da_eff_ps`` and ``d_eff_ps`` and row ``pfd_window_margin`` at every corner.
+   * - DR4
+     - At ss and N = 16 the lock points lie at -235 and +15 ps with a window of 210 ps. The sampler pulls toward -235 ps while the charge pump pushes back, and the integrator holds the standoff.
+     - serious
+     - Acquire with the pump off and the narrow window Da, then widen to D and start the pump, with the effective D at least Da + T/2 at 4.0 GHz.
+     - pfd bench row ``pfd_window_margin``. The sweep of the divider-delay offset over a whole ring period needs the model and the logic bench, not built yet.
+   * - DR5
+     - A filtered up pulse from ref + 140 to ref + 300 ps is never sampled by a reference-clocked flop, so the integrator sees one sign and lock is declared while the PFD fires.
+     - serious
+     - Sticky up and dn flags set by each filtered pulse, two synchronising flops in the logic, cleared after reading. The charge pump keeps the raw pulses.
+     - pfd bench row ``pfd_flag_min`` (the narrowest filtered pulse sets its flag). The logic bench case with pulses between clock edges is not built yet.
+   * - DR6
+     - A realistic charge pump moves f by 3 to 5%, far below the third of the excess error a cycle that the dead-zone loop needs, so it limit-cycles by 0.5 to 2 ns.
+     - moderate
+     - A one-cycle kick KP (up - dn) at the modulator input beside KF.
+     - RTL test of the kick. The model case from 100 MHz off is not built yet.
+   * - DR7
+     - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
+     - serious
+     - The first inverter of qbuf and auxbuf AC-coupled and self-biased at its own trip point.
+     - vco bench rows ``qbuf_duty_low`` and ``qbuf_duty_high`` at the band that gives 5.0 GHz. The quad bench with mismatch is not built yet.
+   * - DR8
+     - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
+     - serious
+     - G = 0.25 nominal, 0.17 to 0.33 after trim, from H(z) = G/(z - 1 + G). The pump tail comes from V/R on a copy of R, so Gm R holds.
+     - pump bench rows ``pump_g_r08`` and ``pump_g_r12`` at tt. Bandwidth over ratios and corners needs the model, not built yet.
+   * - DR9
+     - A noiseless run sees 2.4 times the comparator gain of a 1.5 ps rms run, so the integral zero moves up and peaking reaches 2 to 3.5 dB.
+     - serious
+     - KI sized for the smallest phase-error rms at any corner, and peaking measured with seeded noise on.
+     - Not built yet (model).
+   * - DR10
+     - 7 mA of tail mirrored about 350 times from 20 uA carries the reference device's noise, 1.6 to 3.2 ps after the loop.
+     - serious
+     - The gate of the tail mirror filtered below 100 kHz, and a tail and bias line in the jitter budget.
+     - The filter is in the bandbank. The budget line from .noise is not built yet.
+   * - DR11
+     - The simulation cost was stated at half its measured value, so the whole loop on transistors would overrun the run limit in CI.
+     - serious
+     - Cost restated at 25 us a device a point; the loop shown by a settling run and a ten-cycle run, each with its minutes set.
+     - Every bench prints ``run_minutes``.
+   * - DR12
+     - At 1 degree rms the worst of 30 seeds passes 3 degrees with only 78% probability.
+     - moderate
+     - Mismatch budget of 0.7 degree rms at 5.0 GHz.
+     - Not built yet (quad bench).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The DAC reaches 0.8 band step each way and the nearest band can be 0.5 step off, which leaves 0.9% for drift. A lock at 0 C and 0.735 V that moves to 100 C and 0.665 V clamps the integrator and hops a band during traffic.
+     - serious
+     - The DAC's half-range must cover half a band step plus the ring's drift over temperature and supply.
+     - vco bench figures ``drift_pct`` and ``drift_room_pct``. The model case that drifts between the extremes after lock is not built yet.
+   * - R2-2
+     - A tail-gate filter below 100 kHz needs about 6.7 us to settle to half a band step, far beyond the 0.1 us allowed before the band search.
+     - serious
+     - A ``fast`` input of the bandbank bypasses the filter resistor during start-up, band search and hops, and is released before phase acquisition.
+     - The bypass is in the bandbank. The model's gate time constant, starting discharged, is not built yet.
+   * - R2-3
+     - The search tries bands up to about 5.6 GHz at ss and acquisition can overshoot, so a counter or divider rated only for 5.0 GHz misses edges and the fast band reads slow.
+     - serious
+     - The divide-by-2, the 2/3 chain and the band counter are rated at each corner to the ring's highest frequency over all bands and controls.
+     - counter bench figures ``div_fmax_ghz`` and ``counter_fmax_ghz`` against the vco bench's ``f_max_ghz``.

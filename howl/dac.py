@@ -1,0 +1,119 @@
+"""Static and settling measurements of the integral path's DAC and buffer."""
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class DacError(ValueError):
+    pass
+
+
+@dataclass
+class Steps:
+    lsb: float           # mean step over the whole range, volts
+    dead: int            # steps below a quarter of lsb, negative ones included
+    nonmonotonic: int    # negative steps
+    dnl_max: float       # largest |step/lsb - 1|
+
+
+def bits(code, width=9):
+    """Bits of code, LSB first."""
+    if not 0 <= code < 2 ** width:
+        raise DacError("code %r outside %d bits" % (code, width))
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def steps(levels, codes=None):
+    """Step statistics of the output at consecutive codes, lowest code first."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 3:
+        raise DacError("need the output at three codes or more")
+    if codes is not None and levels.size != codes:
+        raise DacError("%d levels for %d codes" % (levels.size, codes))
+    if not np.all(np.isfinite(levels)):
+        raise DacError("output holds a non-finite value")
+    lsb = (levels[-1] - levels[0]) / (levels.size - 1)
+    if lsb <= 0:
+        raise DacError("output does not rise from the first code to the last")
+    step = np.diff(levels)
+    return Steps(lsb=float(lsb),
+                 dead=int(np.count_nonzero(step < 0.25 * lsb)),
+                 nonmonotonic=int(np.count_nonzero(step < 0)),
+                 dnl_max=float(np.max(np.abs(step / lsb - 1.0))))
+
+
+def held_levels(t, v, hold, count, guard, tolerance):
+    """Value of v at the end of each of count holds, each hold long; raises where v still moves.
+
+    v must change by no more than tolerance over the last guard seconds of every hold.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise DacError("time and value differ in shape or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise DacError("waveform holds a non-finite value")
+    if not 0 < guard < hold:
+        raise DacError("guard must lie inside the hold")
+    ends = hold * np.arange(1, count + 1) - 1e-3 * hold
+    if t[0] > ends[0] - guard or t[-1] < ends[-1]:
+        raise DacError("waveform does not cover %d holds of %.4g s" % (count, hold))
+    level = np.interp(ends, t, v)
+    drift = np.abs(level - np.interp(ends - guard, t, v))
+    if np.max(drift) > tolerance:
+        worst = int(np.argmax(drift))
+        raise DacError("hold %d still moves by %.3g over its last %.3g s"
+                       % (worst, drift[worst], guard))
+    return level
+
+
+def settle_time(t, v, start, stop, target, tolerance):
+    """Time from start until v stays within tolerance of target, looking no later than stop."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise DacError("time and value differ in shape or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise DacError("waveform holds a non-finite value")
+    if tolerance <= 0 or stop <= start:
+        raise DacError("tolerance and window must be positive")
+    if start < t[0] or stop > t[-1]:
+        raise DacError("window %.4g to %.4g s lies outside the waveform" % (start, stop))
+    window = (t >= start) & (t <= stop)
+    tw, error = t[window], np.abs(v[window] - target)
+    if error[0] <= tolerance:
+        raise DacError("output already within tolerance at the step; no step seen")
+    if error[-1] > tolerance:
+        raise DacError("output not settled by %.4g s" % stop)
+    last = np.nonzero(error > tolerance)[0][-1]
+    # interpolate the last exit from the band
+    e0, e1 = error[last], error[last + 1]
+    crossing = tw[last] + (e0 - tolerance) * (tw[last + 1] - tw[last]) / (e0 - e1)
+    return float(crossing - start)
+
+
+def slowest_settle(t, v, edges, targets, tolerance):
+    """Largest settling time over several steps; each step is watched until the next."""
+    if len(edges) != len(targets) or len(edges) < 1:
+        raise DacError("one target per edge is needed")
+    ends = list(edges[1:]) + [float(np.asarray(t)[-1])]
+    return max(settle_time(t, v, start, stop, target, tolerance)
+               for start, stop, target in zip(edges, ends, targets))
+
+
+def printed(log_text, names, count):
+    """Values printed by a batch of op runs, in order; every name must appear count times."""
+    found = {}
+    for name in names:
+        pattern = r"^\s*%s\s*=\s*(\S+)\s*$" % re.escape(name)
+        text = re.findall(pattern, log_text, re.MULTILINE | re.IGNORECASE)
+        try:
+            values = np.array([float(x) for x in text])
+        except ValueError as exc:
+            raise DacError("%s: unreadable value (%s)" % (name, exc))
+        if values.size != count:
+            raise DacError("%s printed %d times, %d expected" % (name, values.size, count))
+        found[name] = values
+    return found

@@ -1,0 +1,144 @@
+"""Waveform measurements shared by the benches: edges, frequency, duty, phase and ripple."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError("time and value differ in shape")
+    if t.size < 3:
+        raise MeasurementError("waveform has fewer than three points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("waveform holds a non-finite value")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time runs backwards")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasurementError("edge must be rise or fall, not %r" % edge)
+    t, v = _trace(t, v)
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(t, v, level, skip=0, least=3):
+    """Rising-edge periods after skipping the first `skip` edges."""
+    edges = crossings(t, v, level, "rise")[skip:]
+    if edges.size < least + 1:
+        raise MeasurementError("only %d rising edges, %d periods wanted"
+                               % (edges.size, least))
+    return np.diff(edges)
+
+
+def frequency(t, v, level, skip=0, least=3):
+    """Mean frequency over whole periods between the first and last counted edge."""
+    edges = crossings(t, v, level, "rise")[skip:]
+    if edges.size < least + 1:
+        raise MeasurementError("only %d rising edges, %d periods wanted"
+                               % (edges.size, least))
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(t, v, level, skip=0, least=3):
+    """Share of each period spent above level, in percent, over whole periods."""
+    rises = crossings(t, v, level, "rise")[skip:]
+    falls = crossings(t, v, level, "fall")
+    if rises.size < least + 1:
+        raise MeasurementError("only %d rising edges for a duty cycle" % rises.size)
+    high = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasurementError("period at %.4g s holds %d falling edges"
+                                   % (start, inside.size))
+        high.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(high))
+
+
+def offsets(reference, edges, period):
+    """Signed time from each reference instant to the nearest edge, within half a period."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two edges to compare against")
+    if period <= 0:
+        raise MeasurementError("period must be positive")
+    result = []
+    for instant in reference:
+        if instant < edges[0] - period / 2 or instant > edges[-1] + period / 2:
+            raise MeasurementError("reference instant %.4g s lies outside the edges" % instant)
+        nearest = edges[np.argmin(np.abs(edges - instant))]
+        result.append(nearest - instant)
+    return np.array(result)
+
+
+def detector_zero(offset, held, linear):
+    """Offset at which the held differential voltage crosses zero.
+
+    A straight line is fitted to the samples with |held| below `linear` volts, where the
+    sampler is on the slope of the waveform. The slope must be negative: a late ring
+    (positive offset) holds its 0 degree tap low.
+    """
+    offset = np.asarray(offset, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if offset.shape != held.shape or offset.size == 0:
+        raise MeasurementError("offsets and held voltages differ in length")
+    chosen = np.abs(held) < linear
+    if np.count_nonzero(chosen) < 2 or np.ptp(offset[chosen]) == 0:
+        if np.count_nonzero(chosen) >= 1:
+            # one point, or all on one offset: take the nearest sample as the zero
+            i = np.argmin(np.abs(held))
+            return float(offset[i])
+        raise MeasurementError("no held sample lies on the waveform's slope")
+    slope, intercept = np.polyfit(offset[chosen], held[chosen], 1)
+    if slope >= 0:
+        raise MeasurementError("held voltage rises with a late ring; tap or sign swapped")
+    return float(-intercept / slope)
+
+
+def phase_errors(offset, held, linear):
+    """Phase error of each cycle, in seconds, from the detector's own zero."""
+    zero = detector_zero(offset, held, linear)
+    return np.asarray(offset, dtype=float) - zero
+
+
+def ripple(t, v, start, stop):
+    """Peak-to-peak of v between start and stop."""
+    t, v = _trace(t, v)
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("no samples between %.4g and %.4g s" % (start, stop))
+    return float(np.ptp(v[window]))
+
+
+def count_edges(t, v, level, start, stop):
+    """Rising edges of v between start and stop."""
+    t, v = _trace(t, v)
+    if t[0] > start or t[-1] < stop:
+        raise MeasurementError("waveform does not span %.4g to %.4g s" % (start, stop))
+    edges = crossings(t, v, level, "rise")
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def sample(t, v, instants):
+    """Values of v at the given instants, linearly interpolated."""
+    t, v = _trace(t, v)
+    instants = np.asarray(instants, dtype=float)
+    if np.any(instants < t[0]) or np.any(instants > t[-1]):
+        raise MeasurementError("an instant lies outside the waveform")
+    return np.interp(instants, t, v)

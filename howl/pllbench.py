@@ -1,0 +1,267 @@
+"""Deck pieces shared by the loop and cycles benches: the oscillator with its real loads,
+the band and code that give a target frequency, and the DAC's transfer at the corner."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from howl import measure, rtl, spice
+from howl.measure import MeasurementError
+
+FREF = 250e6
+CLAMP_LOW = 32
+CLAMP_HIGH = 479
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def static_inputs(prefix, value, width, vdd):
+    """Static controls through 1 kohm, LSB first, as nets prefix0..prefixN."""
+    lines = []
+    for i, bit in enumerate(bits(value, width)):
+        lines.append("V%s%d %s%d_src 0 %g" % (prefix, i, prefix, i, vdd * bit))
+        lines.append("R%s%d %s%d_src %s%d 1k" % (prefix, i, prefix, i, prefix, i))
+    return lines
+
+
+def static_net(net, bit, vdd):
+    """One static control through 1 kohm."""
+    return ["V%s %s_src 0 %g" % (net, net, vdd * bit), "R%s %s_src %s 1k" % (net, net, net)]
+
+
+def logic(ki, kf, kp, preset, vdd):
+    """The integral path's RTL through d_cosim. Its bridge outputs are ideal sources, so
+    each drives its analog net through 200 ohm, about a kit flop's output resistance."""
+    lines = [rtl.instance("logic", "refclk", "rst_n", "cmp", "upflag", "dnflag",
+                          ["code%d_d" % i for i in range(9)], "clear_d", "clamp_low",
+                          "clamp_high", ki=ki, kf=kf, kp=kp, preset=preset, vdd=vdd)]
+    lines += ["Rcode%d code%d_d code%d 200" % (i, i, i) for i in range(9)]
+    lines += ["Rclear clear_d clear 200"]
+    return lines
+
+
+def oscillator(band, ratio, vdd, vp=None, vi=None):
+    """Ring, bandbank, bias, every buffer with its real load, sampler and divider chain.
+
+    vp and vi are held by sources when given; otherwise they stay free nets for the caller.
+    The sampler's reference is held low, so it tracks, as it does between samples.
+    """
+    select = {16: 0, 18: 1, 20: 2}[ratio]
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "Iib vdd ibias 20u",
+        "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
+        "xbank vdd 0 iband band0 band1 band2 band3 band4 0 tail bandbank",
+        "xring vdd 0 tail vp vi p0 p1 p2 p3 n0 n1 n2 n3 ring",
+    ]
+    lines += static_inputs("band", band, 5, vdd)
+    lines += static_inputs("sel", select, 3, vdd)
+    phases = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
+    for i, node in enumerate(phases):
+        lines.append("xq%d vdd 0 %s ck%d qbuf" % (i, node, i))
+        lines.append("xf%d 0 vdd ck%d 0 sq%d DFFHQNx1_ASAP7_75t_L" % (i, i, i))
+    taps = {"p0": "tap0", "n0": "tap180", "p2": "tapdiv"}
+    for i, node in enumerate(phases):
+        lines.append("xa%d vdd 0 %s %s auxbuf" % (i, node, taps.get(node, "ta%d" % i)))
+    lines += [
+        "Vrefclk refclk 0 0",
+        "xsamp vdd 0 refclk tap0 tap180 holdp holdn pump strobe sampler",
+        # dummy samplers keep the load of every auxiliary buffer alike
+        "xsd1 vdd 0 refclk ta1 ta5 hd1 hd5 pd1 sd1 sampler",
+        "xsd2 vdd 0 refclk ta3 ta7 hd3 hd7 pd3 sd3 sampler",
+        "xsd3 vdd 0 refclk ta6 tapdummy hd6 hdd pd6 sd6 sampler",
+        "Cdummy tapdummy 0 {0.15f*wireload*cscale}",
+        "xdiv2 vdd 0 tapdiv half tspcdiv2",
+        "xd1 vdd 0 half mod1 sel0 div1 fdiv div23",
+        "xd2 vdd 0 div1 mod2 sel1 div2 mod1 div23",
+        "xd3 vdd 0 div2 vdd sel2 div3 mod2 div23",
+        "xfd 0 vdd fdiv 0 fdq DFFHQNx1_ASAP7_75t_L",
+        "xcount vdd 0 half 0 vdd %s bandcounter" % " ".join("q%d" % i for i in range(10)),
+        # a ring at its symmetric operating point may not start: kick one node
+        ".ic v(p0)=0 v(n0)={vdd}",
+    ]
+    if vp is not None:
+        lines.append("Vvp vp 0 %.6g" % vp)
+    if vi is not None:
+        lines.append("Vvi vi 0 %.6g" % vi)
+    return lines
+
+
+@dataclass
+class Oscillation:
+    frequency: float
+    slope: float        # V/s of tap0 at its mid-swing rising crossing
+    low: float
+    high: float
+    divider_delay: float   # from the tap0 rising crossing before it to fdiv rising, s
+    divider_edge: float    # 20-80% rise of fdiv over 0.6, s
+    supply_current: float
+
+
+def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=6e-9, settle=1.5e-9,
+                   divider=True):
+    """One transient of the oscillator core; the divider needs a whole output period."""
+    vdd = corner.vdd
+    deck = corner.preamble("oscillator core for the loop fit") + "\n".join(
+        oscillator(band, ratio, vdd, vp, vi)) + """
+.tran 1p %g
+.control
+run
+%s.endc
+.end
+""" % (stop, spice.wrdata(name + ".txt", ["v(tap0)", "v(fdiv)", "i(vdd)"]))
+    spice.run(deck, name, folder)
+    table = spice.read_table(folder / (name + ".txt"), ["time", "v(tap0)", "v(fdiv)", "i(vdd)"])
+    return oscillation_figures(table["time"], table["v(tap0)"], table["v(fdiv)"],
+                               table["i(vdd)"], vdd, settle, divider, name)
+
+
+def oscillation_figures(t, tap, fdiv, supply, vdd, settle, divider=True, name="run"):
+    """Frequency, tap slope and swing, and the divider's delay and edge, after settle."""
+    t = np.asarray(t, dtype=float)
+    keep = t >= settle
+    if np.count_nonzero(keep) < 3:
+        raise measure.MeasurementError("%s: nothing after %.3g s" % (name, settle))
+    t, tap, fdiv, current = t[keep], np.asarray(tap)[keep], np.asarray(fdiv)[keep], np.asarray(supply)[keep]
+    low, high = float(np.min(tap)), float(np.max(tap))
+    if high - low < 0.1 * vdd:
+        raise measure.MeasurementError("%s: tap0 swings only %.3g V" % (name, high - low))
+    mid = 0.5 * (low + high)
+    frequency = measure.frequency(t, tap, mid, skip=1, least=5)
+    rises = measure.crossings(t, tap, mid, "rise")
+    # slope from the 40% and 60% crossings of the tap's own swing
+    lower = measure.crossings(t, tap, low + 0.4 * (high - low), "rise")
+    upper = measure.crossings(t, tap, low + 0.6 * (high - low), "rise")
+    pairs = [(a, upper[upper > a][0]) for a in lower if np.any(upper > a)]
+    if not pairs:
+        raise measure.MeasurementError("%s: no rising edge of tap0 to take a slope from" % name)
+    slope = 0.2 * (high - low) / float(np.median([b - a for a, b in pairs]))
+    power = float(-np.mean(current))
+    if not divider:
+        return Oscillation(frequency, slope, low, high, float("nan"), float("nan"), power)
+    divided = measure.crossings(t, fdiv, 0.5 * vdd, "rise")
+    if divided.size < 1:
+        raise measure.MeasurementError("%s: no divided edge after %.3g s" % (name, settle))
+    before = rises[rises < divided[-1]]
+    if before.size == 0:
+        raise measure.MeasurementError("%s: no ring edge before the divided edge" % name)
+    delay = float(divided[-1] - before[-1])
+    f20 = measure.crossings(t, fdiv, 0.2 * vdd, "rise")
+    f80 = measure.crossings(t, fdiv, 0.8 * vdd, "rise")
+    starts = f20[f20 < divided[-1]]
+    ends = f80[f80 > divided[-1]]
+    if starts.size == 0 or ends.size == 0:
+        raise measure.MeasurementError("%s: the last divided edge is cut off" % name)
+    edge = float(ends[0] - starts[-1]) / 0.6
+    return Oscillation(frequency, slope, low, high, delay, edge, power)
+
+
+def dac_transfer(corner, folder, codes=(CLAMP_LOW, 256, CLAMP_HIGH)):
+    """vi of the DAC and its buffer at a few codes, from one operating point each."""
+    jobs = []
+    for code in codes:
+        lines = ["Vdd vdd 0 {vdd}", "Iib vdd ibias 20u",
+                 "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
+                 "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
+                 "xdbuf vdd 0 idac vdac vi dacbuf",
+                 "Rband iband 0 1k", "Rcp icp 0 1k", "Rvr ivr 0 1k"]
+        lines += static_inputs("code", code, 9, corner.vdd)
+        deck = corner.preamble("dac transfer at code %d" % code) + "\n".join(lines) + """
+.op
+.control
+run
+print v(vi) v(vref)
+.endc
+.end
+"""
+        jobs.append(("dac%d" % code, deck))
+    logs = spice.run_many(jobs, folder, workers=1)
+    vi, vref = [], []
+    for log in logs:
+        values = spice.measures(log, ["v(vi)", "v(vref)"])
+        vi.append(values["v(vi)"])
+        vref.append(values["v(vref)"])
+    slope, offset = np.polyfit(np.array(codes, dtype=float), np.array(vi), 1)
+    if slope <= 0:
+        raise measure.MeasurementError("vi falls with the DAC code")
+    return slope, offset, float(np.mean(vref))
+
+
+def varactor_load(corner, folder, band, vp, vi):
+    """Mean capacitance that the ring's varactors present at vp and at vi.
+
+    A 10 mV step on each control, one after the other, is applied while the ring runs; the
+    charge each source delivers over whole ring periods after the step gives C.
+    """
+    step = 0.01
+    times = (3.0e-9, 5.0e-9)
+    lines = oscillator(band, 20, corner.vdd)
+    lines += ["Vvp vp 0 pwl(0 %.6g %.6g %.6g %.6g %.6g)" % (vp, times[0], vp, times[0] + 10e-12, vp + step),
+              "Vvi vi 0 pwl(0 %.6g %.6g %.6g %.6g %.6g)" % (vi, times[1], vi, times[1] + 10e-12, vi + step)]
+    deck = corner.preamble("varactor load") + "\n".join(lines) + """
+.tran 1p 7e-9
+.control
+run
+%s.endc
+.end
+""" % spice.wrdata("varactor.txt", ["v(tap0)", "i(vvp)", "i(vvi)"])
+    spice.run(deck, "varactor", folder)
+    table = spice.read_table(folder / "varactor.txt", ["time", "v(tap0)", "i(vvp)", "i(vvi)"])
+    t = table["time"]
+    tap = table["v(tap0)"]
+    mid = 0.5 * (np.min(tap[t > 1e-9]) + np.max(tap[t > 1e-9]))
+    rises = measure.crossings(t, tap, mid, "rise")
+    result = []
+    for start, column in zip(times, ("i(vvp)", "i(vvi)")):
+        before = rises[rises < start][-1]
+        after = rises[rises > start + 1.2e-9]
+        if after.size == 0:
+            raise measure.MeasurementError("no ring edge after the step on %s" % column)
+        # whole periods before and after the step cancel the ring's own AC current
+        window = (t >= before) & (t <= after[0])
+        charge = -np.trapezoid(table[column][window], t[window])
+        baseline_window = (t >= rises[rises < start][-6]) & (t <= before)
+        baseline = -np.trapezoid(table[column][baseline_window], t[baseline_window])
+        duration = rises[rises < start][-1] - rises[rises < start][-6]
+        charge -= baseline * (after[0] - before) / duration
+        capacitance = charge / step
+        if not capacitance > 0:
+            raise measure.MeasurementError("%s gives no positive capacitance" % column)
+        result.append(float(capacitance))
+    return tuple(result)
+
+
+def search_band(corner, folder, vp, vi, target, ratio):
+    """Binary search for the band whose frequency at vp, vi lies nearest the target."""
+    low, high = 0, 31
+    seen = {}
+
+    def frequency(band):
+        if band not in seen:
+            run = run_oscillator(corner, folder, "band%02d" % band, band, vp, vi,
+                                 ratio=ratio, stop=3.5e-9, divider=False)
+            seen[band] = run.frequency
+        return seen[band]
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda band: abs(frequency(band) - target)), seen
+
+
+def solve_vi(fit, vp, target, vi_low, vi_high):
+    """vi at which the fitted ring gives the target, by bisection over the DAC's range."""
+    if not fit.frequency(vp, vi_low) <= target <= fit.frequency(vp, vi_high):
+        raise MeasurementError("%.4g GHz lies outside the band's DAC range" % (target / 1e9))
+    for _ in range(60):
+        middle = 0.5 * (vi_low + vi_high)
+        if fit.frequency(vp, middle) < target:
+            vi_low = middle
+        else:
+            vi_high = middle
+    return 0.5 * (vi_low + vi_high)

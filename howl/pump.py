@@ -1,0 +1,220 @@
+"""Measurements of the sampling detector path: detector gain, pump pulse area, comparator offset."""
+
+import numpy as np
+
+from howl import measure
+from howl.measure import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+
+
+# STIMULUS
+
+def tap_edges(errors, reference_edges, tap_period, start, stop, switch_after):
+    """Rising-edge times of a tap whose rising crossing sits errors[k] after reference edge k.
+
+    The offset changes switch_after seconds past each reference edge, while the sampler tracks.
+    """
+    errors = np.asarray(errors, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if errors.shape != reference_edges.shape or errors.size == 0:
+        raise MeasurementError("one timing error is needed for each reference edge")
+    if np.any(np.abs(np.diff(errors)) >= tap_period / 4):
+        raise MeasurementError("a step of the timing error exceeds a quarter tap period")
+    bounds = reference_edges + switch_after
+    edges = []
+    for k, (edge, error) in enumerate(zip(reference_edges, errors)):
+        low = start if k == 0 else bounds[k - 1]
+        high = stop if k == errors.size - 1 else min(bounds[k], stop)
+        first = np.ceil((low - edge - error) / tap_period)
+        n = first
+        while edge + error + n * tap_period < high:
+            edges.append(edge + error + n * tap_period)
+            n += 1
+    return np.array(edges)
+
+
+def square_pwl(rising, tap_period, edge, low, high, stop, invert=False, start=None):
+    """PWL points of a 50% square wave with linear edges centred on the given rising times.
+
+    The wave sits at `start` (default: its own level before the first edge) until then.
+    """
+    rising = np.asarray(rising, dtype=float)
+    if rising.size == 0 or np.any(np.diff(rising) <= 2 * edge):
+        raise MeasurementError("rising edges too close for the edge time")
+    first, second = (high, low) if invert else (low, high)
+    points = [(0.0, first if start is None else start)]
+    for r in rising:
+        fall = r + tap_period / 2
+        for centre, a, b in ((r, first, second), (fall, second, first)):
+            t0, t1 = centre - edge / 2, centre + edge / 2
+            if t0 <= points[-1][0]:
+                continue
+            if t1 > stop:
+                break
+            points += [(t0, a), (t1, b)]
+    points.append((stop, points[-1][1]))
+    return points
+
+
+# DETECTOR
+
+def tap_errors(t, tap, reference_edges, tap_period, level):
+    """Time from each reference edge to the nearest rising crossing of the tap (late is positive)."""
+    rising = measure.crossings(t, tap, level, "rise")
+    return measure.offsets(reference_edges, rising, tap_period)
+
+
+def window_means(t, v, starts, stops):
+    """Mean of v over each window [start, stop]."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    result = []
+    for start, stop in zip(starts, stops):
+        if not stop > start:
+            raise MeasurementError("window %.4g to %.4g s is empty" % (start, stop))
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError("no samples between %.4g and %.4g s" % (start, stop))
+        result.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return np.array(result)
+
+
+def areas(t, v, rest, starts, stops):
+    """Integral of (v - rest) over each window, in V*s; rest is a waveform or a number."""
+    t, v = measure._trace(t, v)
+    rest = np.broadcast_to(np.asarray(rest, dtype=float), v.shape)
+    if t[0] > min(starts) or t[-1] < max(stops):
+        raise MeasurementError("waveform does not span the windows")
+    result = []
+    for start, stop in zip(starts, stops):
+        grid = np.linspace(start, stop, 4001)
+        result.append(np.trapezoid(np.interp(grid, t, v - rest), grid))
+    return np.array(result)
+
+
+def detector_gain(errors, held, linear):
+    """Slope (V/s) and zero (s) of the held differential against timing error.
+
+    The fit takes the samples with |held| below `linear`. The slope must be positive, because
+    holdn - holdp rises when the ring is late.
+    """
+    errors = np.asarray(errors, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if errors.shape != held.shape or errors.size < 2:
+        raise MeasurementError("errors and held voltages differ in length or are too few")
+    chosen = np.abs(held) < linear
+    if np.count_nonzero(chosen) < 2 or np.ptp(errors[chosen]) == 0:
+        raise MeasurementError("fewer than two held samples on the slope")
+    slope, intercept = np.polyfit(errors[chosen], held[chosen], 1)
+    if slope <= 0:
+        raise MeasurementError("held differential falls with a late ring; tap or sign swapped")
+    return float(slope), float(-intercept / slope)
+
+
+def linear_range(errors, held, slope, zero, tolerance=0.1, floor=0.0):
+    """Half-width (s) of the error span around zero over which held stays within tolerance of the line.
+
+    A deviation below `floor` volts always passes, so that a sample next to the zero is not
+    judged against a line of almost no height.
+
+    Both sides are taken and the smaller one returned. A side with no sample off the line
+    counts to its farthest sample, so the result is then a lower bound.
+    """
+    errors = np.asarray(errors, dtype=float) - zero
+    held = np.asarray(held, dtype=float)
+    line = slope * errors
+    good = np.abs(held - line) <= tolerance * np.abs(line) + floor + 1e-12
+    sides = []
+    for sign in (1, -1):
+        side = sign * errors > 0
+        order = np.argsort(sign * errors[side])
+        far, ok = (sign * errors[side])[order], good[side][order]
+        if far.size == 0:
+            raise MeasurementError("no sample on one side of the detector zero")
+        bad = np.nonzero(~ok)[0]
+        if bad.size == 0:
+            sides.append(float(far[-1]))
+        elif bad[0] == 0:
+            sides.append(0.0)
+        else:
+            sides.append(float(far[bad[0] - 1]))
+    return min(sides)
+
+
+def area_gain(errors, area):
+    """Slope (V*s per s) of pulse area against timing error; positive, since a late ring raises vp."""
+    errors = np.asarray(errors, dtype=float)
+    area = np.asarray(area, dtype=float)
+    if errors.shape != area.shape or errors.size < 2 or np.ptp(errors) == 0:
+        raise MeasurementError("need two or more distinct errors with areas")
+    slope = np.polyfit(errors, area, 1)[0]
+    if slope <= 0:
+        raise MeasurementError("pulse area falls with a late ring; pump sign swapped")
+    return float(slope)
+
+
+def zero_error_wave(errors, waves, zero):
+    """Waveform at the detector zero, interpolated linearly between the two cycles that straddle it."""
+    errors = np.asarray(errors, dtype=float)
+    waves = np.asarray(waves, dtype=float)
+    if waves.ndim != 2 or waves.shape[0] != errors.size:
+        raise MeasurementError("one waveform is needed for each error")
+    below = np.nonzero(errors <= zero)[0]
+    above = np.nonzero(errors >= zero)[0]
+    if below.size == 0 or above.size == 0:
+        raise MeasurementError("no cycle on one side of the detector zero")
+    i = below[np.argmax(errors[below])]
+    j = above[np.argmin(errors[above])]
+    if errors[i] == errors[j]:
+        return waves[i].copy()
+    weight = (zero - errors[i]) / (errors[j] - errors[i])
+    return waves[i] + weight * (waves[j] - waves[i])
+
+
+# COMPARATOR
+
+def decisions(t, cmp, strobe_rises, wait, level):
+    """Level of cmp `wait` seconds after each strobe rise, as 0 or 1."""
+    values = measure.sample(t, cmp, np.asarray(strobe_rises, dtype=float) + wait)
+    return (values > level).astype(int)
+
+
+def decision_delays(t, strobe, cmp, level, least=1):
+    """Time from each rising strobe to the next cmp crossing, over the cycles in which cmp changes."""
+    rises = measure.crossings(t, strobe, level, "rise")
+    changes = np.sort(np.concatenate([measure.crossings(t, cmp, level, "rise"),
+                                      measure.crossings(t, cmp, level, "fall")]))
+    delays = []
+    for k, start in enumerate(rises):
+        stop = rises[k + 1] if k + 1 < rises.size else np.inf
+        inside = changes[(changes > start) & (changes < stop)]
+        if inside.size:
+            delays.append(inside[0] - start)
+    if len(delays) < least:
+        raise MeasurementError("cmp changed after %d strobes, %d wanted" % (len(delays), least))
+    return np.array(delays)
+
+
+def offset_sigma(sensitivities, fins, sigma_one_fin=25e-3):
+    """Input-referred offset sigma (V) from per-pair sensitivities to one device's threshold.
+
+    Each matched pair contributes twice the variance of one device, since both halves vary.
+    """
+    if set(sensitivities) != set(fins) or not sensitivities:
+        raise MeasurementError("sensitivities and fin counts name different pairs")
+    total = 0.0
+    for name, gain in sensitivities.items():
+        if fins[name] <= 0:
+            raise MeasurementError("pair %s has no fins" % name)
+        total += 2.0 * (gain * sigma_one_fin / np.sqrt(fins[name])) ** 2
+    return float(np.sqrt(total))
+
+
+# NOISE
+
+def ktc(temperature_c, capacitance):
+    """rms kT/C voltage (V) of one capacitor at a temperature in Celsius."""
+    if capacitance <= 0 or not np.isfinite(capacitance):
+        raise MeasurementError("hold capacitance must be positive")
+    return float(np.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance))

@@ -1,0 +1,102 @@
+// Integral accumulator of the hybrid loop, with the flag synchronisers and the proportional kick.
+`timescale 1ns / 1ps
+
+module integrator (
+  input  logic        clk,
+  input  logic        rst_n,       // synchronous to clk
+  input  logic        cmp,
+  input  logic        upflag,      // asynchronous, sticky
+  input  logic        dnflag,      // asynchronous, sticky
+  input  logic [7:0]  ki,          // 1/128 code
+  input  logic [7:0]  kf,          // 1/8 code
+  input  logic [7:0]  kp,          // 1 code
+  input  logic [15:0] preset,      // 9.7
+  output logic [15:0] word,        // 9.7
+  output logic        clear,
+  output logic        clamp_low,
+  output logic        clamp_high
+);
+
+  // LIMITS
+  localparam logic signed [18:0] ACC_MIN = 19'sd4096;   // 32.0
+  localparam logic signed [18:0] ACC_MAX = 19'sd61439;  // 479 + 127/128
+
+  function automatic logic [15:0] limit(input logic signed [18:0] value);
+    if (value < ACC_MIN)
+      return ACC_MIN[15:0];
+    else if (value > ACC_MAX)
+      return ACC_MAX[15:0];
+    else
+      return value[15:0];
+  endfunction
+
+  // COMPARATOR SAMPLE
+  logic cmp_q;
+
+  // FLAG SYNCHRONISERS
+  (* async_reg = "true" *) logic up_meta, up_sync;
+  (* async_reg = "true" *) logic dn_meta, dn_sync;
+  logic [1:0] blank;
+
+  logic read, up, dn;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      cmp_q   <= 1'b0;
+      up_meta <= 1'b0;
+      up_sync <= 1'b0;
+      dn_meta <= 1'b0;
+      dn_sync <= 1'b0;
+    end else begin
+      cmp_q   <= cmp;
+      up_meta <= upflag;
+      up_sync <= up_meta;
+      dn_meta <= dnflag;
+      dn_sync <= dn_meta;
+    end
+  end
+
+  // A cleared flag takes two more cycles to leave the synchroniser, so both
+  // outputs are ignored for two cycles after a read to count each flag once.
+  assign read = (up_sync | dn_sync) & (blank == 2'd0);
+  assign up   = read & up_sync;
+  assign dn   = read & dn_sync;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      clear <= 1'b0;
+      blank <= 2'd0;
+    end else begin
+      clear <= read;
+      blank <= read ? 2'd2 : (blank == 2'd0 ? 2'd0 : blank - 2'd1);
+    end
+  end
+
+  // ACCUMULATOR
+  logic signed [18:0] bang, frequency, kick, sum, with_kick;
+  logic [15:0] acc, acc_next;
+
+  assign bang      = cmp_q ? $signed({11'd0, ki}) : -$signed({11'd0, ki});
+  assign frequency = (up & ~dn) ? $signed({7'd0, kf, 4'd0}) :
+                     (dn & ~up) ? -$signed({7'd0, kf, 4'd0}) : 19'sd0;
+  assign kick      = (up & ~dn) ? $signed({4'd0, kp, 7'd0}) :
+                     (dn & ~up) ? -$signed({4'd0, kp, 7'd0}) : 19'sd0;
+  assign sum       = $signed({3'd0, acc}) + bang + frequency;
+  assign acc_next  = limit(sum);
+  assign with_kick = $signed({3'd0, acc_next}) + kick;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      acc        <= limit($signed({3'd0, preset}));
+      word       <= limit($signed({3'd0, preset}));
+      clamp_low  <= 1'b0;
+      clamp_high <= 1'b0;
+    end else begin
+      acc        <= acc_next;
+      word       <= limit(with_kick);
+      clamp_low  <= sum <= ACC_MIN;
+      clamp_high <= sum >= ACC_MAX;
+    end
+  end
+
+endmodule

@@ -1,0 +1,18 @@
+.subckt auxbuf vdd vss in out
+
+* INPUT COUPLING
+* The input stage is the same as in qbuf, so every ring node carries the same load.
+Cc  in x {40f*cscale}        $ as qbuf
+Rf  x  y {100k*rscale}       $ as qbuf
+
+* INVERTERS
+N1p y   x vdd vdd pmos_lvt l=20n nfin=8    $ as qbuf
+N1n y   x vss vss nmos_lvt l=20n nfin=8    $ as qbuf
+N2p out y vdd vdd pmos_lvt l=20n nfin=40   $ sampler hold capacitor of 64 fF in about 30 ps
+N2n out y vss vss nmos_lvt l=20n nfin=40   $ equal to the pMOS
+
+* WIRE LOAD
+Cw1 x   vss {0.15f*wireload*cscale}
+Cw2 y   vss {0.15f*wireload*cscale}
+Cw3 out vss {0.15f*wireload*cscale}
+.ends auxbuf

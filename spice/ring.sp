@@ -1,0 +1,121 @@
+.subckt ring vdd vss tail vp vi p0 p1 p2 p3 n0 n1 n2 n3
+
+* MAIN INVERTERS
+* Stage k drives pk from p(k-1) and nk from n(k-1); stage 0 takes the crossed pair n3 and p3.
+Nmpp0   p0  n3   tail vdd  pmos_lvt l=40n nfin=800   $ 800 fins set 3.5 mW at 5 GHz; 2x length for flicker noise
+Nmnp0   p0  n3   vss  vss  nmos_lvt l=40n nfin=800   $ equal to the pMOS, whose drive per fin is close at 0.4 V
+Nmpn0   n0  p3   tail vdd  pmos_lvt l=40n nfin=800   $ as Nmpp0
+Nmnn0   n0  p3   vss  vss  nmos_lvt l=40n nfin=800   $ as Nmnp0
+Nmpp1   p1  p0   tail vdd  pmos_lvt l=40n nfin=800   $ as Nmpp0
+Nmnp1   p1  p0   vss  vss  nmos_lvt l=40n nfin=800   $ as Nmnp0
+Nmpn1   n1  n0   tail vdd  pmos_lvt l=40n nfin=800   $ as Nmpp0
+Nmnn1   n1  n0   vss  vss  nmos_lvt l=40n nfin=800   $ as Nmnp0
+Nmpp2   p2  p1   tail vdd  pmos_lvt l=40n nfin=800   $ as Nmpp0
+Nmnp2   p2  p1   vss  vss  nmos_lvt l=40n nfin=800   $ as Nmnp0
+Nmpn2   n2  n1   tail vdd  pmos_lvt l=40n nfin=800   $ as Nmpp0
+Nmnn2   n2  n1   vss  vss  nmos_lvt l=40n nfin=800   $ as Nmnp0
+Nmpp3   p3  p2   tail vdd  pmos_lvt l=40n nfin=800   $ as Nmpp0
+Nmnp3   p3  p2   vss  vss  nmos_lvt l=40n nfin=800   $ as Nmnp0
+Nmpn3   n3  n2   tail vdd  pmos_lvt l=40n nfin=800   $ as Nmpp0
+Nmnn3   n3  n2   vss  vss  nmos_lvt l=40n nfin=800   $ as Nmnp0
+
+* LATCH INVERTERS
+Nlpp0   n0  p0   tail vdd  pmos_lvt l=40n nfin=400   $ half the main inverter holds pk and nk apart without stalling
+Nlnp0   n0  p0   vss  vss  nmos_lvt l=40n nfin=400   $ as the latch pMOS
+Nlpn0   p0  n0   tail vdd  pmos_lvt l=40n nfin=400   $ as Nlpp0
+Nlnn0   p0  n0   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
+Nlpp1   n1  p1   tail vdd  pmos_lvt l=40n nfin=400   $ as Nlpp0
+Nlnp1   n1  p1   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
+Nlpn1   p1  n1   tail vdd  pmos_lvt l=40n nfin=400   $ as Nlpp0
+Nlnn1   p1  n1   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
+Nlpp2   n2  p2   tail vdd  pmos_lvt l=40n nfin=400   $ as Nlpp0
+Nlnp2   n2  p2   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
+Nlpn2   p2  n2   tail vdd  pmos_lvt l=40n nfin=400   $ as Nlpp0
+Nlnn2   p2  n2   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
+Nlpp3   n3  p3   tail vdd  pmos_lvt l=40n nfin=400   $ as Nlpp0
+Nlnp3   n3  p3   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
+Nlpn3   p3  n3   tail vdd  pmos_lvt l=40n nfin=400   $ as Nlpp0
+Nlnn3   p3  n3   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
+
+* VARACTORS
+* Each varactor gate is AC-coupled and held at vdd through its resistor, so the control
+* sweeps the C-V step whatever the tail voltage. A gate tied straight to a ring node
+* stays below threshold once vp or vi rises past about tail - 0.25 V.
+Ccip0   p0  gip0   {100f*cscale}   $ 2.5x the varactor's largest capacitance
+Rbip0   vdd gip0   {2k*rscale}   $ settles the gate in 0.3 ns; 1 kohm loads the node and costs 6% of f
+Nvip0   vi  gip0   vi  vss  nmos_lvt l=40n nfin=400   $ integral, 2x length for a wider C-V swing
+Ccpp0   p0  gpp0   {30f*cscale}   $ 2.5x the varactor's largest capacitance
+Rbpp0   vdd gpp0   {2k*rscale}   $ as Rbi
+Nvpp0   vp  gpp0   vp  vss  nmos_lvt l=40n nfin=100   $ proportional, a quarter of the integral one
+Ccip1   p1  gip1   {100f*cscale}
+Rbip1   vdd gip1   {2k*rscale}
+Nvip1   vi  gip1   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
+Ccpp1   p1  gpp1   {30f*cscale}
+Rbpp1   vdd gpp1   {2k*rscale}
+Nvpp1   vp  gpp1   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
+Ccip2   p2  gip2   {100f*cscale}
+Rbip2   vdd gip2   {2k*rscale}
+Nvip2   vi  gip2   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
+Ccpp2   p2  gpp2   {30f*cscale}
+Rbpp2   vdd gpp2   {2k*rscale}
+Nvpp2   vp  gpp2   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
+Ccip3   p3  gip3   {100f*cscale}
+Rbip3   vdd gip3   {2k*rscale}
+Nvip3   vi  gip3   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
+Ccpp3   p3  gpp3   {30f*cscale}
+Rbpp3   vdd gpp3   {2k*rscale}
+Nvpp3   vp  gpp3   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
+Ccin0   n0  gin0   {100f*cscale}
+Rbin0   vdd gin0   {2k*rscale}
+Nvin0   vi  gin0   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
+Ccpn0   n0  gpn0   {30f*cscale}
+Rbpn0   vdd gpn0   {2k*rscale}
+Nvpn0   vp  gpn0   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
+Ccin1   n1  gin1   {100f*cscale}
+Rbin1   vdd gin1   {2k*rscale}
+Nvin1   vi  gin1   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
+Ccpn1   n1  gpn1   {30f*cscale}
+Rbpn1   vdd gpn1   {2k*rscale}
+Nvpn1   vp  gpn1   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
+Ccin2   n2  gin2   {100f*cscale}
+Rbin2   vdd gin2   {2k*rscale}
+Nvin2   vi  gin2   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
+Ccpn2   n2  gpn2   {30f*cscale}
+Rbpn2   vdd gpn2   {2k*rscale}
+Nvpn2   vp  gpn2   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
+Ccin3   n3  gin3   {100f*cscale}
+Rbin3   vdd gin3   {2k*rscale}
+Nvin3   vi  gin3   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
+Ccpn3   n3  gpn3   {30f*cscale}
+Rbpn3   vdd gpn3   {2k*rscale}
+Nvpn3   vp  gpn3   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
+
+* TAIL DECOUPLING
+Ctl tail vss {2p*cscale}
+
+* WIRE LOAD
+Cw1 p0 vss {0.15f*wireload*cscale}
+Cw2 p1 vss {0.15f*wireload*cscale}
+Cw3 p2 vss {0.15f*wireload*cscale}
+Cw4 p3 vss {0.15f*wireload*cscale}
+Cw5 n0 vss {0.15f*wireload*cscale}
+Cw6 n1 vss {0.15f*wireload*cscale}
+Cw7 n2 vss {0.15f*wireload*cscale}
+Cw8 n3 vss {0.15f*wireload*cscale}
+Cw9 gip0 vss {0.15f*wireload*cscale}
+Cw10 gip1 vss {0.15f*wireload*cscale}
+Cw11 gip2 vss {0.15f*wireload*cscale}
+Cw12 gip3 vss {0.15f*wireload*cscale}
+Cw13 gin0 vss {0.15f*wireload*cscale}
+Cw14 gin1 vss {0.15f*wireload*cscale}
+Cw15 gin2 vss {0.15f*wireload*cscale}
+Cw16 gin3 vss {0.15f*wireload*cscale}
+Cw17 gpp0 vss {0.15f*wireload*cscale}
+Cw18 gpp1 vss {0.15f*wireload*cscale}
+Cw19 gpp2 vss {0.15f*wireload*cscale}
+Cw20 gpp3 vss {0.15f*wireload*cscale}
+Cw21 gpn0 vss {0.15f*wireload*cscale}
+Cw22 gpn1 vss {0.15f*wireload*cscale}
+Cw23 gpn2 vss {0.15f*wireload*cscale}
+Cw24 gpn3 vss {0.15f*wireload*cscale}
+.ends ring

@@ -1,0 +1,137 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from howl import dac
+
+
+# STEP STATISTICS
+
+def test_ideal_ramp():
+    result = dac.steps(np.arange(512) * 1e-3, codes=512)
+    assert result.lsb == pytest.approx(1e-3, rel=1e-9)
+    assert (result.dead, result.nonmonotonic) == (0, 0)
+    assert result.dnl_max == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_code_is_dead():
+    levels = np.arange(16, dtype=float)
+    levels[8:] += 0.8          # step 7 to 8 is 1.8 LSB wide
+    levels[9:] -= 0.8          # step 8 to 9 is 0.2 LSB
+    result = dac.steps(levels)
+    assert result.dead == 1
+    assert result.nonmonotonic == 0
+    assert result.dnl_max == pytest.approx(0.8, abs=1e-9)
+
+
+def test_quarter_lsb_threshold():
+    for narrow, dead in ((0.3, 0), (0.2, 1)):
+        levels = np.arange(16, dtype=float)
+        levels[8:] -= 1.0 - narrow      # step 7 to 8 is `narrow` LSB wide
+        levels[9:] += 1.0 - narrow      # step 8 to 9 takes up the rest
+        assert dac.steps(levels).dead == dead
+
+
+def test_negative_step_counted_both_ways():
+    levels = np.arange(16, dtype=float)
+    levels[[5, 6]] = levels[[6, 5]]
+    result = dac.steps(levels)
+    assert result.nonmonotonic == 1
+    assert result.dead == 1
+    assert result.dnl_max == pytest.approx(2.0, abs=1e-9)
+    levels = np.arange(16, dtype=float)
+    levels[[10, 11]] = levels[[11, 10]]
+    assert dac.steps(levels).nonmonotonic == 1
+
+
+def test_falling_output_fails():
+    with pytest.raises(dac.DacError):
+        dac.steps(np.arange(512)[::-1] * 1e-3)
+
+
+def test_garbled_levels_fail():
+    levels = np.arange(512) * 1e-3
+    levels[100] = np.nan
+    with pytest.raises(dac.DacError):
+        dac.steps(levels)
+    with pytest.raises(dac.DacError):
+        dac.steps(np.arange(511) * 1e-3, codes=512)
+    with pytest.raises(dac.DacError):
+        dac.steps([0.1, 0.2])
+
+
+def test_bits_lsb_first():
+    assert dac.bits(1) == [1, 0, 0, 0, 0, 0, 0, 0, 0]
+    assert dac.bits(256) == [0, 0, 0, 0, 0, 0, 0, 0, 1]
+    with pytest.raises(dac.DacError):
+        dac.bits(512)
+
+
+# SETTLING
+
+def exponential(start, low, high, tau, stop, rise=True):
+    t = np.linspace(0, stop, 20001)
+    first, final = (low, high) if rise else (high, low)
+    v = np.where(t < start, first, final + (first - final) * np.exp(-(t - start) / tau))
+    return t, v
+
+
+def test_settle_known_answer():
+    t, v = exponential(10e-9, 0.0, 32e-3, 5e-9, 100e-9)
+    found = dac.settle_time(t, v, 10e-9, 100e-9, 32e-3, 1e-3)
+    assert found == pytest.approx(5e-9 * np.log(32), rel=0.01)
+    t, v = exponential(10e-9, 0.0, 32e-3, 5e-9, 100e-9, rise=False)
+    found = dac.settle_time(t, v, 10e-9, 100e-9, 0.0, 1e-3)
+    assert found == pytest.approx(5e-9 * np.log(32), rel=0.01)
+
+
+def test_slowest_of_two_steps_in_both_orders():
+    t = np.linspace(0, 200e-9, 40001)
+    def wave(tau_rise, tau_fall):
+        v = np.zeros_like(t)
+        up = (t >= 20e-9) & (t < 110e-9)
+        v[up] = 32e-3 * (1 - np.exp(-(t[up] - 20e-9) / tau_rise))
+        top = 32e-3 * (1 - np.exp(-90e-9 / tau_rise))
+        down = t >= 110e-9
+        v[down] = top * np.exp(-(t[down] - 110e-9) / tau_fall)
+        return v
+    slow, fast = 8e-9, 3e-9
+    for rise, fall in ((slow, fast), (fast, slow)):
+        found = dac.slowest_settle(t, wave(rise, fall), [20e-9, 110e-9], [32e-3, 0.0], 1e-3)
+        assert found == pytest.approx(slow * np.log(32), rel=0.02)
+
+
+def test_wrong_direction_never_settles():
+    t, v = exponential(10e-9, 0.0, 32e-3, 5e-9, 100e-9)
+    with pytest.raises(dac.DacError):
+        dac.settle_time(t, v, 10e-9, 100e-9, -32e-3, 1e-3)
+
+
+def test_unsettled_or_truncated_fails():
+    t, v = exponential(10e-9, 0.0, 32e-3, 50e-9, 100e-9)
+    with pytest.raises(dac.DacError):
+        dac.settle_time(t, v, 10e-9, 100e-9, 32e-3, 1e-3)
+    t, v = exponential(10e-9, 0.0, 32e-3, 5e-9, 100e-9)
+    with pytest.raises(dac.DacError):
+        dac.settle_time(t[:5000], v[:5000], 10e-9, 100e-9, 32e-3, 1e-3)
+    with pytest.raises(dac.DacError):
+        dac.settle_time(t, v, 10e-9, 100e-9, 0.0, 40e-3)   # no step seen
+
+
+# LOG READING
+
+def test_printed_values_in_order():
+    log = "v(vi) = 1.5e-01\nv(dout) = 2\nv(vi) = 1.6e-01\nv(dout) = 3\n"
+    found = dac.printed(log, ["v(vi)", "v(dout)"], 2)
+    assert list(found["v(vi)"]) == [0.15, 0.16]
+
+
+def test_printed_missing_or_garbled_fails():
+    with pytest.raises(dac.DacError):
+        dac.printed("v(vi) = 1.5e-01\n", ["v(vi)"], 2)
+    with pytest.raises(dac.DacError):
+        dac.printed("v(vi) = 1.5e-01\nv(vi) = nope\n", ["v(vi)"], 2)

@@ -1,0 +1,153 @@
+import numpy as np
+import pytest
+
+from howl import measure
+from howl.measure import MeasurementError
+
+
+def square(frequency, duty, stop, delay=0.0, step=1e-13, edge=5e-12, high=0.7):
+    """Trapezoidal clock with linear edges of the given 0-100% time."""
+    t = np.arange(0.0, stop, step)
+    phase = ((t - delay) * frequency) % 1.0
+    period = 1.0 / frequency
+    rise = edge / period
+    high_time = duty
+    v = np.where(phase < rise, phase / rise,
+                 np.where(phase < high_time, 1.0,
+                          np.where(phase < high_time + rise,
+                                   1.0 - (phase - high_time) / rise, 0.0)))
+    return t, high * v
+
+
+# FREQUENCY
+
+def test_frequency_of_known_clock():
+    t, v = square(5e9, 0.5, 3e-9)
+    assert measure.frequency(t, v, 0.35) == pytest.approx(5e9, rel=1e-4)
+
+
+def test_frequency_tells_half_from_whole():
+    t, v = square(2.5e9, 0.5, 3e-9)
+    assert measure.frequency(t, v, 0.35) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_frequency_needs_enough_edges():
+    t, v = square(5e9, 0.5, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.frequency(t, v, 0.35, least=3)
+
+
+# DUTY
+
+def test_duty_of_known_clock():
+    t, v = square(5e9, 0.4, 3e-9)
+    assert measure.duty(t, v, 0.35) == pytest.approx(40.0, abs=0.05)
+
+
+def test_duty_of_inverted_clock_is_complement():
+    t, v = square(5e9, 0.4, 3e-9)
+    assert measure.duty(t, 0.7 - v, 0.35) == pytest.approx(60.0, abs=0.05)
+
+
+def test_duty_refuses_truncated_waveform():
+    t, v = square(5e9, 0.5, 3e-9)
+    keep = t < 0.45e-9
+    with pytest.raises(MeasurementError):
+        measure.duty(t[keep], v[keep], 0.35)
+
+
+# EDGES AND OFFSETS
+
+def test_crossings_tell_rise_from_fall():
+    t, v = square(1e9, 0.5, 2.5e-9, edge=10e-12)
+    rises = measure.crossings(t, v, 0.35, "rise")
+    falls = measure.crossings(t, v, 0.35, "fall")
+    assert rises[0] == pytest.approx(5e-12, abs=1e-13)
+    assert falls[0] == pytest.approx(0.5e-9 + 5e-12, abs=1e-13)
+
+
+def test_crossings_refuse_unknown_edge():
+    t, v = square(1e9, 0.5, 2e-9)
+    with pytest.raises(MeasurementError):
+        measure.crossings(t, v, 0.35, "both")
+
+
+def test_offsets_keep_sign_of_late_and_early_edges():
+    edges = np.array([1.0e-9, 2.0e-9, 3.0e-9]) + 7e-12
+    late = measure.offsets([1e-9, 2e-9], edges, 1e-9)
+    assert late == pytest.approx([7e-12, 7e-12], abs=1e-15)
+    early = measure.offsets([1e-9, 2e-9], edges - 14e-12, 1e-9)
+    assert early == pytest.approx([-7e-12, -7e-12], abs=1e-15)
+
+
+def test_offsets_refuse_instant_outside_edges():
+    with pytest.raises(MeasurementError):
+        measure.offsets([10e-9], [1e-9, 2e-9], 1e-9)
+
+
+# DETECTOR ZERO
+
+def test_detector_zero_found_from_slope():
+    offset = np.array([-20e-12, -3e-12, -1e-12, 1e-12, 3e-12, 20e-12]) + 2e-12
+    held = np.clip(-30e9 * (offset - 2e-12), -0.3, 0.3)
+    assert measure.detector_zero(offset, held, 0.25) == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_detector_zero_refuses_swapped_taps():
+    offset = np.array([-3e-12, -1e-12, 1e-12, 3e-12])
+    held = 30e9 * offset
+    with pytest.raises(MeasurementError):
+        measure.detector_zero(offset, held, 0.25)
+
+
+def test_detector_zero_refuses_saturated_samples():
+    offset = np.array([-30e-12, 30e-12])
+    held = np.array([0.3, -0.3])
+    with pytest.raises(MeasurementError):
+        measure.detector_zero(offset, held, 0.25)
+
+
+def test_phase_errors_worst_in_either_order():
+    offset = np.array([12e-12, 1e-12, 0.0, -1e-12, -4e-12])
+    held = -30e9 * offset
+    errors = measure.phase_errors(offset, held, 0.25)
+    assert np.max(np.abs(errors)) == pytest.approx(12e-12, abs=1e-15)
+    errors = measure.phase_errors(offset[::-1], held[::-1], 0.25)
+    assert np.max(np.abs(errors)) == pytest.approx(12e-12, abs=1e-15)
+
+
+# RIPPLE, COUNT AND SAMPLE
+
+def test_ripple_of_known_sine():
+    t = np.linspace(0, 1e-6, 10001)
+    v = 0.35 + 0.002 * np.sin(2 * np.pi * 250e6 * t)
+    assert measure.ripple(t, v, 0.5e-6, 1e-6) == pytest.approx(0.004, rel=1e-3)
+
+
+def test_ripple_refuses_empty_window():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasurementError):
+        measure.ripple(t, t, 2e-6, 3e-6)
+
+
+def test_count_edges_of_known_clock():
+    t, v = square(2.5e9, 0.5, 10.2e-9)
+    assert measure.count_edges(t, v, 0.35, 0.0, 10e-9) == 25
+
+
+def test_count_edges_refuses_short_waveform():
+    t, v = square(2.5e9, 0.5, 4e-9)
+    with pytest.raises(MeasurementError):
+        measure.count_edges(t, v, 0.35, 0.0, 10e-9)
+
+
+def test_trace_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        measure.frequency([0, 1e-9, 2e-9], [0, float("nan"), 0.7], 0.35)
+    with pytest.raises(MeasurementError):
+        measure.frequency([0, 2e-9, 1e-9, 3e-9], [0, 0.7, 0, 0.7], 0.35)
+
+
+def test_sample_refuses_instant_outside():
+    with pytest.raises(MeasurementError):
+        measure.sample([0, 1, 2], [0, 1, 2], [3])

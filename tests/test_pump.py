@@ -1,0 +1,209 @@
+import numpy as np
+import pytest
+
+from howl import pump
+from howl.measure import MeasurementError
+
+TAP = 200e-12
+REFERENCES = np.array([1e-9, 5e-9, 9e-9])
+
+
+def tap_wave(errors, stop=12e-9, step=1e-13, edge=20e-12):
+    rising = pump.tap_edges(errors, REFERENCES, TAP, 0.0, stop, 2.5e-9)
+    points = np.array(pump.square_pwl(rising, TAP, edge, 0.0, 0.7, stop))
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, points[:, 0], points[:, 1])
+
+
+# STIMULUS AND TAP ERRORS
+
+def test_tap_errors_recover_known_offsets():
+    errors = np.array([-7e-12, 0.0, 12e-12])
+    t, v = tap_wave(errors)
+    found = pump.tap_errors(t, v, REFERENCES, TAP, 0.35)
+    assert found == pytest.approx(errors, abs=0.05e-12)
+
+
+def test_tap_errors_late_is_positive():
+    t, v = tap_wave(np.array([3e-12, 3e-12, 3e-12]))
+    assert np.all(pump.tap_errors(t, v, REFERENCES, TAP, 0.35) > 2.9e-12)
+
+
+def test_inverted_tap_is_half_a_period_away():
+    rising = pump.tap_edges(np.zeros(3), REFERENCES, TAP, 0.0, 12e-9, 2.5e-9)
+    points = np.array(pump.square_pwl(rising, TAP, 20e-12, 0.0, 0.7, 12e-9, invert=True))
+    t = np.arange(0.0, 12e-9, 1e-13)
+    v = np.interp(t, points[:, 0], points[:, 1])
+    found = pump.tap_errors(t, v, REFERENCES, TAP, 0.35)
+    assert np.abs(found) == pytest.approx(np.full(3, TAP / 2), abs=0.05e-12)
+
+
+def test_tap_runs_to_the_end():
+    rising = pump.tap_edges(np.zeros(3), REFERENCES, TAP, 0.0, 12e-9, 2.5e-9)
+    assert rising[-1] > 12e-9 - TAP - 1e-15
+    assert np.diff(rising) == pytest.approx(np.full(rising.size - 1, TAP), abs=1e-15)
+
+
+def test_tap_step_too_large_fails():
+    with pytest.raises(MeasurementError):
+        pump.tap_edges(np.array([0.0, 60e-12, 0.0]), REFERENCES, TAP, 0.0, 12e-9, 2.5e-9)
+
+
+def test_tap_errors_need_one_per_reference():
+    with pytest.raises(MeasurementError):
+        pump.tap_edges(np.array([0.0, 1e-12]), REFERENCES, TAP, 0.0, 12e-9, 2.5e-9)
+
+
+# WINDOWS AND AREAS
+
+def test_area_of_known_pulse():
+    t = np.linspace(0.0, 4e-9, 40001)
+    v = 0.35 + np.where((t > 1e-9) & (t < 2e-9), 0.05, 0.0)
+    area = pump.areas(t, v, 0.35, [0.0], [4e-9])
+    assert area[0] == pytest.approx(0.05e-9, rel=1e-3)
+
+
+def test_area_tells_double_width():
+    t = np.linspace(0.0, 4e-9, 40001)
+    v = 0.35 + np.where((t > 1e-9) & (t < 3e-9), 0.05, 0.0)
+    assert pump.areas(t, v, 0.35, [0.0], [4e-9])[0] == pytest.approx(0.1e-9, rel=1e-3)
+
+
+def test_area_against_a_rest_waveform():
+    t = np.linspace(0.0, 4e-9, 40001)
+    rest = 0.35 + 0.01 * np.sin(2 * np.pi * t / 1e-9)
+    v = rest - np.where((t > 1e-9) & (t < 2e-9), 0.02, 0.0)
+    assert pump.areas(t, v, rest, [0.0], [4e-9])[0] == pytest.approx(-0.02e-9, rel=1e-3)
+
+
+def test_area_outside_waveform_fails():
+    t = np.linspace(0.0, 4e-9, 101)
+    with pytest.raises(MeasurementError):
+        pump.areas(t, np.zeros_like(t), 0.0, [0.0], [5e-9])
+
+
+def test_window_mean_known_and_empty():
+    t = np.linspace(0.0, 1e-9, 1001)
+    v = np.where(t < 0.5e-9, 0.1, 0.3)
+    assert pump.window_means(t, v, [0.0], [1e-9])[0] == pytest.approx(0.2, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        pump.window_means(t, v, [0.5e-9], [0.5e-9])
+
+
+# DETECTOR GAIN
+
+def test_detector_gain_known_line():
+    errors = np.linspace(-5e-12, 5e-12, 11)
+    held = 0.02e12 * (errors - 1e-12)
+    slope, zero = pump.detector_gain(errors, held, linear=0.2)
+    assert slope == pytest.approx(0.02e12, rel=1e-6)
+    assert zero == pytest.approx(1e-12, abs=1e-16)
+
+
+def test_detector_gain_swapped_taps_fail():
+    errors = np.linspace(-5e-12, 5e-12, 11)
+    with pytest.raises(MeasurementError):
+        pump.detector_gain(errors, -0.02e12 * errors, linear=0.2)
+
+
+def test_detector_gain_needs_samples_on_slope():
+    errors = np.array([-20e-12, 20e-12])
+    with pytest.raises(MeasurementError):
+        pump.detector_gain(errors, np.array([-0.4, 0.4]), linear=0.1)
+
+
+def saturating(errors, early_limit, late_limit, slope=0.02e12):
+    line = slope * errors
+    return np.where(errors > 0, late_limit * np.tanh(line / late_limit),
+                    early_limit * np.tanh(line / early_limit))
+
+
+def test_linear_range_takes_the_smaller_side_either_way():
+    errors = np.arange(-20, 20.5, 0.5) * 1e-12
+    narrow_late = pump.linear_range(errors, saturating(errors, 0.4, 0.1), 0.02e12, 0.0)
+    narrow_early = pump.linear_range(errors, saturating(errors, 0.1, 0.4), 0.02e12, 0.0)
+    # tanh(x)/x falls to 0.9 at x = 0.56, so the side at 0.1 V ends near 2.8 ps
+    assert narrow_late == pytest.approx(2.5e-12, abs=0.6e-12)
+    assert narrow_early == pytest.approx(narrow_late, abs=1e-15)
+
+
+def test_linear_range_of_a_straight_line_is_the_sweep():
+    errors = np.linspace(-2e-12, 3e-12, 11)
+    assert pump.linear_range(errors, 0.02e12 * errors, 0.02e12, 0.0) == pytest.approx(2e-12)
+
+
+def test_linear_range_needs_both_sides():
+    errors = np.linspace(0.5e-12, 3e-12, 6)
+    with pytest.raises(MeasurementError):
+        pump.linear_range(errors, 0.02e12 * errors, 0.02e12, 0.0)
+
+
+def test_area_gain_sign():
+    errors = np.array([-1e-12, 1e-12])
+    assert pump.area_gain(errors, np.array([-7e-12, 7e-12])) == pytest.approx(7.0)
+    with pytest.raises(MeasurementError):
+        pump.area_gain(errors, np.array([7e-12, -7e-12]))
+
+
+def test_zero_error_wave_interpolates():
+    waves = np.array([[0.0, -2.0], [0.0, 2.0], [0.0, 6.0]])
+    errors = np.array([-1.0, 1.0, 3.0])
+    assert pump.zero_error_wave(errors, waves, 0.0) == pytest.approx([0.0, 0.0])
+    assert pump.zero_error_wave(errors[::-1], waves[::-1], 2.0) == pytest.approx([0.0, 4.0])
+    with pytest.raises(MeasurementError):
+        pump.zero_error_wave(errors, waves, 5.0)
+
+
+# COMPARATOR
+
+def strobe_and_cmp(decision_delay=150e-12, pattern=(1, 0, 1, 0)):
+    t = np.arange(0.0, 17e-9, 1e-12)
+    strobe = np.zeros_like(t)
+    cmp = np.zeros_like(t)
+    level = 0.0
+    for k, bit in enumerate(pattern):
+        start = 1e-9 + 4e-9 * k
+        strobe[(t >= start) & (t < start + 1e-9)] = 0.7
+        cmp[t >= start + decision_delay] = 0.7 * bit
+    return t, strobe, cmp
+
+
+def test_decisions_and_delay_known():
+    t, strobe, cmp = strobe_and_cmp()
+    rises = 1e-9 + 4e-9 * np.arange(4) - 1e-12
+    assert list(pump.decisions(t, cmp, rises, 0.9e-9, 0.35)) == [1, 0, 1, 0]
+    delays = pump.decision_delays(t, strobe, cmp, 0.35, least=4)
+    assert delays == pytest.approx(np.full(4, 150e-12), abs=2e-12)
+
+
+def test_decision_delay_tells_slow_from_fast():
+    t, strobe, cmp = strobe_and_cmp(decision_delay=300e-12)
+    assert pump.decision_delays(t, strobe, cmp, 0.35).max() == pytest.approx(300e-12, abs=2e-12)
+
+
+def test_decision_delay_fails_without_a_decision():
+    t, strobe, cmp = strobe_and_cmp(pattern=(0, 0, 0, 0))
+    with pytest.raises(MeasurementError):
+        pump.decision_delays(t, strobe, cmp, 0.35)
+
+
+def test_offset_sigma_of_one_pair():
+    sigma = pump.offset_sigma({"input": 1.0}, {"input": 64})
+    assert sigma == pytest.approx(np.sqrt(2) * 25e-3 / 8, rel=1e-9)
+
+
+def test_offset_sigma_adds_pairs_in_power():
+    sigma = pump.offset_sigma({"input": 1.0, "latch": 0.5}, {"input": 16, "latch": 4})
+    assert sigma == pytest.approx(np.sqrt(2 * (25e-3 / 4) ** 2 + 2 * (0.5 * 25e-3 / 2) ** 2))
+
+
+def test_offset_sigma_names_must_agree():
+    with pytest.raises(MeasurementError):
+        pump.offset_sigma({"input": 1.0}, {"latch": 8})
+
+
+def test_ktc_of_64_ff():
+    assert pump.ktc(25.0, 64e-15) == pytest.approx(0.2536e-3, rel=1e-3)
+    assert pump.ktc(25.0, 32e-15) == pytest.approx(0.2536e-3 * np.sqrt(2), rel=1e-3)
+    with pytest.raises(MeasurementError):
+        pump.ktc(25.0, 0.0)

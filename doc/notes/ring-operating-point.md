@@ -1,0 +1,15 @@
+# Operating point of the oscillator bench
+
+## What we saw
+
+The vco bench starts every transient from the DC operating point. At tt the point for band 31 at code 32 failed outright (dynamic and true gmin stepping, source stepping and the transient fallback all gave up), while band 0 converged after 1600 Newton iterations. At ff (0 C, 0.735 V) the point for band 16 at mid code failed the same way, and band 0 failed even when started from another band's node voltages.
+
+## Cause
+
+The ring sits at its metastable point, and the self-biased first inverters of qbuf and auxbuf park every buffer output at mid-rail. The eight flip-flop clocks and the sampler's pulse chain are then all latches held half open, with high loop gain, and Newton diverges from a cold start. Runs with the sampler or the flip-flops left out converged, with both in they failed.
+
+## Fix
+
+- Every deck sets gmin to 1 nS. This alone made the failing ff and tt points converge, and 1 nS moves nothing that the bench measures.
+- The bench first finds the operating point at band 16, mid code, and passes its node voltages to every other point as .nodeset lines.
+- A point that still fails is retried without the guess, and then with the ring nodes held at one instant of a cycle while the operating point is found. Each try overwrites the point's deck and log, so the log kept is the one that converged. A point that fails every way fails the bench.
