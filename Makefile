@@ -20,7 +20,7 @@ build/.deps: requirements.txt
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-test: deps cosim rtl-test pytest
+test: deps cosim rtl-test rtl-synth pytest
 
 # MAIN JOB: the settling run at the typical corner
 loop: deps cosim

@@ -50,8 +50,9 @@ def deck(corner, title, frequency, chains, gate, stop, data):
     lines = [corner.preamble(title), ".options klu rshunt=1e10"]
 
     # SUPPLIES, split for the power figure
-    lines += ["Vdd vdd 0 {vdd}", "Vdiv vdiv 0 {vdd}", "Vcnt vcnt 0 {vdd}",
-              "Vext vext 0 {vdd}"]
+    # They ramp up over 100 ps, because a step from zero state stalled the fast corner.
+    ramp = "PWL(0 0 100p %g)" % vdd
+    lines += ["V%s %s 0 %s" % (net[1:], net, ramp) for net in ("vdd", "vdiv", "vcnt", "vext")]
 
     # CLOCK SOURCE AND TAP BUFFER
     lines += ["Vclk src 0 PULSE(0 {vdd} 0 20p 20p %.6e %.6e)" % (period / 2 - 20e-12, period),

@@ -7,14 +7,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import behave, measure, pllbench, rtl, spice
+from howl import measure, pllbench, rtl, spice
 from howl.measure import MeasurementError
 
 RATIO = 20
 PERIOD = 1 / pllbench.FREF
 CYCLES = 10
 START = 25e-12        # tap0 crossing after the first reference edge
-PROBE = 7.5e-9        # free run that shows where the ring and the divider stand
+PROBE = 6.5e-9        # free run that shows where the ring and the divider stand
+PROBES = 3
 TRIM = 8
 KF, KP = 16, 8
 INTEGRAL_STEP = 60e3
@@ -47,10 +48,16 @@ def pll_deck(corner, title, band, preset, ki, vi, first, stop, vectors):
               % ((first or stop) + 1e-9, (first or stop) + 1.02e-9),
               "Rrst rst_src rst_n 1k"]
     lines += pllbench.logic(ki, KF, KP, preset, vdd)
-    lines += [".ic v(xpll.p0)=0 v(xpll.n0)={vdd} v(xpll.vi)=%.6g" % vi,
+    lines += [".ic v(xpll.vi)=%.6g" % vi,
               ".tran 1p %.6g" % stop, ".control", "run",
               spice.wrdata(title + ".txt", vectors), ".endc", ".end", ""]
-    return corner.preamble("pll %s at %s" % (title, corner.name)) + "\n".join(lines)
+    return "\n".join(lines)
+
+
+def run_pll(corner, folder, name, *arguments):
+    log = pllbench.run_started(corner, folder, name, pll_deck(corner, name, *arguments),
+                               path="xpll.")
+    rtl.check_cosim_log(log, name)
 
 
 def main():
@@ -61,32 +68,36 @@ def main():
     vdd = corner.vdd
     target = RATIO * pllbench.FREF
 
-    # BAND AND CODE FOR 5.0 GHZ
+    # BAND AND CODE FOR 5.0 GHZ, FIRST FROM THE OSCILLATOR ALONE
     dac_slope, dac_offset, vref = pllbench.dac_transfer(corner, folder)
     vi_of = lambda code: dac_offset + dac_slope * code
     band, _ = pllbench.search_band(corner, folder, vref, vi_of(256), target, RATIO)
-    points = [(vref, vi_of(256)), (vref - 0.05, vi_of(256)), (vref + 0.05, vi_of(256)),
-              (vref, vi_of(156)), (vref, vi_of(356))]
-    runs = [pllbench.run_oscillator(corner, folder, "fit%d" % i, band, vp, vi, ratio=RATIO,
-                                    stop=3.5e-9, divider=False)
-            for i, (vp, vi) in enumerate(points)]
-    fit = behave.fit_ring([p[0] for p in points], [p[1] for p in points],
-                          [r.frequency for r in runs], vref, vi_of(256))
-    vi_target = pllbench.solve_vi(fit, vref, target, vi_of(pllbench.CLAMP_LOW),
-                                  vi_of(pllbench.CLAMP_HIGH))
-    preset = int(round((vi_target - dac_offset) / dac_slope * 128))
-    ki = int(np.clip(round(128 * INTEGRAL_STEP / (fit.ki * dac_slope)), 1, 255))
+    low, high = [pllbench.run_oscillator(corner, folder, "code%d" % code, band, vref,
+                                         vi_of(code), ratio=RATIO, stop=3e-9, settle=1.2e-9,
+                                         divider=False).frequency for code in (156, 356)]
+    per_code = (high - low) / 200
+    if not per_code > 0:
+        raise MeasurementError("frequency does not rise with the DAC code")
+    code = 156 + (target - low) / per_code
+    ki = int(np.clip(round(128 * INTEGRAL_STEP / per_code), 1, 255))
 
-    # FREE RUN: WHERE THE RING AND THE DIVIDER STAND
+    # THEN ON THE WHOLE PLL, WHICH ALSO SHOWS WHERE THE RING AND THE DIVIDER STAND
     probe = ["v(xpll.tap0)", "v(fdiv)"]
-    log = spice.run(pll_deck(corner, "probe", band, preset, ki, vi_target, None, PROBE, probe),
-                    "probe", folder)
-    rtl.check_cosim_log(log, "probe")
-    table = spice.read_table(folder / "probe.txt", ["time"] + probe)
-    t = table["time"]
-    tap = table["v(xpll.tap0)"]
-    later = t > 2e-9
-    mid = 0.5 * (np.min(tap[later]) + np.max(tap[later]))
+    for attempt in range(PROBES):
+        preset = int(round(code * 128))
+        name = "probe%d" % attempt
+        run_pll(corner, folder, name, band, preset, ki, vi_of(code), None, PROBE, probe)
+        table = spice.read_table(folder / (name + ".txt"), ["time"] + probe)
+        t = table["time"]
+        tap = table["v(xpll.tap0)"]
+        later = t > 2e-9
+        mid = 0.5 * (np.min(tap[later]) + np.max(tap[later]))
+        frequency = measure.frequency(t[later], tap[later], mid, least=5)
+        if abs(frequency - target) < 0.5 * per_code:
+            break
+        code += (target - frequency) / per_code
+    else:
+        raise MeasurementError("the pll runs at %.5g GHz after %d probes" % (frequency / 1e9, PROBES))
     taps = measure.crossings(t, tap, mid, "rise")
     divided = measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise")
     divided = divided[divided > 3e-9]
@@ -96,14 +107,13 @@ def main():
     first = nearest - START
     if first < 3e-9:
         raise MeasurementError("the first reference edge would fall at %.3g s" % first)
+    vi_target = vi_of(code)
 
     # TEN CYCLES FROM THAT STATE
     vectors = ["v(refclk)", "v(xpll.tap0)", "v(xpll.holdp)", "v(xpll.holdn)", "v(xpll.vp)",
                "v(xpll.vi)", "v(xpll.vref)", "v(xpll.pump)", "v(fdiv)", "i(vdd)"]
     stop = first + CYCLES * PERIOD + 0.2e-9
-    log = spice.run(pll_deck(corner, "cycles", band, preset, ki, vi_target, first, stop, vectors),
-                    "cycles", folder)
-    rtl.check_cosim_log(log, "cycles")
+    run_pll(corner, folder, "cycles", band, preset, ki, vi_target, first, stop, vectors)
     table = spice.read_table(folder / "cycles.txt", ["time"] + vectors)
     t = table["time"]
     edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")

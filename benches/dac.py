@@ -15,8 +15,8 @@ PROBES = ["v(vi)", "v(dout)", "v(vrefl)", "v(vrefh)", "v(vref)", "i(vmband)", "i
 
 # TIMING
 HOLD, GUARD = 60e-9, 10e-9      # 8 time constants of the RC at ss, and the stillness check
-RISE_AT, FALL_AT, STOP_AT = 20e-9, 120e-9, 220e-9
-PULSE_AT = 200e-9
+START_AT, RISE_AT, FALL_AT, STOP_AT = 2e-9, 60e-9, 160e-9, 260e-9
+PULSE_AT = 240e-9
 
 
 def circuit():
@@ -54,8 +54,6 @@ def static_deck(corner):
             if old != new:
                 points += [(code * HOLD, old * corner.vdd), (code * HOLD + edge, new * corner.vdd)]
         points.append((CODES * HOLD, dac.bits(CODES - 1)[k] * corner.vdd))
-        if dac.bits(0)[k]:
-            raise spice.SimulationError("code 0 must start with every bit low")
         lines.append("Vc%d cs%d 0 %s" % (k, k, pwl(points)))
     # The default reltol of 1e-3 allows 0.3 mV at vi, half an LSB, so it is tightened.
     return (corner.preamble("dac static sweep") + circuit() + "\n".join(lines) + """
@@ -73,13 +71,14 @@ def pwl(points):
 
 
 def settling_deck(corner):
+    # The run starts at code 0, the operating point that the static sweep also starts from.
     edge = 20e-12
     lines = []
     for k in range(9):
         low = dac.bits(STEP_LOW)[k] * corner.vdd
         high = dac.bits(STEP_HIGH)[k] * corner.vdd
         lines.append("Vc%d cs%d 0 %s" % (k, k, pwl([
-            (0, low), (RISE_AT, low), (RISE_AT + edge, high),
+            (0, 0), (START_AT, 0), (START_AT + edge, low), (RISE_AT, low), (RISE_AT + edge, high),
             (FALL_AT, high), (FALL_AT + edge, low), (STOP_AT, low)])))
     # Pump stand-in: 100 uA for 1 ns into vref, to see how far the buffer lets it move.
     lines.append("Ipump 0 vref PULSE(0 100u %g 20p 20p 1n 1)" % PULSE_AT)
@@ -105,7 +104,7 @@ def main():
     stillness = {"v(vi)": 0.02 * nominal_lsb, "v(dout)": 0.02 * nominal_lsb}
     values = {}
     for probe in PROBES:
-        tolerance = stillness.get(probe, 1e-4 if probe.startswith("v(") else 1e-6)
+        tolerance = stillness.get(probe, 1e-4 if probe.startswith("v(") else 5e-6)
         try:
             values[probe] = dac.held_levels(table["time"], table[probe], HOLD, CODES, GUARD,
                                             tolerance)

@@ -14,13 +14,14 @@ from howl.measure import MeasurementError
 RATIO = 20
 FREF = pllbench.FREF
 PERIOD = 1 / FREF
-START = 60e-12        # ring late at the first sample, against the reference edge
-RELEASE = 6           # reference cycles with the ring held, while vi settles on the preset
-CYCLES = 110          # reference cycles after the release
+START = 40e-12        # ring late at the first sample, against the reference edge
+RELEASE = 2           # reference cycles in reset, with the ring held, before the release
+CYCLES = 80           # reference cycles after the release
 LAST = 40             # cycles over which lock is judged
 VP_STEP = 0.05
 CODE_STEP = 100
-TRIM = 8
+G_TARGET = 0.25
+G_PER_HZ_PER_V = 5.54e-3 / 1e6   # G at trim code 8 for 1 MHz/V, from the pump bench at tt
 KF, KP = 16, 8
 INTEGRAL_STEP = 60e3  # Hz a reference cycle from one bang-bang decision
 LINEAR = 0.15         # V of held difference taken as the sampler's linear range
@@ -44,7 +45,8 @@ def main():
     points = [(vref, vi_mid), (vref - VP_STEP, vi_mid), (vref + VP_STEP, vi_mid),
               (vref, vi_of(256 - CODE_STEP)), (vref, vi_of(256 + CODE_STEP))]
     runs = [pllbench.run_oscillator(corner, folder, "fit%d" % i, band, vp, vi, ratio=RATIO,
-                                    stop=7e-9 if i == 0 else 3.5e-9, divider=(i == 0))
+                                    stop=7e-9 if i == 0 else 3e-9, settle=1.2e-9,
+                                    divider=(i == 0))
             for i, (vp, vi) in enumerate(points)]
     fit = behave.fit_ring([p[0] for p in points], [p[1] for p in points],
                           [r.frequency for r in runs], vref, vi_mid)
@@ -56,6 +58,7 @@ def main():
     code = (vi_target - dac_offset) / dac_slope
     preset = int(round(code * 128))
     ki = int(np.clip(round(128 * INTEGRAL_STEP / (fit.ki * dac_slope)), 1, 255))
+    trim = pllbench.trim_for(G_TARGET, G_PER_HZ_PER_V * fit.kp)
 
     # PHASE AT THE FIRST COUNTED SAMPLE
     # The ring's total phase is fnom*t + theta; tap0 rises at whole cycles, fdiv at whole
@@ -100,7 +103,7 @@ def main():
         "Vrst rstsrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (release - 2e-9, release - 2e-9 + 20e-12),
         "Rrst rstsrc rst_n 1k",
     ]
-    lines += pllbench.static_inputs("ptrim", TRIM, 4, vdd)
+    lines += pllbench.static_inputs("ptrim", trim, 4, vdd)
     lines += pllbench.static_net("pen", 1, vdd)
     lines += pllbench.static_net("wide", 1, vdd)
     lines += pllbench.logic(ki, KF, KP, preset, vdd)
@@ -110,8 +113,7 @@ def main():
               spice.wrdata("loop.txt", ["v(refclk)", "v(tap0)", "v(holdp)", "v(holdn)", "v(vp)",
                                         "v(vi)", "v(theta)", "v(fdiv)", "v(up)", "v(dn)"]),
               ".endc", ".end", ""]
-    deck = corner.preamble("settling run at %s" % corner.name) + "\n".join(lines)
-    log = spice.run(deck, "loop", folder)
+    log = pllbench.run_started(corner, folder, "loop", "\n".join(lines), ring=False)
     rtl.check_cosim_log(log, "loop")
 
     # PHASE ERROR OF EVERY CYCLE
@@ -138,6 +140,7 @@ def main():
     spice.figure("band", band)
     spice.figure("preset_code", preset / 128)
     spice.figure("ki", ki)
+    spice.figure("ptrim", trim)
     spice.figure("fit_kvco_p_mhz_per_v", fit.kp / 1e6)
     spice.figure("fit_kvco_i_mhz_per_v", fit.ki / 1e6)
     spice.figure("run_minutes", clock.minutes())

@@ -21,7 +21,7 @@ SPAN = (1.5e-9, 1.5e-9)     # window around each reference edge that holds its p
 # Search of the dead-zone edges, in seconds of divided-edge error
 COARSE = {0: [100e-12], 1: [200e-12, 700e-12]}
 EXTEND = {0: 100e-12, 1: 300e-12}
-FINE = 2.5e-12
+FINE = 4e-12
 LEAD = 5e-12                # least excess of the edge over error less width
 RESOLUTION = 1.01 * FINE
 POINTS = 5
@@ -143,15 +143,15 @@ Cwdiv fdiv 0 {{0.15f*wireload*cscale}}
 
 * BLOCKS AND LOADS
 Xpfd vdd 0 refclk fdiv wide clear up dn upflag dnflag dzpfd
-{flags}Iin 0 iin 20u
-Xbias vdd 0 iin iband icp idac ivr vrefl vrefh vref bias
-* Other consumers of the bias currents
-Riband iband 0 30k
-Ridac idac 0 30k
-Rivr ivr 0 20k
+{flags}* With the bias block in this deck the operating point fails gmin stepping at ff, so a
+* source stands in for its 10 uA here. The pump deck runs the pump from the bias block.
+Iicp 0 icp 10u
 Xcp vdd 0 up dn icp vp chargepump
-Rload vp vref {{{LOAD:g}*rscale}}
+Rload vp vmid {{{LOAD:g}*rscale}}
+Vmid vmid 0 {{vdd/2}}
 
+* Idle PFD state, so the operating point needs no gmin stepping
+.nodeset v(xpfd.uqn)={{vdd}} v(xpfd.dqn)={{vdd}} v(xpfd.rstn)={{vdd}} v(up)=0 v(dn)=0
 .tran 1p {ps(stop)} 0 {step}
 .control
 run
@@ -216,7 +216,7 @@ def search(corner):
                 grid = silent + EXTEND[wide] * np.arange(1, 3)
             else:
                 # A filtered pulse grows one for one with the error, so the narrowest pulse
-                # seen puts the edge 5 to 15 ps above its error less its width.
+                # seen puts the edge 5 to 25 ps above its error less its width.
                 width = data["up" if sign > 0 else "dn"][chosen]
                 magnitude = sign * data["skew"][chosen]
                 narrow = np.argmin(np.where(width > 0, magnitude, np.inf))

@@ -27,7 +27,7 @@ NOMINAL_CODE = 8
 COARSE = np.array([-30, -15, -6, -2, 0, 2, 5, 10]) * 1e-12
 FINE = np.array([-1, 1, -0.5, 0.5]) * 1e-12
 SPREAD = np.array([-1, 1]) * 1e-12
-LINEAR = 0.06                         # held differential (V) taken as the detector's slope
+LINEAR = 0.08                         # held differential (V) taken as the detector's slope
 RECENTRE = 30e-12
 ZERO_GUESS = {"auxbuf": -17.4e-12, "inverter": -13.3e-12}   # tap buffer and switch driver delay at tt
 
@@ -89,7 +89,7 @@ def chain_deck(corner, netlist_text, source_offsets, name, rscale=None, code=NOM
 
     lines = [head(corner, name)]
     if rscale is not None:
-        lines.append(".param rscale=%g" % rscale)
+        lines.append(".param rscale=%g" % (rscale * corner.rscale))
     lines += [
         "Vdd vdd 0 %g" % vdd,
         "Vref rc 0 pulse(0 %g %g %g %g %g %g)" % (vdd, FIRST_EDGE - EDGE / 2, EDGE, EDGE,
@@ -305,12 +305,7 @@ def comparator_offset(corner, netlist_text, common, device, name):
 # HOLD CAPACITANCE
 
 def ac_deck(corner, netlist_text, node, refclk_level, common, name):
-    """Capacitance at a sampler node from a 10 MHz AC current, with the taps parked at the rails.
-
-    In hold the 0 degree tap is parked high, because the operating point fails to converge with
-    it low. Its switch leakage then lifts holdp above the common level and turns the pMOS pair
-    off, so the measured hold capacitance is a little low and kT/C a little high.
-    """
+    """Capacitance at a sampler node from a 10 MHz AC current, with the taps parked at the rails."""
     vdd = corner.vdd
     lines = [head(corner, name)]
     lines += [
@@ -409,7 +404,7 @@ def main():
     pump_start = float(np.mean(fine["starts"] - fine["references"]))
     strobe_time = float(np.mean(fine["strobes"] - fine["references"]))
 
-    # Resistor spread of the pump, filter and bias
+    # Resistor spread of the pump, filter and bias, relative to the corner's own scale
     base = fine["errors"][:2], fine["area"][:2]
     base_slope = detector.area_gain(*base)
     spread = {}
@@ -451,8 +446,9 @@ def main():
                               % sensitivity["input"])
     sigma = detector.offset_sigma(sensitivity, fins)
 
-    # Hold and input capacitance
-    hold = capacitance(corner, netlist_text, "holdp", True, common, "hold")
+    # Tap load, tracking, which holds the hold capacitor. It also serves for kT/C, because the
+    # operating point in hold failed to converge at ss; the switch's tap side makes it a few
+    # percent high.
     tap_load = capacitance(corner, netlist_text, "inp", False, common, "tapload")
 
     figure("kpd_v_per_rad", kpd_rad)
@@ -478,8 +474,7 @@ def main():
     figure("cmp_offset_sigma_mv", sigma * 1e3)
     figure("cmp_sign_ok", sign_ok)
     figure("chain_sign_ok", int(chain_sign_ok))
-    figure("ktc_mv", detector.ktc(corner.temp, hold) * 1e3)
-    figure("hold_ff", hold * 1e15)
+    figure("ktc_mv", detector.ktc(corner.temp, tap_load) * 1e3)
     figure("tap_load_ff", tap_load * 1e15)
     figure("run_minutes", clock.minutes())
 

@@ -11,13 +11,14 @@ from howl import measure, spice, vco
 from howl.spice import SimulationError
 
 LOW_CODE, HIGH_CODE, MID_CODE = 32, 479, 256
-CODE_STEP = 32                 # codes either side of mid for the integral gain
-VP_STEP = 0.025                # volts either side of vref for the proportional gain
+VP_STEP = 0.1                  # volts either side of vref for the proportional gain
 TARGETS = (4.0e9, 4.5e9, 5.0e9)
 BANDS = list(range(32))
-SETTLE = 1.1e-9                # from the operating point to the first counted edge
-STOP = 2.0e-9
-LONG_STOP = 3.2e-9
+SETTLE = 0.7e-9                # from the operating point to the first counted edge
+STOP = 1.6e-9
+LONG_STOP = 2.6e-9
+STEP = 4e-12                   # 50 steps a cycle at 5 GHz
+RING_MEAN = 0.27               # mean level of a running ring node, in vdd
 SAMPLER_LOAD = "70f"           # dummy taps carry the sampler's input in track
 
 QUAD_TAPS = [("p0", "ck0"), ("p1", "cq1"), ("p2", "ck90"), ("p3", "cq3"),
@@ -30,23 +31,26 @@ def bits(value, count):
     return [(value >> i) & 1 for i in range(count)]
 
 
-def deck(corner, name, band, code, vp, stop, vectors, temp=None, vdd=None, start=None):
+def deck(corner, name, band, code, vp, stop, vectors, temp=None, vdd=None, start=None, klu=True):
     """One operating point of the oscillator with its buffers, loads, DAC and bias.
 
     With no vectors the deck stops at the operating point and prints every node. start is a
-    file of .nodeset lines, or "ring" to hold the ring nodes at one instant of a cycle while
-    the operating point is found.
+    file of .nodeset lines.
     """
     # A gmin of 1 nS lets the operating point converge at ff and 0 C; it moves no figure.
-    lines = [corner.preamble("* vco %s" % name), ".options gmin=1e-9"]
-    if start == "ring":
-        lines.append(".ic v(p0)=0.4 v(n0)=0 v(p1)=0 v(n1)=0.4 v(p2)=0.4 v(n2)=0 v(p3)=0.2 v(n3)=0.2")
-    elif start:
+    lines = [corner.preamble("* vco %s" % name), ".options gmin=1e-9" + (" klu" if klu else "")]
+    if start:
         lines.append(".include %s" % start)
     if vdd is not None:
         lines.append(".param vdd=%g" % vdd)
     if temp is not None:
         lines.append(".temp %g" % temp)
+
+    # The ring nodes are held at the running ring's mean level while the operating point is
+    # found. Every AC-coupled varactor gate and buffer input then starts at its running
+    # bias, where from the metastable point it took several ns to recover.
+    level = RING_MEAN * (corner.vdd if vdd is None else vdd)
+    lines.append(".ic " + " ".join("v(%s)=%.4g" % (node, level) for node, _ in QUAD_TAPS))
 
     # SUPPLIES AND BIAS
     lines += ["vddr vddr 0 {vdd}", "vddb vddb 0 {vdd}", "vddf vddf 0 {vdd}", "vdda vdda 0 {vdd}",
@@ -83,7 +87,7 @@ def deck(corner, name, band, code, vp, stop, vectors, temp=None, vdd=None, start
               for _, out in AUX_TAPS if out not in ("tap0", "tap180")]
 
     if vectors:
-        lines += [".control", "tran 1p %g 0 3p" % stop, spice.wrdata(name + ".dat", vectors)]
+        lines += [".control", "tran 1p %g 0 %g" % (stop, STEP), spice.wrdata(name + ".dat", vectors)]
     else:
         lines += [".control", "op", "print all"]
     lines += [".endc", ".end", ""]
@@ -97,7 +101,8 @@ def write_guess(log_text, path):
     mid-rail, and from a cold start the operating point can fail outright at some bands.
     """
     found = re.findall(r"(?m)^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)\s*$", log_text)
-    nodes = ["v(%s)=%s" % pair for pair in found]
+    held = set(node for node, _ in QUAD_TAPS)
+    nodes = ["v(%s)=%s" % pair for pair in found if pair[0] not in held]
     if len(nodes) < 100 or not any(n.startswith("v(tail)=") for n in nodes):
         raise SimulationError("operating point printed %d nodes, no tail" % len(nodes))
     lines = [".nodeset " + " ".join(nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
@@ -108,10 +113,12 @@ BASIC = ["v(p0)", "v(n0)", "v(vi)", "v(vp)"]
 
 
 def simulate(folder, name, texts):
-    """Runs the first of several decks for one point whose operating point converges.
+    """Runs the first of several decks for one point that completes.
 
     The operating point of this deck is fragile: every flip-flop clock and the sampler's
     pulse chain sit at mid-rail, and a start that converges at one band can fail at the next.
+    KLU once stopped a transient at ff with a time step too small, so the later decks use
+    the default solver.
     """
     failures = []
     for text in texts:
@@ -130,7 +137,7 @@ def simulate_many(folder, points):
 
 
 def frequency_of(folder, name):
-    table = spice.read_table(Path(folder) / (name + ".dat"), ["v(p0)", "v(n0)", "v(vi)"])
+    table = spice.read_table(Path(folder) / (name + ".dat"), ["v(p0)", "v(n0)", "v(vi)", "v(vp)"])
     t = table["time"]
     f = vco.settled_frequency(t, table["v(p0)"] - table["v(n0)"], SETTLE, least=3)
     later = t >= SETTLE
@@ -157,22 +164,22 @@ def main():
 
     # STARTING GUESS FOR EVERY OPERATING POINT
     guess = folder / "guess.inc"
-    starts = [guess, None, "ring"]
+    starts = [(guess, True), (guess, False), (None, False)]
     try:
-        log = simulate(folder, "guess", [deck(corner, "guess", 16, MID_CODE, vref, 0, [], start=way)
-                                         for way in (None, "ring")])
+        log = simulate(folder, "guess", [deck(corner, "guess", 16, MID_CODE, vref, 0, [], klu=klu)
+                                         for klu in (True, False)])
         write_guess(log, guess)
     except SimulationError:
-        starts = [None, "ring"]
+        starts = [(None, True), (None, False)]
 
     def point(name, band, code, vp, stop=STOP, vectors=BASIC, **options):
-        return name, [deck(corner, name, band, code, vp, stop, vectors, start=way, **options)
-                      for way in starts]
+        return name, [deck(corner, name, band, code, vp, stop, vectors, start=way, klu=klu, **options)
+                      for way, klu in starts]
 
     # RANGE OVER EVERY BAND AT BOTH CLAMP CODES
     jobs = [point("b%02d_c%d" % (band, code), band, code, vref)
             for band in BANDS for code in (LOW_CODE, HIGH_CODE)]
-    jobs.append(point("fmax", BANDS[-1], 511, corner.vdd))
+    jobs.append(point("fmax", BANDS[-1], 511, vref + 0.2))
     jobs.append(("cin", [cin_deck(corner)]))
     logs = simulate_many(folder, jobs)
     cin = spice.measures(logs[-1], ["cq", "ca"])
@@ -186,22 +193,24 @@ def main():
     middle = (low + high) / 2
 
     # GAINS AT THE BANDS NEAREST 4.0, 4.5 AND 5.0 GHZ
+    # The integral gain is the mean slope between the clamp codes, taken from the range runs.
     chosen = [vco.nearest(middle, target) for target in TARGETS]
     jobs = []
     for band in sorted(set(BANDS[i] for i in chosen)):
-        for tag, code, vp in (("pl", MID_CODE, vref - VP_STEP), ("ph", MID_CODE, vref + VP_STEP),
-                              ("il", MID_CODE - CODE_STEP, vref), ("ih", MID_CODE + CODE_STEP, vref)):
-            jobs.append(point("k%02d_%s" % (band, tag), band, code, vp))
+        for tag, vp in (("pl", vref - VP_STEP), ("ph", vref + VP_STEP)):
+            jobs.append(point("k%02d_%s" % (band, tag), band, MID_CODE, vp))
     simulate_many(folder, jobs)
     gains, codes = {}, {}
     for index, target in zip(chosen, TARGETS):
         band = BANDS[index]
-        runs = {tag: frequency_of(folder, "k%02d_%s" % (band, tag)) for tag in ("pl", "ph", "il", "ih")}
+        runs = {tag: frequency_of(folder, "k%02d_%s" % (band, tag)) for tag in ("pl", "ph")}
+        ends = [frequency_of(folder, "b%02d_c%d" % (band, code)) for code in (LOW_CODE, HIGH_CODE)]
         kp = vco.gain(runs["pl"][2], runs["pl"][0], runs["ph"][2], runs["ph"][0])
-        ki = vco.gain(runs["il"][1], runs["il"][0], runs["ih"][1], runs["ih"][0])
+        ki = vco.gain(ends[0][1], ends[0][0], ends[1][1], ends[1][0])
         gains[target] = (kp, ki)
-        codes[target] = vco.code_for([LOW_CODE, MID_CODE - CODE_STEP, MID_CODE + CODE_STEP, HIGH_CODE],
-                                     [low[index], runs["il"][0], runs["ih"][0], high[index]], target)
+        middle_f = (runs["pl"][0] + runs["ph"][0]) / 2
+        codes[target] = vco.code_for([LOW_CODE, MID_CODE, HIGH_CODE],
+                                     [low[index], middle_f, high[index]], target)
 
     # DUTY, POWER AND DRIFT AT THE 5.0 GHZ POINT
     index5 = chosen[2]

@@ -19,7 +19,7 @@ First review
      - Counting the divided clock over 64 reference cycles resolves only 1.56%, so at ss the chosen band can sit 2.9% from 5.0 GHz while the DAC reaches 1.76%. The integrator clamps, the search repeats with the same counts, and no error is raised.
      - serious
      - A gated ripple counter on the divide-by-2 output (0.2% a count), the nearer of the last two bands kept, one band toward a clamp and back to acquisition, and a failure code when an end band clamps outward.
-     - counter bench rows ``counter_exact`` and ``counter_hold`` (known frequency counted exactly, count held after the gate closes). The logic bench case with a band 2.9% off and the model's lock time with the target at a band edge are not built yet.
+     - counter bench rows ``band_count`` and ``band_hold`` (known frequency counted exactly, count held after the gate closes). The logic bench case with a band 2.9% off and the model's lock time with the target at a band edge are not built yet.
    * - DR2
      - A DAC spanning 0 to vdd against a buffer that follows 0.15 to 0.50 V leaves codes 0 to 115 and 385 to 511 dead at 0.665 V, and the range figures would be read at vi values the loop cannot make.
      - serious
@@ -29,7 +29,7 @@ First review
      - At ff and 4.0 GHz, D of 140 ps less a 30 ps reset pulse leaves a silent window of 110 ps each side, narrower than half the 250 ps ring period, so for some divider delays no lock point lies inside and the PFD fires every cycle.
      - serious
      - The effective window, D less the reset pulse, measured as the largest error that gives no filtered pulse, budgeted at Da + 150 ps or more.
-     - pfd bench figures ``da_eff_ps`` and ``d_eff_ps`` and row ``pfd_window_margin`` at every corner.
+     - pfd bench figures ``da_eff_ps`` and ``d_eff_ps`` (reset pulse included) and row ``pfd_window_margin`` at every corner.
    * - DR4
      - At ss and N = 16 the lock points lie at -235 and +15 ps with a window of 210 ps. The sampler pulls toward -235 ps while the charge pump pushes back, and the integrator holds the standoff.
      - serious
@@ -39,7 +39,7 @@ First review
      - A filtered up pulse from ref + 140 to ref + 300 ps is never sampled by a reference-clocked flop, so the integrator sees one sign and lock is declared while the PFD fires.
      - serious
      - Sticky up and dn flags set by each filtered pulse, two synchronising flops in the logic, cleared after reading. The charge pump keeps the raw pulses.
-     - pfd bench row ``pfd_flag_min`` (the narrowest filtered pulse sets its flag). The logic bench case with pulses between clock edges is not built yet.
+     - pfd bench row ``pfd_flag_min`` (the narrowest filtered pulse sets its flag, at every corner). The logic bench case with pulses between clock edges is not built yet.
    * - DR6
      - A realistic charge pump moves f by 3 to 5%, far below the third of the excess error a cycle that the dead-zone loop needs, so it limit-cycles by 0.5 to 2 ns.
      - moderate
@@ -49,12 +49,12 @@ First review
      - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
      - serious
      - The first inverter of qbuf and auxbuf AC-coupled and self-biased at its own trip point.
-     - vco bench rows ``qbuf_duty_low`` and ``qbuf_duty_high`` at the band that gives 5.0 GHz. The quad bench with mismatch is not built yet.
+     - vco bench rows ``vco_duty_low`` and ``vco_duty_high`` at the band and code that give 5.0 GHz, judged at tt. The quad bench with mismatch is not built yet.
    * - DR8
      - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
      - serious
      - G = 0.25 nominal, 0.17 to 0.33 after trim, from H(z) = G/(z - 1 + G). The pump tail comes from V/R on a copy of R, so Gm R holds.
-     - pump bench rows ``pump_g_r08`` and ``pump_g_r12`` at tt. Bandwidth over ratios and corners needs the model, not built yet.
+     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt, and ``pump_gain`` at every corner. Bandwidth over ratios and corners needs the model, not built yet.
    * - DR9
      - A noiseless run sees 2.4 times the comparator gain of a 1.5 ps rms run, so the integral zero moves up and peaking reaches 2 to 3.5 dB.
      - serious

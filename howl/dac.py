@@ -1,6 +1,5 @@
 """Static and settling measurements of the integral path's DAC and buffer."""
 
-import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -101,19 +100,3 @@ def slowest_settle(t, v, edges, targets, tolerance):
     ends = list(edges[1:]) + [float(np.asarray(t)[-1])]
     return max(settle_time(t, v, start, stop, target, tolerance)
                for start, stop, target in zip(edges, ends, targets))
-
-
-def printed(log_text, names, count):
-    """Values printed by a batch of op runs, in order; every name must appear count times."""
-    found = {}
-    for name in names:
-        pattern = r"^\s*%s\s*=\s*(\S+)\s*$" % re.escape(name)
-        text = re.findall(pattern, log_text, re.MULTILINE | re.IGNORECASE)
-        try:
-            values = np.array([float(x) for x in text])
-        except ValueError as exc:
-            raise DacError("%s: unreadable value (%s)" % (name, exc))
-        if values.size != count:
-            raise DacError("%s printed %d times, %d expected" % (name, values.size, count))
-        found[name] = values
-    return found

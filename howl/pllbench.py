@@ -11,6 +11,7 @@ from howl.measure import MeasurementError
 FREF = 250e6
 CLAMP_LOW = 32
 CLAMP_HIGH = 479
+TAP_LOAD = "70f"      # sampler input in track, from the pump bench at tt
 
 
 def bits(value, width):
@@ -24,6 +25,13 @@ def static_inputs(prefix, value, width, vdd):
         lines.append("V%s%d %s%d_src 0 %g" % (prefix, i, prefix, i, vdd * bit))
         lines.append("R%s%d %s%d_src %s%d 1k" % (prefix, i, prefix, i, prefix, i))
     return lines
+
+
+def trim_for(target, gain_at_code8):
+    """ptrim code whose pump tail, (16 + code)/24 of code 8's, brings G nearest the target."""
+    if not gain_at_code8 > 0:
+        raise MeasurementError("no positive loop gain to trim")
+    return int(np.clip(round(24 * target / gain_at_code8 - 16), 0, 15))
 
 
 def static_net(net, bit, vdd):
@@ -42,7 +50,7 @@ def logic(ki, kf, kp, preset, vdd):
     return lines
 
 
-def oscillator(band, ratio, vdd, vp=None, vi=None):
+def oscillator(band, ratio, vdd, vp=None, vi=None, divider=True):
     """Ring, bandbank, bias, every buffer with its real load, sampler and divider chain.
 
     vp and vi are held by sources when given; otherwise they stay free nets for the caller.
@@ -68,20 +76,23 @@ def oscillator(band, ratio, vdd, vp=None, vi=None):
     lines += [
         "Vrefclk refclk 0 0",
         "xsamp vdd 0 refclk tap0 tap180 holdp holdn pump strobe sampler",
-        # dummy samplers keep the load of every auxiliary buffer alike
-        "xsd1 vdd 0 refclk ta1 ta5 hd1 hd5 pd1 sd1 sampler",
-        "xsd2 vdd 0 refclk ta3 ta7 hd3 hd7 pd3 sd3 sampler",
-        "xsd3 vdd 0 refclk ta6 tapdummy hd6 hdd pd6 sd6 sampler",
-        "Cdummy tapdummy 0 {0.15f*wireload*cscale}",
+        # The unused auxiliary buffers carry the sampler's tap load as a capacitor, which
+        # the pump bench measured; dummy samplers would triple the run time.
+        "Cta1 ta1 0 {%s*cscale}" % TAP_LOAD,
+        "Cta3 ta3 0 {%s*cscale}" % TAP_LOAD,
+        "Cta5 ta5 0 {%s*cscale}" % TAP_LOAD,
+        "Cta6 ta6 0 {%s*cscale}" % TAP_LOAD,
+        "Cta7 ta7 0 {%s*cscale}" % TAP_LOAD,
         "xdiv2 vdd 0 tapdiv half tspcdiv2",
-        "xd1 vdd 0 half mod1 sel0 div1 fdiv div23",
-        "xd2 vdd 0 div1 mod2 sel1 div2 mod1 div23",
-        "xd3 vdd 0 div2 vdd sel2 div3 mod2 div23",
-        "xfd 0 vdd fdiv 0 fdq DFFHQNx1_ASAP7_75t_L",
-        "xcount vdd 0 half 0 vdd %s bandcounter" % " ".join("q%d" % i for i in range(10)),
-        # a ring at its symmetric operating point may not start: kick one node
-        ".ic v(p0)=0 v(n0)={vdd}",
     ]
+    if divider:
+        lines += ["xd1 vdd 0 half mod1 sel0 div1 fdiv div23",
+                  "xd2 vdd 0 div1 mod2 sel1 div2 mod1 div23",
+                  "xd3 vdd 0 div2 vdd sel2 div3 mod2 div23",
+                  "xfd 0 vdd fdiv 0 fdq DFFHQNx1_ASAP7_75t_L"]
+    else:
+        # the 2/3 chain's first input, in place of the chain
+        lines += ["Chalf half 0 {1f*cscale}", "Vfdiv fdiv 0 0"]
     if vp is not None:
         lines.append("Vvp vp 0 %.6g" % vp)
     if vi is not None:
@@ -100,19 +111,46 @@ class Oscillation:
     supply_current: float
 
 
+# The self-biased buffers park every flop clock and the sampler's pulse chain at mid-rail,
+# where Newton often fails from a cold start. A gmin of 1 nS, a 1 Gohm shunt on the
+# sampler's ring-clocked register, the register started as a low reference leaves it, and
+# the ring held at one instant of its cycle while the operating point is found make it
+# converge; the start without the ring held is kept as a fallback.
+RING_INSTANT = {"p0": 0.4, "n0": 0, "p1": 0, "n1": 0.4, "p2": 0.4, "n2": 0, "p3": 0.2, "n3": 0.2}
+
+
+def starts(vdd, path="", ring=True):
+    """Operating-point settings to try in turn; path names the instance holding the ring."""
+    common = ".options gmin=1e-9 rshunt=1e9\n.nodeset %s\n" % " ".join(
+        "v(%sxsamp.q%d)=0 v(%sxsamp.m%d)=%g" % (path, k, path, k, vdd) for k in range(1, 8))
+    held = ".ic %s\n" % " ".join("v(%s%s)=%g" % (path, node, level)
+                                   for node, level in RING_INSTANT.items())
+    return (common + held, common) if ring else (common,)
+
+
+def run_started(corner, folder, name, body, path="", ring=True):
+    """Runs a deck with each start in turn until its operating point converges."""
+    failures = []
+    for start in starts(corner.vdd, path, ring):
+        try:
+            return spice.run(corner.preamble(name) + start + body, name, folder)
+        except spice.SimulationError as error:
+            failures.append(str(error))
+    raise spice.SimulationError("; ".join(failures))
+
+
 def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=6e-9, settle=1.5e-9,
                    divider=True):
     """One transient of the oscillator core; the divider needs a whole output period."""
     vdd = corner.vdd
-    deck = corner.preamble("oscillator core for the loop fit") + "\n".join(
-        oscillator(band, ratio, vdd, vp, vi)) + """
+    body = "\n".join(oscillator(band, ratio, vdd, vp, vi, divider)) + """
 .tran 1p %g
 .control
 run
 %s.endc
 .end
 """ % (stop, spice.wrdata(name + ".txt", ["v(tap0)", "v(fdiv)", "i(vdd)"]))
-    spice.run(deck, name, folder)
+    run_started(corner, folder, name, body)
     table = spice.read_table(folder / (name + ".txt"), ["time", "v(tap0)", "v(fdiv)", "i(vdd)"])
     return oscillation_figures(table["time"], table["v(tap0)"], table["v(fdiv)"],
                                table["i(vdd)"], vdd, settle, divider, name)
@@ -129,7 +167,7 @@ def oscillation_figures(t, tap, fdiv, supply, vdd, settle, divider=True, name="r
     if high - low < 0.1 * vdd:
         raise measure.MeasurementError("%s: tap0 swings only %.3g V" % (name, high - low))
     mid = 0.5 * (low + high)
-    frequency = measure.frequency(t, tap, mid, skip=1, least=5)
+    frequency = measure.frequency(t, tap, mid, skip=1, least=4)
     rises = measure.crossings(t, tap, mid, "rise")
     # slope from the 40% and 60% crossings of the tap's own swing
     lower = measure.crossings(t, tap, low + 0.4 * (high - low), "rise")
@@ -197,17 +235,17 @@ def varactor_load(corner, folder, band, vp, vi):
     """
     step = 0.01
     times = (3.0e-9, 5.0e-9)
-    lines = oscillator(band, 20, corner.vdd)
+    lines = oscillator(band, 20, corner.vdd, divider=False)
     lines += ["Vvp vp 0 pwl(0 %.6g %.6g %.6g %.6g %.6g)" % (vp, times[0], vp, times[0] + 10e-12, vp + step),
               "Vvi vi 0 pwl(0 %.6g %.6g %.6g %.6g %.6g)" % (vi, times[1], vi, times[1] + 10e-12, vi + step)]
-    deck = corner.preamble("varactor load") + "\n".join(lines) + """
+    body = "\n".join(lines) + """
 .tran 1p 7e-9
 .control
 run
 %s.endc
 .end
 """ % spice.wrdata("varactor.txt", ["v(tap0)", "i(vvp)", "i(vvi)"])
-    spice.run(deck, "varactor", folder)
+    run_started(corner, folder, "varactor", body)
     table = spice.read_table(folder / "varactor.txt", ["time", "v(tap0)", "i(vvp)", "i(vvi)"])
     t = table["time"]
     tap = table["v(tap0)"]
@@ -233,25 +271,39 @@ run
     return tuple(result)
 
 
-def search_band(corner, folder, vp, vi, target, ratio):
-    """Binary search for the band whose frequency at vp, vi lies nearest the target."""
-    low, high = 0, 31
+def search_band(corner, folder, vp, vi, target, ratio, guess=16, tries=5):
+    """Band whose frequency at vp, vi lies nearest the target.
+
+    Frequency rises nearly linearly with the band code, so each try moves to the band that a
+    straight line through the last two points gives; at most `tries` oscillator runs.
+    """
     seen = {}
 
     def frequency(band):
         if band not in seen:
-            run = run_oscillator(corner, folder, "band%02d" % band, band, vp, vi,
-                                 ratio=ratio, stop=3.5e-9, divider=False)
+            run = run_oscillator(corner, folder, "band%02d" % band, band, vp, vi, ratio=ratio,
+                                 stop=3e-9, settle=1.2e-9, divider=False)
             seen[band] = run.frequency
         return seen[band]
 
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return min((low, high), key=lambda band: abs(frequency(band) - target)), seen
+    band = guess
+    frequency(band)
+    other = band + (4 if seen[band] < target else -4)
+    for _ in range(tries - 1):
+        other = int(np.clip(other, 0, 31))
+        if other == band:
+            break
+        frequency(other)
+        per_band = (seen[other] - seen[band]) / (other - band)
+        if not per_band > 0:
+            raise MeasurementError("frequency does not rise with the band code")
+        nearest = min(seen, key=lambda b: abs(seen[b] - target))
+        estimate = int(np.clip(round(nearest + (target - seen[nearest]) / per_band), 0, 31))
+        if estimate in seen:
+            break
+        band, other = nearest, estimate
+    best = min(seen, key=lambda b: abs(seen[b] - target))
+    return best, seen
 
 
 def solve_vi(fit, vp, target, vi_low, vi_high):

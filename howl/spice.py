@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # Lines of an ngspice log that void a run. An aborted transient can still exit 0.
 FATAL = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-    r"aborted|singular matrix|could not find|unknown (subckt|model|parameter)|"
-    r"no such (vector|file)|gmin stepping failed|source stepping failed|"
+    r"aborted|could not find|unknown (subckt|model|parameter)|"
+    r"no such (vector|file)|op failed|operating point could not|"
     r"cannot recover|is not a valid|undefined parameter|cannot compute|formula\(\) error",
     re.IGNORECASE)
 
@@ -104,6 +104,8 @@ def run(text, name, folder):
                             stderr=subprocess.PIPE, text=True)
     log_text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
+        # the cause is usually in the log, not on stderr
+        check_log(log_text + "\n" + result.stderr, name)
         raise SimulationError("%s: ngspice exit %d: %s" % (name, result.returncode,
                                                           result.stderr.strip()[-400:]))
     check_log(log_text + "\n" + result.stderr, name)

@@ -13,14 +13,14 @@ Npt ptail pb vdd vdd pmos_lvt l=40n nfin=24 $ pMOS pair tail, 4x copy, 40 uA
 * The two pairs cover the top and bottom of the input range, so no single pair needs the whole span.
 Nn1 dn in ntail vss nmos_lvt l=40n nfin=24 $ moderate inversion keeps vgs near 0.3 V for the low end of its range
 Nn2 out out ntail vss nmos_lvt l=40n nfin=24 $ matched to Nn1
-Npl1 dn dn vdd vdd pmos_lvt l=40n nfin=12 $ mirror load, 20 uA
-Npl2 out dn vdd vdd pmos_lvt l=40n nfin=12 $ mirror load output
+Npl1 dn dn vdd vdd pmos_lvt l=40n nfin=24 $ mirror load in weak inversion, so the output keeps its gain up to 0.5 V
+Npl2 out dn vdd vdd pmos_lvt l=40n nfin=24 $ mirror load output
 
 * PMOS PAIR
 Np1 dp in ptail vdd pmos_lvt l=40n nfin=32 $ weaker pMOS gets more fins for the same vsg
 Np2 out out ptail vdd pmos_lvt l=40n nfin=32 $ matched to Np1
-Nnl1 dp dp vss vss nmos_lvt l=40n nfin=8 $ mirror load, 20 uA
-Nnl2 out dp vss vss nmos_lvt l=40n nfin=8 $ mirror load output
+Nnl1 dp dp vss vss nmos_lvt l=40n nfin=24 $ mirror load in weak inversion, so the output keeps its gain down to 0.15 V
+Nnl2 out dp vss vss nmos_lvt l=40n nfin=24 $ mirror load output
 
 * RC
 Rrc out vi {3k*rscale}

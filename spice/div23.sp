@@ -1,17 +1,17 @@
 .subckt div23 vdd vss in modin p out modout
 
 * LOCAL CLOCKS
-NPC1 ckb in vdd vdd pmos_lvt l=20n nfin=2     $ first clock inverter, light load on the previous stage
+NPC1 ckb in vdd vdd pmos_lvt l=20n nfin=2     $ light load on the previous stage
 NNC1 ckb in vss vss nmos_lvt l=20n nfin=2     $ matches NPC1
-NPC2 ck ckb vdd vdd pmos_lvt l=20n nfin=3     $ ck drives eight gates, so one fin more than ckb
+NPC2 ck ckb vdd vdd pmos_lvt l=20n nfin=3     $ drives eight pass-gate gates
 NNC2 ck ckb vss vss nmos_lvt l=20n nfin=3     $ matches NPC2
 
 * NEXT STATE OF THE PRESCALER, na = !(modout.p + a)
 NPA1 t1 a vdd vdd pmos_lvt l=20n nfin=2       $ series pull-up, two fins for 4.5 GHz at ff
-NPA2 na modout t1 vdd pmos_lvt l=20n nfin=2        $ parallel pair of the AOI
+NPA2 na modout t1 vdd pmos_lvt l=20n nfin=2  $ parallel pair of the AOI
 NPA3 na p t1 vdd pmos_lvt l=20n nfin=2        $ parallel pair of the AOI
-NNA1 na a vss vss nmos_lvt l=20n nfin=1       $ single pull-down, the master TG is a light load
-NNA2 na modout t2 vss nmos_lvt l=20n nfin=2        $ series pair, twice NNA1
+NNA1 na a vss vss nmos_lvt l=20n nfin=1       $ single pull-down, the master pass gate is a light load
+NNA2 na modout t2 vss nmos_lvt l=20n nfin=2  $ series pair, twice NNA1
 NNA3 t2 p vss vss nmos_lvt l=20n nfin=2       $ series pair, twice NNA1
 
 * NEXT STATE OF THE END-OF-CYCLE FLAG, ne = !(modin.a)

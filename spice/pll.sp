@@ -39,12 +39,15 @@ xa6 vdd vss n2 ta6 auxbuf
 xa7 vdd vss n3 ta7 auxbuf
 
 * DETECTOR AND PROPORTIONAL PATH
-* Dummy samplers load the unused auxiliary buffers as the sampler loads tap0 and tap180.
 xsamp vdd vss refclk tap0 tap180 holdp holdn pump strobe sampler
-xsd1 vdd vss refclk ta1 ta5 hd1 hd5 pd1 sd1 sampler
-xsd2 vdd vss refclk ta3 ta7 hd3 hd7 pd3 sd3 sampler
-xsd3 vdd vss refclk ta6 tapdummy hd6 hdd pd6 sd6 sampler
-Cdummy tapdummy vss {0.15f*wireload*cscale}
+
+* DUMMY TAP LOADS
+* Each equals the sampler's input in track, so every ring node carries the same load.
+Cta1 ta1 vss {70f*cscale}
+Cta3 ta3 vss {70f*cscale}
+Cta5 ta5 vss {70f*cscale}
+Cta6 ta6 vss {70f*cscale}
+Cta7 ta7 vss {70f*cscale}
 xgm vdd vss holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ivr vp gmpump
 xfilt vp vref pfilter
 xcmp vdd vss holdp holdn strobe cmp comparator

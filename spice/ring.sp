@@ -41,54 +41,54 @@ Nlnn3   p3  n3   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
 * Each varactor gate is AC-coupled and held at vdd through its resistor, so the control
 * sweeps the C-V step whatever the tail voltage. A gate tied straight to a ring node
 * stays below threshold once vp or vi rises past about tail - 0.25 V.
-Ccip0   p0  gip0   {100f*cscale}   $ 2.5x the varactor's largest capacitance
-Rbip0   vdd gip0   {2k*rscale}   $ settles the gate in 0.3 ns; 1 kohm loads the node and costs 6% of f
-Nvip0   vi  gip0   vi  vss  nmos_lvt l=40n nfin=400   $ integral, 2x length for a wider C-V swing
-Ccpp0   p0  gpp0   {30f*cscale}   $ 2.5x the varactor's largest capacitance
-Rbpp0   vdd gpp0   {2k*rscale}   $ as Rbi
-Nvpp0   vp  gpp0   vp  vss  nmos_lvt l=40n nfin=100   $ proportional, a quarter of the integral one
-Ccip1   p1  gip1   {100f*cscale}
+Ccip0   p0  gip0   {160f*cscale}   $ 2.5x the varactor's largest capacitance
+Rbip0   vdd gip0   {2k*rscale}   $ settles the gate in 0.5 ns; 1 kohm loads the node and costs 6% of f
+Nvip0   vi  gip0   vi  vss  nmos_lvt l=40n nfin=640   $ integral, sized so the DAC span covers the drift over supply and temperature
+Ccpp0   p0  gpp0   {7.5f*cscale}   $ 2.5x the varactor's largest capacitance
+Rbpp0   vdd gpp0   {20k*rscale}   $ 130 ps with Cc and the varactor, so the gate follows the ring above 1.2 GHz
+Nvpp0   vp  gpp0   vp  vss  nmos_lvt l=40n nfin=24   $ proportional, 50 MHz/V at the band that gives 5 GHz
+Ccip1   p1  gip1   {160f*cscale}
 Rbip1   vdd gip1   {2k*rscale}
-Nvip1   vi  gip1   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
-Ccpp1   p1  gpp1   {30f*cscale}
-Rbpp1   vdd gpp1   {2k*rscale}
-Nvpp1   vp  gpp1   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
-Ccip2   p2  gip2   {100f*cscale}
+Nvip1   vi  gip1   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
+Ccpp1   p1  gpp1   {7.5f*cscale}
+Rbpp1   vdd gpp1   {20k*rscale}
+Nvpp1   vp  gpp1   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
+Ccip2   p2  gip2   {160f*cscale}
 Rbip2   vdd gip2   {2k*rscale}
-Nvip2   vi  gip2   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
-Ccpp2   p2  gpp2   {30f*cscale}
-Rbpp2   vdd gpp2   {2k*rscale}
-Nvpp2   vp  gpp2   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
-Ccip3   p3  gip3   {100f*cscale}
+Nvip2   vi  gip2   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
+Ccpp2   p2  gpp2   {7.5f*cscale}
+Rbpp2   vdd gpp2   {20k*rscale}
+Nvpp2   vp  gpp2   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
+Ccip3   p3  gip3   {160f*cscale}
 Rbip3   vdd gip3   {2k*rscale}
-Nvip3   vi  gip3   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
-Ccpp3   p3  gpp3   {30f*cscale}
-Rbpp3   vdd gpp3   {2k*rscale}
-Nvpp3   vp  gpp3   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
-Ccin0   n0  gin0   {100f*cscale}
+Nvip3   vi  gip3   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
+Ccpp3   p3  gpp3   {7.5f*cscale}
+Rbpp3   vdd gpp3   {20k*rscale}
+Nvpp3   vp  gpp3   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
+Ccin0   n0  gin0   {160f*cscale}
 Rbin0   vdd gin0   {2k*rscale}
-Nvin0   vi  gin0   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
-Ccpn0   n0  gpn0   {30f*cscale}
-Rbpn0   vdd gpn0   {2k*rscale}
-Nvpn0   vp  gpn0   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
-Ccin1   n1  gin1   {100f*cscale}
+Nvin0   vi  gin0   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
+Ccpn0   n0  gpn0   {7.5f*cscale}
+Rbpn0   vdd gpn0   {20k*rscale}
+Nvpn0   vp  gpn0   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
+Ccin1   n1  gin1   {160f*cscale}
 Rbin1   vdd gin1   {2k*rscale}
-Nvin1   vi  gin1   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
-Ccpn1   n1  gpn1   {30f*cscale}
-Rbpn1   vdd gpn1   {2k*rscale}
-Nvpn1   vp  gpn1   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
-Ccin2   n2  gin2   {100f*cscale}
+Nvin1   vi  gin1   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
+Ccpn1   n1  gpn1   {7.5f*cscale}
+Rbpn1   vdd gpn1   {20k*rscale}
+Nvpn1   vp  gpn1   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
+Ccin2   n2  gin2   {160f*cscale}
 Rbin2   vdd gin2   {2k*rscale}
-Nvin2   vi  gin2   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
-Ccpn2   n2  gpn2   {30f*cscale}
-Rbpn2   vdd gpn2   {2k*rscale}
-Nvpn2   vp  gpn2   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
-Ccin3   n3  gin3   {100f*cscale}
+Nvin2   vi  gin2   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
+Ccpn2   n2  gpn2   {7.5f*cscale}
+Rbpn2   vdd gpn2   {20k*rscale}
+Nvpn2   vp  gpn2   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
+Ccin3   n3  gin3   {160f*cscale}
 Rbin3   vdd gin3   {2k*rscale}
-Nvin3   vi  gin3   vi  vss  nmos_lvt l=40n nfin=400   $ as Nvip0
-Ccpn3   n3  gpn3   {30f*cscale}
-Rbpn3   vdd gpn3   {2k*rscale}
-Nvpn3   vp  gpn3   vp  vss  nmos_lvt l=40n nfin=100   $ as Nvpp0
+Nvin3   vi  gin3   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
+Ccpn3   n3  gpn3   {7.5f*cscale}
+Rbpn3   vdd gpn3   {20k*rscale}
+Nvpn3   vp  gpn3   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
 
 * TAIL DECOUPLING
 Ctl tail vss {2p*cscale}

@@ -18,8 +18,8 @@ NN5 s3 b vss vss nmos_lvt l=20n nfin=2    $ matches NN4
 * OUTPUT INVERTER AND KEEPER
 NP6 out d vdd vdd pmos_lvt l=20n nfin=3   $ drives the 2/3 chain and the band counter clock pins
 NN6 out d vss vss nmos_lvt l=20n nfin=3   $ equal rise and fall into the same load
-NP7 d out vdd vdd pmos_lvt l=40n nfin=1   $ keeper, a quarter of NN4 and NN5 in series
-NN7 d out vss vss nmos_lvt l=40n nfin=1   $ keeper, a quarter of NP4
+NP7 d out vdd vdd pmos_lvt l=40n nfin=1   $ keeper at 40 nm, overridden by NN4 with NN5
+NN7 d out vss vss nmos_lvt l=40n nfin=1   $ keeper at 40 nm, overridden by NP4
 
 * WIRE LOAD
 C1 s1 vss {0.15f*wireload*cscale}

@@ -122,16 +122,35 @@ def test_unsettled_or_truncated_fails():
         dac.settle_time(t, v, 10e-9, 100e-9, 0.0, 40e-3)   # no step seen
 
 
-# LOG READING
+# HELD LEVELS
 
-def test_printed_values_in_order():
-    log = "v(vi) = 1.5e-01\nv(dout) = 2\nv(vi) = 1.6e-01\nv(dout) = 3\n"
-    found = dac.printed(log, ["v(vi)", "v(dout)"], 2)
-    assert list(found["v(vi)"]) == [0.15, 0.16]
+def staircase(levels, hold, tau, points=200):
+    t = np.linspace(0, hold * len(levels), points * len(levels) + 1)
+    v = np.full_like(t, levels[0])
+    for code in range(1, len(levels)):
+        after = t >= code * hold
+        step = levels[code] - levels[code - 1]
+        v[after] += step * (1 - np.exp(-(t[after] - code * hold) / tau))
+    return t, v
 
 
-def test_printed_missing_or_garbled_fails():
+def test_held_levels_known_answer():
+    levels = np.array([0.15, 0.16, 0.18, 0.17])
+    t, v = staircase(levels, 60e-9, 5e-9)
+    found = dac.held_levels(t, v, 60e-9, 4, 10e-9, 1e-6)
+    assert np.allclose(found, levels, atol=1e-6)
+
+
+def test_held_levels_catches_slow_settling():
+    t, v = staircase(np.array([0.15, 0.16, 0.18]), 60e-9, 20e-9)
     with pytest.raises(dac.DacError):
-        dac.printed("v(vi) = 1.5e-01\n", ["v(vi)"], 2)
+        dac.held_levels(t, v, 60e-9, 3, 10e-9, 1e-6)
+
+
+def test_held_levels_short_or_garbled_fails():
+    t, v = staircase(np.array([0.15, 0.16, 0.18]), 60e-9, 5e-9)
     with pytest.raises(dac.DacError):
-        dac.printed("v(vi) = 1.5e-01\nv(vi) = nope\n", ["v(vi)"], 2)
+        dac.held_levels(t, v, 60e-9, 4, 10e-9, 1e-6)
+    v[10] = np.inf
+    with pytest.raises(dac.DacError):
+        dac.held_levels(t, v, 60e-9, 3, 10e-9, 1e-6)

@@ -77,3 +77,13 @@ def test_solve_vi_inverts_the_fit():
     assert fit.frequency(0.35, vi) == pytest.approx(5.05e9, rel=1e-9)
     with pytest.raises(MeasurementError):
         pllbench.solve_vi(fit, 0.35, 6e9, 0.15, 0.50)
+
+
+def test_trim_brings_gain_to_target():
+    assert pllbench.trim_for(0.25, 0.25) == 8
+    # twice the gain needs the smallest tail; half the gain the largest
+    assert pllbench.trim_for(0.25, 0.50) == 0
+    assert pllbench.trim_for(0.25, 0.125) == 15
+    assert pllbench.trim_for(0.25, 0.2) == 14
+    with pytest.raises(MeasurementError):
+        pllbench.trim_for(0.25, 0.0)

@@ -116,6 +116,14 @@ def test_code_for_known_answer():
     assert vco.code_for([32, 479], [4.9e9, 5.2e9], 5.0e9) == round(32 + 447 / 3)
 
 
+def test_code_for_uses_the_middle_code():
+    # a bend at mid code: the upper half is twice as steep as the lower
+    codes, freqs = [32, 256, 479], [4.8e9, 5.0e9, 5.4e9]
+    assert vco.code_for(codes, freqs, 4.9e9) == 144
+    assert vco.code_for(codes, freqs, 5.1e9) == 312
+    assert vco.code_for(codes[::-1], freqs[::-1], 5.1e9) == 312
+
+
 def test_code_outside_the_band_fails():
     with pytest.raises(MeasurementError):
         vco.code_for([32, 479], [4.9e9, 5.2e9], 5.3e9)

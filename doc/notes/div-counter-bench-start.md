@@ -4,4 +4,8 @@ The kit flip-flops come as extracted netlists, and the twelve in the band counte
 
 The first sweep deck at 7.8 GHz (sweep_7800mhz, typical corner) then stopped with "timestep too small" at 1.40 ns, with a 5 ps maximum step. It stopped at the same instant with gear integration and with the sparse solver, so the integration method was not the cause. A 2 ps maximum step ran it through, and both dividers and the counter worked.
 
-The counter bench therefore starts from zero state (`uic`) with KLU, clears the counter in its first 0.6 ns, and limits the step to a fiftieth of the input period. It also puts 10 GΩ on every node (`rshunt`), far below any leakage that matters on the dynamic nodes of the TSPC divider. In the same work the clocked feedback inverters of div23 were replaced by an inverter and a pass gate, because their series node floated whenever both devices were off and KLU flagged it as singular.
+At the fast corner the main deck (5.0 GHz, 4 ps steps) stalled the same way at 1.46 ns, with KLU and with the sparse solver. Without the band counter it stalled at 14 ps, and the 2/3 chains had to be in the deck for it to stall at all. Ramping the supplies from zero over 100 ps, in place of a step at time zero, let the deck without the counter pass its first 1.6 ns, but the whole main deck then stalled at 3.08 ns. The cause is not found yet, so the counter bench fails at the fast corner. The next step to try is a maximum step of a hundredth of the input period there.
+
+The counter bench therefore starts from zero state (`uic`) with KLU, ramps its supplies over 100 ps, clears the counter in its first 0.6 ns, and limits the step to a fiftieth of the input period. It also puts 10 GΩ on every node (`rshunt`), far below any leakage that matters on the dynamic nodes of the TSPC divider. In the same work the clocked feedback inverters of div23 were replaced by an inverter and a pass gate, because their series node floated whenever both devices were off and KLU flagged it as singular.
+
+Because of this cost, the gated count in the bench is 20 counts long (q0 to q4 toggle). Bits q5 to q9 are the same ripple stage as q1 to q4 but are not exercised by the bench. A full window of 64 reference cycles (640 counts at 5.0 GHz, every bit) would take roughly an hour a corner and has not been run.

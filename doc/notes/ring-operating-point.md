@@ -11,5 +11,6 @@ The ring sits at its metastable point, and the self-biased first inverters of qb
 ## Fix
 
 - Every deck sets gmin to 1 nS. This alone made the failing ff and tt points converge, and 1 nS moves nothing that the bench measures.
-- The bench first finds the operating point at band 16, mid code, and passes its node voltages to every other point as .nodeset lines.
-- A point that still fails is retried without the guess, and then with the ring nodes held at one instant of a cycle while the operating point is found. Each try overwrites the point's deck and log, so the log kept is the one that converged. A point that fails every way fails the bench.
+- The bench first finds the operating point at band 16, mid code, and passes its node voltages (less the ring nodes) to every other point as .nodeset lines.
+- The ring nodes are held at the running ring's mean level while the point is found, which also shortens the settling (see the note on slow settling of the ring).
+- Every point runs with KLU first. At ff, band 0, a KLU transient once stopped with a time step too small on the bias input, so a point that fails is retried with the default solver, and then without the guess. Each try overwrites the point's deck and log, so the log kept is the one that completed. A point that fails every way fails the bench.
