@@ -1,9 +1,11 @@
 SHELL := /bin/bash
 CONFIG := signoff/howlringclock.toml
+LONG := benches/long.toml
+LONG_BENCHES := vco loop cycles pfd
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps test pytest loop bench signoff pending clean
+.PHONY: all deps test pytest loop cycles bench signoff pending clean
 
 all: test
 
@@ -24,11 +26,14 @@ test: deps cosim rtl-test rtl-synth pytest
 
 # MAIN JOB: the settling run at the typical corner
 loop: deps cosim
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(LONG) loop --corner $(CORNER)
+
+cycles: deps cosim
+	signoff sim $(LONG) cycles --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER: make bench BENCH=vco CORNER=ss
 bench: deps cosim
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(if $(filter $(BENCH),$(LONG_BENCHES)),$(LONG),$(CONFIG)) $(BENCH) --corner $(CORNER)
 
 signoff: deps cosim
 	signoff run $(CONFIG)

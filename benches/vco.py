@@ -14,9 +14,10 @@ LOW_CODE, HIGH_CODE, MID_CODE = 32, 479, 256
 VP_STEP = 0.1                  # volts either side of vref for the proportional gain
 TARGETS = (4.0e9, 4.5e9, 5.0e9)
 BANDS = list(range(32))
-SETTLE = 0.7e-9                # from the operating point to the first counted edge
-STOP = 1.6e-9
+SETTLE = 0.6e-9                # from the operating point to the first counted edge
+STOP = 1.7e-9                  # three whole periods at 3.4 GHz
 LONG_STOP = 2.6e-9
+DRIFT = 1e-2                   # frequency change allowed between the halves of a count
 STEP = 4e-12                   # 50 steps a cycle at 5 GHz
 RING_MEAN = 0.27               # mean level of a running ring node, in vdd
 SAMPLER_LOAD = "70f"           # dummy taps carry the sampler's input in track
@@ -139,7 +140,7 @@ def simulate_many(folder, points):
 def frequency_of(folder, name):
     table = spice.read_table(Path(folder) / (name + ".dat"), ["v(p0)", "v(n0)", "v(vi)", "v(vp)"])
     t = table["time"]
-    f = vco.settled_frequency(t, table["v(p0)"] - table["v(n0)"], SETTLE, least=3)
+    f = vco.settled_frequency(t, table["v(p0)"] - table["v(n0)"], SETTLE, least=3, tolerance=DRIFT)
     later = t >= SETTLE
     return f, float(np.mean(table["v(vi)"][later])), float(np.mean(table["v(vp)"][later]))
 
@@ -227,7 +228,7 @@ def main():
 
     table = spice.read_table(folder / "duty5.dat", wide)
     t = table["time"]
-    f5 = vco.settled_frequency(t, table["v(p0)"] - table["v(n0)"], SETTLE)
+    f5 = vco.settled_frequency(t, table["v(p0)"] - table["v(n0)"], SETTLE, tolerance=DRIFT)
     later = t >= SETTLE
     duties = [measure.duty(t[later], table[v][later], corner.vdd / 2) for v in quad]
     edges = measure.crossings(t[later], (table["v(p0)"] - table["v(n0)"])[later], 0.0, "rise")

@@ -7,7 +7,7 @@ Rf  x  y {100k*rscale}       $ as qbuf
 
 * INVERTERS
 N1p y   x vdd vdd pmos_lvt l=20n nfin=8    $ as qbuf
-N1n y   x vss vss nmos_lvt l=20n nfin=8    $ as qbuf
+N1n y   x vss vss nmos_lvt l=20n nfin=12   $ as qbuf
 N2p out y vdd vdd pmos_lvt l=20n nfin=40   $ sampler hold capacitor of 64 fF in about 30 ps
 N2n out y vss vss nmos_lvt l=20n nfin=40   $ equal to the pMOS
 

@@ -7,9 +7,9 @@ Rf  x  y {100k*rscale}       $ self-bias, high-pass corner far below 4 GHz
 
 * INVERTERS
 N1p y   x vdd vdd pmos_lvt l=20n nfin=8   $ about 1 fF on the ring node through Cc
-N1n y   x vss vss nmos_lvt l=20n nfin=8   $ equal to the pMOS, trip point near mid-rail
-N2p out y vdd vdd pmos_lvt l=20n nfin=8   $ clock pin of one kit flip-flop and its wire
-N2n out y vss vss nmos_lvt l=20n nfin=8   $ equal rise and fall into the flip-flop
+N1n y   x vss vss nmos_lvt l=20n nfin=12  $ 1.5x the pMOS, with N2p sets 50% duty at the flip-flop at tt, ss and ff
+N2p out y vdd vdd pmos_lvt l=20n nfin=12  $ clock pin of one kit flip-flop and its wire, rise as fast as the fall
+N2n out y vss vss nmos_lvt l=20n nfin=8   $ nMOS drives more per fin than the pMOS
 
 * WIRE LOAD
 Cw1 x   vss {0.15f*wireload*cscale}

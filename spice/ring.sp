@@ -44,8 +44,8 @@ Nlnn3   p3  n3   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
 Ccip0   p0  gip0   {160f*cscale}   $ 2.5x the varactor's largest capacitance
 Rbip0   vdd gip0   {2k*rscale}   $ settles the gate in 0.5 ns; 1 kohm loads the node and costs 6% of f
 Nvip0   vi  gip0   vi  vss  nmos_lvt l=40n nfin=640   $ integral, sized so the DAC span covers the drift over supply and temperature
-Ccpp0   p0  gpp0   {7.5f*cscale}   $ 2.5x the varactor's largest capacitance
-Rbpp0   vdd gpp0   {20k*rscale}   $ 130 ps with Cc and the varactor, so the gate follows the ring above 1.2 GHz
+Ccpp0   p0  gpp0   {7.5f*cscale}   $ 3x the varactor's largest capacitance
+Rbpp0   vdd gpp0   {20k*rscale}   $ 0.2 ns with Cc and the varactor, so the gate follows the ring above 1 GHz
 Nvpp0   vp  gpp0   vp  vss  nmos_lvt l=40n nfin=24   $ proportional, 50 MHz/V at the band that gives 5 GHz
 Ccip1   p1  gip1   {160f*cscale}
 Rbip1   vdd gip1   {2k*rscale}
