@@ -32,7 +32,8 @@ def bits(value, count):
     return [(value >> i) & 1 for i in range(count)]
 
 
-def deck(corner, name, band, code, vp, stop, vectors, temp=None, vdd=None, start=None, klu=True):
+def deck(corner, name, band, code, vp, stop, vectors, temp=None, vdd=None, start=None, klu=True,
+         hold=True):
     """One operating point of the oscillator with its buffers, loads, DAC and bias.
 
     With no vectors the deck stops at the operating point and prints every node. start is a
@@ -51,7 +52,8 @@ def deck(corner, name, band, code, vp, stop, vectors, temp=None, vdd=None, start
     # found. Every AC-coupled varactor gate and buffer input then starts at its running
     # bias, where from the metastable point it took several ns to recover.
     level = RING_MEAN * (corner.vdd if vdd is None else vdd)
-    lines.append(".ic " + " ".join("v(%s)=%.4g" % (node, level) for node, _ in QUAD_TAPS))
+    if hold:
+        lines.append(".ic " + " ".join("v(%s)=%.4g" % (node, level) for node, _ in QUAD_TAPS))
 
     # SUPPLIES AND BIAS
     lines += ["vddr vddr 0 {vdd}", "vddb vddb 0 {vdd}", "vddf vddf 0 {vdd}", "vdda vdda 0 {vdd}",
@@ -119,7 +121,7 @@ def simulate(folder, name, texts):
     The operating point of this deck is fragile: every flip-flop clock and the sampler's
     pulse chain sit at mid-rail, and a start that converges at one band can fail at the next.
     KLU once stopped a transient at ff with a time step too small, so the later decks use
-    the default solver.
+    the default solver, and the last one also lets the ring find its own level.
     """
     failures = []
     for text in texts:
@@ -165,17 +167,17 @@ def main():
 
     # STARTING GUESS FOR EVERY OPERATING POINT
     guess = folder / "guess.inc"
-    starts = [(guess, True), (guess, False), (None, False)]
+    starts = [(guess, True, True), (guess, False, True), (None, False, True), (None, False, False)]
     try:
         log = simulate(folder, "guess", [deck(corner, "guess", 16, MID_CODE, vref, 0, [], klu=klu)
                                          for klu in (True, False)])
         write_guess(log, guess)
     except SimulationError:
-        starts = [(None, True), (None, False)]
+        starts = [(None, True, True), (None, False, True), (None, False, False)]
 
     def point(name, band, code, vp, stop=STOP, vectors=BASIC, **options):
-        return name, [deck(corner, name, band, code, vp, stop, vectors, start=way, klu=klu, **options)
-                      for way, klu in starts]
+        return name, [deck(corner, name, band, code, vp, stop, vectors, start=way, klu=klu, hold=hold,
+                           **options) for way, klu, hold in starts]
 
     # RANGE OVER EVERY BAND AT BOTH CLAMP CODES
     jobs = [point("b%02d_c%d" % (band, code), band, code, vref)

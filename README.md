@@ -18,7 +18,26 @@ The loop is hybrid. The analog proportional path (sampler, pulsed gm pump and a 
 
 ## Results
 
-RESULTS_TABLE
+The loop has not yet been shown locked on transistors: the settling run is built but has not finished at any corner. The blocks below were each benched alone, with their real next stages, on the schematic (transistors with estimated wire loads; nothing is extracted).
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| DAC codes that do not move vi, negative steps | 0, 0 | 0, 0 | 0, 0 | dac bench, sign-off run |
+| DAC largest DNL | 0.38 LSB | 0.39 LSB | 0.38 LSB | dac bench, sign-off run |
+| vi at the clamp codes 32 and 479 | 0.185 to 0.498 V | 0.178 to 0.472 V | 0.193 to 0.523 V | dac bench, sign-off run |
+| Band counter count error and hold error, divider ratio error at N = 16, 18, 20 | 0 | 0 | 0 | counter bench, sign-off run |
+| Highest input tried at which the /2, the 2/3 chain and the counter all work | 9.36 GHz | 8.64 GHz | 10.8 GHz | counter bench, sign-off run |
+| Divider tap to fdiv delay at 5.0 GHz | 52 ps | 70 ps | 43 ps | counter bench, sign-off run |
+| Loop gain G at trim code 8 and 50 MHz/V (target 0.25, trim reach 0.67 to 1.27) | PUMP_TT_G | 0.12 | PUMP_FF_G | pump bench, sign-off run at ss, one-bench runs at tt and ff |
+| Comparator offset sigma (estimate from mismatch sensitivities) | PUMP_TT_OFF | 4.8 mV | PUMP_FF_OFF | pump bench |
+| Sampler kT/C | PUMP_TT_KTC | 0.24 mV | PUMP_FF_KTC | pump bench |
+| Oscillator range over 32 bands and the clamp codes | 3.60 to 5.92 GHz | 3.35 to 5.20 GHz | not run | vco bench outside CI; tt before the last buffer resize, stopped after the range runs; ss read back from the bench's own runs after it failed at its last point |
+| Largest band step, least overlap | 1.9%, 83% | 1.7%, 82% | not run | as above |
+| Proportional and integral Kvco at 5.0 GHz | | 54 and 1434 MHz/V | | vco bench at ss, as above |
+| qbuf duty at 5.0 GHz, eight clock pins | | 50.4 to 50.8% | | vco bench at ss, as above |
+| Ring and band bank, buffers, flip-flops at 5.0 GHz | | 2.70, 1.52, 0.04 mW | | vco bench at ss, as above |
+
+The integral-path logic passes its self-checking RTL testbench (64 checks) in Icarus and in Verilator and synthesises in Yosys with no latch.
 
 Every figure above names the run that made it. A figure from a settling run uses a behavioural ring and divider fitted at that corner to the transistor oscillator, with every other block as transistors and the logic as RTL. "Schematic" means transistors with estimated wire loads; nothing is extracted from a layout.
 
@@ -28,10 +47,12 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner |
+| `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about an hour on this machine) |
 | `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbenches in Icarus and Verilator, synthesis in Yosys) |
 
-`make bench BENCH=vco CORNER=ss` runs one bench at one corner. `make signoff` runs the whole sign-off, as CI does.
+`make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make cycles` the ten-cycle run of the whole pll on transistors. `make signoff` runs the whole sign-off, as CI does.
+
+The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) take from half an hour to well over an hour a corner on this machine, so they are defined in `benches/long.toml`, which includes the same locked limits, and run from make. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run.
 
 ## Sign-off
 

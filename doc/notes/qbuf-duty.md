@@ -14,3 +14,5 @@ Two causes added up.
 ## Fix
 
 The first inverter's nMOS and the second inverter's pMOS now have 12 fins. The same decks gave 50.0% at tt, 50.7% at ss and 49.5% at ff. A stronger first pMOS moved the duty the wrong way, so the sizes were set by those decks rather than by the trip point alone. auxbuf carries the same first inverter, so every ring node still sees the same load.
+
+In the vco bench at ss, at the band and code that give 5.0 GHz, the eight clock pins then read 50.4% to 50.8%.
