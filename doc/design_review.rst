@@ -29,17 +29,17 @@ First review
      - At ff and 4.0 GHz, D of 140 ps less a 30 ps reset pulse leaves a silent window of 110 ps each side, narrower than half the 250 ps ring period, so for some divider delays no lock point lies inside and the PFD fires every cycle.
      - serious
      - The effective window, D less the reset pulse, measured as the largest error that gives no filtered pulse, budgeted at Da + 150 ps or more.
-     - pfd bench figures ``da_eff_ps`` and ``d_eff_ps`` (reset pulse included) and row ``pfd_window_margin``. The bench runs outside CI (benches/long.toml) and has not yet completed a corner; its partial sweeps gave a margin of 63 ps at ff and 226 ps at ss.
+     - pfd bench figures ``da_eff_ps`` and ``d_eff_ps`` (reset pulse included) and row ``pfd_window_margin``. The bench runs outside CI (benches/long.toml). Its one-bench run at tt gives Da 29 ps, D 297 ps and a margin of 116 ps; partial sweeps gave 63 ps at ff and 226 ps at ss.
    * - DR4
      - At ss and N = 16 the lock points lie at -235 and +15 ps with a window of 210 ps. The sampler pulls toward -235 ps while the charge pump pushes back, and the integrator holds the standoff.
      - serious
      - Acquire with the pump off and the narrow window Da, then widen to D and start the pump, with the effective D at least Da + T/2 at 4.0 GHz.
-     - pfd bench row ``pfd_window_margin`` (outside CI, not yet completed). The sweep of the divider-delay offset over a whole ring period needs the model and the logic bench, not built yet.
+     - pfd bench row ``pfd_window_margin`` (outside CI, met at tt). The sweep of the divider-delay offset over a whole ring period needs the model and the logic bench, not built yet.
    * - DR5
      - A filtered up pulse from ref + 140 to ref + 300 ps is never sampled by a reference-clocked flop, so the integrator sees one sign and lock is declared while the PFD fires.
      - serious
      - Sticky up and dn flags set by each filtered pulse, two synchronising flops in the logic, cleared after reading. The charge pump keeps the raw pulses.
-     - pfd bench row ``pfd_flag_min`` (the narrowest filtered pulse sets its flag). The bench runs outside CI and has shown it only on an earlier version of the flag latch at tt. The logic bench case with pulses between clock edges is not built yet.
+     - pfd bench row ``pfd_flag_min`` (the narrowest filtered pulse sets its flag). The bench runs outside CI; met at tt. The logic bench case with pulses between clock edges is not built yet.
    * - DR6
      - A realistic charge pump moves f by 3 to 5%, far below the third of the excess error a cycle that the dead-zone loop needs, so it limit-cycles by 0.5 to 2 ns.
      - moderate
@@ -49,7 +49,7 @@ First review
      - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
      - serious
      - The first inverter of qbuf and auxbuf AC-coupled and self-biased at its own trip point.
-     - vco bench figures ``duty5_min_pct`` and ``duty5_max_pct`` at the band and code that give 5.0 GHz. The bench runs outside CI (benches/long.toml). The quad bench with mismatch is not built yet. The quad bench with mismatch is not built yet.
+     - vco bench rows ``vco_duty_low`` and ``vco_duty_high`` at the band and code that give 5.0 GHz: 49.0 to 49.3% at tt, 50.4 to 50.8% from the ss runs. The bench runs outside CI (benches/long.toml). The quad bench with mismatch is not built yet. The quad bench with mismatch is not built yet.
    * - DR8
      - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
      - serious
@@ -92,7 +92,7 @@ Second review
      - The DAC reaches 0.8 band step each way and the nearest band can be 0.5 step off, which leaves 0.9% for drift. A lock at 0 C and 0.735 V that moves to 100 C and 0.665 V clamps the integrator and hops a band during traffic.
      - serious
      - The DAC's half-range must cover half a band step plus the ring's drift over temperature and supply.
-     - vco bench figures for the drift and the DAC's room (outside CI). A first measurement gave -3.7% at 100 C and 0.665 V against 2.5% of room, so the case still fails. The model case that drifts between the extremes after lock is not built yet.
+     - vco bench figures for the drift and the DAC's room (outside CI). The vco bench at tt gives -7.3% against 4.4% of room (row ``drift_margin``, -2.9%), so the case still fails. The model case that drifts between the extremes after lock is not built yet.
    * - R2-2
      - A tail-gate filter below 100 kHz needs about 6.7 us to settle to half a band step, far beyond the 0.1 us allowed before the band search.
      - serious

@@ -28,14 +28,19 @@ The loop has not yet been shown locked on transistors: the settling run is built
 | Band counter count error and hold error, divider ratio error at N = 16, 18, 20 | 0 | 0 | 0 | counter bench, sign-off run |
 | Highest input tried at which the /2, the 2/3 chain and the counter all work | 9.36 GHz | 8.64 GHz | 10.8 GHz | counter bench, sign-off run |
 | Divider tap to fdiv delay at 5.0 GHz | 52 ps | 70 ps | 43 ps | counter bench, sign-off run |
-| Loop gain G at trim code 8 and 50 MHz/V (target 0.25, trim reach 0.67 to 1.27) | PUMP_TT_G | 0.12 | PUMP_FF_G | pump bench, sign-off run at ss, one-bench runs at tt and ff |
-| Comparator offset sigma (estimate from mismatch sensitivities) | PUMP_TT_OFF | 4.8 mV | PUMP_FF_OFF | pump bench |
-| Sampler kT/C | PUMP_TT_KTC | 0.24 mV | PUMP_FF_KTC | pump bench |
-| Oscillator range over 32 bands and the clamp codes | 3.60 to 5.92 GHz | 3.35 to 5.20 GHz | not run | vco bench outside CI; tt before the last buffer resize, stopped after the range runs; ss read back from the bench's own runs after it failed at its last point |
-| Largest band step, least overlap | 1.9%, 83% | 1.7%, 82% | not run | as above |
-| Proportional and integral Kvco at 5.0 GHz | | 54 and 1434 MHz/V | | vco bench at ss, as above |
-| qbuf duty at 5.0 GHz, eight clock pins | | 50.4 to 50.8% | | vco bench at ss, as above |
-| Ring and band bank, buffers, flip-flops at 5.0 GHz | | 2.70, 1.52, 0.04 mW | | vco bench at ss, as above |
+| Loop gain G at trim code 8 and 50 MHz/V (target 0.25, trim reach 0.65 to 1.29) | 0.26 | 0.12 | PUMP_FF_G | pump bench, sign-off run at ss, one-bench runs at tt and ff |
+| Comparator offset sigma (estimate from mismatch sensitivities) | 4.6 mV | 4.8 mV | PUMP_FF_OFF | pump bench, as above |
+| Sampler kT/C | 0.24 mV | 0.24 mV | PUMP_FF_KTC | pump bench, as above |
+| G change at rscale 0.8 and 1.2 (DR8) | -1.0%, +0.2% | | | pump bench at tt, one-bench run |
+| Oscillator range over 32 bands and the clamp codes | 3.60 to 5.91 GHz | 3.35 to 5.20 GHz | not run | vco bench outside CI: one-bench run at tt; ss read back from the bench's own runs after it failed at its last point |
+| Largest band step, least overlap, least DAC span | 1.9%, 83%, 5.2 steps | 1.7%, 82%, 5.1 steps | not run | as above |
+| Band and code for 5.0 GHz | 19, 317 | 31, 316 | not run | as above |
+| Proportional and integral Kvco at 5.0 GHz | 58 and 1563 MHz/V | 54 and 1434 MHz/V | not run | as above |
+| qbuf duty at 5.0 GHz, eight clock pins, no mismatch | 49.0 to 49.3% | 50.4 to 50.8% | not run | as above |
+| Ring and band bank, buffers, flip-flops at 5.0 GHz | 2.84, 1.60, 0.05 mW | 2.70, 1.52, 0.04 mW | not run | as above |
+| Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room | -7.3% against 4.4% | not measured | not run | vco bench at tt, as above |
+| PFD effective windows Da and D, reset pulse included, and margin over Da + 150 ps | 29 ps, 297 ps, 116 ps | | | pfd bench outside CI, one-bench run at tt |
+| Charge pump up and down current | 30.9, 30.6 uA | | | as above |
 
 The integral-path logic passes its self-checking RTL testbench (64 checks) in Icarus and in Verilator and synthesises in Yosys with no latch.
 
