@@ -54,7 +54,7 @@ First review
      - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
      - serious
      - G = 0.25 nominal, 0.17 to 0.33 after trim, from H(z) = G/(z - 1 + G). The pump tail comes from V/R on a copy of R, so Gm R holds.
-     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt, and ``pump_gain`` at every corner. Bandwidth over ratios and corners needs the model, not built yet.
+     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt (-1.0% and +0.2%, met), and ``pump_gain`` at every corner: 0.26 at tt, but 0.12 at ss and 0.48 at ff, so the Kpd spread is not yet inside the trim's reach (listed). Bandwidth over ratios and corners needs the model, not built yet.
    * - DR9
      - A noiseless run sees 2.4 times the comparator gain of a 1.5 ps rms run, so the integral zero moves up and peaking reaches 2 to 3.5 dB.
      - serious

@@ -28,9 +28,9 @@ The loop has not yet been shown locked on transistors: the settling run is built
 | Band counter count error and hold error, divider ratio error at N = 16, 18, 20 | 0 | 0 | 0 | counter bench, sign-off run |
 | Highest input tried at which the /2, the 2/3 chain and the counter all work | 9.36 GHz | 8.64 GHz | 10.8 GHz | counter bench, sign-off run |
 | Divider tap to fdiv delay at 5.0 GHz | 52 ps | 70 ps | 43 ps | counter bench, sign-off run |
-| Loop gain G at trim code 8 and 50 MHz/V (target 0.25, trim reach 0.65 to 1.29) | 0.26 | 0.12 | PUMP_FF_G | pump bench, sign-off run at ss, one-bench runs at tt and ff |
-| Comparator offset sigma (estimate from mismatch sensitivities) | 4.6 mV | 4.8 mV | PUMP_FF_OFF | pump bench, as above |
-| Sampler kT/C | 0.24 mV | 0.24 mV | PUMP_FF_KTC | pump bench, as above |
+| Loop gain G at trim code 8 and 50 MHz/V (target 0.25, trim reach 0.65 to 1.29) | 0.26 | 0.12 | 0.48 | pump bench, sign-off run at ss, one-bench runs at tt and ff |
+| Comparator offset sigma (estimate from mismatch sensitivities) | 4.6 mV | 4.8 mV | 4.6 mV | pump bench, as above |
+| Sampler kT/C | 0.24 mV | 0.24 mV | 0.25 mV | pump bench, as above |
 | G change at rscale 0.8 and 1.2 (DR8) | -1.0%, +0.2% | | | pump bench at tt, one-bench run |
 | Oscillator range over 32 bands and the clamp codes | 3.60 to 5.91 GHz | 3.35 to 5.20 GHz | not run | vco bench outside CI: one-bench run at tt; ss read back from the bench's own runs after it failed at its last point |
 | Largest band step, least overlap, least DAC span | 1.9%, 83%, 5.2 steps | 1.7%, 82%, 5.1 steps | not run | as above |
@@ -57,7 +57,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make cycles` the ten-cycle run of the whole pll on transistors. `make signoff` runs the whole sign-off, as CI does.
 
-The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) take from half an hour to well over an hour a corner on this machine, so they are defined in `benches/long.toml`, which includes the same locked limits, and run from make. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run.
+The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) take from half an hour to well over an hour a corner on this machine, so they are defined in `benches/long.toml`, which includes the same locked limits, and run from make. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The sign-off run itself takes about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at.
 
 ## Sign-off
 
