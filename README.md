@@ -57,7 +57,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make cycles` the ten-cycle run of the whole pll on transistors. `make signoff` runs the whole sign-off, as CI does.
 
-The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) take from half an hour to well over an hour a corner on this machine, so they are defined in `benches/long.toml`, which includes the same locked limits, and run from make. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The sign-off run itself takes about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at.
+The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. The settling and ten-cycle runs take more than an hour a corner on this machine, and vco and pfd, which take 10 to 25 minutes at tt, have not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The sign-off run itself takes about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at.
 
 ## Sign-off
 
