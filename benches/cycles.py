@@ -29,7 +29,7 @@ def pll_deck(corner, title, band, preset, ki, vi, first, stop, vectors):
         "Vdd vdd 0 {vdd}",
         "Iib vdd ibias 20u",
         "xpll vdd 0 refclk ibias band0 band1 band2 band3 band4 fast sel0 sel1 sel2",
-        "+ ptrim0 ptrim1 ptrim2 ptrim3 pen wide clear",
+        "+ ptrim0 ptrim1 ptrim2 ptrim3 pen wide clear hold",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 gate cclear",
         "+ ck0 ck90 ck180 ck270 fdiv cmp upflag dnflag q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 pll",
     ]

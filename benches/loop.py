@@ -85,7 +85,7 @@ def main():
         "xgm vdd 0 holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ivr vp gmpump",
         "xfilt vp vref pfilter",
         "xcmp vdd 0 holdp holdn strobe cmp comparator",
-        "xpfd vdd 0 refclk fdiv wide clear up dn upflag dnflag dzpfd",
+        "xpfd vdd 0 refclk fdiv wide clear hold up dn upflag dnflag dzpfd",
         "xcp vdd 0 up dn icp vp chargepump",
         "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
         "xdbuf vdd 0 idac vdac vi dacbuf",

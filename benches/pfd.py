@@ -8,13 +8,13 @@ import numpy as np
 
 from howl import spice
 from howl.measure import MeasurementError, crossings, sample
-from howl.pfd import cycle_pulses, effective_window, window_bracket
+from howl.pfd import cycle_pulses, effective_window, hold_start, pairing_errors, window_bracket
 
 PERIOD = 4e-9
 EDGE = 20e-12
 START = 1e-9                # first reference edge, a settling cycle at zero error
 LOAD = 2e3                  # proportional filter resistor seen by the pump
-STEPS = ("5p", "2p")        # maximum steps; the kit flops can stop a run with "timestep too small"
+STEPS = ("3p", "2p")        # maximum steps; the kit flops can stop a run with "timestep too small"
 SWING = 0.15                # vp excursion over which the pump must hold its current
 SPAN = (1.5e-9, 1.5e-9)     # window around each reference edge that holds its pulses
 
@@ -28,10 +28,25 @@ POINTS = 5
 PASSES = 4
 DPIN = "0.59f"              # D pin of a synchronising flop, from the kit Liberty at tt
 
+# Hold start: two cycles held, three after release with the divided edge late, one cycle whose
+# large error sets upflag, a one-cycle hold in which the divided edge moves early, and three
+# cycles after the second release. The divider runs from before the first reference edge, and
+# clear stays low, so only hold can clear the flag.
+HOLD_START = 5e-9
+HOLD_PLAN = [(1, 120e-12)] * 5 + [(1, 500e-12)] + [(1, -70e-12)] * 4
+HOLD_RELEASES = (1, 6)      # reference cycles whose falling edge releases hold
+HOLD_SET = 5                # cycle that sets a flag just before hold is raised again
+HOLD_HELD = [0, 1, 6]
+HOLD_QUIET = [2, 3, 4, 7, 8, 9]
+LOGIC_DELAY = 50e-12        # clock edge to a logic output
+PAIRING = 10e-12            # raw up less raw dn against the error, a paired start
+
 
 def header(corner, title):
-    # Trap integration stops at ff with "timestep too small" on the clock pin of the kit flops.
-    return corner.preamble(title) + ".options method=gear\nVdd vdd 0 {vdd}\n"
+    # Gear in place of trap, because trap stops at ff with "timestep too small" on the clock
+    # pin of the kit flops. The sparse solver in place of KLU, because KLU with gear stops the
+    # same way on refclk at tt and ff and runs no faster on these decks.
+    return corner.preamble(title) + ".options method=gear\n"
 
 
 def ps(seconds):
@@ -42,6 +57,7 @@ def ps(seconds):
 
 def pump_deck(corner):
     return header(corner, "pfd bench: charge pump currents") + f"""
+Vdd vdd 0 {{vdd}}
 Vx vx 0 {{vdd/2}}
 Vsa vx vpa 0
 Vsb vx vpb 0
@@ -105,18 +121,31 @@ def levels(changes, initial):
     return pwl(points)
 
 
-def pfd_deck(corner, plan, name, clears=(), flops=False, step=STEPS[0]):
-    """plan: (wide, error) for each reference cycle; clears: (rise, fall) times of clear."""
-    stop = START + len(plan) * PERIOD - 0.5e-9
+def pulse_train(intervals):
+    """PWL of a logic level that is high over each (rise, fall) interval."""
+    changes = sorted([(rise, True) for rise, _ in intervals]
+                     + [(fall, False) for _, fall in intervals])
+    initial = bool(changes) and changes[0] == (0.0, True)
+    return levels(changes[1:] if initial else changes, initial)
+
+
+def pfd_deck(corner, plan, name, clears=(), holds=(), flops=False, step=STEPS[0],
+             start=START, lead_in=0, reset_clear=True):
+    """plan: (wide, error) for each reference cycle; clears and holds: (rise, fall) times.
+
+    lead_in divided edges come before the first reference edge, at the first cycle's error.
+    """
+    stop = start + len(plan) * PERIOD - 0.5e-9
     divided = [(0, 0)]
-    for k, (_, skew) in enumerate(plan):
-        edge = START + k * PERIOD + skew
+    skews = [plan[0][1]] * lead_in + [skew for _, skew in plan]
+    for k, skew in enumerate(skews):
+        edge = start + (k - lead_in) * PERIOD + skew
         divided += [(edge - EDGE / 2, 0), (edge + EDGE / 2, "{vdd}"),
                     (edge + PERIOD / 2 - EDGE / 2, "{vdd}"), (edge + PERIOD / 2 + EDGE / 2, 0)]
-    wide = [(START + k * PERIOD - 2.5e-9, bool(w)) for k, (w, _) in enumerate(plan) if k]
+    wide = [(start + k * PERIOD - 2.5e-9, bool(w)) for k, (w, _) in enumerate(plan) if k]
     # Clear is high from the start, as the logic holds it in reset, so the flags start low
-    clears = [(0.0, START + 2e-9)] + list(clears)
-    clear = [(rise, True) for rise, _ in clears] + [(fall, False) for _, fall in clears]
+    if reset_clear:
+        clears = [(0.0, start + 2e-9)] + list(clears)
     if flops:
         # Held clock: a clocked kit flop here makes each time point four times slower.
         flags = ("Xsu 0 vdd 0 upflag squ DFFHQNx1_ASAP7_75t_L\n"
@@ -124,25 +153,29 @@ def pfd_deck(corner, plan, name, clears=(), flops=False, step=STEPS[0]):
     else:
         # The flags do not enter the window, and even an idle kit flop slows the run by 70%.
         flags = "Csu upflag 0 %s\nCsd dnflag 0 %s\n" % (DPIN, DPIN)
-    vectors = ["v(refclk)", "v(fdiv)", "v(up)", "v(dn)", "v(xpfd.upr)", "v(xpfd.dnr)"]
-    if flops:
-        vectors += ["v(upflag)", "v(dnflag)"]
+    vectors = ["v(refclk)", "v(fdiv)", "v(up)", "v(dn)", "v(xpfd.upr)", "v(xpfd.dnr)",
+               "v(upflag)", "v(dnflag)"]
     return header(corner, "pfd bench: " + name) + f"""
 * STIMULI
-Vref rs 0 pulse(0 {{vdd}} {ps(START - EDGE / 2)} {ps(EDGE)} {ps(EDGE)} {ps(PERIOD / 2 - EDGE)} {ps(PERIOD)})
+* The operating point of the kit flops fails at ff whatever the node set, so it is found at
+* zero supply, and the supply ramps up over 100 ps, a cycle before the first edge.
+Vdd vdd 0 pwl(0 0 100p {{vdd}})
+Vref rs 0 pulse(0 {{vdd}} {ps(start - EDGE / 2)} {ps(EDGE)} {ps(EDGE)} {ps(PERIOD / 2 - EDGE)} {ps(PERIOD)})
 Vdiv ds 0 pwl({pwl(divided)})
 Vwide ws 0 pwl({levels(wide, bool(plan[0][0]))})
-Vclear cs 0 pwl({levels(sorted(clear)[1:], True)})
+Vclear cs 0 pwl({pulse_train(clears)})
+Vhold hs 0 pwl({pulse_train(holds)})
 Rref rs refclk 100
 Rlog rs logclk 100
 Rdiv ds fdiv 100
 Rwide ws wide 1k
 Rclear cs clear 1k
+Rhold hs hold 1k
 Cwref refclk 0 {{0.15f*wireload*cscale}}
 Cwdiv fdiv 0 {{0.15f*wireload*cscale}}
 
 * BLOCKS AND LOADS
-Xpfd vdd 0 refclk fdiv wide clear up dn upflag dnflag dzpfd
+Xpfd vdd 0 refclk fdiv wide clear hold up dn upflag dnflag dzpfd
 {flags}* With the bias block in this deck the operating point fails gmin stepping at ff, so a
 * source stands in for its 10 uA here. The pump deck runs the pump from the bias block.
 Iicp 0 icp 10u
@@ -150,9 +183,7 @@ Xcp vdd 0 up dn icp vp chargepump
 Rload vp vmid {{{LOAD:g}*rscale}}
 Vmid vmid 0 {{vdd/2}}
 
-* Idle PFD state, so the operating point needs no gmin stepping
-.nodeset v(xpfd.uqn)={{vdd}} v(xpfd.dqn)={{vdd}} v(xpfd.rstn)={{vdd}} v(up)=0 v(dn)=0
-.tran 1p {ps(stop)} 0 {step}
+.tran 2p {ps(stop)} 0 {step}
 .control
 run
 {spice.wrdata(name + ".dat", vectors)}.endc
@@ -160,8 +191,9 @@ run
 """
 
 
-def run_pfd(corner, plan, name, **options):
-    """Runs a deck and returns its table, reference edges and measured errors."""
+def run_pfd(corner, plan, name, first=1, **options):
+    """Runs a deck and returns its table, reference edges, measured errors and the pulses
+    from reference edge `first` on."""
     for step in STEPS:
         try:
             spice.run(pfd_deck(corner, plan, name, step=step, **options), name, corner.folder)
@@ -175,15 +207,16 @@ def run_pfd(corner, plan, name, **options):
     half = corner.vdd / 2
     references = crossings(t, table["v(refclk)"], half, "rise")
     divided = crossings(t, table["v(fdiv)"], half, "rise")
-    if references.size != len(plan) or divided.size != len(plan):
+    lead_in = options.get("lead_in", 0)
+    if references.size != len(plan) or divided.size != len(plan) + lead_in:
         raise MeasurementError("%s: %d reference and %d divided edges for %d cycles"
                                % (name, references.size, divided.size, len(plan)))
-    skew = divided - references
+    skew = divided[lead_in:] - references
     planned = np.array([s for _, s in plan])
     if np.max(np.abs(skew - planned)) > 3e-12:
         raise MeasurementError("%s: measured error departs from the plan by %.3g s"
                                % (name, np.max(np.abs(skew - planned))))
-    pulses = {n: cycle_pulses(t, table["v(%s)" % n], half, references[1:], *SPAN)
+    pulses = {n: cycle_pulses(t, table["v(%s)" % n], half, references[first:], *SPAN)
               for n in ("up", "dn", "xpfd.upr", "xpfd.dnr")}
     return table, references, skew, pulses
 
@@ -261,6 +294,41 @@ def flag_check(corner, data):
     return ok
 
 
+# HOLD START
+
+def hold_check(corner):
+    """PFD started from hold with the divided edge late, then early: silent and paired."""
+    falls = [HOLD_START + k * PERIOD + PERIOD / 2 + LOGIC_DELAY for k in range(len(HOLD_PLAN))]
+    holds = [(0.0, falls[HOLD_RELEASES[0]]), (falls[HOLD_SET], falls[HOLD_RELEASES[1]])]
+    table, references, skew, pulses = run_pfd(
+        corner, HOLD_PLAN, "hold", first=0, holds=holds, start=HOLD_START, lead_in=1,
+        reset_clear=False)
+    t = table["time"]
+    half = corner.vdd / 2
+    up, dn = pulses["up"], pulses["dn"]
+    upr, dnr = pulses["xpfd.upr"], pulses["xpfd.dnr"]
+
+    def flag(name, instants):
+        return sample(t, table["v(%s)" % name], instants) > half
+
+    ends = references + SPAN[1]
+    flagged = flag("upflag", ends) | flag("dnflag", ends)
+
+    # Flops held reset, and a flag set just before hold cleared by hold alone
+    held = HOLD_HELD
+    still = bool(np.all(upr[held] <= 0) and np.all(dnr[held] <= 0) and not np.any(flagged[held]))
+    after = references[HOLD_SET] + PERIOD / 2 - 0.1e-9
+    cleared = references[HOLD_SET + 1] - 0.1e-9
+    set_then_cleared = bool(up[HOLD_SET] > 0 and flag("upflag", [after])[0]
+                            and not flag("upflag", [cleared])[0])
+
+    quiet = HOLD_QUIET
+    started = hold_start(skew[quiet], up[quiet], dn[quiet], upr[quiet], dnr[quiet],
+                         flagged[quiet], PAIRING)
+    pairing = float(np.max(np.abs(pairing_errors(skew[quiet], upr[quiet], dnr[quiet]))))
+    return still and set_then_cleared and started, pairing
+
+
 def main():
     watch = spice.Stopwatch()
     corner = spice.Corner.from_env()
@@ -284,6 +352,8 @@ def main():
         raise MeasurementError("no reset pulse at zero error")
 
     flags_ok = flag_check(corner, data)
+    if corner.name == "tt":
+        hold_ok, pairing = hold_check(corner)
 
     da = [windows[(0, 1)] * 1e12, windows[(0, -1)] * 1e12]
     d = [windows[(1, 1)] * 1e12, windows[(1, -1)] * 1e12]
@@ -297,6 +367,9 @@ def main():
     spice.figure("d_margin_ps", min(d) - max(da) - 150, "%.1f")
     spice.figure("reset_pulse_ps", reset * 1e12, "%.1f")
     spice.figure("flag_min_ok", 1 if flags_ok else 0, "%d")
+    if corner.name == "tt":
+        spice.figure("hold_start_ok", 1 if hold_ok else 0, "%d")
+        spice.figure("hold_pairing_ps", pairing * 1e12, "%.1f")
     for name, value in pump.items():
         spice.figure(name, value, "%.2f")
     spice.figure("run_minutes", watch.minutes(), "%.2f")

@@ -29,17 +29,17 @@ First review
      - At ff and 4.0 GHz, D of 140 ps less a 30 ps reset pulse leaves a silent window of 110 ps each side, narrower than half the 250 ps ring period, so for some divider delays no lock point lies inside and the PFD fires every cycle.
      - serious
      - The effective window, D less the reset pulse, measured as the largest error that gives no filtered pulse, budgeted at Da + 150 ps or more.
-     - pfd bench figures ``da_eff_ps`` and ``d_eff_ps`` (reset pulse included) and row ``pfd_window_margin``. The bench runs outside CI (benches/long.toml). Its one-bench run at tt gives Da 29 ps, D 297 ps and a margin of 116 ps; partial sweeps gave 63 ps at ff and 226 ps at ss.
+     - pfd bench figures ``da_eff_ps`` and ``d_eff_ps`` (reset pulse included) and row ``pfd_window_margin``, in the sign-off run. One-bench runs give Da 28.9, 46.0 and 21.7 ps, D 295.6, 423.4 and 235.1 ps and a margin of 114.7, 224.3 and 62.4 ps at tt, ss and ff.
    * - DR4
      - At ss and N = 16 the lock points lie at -235 and +15 ps with a window of 210 ps. The sampler pulls toward -235 ps while the charge pump pushes back, and the integrator holds the standoff.
      - serious
      - Acquire with the pump off and the narrow window Da, then widen to D and start the pump, with the effective D at least Da + T/2 at 4.0 GHz.
-     - pfd bench row ``pfd_window_margin`` (outside CI, met at tt). The sweep of the divider-delay offset over a whole ring period needs the model and the logic bench, not built yet.
+     - pfd bench row ``pfd_window_margin`` (sign-off run, met at every corner in one-bench runs). The sweep of the divider-delay offset over a whole ring period needs the model and the logic bench, not built yet.
    * - DR5
      - A filtered up pulse from ref + 140 to ref + 300 ps is never sampled by a reference-clocked flop, so the integrator sees one sign and lock is declared while the PFD fires.
      - serious
      - Sticky up and dn flags set by each filtered pulse, two synchronising flops in the logic, cleared after reading. The charge pump keeps the raw pulses.
-     - pfd bench row ``pfd_flag_min`` (the narrowest filtered pulse sets its flag). The bench runs outside CI; met at tt. The logic bench case with pulses between clock edges is not built yet.
+     - pfd bench row ``pfd_flag_min`` (the narrowest filtered pulse sets its flag), in the sign-off run and met at every corner in one-bench runs. The logic bench case with pulses between clock edges is not built yet.
    * - DR6
      - A realistic charge pump moves f by 3 to 5%, far below the third of the excess error a cycle that the dead-zone loop needs, so it limit-cycles by 0.5 to 2 ns.
      - moderate
@@ -103,3 +103,33 @@ Second review
      - serious
      - The divide-by-2, the 2/3 chain and the band counter are rated at each corner to the ring's highest frequency over all bands and controls.
      - counter bench rows ``div_fmax_tt``, ``div_fmax_ss`` and ``div_fmax_ff`` and the counter's own three, at 1.2 times the ring's highest frequency (6.0 GHz measured at tt), met at every corner: the dividers and counter work up to 9.36, 8.64 and 10.8 GHz at tt, ss and ff, the highest points tried.
+
+Review of the PFD hold
+----------------------
+
+The hold added to the PFD for a wrong start of the ten-cycle run was read again before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - Hold released on the rising reference edge falls about 70 ps after it, before a divided edge that trails by more than that. The PFD then sees the divided edge first, and dn runs for about 3.6 ns every cycle.
+     - serious
+     - Hold is released on the falling reference edge, which lies 2 ns from both rising edges in lock.
+     - pfd bench row ``pfd_hold_start`` at tt (released with the divided edge 120 ps late, then 70 ps early); the RTL testbench checks that hold falls only on a falling edge.
+   * - R5-2
+     - The divider runs before the first reference edge and sets dnflag. Hold does not reach the flags and clear is low in reset, so the first read applies -KF and an 8-code kick, about 7 ps of phase, held for the 37 cycles that KI needs.
+     - serious
+     - Hold is asserted from rst_n with no clock and clears the flags inside the PFD. Clear is high while rst_n is low or hold is high.
+     - RTL testbench (flags set in reset and before release are never read); pfd bench row ``pfd_hold_start`` (a flag set before hold is cleared by hold alone, with clear low). The ten-cycle run has not been rerun with the hold.
+   * - R5-3
+     - One extra divided edge in lock sets dn, and every later divided edge sets it again after the reset, pushing against the sampler. Lock is never declared.
+     - serious
+     - A flag read while locked pulses hold for one reference cycle together with clear.
+     - RTL testbench (with locked high a read holds for exactly one period, with clear high throughout). ``locked`` is a static input until the lock detector exists, and the logic-bench case with an extra divided edge after lock needs the model, not built yet.

@@ -96,3 +96,47 @@ def effective_window(skew, up, dn, sign, resolution, zero=1e-12):
         raise MeasurementError("window lies between %.4g and %.4g s, wider than %.3g s"
                                % (silent, pulsing, resolution))
     return silent
+
+
+def pairing_errors(skew, upr, dnr):
+    """Raw up width less raw dn width less the divided-edge error, for each cycle.
+
+    A PFD that pairs a reference edge with the divided edge nearest it holds both flops high
+    until its reset, so the leading output is wider by the error. Paired with an edge a cycle
+    away, the difference is nearly a whole period of the other sign. A cycle in which either
+    flop did not fire raises, since a PFD held in reset shows no pairing at all.
+    """
+    skew = np.asarray(skew, dtype=float)
+    upr = np.asarray(upr, dtype=float)
+    dnr = np.asarray(dnr, dtype=float)
+    if not (skew.shape == upr.shape == dnr.shape) or skew.ndim != 1 or skew.size == 0:
+        raise MeasurementError("skews and raw pulse widths differ in length")
+    if not (np.all(np.isfinite(skew)) and np.all(np.isfinite(upr))
+            and np.all(np.isfinite(dnr))):
+        raise MeasurementError("a skew or raw pulse width is not finite")
+    silent = (upr <= 0) | (dnr <= 0)
+    if np.any(silent):
+        raise MeasurementError("a flop did not fire in cycle %d" % int(np.argmax(silent)))
+    return upr - dnr - skew
+
+
+def hold_start(skew, up, dn, upr, dnr, flagged, tolerance):
+    """True when every cycle after a hold release is silent and correctly paired.
+
+    up and dn are the filtered pulse widths of each cycle, upr and dnr the raw ones, and
+    flagged tells whether either sticky flag was high at the end of the cycle.
+    """
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    flagged = np.asarray(flagged)
+    errors = pairing_errors(skew, upr, dnr)
+    if up.shape != errors.shape or dn.shape != errors.shape or flagged.shape != errors.shape:
+        raise MeasurementError("filtered widths or flags differ in length from the skews")
+    if flagged.dtype != bool:
+        raise MeasurementError("flags must be true or false")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise MeasurementError("a filtered pulse width is not finite")
+    if not tolerance > 0:
+        raise MeasurementError("tolerance must be positive")
+    return bool(np.all(up <= 0) and np.all(dn <= 0) and not np.any(flagged)
+                and np.all(np.abs(errors) <= tolerance))

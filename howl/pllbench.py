@@ -39,14 +39,16 @@ def static_net(net, bit, vdd):
     return ["V%s %s_src 0 %g" % (net, net, vdd * bit), "R%s %s_src %s 1k" % (net, net, net)]
 
 
-def logic(ki, kf, kp, preset, vdd):
+def logic(ki, kf, kp, preset, vdd, locked=0):
     """The integral path's RTL through d_cosim. Its bridge outputs are ideal sources, so
-    each drives its analog net through 200 ohm, about a kit flop's output resistance."""
+    each drives its analog net through 200 ohm, about a kit flop's output resistance.
+    locked stays static until the lock detector exists."""
     lines = [rtl.instance("logic", "refclk", "rst_n", "cmp", "upflag", "dnflag",
                           ["code%d_d" % i for i in range(9)], "clear_d", "clamp_low",
-                          "clamp_high", ki=ki, kf=kf, kp=kp, preset=preset, vdd=vdd)]
+                          "clamp_high", ki=ki, kf=kf, kp=kp, preset=preset, vdd=vdd,
+                          hold="hold_d", locked=locked)]
     lines += ["Rcode%d code%d_d code%d 200" % (i, i, i) for i in range(9)]
-    lines += ["Rclear clear_d clear 200"]
+    lines += ["Rclear clear_d clear 200", "Rhold hold_d hold 200"]
     return lines
 
 

@@ -16,7 +16,8 @@ IMAGE = COSIM / "intpath.vvp"    # Icarus, through ivlng
 SIMULATORS = ("verilator", "icarus")
 CODE_BITS = 9
 INPUT_BITS = ("clk", "rst_n", "cmp", "upflag", "dnflag")
-OUTPUT_BITS = tuple("code%d" % i for i in range(CODE_BITS)) + ("clear", "clamp_low", "clamp_high")
+OUTPUT_BITS = tuple("code%d" % i for i in range(CODE_BITS)) + ("clear", "clamp_low", "clamp_high",
+                                                                "hold")
 
 # d_cosim only warns when its library or the Verilog image fails to load, or
 # when the instance has the wrong number of bits, and ngspice still exits 0.
@@ -34,10 +35,11 @@ def _field(name, value, bits):
     return [(int(value) >> i) & 1 for i in reversed(range(bits))]
 
 
-def input_nets(clk, rst_n, cmp, upflag, dnflag, ki, kf, kp, preset, one, zero):
-    """Digital nets of the d_cosim input list: preset[15:0], then in[28:0], each MSB first."""
+def input_nets(clk, rst_n, cmp, upflag, dnflag, ki, kf, kp, preset, one, zero, locked=0):
+    """Digital nets of the d_cosim input list: preset[15:0], then in[29:0], each MSB first."""
     level = {1: one, 0: zero}
     nets = [level[b] for b in _field("preset", preset, 16)]
+    nets += [level[b] for b in _field("locked", locked, 1)]
     nets += [level[b] for b in _field("kp", kp, 8)]
     nets += [level[b] for b in _field("kf", kf, 8)]
     nets += [level[b] for b in _field("ki", ki, 8)]
@@ -46,7 +48,7 @@ def input_nets(clk, rst_n, cmp, upflag, dnflag, ki, kf, kp, preset, one, zero):
 
 
 def output_nets(prefix):
-    """Digital nets of the d_cosim output list, out[11:0] MSB first."""
+    """Digital nets of the d_cosim output list, out[12:0] MSB first."""
     return ["%s_%s" % (prefix, name) for name in reversed(OUTPUT_BITS)]
 
 
@@ -65,12 +67,14 @@ def model_line(name, simulator="verilator", delay=50e-12):
 
 
 def instance(name, refclk, rst_n, cmp, upflag, dnflag, code, clear, clamp_low, clamp_high,
-             ki, kf, kp, preset, vdd, simulator="verilator", delay=50e-12, edge=20e-12):
+             ki, kf, kp, preset, vdd, simulator="verilator", delay=50e-12, edge=20e-12,
+             hold=None, locked=0):
     """SPICE lines that place intpath between analog nets.
 
     code is a list of nine nets, LSB first. The inputs switch at vdd/2; the
     outputs swing 0 to vdd with the given edge and change `delay` after the
-    reference edge.
+    reference edge. locked is a static level until the lock detector exists.
+    The hold output always drives a net, `name`_hold unless hold names one.
     """
     if len(code) != CODE_BITS:
         raise ValueError("code needs %d nets, not %d" % (CODE_BITS, len(code)))
@@ -78,9 +82,9 @@ def instance(name, refclk, rst_n, cmp, upflag, dnflag, code, clear, clamp_low, c
         raise ValueError("vdd must be positive")
     digital_in = ["%s_%s" % (name, n) for n in INPUT_BITS]
     nets_in = input_nets(*digital_in, ki=ki, kf=kf, kp=kp, preset=preset,
-                         one=name + "_one", zero=name + "_zero")
+                         one=name + "_one", zero=name + "_zero", locked=locked)
     nets_out = output_nets(name)
-    analog_out = list(code) + [clear, clamp_low, clamp_high]
+    analog_out = list(code) + [clear, clamp_low, clamp_high, hold or name + "_hold"]
     digital_out = list(reversed(nets_out))
     return "\n".join([
         model_line(name + "_logic", simulator, delay),

@@ -1,5 +1,5 @@
 # RTL SOURCES
-RTL_SOURCES := rtl/integrator.sv rtl/dsm.sv rtl/intpath.sv
+RTL_SOURCES := rtl/integrator.sv rtl/dsm.sv rtl/pfdhold.sv rtl/intpath.sv
 RTL_BENCH   := tests/rtl/intpath_tb.sv
 RTL_BUILD   := build/rtl
 COSIM_BUILD := build/cosim

@@ -1,18 +1,18 @@
-// Integral path of the loop, integrator and modulator, with packed buses for d_cosim.
+// Integral path of the loop, integrator, modulator and PFD hold, with packed buses for d_cosim.
 `timescale 1ns / 1ps
 
 // The d_cosim shims of Icarus and Verilator handle at most 32 bits a port, so
-// the inputs take two buses. Verilator lists a 16-bit port ahead of a 29-bit
+// the inputs take two buses. Verilator lists a 16-bit port ahead of a 30-bit
 // one whatever the declaration order, so preset is declared first to give the
 // same order in both simulators.
 module intpath (
   input  logic [15:0] preset,  // 9.7
-  input  logic [28:0] in,
-  output logic [11:0] out
+  input  logic [29:0] in,
+  output logic [12:0] out
 );
 
   // INPUT FIELDS
-  logic       clk, rst_n, cmp, upflag, dnflag;
+  logic       clk, rst_n, cmp, upflag, dnflag, locked;
   logic [7:0] ki, kf, kp;
 
   assign clk    = in[0];
@@ -23,18 +23,21 @@ module intpath (
   assign ki     = in[12:5];
   assign kf     = in[20:13];
   assign kp     = in[28:21];
+  assign locked = in[29];      // static until the lock detector exists
 
   // DATAPATH
   logic [15:0] word;
   logic [8:0]  code;
-  logic        clear, clamp_low, clamp_high;
+  logic        flag_clear, clear, hold, clamp_low, clamp_high;
 
   integrator integrator (
     .clk, .rst_n, .cmp, .upflag, .dnflag, .ki, .kf, .kp, .preset,
-    .word, .clear, .clamp_low, .clamp_high
+    .word, .clear (flag_clear), .clamp_low, .clamp_high
   );
 
   dsm dsm (.clk, .rst_n, .word, .code);
+
+  pfdhold pfdhold (.clk, .rst_n, .locked, .flag_clear, .hold, .clear);
 
   // The DAC takes the preset from the first instant of reset, before any clock edge, so
   // the integral varactor is already settled when the loop starts.
@@ -43,6 +46,6 @@ module intpath (
   assign held = preset[15:7] < 9'd32  ? 9'd32  :
                 preset[15:7] > 9'd479 ? 9'd479 : preset[15:7];
 
-  assign out = {clamp_high, clamp_low, clear, rst_n ? code : held};
+  assign out = {hold, clamp_high, clamp_low, clear, rst_n ? code : held};
 
 endmodule

@@ -1,4 +1,4 @@
-.subckt dzpfd vdd vss refclk fdiv wide clear up dn upflag dnflag
+.subckt dzpfd vdd vss refclk fdiv wide clear hold up dn upflag dnflag
 
 * PHASE DETECTOR
 XFU vss vdd refclk vdd rstn vdd uqn DFFASRHQNx1_ASAP7_75t_L
@@ -16,8 +16,19 @@ NNR1 rb upr rm vss nmos_lvt l=20n nfin=1       $ coincidence nand, stacked
 NNR2 rm dnr vss vss nmos_lvt l=20n nfin=1      $ coincidence nand, stacked
 NPR3 rd rb vdd vdd pmos_lvt l=20n nfin=1       $ reset delay stage
 NNR3 rd rb vss vss nmos_lvt l=20n nfin=1       $ reset delay stage
-NPR4 rstn rd vdd vdd pmos_lvt l=20n nfin=2     $ drives both reset pins
+NPR4 rstn rd rh vdd pmos_lvt l=20n nfin=2      $ releases both reset pins, load on rd as without hold
+NPR5 rh hold vdd vdd pmos_lvt l=20n nfin=4     $ hold, wide so the release stays well before the next edge
 NNR4 rstn rd vss vss nmos_lvt l=20n nfin=2     $ drives both reset pins
+NNR5 rstn hold vss vss nmos_lvt l=20n nfin=1   $ hold, static
+
+* FLAG CLEAR
+* Hold clears the flags as well, so a flag set before release is never read.
+NPC1 clm clear vdd vdd pmos_lvt l=20n nfin=2   $ clear or hold, series pull-up
+NPC2 clrb hold clm vdd pmos_lvt l=20n nfin=2   $ clear or hold, series pull-up
+NNC1 clrb clear vss vss nmos_lvt l=20n nfin=1  $ clear or hold
+NNC2 clrb hold vss vss nmos_lvt l=20n nfin=1   $ clear or hold
+NPC3 clr clrb vdd vdd pmos_lvt l=20n nfin=2    $ drives both flag latches
+NNC3 clr clrb vss vss nmos_lvt l=20n nfin=2    $ drives both flag latches
 
 * WINDOW SELECT
 NPW wideb wide vdd vdd pmos_lvt l=20n nfin=1   $ select complement
@@ -62,14 +73,14 @@ NNU17 fub upr fum vss nmos_lvt l=20n nfin=2    $ pulse gate, fast fall
 NNU18 fum usel vss vss nmos_lvt l=20n nfin=2   $ pulse gate
 NPU19 up fub vdd vdd pmos_lvt l=20n nfin=2     $ drives pump switch
 NNU19 up fub vss vss nmos_lvt l=20n nfin=2     $ drives pump switch
-NNU20 ufb up vss vss nmos_lvt l=20n nfin=3     $ flag set, low trip point so any pulse on up sets it
+NNU20 ufb up vss vss nmos_lvt l=20n nfin=14    $ flag set, wide so a runt that just reaches half supply on up sets it
 NNU21 ufb upflag vss vss nmos_lvt l=20n nfin=1 $ flag latch
 NPU20 ufb up ufm vdd pmos_lvt l=20n nfin=1     $ flag latch, weak series pull-up
-NPU21 ufm upflag vdd vdd pmos_lvt l=20n nfin=1 $ flag latch, weak series pull-up
+NPU21 ufm upflag vdd vdd pmos_lvt l=200n nfin=1 $ flag latch, long so ufb stays low until upflag has risen
 NNU22 upflag ufb vss vss nmos_lvt l=20n nfin=1 $ flag latch
-NNU23 upflag clear vss vss nmos_lvt l=20n nfin=1 $ flag clear
+NNU23 upflag clr vss vss nmos_lvt l=20n nfin=1 $ flag clear
 NPU22 upflag ufb ucm vdd pmos_lvt l=20n nfin=2 $ flag latch, drives the synchronising flop
-NPU23 ucm clear vdd vdd pmos_lvt l=20n nfin=2  $ flag latch
+NPU23 ucm clr vdd vdd pmos_lvt l=20n nfin=2    $ flag latch
 
 
 * DN PULSE FILTER
@@ -111,14 +122,14 @@ NND17 fdb dnr fdm vss nmos_lvt l=20n nfin=2    $ pulse gate, fast fall
 NND18 fdm dsel vss vss nmos_lvt l=20n nfin=2   $ pulse gate
 NPD19 dn fdb vdd vdd pmos_lvt l=20n nfin=2     $ drives pump switch
 NND19 dn fdb vss vss nmos_lvt l=20n nfin=2     $ drives pump switch
-NND20 dfb dn vss vss nmos_lvt l=20n nfin=3     $ flag set, low trip point so any pulse on dn sets it
+NND20 dfb dn vss vss nmos_lvt l=20n nfin=14    $ flag set, wide so a runt that just reaches half supply on dn sets it
 NND21 dfb dnflag vss vss nmos_lvt l=20n nfin=1 $ flag latch
 NPD20 dfb dn dfm vdd pmos_lvt l=20n nfin=1     $ flag latch, weak series pull-up
-NPD21 dfm dnflag vdd vdd pmos_lvt l=20n nfin=1 $ flag latch, weak series pull-up
+NPD21 dfm dnflag vdd vdd pmos_lvt l=200n nfin=1 $ flag latch, long so dfb stays low until dnflag has risen
 NND22 dnflag dfb vss vss nmos_lvt l=20n nfin=1 $ flag latch
-NND23 dnflag clear vss vss nmos_lvt l=20n nfin=1 $ flag clear
+NND23 dnflag clr vss vss nmos_lvt l=20n nfin=1 $ flag clear
 NPD22 dnflag dfb dcm vdd pmos_lvt l=20n nfin=2 $ flag latch, drives the synchronising flop
-NPD23 dcm clear vdd vdd pmos_lvt l=20n nfin=2  $ flag latch
+NPD23 dcm clr vdd vdd pmos_lvt l=20n nfin=2    $ flag latch
 
 
 * WIRE LOADS
@@ -177,5 +188,9 @@ CW53 dselm vss {0.15f*wireload*cscale}
 CW54 fdm vss {0.15f*wireload*cscale}
 CW55 dfm vss {0.15f*wireload*cscale}
 CW56 dcm vss {0.15f*wireload*cscale}
+CW57 rh vss {0.15f*wireload*cscale}
+CW58 clm vss {0.15f*wireload*cscale}
+CW59 clrb vss {0.15f*wireload*cscale}
+CW60 clr vss {0.15f*wireload*cscale}
 
 .ends dzpfd

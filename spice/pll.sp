@@ -1,5 +1,5 @@
 .subckt pll vdd vss refclk ibias band0 band1 band2 band3 band4 fast sel0 sel1 sel2
-+ ptrim0 ptrim1 ptrim2 ptrim3 pen wide clear
++ ptrim0 ptrim1 ptrim2 ptrim3 pen wide clear hold
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 gate cclear
 + ck0 ck90 ck180 ck270 fdiv cmp upflag dnflag q0 q1 q2 q3 q4 q5 q6 q7 q8 q9
 
@@ -53,7 +53,7 @@ xfilt vp vref pfilter
 xcmp vdd vss holdp holdn strobe cmp comparator
 
 * FREQUENCY HELPER
-xpfd vdd vss refclk fdiv wide clear up dn upflag dnflag dzpfd
+xpfd vdd vss refclk fdiv wide clear hold up dn upflag dnflag dzpfd
 xcp vdd vss up dn icp vp chargepump
 
 * INTEGRAL PATH

@@ -127,3 +127,111 @@ def test_window_counts_a_near_zero_error_on_both_sides():
     up, dn = dead_zone(skews, 30 * PS, 30 * PS)
     assert pfd.effective_window(skews, up, dn, 1, 1.5 * PS) == pytest.approx(30 * PS)
     assert pfd.effective_window(skews, up, dn, -1, 1.5 * PS) == pytest.approx(30 * PS)
+
+
+# PAIRING AFTER A HOLD RELEASE
+
+RESET = 40 * PS
+
+
+def raw_widths(skews, paired=True, period=4e-9):
+    """Raw flop outputs of an ideal PFD; unpaired, each edge meets the other input's next."""
+    skews = np.asarray(skews, dtype=float)
+    if paired:
+        lead = np.abs(skews)
+    else:
+        lead = period - np.abs(skews)
+    late = np.where(skews > 0, paired, not paired)
+    upr = RESET + np.where(late, lead, 0.0)
+    dnr = RESET + np.where(late, 0.0, lead)
+    return upr, dnr
+
+
+@pytest.mark.parametrize("skews", [[120 * PS, 120 * PS], [-70 * PS, -70 * PS],
+                                   [120 * PS, -70 * PS], [-70 * PS, 120 * PS]])
+def test_pairing_of_known_errors(skews):
+    upr, dnr = raw_widths(skews)
+    assert pfd.pairing_errors(skews, upr, dnr) == pytest.approx([0, 0], abs=0.01 * PS)
+
+
+def test_pairing_shows_an_edge_taken_a_cycle_off():
+    skews = np.array([120, -70]) * PS
+    upr, dnr = raw_widths(skews, paired=False)
+    errors = pfd.pairing_errors(skews, upr, dnr)
+    # a late edge taken as a lead of nearly a cycle, an early one as a lag
+    assert errors == pytest.approx([-4e-9, 4e-9], abs=0.01 * PS)
+
+
+def test_pairing_catches_swapped_outputs():
+    skews = np.array([120, 120]) * PS
+    upr, dnr = raw_widths(skews)
+    assert pfd.pairing_errors(skews, dnr, upr) == pytest.approx([-240 * PS] * 2, abs=0.01 * PS)
+
+
+def test_pairing_rejects_a_silent_flop():
+    skews = np.array([120, 120]) * PS
+    upr, dnr = raw_widths(skews)
+    dnr[1] = 0
+    with pytest.raises(MeasurementError, match="cycle 1"):
+        pfd.pairing_errors(skews, upr, dnr)
+
+
+def test_pairing_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        pfd.pairing_errors([0, 1e-10], [1e-10], [1e-10, 1e-10])
+    with pytest.raises(MeasurementError):
+        pfd.pairing_errors([np.nan], [1e-10], [1e-10])
+    with pytest.raises(MeasurementError):
+        pfd.pairing_errors([], [], [])
+
+
+def quiet_start(skews):
+    skews = np.asarray(skews, dtype=float)
+    upr, dnr = raw_widths(skews)
+    zero = np.zeros(skews.size)
+    return dict(skew=skews, up=zero, dn=zero.copy(), upr=upr, dnr=dnr,
+                flagged=np.zeros(skews.size, dtype=bool))
+
+
+def test_hold_start_passes_a_quiet_paired_start():
+    assert pfd.hold_start(tolerance=10 * PS, **quiet_start(np.array([120, 120, -70, -70]) * PS))
+
+
+@pytest.mark.parametrize("name, cycle", [("up", 0), ("dn", 3), ("up", 3), ("dn", 0)])
+def test_hold_start_fails_on_a_filtered_pulse(name, cycle):
+    case = quiet_start(np.array([120, 120, -70, -70]) * PS)
+    case[name][cycle] = 15 * PS
+    assert not pfd.hold_start(tolerance=10 * PS, **case)
+
+
+@pytest.mark.parametrize("cycle", [0, 3])
+def test_hold_start_fails_on_a_flag(cycle):
+    case = quiet_start(np.array([120, 120, -70, -70]) * PS)
+    case["flagged"][cycle] = True
+    assert not pfd.hold_start(tolerance=10 * PS, **case)
+
+
+def test_hold_start_fails_on_a_start_a_cycle_off():
+    case = quiet_start(np.array([120, -70]) * PS)
+    case["upr"], case["dnr"] = raw_widths(case["skew"], paired=False)
+    assert not pfd.hold_start(tolerance=10 * PS, **case)
+
+
+def test_hold_start_tolerance_is_tight():
+    case = quiet_start(np.array([120, -70]) * PS)
+    case["upr"][0] += 12 * PS
+    assert not pfd.hold_start(tolerance=10 * PS, **case)
+    case["upr"][0] -= 4 * PS
+    assert pfd.hold_start(tolerance=10 * PS, **case)
+
+
+def test_hold_start_rejects_garbled_input():
+    case = quiet_start(np.array([120, -70]) * PS)
+    with pytest.raises(MeasurementError):
+        pfd.hold_start(tolerance=10 * PS, **dict(case, up=case["up"][:1]))
+    with pytest.raises(MeasurementError):
+        pfd.hold_start(tolerance=10 * PS, **dict(case, flagged=np.array([0.0, 1.0])))
+    with pytest.raises(MeasurementError):
+        pfd.hold_start(tolerance=10 * PS, **dict(case, dn=np.array([0.0, np.nan])))
+    with pytest.raises(MeasurementError):
+        pfd.hold_start(tolerance=0.0, **case)

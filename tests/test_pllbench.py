@@ -87,3 +87,14 @@ def test_trim_brings_gain_to_target():
     assert pllbench.trim_for(0.25, 0.2) == 14
     with pytest.raises(MeasurementError):
         pllbench.trim_for(0.25, 0.0)
+
+
+@pytest.mark.parametrize("locked, level", [(0, "logic_zero"), (1, "logic_one")])
+def test_logic_places_hold_and_ties_locked(locked, level):
+    text = "\n".join(pllbench.logic(8, 16, 8, 256 * 128, VDD, locked=locked)).replace("\n+ ", " ")
+    assert "Rhold hold_d hold 200" in text and "Rclear clear_d clear 200" in text
+    bridge = [line for line in text.splitlines() if line.startswith("alogic_out ")][0]
+    assert bridge.split("] [")[1].split("]")[0].split()[-4:] == [
+        "clear_d", "clamp_low", "clamp_high", "hold_d"]
+    cosim = [line for line in text.splitlines() if line.startswith("alogic [")][0]
+    assert cosim.split("[")[1].split()[16] == level

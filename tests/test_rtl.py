@@ -5,14 +5,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from howl import rtl, spice
+from howl import measure, rtl, spice
 from howl.measure import MeasurementError, sample
 from howl.spice import ROOT, SimulationError, measures, read_table
 
 CASES = ROOT / "tests" / "cases"
 VDD = 0.7
 CASE_MEASURES = ["code_reset", "code_start", "code_rise", "code_fall", "code_before_up",
-                 "code_up", "code_before_dn", "code_dn", "clear_time", "clamp_time"]
+                 "code_up", "code_before_dn", "code_dn", "clear_time", "clamp_time",
+                 "hold_first", "clear_first", "hold_release", "hold_time"]
 
 
 def built(simulator):
@@ -50,6 +51,13 @@ def test_case_code_moves_the_right_way(simulator, folder):
     assert found["clear_time"] / VDD == pytest.approx(8e-9, abs=0.5e-9)
     assert found["clamp_time"] == 0
 
+    # hold and clear before the first clock edge; hold released on the falling edge at
+    # 19 ns, the first after rst_n rises at 18 ns, and not raised again while not locked
+    assert found["hold_first"] == pytest.approx(VDD, abs=0.01)
+    assert found["clear_first"] == pytest.approx(VDD, abs=0.01)
+    assert found["hold_release"] == pytest.approx(19.01e-9 + 50e-12 + 10e-12, abs=15e-12)
+    assert found["hold_time"] == 0
+
 
 def test_simulators_agree(folder):
     verilator = case_results("verilator", folder)
@@ -61,28 +69,28 @@ def test_simulators_agree(folder):
 # GENERATED INSTANCE
 STIMULUS = """
 vclk refclk 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
-vrst rst_n 0 pwl(0 0 19n 0 19.02n {vdd})
+vrst rst_n 0 pwl(0 0 18n 0 18.02n {vdd})
 vcmp cmp 0 pwl(0 {vdd} 120n {vdd} 120.02n 0)
 vup upflag 0 pwl(0 0 222n 0 222.02n {vdd} 230n {vdd} 230.02n 0)
 vdn dnflag 0 0
 """
 
 
-def generated_deck(folder, simulator, ki, kf, kp, preset):
+def generated_deck(folder, simulator, ki, kf, kp, preset, locked=0):
     code = ["code%d" % i for i in range(9)]
     text = "\n".join([
         "intpath placed by howl.rtl.instance",
         STIMULUS.format(vdd=VDD),
         rtl.instance("xint", "refclk", "rst_n", "cmp", "upflag", "dnflag", code, "clear",
                      "clamp_low", "clamp_high", ki=ki, kf=kf, kp=kp, preset=preset,
-                     vdd=VDD, simulator=simulator),
+                     vdd=VDD, simulator=simulator, hold="hold", locked=locked),
         ".control",
         "set num_threads=1",
         "tran 10p 300n 0 10p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata %s %s" % (folder / ("generated_%s.txt" % simulator),
-                          " ".join(code + ["clear", "clamp_high"])),
+                          " ".join(code + ["clear", "clamp_high", "hold", "refclk"])),
         ".endc",
         ".end",
         ""])
@@ -112,8 +120,41 @@ def test_generated_instance(simulator, folder):
     assert 60 <= step.max() <= 68
     assert -65 <= step.min() <= -57
     assert 56 <= code[57] - code[55] <= 68
+    # clear through reset and until hold falls, then once for the flag
     clear = sample(table["time"], table["clear"], instants) > VDD / 2
-    assert np.count_nonzero(clear) == 1
+    assert np.all(clear[instants < 19e-9])
+    assert np.count_nonzero(clear[instants > 20e-9]) == 1
+
+    # hold from the bridge's first output, released on the falling edge after reset, and
+    # not raised again
+    hold = measure.crossings(table["time"], table["hold"], VDD / 2, "fall")
+    rises = measure.crossings(table["time"], table["hold"], VDD / 2, "rise")
+    assert hold.size == 1
+    assert rises.size == 1 and rises[0] < 0.1e-9
+    falls = measure.crossings(table["time"], table["refclk"], VDD / 2, "fall")
+    assert hold[0] - falls[falls < hold[0]][-1] == pytest.approx(60e-12, abs=15e-12)
+    assert 18e-9 < hold[0] < 20e-9
+
+
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+def test_generated_instance_holds_on_a_read_while_locked(simulator, folder):
+    built(simulator)
+    deck = generated_deck(folder, simulator, ki=128, kf=40, kp=60, preset=300 * 128, locked=1)
+    rtl.run_case(deck, folder / ("locked_%s.log" % simulator), cwd=folder)
+    table = read_table(folder / ("generated_%s.txt" % simulator))
+    t = table["time"]
+
+    # the up flag at 222 ns is read at 233 ns; hold follows on the next falling edge for
+    # one reference period, and clear spans both
+    rises = measure.crossings(t, table["hold"], VDD / 2, "rise")[1:]
+    falls = measure.crossings(t, table["hold"], VDD / 2, "fall")
+    assert rises.size == 1 and falls.size == 2
+    assert rises[0] == pytest.approx(235.01e-9 + 60e-12, abs=15e-12)
+    assert falls[1] - rises[0] == pytest.approx(4e-9, abs=10e-12)
+    clear = measure.crossings(t, table["clear"], VDD / 2, "rise")
+    cleared = measure.crossings(t, table["clear"], VDD / 2, "fall")
+    assert clear[-1] == pytest.approx(233.01e-9 + 60e-12, abs=15e-12)
+    assert cleared[-1] == pytest.approx(falls[1], abs=5e-12)
 
 
 def test_instance_beside_the_kit(folder):
@@ -210,27 +251,48 @@ def test_unknown_simulator_fails():
 
 
 # BUS ORDER
-def test_input_order():
+@pytest.mark.parametrize("locked", [0, 1])
+def test_input_order(locked):
     nets = rtl.input_nets("c", "r", "m", "u", "d", ki=1, kf=2, kp=128, preset=0x8001,
-                          one="1", zero="0")
-    assert len(nets) == 45
+                          one="1", zero="0", locked=locked)
+    assert len(nets) == 46
     assert nets[0] == "1" and nets[15] == "1" and nets[1:15] == ["0"] * 14
-    assert nets[16:24] == list("10000000")
-    assert nets[24:32] == list("00000010")
-    assert nets[32:40] == list("00000001")
-    assert nets[40:] == ["d", "u", "m", "r", "c"]
+    assert nets[16] == str(locked)
+    assert nets[17:25] == list("10000000")
+    assert nets[25:33] == list("00000010")
+    assert nets[33:41] == list("00000001")
+    assert nets[41:] == ["d", "u", "m", "r", "c"]
+
+
+def test_input_order_keeps_locked_low_by_default():
+    assert rtl.input_nets("c", "r", "m", "u", "d", ki=0, kf=0, kp=0, preset=0,
+                          one="1", zero="0")[16] == "0"
 
 
 def test_output_order():
     nets = rtl.output_nets("x")
-    assert nets[0] == "x_clamp_high" and nets[2] == "x_clear"
-    assert nets[3] == "x_code8" and nets[-1] == "x_code0"
+    assert len(nets) == 13
+    assert nets[0] == "x_hold" and nets[1] == "x_clamp_high" and nets[3] == "x_clear"
+    assert nets[4] == "x_code8" and nets[-1] == "x_code0"
+
+
+def test_instance_places_hold_on_a_net():
+    code = ["code%d" % i for i in range(9)]
+    arguments = ("xint", "refclk", "rst_n", "cmp", "upflag", "dnflag", code, "clear",
+                 "clamp_low", "clamp_high")
+    settings = dict(ki=1, kf=1, kp=1, preset=0, vdd=VDD)
+    built("verilator")
+    default = rtl.instance(*arguments, **settings)
+    named = rtl.instance(*arguments, hold="pfd_hold", **settings)
+    assert "clamp_high xint_hold] xint_out" in default.replace("\n+ ", " ")
+    assert "clamp_high pfd_hold] xint_out" in named.replace("\n+ ", " ")
 
 
 @pytest.mark.parametrize("field, value", [("ki", 256), ("kf", -1), ("kp", 1.5),
-                                          ("preset", 1 << 16), ("preset", True)])
+                                          ("preset", 1 << 16), ("preset", True),
+                                          ("locked", 2), ("locked", True)])
 def test_settings_out_of_range_fail(field, value):
-    settings = dict(ki=1, kf=1, kp=1, preset=0)
+    settings = dict(ki=1, kf=1, kp=1, preset=0, locked=0)
     settings[field] = value
     with pytest.raises(ValueError):
         rtl.input_nets("c", "r", "m", "u", "d", one="1", zero="0", **settings)
@@ -286,7 +348,7 @@ def test_codes_outside_waveform_fails():
     "Instance: alogic   Message: d_cosim failed to load simulation binary absent.so.",
     "Cannot open shared library absent.so: cannot open shared object file",
     "absent.vvp: Unable to open input file.",
-    "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 1/45.",
+    "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 1/46.",
 ])
 def test_cosim_log_failures(line):
     with pytest.raises(SimulationError):

@@ -6,7 +6,7 @@
 
 * STIMULUS
 vclk clk 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)
-vrst rst_n 0 pwl(0 0 19n 0 19.02n 0.7)
+vrst rst_n 0 pwl(0 0 18n 0 18.02n 0.7)
 vcmp cmp 0 pwl(0 0 60n 0 60.02n 0.7 260n 0.7 260.02n 0)
 vup upflag 0 pwl(0 0 462n 0 462.02n 0.7 470n 0.7 470.02n 0)
 vdn dnflag 0 pwl(0 0 542n 0 542.02n 0.7 550n 0.7 550.02n 0)
@@ -16,16 +16,17 @@ alo lo zero
 ain [clk rst_n cmp upflag dnflag] [dclk drst dcmp dup ddn] to_logic
 
 * INTEGRAL PATH
-* preset 256.0, then in[28:0] with kp 8, kf 16 (2 codes) and ki 64 (0.5 code)
+* preset 256.0, then in[29:0] with locked 0, kp 8, kf 16 (2 codes) and ki 64 (0.5 code)
 alogic [hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++       lo
 +       lo lo lo lo hi lo lo lo
 +       lo lo lo hi lo lo lo lo
 +       lo hi lo lo lo lo lo lo
 +       ddn dup dcmp drst dclk]
-+      [dhigh dlow dclear dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] intpath
++      [dhold dhigh dlow dclear dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] intpath
 
-aout [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dclear dlow dhigh]
-+    [c0 c1 c2 c3 c4 c5 c6 c7 c8 clear clamp_low clamp_high] to_analog
+aout [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dclear dlow dhigh dhold]
++    [c0 c1 c2 c3 c4 c5 c6 c7 c8 clear clamp_low clamp_high hold] to_analog
 
 * The adc_bridge jitters by up to one time step, so the step is held at 10 ps.
 .control
@@ -42,4 +43,8 @@ meas tran code_before_dn avg code from=539n to=555n
 meas tran code_dn find code at=559n
 meas tran clear_time integ v(clear) from=440n to=640n
 meas tran clamp_time integ v(clamp_high) from=20n to=640n
+meas tran hold_first find v(hold) at=0.5n
+meas tran clear_first find v(clear) at=0.5n
+meas tran hold_release when v(hold)=0.35 fall=1
+meas tran hold_time integ v(hold) from=20n to=640n
 .endc

@@ -14,17 +14,19 @@ module intpath_tb;
   logic        cmp = 1'b0;
   logic        upflag = 1'b0;
   logic        dnflag = 1'b0;
+  logic        locked = 1'b0;
   logic [7:0]  ki = 8'd0, kf = 8'd0, kp = 8'd0;
   logic [15:0] preset = 16'd0;
-  logic [11:0] out;
+  logic [12:0] out;
 
   logic [8:0] code;
-  logic       clear, clamp_low, clamp_high;
+  logic       clear, clamp_low, clamp_high, hold;
 
   assign code       = out[8:0];
   assign clear      = out[9];
   assign clamp_low  = out[10];
   assign clamp_high = out[11];
+  assign hold       = out[12];
 
   // PROBES
   int acc, word, y;
@@ -35,7 +37,7 @@ module intpath_tb;
 
   intpath dut (
     .preset,
-    .in ({kp, kf, ki, dnflag, upflag, cmp, rst_n, clk}),
+    .in ({locked, kp, kf, ki, dnflag, upflag, cmp, rst_n, clk}),
     .out
   );
 
@@ -43,9 +45,11 @@ module intpath_tb;
 
   // STICKY FLAGS
   // They stand in for the PFD's flags: clear resets both and holds them reset.
-  always @(posedge clear) begin
-    upflag = 1'b0;
-    dnflag = 1'b0;
+  always @(posedge clear, posedge upflag, posedge dnflag) begin
+    if (clear === 1'b1) begin
+      upflag = 1'b0;
+      dnflag = 1'b0;
+    end
   end
 
   task automatic raise_up();
@@ -105,6 +109,7 @@ module intpath_tb;
   int  model_acc, model_word, model_blank, model_sum;
   bit  model_cmp, model_up_meta, model_up_sync, model_dn_meta, model_dn_sync;
   bit  model_clear, model_low, model_high, model_read, model_up, model_dn;
+  bit  model_held = 1'b1;
 
   always @(posedge clk) begin
     if (!rst_n) begin
@@ -136,6 +141,9 @@ module intpath_tb;
     end
   end
 
+  always @(negedge clk)
+    model_held = !rst_n || (model_clear && locked);
+
   // EVERY CYCLE
   // The quantiser input must stay inside 0..511 codes and the states inside
   // their proven bounds, which is what keeps the modulator out of overload.
@@ -144,12 +152,12 @@ module intpath_tb;
 
   always @(negedge clk) begin
     if (rst_n) begin
-      if (acc != model_acc || word != model_word || clear != model_clear
+      if (acc != model_acc || word != model_word || dut.flag_clear != model_clear
           || clamp_low != model_low || clamp_high != model_high) begin
         model_errors++;
         if (model_errors <= 5)
           $display("ERROR %0t: acc %0d word %0d clear %b clamps %b%b, model %0d %0d %b %b%b",
-                   $time, acc, word, clear, clamp_low, clamp_high,
+                   $time, acc, word, dut.flag_clear, clamp_low, clamp_high,
                    model_acc, model_word, model_clear, model_low, model_high);
       end
       if ($signed(dut.dsm.q) < 0 || $signed(dut.dsm.q) > 511 * 128 + 127
@@ -164,6 +172,59 @@ module intpath_tb;
                    $time, word, code, $signed(dut.dsm.q), $signed(dut.dsm.v1),
                    $signed(dut.dsm.v2));
       end
+    end
+  end
+
+  // HOLD AND CLEAR
+  // Sampled half a nanosecond after each clock edge, once the flops have settled. While
+  // rst_n is low or hold is high, clear must be high, whatever the cycle model says.
+  int hold_errors = 0;
+  bit expect_hold, expect_clear;
+
+  task automatic check_hold();
+    expect_hold  = !rst_n || model_held;
+    expect_clear = expect_hold || (rst_n && model_clear);
+    if (hold !== expect_hold || clear !== expect_clear || (!rst_n && !(hold && clear))) begin
+      hold_errors++;
+      if (hold_errors <= 5)
+        $display("ERROR %0t: hold %b clear %b, model %b %b, rst_n %b",
+                 $time, hold, clear, expect_hold, expect_clear, rst_n);
+    end
+  endtask
+
+  always @(posedge clk) begin
+    #0.5 check_hold();
+  end
+
+  always @(negedge clk) begin
+    #0.5 check_hold();
+  end
+
+  // Every fall of hold must come with a falling reference edge, exactly half a period
+  // after the last rising edge.
+  realtime last_rise = -1.0;
+  realtime hold_rise = 0.0;
+  int hold_falls = 0;
+  int hold_pulses = 0;
+  int edge_errors = 0;
+  realtime hold_width = 0.0;
+
+  always @(posedge clk)
+    last_rise = $realtime;
+
+  always @(posedge hold)
+    hold_rise = $realtime;
+
+  always @(negedge hold) begin
+    hold_falls++;
+    hold_width = $realtime - hold_rise;
+    if (rst_n && hold_width > PERIOD - 0.01 && hold_width < PERIOD + 0.01)
+      hold_pulses++;
+    if (clk !== 1'b0 || $realtime - last_rise != PERIOD / 2) begin
+      edge_errors++;
+      if (edge_errors <= 5)
+        $display("ERROR %0t: hold falls %0.3f ns after the rising edge", $time,
+                 $realtime - last_rise);
     end
   end
 
@@ -187,11 +248,21 @@ module intpath_tb;
 
   // TESTS
   int acc_before, code_before, code_sum, word_value, clears, kicks, reads, highest, lowest;
+  int falls_before, pulses_before, holds;
   int inputs[8];
   logic [31:0] draw;
 
   initial begin
     $timeformat(-9, 1, " ns", 8);
+
+    // hold and clear from the first instant of reset, with no clock edge yet
+    #0.5;
+    check(hold === 1'b1 && clear === 1'b1, "hold and clear not high before the first edge");
+    check(code === 9'd32, "code not at the clamped preset before the first edge");
+    @(posedge clk);
+    @(posedge clk);
+    #0.5;
+    check(!$isunknown(out), "unknown output after two edges in reset");
 
     // reset loads the preset, clamped
     restart(16'(300 * 128 + 5), 8'd0, 8'd0, 8'd0);
@@ -356,7 +427,7 @@ module intpath_tb;
             $sformatf("code sum %0d over 1024 cycles for word %0d/128", code_sum, word_value));
     end
 
-    // random walk across both clamps, checked by the cycle model
+    // random walk across both clamps, checked by the cycle model, locked in some stretches
     restart(16'(256 * 128), 8'd20, 8'd40, 8'd60);
     highest = 0;
     lowest = 511;
@@ -368,6 +439,7 @@ module intpath_tb;
       if (draw[11:8] == 4'd0)
         raise_dn();
       if (i % 1000 == 0) begin
+        locked = draw[28];
         ki = draw[19:12];
         kf = draw[27:20];
       end
@@ -377,11 +449,102 @@ module intpath_tb;
     end
     check(highest >= 477 && lowest <= 34,
           $sformatf("random walk spans codes %0d to %0d only", lowest, highest));
+    check(hold_pulses > 100, $sformatf("%0d hold pulses in the random walk", hold_pulses));
+    locked = 1'b0;
+
+    // hold falls on the first falling edge after reset, and not before
+    rst_n  = 1'b0;
+    locked = 1'b0;
+    cycles(3);
+    falls_before = hold_falls;
+    rst_n = 1'b1;
+    #0.5;
+    check(hold && clear, "hold or clear low before the falling edge after reset");
+    @(negedge clk);
+    #0.5;
+    check(!hold && !clear, "hold or clear high after the falling edge after reset");
+    check(hold_falls == falls_before + 1, "hold does not fall once after reset");
+
+    // rst_n asserts hold and clear with no clock edge
+    cycles(2);
+    rst_n = 1'b0;
+    #0.5;
+    check(hold && clear, "rst_n low does not raise hold and clear at once");
+
+    // R5-2: flags set in reset and before release are never read
+    rst_n  = 1'b0;
+    preset = 16'(256 * 128);
+    ki     = 8'd0;
+    kf     = 8'd24;
+    kp     = 8'd9;
+    #0.3 upflag = 1'b1;
+    cycles(3);
+    rst_n = 1'b1;
+    #0.2 dnflag = 1'b1;
+    #0.2;
+    check(!upflag && !dnflag, "a flag set before release is not held cleared");
+    @(negedge clk);
+    clears = 0;
+    kicks = 0;
+    for (int i = 0; i < 12; i++) begin
+      cycles(1);
+      clears += int'(clear);
+      kicks += int'(word != acc);
+    end
+    check(acc == 256 * 128 && clears == 0 && kicks == 0,
+          $sformatf("a flag set before release is read: acc %0d, %0d clears, %0d kicks",
+                    acc, clears, kicks));
+
+    // with locked low a flag read clears but never holds
+    falls_before = hold_falls;
+    #0.7 raise_up();
+    cycles(8);
+    check(acc == 256 * 128 + 24 * 16, "up flag not read after release");
+    check(hold_falls == falls_before, "hold pulses while not locked");
+
+    // R5-3: with locked high a flag read holds the PFD for one cycle with clear
+    locked = 1'b1;
+    cycles(2);
+    falls_before = hold_falls;
+    pulses_before = hold_pulses;
+    acc_before = acc;
+    #0.7 raise_dn();
+    holds = 0;
+    clears = 0;
+    for (int i = 0; i < 10; i++) begin
+      cycles(1);
+      holds += int'(hold);
+      clears += int'(clear);
+      #2;
+      holds += int'(hold);
+      clears += int'(clear);
+    end
+    check(acc == acc_before - 24 * 16, "dn flag not read once while locked");
+    check(hold_falls == falls_before + 1 && hold_pulses == pulses_before + 1,
+          "hold does not pulse once for one cycle after a read while locked");
+    check(holds == 2 && clears == 3,
+          $sformatf("hold sampled high %0d and clear %0d times in the read", holds, clears));
+
+    // a flag set during the hold pulse is never read
+    acc_before = acc;
+    @(posedge clk);
+    #0.7 raise_up();
+    @(posedge clear);
+    #4.3 upflag = 1'b1;
+    #0.1;
+    check(!upflag, "a flag set while hold is high is not cleared");
+    cycles(10);
+    check(acc == acc_before + 24 * 16, "a flag set in the hold pulse is read");
+    locked = 1'b0;
 
     // RESULT
     check(model_errors == 0, $sformatf("%0d cycles differ from the model", model_errors));
     check(bound_errors == 0, $sformatf("%0d cycles out of the modulator bounds", bound_errors));
     check(unknown_errors == 0, $sformatf("%0d cycles with an unknown output", unknown_errors));
+    check(hold_errors == 0, $sformatf("%0d samples of hold or clear differ from the model",
+                                      hold_errors));
+    check(edge_errors == 0, $sformatf("%0d falls of hold away from a falling edge",
+                                      edge_errors));
     if (errors == 0)
       $display("RESULT pass, %0d checks", checks);
     else

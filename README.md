@@ -39,10 +39,14 @@ The loop has not yet been shown locked on transistors: the settling run is built
 | qbuf duty at 5.0 GHz, eight clock pins, no mismatch | 49.0 to 49.3% | 50.4 to 50.8% | not run | as above |
 | Ring and band bank, buffers, flip-flops at 5.0 GHz | 2.84, 1.60, 0.05 mW | 2.70, 1.52, 0.04 mW | not run | as above |
 | Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room | -7.3% against 4.4% | not measured | not run | vco bench at tt, as above |
-| PFD effective windows Da and D, reset pulse included, and margin over Da + 150 ps | 29 ps, 297 ps, 116 ps | | | pfd bench outside CI, one-bench run at tt |
-| Charge pump up and down current | 30.9, 30.6 uA | | | as above |
+| PFD effective windows Da and D (least of either sign), reset pulse included | 28.9 ps, 295.6 ps | 46.0 ps, 423.4 ps | 21.7 ps, 235.1 ps | pfd bench, sign-off configuration, one-bench runs |
+| PFD margin of D over the larger Da + 150 ps | 114.7 ps | 224.3 ps | 62.4 ps | as above |
+| PFD reset pulse at zero error | 78.3 ps | 107.3 ps | 60.8 ps | as above |
+| Narrowest filtered pulse sets its flag, one-cycle clear resets it | yes | yes | yes | as above |
+| PFD started from hold (divided edge 120 ps late, then 70 ps early): no filtered pulse, no flag, raw pulses paired within | 2.3 ps | | | as above, tt only |
+| Charge pump up and down current | 30.9, 30.6 uA | 29.6, 29.6 uA | 32.6, 31.8 uA | as above |
 
-The integral-path logic passes its self-checking RTL testbench (64 checks) in Icarus and in Verilator and synthesises in Yosys with no latch.
+The integral-path logic, with the PFD hold, passes its self-checking RTL testbench (83 checks) in Icarus and in Verilator and synthesises in Yosys with no latch.
 
 Every figure above names the run that made it. A figure from a settling run uses a behavioural ring and divider fitted at that corner to the transistor oscillator, with every other block as transistors and the logic as RTL. "Schematic" means transistors with estimated wire loads; nothing is extracted from a layout.
 
@@ -57,7 +61,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make cycles` the ten-cycle run of the whole pll on transistors. `make signoff` runs the whole sign-off, as CI does.
 
-The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. The settling and ten-cycle runs take more than an hour a corner on this machine, and vco and pfd, which take 10 to 25 minutes at tt, have not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The sign-off run itself takes about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at.
+The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, the detector path and the PFD. The oscillator range (vco), the settling run (loop) and the ten-cycle transistor run (cycles) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. The settling and ten-cycle runs take more than an hour a corner on this machine, and vco, which takes about 25 minutes at tt, has not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The sign-off run itself took about 45 minutes on this machine before the pfd bench joined it, most of it the pump bench at ff, against the half hour that CI aims at. The pfd bench adds 7.3 to 9.4 minutes a corner.
 
 ## Sign-off
 

@@ -38,6 +38,7 @@ The reference is 250 MHz with its rising edge at t = 0 of each 4 ns cycle.
 | comparator strobe rises | about 1.3 ns, after the pump window |
 | sampler closes again (track) | 2 ns, on the falling reference edge |
 | logic samples cmp, upflag, dnflag | next rising reference edge |
+| logic releases hold | 2 ns, on the falling reference edge |
 
 ## Ports
 
@@ -51,7 +52,7 @@ The reference is 250 MHz with its rising edge at t = 0 of each 4 ns cycle.
 | gmpump | vdd vss holdp holdn pump pen ptrim0..ptrim3 ibias vp |
 | pfilter | vp vref |
 | comparator | vdd vss holdp holdn strobe cmp |
-| dzpfd | vdd vss refclk fdiv wide clear up dn upflag dnflag |
+| dzpfd | vdd vss refclk fdiv wide clear hold up dn upflag dnflag |
 | chargepump | vdd vss up dn ibias vp |
 | dac | vdd vss vrefl vrefh code0..code8 out |
 | dacbuf | vdd vss ibias in vi |
@@ -59,14 +60,15 @@ The reference is 250 MHz with its rising edge at t = 0 of each 4 ns cycle.
 | div23 | vdd vss in modin p out modout |
 | bandcounter | vdd vss in gate clear q0..q9 |
 | bias | vdd vss ibias iband icp idac ivr vrefl vrefh vref |
-| pll | vdd vss refclk ibias band0..band4 fast sel0 sel1 sel2 ptrim0..ptrim3 pen wide clear code0..code8 gate cclear ck0 ck90 ck180 ck270 fdiv cmp upflag dnflag q0..q9 |
+| pll | vdd vss refclk ibias band0..band4 fast sel0 sel1 sel2 ptrim0..ptrim3 pen wide clear hold code0..code8 gate cclear ck0 ck90 ck180 ck270 fdiv cmp upflag dnflag q0..q9 |
 
 Notes on the ports:
 
 - `fast` bypasses the filter resistor of the tail mirror gate, so the tail settles within a search step during start-up, band search and hops. It is released before phase acquisition.
 - `pen` enables the gm pump. It is low during frequency acquisition.
 - `wide` selects the wide PFD window D; low selects the narrow window Da.
-- `clear` clears the sticky PFD flags; the logic raises it for one reference cycle after it has read a flag.
+- `clear` clears the sticky PFD flags. The logic holds it high while `rst_n` is low or `hold` is high, and for one reference cycle after it has read a flag.
+- `hold` holds both PFD flip-flops reset and clears both flags. The logic raises it with `rst_n` low, and for one cycle after a flag read while locked, and always releases it on a falling reference edge.
 - `ivr` carries the pump's tail reference, a voltage across a copy of the filter resistor, so that Gm times R holds over the resistor spread. `ptrim` scales the pump tail from it.
 - `vref` is the rest voltage of vp, the bias of the proportional varactor.
 - `sel2 sel1 sel0` set the 2/3 chain to N/2 = 8 + 4 sel2 + 2 sel1 + sel0, so 000, 001 and 010 give N = 16, 18 and 20.
