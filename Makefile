@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/howlringclock.toml
 LONG := benches/long.toml
-LONG_BENCHES := vco loop cycles pfd
+LONG_BENCHES := loop cycles pfd
 CORNER ?= tt
 PYTHON ?= python3
 

@@ -49,7 +49,7 @@ First review
      - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
      - serious
      - The first inverter of qbuf and auxbuf AC-coupled and self-biased at its own trip point.
-     - vco bench rows ``vco_duty_low`` and ``vco_duty_high`` at the band and code that give 5.0 GHz: 49.0 to 49.3% at tt, 50.4 to 50.8% from the ss runs. The bench runs outside CI (benches/long.toml). The quad bench with mismatch is not built yet. The quad bench with mismatch is not built yet.
+     - vco bench rows ``vco_duty_low`` and ``vco_duty_high`` at the band and code that give 5.0 GHz, read once the self-biased inputs have settled: 49.99 to 50.02% at tt, 50.37 to 50.45% at ss and 49.71 to 49.72% at ff, in the sign-off configuration. The quad bench with mismatch is not built yet.
    * - DR8
      - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
      - serious
@@ -92,7 +92,7 @@ Second review
      - The DAC reaches 0.8 band step each way and the nearest band can be 0.5 step off, which leaves 0.9% for drift. A lock at 0 C and 0.735 V that moves to 100 C and 0.665 V clamps the integrator and hops a band during traffic.
      - serious
      - The DAC's half-range must cover half a band step plus the ring's drift over temperature and supply.
-     - vco bench figures for the drift and the DAC's room (outside CI). The vco bench at tt gives -7.3% against 4.4% of room (row ``drift_margin``, -2.9%), so the case still fails. The model case that drifts between the extremes after lock is not built yet.
+     - vco bench row ``drift_margin`` in the sign-off configuration: -7.4% against 4.2% of room at tt (margin -3.2%) and -14.0% against 3.8% at ss (margin -10.2%), so the case still fails; ff gives -3.1% against 4.2% (margin +1.0%). The model case that drifts between the extremes after lock is not built yet.
    * - R2-2
      - A tail-gate filter below 100 kHz needs about 6.7 us to settle to half a band step, far beyond the 0.1 us allowed before the band search.
      - serious

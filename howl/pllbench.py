@@ -111,32 +111,79 @@ class Oscillation:
     supply_current: float
 
 
-# The self-biased buffers park every flop clock and the sampler's pulse chain at mid-rail,
-# where Newton often fails from a cold start. A gmin of 1 nS, a 1 Gohm shunt on the
-# sampler's ring-clocked register, the register started as a low reference leaves it, and
-# the ring held at one instant of its cycle while the operating point is found make it
-# converge; the start without the ring held is kept as a fallback.
-RING_INSTANT = {"p0": 0.4, "n0": 0, "p1": 0, "n1": 0.4, "p2": 0.4, "n2": 0, "p3": 0.2, "n3": 0.2}
+# Each qbuf and auxbuf input is AC-coupled and self-biased, so at a plain operating point every
+# flop clock, the sampler's register and the divider stand part way between the rails, and
+# Newton diverges at ff. The ring is held at one instant of its cycle instead, with every
+# buffer input and varactor gate held where the running ring puts it at that instant, and each
+# first inverter's output held at the rail that its input gives. Every clock then starts at a
+# rail and every coupling capacitor with its running charge.
+RING_INSTANT = {"p0": 0.4, "n0": 0, "p1": 0, "n1": 0.4, "p2": 0.4, "n2": 0, "p3": 0.1, "n3": 0.3}
 
 
-def starts(vdd, path="", ring=True):
-    """Operating-point settings to try in turn; path names the instance holding the ring."""
+def starts(vdd, path="", ring=True, mean=None):
+    """Operating-point settings to try in turn; path names the instance holding the ring.
+
+    With the ring, the same instant is tried first with source stepping alone, then half a
+    period later, then with ngspice's whole sequence. mean is the running mean of a ring node
+    in volts, when a run at the same point has measured it.
+    """
     common = ".options gmin=1e-9 rshunt=1e9\n.nodeset %s\n" % " ".join(
         "v(%sxsamp.q%d)=0 v(%sxsamp.m%d)=%g" % (path, k, path, k, vdd) for k in range(1, 8))
-    held = ".ic %s\n" % " ".join("v(%s%s)=%g" % (path, node, level)
-                                   for node, level in RING_INSTANT.items())
-    return (common + held, common) if ring else (common,)
+    if not ring:
+        return (common,)
+    mean = RING_MEAN * vdd if mean is None else mean
+    mirrored = {node: RING_INSTANT[PARTNER[node]] for node in RING_INSTANT}
+    # Plain Newton and gmin stepping fail on most of these points at ss and cost three times
+    # what source stepping takes, so the first start goes straight to source stepping.
+    return (common + ".options noopiter gminsteps=0\n" + ring_preset(RING_INSTANT, vdd, path, mean),
+            common + ring_preset(mirrored, vdd, path, mean),
+            common + ring_preset(RING_INSTANT, vdd, path, mean))
 
 
-def run_started(corner, folder, name, body, path="", ring=True):
-    """Runs a deck with each start in turn until its operating point converges."""
+def run_started(corner, folder, name, body, path="", ring=True, vdd=None, mean=None):
+    """Runs a deck with each start in turn until it completes.
+
+    vdd is the deck's own supply where it overrides the corner's.
+    """
     failures = []
-    for start in starts(corner.vdd, path, ring):
+    for start in starts(corner.vdd if vdd is None else vdd, path, ring, mean):
         try:
             return spice.run(corner.preamble(name) + start + body, name, folder)
         except spice.SimulationError as error:
             failures.append(str(error))
     raise spice.SimulationError("; ".join(failures))
+
+
+# RUNNING LEVELS OF THE COUPLED NODES
+# Means over a running ring in runs of 12 to 20 ns at ff, tt and ss: a ring node sits at 0.24
+# to 0.27 vdd and an auxbuf input at 0.477 to 0.486 vdd (band 16, mid code), and a qbuf
+# input at 0.497 to 0.499 vdd (the 5.0 GHz point). qbuf's first inverter has the larger pMOS.
+RING_MEAN = 0.255
+BUFFER_BIAS = {"xq": 0.498, "xa": 0.481}
+PHASES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
+PARTNER = {"p%d" % k: "n%d" % k for k in range(4)}
+PARTNER.update({"n%d" % k: "p%d" % k for k in range(4)})
+BUFFER_COUPLING = 0.95    # 40 fF against the first inverter's gate and wire
+INTEGRAL_COUPLING = 0.7   # 160 fF against the integral varactor
+PROPORTIONAL_COUPLING = 0.75
+
+
+def ring_preset(levels, vdd, path, mean):
+    """The .ic lines that hold the ring at the given node levels and every coupled node with it."""
+    lines = ["v(%sxring.gb)=%.4g" % (path, vdd)]
+    for node, level in levels.items():
+        swing = level - mean
+        side = node[0] + node[1]
+        lines.append("v(%s%s)=%.4g v(%sxring.gi%s)=%.4g v(%sxring.gp%s)=%.4g" % (
+            path, node, level, path, side, vdd + INTEGRAL_COUPLING * swing,
+            path, side, vdd + PROPORTIONAL_COUPLING * swing))
+    for index, node in enumerate(PHASES):
+        swing = levels[node] - mean
+        inverted = 0 if swing > 0 else vdd
+        lines.append(" ".join("v(%s%s%d.x)=%.4g v(%s%s%d.y)=%.4g" % (
+            path, buffer, index, bias * vdd + BUFFER_COUPLING * swing, path, buffer, index, inverted)
+            for buffer, bias in BUFFER_BIAS.items()))
+    return "".join(".ic %s\n" % line for line in lines)
 
 
 def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=6e-9, settle=1.5e-9,

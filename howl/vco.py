@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from howl.measure import MeasurementError, crossings
+from howl.measure import MeasurementError, crossings, duty
 
 
 def settled_frequency(t, v, start, least=4, tolerance=2e-3):
@@ -27,6 +27,26 @@ def settled_frequency(t, v, start, least=4, tolerance=2e-3):
     if abs(second - first) > tolerance * second:
         raise MeasurementError("frequency still moving: %.6g Hz then %.6g Hz" % (first, second))
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def settled_duty(t, v, level, window, tolerance=0.1):
+    """Duty of v in percent over the last window of the run, in whole periods.
+
+    The window before it must give the same duty within tolerance (percentage points), or
+    the self-biased buffer input that sets the duty is still moving and the run is void.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 3 or t[-1] - t[0] < 2 * window:
+        raise MeasurementError("run shorter than two windows of %.4g s" % window)
+    stop = t[-1]
+    last = t >= stop - window
+    before = (t >= stop - 2 * window) & (t <= stop - window)
+    late = duty(t[last], v[last], level)
+    early = duty(t[before], v[before], level)
+    if abs(late - early) > tolerance:
+        raise MeasurementError("duty still moving: %.3f%% then %.3f%%" % (early, late))
+    return late
 
 
 def _bands(low, high):

@@ -1,12 +1,12 @@
 .subckt auxbuf vdd vss in out
 
 * INPUT COUPLING
-* The input stage is the same as in qbuf, so every ring node carries the same load.
+* The input coupling is the same as in qbuf, and every ring node carries one of each buffer.
 Cc  in x {40f*cscale}        $ as qbuf
 Rf  x  y {100k*rscale}       $ as qbuf
 
 * INVERTERS
-N1p y   x vdd vdd pmos_lvt l=20n nfin=8    $ as qbuf
+N1p y   x vdd vdd pmos_lvt l=20n nfin=8    $ the sampler and divider take edges, so no duty trim as in qbuf
 N1n y   x vss vss nmos_lvt l=20n nfin=12   $ as qbuf
 N2p out y vdd vdd pmos_lvt l=20n nfin=40   $ sampler hold capacitor of 64 fF in about 30 ps
 N2n out y vss vss nmos_lvt l=20n nfin=40   $ equal to the pMOS

@@ -6,8 +6,8 @@ Cc  in x {40f*cscale}        $ 20x the inverter gate, so little of the swing is 
 Rf  x  y {100k*rscale}       $ self-bias, high-pass corner far below 4 GHz
 
 * INVERTERS
-N1p y   x vdd vdd pmos_lvt l=20n nfin=8   $ about 1 fF on the ring node through Cc
-N1n y   x vss vss nmos_lvt l=20n nfin=12  $ 1.5x the pMOS, with N2p sets 50% duty at the flip-flop at tt, ss and ff
+N1p y   x vdd vdd pmos_lvt l=20n nfin=11  $ raises the input's running level; 8 fins gave 51.3% duty at ss once settled
+N1n y   x vss vss nmos_lvt l=20n nfin=12  $ with N1p and N2p sets 49.7 to 50.5% duty at the flip-flop at ff, tt and ss
 N2p out y vdd vdd pmos_lvt l=20n nfin=12  $ clock pin of one kit flip-flop and its wire, rise as fast as the fall
 N2n out y vss vss nmos_lvt l=20n nfin=8   $ nMOS drives more per fin than the pMOS
 

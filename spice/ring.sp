@@ -37,57 +37,63 @@ Nlnp3   n3  p3   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
 Nlpn3   p3  n3   tail vdd  pmos_lvt l=40n nfin=400   $ as Nlpp0
 Nlnn3   p3  n3   vss  vss  nmos_lvt l=40n nfin=400   $ as Nlnp0
 
+* VARACTOR GATE BIAS
+* The gate resistors return to a filtered copy of vdd, so supply ripple at the reference
+* rate reaches the gates about 20 dB down instead of almost whole.
+Rgb vdd gb {1k*rscale}     $ the gates draw under 2 uA, so gb sits within 2 mV of vdd
+Cgb gb  vss {6.4p*cscale}  $ 25 MHz corner with Rgb, a tenth of the 250 MHz reference
+
 * VARACTORS
-* Each varactor gate is AC-coupled and held at vdd through its resistor, so the control
+* Each varactor gate is AC-coupled and held near vdd through its resistor, so the control
 * sweeps the C-V step whatever the tail voltage. A gate tied straight to a ring node
 * stays below threshold once vp or vi rises past about tail - 0.25 V.
 Ccip0   p0  gip0   {160f*cscale}   $ 2.5x the varactor's largest capacitance
-Rbip0   vdd gip0   {2k*rscale}   $ settles the gate in 0.5 ns; 1 kohm loads the node and costs 6% of f
+Rbip0   gb  gip0   {2k*rscale}   $ settles the gate in 0.5 ns; 1 kohm loads the node and costs 6% of f
 Nvip0   vi  gip0   vi  vss  nmos_lvt l=40n nfin=640   $ integral, sized so the DAC span covers the drift over supply and temperature
 Ccpp0   p0  gpp0   {7.5f*cscale}   $ 3x the varactor's largest capacitance
-Rbpp0   vdd gpp0   {20k*rscale}   $ 0.2 ns with Cc and the varactor, so the gate follows the ring above 1 GHz
+Rbpp0   gb  gpp0   {20k*rscale}   $ 0.2 ns with Cc and the varactor, so the gate follows the ring above 1 GHz
 Nvpp0   vp  gpp0   vp  vss  nmos_lvt l=40n nfin=24   $ proportional, 50 MHz/V at the band that gives 5 GHz
 Ccip1   p1  gip1   {160f*cscale}
-Rbip1   vdd gip1   {2k*rscale}
+Rbip1   gb  gip1   {2k*rscale}
 Nvip1   vi  gip1   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
 Ccpp1   p1  gpp1   {7.5f*cscale}
-Rbpp1   vdd gpp1   {20k*rscale}
+Rbpp1   gb  gpp1   {20k*rscale}
 Nvpp1   vp  gpp1   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
 Ccip2   p2  gip2   {160f*cscale}
-Rbip2   vdd gip2   {2k*rscale}
+Rbip2   gb  gip2   {2k*rscale}
 Nvip2   vi  gip2   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
 Ccpp2   p2  gpp2   {7.5f*cscale}
-Rbpp2   vdd gpp2   {20k*rscale}
+Rbpp2   gb  gpp2   {20k*rscale}
 Nvpp2   vp  gpp2   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
 Ccip3   p3  gip3   {160f*cscale}
-Rbip3   vdd gip3   {2k*rscale}
+Rbip3   gb  gip3   {2k*rscale}
 Nvip3   vi  gip3   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
 Ccpp3   p3  gpp3   {7.5f*cscale}
-Rbpp3   vdd gpp3   {20k*rscale}
+Rbpp3   gb  gpp3   {20k*rscale}
 Nvpp3   vp  gpp3   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
 Ccin0   n0  gin0   {160f*cscale}
-Rbin0   vdd gin0   {2k*rscale}
+Rbin0   gb  gin0   {2k*rscale}
 Nvin0   vi  gin0   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
 Ccpn0   n0  gpn0   {7.5f*cscale}
-Rbpn0   vdd gpn0   {20k*rscale}
+Rbpn0   gb  gpn0   {20k*rscale}
 Nvpn0   vp  gpn0   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
 Ccin1   n1  gin1   {160f*cscale}
-Rbin1   vdd gin1   {2k*rscale}
+Rbin1   gb  gin1   {2k*rscale}
 Nvin1   vi  gin1   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
 Ccpn1   n1  gpn1   {7.5f*cscale}
-Rbpn1   vdd gpn1   {20k*rscale}
+Rbpn1   gb  gpn1   {20k*rscale}
 Nvpn1   vp  gpn1   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
 Ccin2   n2  gin2   {160f*cscale}
-Rbin2   vdd gin2   {2k*rscale}
+Rbin2   gb  gin2   {2k*rscale}
 Nvin2   vi  gin2   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
 Ccpn2   n2  gpn2   {7.5f*cscale}
-Rbpn2   vdd gpn2   {20k*rscale}
+Rbpn2   gb  gpn2   {20k*rscale}
 Nvpn2   vp  gpn2   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
 Ccin3   n3  gin3   {160f*cscale}
-Rbin3   vdd gin3   {2k*rscale}
+Rbin3   gb  gin3   {2k*rscale}
 Nvin3   vi  gin3   vi  vss  nmos_lvt l=40n nfin=640   $ as Nvip0
 Ccpn3   n3  gpn3   {7.5f*cscale}
-Rbpn3   vdd gpn3   {20k*rscale}
+Rbpn3   gb  gpn3   {20k*rscale}
 Nvpn3   vp  gpn3   vp  vss  nmos_lvt l=40n nfin=24   $ as Nvpp0
 
 * TAIL DECOUPLING
@@ -118,4 +124,5 @@ Cw21 gpn0 vss {0.15f*wireload*cscale}
 Cw22 gpn1 vss {0.15f*wireload*cscale}
 Cw23 gpn2 vss {0.15f*wireload*cscale}
 Cw24 gpn3 vss {0.15f*wireload*cscale}
+Cw25 gb vss {0.15f*wireload*cscale}
 .ends ring

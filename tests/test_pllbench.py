@@ -87,3 +87,55 @@ def test_trim_brings_gain_to_target():
     assert pllbench.trim_for(0.25, 0.2) == 14
     with pytest.raises(MeasurementError):
         pllbench.trim_for(0.25, 0.0)
+
+
+# START OF THE OSCILLATOR DECKS
+def start_values(text, kind):
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(kind):
+            for item in line.split()[1:]:
+                name, value = item.split("=")
+                values[name[2:-1]] = float(value)
+    return values
+
+
+def test_start_holds_the_ring_and_every_coupled_node():
+    held = start_values(pllbench.starts(VDD)[0], ".ic")
+    assert held["p0"] == pytest.approx(0.4) and held["n0"] == pytest.approx(0.0)
+    mean = pllbench.RING_MEAN * VDD
+    # buffer inputs follow their ring node through the coupling capacitor
+    assert held["xq0.x"] - held["xq4.x"] == pytest.approx(pllbench.BUFFER_COUPLING * 0.4, abs=1e-3)
+    assert held["xq0.x"] == pytest.approx(pllbench.BUFFER_BIAS["xq"] * VDD
+                                          + pllbench.BUFFER_COUPLING * (0.4 - mean), abs=1e-3)
+    assert held["xa0.x"] < held["xq0.x"]
+    # a high input drives the first inverter's output low, and the other way round
+    assert held["xq0.y"] == 0 and held["xq4.y"] == pytest.approx(VDD)
+    assert held["xring.gip0"] > VDD > held["xring.gin0"]
+    assert len([name for name in held if name.endswith(".x")]) == 16
+
+
+def test_second_start_is_half_a_period_later():
+    first = start_values(pllbench.starts(VDD)[0], ".ic")
+    second = start_values(pllbench.starts(VDD)[1], ".ic")
+    for k in range(4):
+        assert second["p%d" % k] == first["n%d" % k]
+        assert second["xq%d.y" % k] == first["xq%d.y" % (k + 4)]
+
+
+def test_start_follows_the_instance_path_and_the_measured_mean():
+    held = start_values(pllbench.starts(VDD, "xpll.", mean=0.2)[0], ".ic")
+    assert held["xpll.xq0.x"] == pytest.approx(pllbench.BUFFER_BIAS["xq"] * VDD
+                                               + pllbench.BUFFER_COUPLING * 0.2, abs=1e-3)
+    assert not any(name.startswith("xq") for name in held)
+
+
+def test_only_the_first_start_skips_gmin_stepping():
+    first, second, third = pllbench.starts(VDD)
+    assert "gminsteps=0" in first and "gminsteps=0" not in second + third
+    assert start_values(first, ".ic") == start_values(third, ".ic")
+
+
+def test_start_without_ring_holds_nothing():
+    (only,) = pllbench.starts(VDD, ring=False)
+    assert ".ic" not in only and "gmin=1e-9" in only

@@ -41,6 +41,52 @@ def test_stopped_oscillation_fails():
         vco.settled_frequency(t, v, 0.2e-9)
 
 
+# SETTLED DUTY
+def clock(duty_at, stop=8e-9, period=200e-12, edge=10e-12, step=0.5e-12, vdd=0.7):
+    """Clock with linear edges whose high share in each period follows duty_at(t), in percent."""
+    t = np.arange(0, stop, step)
+    start = np.floor(t / period) * period
+    phase = t - start
+    high = duty_at(start) / 100 * period
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip(1 - (phase - high) / edge, 0, 1)
+    return t, vdd * np.minimum(rise, fall)
+
+
+def test_duty_of_a_known_clock():
+    t, v = clock(lambda start: np.full_like(start, 40.0))
+    assert vco.settled_duty(t, v, 0.35, 2e-9) == pytest.approx(40.0, abs=0.2)
+
+
+def test_duty_tells_high_from_low():
+    t, v = clock(lambda start: np.full_like(start, 40.0))
+    assert vco.settled_duty(t, 0.7 - v, 0.35, 2e-9) == pytest.approx(60.0, abs=0.2)
+
+
+def test_duty_still_moving_fails_either_way():
+    for slope in (1e8, -1e8):
+        t, v = clock(lambda start: 50.0 + slope * (start - 4e-9))
+        with pytest.raises(MeasurementError):
+            vco.settled_duty(t, v, 0.35, 2e-9)
+
+
+def test_duty_of_a_stopped_clock_fails():
+    t, v = clock(lambda start: np.full_like(start, 50.0))
+    v[t > 6.5e-9] = 0.0
+    with pytest.raises(MeasurementError):
+        vco.settled_duty(t, v, 0.35, 2e-9)
+
+
+def test_duty_of_a_short_or_garbled_run_fails():
+    t, v = clock(lambda start: np.full_like(start, 50.0), stop=3e-9)
+    with pytest.raises(MeasurementError):
+        vco.settled_duty(t, v, 0.35, 2e-9)
+    t, v = clock(lambda start: np.full_like(start, 50.0))
+    v[-100] = np.nan
+    with pytest.raises(MeasurementError):
+        vco.settled_duty(t, v, 0.35, 2e-9)
+
+
 # BANDS
 LOW = np.array([4.00, 4.08, 4.16, 4.24]) * 1e9
 HIGH = np.array([4.20, 4.29, 4.36, 4.45]) * 1e9

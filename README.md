@@ -32,13 +32,14 @@ The loop has not yet been shown locked on transistors: the settling run is built
 | Comparator offset sigma (estimate from mismatch sensitivities) | 4.6 mV | 4.8 mV | 4.6 mV | pump bench, as above |
 | Sampler kT/C | 0.24 mV | 0.24 mV | 0.25 mV | pump bench, as above |
 | G change at rscale 0.8 and 1.2 (DR8) | -1.0%, +0.2% | | | pump bench at tt, one-bench run |
-| Oscillator range over 32 bands and the clamp codes | 3.60 to 5.91 GHz | 3.35 to 5.20 GHz | not run | vco bench outside CI: one-bench run at tt; ss read back from the bench's own runs after it failed at its last point |
-| Largest band step, least overlap, least DAC span | 1.9%, 83%, 5.2 steps | 1.7%, 82%, 5.1 steps | not run | as above |
-| Band and code for 5.0 GHz | 19, 317 | 31, 316 | not run | as above |
-| Proportional and integral Kvco at 5.0 GHz | 58 and 1563 MHz/V | 54 and 1434 MHz/V | not run | as above |
-| qbuf duty at 5.0 GHz, eight clock pins, no mismatch | 49.0 to 49.3% | 50.4 to 50.8% | not run | as above |
-| Ring and band bank, buffers, flip-flops at 5.0 GHz | 2.84, 1.60, 0.05 mW | 2.70, 1.52, 0.04 mW | not run | as above |
-| Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room | -7.3% against 4.4% | not measured | not run | vco bench at tt, as above |
+| Oscillator range over 32 bands and the clamp codes | 3.58 to 5.89 GHz | 3.33 to 5.18 GHz | 3.70 to 6.19 GHz | vco bench, one-bench runs of the sign-off configuration |
+| Largest band step, least overlap, least DAC span | 1.9%, 82%, 5.0 steps | 1.7%, 81%, 5.0 steps | 2.0%, 80%, 4.6 steps | as above |
+| Band and code for 5.0 GHz | 19, 332 | 31, 331 | 16, 324 | as above |
+| Proportional and integral Kvco at 5.0 GHz | 55 and 1510 MHz/V | 53 and 1391 MHz/V | 45 and 1436 MHz/V | as above |
+| qbuf duty at 5.0 GHz, eight clock pins, no mismatch, last 2 ns of a 10 ns run | 49.99 to 50.02% | 50.37 to 50.45% | 49.71 to 49.72% | as above |
+| Ring and band bank, buffers, flip-flops at 5.0 GHz | 2.84, 1.60, 0.05 mW | 2.71, 1.53, 0.04 mW | 3.13, 1.56, 0.06 mW | as above |
+| Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room | -7.4% against 4.2% | -14.0% against 3.8% | -3.1% against 4.2% | as above |
+| vco bench run time, two ngspice processes | 13.2 min | 14.2 min | 18.2 min | as above |
 | PFD effective windows Da and D, reset pulse included, and margin over Da + 150 ps | 29 ps, 297 ps, 116 ps | | | pfd bench outside CI, one-bench run at tt |
 | Charge pump up and down current | 30.9, 30.6 uA | | | as above |
 
@@ -57,7 +58,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make cycles` the ten-cycle run of the whole pll on transistors. `make signoff` runs the whole sign-off, as CI does.
 
-The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. The settling and ten-cycle runs take more than an hour a corner on this machine, and vco and pfd, which take 10 to 25 minutes at tt, have not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The sign-off run itself takes about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at.
+The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, the detector path and the oscillator range (vco). The settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. The settling and ten-cycle runs take more than an hour a corner on this machine, and pfd has not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The sign-off run itself took about 45 minutes on this machine before the vco bench joined it, most of it the pump bench at ff, against the half hour that CI aims at. The vco bench adds 13 to 18 minutes a corner.
 
 ## Sign-off
 

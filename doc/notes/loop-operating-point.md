@@ -4,4 +4,4 @@ The first oscillator deck of the settling run (ring, band bank, bias, every buff
 
 The self-biased first inverter of each quadrature buffer sits at its trip point at DC, so all eight flip-flop clocks sit at mid-rail with high loop gain around them. A gmin of 1 pS left Newton without a path. The same happened in the sampler's ring-clocked register.
 
-The loop and cycles benches now find the operating point with gmin at 1 nS, a 1 Gohm shunt on every node, the sampler's register started as a low reference leaves it, and the ring's nodes held at one instant of its cycle. A plain start with the same settings is tried if that fails. The unused auxiliary buffers are loaded by a 70 fF capacitor, the sampler's tap load in track, instead of dummy samplers, which had tripled the run time of each oscillator point.
+The loop and cycles benches now start their oscillator decks as the vco bench does, with the ring held at one instant of its cycle and every buffer input, first-inverter output and varactor gate held where the running ring puts it (see the note on the operating point of the oscillator decks). The unused auxiliary buffers are loaded by a 70 fF capacitor, the sampler's tap load in track, instead of dummy samplers, which had tripled the run time of each oscillator point.

@@ -1,21 +1,27 @@
-# Operating point of the oscillator bench
+# Operating point of the oscillator decks
 
-## What we saw
+Every deck that holds the ring with its buffers (the vco bench, the ring fits of the loop bench and the ten-cycle run) starts from the same recipe, the `starts` and `run_started` functions of `howl/pllbench.py`. The operating point is found with these settings, and the transient then starts from it with the ring already running.
 
-The vco bench starts every transient from the DC operating point. At tt the point for band 31 at code 32 failed outright (dynamic and true gmin stepping, source stepping and the transient fallback all gave up), while band 0 converged after 1600 Newton iterations. At ff (0 C, 0.735 V) the point for band 16 at mid code failed the same way, and band 0 failed even when started from another band's node voltages.
+- gmin is 1 nS and every node has a 1 Gohm shunt (`rshunt`). Neither moves a figure.
+- The sampler's ring-clocked register starts as a low reference leaves it (`.nodeset`).
+- The ring is held by `.ic` at one instant of its cycle: p0, p2 and n1 at 0.4 V, n0, p1 and n2 at 0 V, p3 falling at 0.1 V and n3 rising at 0.3 V.
+- Each varactor gate is held at vdd plus its share of its ring node's distance from the running mean (0.7 for the integral varactor, 0.75 for the proportional one), and the gates' filtered bias node at vdd.
+- Each buffer input is held at its running level (0.498 vdd in qbuf, 0.481 vdd in auxbuf) plus 0.95 of its ring node's distance from the running mean, and the first inverter's output is held at the rail that this input gives.
+- The first start goes straight to source stepping (`noopiter gminsteps=0`). At ss plain Newton and gmin stepping failed at nearly every point before source stepping converged, which made the operating point 8 s instead of 2 to 3 s.
+- If that operating point or the transient fails, the same start is tried half a period later (every p and n level swapped), then at the first instant with ngspice's whole sequence of gmin and source stepping. A point that fails all three fails its bench.
 
-## Cause
+The running mean of a ring node is taken as 0.255 vdd, unless a run at the same band has measured it. The running levels come from runs of 12 to 20 ns at ff, tt and ss: ring mean 0.24 to 0.27 vdd and auxbuf input 0.477 to 0.486 vdd at band 16 and mid code, qbuf input 0.497 to 0.499 vdd at the 5.0 GHz point.
 
-The ring sits at its metastable point, and the self-biased first inverters of qbuf and auxbuf park every buffer output at mid-rail. The eight flip-flop clocks and the sampler's pulse chain are then all latches held half open, with high loop gain, and Newton diverges from a cold start. Runs with the sampler or the flip-flops left out converged, with both in they failed.
+## Why the old starts failed
 
-## Fix
+The buffer inputs are AC-coupled, so at a plain operating point each one sits at its first inverter's trip point (0.336 V at ff, 0.322 V at tt, 0.309 V at ss with an 8-fin pMOS), whatever the ring does. Every flop clock, the sampler's register and the TSPC divider then stand part way between the rails. At ff (0 C, 0.735 V) this failed in three ways, all at band 16 and mid code:
 
-- Every deck sets gmin to 1 nS. This alone made the failing ff and tt points converge, and 1 nS moves nothing that the bench measures.
-- The bench first finds the operating point at band 16, mid code, and passes its node voltages (less the ring nodes) to every other point as .nodeset lines.
-- The ring nodes are held at the running ring's mean level while the point is found, which also shortens the settling (see the note on slow settling of the ring).
-- Every point runs with KLU first. At ff, band 0, a KLU transient once stopped with a time step too small on the bias input, so a point that fails is retried with the default solver, then without the guess, and last without holding the ring nodes. Each try overwrites the point's deck and log, so the log kept is the one that completed. A point that fails every way fails the bench.
+- With the ring held at its mean level, as the vco bench did, the operating point converged only by source stepping with KLU and not at all with the sparse solver.
+- With the ring held at one instant but the buffer inputs free, as the loop benches did, the operating point failed with "trouble with node xa2.x", which is what stopped the settling run at ff.
+- Held at its mean level, the ring had to start from its metastable point and each buffer input stood 20 to 30 mV from its running level, which it approaches with a time constant of 100 kohm and about 42 fF.
 
-## Still open at 0 C and 0.735 V
+A zero-state start (`uic`) was not used, because the band bank's gate filter (100 kohm, 25 pF) and the DAC and vref references would start empty and take microseconds to charge.
 
-- In the vco bench at ss, the cold drift point (0 C, 0.735 V on the slow models) failed the first three recipes: gmin stepping, source stepping and the transient ramp all gave up, with trouble on vp and on the bias input. A fourth recipe, without the ring hold, was added for it.
-- In exploratory ff decks every recipe failed at band 0 and band 31, either in the operating point or about 0.2 ns into the transient with a time step too small on the bias block's nodes (ib, pb, idac). A 100 fF pin capacitance on ib did not help. With the first-cut buffer sizes (8 fins in every device) band 0 converged at ff and the ss cold point converged with the first recipe, but band 31 at ff still failed, so the buffer sizes only move a fragile point from one side to the other. The cause has not been found.
+## Still fragile
+
+In the vco bench at ff, tt and ss every point converged with the first start except the hot drift point at ff (100 C and 0.665 V on the ff models). It failed the first start and converged with the second after gmin and source stepping. With an earlier version of the start, which did not hold the first inverters' outputs, Newton diverged there to values near 1e50 V.
