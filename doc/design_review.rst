@@ -53,8 +53,8 @@ First review
    * - DR8
      - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
      - serious
-     - G = 0.25 nominal, 0.17 to 0.33 after trim, from H(z) = G/(z - 1 + G). The pump tail comes from V/R on a copy of R, so Gm R holds.
-     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt (-1.0% and +0.2%, met), and ``pump_gain`` at every corner: 0.26 at tt, but 0.12 at ss and 0.48 at ff, so the Kpd spread is not yet inside the trim's reach (listed). Bandwidth over ratios and corners needs the model, not built yet.
+     - G = 0.25 nominal, 0.17 to 0.33 after trim, from H(z) = G/(z - 1 + G). The pump tail comes from a constant-gm reference on copies of R, so Gm R holds, and the trim reaches more than 4:1 by pump cells and share attenuation.
+     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt (-2.5% and +3.9%, met), and ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner: G at code 8 from 0.141 (ss, N = 20) to 0.561 (ff, N = 16), inside the reach of 0.11 to 0.68, and a reach of 6.6 to 7.0 (met). Bandwidth over ratios and corners needs the model, not built yet.
    * - DR9
      - A noiseless run sees 2.4 times the comparator gain of a 1.5 ps rms run, so the integral zero moves up and peaking reaches 2 to 3.5 dB.
      - serious

@@ -142,16 +142,55 @@ def linear_range(errors, held, slope, zero, tolerance=0.1, floor=0.0):
     return min(sides)
 
 
-def area_gain(errors, area):
-    """Slope (V*s per s) of pulse area against timing error; positive, since a late ring raises vp."""
+def area_line(errors, area):
+    """Slope (V*s per s) and zero (s) of pulse area against timing error, from a straight-line fit."""
     errors = np.asarray(errors, dtype=float)
     area = np.asarray(area, dtype=float)
     if errors.shape != area.shape or errors.size < 2 or np.ptp(errors) == 0:
         raise MeasurementError("need two or more distinct errors with areas")
-    slope = np.polyfit(errors, area, 1)[0]
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(area))):
+        raise MeasurementError("an error or area is not finite")
+    slope, intercept = np.polyfit(errors, area, 1)
     if slope <= 0:
         raise MeasurementError("pulse area falls with a late ring; pump sign swapped")
-    return float(slope)
+    return float(slope), float(-intercept / slope)
+
+
+def chord_range(errors, area, slope, zero, tolerance=0.1, floor=0.0):
+    """Smaller of the early and late offsets (s) at which area/offset leaves slope by `tolerance`.
+
+    The chord gain area / (offset from zero) is taken at every sample, and the crossing of
+    1 - tolerance (or 1 + tolerance) is interpolated between the last sample inside and the first
+    outside, counting outward from the zero. An area within `floor` (V*s) of the line always
+    passes, so that a sample next to the zero is not judged against a line of almost no height.
+    A side that never leaves the band counts to its farthest sample, so the result is then a
+    lower bound.
+    """
+    errors = np.asarray(errors, dtype=float) - zero
+    area = np.asarray(area, dtype=float)
+    if errors.shape != area.shape or errors.size < 2:
+        raise MeasurementError("errors and areas differ in length or are too few")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(area))) or not slope > 0:
+        raise MeasurementError("an error, area or the slope is not usable")
+    sides = []
+    for sign in (1, -1):
+        chosen = sign * errors > 0
+        if not np.any(chosen):
+            raise MeasurementError("no sample on one side of the pump zero")
+        distance = sign * errors[chosen]
+        order = np.argsort(distance)
+        distance = distance[order]
+        line = slope * errors[chosen][order]
+        deviation = np.maximum(np.abs(area[chosen][order] - line) - floor, 0.0) / np.abs(line)
+        outside = np.nonzero(deviation > tolerance)[0]
+        if outside.size == 0:
+            sides.append(float(distance[-1]))
+            continue
+        k = outside[0]
+        near, near_deviation = (0.0, 0.0) if k == 0 else (distance[k - 1], deviation[k - 1])
+        share = (tolerance - near_deviation) / (deviation[k] - near_deviation)
+        sides.append(float(near + share * (distance[k] - near)))
+    return min(sides)
 
 
 def zero_error_wave(errors, waves, zero):
@@ -170,6 +209,32 @@ def zero_error_wave(errors, waves, zero):
         return waves[i].copy()
     weight = (zero - errors[i]) / (errors[j] - errors[i])
     return waves[i] + weight * (waves[j] - waves[i])
+
+
+# TRIM
+
+def trim_ratio(code, low, high):
+    """G at a ptrim code over G at code 8, from the measured ratios at codes 0 and 15.
+
+    ptrim0..2 add 1.25, 2.5 and 5 pump cells to the four that always pump, so G rises in equal
+    steps from code 8 to code 15. ptrim3 low adds share capacitance, which scales every step by
+    the ratio at code 0. With ideal cells high is 12.75/4.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 15:
+        raise MeasurementError("ptrim code %r is not an integer from 0 to 15" % (code,))
+    if not 0 < low < 1 < high:
+        raise MeasurementError("trim ratios %r and %r do not straddle code 8" % (low, high))
+    step = 1 + (high - 1) * (code & 7) / 7
+    return step if code & 8 else step * low
+
+
+def trim_code(gain_at_code8, target, low, high):
+    """ptrim code whose G comes nearest the target, as a ratio, from G at code 8."""
+    if not (gain_at_code8 > 0 and target > 0):
+        raise MeasurementError("no positive loop gain to trim")
+    misses = [abs(np.log(gain_at_code8 * trim_ratio(code, low, high) / target))
+              for code in range(16)]
+    return int(np.argmin(misses))
 
 
 # COMPARATOR

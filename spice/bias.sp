@@ -8,26 +8,28 @@ Npb pb pb vdd vdd pmos_lvt l=40n nfin=12 $ pMOS reference diode, 20 uA
 Npo1 iband pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the band bank, half of the diode
 Npo2 icp pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the charge pump
 Npo3 idac pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the DAC buffer
-Npo4 vtr pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA tail of the V/R amplifier
 Nm2 rt ibias vss vss nmos_lvt l=40n nfin=4 $ 10 uA tail of the vref amplifier
 Nm3 vref ibias vss vss nmos_lvt l=40n nfin=16 $ 40 uA class-A sink of the vref output
 
-* REFERENCE TAPS
-* One high-value string sets both taps, so it loads nothing but two gates.
+* REFERENCE TAP
 Rt1 vdd vmid {100k*rscale}
-Rt2 vmid vtap {60k*rscale}
-Rt3 vtap vss {40k*rscale}
+Rt2 vmid vss {100k*rscale}
 
 * PUMP TAIL REFERENCE
-* The loop forces vtap (0.2 vdd) across four copies of the 2 kohm filter resistor.
-Nvp1 va vs vtr vdd pmos_lvt l=40n nfin=2 $ strong inversion lifts the tail node 0.34 V above the 0.14 V input
-Nvp2 vg vtap vtr vdd pmos_lvt l=40n nfin=2 $ matched to Nvp1
-Nvl1 va va vss vss nmos_lvt l=40n nfin=2 $ mirror load, 5 uA
-Nvl2 vg va vss vss nmos_lvt l=40n nfin=2 $ mirror load output
-Nvq vs vg vdd vdd pmos_lvt l=80n nfin=8 $ pass device, sized so its gate sits near the load diode for low offset
-Npvo ivr vg vdd vdd pmos_lvt l=80n nfin=8 $ copy of the pass device into the pump's diode, 4x length against the drain mismatch
-Rv vs vss {8k*rscale}
-Cvc vg vss {200f*cscale}
+* Constant gm: the 8x device runs at the current of the 1x device with two copies of the filter
+* resistor in its source, so I R = nVt ln 8, and the weak-inversion pump pair's Gm = I/2nVt then
+* holds Gm R over the resistor spread, temperature and supply. The 1x device runs denser than the
+* pair, so its I R falls a little with the current while the pair's Gm/I rises.
+Ncr1 gr gr vdd vdd pmos_lvt l=40n nfin=48 $ 1x, 0.36 uA a fin
+Ncr2 dr gr sr vdd pmos_lvt l=40n nfin=384 $ 8x
+Rcr vdd sr {4.4k*rscale} $ two copies of the 2.2 kohm filter resistor
+Ncn1 gr dr vss vss nmos_lvt l=80n nfin=16 $ forces equal currents, 2x length against the drain mismatch
+Ncn2 dr dr vss vss nmos_lvt l=80n nfin=16
+Npvo ivr gr vdd vdd pmos_lvt l=40n nfin=48 $ copy of the 1x device into the pump's diode, 17 uA at tt
+* The loop also rests at zero current. Nst pulls gr down until dr rises and Nsu turns it off.
+Rsu vdd su {2meg*rscale}
+Nsu su dr vss vss nmos_lvt l=20n nfin=4 $ holds su near 2 mV once the loop runs
+Nst gr su vss vss nmos_lvt l=20n nfin=1
 
 * DAC REFERENCES
 * The ladder draws a code-dependent current, so the string is kept near 1 kohm to hold its DNL.
@@ -53,14 +55,13 @@ Cw1 pb vss {0.15f*wireload*cscale}
 Cw2 iband vss {0.15f*wireload*cscale}
 Cw3 icp vss {0.15f*wireload*cscale}
 Cw4 idac vss {0.15f*wireload*cscale}
-Cw5 vtr vss {0.15f*wireload*cscale}
 Cw6 rt vss {0.15f*wireload*cscale}
 Cw7 vmid vss {0.15f*wireload*cscale}
-Cw8 vtap vss {0.15f*wireload*cscale}
-Cw9 va vss {0.15f*wireload*cscale}
-Cw10 vg vss {0.15f*wireload*cscale}
-Cw11 vs vss {0.15f*wireload*cscale}
 Cw13 ivr vss {0.15f*wireload*cscale}
+Cw20 gr vss {0.15f*wireload*cscale}
+Cw21 dr vss {0.15f*wireload*cscale}
+Cw22 sr vss {0.15f*wireload*cscale}
+Cw23 su vss {0.15f*wireload*cscale}
 Cw14 vrefh vss {0.15f*wireload*cscale}
 Cw15 vrefl vss {0.15f*wireload*cscale}
 Cw16 ra vss {0.15f*wireload*cscale}

@@ -1,86 +1,130 @@
 .subckt gmpump vdd vss holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ibias vp
 
 * BIAS
-* The held taps sit near 0.3 V, too low for an nMOS pair above a saturated tail, so the pair is
-* pMOS and the ivr current is turned around once. Tail and pair run in weak inversion, so Gm
-* follows the V/R current.
-Nbias ibias ibias vss vss nmos_lvt nfin=32 l=40n     $ terminates ivr, 0.55 uA a fin
+Nbias ibias ibias vss vss nmos_lvt nfin=32 l=40n     $ terminates the constant-gm current, 0.5 uA a fin
 Nturn pb ibias vss vss nmos_lvt nfin=32 l=40n        $ 1:1 into the pMOS reference
-Npref pb pb vdd vdd pmos_lvt nfin=40 l=40n           $ tail reference, 0.44 uA a fin
-Cpb pb vdd {200f*cscale}                             $ holds the gate level while the tail gates charge
+* Npref sees the same source switch drop as every tail, or the tail lost 20% of its current
+* and the loss followed the current, so Gm R moved with the resistor spread.
+Nsref sr vss vdd vdd pmos_lvt nfin=19 l=20n          $ 0.9 uA a fin like every tail switch
+Npref pb pb sr vdd pmos_lvt nfin=64 l=40n            $ tail reference, 0.27 uA a fin like every tail
+Cpb pb vdd {1p*cscale}                               $ absorbs the tail sources' coupling at each window edge
 
 * ENABLE
 Nenna enx pump vss vss nmos_lvt nfin=2 l=20n         $ NAND2 of pump and pen
 Nennb enb pen enx vss nmos_lvt nfin=2 l=20n
 Nenpa enb pump vdd vdd pmos_lvt nfin=1 l=20n
 Nenpb enb pen vdd vdd pmos_lvt nfin=1 l=20n
-Nenn en enb vss vss nmos_lvt nfin=2 l=20n            $ drives the switch gates
-Nenp en enb vdd vdd pmos_lvt nfin=2 l=20n
+Nenn en enb vss vss nmos_lvt nfin=4 l=20n            $ drives the trim gates
+Nenp en enb vdd vdd pmos_lvt nfin=4 l=20n
+Nswn swf en vss vss nmos_lvt nfin=6 l=20n            $ low while the four fixed cells pump
+Nswp swf en vdd vdd pmos_lvt nfin=6 l=20n
 
-Nt0na t0x en vss vss nmos_lvt nfin=2 l=20n           $ NAND2 per trim bit, then an inverter
+Nt0na t0x en vss vss nmos_lvt nfin=2 l=20n           $ NAND2 per trim bit, low while its cells pump
 Nt0nb t0b ptrim0 t0x vss nmos_lvt nfin=2 l=20n
 Nt0pa t0b en vdd vdd pmos_lvt nfin=1 l=20n
 Nt0pb t0b ptrim0 vdd vdd pmos_lvt nfin=1 l=20n
-Nt0n t0 t0b vss vss nmos_lvt nfin=1 l=20n
-Nt0p t0 t0b vdd vdd pmos_lvt nfin=1 l=20n
 
-Nt1na t1x en vss vss nmos_lvt nfin=2 l=20n
-Nt1nb t1b ptrim1 t1x vss nmos_lvt nfin=2 l=20n
-Nt1pa t1b en vdd vdd pmos_lvt nfin=1 l=20n
-Nt1pb t1b ptrim1 vdd vdd pmos_lvt nfin=1 l=20n
-Nt1n t1 t1b vss vss nmos_lvt nfin=1 l=20n
-Nt1p t1 t1b vdd vdd pmos_lvt nfin=1 l=20n
+Nt1na t1x en vss vss nmos_lvt nfin=4 l=20n
+Nt1nb t1b ptrim1 t1x vss nmos_lvt nfin=4 l=20n
+Nt1pa t1b en vdd vdd pmos_lvt nfin=2 l=20n
+Nt1pb t1b ptrim1 vdd vdd pmos_lvt nfin=2 l=20n
 
-Nt2na t2x en vss vss nmos_lvt nfin=2 l=20n
-Nt2nb t2b ptrim2 t2x vss nmos_lvt nfin=2 l=20n
-Nt2pa t2b en vdd vdd pmos_lvt nfin=1 l=20n
-Nt2pb t2b ptrim2 vdd vdd pmos_lvt nfin=1 l=20n
-Nt2n t2 t2b vss vss nmos_lvt nfin=1 l=20n
-Nt2p t2 t2b vdd vdd pmos_lvt nfin=1 l=20n
+Nt2na t2x en vss vss nmos_lvt nfin=8 l=20n
+Nt2nb t2b ptrim2 t2x vss nmos_lvt nfin=8 l=20n
+Nt2pa t2b en vdd vdd pmos_lvt nfin=4 l=20n
+Nt2pb t2b ptrim2 vdd vdd pmos_lvt nfin=4 l=20n
 
-Nt3na t3x en vss vss nmos_lvt nfin=2 l=20n
-Nt3nb t3b ptrim3 t3x vss nmos_lvt nfin=2 l=20n
-Nt3pa t3b en vdd vdd pmos_lvt nfin=1 l=20n
-Nt3pb t3b ptrim3 vdd vdd pmos_lvt nfin=1 l=20n
-Nt3n t3 t3b vss vss nmos_lvt nfin=1 l=20n
-Nt3p t3 t3b vdd vdd pmos_lvt nfin=1 l=20n
+Nt3n t3b ptrim3 vss vss nmos_lvt nfin=2 l=20n        $ static, for the attenuation switch
+Nt3p t3b ptrim3 vdd vdd pmos_lvt nfin=2 l=20n
 
-* TAIL GATE SWITCHES
-* Each tail group takes its gate from pb while enabled and is pulled to vdd otherwise.
-Ngfs gf enb pb vdd pmos_lvt nfin=2 l=20n             $ passes 0.45 V with 0.45 V of drive
-Ngfr gf en vdd vdd pmos_lvt nfin=1 l=20n             $ pulls the gate off
-Ng0s g0 t0b pb vdd pmos_lvt nfin=1 l=20n             $ small groups need less
-Ng0r g0 t0 vdd vdd pmos_lvt nfin=1 l=20n
-Ng1s g1 t1b pb vdd pmos_lvt nfin=1 l=20n
-Ng1r g1 t1 vdd vdd pmos_lvt nfin=1 l=20n
-Ng2s g2 t2b pb vdd pmos_lvt nfin=1 l=20n
-Ng2r g2 t2 vdd vdd pmos_lvt nfin=1 l=20n
-Ng3s g3 t3b pb vdd pmos_lvt nfin=2 l=20n
-Ng3r g3 t3 vdd vdd pmos_lvt nfin=1 l=20n
+* SHARE TIMING
+* The reset and share switches must never be on together, or holdp and holdn are shorted, so
+* two cross-coupled NOR2 gates with two inverters in each feedback path keep them apart.
+Nsin pumpn pump vss vss nmos_lvt nfin=1 l=20n        $ pump inverted
+Nsip pumpn pump vdd vdd pmos_lvt nfin=1 l=20n
+Nshna sh pumpn vss vss nmos_lvt nfin=1 l=20n         $ share, NOR2 of pumpn and the delayed reset
+Nshnb sh rsd vss vss nmos_lvt nfin=1 l=20n
+Nshpa shx pumpn vdd vdd pmos_lvt nfin=2 l=20n
+Nshpb sh rsd shx vdd pmos_lvt nfin=2 l=20n
+Nshbn shb sh vss vss nmos_lvt nfin=4 l=20n           $ drives the pMOS share gates
+Nshbp shb sh vdd vdd pmos_lvt nfin=4 l=20n
+Nshdn shd shb vss vss nmos_lvt nfin=1 l=20n
+Nshdp shd shb vdd vdd pmos_lvt nfin=1 l=20n
+Nsh2n sh2 shb vss vss nmos_lvt nfin=4 l=20n          $ drives the nMOS share gates
+Nsh2p sh2 shb vdd vdd pmos_lvt nfin=4 l=20n
+Nrsna rs pump vss vss nmos_lvt nfin=4 l=20n          $ reset, NOR2 of pump and the delayed share
+Nrsnb rs shd vss vss nmos_lvt nfin=4 l=20n
+Nrspa rsx pump vdd vdd pmos_lvt nfin=8 l=20n
+Nrspb rs shd rsx vdd pmos_lvt nfin=8 l=20n
+Nrsbn rsb rs vss vss nmos_lvt nfin=4 l=20n
+Nrsbp rsb rs vdd vdd pmos_lvt nfin=4 l=20n
+Nrsdn rsd rsb vss vss nmos_lvt nfin=1 l=20n
+Nrsdp rsd rsb vdd vdd pmos_lvt nfin=1 l=20n
 
-* TAIL
-* Sixteen fixed units and 1, 2, 4, 8 trim units of four fins, 16 + ptrim units in all.
-Ntf tail gf vdd vdd pmos_lvt nfin=64 l=40n           $ 16 units, two thirds of nominal
-Nt0 tail g0 vdd vdd pmos_lvt nfin=4 l=40n            $ one unit
-Nt1 tail g1 vdd vdd pmos_lvt nfin=8 l=40n            $ two units
-Nt2 tail g2 vdd vdd pmos_lvt nfin=16 l=40n           $ four units
-Nt3 tail g3 vdd vdd pmos_lvt nfin=32 l=40n           $ eight units, code 8 gives 42 uA
+* CHARGE SHARE
+* While the window is high each hold capacitor shares its charge with Cx on its own side, and
+* the pair sees the held differential divided by (Ch + Cx)/Ch. While it is low, Cxp and Cxn
+* are shorted, which clears their differential and leaves their common mode at that of the
+* hold nodes.
+Nshpn holdp sh2 xp vss nmos_lvt nfin=16 l=20n        $ transmission gate, settles within 0.15 ns of the window
+Nshpp holdp shb xp vdd pmos_lvt nfin=16 l=20n
+Nshnn holdn sh2 xn vss nmos_lvt nfin=16 l=20n        $ same as the holdp side
+Nshnp holdn shb xn vdd pmos_lvt nfin=16 l=20n
+Nrsn xp rs xn vss nmos_lvt nfin=16 l=20n             $ 0.3 ns with Cx and Cxe, so no memory of the last cycle
+Nrsp xp rsb xn vdd pmos_lvt nfin=16 l=20n
+Cxp xp vss {120f*cscale}                             $ with the pair gates, 4.5:1 at code 8
+Cxn xn vss {120f*cscale}
+* The share nodes have no DC path of their own. 20 Mohm to the hold nodes sets their level at
+* the operating point and is 3000 times the reference period with Cx.
+Rxp holdp xp {20meg*rscale}
+Rxn holdn xn {20meg*rscale}
 
-* INPUT PAIR AND MIRROR
-* A late ring holds holdp below holdn, so the holdp device sources into vp and the holdn side
-* is mirrored out of it.
-Nina da holdp tail vdd pmos_lvt nfin=128 l=40n       $ weak inversion, 0.16 uA a fin, so Gm keeps in step with I
-Ninb db holdn tail vdd pmos_lvt nfin=128 l=40n
+* ATTENUATION TRIM
+* ptrim3 low adds Cxe on each side, about 3.1 times the attenuation of code 8.
+Nxpn xp t3b xpe vss nmos_lvt nfin=32 l=20n          $ static transmission gate, 0.2 ns with Cxe
+Nxpp xp ptrim3 xpe vdd pmos_lvt nfin=32 l=20n
+Nxnn xn t3b xne vss nmos_lvt nfin=32 l=20n
+Nxnp xn ptrim3 xne vdd pmos_lvt nfin=32 l=20n
+Cxpe xpe vss {570f*cscale}
+Cxne xne vss {570f*cscale}
+Rxpe xp xpe {20meg*rscale}                           $ level for Cxe while it is switched out
+Rxne xn xne {20meg*rscale}
 
-* OUTPUT SWITCHES
-* While the sampler tracks, the hold nodes swing rail to rail and the floating tail node pumps
-* charge from vp into the mirror through the pair. The pair drains are cut off outside the window.
-Nsoa vp en da vss nmos_lvt nfin=16 l=20n             $ transmission gate, about 10 mV across it at 21 uA
-Nspa vp enb da vdd pmos_lvt nfin=16 l=20n
-Nsob mir en db vss nmos_lvt nfin=16 l=20n            $ same as the vp side
-Nspb mir enb db vdd pmos_lvt nfin=16 l=20n
-Nmird mir mir vss vss nmos_lvt nfin=16 l=40n         $ mirror diode, pole well above 1/Tp
-Nmiro vp mir vss vss nmos_lvt nfin=16 l=40n
+* PUMP CELLS
+* Each cell is a pair of 176 fins a side and a tail of 110 fins, 1.7 times the reference current,
+* at fixed densities (pair 0.08 uA a fin), so Gm follows the cell count. Four cells pump
+* at every code and ptrim0..2 add 1.25, 2.5 and 5. A pMOS switch in each tail source turns the
+* cells off outside the window, because switching the tail gates drew their charge from pb each
+* cycle.
+Nswf sf swf vdd vdd pmos_lvt nfin=128 l=20n          $ 6 mV at 115 uA
+Ntf cf pb sf vdd pmos_lvt nfin=440 l=40n             $ four cells
+Nfa da xp cf vdd pmos_lvt nfin=704 l=40n             $ weak inversion, so Gm keeps in step with I
+Nfb db xn cf vdd pmos_lvt nfin=704 l=40n
+Nsw0 s0 t0b vdd vdd pmos_lvt nfin=40 l=20n
+Nt0 c0 pb s0 vdd pmos_lvt nfin=138 l=40n             $ 1.25 cells
+N0a da xp c0 vdd pmos_lvt nfin=220 l=40n
+N0b db xn c0 vdd pmos_lvt nfin=220 l=40n
+Nsw1 s1 t1b vdd vdd pmos_lvt nfin=80 l=20n
+Nt1 c1 pb s1 vdd pmos_lvt nfin=275 l=40n             $ 2.5 cells
+N1a da xp c1 vdd pmos_lvt nfin=440 l=40n
+N1b db xn c1 vdd pmos_lvt nfin=440 l=40n
+Nsw2 s2 t2b vdd vdd pmos_lvt nfin=160 l=20n
+Nt2 c2 pb s2 vdd pmos_lvt nfin=550 l=40n             $ five cells
+N2a da xp c2 vdd pmos_lvt nfin=880 l=40n
+N2b db xn c2 vdd pmos_lvt nfin=880 l=40n
+
+* OUTPUT MIRRORS
+* Both pair drains go into nMOS diodes, so vp can swing without taking the pair out of
+* saturation. A late ring holds holdp below holdn, the holdp side wins, and its current is
+* turned twice to source into vp while the holdn side is mirrored once to sink from it. The
+* diodes are left to discharge on their own outside the window. Clamped to the rails, they took
+* 150 ps to charge the pair drains again, and the slower holdp side let vp dip by 55 mV.
+Nda da da vss vss nmos_lvt nfin=160 l=40n            $ up to 190 uA at code 15
+Ndb db db vss vss nmos_lvt nfin=160 l=40n
+Nma pc da vss vss nmos_lvt nfin=160 l=40n
+Npc pc pc vdd vdd pmos_lvt nfin=160 l=40n
+Npo vp pc vdd vdd pmos_lvt nfin=152 l=40n            $ 5% below Npc, against its larger drain voltage
+Nso vp db vss vss nmos_lvt nfin=160 l=40n            $ sinks the holdn side
 
 * WIRE LOAD
 Cwenx enx vss {0.15f*wireload*cscale}
@@ -88,25 +132,38 @@ Cwenb enb vss {0.15f*wireload*cscale}
 Cwen en vss {0.15f*wireload*cscale}
 Cwt0x t0x vss {0.15f*wireload*cscale}
 Cwt0b t0b vss {0.15f*wireload*cscale}
-Cwt0 t0 vss {0.15f*wireload*cscale}
 Cwt1x t1x vss {0.15f*wireload*cscale}
 Cwt1b t1b vss {0.15f*wireload*cscale}
-Cwt1 t1 vss {0.15f*wireload*cscale}
 Cwt2x t2x vss {0.15f*wireload*cscale}
 Cwt2b t2b vss {0.15f*wireload*cscale}
-Cwt2 t2 vss {0.15f*wireload*cscale}
-Cwt3x t3x vss {0.15f*wireload*cscale}
 Cwt3b t3b vss {0.15f*wireload*cscale}
-Cwt3 t3 vss {0.15f*wireload*cscale}
-Cwgf gf vss {0.15f*wireload*cscale}
-Cwg0 g0 vss {0.15f*wireload*cscale}
-Cwg1 g1 vss {0.15f*wireload*cscale}
-Cwg2 g2 vss {0.15f*wireload*cscale}
-Cwg3 g3 vss {0.15f*wireload*cscale}
-Cwtail tail vss {0.15f*wireload*cscale}
-Cwmir mir vss {0.15f*wireload*cscale}
+Cwpumpn pumpn vss {0.15f*wireload*cscale}
+Cwsh2 sh2 vss {0.15f*wireload*cscale}
+Cwswf swf vss {0.15f*wireload*cscale}
+Cwsh sh vss {0.15f*wireload*cscale}
+Cwshx shx vss {0.15f*wireload*cscale}
+Cwshb shb vss {0.15f*wireload*cscale}
+Cwshd shd vss {0.15f*wireload*cscale}
+Cwrs rs vss {0.15f*wireload*cscale}
+Cwrsx rsx vss {0.15f*wireload*cscale}
+Cwrsb rsb vss {0.15f*wireload*cscale}
+Cwrsd rsd vss {0.15f*wireload*cscale}
+Cwxp xp vss {0.15f*wireload*cscale}
+Cwxn xn vss {0.15f*wireload*cscale}
+Cwxpe xpe vss {0.15f*wireload*cscale}
+Cwxne xne vss {0.15f*wireload*cscale}
+Cwsf sf vss {0.15f*wireload*cscale}
+Cwcf cf vss {0.15f*wireload*cscale}
+Cws0 s0 vss {0.15f*wireload*cscale}
+Cwc0 c0 vss {0.15f*wireload*cscale}
+Cws1 s1 vss {0.15f*wireload*cscale}
+Cwc1 c1 vss {0.15f*wireload*cscale}
+Cws2 s2 vss {0.15f*wireload*cscale}
+Cwc2 c2 vss {0.15f*wireload*cscale}
 Cwda da vss {0.15f*wireload*cscale}
 Cwdb db vss {0.15f*wireload*cscale}
+Cwpc pc vss {0.15f*wireload*cscale}
 Cwpb pb vss {0.15f*wireload*cscale}
+Cwsr sr vss {0.15f*wireload*cscale}
 Cwvp vp vss {0.15f*wireload*cscale}
 .ends gmpump

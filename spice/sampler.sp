@@ -12,12 +12,12 @@ Nswnp swn rbuf vdd vdd pmos_lvt nfin=8 l=20n
 
 * HOLD SWITCHES
 * Transmission gates, because both devices are barely on at the mid-rail crossing.
-Nsnp inp swn holdp vss nmos_lvt nfin=32 l=20n       $ 250 ohm with its pMOS at tt, 16 ps with the hold cap
+Nsnp inp swn holdp vss nmos_lvt nfin=32 l=20n       $ 250 ohm with its pMOS at tt, 14 ps with the hold cap
 Nspp inp swp holdp vdd pmos_lvt nfin=32 l=20n       $ matches the nMOS resistance at mid-rail
 Nsnn inn swn holdn vss nmos_lvt nfin=32 l=20n       $ same as the 0 degree side
 Nspn inn swp holdn vdd pmos_lvt nfin=32 l=20n
-Chp holdp vss {64f*cscale}                          $ kT/C of 0.25 mV at tt, below 0.3 mV at every corner
-Chn holdn vss {64f*cscale}
+Chp holdp vss {54f*cscale}                          $ kT/C below 0.3 mV at 0 C and cscale 0.8 with the switch and comparator
+Chn holdn vss {54f*cscale}
 
 * RING-CLOCKED SHIFT REGISTER
 * An inverter chain spread the window 3:1 over corners, so the window is counted in ring periods.

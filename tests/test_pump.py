@@ -138,13 +138,6 @@ def test_linear_range_needs_both_sides():
         pump.linear_range(errors, 0.02e12 * errors, 0.02e12, 0.0)
 
 
-def test_area_gain_sign():
-    errors = np.array([-1e-12, 1e-12])
-    assert pump.area_gain(errors, np.array([-7e-12, 7e-12])) == pytest.approx(7.0)
-    with pytest.raises(MeasurementError):
-        pump.area_gain(errors, np.array([7e-12, -7e-12]))
-
-
 def test_zero_error_wave_interpolates():
     waves = np.array([[0.0, -2.0], [0.0, 2.0], [0.0, 6.0]])
     errors = np.array([-1.0, 1.0, 3.0])
@@ -207,3 +200,116 @@ def test_ktc_of_64_ff():
     assert pump.ktc(25.0, 32e-15) == pytest.approx(0.2536e-3 * np.sqrt(2), rel=1e-3)
     with pytest.raises(MeasurementError):
         pump.ktc(25.0, 0.0)
+
+
+# PUMP LINE AND CHORD RANGE
+
+def test_area_line_known_slope_and_zero():
+    errors = np.array([-1e-12, 1e-12, 3e-12])
+    slope, zero = pump.area_line(errors, 20.0 * (errors - 0.5e-12))
+    assert slope == pytest.approx(20.0, rel=1e-9)
+    assert zero == pytest.approx(0.5e-12, abs=1e-18)
+
+
+def test_area_line_swapped_sign_fails():
+    errors = np.array([-1e-12, 1e-12])
+    with pytest.raises(MeasurementError):
+        pump.area_line(errors, -20.0 * errors)
+
+
+def test_area_line_garbled_input_fails():
+    with pytest.raises(MeasurementError):
+        pump.area_line(np.array([-1e-12, 1e-12]), np.array([-2e-11, np.nan]))
+    with pytest.raises(MeasurementError):
+        pump.area_line(np.array([1e-12]), np.array([2e-11]))
+
+
+def tanh_area(errors, zero, early, late, slope=25.0):
+    """Pulse area of a pump that saturates at different offsets on each side of its zero."""
+    offset = errors - zero
+    limit = np.where(offset > 0, late, early)
+    return slope * limit * np.tanh(offset / limit)
+
+
+# tanh(u)/u falls to 0.9 at u = 0.5583
+CHORD_U = 0.5583
+
+
+def test_chord_range_takes_the_smaller_side_either_way():
+    errors = np.arange(-20, 20.25, 0.25) * 1e-12 + 0.3e-12
+    zero = 0.4e-12
+    narrow_late = pump.chord_range(errors, tanh_area(errors, zero, 12e-12, 6e-12), 25.0, zero)
+    narrow_early = pump.chord_range(errors, tanh_area(errors, zero, 6e-12, 12e-12), 25.0, zero)
+    assert narrow_late == pytest.approx(CHORD_U * 6e-12, rel=0.02)
+    assert narrow_early == pytest.approx(CHORD_U * 6e-12, rel=0.02)
+
+
+def test_chord_range_tells_double_the_limit():
+    errors = np.arange(-20, 20.25, 0.25) * 1e-12
+    wide = pump.chord_range(errors, tanh_area(errors, 0.0, 12e-12, 12e-12), 25.0, 0.0)
+    assert wide == pytest.approx(CHORD_U * 12e-12, rel=0.02)
+
+
+def test_chord_range_counts_expansion():
+    errors = np.arange(-10, 10.5, 0.5) * 1e-12
+    offset = errors / 1e-12
+    area = 25.0 * errors * (1 + 0.01 * offset ** 2)      # 10% above the line at 3.16 ps
+    assert pump.chord_range(errors, area, 25.0, 0.0) == pytest.approx(3.16e-12, rel=0.03)
+
+
+def test_chord_range_of_a_straight_line_is_the_sweep():
+    errors = np.linspace(-2e-12, 3e-12, 11)
+    assert pump.chord_range(errors, 25.0 * errors, 25.0, 0.0) == pytest.approx(2e-12)
+
+
+def test_chord_range_needs_both_sides_and_clean_input():
+    errors = np.linspace(0.5e-12, 3e-12, 6)
+    with pytest.raises(MeasurementError):
+        pump.chord_range(errors, 25.0 * errors, 25.0, 0.0)
+    errors = np.linspace(-3e-12, 3e-12, 7)
+    area = 25.0 * errors
+    area[2] = np.nan
+    with pytest.raises(MeasurementError):
+        pump.chord_range(errors, area, 25.0, 0.0)
+    with pytest.raises(MeasurementError):
+        pump.chord_range(errors, 25.0 * errors, 0.0, 0.0)
+
+
+# TRIM LAW
+
+def test_trim_ratio_known_codes():
+    assert pump.trim_ratio(8, 0.4, 2.4) == pytest.approx(1.0)
+    assert pump.trim_ratio(15, 0.4, 2.4) == pytest.approx(2.4)
+    assert pump.trim_ratio(0, 0.4, 2.4) == pytest.approx(0.4)
+    assert pump.trim_ratio(7, 0.4, 2.4) == pytest.approx(0.96)
+    assert pump.trim_ratio(11, 0.4, 2.4) == pytest.approx(1.6)
+
+
+def test_trim_ratio_rejects_bad_codes_and_ratios():
+    for code in (-1, 16, 3.5, True, "8"):
+        with pytest.raises(MeasurementError):
+            pump.trim_ratio(code, 0.4, 2.4)
+    for low, high in ((2.4, 0.4), (0.0, 2.4), (0.4, 1.0), (float("nan"), 2.4)):
+        with pytest.raises(MeasurementError):
+            pump.trim_ratio(8, low, high)
+
+
+def test_trim_code_brings_gain_to_target_from_either_side():
+    assert pump.trim_code(0.25, 0.25, 0.4, 2.4) == 8
+    assert pump.trim_code(0.125, 0.25, 0.4, 2.4) == 13     # 2.0 times 0.125
+    assert pump.trim_code(0.5, 0.25, 0.4, 2.4) == 1        # 0.48 times 0.5
+    assert pump.trim_code(0.05, 0.25, 0.4, 2.4) == 15
+    assert pump.trim_code(2.0, 0.25, 0.4, 2.4) == 0
+
+
+def test_trim_code_needs_a_gain():
+    with pytest.raises(MeasurementError):
+        pump.trim_code(0.0, 0.25, 0.4, 2.4)
+
+
+def test_chord_range_floor_passes_a_sample_next_to_the_zero():
+    errors = np.array([-4, -2, -0.1, 2, 4]) * 1e-12
+    area = 25.0 * errors
+    area[2] += 25.0 * 0.02e-12            # 20% off the line, but only 0.02 ps of error
+    assert pump.chord_range(errors, area, 25.0, 0.0) < 0.1e-12
+    assert pump.chord_range(errors, area, 25.0, 0.0, floor=25.0 * 0.05e-12) == pytest.approx(4e-12)

@@ -28,10 +28,12 @@ The loop has not yet been shown locked on transistors: the settling run is built
 | Band counter count error and hold error, divider ratio error at N = 16, 18, 20 | 0 | 0 | 0 | counter bench, sign-off run |
 | Highest input tried at which the /2, the 2/3 chain and the counter all work | 9.36 GHz | 8.64 GHz | 10.8 GHz | counter bench, sign-off run |
 | Divider tap to fdiv delay at 5.0 GHz | 52 ps | 70 ps | 43 ps | counter bench, sign-off run |
-| Loop gain G at trim code 8 and 50 MHz/V (target 0.25, trim reach 0.65 to 1.29) | 0.26 | 0.12 | 0.48 | pump bench, sign-off run at ss, one-bench runs at tt and ff |
-| Comparator offset sigma (estimate from mismatch sensitivities) | 4.6 mV | 4.8 mV | 4.6 mV | pump bench, as above |
-| Sampler kT/C | 0.24 mV | 0.24 mV | 0.25 mV | pump bench, as above |
-| G change at rscale 0.8 and 1.2 (DR8) | -1.0%, +0.2% | | | pump bench at tt, one-bench run |
+| Loop gain G at trim code 8 and 50 MHz/V, N = 20 and 16 (trim reach 0.34 to 2.43 of code 8) | 0.228, 0.361 | 0.141, 0.224 | 0.359, 0.561 | pump bench, one-bench runs |
+| Proportional path linear range at the trimmed code, 10% of chord gain | 5.06 ps | 4.70 ps | 4.48 ps | pump bench, as above |
+| Pump tail headroom over its saturation voltage | 63 mV | 66 mV | 62 mV | pump bench, as above |
+| Comparator offset sigma (estimate from mismatch sensitivities), and referred to the ring at the trimmed code | 4.7 mV, 0.80 ps | 4.8 mV, 1.41 ps | 4.7 mV, 1.54 ps | pump bench, as above |
+| Sampler kT/C | 0.26 mV | 0.27 mV | 0.27 mV | pump bench, as above |
+| G change at rscale 0.8 and 1.2 (DR8) | -2.5%, +3.9% | | | pump bench at tt, one-bench run |
 | Oscillator range over 32 bands and the clamp codes | 3.60 to 5.91 GHz | 3.35 to 5.20 GHz | not run | vco bench outside CI: one-bench run at tt; ss read back from the bench's own runs after it failed at its last point |
 | Largest band step, least overlap, least DAC span | 1.9%, 83%, 5.2 steps | 1.7%, 82%, 5.1 steps | not run | as above |
 | Band and code for 5.0 GHz | 19, 317 | 31, 316 | not run | as above |
@@ -57,7 +59,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make cycles` the ten-cycle run of the whole pll on transistors. `make signoff` runs the whole sign-off, as CI does.
 
-The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. The settling and ten-cycle runs take more than an hour a corner on this machine, and vco and pfd, which take 10 to 25 minutes at tt, have not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The sign-off run itself takes about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at.
+The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. The settling and ten-cycle runs take more than an hour a corner on this machine, and vco and pfd, which take 10 to 25 minutes at tt, have not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The pump bench, the longest of the sign-off run, takes 12 to 19 minutes a corner on this machine.
 
 ## Sign-off
 

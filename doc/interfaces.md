@@ -67,7 +67,8 @@ Notes on the ports:
 - `pen` enables the gm pump. It is low during frequency acquisition.
 - `wide` selects the wide PFD window D; low selects the narrow window Da.
 - `clear` clears the sticky PFD flags; the logic raises it for one reference cycle after it has read a flag.
-- `ivr` carries the pump's tail reference, a voltage across a copy of the filter resistor, so that Gm times R holds over the resistor spread. `ptrim` scales the pump tail from it.
+- `ivr` carries the pump's tail reference from a constant-gm loop on two copies of the filter resistor, so that Gm times R holds over the resistor spread, temperature and supply. `ptrim0..2` add pump cells to the four fixed ones and `ptrim3` low adds share capacitance, as in the note Trim of the proportional path.
+- While `pump` is high the hold capacitors share their charge with the pump's input capacitors, so the comparator strobes the held differential divided by the share attenuation.
 - `vref` is the rest voltage of vp, the bias of the proportional varactor.
 - `sel2 sel1 sel0` set the 2/3 chain to N/2 = 8 + 4 sel2 + 2 sel1 + sel0, so 000, 001 and 010 give N = 16, 18 and 20.
 - `gate` opens the band counter for W = 64 reference cycles. The counter retimes it to its own clock and holds its count once it closes. `cclear` clears it.

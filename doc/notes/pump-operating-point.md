@@ -6,3 +6,5 @@ The bench decks now carry `.options rshunt=1e9`. A shunt on each node gives the 
 
 Once the real tap buffers were in the bench, the rscale 1.2 run of the pump bench at tt failed its operating point again (dynamic and true gmin stepping). The buffers are AC-coupled and self-biased, so at the operating point both taps sit at their trip point and every C2MOS stage is half on, with seven high-gain stages in a row. The chain decks now also carry a `.nodeset` that starts each register stage in the state a low reference leaves behind (q low, master node high). With it the operating point converges directly for the coarse, fine and rscale decks at tt, ss and ff.
 
+
+The tap-load deck (an AC run while the sampler tracks) failed its operating point at ss once the charge-share pump was in it: every gmin and source step failed and the node voltages went to nan. The measured tap was held only by 1 Gohm to ground. It now sits at the hold common mode through 100 kohm, which leaves the imaginary part of the admittance, and so the capacitance, unchanged. The deck then converges at tt and ss and reads 60 fF and 70 fF. The same deck without the pump read 69 fF at ss, so the share switches add about 1 fF.
