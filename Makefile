@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/howlringclock.toml
 LONG := benches/long.toml
-LONG_BENCHES := vco loop cycles pfd
+LONG_BENCHES := vco pfd
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -26,10 +26,10 @@ test: deps cosim rtl-test rtl-synth pytest
 
 # MAIN JOB: the settling run at the typical corner
 loop: deps cosim
-	signoff sim $(LONG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 cycles: deps cosim
-	signoff sim $(LONG) cycles --corner $(CORNER)
+	signoff sim $(CONFIG) cycles --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER: make bench BENCH=vco CORNER=ss
 bench: deps cosim

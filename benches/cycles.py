@@ -1,5 +1,6 @@
 """Ten reference cycles with every block as transistors, started in lock at N = 20."""
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -13,16 +14,28 @@ from howl.measure import MeasurementError
 RATIO = 20
 PERIOD = 1 / pllbench.FREF
 CYCLES = 10
-START = 25e-12        # tap0 crossing after the first reference edge
-PROBE = 6.5e-9        # free run that shows where the ring and the divider stand
-PROBES = 3
+RESET_EDGES = 2       # rising reference edges with rst_n low
+START = 8e-12         # tap0 crossing after the first reference edge, a few ps past the detector's zero
 TRIM = 8
 KF, KP = 16, 8
 INTEGRAL_STEP = 60e3
-LINEAR = 0.15
+LINEAR = 0.3          # V of held difference over which the detector's zero is fitted
+WINDOW = 0.1e-9       # divided edge allowed ahead of the first reference edge, well inside Da
+KIT_FLOPS = ["DFFHQNx1_ASAP7_75t_L", "DFFASRHQNx1_ASAP7_75t_L"]
 
 
-def pll_deck(corner, title, band, preset, ki, vi, first, stop, vectors):
+@dataclasses.dataclass
+class Code:
+    value: int
+    per_code: float     # Hz a DAC code at this band
+
+
+def pll_lines(corner, band, code, vi, first=None, release=None, pump=True):
+    """The whole pll at a fixed band and DAC code, its reference and reset.
+
+    With first None the reference is held low; with release None rst_n stays low, so the
+    logic holds the code.
+    """
     vdd = corner.vdd
     lines = [
         ".include %s" % (spice.ROOT / "spice" / "pll.sp"),
@@ -36,28 +49,37 @@ def pll_deck(corner, title, band, preset, ki, vi, first, stop, vectors):
     lines += pllbench.static_inputs("band", band, 5, vdd)
     lines += pllbench.static_inputs("sel", {16: 0, 18: 1, 20: 2}[RATIO], 3, vdd)
     lines += pllbench.static_inputs("ptrim", TRIM, 4, vdd)
-    for net, bit in (("fast", 0), ("pen", 1), ("wide", 1), ("gate", 0), ("cclear", 1)):
+    for net, bit in (("fast", 0), ("pen", int(pump)), ("wide", 1), ("gate", 0), ("cclear", 1)):
         lines += pllbench.static_net(net, bit, vdd)
     if first is None:
-        lines += ["Vref refclk_src 0 0"]
+        lines.append("Vref refclk_src 0 0")
     else:
-        lines += ["Vref refclk_src 0 pulse(0 {vdd} %.6g 20p 20p %.6g %.6g)"
-                  % (first - 10e-12, PERIOD / 2 - 20e-12, PERIOD)]
-    lines += ["Rref refclk_src refclk 100",
-              "Vrst rst_src 0 pwl(0 0 %.6g 0 %.6g {vdd})"
-              % ((first or stop) + 1e-9, (first or stop) + 1.02e-9),
-              "Rrst rst_src rst_n 1k"]
-    lines += pllbench.logic(ki, KF, KP, preset, vdd)
-    lines += [".ic v(xpll.vi)=%.6g" % vi,
-              ".tran 1p %.6g" % stop, ".control", "run",
-              spice.wrdata(title + ".txt", vectors), ".endc", ".end", ""]
-    return "\n".join(lines)
+        lines.append("Vref refclk_src 0 pulse(0 {vdd} %.6g 20p 20p %.6g %.6g)"
+                     % (first - 10e-12, PERIOD / 2 - 20e-12, PERIOD))
+    if release is None:
+        lines.append("Vrst rst_src 0 0")
+    else:
+        lines.append("Vrst rst_src 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (release - 10e-12, release + 10e-12))
+    lines += ["Rref refclk_src refclk 100", "Rrst rst_src rst_n 1k"]
+    ki = int(np.clip(round(128 * INTEGRAL_STEP / code.per_code), 1, 255))
+    lines += pllbench.logic(ki, KF, KP, code.value * 128, vdd)
+    lines.append(".ic v(xpll.vi)=%.6g" % vi)
+    return lines
 
 
-def run_pll(corner, folder, name, *arguments):
-    log = pllbench.run_started(corner, folder, name, pll_deck(corner, name, *arguments),
-                               path="xpll.")
+def run_pll(corner, folder, name, lines, stop, vectors, breaks=()):
+    log, table = pllbench.transient(corner, folder, name, lines, stop, vectors, path="xpll.",
+                                    breaks=breaks)
     rtl.check_cosim_log(log, name)
+    print(spice.describe(name, log, float(table["time"][-1])), flush=True)
+    return table
+
+
+def tap_level(t, tap, after):
+    later = t > after
+    if np.count_nonzero(later) < 3:
+        raise MeasurementError("no tap0 samples after %.3g s" % after)
+    return 0.5 * (np.min(tap[later]) + np.max(tap[later]))
 
 
 def main():
@@ -68,79 +90,125 @@ def main():
     vdd = corner.vdd
     target = RATIO * pllbench.FREF
 
-    # BAND AND CODE FOR 5.0 GHZ, FIRST FROM THE OSCILLATOR ALONE
+    # KIT FLOPS FROM THE CDL
+    # The whole pll with the extracted flops finds no operating point, and with them it
+    # could not fit its minutes, so every deck here takes the CDL cells.
+    corner = dataclasses.replace(corner, cells=spice.cdl_cells(KIT_FLOPS, folder))
+    print("cycles: kit flip-flops from the CDL netlist (%s)" % spice.KIT_CDL.name, flush=True)
+    spice.figure("kit_flops_cdl", 1)
+
+    # BAND AND CODE FROM THE OSCILLATOR ALONE
     dac_slope, dac_offset, vref = pllbench.dac_transfer(corner, folder)
     vi_of = lambda code: dac_offset + dac_slope * code
-    band, _ = pllbench.search_band(corner, folder, vref, vi_of(256), target, RATIO)
-    low, high = [pllbench.run_oscillator(corner, folder, "code%d" % code, band, vref,
-                                         vi_of(code), ratio=RATIO, stop=3e-9, settle=1.2e-9,
-                                         divider=False).frequency for code in (156, 356)]
-    per_code = (high - low) / 200
-    if not per_code > 0:
+    band, seen = pllbench.search_band(corner, folder, vref, vi_of(256), target, RATIO)
+    jobs = [("code%d" % code, dict(band=band, vp=vref, vi=vi_of(code), ratio=RATIO))
+            for code in (156, 356)]
+    (low, _, _), (high, _, _) = pllbench.run_points(corner, folder, jobs)
+    codes = np.array([156, 256, 356], dtype=float)
+    frequencies = np.array([low.frequency, seen[band].frequency, high.frequency])
+    if not np.all(np.diff(frequencies) > 0):
         raise MeasurementError("frequency does not rise with the DAC code")
-    code = 156 + (target - low) / per_code
-    ki = int(np.clip(round(128 * INTEGRAL_STEP / per_code), 1, 255))
+    guess = float(np.interp(target, frequencies, codes, left=np.nan, right=np.nan))
+    if not np.isfinite(guess):
+        guess = codes[0] + (target - frequencies[0]) * 200 / (frequencies[2] - frequencies[0])
+    per_code = float(np.interp(guess, codes[1:] - 50, np.diff(frequencies) / 100))
+    value, levels = pllbench.code_for(corner, folder, vi_of(guess), guess)
+    code = Code(int(round(value)), per_code)
+    if code.value not in levels:
+        raise MeasurementError("code %d lies outside the DAC codes simulated" % code.value)
+    vi = levels[code.value]
 
-    # THEN ON THE WHOLE PLL, WHICH ALSO SHOWS WHERE THE RING AND THE DIVIDER STAND
-    probe = ["v(xpll.tap0)", "v(fdiv)"]
-    for attempt in range(PROBES):
-        preset = int(round(code * 128))
-        name = "probe%d" % attempt
-        run_pll(corner, folder, name, band, preset, ki, vi_of(code), None, PROBE, probe)
-        table = spice.read_table(folder / (name + ".txt"), ["time"] + probe)
-        t = table["time"]
-        tap = table["v(xpll.tap0)"]
-        later = t > 2e-9
-        mid = 0.5 * (np.min(tap[later]) + np.max(tap[later]))
-        frequency = measure.frequency(t[later], tap[later], mid, least=5)
-        if abs(frequency - target) < 0.5 * per_code:
-            break
-        code += (target - frequency) / per_code
-    else:
-        raise MeasurementError("the pll runs at %.5g GHz after %d probes" % (frequency / 1e9, PROBES))
-    taps = measure.crossings(t, tap, mid, "rise")
+    # WHERE THE FIRST DIVIDED EDGE FALLS
+    # The divider runs from the operating point, so the reference must begin before its
+    # first edge or the PFD pairs the two a cycle apart.
+    table = run_pll(corner, folder, "edge", pll_lines(corner, band, code, vi), 4.6e-9,
+                    ["v(xpll.tap0)", "v(fdiv)"],
+                    breaks=["stop when v(fdiv) > %.4g when time > 0.1n" % (0.8 * vdd)])
+    t = table["time"]
     divided = measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise")
-    divided = divided[divided > 3e-9]
     if divided.size == 0:
-        raise MeasurementError("the divider gave no edge in the free run")
-    nearest = taps[np.argmin(np.abs(taps - divided[0]))]
-    first = nearest - START
-    if first < 3e-9:
-        raise MeasurementError("the first reference edge would fall at %.3g s" % first)
-    vi_target = vi_of(code)
+        raise MeasurementError("no divided edge within %.3g s of the start" % t[-1])
+    level = tap_level(t, table["v(xpll.tap0)"], 0.3e-9)
+    taps = measure.crossings(t, table["v(xpll.tap0)"], level, "rise")
+    taps = taps[taps < divided[0]]
+    if taps.size == 0:
+        raise MeasurementError("no ring edge before the first divided edge")
+    first = taps[-1] - START
+    if first < 0.2e-9:
+        raise MeasurementError("the first divided edge comes %.3g s after the start, too early "
+                               "for the reference to lead it" % divided[0])
+
+    # FREQUENCY WITH THE REFERENCE AND THE DETECTOR RUNNING
+    # The pump is off and the logic in reset, so the ring runs at the preset alone. A probe
+    # with the reference held low runs the PFD's dn on from the first divided edge and the
+    # charge pump holds vp about 60 mV low, several MHz off the running loop. The ring still
+    # slows by about 0.1% over the first reference period as the buffers' self-bias settles,
+    # so the frequency is taken over the second.
+    vectors = ["v(refclk)", "v(xpll.tap0)", "v(fdiv)", "v(xpll.vp)", "v(xpll.vi)"]
+    stop = first + 2 * PERIOD
+    table = run_pll(corner, folder, "probe", pll_lines(corner, band, code, vi, first=first, pump=False),
+                    stop, vectors)
+    t = table["time"]
+    references = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
+    measure.reference_lead(references, measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise"),
+                           WINDOW)
+    span = t >= stop - PERIOD
+    frequency = measure.frequency(t[span], table["v(xpll.tap0)"][span],
+                                  tap_level(t, table["v(xpll.tap0)"], first), least=15)
+    spice.figure("probe_error_mhz", (frequency - target) / 1e6)
+
+    # vi starts where the running loop holds it, which the ring's varactors pull off the DAC's
+    # static level
+    running = float(np.mean(table["v(xpll.vi)"][span])) - vi
+    corrected = code.value + (target - frequency) / per_code
+    if int(round(corrected)) != code.value:
+        value, levels = pllbench.code_for(corner, folder, vi + (corrected - code.value) * dac_slope,
+                                          corrected)
+        # the ring's phase at the first reference edge moves with its new frequency
+        first *= 1 - (round(value) - code.value) * per_code / target
+        code = Code(int(round(value)), per_code)
+        if code.value not in levels:
+            raise MeasurementError("code %d lies outside the DAC codes simulated" % code.value)
+        vi = levels[code.value]
+    vi += running
 
     # TEN CYCLES FROM THAT STATE
+    release = first + (RESET_EDGES - 0.5) * PERIOD
     vectors = ["v(refclk)", "v(xpll.tap0)", "v(xpll.holdp)", "v(xpll.holdn)", "v(xpll.vp)",
                "v(xpll.vi)", "v(xpll.vref)", "v(xpll.pump)", "v(fdiv)", "i(vdd)"]
-    stop = first + CYCLES * PERIOD + 0.2e-9
-    run_pll(corner, folder, "cycles", band, preset, ki, vi_target, first, stop, vectors)
-    table = spice.read_table(folder / "cycles.txt", ["time"] + vectors)
+    stop = first + (CYCLES - 0.75) * PERIOD + 0.05e-9
+    table = run_pll(corner, folder, "cycles",
+                    pll_lines(corner, band, code, vi, first=first, release=release), stop, vectors)
     t = table["time"]
     edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
-    edges = edges[edges > first - 0.1e-9][:CYCLES]
+    divided = measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise")
+    measure.reset_edges(edges, release, PERIOD, RESET_EDGES)
+    measure.reference_lead(edges, divided, WINDOW)
+    edges = edges[:CYCLES]
     if edges.size != CYCLES:
         raise MeasurementError("%d reference edges in the run, not %d" % (edges.size, CYCLES))
-    window = (edges[0] - PERIOD / 2, edges[0] + (CYCLES - 0.5) * PERIOD)
+    # each divided edge is counted within a quarter period of its reference edge
+    window = (max(t[0], edges[0] - PERIOD / 4), edges[-1] + PERIOD / 4)
     counted = measure.count_edges(t, table["v(fdiv)"], vdd / 2, *window)
-    taps = measure.crossings(t, table["v(xpll.tap0)"], mid, "rise")
-    offset = measure.offsets(edges, taps, 1 / target)
+    level = tap_level(t, table["v(xpll.tap0)"], first)
+    offset = measure.offsets(edges, measure.crossings(t, table["v(xpll.tap0)"], level, "rise"),
+                             1 / target)
     held = measure.sample(t, table["v(xpll.holdp)"] - table["v(xpll.holdn)"], edges + 0.5e-9)
-    errors = measure.phase_errors(offset, held, LINEAR)
+    # the first sample comes before the ring's swing has settled, so it stays out of the zero
+    errors = measure.phase_errors(offset, held, LINEAR, skip=1)
 
     # first pump pulse: mean vp against vref while the window is open
     pumping = (t > edges[0]) & (t < edges[0] + 2e-9) & (table["v(xpll.pump)"] > vdd / 2)
     if np.count_nonzero(pumping) < 2:
         raise MeasurementError("no pump window after the first reference edge")
     kick = float(np.mean(table["v(xpll.vp)"][pumping] - table["v(xpll.vref)"][pumping]))
-    right = (errors[0] != 0 and np.sign(kick) == np.sign(errors[0])
-             and abs(errors[-1]) < abs(errors[0]))
 
     # POWER OVER THE TEN CYCLES
-    span = (t >= edges[0]) & (t <= edges[0] + CYCLES * PERIOD)
+    span = (t >= edges[0]) & (t <= edges[-1])
     current = -np.trapezoid(table["i(vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
 
     spice.figure("count_error", abs(counted - CYCLES))
-    spice.figure("correction_sign", 1 if right else 0)
+    spice.figure("correction_sign", measure.correction_sign(errors[0], kick, errors[-1]))
     spice.figure("power_mw", 1e3 * vdd * current)
     spice.figure("start_error_ps", 1e12 * float(errors[0]))
     spice.figure("end_error_ps", 1e12 * float(errors[-1]))
@@ -148,7 +216,7 @@ def main():
     spice.figure("vp_ripple_mv", 1e3 * measure.ripple(t, table["v(xpll.vp)"], *window))
     spice.figure("vi_ripple_mv", 1e3 * measure.ripple(t, table["v(xpll.vi)"], *window))
     spice.figure("band", band)
-    spice.figure("preset_code", preset / 128)
+    spice.figure("preset_code", code.value)
     spice.figure("run_minutes", clock.minutes())
 
 

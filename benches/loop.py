@@ -1,6 +1,8 @@
 """Settling run: behavioural ring and divider fitted at the corner, every other block as
 transistors, the integral path as RTL through d_cosim."""
 
+import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -14,9 +16,9 @@ from howl.measure import MeasurementError
 RATIO = 20
 FREF = pllbench.FREF
 PERIOD = 1 / FREF
-START = 40e-12        # ring late at the first sample, against the reference edge
+START = 25e-12        # ring late at the first sample, against the reference edge
 RELEASE = 2           # reference cycles in reset, with the ring held, before the release
-CYCLES = 80           # reference cycles after the release
+CYCLES = 62           # reference cycles after the release
 LAST = 40             # cycles over which lock is judged
 VP_STEP = 0.05
 CODE_STEP = 100
@@ -25,9 +27,24 @@ G_PER_HZ_PER_V = 5.54e-3 / 1e6   # G at trim code 8 for 1 MHz/V, from the pump b
 KF, KP = 16, 8
 INTEGRAL_STEP = 60e3  # Hz a reference cycle from one bang-bang decision
 LINEAR = 0.15         # V of held difference taken as the sampler's linear range
+CENTRE_STOP = 5.0e-9  # the centre point holds a whole divided period and both control steps
+STEPS = (("vp", 2.2e-9), ("vi", 3.6e-9))
+LOOP_STEP = 3e-12     # matches 2 ps within 0.05 ps of tap crossing; 4 ps stops at the first sample
+KIT_FLOPS = ["DFFASRHQNx1_ASAP7_75t_L"]
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=CYCLES,
+                        help="reference cycles after the release (default %(default)s)")
+    options = parser.parse_args()
+    if options.cycles < LAST + 2:
+        parser.error("the run needs more than the %d judged cycles" % LAST)
+    return options
 
 
 def main():
+    options = arguments()
     clock = spice.Stopwatch()
     corner = spice.Corner.from_env()
     folder = corner.folder / "loop"
@@ -40,22 +57,24 @@ def main():
     vi_of = lambda code: dac_offset + dac_slope * code
     vi_mid = vi_of(256)
 
-    # BAND AND FIT OF THE RING AT THIS CORNER
+    # BAND, THEN THE FIT POINTS AND THE VARACTOR LOAD AT THAT BAND
     band, _ = pllbench.search_band(corner, folder, vref, vi_mid, target, RATIO)
     points = [(vref, vi_mid), (vref - VP_STEP, vi_mid), (vref + VP_STEP, vi_mid),
               (vref, vi_of(256 - CODE_STEP)), (vref, vi_of(256 + CODE_STEP))]
-    runs = [pllbench.run_oscillator(corner, folder, "fit%d" % i, band, vp, vi, ratio=RATIO,
-                                    stop=7e-9 if i == 0 else 3e-9, settle=1.2e-9,
-                                    divider=(i == 0))
-            for i, (vp, vi) in enumerate(points)]
+    jobs = [("centre", dict(band=band, vp=vref, vi=vi_mid, ratio=RATIO, stop=CENTRE_STOP,
+                            divider=True, steps=STEPS))]
+    jobs += [("fit%d" % i, dict(band=band, vp=vp, vi=vi, ratio=RATIO))
+             for i, (vp, vi) in enumerate(points[1:], 1)]
+    runs = pllbench.run_points(corner, folder, jobs)
+    centre, (cvp, cvi), _ = runs[0]
     fit = behave.fit_ring([p[0] for p in points], [p[1] for p in points],
-                          [r.frequency for r in runs], vref, vi_mid)
-    centre = runs[0]
+                          [run[0].frequency for run in runs], vref, vi_mid)
     fit.tap_slope, fit.tap_low, fit.tap_high = centre.slope, centre.low, centre.high
     fit.divider_delay, fit.divider_edge, fit.ratio = centre.divider_delay, centre.divider_edge, RATIO
 
+    # PRESET, INTEGRAL STEP AND TRIM
     vi_target = pllbench.solve_vi(fit, vref, target, vi_of(pllbench.CLAMP_LOW), vi_of(pllbench.CLAMP_HIGH))
-    code = (vi_target - dac_offset) / dac_slope
+    code, _ = pllbench.code_for(corner, folder, vi_target, (vi_target - dac_offset) / dac_slope)
     preset = int(round(code * 128))
     ki = int(np.clip(round(128 * INTEGRAL_STEP / (fit.ki * dac_slope)), 1, 255))
     trim = pllbench.trim_for(G_TARGET, G_PER_HZ_PER_V * fit.kp)
@@ -71,10 +90,14 @@ def main():
     whole = round(delay_cycles + START * target)
     theta0 = whole - START * target - target * (release + 10e-12)
     theta0 -= RATIO * round(theta0 / RATIO)
-    stop = release + CYCLES * PERIOD + 0.5e-9
+    stop = release + options.cycles * PERIOD + 0.5e-9
 
     # LOOP DECK
-    cvp, cvi = pllbench.varactor_load(corner, folder, band, vref, vi_target)
+    # The PFD's two flops from the kit's CDL cut the deck's time by a third, without which
+    # the run does not fit its minutes. Their windows are the pfd bench's, on extracted cells.
+    deck_corner = dataclasses.replace(corner, cells=spice.cdl_cells(KIT_FLOPS, folder))
+    print("loop: PFD flip-flops from the CDL netlist (%s), fits with the extracted cells"
+          % spice.KIT_CDL.name, flush=True)
     lines = [
         behave.ring_subckt(fit, target, vdd),
         "Vdd vdd 0 {vdd}",
@@ -107,23 +130,20 @@ def main():
     lines += pllbench.static_net("pen", 1, vdd)
     lines += pllbench.static_net("wide", 1, vdd)
     lines += pllbench.logic(ki, KF, KP, preset, vdd)
-    lines += [".ic v(theta)=%.9g v(vi)=%.6g" % (theta0, vi_target),
-              ".tran 1p %.6g" % stop,
-              ".control", "run",
-              spice.wrdata("loop.txt", ["v(refclk)", "v(tap0)", "v(holdp)", "v(holdn)", "v(vp)",
-                                        "v(vi)", "v(theta)", "v(fdiv)", "v(up)", "v(dn)"]),
-              ".endc", ".end", ""]
-    log = pllbench.run_started(corner, folder, "loop", "\n".join(lines), ring=False)
+    lines.append(".ic v(theta)=%.9g v(vi)=%.6g" % (theta0, vi_target))
+    vectors = ["v(refclk)", "v(tap0)", "v(holdp)", "v(holdn)", "v(vp)", "v(vi)", "v(theta)",
+               "v(fdiv)", "v(up)", "v(dn)"]
+    log, table = pllbench.transient(deck_corner, folder, "loop", lines, stop, vectors, ring=False,
+                                    step=LOOP_STEP)
     rtl.check_cosim_log(log, "loop")
+    print(spice.describe("loop", log, stop), flush=True)
 
     # PHASE ERROR OF EVERY CYCLE
-    table = spice.read_table(folder / "loop.txt", ["time", "v(refclk)", "v(tap0)", "v(holdp)",
-                                                   "v(holdn)", "v(vp)", "v(vi)"])
     t = table["time"]
     edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
     edges = edges[edges > release - 0.5e-9]
     edges = edges[edges < t[-1] - 0.6e-9]
-    if edges.size < CYCLES - 2:
+    if edges.size < options.cycles - 2:
         raise MeasurementError("only %d reference edges after the release" % edges.size)
     taps = measure.crossings(t, table["v(tap0)"], 0.5 * (fit.tap_low + fit.tap_high), "rise")
     offset = measure.offsets(edges, taps, 1 / target)
@@ -143,6 +163,8 @@ def main():
     spice.figure("ptrim", trim)
     spice.figure("fit_kvco_p_mhz_per_v", fit.kp / 1e6)
     spice.figure("fit_kvco_i_mhz_per_v", fit.ki / 1e6)
+    spice.figure("cycles", options.cycles)
+    spice.figure("kit_flops_cdl", 1)
     spice.figure("run_minutes", clock.minutes())
 
 

@@ -111,10 +111,18 @@ def detector_zero(offset, held, linear):
     return float(-intercept / slope)
 
 
-def phase_errors(offset, held, linear):
-    """Phase error of each cycle, in seconds, from the detector's own zero."""
-    zero = detector_zero(offset, held, linear)
-    return np.asarray(offset, dtype=float) - zero
+def phase_errors(offset, held, linear, skip=0):
+    """Phase error of each cycle, in seconds, from the detector's own zero.
+
+    The zero is fitted from the samples after the first `skip`, so a sample taken before the
+    ring has settled does not move it; every cycle still gets its error.
+    """
+    offset = np.asarray(offset, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if offset.shape != held.shape:
+        raise MeasurementError("offsets and held voltages differ in length")
+    zero = detector_zero(offset[skip:], held[skip:], linear)
+    return offset - zero
 
 
 def ripple(t, v, start, stop):
@@ -142,3 +150,55 @@ def sample(t, v, instants):
     if np.any(instants < t[0]) or np.any(instants > t[-1]):
         raise MeasurementError("an instant lies outside the waveform")
     return np.interp(instants, t, v)
+
+
+def correction_sign(start_error, first_kick, end_error):
+    """1 when the first correction pushes against the start error and the end error is smaller.
+
+    A late ring (positive error) must be sped up, so the first kick on the proportional
+    control must have the sign of the error.
+    """
+    values = np.array([start_error, first_kick, end_error], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a phase error or the first kick is not finite")
+    if start_error == 0 or first_kick == 0:
+        raise MeasurementError("no start error or no first kick to take a sign from")
+    right = np.sign(first_kick) == np.sign(start_error) and abs(end_error) < abs(start_error)
+    return 1 if right else 0
+
+
+def reset_edges(reference, release, period, least=2):
+    """Rising reference edges before the reset release, checked for a clean release.
+
+    The release must follow at least `least` rising edges and lie a quarter period or
+    more from every rising edge, so the logic never sees it race a clock edge.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if reference.size == 0:
+        raise MeasurementError("no reference edge")
+    if not (np.isfinite(release) and period > 0):
+        raise MeasurementError("release time or period not usable")
+    before = int(np.count_nonzero(reference < release))
+    if before < least:
+        raise MeasurementError("reset held for %d rising reference edges, %d wanted"
+                               % (before, least))
+    if np.min(np.abs(reference - release)) < period / 4:
+        raise MeasurementError("reset released within a quarter period of a rising edge")
+    return before
+
+
+def reference_lead(reference, divided, window):
+    """Time by which the first reference edge leads the first divided edge.
+
+    A divided edge more than `window` ahead of the first reference edge would be paired by
+    the PFD with that reference edge as a lead of nearly a whole cycle, so it raises.
+    """
+    reference = np.asarray(reference, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    if reference.size == 0 or divided.size == 0:
+        raise MeasurementError("no reference or no divided edge")
+    lead = float(divided[0] - reference[0])
+    if lead < -window:
+        raise MeasurementError("the divided edge leads the first reference edge by %.4g s" % -lead)
+    return lead
+

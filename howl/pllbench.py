@@ -1,6 +1,8 @@
 """Deck pieces shared by the loop and cycles benches: the oscillator with its real loads,
 the band and code that give a target frequency, and the DAC's transfer at the corner."""
 
+import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -12,6 +14,15 @@ FREF = 250e6
 CLAMP_LOW = 32
 CLAMP_HIGH = 479
 TAP_LOAD = "70f"      # sampler input in track, from the pump bench at tt
+STEP = 2e-12          # maximum step of every transient
+RING_MEAN = 0.27      # of vdd, the mean of a running ring's nodes
+VARACTOR_STEP = 0.01  # V on vp or vi for the varactor load
+RECOVERY = 1.2e-9     # s after a control step before its charge is counted
+WORKERS = 2           # ngspice processes at once in the fits and probes
+
+# ngspice messages of a failed operating point, after which the next start is tried
+OP_FAILURE = re.compile(r"gmin|source step|op failed|operating point|iteration limit|singular|"
+                        r"no convergence", re.IGNORECASE)
 
 
 def bits(value, width):
@@ -139,46 +150,112 @@ def run_started(corner, folder, name, body, path="", ring=True):
     raise spice.SimulationError("; ".join(failures))
 
 
-def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=6e-9, settle=1.5e-9,
-                   divider=True):
-    """One transient of the oscillator core; the divider needs a whole output period."""
+def mean_start(vdd, path=""):
+    """Ring nodes held at the running mean while the operating point is found.
+
+    Every coupling capacitor on the ring then starts with its running charge, so the ring
+    settles within about a nanosecond.
+    """
+    return ".ic %s" % " ".join("v(%s%s)=%.4g" % (path, node, RING_MEAN * vdd)
+                               for node in RING_INSTANT)
+
+
+def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, breaks=(),
+              step=STEP):
+    """Runs lines as a KLU transient with steps of at most step; returns the log and the table.
+
+    The operating point is first sought by source stepping alone, which converges on these
+    decks in seconds where gmin stepping fails after about a minute, with the ring at its
+    running mean when ring is set. The held start of run_started is the fallback. breaks are
+    control lines placed ahead of the run.
+    """
+    tran = ".options klu\n.tran %g %g 0 %g" % (step, stop, step)
+    control = "\n".join([".control"] + list(breaks) + [
+        "run", "rusage all", spice.wrdata(name + ".txt", vectors) + ".endc", ".end", ""])
+    first = ([mean_start(corner.vdd, path)] if ring else []) + [".options gminsteps=0"]
+    failures = []
+    for extra, held in ((first, False), ([], ring)):
+        try:
+            log = run_started(corner, folder, name, "\n".join(list(lines) + extra + [tran, control]),
+                              path=path, ring=held)
+            break
+        except spice.SimulationError as error:
+            if not OP_FAILURE.search(str(error)):
+                raise
+            failures.append(str(error))
+    else:
+        raise spice.SimulationError("; ".join(failures))
+    return log, spice.read_table(folder / (name + ".txt"), ["time"] + list(vectors))
+
+
+def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=2.2e-9, settle=1.0e-9,
+                   divider=False, steps=()):
+    """One transient of the oscillator core, with the varactor load from control steps.
+
+    Each of steps, ("vp" or "vi", time), raises that control by VARACTOR_STEP. Frequency,
+    slope and swing come from settle to the first step, the divider's delay from the last
+    divided edge. Returns the oscillation, the capacitance behind each step and the log.
+    """
     vdd = corner.vdd
-    body = "\n".join(oscillator(band, ratio, vdd, vp, vi, divider)) + """
-.tran 1p %g
-.control
-run
-%s.endc
-.end
-""" % (stop, spice.wrdata(name + ".txt", ["v(tap0)", "v(fdiv)", "i(vdd)"]))
-    run_started(corner, folder, name, body)
-    table = spice.read_table(folder / (name + ".txt"), ["time", "v(tap0)", "v(fdiv)", "i(vdd)"])
-    return oscillation_figures(table["time"], table["v(tap0)"], table["v(fdiv)"],
-                               table["i(vdd)"], vdd, settle, divider, name)
+    lines = oscillator(band, ratio, vdd, divider=divider)
+    for control, level in (("vp", vp), ("vi", vi)):
+        points = "0 %.6g" % level
+        for which, time in steps:
+            if which == control:
+                points += " %.6g %.6g %.6g %.6g" % (time, level, time + 10e-12,
+                                                    level + VARACTOR_STEP)
+        lines.append("V%s %s 0 pwl(%s)" % (control, control, points))
+    vectors = ["v(tap0)", "v(fdiv)", "i(vdd)", "i(vvp)", "i(vvi)"]
+    log, table = transient(corner, folder, name, lines, stop, vectors)
+    t = table["time"]
+    until = min([time for _, time in steps] + [stop])
+    result = oscillation_figures(t, table["v(tap0)"], table["v(fdiv)"], table["i(vdd)"], vdd,
+                                 settle, divider, name, until=until)
+    level = 0.5 * (result.low + result.high)
+    loads = [step_capacitance(t, table["v(tap0)"], table["i(v%s)" % which], time,
+                              VARACTOR_STEP, level) for which, time in steps]
+    return result, loads, log
 
 
-def oscillation_figures(t, tap, fdiv, supply, vdd, settle, divider=True, name="run"):
-    """Frequency, tap slope and swing, and the divider's delay and edge, after settle."""
+def run_points(corner, folder, jobs):
+    """run_oscillator on each (name, keyword arguments), WORKERS at a time, results in order."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_oscillator, corner, folder, name, **arguments)
+                   for name, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+def oscillation_figures(t, tap, fdiv, supply, vdd, settle, divider=True, name="run",
+                        until=None):
+    """Frequency, tap slope, swing and supply current from settle to until (the end when
+    None), and the divider's delay and edge from the last divided edge after settle."""
     t = np.asarray(t, dtype=float)
     keep = t >= settle
     if np.count_nonzero(keep) < 3:
         raise measure.MeasurementError("%s: nothing after %.3g s" % (name, settle))
-    t, tap, fdiv, current = t[keep], np.asarray(tap)[keep], np.asarray(fdiv)[keep], np.asarray(supply)[keep]
-    low, high = float(np.min(tap)), float(np.max(tap))
+    t, tap = t[keep], np.asarray(tap)[keep]
+    fdiv, current = np.asarray(fdiv)[keep], np.asarray(supply)[keep]
+    steady = t <= (t[-1] if until is None else until)
+    if np.count_nonzero(steady) < 3:
+        raise measure.MeasurementError("%s: nothing between %.3g s and %.3g s" % (name, settle, until))
+    low, high = float(np.min(tap[steady])), float(np.max(tap[steady]))
     if high - low < 0.1 * vdd:
         raise measure.MeasurementError("%s: tap0 swings only %.3g V" % (name, high - low))
     mid = 0.5 * (low + high)
-    frequency = measure.frequency(t, tap, mid, skip=1, least=4)
-    rises = measure.crossings(t, tap, mid, "rise")
+    frequency = measure.frequency(t[steady], tap[steady], mid, least=4)
+
     # slope from the 40% and 60% crossings of the tap's own swing
-    lower = measure.crossings(t, tap, low + 0.4 * (high - low), "rise")
-    upper = measure.crossings(t, tap, low + 0.6 * (high - low), "rise")
+    lower = measure.crossings(t[steady], tap[steady], low + 0.4 * (high - low), "rise")
+    upper = measure.crossings(t[steady], tap[steady], low + 0.6 * (high - low), "rise")
     pairs = [(a, upper[upper > a][0]) for a in lower if np.any(upper > a)]
     if not pairs:
         raise measure.MeasurementError("%s: no rising edge of tap0 to take a slope from" % name)
     slope = 0.2 * (high - low) / float(np.median([b - a for a, b in pairs]))
-    power = float(-np.mean(current))
+    power = float(-np.mean(current[steady]))
     if not divider:
         return Oscillation(frequency, slope, low, high, float("nan"), float("nan"), power)
+
+    rises = measure.crossings(t, tap, mid, "rise")
     divided = measure.crossings(t, fdiv, 0.5 * vdd, "rise")
     if divided.size < 1:
         raise measure.MeasurementError("%s: no divided edge after %.3g s" % (name, settle))
@@ -196,8 +273,38 @@ def oscillation_figures(t, tap, fdiv, supply, vdd, settle, divider=True, name="r
     return Oscillation(frequency, slope, low, high, delay, edge, power)
 
 
-def dac_transfer(corner, folder, codes=(CLAMP_LOW, 256, CLAMP_HIGH)):
-    """vi of the DAC and its buffer at a few codes, from one operating point each."""
+def step_capacitance(t, tap, current, time, size, level, recovery=RECOVERY, baseline=5):
+    """Capacitance behind a source, from the charge it delivers after a step of size at time.
+
+    The charge is counted over whole ring periods, from the last tap0 edge before the step
+    to the first edge recovery after it, less the ring's own charge through the source over
+    the same span, taken from baseline whole periods before the step.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if current.shape != t.shape:
+        raise measure.MeasurementError("current and time differ in shape")
+    if not size != 0:
+        raise measure.MeasurementError("a step of zero gives no capacitance")
+    rises = measure.crossings(t, tap, level, "rise")
+    earlier = rises[rises < time]
+    later = rises[rises > time + recovery]
+    if earlier.size < baseline + 1:
+        raise measure.MeasurementError("fewer than %d ring periods before the step" % baseline)
+    if later.size == 0:
+        raise measure.MeasurementError("no ring edge %.3g s after the step" % recovery)
+    window = (t >= earlier[-1]) & (t <= later[0])
+    charge = -np.trapezoid(current[window], t[window])
+    quiet = (t >= earlier[-1 - baseline]) & (t <= earlier[-1])
+    ambient = -np.trapezoid(current[quiet], t[quiet]) / (earlier[-1] - earlier[-1 - baseline])
+    capacitance = (charge - ambient * (later[0] - earlier[-1])) / size
+    if not capacitance > 0:
+        raise measure.MeasurementError("the step gives no positive capacitance")
+    return float(capacitance)
+
+
+def dac_levels(corner, folder, codes):
+    """vi of the DAC and its buffer, and vref, at each code, from one operating point each."""
     jobs = []
     for code in codes:
         lines = ["Vdd vdd 0 {vdd}", "Iib vdd ibias 20u",
@@ -205,7 +312,7 @@ def dac_transfer(corner, folder, codes=(CLAMP_LOW, 256, CLAMP_HIGH)):
                  "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
                  "xdbuf vdd 0 idac vdac vi dacbuf",
                  "Rband iband 0 1k", "Rcp icp 0 1k", "Rvr ivr 0 1k"]
-        lines += static_inputs("code", code, 9, corner.vdd)
+        lines += static_inputs("code", int(code), 9, corner.vdd)
         deck = corner.preamble("dac transfer at code %d" % code) + "\n".join(lines) + """
 .op
 .control
@@ -215,94 +322,73 @@ print v(vi) v(vref)
 .end
 """
         jobs.append(("dac%d" % code, deck))
-    logs = spice.run_many(jobs, folder, workers=1)
-    vi, vref = [], []
-    for log in logs:
-        values = spice.measures(log, ["v(vi)", "v(vref)"])
-        vi.append(values["v(vi)"])
-        vref.append(values["v(vref)"])
-    slope, offset = np.polyfit(np.array(codes, dtype=float), np.array(vi), 1)
+    logs = spice.run_many(jobs, folder, workers=WORKERS)
+    values = [spice.measures(log, ["v(vi)", "v(vref)"]) for log in logs]
+    return np.array([v["v(vi)"] for v in values]), float(np.mean([v["v(vref)"] for v in values]))
+
+
+def dac_transfer(corner, folder, codes=(CLAMP_LOW, 256, CLAMP_HIGH)):
+    """Straight line of vi against the DAC code, and vref."""
+    vi, vref = dac_levels(corner, folder, codes)
+    slope, offset = np.polyfit(np.array(codes, dtype=float), vi, 1)
     if slope <= 0:
         raise measure.MeasurementError("vi falls with the DAC code")
-    return slope, offset, float(np.mean(vref))
+    return slope, offset, vref
 
 
-def varactor_load(corner, folder, band, vp, vi):
-    """Mean capacitance that the ring's varactors present at vp and at vi.
+def code_for(corner, folder, vi_target, guess, tries=3):
+    """DAC code, with its fraction, that gives vi_target, and vi at the whole codes around it.
 
-    A 10 mV step on each control, one after the other, is applied while the ring runs; the
-    charge each source delivers over whole ring periods after the step gives C.
+    The straight-line transfer can be a few LSB off, which is several MHz on the integral
+    varactor, so the two whole codes on either side are taken from their own operating
+    points. Returns the code and a dict of those two codes' vi.
     """
-    step = 0.01
-    times = (3.0e-9, 5.0e-9)
-    lines = oscillator(band, 20, corner.vdd, divider=False)
-    lines += ["Vvp vp 0 pwl(0 %.6g %.6g %.6g %.6g %.6g)" % (vp, times[0], vp, times[0] + 10e-12, vp + step),
-              "Vvi vi 0 pwl(0 %.6g %.6g %.6g %.6g %.6g)" % (vi, times[1], vi, times[1] + 10e-12, vi + step)]
-    body = "\n".join(lines) + """
-.tran 1p 7e-9
-.control
-run
-%s.endc
-.end
-""" % spice.wrdata("varactor.txt", ["v(tap0)", "i(vvp)", "i(vvi)"])
-    run_started(corner, folder, "varactor", body)
-    table = spice.read_table(folder / "varactor.txt", ["time", "v(tap0)", "i(vvp)", "i(vvi)"])
-    t = table["time"]
-    tap = table["v(tap0)"]
-    mid = 0.5 * (np.min(tap[t > 1e-9]) + np.max(tap[t > 1e-9]))
-    rises = measure.crossings(t, tap, mid, "rise")
-    result = []
-    for start, column in zip(times, ("i(vvp)", "i(vvi)")):
-        before = rises[rises < start][-1]
-        after = rises[rises > start + 1.2e-9]
-        if after.size == 0:
-            raise measure.MeasurementError("no ring edge after the step on %s" % column)
-        # whole periods before and after the step cancel the ring's own AC current
-        window = (t >= before) & (t <= after[0])
-        charge = -np.trapezoid(table[column][window], t[window])
-        baseline_window = (t >= rises[rises < start][-6]) & (t <= before)
-        baseline = -np.trapezoid(table[column][baseline_window], t[baseline_window])
-        duration = rises[rises < start][-1] - rises[rises < start][-6]
-        charge -= baseline * (after[0] - before) / duration
-        capacitance = charge / step
-        if not capacitance > 0:
-            raise measure.MeasurementError("%s gives no positive capacitance" % column)
-        result.append(float(capacitance))
-    return tuple(result)
+    for _ in range(tries):
+        whole = int(np.clip(np.floor(guess), CLAMP_LOW, CLAMP_HIGH - 1))
+        levels, _ = dac_levels(corner, folder, (whole, whole + 1))
+        step = levels[1] - levels[0]
+        if not step > 0:
+            raise measure.MeasurementError("vi does not rise from code %d to %d" % (whole, whole + 1))
+        code = whole + (vi_target - levels[0]) / step
+        if whole <= code <= whole + 1 or code < CLAMP_LOW or code > CLAMP_HIGH:
+            return float(np.clip(code, CLAMP_LOW, CLAMP_HIGH)), {whole: levels[0], whole + 1: levels[1]}
+        guess = code
+    raise measure.MeasurementError("no DAC code found for vi = %.4g V" % vi_target)
 
 
-def search_band(corner, folder, vp, vi, target, ratio, guess=16, tries=5):
-    """Band whose frequency at vp, vi lies nearest the target.
+def search_band(corner, folder, vp, vi, target, ratio, guesses=(16, 24), rounds=3):
+    """Band whose frequency at vp, vi lies nearest the target, and every oscillation seen.
 
-    Frequency rises nearly linearly with the band code, so each try moves to the band that a
-    straight line through the last two points gives; at most `tries` oscillator runs.
+    Frequency rises nearly linearly with the band code. Each round runs two bands at once:
+    first the guesses, then the two bands either side of the target on a straight line
+    through the nearest points seen, until two adjacent bands bracket the target or an end
+    band is reached.
     """
     seen = {}
 
-    def frequency(band):
-        if band not in seen:
-            run = run_oscillator(corner, folder, "band%02d" % band, band, vp, vi, ratio=ratio,
-                                 stop=3e-9, settle=1.2e-9, divider=False)
-            seen[band] = run.frequency
-        return seen[band]
+    def run(bands):
+        bands = [b for b in dict.fromkeys(int(np.clip(b, 0, 31)) for b in bands) if b not in seen]
+        jobs = [("band%02d" % b, dict(band=b, vp=vp, vi=vi, ratio=ratio)) for b in bands]
+        for b, (result, _, _) in zip(bands, run_points(corner, folder, jobs)):
+            seen[b] = result
 
-    band = guess
-    frequency(band)
-    other = band + (4 if seen[band] < target else -4)
-    for _ in range(tries - 1):
-        other = int(np.clip(other, 0, 31))
-        if other == band:
+    run(guesses)
+    for _ in range(rounds):
+        frequency = {b: seen[b].frequency for b in seen}
+        below = [b for b in frequency if frequency[b] <= target]
+        above = [b for b in frequency if frequency[b] > target]
+        if below and above and min(above) == max(below) + 1:
             break
-        frequency(other)
-        per_band = (seen[other] - seen[band]) / (other - band)
+        if not above and 31 in frequency or not below and 0 in frequency:
+            break
+        nearest = sorted(frequency, key=lambda b: abs(frequency[b] - target))[:2]
+        a, b = sorted(nearest)
+        per_band = (frequency[b] - frequency[a]) / (b - a)
         if not per_band > 0:
             raise MeasurementError("frequency does not rise with the band code")
-        nearest = min(seen, key=lambda b: abs(seen[b] - target))
-        estimate = int(np.clip(round(nearest + (target - seen[nearest]) / per_band), 0, 31))
-        if estimate in seen:
-            break
-        band, other = nearest, estimate
-    best = min(seen, key=lambda b: abs(seen[b] - target))
+        estimate = a + (target - frequency[a]) / per_band
+        run([np.floor(estimate), np.floor(estimate) + 1])
+    best = min(seen, key=lambda b: abs(seen[b].frequency - target))
     return best, seen
 
 

@@ -38,6 +38,7 @@ class Corner:
     netlist: Path
     folder: Path
     seed: str
+    cells: Path = None    # kit cells that must win over the netlist's own
 
     @classmethod
     def from_env(cls):
@@ -67,12 +68,10 @@ class Corner:
 
     def preamble(self, title):
         """Title line, models, corner parameters and the cells under test."""
-        return "\n".join([
-            title,
-            ".include %s" % self.header,
-            ".include %s" % self.netlist,
-            ".options method=trap",
-            ""])
+        lines = [title, ".include %s" % self.header]
+        if self.cells is not None:
+            lines.append(".include %s" % self.cells)
+        return "\n".join(lines + [".include %s" % self.netlist, ".options method=trap", ""])
 
 
 def spiceinit(folder):
@@ -176,3 +175,126 @@ def figure(name, value, fmt="%.6g"):
     if value is None or not np.isfinite(value):
         raise SimulationError("figure %s has no finite value" % name)
     print(("%s = " + fmt) % (name, value), flush=True)
+
+
+# KIT CELLS FROM THE CDL
+
+KIT_NETLISTS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist"
+KIT_CDL = KIT_NETLISTS / "asap7sc7p5t_28_L.cdl"
+KIT_EXTRACTED = KIT_NETLISTS / "asap7sc7p5t_28_L.sp"
+SUPPLIES = ("VDD", "VSS")
+
+
+def _subckt_lines(text, cell):
+    """Lines of one subcircuit, continuation lines joined, or None when it is absent."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    start = None
+    for i, line in enumerate(joined):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            start = i
+        elif start is not None and words and words[0].lower() == ".ends":
+            return joined[start:i + 1]
+    return None
+
+
+def cdl_cell(cell, cdl_text, extracted_text):
+    """ngspice subcircuit of a kit cell from its CDL, with the extracted netlist's port order.
+
+    Devices are renamed to start with N for the OSDI models and lose their drawn width, which
+    BSIM-CMG takes from nfin. Every internal net gets 0.15 fF x wireload x cscale.
+    """
+    schematic = _subckt_lines(cdl_text, cell)
+    extracted = _subckt_lines(extracted_text, cell)
+    if schematic is None or extracted is None:
+        raise SimulationError("kit cell %s is missing from the CDL or the extracted netlist" % cell)
+    cdl_ports = schematic[0].split()[2:]
+    ports = extracted[0].split()[2:]
+    by_name = {port.upper(): port for port in cdl_ports}
+    if sorted(by_name) != sorted(port.upper() for port in ports):
+        raise SimulationError("%s: CDL ports %s against extracted %s" % (cell, cdl_ports, ports))
+    rename = {by_name[port.upper()]: port for port in ports}
+    lines = [".subckt %s %s" % (cell, " ".join(ports))]
+    internal = []
+    for line in schematic[1:-1]:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if not words[0].upper().startswith("M") or len(words) < 6:
+            raise SimulationError("%s: unexpected CDL line %r" % (cell, line))
+        nets = [rename.get(net, net) for net in words[1:5]]
+        model = words[5]
+        if model not in ("nmos_lvt", "pmos_lvt"):
+            raise SimulationError("%s: unexpected device model %s" % (cell, model))
+        parameters = [word for word in words[6:] if not word.lower().startswith("w=")]
+        if not any(word.lower().startswith("nfin=") for word in parameters):
+            raise SimulationError("%s: device %s has no fin count" % (cell, words[0]))
+        lines.append("N%s %s %s %s" % (words[0], " ".join(nets), model, " ".join(parameters)))
+        internal += [net for net in nets if net not in ports and net not in internal]
+    lines += ["Cw%s %s %s {0.15f*wireload*cscale}" % (net, net, rename[by_name["VSS"]])
+              for net in internal]
+    lines.append(".ends %s" % cell)
+    return "\n".join(lines) + "\n"
+
+
+def cdl_cells(cells, folder, cdl=KIT_CDL, extracted=KIT_EXTRACTED):
+    """Writes the kit cells from the CDL into folder/kitcells.sp and returns its path.
+
+    Included ahead of the netlist that signoff supplies, these definitions win, because
+    ngspice keeps the first definition of a subcircuit.
+    """
+    for path in (Path(cdl), Path(extracted)):
+        if not path.is_file():
+            raise SimulationError("missing %s" % path)
+    cdl_text = Path(cdl).read_text(errors="replace")
+    extracted_text = Path(extracted).read_text(errors="replace")
+    path = Path(folder) / "kitcells.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(cdl_cell(cell, cdl_text, extracted_text) for cell in cells))
+    return path
+
+
+# RUN STATISTICS
+
+STATISTICS = {
+    "points": r"Transient timepoints",
+    "iterations": r"Transient iterations",
+    "rejected": r"Rejected timepoints",
+    "seconds": r"Transient analysis time",
+    "total_seconds": r"Total analysis time \(seconds\)",
+}
+
+
+def statistics(log_text, name="run"):
+    """Points, Newton iterations, rejected points and times from a log with `rusage all`.
+
+    The last value of each is taken, since a run that stops and resumes prints them twice.
+    """
+    found = {}
+    for key, label in STATISTICS.items():
+        values = re.findall(r"^\s*%s\s*=\s*(\S+)\s*$" % label, log_text, re.MULTILINE)
+        if not values:
+            raise SimulationError("%s: no %s in the log" % (name, label))
+        try:
+            found[key] = float(values[-1])
+        except ValueError:
+            raise SimulationError("%s: unreadable %s (%s)" % (name, label, values[-1]))
+    if not found["points"] > 0:
+        raise SimulationError("%s: no transient point" % name)
+    found["per_point"] = found["iterations"] / found["points"]
+    found["op_seconds"] = found["total_seconds"] - found["seconds"]
+    return found
+
+
+def describe(name, log_text, simulated):
+    """One line on a transient's cost, for the bench's log."""
+    stats = statistics(log_text, name)
+    return ("%s: %d points, %.2f iterations a point, %d rejected, operating point %.0f s, "
+            "transient %.0f s, %.2f s a simulated ns"
+            % (name, stats["points"], stats["per_point"], stats["rejected"], stats["op_seconds"],
+               stats["seconds"], stats["seconds"] / (simulated * 1e9)))

@@ -116,6 +116,17 @@ def test_phase_errors_worst_in_either_order():
     assert np.max(np.abs(errors)) == pytest.approx(12e-12, abs=1e-15)
 
 
+def test_phase_errors_keep_an_unsettled_first_sample_out_of_the_zero():
+    offset = np.array([8e-12, 5e-12, 6e-12, 7e-12, 9e-12])
+    held = -30e9 * (offset - 1.5e-12)
+    held[0] = -0.128   # swing not yet settled: 80 mV short of the line
+    errors = measure.phase_errors(offset, held, 0.3, skip=1)
+    assert errors == pytest.approx(offset - 1.5e-12, abs=1e-15)
+    # with the first sample in the fit the zero moves by more than a picosecond
+    spoiled = measure.phase_errors(offset, held, 0.3)
+    assert abs(spoiled[1] - errors[1]) > 1e-12
+
+
 # RIPPLE, COUNT AND SAMPLE
 
 def test_ripple_of_known_sine():
@@ -151,3 +162,60 @@ def test_trace_refuses_garbled_input():
 def test_sample_refuses_instant_outside():
     with pytest.raises(MeasurementError):
         measure.sample([0, 1, 2], [0, 1, 2], [3])
+
+
+# START AND CORRECTION OF THE TEN-CYCLE RUN
+
+def test_correction_against_a_late_ring_is_right():
+    assert measure.correction_sign(3e-12, 0.02, 1e-12) == 1
+    assert measure.correction_sign(-3e-12, -0.02, -1e-12) == 1
+
+
+def test_correction_with_the_wrong_sign_is_caught():
+    assert measure.correction_sign(3e-12, -0.02, 1e-12) == 0
+    assert measure.correction_sign(-3e-12, 0.02, -1e-12) == 0
+
+
+def test_correction_that_leaves_a_larger_error_is_caught():
+    assert measure.correction_sign(3e-12, 0.02, 4e-12) == 0
+    assert measure.correction_sign(3e-12, 0.02, -4e-12) == 0
+
+
+def test_correction_needs_a_start_error_and_a_kick():
+    for case in ((0.0, 0.02, 1e-12), (3e-12, 0.0, 1e-12), (3e-12, float("nan"), 1e-12)):
+        with pytest.raises(MeasurementError):
+            measure.correction_sign(*case)
+
+
+def test_reset_counts_edges_before_a_clean_release():
+    edges = 1e-9 + 4e-9 * np.arange(5)
+    assert measure.reset_edges(edges, 7e-9, 4e-9) == 2
+    assert measure.reset_edges(edges, 11e-9, 4e-9) == 3
+
+
+def test_reset_with_one_edge_fails():
+    edges = 1e-9 + 4e-9 * np.arange(5)
+    with pytest.raises(MeasurementError):
+        measure.reset_edges(edges, 3e-9, 4e-9)
+
+
+def test_release_beside_a_clock_edge_fails():
+    edges = 1e-9 + 4e-9 * np.arange(5)
+    with pytest.raises(MeasurementError):
+        measure.reset_edges(edges, 5.5e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        measure.reset_edges(np.array([]), 7e-9, 4e-9)
+
+
+def test_reference_lead_keeps_its_sign():
+    reference = np.array([1e-9, 5e-9])
+    assert measure.reference_lead(reference, np.array([1.06e-9, 5.06e-9]), 0.1e-9) == pytest.approx(60e-12)
+    assert measure.reference_lead(reference, np.array([0.95e-9, 4.95e-9]), 0.1e-9) == pytest.approx(-50e-12)
+
+
+def test_divided_edge_a_cycle_ahead_fails():
+    reference = np.array([5e-9, 9e-9])
+    with pytest.raises(MeasurementError):
+        measure.reference_lead(reference, np.array([1.06e-9, 5.06e-9]), 0.1e-9)
+    with pytest.raises(MeasurementError):
+        measure.reference_lead(reference, np.array([]), 0.1e-9)

@@ -87,3 +87,150 @@ def test_trim_brings_gain_to_target():
     assert pllbench.trim_for(0.25, 0.2) == 14
     with pytest.raises(MeasurementError):
         pllbench.trim_for(0.25, 0.0)
+
+
+def stepped_source(capacitance, time=2.2e-9, size=0.01, leak=1e-6):
+    """tap0 of a 5 GHz ring and the current of a source that steps by size at time."""
+    t = np.arange(0, 4e-9, 0.2e-12)
+    tap = 0.35 + 0.3 * np.sin(2 * np.pi * 5e9 * t)
+    ring = 20e-6 * np.sin(2 * np.pi * 5e9 * t + 0.3)
+    tau = 0.1e-9
+    step = np.where(t >= time, capacitance * size / tau * np.exp(-(t - time) / tau), 0.0)
+    # ngspice gives a source's current into its positive node as negative
+    return t, tap, -(ring + leak + step)
+
+
+def test_step_capacitance_of_a_known_load():
+    t, tap, current = stepped_source(50e-15)
+    assert pllbench.step_capacitance(t, tap, current, 2.2e-9, 0.01, 0.35) == pytest.approx(50e-15, rel=0.02)
+    t, tap, current = stepped_source(100e-15)
+    assert pllbench.step_capacitance(t, tap, current, 2.2e-9, 0.01, 0.35) == pytest.approx(100e-15, rel=0.02)
+
+
+def test_step_capacitance_refuses_a_short_run():
+    t, tap, current = stepped_source(50e-15)
+    keep = t < 3.0e-9
+    with pytest.raises(MeasurementError):
+        pllbench.step_capacitance(t[keep], tap[keep], current[keep], 2.2e-9, 0.01, 0.35)
+    with pytest.raises(MeasurementError):
+        pllbench.step_capacitance(t, tap, current, 0.5e-9, 0.01, 0.35)
+    with pytest.raises(MeasurementError):
+        pllbench.step_capacitance(t, tap, -current, 2.2e-9, 0.01, 0.35)
+
+
+def test_frequency_window_ends_at_until():
+    tap, fdiv, supply = core()
+    slow = trapezoid(T, 4e9, 20e-12, 0.05, 0.65)
+    tap = np.where(T < 5e-9, tap, slow)
+    result = pllbench.oscillation_figures(T, tap, fdiv, supply, VDD, 1e-9, until=4.9e-9)
+    assert result.frequency == pytest.approx(5e9, rel=1e-4)
+    assert result.divider_delay == pytest.approx(60e-12, abs=0.2e-12)
+    with pytest.raises(MeasurementError):
+        pllbench.oscillation_figures(T, tap, fdiv, supply, VDD, 1e-9, until=1.0005e-9)
+
+
+class Run:
+    def __init__(self, frequency):
+        self.frequency = frequency
+
+
+def fake_bands(monkeypatch, per_band=60e6, at_zero=3.9e9):
+    runs = []
+
+    def run_points(corner, folder, jobs):
+        runs.extend(arguments["band"] for _, arguments in jobs)
+        return [(Run(at_zero + per_band * arguments["band"]), [], "") for _, arguments in jobs]
+
+    monkeypatch.setattr(pllbench, "run_points", run_points)
+    return runs
+
+
+def test_band_search_brackets_the_target(monkeypatch):
+    runs = fake_bands(monkeypatch)
+    # 5.0 GHz lies between band 18 (4.98) and 19 (5.04), nearer 18
+    band, seen = pllbench.search_band(None, None, 0.35, 0.34, 5.0e9, 20)
+    assert band == 18
+    assert {18, 19} <= set(seen)
+    assert len(runs) <= 4
+    # and the upper band of the bracket when it is the nearer
+    fake_bands(monkeypatch)
+    assert pllbench.search_band(None, None, 0.35, 0.34, 5.03e9, 20)[0] == 19
+
+
+def test_band_search_stops_at_an_end_band(monkeypatch):
+    fake_bands(monkeypatch, at_zero=2.0e9)
+    band, _ = pllbench.search_band(None, None, 0.35, 0.34, 5.0e9, 20)
+    assert band == 31
+
+
+def test_band_search_refuses_a_falling_band(monkeypatch):
+    fake_bands(monkeypatch, per_band=-60e6, at_zero=6.5e9)
+    with pytest.raises(MeasurementError):
+        pllbench.search_band(None, None, 0.35, 0.34, 5.0e9, 20)
+
+
+def fake_dac(monkeypatch, offset=0.16, slope=0.7e-3, bow=0.0):
+    def dac_levels(corner, folder, codes):
+        codes = np.asarray(codes, dtype=float)
+        return offset + slope * codes + bow * (codes - 256) ** 2, 0.35
+
+    monkeypatch.setattr(pllbench, "dac_levels", dac_levels)
+
+
+def test_code_for_reads_the_simulated_codes(monkeypatch):
+    fake_dac(monkeypatch)
+    code, levels = pllbench.code_for(None, None, 0.16 + 0.7e-3 * 300.25, 300.6)
+    assert code == pytest.approx(300.25, abs=1e-6)
+    assert set(levels) == {300, 301}
+
+
+def test_code_for_follows_a_bowed_transfer(monkeypatch):
+    # 2e-8 V per code squared puts code 456 about 0.8 mV (more than an LSB) above the line
+    fake_dac(monkeypatch, bow=2e-8)
+    target = 0.16 + 0.7e-3 * 456 + 2e-8 * 200 ** 2
+    code, levels = pllbench.code_for(None, None, target, 457.5)
+    assert code == pytest.approx(456, abs=1e-3)
+    assert 456 in levels
+
+
+def test_code_for_refuses_a_falling_dac(monkeypatch):
+    fake_dac(monkeypatch, slope=-0.7e-3)
+    with pytest.raises(MeasurementError):
+        pllbench.code_for(None, None, 0.3, 200)
+
+
+def test_mean_start_holds_every_ring_node():
+    line = pllbench.mean_start(0.7, "xpll.")
+    assert line.startswith(".ic ")
+    assert line.count("=0.189") == 8 and "v(xpll.n3)" in line
+
+
+def test_transient_falls_back_to_the_held_start(monkeypatch, tmp_path):
+    calls = []
+
+    def run_started(corner, folder, name, body, path="", ring=True):
+        calls.append((ring, "gminsteps=0" in body))
+        if len(calls) == 1:
+            raise pllbench.spice.SimulationError("x: Warning: source stepping failed")
+        (tmp_path / (name + ".txt")).write_text(" time v(a)\n0 0\n1e-12 0.1\n2e-12 0.2\n")
+        return "log"
+
+    class Corner:
+        vdd = 0.7
+
+    monkeypatch.setattr(pllbench, "run_started", run_started)
+    log, table = pllbench.transient(Corner, tmp_path, "t", ["R1 a 0 1k"], 2e-12, ["v(a)"])
+    assert calls == [(False, True), (True, False)]
+    assert list(table["v(a)"]) == [0, 0.1, 0.2]
+
+
+def test_transient_does_not_hide_other_failures(monkeypatch, tmp_path):
+    def run_started(corner, folder, name, body, path="", ring=True):
+        raise pllbench.spice.SimulationError("x: timestep too small")
+
+    class Corner:
+        vdd = 0.7
+
+    monkeypatch.setattr(pllbench, "run_started", run_started)
+    with pytest.raises(pllbench.spice.SimulationError):
+        pllbench.transient(Corner, tmp_path, "t", ["R1 a 0 1k"], 2e-12, ["v(a)"])

@@ -61,3 +61,79 @@ def test_corner_refuses_missing_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SimulationError):
         spice.Corner.from_env()
+
+
+# RUN STATISTICS
+
+USAGE = """Total iterations = 10477
+Transient iterations = 6020
+Transient timepoints = 1511
+Accepted timepoints = 1511
+Rejected timepoints = 4
+Total analysis time (seconds) = 141.591
+Transient analysis time = 86.8515
+"""
+
+
+def test_statistics_of_a_known_log():
+    stats = spice.statistics(USAGE)
+    assert stats["points"] == 1511 and stats["rejected"] == 4
+    assert stats["per_point"] == pytest.approx(6020 / 1511)
+    assert stats["op_seconds"] == pytest.approx(141.591 - 86.8515)
+
+
+def test_statistics_take_the_last_block_of_a_resumed_run():
+    first = USAGE.replace("6020", "3000").replace("1511", "700")
+    assert spice.statistics(first + USAGE)["points"] == 1511
+
+
+def test_statistics_refuse_missing_or_garbled_lines():
+    with pytest.raises(SimulationError):
+        spice.statistics(USAGE.replace("Transient iterations = 6020\n", ""))
+    with pytest.raises(SimulationError):
+        spice.statistics(USAGE.replace("= 1511\nAccepted", "= many\nAccepted"))
+
+
+# KIT CELLS FROM THE CDL
+
+CDL = """.SUBCKT LATCHx1 CLK D QN VDD VSS
+MM1 QN net1 VSS VSS nmos_lvt w=81.0n l=20n nfin=3
+MM2 net1 CLK VDD VDD pmos_lvt w=27n l=20n nfin=1
+.ENDS
+"""
+EXTRACTED = """.subckt LATCHx1 VSS VDD CLK D QN
+M0 VSS N_M0_g N_M0_s VSS nmos_lvt L=2e-08 W=8.1e-08 nfin=3
+.ends
+"""
+
+
+def test_cdl_cell_takes_the_extracted_port_order():
+    text = spice.cdl_cell("LATCHx1", CDL, EXTRACTED)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt LATCHx1 VSS VDD CLK D QN"
+    assert lines[1] == "NMM1 QN net1 VSS VSS nmos_lvt l=20n nfin=3"
+    assert "w=" not in text.lower().replace("wireload", "")
+    assert "Cwnet1 net1 VSS {0.15f*wireload*cscale}" in lines
+    assert not any(line.startswith("CwQN") or line.startswith("CwCLK") for line in lines)
+    assert lines[-1] == ".ends LATCHx1"
+
+
+def test_cdl_cell_refuses_a_missing_cell():
+    with pytest.raises(SimulationError):
+        spice.cdl_cell("FLOPx9", CDL, EXTRACTED)
+
+
+def test_cdl_cell_refuses_other_ports_or_models():
+    with pytest.raises(SimulationError):
+        spice.cdl_cell("LATCHx1", CDL, EXTRACTED.replace(" QN\n", " Q\n", 1))
+    with pytest.raises(SimulationError):
+        spice.cdl_cell("LATCHx1", CDL.replace("pmos_lvt", "pmos_slvt"), EXTRACTED)
+
+
+def test_kit_flops_convert(tmp_path):
+    if not spice.KIT_CDL.is_file():
+        pytest.fail("missing %s" % spice.KIT_CDL)
+    path = spice.cdl_cells(["DFFHQNx1_ASAP7_75t_L"], tmp_path)
+    text = path.read_text()
+    assert text.startswith(".subckt DFFHQNx1_ASAP7_75t_L VSS VDD CLK D QN\n")
+    assert text.count("nmos_lvt") + text.count("pmos_lvt") == 24

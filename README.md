@@ -18,7 +18,23 @@ The loop is hybrid. The analog proportional path (sampler, pulsed gm pump and a 
 
 ## Results
 
-The loop has not yet been shown locked on transistors: the settling run is built but has not finished at any corner. The blocks below were each benched alone, with their real next stages, on the schematic (transistors with estimated wire loads; nothing is extracted).
+The settling run locks at the typical corner and misses its lock row at the slow corner. Neither loop bench runs at the fast corner yet, because the oscillator decks find no operating point there. At the typical corner the ten-cycle run on transistors alone counts every divided cycle and its first correction has the right sign, but the proportional path then holds the ring about 4 ps late, in the pump's saturated range.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Settling run: peak phase error over the last 40 of 62 reference cycles (limit 5 ps) | 2.40 ps | 7.54 ps | no operating point | loop bench, one-bench runs |
+| Settling run: phase error at the first counted sample (at least 20 ps) | 23.3 ps | 26.9 ps | | as above |
+| Settling run: vp and vi ripple over the last 40 cycles | 104 mV, 1.7 mV | 106 mV, 1.4 mV | | as above |
+| Settling run: band, preset code, KI, trim code, fitted Kvco,p and Kvco,i | 21, 240.59, 7, 3, 57 and 1684 MHz/V | 31, 301.95, 8, 4, 55 and 1542 MHz/V | | as above |
+| Ten-cycle run: count error, correction sign | 0, 1 | not run | no operating point | cycles bench, one-bench run |
+| Ten-cycle run: phase error at the start and the end | 9.9 ps, 4.4 ps | | | as above |
+| Ten-cycle run: vp and vi ripple, first pump kick | 108 mV, 12 mV, 65 mV | | | as above |
+| Ten-cycle run: supply power at 5.0 GHz, flip-flops from the kit's CDL | 4.90 mW | | | as above |
+| Run time of the loop and cycles benches | 26.1 and 22.6 minutes | 21.4 minutes (loop) | | as above, on a machine shared with other runs |
+
+The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator, every other block as transistors and the logic as RTL. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads, and its fits use the kit's extracted cells. The ten-cycle run takes every kit flip-flop from the same CDL netlist, because the whole pll finds no operating point with the extracted ones. The PFD windows and the clock-pin loads on the quadrature buffers come from benches with the extracted cells.
+
+The blocks below were each benched alone, with their real next stages, on the schematic (transistors with estimated wire loads; nothing is extracted).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -52,12 +68,12 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about an hour on this machine) |
+| `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about 25 minutes on this machine) |
 | `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbenches in Icarus and Verilator, synthesis in Yosys) |
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make cycles` the ten-cycle run of the whole pll on transistors. `make signoff` runs the whole sign-off, as CI does.
 
-The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, and the detector path. The oscillator range (vco), the settling run (loop), the ten-cycle transistor run (cycles) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. The settling and ten-cycle runs take more than an hour a corner on this machine, and vco and pfd, which take 10 to 25 minutes at tt, have not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. The sign-off run itself takes about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at.
+The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, the detector path, the settling run (loop) and the ten-cycle run (cycles). The oscillator range (vco) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. They take 10 to 25 minutes at tt and have not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. Before the loop benches joined it, the sign-off run took about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at. The loop and cycles benches take 20 to 26 minutes each at tt and ss and stop within minutes at ff; the whole sign-off run has not been timed with them.
 
 ## Sign-off
 
