@@ -218,9 +218,10 @@ def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=2.2e-9, se
 
 
 def run_points(corner, folder, jobs):
-    """run_oscillator on each (name, keyword arguments), WORKERS at a time, results in order."""
+    """run_oscillator on each (name, keyword arguments), WORKERS at a time, each in its own
+    folder under folder; results in order."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run_oscillator, corner, folder, name, **arguments)
+        futures = [pool.submit(run_oscillator, corner, folder / name, name, **arguments)
                    for name, arguments in jobs]
         return [future.result() for future in futures]
 

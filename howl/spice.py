@@ -112,9 +112,10 @@ def run(text, name, folder):
 
 
 def run_many(jobs, folder, workers=1):
-    """Runs (name, text) pairs, at most `workers` ngspice processes at once."""
+    """Runs (name, text) pairs, at most `workers` ngspice processes at once, each in its own
+    folder under folder."""
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(run, text, name, folder) for name, text in jobs]
+        futures = [pool.submit(run, text, name, Path(folder) / name) for name, text in jobs]
         return [f.result() for f in futures]
 
 

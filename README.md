@@ -30,7 +30,7 @@ The settling run locks at the typical corner and misses its lock row at the slow
 | Ten-cycle run: phase error at the start and the end | 9.9 ps, 4.4 ps | | | as above |
 | Ten-cycle run: vp and vi ripple, first pump kick | 108 mV, 12 mV, 65 mV | | | as above |
 | Ten-cycle run: supply power at 5.0 GHz, flip-flops from the kit's CDL | 4.90 mW | | | as above |
-| Run time of the loop and cycles benches | 26.1 and 22.6 minutes | 21.4 minutes (loop) | | as above, on a machine shared with other runs |
+| Run time of the loop and cycles benches | 16.9 to 26.1 and 18.5 to 22.6 minutes | 21.4 minutes (loop) | | as above, on a machine shared with other runs, by its load |
 
 The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator, every other block as transistors and the logic as RTL. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads, and its fits use the kit's extracted cells. The ten-cycle run takes every kit flip-flop from the same CDL netlist, because the whole pll finds no operating point with the extracted ones. The PFD windows and the clock-pin loads on the quadrature buffers come from benches with the extracted cells.
 
@@ -73,7 +73,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make cycles` the ten-cycle run of the whole pll on transistors. `make signoff` runs the whole sign-off, as CI does.
 
-The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, the detector path, the settling run (loop) and the ten-cycle run (cycles). The oscillator range (vco) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. They take 10 to 25 minutes at tt and have not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. Before the loop benches joined it, the sign-off run took about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at. The loop and cycles benches take 20 to 26 minutes each at tt and ss and stop within minutes at ff; the whole sign-off run has not been timed with them.
+The sign-off configuration `signoff/howlringclock.toml` holds the benches that finish within CI's time: the DAC, the dividers and band counter, the detector path, the settling run (loop) and the ten-cycle run (cycles). The oscillator range (vco) and the PFD windows (pfd) are defined in `benches/long.toml`, which includes the same locked limits, and run from make. They take 10 to 25 minutes at tt and have not yet completed at every corner. Every row that they would meet stands in `signoff/pending` until they fit the sign-off run. Before the loop benches joined it, the sign-off run took about 45 minutes on this machine, most of it the pump bench at ff, against the half hour that CI aims at. The loop and cycles benches take 17 to 26 minutes each at tt and ss and stop within minutes at ff; the whole sign-off run has not been timed with them.
 
 ## Sign-off
 

@@ -26,6 +26,7 @@ The bench now runs the settling deck with KLU, a 3 ps maximum step and the PFD f
 | Corner | Deck | Iterations a point | Whole bench |
 |---|---|---|---|
 | tt | 5.2 s a simulated ns, 22.4 minutes | 3.20 | 26.1 minutes |
+| tt, lighter load | 3.3 s a simulated ns, 14.2 minutes | 3.20 | 16.9 minutes |
 | ss | 4.2 s a simulated ns, 18.2 minutes | 3.14 | 21.4 minutes |
 
 ## Fits of the ring
@@ -39,7 +40,7 @@ The fit runs now start the ring nodes at their running mean, run with KLU and 2 
 - the centre point carries the divider, a 10 mV step on vp at 2.2 ns and one on vi at 3.6 ns, so it gives f0, the tap's slope and swing, the divider's delay and edge and both varactor loads in one 5 ns run;
 - the preset code comes from the operating points of the two DAC codes around it, since the straight-line transfer can be a few LSB off.
 
-The fits now take about 4 minutes at tt.
+The fits now take 2.7 to 4 minutes at tt, by the machine's load.
 
 ## Ten-cycle deck
 
@@ -63,7 +64,7 @@ The bench runs three whole-pll decks, all at 2 ps: a run that stops at the first
 | probe | 8.84 ns | 24.6 | 4.12 | 3.7 minutes |
 | ten cycles | 37.9 ns | 27.2 | 4.15 | 17.2 minutes |
 
-On the same machine under heavier load the two pll runs went at 31 to 33 s a ns, which puts the bench near 28 minutes.
+A later run of the same bench, on a lighter load, took 18.5 minutes (the ten cycles at 20.9 s a ns). Under heavier load the two pll runs went at 31 to 33 s a ns, which puts the bench near 28 minutes.
 
 ## Corners
 
