@@ -23,6 +23,14 @@ LINEAR = 0.3          # V of held difference over which the detector's zero is f
 WINDOW = 0.1e-9       # divided edge allowed ahead of the first reference edge, well inside Da
 KIT_FLOPS = ["DFFHQNx1_ASAP7_75t_L", "DFFASRHQNx1_ASAP7_75t_L"]
 
+# Every latch of the divider starts in one fixed state, high or low of vdd. At the operating
+# point the first 2/3 cell's latches sit at mid-rail and resolve one way or the other with
+# any change to the deck; at ss, turning the pump off moved the first divided edge by 0.8 ns.
+DIVIDER_STATE = {"xdiv2.d": 0, "xdiv2.out": 1}
+DIVIDER_STATE.update({"xd%d.%s" % (k, node): level for k in (1, 2, 3) for node, level in
+                      (("ma", 1), ("mab", 0), ("sa", 0), ("a", 1),
+                       ("me", 1), ("meb", 0), ("se", 0), ("eb", 1))})
+
 
 @dataclasses.dataclass
 class Code:
@@ -64,6 +72,8 @@ def pll_lines(corner, band, code, vi, first=None, release=None, pump=True):
     ki = int(np.clip(round(128 * INTEGRAL_STEP / code.per_code), 1, 255))
     lines += pllbench.logic(ki, KF, KP, code.value * 128, vdd)
     lines.append(".ic v(xpll.vi)=%.6g" % vi)
+    lines.append(".ic %s" % " ".join("v(xpll.%s)=%g" % (node, level * vdd)
+                                     for node, level in DIVIDER_STATE.items()))
     return lines
 
 
@@ -80,6 +90,56 @@ def tap_level(t, tap, after):
     if np.count_nonzero(later) < 3:
         raise MeasurementError("no tap0 samples after %.3g s" % after)
     return 0.5 * (np.min(tap[later]) + np.max(tap[later]))
+
+
+def ten_cycle_figures(table, first, release, vdd, target):
+    """Count, correction sign, errors, ripple and power of the ten-cycle run's waveforms."""
+    t = table["time"]
+    edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
+    divided = measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise")
+    measure.reset_edges(edges, release, PERIOD, RESET_EDGES)
+    measure.reference_lead(edges, divided, WINDOW)
+    edges = edges[:CYCLES]
+    if edges.size != CYCLES:
+        raise MeasurementError("%d reference edges in the run, not %d" % (edges.size, CYCLES))
+
+    # each divided edge is counted within a quarter period of its reference edge
+    window = (max(t[0], edges[0] - PERIOD / 4), edges[-1] + PERIOD / 4)
+    counted = measure.count_edges(t, table["v(fdiv)"], vdd / 2, *window)
+
+    # PHASE ERROR
+    # The sign test reads the detector's own output, the held differential, which is negative
+    # for a late ring. The errors in ps need the detector's zero, fitted from the samples after
+    # the first, which comes before the ring's swing has settled.
+    level = tap_level(t, table["v(xpll.tap0)"], first)
+    offset = measure.offsets(edges, measure.crossings(t, table["v(xpll.tap0)"], level, "rise"),
+                             1 / target)
+    held = measure.sample(t, table["v(xpll.holdp)"] - table["v(xpll.holdn)"], edges + 0.5e-9)
+    errors = measure.phase_errors(offset, held, LINEAR, skip=1)
+
+    # first pump pulse: mean vp against vref while the window is open
+    pumping = (t > edges[0]) & (t < edges[0] + 2e-9) & (table["v(xpll.pump)"] > vdd / 2)
+    if np.count_nonzero(pumping) < 2:
+        raise MeasurementError("no pump window after the first reference edge")
+    kick = float(np.mean(table["v(xpll.vp)"][pumping] - table["v(xpll.vref)"][pumping]))
+
+    # POWER OVER THE TEN CYCLES
+    span = (t >= edges[0]) & (t <= edges[-1])
+    current = -np.trapezoid(table["i(vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
+
+    return {
+        "count_error": abs(counted - CYCLES),
+        "correction_sign": measure.correction_sign(-held[0], kick, -held[-1]),
+        "power_mw": 1e3 * vdd * current,
+        "start_held_mv": 1e3 * float(held[0]),
+        "end_held_mv": 1e3 * float(held[-1]),
+        "zero_ps": 1e12 * float(offset[-1] - errors[-1]),
+        "start_error_ps": 1e12 * float(errors[0]),
+        "end_error_ps": 1e12 * float(errors[-1]),
+        "first_kick_mv": 1e3 * kick,
+        "vp_ripple_mv": 1e3 * measure.ripple(t, table["v(xpll.vp)"], *window),
+        "vi_ripple_mv": 1e3 * measure.ripple(t, table["v(xpll.vi)"], *window),
+    }
 
 
 def main():
@@ -179,42 +239,8 @@ def main():
     stop = first + (CYCLES - 0.75) * PERIOD + 0.05e-9
     table = run_pll(corner, folder, "cycles",
                     pll_lines(corner, band, code, vi, first=first, release=release), stop, vectors)
-    t = table["time"]
-    edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
-    divided = measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise")
-    measure.reset_edges(edges, release, PERIOD, RESET_EDGES)
-    measure.reference_lead(edges, divided, WINDOW)
-    edges = edges[:CYCLES]
-    if edges.size != CYCLES:
-        raise MeasurementError("%d reference edges in the run, not %d" % (edges.size, CYCLES))
-    # each divided edge is counted within a quarter period of its reference edge
-    window = (max(t[0], edges[0] - PERIOD / 4), edges[-1] + PERIOD / 4)
-    counted = measure.count_edges(t, table["v(fdiv)"], vdd / 2, *window)
-    level = tap_level(t, table["v(xpll.tap0)"], first)
-    offset = measure.offsets(edges, measure.crossings(t, table["v(xpll.tap0)"], level, "rise"),
-                             1 / target)
-    held = measure.sample(t, table["v(xpll.holdp)"] - table["v(xpll.holdn)"], edges + 0.5e-9)
-    # the first sample comes before the ring's swing has settled, so it stays out of the zero
-    errors = measure.phase_errors(offset, held, LINEAR, skip=1)
-
-    # first pump pulse: mean vp against vref while the window is open
-    pumping = (t > edges[0]) & (t < edges[0] + 2e-9) & (table["v(xpll.pump)"] > vdd / 2)
-    if np.count_nonzero(pumping) < 2:
-        raise MeasurementError("no pump window after the first reference edge")
-    kick = float(np.mean(table["v(xpll.vp)"][pumping] - table["v(xpll.vref)"][pumping]))
-
-    # POWER OVER THE TEN CYCLES
-    span = (t >= edges[0]) & (t <= edges[-1])
-    current = -np.trapezoid(table["i(vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
-
-    spice.figure("count_error", abs(counted - CYCLES))
-    spice.figure("correction_sign", measure.correction_sign(errors[0], kick, errors[-1]))
-    spice.figure("power_mw", 1e3 * vdd * current)
-    spice.figure("start_error_ps", 1e12 * float(errors[0]))
-    spice.figure("end_error_ps", 1e12 * float(errors[-1]))
-    spice.figure("first_kick_mv", 1e3 * kick)
-    spice.figure("vp_ripple_mv", 1e3 * measure.ripple(t, table["v(xpll.vp)"], *window))
-    spice.figure("vi_ripple_mv", 1e3 * measure.ripple(t, table["v(xpll.vi)"], *window))
+    for name, value in ten_cycle_figures(table, first, release, vdd, target).items():
+        spice.figure(name, value)
     spice.figure("band", band)
     spice.figure("preset_code", code.value)
     spice.figure("run_minutes", clock.minutes())

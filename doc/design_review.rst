@@ -69,7 +69,7 @@ First review
      - The simulation cost was stated at half its measured value, so the whole loop on transistors would overrun the run limit in CI.
      - serious
      - Cost restated at 25 us a device a point; the loop shown by a settling run and a ten-cycle run, each with its minutes set.
-     - Every bench prints ``run_minutes``. The loop and cycles benches run in the sign-off configuration with 40 minutes each; at tt they took 16.9 to 26.1 and 18.5 to 22.6 minutes by the machine's load, and the settling run 21.4 minutes at ss. Neither runs at ff, where the oscillator decks find no operating point.
+     - Every bench prints ``run_minutes``. The loop and cycles benches run in the sign-off configuration with 40 minutes each; at tt they took 16.9 to 26.1 and 18.5 to 25.8 minutes by the machine's load, and 21.4 and 24.3 minutes at ss. Neither runs at ff, where the oscillator decks find no operating point.
    * - DR12
      - At 1 degree rms the worst of 30 seeds passes 3 degrees with only 78% probability.
      - moderate

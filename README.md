@@ -18,7 +18,7 @@ The loop is hybrid. The analog proportional path (sampler, pulsed gm pump and a 
 
 ## Results
 
-The settling run locks at the typical corner and misses its lock row at the slow corner. Neither loop bench runs at the fast corner yet, because the oscillator decks find no operating point there. At the typical corner the ten-cycle run on transistors alone counts every divided cycle and its first correction has the right sign, but the proportional path then holds the ring about 4 ps late, in the pump's saturated range.
+The settling run locks at the typical corner and misses its lock row at the slow corner. Neither loop bench runs at the fast corner yet, because the oscillator decks find no operating point there. The ten-cycle run on transistors alone counts every divided cycle and corrects with the right sign at the typical and slow corners. At the slow corner the proportional path then holds the ring about 6 ps late, in the pump's saturated range.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -26,11 +26,12 @@ The settling run locks at the typical corner and misses its lock row at the slow
 | Settling run: phase error at the first counted sample (at least 20 ps) | 23.3 ps | 26.9 ps | | as above |
 | Settling run: vp and vi ripple over the last 40 cycles | 104 mV, 1.7 mV | 106 mV, 1.4 mV | | as above |
 | Settling run: band, preset code, KI, trim code, fitted Kvco,p and Kvco,i | 21, 240.59, 7, 3, 57 and 1684 MHz/V | 31, 301.95, 8, 4, 55 and 1542 MHz/V | | as above |
-| Ten-cycle run: count error, correction sign | 0, 1 | not run | no operating point | cycles bench, one-bench run |
-| Ten-cycle run: phase error at the start and the end | 9.9 ps, 4.4 ps | | | as above |
-| Ten-cycle run: vp and vi ripple, first pump kick | 108 mV, 12 mV, 65 mV | | | as above |
-| Ten-cycle run: supply power at 5.0 GHz, flip-flops from the kit's CDL | 4.90 mW | | | as above |
-| Run time of the loop and cycles benches | 16.9 to 26.1 and 18.5 to 22.6 minutes | 21.4 minutes (loop) | | as above, on a machine shared with other runs, by its load |
+| Ten-cycle run: count error, correction sign | 0, 1 | 0, 1 | no operating point | cycles bench, one-bench runs |
+| Ten-cycle run: held differential at the first and last sample | -152 mV, -20 mV | -160 mV, -135 mV | | as above |
+| Ten-cycle run: phase error at the start and the end, from the detector's fitted zero | 8.5 ps, 1.0 ps | 12.5 ps, 10.1 ps | | as above |
+| Ten-cycle run: vp and vi ripple, first pump kick | 108 mV, 3.6 mV, 66 mV | 81 mV, 2.9 mV, 62 mV | | as above |
+| Ten-cycle run: supply power at 5.0 GHz, flip-flops from the kit's CDL | 4.90 mW | 4.47 mW | | as above |
+| Run time of the loop and cycles benches | 16.9 to 26.1 and 18.5 to 25.8 minutes | 21.4 and 24.3 minutes | | as above, on a machine shared with other runs, by its load |
 
 The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator, every other block as transistors and the logic as RTL. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads, and its fits use the kit's extracted cells. The ten-cycle run takes every kit flip-flop from the same CDL netlist, because the whole pll finds no operating point with the extracted ones. The PFD windows and the clock-pin loads on the quadrature buffers come from benches with the extracted cells.
 

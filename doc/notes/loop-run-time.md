@@ -55,7 +55,7 @@ The whole pll holds 1305 devices and 22 kit flip-flops. With the extracted flip-
 - On a probe deck with the reference running, a 3 ps step ran at 27 s a ns against 33 at 2 ps, but it ran the ring 3.1 MHz slower and, in a later probe, stopped with "timestep too small" at the third reference edge. Every whole-pll deck therefore keeps 2 ps.
 - The operating point took 55 s, most of it in gmin stepping that then failed. With `gminsteps=0` source stepping converged in 5 s to the same state, and the waveforms were identical.
 
-The bench runs three whole-pll decks, all at 2 ps: a run that stops at the first divided edge (0.94 ns at tt), a probe of two reference cycles and the run of ten cycles. Its fits of the oscillator core take the CDL flip-flops too, so the preset code comes from the same cells as the run. At tt the whole bench took 22.6 minutes:
+The bench runs three whole-pll decks, all at 2 ps: a run that stops at the first divided edge, a probe of two reference cycles and the run of ten cycles. Its fits of the oscillator core take the CDL flip-flops too, so the preset code comes from the same cells as the run. At tt the whole bench took 22.6 minutes:
 
 | Part | Simulated | s a simulated ns | Iterations a point | Time |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The bench runs three whole-pll decks, all at 2 ps: a run that stops at the first
 | probe | 8.84 ns | 24.6 | 4.12 | 3.7 minutes |
 | ten cycles | 37.9 ns | 27.2 | 4.15 | 17.2 minutes |
 
-A later run of the same bench, on a lighter load, took 18.5 minutes (the ten cycles at 20.9 s a ns). Under heavier load the two pll runs went at 31 to 33 s a ns, which puts the bench near 28 minutes.
+A later run of the same bench, on a lighter load, took 18.5 minutes (the ten cycles at 20.9 s a ns). Under heavier load the two pll runs went at 31 to 33 s a ns, which puts the bench near 28 minutes. Once the divider started in a fixed state the first divided edge moved from 0.94 ns to 2.6 ns, which lengthens every pll run by 1.7 ns, and the bench took 25.8 minutes at tt and 24.3 minutes at ss with two of these benches running at once.
 
 ## Corners
 
