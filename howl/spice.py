@@ -183,7 +183,6 @@ def figure(name, value, fmt="%.6g"):
 KIT_NETLISTS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist"
 KIT_CDL = KIT_NETLISTS / "asap7sc7p5t_28_L.cdl"
 KIT_EXTRACTED = KIT_NETLISTS / "asap7sc7p5t_28_L.sp"
-SUPPLIES = ("VDD", "VSS")
 
 
 def _subckt_lines(text, cell):
