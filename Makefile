@@ -1,7 +1,5 @@
 SHELL := /bin/bash
 CONFIG := signoff/howlringclock.toml
-LONG := benches/long.toml
-LONG_BENCHES := loop cycles
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -26,14 +24,14 @@ test: deps cosim rtl-test rtl-synth pytest
 
 # MAIN JOB: the settling run at the typical corner
 loop: deps cosim
-	signoff sim $(LONG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 cycles: deps cosim
-	signoff sim $(LONG) cycles --corner $(CORNER)
+	signoff sim $(CONFIG) cycles --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER: make bench BENCH=vco CORNER=ss
 bench: deps cosim
-	signoff sim $(if $(filter $(BENCH),$(LONG_BENCHES)),$(LONG),$(CONFIG)) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: deps cosim
 	signoff run $(CONFIG)

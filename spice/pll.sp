@@ -43,11 +43,11 @@ xsamp vdd vss refclk tap0 tap180 holdp holdn pump strobe sampler
 
 * DUMMY TAP LOADS
 * Each equals the sampler's input in track, so every ring node carries the same load.
-Cta1 ta1 vss {70f*cscale}
-Cta3 ta3 vss {70f*cscale}
-Cta5 ta5 vss {70f*cscale}
-Cta6 ta6 vss {70f*cscale}
-Cta7 ta7 vss {70f*cscale}
+Cta1 ta1 vss {60f*cscale}
+Cta3 ta3 vss {60f*cscale}
+Cta5 ta5 vss {60f*cscale}
+Cta6 ta6 vss {60f*cscale}
+Cta7 ta7 vss {60f*cscale}
 xgm vdd vss holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ivr vp gmpump
 xfilt vp vref pfilter
 xcmp vdd vss holdp holdn strobe cmp comparator
