@@ -16,11 +16,11 @@ PERIOD = 1 / pllbench.FREF
 CYCLES = 10
 RESET_EDGES = 2       # rising reference edges with rst_n low
 START = 8e-12         # tap0 crossing after the first reference edge, a few ps past the detector's zero
-TRIM = 8
 KF, KP = 16, 8
-INTEGRAL_STEP = 60e3
 LINEAR = 0.3          # V of held difference over which the detector's zero is fitted
 WINDOW = 0.1e-9       # divided edge allowed ahead of the first reference edge, well inside Da
+VP_STEP = 0.05        # V on vp either side of vref for the proportional gain
+HOLD_LATEST = 0.2e-9  # hold falls within this of the falling reference edge that releases it
 KIT_FLOPS = ["DFFHQNx1_ASAP7_75t_L", "DFFASRHQNx1_ASAP7_75t_L"]
 
 # Every latch of the divider starts in one fixed state, high or low of vdd. At the operating
@@ -38,7 +38,7 @@ class Code:
     per_code: float     # Hz a DAC code at this band
 
 
-def pll_lines(corner, band, code, vi, first=None, release=None, pump=True):
+def pll_lines(corner, band, code, vi, trim, first=None, release=None, pump=True):
     """The whole pll at a fixed band and DAC code, its reference and reset.
 
     With first None the reference is held low; with release None rst_n stays low, so the
@@ -56,7 +56,7 @@ def pll_lines(corner, band, code, vi, first=None, release=None, pump=True):
     ]
     lines += pllbench.static_inputs("band", band, 5, vdd)
     lines += pllbench.static_inputs("sel", {16: 0, 18: 1, 20: 2}[RATIO], 3, vdd)
-    lines += pllbench.static_inputs("ptrim", TRIM, 4, vdd)
+    lines += pllbench.static_inputs("ptrim", trim, 4, vdd)
     for net, bit in (("fast", 0), ("pen", int(pump)), ("wide", 1), ("gate", 0), ("cclear", 1)):
         lines += pllbench.static_net(net, bit, vdd)
     if first is None:
@@ -69,9 +69,9 @@ def pll_lines(corner, band, code, vi, first=None, release=None, pump=True):
     else:
         lines.append("Vrst rst_src 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (release - 10e-12, release + 10e-12))
     lines += ["Rref refclk_src refclk 100", "Rrst rst_src rst_n 1k"]
-    ki = int(np.clip(round(128 * INTEGRAL_STEP / code.per_code), 1, 255))
-    lines += pllbench.logic(ki, KF, KP, code.value * 128, vdd)
+    lines += pllbench.logic(pllbench.integral_gain(code.per_code), KF, KP, code.value * 128, vdd)
     lines.append(".ic v(xpll.vi)=%.6g" % vi)
+    lines.append(pllbench.share_start(corner.name, "xpll.xgm."))
     lines.append(".ic %s" % " ".join("v(xpll.%s)=%g" % (node, level * vdd)
                                      for node, level in DIVIDER_STATE.items()))
     return lines
@@ -92,12 +92,18 @@ def tap_level(t, tap, after):
     return 0.5 * (np.min(tap[later]) + np.max(tap[later]))
 
 
-def ten_cycle_figures(table, first, release, vdd, target):
+def ten_cycle_figures(table, first, vdd, target):
     """Count, correction sign, errors, ripple and power of the ten-cycle run's waveforms."""
     t = table["time"]
     edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
+    falling = measure.crossings(t, table["v(refclk)"], vdd / 2, "fall")
     divided = measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise")
-    measure.reset_edges(edges, release, PERIOD, RESET_EDGES)
+    released = measure.crossings(t, table["v(rst_n)"], vdd / 2, "rise")
+    if released.size != 1:
+        raise MeasurementError("rst_n rises %d times" % released.size)
+    measure.reset_edges(edges, falling, released[0], PERIOD, RESET_EDGES)
+    hold_delay = measure.hold_release(falling, measure.crossings(t, table["v(hold)"], vdd / 2, "fall"),
+                                      released[0], HOLD_LATEST)
     measure.reference_lead(edges, divided, WINDOW)
     edges = edges[:CYCLES]
     if edges.size != CYCLES:
@@ -139,6 +145,7 @@ def ten_cycle_figures(table, first, release, vdd, target):
         "first_kick_mv": 1e3 * kick,
         "vp_ripple_mv": 1e3 * measure.ripple(t, table["v(xpll.vp)"], *window),
         "vi_ripple_mv": 1e3 * measure.ripple(t, table["v(xpll.vi)"], *window),
+        "hold_release_ps": 1e12 * hold_delay,
     }
 
 
@@ -163,7 +170,9 @@ def main():
     band, seen = pllbench.search_band(corner, folder, vref, vi_of(256), target, RATIO)
     jobs = [("code%d" % code, dict(band=band, vp=vref, vi=vi_of(code), ratio=RATIO))
             for code in (156, 356)]
-    (low, _, _), (high, _, _) = pllbench.run_points(corner, folder, jobs)
+    jobs += [("vp%d" % k, dict(band=band, vp=vref + k * VP_STEP, vi=vi_of(256), ratio=RATIO))
+             for k in (-1, 1)]
+    (low, _, _), (high, _, _), (slow, _, _), (fast, _, _) = pllbench.run_points(corner, folder, jobs)
     codes = np.array([156, 256, 356], dtype=float)
     frequencies = np.array([low.frequency, seen[band].frequency, high.frequency])
     if not np.all(np.diff(frequencies) > 0):
@@ -178,10 +187,15 @@ def main():
         raise MeasurementError("code %d lies outside the DAC codes simulated" % code.value)
     vi = levels[code.value]
 
+    # PROPORTIONAL TRIM AND INTEGRAL STEP, AS IN THE SETTLING RUN
+    kvco_p = (fast.frequency - slow.frequency) / (2 * VP_STEP)
+    trim, gain = pllbench.proportional_trim(corner.name, kvco_p)
+    print("cycles: ptrim %d, expected G %.3g at %.3g MHz/V" % (trim, gain, kvco_p / 1e6), flush=True)
+
     # WHERE THE FIRST DIVIDED EDGE FALLS
     # The divider runs from the operating point, so the reference must begin before its
     # first edge or the PFD pairs the two a cycle apart.
-    table = run_pll(corner, folder, "edge", pll_lines(corner, band, code, vi), 4.6e-9,
+    table = run_pll(corner, folder, "edge", pll_lines(corner, band, code, vi, trim), 4.6e-9,
                     ["v(xpll.tap0)", "v(fdiv)"],
                     breaks=["stop when v(fdiv) > %.4g when time > 0.1n" % (0.8 * vdd)])
     t = table["time"]
@@ -206,7 +220,8 @@ def main():
     # so the frequency is taken over the second.
     vectors = ["v(refclk)", "v(xpll.tap0)", "v(fdiv)", "v(xpll.vp)", "v(xpll.vi)"]
     stop = first + 2 * PERIOD
-    table = run_pll(corner, folder, "probe", pll_lines(corner, band, code, vi, first=first, pump=False),
+    table = run_pll(corner, folder, "probe", pll_lines(corner, band, code, vi, trim, first=first,
+                                                    pump=False),
                     stop, vectors)
     t = table["time"]
     references = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
@@ -217,9 +232,6 @@ def main():
                                   tap_level(t, table["v(xpll.tap0)"], first), least=15)
     spice.figure("probe_error_mhz", (frequency - target) / 1e6)
 
-    # vi starts where the running loop holds it, which the ring's varactors pull off the DAC's
-    # static level
-    running = float(np.mean(table["v(xpll.vi)"][span])) - vi
     corrected = code.value + (target - frequency) / per_code
     if int(round(corrected)) != code.value:
         value, levels = pllbench.code_for(corner, folder, vi + (corrected - code.value) * dac_slope,
@@ -230,19 +242,27 @@ def main():
         if code.value not in levels:
             raise MeasurementError("code %d lies outside the DAC codes simulated" % code.value)
         vi = levels[code.value]
-    vi += running
 
     # TEN CYCLES FROM THAT STATE
-    release = first + (RESET_EDGES - 0.5) * PERIOD
+    # rst_n rises a quarter period after the last rising edge in reset, a quarter period clear
+    # of the falling edge on which the logic releases the PFD hold, and the figures check from
+    # the waveform that hold falls on that edge.
+    release = first + (RESET_EDGES - 0.75) * PERIOD
     vectors = ["v(refclk)", "v(xpll.tap0)", "v(xpll.holdp)", "v(xpll.holdn)", "v(xpll.vp)",
-               "v(xpll.vi)", "v(xpll.vref)", "v(xpll.pump)", "v(fdiv)", "i(vdd)"]
+               "v(xpll.vi)", "v(xpll.vref)", "v(xpll.pump)", "v(fdiv)", "i(vdd)", "v(rst_n)",
+               "v(hold)"]
     stop = first + (CYCLES - 0.75) * PERIOD + 0.05e-9
     table = run_pll(corner, folder, "cycles",
-                    pll_lines(corner, band, code, vi, first=first, release=release), stop, vectors)
-    for name, value in ten_cycle_figures(table, first, release, vdd, target).items():
+                    pll_lines(corner, band, code, vi, trim, first=first, release=release), stop,
+                    vectors)
+    for name, value in ten_cycle_figures(table, first, vdd, target).items():
         spice.figure(name, value)
     spice.figure("band", band)
     spice.figure("preset_code", code.value)
+    spice.figure("ki", pllbench.integral_gain(code.per_code))
+    spice.figure("ptrim", trim)
+    spice.figure("expected_g", gain)
+    spice.figure("fit_kvco_p_mhz_per_v", kvco_p / 1e6)
     spice.figure("run_minutes", clock.minutes())
 
 

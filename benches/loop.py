@@ -16,20 +16,24 @@ from howl.measure import MeasurementError
 RATIO = 20
 FREF = pllbench.FREF
 PERIOD = 1 / FREF
-START = 25e-12        # ring late at the first sample, against the reference edge
+START = 32e-12        # ring late at the first sample against the reference edge; the detector's
+                      # zero lies 0 to 8 ps late by corner, so the error starts 24 ps or more
 RELEASE = 2           # reference cycles in reset, with the ring held, before the release
 CYCLES = 62           # reference cycles after the release
 LAST = 40             # cycles over which lock is judged
+SETTLED = 5e-12       # phase error bound of the lock rows, for the count of settling cycles
 VP_STEP = 0.05
 CODE_STEP = 100
-G_TARGET = 0.25
-G_PER_HZ_PER_V = 5.54e-3 / 1e6   # G at trim code 8 for 1 MHz/V, from the pump bench at tt
 KF, KP = 16, 8
-INTEGRAL_STEP = 60e3  # Hz a reference cycle from one bang-bang decision
 LINEAR = 0.15         # V of held difference taken as the sampler's linear range
+HOLD_LATEST = 0.2e-9  # hold falls within this of the falling reference edge that releases it
 CENTRE_STOP = 5.0e-9  # the centre point holds a whole divided period and both control steps
 STEPS = (("vp", 2.2e-9), ("vi", 3.6e-9))
-LOOP_STEP = 3e-12     # matches 2 ps within 0.05 ps of tap crossing; 4 ps stops at the first sample
+# Integration method and largest step, tried in turn while the time step collapses. 3 ps matches
+# 2 ps within 0.05 ps of tap crossing; 4 ps stops at the first sample. Trap at 3 ps runs at tt
+# and ss and stops at ff within 0.4 ns; gear at 3 ps stopped at tt 21 ns in, and at 2.5 ps at ff
+# 19 ns in (doc/notes/loop-settling-operating-point.md).
+INTEGRATIONS = (("trap", 3e-12), ("trap", 2.5e-12), ("gear", 2e-12))
 KIT_FLOPS = ["DFFASRHQNx1_ASAP7_75t_L"]
 
 
@@ -76,11 +80,13 @@ def main():
     vi_target = pllbench.solve_vi(fit, vref, target, vi_of(pllbench.CLAMP_LOW), vi_of(pllbench.CLAMP_HIGH))
     code, _ = pllbench.code_for(corner, folder, vi_target, (vi_target - dac_offset) / dac_slope)
     preset = int(round(code * 128))
-    ki = int(np.clip(round(128 * INTEGRAL_STEP / (fit.ki * dac_slope)), 1, 255))
-    trim = pllbench.trim_for(G_TARGET, G_PER_HZ_PER_V * fit.kp)
+    per_code = (fit.ki + 2 * fit.kii * (vi_target - fit.vi0)) * dac_slope
+    ki = pllbench.integral_gain(per_code)
+    trim, gain = pllbench.proportional_trim(corner.name, fit.kp)
+    print("loop: ptrim %d, expected G %.3g at %.3g MHz/V" % (trim, gain, fit.kp / 1e6), flush=True)
 
     # PHASE AT THE FIRST COUNTED SAMPLE
-    # The ring's total phase is fnom*t + theta; tap0 rises at whole cycles, fdiv at whole
+    # The ring's total phase is fnom*t + theta0 + theta; tap0 rises at whole cycles, fdiv at whole
     # ratios after the divider's delay. The first counted reference edge comes RELEASE
     # cycles after the first one; the ring crosses START later, and the divided edge is
     # put within half a ring period of the reference edge.
@@ -92,6 +98,11 @@ def main():
     theta0 -= RATIO * round(theta0 / RATIO)
     stop = release + options.cycles * PERIOD + 0.5e-9
 
+    # rst_n rises a quarter period after the second rising edge in reset, a quarter period
+    # clear of the falling edge on which the logic releases the PFD hold. Rising at the falling
+    # edge it raced that release. The run checks that hold falls on that falling edge.
+    reset_rise = first + PERIOD + PERIOD / 4
+
     # LOOP DECK
     # The PFD's two flops from the kit's CDL cut the deck's time by a third, without which
     # the run does not fit its minutes. Their windows are the pfd bench's, on extracted cells.
@@ -99,7 +110,7 @@ def main():
     print("loop: PFD flip-flops from the CDL netlist (%s), fits with the extracted cells"
           % spice.KIT_CDL.name, flush=True)
     lines = [
-        behave.ring_subckt(fit, target, vdd),
+        behave.ring_subckt(fit, target, vdd, phase=theta0),
         "Vdd vdd 0 {vdd}",
         "Iib vdd ibias 20u",
         "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
@@ -123,24 +134,46 @@ def main():
         "Vrun run 0 pwl(0 0 %.6g 0 %.6g 1)" % (release - 0.5e-9, release - 0.5e-9 + 1e-12),
         "Vref refsrc 0 pulse(0 {vdd} %.6g 20p 20p %.6g %.6g)" % (first, PERIOD / 2 - 20e-12, PERIOD),
         "Rref refsrc refclk 100",
-        "Vrst rstsrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (release - 2e-9, release - 2e-9 + 20e-12),
+        "Vrst rstsrc 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (reset_rise, reset_rise + 20e-12),
         "Rrst rstsrc rst_n 1k",
     ]
     lines += pllbench.static_inputs("ptrim", trim, 4, vdd)
     lines += pllbench.static_net("pen", 1, vdd)
     lines += pllbench.static_net("wide", 1, vdd)
     lines += pllbench.logic(ki, KF, KP, preset, vdd)
-    lines.append(".ic v(theta)=%.9g v(vi)=%.6g" % (theta0, vi_target))
+    lines.append(".ic v(theta)=0 v(vi)=%.6g" % vi_target)
+    # the behavioural taps cross at mid-swing, so the hold nodes sample that common mode
+    lines.append(pllbench.share_start(corner.name, "xgm.", 0.5 * (fit.tap_low + fit.tap_high)))
     vectors = ["v(refclk)", "v(tap0)", "v(holdp)", "v(holdn)", "v(vp)", "v(vi)", "v(theta)",
-               "v(fdiv)", "v(up)", "v(dn)"]
-    log, table = pllbench.transient(deck_corner, folder, "loop", lines, stop, vectors, ring=False,
-                                    step=LOOP_STEP)
+               "v(fdiv)", "v(up)", "v(dn)", "v(rst_n)", "v(hold)", "v(xgm.xp)", "v(xgm.xn)"]
+    for number, (method, step) in enumerate(INTEGRATIONS):
+        try:
+            log, table = pllbench.transient(deck_corner, folder, "loop",
+                                            lines + [".options method=%s" % method], stop, vectors,
+                                            ring=False, step=step)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or number == len(INTEGRATIONS) - 1:
+                raise
+            print("loop: time step collapsed with %s at %g s steps; next %s at %g s. %s"
+                  % (method, step, *INTEGRATIONS[number + 1], str(error)[:300]), flush=True)
+    spice.figure("integration_tries", number + 1)
     rtl.check_cosim_log(log, "loop")
     print(spice.describe("loop", log, stop), flush=True)
 
-    # PHASE ERROR OF EVERY CYCLE
+    # RESET RELEASE
     t = table["time"]
-    edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
+    rising = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
+    falling = measure.crossings(t, table["v(refclk)"], vdd / 2, "fall")
+    rst_rise = measure.crossings(t, table["v(rst_n)"], vdd / 2, "rise")
+    if rst_rise.size != 1:
+        raise MeasurementError("rst_n rises %d times" % rst_rise.size)
+    measure.reset_edges(rising, falling, rst_rise[0], PERIOD, RELEASE)
+    hold_delay = measure.hold_release(falling, measure.crossings(t, table["v(hold)"], vdd / 2, "fall"),
+                                      rst_rise[0], HOLD_LATEST)
+
+    # PHASE ERROR OF EVERY CYCLE
+    edges = rising
     edges = edges[edges > release - 0.5e-9]
     edges = edges[edges < t[-1] - 0.6e-9]
     if edges.size < options.cycles - 2:
@@ -152,15 +185,31 @@ def main():
     last = errors[-LAST:]
     window = (edges[-LAST], edges[-1])
 
+    # share capacitors between windows, where both sides are shorted, against their final level
+    share = measure.sample(t, 0.5 * (table["v(xgm.xp)"] + table["v(xgm.xn)"]), edges)
+    held_common = measure.sample(t, 0.5 * (table["v(holdp)"] + table["v(holdn)"]), edges + 0.5e-9)
+
+    # frequency that the integral path took out, on the fitted ring
+    vi_start = measure.sample(t, table["v(vi)"], [edges[0]])[0]
+    vi_end = float(np.mean(measure.sample(t, table["v(vi)"], edges[-LAST:])))
+    pull = fit.frequency(vref, vi_end) - fit.frequency(vref, vi_start)
+
     # FIGURES
     spice.figure("lock_error_ps", 1e12 * float(np.max(np.abs(last))))
     spice.figure("start_error_ps", 1e12 * abs(float(errors[0])))
+    spice.figure("settle_cycles", measure.settling_cycles(errors, SETTLED))
     spice.figure("vp_ripple_mv", 1e3 * measure.ripple(t, table["v(vp)"], *window))
     spice.figure("vi_ripple_mv", 1e3 * measure.ripple(t, table["v(vi)"], *window))
     spice.figure("band", band)
     spice.figure("preset_code", preset / 128)
     spice.figure("ki", ki)
+    spice.figure("integral_step_khz", ki / 128 * per_code / 1e3)
+    spice.figure("integral_pull_mhz", pull / 1e6)
     spice.figure("ptrim", trim)
+    spice.figure("expected_g", gain)
+    spice.figure("share_offset_mv", 1e3 * (share[0] - np.mean(share[-LAST:])))
+    spice.figure("hold_common_v", float(np.mean(held_common[-LAST:])))
+    spice.figure("hold_release_ps", 1e12 * hold_delay)
     spice.figure("fit_kvco_p_mhz_per_v", fit.kp / 1e6)
     spice.figure("fit_kvco_i_mhz_per_v", fit.ki / 1e6)
     spice.figure("cycles", options.cycles)

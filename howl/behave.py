@@ -46,7 +46,7 @@ def fit_ring(vp, vi, freq, vp0, vi0):
     return RingFit(f0=f0, kp=kp, ki=ki, vp0=vp0, vi0=vi0, kii=kii)
 
 
-def ring_subckt(fit, fnom, vdd, name="ringmodel"):
+def ring_subckt(fit, fnom, vdd, name="ringmodel", phase=0.0):
     """Subcircuit with ports vp vi run tap0 tap180 fdiv theta.
 
     theta holds the excess phase in ring cycles against fnom * time, so the node stays small
@@ -54,6 +54,10 @@ def ring_subckt(fit, fnom, vdd, name="ringmodel"):
     crosses an integer; fdiv rises when it crosses a multiple of the ratio, after the
     divider's delay. The phase is held at its start until `run` rises to 1, so the
     bench can let the controls settle first.
+
+    The starting phase is a constant of the sources and theta starts at 0. Source stepping
+    scales an .ic value with the supplies, so an .ic on theta swept the taps through several
+    cycles while the operating point was sought, and it failed.
     """
     mid = 0.5 * (fit.tap_low + fit.tap_high)
     half = 0.5 * (fit.tap_high - fit.tap_low)
@@ -67,11 +71,11 @@ def ring_subckt(fit, fnom, vdd, name="ringmodel"):
         "Bfreq 0 theta I = (%.9g + %.9g*(v(vp)-%.6g) + %.9g*(v(vi)-%.6g) + %.9g*(v(vi)-%.6g)^2 - %.9g)*v(run)"
         % (fit.f0, fit.kp, fit.vp0, fit.ki, fit.vi0, fit.kii, fit.vi0, fnom),
         "Ctheta theta 0 1",
-        "Btap0 tap0 0 V = %.6g + %.6g*tanh(%.6g*sin(2*pi*(%.9g*time + v(theta))))"
-        % (mid, half, k_tap, fnom),
-        "Btap180 tap180 0 V = %.6g - %.6g*tanh(%.6g*sin(2*pi*(%.9g*time + v(theta))))"
-        % (mid, half, k_tap, fnom),
-        "Bdiv fdiv 0 V = %.6g + %.6g*tanh(%.6g*sin(2*pi*(%.9g*time + v(theta) - %.6g)/%d))"
-        % (vdd / 2, vdd / 2, k_div_full, fnom, delay_cycles, fit.ratio),
+        "Btap0 tap0 0 V = %.6g + %.6g*tanh(%.6g*sin(2*pi*(%.9g*time + v(theta) + %.9g)))"
+        % (mid, half, k_tap, fnom, phase),
+        "Btap180 tap180 0 V = %.6g - %.6g*tanh(%.6g*sin(2*pi*(%.9g*time + v(theta) + %.9g)))"
+        % (mid, half, k_tap, fnom, phase),
+        "Bdiv fdiv 0 V = %.6g + %.6g*tanh(%.6g*sin(2*pi*(%.9g*time + v(theta) + %.9g - %.6g)/%d))"
+        % (vdd / 2, vdd / 2, k_div_full, fnom, phase, delay_cycles, fit.ratio),
         ".ends %s" % name,
         ""])

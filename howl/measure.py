@@ -167,24 +167,61 @@ def correction_sign(start_error, first_kick, end_error):
     return 1 if right else 0
 
 
-def reset_edges(reference, release, period, least=2):
+def reset_edges(rising, falling, release, period, least=2):
     """Rising reference edges before the reset release, checked for a clean release.
 
-    The release must follow at least `least` rising edges and lie a quarter period or
-    more from every rising edge, so the logic never sees it race a clock edge.
+    rst_n must rise after at least `least` rising edges, between a rising edge and the next
+    falling edge and an eighth of a period or more from both. The logic samples it on the
+    rising edge and the PFD hold on the falling one, so a release near either races a clock.
     """
-    reference = np.asarray(reference, dtype=float)
-    if reference.size == 0:
-        raise MeasurementError("no reference edge")
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    if rising.size == 0 or falling.size == 0:
+        raise MeasurementError("no rising or no falling reference edge")
     if not (np.isfinite(release) and period > 0):
         raise MeasurementError("release time or period not usable")
-    before = int(np.count_nonzero(reference < release))
-    if before < least:
+    before = rising[rising < release]
+    if before.size < least:
         raise MeasurementError("reset held for %d rising reference edges, %d wanted"
-                               % (before, least))
-    if np.min(np.abs(reference - release)) < period / 4:
-        raise MeasurementError("reset released within a quarter period of a rising edge")
-    return before
+                               % (before.size, least))
+    after = falling[falling > before[-1]]
+    if after.size == 0:
+        raise MeasurementError("no falling reference edge after the last rising edge in reset")
+    if after[0] < release:
+        raise MeasurementError("reset released in the low half of the reference cycle")
+    if min(release - before[-1], after[0] - release) < period / 8:
+        raise MeasurementError("reset released within an eighth of a period of a clock edge")
+    return int(before.size)
+
+
+def hold_release(falling, hold_falls, release, latest):
+    """Delay from the first falling reference edge after the reset release to the fall of hold.
+
+    hold must fall on that edge, no earlier and at most `latest` after it.
+    """
+    falling = np.asarray(falling, dtype=float)
+    hold_falls = np.asarray(hold_falls, dtype=float)
+    edge = falling[falling > release]
+    fall = hold_falls[hold_falls > release]
+    if edge.size == 0 or fall.size == 0:
+        raise MeasurementError("no falling reference edge or no fall of hold after the release")
+    delay = float(fall[0] - edge[0])
+    if delay < 0:
+        raise MeasurementError("hold falls %.4g s before the falling reference edge" % -delay)
+    if delay > latest:
+        raise MeasurementError("hold falls %.4g s after the falling reference edge" % delay)
+    return delay
+
+
+def settling_cycles(errors, bound):
+    """Cycles before the error enters +-bound for good, or the number of cycles if it never does."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("no usable phase errors")
+    if not bound > 0:
+        raise MeasurementError("the bound must be positive")
+    outside = np.nonzero(np.abs(errors) > bound)[0]
+    return 0 if outside.size == 0 else int(outside[-1] + 1)
 
 
 def reference_lead(reference, divided, window):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from howl import measure, rtl, spice
+from howl import measure, pump, rtl, spice
 from howl.measure import MeasurementError
 
 FREF = 250e6
@@ -37,11 +37,58 @@ def static_inputs(prefix, value, width, vdd):
     return lines
 
 
-def trim_for(target, gain_at_code8):
-    """ptrim code whose pump tail, (16 + code)/24 of code 8's, brings G nearest the target."""
-    if not gain_at_code8 > 0:
-        raise MeasurementError("no positive loop gain to trim")
-    return int(np.clip(round(24 * target / gain_at_code8 - 16), 0, 15))
+# PROPORTIONAL TRIM
+# Characterisation of the gm pump from the pump bench's one-bench runs at N = 20, which will
+# become the logic's trim table: G at ptrim code 8 for 1 MHz/V of proportional Kvco, and the
+# trim law's measured ratios G(0)/G(8) and G(15)/G(8).
+PUMP_GAIN = {"tt": 4.56e-3, "ss": 2.82e-3, "ff": 7.18e-3}
+TRIM_RATIOS = {"tt": (0.345, 2.43), "ss": (0.337, 2.27), "ff": (0.364, 2.39)}
+G_TARGET = 0.25
+
+# Sampled common mode of the hold nodes (pump bench), where the share capacitors start
+HOLD_COMMON = {"tt": 0.331, "ss": 0.299, "ff": 0.361}
+SHARE_NODES = ("xp", "xn", "xpe", "xne")
+
+# Integral step, Hz a reference cycle for one bang-bang decision, in both loop benches
+INTEGRAL_STEP = 30e3
+
+
+def table_entry(table, corner, what):
+    if corner not in table:
+        raise MeasurementError("no %s at corner %s" % (what, corner))
+    return table[corner]
+
+
+def proportional_trim(corner, kvco_p, target=G_TARGET):
+    """ptrim code that brings G nearest the target at a corner, and the G it should give.
+
+    kvco_p is the ring's proportional gain in Hz/V at the loop's band and code.
+    """
+    if not kvco_p > 0:
+        raise MeasurementError("no positive proportional gain to trim")
+    gain = table_entry(PUMP_GAIN, corner, "pump characterisation") * kvco_p / 1e6
+    low, high = table_entry(TRIM_RATIOS, corner, "trim ratios")
+    code = pump.trim_code(gain, target, low, high)
+    return code, gain * pump.trim_ratio(code, low, high)
+
+
+def share_start(corner, pump_path, level=None):
+    """.ic line that starts the pump's share capacitors at the sampled common mode.
+
+    They have no DC path but a 20 Mohm bleed to the hold nodes, so from the operating point's
+    level they would take about seven reference cycles to settle. pump_path names the gmpump
+    instance (xgm. or xpll.xgm.); level overrides the pump bench's figure at the corner.
+    """
+    if level is None:
+        level = table_entry(HOLD_COMMON, corner, "hold common mode")
+    return ".ic " + " ".join("v(%s%s)=%.4g" % (pump_path, node, level) for node in SHARE_NODES)
+
+
+def integral_gain(per_code):
+    """KI in 1/128 code a cycle for INTEGRAL_STEP, from the ring's Hz per DAC code."""
+    if not per_code > 0:
+        raise MeasurementError("no positive frequency step per DAC code")
+    return int(np.clip(round(128 * INTEGRAL_STEP / per_code), 1, 255))
 
 
 def static_net(net, bit, vdd):
@@ -59,7 +106,22 @@ def logic(ki, kf, kp, preset, vdd, locked=0):
                           hold="hold_d", locked=locked)]
     lines += ["Rcode%d code%d_d code%d 200" % (i, i, i) for i in range(9)]
     lines += ["Rclear clear_d clear 200", "Rhold hold_d hold 200"]
+    lines.append(logic_start(preset, vdd))
     return lines
+
+
+def logic_start(preset, vdd):
+    """.ic line that holds the logic's outputs where reset puts them, the clamped preset code
+    with hold and clear high.
+
+    d_cosim drives its outputs only once the transient runs, so at the operating point the DAC
+    took code 0 and the PFD was out of hold. vi, held there by its own .ic, then fell by 7 mV
+    within 0.25 ns of the start as the DAC buffer's output came back from 0.24 V, and took
+    about 10 ns to recover, several MHz on the integral varactor.
+    """
+    code = int(np.clip(preset >> 7, CLAMP_LOW, CLAMP_HIGH))
+    levels = ["v(code%d)=%.4g" % (i, vdd * bit) for i, bit in enumerate(bits(code, 9))]
+    return ".ic " + " ".join(levels + ["v(hold)=%.4g" % vdd, "v(clear)=%.4g" % vdd])
 
 
 def oscillator(band, ratio, vdd, vp=None, vi=None, divider=True):
@@ -181,10 +243,17 @@ PROPORTIONAL_COUPLING = 0.75
 
 
 def ring_preset(levels, vdd, path, mean):
-    """The .ic lines that hold the ring at the given node levels and every coupled node with it."""
+    """The .ic lines that hold the ring at the given node levels and every coupled node with it.
+
+    The varactor gates take their swing from the mean of the held levels, not from the running
+    mean, so that together they hold the charge that they hold while the ring runs. All the
+    integral varactors share vi, and gates started about 15 mV high at tt pulled vi down by 4 mV
+    as they settled, which the DAC buffer took about 10 ns to restore.
+    """
     lines = ["v(%sxring.gb)=%.4g" % (path, vdd)]
+    instant = float(np.mean(list(levels.values())))
     for node, level in levels.items():
-        swing = level - mean
+        swing = level - instant
         side = node[0] + node[1]
         lines.append("v(%s%s)=%.4g v(%sxring.gi%s)=%.4g v(%sxring.gp%s)=%.4g" % (
             path, node, level, path, side, vdd + INTEGRAL_COUPLING * swing,

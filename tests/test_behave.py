@@ -66,3 +66,32 @@ def test_ring_model_runs_at_its_fitted_frequency(tmp_path):
     # tap180 is the inverse of tap0
     opposite = measure.crossings(t, table["v(tap180)"], 0.35, "fall")
     assert measure.offsets(taps[2:7], opposite, 1 / expected) == pytest.approx(np.zeros(5), abs=1e-14)
+
+
+def test_ring_model_starts_at_its_phase(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    fit = grid_fit()
+    fit.ratio = 4
+    deck = "\n".join([
+        "ring model at two starting phases",
+        behave.ring_subckt(fit, 5.0e9, 0.7, name="plain"),
+        behave.ring_subckt(fit, 5.0e9, 0.7, name="late", phase=-0.25),
+        "Vvp vp 0 0.35", "Vvi vi 0 0.32", "Vrun run 0 1",
+        "x1 vp vi run tap0 tap180 fdiv theta plain",
+        "x2 vp vi run late0 late180 latediv latetheta late",
+        ".tran 0.5p 2n",
+        ".control", "run",
+        spice.wrdata("model.txt", ["v(tap0)", "v(late0)", "v(latetheta)"]),
+        ".endc", ".end", ""])
+    (tmp_path / "model.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True,
+                            text=True)
+    spice.check_log(result.stdout + result.stderr)
+    table = spice.read_table(tmp_path / "model.txt")
+    t = table["time"]
+    plain = measure.crossings(t, table["v(tap0)"], 0.35, "rise")
+    late = measure.crossings(t, table["v(late0)"], 0.35, "rise")
+    # a quarter cycle behind at 5 GHz, and theta itself starts at zero
+    assert measure.offsets(plain[1:6], late, 200e-12) == pytest.approx(np.full(5, 50e-12), abs=0.1e-12)
+    assert abs(table["v(latetheta)"][0]) < 1e-9

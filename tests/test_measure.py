@@ -187,24 +187,53 @@ def test_correction_needs_a_start_error_and_a_kick():
             measure.correction_sign(*case)
 
 
+RISING = 1e-9 + 4e-9 * np.arange(5)
+FALLING = RISING + 2e-9
+
+
 def test_reset_counts_edges_before_a_clean_release():
-    edges = 1e-9 + 4e-9 * np.arange(5)
-    assert measure.reset_edges(edges, 7e-9, 4e-9) == 2
-    assert measure.reset_edges(edges, 11e-9, 4e-9) == 3
+    assert measure.reset_edges(RISING, FALLING, 6e-9, 4e-9) == 2
+    assert measure.reset_edges(RISING, FALLING, 10e-9, 4e-9) == 3
 
 
 def test_reset_with_one_edge_fails():
-    edges = 1e-9 + 4e-9 * np.arange(5)
     with pytest.raises(MeasurementError):
-        measure.reset_edges(edges, 3e-9, 4e-9)
+        measure.reset_edges(RISING, FALLING, 2e-9, 4e-9)
 
 
-def test_release_beside_a_clock_edge_fails():
-    edges = 1e-9 + 4e-9 * np.arange(5)
+def test_release_in_the_low_half_or_beside_a_clock_edge_fails():
+    for release in (8e-9, 3e-9 + 4e-9, 5.2e-9, 6.8e-9, 7.0e-9):
+        with pytest.raises(MeasurementError):
+            measure.reset_edges(RISING, FALLING, release, 4e-9)
     with pytest.raises(MeasurementError):
-        measure.reset_edges(edges, 5.5e-9, 4e-9)
+        measure.reset_edges(np.array([]), FALLING, 6e-9, 4e-9)
+
+
+def test_hold_falls_on_the_falling_edge_after_the_release():
+    assert measure.hold_release(FALLING, np.array([7.07e-9]), 6e-9, 0.2e-9) == pytest.approx(70e-12)
+    # a fall of hold on the next falling edge is a cycle late
     with pytest.raises(MeasurementError):
-        measure.reset_edges(np.array([]), 7e-9, 4e-9)
+        measure.hold_release(FALLING, np.array([11.07e-9]), 6e-9, 0.2e-9)
+    # a fall before the falling edge is not released by it
+    with pytest.raises(MeasurementError):
+        measure.hold_release(FALLING, np.array([6.5e-9, 7.07e-9]), 6e-9, 0.2e-9)
+    with pytest.raises(MeasurementError):
+        measure.hold_release(FALLING, np.array([]), 6e-9, 0.2e-9)
+
+
+def test_settling_cycles_counts_to_the_last_excursion():
+    errors = np.array([22, 15, 8, 4, -6, 3, 2, -1, 1]) * 1e-12
+    assert measure.settling_cycles(errors, 5e-12) == 5
+    assert measure.settling_cycles(-errors, 5e-12) == 5
+    assert measure.settling_cycles(errors, 10e-12) == 2
+    assert measure.settling_cycles(np.append(errors, 7e-12), 5e-12) == errors.size + 1
+    assert measure.settling_cycles(errors[-3:], 5e-12) == 0
+
+
+def test_settling_cycles_refuses_garbled_input():
+    for errors, bound in (([], 5e-12), ([1e-12, float("nan")], 5e-12), ([1e-12], 0.0)):
+        with pytest.raises(MeasurementError):
+            measure.settling_cycles(errors, bound)
 
 
 def test_reference_lead_keeps_its_sign():

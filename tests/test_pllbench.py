@@ -80,13 +80,41 @@ def test_solve_vi_inverts_the_fit():
 
 
 def test_trim_brings_gain_to_target():
-    assert pllbench.trim_for(0.25, 0.25) == 8
-    # twice the gain needs the smallest tail; half the gain the largest
-    assert pllbench.trim_for(0.25, 0.50) == 0
-    assert pllbench.trim_for(0.25, 0.125) == 15
-    assert pllbench.trim_for(0.25, 0.2) == 14
+    # 54.8 MHz/V gives G = 0.25 at code 8 at tt
+    code, gain = pllbench.proportional_trim("tt", 54.83e6)
+    assert code == 8 and gain == pytest.approx(0.25, rel=1e-3)
+    # twice the gain falls into the attenuated codes, half of it into the added cells
+    assert pllbench.proportional_trim("tt", 2 * 54.83e6)[0] == 2
+    code, gain = pllbench.proportional_trim("tt", 54.83e6 / 2)
+    assert code == 13 and gain == pytest.approx(0.125 * (1 + 1.43 * 5 / 7), rel=1e-3)
+
+
+def test_trim_follows_the_corner():
+    # the same ring gain needs more cells at ss and fewer at ff
+    assert pllbench.proportional_trim("ss", 55e6)[0] == 11
+    assert pllbench.proportional_trim("ff", 45e6)[0] == 6
+
+
+def test_trim_needs_a_gain_and_a_known_corner():
     with pytest.raises(MeasurementError):
-        pllbench.trim_for(0.25, 0.0)
+        pllbench.proportional_trim("tt", 0.0)
+    with pytest.raises(MeasurementError):
+        pllbench.proportional_trim("sf", 55e6)
+
+
+def test_share_start_holds_every_share_node():
+    line = pllbench.share_start("ss", "xpll.xgm.")
+    assert line == ".ic v(xpll.xgm.xp)=0.299 v(xpll.xgm.xn)=0.299 v(xpll.xgm.xpe)=0.299 v(xpll.xgm.xne)=0.299"
+    assert "v(xgm.xne)=0.35 " in pllbench.share_start("tt", "xgm.", 0.35) + " "
+    with pytest.raises(MeasurementError):
+        pllbench.share_start("sf", "xgm.")
+
+
+def test_integral_gain_follows_the_step_per_code():
+    assert pllbench.integral_gain(1.1e6) == round(128 * pllbench.INTEGRAL_STEP / 1.1e6)
+    assert pllbench.integral_gain(0.55e6) == pytest.approx(2 * pllbench.integral_gain(1.1e6), abs=1)
+    with pytest.raises(MeasurementError):
+        pllbench.integral_gain(0.0)
 
 
 @pytest.mark.parametrize("locked, level", [(0, "logic_zero"), (1, "logic_one")])
@@ -294,3 +322,26 @@ def test_transient_does_not_hide_other_failures(monkeypatch, tmp_path):
     monkeypatch.setattr(pllbench, "run_started", run_started)
     with pytest.raises(pllbench.spice.SimulationError):
         pllbench.transient(Corner, tmp_path, "t", ["R1 a 0 1k"], 2e-12, ["v(a)"])
+
+
+def test_logic_starts_at_the_clamped_preset_in_hold():
+    line = pllbench.logic_start(300 * 128 + 77, VDD)
+    levels = {item.split("=")[0][2:-1]: float(item.split("=")[1]) for item in line.split()[1:]}
+    assert sum(1 << i for i in range(9) if levels["code%d" % i] == pytest.approx(VDD)) == 300
+    assert levels["hold"] == pytest.approx(VDD) and levels["clear"] == pytest.approx(VDD)
+    # the logic clamps the preset, and so does its start
+    high = pllbench.logic_start(511 * 128, VDD)
+    assert sum(1 << i for i in range(9) if "v(code%d)=0.7" % i in high.split()) == 479
+    low = pllbench.logic_start(3 * 128, VDD)
+    assert sum(1 << i for i in range(9) if "v(code%d)=0.7" % i in low.split()) == 32
+    assert line in "\n".join(pllbench.logic(8, 16, 8, 300 * 128 + 77, VDD))
+
+
+def test_varactor_gates_start_with_their_running_charge():
+    # the gates' swings about vdd cancel over the ring, so vi and vp take no charge at the start
+    for start in pllbench.starts(VDD)[:2]:
+        held = start_values(start, ".ic")
+        for kind in ("gi", "gp"):
+            gates = [held["xring.%s%s%d" % (kind, side, k)] for side in "pn" for k in range(4)]
+            assert np.mean(gates) == pytest.approx(VDD, abs=1e-3)
+            assert max(gates) - min(gates) > 0.2
