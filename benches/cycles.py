@@ -15,7 +15,8 @@ RATIO = 20
 PERIOD = 1 / pllbench.FREF
 CYCLES = 10
 RESET_EDGES = 2       # rising reference edges with rst_n low
-START = 8e-12         # tap0 crossing after the first reference edge, a few ps past the detector's zero
+START = 14e-12        # tap0 crossing after the first reference edge; the detector's zero lies 0 to 7 ps
+                      # late by corner, so the run starts 7 ps or more from it
 KF, KP = 16, 8
 LINEAR = 0.3          # V of held difference over which the detector's zero is fitted
 WINDOW = 0.1e-9       # divided edge allowed ahead of the first reference edge, well inside Da

@@ -32,7 +32,7 @@ STEPS = (("vp", 2.2e-9), ("vi", 3.6e-9))
 # Integration method and largest step, tried in turn while the time step collapses. 3 ps matches
 # 2 ps within 0.05 ps of tap crossing; 4 ps stops at the first sample. Trap at 3 ps runs at tt
 # and ss and stops at ff within 0.4 ns; gear at 3 ps stopped at tt 21 ns in, and at 2.5 ps at ff
-# 19 ns in (doc/notes/loop-settling-operating-point.md).
+# 19 ns in (design note "Start of the settling deck", section Integration).
 INTEGRATIONS = (("trap", 3e-12), ("trap", 2.5e-12), ("gear", 2e-12))
 KIT_FLOPS = ["DFFASRHQNx1_ASAP7_75t_L"]
 

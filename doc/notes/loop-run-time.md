@@ -21,13 +21,22 @@ The deck holds the behavioural ring and divider, the sampler, gm pump, filter, c
 
 We then took one block at a time out of the KLU, 2 ps deck. Without the PFD and charge pump it ran at 2.9 s a ns, with an ideal vi in place of the DAC and its buffer at 6.5, without the comparator at 7.0 and without the gm pump at 7.2 (8.7 with all of them). The PFD with its extracted flip-flops is therefore about two thirds of the deck's cost. Its 106 devices and long-gate filter chains stay, and its flip-flops come from the CDL.
 
-The bench now runs the settling deck with KLU, a 3 ps maximum step and the PFD flip-flops from the CDL, for 62 reference cycles after the release (`--cycles` sets it). Without the CDL cells the deck alone would take about 28 minutes. The fits keep the extracted cells.
+The bench runs the settling deck with KLU, a 3 ps maximum step and the PFD flip-flops from the CDL, for 62 reference cycles after the release (`--cycles` sets it). Without the CDL cells the deck alone would take about 28 minutes. The fits keep the extracted cells. With the first pump these runs took:
 
 | Corner | Deck | Iterations a point | Whole bench |
 |---|---|---|---|
 | tt | 5.2 s a simulated ns, 22.4 minutes | 3.20 | 26.1 minutes |
 | tt, lighter load | 3.3 s a simulated ns, 14.2 minutes | 3.20 | 16.9 minutes |
 | ss | 4.2 s a simulated ns, 18.2 minutes | 3.14 | 21.4 minutes |
+
+With the charge-share pump the deck's step collapses at some corners with some integration methods, so the bench tries trap at 3 ps, trap at 2.5 ps and gear at 2 ps in turn (the note on the start of the settling deck). With five to seven other runs on the machine:
+
+| Corner | Integration | Deck | Whole bench |
+|---|---|---|---|
+| tt | trap, 3 ps | 5.37 s a simulated ns, 1382 s | 26.3 minutes |
+| tt | gear 3 ps stopped at 21 ns, then gear 2 ps | 7.24 s a simulated ns, 1865 s | 35.6 minutes |
+| ss | gear, 3 ps | 5.16 s a simulated ns, 1327 s | 24.9 minutes |
+| ff | gear 3 ps stopped at 21 ns, then gear 2 ps | 7.28 s a simulated ns, 1874 s | 36.2 minutes |
 
 ## Fits of the ring
 
@@ -68,4 +77,4 @@ A later run of the same bench, on a lighter load, took 18.5 minutes (the ten cyc
 
 ## Corners
 
-At ff neither bench gets past its first band run. Every start fails: the ring at its running mean with source stepping, then the held start with gmin and source stepping ("trouble with node xa2.x" in the settling run's fits, "ibias" with the CDL flip-flops of the ten-cycle run), after about 3 minutes. Neither loop bench runs at ff until the oscillator decks get a start that converges there.
+With the first pump, at ff neither bench got past its first band run: every start failed after about 3 minutes. The oscillator decks now hold the ring at one instant with its coupled nodes preset and find the operating point by source stepping, and both benches start at tt, ss and ff.

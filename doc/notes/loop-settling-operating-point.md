@@ -14,6 +14,23 @@ d_cosim drives its outputs only once the transient runs. At the operating point 
 
 The bridges still drive 0 for the 70 ps that d_cosim's output delay and edge take at the start, and vdac dips to 0.26 V for about 0.1 ns. In the loop deck at ff vi then falls by 2.4 mV and recovers with the buffer's time constant of about 4 ns (6 ns at ss), so about 0.3 mV is left at the release 9 ns later. That is a few hundred kHz, gone within a few cycles, which the pull-in absorbs.
 
-## Integration at ff
+## Integration
 
-With trap integration and a 3 ps step the deck stopped at ff 0.35 ns into the run, 10 ps after a falling edge of the behavioural tap0, with the time step collapsed ("timestep too small", then "singular matrix" on vp). The bias, sampler and ring model alone stopped the same way ("trouble with node xsamp.rb"); with static taps, with a 2 ps step or with gear integration they ran through. The taps drive the hold capacitors through 100 ohm, a time constant of about 4 ps, near the step, which trap does not damp. The settling deck now runs with gear integration. Its ring is behavioural, so gear's damping cannot slow it, and the blocks are ordinary settling circuits. If the step still collapses, the deck runs once more at 2 ps.
+With trap integration and a 3 ps step the deck stopped at ff 0.35 ns into the run, 10 ps after a falling edge of the behavioural tap0, with the time step collapsed ("timestep too small", then "singular matrix" on vp). The bias, sampler and ring model alone stopped the same way ("trouble with node xsamp.rb"); with static taps, with a 2 ps step or with gear integration they ran through. The taps drive the hold capacitors through 100 ohm, a time constant of about 4 ps, near the step.
+
+Gear at 3 ps then stopped in the loop deck at tt 21.03 ns in and at ff 21.02 ns in, three reference cycles after the release, with "singular matrix" at an internal node of a flip-flop of the PFD or of the pump. We ran the same decks (start 25 ps) to 23 or 25 ns, and some to the end, with one change each:
+
+| Change | tt | ff |
+|---|---|---|
+| gear, 3 ps | stops at 21.03 ns | stops at 21.02 ns |
+| gear, 3 ps, 60 Newton iterations a point | stops at 21.03 ns | stops at 21.02 ns |
+| gear, 3 ps, reltol 3e-4 | stops at 13.0 ns | |
+| gear, 3 ps, abstol 1e-13, chgtol 1e-16 | runs to 23 ns | |
+| gear, 2.5 ps | runs to 23 ns | stops at 19.03 ns |
+| gear, 2 ps | whole run, 1865 s | whole run, 1874 s |
+| trap, 3 ps | whole run, 1192 s | stops at 0.35 ns |
+| trap, 3 ps, tap resistors 200 ohm | | stops at 0.35 ns |
+| trap, 3 ps, xmu 0.4 | | stops at 1.34 ns |
+| trap, 2.5 ps | | whole run, 1612 s |
+
+Trap at 3 ps also ran the whole deck at ss (1368 s). More Newton iterations change nothing, so the step does not collapse for want of convergence but at one instant of the waveform, whatever the step. The bench therefore tries trap at 3 ps, then trap at 2.5 ps, then gear at 2 ps, each only after the one before stopped with its step collapsed, and prints how many it tried. At ff the first try stops within 0.4 ns, so the fallback costs seconds. The times above are for runs that shared the machine with five to seven others.
