@@ -96,15 +96,10 @@ def tap_level(t, tap, after):
 def ten_cycle_figures(table, first, vdd, target):
     """Count, correction sign, errors, ripple and power of the ten-cycle run's waveforms."""
     t = table["time"]
-    edges = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
-    falling = measure.crossings(t, table["v(refclk)"], vdd / 2, "fall")
+    edges, _, hold_delay = measure.reset_release(t, table["v(refclk)"], table["v(rst_n)"],
+                                                 table["v(hold)"], vdd, PERIOD, RESET_EDGES,
+                                                 HOLD_LATEST)
     divided = measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise")
-    released = measure.crossings(t, table["v(rst_n)"], vdd / 2, "rise")
-    if released.size != 1:
-        raise MeasurementError("rst_n rises %d times" % released.size)
-    measure.reset_edges(edges, falling, released[0], PERIOD, RESET_EDGES)
-    hold_delay = measure.hold_release(falling, measure.crossings(t, table["v(hold)"], vdd / 2, "fall"),
-                                      released[0], HOLD_LATEST)
     measure.reference_lead(edges, divided, WINDOW)
     edges = edges[:CYCLES]
     if edges.size != CYCLES:

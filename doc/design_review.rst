@@ -69,7 +69,7 @@ First review
      - The simulation cost was stated at half its measured value, so the whole loop on transistors would overrun the run limit in CI.
      - serious
      - Cost restated at 25 us a device a point; the loop shown by a settling run and a ten-cycle run, each with its minutes set.
-     - Every bench prints ``run_minutes``. The loop and cycles benches run in the sign-off configuration with 40 minutes each; at tt they took 16.9 to 26.1 and 18.5 to 25.8 minutes by the machine's load, and 21.4 and 24.3 minutes at ss. Neither runs at ff, where the oscillator decks find no operating point.
+     - Every bench prints ``run_minutes``. The loop and cycles benches run in the sign-off configuration with 45 minutes each; in one-bench runs, with four to seven other simulations on the machine, the settling run took 26.3, 23.8 and 27.6 minutes and the ten-cycle run 28.0, 26.5 and 28.9 minutes at tt, ss and ff.
    * - DR12
      - At 1 degree rms the worst of 30 seeds passes 3 degrees with only 78% probability.
      - moderate
@@ -104,6 +104,109 @@ Second review
      - The divide-by-2, the 2/3 chain and the band counter are rated at each corner to the ring's highest frequency over all bands and controls.
      - counter bench rows ``div_fmax_tt``, ``div_fmax_ss`` and ``div_fmax_ff`` and the counter's own three, at 1.2 times the ring's highest frequency (6.0 GHz measured at tt), met at every corner: the dividers and counter work up to 9.36, 8.64 and 10.8 GHz at tt, ss and ff, the highest points tried.
 
+Review of the first loop's circuits
+-----------------------------------
+
+The first-cut circuits, benches and notes were read again with three short runs of one block each, timing runs of the settling deck and the whole pll, and the loop's own runs at tt, ss and ff. The sampled-loop bandwidths were recomputed from H(z) = G/(z - 1 + G).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - G at trim code 8 and N = 20 was 0.26, 0.12 and 0.48 at tt, ss and ff against a trim of 0.67 to 1.29. With the window counted in ring periods G also grows by about 1.25 from N = 20 to N = 16, and a tail of 0.2 vdd/R made Gm R follow vdd/T. About 5:1 of trim was needed and 1.94:1 was there.
+     - serious
+     - The pump tail comes from a constant-gm reference, 8:1 on two copies of the filter resistor. The trim switches whole pump cells (four fixed, 1.25, 2.5 and 5 more) and a second share capacitance, for a reach of 6.6 to 7.0.
+     - pump bench rows ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner (met). Bandwidth over ratios and corners needs the model, not built yet.
+   * - R3-2
+     - At tt the ring drifts -7.3% from 0 C at 0.735 V to 100 C at 0.665 V at a fixed band and code, against 4.4% of DAC room, so the integrator clamps and the sequencer hops a band during traffic.
+     - serious
+     - A tail reference whose temperature coefficient cancels the ring's, and a tail that rejects the supply. Not built yet.
+     - vco bench row ``drift_margin`` at every corner: -3.2% at tt, -10.2% at ss, +1.0% at ff (listed). The model and logic-bench case is not built yet.
+   * - R3-3
+     - The held slope is 12, 21 and 36 mV/ps at ss, tt and ff, and the weak-inversion pair stayed linear within 10% for only about +-1.1 nVt, +-0.9 ps at ff. In lock the phase error is 0.5 to 1 ps rms, so the proportional gain fell with the jitter.
+     - serious
+     - The held differential is shared onto the pump's input capacitors inside the window, about 4.3 to 5.1:1 at code 8, ahead of a weak-inversion pair with Gm raised by the same factor.
+     - pump bench row ``pump_linear`` at every corner: 5.06, 4.70 and 4.48 ps at tt, ss and ff at the trimmed code, worse of N = 20 and 16 (met). Peaking with noise needs the model, not built yet.
+   * - R3-4
+     - .noise of the band bank at tt gave 59 pA/rtHz white and 2.5 nA/rtHz at 10 kHz from the base and largest band sources, 0.75 to 1.3 ps through the loop against the 0.5 ps line.
+     - moderate
+     - Longer tail devices at a higher overdrive or light degeneration. Not built yet.
+     - Jitter budget, not built yet.
+   * - R3-5
+     - A 60 kohm ladder gives 31 to 38.5 nV/rtHz, 0.57 to 0.96 ps through the loop against a 0.3 ps line.
+     - moderate
+     - A ladder near 15 kohm from references buffered below 90 ohm, or a lower RC corner. Not built yet.
+     - Jitter budget and a dac row on the references' source resistance, not built yet.
+   * - R3-6
+     - The counter bench counted 20 of 640 counts, the pump bench ran only at N = 20, and the varactor gates were biased straight from vdd.
+     - moderate
+     - Pump bench at N = 16 and 20. Varactor gate bias from a node filtered at 25 MHz inside the ring. The full count is not built yet.
+     - pump rows at both ratios (met); vco bench after the gate filter (0.004% of frequency at tt). The counter bench still counts 20 (listed).
+   * - R3-7
+     - The settling deck ran at 77 to 145 s a simulated ns and the whole pll failed its operating point, so neither loop run finished.
+     - serious
+     - KLU in every transient deck, 2 to 3 ps steps, the kit's CDL flip-flops in the two loop runs only, short shared ring fits, and source stepping alone for the operating point.
+     - run_minutes of loop and cycles in the sign-off run at every corner.
+   * - R3-8
+     - The ten-cycle run started with one reference edge in reset and the divider 4 ns ahead of the reference, so dn stayed on, and its preset came from probes with the reference held low, about 3 MHz off. Every held sample lay beyond the linear range.
+     - serious
+     - Reset for two reference edges; the PFD hold of R5-1 to R5-3; the divider's latches started in one state and the first reference edge placed ahead of the first divided edge; the preset from a probe with the reference and the detector running.
+     - cycles bench rows ``lock_count`` and ``lock_sign`` at every corner (met): count error 0 and correction sign 1 at tt, ss and ff, from 10.5, 14.5 and 6.9 ps off the detector's zero to 1.4, 1.2 and -4.0 ps, with hold released 62 ps after the falling reference edge (one-bench runs, schematic).
+   * - R3-9
+     - The settling run gave lock_error 6.16 ps at tt and 9.04 ps at ss: the saturated pump slewed the pull-in at about 1.2 ps a cycle, and a preset about 1.5 MHz off left a standing error that a 60 kHz integral step removed only slowly.
+     - serious
+     - The linear pump of R3-3, a preset from the operating points of the DAC codes around it, and the integral step and start sized from the pump's full scale.
+     - loop bench rows ``lock_tt``, ``lock`` and ``lock_start`` at every corner (met): 1.26, 1.46 and 1.31 ps over the last 40 of 62 cycles from starts of 27.4, 30.6 and 24.4 ps at tt, ss and ff, inside 5 ps after 7 to 8 cycles, with a 27 to 29 kHz integral step (one-bench runs, schematic with a fitted behavioural ring).
+   * - R3-10
+     - At ff both operating-point starts of the oscillator decks failed at the self-biased input of an auxiliary buffer, and a zero-state start left tap0 swinging 0.1 V after 3 ns.
+     - serious
+     - The ring is held at one instant of its cycle with every varactor gate, buffer input and first-inverter output preset where the running ring puts it, and the point is found by source stepping.
+     - vco, loop and cycles benches at ff in the sign-off configuration: the oscillator range rows are met at ff, the settling run locks (1.31 ps) and the ten-cycle run counts and corrects right there (one-bench runs). The settling deck's step collapses at ff with trap at 3 ps, so that run takes trap at 2.5 ps.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - At ff +-3 ps is +-108 mV held against +-32 mV for a weak-inversion pair, and degeneration that keeps Gm R drops about 96 mV a side at ss, where the pMOS tail was already within 0.1 V of 0.665 V.
+     - serious
+     - The attenuation is a charge share inside the window, with no bias of its own: the share capacitors are shorted to each other between windows, so they keep the hold nodes' common mode, and the pair runs at half the former current density.
+     - pump bench rows ``pump_linear`` and ``pump_tail_headroom`` at every corner (62 to 66 mV over saturation, met).
+   * - R4-2
+     - Four times the tail of a linearised pair moves its Gm by only 1.28, so ff at N = 16 is left at G = 0.44.
+     - serious
+     - The trim switches whole pump cells at a fixed current density and the share attenuation, never the tail alone.
+     - pump bench row ``pump_trim_reach`` (6.6 to 7.0, met). Bandwidth needs the model, not built yet.
+   * - R4-3
+     - A pair 10% compressed at 3 ps corrects at most 0.87 ps a cycle at G = 0.17, so from 20 ps it needs 18 cycles to pass below 5 ps.
+     - serious
+     - The settling run lasts 62 reference cycles after release and judges the last 40.
+     - loop bench rows ``lock_start`` and ``lock`` at every corner.
+   * - R4-4
+     - 220 ns in 30 minutes needs 8.2 s a ns, and the measured factors gave 7.7 to 24.
+     - serious
+     - The measured levers of R3-7. The settling deck runs at 3.3 to 5.2 s a simulated ns at tt.
+     - run_minutes of loop and cycles at every corner.
+   * - R4-5
+     - A 15 kohm ladder still misses a 0.3 ps line and needs references below 90 ohm for monotonicity.
+     - moderate
+     - DAC line of 0.45 ps, buffered references below 90 ohm, 1.2 mW for them. Not built yet.
+     - dac bench row on the references' source resistance and the budget's DAC line, not built yet.
+
 Review of the PFD hold
 ----------------------
 
@@ -127,7 +230,7 @@ The hold added to the PFD for a wrong start of the ten-cycle run was read again 
      - The divider runs before the first reference edge and sets dnflag. Hold does not reach the flags and clear is low in reset, so the first read applies -KF and an 8-code kick, about 7 ps of phase, held for the 37 cycles that KI needs.
      - serious
      - Hold is asserted from rst_n with no clock and clears the flags inside the PFD. Clear is high while rst_n is low or hold is high.
-     - RTL testbench (flags set in reset and before release are never read); pfd bench row ``pfd_hold_start`` (a flag set before hold is cleared by hold alone, with clear low). The ten-cycle run has not been rerun with the hold.
+     - RTL testbench (flags set in reset and before release are never read); pfd bench row ``pfd_hold_start`` (a flag set before hold is cleared by hold alone, with clear low). The ten-cycle run with the hold counts every divided cycle at tt, ss and ff, and hold falls 62 ps after the falling reference edge that releases it (cycles bench, one-bench runs).
    * - R5-3
      - One extra divided edge in lock sets dn, and every later divided edge sets it again after the reset, pushing against the sampler. Lock is never declared.
      - serious

@@ -213,6 +213,21 @@ def hold_release(falling, hold_falls, release, latest):
     return delay
 
 
+def reset_release(t, refclk, rst_n, hold, vdd, period, least, latest):
+    """Rising and falling reference edges of a run, and the delay from the falling edge after
+    the reset release to the fall of hold, with the release checked by reset_edges and the
+    fall by hold_release. rst_n must rise exactly once.
+    """
+    rising = crossings(t, refclk, vdd / 2, "rise")
+    falling = crossings(t, refclk, vdd / 2, "fall")
+    released = crossings(t, rst_n, vdd / 2, "rise")
+    if released.size != 1:
+        raise MeasurementError("rst_n rises %d times" % released.size)
+    reset_edges(rising, falling, released[0], period, least)
+    delay = hold_release(falling, crossings(t, hold, vdd / 2, "fall"), released[0], latest)
+    return rising, falling, delay
+
+
 def settling_cycles(errors, bound):
     """Cycles before the error enters +-bound for good, or the number of cycles if it never does."""
     errors = np.asarray(errors, dtype=float)

@@ -14,6 +14,17 @@ def grid_fit(kp=40e6, ki=700e6, kii=-200e6):
     return behave.fit_ring(vp, vi, freq, 0.35, 0.32)
 
 
+def run_model(folder, lines, vectors):
+    """Runs a deck of the ring model in ngspice and returns the vectors' table."""
+    deck = "\n".join(list(lines) + [".control", "run", spice.wrdata("model.txt", vectors),
+                                     ".endc", ".end", ""])
+    (folder / "model.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True,
+                            text=True)
+    spice.check_log(result.stdout + result.stderr)
+    return spice.read_table(folder / "model.txt")
+
+
 def test_fit_recovers_known_gains():
     fit = grid_fit()
     assert fit.f0 == pytest.approx(5.0e9, rel=1e-9)
@@ -40,21 +51,13 @@ def test_ring_model_runs_at_its_fitted_frequency(tmp_path):
     fit.ratio = 4
     # vi 10 mV up gives 7 MHz above 5.0 GHz, less the curvature
     expected = fit.frequency(0.35, 0.33)
-    deck = "\n".join([
+    table = run_model(tmp_path, [
         "ring model alone",
         behave.ring_subckt(fit, 5.0e9, 0.7),
         "Vvp vp 0 0.35", "Vvi vi 0 0.33", "Vrun run 0 1",
         "x1 vp vi run tap0 tap180 fdiv theta ringmodel",
         ".ic v(theta)=0",
-        ".tran 0.5p 20n",
-        ".control", "run",
-        spice.wrdata("model.txt", ["v(tap0)", "v(tap180)", "v(fdiv)"]),
-        ".endc", ".end", ""])
-    (tmp_path / "model.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True,
-                            text=True)
-    spice.check_log(result.stdout + result.stderr)
-    table = spice.read_table(tmp_path / "model.txt")
+        ".tran 0.5p 20n"], ["v(tap0)", "v(tap180)", "v(fdiv)"])
     t = table["time"]
     assert measure.frequency(t, table["v(tap0)"], 0.35) == pytest.approx(expected, rel=2e-6)
     assert measure.frequency(t, table["v(fdiv)"], 0.35) == pytest.approx(expected / 4, rel=2e-5)
@@ -73,22 +76,14 @@ def test_ring_model_starts_at_its_phase(tmp_path):
         pytest.fail("ngspice is not installed")
     fit = grid_fit()
     fit.ratio = 4
-    deck = "\n".join([
+    table = run_model(tmp_path, [
         "ring model at two starting phases",
         behave.ring_subckt(fit, 5.0e9, 0.7, name="plain"),
         behave.ring_subckt(fit, 5.0e9, 0.7, name="late", phase=-0.25),
         "Vvp vp 0 0.35", "Vvi vi 0 0.32", "Vrun run 0 1",
         "x1 vp vi run tap0 tap180 fdiv theta plain",
         "x2 vp vi run late0 late180 latediv latetheta late",
-        ".tran 0.5p 2n",
-        ".control", "run",
-        spice.wrdata("model.txt", ["v(tap0)", "v(late0)", "v(latetheta)"]),
-        ".endc", ".end", ""])
-    (tmp_path / "model.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True,
-                            text=True)
-    spice.check_log(result.stdout + result.stderr)
-    table = spice.read_table(tmp_path / "model.txt")
+        ".tran 0.5p 2n"], ["v(tap0)", "v(late0)", "v(latetheta)"])
     t = table["time"]
     plain = measure.crossings(t, table["v(tap0)"], 0.35, "rise")
     late = measure.crossings(t, table["v(late0)"], 0.35, "rise")

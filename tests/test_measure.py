@@ -221,6 +221,37 @@ def test_hold_falls_on_the_falling_edge_after_the_release():
         measure.hold_release(FALLING, np.array([]), 6e-9, 0.2e-9)
 
 
+def clock_wave(t, first, period, vdd, high=0.5):
+    """A square wave of vdd with 1 ps edges, rising at first and then every period."""
+    phase = np.mod(t - first, period)
+    wave = np.where((t >= first) & (phase < high * period), vdd, 0.0)
+    return wave
+
+
+def test_reset_release_of_a_run():
+    vdd, period = 0.7, 4e-9
+    t = np.arange(0, 16e-9, 1e-12)
+    refclk = clock_wave(t, 1e-9, period, vdd)          # rising at 1, 5, 9 ns; falling at 3, 7, 11 ns
+    rst_n = np.where(t >= 6e-9, vdd, 0.0)          # between the rise at 5 ns and the fall at 7 ns
+    hold = np.where(t >= 7.06e-9, 0.0, vdd)        # falls 60 ps after the falling edge
+    rising, falling, delay = measure.reset_release(t, refclk, rst_n, hold, vdd, period, 2, 0.2e-9)
+    assert rising[:3] == pytest.approx([1e-9, 5e-9, 9e-9], abs=1e-12)
+    assert falling[:3] == pytest.approx([3e-9, 7e-9, 11e-9], abs=1e-12)
+    assert delay == pytest.approx(60e-12, abs=2e-12)    # 1 ps samples, half a sample each edge
+    # hold that falls on the rising edge after the release is not released by the falling edge
+    with pytest.raises(MeasurementError):
+        measure.reset_release(t, refclk, rst_n, np.where(t >= 9.06e-9, 0.0, vdd), vdd, period, 2,
+                              0.2e-9)
+    # rst_n that rises twice, or never
+    twice = np.where((t >= 2e-9) & (t < 2.5e-9) | (t >= 6e-9), vdd, 0.0)
+    for wrong in (twice, np.zeros_like(t)):
+        with pytest.raises(MeasurementError):
+            measure.reset_release(t, refclk, wrong, hold, vdd, period, 2, 0.2e-9)
+    # a release in the low half of the cycle
+    with pytest.raises(MeasurementError):
+        measure.reset_release(t, refclk, np.where(t >= 8e-9, vdd, 0.0), hold, vdd, period, 2, 0.2e-9)
+
+
 def test_settling_cycles_counts_to_the_last_excursion():
     errors = np.array([22, 15, 8, 4, -6, 3, 2, -1, 1]) * 1e-12
     assert measure.settling_cycles(errors, 5e-12) == 5

@@ -15,11 +15,11 @@ The first ten-cycle runs on the whole pll did not start in lock. The logic saw o
 
 - Every latch of the divider starts in one fixed state through .ic, so every deck of the bench has its first divided edge at the same ring edge (2.79 ns at ss with the pump on and off).
 - The bench first runs the whole pll until its first divided edge, with the reference held low, and places the first reference edge 8 ps ahead of the ring edge before it. The first edge the PFD sees is then a reference edge, and the bench checks it in every later run.
-- rst_n stays low for two rising reference edges and rises on the falling edge after the second.
+- rst_n stays low for two rising reference edges. It first rose on the falling edge after the second, which raced the PFD hold that the logic releases on that same falling edge; it now rises a quarter period after the second rising edge, and the bench checks from the waveforms that the release lies an eighth of a period or more from both edges and that hold falls on the next falling edge (62 ps after it at every corner).
 - A probe of two reference cycles, with the reference and the detector running, the pump off and the logic in reset, sets the preset code from the frequency over its second cycle. vi starts at the level that the probe held, and the code is the whole code whose own operating point is nearest, so no fraction is dithered at the release.
 - The detector's zero is fitted from the samples after the first, and the sign test reads the held differential.
 
-## Result and what remains
+## Result with the first pump
 
 With this start (cycles bench, schematic, CDL flip-flops) the first reference edge comes at 2.64 ns at tt and 2.68 ns at ss, and every divided edge follows its reference edge by 89 to 112 ps, so the count is exact.
 
@@ -35,3 +35,19 @@ With this start (cycles bench, schematic, CDL flip-flops) the first reference ed
 - At tt the ring pulls in to within 1 ps of the detector's zero. At ss the held samples stay beyond the pump's linear range and the proportional path holds a standing error against what remains of the ring's drift.
 - The zero is fitted over the samples after the first. At ss they span only 0.7 ps of offset, so that zero and the errors in ps taken from it are uncertain by a few ps.
 - What remains of the ring's drift must be settled by the oscillator decks' own start, for instance with the buffers' self-bias preset. An .ic on the buffer inputs at their running level made the operating point fail at tt.
+
+## Result with the charge-share pump and the PFD hold
+
+The pump's linear range (R3-3) and the PFD hold (R5-1 to R5-3) ended the standing error at ss. The trim code comes from the pump bench's G at code 8 and trim law at the corner, and the first reference edge is placed 14 ps ahead of the ring edge, so that the run starts 7 ps or more from the detector's zero at every corner (at 8 ps it started 1.6 ps from it at ff, too little to show a sign). cycles bench, schematic, CDL flip-flops, one-bench runs:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Probe, ring against 5.0 GHz at the first code | -0.5 MHz | +3.1 MHz | -5.7 MHz |
+| Preset code, trim code | 247, 7 | 321, 11 | 229, 7 |
+| Phase error at the first and last sample, from the detector's zero | 10.5, 1.4 ps | 14.5, 1.2 ps | 6.9, -4.0 ps |
+| Held differential, first and last sample | -23.5, -2.9 mV | -65.4, -5.3 mV | -23.2, +11.4 mV |
+| Detector's fitted zero | 3.0 ps | -0.2 ps | 6.5 ps |
+| Count error, correction sign | 0, 1 | 0, 1 | 0, 1 |
+| Run time | 28.0 min | 26.5 min | 28.9 min |
+
+At ff the error passes through zero and ends 4 ps the other side. Ten cycles do not tell whether a frequency offset left after the code's correction or an overshoot of the proportional path causes it; the settling run at ff holds within 1.3 ps over its last 40 cycles.
