@@ -107,7 +107,8 @@ class Runner:
 
     def point(self, name, band, code, vp, stop=STOP, vectors=BASIC, temp=None, vdd=None, mean=None):
         body = deck(name, band, code, vp, stop, vectors, temp, vdd)
-        log = pllbench.run_started(self.corner, self.folder, name, body, vdd=vdd, mean=mean)
+        log = pllbench.run_started(self.corner, self.folder, name, body, vdd=vdd, mean=mean,
+                                   gates="running")
         if temp is not None and "Doing analysis at TEMP = %.6f" % temp not in log:
             raise SimulationError("%s did not run at %g C" % (name, temp))
         return log

@@ -194,12 +194,12 @@ class Oscillation:
 RING_INSTANT = {"p0": 0.4, "n0": 0, "p1": 0, "n1": 0.4, "p2": 0.4, "n2": 0, "p3": 0.1, "n3": 0.3}
 
 
-def starts(vdd, path="", ring=True, mean=None):
+def starts(vdd, path="", ring=True, mean=None, gates="held"):
     """Operating-point settings to try in turn; path names the instance holding the ring.
 
     With the ring, the same instant is tried first with source stepping alone, then half a
     period later, then with ngspice's whole sequence. mean is the running mean of a ring node
-    in volts, when a run at the same point has measured it.
+    in volts, when a run at the same point has measured it. gates is passed to ring_preset.
     """
     common = ".options gmin=1e-9 rshunt=1e9\n.nodeset %s\n" % " ".join(
         "v(%sxsamp.q%d)=0 v(%sxsamp.m%d)=%g" % (path, k, path, k, vdd) for k in range(1, 8))
@@ -209,18 +209,19 @@ def starts(vdd, path="", ring=True, mean=None):
     mirrored = {node: RING_INSTANT[PARTNER[node]] for node in RING_INSTANT}
     # Plain Newton and gmin stepping fail on most of these points at ss and cost three times
     # what source stepping takes, so the first start goes straight to source stepping.
-    return (common + ".options noopiter gminsteps=0\n" + ring_preset(RING_INSTANT, vdd, path, mean),
-            common + ring_preset(mirrored, vdd, path, mean),
-            common + ring_preset(RING_INSTANT, vdd, path, mean))
+    held = ring_preset(RING_INSTANT, vdd, path, mean, gates)
+    return (common + ".options noopiter gminsteps=0\n" + held,
+            common + ring_preset(mirrored, vdd, path, mean, gates),
+            common + held)
 
 
-def run_started(corner, folder, name, body, path="", ring=True, vdd=None, mean=None):
+def run_started(corner, folder, name, body, path="", ring=True, vdd=None, mean=None, gates="held"):
     """Runs a deck with each start in turn until it completes.
 
-    vdd is the deck's own supply where it overrides the corner's.
+    vdd is the deck's own supply where it overrides the corner's; gates is passed to ring_preset.
     """
     failures = []
-    for start in starts(corner.vdd if vdd is None else vdd, path, ring, mean):
+    for start in starts(corner.vdd if vdd is None else vdd, path, ring, mean, gates):
         try:
             return spice.run(corner.preamble(name) + start + body, name, folder)
         except spice.SimulationError as error:
@@ -242,18 +243,23 @@ INTEGRAL_COUPLING = 0.7   # 160 fF against the integral varactor
 PROPORTIONAL_COUPLING = 0.75
 
 
-def ring_preset(levels, vdd, path, mean):
+def ring_preset(levels, vdd, path, mean, gates="held"):
     """The .ic lines that hold the ring at the given node levels and every coupled node with it.
 
-    The varactor gates take their swing from the mean of the held levels, not from the running
-    mean, so that together they hold the charge that they hold while the ring runs. All the
-    integral varactors share vi, and gates started about 15 mV high at tt pulled vi down by 4 mV
-    as they settled, which the DAC buffer took about 10 ns to restore.
+    With gates "held" the varactor gates take their swing from the mean of the held levels, so
+    that together they hold the charge that they hold while the ring runs. All the integral
+    varactors share vi, and gates started about 15 mV high at tt pulled vi down by 4 mV as they
+    settled, which the DAC buffer took about 10 ns to restore; the loop decks start so. With
+    gates "running" the swing is taken from the running mean, the start with which every band
+    point of the vco bench settled within its 0.6 ns at tt, ss and ff; with "held" one point
+    at ss was still moving by 0.24% after it.
     """
+    if gates not in ("held", "running"):
+        raise MeasurementError("gates must be held or running, not %r" % (gates,))
     lines = ["v(%sxring.gb)=%.4g" % (path, vdd)]
-    instant = float(np.mean(list(levels.values())))
+    centre = float(np.mean(list(levels.values()))) if gates == "held" else mean
     for node, level in levels.items():
-        swing = level - instant
+        swing = level - centre
         side = node[0] + node[1]
         lines.append("v(%s%s)=%.4g v(%sxring.gi%s)=%.4g v(%sxring.gp%s)=%.4g" % (
             path, node, level, path, side, vdd + INTEGRAL_COUPLING * swing,

@@ -345,3 +345,17 @@ def test_varactor_gates_start_with_their_running_charge():
             gates = [held["xring.%s%s%d" % (kind, side, k)] for side in "pn" for k in range(4)]
             assert np.mean(gates) == pytest.approx(VDD, abs=1e-3)
             assert max(gates) - min(gates) > 0.2
+
+
+def test_varactor_gates_about_the_running_mean():
+    # with gates "running" the gates' mean sits off vdd by the coupling times the held levels'
+    # excess over the running mean; with "held" it sits at vdd
+    mean = 0.2 * VDD
+    excess = float(np.mean(list(pllbench.RING_INSTANT.values()))) - mean
+    assert abs(excess) > 0.02
+    for gates, expected in (("running", VDD + pllbench.INTEGRAL_COUPLING * excess), ("held", VDD)):
+        held = start_values(pllbench.starts(VDD, mean=mean, gates=gates)[0], ".ic")
+        gi = [held["xring.gi%s%d" % (side, k)] for side in "pn" for k in range(4)]
+        assert np.mean(gi) == pytest.approx(expected, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        pllbench.starts(VDD, gates="free")

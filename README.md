@@ -98,7 +98,7 @@ The project needs the machine's sign-off command, `signoff`, with ngspice 45, Ve
 | benches/ | the benches that signoff runs |
 | howl/ | Python shared by the benches: deck running, waveform measurements, the behavioural ring for the settling run, the pump's trim law |
 | tests/ | pytest and RTL tests; tests/cases holds the project's own test inputs |
-| doc/ | block interfaces, the design review (doc/design_review.rst) and the design notes (doc/notes/) |
+| doc/ | block interfaces, the design review and the design notes, one failure a note |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 
 ## Packages
