@@ -69,7 +69,7 @@ First review
      - The simulation cost was stated at half its measured value, so the whole loop on transistors would overrun the run limit in CI.
      - serious
      - Cost restated at 25 us a device a point; the loop shown by a settling run and a ten-cycle run, each with its minutes set.
-     - Every bench prints ``run_minutes``. The loop and cycles benches run in the sign-off configuration with 45 minutes each; in one-bench runs, with four to seven other simulations on the machine, the settling run took 26.3, 23.8 and 27.6 minutes and the ten-cycle run 28.0, 26.5 and 28.9 minutes at tt, ss and ff.
+     - Every bench prints ``run_minutes``. The loop and cycles benches run in the sign-off configuration with 60 minutes each; in one-bench runs, with four to seven other simulations on the machine, the settling run took 26.3, 23.8 and 27.6 minutes and the ten-cycle run 28.0, 26.5 and 28.9 minutes at tt, ss and ff.
    * - DR12
      - At 1 degree rms the worst of 30 seeds passes 3 degrees with only 78% probability.
      - moderate
