@@ -55,9 +55,11 @@ def static_deck(corner):
                 points += [(code * HOLD, old * corner.vdd), (code * HOLD + edge, new * corner.vdd)]
         points.append((CODES * HOLD, dac.bits(CODES - 1)[k] * corner.vdd))
         lines.append("Vc%d cs%d 0 %s" % (k, k, pwl(points)))
-    # The default reltol of 1e-3 allows 0.3 mV at vi, half an LSB, so it is tightened.
+    # The default reltol of 1e-3 allows 0.3 mV at vi, half an LSB, so it is tightened. The deck
+    # holds each code for a quasi-static level and has no clock, so its step is 1 ns, not 2 to 4 ps.
     return (corner.preamble("dac static sweep") + circuit() + "\n".join(lines) + """
 .options reltol=1e-5 vntol=1e-7
+.options klu
 .tran 1n %g 0 1n
 .control
 run
@@ -80,10 +82,12 @@ def settling_deck(corner):
         lines.append("Vc%d cs%d 0 %s" % (k, k, pwl([
             (0, 0), (START_AT, 0), (START_AT + edge, low), (RISE_AT, low), (RISE_AT + edge, high),
             (FALL_AT, high), (FALL_AT + edge, low), (STOP_AT, low)])))
-    # Pump stand-in: 100 uA for 1 ns into vref, to see how far the buffer lets it move.
+    # Pump stand-in: 100 uA for 1 ns into vref, to see how far the buffer lets it move. The
+    # fastest edge is the code sources' 20 ps, so the step is at most 20 ps.
     lines.append("Ipump 0 vref PULSE(0 100u %g 20p 20p 1n 1)" % PULSE_AT)
     return (corner.preamble("dac settling") + circuit() + "\n".join(lines) + """
 .options reltol=1e-5 vntol=1e-7
+.options klu
 .tran 5p %g 0 20p
 .control
 run
