@@ -86,3 +86,71 @@ Notes on the ports:
 | p1 p3 n1 n3 | 225 315 45 135 | dummy flip-flop | dummy load |
 
 Every quadrature buffer drives the clock pin of one kit flip-flop, used or dummy, so every ring node sees the same load. Every auxiliary buffer output carries the same load as the sampler input.
+
+## Logic top
+
+The logic is one top, `pllctl` in rtl/pllctl.sv, clocked by the reference. It holds the sequencer, band search, trim, lock detector, registers and the integral path (integrator, modulator, PFD hold). Its analog-side outputs carry the names of the pll ports, as buses.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | reference clock, 250 MHz |
+| rst_n | in | reset, asserted asynchronously, released synchronously inside |
+| addr[3:0], wdata[15:0], we | in | register write on the rising clock edge while we is high |
+| rdata[15:0] | out | register at addr, combinational |
+| cmp | in | comparator decision, held from its strobe to the next |
+| upflag, dnflag | in | sticky PFD flags, asynchronous |
+| count[9:0] | in | band counter q0..q9, read only after the gate has closed |
+| band[4:0], fast, sel[2:0], ptrim[3:0], pen, wide, clear, hold, code[8:0], gate, cclear | out | as the pll ports |
+| locked | out | lock flag |
+
+## Registers
+
+Sixteen 16-bit registers on a 4-bit address. Unlisted bits read 0.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0 auto: start calibration when reset is released; 1 restart: write 1 to start again (reads 0); 2 band override from BANDSET, search skipped; 3 code override from CODESET, integrator held; 4 trim override from BANDSET | 0x0001 |
+| 1 | RATIO | rw | 1:0 ratio, 0 N = 16, 1 N = 18, 2 N = 20, 3 invalid | 2 |
+| 2 | GAIN_I | rw | 7:0 KI, 1/128 code for each comparator decision | design value |
+| 3 | GAIN_F | rw | 7:0 KF, 1/8 code for each flag; 15:8 KP, codes for one cycle | design value |
+| 4 | TRIM16 | rw | four 4-bit ptrim codes at N = 16, bits 3:0 for bands 0 to 7 up to 15:12 for bands 24 to 31 | design value |
+| 5 | TRIM18 | rw | as TRIM16, N = 18 | design value |
+| 6 | TRIM20 | rw | as TRIM16, N = 20 | design value |
+| 7 | BANDSET | rw | 4:0 band, 11:8 ptrim, used under the overrides | 0 |
+| 8 | CODESET | rw | 8:0 DAC code, used under the code override | 256 |
+| 9 | STATUS | r | 0 locked; 1 busy; 2 failed; 7:4 state; 12:8 band; 15:13 error code | |
+| 10 | READBACK | r | 8:0 DAC code; 15:12 ptrim | |
+| 11 | COUNT | r | 9:0 last band count | |
+| 12 | EVENTS | r | 7:0 band hops since start; 15:8 losses of lock, both saturating | |
+
+Error codes: 0 none, 1 the search ended above the top band (target too high), 2 the search ended below the bottom band (target too low), 3 the top band clamped high, 4 the bottom band clamped low, 5 invalid ratio.
+
+## Model parameters
+
+The real-number model of the loop (model/) takes every fitted figure as a plusarg `+name=value` in SI units, and stops with an error when one is missing. The model bench writes them for its corner; committed sets in tests/cases/ serve the logic bench.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| band_hz_00 .. band_hz_31 | Hz | ring frequency at each band, vp = vref, vi = vi_mid, tail settled |
+| kvp_rel | 1/V | relative frequency change per volt of vp about vref |
+| kvi_rel, kvi2_rel | 1/V, 1/V² | relative frequency change per volt of vi about vi_mid, and its curvature |
+| vref, vi_mid | V | rest level of vp, and vi at DAC code 256 |
+| vi_low, vi_high | V | vi at DAC codes 32 and 479 |
+| dac_tau | s | time constant of the DAC buffer's output RC |
+| drift_rel | 1 | relative frequency change at a fixed band and code from 0 °C at 0.735 V to 100 °C at 0.665 V |
+| tail_tau, tail_tau_fast | s | time constant of the tail mirror gate with fast low and high |
+| div_delay | s | ring edge to divided edge at the PFD |
+| hold_slope | V/s | held differential per second of timing error, small signal |
+| pump_area_n16, pump_area_n20 | V·s/s | vp area per second of timing error at ptrim code 8, small signal (N = 18 by T²) |
+| pump_scale | s | tanh scale of the pump: area = pump_area · pump_scale · tanh(error / pump_scale) |
+| trim_low, trim_high | 1 | G(0)/G(8) and G(15)/G(8) of the trim law |
+| pump_start, pump_width | s | pump window after the rising reference edge |
+| cmp_offset | V | comparator offset referred to the held differential |
+| hold_noise | V | rms noise of the held differential at each sample (kT/C and comparator) |
+| ring_jitter | s | rms random walk of the free ring's edge for each reference cycle |
+| ref_jitter | s | rms jitter of each reference edge |
+| da_eff, d_eff | s | effective narrow and wide PFD windows |
+| cp_up, cp_dn | A | charge pump currents |
+| r_filter | Ω | filter resistor of vp |
+
+Run controls, not fitted: `+ratio`, `+seed`, `+noise` (0 or 1), `+mode`, `+cycles`, `+trace=FILE` and the stimulus of each mode.
