@@ -1,0 +1,178 @@
+// Harness of the loop model: cold-start lock, phase-modulation tracking and phase-step runs.
+`timescale 1ps / 1fs
+
+module loopmodel;
+  import modelparam::*;
+
+  // BUS AND CONTROLS
+  logic        rst_n = 1'b0, we = 1'b0;
+  logic [3:0]  addr = 4'd9;
+  logic [15:0] wdata = 16'd0, rdata;
+  logic        clk, locked;
+
+  logic        integral_only = 1'b0;
+  logic [7:0]  ki = 8'd0, kf = 8'd0, kp = 8'd0;
+  logic [15:0] preset = 16'd32768;
+  logic [4:0]  band_set = 5'd0;
+  logic [3:0]  ptrim_set = 4'd8;
+  logic [2:0]  sel_set = 3'b010;
+
+  logic restart = 1'b0, discharged = 1'b0;
+  real  init_band = 16.0, init_error = 0.0, init_vp = 0.0, init_vi = 0.0;
+  int   first_count = 0;
+  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0, trim_rel = 0.0;
+  real  kick = 0.0, extra = 0.0, delay_shift = 0.0;
+
+  real        error, vp, vi, frequency, widest, edge_now;
+  int         pulses, ratio, cycles;
+  logic [4:0] band;
+  logic [3:0] ptrim;
+  logic [8:0] code;
+  logic       pen, wide, fast;
+
+  loop loop (.*);
+
+  // REGISTER ACCESS
+  task automatic write(input logic [3:0] where, input logic [15:0] value);
+    @(negedge clk);
+    addr  = where;
+    wdata = value;
+    we    = 1'b1;
+    @(negedge clk);
+    we    = 1'b0;
+    addr  = 4'd9;
+  endtask
+
+  task automatic read(input logic [3:0] where, output logic [15:0] value);
+    addr = where;
+    #1 value = rdata;
+    addr = 4'd9;
+  endtask
+
+  // TRACE
+  int  trace = 0;
+  string trace_name;
+
+  always @(negedge clk) begin
+    #2;
+    if (trace != 0)
+      $fdisplay(trace, "%0d %.6e %.6e %.6e %.6e %0d %0d %0d %0d %0d", cycles, edge_now, error, vp,
+                vi, code, band, ptrim, locked, rdata[7:4]);
+  end
+
+  // START
+  bit  tuned;
+  int  n, limit, settle, pm_cycles;
+  real released, locked_at;
+
+  task automatic start_from_reset();
+    restart = 1'b1;
+    @(negedge clk);
+    #2 restart = 1'b0;
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk);
+    #1000 rst_n = 1'b1;
+    released = $realtime * 1e-12;
+    if (n != 20 || tuned) begin
+      write(4'd1, n == 16 ? 16'd0 : n == 18 ? 16'd1 : 16'd2);
+      if (tuned) begin
+        write(4'd2, 16'(int'(need("ki"))));
+        write(4'd3, 16'(int'(need("kp")) * 256 + int'(need("kf"))));
+      end
+      write(4'd0, 16'h0003);
+    end
+  endtask
+
+  task automatic run_to_lock();
+    locked_at = -1.0;
+    while (locked_at < 0.0 && cycles < limit) begin
+      @(posedge clk);
+      #1;
+      if (locked)
+        locked_at = $realtime * 1e-12;
+    end
+  endtask
+
+  task automatic report();
+    logic [15:0] status, events;
+    read(4'd9, status);
+    read(4'd12, events);
+    $display("lock_time_us = %.4f", locked_at < 0.0 ? -1.0 : (locked_at - released) * 1e6);
+    $display("locked = %0d", locked);
+    $display("band = %0d", band);
+    $display("ptrim = %0d", ptrim);
+    $display("code = %0d", code);
+    $display("error_code = %0d", status[15:13]);
+    $display("hops = %0d", events[7:0]);
+  endtask
+
+  string mode;
+
+  initial begin
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "missing +mode");
+    tuned = $test$plusargs("gains");
+    n     = int'(need("ratio"));
+    limit = int'(need("cycles"));
+    if (n != 16 && n != 18 && n != 20) $fatal(1, "+ratio must be 16, 18 or 20");
+    if ($value$plusargs("trace=%s", trace_name)) begin
+      trace = $fopen(trace_name, "w");
+      if (trace == 0) $fatal(1, "cannot write %s", trace_name);
+      $fdisplay(trace, "cycle time_s error_s vp_v vi_v code band ptrim locked state");
+    end
+
+    if (mode == "lock") begin
+        start_from_reset();
+        run_to_lock();
+        repeat (200) @(negedge clk);
+        report();
+    end
+
+    // Lock, settle, then modulate the reference phase.
+    else if (mode == "track") begin
+        settle    = int'(need("settle_cycles"));
+        pm_cycles = int'(need("pm_cycles"));
+        start_from_reset();
+        run_to_lock();
+        repeat (settle) @(negedge clk);
+        pm_from = ($floor($realtime * 1e-12 / TREF) + 1.0) * TREF;
+        pm_amp  = need("pm_amp");
+        pm_freq = need("pm_freq");
+        repeat (pm_cycles) @(negedge clk);
+        report();
+    end
+
+    // The integral path alone, band and trim fixed, from a given state.
+    else if (mode == "step") begin
+        integral_only = 1'b1;
+        sel_set    = n == 16 ? 3'b000 : n == 18 ? 3'b001 : 3'b010;
+        band_set   = 5'(int'(need("start_band")));
+        ptrim_set  = 4'(int'(need("start_ptrim")));
+        preset     = 16'(int'(need("start_word") * 128.0 + 0.5));
+        ki         = 8'(int'(need("ki")));
+        kf         = 8'(int'(need("kf")));
+        kp         = 8'(int'(need("kp")));
+        init_band  = band_set;
+        init_vp    = need("start_vp");
+        init_error = need("start_error");
+        rst_n      = 1'b0;
+        @(negedge clk);
+        #1 restart = 1'b1;
+        @(negedge clk);
+        #2 restart = 1'b0;
+        repeat (2) @(posedge clk);
+        #1000 rst_n = 1'b1;
+        released = $realtime * 1e-12;
+        locked_at = -1.0;
+        while (cycles < limit) @(negedge clk);
+        $display("error_ps = %.4f", error * 1e12);
+        $display("code = %0d", code);
+    end
+
+    else
+      $fatal(1, "unknown +mode=%s", mode);
+
+    if (trace != 0) $fclose(trace);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,71 @@
+// Sampling detector and pulsed gm pump: held differential and the pump's pulse area on vp.
+`timescale 1ps / 1fs
+
+module sampler (
+  input  logic       step,
+  input  logic       pen,
+  input  logic [3:0] ptrim,
+  input  int         ratio,
+  input  real        error,        // s, 0 degree crossing less the reference edge
+  input  real        edge_now,
+  output real        held,         // V, holdp less holdn
+  output real        area,         // V s on vp, positive raises the ring
+  output real        pulse_from,   // s
+  output real        pulse_to      // s
+);
+  import modelparam::*;
+
+  real hold_slope, pump_area_n16, pump_area_n20, pump_scale, trim_low, trim_high;
+  real pump_start, pump_width, hold_noise;
+  longint unsigned state;
+
+  initial begin
+    hold_slope    = need("hold_slope");
+    pump_area_n16 = need("pump_area_n16");
+    pump_area_n20 = need("pump_area_n20");
+    pump_scale    = need("pump_scale");
+    trim_low      = need("trim_low");
+    trim_high     = need("trim_high");
+    pump_start    = need("pump_start");
+    pump_width    = need("pump_width");
+    hold_noise    = noise_on() ? need("hold_noise") : 0.0;
+    state         = seeded(3);
+    area          = 0.0;
+    held          = 0.0;
+  end
+
+  // TRIM LAW
+  // Codes 8 to 15 add pump cells in equal steps up to trim_high; codes 0 to 7 repeat them
+  // with the share attenuation of ptrim3 low, which scales every step by trim_low.
+  function automatic real trim_ratio(input logic [3:0] code);
+    real cells;
+    cells = 1.0 + (trim_high - 1.0) * code[2:0] / 7.0;
+    return code[3] ? cells : trim_low * cells;
+  endfunction
+
+  // Area per second of error at code 8 goes as the square of the ring period between the
+  // two measured ratios.
+  function automatic real area_at(input int n);
+    real t16, t20, t;
+    t16 = TREF / 16.0;
+    t20 = TREF / 20.0;
+    t   = TREF / n;
+    return pump_area_n20 + (pump_area_n16 - pump_area_n20) * (t * t - t20 * t20)
+                           / (t16 * t16 - t20 * t20);
+  endfunction
+
+  real seen;
+  longint unsigned draw;
+
+  always @(posedge step) begin
+    draw       = next(state);
+    state      = next(draw);
+    held       = -hold_slope * error + hold_noise * gauss(draw, state);
+    seen       = -held / hold_slope;
+    pulse_from = edge_now + pump_start;
+    pulse_to   = pulse_from + pump_width;
+    area       = pen ? trim_ratio(ptrim) * area_at(ratio) * pump_scale * $tanh(seen / pump_scale)
+                     : 0.0;
+  end
+
+endmodule

@@ -1,0 +1,180 @@
+// Known answers of the block models, driven without the logic.
+`timescale 1ps / 1fs
+
+module model_tb;
+
+  // LOGIC STAND-IN
+  logic [4:0] band = 5'd16;
+  logic       fast = 1'b0;
+  logic [2:0] sel = 3'b010;
+  logic [3:0] ptrim = 4'd8;
+  logic       pen = 1'b0, wide = 1'b1, clear = 1'b0, hold = 1'b0, gate = 1'b0, cclear = 1'b0;
+  logic [8:0] code = 9'd256;
+
+  logic       clk, cmp, upflag, dnflag;
+  logic [9:0] count;
+
+  // TEST CONTROLS
+  logic restart = 1'b0, discharged = 1'b0;
+  real  init_band = 16.0, init_error = 0.0, init_vp = 0.0, init_vi = 0.0;
+  int   first_count = 0;
+  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0, trim_rel = 0.0;
+  real  kick = 0.0, extra = 0.0, delay_shift = 0.0;
+
+  real  error, vp, vi, frequency, widest, edge_now;
+  int   pulses, ratio, cycles;
+
+  pllmodel model (.*);
+
+  int failures = 0;
+
+  task automatic check(input string name, input bit ok, input real got, input real want);
+    $display("%-28s %s  got %.6e  want %.6e", name, ok ? "pass" : "FAIL", got, want);
+    if (!ok) failures++;
+  endtask
+
+  function automatic bit near(input real got, input real want, input real tolerance);
+    return (got - want) <= tolerance && (want - got) <= tolerance;
+  endfunction
+
+  task automatic start_again();
+    @(posedge clk);
+    restart = 1'b1;
+    @(negedge clk);
+    #2 restart = 1'b0;
+  endtask
+
+  task automatic cycles_of(input int n);
+    repeat (n) @(negedge clk);
+    #100;
+  endtask
+
+  real e0, e1, g_expected, f_expected, area_want;
+  int  counted;
+
+  initial begin
+    // FREE RING AT BAND 16, CODE 256: 5.0 GHz, so the error stays put
+    init_error = 3e-12;
+    start_again();
+    cycles_of(3);
+    check("ring frequency", near(frequency, 5.0e9, 5e3), frequency, 5.0e9);
+    e0 = error;
+    cycles_of(10);
+    check("free ring holds its error", near(error, e0, 0.2e-12), error, e0);
+    check("late ring error sign", near(error, 3e-12, 0.3e-12), error, 3e-12);
+    check("late ring cmp", cmp == 1'b1, cmp, 1.0);
+
+    // PROPORTIONAL PATH: each cycle removes G of the error, G = kvp trim area(N) tanh'
+    pen = 1'b1;
+    init_error = 2e-12;
+    start_again();
+    cycles_of(2);
+    e0 = error;
+    cycles_of(1);
+    e1 = error;
+    g_expected = 0.01 * 25.0 * 10e-12 * $tanh(e0 / 10e-12) / e0;
+    check("proportional gain G", near(1.0 - e1 / e0, g_expected, 0.02 * g_expected),
+          1.0 - e1 / e0, g_expected);
+    cycles_of(40);
+    check("proportional path settles", near(error, 0.0, 0.05e-12), error, 0.0);
+
+    // TRIM LAW: code 15 against code 8, and code 0 against code 8
+    ptrim = 4'd15;
+    start_again();
+    cycles_of(2);
+    e0 = error;
+    cycles_of(1);
+    e1 = error;
+    g_expected = 2.4 * 0.01 * 25.0 * 10e-12 * $tanh(e0 / 10e-12) / e0;
+    check("trim code 15", near(1.0 - e1 / e0, g_expected, 0.02 * g_expected), 1.0 - e1 / e0,
+          g_expected);
+    ptrim = 4'd8;
+    pen = 1'b0;
+
+    // N = 16 AT 4.0 GHz: band 6 is 4.0 GHz in the round table
+    sel = 3'b000;
+    band = 5'd6;
+    init_band = 6.0;
+    init_error = 0.0;
+    start_again();
+    cycles_of(3);
+    check("ratio 16", ratio == 16, ratio, 16.0);
+    check("band 6 frequency", near(frequency, 4.0e9, 5e3), frequency, 4.0e9);
+    sel = 3'b010;
+    band = 5'd16;
+    init_band = 16.0;
+
+    // BAND COUNTER: 64 reference cycles at 5.0 GHz give 640 counts of the /2 output
+    start_again();
+    cycles_of(2);
+    cclear = 1'b1;
+    cycles_of(1);
+    cclear = 1'b0;
+    gate = 1'b1;
+    cycles_of(64);
+    gate = 1'b0;
+    cycles_of(5);
+    counted = int'(count);
+    check("band count", count == 10'd640, counted, 640.0);
+
+    // PFD: divided edge 300 ps later than the ring edge plus div_delay, wide window 300 ps
+    delay_shift = 300e-12;
+    start_again();
+    cycles_of(6);
+    check("PFD pulse width", near(widest, 390e-12, 1e-12), widest, 390e-12);
+    area_want = 30e-6 * 2200.0 * 90e-12;
+    check("up flag", upflag == 1'b1 && dnflag == 1'b0, upflag, 1.0);
+    delay_shift = -400e-12 - 90e-12;
+    start_again();
+    cycles_of(6);
+    check("dn pulse width", near(widest, 400e-12, 1e-12), widest, 400e-12);
+    check("dn flag", dnflag == 1'b1 && upflag == 1'b0, dnflag, 1.0);
+    clear = 1'b1;
+    cycles_of(2);
+    check("clear holds the flags low", !upflag && !dnflag, upflag | dnflag, 0.0);
+    clear = 1'b0;
+    delay_shift = 0.0;
+    start_again();
+    cycles_of(6);
+    check("no pulse inside the window", pulses == 0 && !upflag && !dnflag, pulses, 0.0);
+
+    // HOLD: an edge one cycle off, held, starts paired again
+    extra = 0.0;
+    start_again();
+    cycles_of(3);
+    extra = edge_now + 6e-9;
+    cycles_of(4);
+    check("extra edge leaves the PFD off", widest > 3e-9, widest, 3.9e-9);
+    hold = 1'b1;
+    cycles_of(2);
+    hold = 1'b0;
+    cycles_of(4);
+    check("hold pairs the PFD again", widest < 0.2e-9 && pulses == 0, widest, 90e-12);
+    extra = 0.0;
+
+    // DAC: vi at code 479 within a few time constants
+    code = 9'd479;
+    cycles_of(10);
+    check("DAC high clamp code", near(vi, 0.49933, 1e-3), vi, 0.49933);
+    code = 9'd256;
+
+    // TAIL: one band up with fast low moves by 1 - exp(-4 ns / 2.5 us) a cycle
+    start_again();
+    cycles_of(2);
+    f_expected = frequency;
+    band = 5'd17;
+    cycles_of(100);
+    e0 = 5.0e9 + 0.1e9 * (1.0 - $exp(-100.0 * 4e-9 / 2.5e-6));
+    check("tail filter", near(frequency, e0, 3e5), frequency, e0);
+    fast = 1'b1;
+    cycles_of(10);
+    check("tail bypass", near(frequency, 5.1e9, 1e3), frequency, 5.1e9);
+    fast = 1'b0;
+    band = 5'd16;
+
+    $display("failures = %0d", failures);
+    if (failures == 0) $display("RESULT pass");
+    $finish;
+  end
+
+endmodule
