@@ -20,10 +20,10 @@ module loopmodel;
   logic restart = 1'b0, discharged = 1'b0;
   real  init_band = 16.0, init_error = 0.0, init_vp = 0.0, init_vi = 0.0;
   int   first_count = 0;
-  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0, trim_rel = 0.0;
+  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0, trim_rel = 0.0, spread = 1.0;
   real  kick = 0.0, extra = 0.0, delay_shift = 0.0;
 
-  real        error, vp, vi, frequency, widest, edge_now;
+  real        error, vp, vi, frequency, widest, edge_now, skew;
   int         pulses, ratio, cycles;
   logic [4:0] band;
   logic [3:0] ptrim;
@@ -73,6 +73,7 @@ module loopmodel;
     repeat (4) @(posedge clk);
     #1000 rst_n = 1'b1;
     released = $realtime * 1e-12;
+    repeat (3) @(posedge clk);
     if (n != 20 || tuned) begin
       write(4'd1, n == 16 ? 16'd0 : n == 18 ? 16'd1 : 16'd2);
       if (tuned) begin

@@ -36,6 +36,7 @@ module pllmodel (
   input  real        pm_from,
   input  real        drift,
   input  real        trim_rel,
+  input  real        spread,
   input  real        kick,
   input  real        extra,
   input  real        delay_shift,
@@ -48,6 +49,7 @@ module pllmodel (
   output real        widest,       // s, longest PFD pulse that ended in the cycle
   output int         pulses,
   output real        edge_now,
+  output real        skew,         // s, first divided edge of the cycle less edge_now, or 0
   output int         ratio,
   output int         cycles        // cycles stepped since the last restart
 );
@@ -86,7 +88,7 @@ module pllmodel (
 
   ring ring (
     .restart (go_ring_restart), .start (go_start), .advance (go_advance), .finish (go_finish),
-    .band, .fast, .vi, .drift, .trim_rel, .kick, .edge_now, .edge_next, .area, .pulse_from,
+    .band, .fast, .vi, .drift, .trim_rel, .spread, .kick, .edge_now, .edge_next, .area, .pulse_from,
     .pulse_to, .cp_area, .init_band, .discharged, .init_error, .init_area, .error, .phase,
     .frequency, .pulse_frequency, .phase_end, .band_eff
   );
@@ -159,6 +161,7 @@ module pllmodel (
       {go_reference, go_dac, go_start, go_sampler, go_strobe, go_advance, go_divider, go_pfd,
        go_finish, go_count} = '0;
       vp     = vref + area / pump_width;
+      skew   = edges > 0 ? edge_a - edge_now : 0.0;
       cycles = cycles + 1;
     end
   end

@@ -11,6 +11,7 @@ module ring (
   input  real        vi,           // V, mean over the cycle
   input  real        drift,        // 0 at one extreme of temperature and supply, 1 at the other
   input  real        trim_rel,     // relative frequency offset asked by a test
+  input  real        spread,       // band steps stretched by this power about band 16 by a test
   input  real        kick,         // ring cycles, cumulative phase jumps asked by a test
   input  real        edge_now,
   input  real        edge_next,
@@ -57,17 +58,21 @@ module ring (
   // BAND TABLE
   // Between entries the frequency is interpolated. Below band 0 it falls along the first
   // step to zero, which stands for a tail gate that has not yet charged.
+  function automatic real entry(input int i);
+    return spread == 1.0 ? band_hz[i] : band_hz[16] * $pow(band_hz[i] / band_hz[16], spread);
+  endfunction
+
   function automatic real band_frequency(input real b);
     int i;
     real f;
     if (b >= 31.0)
-      return band_hz[31];
+      return entry(31);
     if (b < 0.0) begin
-      f = band_hz[0] + b * (band_hz[1] - band_hz[0]);
+      f = entry(0) + b * (entry(1) - entry(0));
       return f > 0.0 ? f : 0.0;
     end
     i = int'($floor(b));
-    return band_hz[i] + (b - i) * (band_hz[i + 1] - band_hz[i]);
+    return entry(i) + (b - i) * (entry(i + 1) - entry(i));
   endfunction
 
   function automatic real wrapped(input real cycles);
@@ -78,7 +83,7 @@ module ring (
   longint unsigned draw;
 
   always @(posedge restart) begin
-    band_eff  = discharged ? -band_hz[0] / (band_hz[1] - band_hz[0]) : init_band;
+    band_eff  = discharged ? -entry(0) / (entry(1) - entry(0)) : init_band;
     dv        = vi - vi_mid;
     frequency = band_frequency(band_eff) * (1.0 + kvi_rel * dv + kvi2_rel * dv * dv)
                 * (1.0 + drift_rel * drift) * (1.0 + trim_rel);
