@@ -1,0 +1,80 @@
+// Reset values, timing and codes shared by the control logic and its testbenches.
+`timescale 1ns / 1ps
+
+package pllctl_pkg;
+
+  // LOOP GAINS
+  localparam logic [7:0] KI_RESET = 8'd4;    // 1/128 code a comparator decision
+  localparam logic [7:0] KF_RESET = 8'd16;   // 1/8 code a flag read
+  localparam logic [7:0] KP_RESET = 8'd8;    // codes for one cycle
+
+  // TRIM TABLE
+  // Each register holds one 4-bit ptrim code for each group of eight bands, group 0 in
+  // bits 3:0. The group tells the corner: groups 0 and 1 reach the targets at ff, group 2
+  // at tt and group 3 at ss. Each code brings G nearest 0.25 on the trim law, from G at
+  // code 8 of the pump bench (schematic, 50 MHz/V): 0.361, 0.228 at tt, 0.224, 0.141 at
+  // ss and 0.561, 0.359 at ff for N = 16 and 20, and N = 18 scaled from N = 20 as T
+  // squared. Codes give G of 0.245, 0.252, 0.265 at N = 16, 0.257, 0.236, 0.237 at
+  // N = 18 and 0.260, 0.228, 0.243 at N = 20 (ff, tt, ss).
+  localparam logic [15:0] TRIM16_RESET = 16'h9511;
+  localparam logic [15:0] TRIM18_RESET = 16'hA733;
+  localparam logic [15:0] TRIM20_RESET = 16'hC855;
+
+  // REGISTER ADDRESSES
+  localparam logic [3:0] ADDR_CONTROL  = 4'd0;
+  localparam logic [3:0] ADDR_RATIO    = 4'd1;
+  localparam logic [3:0] ADDR_GAIN_I   = 4'd2;
+  localparam logic [3:0] ADDR_GAIN_F   = 4'd3;
+  localparam logic [3:0] ADDR_TRIM16   = 4'd4;
+  localparam logic [3:0] ADDR_TRIM18   = 4'd5;
+  localparam logic [3:0] ADDR_TRIM20   = 4'd6;
+  localparam logic [3:0] ADDR_BANDSET  = 4'd7;
+  localparam logic [3:0] ADDR_CODESET  = 4'd8;
+  localparam logic [3:0] ADDR_STATUS   = 4'd9;
+  localparam logic [3:0] ADDR_READBACK = 4'd10;
+  localparam logic [3:0] ADDR_COUNT    = 4'd11;
+  localparam logic [3:0] ADDR_EVENTS   = 4'd12;
+
+  // ERROR CODES
+  localparam logic [2:0] ERROR_NONE       = 3'd0;
+  localparam logic [2:0] ERROR_ABOVE_TOP  = 3'd1;
+  localparam logic [2:0] ERROR_BELOW      = 3'd2;
+  localparam logic [2:0] ERROR_TOP_CLAMP  = 3'd3;
+  localparam logic [2:0] ERROR_BOTTOM     = 3'd4;
+  localparam logic [2:0] ERROR_RATIO      = 3'd5;
+  localparam logic [2:0] ERROR_HOPS       = 3'd6;
+
+  // SEQUENCER STATES
+  typedef enum logic [3:0] {
+    STATE_IDLE   = 4'd0,
+    STATE_START  = 4'd1,
+    STATE_SEARCH = 4'd2,
+    STATE_HOP    = 4'd3,
+    STATE_FREQ   = 4'd4,
+    STATE_SETTLE = 4'd5,
+    STATE_PHASE  = 4'd6,
+    STATE_LOCK   = 4'd7,
+    STATE_FAIL   = 4'd8
+  } state_t;
+
+  // TIMING IN REFERENCE CYCLES
+  // The tail gate settles in about 15 ns with fast high. The start allows for a gate that
+  // begins discharged, and each band change for a step of one band.
+  localparam int START_CYCLES   = 24;
+  localparam int BAND_CYCLES    = 16;   // tail settling after each band change
+  localparam int CLEAR_CYCLES   = 2;
+  localparam int GATE_CYCLES    = 64;
+  localparam int RIPPLE_CYCLES  = 4;    // gate closed to count read
+  localparam int QUIET_CYCLES   = 32;   // no flag read before the window widens
+  localparam int RELEASE_CYCLES = 64;   // fast released to phase acquisition
+  localparam int LOCK_CYCLES    = 256;  // no flag read before lock
+  localparam int WINDOW_CYCLES  = 64;   // comparator balance window
+  localparam int BALANCE_LOW    = 16;   // cmp ones in a window, inclusive
+  localparam int BALANCE_HIGH   = 48;
+  localparam int CLAMP_SCORE    = 16;   // filtered clamp, +2 a clamped cycle, -1 otherwise
+  localparam int MAX_HOPS       = 4;    // hops without lock before the error
+
+  // PRESET OF THE INTEGRATOR
+  localparam logic [15:0] WORD_MID = 16'd32768;  // 256.0
+
+endpackage
