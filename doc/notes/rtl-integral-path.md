@@ -29,7 +29,7 @@ We note two consequences for the loop model:
 
 `hold` resets both flip-flops of the PFD and both sticky flags. It is high while `rst_n` is low, from the first instant of reset and with no clock edge, because `rst_n` enters the output directly. It is released by one flop (`held`) on the falling reference edge, the first one at which `rst_n` is high. In lock the falling edge lies 2 ns from both rising edges, so whichever of the reference and divided edges comes first after release, the PFD pairs it with the other one in the same cycle. A release on the rising edge would let a divided edge that trails by more than the release delay arrive first, and the PFD would then run a whole cycle off.
 
-While `locked` is high, a flag read also sets `held` on the next falling edge, so hold is high for exactly one reference period and the PFD restarts paired. This undoes a PFD that a lost or extra divided edge has left one edge off, which would otherwise fire nearly a whole cycle every cycle against the sampler. There is no lock detector yet, so `locked` is a static input of intpath, tied by the bench (`howl.rtl.instance(locked=...)`, 0 by default).
+While `locked` is high, a flag read also sets `held` on the next falling edge, so hold is high for exactly one reference period and the PFD restarts paired. This undoes a PFD that a lost or extra divided edge has left one edge off, which would otherwise fire nearly a whole cycle every cycle against the sampler. In intpath `locked` is a static input, tied by the bench (`howl.rtl.instance(locked=...)`, 0 by default). In the logic top `pllctl` it comes from the lock detector.
 
 `clear` is high whenever `hold` is high, so no flag that was set before release is ever read as a frequency error. The timing of one read while locked is as follows (edge k reads the flag):
 

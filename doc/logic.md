@@ -1,0 +1,136 @@
+# Control logic
+
+The control logic is one top, `pllctl`, clocked by the 250 MHz reference. It starts the loop from reset, searches the band, runs frequency and then phase acquisition, declares lock, and recovers from a lost lock or an integrator clamp without a reset. Its ports and registers are those of the interface note, sections Logic top and Registers. Every module is synthesisable SystemVerilog in rtl/, one module a file, and every counter and timer counts reference cycles.
+
+| Module | Function |
+|---|---|
+| `pllctl` | top, reset synchroniser, integrator preset and code selection |
+| `sequencer` | states, band hops, failure codes, event counters |
+| `bandsearch` | binary search on the band counter, nearer of the last two bands |
+| `trim` | ptrim from the table of the running ratio, by band group |
+| `lockdet` | lock and loss of lock |
+| `regs` | the sixteen registers |
+| `integrator`, `dsm`, `pfdhold` | the integral path, as in the note Integral path logic |
+| `pllctl_pkg` | reset values of the gains and trims, timing, state and error codes |
+
+## Sequencer
+
+The sequencer moves through the states below. Its state is readable in STATUS bits 7:4. Every analog control is a flop loaded from the next state, so each changes once, on the rising clock edge.
+
+| Code | State | band | fast | PFD | pen, wide | Integrator | Gains |
+|---|---|---|---|---|---|---|---|
+| 0 | IDLE | kept | low | held | low | held at preset | none |
+| 1 | START | 16 (first trial) | high | held | low | held at preset | none |
+| 2 | SEARCH | trial band | high | held | low | held at preset | none |
+| 3 | HOP | one band on | high | held | low | held at preset | none |
+| 4 | FREQ | found band | high after a band change | running, window Da | low | running | KF, KP |
+| 5 | SETTLE | found band | low | running, window Da | low | running | KF, KP |
+| 6 | PHASE | found band | low | running, window D | high | running | KI |
+| 7 | LOCK | found band | low | running, window D | high | running | KI |
+| 8 | FAIL | kept | low | held | low | held at preset | none |
+
+In normal operation the states follow in the order of the table:
+
+- START waits with fast high, so the tail gate charges even if it starts discharged.
+- SEARCH runs the band search with fast high and the DAC at mid code.
+- FREQ releases the PFD on the next falling reference edge and acquires frequency with the pump off and the narrow window. It ends after 32 cycles with no flag read.
+- SETTLE releases fast and keeps frequency acquisition running while the tail settles on its filter. It ends after 64 cycles, once the last 32 have had no flag read.
+- PHASE widens the window, starts the pump and turns KI on. KF and KP are off, because the PFD is silent at every lock point the sampler can pull to.
+- LOCK follows as soon as the lock detector asserts `locked`.
+
+A flag read in PHASE sends the loop back to FREQ. A loss of lock in LOCK does the same, on the same band, and adds one to the losses in EVENTS. In both cases fast stays low and SETTLE is skipped, because the band has not changed.
+
+The integrator is held at its preset outside FREQ to LOCK, so the DAC shows mid code (256) from the first instant of reset and through the search and each hop. The PFD is held in the same states, so the charge pump cannot move vp while the counter counts.
+
+## Timing and lock-time budget
+
+No step of the logic depends on the ratio, so the cycle counts below hold at N = 16, 18 and 20 alike. They are measured by the sequencer testbench from the release of rst_n, with no flag and a balanced comparator.
+
+| Step | Cycles | Time |
+|---|---|---|
+| Reset synchroniser | 2 | 8 ns |
+| START | 24 | 96 ns |
+| SEARCH, 5 counts of 87 cycles and one to hand over | 436 | 1.74 µs |
+| SEARCH when band 0 is counted too | 523 | 2.09 µs |
+| FREQ, least | 32 | 128 ns |
+| SETTLE, least | 64 | 256 ns |
+| PHASE, 256 quiet cycles and a balanced window | 257 | 1.03 µs |
+| Release to lock, least | 815 | 3.26 µs |
+
+The least time to lock is 3.26 µs, or 3.61 µs when band 0 is counted. The rest of the 10 µs of the specification, 1685 cycles or 6.7 µs, is left for frequency acquisition from the error that the search leaves (at most about half a band step) and for one band hop. A hop costs 16 cycles in HOP, then FREQ, SETTLE and PHASE again, 369 cycles at the least. The acquisition time itself depends on the gains and the block models, so the lock time is shown by the model, not here.
+
+Each count of the search takes 87 cycles:
+
+| Part | Cycles |
+|---|---|
+| tail settling on the new band, fast high | 16 |
+| cclear high | 2 |
+| gate high (W) | 64 |
+| ripple settling, then count read | 4 |
+| decision | 1 |
+
+## Band search
+
+The counter counts the divide-by-2 output over W = 64 reference cycles, so the target is 32·N counts (512, 576 and 640). A band reads slow when its count is below the target. The search sets band bits from bit 4 down, keeping each bit that reads slow, and remembers the last slow and the last fast band with their counts. For a rising table these are the two bands on either side of the target, and the search keeps the one whose count is nearer, the lower one on a tie. When every band reads fast, band 0 has not been counted, so a sixth count is made on it.
+
+The search ends out of range in two cases:
+
+- band 31 reads slow by more than its own step (its count less that of band 30), error 1;
+- band 0 reads fast by more than its own step (the count of band 1 less its own), error 2.
+
+Within one step the end band is kept, and an integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
+
+The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as band 16 runs below 8 GHz. The search counts band 16 first and only goes up from a band that reads below 640, by at most 8 bands of at most 3%, which stays below 1024 counts.
+
+## Trim
+
+ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. The band that the search finds tells the corner, so groups 0 and 1 carry the fast corner's codes, group 2 the typical and group 3 the slow. The start values bring G nearest 0.25 on the trim law of the note Trim of the proportional path, from G at code 8 of the pump bench (schematic, 50 MHz/V), with N = 18 scaled from N = 20 as T²:
+
+| Ratio | Group 0 and 1 (ff) | Group 2 (tt) | Group 3 (ss) | Register |
+|---|---|---|---|---|
+| N = 16 | 1, G 0.245 | 5, G 0.252 | 9, G 0.265 | 0x9511 |
+| N = 18 | 3, G 0.257 | 7, G 0.236 | 10, G 0.237 | 0xA733 |
+| N = 20 | 5, G 0.260 | 8, G 0.228 | 12, G 0.243 | 0xC855 |
+
+## Lock detector
+
+The detector runs in PHASE and LOCK. It counts cycles without a flag read or an integrator clamp, and counts the comparator's ones in consecutive windows of 64 cycles. A window is balanced when it holds 16 to 48 ones. `locked` is asserted once 256 cycles have passed without a flag read or clamp and the last complete window was balanced. It falls on the cycle after any flag read or clamp, which is late enough for the PFD hold to see it high and pulse hold for one period after a read in lock. Once asserted, `locked` does not depend on the comparator's balance. A loop that drifts toward a limit is caught by its clamp.
+
+## Band hops and failure
+
+The integrator's clamp flags toggle when a bang-bang loop is pinned at a limit, so each is scored: two up for a clamped cycle and one down for a free one. A score of 16 is a clamp (8 cycles pinned with KI off, about 32 cycles at half duty). In FREQ to LOCK a clamp high moves the band up by one and a clamp low moves it down, through HOP, with the integrator preset to mid code again. Each hop adds one to EVENTS bits 7:0.
+
+The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, fast low, the integrator held at mid code and the band kept, in these cases:
+
+| Error | Case |
+|---|---|
+| 1 | the search ended above the top band |
+| 2 | the search ended below the bottom band |
+| 3 | band 31 clamped high, or any band clamped high under the band override |
+| 4 | band 0 clamped low, or any band clamped low under the band override |
+| 5 | RATIO was 3 at the start |
+| 6 | a fifth hop was due without a lock since the last one |
+
+## Overrides, restart and reset
+
+- RATIO is taken at the end of START, so a new ratio needs a restart. An invalid ratio leaves `sel` as it was.
+- Writing CONTROL with bit 1 set restarts from START in any state and clears the error and EVENTS. With bit 0 (auto) clear the sequencer waits in IDLE after START until a restart.
+- The band override skips the search and drives the band from BANDSET. The trim override drives ptrim from BANDSET bits 11:8.
+- The code override drives the DAC from CODESET in every state and holds the integrator with CODESET as its preset, so the integrator starts from that code when the override is cleared.
+- rst_n asserts reset at once and is released on the second rising edge after it rises. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the mid code follow rst_n with no clock edge.
+
+## Verification
+
+| Test | Command | Result |
+|---|---|---|
+| Lint, Verilator -Wall, intpath and pllctl | `make rtl-lint` | clean |
+| Band search testbench, Icarus and Verilator | `make rtl-test` | 487 checks pass |
+| Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 131 checks pass |
+| Reset test, Icarus | `make logic-reset` | reset_unknowns = 0 |
+| Synthesis, Yosys | `make rtl-synth` | no latch in intpath or pllctl |
+
+The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
+
+The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 6 with the outputs left safe, IDLE with auto clear, both overrides and a reset in lock. Every cycle it checks the controls and gains against the state and that no output is unknown.
+
+The reset test holds every input unknown or toggling while rst_n is asserted between clock edges, and counts each output that is unknown after two edges of reset or after release with known inputs, and a run that does not reach lock within 3000 cycles.
