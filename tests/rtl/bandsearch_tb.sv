@@ -80,7 +80,7 @@ module bandsearch_tb;
   logic last_gate = 1'b0, last_cclear = 1'b0;
   logic [10:0] outputs;
 
-  // Icarus gets $isunknown of a concatenation wrong inside a task argument.
+  // Icarus can get $isunknown of a concatenation wrong, so it is taken on one vector.
   assign outputs = {band, gate, cclear, done, error};
 
   task automatic protocol(input bit ok, input string what);

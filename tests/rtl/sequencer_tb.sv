@@ -204,7 +204,7 @@ module sequencer_tb;
   bit overridden_code = 1'b0;
   logic [19:0] controls;
 
-  // Icarus gets $isunknown of a concatenation wrong inside a task argument.
+  // Icarus can get $isunknown of a concatenation wrong, so it is taken on one vector.
   assign controls = {band, fast, sel, ptrim, pen, wide, gate, cclear, locked, hold, clear};
 
   task automatic invariant(input bit ok, input string what);
