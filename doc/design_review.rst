@@ -19,7 +19,7 @@ First review
      - Counting the divided clock over 64 reference cycles resolves only 1.56%, so at ss the chosen band can sit 2.9% from 5.0 GHz while the DAC reaches 1.76%. The integrator clamps, the search repeats with the same counts, and no error is raised.
      - serious
      - A gated ripple counter on the divide-by-2 output (0.2% a count), the nearer of the last two bands kept, one band toward a clamp and back to acquisition, and a failure code when an end band clamps outward.
-     - counter bench rows ``band_count`` and ``band_hold`` (known frequency counted exactly, count held after the gate closes). The logic bench case with a band 2.9% off and the model's lock time with the target at a band edge are not built yet.
+     - counter bench rows ``band_count`` and ``band_hold`` (known frequency counted exactly, count held after the gate closes). The band search's RTL testbench keeps the nearer band for a target 2.9% above a band and for every target between the counts of bands 9 and 12, in Icarus and Verilator. The logic bench case with a band 2.9% off and the model's lock time with the target at a band edge are not built yet.
    * - DR2
      - A DAC spanning 0 to vdd against a buffer that follows 0.15 to 0.50 V leaves codes 0 to 115 and 385 to 511 dead at 0.665 V, and the range figures would be read at vi values the loop cannot make.
      - serious
@@ -97,7 +97,7 @@ Second review
      - A tail-gate filter below 100 kHz needs about 6.7 us to settle to half a band step, far beyond the 0.1 us allowed before the band search.
      - serious
      - A ``fast`` input of the bandbank bypasses the filter resistor during start-up, band search and hops, and is released before phase acquisition.
-     - The bypass is in the bandbank. The model's gate time constant, starting discharged, is not built yet.
+     - The bypass is in the bandbank. The sequencer holds fast high from the start (24 cycles for a gate that starts discharged) through the search, frequency acquisition and each hop, and releases it 64 cycles before phase acquisition (sequencer RTL testbench). The model's gate time constant, starting discharged, is not built yet.
    * - R2-3
      - The search tries bands up to about 5.6 GHz at ss and acquisition can overshoot, so a counter or divider rated only for 5.0 GHz misses edges and the fast band reads slow.
      - serious

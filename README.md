@@ -41,7 +41,7 @@ Every figure below is from the schematic (transistors with estimated wire loads;
 | Ten-cycle run: supply power at 5.0 GHz, kit flip-flops from the CDL | 4.89 mW | 4.47 mW | 5.42 mW | as above |
 | Ten-cycle run: run time | 28.0 min | 26.5 min | 28.9 min | as above |
 
-The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator (band runs, a centre point with steps on both varactors, and the DAC's operating points), with the sampler, gm pump, filter, comparator, PFD, charge pump, DAC, DAC buffer and bias as transistors and the logic as RTL through d_cosim. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads; its fits use the kit's extracted cells. The ten-cycle run is the whole pll on transistors, started in lock at N = 20, with every kit flip-flop from the same CDL netlist. The pump's trim code in both runs comes from the pump bench's G at code 8 and trim law at each corner, in place of the trim logic, which is not built yet. None of these runs has noise on, so no figure here is a random jitter.
+The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator (band runs, a centre point with steps on both varactors, and the DAC's operating points), with the sampler, gm pump, filter, comparator, PFD, charge pump, DAC, DAC buffer and bias as transistors and the logic as RTL through d_cosim. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads; its fits use the kit's extracted cells. The ten-cycle run is the whole pll on transistors, started in lock at N = 20, with every kit flip-flop from the same CDL netlist. The pump's trim code in both runs comes from the pump bench's G at code 8 and trim law at each corner, in place of the trim logic's table. None of these runs has noise on, so no figure here is a random jitter.
 
 The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same figures for every row of the closed-loop table, met lock_tt, lock, lock_start, lock_count and lock_sign at tt, ss and ff, and ended SIGNOFF OPEN after 47 minutes, with every miss on the list of open items. In it the settling run took 27.8, 27.6 and 32.0 minutes and the ten-cycle run 31.4, 31.3 and 25.5 minutes at tt, ss and ff.
 
@@ -70,7 +70,7 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 | Band counter count error and hold error, divider ratio error at N = 16, 18, 20 | 0 | 0 | 0 | counter bench, sign-off run |
 | Highest input tried at which the /2, the 2/3 chain and the counter all work | 9.36 GHz | 8.64 GHz | 10.8 GHz | counter bench, sign-off run |
 
-The integral-path logic, with the PFD hold, passes its self-checking RTL testbench (83 checks) in Icarus and in Verilator and synthesises in Yosys with no latch.
+The integral-path logic, with the PFD hold, passes its self-checking RTL testbench (83 checks) in Icarus and in Verilator and synthesises in Yosys with no latch. The control logic around it (the top `pllctl` with the sequencer, band search, trim, lock detector and registers) passes its unit testbenches in both simulators and the reset test in Icarus, and synthesises with no latch. Its closed-loop bench around the model is not built yet.
 
 The ring's drift over temperature and supply misses its row at tt and ss: the integrator would clamp and the logic hop a band during traffic. The tail reference that cancels it is the next repair of the ring (Design review, "Review of the first loop's circuits", R3-2).
 
@@ -81,9 +81,9 @@ Two commands do all the set-up on a fresh machine, from a clone:
 | Command | What it does |
 |---|---|
 | `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about 25 minutes on this machine) |
-| `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbench in Icarus and Verilator, synthesis in Yosys) |
+| `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbenches in Icarus and Verilator, the logic's reset test in Icarus, synthesis in Yosys) |
 
-`make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make logic-reset` the logic's reset test (it prints `reset_unknowns`), `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 The sign-off configuration `signoff/howlringclock.toml` holds every bench: counter, dac, pump, pfd, vco, loop and cycles, each at tt, ss and ff. Each bench prints its own run time (`run_minutes`). The longest, loop and cycles, take 25 to 36 minutes a corner on a shared machine, over the half hour a corner that CI aims at, and are the first to speed up.
 
@@ -96,7 +96,7 @@ The project needs the machine's sign-off command, `signoff`, with ngspice 45, Ve
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top netlist pll |
-| rtl/ | the integral path's logic |
+| rtl/ | the control logic and its integral path |
 | benches/ | the benches that signoff runs |
 | howl/ | Python shared by the benches: deck running, waveform measurements, the behavioural ring for the settling run, the pump's trim law |
 | tests/ | pytest and RTL tests; tests/cases holds the project's own test inputs |
