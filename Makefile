@@ -15,12 +15,13 @@ build/.deps: requirements.txt
 	touch $@
 
 -include mk/rtl.mk
+-include mk/model.mk
 
 # TESTS
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-test: deps cosim rtl-test rtl-synth pytest
+test: deps cosim rtl-test rtl-synth model-test pytest
 
 # MAIN JOB: the settling run at the typical corner
 loop: deps cosim

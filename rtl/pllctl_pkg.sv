@@ -4,21 +4,24 @@
 package pllctl_pkg;
 
   // LOOP GAINS
-  localparam logic [7:0] KI_RESET = 8'd4;    // 1/128 code a comparator decision
-  localparam logic [7:0] KF_RESET = 8'd16;   // 1/8 code a flag read
-  localparam logic [7:0] KP_RESET = 8'd8;    // codes for one cycle
+  // KI is the least step, sized for the smallest phase-error rms in lock (DR9). KF and KP
+  // damp frequency acquisition, KP kicking about three times the phase that KF adds over
+  // the four cycles between flag reads (the logic bench around the model, tt, ss and ff).
+  localparam logic [7:0] KI_RESET = 8'd1;    // 1/128 code a comparator decision
+  localparam logic [7:0] KF_RESET = 8'd8;    // 1/8 code a flag read
+  localparam logic [7:0] KP_RESET = 8'd24;   // codes for one cycle
 
   // TRIM TABLE
   // Each register holds one 4-bit ptrim code for each group of eight bands, group 0 in
-  // bits 3:0. The group tells the corner: groups 0 and 1 reach the targets at ff, group 2
-  // at tt and group 3 at ss. Each code brings G nearest 0.25 on the trim law, from G at
-  // code 8 of the pump bench (schematic, 50 MHz/V): 0.361, 0.228 at tt, 0.224, 0.141 at
-  // ss and 0.561, 0.359 at ff for N = 16 and 20, and N = 18 scaled from N = 20 as T
-  // squared. Codes give G of 0.245, 0.252, 0.265 at N = 16, 0.257, 0.236, 0.237 at
-  // N = 18 and 0.260, 0.228, 0.243 at N = 20 (ff, tt, ss).
-  localparam logic [15:0] TRIM16_RESET = 16'h9511;
-  localparam logic [15:0] TRIM18_RESET = 16'hA733;
-  localparam logic [15:0] TRIM20_RESET = 16'hC855;
+  // bits 3:0. At every ratio tt and ff land in the same group (bands 3 to 5 at N = 16,
+  // 10 to 13 at N = 18, 18 to 21 at N = 20), so that group's code splits the difference,
+  // and ss lands one group up. From G at code 8 in the model's parameter sets (pump bench
+  // area and trim law, vco bench proportional gain at 5.0 GHz), the codes give G of 0.222
+  // and 0.296 (tt, ff) and 0.260 (ss) at N = 16, 0.214, 0.287 and 0.258 at N = 18, and
+  // 0.211, 0.284 and 0.259 at N = 20. Groups no corner reaches take the code beside them.
+  localparam logic [15:0] TRIM16_RESET = 16'hAAA5;
+  localparam logic [15:0] TRIM18_RESET = 16'hBB66;
+  localparam logic [15:0] TRIM20_RESET = 16'hC777;
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL  = 4'd0;

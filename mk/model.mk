@@ -1,0 +1,60 @@
+# MODEL SOURCES
+MODEL_SOURCES := model/modelparam.sv model/reference.sv model/ring.sv model/divider.sv \
+                 model/sampler.sv model/comparator.sv model/pfd.sv model/dac.sv \
+                 model/bandcounter.sv model/pllmodel.sv
+LOOP_SOURCES  := $(LOGIC_SOURCES) rtl/intpath.sv $(MODEL_SOURCES) model/loop.sv
+MODEL_BUILD   := build/model
+MODEL_CHECK   := tests/model/model_tb.sv
+ROUND_ARGS    := $(shell grep -v '^\#' tests/cases/model_round.args)
+TT_ARGS       := $(shell grep -v '^\#' tests/cases/params_tt.args)
+VERILATOR_MODEL = verilator --binary --timing -O2 --build-jobs $(BUILD_JOBS)
+
+.PHONY: model logic-bench model-test
+
+# LOOP MODEL AND LOGIC BENCH
+model: $(MODEL_BUILD)/verilator/loopmodel $(MODEL_BUILD)/icarus/loopmodel.vvp
+
+logic-bench: $(MODEL_BUILD)/verilator/logicbench $(MODEL_BUILD)/icarus/logicbench.vvp
+
+$(MODEL_BUILD)/icarus/%.vvp: model/%.sv $(LOOP_SOURCES)
+	mkdir -p $(MODEL_BUILD)/icarus
+	iverilog -g2012 -s $* -o $@ $(LOOP_SOURCES) $<
+
+$(MODEL_BUILD)/verilator/%: model/%.sv $(LOOP_SOURCES)
+	rm -rf $(MODEL_BUILD)/verilator/$*.obj
+	mkdir -p $(MODEL_BUILD)/verilator
+	$(VERILATOR_MODEL) --top-module $* -Mdir $(MODEL_BUILD)/verilator/$*.obj -o ../$* \
+		$(LOOP_SOURCES) $< > $(MODEL_BUILD)/verilator/$*.build.log 2>&1 \
+		|| { cat $(MODEL_BUILD)/verilator/$*.build.log; exit 1; }
+
+# KNOWN ANSWERS OF THE BLOCK MODELS
+$(MODEL_BUILD)/icarus/model_tb.vvp: $(MODEL_SOURCES) $(MODEL_CHECK)
+	mkdir -p $(MODEL_BUILD)/icarus
+	iverilog -g2012 -s model_tb -o $@ $(MODEL_SOURCES) $(MODEL_CHECK)
+
+$(MODEL_BUILD)/verilator/model_tb: $(MODEL_SOURCES) $(MODEL_CHECK)
+	rm -rf $(MODEL_BUILD)/verilator/model_tb.obj
+	mkdir -p $(MODEL_BUILD)/verilator
+	$(VERILATOR_MODEL) --top-module model_tb -Mdir $(MODEL_BUILD)/verilator/model_tb.obj \
+		-o ../model_tb $(MODEL_SOURCES) $(MODEL_CHECK) \
+		> $(MODEL_BUILD)/verilator/model_tb.build.log 2>&1 \
+		|| { cat $(MODEL_BUILD)/verilator/model_tb.build.log; exit 1; }
+
+# Both simulators must pass the known answers and give the same lock trace, line for line.
+model-test: $(MODEL_BUILD)/icarus/model_tb.vvp $(MODEL_BUILD)/verilator/model_tb model
+	vvp -n $(MODEL_BUILD)/icarus/model_tb.vvp $(ROUND_ARGS) +seed=1 +noise=0 \
+		> $(MODEL_BUILD)/icarus/model_tb.log 2>&1; status=$$?; cat $(MODEL_BUILD)/icarus/model_tb.log; \
+		test $$status -eq 0 && grep -q '^RESULT pass' $(MODEL_BUILD)/icarus/model_tb.log
+	$(MODEL_BUILD)/verilator/model_tb $(ROUND_ARGS) +seed=1 +noise=0 \
+		> $(MODEL_BUILD)/verilator/model_tb.log 2>&1; status=$$?; cat $(MODEL_BUILD)/verilator/model_tb.log; \
+		test $$status -eq 0 && grep -q '^RESULT pass' $(MODEL_BUILD)/verilator/model_tb.log
+	vvp -n $(MODEL_BUILD)/icarus/loopmodel.vvp $(TT_ARGS) +seed=3 +noise=1 +mode=lock +ratio=20 \
+		+cycles=2500 +trace=$(MODEL_BUILD)/icarus/lock.trace > $(MODEL_BUILD)/icarus/lock.log 2>&1; \
+		status=$$?; cat $(MODEL_BUILD)/icarus/lock.log; \
+		test $$status -eq 0 && grep -q '^locked = 1$$' $(MODEL_BUILD)/icarus/lock.log
+	$(MODEL_BUILD)/verilator/loopmodel $(TT_ARGS) +seed=3 +noise=1 +mode=lock +ratio=20 \
+		+cycles=2500 +trace=$(MODEL_BUILD)/verilator/lock.trace > $(MODEL_BUILD)/verilator/lock.log 2>&1; \
+		status=$$?; cat $(MODEL_BUILD)/verilator/lock.log; \
+		test $$status -eq 0 && grep -q '^locked = 1$$' $(MODEL_BUILD)/verilator/lock.log
+	cmp $(MODEL_BUILD)/icarus/lock.trace $(MODEL_BUILD)/verilator/lock.trace
+	test $$(wc -l < $(MODEL_BUILD)/icarus/lock.trace) -gt 1000
