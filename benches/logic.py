@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from howl import logicbench, spice
+
+CORNERS = ("tt", "ss", "ff")
+SEED = 1
+RUN_LIMIT = 600               # seconds for one simulator at one corner
+
+
+def run(command, log, cwd=ROOT):
+    """Runs a command into its log; a failed or timed-out command stops the bench."""
+    try:
+        done = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise SystemExit("%s: no end within %d s" % (" ".join(map(str, command)), RUN_LIMIT))
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        sys.stderr.write(done.stdout[-4000:])
+        raise SystemExit("%s exited with %d (log %s)" % (command[0], done.returncode, log))
+    return done.stdout
+
+
+def main():
+    watch = spice.Stopwatch()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logicbench")
+    folder.mkdir(parents=True, exist_ok=True)
+    builds = ["MODEL_BUILD=%s" % (folder / "model"), "RTL_BUILD=%s" % (folder / "rtl")]
+
+    # BUILD
+    run(["make", "--no-print-directory", "logic-bench"] + builds, folder / "build.log")
+
+    # CASES IN BOTH SIMULATORS AT EVERY CORNER
+    images = {"verilator": [str(folder / "model" / "verilator" / "logicbench")],
+              "icarus": ["vvp", "-n", str(folder / "model" / "icarus" / "logicbench.vvp")]}
+    runs = {}
+    for corner in CORNERS:
+        args = logicbench.read_args(ROOT / "tests" / "cases" / ("params_%s.args" % corner))
+        for simulator, image in images.items():
+            command = image + args + ["+seed=%d" % SEED, "+noise=1", "+corner=%s" % corner]
+            text = run(command, folder / ("%s_%s.log" % (simulator, corner)))
+            runs[(simulator, corner)] = logicbench.parse_cases(text)
+            for name, passed in runs[(simulator, corner)].items():
+                print("case %-24s %-9s %s" % (name, simulator, "pass" if passed else "FAIL"))
+
+    # RESET TEST
+    # The image is built by the make target logic-reset uses and run here, so a count above
+    # zero is printed as the figure rather than stopping the bench.
+    image = folder / "rtl" / "icarus" / "reset_tb.vvp"
+    run(["make", "--no-print-directory", str(image)] + builds, folder / "reset_build.log")
+    unknowns = logicbench.parse_unknowns(run(["vvp", "-n", str(image)], folder / "reset.log"))
+
+    failed = logicbench.failed_cases(runs)
+    for name in failed:
+        print("failed %s" % name)
+    spice.figure("failures", len(failed), "%d")
+    spice.figure("reset_unknowns", unknowns, "%d")
+    spice.figure("run_minutes", watch.minutes(), "%.2f")
+
+
+if __name__ == "__main__":
+    main()
