@@ -42,18 +42,22 @@ $(MODEL_BUILD)/verilator/model_tb: $(MODEL_SOURCES) $(MODEL_CHECK)
 
 # Both simulators must pass the known answers and give the same lock trace, line for line.
 model-test: $(MODEL_BUILD)/icarus/model_tb.vvp $(MODEL_BUILD)/verilator/model_tb model
-	vvp -n $(MODEL_BUILD)/icarus/model_tb.vvp $(ROUND_ARGS) +seed=1 +noise=0 \
-		> $(MODEL_BUILD)/icarus/model_tb.log 2>&1; status=$$?; cat $(MODEL_BUILD)/icarus/model_tb.log; \
+	@vvp -n $(MODEL_BUILD)/icarus/model_tb.vvp $(ROUND_ARGS) +seed=1 +noise=0 \
+		> $(MODEL_BUILD)/icarus/model_tb.log 2>&1; status=$$?; \
+		cat $(MODEL_BUILD)/icarus/model_tb.log; \
 		test $$status -eq 0 && grep -q '^RESULT pass' $(MODEL_BUILD)/icarus/model_tb.log
-	$(MODEL_BUILD)/verilator/model_tb $(ROUND_ARGS) +seed=1 +noise=0 \
-		> $(MODEL_BUILD)/verilator/model_tb.log 2>&1; status=$$?; cat $(MODEL_BUILD)/verilator/model_tb.log; \
+	@$(MODEL_BUILD)/verilator/model_tb $(ROUND_ARGS) +seed=1 +noise=0 \
+		> $(MODEL_BUILD)/verilator/model_tb.log 2>&1; status=$$?; \
+		cat $(MODEL_BUILD)/verilator/model_tb.log; \
 		test $$status -eq 0 && grep -q '^RESULT pass' $(MODEL_BUILD)/verilator/model_tb.log
-	vvp -n $(MODEL_BUILD)/icarus/loopmodel.vvp $(TT_ARGS) +seed=3 +noise=1 +mode=lock +ratio=20 \
-		+cycles=2500 +trace=$(MODEL_BUILD)/icarus/lock.trace > $(MODEL_BUILD)/icarus/lock.log 2>&1; \
+	@vvp -n $(MODEL_BUILD)/icarus/loopmodel.vvp $(TT_ARGS) +seed=3 +noise=1 +mode=lock +ratio=20 \
+		+cycles=2500 +trace=$(MODEL_BUILD)/icarus/lock.trace \
+		> $(MODEL_BUILD)/icarus/lock.log 2>&1; \
 		status=$$?; cat $(MODEL_BUILD)/icarus/lock.log; \
 		test $$status -eq 0 && grep -q '^locked = 1$$' $(MODEL_BUILD)/icarus/lock.log
-	$(MODEL_BUILD)/verilator/loopmodel $(TT_ARGS) +seed=3 +noise=1 +mode=lock +ratio=20 \
-		+cycles=2500 +trace=$(MODEL_BUILD)/verilator/lock.trace > $(MODEL_BUILD)/verilator/lock.log 2>&1; \
+	@$(MODEL_BUILD)/verilator/loopmodel $(TT_ARGS) +seed=3 +noise=1 +mode=lock +ratio=20 \
+		+cycles=2500 +trace=$(MODEL_BUILD)/verilator/lock.trace \
+		> $(MODEL_BUILD)/verilator/lock.log 2>&1; \
 		status=$$?; cat $(MODEL_BUILD)/verilator/lock.log; \
 		test $$status -eq 0 && grep -q '^locked = 1$$' $(MODEL_BUILD)/verilator/lock.log
 	cmp $(MODEL_BUILD)/icarus/lock.trace $(MODEL_BUILD)/verilator/lock.trace

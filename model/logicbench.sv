@@ -58,7 +58,7 @@ module logicbench;
 
   always @(negedge clk) begin
     #2;
-    if (trace != 0)
+    if (trace != 0 && cycles > 0)
       $fdisplay(trace, "%0d %.6e %.6e %.6e %.6e %0d %0d %0d %0d %0d %.4e %.4e %0d", cycles,
                 edge_now, error, vp, vi, code, band, ptrim, locked, rdata[7:4], skew, widest,
                 pulses);

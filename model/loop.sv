@@ -79,10 +79,16 @@ module loop (
 
   // INTEGRAL PATH ALONE
   logic [12:0] path_out;
+  logic        path_hold, path_clear;
+  logic [8:0]  path_code;
 
   intpath intpath (
     .preset, .in ({1'b0, kp, kf, ki, dnflag, upflag, cmp, rst_n, clk}), .out (path_out)
   );
+
+  assign path_hold  = path_out[12];
+  assign path_clear = path_out[9];
+  assign path_code  = path_out[8:0];
 
   always_comb begin
     if (integral_only) begin
@@ -94,9 +100,9 @@ module loop (
       wide   = 1'b1;
       gate   = 1'b0;
       cclear = 1'b0;
-      hold   = path_out[12];
-      clear  = path_out[9];
-      code   = path_out[8:0];
+      hold   = path_hold;
+      clear  = path_clear;
+      code   = path_code;
       locked = 1'b0;
     end else begin
       band   = logic_band;

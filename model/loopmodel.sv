@@ -20,8 +20,8 @@ module loopmodel;
   logic restart = 1'b0, discharged = 1'b0;
   real  init_band = 16.0, init_error = 0.0, init_vp = 0.0, init_vi = 0.0;
   int   first_count = 0;
-  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0, trim_rel = 0.0, spread = 1.0;
-  real  kick = 0.0, extra = 0.0, delay_shift = 0.0;
+  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0;
+  real  trim_rel = 0.0, spread = 1.0, kick = 0.0, extra = 0.0, delay_shift = 0.0;
 
   real        error, vp, vi, frequency, widest, edge_now, skew;
   int         pulses, ratio, cycles;
@@ -55,9 +55,9 @@ module loopmodel;
 
   always @(negedge clk) begin
     #2;
-    if (trace != 0)
+    if (trace != 0 && cycles > 0)
       $fdisplay(trace, "%0d %.6e %.6e %.6e %.6e %0d %0d %0d %0d %0d", cycles, edge_now, error, vp,
-                vi, code, band, ptrim, locked, rdata[7:4]);
+                vi, code, band, ptrim, locked, integral_only ? 4'd0 : rdata[7:4]);
   end
 
   // START
@@ -156,8 +156,7 @@ module loopmodel;
         init_vp    = need("start_vp");
         init_error = need("start_error");
         rst_n      = 1'b0;
-        @(negedge clk);
-        #1 restart = 1'b1;
+        restart    = 1'b1;
         @(negedge clk);
         #2 restart = 1'b0;
         repeat (2) @(posedge clk);

@@ -66,8 +66,9 @@ module pllmodel (
   end
 
   // STROBES
-  logic go_restart = 0, go_ring_restart = 0, go_divider_restart = 0, go_reference = 0, go_dac = 0, go_start = 0, go_sampler = 0,
-        go_strobe = 0, go_advance = 0, go_divider = 0, go_pfd = 0, go_finish = 0, go_count = 0;
+  logic go_restart = 0, go_ring_restart = 0, go_divider_restart = 0;
+  logic go_reference = 0, go_dac = 0, go_start = 0, go_sampler = 0, go_strobe = 0,
+        go_advance = 0, go_divider = 0, go_pfd = 0, go_finish = 0, go_count = 0;
 
   // BLOCKS
   real edge_next, vi_now, phase, pulse_frequency, phase_end, band_eff, held, area;
@@ -101,9 +102,9 @@ module pllmodel (
   comparator comparator (.strobe (go_strobe), .held, .cmp);
 
   divider divider (
-    .restart (go_divider_restart), .step (go_divider), .sel, .edge_now, .edge_next, .phase, .phase_end,
-    .frequency, .pulse_frequency, .pulse_from, .pulse_to, .extra, .delay_shift, .first_count,
-    .edges, .edge_a, .edge_b, .edge_c, .half_edges, .ratio
+    .restart (go_divider_restart), .step (go_divider), .sel, .edge_now, .edge_next, .phase,
+    .phase_end, .frequency, .pulse_frequency, .pulse_from, .pulse_to, .extra, .delay_shift,
+    .first_count, .edges, .edge_a, .edge_b, .edge_c, .half_edges, .ratio
   );
 
   pfd pfd (
