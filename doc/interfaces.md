@@ -154,5 +154,6 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | da_eff, d_eff | s | effective narrow and wide PFD windows |
 | cp_up, cp_dn | A | charge pump currents |
 | r_filter | Ω | filter resistor of vp |
+| c_filter | F | ripple capacitor across it, which turns a start level of vp into an area |
 
-Run controls, not fitted: `+ratio`, `+seed`, `+noise` (0 or 1), `+mode`, `+cycles`, `+trace=FILE` and the stimulus of each mode.
+Run controls, not fitted: `+ratio`, `+seed`, `+noise` (0 or 1), `+mode`, `+cycles`, `+trace=FILE` and the stimulus of each mode, listed in the note Real-number model of the loop. The logic bench also takes `+corner`.

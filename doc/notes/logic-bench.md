@@ -1,0 +1,42 @@
+# Logic bench around the model
+
+model/logicbench.sv closes the loop of `pllctl` around the block models and checks the logic's sequences as assertions. Every case starts the models and the logic afresh (reset for four edges, released 1 ns after a rising edge), writes the ratio and any override three edges after release, and prints one line, pass or FAIL, then `failures = N`. It takes the parameter set of one corner and `+corner`, and runs with noise on and a fixed seed. `python3 benches/logic.py` (bench logic, no corners) builds it in Verilator and Icarus (`make logic-bench`), runs it at tt, ss and ff in both, runs the reset test of the logic top, and prints `failures` (cases that fail in either simulator, counted once), `reset_unknowns` and `run_minutes`.
+
+## Cases
+
+Lock means the lock flag within 10 µs of release, still high 200 cycles later, with error code 0.
+
+| Case | Corners | Check |
+|---|---|---|
+| lock_n16, lock_n18, lock_n20 | tt, ss, ff | cold start and lock at each ratio |
+| drift | tt, ss, ff | after lock at N = 20 the ring drifts from 0 °C at 0.735 V to 100 °C at 0.665 V over 400 µs and is held 2 µs; still locked, no band hop (R2-1, R3-2) |
+| divider_delay | tt, ss, ff | lock at N = 16 with the divider delay moved by 0 to 7/8 of a ring period in eight steps (DR4) |
+| band_edge | tt | the table shifted so that 5.0 GHz lies midway between two bands; lock (DR1) |
+| band_2p9_off | tt | the table stretched to 5.8% steps with 5.0 GHz midway, so the nearest band is 2.9% off; lock (DR1) |
+| start_100mhz_slow, start_100mhz_fast | tt | band forced, ring 100 MHz below or above the target at code 256; lock (DR6) |
+| tail_discharged | tt | tail gate empty at reset; lock (R2-2) |
+| no_band_too_slow, no_band_too_fast | tt | every band 35% slow, or 50% fast; no lock, failed bit set, error code 1 or 3, or 2 or 4 |
+| pfd_between_edges | tt | after lock the divided edge moves 100 ps beyond the wide window, so its filtered pulse lies between clock edges; the lock flag drops within 100 cycles and comes back within 10 µs (DR5) |
+| phase_jump | tt | after lock the ring jumps five cycles (a quarter reference period); locked again within 10 µs with no reset |
+| release_late_120ps, release_early_70ps | tt | band 16 forced at exactly the target, divided edges before the first reference edge and 120 ps after or 70 ps before every reference edge; no PFD pulse of 1 ns or more in the 64 cycles after release, and lock (R5-1, R5-2) |
+| extra_divided_edge | tt | one extra divided edge after lock; no PFD pulse of 1 ns or more from 20 to 84 cycles after it, and locked again (R5-3) |
+
+## Results
+
+Run of `python3 benches/logic.py` on the committed parameter sets (model, seed 1), 2.6 minutes with both builds. Icarus and Verilator printed the same lines at every corner.
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| lock_n16 (lock time) | pass (6.88 µs) | pass (5.09 µs) | pass (5.26 µs) |
+| lock_n18 | pass (4.70 µs) | pass (5.06 µs) | pass (4.63 µs) |
+| lock_n20 | pass (5.04 µs) | FAIL (error code 1) | pass (4.73 µs) |
+| drift | FAIL (two hops) | FAIL (no lock) | pass |
+| divider_delay | pass (6.14 to 7.22 µs) | pass (5.05 to 5.25 µs) | pass (5.08 to 5.68 µs) |
+| the twelve cases at tt alone | pass | | |
+
+failures = 3, reset_unknowns = 0.
+
+The two misses are listed:
+
+- drift at tt and ss: the ring drifts 7.4% and 14.0% against about 4% of DAC room (vco bench, drift_margin), so the integrator clamps and the sequencer hops a band. At ss the run does not even lock at N = 20. The case stays as it is until the tail reference that cancels the drift is built (R3-2).
+- lock_n20_ss: the band search refuses a target that the DAC reaches on the top band (the note Band search at the slow corner).

@@ -1,0 +1,44 @@
+# Real-number model of the loop
+
+The model closes the loop around the logic top `pllctl` at the reference rate. Every block is one SystemVerilog module in model/, and `pllmodel` steps them once a reference cycle, shortly after the falling edge, when the logic's outputs for the whole cycle are known. Within a cycle vp carries one pump pulse of known area, so the ring's phase is integrated in closed form and every edge (the tap crossing at the sampling instant, the divided edges, the PFD pulses) is solved from it. 10 µs of lock (2500 cycles) runs in about 0.02 s in Verilator and 0.6 s in Icarus.
+
+## Blocks
+
+| Module | Equations |
+|---|---|
+| reference | edge k at k·4 ns + step + pm_amp·sin(2π·pm_freq·t) + ref_jitter·g; the logic clock stays on the nominal edges |
+| ring | f = band_hz(b_eff)·(1 + kvi_rel·Δvi + kvi2_rel·Δvi²)·(1 + drift_rel·drift), Δvi = vi − vi_mid; phase gained over a cycle = f·T + f·kvp_rel·(pump area + charge pump area); random walk of ring_jitter·g a cycle |
+| ring (tail) | b_eff → band with tail_tau, or tail_tau_fast while fast is high, band_hz interpolated between entries |
+| divider | a divided edge where the ring's phase passes each N cycles, plus div_delay; /2 edges counted for the band counter |
+| sampler | holdp − holdn = −hold_slope·error + hold_noise·g; pump area = trim(ptrim)·area(N)·pump_scale·tanh(e/pump_scale) over [pump_start, pump_start + pump_width], only while pen is high |
+| comparator | cmp = 1 when holdn − holdp + cmp_offset > 0, latched to the next strobe |
+| pfd | tri-state PFD on the reference and divided edges, reset while hold is high; a pulse wider than the window (da_eff, or d_eff while wide) passes its excess width to the charge pump as ±cp·r_filter·width on vp, and its rising edge sets the sticky flag unless clear is high |
+| dac | vi → vi_low + (code − 32)·(vi_high − vi_low)/447 with dac_tau, averaged over the cycle |
+| bandcounter | /2 edges added while gate is high, held after, cleared by cclear, 10 bits |
+
+Here g is a unit Gaussian from the model's own xorshift generator, seeded by `+seed` with one stream a block, so Icarus and Verilator draw the same numbers. The error is the ring's 0° crossing nearest the reference edge less that edge, so it lies within half a ring period. area(N) is interpolated between pump_area_n16 and pump_area_n20 in the square of the ring period, and trim() follows the law in the note Trim of the proportional path.
+
+We made the following choices:
+
+- The filtered PFD output is the excess of the raw pulse over the effective window, starting at the edge plus the window and ending at the closing edge. A pulse that spans several cycles pays its charge pump area cycle by cycle. It sets its flag once, at its rising edge.
+- The charge pump's area moves the ring at the end of its cycle, not at the pulse, so a divided edge in that cycle can be off by up to about 1 ps (30 µA into 2.2 kΩ over a whole cycle).
+- Below band 0 the table falls along its first step to zero, so a tail gate that starts discharged (`discharged`) is an effective band at which the ring stops.
+- The drift term is a position from 0 (0 °C at 0.735 V) to 1 (100 °C at 0.665 V) that a test moves after lock. The band table holds at position 0.
+- kvp_rel is one figure a corner, taken at the band and code that give 5.0 GHz. At ff the vco bench gives 22% less at 4.0 GHz, so G at N = 16 is high by that much at ff.
+- The vp column of the trace is the level of the pump pulse, vref + area/pump_width.
+
+## Parameters and runs
+
+The parameters are plusargs named in the interfaces note, section Model parameters. The committed sets tests/cases/params_tt.args, params_ss.args and params_ff.args were typed from the last sign-off run (schematic): the band table at code 256 was fitted from the vco bench's clamp-code and gain runs, pump_scale is the pump bench's linear range over 0.584 (where tanh(x)/x is 0.9), dac_tau is 5.3 ns at tt scaled by the dac bench's settling time, tail_tau is the 100 kΩ and 25 pF of the band bank with the corner's rscale and cscale, and div_delay is the ring edge to divided edge of the cycles bench at N = 20. hold_noise is the sampler's kT/C on both hold nodes. ring_jitter (0.79 ps a cycle, the architecture's 1.2 ps ring line through G = 0.25) and ref_jitter (0.2 ps an edge) are estimates. The model bench's fits will replace these sets.
+
+`+mode` chooses the run of model/loopmodel.sv:
+
+| Mode | Run | Further plusargs |
+|---|---|---|
+| lock | cold start from reset, whole sequence, stops 200 cycles after the lock flag | |
+| track | lock, settle, then reference phase modulation | settle_cycles, pm_amp, pm_freq, pm_cycles |
+| step | integral path alone (rtl/intpath.sv, as in the settling run) with band and ptrim fixed, pump on, wide window, from a given state | start_band, start_ptrim, start_word, start_vp, start_error, ki, kf, kp |
+
+Every mode takes `+ratio`, `+seed`, `+noise`, `+cycles` (the limit) and the optional `+trace=FILE`. lock and track print lock_time_us, locked, band, ptrim, code, error_code and hops. `+gains` with `+ki`, `+kf` and `+kp` writes the gain registers after release, for tuning. The trace has one line a cycle: cycle, time_s, error_s, vp_v, vi_v, code, band, ptrim, locked, state.
+
+`make model` builds build/model/verilator/loopmodel and build/model/icarus/loopmodel.vvp. `make model-test` (part of `make test`) runs the known answers of tests/model/model_tb.sv on round-number parameters in both simulators (ring frequency and error sign, G and the trim law, N = 16, band count 640, PFD pulse widths and flags, clear, hold after an extra edge, DAC, tail filter and its bypass) and a lock at tt in both, whose traces must be identical.
