@@ -49,7 +49,7 @@ module model_tb;
     #100;
   endtask
 
-  real e0, e1, g_expected, f_expected, area_want;
+  real e0, e1, g_expected, area_want;
   int  counted;
 
   initial begin
@@ -122,8 +122,15 @@ module model_tb;
     start_again();
     cycles_of(6);
     check("PFD pulse width", near(widest, 390e-12, 1e-12), widest, 390e-12);
-    area_want = 30e-6 * 2200.0 * 90e-12;
     check("up flag", upflag == 1'b1 && dnflag == 1'b0, upflag, 1.0);
+
+    // Each 90 ps of excess pumps 30 uA into 2.2 kohm, which moves the ring kvp times that area
+    // earlier every cycle.
+    area_want = 30e-6 * 2200.0 * 90e-12;
+    e0 = error;
+    cycles_of(10);
+    check("charge pump area", near(error - e0, -10.0 * 0.01 * area_want, 0.02e-12), error - e0,
+          -10.0 * 0.01 * area_want);
     delay_shift = -400e-12 - 90e-12;
     start_again();
     cycles_of(6);
@@ -161,7 +168,6 @@ module model_tb;
     // TAIL: one band up with fast low moves by 1 - exp(-4 ns / 2.5 us) a cycle
     start_again();
     cycles_of(2);
-    f_expected = frequency;
     band = 5'd17;
     cycles_of(100);
     e0 = 5.0e9 + 0.1e9 * (1.0 - $exp(-100.0 * 4e-9 / 2.5e-6));
