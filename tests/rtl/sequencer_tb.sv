@@ -592,6 +592,16 @@ module sequencer_tb;
     rst_n = 1'b1;
     acquire(2000, waited);
 
+    // A RESET PULSE BETWEEN EDGES
+    // The synchroniser stretches it over two rising edges, which load the presets.
+    #0.5 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+    check(hold && clear && code == 9'd256, "a short reset pulse does not hold at once");
+    cycles(3);
+    check(state == STATE_START && !locked && code == 9'd256 && dut.word == WORD_MID,
+          "a short reset pulse does not reset the logic");
+    acquire(2000, waited);
+
     // RESULT
     check(invariant_errors == 0, $sformatf("%0d cycles break an invariant", invariant_errors));
     check(hold_edge_errors == 0, $sformatf("%0d falls of hold off a falling edge",

@@ -117,7 +117,7 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 - Writing CONTROL with bit 1 set restarts from START in any state and clears the error and EVENTS. With bit 0 (auto) clear the sequencer waits in IDLE after START until a restart.
 - The band override skips the search and drives the band from BANDSET. The trim override drives ptrim from BANDSET bits 11:8.
 - The code override drives the DAC from CODESET in every state and holds the integrator with CODESET as its preset, so the integrator starts from that code when the override is cleared.
-- rst_n asserts reset at once and is released on the second rising edge after it rises. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the mid code follow rst_n with no clock edge.
+- rst_n asserts reset at once and is released on the second rising edge after it rises, so a reset pulse of any width resets the logic over two rising edges. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the mid code follow rst_n with no clock edge.
 
 ## Verification
 
@@ -125,12 +125,12 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 |---|---|---|
 | Lint, Verilator -Wall, intpath and pllctl | `make rtl-lint` | clean |
 | Band search testbench, Icarus and Verilator | `make rtl-test` | 487 checks pass |
-| Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 131 checks pass |
+| Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 134 checks pass |
 | Reset test, Icarus | `make logic-reset` | reset_unknowns = 0 |
-| Synthesis, Yosys | `make rtl-synth` | no latch in intpath or pllctl |
+| Synthesis, Yosys | `make rtl-synth` | pllctl: 342 flip-flops (one on the falling edge, two with an asynchronous reset), 2359 generic cells, no latch; intpath: no latch |
 
 The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
 
-The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 6 with the outputs left safe, IDLE with auto clear, both overrides and a reset in lock. Every cycle it checks the controls and gains against the state and that no output is unknown.
+The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 6 with the outputs left safe, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
 
 The reset test holds every input unknown or toggling while rst_n is asserted between clock edges, and counts each output that is unknown after two edges of reset or after release with known inputs, and a run that does not reach lock within 3000 cycles.
