@@ -133,4 +133,6 @@ The band search testbench feeds a counter model from tables of band frequencies.
 
 The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 6 with the outputs left safe, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
 
+A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 487 checks) and the sequencer testbench (4 of 134 checks).
+
 The reset test holds every input unknown or toggling while rst_n is asserted between clock edges, and counts each output that is unknown after two edges of reset or after release with known inputs, and a run that does not reach lock within 3000 cycles.
