@@ -119,6 +119,16 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 - The code override drives the DAC from CODESET in every state and holds the integrator with CODESET as its preset, so the integrator starts from that code when the override is cleared.
 - rst_n asserts reset at once and is released on the second rising edge after it rises, so a reset pulse of any width resets the logic over two rising edges. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the mid code follow rst_n with no clock edge.
 
+## Timing of the inputs
+
+The flow must treat the inputs as follows:
+
+- `upflag` and `dnflag` are asynchronous, so their paths into `up_meta` and `dn_meta` are excluded from timing.
+- `rst_n` is asynchronous. It resets the synchroniser's two flops directly and also reaches the synchronous resets, the PFD hold and the code through a gate, so its paths are excluded from timing too.
+- `cmp` is held from the comparator's strobe, about 1.3 ns after the rising edge, so it has about 2.3 ns of input delay into one flop in the integrator and one in the lock detector.
+- `count` is read 4 cycles after the gate closes and holds still from then on, so its paths can take 4 cycles.
+- The register bus is an ordinary synchronous input, and `rdata` a combinational output.
+
 ## Verification
 
 | Test | Command | Result |
