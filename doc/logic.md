@@ -84,13 +84,15 @@ The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as 
 
 ## Trim
 
-ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. The band that the search finds tells the corner, so groups 0 and 1 carry the fast corner's codes, group 2 the typical and group 3 the slow. The start values bring G nearest 0.25 on the trim law of the note Trim of the proportional path, from G at code 8 of the pump bench (schematic, 50 MHz/V), with N = 18 scaled from N = 20 as T²:
+ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. The band that the search finds tells the corner only in part: at every ratio tt and ff land in the same group, and ss one group up. The reset values were chosen on the logic bench around the model (the note Loop gains and trim table), on the trim law of the note Trim of the proportional path:
 
-| Ratio | Group 0 and 1 (ff) | Group 2 (tt) | Group 3 (ss) | Register |
-|---|---|---|---|---|
-| N = 16 | 1, G 0.245 | 5, G 0.252 | 9, G 0.265 | 0x9511 |
-| N = 18 | 3, G 0.257 | 7, G 0.236 | 10, G 0.237 | 0xA733 |
-| N = 20 | 5, G 0.260 | 8, G 0.228 | 12, G 0.243 | 0xC855 |
+| Ratio | Group of tt and ff | Group of ss | Register |
+|---|---|---|---|
+| N = 16 | group 0: 5, G 0.222 (tt), 0.296 (ff) | group 1: 10, G 0.260 | 0xAAA5 |
+| N = 18 | group 1: 6, G 0.214 (tt), 0.287 (ff) | group 2: 11, G 0.258 | 0xBB66 |
+| N = 20 | group 2: 7, G 0.211 (tt), 0.284 (ff) | group 3: 12, G 0.259 | 0xC777 |
+
+Groups that no corner reaches take the code beside them.
 
 ## Lock detector
 
