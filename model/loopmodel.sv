@@ -61,7 +61,8 @@ module loopmodel;
   end
 
   // START
-  bit  tuned;
+  bit  tuned, forced;
+  int  forced_band;
   int  n, limit, settle, pm_cycles;
   real released, locked_at;
 
@@ -74,13 +75,16 @@ module loopmodel;
     #1000 rst_n = 1'b1;
     released = $realtime * 1e-12;
     repeat (3) @(posedge clk);
-    if (n != 20 || tuned) begin
+    forced = $value$plusargs("band_override=%d", forced_band);
+    if (n != 20 || tuned || forced) begin
       write(4'd1, n == 16 ? 16'd0 : n == 18 ? 16'd1 : 16'd2);
+      if (forced)
+        write(4'd7, 16'(forced_band));
       if (tuned) begin
         write(4'd2, 16'(int'(need("ki"))));
         write(4'd3, 16'(int'(need("kp")) * 256 + int'(need("kf"))));
       end
-      write(4'd0, 16'h0003);
+      write(4'd0, forced ? 16'h0007 : 16'h0003);
     end
   endtask
 

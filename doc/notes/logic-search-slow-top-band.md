@@ -6,7 +6,7 @@ On the logic bench around the model at ss, N = 20 ends with error code 1 (target
 
 ## Cause
 
-At ss the top band runs at 4.907 GHz at code 256 (vco bench, schematic), 1.9% below the 5.0 GHz target, and the vco bench reaches 5.0 GHz on that band at code 331. The search counts with the DAC at mid code and declares the target out of range when the top band is still slow by more than one band step (0.7% at the top band at ss). The DAC's own reach, about +7% from mid code on that band, is not counted, so a target that the loop can reach is refused. The settling run at ss locks on band 31 from code 326.
+At ss the top band runs at 4.907 GHz at code 256 (vco bench, schematic), 1.9% below the 5.0 GHz target, and the vco bench reaches 5.0 GHz on that band at code 331. The search counts with the DAC at mid code and declares the target out of range when the top band is still slow by more than one band step (0.7% at the top band at ss). The DAC's own reach, about +7% from mid code on that band, is not counted, so a target that the loop can reach is refused. The settling run at ss locks on band 31 from code 326, and the model at ss with band 31 forced (`+mode=lock +ratio=20 +band_override=31`, seed 1) locks in 4.00 µs at code 344.
 
 ## Fix
 

@@ -39,6 +39,6 @@ The parameters are plusargs named in the interfaces note, section Model paramete
 | track | lock, settle, then reference phase modulation | settle_cycles, pm_amp, pm_freq, pm_cycles |
 | step | integral path alone (rtl/intpath.sv, as in the settling run) with band and ptrim fixed, pump on, wide window, from a given state | start_band, start_ptrim, start_word, start_vp, start_error, ki, kf, kp |
 
-Every mode takes `+ratio`, `+seed`, `+noise`, `+cycles` (the limit) and the optional `+trace=FILE`. lock and track print lock_time_us, locked, band, ptrim, code, error_code and hops. `+gains` with `+ki`, `+kf` and `+kp` writes the gain registers after release, for tuning. The trace has one line a cycle: cycle, time_s, error_s, vp_v, vi_v, code, band, ptrim, locked, state.
+Every mode takes `+ratio`, `+seed`, `+noise`, `+cycles` (the limit) and the optional `+trace=FILE`. lock and track print lock_time_us, locked, band, ptrim, code, error_code and hops. `+gains` with `+ki`, `+kf` and `+kp` writes the gain registers after release, for tuning, and `+band_override=B` forces band B and skips the search. The trace has one line a cycle: cycle, time_s, error_s, vp_v, vi_v, code, band, ptrim, locked, state.
 
 `make model` builds build/model/verilator/loopmodel and build/model/icarus/loopmodel.vvp. `make model-test` (part of `make test`) runs the known answers of tests/model/model_tb.sv on round-number parameters in both simulators (ring frequency and error sign, G and the trim law, N = 16, band count 640, PFD pulse widths and flags, clear, hold after an extra edge, DAC, tail filter and its bypass) and a lock at tt in both, whose traces must be identical.
