@@ -39,15 +39,19 @@ module bandsearch
   // DECISION
   // miss is this count's distance from the target and other that of the last count on
   // the other side. band_step is the step beside an end band: band 31 against the slow
-  // band before it, band 0 against the fast band after it.
+  // band before it, band 0 against the fast band after it. An end band is kept while its
+  // miss is within its own step or within reach, a 32nd of the target (3.1%), which the
+  // DAC covers from mid code at every corner with room left for drift.
   logic               slow;
-  logic signed [11:0] miss, other, band_step;
+  logic signed [11:0] miss, other, band_step, reach, allowed;
 
   assign slow      = last_count < target;
   assign miss      = slow ? 12'(target) - 12'(last_count) : 12'(last_count) - 12'(target);
   assign other     = slow ? 12'(fast_count) - 12'(target) : 12'(target) - 12'(slow_count);
   assign band_step = slow ? 12'(last_count) - 12'(slow_count)
                           : 12'(fast_count) - 12'(last_count);
+  assign reach     = 12'(target >> 5);
+  assign allowed   = band_step > reach ? band_step : reach;
 
   always_ff @(posedge clk) begin
     if (!rst_n || !run) begin
@@ -132,7 +136,7 @@ module bandsearch
             stage <= STAGE_DONE;
             done  <= 1'b1;
             if (slow ? !have_fast : !have_slow) begin
-              if (miss > band_step)
+              if (band_step <= 12'sd0 || miss > allowed)
                 error <= slow ? ERROR_ABOVE_TOP : ERROR_BELOW;
             end else if (miss > other) begin
               band <= slow ? fast_band : slow_band;

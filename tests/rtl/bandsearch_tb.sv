@@ -118,8 +118,28 @@ module bandsearch_tb;
 
   // REFERENCE ANSWER
   // For a rising table the binary search and the nearer of the last two bands give the
-  // band nearest the target, ties to the lower band. An end band more than its own step
-  // short of the target is an error.
+  // band nearest the target, ties to the lower band. An end band is an error when its step
+  // falls, or when it misses the target by more than both its own step and a 32nd of the
+  // target.
+  function automatic bit end_band_kept(int step, int miss, int t);
+    return step > 0 && (miss <= step || miss <= t / 32);
+  endfunction
+
+  // Largest target above the top band, and least below the bottom band, that are kept
+  function automatic int top_limit();
+    int t = expected_count(31);
+    while (end_band_kept(expected_count(31) - expected_count(30), t + 1 - expected_count(31), t + 1))
+      t++;
+    return t;
+  endfunction
+
+  function automatic int bottom_limit();
+    int t = expected_count(0);
+    while (end_band_kept(expected_count(1) - expected_count(0), expected_count(0) - (t - 1), t - 1))
+      t--;
+    return t;
+  endfunction
+
   task automatic answer(output int expect_band, output int expect_error, output int measured);
     int counts[32];
     int t = int'(target);
@@ -129,11 +149,11 @@ module bandsearch_tb;
     measured = counts[1] >= t ? 6 : 5;
     if (counts[31] < t) begin
       expect_band = 31;
-      if (t - counts[31] > counts[31] - counts[30])
+      if (!end_band_kept(counts[31] - counts[30], t - counts[31], t))
         expect_error = 1;
     end else if (counts[0] >= t) begin
       expect_band = 0;
-      if (counts[0] - t > counts[1] - counts[0])
+      if (!end_band_kept(counts[1] - counts[0], counts[0] - t, t))
         expect_error = 2;
     end else begin
       expect_band = 0;
@@ -212,23 +232,25 @@ module bandsearch_tb;
     search("exact count of band 5");
     check(band == 5'd5, "band 5 not chosen on its exact count");
 
-    // top band short of the target, within and beyond one step
+    // top band short of the target, within and beyond its reach
     geometric(64'd2500000000, 20000);
-    target = 10'(expected_count(31) + (expected_count(31) - expected_count(30)));
-    search("top band one step short");
-    check(error == ERROR_NONE && band == 5'd31, "top band one step short not kept");
+    target = 10'(top_limit());
+    check(int'(target) - expected_count(31) > expected_count(31) - expected_count(30),
+          "top reach not beyond one step");
+    search("top band short within reach");
+    check(error == ERROR_NONE && band == 5'd31, "top band short within reach not kept");
     target = target + 10'd1;
-    search("top band beyond one step");
-    check(error == ERROR_ABOVE_TOP, "top band beyond one step not an error");
+    search("top band beyond reach");
+    check(error == ERROR_ABOVE_TOP, "top band beyond reach not an error");
 
-    // bottom band above the target, within and beyond one step, and band 0 slow
+    // bottom band above the target, within and beyond its reach, and band 0 slow
     geometric(64'd4600000000, 20000);
-    target = 10'(expected_count(0) - (expected_count(1) - expected_count(0)));
-    search("bottom band one step above");
-    check(error == ERROR_NONE && band == 5'd0, "bottom band one step above not kept");
+    target = 10'(bottom_limit());
+    search("bottom band above within reach");
+    check(error == ERROR_NONE && band == 5'd0, "bottom band above within reach not kept");
     target = target - 10'd1;
-    search("bottom band beyond one step");
-    check(error == ERROR_BELOW, "bottom band beyond one step not an error");
+    search("bottom band beyond reach");
+    check(error == ERROR_BELOW, "bottom band beyond reach not an error");
     target = 10'(expected_count(0) + 3);
     search("between bands 0 and 1, near 0");
     check(band == 5'd0, "band 0 not chosen below the middle of 0 and 1");

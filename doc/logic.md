@@ -75,10 +75,10 @@ The counter counts the divide-by-2 output over W = 64 reference cycles, so the t
 
 The search ends out of range in two cases:
 
-- band 31 reads slow by more than its own step (its count less that of band 30), error 1;
-- band 0 reads fast by more than its own step (the count of band 1 less its own), error 2.
+- band 31 reads slow by more than both its own step (its count less that of band 30) and a 32nd of the target, error 1;
+- band 0 reads fast by more than both its own step (the count of band 1 less its own) and a 32nd of the target, error 2.
 
-Within one step the end band is kept, and an integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
+A 32nd of the target is 3.1%. The DAC reaches about 4.5% either side of mid code at every corner (vco bench), so an end band that misses by less is kept and the integrator pulls it in, with about 1% left for drift. An integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
 
 The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as band 16 runs below 8 GHz. The search counts band 16 first and only goes up from a band that reads below 640, by at most 8 bands of at most 3%, which stays below 1024 counts.
 
