@@ -3,7 +3,7 @@ CONFIG := signoff/howlringclock.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps test pytest loop cycles bench signoff pending clean
+.PHONY: all deps test pytest loop cycles bench budget signoff pending clean
 
 all: test
 
@@ -28,6 +28,11 @@ loop: deps cosim
 
 cycles: deps cosim
 	signoff sim $(CONFIG) cycles --corner $(CORNER)
+
+# JITTER BUDGET AT ONE CORNER, an estimate: make budget CORNER=ss
+budget: deps
+	signoff sim benches/budget.toml budget --corner $(CORNER) --out build/budget/$(CORNER)
+	@grep -h ' = \|^budget' build/budget/$(CORNER)/spec/budget/$(CORNER)/command.log
 
 # ONE BENCH AT ONE CORNER: make bench BENCH=vco CORNER=ss
 bench: deps cosim

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import measure, pllbench, rtl, spice
+from howl import budget, measure, pllbench, rtl, spice
 from howl.measure import MeasurementError
 
 RATIO = 20
@@ -23,6 +23,7 @@ WINDOW = 0.1e-9       # divided edge allowed ahead of the first reference edge, 
 VP_STEP = 0.05        # V on vp either side of vref for the proportional gain
 HOLD_LATEST = 0.2e-9  # hold falls within this of the falling reference edge that releases it
 KIT_FLOPS = ["DFFHQNx1_ASAP7_75t_L", "DFFASRHQNx1_ASAP7_75t_L"]
+SPUR_CYCLES = 2       # last whole reference cycles whose vp ripple gives the spur
 
 # Every latch of the divider starts in one fixed state, high or low of vdd. At the operating
 # point the first 2/3 cell's latches sit at mid-rail and resolve one way or the other with
@@ -93,8 +94,11 @@ def tap_level(t, tap, after):
     return 0.5 * (np.min(tap[later]) + np.max(tap[later]))
 
 
-def ten_cycle_figures(table, first, vdd, target):
-    """Count, correction sign, errors, ripple and power of the ten-cycle run's waveforms."""
+def ten_cycle_figures(table, first, vdd, target, kvco_p):
+    """Count, correction sign, errors, ripple, spur and power of the ten-cycle run's waveforms.
+
+    kvco_p (Hz/V) turns the ripple of vp into the ring's phase wobble for the spur.
+    """
     t = table["time"]
     edges, _, hold_delay = measure.reset_release(t, table["v(refclk)"], table["v(rst_n)"],
                                                  table["v(hold)"], vdd, PERIOD, RESET_EDGES,
@@ -129,7 +133,17 @@ def ten_cycle_figures(table, first, vdd, target):
     span = (t >= edges[0]) & (t <= edges[-1])
     current = -np.trapezoid(table["i(vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
 
+    # REFERENCE SPUR
+    # From the last whole reference cycles, scaled to N = 16 and 18 by their output frequency.
+    spurs, worst = budget.spur_over_ratios(t, table["v(xpll.vp)"], kvco_p, ratio=RATIO,
+                                           cycles=SPUR_CYCLES, end=edges[-1])
+
     return {
+        "spur_dbc": spurs[worst],
+        "spur_worst_ratio": worst,
+        "spur_n16_dbc": spurs[16],
+        "spur_n18_dbc": spurs[18],
+        "spur_n20_dbc": spurs[20],
         "count_error": abs(counted - CYCLES),
         "correction_sign": measure.correction_sign(-held[0], kick, -held[-1]),
         "power_mw": 1e3 * vdd * current,
@@ -251,7 +265,7 @@ def main():
     table = run_pll(corner, folder, "cycles",
                     pll_lines(corner, band, code, vi, trim, first=first, release=release), stop,
                     vectors)
-    for name, value in ten_cycle_figures(table, first, vdd, target).items():
+    for name, value in ten_cycle_figures(table, first, vdd, target, kvco_p).items():
         spice.figure(name, value)
     spice.figure("band", band)
     spice.figure("preset_code", code.value)
