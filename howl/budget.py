@@ -152,6 +152,9 @@ def kick_delays(times, falling, kicks, period, settle=KICK_SETTLE, start=RING_ST
     delays = []
     for k, kick in enumerate(kicks):
         low = bounds[k] + (settle * period if k > 0 else 0.0)
+        if k == 0 and kicks.size > 1:
+            # as short as the others, so the ring's early settling stays out of the fit
+            low = max(low, kick - (kicks[1] - kicks[0]) + settle * period)
         high = bounds[k + 2]
         before = (times >= low) & (times < kick)
         after = (times > kick + settle * period) & (times <= high)

@@ -74,6 +74,24 @@ The integral-path logic, with the PFD hold, passes its self-checking RTL testben
 
 The ring's drift over temperature and supply misses its row at tt and ss: the integrator would clamp and the logic hop a band during traffic. The tail reference that cancels it is the next repair of the ring (Design review, "Review of the first loop's circuits", R3-2).
 
+### Jitter budget (estimate)
+
+These figures are estimates from simulated sensitivities and device noise, not from a noisy simulation: ngspice has no periodic noise analysis and its devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient and its devices' noise from .noise at twelve bias points of its cycle; the other blocks' noise comes from .noise of their schematics, and the reference noise is stated (-150 dBc/Hz at 250 MHz, 1/f below 100 kHz). Each source goes through the sampled hybrid loop at G = 0.25 with the bang-bang path linearised at the phase-error rms that the budget solves for, and is integrated from 10 kHz to 100 MHz at 5.0 GHz (design note Jitter budget).
+
+| Line (ps rms, its budget) | tt | ss | ff |
+|---|---|---|---|
+| ring (1.2) | 0.60 | 0.57 | 0.62 |
+| reference (0.5) | 0.14 | 0.14 | 0.13 |
+| tail and bias (0.5) | 0.67 | 0.48 | 0.85 |
+| sampler and pump (0.3) | 0.025 | 0.034 | 0.016 |
+| DAC and modulator (0.45) | 0.60 | 0.78 | 0.36 |
+| bang-bang (0.3) | 0.16 | 0.16 | 0.17 |
+| total (limit 3.5) | 1.10 | 1.10 | 1.14 |
+| free ring at 1 MHz | -90.0 dBc/Hz | -90.4 dBc/Hz | -89.7 dBc/Hz |
+| phase-error rms solved for | 1.15 | 1.15 | 1.19 |
+
+The tail and bias line misses its budget at tt and ff, and the DAC line at tt and ss, as the design review foresaw (R3-4, R3-5). The total still lies well inside the specification's 3.5 ps and its 2.5 ps stretch. These are `make budget` runs at each corner (3 to 3.5 minutes each), with the band and code of the settling run; the jitter row itself is the model bench's.
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine, from a clone:
@@ -83,7 +101,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 | `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about 25 minutes on this machine) |
 | `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbench in Icarus and Verilator, synthesis in Yosys) |
 
-`make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make budget CORNER=tt` runs the jitter budget at one corner and prints its lines, `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 The sign-off configuration `signoff/howlringclock.toml` holds every bench: counter, dac, pump, pfd, vco, loop and cycles, each at tt, ss and ff. Each bench prints its own run time (`run_minutes`). The longest, loop and cycles, take 25 to 36 minutes a corner on a shared machine, over the half hour a corner that CI aims at, and are the first to speed up.
 

@@ -1,0 +1,72 @@
+# Jitter budget
+
+The budget estimates the integrated jitter at 5.0 GHz from 10 kHz to 100 MHz, line by line, from simulated sensitivities and device noise taken through the loop's transfer functions. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate. `make budget CORNER=tt` runs it at one corner outside the sign-off run, and the model bench calls the same `estimate()` for its jitter row.
+
+## Ring
+
+We run one transient of the oscillator at the band and DAC code that give 5.0 GHz, with its real loads: the quadrature and auxiliary buffers, the sampler, the divide-by-2 and the serializer flops. The flops come from the kit's CDL netlist, because they load only the quadrature buffers' outputs, two stages from the ring nodes, and the extracted cells would double the run.
+
+- Twenty charge kicks of 2 fC (triangles 4 ps wide) go into p0, three ring periods apart and each a twentieth of a period later in the cycle than the last. A straight line through the crossings of p0 - n0 on either side of each kick, with its own step at the kick, gives the delay that the kick caused. Crossings within 1.2 periods after a kick are left out while the swing recovers. Delay over charge is the impulse sensitivity h in s/C.
+- The same run then steps 40 uA into the tail, 20 mV onto vp and 5 mV onto vi, which give df/dI, kvco_p, kvco_i and the varactors' load on vi.
+- Twelve instants over one period before the first kick bias each of the four devices that drive p0 alone, every terminal held at its level and its drain current sensed. A .noise deck at each instant gives each device's current noise.
+- Following Hajimiri and Lee, A General Theory of Phase Noise in Electrical Oscillators (the sections on the impulse sensitivity function, on the upconversion of 1/f noise and on cyclostationary noise sources), white noise S_w gives a fractional frequency noise of mean(h² S_w) over the cycle, and flicker noise, modulated by the bias over the cycle, gives mean(h √S_fl)². The eight ring nodes are alike and their devices independent.
+- The white level also gives the model's ring_jitter, the random walk of the free ring's edge over one reference cycle, √(S_y T_ref / 2).
+
+The kit's model card carries no noise parameters, so the devices' flicker noise is the BSIM-CMG default. The thermal noise of the varactor gate resistors reaches the ring nodes through the coupling capacitors at about 1% of the devices' white noise, and is left out.
+
+## Other sources
+
+| Line | Simulated | Enters the loop |
+|---|---|---|
+| reference | nothing: a stated -150 dBc/Hz floor at 250 MHz, rising as 1/f below 100 kHz | at the detector, low-pass |
+| tail and bias | .noise of the bias block and band bank at the band, the tail held at its running level | through df/dI at the ring, high-pass |
+| sampler and pump | integrated .noise of the held differential and of the share capacitors' differential in track (kT/C), and of vp with the pump on and off | kT/C through the held slope at the detector; vp through kvco_p for the window's share of the cycle (five ring periods) |
+| DAC and modulator | .noise at vi of the bias, ladder and buffer at the code, with the varactors' measured load, and the gain from the ladder to vi | thermal noise through kvco_i; second-order shaped quantisation of lsb²/12, held a cycle, through that gain and kvco_i |
+| bang-bang | nothing | the decision's error, variance 1 - 2/π for a Gaussian error, through the integral path |
+
+The share capacitors' differential is cleared by a switch every cycle, and the kT/C that it leaves is shared onto the pair with the held voltage. Referred to the held differential it is multiplied by Cx/Ch, which equals the ratio of the two kT/C powers, so no capacitance has to be read from the netlist. The external 20 uA bias is taken as noiseless. The comparator's own noise is not simulated.
+
+## Loop
+
+The proportional path corrects G times the timing error each reference cycle. The bang-bang path adds its step times sign(e) to the frequency, a cycle later, and is linearised at the phase-error rms σ as K = step √(2/π) / σ. With C(z) = G + a/(z - 1) and a = K / (f_ref f_out):
+
+| Source | Transfer to the output's timing |
+|---|---|
+| reference, detector | C / (z - 1 + C) |
+| ring, tail, pump, DAC, modulator (frequency noise, integrated to phase) | (z - 1) / (z - 1 + C) |
+| bang-bang decision error | b / ((z - 1)(z - 1 + C)), b = step / (f_ref f_out) |
+
+These are the sampled forms of equations 1 and 2 of A Ring-Oscillator Sub-Sampling PLL With Hybrid Loop Using Generator-Based Design Flow (section III-A). G = 0.25 gives 11.5 MHz with the integral path off. When the caller gives no rms, the budget solves for it: the rms of the comparator's input from 1 kHz to 125 MHz, every source included, must reproduce the gain it was linearised at. The model bench passes the rms that its runs had instead.
+
+## Results
+
+`make budget` at each corner, estimates from schematic-level decks, with G = 0.25, a 30 kHz integral step, the rms solved as above, the band and code of the settling run and the held slope of the pump bench.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ring line (budget 1.2 ps) | 0.60 ps | 0.57 ps | 0.62 ps |
+| reference line (0.5 ps) | 0.135 ps | 0.135 ps | 0.135 ps |
+| tail and bias line (0.5 ps) | 0.67 ps | 0.48 ps | 0.85 ps |
+| sampler and pump line (0.3 ps): kT/C, pump | 0.025 ps: 0.012, 0.022 | 0.034 ps: 0.020, 0.028 | 0.016 ps: 0.007, 0.015 |
+| DAC and modulator line (0.45 ps): thermal, modulator | 0.60 ps: 0.59, 0.10 | 0.78 ps: 0.77, 0.09 | 0.36 ps: 0.35, 0.09 |
+| bang-bang line (0.3 ps) | 0.16 ps | 0.16 ps | 0.17 ps |
+| total | 1.10 ps | 1.10 ps | 1.14 ps |
+| phase-error rms solved for, and the bandwidth with it | 1.15 ps, 14.0 MHz | 1.15 ps, 14.0 MHz | 1.19 ps, 13.9 MHz |
+| free ring at 1 MHz | -90.0 dBc/Hz | -90.4 dBc/Hz | -89.7 dBc/Hz |
+| ring_jitter, random walk a reference cycle | 395 fs | 377 fs | 412 fs |
+| hold_noise, held differential at a sample | 0.75 mV | 0.74 mV | 0.83 mV |
+| ring frequency at the setting | 5.005 GHz | 5.007 GHz | 5.005 GHz |
+| kvco_p, kvco_i from the kick run | 63, 1564 MHz/V | 70, 1738 MHz/V | 44, 1051 MHz/V |
+| df/dI of the tail | 0.76 MHz/uA | 0.66 MHz/uA | 0.76 MHz/uA |
+| varactors' load on vi | 396 fF | 169 fF | 526 fF |
+| run time | 3.4 min | 2.8 min | 2.9 min |
+
+The tail and bias line misses its budget at tt and ff and the DAC line at tt and ss, each with a note of its own. The total stays near 1.1 ps at every corner, against the 1.5 ps of the architecture's lines and the specification's 3.5 ps.
+
+With a 30 kHz step and 1.15 ps of rms the integral path's zero lies near 2.7 MHz, a quarter of the bandwidth rather than the tenth that the architecture asks, and it lifts the bandwidth from 11.5 to 14.0 MHz. The model bench measures the peaking that this gives.
+
+## Checks
+
+The tests hold a flat -100 dBc/Hz worked by hand (4.501 ps), a white source through a first-order sampled loop, the 11.5 MHz bandwidth at G = 0.25, the recovery of known kick delays of both signs, and refuse missing or garbled .noise output.
+
+In its first form the kick run left 1.3 ring periods between the last kick's recovery and the tail step, which held too few crossings for a frequency, and the run failed. The tail step now comes five periods after the last kick.
