@@ -212,7 +212,7 @@ def window_frequency(times, falling, start, stop):
 
 @dataclasses.dataclass
 class RingRun:
-    frequency: float              # Hz, before the kicks
+    frequency: float              # Hz, after the kicks and before the steps
     period: float
     phases: np.ndarray            # kick phases, 0 to 1 from the rising crossing of p0 - n0
     sensitivity: np.ndarray       # s of delay per C injected into p0, at each phase
@@ -255,7 +255,7 @@ def ring_run_figures(table, plan, control_times, bias_points):
     tap = table["v(tap0)"]
     level = 0.5 * (np.min(tap[t > RING_START]) + np.max(tap[t > RING_START]))
     load = pllbench.step_capacitance(t, tap, table["i(vvi)"], vi_time, VI_STEP, level)
-    return RingRun(frequency=1.0 / period, period=period, phases=phases,
+    return RingRun(frequency=before, period=period, phases=phases,
                    sensitivity=delays / KICK_CHARGE, bias_phases=bias_phases, levels=levels,
                    tail_gain=(tail - before) / TAIL_STEP, kvco_p=(proportional - tail) / VP_STEP,
                    kvco_i=(integral - proportional) / VI_STEP, vi_load=load)
@@ -788,6 +788,12 @@ def estimate(corner, folder, loop):
     loads (charge kicks, then steps of tail current, vp and vi), twelve small .noise decks of
     the ring's devices, and .noise of the band bank, the DAC and its buffer, and the sampler
     with the pump. Every failure raises; nothing is skipped.
+
+    From a command bench:
+
+        loop = budget.Loop(gain=0.25, integral_step=30e3, dac_lsb=0.70e-3, hold_slope=27.1e9,
+                           band=21, code=249, phase_error_rms=0.9e-12)
+        result = budget.estimate(spice.Corner.from_env(), run_folder / "budget", loop)
 
     Returns a dict with:
       lines_ps       {line: rms jitter in ps, 10 kHz to 100 MHz}, for the lines

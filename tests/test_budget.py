@@ -362,3 +362,35 @@ def test_spur_of_stored_pump_ripple_matches_its_spectrum():
     spectrum = np.abs(np.fft.fft(np.exp(1j * phase)))
     assert spur == pytest.approx(20 * np.log10(spectrum[2] / spectrum[0]), abs=0.3)
     assert -90 < spur < -30
+
+
+def test_ring_run_figures_of_a_synthetic_ring():
+    # A ring at 5 GHz whose edges move by known delays at the kicks, then whose frequency steps
+    # by known amounts at the tail, vp and vi steps, while vi's source delivers a known charge.
+    f0, gain_tail, gain_p, gain_i, load = 5e9, 0.75e12, 60e6, 1.5e9, 400e-15
+    plan = budget.kick_plan(1 / f0)
+    _, (vp_time, vi_time), stop = budget.ring_deck_lines(21, 0.35, 0.3, 0.7, plan)
+    delays = 0.5e-12 * np.sin(2 * np.pi * np.arange(plan.times.size) / plan.times.size + 0.3)
+    t = np.arange(0.0, stop, 0.25e-12)
+    frequency = np.full(t.size, f0)
+    frequency += np.where(t > plan.tail_step, gain_tail * budget.TAIL_STEP, 0.0)
+    frequency += np.where(t > vp_time, gain_p * budget.VP_STEP, 0.0)
+    frequency += np.where(t > vi_time, gain_i * budget.VI_STEP, 0.0)
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    for kick, delay in zip(plan.times, delays):
+        cycles -= np.where(t > kick + budget.KICK_WIDTH / 2, delay * f0, 0.0)
+    wave = np.sin(2 * np.pi * cycles)
+    current = np.where((t >= vi_time) & (t < vi_time + 20e-12), -load * budget.VI_STEP / 20e-12, 0.0)
+    table = {"time": t, "v(p0)": 0.35 + 0.3 * wave, "v(n0)": 0.35 - 0.3 * wave,
+             "v(n3)": np.full(t.size, 0.2), "v(tail)": np.full(t.size, 0.38),
+             "v(tap0)": 0.35 + 0.35 * wave, "i(vvi)": current}
+    run = budget.ring_run_figures(table, plan, (vp_time, vi_time), 12)
+    assert np.allclose(run.sensitivity * budget.KICK_CHARGE, delays, atol=0.01e-12)
+    assert run.frequency == pytest.approx(f0, rel=1e-5)
+    assert run.tail_gain == pytest.approx(gain_tail, rel=0.01)
+    assert run.kvco_p == pytest.approx(gain_p, rel=0.01)
+    assert run.kvco_i == pytest.approx(gain_i, rel=0.01)
+    assert run.vi_load == pytest.approx(load, rel=0.02)
+    steps = np.diff(np.sort(run.phases))
+    assert np.allclose(steps, 1 / plan.times.size, atol=0.01)
+    assert run.levels["tail"] == pytest.approx(np.full(12, 0.38))

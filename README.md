@@ -80,17 +80,17 @@ These figures are estimates from simulated sensitivities and device noise, not f
 
 | Line (ps rms, its budget) | tt | ss | ff |
 |---|---|---|---|
-| ring (1.2) | 0.60 | 0.57 | 0.62 |
+| ring (1.2) | 0.61 | 0.58 | 0.63 |
 | reference (0.5) | 0.14 | 0.14 | 0.13 |
 | tail and bias (0.5) | 0.67 | 0.48 | 0.85 |
 | sampler and pump (0.3) | 0.025 | 0.034 | 0.016 |
 | DAC and modulator (0.45) | 0.60 | 0.78 | 0.36 |
 | bang-bang (0.3) | 0.16 | 0.16 | 0.17 |
 | total (limit 3.5) | 1.10 | 1.10 | 1.14 |
-| free ring at 1 MHz | -90.0 dBc/Hz | -90.4 dBc/Hz | -89.7 dBc/Hz |
+| free ring at 1 MHz | -89.9 dBc/Hz | -90.3 dBc/Hz | -89.6 dBc/Hz |
 | phase-error rms solved for | 1.15 | 1.15 | 1.19 |
 
-The tail and bias line misses its budget at tt and ff, and the DAC line at tt and ss, as the design review foresaw (R3-4, R3-5). The total still lies well inside the specification's 3.5 ps and its 2.5 ps stretch. These are `make budget` runs at each corner (3 to 3.5 minutes each), with the band and code of the settling run; the jitter row itself is the model bench's.
+The tail and bias line misses its budget at tt and ff, and the DAC line at tt and ss, as the design review foresaw (R3-4, R3-5). The total still lies well inside the specification's 3.5 ps and its 2.5 ps stretch. These are `make budget` runs at each corner (3 to 4 minutes each on a shared machine), with the band and code of the settling run; the jitter row itself is the model bench's.
 
 ## Using it
 

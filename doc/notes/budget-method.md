@@ -44,7 +44,7 @@ These are the sampled forms of equations 1 and 2 of A Ring-Oscillator Sub-Sampli
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ring line (budget 1.2 ps) | 0.60 ps | 0.57 ps | 0.62 ps |
+| ring line (budget 1.2 ps) | 0.61 ps | 0.58 ps | 0.63 ps |
 | reference line (0.5 ps) | 0.135 ps | 0.135 ps | 0.135 ps |
 | tail and bias line (0.5 ps) | 0.67 ps | 0.48 ps | 0.85 ps |
 | sampler and pump line (0.3 ps): kT/C, pump | 0.025 ps: 0.012, 0.022 | 0.034 ps: 0.020, 0.028 | 0.016 ps: 0.007, 0.015 |
@@ -52,20 +52,22 @@ These are the sampled forms of equations 1 and 2 of A Ring-Oscillator Sub-Sampli
 | bang-bang line (0.3 ps) | 0.16 ps | 0.16 ps | 0.17 ps |
 | total | 1.10 ps | 1.10 ps | 1.14 ps |
 | phase-error rms solved for, and the bandwidth with it | 1.15 ps, 14.0 MHz | 1.15 ps, 14.0 MHz | 1.19 ps, 13.9 MHz |
-| free ring at 1 MHz | -90.0 dBc/Hz | -90.4 dBc/Hz | -89.7 dBc/Hz |
-| ring_jitter, random walk a reference cycle | 395 fs | 377 fs | 412 fs |
+| free ring at 1 MHz | -89.9 dBc/Hz | -90.3 dBc/Hz | -89.6 dBc/Hz |
+| ring_jitter, random walk a reference cycle | 402 fs | 381 fs | 419 fs |
 | hold_noise, held differential at a sample | 0.75 mV | 0.74 mV | 0.83 mV |
-| ring frequency at the setting | 5.005 GHz | 5.007 GHz | 5.005 GHz |
+| ring frequency at the setting | 5.005 GHz | 5.001 GHz | 4.997 GHz |
 | kvco_p, kvco_i from the kick run | 63, 1564 MHz/V | 70, 1738 MHz/V | 44, 1051 MHz/V |
 | df/dI of the tail | 0.76 MHz/uA | 0.66 MHz/uA | 0.76 MHz/uA |
 | varactors' load on vi | 396 fF | 169 fF | 526 fF |
-| run time | 3.4 min | 2.8 min | 2.9 min |
+| run time | 3.9 min | 3.1 min | 3.5 min |
 
 The tail and bias line misses its budget at tt and ff and the DAC line at tt and ss, each with a note of its own. The total stays near 1.1 ps at every corner, against the 1.5 ps of the architecture's lines and the specification's 3.5 ps.
 
 With a 30 kHz step and 1.15 ps of rms the integral path's zero lies near 2.7 MHz, a quarter of the bandwidth rather than the tenth that the architecture asks, and it lifts the bandwidth from 11.5 to 14.0 MHz. The model bench measures the peaking that this gives.
 
 ## Checks
+
+The kicks are small enough to be linear. At tt the same run with 4 fC kicks gave an h whose rms lay within 1% and whose mean within 2% of the 2 fC run's, and a run with no kicks gave delays below 0.007 ps at every kick, against 0.02 to 0.56 ps with them (exploratory runs of the kick deck, schematic). The free ring's -89.9 dBc/Hz at 1 MHz at tt lies 5.6 dB above the closed form of equation 4 of A Ring-Oscillator Sub-Sampling PLL With Hybrid Loop Using Generator-Based Design Flow, taken with the 4.1 mA tail of the vco bench, a γ of 1 and a threshold of 0.25 V, a form that counts no latch inverters.
 
 The tests hold a flat -100 dBc/Hz worked by hand (4.501 ps), a white source through a first-order sampled loop, the 11.5 MHz bandwidth at G = 0.25, the recovery of known kick delays of both signs, and refuse missing or garbled .noise output.
 
