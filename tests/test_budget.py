@@ -329,6 +329,16 @@ def test_spur_worst_ratio_and_scaling():
     assert spurs[18] < spurs[20]
 
 
+def test_spur_worst_ratio_from_either_end():
+    t, vp = sine_ripple(1e-3)
+    spurs, worst = budget.spur_over_ratios(t, vp, 40e6, ratio=16)
+    assert worst == 20
+    assert spurs[20] - spurs[16] == pytest.approx(20 * np.log10(1.25), abs=1e-6)
+    assert spurs[16] == pytest.approx(-80.0 + 20 * np.log10(0.8), abs=0.05)
+    with pytest.raises(MeasurementError):
+        budget.spur_over_ratios(t, vp, 40e6, ratio=17)
+
+
 def test_spur_refuses_short_or_garbled_ripple():
     t, vp = sine_ripple(1e-3, cycles=1)
     with pytest.raises(MeasurementError):

@@ -116,7 +116,7 @@ The project needs the machine's sign-off command, `signoff`, with ngspice 45, Ve
 | spice/ | one subcircuit a block, and the top netlist pll |
 | rtl/ | the integral path's logic |
 | benches/ | the benches that signoff runs |
-| howl/ | Python shared by the benches: deck running, waveform measurements, the behavioural ring for the settling run, the pump's trim law |
+| howl/ | Python shared by the benches: deck running, waveform measurements, the behavioural ring for the settling run, the pump's trim law, the jitter budget and the spur |
 | tests/ | pytest and RTL tests; tests/cases holds the project's own test inputs |
 | doc/ | block interfaces, the design review and the design notes, one failure a note |
 | signoff/ | the sign-off configuration, the locked limits and the open items |

@@ -65,6 +65,10 @@ The tail and bias line misses its budget at tt and ff and the DAC line at tt and
 
 With a 30 kHz step and 1.15 ps of rms the integral path's zero lies near 2.7 MHz, a quarter of the bandwidth rather than the tenth that the architecture asks, and it lifts the bandwidth from 11.5 to 14.0 MHz. The model bench measures the peaking that this gives.
 
+## Reference spur
+
+The cycles bench takes vp over the last two whole reference cycles of the ten-cycle run at N = 20, removes its mean (a frequency offset, not a spur), and integrates kvco_p times the rest into the output's phase wobble. For narrow-band FM each first sideband is the phase's Fourier component at f_ref, so the spur is 20 log10 of its magnitude in dBc. At N = 16 and 18 the ripple of vp is taken as the pump and filter make it at N = 20, and the proportional varactor's relative gain as the same, so kvco_p scales with the output frequency and the spur moves by 20 log10(N/20). N = 20 is then the worst ratio, and its spur is the figure spur_dbc. The bench has not been run with this figure yet. On a stored ripple of the pump alone, kept as a test case, the figure agrees within 0.3 dB with the first sideband of the spectrum of exp(jφ).
+
 ## Checks
 
 The kicks are small enough to be linear. At tt the same run with 4 fC kicks gave an h whose rms lay within 1% and whose mean within 2% of the 2 fC run's, and a run with no kicks gave delays below 0.007 ps at every kick, against 0.02 to 0.56 ps with them (exploratory runs of the kick deck, schematic). The free ring's -89.9 dBc/Hz at 1 MHz at tt lies 5.6 dB above the closed form of equation 4 of A Ring-Oscillator Sub-Sampling PLL With Hybrid Loop Using Generator-Based Design Flow, taken with the 4.1 mA tail of the vco bench, a γ of 1 and a threshold of 0.25 V, a form that counts no latch inverters.
