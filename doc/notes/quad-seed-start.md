@@ -1,0 +1,27 @@
+# Short mismatch runs of the quad bench
+
+## What we saw
+
+The quad bench must run 30 seeds of threshold mismatch at one corner in 30 minutes on one core, and the ring with its buffers, the DAC, the sampler, the divider and eight extracted flip-flops runs at 14 to 18 s a simulated ns at tt on this machine. That leaves about 2 ns a seed. Three things made a short run read the wrong figure (schematic, tt, band 21 or 19 at the code that gives 5.0 GHz).
+
+- Started like every oscillator deck, a run with no mismatch read 0.45 degree of quadrature error and 50.3% duty over its first 2 ns, and 0.02 degree and 50.02% after 10 ns. The qbuf inputs were still settling, at about 4 ns a time constant.
+- A threshold offset in a first inverter moves the running level of its own self-biased input. Started from the reference run's last instant with the reference's input levels, a seed therefore settles again over several ns.
+- With mismatch, the spacings between the p and n halves of the ring (ck90 to ck180 and ck270 to ck0) swing about their final value by about 0.15 degree, with a period near 2 ns, and lose little of it in 4.5 ns. The spacings inside one half (ck0 to ck90, ck180 to ck270) hardly move. Two 0.9 ns windows of seed 4 therefore differed by 0.29 degree, and the bench refused the run.
+
+We also saw alternate ring periods differ, because the divide-by-2 on p2 loads every other edge.
+
+## Cause
+
+- The self-biased input settles through its 100 kohm bias resistor against the 40 fF coupling capacitor. It comes to rest where the first inverter's output has the same mean as its input, which is not the DC trip point, so no operating point gives it.
+- An offset of 20 mV on the first inverter's nMOS moves that level by about -5 mV, on its pMOS by +1.7 to +2.6 mV, and on the second inverter by about 1 mV. Each millivolt at the input moves the pin's edges by about 0.1 degree.
+- The p and n halves are held together only by the latch inverters, so their relative phase has its own slow and lightly damped mode. The start, taken from a run with no mismatch, is off by the seed's own p to n offset and excites it.
+
+## Fix
+
+- A reference run with no mismatch on the quadrature pins runs 10 ns first, and gives the duty and spacing with no mismatch (zero_duty_min_pct, zero_duty_max_pct, zero_phase_error_deg) to set beside the vco bench's.
+- In the same run the odd qbufs, which drive no quadrature pin, each carry a 20 mV offset on one device. Their input levels against the even qbufs give the input shift per volt of offset for each of the four devices (input_shift_n1n and the like).
+- Every seed starts from the last instant of the reference run: ring nodes, varactor gates, every buffer input and output, the gate bias and vi. ngspice keeps the last .ic of a node, so these override the deck's own start. Each qbuf input is moved by its predicted shift for the seed's offsets.
+- Each seed runs 1.8 ns and is measured over the last 1.6 ns, most of one swing of the p to n mode. The two halves of that span must agree within 0.5 degree and 0.2 points, a check for a seed that did not start rather than for the swing.
+- Every mean is over an even number of ring periods.
+
+Seed 4 at tt, run for 4.5 ns from the same kind of start, read within 0.1 degree and 0.05 points over its last 2 ns of what its first 2 ns gave. The bench's figures carry that uncertainty.
