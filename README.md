@@ -18,7 +18,7 @@ The loop is hybrid. The analog proportional path (sampler, pulsed gm pump with c
 
 ## Results
 
-The loop locks at the typical, slow and fast corners in the settling run, and the whole pll on transistors counts every divided cycle and corrects its phase error with the right sign at all three. Bandwidth, peaking, jitter, lock time and quadrature need the fitted model and the mismatch bench, which are not built yet; they stand in `signoff/pending` with every other open item.
+The loop locks at the typical, slow and fast corners in the settling run, and the whole pll on transistors counts every divided cycle and corrects its phase error with the right sign at all three. The quad bench meets the quadrature and duty rows at all three corners over 30 seeds of threshold mismatch, with its rms over the design's budget. Bandwidth, peaking, jitter and lock time need the fitted model, which is not built yet; they stand in `signoff/pending` with every other open item.
 
 Every figure below is from the schematic (transistors with estimated wire loads; nothing is extracted) and names its bench. "One-bench run" means `signoff sim signoff/howlringclock.toml BENCH --corner C` of the sign-off configuration on this machine, which shared it with four to seven other runs, so run times vary by about 20%.
 
@@ -55,6 +55,11 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 | qbuf duty at 5.0 GHz, eight clock pins, no mismatch | 49.99 to 50.02% | 50.37 to 50.45% | 49.71 to 49.72% | as above |
 | Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room (margin, limit 0) | -7.4% against 4.2% (-3.2%) | -14.0% against 3.8% (-10.2%) | -3.1% against 4.2% (+1.0%) | as above |
 | vco bench run time | 13.2 min | 14.2 min | 18.2 min | as above |
+| Quadrature error over 30 seeds of threshold mismatch, worst and rms of the 120 spacings (limit 3 degrees, budget 0.7 degree rms) | 2.18, 0.78 degree | 2.59, 0.88 degree | 2.13, 0.73 degree | quad bench, one-bench runs |
+| Clock-pin duty over the 30 seeds, four pins (limit 48 to 52%) | 49.35 to 50.73% | 49.76 to 51.25% | 49.08 to 50.41% | as above |
+| No mismatch: duty of the four pins, largest spacing error | 49.94 to 49.96%, 0.03 degree | 50.37 to 50.44%, 0.09 degree | 49.66%, 0.01 degree | as above |
+| Band, code and frequency at the 5.0 GHz point, spread of frequency over the seeds | 21, 258, 5.005 GHz, 2.1% | 31, 331, 5.006 GHz, 1.4% | 18, 227, 4.990 GHz, 3.1% | as above |
+| quad bench run time | 21.6 min | 18.2 min | 21.5 min | as above |
 | Loop gain G at trim code 8 and 50 MHz/V, N = 20 and 16 | 0.228, 0.361 | 0.141, 0.224 | 0.359, 0.561 | pump bench, one-bench runs |
 | Trim reach in G, trimmed codes at N = 20 | 7.04, code 8 | 6.75, code 12 | 6.55, code 5 | as above |
 | Proportional path linear range at the trimmed code (10% of chord gain) | 5.06 ps | 4.70 ps | 4.48 ps | as above |
@@ -69,6 +74,8 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 | vi at the clamp codes 32 and 479 | 0.185 to 0.498 V | 0.178 to 0.472 V | 0.193 to 0.523 V | dac bench, sign-off run |
 | Band counter count error and hold error, divider ratio error at N = 16, 18, 20 | 0 | 0 | 0 | counter bench, sign-off run |
 | Highest input tried at which the /2, the 2/3 chain and the counter all work | 9.36 GHz | 8.64 GHz | 10.8 GHz | counter bench, sign-off run |
+
+The quad bench holds the ring, the band bank, the DAC and bias, and all sixteen buffers with their real loads (the extracted kit flip-flop's clock pin on each qbuf, the sampler, the divider and 60 fF on the auxiliary buffers), at the band and code that give 5.0 GHz. Each of the seeds 1 to 30 sets delvtrand on every transistor of the ring, the tail sources and the buffers (118 devices), Gaussian with a sigma of 25 mV over the square root of the fin count. The rms is over the 0.7 degree budget at every corner, and the qbuf's first nMOS gives most of it (see the note on quadrature error from that device).
 
 The integral-path logic, with the PFD hold, passes its self-checking RTL testbench (83 checks) in Icarus and in Verilator and synthesises in Yosys with no latch.
 
@@ -85,7 +92,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
-The sign-off configuration `signoff/howlringclock.toml` holds every bench: counter, dac, pump, pfd, vco, loop and cycles, each at tt, ss and ff. Each bench prints its own run time (`run_minutes`). The longest, loop and cycles, take 25 to 36 minutes a corner on a shared machine, over the half hour a corner that CI aims at, and are the first to speed up.
+The sign-off configuration `signoff/howlringclock.toml` holds every bench: counter, dac, pump, pfd, vco, quad, loop and cycles, each at tt, ss and ff. Each bench prints its own run time (`run_minutes`). The longest, loop and cycles, take 25 to 36 minutes a corner on a shared machine, over the half hour a corner that CI aims at, and are the first to speed up.
 
 ## Sign-off
 

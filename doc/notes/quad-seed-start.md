@@ -13,7 +13,7 @@ We also saw alternate ring periods differ, because the divide-by-2 on p2 loads e
 ## Cause
 
 - The self-biased input settles through its 100 kohm bias resistor against the 40 fF coupling capacitor. It comes to rest where the first inverter's output has the same mean as its input, which is not the DC trip point, so no operating point gives it.
-- An offset of 20 mV on the first inverter's nMOS moves that level by about -5 mV, on its pMOS by +1.7 to +2.6 mV, and on the second inverter by about 1 mV. Each millivolt at the input moves the pin's edges by about 0.1 degree.
+- An offset of 20 mV on the first inverter's nMOS moves that level by -3.5 to -4.3 mV, on its pMOS by +2.2 to +3.0 mV, and on the second inverter by at most 0.6 mV (the bench's reference runs at tt, ss and ff). Each millivolt at the input moves the pin's edges by about 0.1 degree.
 - The p and n halves are held together only by the latch inverters, so their relative phase has its own slow and lightly damped mode. The start, taken from a run with no mismatch, is off by the seed's own p to n offset and excites it.
 
 ## Fix
@@ -24,4 +24,4 @@ We also saw alternate ring periods differ, because the divide-by-2 on p2 loads e
 - Each seed runs 1.8 ns and is measured over the last 1.6 ns, most of one swing of the p to n mode. The two halves of that span must agree within 0.5 degree and 0.2 points, a check for a seed that did not start rather than for the swing.
 - Every mean is over an even number of ring periods.
 
-Seed 4 at tt, run for 4.5 ns from the same kind of start, read within 0.1 degree and 0.05 points over its last 2 ns of what its first 2 ns gave. The bench's figures carry that uncertainty.
+The bench's reading of seed 4 at tt lies within 0.07 degree and 0.05 points of the last 2 ns of a 4.5 ns run of the same seed from the same kind of start, and the bench's figures carry about that uncertainty.
