@@ -10,8 +10,11 @@ from howl import dac, spice
 CODES = 512
 CLAMP_LOW, CLAMP_HIGH = 32, 479
 STEP_LOW, STEP_HIGH = 240, 272   # 32 codes across the major carry
-PROBES = ["v(vi)", "v(dout)", "v(vrefl)", "v(vrefh)", "v(vref)", "i(vmband)", "i(vmcp)",
-          "i(vmvr)", "i(vbias)", "i(vdac)", "i(vbuf)"]
+PROBES = ["v(vi)", "v(dout)", "v(vrefl)", "v(vrefh)", "v(tapl)", "v(taph)", "v(vref)", "i(vmband)",
+          "i(vmcp)", "i(vmvr)", "i(vbias)", "i(vdac)", "i(vbuf)", "i(vdacref)"]
+SMALL_SIGNAL_CODES = [0, 256, 511]
+NOISE_CODES = [CLAMP_LOW, 256, CLAMP_HIGH]
+NOISE_BAND = (1e6, 100e6)      # around the loop's 6 to 20 MHz bandwidth
 
 # TIMING
 HOLD, GUARD = 60e-9, 10e-9      # 8 time constants of the RC at ss, and the stillness check
@@ -26,15 +29,17 @@ def circuit():
 Vbias vddb 0 {vdd}
 Vdac vddd 0 {vdd}
 Vbuf vddf 0 {vdd}
+Vdacref vddr 0 {vdd}
 Vext vdde 0 {vdd}
 Iref vdde ibias 20u
-Xbias vddb 0 ibias iband icp idac ivr vrefl vrefh vref bias
+Xbias vddb 0 ibias iband icp idac ivr tapl taph vref bias
 Vmband iband mband 0
 Nband mband mband 0 0 nmos_lvt l=40n nfin=4
 Vmcp icp mcp 0
 Ncp mcp mcp 0 0 nmos_lvt l=40n nfin=4
 Vmvr ivr mvr 0
 Nvr mvr mvr 0 0 nmos_lvt l=40n nfin=8
+Xref vddr 0 ibias tapl taph vrefl vrefh dacref
 Xdac vddd 0 vrefl vrefh code0 code1 code2 code3 code4 code5 code6 code7 code8 dout dac
 Xbuf vddf 0 idac dout vi dacbuf
 Cvar vi 0 0.3p
@@ -96,6 +101,39 @@ run
 """ % (STOP_AT, spice.wrdata("settle.txt", ["v(vi)", "v(vref)"])))
 
 
+def static_codes(code, vdd):
+    return "\n".join("Vc%d cs%d 0 %.6g" % (k, k, bit * vdd) for k, bit in enumerate(dac.bits(code)))
+
+
+def impedance_deck(corner, code, node):
+    # A 1 A AC current into one reference gives its source impedance in ohms, and the ladder's
+    # output against the same node gives the ladder's bandwidth.
+    return (corner.preamble("dac reference impedance, %s at code %d" % (node, code)) + circuit()
+            + static_codes(code, corner.vdd) + """
+Itest 0 %s dc 0 ac 1
+.control
+ac dec 20 1k 100g
+let source = mag(v(%s))
+let ladder = mag(v(dout))
+%s.endc
+.end
+""" % (node, node, spice.wrdata("impedance.txt", ["source", "ladder"])))
+
+
+def noise_deck(corner, code, output):
+    # The test source only names an input for .noise; the output density does not depend on it.
+    # No KLU here, because it breaks .noise.
+    return (corner.preamble("dac noise at %s, code %d" % (output, code)) + circuit()
+            + static_codes(code, corner.vdd) + """
+Itest 0 vrefh dc 0 ac 1
+.control
+noise v(%s) Itest dec 20 10k 1g
+setplot noise1
+%s.endc
+.end
+""" % (output, spice.wrdata("noise.txt", ["onoise_spectrum"])))
+
+
 def main():
     watch = spice.Stopwatch()
     corner = spice.Corner.from_env()
@@ -117,7 +155,9 @@ def main():
     vi = values["v(vi)"]
     result = dac.steps(vi, codes=CODES)
     mid = CODES // 2
-    power = corner.vdd * -(values["i(vbias)"] + values["i(vdac)"] + values["i(vbuf)"])
+    supplies = ["i(vbias)", "i(vdac)", "i(vbuf)", "i(vdacref)"]
+    power = corner.vdd * -sum(values[name] for name in supplies)
+    reference_power = corner.vdd * -values["i(vdacref)"]
 
     # SETTLING RUN
     spice.run(settling_deck(corner), "settle", folder)
@@ -127,6 +167,37 @@ def main():
     before = np.interp(PULSE_AT, wave["time"], wave["v(vref)"])
     after = wave["time"] >= PULSE_AT
     kick = np.max(np.abs(wave["v(vref)"][after] - before))
+
+    # REFERENCE SOURCE IMPEDANCE
+    sweeps = {}
+    for code in SMALL_SIGNAL_CODES:
+        for node in ("vrefh", "vrefl"):
+            name = "z%s%d" % (node, code)
+            spice.run(impedance_deck(corner, code, node), name, folder / name)
+            sweeps[code, node] = spice.read_table(folder / name / "impedance.txt",
+                                                  ["frequency", "source", "ladder"])
+    middle = sweeps[256, "vrefh"]
+    ladder_bandwidth = dac.bandwidth(middle["frequency"], middle["ladder"])
+    worst = {"vrefh": (0.0, 0.0, 0), "vrefl": (0.0, 0.0, 0)}
+    for (code, node), sweep in sweeps.items():
+        ohms, where = dac.worst_below(sweep["frequency"], sweep["source"], ladder_bandwidth)
+        if ohms > worst[node][0]:
+            worst[node] = (ohms, where, code)
+
+    # NOISE
+    density = {}
+    for output in ("dout", "vi"):
+        for code in NOISE_CODES:
+            name = "n%s%d" % (output, code)
+            spice.run(noise_deck(corner, code, output), name, folder / name)
+            spectrum = spice.read_table(folder / name / "noise.txt",
+                                        ["frequency", "onoise_spectrum"])
+            band = dac.worst_within(spectrum["frequency"], spectrum["onoise_spectrum"], *NOISE_BAND)
+            spot = [float(np.interp(f, spectrum["frequency"], spectrum["onoise_spectrum"]))
+                    for f in (1e5, 1e7)]
+            previous = density.get(output, (0.0, 0.0, 0.0))
+            density[output] = (max(previous[0], band), max(previous[1], spot[0]),
+                               max(previous[2], spot[1]))
 
     spice.figure("dead_codes", result.dead)
     spice.figure("nonmonotonic", result.nonmonotonic)
@@ -144,7 +215,21 @@ def main():
     spice.figure("vrefl_v", values["v(vrefl)"][mid], "%.4f")
     spice.figure("vrefh_v", values["v(vrefh)"][mid], "%.4f")
     spice.figure("vref_kick_mv", kick * 1e3, "%.3f")
+    spice.figure("tapl_v", values["v(tapl)"][mid], "%.4f")
+    spice.figure("taph_v", values["v(taph)"][mid], "%.4f")
     spice.figure("power_mw", np.max(power) * 1e3, "%.4f")
+    spice.figure("ref_power_mw", np.max(reference_power) * 1e3, "%.4f")
+    spice.figure("ladder_bw_ghz", ladder_bandwidth * 1e-9, "%.3f")
+    for node in ("vrefh", "vrefl"):
+        ohms, where, code = worst[node]
+        print("dac: %s source impedance peaks at %.1f ohm near %.3g Hz (code %d)"
+              % (node, ohms, where, code), flush=True)
+        spice.figure("ref_source_%s_ohm" % node, ohms, "%.2f")
+    spice.figure("ref_source_ohm", max(worst["vrefh"][0], worst["vrefl"][0]), "%.2f")
+    spice.figure("noise_nv_per_rthz", density["dout"][0] * 1e9, "%.2f")
+    spice.figure("noise_100k_nv_per_rthz", density["dout"][1] * 1e9, "%.2f")
+    spice.figure("noise_10m_nv_per_rthz", density["dout"][2] * 1e9, "%.2f")
+    spice.figure("noise_vi_nv_per_rthz", density["vi"][0] * 1e9, "%.2f")
     spice.figure("run_minutes", watch.minutes(), "%.2f")
 
 

@@ -50,7 +50,7 @@ def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None):
     # SUPPLIES AND BIAS
     lines += ["vddr vddr 0 {vdd}", "vddb vddb 0 {vdd}", "vddf vddf 0 {vdd}", "vdda vdda 0 {vdd}",
               "iin vdda ib 20u",
-              "xbias vdda 0 ib iband icp idac ivr vrefl vrefh vref bias"]
+              "xbias vdda 0 ib iband icp idac ivr tapl taph vref bias"]
 
     # STATIC CONTROLS
     controls = [("b%d" % i, bit) for i, bit in enumerate(bits(band, 5))]
@@ -64,6 +64,7 @@ def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None):
     # OSCILLATOR AND INTEGRAL PATH
     lines += ["xbank vddr 0 iband b0 b1 b2 b3 b4 fst tail bandbank",
               "xring vddr 0 tail vp vi p0 p1 p2 p3 n0 n1 n2 n3 ring",
+              "xdref vdda 0 ib tapl taph vrefl vrefh dacref",
               "xdac vdda 0 vrefl vrefh c0 c1 c2 c3 c4 c5 c6 c7 c8 vdac dac",
               "xdbuf vdda 0 idac vdac vi dacbuf"]
 

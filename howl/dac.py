@@ -100,3 +100,53 @@ def slowest_settle(t, v, edges, targets, tolerance):
     ends = list(edges[1:]) + [float(np.asarray(t)[-1])]
     return max(settle_time(t, v, start, stop, target, tolerance)
                for start, stop, target in zip(edges, ends, targets))
+
+
+def _spectrum(freq, value):
+    freq = np.asarray(freq, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if freq.ndim != 1 or freq.shape != value.shape or freq.size < 3:
+        raise DacError("frequency and value differ in shape or are too short")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(value))):
+        raise DacError("spectrum holds a non-finite value")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise DacError("frequencies must be positive and rising")
+    if np.any(value < 0):
+        raise DacError("a magnitude is negative")
+    return freq, value
+
+
+def bandwidth(freq, transfer):
+    """Frequency at which |transfer| first falls 3 dB below its value at the lowest frequency."""
+    freq, transfer = _spectrum(freq, transfer)
+    if not transfer[0] > 0:
+        raise DacError("no transfer at the lowest frequency")
+    below = np.nonzero(transfer < transfer[0] / np.sqrt(2.0))[0]
+    if below.size == 0:
+        raise DacError("transfer stays within 3 dB up to %.4g Hz" % freq[-1])
+    k = below[0]
+    # interpolate the crossing on log scales
+    level = np.log(transfer[0] / np.sqrt(2.0))
+    a, b = np.log(transfer[k - 1]), np.log(transfer[k])
+    x = np.log(freq[k - 1]) + (level - a) * (np.log(freq[k]) - np.log(freq[k - 1])) / (b - a)
+    return float(np.exp(x))
+
+
+def worst_below(freq, value, limit):
+    """Largest value at frequencies up to limit, with the frequency where it lies."""
+    freq, value = _spectrum(freq, value)
+    if not freq[0] < limit:
+        raise DacError("spectrum starts above %.4g Hz" % limit)
+    band = freq <= limit
+    k = int(np.argmax(np.where(band, value, -np.inf)))
+    return float(value[k]), float(freq[k])
+
+
+def worst_within(freq, value, low, high):
+    """Largest value between low and high, which the spectrum must cover."""
+    freq, value = _spectrum(freq, value)
+    if not 0 < low < high or freq[0] > low or freq[-1] < high:
+        raise DacError("spectrum %.4g to %.4g Hz does not cover %.4g to %.4g Hz"
+                       % (freq[0], freq[-1], low, high))
+    band = (freq >= low) & (freq <= high)
+    return float(np.max(value[band]))

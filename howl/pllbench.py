@@ -431,7 +431,8 @@ def dac_levels(corner, folder, codes):
     jobs = []
     for code in codes:
         lines = ["Vdd vdd 0 {vdd}", "Iib vdd ibias 20u",
-                 "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
+                 "xbias vdd 0 ibias iband icp idac ivr tapl taph vref bias",
+                 "xdref vdd 0 ibias tapl taph vrefl vrefh dacref",
                  "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
                  "xdbuf vdd 0 idac vdac vi dacbuf",
                  "Rband iband 0 1k", "Rcp icp 0 1k", "Rvr ivr 0 1k"]

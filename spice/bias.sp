@@ -32,10 +32,10 @@ Nsu su dr vss vss nmos_lvt l=20n nfin=4 $ holds su near 2 mV once the loop runs
 Nst gr su vss vss nmos_lvt l=20n nfin=1
 
 * DAC REFERENCES
-* The ladder draws a code-dependent current, so the string is kept near 1 kohm to hold its DNL.
-Rd1 vdd vrefh {300*rscale}
-Rd2 vrefh vrefl {630*rscale}
-Rd3 vrefl vss {270*rscale}
+* The taps drive only the gates of the dacref amplifiers, so the string carries 12 uA.
+Rd1 vdd vrefh {15k*rscale}
+Rd2 vrefh vrefl {31.5k*rscale}
+Rd3 vrefl vss {13.5k*rscale}
 Cdh vrefh vss {2p*cscale}
 Cdl vrefl vss {2p*cscale}
 

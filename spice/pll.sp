@@ -4,7 +4,7 @@
 + ck0 ck90 ck180 ck270 fdiv cmp upflag dnflag q0 q1 q2 q3 q4 q5 q6 q7 q8 q9
 
 * BIAS
-xbias vdd vss ibias iband icp idac ivr vrefl vrefh vref bias
+xbias vdd vss ibias iband icp idac ivr tapl taph vref bias
 
 * OSCILLATOR
 xbank vdd vss iband band0 band1 band2 band3 band4 fast tail bandbank
@@ -57,6 +57,7 @@ xpfd vdd vss refclk fdiv wide clear hold up dn upflag dnflag dzpfd
 xcp vdd vss up dn icp vp chargepump
 
 * INTEGRAL PATH
+xdref vdd vss ibias tapl taph vrefl vrefh dacref
 xdac vdd vss vrefl vrefh code0 code1 code2 code3 code4 code5 code6 code7 code8 vdac dac
 xdbuf vdd vss idac vdac vi dacbuf
 

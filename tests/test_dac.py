@@ -154,3 +154,65 @@ def test_held_levels_short_or_garbled_fails():
     v[10] = np.inf
     with pytest.raises(dac.DacError):
         dac.held_levels(t, v, 60e-9, 3, 10e-9, 1e-6)
+
+
+# REFERENCE IMPEDANCE AND NOISE
+
+FREQ = np.logspace(3, 11, 161)
+
+
+def lowpass(corner, gain=0.5):
+    return gain / np.abs(1 + 1j * FREQ / corner)
+
+
+def test_bandwidth_known_answer():
+    assert dac.bandwidth(FREQ, lowpass(2e9)) == pytest.approx(2e9, rel=0.02)
+    assert dac.bandwidth(FREQ, lowpass(4e9, gain=0.25)) == pytest.approx(4e9, rel=0.02)
+
+
+def test_flat_or_garbled_transfer_fails():
+    with pytest.raises(dac.DacError):
+        dac.bandwidth(FREQ, np.full_like(FREQ, 0.5))
+    broken = lowpass(2e9)
+    broken[40] = np.nan
+    with pytest.raises(dac.DacError):
+        dac.bandwidth(FREQ, broken)
+    with pytest.raises(dac.DacError):
+        dac.bandwidth(FREQ[::-1], lowpass(2e9))
+    with pytest.raises(dac.DacError):
+        dac.bandwidth(FREQ[:100], lowpass(2e9))
+
+
+def test_worst_impedance_in_both_orders():
+    # 30 ohm flat with a 60 ohm bump near 10 MHz or 1 GHz; a 500 ohm bump lies above the limit
+    base = np.full_like(FREQ, 30.0)
+    for bump in (1e7, 1e9):
+        z = base + 30.0 * np.exp(-np.log(FREQ / bump) ** 2 / 0.1) \
+            + 470.0 * np.exp(-np.log(FREQ / 5e10) ** 2 / 0.1)
+        ohms, where = dac.worst_below(FREQ, z, 2e10)
+        assert ohms == pytest.approx(60.0, rel=0.02)
+        assert where == pytest.approx(bump, rel=0.15)
+    assert dac.worst_below(FREQ, z, 1e12)[0] == pytest.approx(500.0, rel=0.02)
+
+
+def test_worst_impedance_needs_the_band():
+    with pytest.raises(dac.DacError):
+        dac.worst_below(FREQ, np.full_like(FREQ, 30.0), 100.0)
+    with pytest.raises(dac.DacError):
+        dac.worst_below(FREQ, -np.full_like(FREQ, 30.0), 1e9)
+
+
+def test_worst_density_at_either_edge():
+    falling = 16e-9 * np.sqrt(1 + 1e6 / FREQ)     # flicker corner at 1 MHz
+    rising = 16e-9 * np.sqrt(1 + FREQ / 1e8)       # rises past 100 MHz
+    assert dac.worst_within(FREQ, falling, 1e6, 1e8) == pytest.approx(16e-9 * np.sqrt(2), rel=0.01)
+    assert dac.worst_within(FREQ, rising, 1e6, 1e8) == pytest.approx(16e-9 * np.sqrt(2), rel=0.01)
+    assert dac.worst_within(FREQ, falling, 1e7, 1e8) == pytest.approx(16e-9 * np.sqrt(1.1), rel=0.01)
+
+
+def test_worst_density_needs_the_band():
+    density = np.full_like(FREQ, 16e-9)
+    with pytest.raises(dac.DacError):
+        dac.worst_within(FREQ[60:], density[60:], 1e5, 1e8)
+    with pytest.raises(dac.DacError):
+        dac.worst_within(FREQ, density, 1e8, 1e6)

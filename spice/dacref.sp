@@ -1,0 +1,67 @@
+* Unity-gain buffers of the DAC references
+.subckt dacref vdd vss ibias tapl taph vrefl vrefh
+
+* BIAS
+* The mirrors take their gate from the bias block's 8-fin input diode, 2.5 uA a fin.
+Nbp pbias ibias vss vss nmos_lvt l=40n nfin=4 $ 10 uA into the pMOS diode
+Npb pbias pbias vdd vdd pmos_lvt l=40n nfin=6 $ pMOS bias diode, 1.7 uA a fin
+Nth th ibias vss vss nmos_lvt l=40n nfin=4 $ 10 uA tail of the high-side amplifier
+Ntl tl pbias vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA tail of the low-side amplifier
+
+* HIGH-SIDE AMPLIFIER
+* Each amplifier only trims the follower's offset, so it is slow. Its 20 pF holds the loop near
+* 1 MHz, which keeps the amplifier's own noise out of the band around the PLL's bandwidth.
+Nha ha taph th vss nmos_lvt l=40n nfin=16 $ nMOS pair for inputs near 0.5 V
+Nhb hb vrefh th vss nmos_lvt l=40n nfin=16 $ matched to Nha
+Nhla ha ha vdd vdd pmos_lvt l=40n nfin=8
+Nhlb hb hb vdd vdd pmos_lvt l=40n nfin=8
+Nhu gh ha vdd vdd pmos_lvt l=40n nfin=8 $ mirrored output swings to either rail
+Nhm hm hb vdd vdd pmos_lvt l=40n nfin=8
+Nhmd hm hm vss vss nmos_lvt l=40n nfin=8
+Nhd gh hm vss vss nmos_lvt l=40n nfin=8
+Cch gh vss {20p*cscale}
+
+* HIGH-SIDE FOLLOWER
+* A flipped follower with an nMOS shunt. The pMOS source feeds the ladder and the shunt from
+* 0.15 V of headroom and may leave saturation; the loop gain sits in Nh1 and Nh2, which keep theirs.
+Nh0 vrefh pbias vdd vdd pmos_lvt l=40n nfin=60 $ about 100 uA, above the sense current and the ladder's 25 uA
+Nh1 xh gh vrefh vdd pmos_lvt l=40n nfin=128 $ common-gate sense in weak inversion, for gm and a low saturation voltage
+Nhs xh ibias vss vss nmos_lvt l=40n nfin=16 $ 40 uA sense current
+Nh2 vrefh xh vss vss nmos_lvt l=40n nfin=48 $ shunt, saturated at 0.5 V
+Ch vrefh vss {10p*cscale} $ takes over from the loop above 200 MHz
+
+* LOW-SIDE AMPLIFIER
+Nla la tapl tl vdd pmos_lvt l=40n nfin=24 $ pMOS pair for inputs near 0.15 V
+Nlb lb vrefl tl vdd pmos_lvt l=40n nfin=24 $ matched to Nla
+Nlla la la vss vss nmos_lvt l=40n nfin=8
+Nllb lb lb vss vss nmos_lvt l=40n nfin=8
+Nld gl la vss vss nmos_lvt l=40n nfin=8
+Nlm lm lb vss vss nmos_lvt l=40n nfin=8
+Nlmd lm lm vdd vdd pmos_lvt l=40n nfin=8
+Nlu gl lm vdd vdd pmos_lvt l=40n nfin=8 $ mirrored output swings to either rail
+Ccl gl vss {20p*cscale}
+
+* LOW-SIDE FOLLOWER
+Nl0 vrefl ibias vss vss nmos_lvt l=40n nfin=40 $ 100 uA sink, may leave saturation at 0.15 V
+Nl1 xl gl vrefl vss nmos_lvt l=40n nfin=128 $ common-gate sense in weak inversion
+Nls xl pbias vdd vdd pmos_lvt l=40n nfin=24 $ 40 uA sense current
+Nl2 vrefl xl vdd vdd pmos_lvt l=40n nfin=48 $ shunt, saturated at 0.55 V
+Cl vrefl vss {10p*cscale} $ takes over from the loop above 200 MHz
+
+* WIRE LOAD
+Cw1 pbias vss {0.15f*wireload*cscale}
+Cw2 th vss {0.15f*wireload*cscale}
+Cw3 tl vss {0.15f*wireload*cscale}
+Cw4 ha vss {0.15f*wireload*cscale}
+Cw5 hb vss {0.15f*wireload*cscale}
+Cw6 hm vss {0.15f*wireload*cscale}
+Cw7 gh vss {0.15f*wireload*cscale}
+Cw8 xh vss {0.15f*wireload*cscale}
+Cw9 la vss {0.15f*wireload*cscale}
+Cw10 lb vss {0.15f*wireload*cscale}
+Cw11 lm vss {0.15f*wireload*cscale}
+Cw12 gl vss {0.15f*wireload*cscale}
+Cw13 xl vss {0.15f*wireload*cscale}
+Cw14 vrefh vss {0.15f*wireload*cscale}
+Cw15 vrefl vss {0.15f*wireload*cscale}
+.ends dacref

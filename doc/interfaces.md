@@ -56,6 +56,7 @@ The reference is 250 MHz with its rising edge at t = 0 of each 4 ns cycle.
 | chargepump | vdd vss up dn ibias vp |
 | dac | vdd vss vrefl vrefh code0..code8 out |
 | dacbuf | vdd vss ibias in vi |
+| dacref | vdd vss ibias tapl taph vrefl vrefh |
 | tspcdiv2 | vdd vss in out |
 | div23 | vdd vss in modin p out modout |
 | bandcounter | vdd vss in gate clear q0..q9 |
@@ -72,6 +73,7 @@ Notes on the ports:
 - `ivr` carries the pump's tail reference from a constant-gm loop on two copies of the filter resistor, so that Gm times R holds over the resistor spread, temperature and supply. `ptrim0..2` add pump cells to the four fixed ones and `ptrim3` low adds share capacitance, as in the note Trim of the proportional path.
 - While `pump` is high the hold capacitors share their charge with the pump's input capacitors, so the comparator strobes the held differential divided by the share attenuation.
 - `vref` is the rest voltage of vp, the bias of the proportional varactor.
+- The `vrefl` and `vrefh` ports of bias are the taps of a 60 kohm divider, at 0.225 and 0.75 of vdd. In pll they are the nets `tapl` and `taph`, and dacref buffers them into the DAC's `vrefl` and `vrefh`. dacref takes its bias from the gate of the bias block's input diode through `ibias`.
 - `sel2 sel1 sel0` set the 2/3 chain to N/2 = 8 + 4 sel2 + 2 sel1 + sel0, so 000, 001 and 010 give N = 16, 18 and 20.
 - `gate` opens the band counter for W = 64 reference cycles. The counter retimes it to its own clock and holds its count once it closes. `cclear` clears it.
 
