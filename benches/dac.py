@@ -107,7 +107,7 @@ def static_codes(code, vdd):
 
 def impedance_deck(corner, code, node):
     # A 1 A AC current into one reference gives its source impedance in ohms, and the ladder's
-    # output against the same node gives the ladder's bandwidth.
+    # output over that node's voltage gives the ladder's bandwidth.
     return (corner.preamble("dac reference impedance, %s at code %d" % (node, code)) + circuit()
             + static_codes(code, corner.vdd) + """
 Itest 0 %s dc 0 ac 1
@@ -176,8 +176,9 @@ def main():
             spice.run(impedance_deck(corner, code, node), name, folder / name)
             sweeps[code, node] = spice.read_table(folder / name / "impedance.txt",
                                                   ["frequency", "source", "ladder"])
+    # the ladder's own bandwidth is that of v(dout) over v(vrefh), whatever the reference does
     middle = sweeps[256, "vrefh"]
-    ladder_bandwidth = dac.bandwidth(middle["frequency"], middle["ladder"])
+    ladder_bandwidth = dac.bandwidth(middle["frequency"], middle["ladder"] / middle["source"])
     worst = {"vrefh": (0.0, 0.0, 0), "vrefl": (0.0, 0.0, 0)}
     for (code, node), sweep in sweeps.items():
         ohms, where = dac.worst_below(sweep["frequency"], sweep["source"], ladder_bandwidth)

@@ -141,7 +141,7 @@ The first-cut circuits, benches and notes were read again with three short runs 
    * - R3-5
      - A 60 kohm ladder gives 31 to 38.5 nV/rtHz, 0.57 to 0.96 ps through the loop against a 0.3 ps line.
      - moderate
-     - A 15 kohm ladder from references buffered by dacref. The ladder output reads 16.3 and 20.9 nV/rtHz at 10 MHz at tt and ss, and up to 24.4 and 27.2 nV/rtHz at 1 MHz, where the buffers' amplifiers add to it.
+     - A 15 kohm ladder from references buffered by dacref. The ladder output reads 17.2 and 20.9 nV/rtHz at 10 MHz at tt and ss, and up to 24.4 and 27.2 nV/rtHz at 1 MHz, where the buffers' amplifiers add to it.
      - dac bench figures noise_nv_per_rthz and noise_10m_nv_per_rthz. The jitter budget's DAC line is not built yet.
    * - R3-6
      - The counter bench counted 20 of 640 counts, the pump bench ran only at N = 20, and the varactor gates were biased straight from vdd.
@@ -204,7 +204,7 @@ Review of the changed plan
    * - R4-5
      - A 15 kohm ladder still misses a 0.3 ps line and needs references below 90 ohm for monotonicity.
      - moderate
-     - DAC line of 0.45 ps, buffered references below 90 ohm, 1.2 mW for them. dacref gives 30, 52 and 34 ohm at tt, ss and ff for 0.17 mW at tt.
+     - DAC line of 0.45 ps, buffered references below 90 ohm, 1.2 mW for them. dacref gives 26, 52 and 22 ohm at tt, ss and ff for 0.17 mW at tt.
      - dac row dac_ref_source (met at tt, ss and ff) and dac_monotonic. The budget's DAC line is not built yet.
 
 Review of the PFD hold

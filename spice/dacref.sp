@@ -28,7 +28,7 @@ Nh0 vrefh pbias vdd vdd pmos_lvt l=40n nfin=60 $ about 100 uA, above the sense c
 Nh1 xh gh vrefh vdd pmos_lvt l=40n nfin=128 $ common-gate sense in weak inversion, for gm and a low saturation voltage
 Nhs xh ibias vss vss nmos_lvt l=40n nfin=16 $ 40 uA sense current
 Nh2 vrefh xh vss vss nmos_lvt l=40n nfin=48 $ shunt, saturated at 0.5 V
-Ch vrefh vss {10p*cscale} $ takes over from the loop above 200 MHz
+Ch vrefh vss {20p*cscale} $ 10 pF left a peak of 1.8 times the flat impedance near 1 GHz at ff
 
 * LOW-SIDE AMPLIFIER
 Nla la tapl tl vdd pmos_lvt l=40n nfin=24 $ pMOS pair for inputs near 0.15 V
@@ -46,7 +46,7 @@ Nl0 vrefl ibias vss vss nmos_lvt l=40n nfin=40 $ 100 uA sink, may leave saturati
 Nl1 xl gl vrefl vss nmos_lvt l=40n nfin=128 $ common-gate sense in weak inversion
 Nls xl pbias vdd vdd pmos_lvt l=40n nfin=24 $ 40 uA sense current
 Nl2 vrefl xl vdd vdd pmos_lvt l=40n nfin=48 $ shunt, saturated at 0.55 V
-Cl vrefl vss {10p*cscale} $ takes over from the loop above 200 MHz
+Cl vrefl vss {20p*cscale} $ as Ch
 
 * WIRE LOAD
 Cw1 pbias vss {0.15f*wireload*cscale}

@@ -64,9 +64,12 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 | Sampler kT/C | 0.26 mV | 0.27 mV | 0.27 mV | as above |
 | G change at rscale 0.8 and 1.2 (DR8) | -2.5%, +3.9% | | | pump bench at tt, one-bench run |
 | PFD effective windows Da and D, reset pulse included, and margin over Da + 150 ps | 28.9, 295.6, 114.7 ps | 46.0, 423.4, 224.3 ps | 21.7, 235.1, 62.4 ps | pfd bench, one-bench runs |
-| DAC codes that do not move vi, negative steps | 0, 0 | 0, 0 | 0, 0 | dac bench, sign-off run |
-| DAC largest DNL | 0.38 LSB | 0.39 LSB | 0.38 LSB | dac bench, sign-off run |
-| vi at the clamp codes 32 and 479 | 0.185 to 0.498 V | 0.178 to 0.472 V | 0.193 to 0.523 V | dac bench, sign-off run |
+| DAC codes that do not move vi, negative steps | 0, 0 | 0, 0 | 0, 0 | dac bench, one-bench runs |
+| DAC largest DNL | 0.23 LSB | 0.43 LSB | 0.20 LSB | as above |
+| vi at the clamp codes 32 and 479 | 0.185 to 0.498 V | 0.179 to 0.471 V | 0.193 to 0.523 V | as above |
+| DAC reference source impedance, worst up to the ladder's bandwidth (limit 90 ohm) | 25.9 ohm | 52.0 ohm | 22.2 ohm | as above |
+| Ladder output noise at the worst clamp code, at 1 MHz and at 10 MHz | 24.4, 17.2 nV/rtHz | 27.2, 20.9 nV/rtHz | 22.8, 15.1 nV/rtHz | as above |
+| Power of the DAC, its buffer, dacref and the whole bias block | 0.33 mW | 0.30 mW | 0.37 mW | as above |
 | Band counter count error and hold error, divider ratio error at N = 16, 18, 20 | 0 | 0 | 0 | counter bench, sign-off run |
 | Highest input tried at which the /2, the 2/3 chain and the counter all work | 9.36 GHz | 8.64 GHz | 10.8 GHz | counter bench, sign-off run |
 

@@ -13,12 +13,22 @@ The first follower on vrefh was the usual pMOS flipped follower, with a pMOS shu
 
 ## Fix
 
-Each shunt is now of the opposite type, so it hangs from the far rail and stays saturated (0.5 V across it). A plain current source from the near rail feeds the shunt and the ladder, and it may leave saturation without harm because the loop gain does not depend on it. The sense devices are 128 fins wide, so they run in weak inversion with a low saturation voltage. The same exploratory decks then gave 25 to 43 ohm on vrefh and 29 to 51 ohm on vrefl from tt to ss, flat up to about 100 MHz. Above that the 10 pF on each output takes over, so the impedance does not peak.
+Each shunt is now of the opposite type, so it hangs from the far rail and stays saturated (0.5 V across it). A plain current source from the near rail feeds the shunt and the ladder, and it may leave saturation without harm because the loop gain does not depend on it. The sense devices are 128 fins wide, so they run in weak inversion with a low saturation voltage. The same exploratory decks then gave 25 to 43 ohm on vrefh and 29 to 51 ohm on vrefl from tt to ss, flat up to about 100 MHz.
 
-The dac bench measures the row dac_ref_source with a 1 A AC current into each reference at codes 0, 256 and 511, worst up to the ladder's bandwidth (9 to 25 GHz, set by the ladder's own node capacitance). It gives 30.3 ohm at tt, 52.0 ohm at ss and 33.5 ohm at ff (dac bench, schematic), with vrefl the worse side at every corner.
+With 10 pF on each output, the impedance at ff rose from its flat 19 ohm to a peak of 30 ohm near 1 GHz (dac bench, ff, schematic), which points to a low phase margin in the follower's own loop. Each output now carries 20 pF, which leaves a rise of 1.1 times (exploratory AC deck at ff, schematic).
+
+The dac bench measures the row dac_ref_source with a 1 A AC current into each reference at codes 0, 256 and 511, worst up to the ladder's bandwidth. That bandwidth is taken from v(dout) over v(vrefh) at code 256 and is 5.9 to 9.5 GHz, set by the ladder's own node capacitance.
+
+| Corner | vrefh | vrefl | dacref power |
+|---|---|---|---|
+| tt | 22.7 ohm | 25.9 ohm | 0.17 mW |
+| ss | 43.0 ohm | 52.0 ohm | 0.15 mW |
+| ff | 18.8 ohm | 22.2 ohm | 0.18 mW |
+
+These come from the dac bench (schematic). The worst point lies between 10 and 50 MHz, on the follower's flat region, and the amplifier loop brings it below 2 ohm under 10 kHz. Each amplifier's input pair has 16 or 24 fins, so mismatch moves each reference by about 9 mV (one sigma, estimate), which shifts the DAC's span and does not affect its monotonicity.
 
 ## Noise
 
-The amplifiers add noise below a few MHz. At 1 MHz the ladder output reads 24.4 nV/rtHz at tt and 27.2 nV/rtHz at ss at the worst clamp code, against 16 and 19 nV/rtHz from the ladder alone, while at 10 MHz it is within 1.5 nV/rtHz of the ladder (dac bench, schematic). The .noise contributions between 300 kHz and 3 MHz at tt come mostly from the ten devices of the low-side amplifier, each about equal, then the divider's lower resistor.
+The amplifiers add noise below a few MHz. At 1 MHz the ladder output reads 24.4 nV/rtHz at tt and 27.2 nV/rtHz at ss at the worst clamp code, against 16 and 19 nV/rtHz from the ladder alone. At 10 MHz it reads 17.2 and 20.9 nV/rtHz (dac bench, schematic). The .noise contributions between 300 kHz and 3 MHz at tt come mostly from the ten devices of the low-side amplifier, each about equal, then the divider's lower resistor.
 
 We tried a lower amplifier current, a longer channel in the amplifiers, a larger compensation capacitor and filtered bias gates (exploratory, at tt). None moved the 1 MHz figure by more than 20%. Because the loop suppresses noise at the VCO input well below its bandwidth, the density near 10 MHz matters most, and the jitter budget weighs the whole spectrum.
