@@ -13,18 +13,18 @@ Ntl tl pbias vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA tail of the low-side amplifie
 * 1 MHz, which keeps the amplifier's own noise out of the band around the PLL's bandwidth.
 Nha ha taph th vss nmos_lvt l=40n nfin=16 $ nMOS pair for inputs near 0.5 V
 Nhb hb vrefh th vss nmos_lvt l=40n nfin=16 $ matched to Nha
-Nhla ha ha vdd vdd pmos_lvt l=40n nfin=8
-Nhlb hb hb vdd vdd pmos_lvt l=40n nfin=8
+Nhla ha ha vdd vdd pmos_lvt l=40n nfin=8 $ diode load at 5 uA, vsg near 0.3 V keeps the pair saturated
+Nhlb hb hb vdd vdd pmos_lvt l=40n nfin=8 $ matched to Nhla
 Nhu gh ha vdd vdd pmos_lvt l=40n nfin=8 $ mirrored output swings to either rail
-Nhm hm hb vdd vdd pmos_lvt l=40n nfin=8
-Nhmd hm hm vss vss nmos_lvt l=40n nfin=8
-Nhd gh hm vss vss nmos_lvt l=40n nfin=8
-Cch gh vss {20p*cscale}
+Nhm hm hb vdd vdd pmos_lvt l=40n nfin=8 $ 1:1 copy of the feedback side
+Nhmd hm hm vss vss nmos_lvt l=40n nfin=8 $ turns that copy into the pull-down
+Nhd gh hm vss vss nmos_lvt l=40n nfin=8 $ 1:1 pull-down of the output
+Cch gh vss {20p*cscale} $ dominant pole near 1 MHz with 150 uS of pair gm
 
 * HIGH-SIDE FOLLOWER
 * A flipped follower with an nMOS shunt. The pMOS source feeds the ladder and the shunt from
-* 0.15 V of headroom and may leave saturation; the loop gain sits in Nh1 and Nh2, which keep theirs.
-Nh0 vrefh pbias vdd vdd pmos_lvt l=40n nfin=60 $ about 100 uA, above the sense current and the ladder's 25 uA
+* 0.15 V of headroom and may leave saturation. The loop gain sits in Nh1 and Nh2, which stay saturated.
+Nh0 vrefh pbias vdd vdd pmos_lvt l=40n nfin=60 $ about 100 uA, above the sense current and the ladder current together
 Nh1 xh gh vrefh vdd pmos_lvt l=40n nfin=128 $ common-gate sense in weak inversion, for gm and a low saturation voltage
 Nhs xh ibias vss vss nmos_lvt l=40n nfin=16 $ 40 uA sense current
 Nh2 vrefh xh vss vss nmos_lvt l=40n nfin=48 $ shunt, saturated at 0.5 V
@@ -33,13 +33,13 @@ Ch vrefh vss {20p*cscale} $ 10 pF left a peak of 1.8 times the flat impedance ne
 * LOW-SIDE AMPLIFIER
 Nla la tapl tl vdd pmos_lvt l=40n nfin=24 $ pMOS pair for inputs near 0.15 V
 Nlb lb vrefl tl vdd pmos_lvt l=40n nfin=24 $ matched to Nla
-Nlla la la vss vss nmos_lvt l=40n nfin=8
-Nllb lb lb vss vss nmos_lvt l=40n nfin=8
-Nld gl la vss vss nmos_lvt l=40n nfin=8
-Nlm lm lb vss vss nmos_lvt l=40n nfin=8
-Nlmd lm lm vdd vdd pmos_lvt l=40n nfin=8
+Nlla la la vss vss nmos_lvt l=40n nfin=8 $ diode load at 5 uA
+Nllb lb lb vss vss nmos_lvt l=40n nfin=8 $ matched to Nlla
+Nld gl la vss vss nmos_lvt l=40n nfin=8 $ 1:1 pull-down of the output
+Nlm lm lb vss vss nmos_lvt l=40n nfin=8 $ 1:1 copy of the feedback side
+Nlmd lm lm vdd vdd pmos_lvt l=40n nfin=8 $ turns that copy into the pull-up
 Nlu gl lm vdd vdd pmos_lvt l=40n nfin=8 $ mirrored output swings to either rail
-Ccl gl vss {20p*cscale}
+Ccl gl vss {20p*cscale} $ as Cch
 
 * LOW-SIDE FOLLOWER
 Nl0 vrefl ibias vss vss nmos_lvt l=40n nfin=40 $ 100 uA sink, may leave saturation at 0.15 V
