@@ -4,13 +4,14 @@ transistors, the integral path as RTL through d_cosim."""
 import argparse
 import dataclasses
 import sys
+import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import behave, measure, pllbench, rtl, spice
+from howl import behave, measure, modelbench, pllbench, rtl, spice, transfer
 from howl.measure import MeasurementError
 
 RATIO = 20
@@ -146,6 +147,18 @@ def main():
     lines.append(pllbench.share_start(corner.name, "xgm.", 0.5 * (fit.tap_low + fit.tap_high)))
     vectors = ["v(refclk)", "v(tap0)", "v(holdp)", "v(holdn)", "v(vp)", "v(vi)", "v(theta)",
                "v(fdiv)", "v(up)", "v(dn)", "v(rst_n)", "v(hold)", "v(xgm.xp)", "v(xgm.xn)"]
+
+    # The model's block fits run on the second core while the settling deck runs on the first.
+    blocks = {}
+
+    def fit_blocks():
+        try:
+            blocks["fit"] = modelbench.measure_blocks(corner, folder / "model", parallel=False)
+        except Exception as error:    # reported with the comparison, after the loop's figures
+            blocks["error"] = error
+
+    fitting = threading.Thread(target=fit_blocks, daemon=True)
+    fitting.start()
     for number, (method, step) in enumerate(INTEGRATIONS):
         try:
             log, table = pllbench.transient(deck_corner, folder, "loop",
@@ -209,7 +222,39 @@ def main():
     spice.figure("fit_kvco_i_mhz_per_v", fit.ki / 1e6)
     spice.figure("cycles", options.cycles)
     spice.figure("kit_flops_cdl", 1)
+
+    # MODEL FROM THE SAME STATE AND STEP
+    fitting.join()
+    failure = blocks.get("error")
+    if failure is None:
+        state = dict(ratio=RATIO, band=band, ptrim=trim, word=preset,
+                     vp=measure.sample(t, table["v(vp)"], [edges[0]])[0], error=float(errors[0]))
+        try:
+            spice.figure("agreement_pct", agreement(blocks["fit"][0], fit, band, ki, state, errors,
+                                                    folder / "model"))
+        except (MeasurementError, spice.SimulationError) as error:
+            failure = error
     spice.figure("run_minutes", clock.minutes())
+    if failure is not None:
+        raise MeasurementError("no comparison with the model: %s" % failure)
+
+
+def agreement(parameters, fit, band, ki, state, errors, folder):
+    """Largest deviation of the model's step response from the settling run's, in percent of
+    the step.
+
+    The behavioural ring of the settling run stands in for the model's ring at its band, so
+    that the comparison judges the models of the other blocks.
+    """
+    parameters = dict(parameters)
+    parameters.update({"band_hz_%02d" % band: fit.f0, "vref": fit.vp0, "vi_mid": fit.vi0,
+                       "kvp_rel": fit.kp / fit.f0, "kvi_rel": fit.ki / fit.f0,
+                       "kvi2_rel": fit.kii / fit.f0, "div_delay": fit.divider_delay,
+                       "ring_jitter": modelbench.STATED_RING_JITTER,
+                       "ref_jitter": modelbench.STATED_REF_JITTER})
+    model = modelbench.step_response(parameters, folder / "runs", dict(state, ki=ki),
+                                     len(errors) + 2)
+    return transfer.agreement(model, errors, state["error"])
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Deck pieces shared by the loop and cycles benches: the oscillator with its real loads,
 the band and code that give a target frequency, and the DAC's transfer at the corner."""
 
+import dataclasses
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -311,15 +312,22 @@ def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, br
 
 
 def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=2.2e-9, settle=1.0e-9,
-                   divider=False, steps=()):
+                   divider=False, steps=(), temp=None, vdd=None):
     """One transient of the oscillator core, with the varactor load from control steps.
 
     Each of steps, ("vp" or "vi", time), raises that control by VARACTOR_STEP. Frequency,
     slope and swing come from settle to the first step, the divider's delay from the last
-    divided edge. Returns the oscillation, the capacitance behind each step and the log.
+    divided edge. temp and vdd override the corner's. Returns the oscillation, the
+    capacitance behind each step and the log.
     """
+    conditions = []
+    if vdd is not None:
+        corner = dataclasses.replace(corner, vdd=vdd)
+        conditions.append(".param vdd=%g" % vdd)
+    if temp is not None:
+        conditions.append(".temp %g" % temp)
     vdd = corner.vdd
-    lines = oscillator(band, ratio, vdd, divider=divider)
+    lines = conditions + oscillator(band, ratio, vdd, divider=divider)
     for control, level in (("vp", vp), ("vi", vi)):
         points = "0 %.6g" % level
         for which, time in steps:
@@ -329,6 +337,8 @@ def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=2.2e-9, se
         lines.append("V%s %s 0 pwl(%s)" % (control, control, points))
     vectors = ["v(tap0)", "v(fdiv)", "i(vdd)", "i(vvp)", "i(vvi)"]
     log, table = transient(corner, folder, name, lines, stop, vectors)
+    if temp is not None and "Doing analysis at TEMP = %.6f" % temp not in log:
+        raise spice.SimulationError("%s did not run at %g C" % (name, temp))
     t = table["time"]
     until = min([time for _, time in steps] + [stop])
     result = oscillation_figures(t, table["v(tap0)"], table["v(fdiv)"], table["i(vdd)"], vdd,

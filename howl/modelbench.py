@@ -1,0 +1,474 @@
+"""The loop model's parameters measured from the blocks at the corner, and the model's runs.
+
+Shared by the model bench, which measures and runs the model at every ratio, and the loop
+bench, which starts the model from its settling run's state and compares the two.
+"""
+
+import dataclasses
+import re
+import subprocess
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from howl import measure, modelfit, pllbench, spice, transfer
+from howl import pump as detector
+from howl import pumpchain
+from howl.measure import MeasurementError
+from howl.pfd import effective_window
+from howl.pfddecks import RESOLUTION, measure_pump, search
+
+MODEL = spice.ROOT / "build" / "model" / "verilator" / "loopmodel"
+RATIOS = (16, 18, 20)
+FREF = pllbench.FREF
+CLAMP_LOW, CLAMP_HIGH, MID_CODE = pllbench.CLAMP_LOW, pllbench.CLAMP_HIGH, 256
+
+# OSCILLATOR POINTS
+BAND_POINTS = (0, 8, 16, 24, 31)
+BAND_STOP = 2.6e-9           # six whole periods after the settling nanosecond at band 0
+VP_STEP = 0.05
+COLD = (0.0, 0.735)
+HOT = (100.0, 0.665)
+TARGET = 5.0e9
+
+# DETECTOR PATH
+# Offsets of the chain decks, s, around the detector's zero. The inner four give the
+# small-signal slope, the outer four the pump's compression.
+PUMP_OFFSETS = np.array([-2, 2, -0.5, 0.5, -5, 5, -8, 8]) * 1e-12
+INNER = 4
+COMPARATOR_PAIRS = (("input", "Nina"), ("latch_n", "Nlna"), ("latch_p", "Nlpa"),
+                    ("precharge", "Nrsa"))
+PFD_PASSES = 2
+
+# DAC BUFFER AND TAIL FILTER
+DAC_STEP = (256, 272)        # one bit changes, so the ladder moves in one edge
+DAC_STOP = 60e-9
+DAC_AT = 10e-9
+TAIL_LEVEL = 0.75            # tail node held at this share of vdd, about where the ring holds it
+TAIL_STEP = 1e-6             # added to the 20 uA bias input
+TAIL_RUNS = {"tail_fast": (1, 20e-9, 200e-9, 40e-12), "tail_slow": (0, 1e-6, 14e-6, 20e-9)}
+
+# NOISE STATED UNTIL THE BUDGET GIVES IT
+# The ring: white FM of -95 dBc/Hz at 1 MHz from 5.0 GHz, c = L * df^2 / f0^2 = 1.26e-20 s,
+# a random walk of sqrt(c * Tref) a reference cycle. The reference: a flat -150 dBc/Hz at
+# 250 MHz over its Nyquist band, sqrt(2 * 1e-15 * 125e6) / (2 pi 250 MHz) of each edge.
+STATED_RING_JITTER = 7.1e-15
+STATED_REF_JITTER = 0.32e-12
+
+# MODEL RUNS
+SWEEP = np.geomspace(1e6, 50e6, 14)
+PM_AMP = 1e-12
+PM_PERIODS = 12              # whole modulation periods a run, at least PM_CYCLES_LEAST cycles
+PM_CYCLES_LEAST = 2000
+QUIET_CYCLES = 4000
+LOCK_CYCLES = 5000           # 20 us, twice the lock-time limit
+MODEL_SECONDS = 120          # a model run that takes longer has hung
+
+
+def ratio_select(ratio):
+    return {16: 0, 18: 1, 20: 2}[ratio]
+
+
+# DECKS OF THIS BENCH
+
+def dac_step_deck(corner, name, load):
+    """DAC, buffer and bias, one code bit stepped, vi loaded by the ring's integral varactor.
+
+    The step runs at 4 ps, since nothing in the deck switches faster than the code edge.
+    """
+    vdd = corner.vdd
+    before, after = DAC_STEP
+    lines = ["Vdd vdd 0 {vdd}", "Iib vdd ibias 20u",
+             "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
+             "Rband iband 0 1k", "Rcp icp 0 1k", "Rvr ivr 0 1k",
+             "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
+             "xdbuf vdd 0 idac vdac vi dacbuf",
+             "Cvar vi 0 %.6g" % load]
+    for i, (a, b) in enumerate(zip(pllbench.bits(before, 9), pllbench.bits(after, 9))):
+        if a == b:
+            lines += ["Vcode%d code%d_src 0 %g" % (i, i, vdd * a)]
+        else:
+            lines += ["Vcode%d code%d_src 0 pwl(0 %g %g %g %g %g)"
+                      % (i, i, vdd * a, DAC_AT, vdd * a, DAC_AT + 20e-12, vdd * b)]
+        lines.append("Rcode%d code%d_src code%d 1k" % (i, i, i))
+    return corner.preamble("model bench: dac buffer step") + "\n".join(lines) + """
+.options klu
+.tran 4p %g 0 4p
+.control
+run
+%s.endc
+.end
+""" % (DAC_STOP, spice.wrdata(name + ".txt", ["v(vi)"]))
+
+
+def tail_deck(corner, name, fast, at, stop, step):
+    """Bias and band bank alone, the bias input raised by TAIL_STEP at `at`.
+
+    The step moves the mirror's diode at once and the tail gate through the filter, so the
+    tail current settles with the filter's time constant. Nothing switches in this deck, so
+    the largest step is a fiftieth of the time constant rather than the 2 to 4 ps of the
+    clocked decks; at 2 ps the slow filter would take seven million points.
+    """
+    vdd = corner.vdd
+    lines = ["Vdd vdd 0 {vdd}",
+             "Iib vdd ibias pwl(0 20u %g 20u %g %g)" % (at, at + 1e-9, 20e-6 + TAIL_STEP),
+             "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
+             "Rcp icp 0 1k", "Rdac idac 0 1k", "Rvr ivr 0 1k",
+             "xbank vdd 0 iband band0 band1 band2 band3 band4 fast tail bandbank",
+             "Vtail tail 0 %g" % (TAIL_LEVEL * vdd)]
+    lines += pllbench.static_inputs("band", 16, 5, vdd)
+    lines += pllbench.static_net("fast", fast, vdd)
+    return corner.preamble("model bench: tail filter, fast %d" % fast) + "\n".join(lines) + """
+.options klu
+.tran %g %g 0 %g
+.control
+run
+%s.endc
+.end
+""" % (step, stop, step, spice.wrdata(name + ".txt", ["i(vtail)"]))
+
+
+def filter_deck(corner):
+    return corner.preamble("model bench: filter resistor") + """xfilt vp vref pfilter
+Vref vref 0 0
+Itest 0 vp 1u
+.op
+.control
+run
+print v(vp)
+.endc
+.end
+"""
+
+
+# MEASUREMENTS
+
+def oscillator_parameters(corner, folder, log):
+    """DAC transfer, band table, varactor gains, divider delay, drift, DAC buffer and tail."""
+    found = {}
+
+    # DAC TRANSFER, ONE OPERATING POINT AT A TIME
+    levels = {}
+    for code in (CLAMP_LOW, MID_CODE, CLAMP_HIGH):
+        vi, vref = pllbench.dac_levels(corner, folder / "dac", (code,))
+        levels[code] = float(vi[0])
+    found.update(vref=vref, vi_low=levels[CLAMP_LOW], vi_mid=levels[MID_CODE],
+                 vi_high=levels[CLAMP_HIGH])
+    if not found["vi_low"] < found["vi_mid"] < found["vi_high"]:
+        raise MeasurementError("vi does not rise over codes 32, 256 and 479")
+
+    def point(name, **arguments):
+        result, loads, _ = pllbench.run_oscillator(corner, folder / name, name, **arguments)
+        return result, loads
+
+    # BAND TABLE
+    frequencies = [point("band%02d" % band, band=band, vp=vref, vi=found["vi_mid"],
+                         stop=BAND_STOP)[0].frequency for band in BAND_POINTS]
+    table, residual = modelfit.band_table(BAND_POINTS, frequencies)
+    found.update(("band_hz_%02d" % band, f) for band, f in enumerate(table))
+    log["band_fit_residual_pct"] = 100 * residual
+
+    # GAINS AT THE BAND THAT GIVES 5.0 GHZ
+    band = int(np.argmin(np.abs(table - TARGET)))
+    centre, (cvp, cvi) = point("centre", band=band, vp=vref, vi=found["vi_mid"], stop=5.0e-9,
+                               divider=True, steps=(("vp", 2.2e-9), ("vi", 3.6e-9)))
+    f0 = centre.frequency
+    vp_low = point("vp_low", band=band, vp=vref - VP_STEP, vi=found["vi_mid"])[0].frequency
+    vp_high = point("vp_high", band=band, vp=vref + VP_STEP, vi=found["vi_mid"])[0].frequency
+    vi_low = point("vi_low", band=band, vp=vref, vi=found["vi_low"])[0].frequency
+    vi_high = point("vi_high", band=band, vp=vref, vi=found["vi_high"])[0].frequency
+    kvi2, kvi, _ = np.polyfit(np.array([found["vi_low"], found["vi_mid"], found["vi_high"]])
+                              - found["vi_mid"], [vi_low, f0, vi_high], 2)
+    found.update(kvp_rel=(vp_high - vp_low) / (2 * VP_STEP) / f0, kvi_rel=kvi / f0,
+                 kvi2_rel=kvi2 / f0, div_delay=centre.divider_delay)
+    if not (found["kvp_rel"] > 0 and found["kvi_rel"] > 0):
+        raise MeasurementError("frequency does not rise with vp and vi")
+    log.update(band_5g0=band, f_5g0_ghz=f0 / 1e9, band_table_error_pct=100 * (table[band] / f0 - 1),
+               kvco_p_mhz_per_v=found["kvp_rel"] * f0 / 1e6,
+               kvco_i_mhz_per_v=found["kvi_rel"] * f0 / 1e6, cvi_ff=cvi * 1e15)
+
+    # DRIFT BETWEEN THE TEMPERATURE AND SUPPLY EXTREMES, vi held at the corner's mid level
+    ends = [point(name, band=band, vp=vdd / 2, vi=found["vi_mid"], temp=temp, vdd=vdd)[0].frequency
+            for name, (temp, vdd) in (("cold", COLD), ("hot", HOT))]
+    found["drift_rel"] = (ends[1] - ends[0]) / f0
+
+    # DAC BUFFER INTO THE INTEGRAL VARACTOR
+    name = "dacstep"
+    spice.run(dac_step_deck(corner, name, cvi), name, folder / name)
+    wave = spice.read_table(folder / name / (name + ".txt"), ["time", "v(vi)"])
+    found["dac_tau"] = modelfit.time_constant(wave["time"], wave["v(vi)"], DAC_AT + 10e-12)
+
+    # TAIL FILTER WITH FAST HIGH AND LOW
+    for name, (fast, at, stop, step) in TAIL_RUNS.items():
+        spice.run(tail_deck(corner, name, fast, at, stop, step), name, folder / name)
+        wave = spice.read_table(folder / name / (name + ".txt"), ["time", "i(vtail)"])
+        found["tail_tau_fast" if fast else "tail_tau"] = modelfit.time_constant(
+            wave["time"], wave["i(vtail)"], at + 1e-9)
+
+    # FILTER RESISTOR
+    text = spice.run(filter_deck(corner), "filter", folder / "filter")
+    found["r_filter"] = spice.measures(text, ["v(vp)"])["v(vp)"] / 1e-6
+    return found
+
+
+def detector_parameters(corner, folder, log):
+    """Hold slope, pump areas, tanh scale, trim ratios, pump window, comparator offset, kT/C."""
+    corner = dataclasses.replace(corner, folder=folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = corner.netlist.read_text(errors="replace")
+    found = {}
+
+    # COARSE SWEEP UNTIL IT STRADDLES THE DETECTOR'S ZERO
+    centre = pumpchain.ZERO_GUESS.get(corner.name, pumpchain.ZERO_GUESS["tt"])
+    level = pumpchain.SHARE_GUESS.get(corner.name, pumpchain.SHARE_GUESS["tt"])
+    for attempt in range(3):
+        coarse = pumpchain.run_chain(corner, netlist_text, pumpchain.COARSE + centre,
+                                     "coarse%d" % attempt, level)
+        level = float(coarse["level"][-1])
+        held = coarse["held"]
+        if held.min() < 0 < held.max():
+            break
+        centre += -pumpchain.RECENTRE if held.min() > 0 else pumpchain.RECENTRE
+    else:
+        raise MeasurementError("the coarse sweep never straddled the detector's zero")
+    order = np.argsort(held)
+    zero_source = float(np.interp(0.0, held[order], (pumpchain.COARSE + centre)[order]))
+
+    # PUMP AT CODE 8, N = 20 WITH THE COMPRESSION, N = 16 SMALL SIGNAL
+    runs = {20: pumpchain.run_chain(corner, netlist_text, PUMP_OFFSETS + zero_source, "pump20",
+                                    level, ratio=20)}
+    level = float(runs[20]["level"][-1])
+    runs[16] = pumpchain.run_chain(corner, netlist_text, PUMP_OFFSETS[:INNER] + zero_source,
+                                   "pump16", level, ratio=16)
+    inner = slice(0, INNER)
+    slope, _ = detector.detector_gain(runs[20]["errors"], runs[20]["held"], pumpchain.LINEAR)
+    area, pump_zero = pumpchain.slope_and_zero(runs[20], inner)
+    found["hold_slope"] = slope
+    found["pump_area_n20"] = area
+    found["pump_area_n16"] = pumpchain.slope_and_zero(runs[16], inner)[0]
+    scale, _ = modelfit.tanh_scale(runs[20]["errors"], runs[20]["area"], area)
+    found["pump_scale"] = scale
+    found["pump_start"] = float(np.mean(runs[20]["starts"] - runs[20]["references"]))
+    found["pump_width"] = float(np.mean(runs[20]["stops"] - runs[20]["starts"]))
+
+    # TRIM ENDS
+    pump_source = zero_source + pump_zero - float(np.mean(runs[20]["errors"][inner]
+                                                          - PUMP_OFFSETS[inner]))
+    for code, key in ((0, "trim_low"), (15, "trim_high")):
+        run = pumpchain.run_chain(corner, netlist_text, pumpchain.SPREAD + pump_source,
+                                  "trim%d" % code, level, code=code)
+        found[key] = pumpchain.slope_and_zero(run)[0] / area
+
+    # COMPARATOR OFFSET SIGMA, REFERRED TO THE HELD DIFFERENTIAL THROUGH THE SHARE
+    attenuation = np.polyfit(runs[20]["shared"], runs[20]["held"], 1)[0]
+    if not attenuation > 1:
+        raise MeasurementError("share attenuation %.3g is not above 1" % attenuation)
+    gate_common = float(np.mean(runs[20]["gate_common"][inner]))
+    subckt = pumpchain.subckt_text(netlist_text, "comparator")
+    nominal = pumpchain.comparator_offset(corner, netlist_text, gate_common, None, "offset")
+    sensitivity, fins = {}, {}
+    for pair, device in COMPARATOR_PAIRS:
+        shifted = pumpchain.comparator_offset(corner, netlist_text, gate_common, device,
+                                              "offset_" + pair)
+        sensitivity[pair] = (shifted - nominal) / pumpchain.SHIFT
+        fins[pair] = pumpchain.fins_of(subckt, device)
+    sigma = detector.offset_sigma(sensitivity, fins)
+    found["cmp_offset"] = sigma * attenuation
+
+    # kT/C OF THE TWO HOLD NODES, DIFFERENTIAL
+    common = float(np.mean(runs[20]["common"][inner]))
+    tap_load = pumpchain.capacitance(corner, netlist_text, "inp", False, common, "tapload")
+    ktc = detector.ktc(corner.temp, tap_load)
+    found["hold_noise"] = np.sqrt(2) * ktc
+    log.update(kpd_mv_per_ps=slope * 1e-12 * 1e3, attenuation=attenuation,
+               cmp_offset_sigma_mv=sigma * 1e3, ktc_mv=ktc * 1e3,
+               g_n20_per_mhz_per_v=pumpchain.gain_per_kvco(area, 20))
+    return found
+
+
+def pfd_parameters(corner, folder):
+    corner = dataclasses.replace(corner, folder=folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    currents = measure_pump(corner)
+    data, _ = search(corner, passes=PFD_PASSES)
+    windows = {}
+    for wide in (0, 1):
+        chosen = data["wide"] == wide
+        windows[wide] = min(effective_window(data["skew"][chosen], data["up"][chosen],
+                                             data["dn"][chosen], sign, RESOLUTION)
+                            for sign in (1, -1))
+    return {"da_eff": windows[0], "d_eff": windows[1], "cp_up": currents["cp_up_ua"] * 1e-6,
+            "cp_dn": currents["cp_dn_ua"] * 1e-6}
+
+
+def measure_blocks(corner, folder, parallel=True):
+    """Every fitted parameter of the model at the corner, and the side figures of the fits.
+
+    With parallel the detector path runs beside the oscillator and the PFD, two ngspice
+    processes at once; without, one at a time.
+    """
+    folder = Path(folder)
+    parameters, log = {}, {}
+    failures = []
+
+    def oscillator_and_pfd():
+        parameters.update(oscillator_parameters(corner, folder / "oscillator", log))
+        parameters.update(pfd_parameters(corner, folder / "pfd"))
+
+    def detector_path():
+        parameters.update(detector_parameters(corner, folder / "detector", log))
+
+    def guarded(job):
+        try:
+            job()
+        except Exception as error:    # raised again below, after the other group ends
+            print("model: a group of block fits failed: %s" % error, flush=True)
+            failures.append(error)
+
+    if parallel:
+        side = threading.Thread(target=guarded, args=(detector_path,))
+        side.start()
+        guarded(oscillator_and_pfd)
+        side.join()
+    else:
+        for job in (oscillator_and_pfd, detector_path):
+            guarded(job)
+    if failures:
+        raise failures[0]
+    return parameters, log
+
+
+def stated_noise(parameters, folder, loop=None):
+    """ring_jitter, ref_jitter and the jitter estimate: from the budget where it exists.
+
+    Returns the noise parameters, the budget's total in s (None without the budget), and
+    where the noise figures came from.
+    """
+    try:
+        from howl import budget
+    except ImportError:
+        budget = None
+    noise = {"ring_jitter": STATED_RING_JITTER, "ref_jitter": STATED_REF_JITTER}
+    if budget is None or loop is None:
+        return noise, None, "stated"
+    result = budget.estimate(loop["corner"], folder, loop)
+    noise["ring_jitter"] = result["ring_jitter"]
+    if "hold_noise" in result:
+        noise["hold_noise"] = result["hold_noise"]
+    return noise, result["total"], "budget"
+
+
+# MODEL RUNS
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def run_model(arguments, folder, name, binary=MODEL):
+    """Runs the model with its plusargs; returns the figures it printed."""
+    binary = Path(binary)
+    if not binary.is_file():
+        raise MeasurementError("the model is not built (%s); run make model" % binary)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        result = subprocess.run([str(binary)] + list(arguments), cwd=folder, capture_output=True,
+                                text=True, timeout=MODEL_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError("%s: the model ran past %d s" % (name, MODEL_SECONDS))
+    (folder / (name + ".log")).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError("%s: the model exited %d: %s"
+                               % (name, result.returncode, (result.stderr or result.stdout)[-400:]))
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if re.search(r"^\s*(%Error|%Fatal|ERROR|FATAL)", result.stdout + result.stderr, re.MULTILINE):
+        raise MeasurementError("%s: the model reported an error" % name)
+    return figures
+
+
+def model_arguments(parameters, **controls):
+    arguments = ["+%s=%.9g" % (name, float(value)) for name, value in parameters.items()]
+    return arguments + ["+%s=%s" % (name, value) for name, value in controls.items()]
+
+
+def input_phase(trace):
+    """Reference edge times less their straight line: the modulation the model applied."""
+    t = trace["time_s"]
+    k = np.arange(t.size)
+    line = np.polyval(np.polyfit(k, t, 1), k)
+    return t - line
+
+
+def modulation_gain(trace, frequency, amplitude, skip):
+    """Jitter transfer at frequency: ring edge phase over reference phase, both in s.
+
+    The reference's tone must match the requested amplitude within 20%, or the trace does not
+    hold the modulated reference edges.
+    """
+    keep = slice(skip, None)
+    t = trace["time_s"][keep]
+    source = input_phase(trace)[keep]
+    driven = abs(transfer.tone(t, source, frequency))
+    if not 0.8 * amplitude < driven < 1.2 * amplitude:
+        raise MeasurementError("the reference in the trace moves %.3g s at %.4g Hz, not %.3g s"
+                               % (driven, frequency, amplitude))
+    response = source + trace["error_s"][keep]
+    return transfer.transfer(t, source, response, frequency)
+
+
+def model_runs(parameters, folder, seed=1):
+    """Lock at every ratio, the jitter transfer sweep and the quiet rms; returns the figures."""
+    folder = Path(folder)
+    results = {}
+    for ratio in RATIOS:
+        common = dict(ratio=ratio, noise=1)
+        locked = run_model(model_arguments(parameters, mode="lock", seed=seed + ratio,
+                                           **common), folder, "lock%d" % ratio)
+        for key in ("lock_time_us", "locked"):
+            if key not in locked:
+                raise MeasurementError("lock%d: the model printed no %s" % (ratio, key))
+        if locked["locked"] != 1:
+            raise MeasurementError("lock%d: the model did not lock" % ratio)
+        results[(ratio, "lock_time_us")] = locked["lock_time_us"]
+
+        # quiet run: the phase-error rms the loop runs with
+        name = "quiet%d" % ratio
+        run_model(model_arguments(parameters, mode="track", seed=seed + 100 + ratio, pm_amp=0,
+                                  pm_freq=1e6, pm_cycles=QUIET_CYCLES, trace=name + ".txt",
+                                  **common), folder, name)
+        trace = transfer.read_trace(folder / (name + ".txt"))
+        tail = trace["error_s"][-QUIET_CYCLES // 2:]
+        results[(ratio, "rms")] = float(np.sqrt(np.mean((tail - np.mean(tail)) ** 2)))
+
+        gains = []
+        for number, frequency in enumerate(SWEEP):
+            cycles = max(PM_CYCLES_LEAST, int(np.ceil(PM_PERIODS * FREF / frequency)))
+            name = "track%d_%02d" % (ratio, number)
+            run_model(model_arguments(parameters, mode="track", seed=seed + 1000 * ratio + number,
+                                      pm_amp=PM_AMP, pm_freq="%.6g" % frequency,
+                                      pm_cycles=cycles, trace=name + ".txt", **common),
+                      folder, name)
+            trace = transfer.read_trace(folder / (name + ".txt"))
+            if trace["error_s"].size < cycles:
+                raise MeasurementError("%s: %d cycles in the trace, %d modulated"
+                                       % (name, trace["error_s"].size, cycles))
+            gains.append(modulation_gain(trace, frequency, PM_AMP, trace["error_s"].size - cycles))
+        results[(ratio, "bw")] = transfer.bandwidth(SWEEP, gains)
+        results[(ratio, "peaking")] = transfer.peaking(SWEEP, gains)
+    return results
+
+
+def step_response(parameters, folder, state, cycles, name="step"):
+    """The model started from a given loop state, noise off; its per-cycle error."""
+    arguments = model_arguments(parameters, mode="step", seed=1, noise=0, ratio=state["ratio"],
+                                cycles=cycles, start_band=state["band"],
+                                start_ptrim=state["ptrim"], start_word=state["word"],
+                                start_vp="%.6g" % state["vp"],
+                                start_error="%.6g" % state["error"], trace=name + ".txt",
+                                **({"ki": state["ki"]} if "ki" in state else {}))
+    run_model(arguments, folder, name)
+    return transfer.read_trace(Path(folder) / (name + ".txt"))["error_s"]

@@ -1,0 +1,76 @@
+import stat
+
+import numpy as np
+import pytest
+
+from howl import modelbench
+from howl.measure import MeasurementError
+
+FREF = 250e6
+
+
+def modulated_trace(frequency, response, amplitude=1e-12, cycles=3000):
+    """Trace of a loop whose ring follows the modulated reference through response."""
+    k = np.arange(cycles)
+    nominal = k / FREF
+    source = amplitude * np.sin(2 * np.pi * frequency * nominal)
+    h = response(frequency)
+    ring = abs(h) * amplitude * np.sin(2 * np.pi * frequency * nominal + np.angle(h))
+    zeros = np.zeros(cycles)
+    return {"cycle": k.astype(float), "time_s": nominal + source, "error_s": ring - source,
+            "vp_v": zeros, "vi_v": zeros, "code": zeros, "band": zeros, "ptrim": zeros,
+            "locked": zeros + 1, "state": zeros}
+
+
+def test_modulation_gain_recovers_the_transfer():
+    response = lambda f: 1 / (1 + 1j * f / 10e6)
+    for frequency in (2e6, 10e6, 30e6):
+        gain = modelbench.modulation_gain(modulated_trace(frequency, response), frequency,
+                                          1e-12, 500)
+        assert gain == pytest.approx(response(frequency), abs=0.01)
+
+
+def test_modulation_gain_tells_a_ring_that_does_not_follow():
+    # error equal to minus the source: the ring stands still, gain 0; equal to the source
+    # with the sign swapped, the ring moves twice
+    still = modulated_trace(5e6, lambda f: 1e-9)
+    assert abs(modelbench.modulation_gain(still, 5e6, 1e-12, 0)) < 0.01
+    double = modulated_trace(5e6, lambda f: 2.0)
+    assert modelbench.modulation_gain(double, 5e6, 1e-12, 0) == pytest.approx(2.0, abs=0.01)
+
+
+def test_modulation_gain_refuses_an_unmodulated_reference():
+    trace = modulated_trace(5e6, lambda f: 1.0)
+    trace["time_s"] = np.arange(trace["time_s"].size) / FREF
+    with pytest.raises(MeasurementError):
+        modelbench.modulation_gain(trace, 5e6, 1e-12, 0)
+    # a modulation of twice the requested amplitude
+    with pytest.raises(MeasurementError):
+        modelbench.modulation_gain(modulated_trace(5e6, lambda f: 1.0, 2e-12), 5e6, 1e-12, 0)
+
+
+def fake_model(tmp_path, text, status=0):
+    path = tmp_path / "loopmodel"
+    path.write_text("#!/bin/sh\necho \"$@\" > arguments.txt\ncat <<'END'\n%sEND\nexit %d\n"
+                    % (text, status))
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return path
+
+
+def test_run_model_reads_its_figures(tmp_path):
+    binary = fake_model(tmp_path, "lock_time_us = 6.25\nlocked = 1\nband = 21\n")
+    arguments = modelbench.model_arguments({"vref": 0.35}, mode="lock", ratio=20)
+    figures = modelbench.run_model(arguments, tmp_path / "run", "lock20", binary)
+    assert figures == {"lock_time_us": 6.25, "locked": 1.0, "band": 21.0}
+    assert (tmp_path / "run" / "arguments.txt").read_text().split() == [
+        "+vref=0.35", "+mode=lock", "+ratio=20"]
+
+
+def test_run_model_fails_on_exit_error_or_absence(tmp_path):
+    with pytest.raises(MeasurementError):
+        modelbench.run_model([], tmp_path, "x", fake_model(tmp_path, "locked = 1\n", status=1))
+    with pytest.raises(MeasurementError):
+        modelbench.run_model([], tmp_path, "x",
+                             fake_model(tmp_path, "%Error: missing plusarg vref\n"))
+    with pytest.raises(MeasurementError):
+        modelbench.run_model([], tmp_path, "x", tmp_path / "absent")
