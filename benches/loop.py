@@ -227,10 +227,10 @@ def main():
     fitting.join()
     failure = blocks.get("error")
     if failure is None:
-        state = dict(ratio=RATIO, band=band, ptrim=trim, word=preset,
+        state = dict(ratio=RATIO, band=band, ptrim=trim, word=preset / 128, ki=ki, kf=KF, kp=KP,
                      vp=measure.sample(t, table["v(vp)"], [edges[0]])[0], error=float(errors[0]))
         try:
-            spice.figure("agreement_pct", agreement(blocks["fit"][0], fit, band, ki, state, errors,
+            spice.figure("agreement_pct", agreement(blocks["fit"][0], fit, band, state, errors,
                                                     folder / "model"))
         except (MeasurementError, spice.SimulationError) as error:
             failure = error
@@ -239,7 +239,7 @@ def main():
         raise MeasurementError("no comparison with the model: %s" % failure)
 
 
-def agreement(parameters, fit, band, ki, state, errors, folder):
+def agreement(parameters, fit, band, state, errors, folder):
     """Largest deviation of the model's step response from the settling run's, in percent of
     the step.
 
@@ -252,8 +252,7 @@ def agreement(parameters, fit, band, ki, state, errors, folder):
                        "kvi2_rel": fit.kii / fit.f0, "div_delay": fit.divider_delay,
                        "ring_jitter": modelbench.STATED_RING_JITTER,
                        "ref_jitter": modelbench.STATED_REF_JITTER})
-    model = modelbench.step_response(parameters, folder / "runs", dict(state, ki=ki),
-                                     len(errors) + 2)
+    model = modelbench.step_response(parameters, folder / "runs", state, len(errors) + 4)
     return transfer.agreement(model, errors, state["error"])
 
 

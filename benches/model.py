@@ -31,18 +31,30 @@ def main():
                 spice.figure(name, value)
 
         # MODEL AT EVERY RATIO
-        results = modelbench.model_runs(parameters, folder / "runs")
+        results, failures = modelbench.model_runs(parameters, folder / "runs")
+        missing += failures
         ratios = modelbench.RATIOS
+        names = (("lock_time_us", "lock_time_n%d_us", 1), ("bw", "bw_n%d_mhz", 1e-6),
+                 ("peaking", "peaking_n%d_db", 1), ("rms", "phase_error_rms_n%d_ps", 1e12))
         for ratio in ratios:
-            spice.figure("lock_time_n%d_us" % ratio, results[(ratio, "lock_time_us")])
-            spice.figure("bw_n%d_mhz" % ratio, results[(ratio, "bw")] / 1e6)
-            spice.figure("peaking_n%d_db" % ratio, results[(ratio, "peaking")])
-            spice.figure("phase_error_rms_n%d_ps" % ratio, results[(ratio, "rms")] * 1e12)
-        spice.figure("lock_time_us", max(results[(r, "lock_time_us")] for r in ratios))
-        spice.figure("bw_min_mhz", min(results[(r, "bw")] for r in ratios) / 1e6)
-        spice.figure("bw_max_mhz", max(results[(r, "bw")] for r in ratios) / 1e6)
-        spice.figure("peaking_db", max(results[(r, "peaking")] for r in ratios))
-        spice.figure("phase_error_rms_ps", min(results[(r, "rms")] for r in ratios) * 1e12)
+            for key, name, unit in names:
+                if (ratio, key) in results:
+                    spice.figure(name % ratio, results[(ratio, key)] * unit)
+
+        def every(key):
+            values = [results.get((ratio, key)) for ratio in ratios]
+            return None if None in values else values
+
+        # a worst case is printed only when every ratio gave its figure
+        if every("lock_time_us"):
+            spice.figure("lock_time_us", max(every("lock_time_us")))
+        if every("bw"):
+            spice.figure("bw_min_mhz", min(every("bw")) / 1e6)
+            spice.figure("bw_max_mhz", max(every("bw")) / 1e6)
+        if every("peaking"):
+            spice.figure("peaking_db", max(every("peaking")))
+        if every("rms"):
+            spice.figure("phase_error_rms_ps", min(every("rms")) * 1e12)
         if jitter is None:
             missing.append("jitter_ps: the jitter budget is not in this tree")
         else:

@@ -50,10 +50,10 @@ TAIL_STEP = 1e-6             # added to the 20 uA bias input
 TAIL_RUNS = {"tail_fast": (1, 20e-9, 200e-9, 40e-12), "tail_slow": (0, 1e-6, 14e-6, 20e-9)}
 
 # NOISE STATED UNTIL THE BUDGET GIVES IT
-# The ring: white FM of -95 dBc/Hz at 1 MHz from 5.0 GHz, c = L * df^2 / f0^2 = 1.26e-20 s,
+# The ring: white FM of -95 dBc/Hz at 1 MHz from 5.0 GHz, c = L * df^2 / f0^2 = 1.26e-17 s,
 # a random walk of sqrt(c * Tref) a reference cycle. The reference: a flat -150 dBc/Hz at
 # 250 MHz over its Nyquist band, sqrt(2 * 1e-15 * 125e6) / (2 pi 250 MHz) of each edge.
-STATED_RING_JITTER = 7.1e-15
+STATED_RING_JITTER = 0.225e-12
 STATED_REF_JITTER = 0.32e-12
 
 # MODEL RUNS
@@ -62,6 +62,7 @@ PM_AMP = 1e-12
 PM_PERIODS = 12              # whole modulation periods a run, at least PM_CYCLES_LEAST cycles
 PM_CYCLES_LEAST = 2000
 QUIET_CYCLES = 4000
+SETTLE_CYCLES = 500          # after the lock flag, before the modulation
 LOCK_CYCLES = 5000           # 20 us, twice the lock-time limit
 MODEL_SECONDS = 120          # a model run that takes longer has hung
 
@@ -420,55 +421,90 @@ def modulation_gain(trace, frequency, amplitude, skip):
     return transfer.transfer(t, source, response, frequency)
 
 
+def locked_trace(folder, name, cycles):
+    """Trace of a track run, whose last `cycles` cycles must all be locked."""
+    trace = transfer.read_trace(Path(folder) / (name + ".txt"))
+    if trace["error_s"].size < cycles:
+        raise MeasurementError("%s: %d cycles in the trace, %d wanted"
+                               % (name, trace["error_s"].size, cycles))
+    if not np.all(trace["locked"][-cycles:] == 1):
+        raise MeasurementError("%s: the loop is not locked through the last %d cycles"
+                               % (name, cycles))
+    return trace
+
+
 def model_runs(parameters, folder, seed=1):
-    """Lock at every ratio, the jitter transfer sweep and the quiet rms; returns the figures."""
+    """Lock at every ratio, the jitter transfer sweep and the quiet rms.
+
+    Returns the figures that could be taken, keyed (ratio, name), and the failures as text.
+    """
     folder = Path(folder)
-    results = {}
+    results, failures = {}, []
     for ratio in RATIOS:
-        common = dict(ratio=ratio, noise=1)
-        locked = run_model(model_arguments(parameters, mode="lock", seed=seed + ratio,
-                                           **common), folder, "lock%d" % ratio)
-        for key in ("lock_time_us", "locked"):
-            if key not in locked:
-                raise MeasurementError("lock%d: the model printed no %s" % (ratio, key))
-        if locked["locked"] != 1:
-            raise MeasurementError("lock%d: the model did not lock" % ratio)
-        results[(ratio, "lock_time_us")] = locked["lock_time_us"]
+        common = dict(ratio=ratio, noise=1, cycles=LOCK_CYCLES)
+        try:
+            locked = run_model(model_arguments(parameters, mode="lock", seed=seed + ratio,
+                                               **common), folder, "lock%d" % ratio)
+            for key in ("lock_time_us", "locked", "error_code"):
+                if key not in locked:
+                    raise MeasurementError("lock%d: the model printed no %s" % (ratio, key))
+            if locked["locked"] != 1 or not locked["lock_time_us"] > 0:
+                raise MeasurementError("N = %d: no lock within %d cycles (error code %d)"
+                                       % (ratio, LOCK_CYCLES, locked["error_code"]))
+            results[(ratio, "lock_time_us")] = locked["lock_time_us"]
+        except MeasurementError as error:
+            failures.append(str(error))
 
-        # quiet run: the phase-error rms the loop runs with
-        name = "quiet%d" % ratio
-        run_model(model_arguments(parameters, mode="track", seed=seed + 100 + ratio, pm_amp=0,
-                                  pm_freq=1e6, pm_cycles=QUIET_CYCLES, trace=name + ".txt",
-                                  **common), folder, name)
-        trace = transfer.read_trace(folder / (name + ".txt"))
-        tail = trace["error_s"][-QUIET_CYCLES // 2:]
-        results[(ratio, "rms")] = float(np.sqrt(np.mean((tail - np.mean(tail)) ** 2)))
-
-        gains = []
-        for number, frequency in enumerate(SWEEP):
-            cycles = max(PM_CYCLES_LEAST, int(np.ceil(PM_PERIODS * FREF / frequency)))
-            name = "track%d_%02d" % (ratio, number)
-            run_model(model_arguments(parameters, mode="track", seed=seed + 1000 * ratio + number,
-                                      pm_amp=PM_AMP, pm_freq="%.6g" % frequency,
-                                      pm_cycles=cycles, trace=name + ".txt", **common),
+        try:
+            # quiet run: the phase-error rms the loop runs with
+            name = "quiet%d" % ratio
+            run_model(model_arguments(parameters, mode="track", seed=seed + 100 + ratio,
+                                      settle_cycles=SETTLE_CYCLES, pm_amp=0, pm_freq=1e6,
+                                      pm_cycles=QUIET_CYCLES, trace=name + ".txt", **common),
                       folder, name)
-            trace = transfer.read_trace(folder / (name + ".txt"))
-            if trace["error_s"].size < cycles:
-                raise MeasurementError("%s: %d cycles in the trace, %d modulated"
-                                       % (name, trace["error_s"].size, cycles))
-            gains.append(modulation_gain(trace, frequency, PM_AMP, trace["error_s"].size - cycles))
-        results[(ratio, "bw")] = transfer.bandwidth(SWEEP, gains)
-        results[(ratio, "peaking")] = transfer.peaking(SWEEP, gains)
-    return results
+            tail = locked_trace(folder, name, QUIET_CYCLES)["error_s"][-QUIET_CYCLES:]
+            results[(ratio, "rms")] = float(np.sqrt(np.mean((tail - np.mean(tail)) ** 2)))
+
+            gains = []
+            for number, frequency in enumerate(SWEEP):
+                cycles = max(PM_CYCLES_LEAST, int(np.ceil(PM_PERIODS * FREF / frequency)))
+                name = "track%d_%02d" % (ratio, number)
+                run_model(model_arguments(parameters, mode="track",
+                                          seed=seed + 1000 * ratio + number,
+                                          settle_cycles=SETTLE_CYCLES, pm_amp=PM_AMP,
+                                          pm_freq="%.6g" % frequency, pm_cycles=cycles,
+                                          trace=name + ".txt", **common), folder, name)
+                trace = locked_trace(folder, name, cycles)
+                gains.append(modulation_gain(trace, frequency, PM_AMP,
+                                             trace["error_s"].size - cycles))
+            results[(ratio, "bw")] = transfer.bandwidth(SWEEP, gains)
+            results[(ratio, "peaking")] = transfer.peaking(SWEEP, gains)
+        except MeasurementError as error:
+            failures.append("N = %d: %s" % (ratio, error))
+    return results, failures
 
 
 def step_response(parameters, folder, state, cycles, name="step"):
-    """The model started from a given loop state, noise off; its per-cycle error."""
+    """The model's integral path started from a given loop state, noise off; its error in each
+    cycle from the first sample, which must carry the starting error."""
     arguments = model_arguments(parameters, mode="step", seed=1, noise=0, ratio=state["ratio"],
                                 cycles=cycles, start_band=state["band"],
-                                start_ptrim=state["ptrim"], start_word=state["word"],
+                                start_ptrim=state["ptrim"], start_word="%.6f" % state["word"],
                                 start_vp="%.6g" % state["vp"],
-                                start_error="%.6g" % state["error"], trace=name + ".txt",
-                                **({"ki": state["ki"]} if "ki" in state else {}))
+                                start_error="%.6g" % state["error"], ki=state["ki"],
+                                kf=state["kf"], kp=state["kp"], trace=name + ".txt")
     run_model(arguments, folder, name)
-    return transfer.read_trace(Path(folder) / (name + ".txt"))["error_s"]
+    trace = transfer.read_trace(Path(folder) / (name + ".txt"))
+    return step_errors(trace, state["error"])
+
+
+def step_errors(trace, start):
+    """Errors from the first cycle after the model's last restart (cycle 0)."""
+    restarts = np.nonzero(trace["cycle"] == 0)[0]
+    if restarts.size == 0 or restarts[-1] + 1 >= trace["cycle"].size:
+        raise MeasurementError("the step trace has no cycle after its restart")
+    errors = trace["error_s"][restarts[-1] + 1:]
+    if abs(errors[0] - start) > 0.1e-12:
+        raise MeasurementError("the step trace starts at %.3g s, not the starting error %.3g s"
+                               % (errors[0], start))
+    return errors

@@ -74,3 +74,13 @@ def test_run_model_fails_on_exit_error_or_absence(tmp_path):
                              fake_model(tmp_path, "%Error: missing plusarg vref\n"))
     with pytest.raises(MeasurementError):
         modelbench.run_model([], tmp_path, "x", tmp_path / "absent")
+
+
+def test_step_errors_start_after_the_last_restart():
+    trace = {"cycle": np.array([1, 0, 1, 2, 3], dtype=float),
+             "error_s": np.array([0, 0, 27e-12, 20e-12, 14e-12])}
+    assert list(modelbench.step_errors(trace, 27e-12)) == [27e-12, 20e-12, 14e-12]
+    with pytest.raises(MeasurementError):
+        modelbench.step_errors(trace, -27e-12)
+    with pytest.raises(MeasurementError):
+        modelbench.step_errors({"cycle": np.array([1.0, 2.0]), "error_s": np.zeros(2)}, 0.0)

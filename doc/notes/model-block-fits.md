@@ -1,0 +1,38 @@
+# Block fits of the loop model
+
+The model bench measures every block at the corner in short decks and writes the model's parameters into its own run folder, then runs the model at N = 16, 18 and 20. The loop bench runs the same fits on its second core while its settling deck runs, and starts the model from the settling run's state. Nothing is cached or committed.
+
+## Where each parameter comes from
+
+| Parameter | Deck | Fit |
+|---|---|---|
+| vref, vi_low, vi_mid, vi_high | DAC, buffer and bias at codes 32, 256 and 479, one operating point each | read directly |
+| band_hz_00 to band_hz_31 | oscillator with its real loads at bands 0, 8, 16, 24 and 31, vp = vref, vi = vi_mid | quadratic in the band code, largest residual printed |
+| kvp_rel | the band nearest 5.0 GHz at vp = vref ± 50 mV | slope over the centre frequency |
+| kvi_rel, kvi2_rel | the same band at vi_low, vi_mid and vi_high | parabola through the three points |
+| div_delay | the centre point with the 2/3 chain | ring edge to divided edge |
+| drift_rel | the same band at 0 °C, 0.735 V and 100 °C, 0.665 V | difference over the centre frequency |
+| dac_tau | DAC and buffer, code 256 to 272, vi loaded by the integral varactor that the centre point measured | one exponential |
+| tail_tau, tail_tau_fast | bias and band bank alone, a 5% step of the bias input with fast low and high | one exponential of the tail current |
+| hold_slope, pump_area_n20, pump_scale, pump_start, pump_width | the pump bench's chain deck at code 8 and N = 20, offsets ±0.5, ±2, ±5 and ±8 ps about the detector's zero | slopes from the inner four, tanh scale from all eight |
+| pump_area_n16 | the chain deck at N = 16, inner four offsets | slope |
+| trim_low, trim_high | the chain deck at codes 0 and 15, ±1 ps | slope over code 8's |
+| cmp_offset | the pump bench's bisection with each matched pair shifted | sigma from 25 mV for one fin, through the share attenuation |
+| hold_noise | the sampler's tap load | kT/C of both hold nodes, differential |
+| da_eff, d_eff, cp_up, cp_dn | the pfd bench's search in two passes, and its charge-pump sweep | the narrower side of each window |
+| r_filter | the filter alone, 1 µA into vp | operating point |
+
+The tail decks have no clock, so their largest step is a fiftieth of the time constant. At 2 ps the slow filter would take seven million points.
+
+## Noise until the budget gives it
+
+Until the jitter budget's .noise results are in the tree, two noise figures are stated and not simulated:
+
+- ring_jitter is 0.225 ps a reference cycle. It assumes white FM of −95 dBc/Hz at 1 MHz from 5.0 GHz, which gives c = 1.26e-17 s and a random walk of the square root of c·Tref.
+- ref_jitter is 0.32 ps an edge. It assumes a flat −150 dBc/Hz at 250 MHz over the reference's Nyquist band.
+
+hold_noise holds kT/C alone, without the comparator's own input noise. The jitter figure is missing from the model bench while the budget is absent, so that row fails rather than passing on a guess.
+
+## Band runs shorter than six periods
+
+The first run of the band table stopped at band 0 with four rising edges in the 1.2 ns after the settling nanosecond, where the frequency measure wants four whole periods. Band 0 runs near 3.6 GHz at tt, so the band runs now stop at 2.6 ns, which holds six periods at band 0.
