@@ -149,11 +149,16 @@ def main():
                "v(fdiv)", "v(up)", "v(dn)", "v(rst_n)", "v(hold)", "v(xgm.xp)", "v(xgm.xn)"]
 
     # The model's block fits run on the second core while the settling deck runs on the first.
+    # The ring's gains at the loop's band come from the loop's own fit.
     blocks = {}
+    ring = {"band": band, "f0": fit.f0, "cvi": cvi, "kvp_rel": fit.kp / fit.f0,
+            "kvi_rel": fit.ki / fit.f0, "kvi2_rel": fit.kii / fit.f0,
+            "div_delay": fit.divider_delay}
 
     def fit_blocks():
         try:
-            blocks["fit"] = modelbench.measure_blocks(corner, folder / "model", parallel=False)
+            blocks["fit"] = modelbench.measure_blocks(corner, folder / "model", parallel=False,
+                                                      ring=ring)
         except Exception as error:    # reported with the comparison, after the loop's figures
             blocks["error"] = error
 

@@ -47,6 +47,7 @@ DAC_STOP = 60e-9
 DAC_AT = 10e-9
 TAIL_LEVEL = 0.75            # tail node held at this share of vdd, about where the ring holds it
 TAIL_STEP = 1e-6             # added to the 20 uA bias input
+FILTER_AT = 1e9              # Hz, where R C2 of about 44 ps gives a quarter radian
 TAIL_RUNS = {"tail_fast": (1, 20e-9, 200e-9, 40e-12), "tail_slow": (0, 1e-6, 14e-6, 20e-9)}
 
 # NOISE STATED UNTIL THE BUDGET GIVES IT
@@ -131,22 +132,30 @@ run
 
 
 def filter_deck(corner):
-    return corner.preamble("model bench: filter resistor") + """xfilt vp vref pfilter
+    """The filter alone, driven by an AC current at 1 GHz, where R and C2 both show."""
+    return corner.preamble("model bench: filter") + """xfilt vp vref pfilter
 Vref vref 0 0
-Itest 0 vp 1u
-.op
+Itest 0 vp dc 0 ac 1
 .control
-run
-print v(vp)
+ac lin 1 %g %g
+let admittance = 1 / v(vp)
+let resistance = 1 / real(admittance)
+let capacitance = imag(admittance) / (2 * pi * %g)
+echo resistance = $&resistance
+echo capacitance = $&capacitance
 .endc
 .end
-"""
+""" % (FILTER_AT, FILTER_AT, FILTER_AT)
 
 
 # MEASUREMENTS
 
-def oscillator_parameters(corner, folder, log):
-    """DAC transfer, band table, varactor gains, divider delay, drift, DAC buffer and tail."""
+def oscillator_parameters(corner, folder, log, ring=None):
+    """DAC transfer, band table, varactor gains, divider delay, drift, DAC buffer and tail.
+
+    ring, when given, holds the band, f0, cvi, kvp_rel, kvi_rel, kvi2_rel and div_delay of a
+    fit that the caller has made, and its points are not run again.
+    """
     found = {}
 
     # DAC TRANSFER, ONE OPERATING POINT AT A TIME
@@ -170,19 +179,23 @@ def oscillator_parameters(corner, folder, log):
     found.update(("band_hz_%02d" % band, f) for band, f in enumerate(table))
     log["band_fit_residual_pct"] = 100 * residual
 
-    # GAINS AT THE BAND THAT GIVES 5.0 GHZ
-    band = int(np.argmin(np.abs(table - TARGET)))
-    centre, (cvp, cvi) = point("centre", band=band, vp=vref, vi=found["vi_mid"], stop=5.0e-9,
-                               divider=True, steps=(("vp", 2.2e-9), ("vi", 3.6e-9)))
-    f0 = centre.frequency
-    vp_low = point("vp_low", band=band, vp=vref - VP_STEP, vi=found["vi_mid"])[0].frequency
-    vp_high = point("vp_high", band=band, vp=vref + VP_STEP, vi=found["vi_mid"])[0].frequency
-    vi_low = point("vi_low", band=band, vp=vref, vi=found["vi_low"])[0].frequency
-    vi_high = point("vi_high", band=band, vp=vref, vi=found["vi_high"])[0].frequency
-    kvi2, kvi, _ = np.polyfit(np.array([found["vi_low"], found["vi_mid"], found["vi_high"]])
-                              - found["vi_mid"], [vi_low, f0, vi_high], 2)
-    found.update(kvp_rel=(vp_high - vp_low) / (2 * VP_STEP) / f0, kvi_rel=kvi / f0,
-                 kvi2_rel=kvi2 / f0, div_delay=centre.divider_delay)
+    # GAINS AT THE BAND THAT GIVES 5.0 GHZ, or the caller's own fit of the ring at its band
+    if ring is None:
+        band = int(np.argmin(np.abs(table - TARGET)))
+        centre, (_, cvi) = point("centre", band=band, vp=vref, vi=found["vi_mid"], stop=5.0e-9,
+                                 divider=True, steps=(("vp", 2.2e-9), ("vi", 3.6e-9)))
+        f0 = centre.frequency
+        vp_low = point("vp_low", band=band, vp=vref - VP_STEP, vi=found["vi_mid"])[0].frequency
+        vp_high = point("vp_high", band=band, vp=vref + VP_STEP, vi=found["vi_mid"])[0].frequency
+        vi_low = point("vi_low", band=band, vp=vref, vi=found["vi_low"])[0].frequency
+        vi_high = point("vi_high", band=band, vp=vref, vi=found["vi_high"])[0].frequency
+        kvi2, kvi, _ = np.polyfit(np.array([found["vi_low"], found["vi_mid"], found["vi_high"]])
+                                  - found["vi_mid"], [vi_low, f0, vi_high], 2)
+        found.update(kvp_rel=(vp_high - vp_low) / (2 * VP_STEP) / f0, kvi_rel=kvi / f0,
+                     kvi2_rel=kvi2 / f0, div_delay=centre.divider_delay)
+    else:
+        band, f0, cvi = ring["band"], ring["f0"], ring["cvi"]
+        found.update((key, ring[key]) for key in ("kvp_rel", "kvi_rel", "kvi2_rel", "div_delay"))
     if not (found["kvp_rel"] > 0 and found["kvi_rel"] > 0):
         raise MeasurementError("frequency does not rise with vp and vi")
     log.update(band_5g0=band, f_5g0_ghz=f0 / 1e9, band_table_error_pct=100 * (table[band] / f0 - 1),
@@ -209,7 +222,11 @@ def oscillator_parameters(corner, folder, log):
 
     # FILTER RESISTOR
     text = spice.run(filter_deck(corner), "filter", folder / "filter")
-    found["r_filter"] = spice.measures(text, ["v(vp)"])["v(vp)"] / 1e-6
+    values = spice.measures(text, ["resistance", "capacitance"])
+    found["r_filter"], found["c_filter"] = values["resistance"], values["capacitance"]
+    if not (found["r_filter"] > 0 and found["c_filter"] > 0):
+        raise MeasurementError("the filter gives R %.3g and C %.3g" % (found["r_filter"],
+                                                                       found["c_filter"]))
     return found
 
 
@@ -303,18 +320,18 @@ def pfd_parameters(corner, folder):
             "cp_dn": currents["cp_dn_ua"] * 1e-6}
 
 
-def measure_blocks(corner, folder, parallel=True):
+def measure_blocks(corner, folder, parallel=True, ring=None):
     """Every fitted parameter of the model at the corner, and the side figures of the fits.
 
     With parallel the detector path runs beside the oscillator and the PFD, two ngspice
-    processes at once; without, one at a time.
+    processes at once; without, one at a time. ring is passed to oscillator_parameters.
     """
     folder = Path(folder)
     parameters, log = {}, {}
     failures = []
 
     def oscillator_and_pfd():
-        parameters.update(oscillator_parameters(corner, folder / "oscillator", log))
+        parameters.update(oscillator_parameters(corner, folder / "oscillator", log, ring))
         parameters.update(pfd_parameters(corner, folder / "pfd"))
 
     def detector_path():
