@@ -516,11 +516,11 @@ def step_response(parameters, folder, state, cycles, name="step"):
 
 
 def step_errors(trace, start):
-    """Errors from the first cycle after the model's last restart (cycle 0)."""
-    restarts = np.nonzero(trace["cycle"] == 0)[0]
-    if restarts.size == 0 or restarts[-1] + 1 >= trace["cycle"].size:
-        raise MeasurementError("the step trace has no cycle after its restart")
-    errors = trace["error_s"][restarts[-1] + 1:]
+    """Errors from the first stepped cycle (cycle 1) after the model's last restart."""
+    firsts = np.nonzero(trace["cycle"] == 1)[0]
+    if firsts.size == 0:
+        raise MeasurementError("the step trace has no first stepped cycle")
+    errors = trace["error_s"][firsts[-1]:]
     if abs(errors[0] - start) > 0.1e-12:
         raise MeasurementError("the step trace starts at %.3g s, not the starting error %.3g s"
                                % (errors[0], start))

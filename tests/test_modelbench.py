@@ -76,11 +76,15 @@ def test_run_model_fails_on_exit_error_or_absence(tmp_path):
         modelbench.run_model([], tmp_path, "x", tmp_path / "absent")
 
 
-def test_step_errors_start_after_the_last_restart():
-    trace = {"cycle": np.array([1, 0, 1, 2, 3], dtype=float),
-             "error_s": np.array([0, 0, 27e-12, 20e-12, 14e-12])}
+def test_step_errors_start_at_the_first_stepped_cycle():
+    trace = {"cycle": np.array([1, 2, 3], dtype=float),
+             "error_s": np.array([27e-12, 20e-12, 14e-12])}
     assert list(modelbench.step_errors(trace, 27e-12)) == [27e-12, 20e-12, 14e-12]
+    # a cycle before a restart is dropped
+    earlier = {"cycle": np.array([1, 0, 1, 2], dtype=float),
+               "error_s": np.array([0, 0, 27e-12, 20e-12])}
+    assert list(modelbench.step_errors(earlier, 27e-12)) == [27e-12, 20e-12]
     with pytest.raises(MeasurementError):
         modelbench.step_errors(trace, -27e-12)
     with pytest.raises(MeasurementError):
-        modelbench.step_errors({"cycle": np.array([1.0, 2.0]), "error_s": np.zeros(2)}, 0.0)
+        modelbench.step_errors({"cycle": np.array([2.0, 3.0]), "error_s": np.zeros(2)}, 0.0)
