@@ -34,6 +34,7 @@ module loop (
   input  real         pm_from,
   input  real         drift,
   input  real         trim_rel,
+  input  real         spread,
   input  real         kick,
   input  real         extra,
   input  real         delay_shift,
@@ -46,6 +47,7 @@ module loop (
   output real         widest,
   output int          pulses,
   output real         edge_now,
+  output real         skew,
   output int          ratio,
   output int          cycles,
   output logic [4:0]  band,
@@ -77,10 +79,16 @@ module loop (
 
   // INTEGRAL PATH ALONE
   logic [12:0] path_out;
+  logic        path_hold, path_clear;
+  logic [8:0]  path_code;
 
   intpath intpath (
     .preset, .in ({1'b0, kp, kf, ki, dnflag, upflag, cmp, rst_n, clk}), .out (path_out)
   );
+
+  assign path_hold  = path_out[12];
+  assign path_clear = path_out[9];
+  assign path_code  = path_out[8:0];
 
   always_comb begin
     if (integral_only) begin
@@ -92,9 +100,9 @@ module loop (
       wide   = 1'b1;
       gate   = 1'b0;
       cclear = 1'b0;
-      hold   = path_out[12];
-      clear  = path_out[9];
-      code   = path_out[8:0];
+      hold   = path_hold;
+      clear  = path_clear;
+      code   = path_code;
       locked = 1'b0;
     end else begin
       band   = logic_band;

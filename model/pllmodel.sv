@@ -36,6 +36,7 @@ module pllmodel (
   input  real        pm_from,
   input  real        drift,
   input  real        trim_rel,
+  input  real        spread,
   input  real        kick,
   input  real        extra,
   input  real        delay_shift,
@@ -48,6 +49,7 @@ module pllmodel (
   output real        widest,       // s, longest PFD pulse that ended in the cycle
   output int         pulses,
   output real        edge_now,
+  output real        skew,         // s, first divided edge of the cycle less edge_now, or 0
   output int         ratio,
   output int         cycles        // cycles stepped since the last restart
 );
@@ -64,8 +66,9 @@ module pllmodel (
   end
 
   // STROBES
-  logic go_restart = 0, go_ring_restart = 0, go_divider_restart = 0, go_reference = 0, go_dac = 0, go_start = 0, go_sampler = 0,
-        go_strobe = 0, go_advance = 0, go_divider = 0, go_pfd = 0, go_finish = 0, go_count = 0;
+  logic go_restart = 0, go_ring_restart = 0, go_divider_restart = 0;
+  logic go_reference = 0, go_dac = 0, go_start = 0, go_sampler = 0, go_strobe = 0,
+        go_advance = 0, go_divider = 0, go_pfd = 0, go_finish = 0, go_count = 0;
 
   // BLOCKS
   real edge_next, vi_now, phase, pulse_frequency, phase_end, band_eff, held, area;
@@ -86,7 +89,7 @@ module pllmodel (
 
   ring ring (
     .restart (go_ring_restart), .start (go_start), .advance (go_advance), .finish (go_finish),
-    .band, .fast, .vi, .drift, .trim_rel, .kick, .edge_now, .edge_next, .area, .pulse_from,
+    .band, .fast, .vi, .drift, .trim_rel, .spread, .kick, .edge_now, .edge_next, .area, .pulse_from,
     .pulse_to, .cp_area, .init_band, .discharged, .init_error, .init_area, .error, .phase,
     .frequency, .pulse_frequency, .phase_end, .band_eff
   );
@@ -99,9 +102,9 @@ module pllmodel (
   comparator comparator (.strobe (go_strobe), .held, .cmp);
 
   divider divider (
-    .restart (go_divider_restart), .step (go_divider), .sel, .edge_now, .edge_next, .phase, .phase_end,
-    .frequency, .pulse_frequency, .pulse_from, .pulse_to, .extra, .delay_shift, .first_count,
-    .edges, .edge_a, .edge_b, .edge_c, .half_edges, .ratio
+    .restart (go_divider_restart), .step (go_divider), .sel, .edge_now, .edge_next, .phase,
+    .phase_end, .frequency, .pulse_frequency, .pulse_from, .pulse_to, .extra, .delay_shift,
+    .first_count, .edges, .edge_a, .edge_b, .edge_c, .half_edges, .ratio
   );
 
   pfd pfd (
@@ -159,6 +162,7 @@ module pllmodel (
       {go_reference, go_dac, go_start, go_sampler, go_strobe, go_advance, go_divider, go_pfd,
        go_finish, go_count} = '0;
       vp     = vref + area / pump_width;
+      skew   = edges > 0 ? edge_a - edge_now : 0.0;
       cycles = cycles + 1;
     end
   end
