@@ -254,9 +254,7 @@ def agreement(parameters, fit, band, state, errors, folder):
     parameters = dict(parameters)
     parameters.update({"band_hz_%02d" % band: fit.f0, "vref": fit.vp0, "vi_mid": fit.vi0,
                        "kvp_rel": fit.kp / fit.f0, "kvi_rel": fit.ki / fit.f0,
-                       "kvi2_rel": fit.kii / fit.f0, "div_delay": fit.divider_delay,
-                       "ring_jitter": modelbench.STATED_RING_JITTER,
-                       "ref_jitter": modelbench.STATED_REF_JITTER})
+                       "kvi2_rel": fit.kii / fit.f0, "div_delay": fit.divider_delay})
     model = modelbench.step_response(parameters, folder / "runs", state, len(errors) + 4)
     return transfer.agreement(model, errors, state["error"])
 

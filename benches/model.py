@@ -17,15 +17,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     missing = []
     try:
-        # BLOCKS AT THE CORNER
+        # BLOCKS AT THE CORNER, THEN THE NOISE FROM THE BUDGET'S DECKS
         parameters, side = modelbench.measure_blocks(corner, folder / "blocks")
-        noise, jitter, source = modelbench.stated_noise(parameters, folder / "budget")
-        parameters.update(noise)
-        modelfit.write_parameters(folder / "parameters.args", parameters)
-        print("model: ring and reference jitter %s, hold noise from kT/C alone" % source,
-              flush=True)
         for name, value in sorted(side.items()):
             spice.figure(name, value)
+        settings = modelbench.logic_settings()
+        parameters.update(modelbench.noise_from_budget(corner, folder / "noise", parameters, side,
+                                                       settings))
+        modelfit.write_parameters(folder / "parameters.args", parameters)
         for name, value in sorted(parameters.items()):
             if not name.startswith("band_hz_"):
                 spice.figure(name, value)
@@ -55,10 +54,16 @@ def main():
             spice.figure("peaking_db", max(every("peaking")))
         if every("rms"):
             spice.figure("phase_error_rms_ps", min(every("rms")) * 1e12)
-        if jitter is None:
-            missing.append("jitter_ps: the jitter budget is not in this tree")
-        else:
+
+        # JITTER AT 5.0 GHZ, THE INTEGRAL PATH LINEARISED AT THE MODEL'S RMS
+        if (20, "rms") in results:
+            jitter, lines = modelbench.jitter_estimate(corner, folder / "budget", parameters, side,
+                                                       settings, results[(20, "rms")])
+            for name, value in sorted(lines.items()):
+                spice.figure("jitter_%s_ps" % name, value)
             spice.figure("jitter_ps", jitter * 1e12)
+        else:
+            missing.append("jitter_ps: no phase-error rms from the model at N = 20")
     finally:
         spice.figure("run_minutes", clock.minutes())
     if missing:

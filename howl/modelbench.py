@@ -50,13 +50,6 @@ TAIL_STEP = 1e-6             # added to the 20 uA bias input
 FILTER_AT = 1e9              # Hz, where R C2 of about 44 ps gives a quarter radian
 TAIL_RUNS = {"tail_fast": (1, 20e-9, 200e-9, 40e-12), "tail_slow": (0, 1e-6, 14e-6, 20e-9)}
 
-# NOISE STATED UNTIL THE BUDGET GIVES IT
-# The ring: white FM of -95 dBc/Hz at 1 MHz from 5.0 GHz, c = L * df^2 / f0^2 = 1.26e-17 s,
-# a random walk of sqrt(c * Tref) a reference cycle. The reference: a flat -150 dBc/Hz at
-# 250 MHz over its Nyquist band, sqrt(2 * 1e-15 * 125e6) / (2 pi 250 MHz) of each edge.
-STATED_RING_JITTER = 0.225e-12
-STATED_REF_JITTER = 0.32e-12
-
 # MODEL RUNS
 SWEEP = np.geomspace(1e6, 50e6, 14)
 PM_AMP = 1e-12
@@ -357,24 +350,73 @@ def measure_blocks(corner, folder, parallel=True, ring=None):
     return parameters, log
 
 
-def stated_noise(parameters, folder, loop=None):
-    """ring_jitter, ref_jitter and the jitter estimate: from the budget where it exists.
+# LOGIC SETTINGS AND THE BUDGET
 
-    Returns the noise parameters, the budget's total in s (None without the budget), and
-    where the noise figures came from.
-    """
-    try:
-        from howl import budget
-    except ImportError:
-        budget = None
-    noise = {"ring_jitter": STATED_RING_JITTER, "ref_jitter": STATED_REF_JITTER}
-    if budget is None or loop is None:
-        return noise, None, "stated"
-    result = budget.estimate(loop["corner"], folder, loop)
-    noise["ring_jitter"] = result["ring_jitter"]
-    if "hold_noise" in result:
-        noise["hold_noise"] = result["hold_noise"]
-    return noise, result["total"], "budget"
+PACKAGE = spice.ROOT / "rtl" / "pllctl_pkg.sv"
+
+
+def logic_settings(path=PACKAGE):
+    """KI, KF, KP and the three trim registers at their reset values in the logic's package."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError("missing %s" % path)
+    text = path.read_text(errors="replace")
+    found = {}
+    for name in ("KI", "KF", "KP", "TRIM16", "TRIM18", "TRIM20"):
+        match = re.search(r"localparam\s+logic\s*\[\d+:0\]\s*%s_RESET\s*=\s*\d+'([dh])([0-9A-Fa-f_]+)\s*;"
+                          % name, text)
+        if not match:
+            raise MeasurementError("%s: no %s_RESET" % (path, name))
+        found[name.lower()] = int(match.group(2).replace("_", ""),
+                                  10 if match.group(1) == "d" else 16)
+    return found
+
+
+def trim_code(settings, ratio, band):
+    """ptrim code of the logic's trim table at a ratio and band."""
+    if not 0 <= band <= 31:
+        raise MeasurementError("band %r is out of range" % band)
+    return (settings["trim%d" % ratio] >> (4 * (band // 8))) & 0xF
+
+
+def budget_loop(parameters, side, settings, ratio=20, rms=None):
+    """The budget's Loop at 5.0 GHz from the fitted parameters and the logic's settings."""
+    from howl import budget
+
+    f0 = side["f_5g0_ghz"] * 1e9
+    band = int(side["band_5g0"])
+    lsb = (parameters["vi_high"] - parameters["vi_low"]) / (CLAMP_HIGH - CLAMP_LOW)
+    a, b = parameters["kvi2_rel"], parameters["kvi_rel"]
+    need = TARGET / f0 - 1
+    dv = need / b if a == 0 else (-b + np.sqrt(b * b + 4 * a * need)) / (2 * a)
+    code = int(round(MID_CODE + dv / lsb))
+    kvco_p = parameters["kvp_rel"] * f0
+    kvco_i = (b + 2 * a * dv) * f0
+    ptrim = trim_code(settings, ratio, band)
+    gain = (parameters["pump_area_n20"] * detector.trim_ratio(ptrim, parameters["trim_low"],
+                                                              parameters["trim_high"])
+            * kvco_p / (ratio * FREF))
+    return budget.Loop(gain=gain, integral_step=settings["ki"] / 128 * kvco_i * lsb,
+                       dac_lsb=lsb, hold_slope=parameters["hold_slope"], band=band,
+                       code=int(np.clip(code, CLAMP_LOW, CLAMP_HIGH)), ratio=ratio,
+                       phase_error_rms=rms, kvco_p=kvco_p, kvco_i=kvco_i, ptrim=ptrim)
+
+
+def noise_from_budget(corner, folder, parameters, side, settings):
+    """ring_jitter, ref_jitter and hold_noise from the budget's own noise decks, with the
+    integral path linearised at the budget's own phase-error rms."""
+    from howl import budget
+
+    result = budget.estimate(corner, folder, budget_loop(parameters, side, settings))
+    return {key: result[key] for key in ("ring_jitter", "ref_jitter", "hold_noise")}
+
+
+def jitter_estimate(corner, folder, parameters, side, settings, rms):
+    """The budget's total jitter in s, and its lines in ps, linearised at the model's rms."""
+    from howl import budget
+
+    result = budget.estimate(corner, folder, budget_loop(parameters, side, settings, rms=rms))
+    return result["total_ps"] * 1e-12, result["lines_ps"]
 
 
 # MODEL RUNS

@@ -88,3 +88,53 @@ def test_step_errors_start_at_the_first_stepped_cycle():
         modelbench.step_errors(trace, -27e-12)
     with pytest.raises(MeasurementError):
         modelbench.step_errors({"cycle": np.array([2.0, 3.0]), "error_s": np.zeros(2)}, 0.0)
+
+
+PACKAGE = """package pllctl_pkg;
+  localparam logic [7:0] KI_RESET = 8'd3;    // comment
+  localparam logic [7:0] KF_RESET = 8'd8;
+  localparam logic [7:0] KP_RESET = 8'd24;
+  localparam logic [15:0] TRIM16_RESET = 16'hAAA5;
+  localparam logic [15:0] TRIM18_RESET = 16'hBB66;
+  localparam logic [15:0] TRIM20_RESET = 16'hC721;
+endpackage
+"""
+
+
+def test_logic_settings_and_trim_table(tmp_path):
+    path = tmp_path / "pllctl_pkg.sv"
+    path.write_text(PACKAGE)
+    settings = modelbench.logic_settings(path)
+    assert (settings["ki"], settings["kf"], settings["kp"]) == (3, 8, 24)
+    # group 0 in bits 3:0, group 3 in bits 15:12
+    assert [modelbench.trim_code(settings, 20, band) for band in (0, 8, 16, 31)] == [1, 2, 7, 12]
+    with pytest.raises(MeasurementError):
+        modelbench.trim_code(settings, 20, 32)
+
+
+def test_logic_settings_refuse_a_garbled_package(tmp_path):
+    path = tmp_path / "pllctl_pkg.sv"
+    path.write_text(PACKAGE.replace("KP_RESET = 8'd24", "KP_RESET = twenty"))
+    with pytest.raises(MeasurementError):
+        modelbench.logic_settings(path)
+    with pytest.raises(MeasurementError):
+        modelbench.logic_settings(tmp_path / "absent.sv")
+
+
+def test_budget_loop_gain_and_integral_step(tmp_path):
+    pytest.importorskip("howl.budget")
+    path = tmp_path / "pllctl_pkg.sv"
+    path.write_text(PACKAGE)
+    parameters = {"vi_low": 0.2, "vi_high": 0.2 + 447e-3, "kvi_rel": 0.3, "kvi2_rel": 0.0,
+                  "kvp_rel": 0.01, "pump_area_n20": 25.0, "trim_low": 0.5, "trim_high": 2.0,
+                  "hold_slope": 2.5e10}
+    # the ring at 4.95 GHz at mid code needs 1.01% more: 33.7 mV at 0.3/V, 34 codes of 1 mV
+    side = {"f_5g0_ghz": 4.95, "band_5g0": 20}
+    loop = modelbench.budget_loop(parameters, side, modelbench.logic_settings(path))
+    assert loop.code == 256 + 34
+    assert loop.ptrim == 7
+    # G = area * trim ratio * kvco_p * T, 25 * trim(7) * 49.5 MHz/V * 200 ps
+    from howl import pump
+    assert loop.gain == pytest.approx(25 * pump.trim_ratio(7, 0.5, 2.0) * 49.5e6 * 200e-12)
+    # KI / 128 code a decision, 1.485 GHz/V * 1 mV a code
+    assert loop.integral_step == pytest.approx(3 / 128 * 1.485e9 * 1e-3)
