@@ -24,14 +24,13 @@ The model bench measures every block at the corner in short decks and writes the
 
 The tail decks have no clock, so their largest step is a fiftieth of the time constant. At 2 ps the slow filter would take seven million points.
 
-## Noise until the budget gives it
+## Noise and the jitter estimate
 
-Until the jitter budget's .noise results are in the tree, two noise figures are stated and not simulated:
+ring_jitter, ref_jitter and hold_noise come from the jitter budget's own decks at the corner, run once with the integral path linearised at the budget's own phase-error rms. The model then runs with them, and the budget runs again at the rms of the model's quiet run at N = 20, which gives jitter_ps (DR9). The reference's noise is stated in the budget, not simulated. The budget's loop takes G from the pump's area at the logic's trim code for the 5.0 GHz band, and the integral step from the logic's KI.
 
-- ring_jitter is 0.225 ps a reference cycle. It assumes white FM of −95 dBc/Hz at 1 MHz from 5.0 GHz, which gives c = 1.26e-17 s and a random walk of the square root of c·Tref.
-- ref_jitter is 0.32 ps an edge. It assumes a flat −150 dBc/Hz at 250 MHz over the reference's Nyquist band.
+## The comparison in the loop bench
 
-hold_noise holds kT/C alone, without the comparator's own input noise. The jitter figure is missing from the model bench while the budget is absent, so that row fails rather than passing on a guess.
+The loop bench starts the same fits on its second core when its settling deck starts, and the two run side by side. The ring's gains and divider delay at the loop's band come from the loop's own fit, so those points are not run twice, and its behavioural ring stands in for the model's ring in the comparison. The model then runs in step mode from the settling run's band, trim code, integrator word, vp and first error, with the same KI, KF and KP and its noise off, and agreement_pct is the largest difference of the two per-cycle errors over the step.
 
 ## Band runs shorter than six periods
 
