@@ -22,6 +22,7 @@ from howl.pfddecks import RESOLUTION, measure_pump, search
 MODEL = spice.ROOT / "build" / "model" / "verilator" / "loopmodel"
 RATIOS = (16, 18, 20)
 FREF = pllbench.FREF
+TREF = 1 / FREF
 CLAMP_LOW, CLAMP_HIGH, MID_CODE = pllbench.CLAMP_LOW, pllbench.CLAMP_HIGH, 256
 
 # OSCILLATOR POINTS
@@ -455,29 +456,35 @@ def model_arguments(parameters, **controls):
     return arguments + ["+%s=%s" % (name, value) for name, value in controls.items()]
 
 
-def input_phase(trace):
-    """Reference edge times less their straight line: the modulation the model applied."""
-    t = trace["time_s"]
-    k = np.arange(t.size)
-    line = np.polyval(np.polyfit(k, t, 1), k)
-    return t - line
+def modulation(trace, settle, amplitude, frequency):
+    """The reference phase modulation of a track run, in s, for every row of its trace.
 
-
-def modulation_gain(trace, frequency, amplitude, skip):
-    """Jitter transfer at frequency: ring edge phase over reference phase, both in s.
-
-    The reference's tone must match the requested amplitude within 20%, or the trace does not
-    hold the modulated reference edges.
+    The trace prints each reference edge to 10 ps at 30 us, too coarse for a 1 ps modulation,
+    so the modulation is rebuilt from the harness's sequence. The loop locks at the rising
+    edge before the first locked row; `settle` falling edges later the modulation starts at
+    the next nominal edge, which is that of row first-locked + settle, with zero phase.
     """
-    keep = slice(skip, None)
-    t = trace["time_s"][keep]
-    source = input_phase(trace)[keep]
-    driven = abs(transfer.tone(t, source, frequency))
-    if not 0.8 * amplitude < driven < 1.2 * amplitude:
-        raise MeasurementError("the reference in the trace moves %.3g s at %.4g Hz, not %.3g s"
-                               % (driven, frequency, amplitude))
-    response = source + trace["error_s"][keep]
-    return transfer.transfer(t, source, response, frequency)
+    locked = np.nonzero(trace["locked"] == 1)[0]
+    if locked.size == 0:
+        raise MeasurementError("the loop never locks in the trace")
+    start = locked[0] + settle
+    if start >= trace["time_s"].size - 1:
+        raise MeasurementError("the trace ends before the modulation starts")
+    edges = np.round(trace["time_s"] / TREF).astype(int)
+    if np.any(np.diff(edges) != 1):
+        raise MeasurementError("the trace skips or repeats a reference cycle")
+    since = (edges - edges[start]) * TREF
+    return np.where(since >= 0, amplitude * np.sin(2 * np.pi * frequency * since), 0.0), start
+
+
+def modulation_gain(trace, frequency, amplitude, settle):
+    """Jitter transfer at frequency: ring edge phase over reference phase, both in s, over the
+    modulated cycles of a track run."""
+    source, start = modulation(trace, settle, amplitude, frequency)
+    keep = slice(start, None)
+    t = np.arange(source.size)[keep] * TREF
+    response = source[keep] + trace["error_s"][keep]
+    return transfer.transfer(t, source[keep], response, frequency)
 
 
 def locked_trace(folder, name, cycles):
@@ -534,8 +541,7 @@ def model_runs(parameters, folder, seed=1):
                                           pm_freq="%.6g" % frequency, pm_cycles=cycles,
                                           trace=name + ".txt", **common), folder, name)
                 trace = locked_trace(folder, name, cycles)
-                gains.append(modulation_gain(trace, frequency, PM_AMP,
-                                             trace["error_s"].size - cycles))
+                gains.append(modulation_gain(trace, frequency, PM_AMP, SETTLE_CYCLES))
             results[(ratio, "bw")] = transfer.bandwidth(SWEEP, gains)
             results[(ratio, "peaking")] = transfer.peaking(SWEEP, gains)
         except MeasurementError as error:

@@ -9,44 +9,60 @@ from howl.measure import MeasurementError
 FREF = 250e6
 
 
-def modulated_trace(frequency, response, amplitude=1e-12, cycles=3000):
-    """Trace of a loop whose ring follows the modulated reference through response."""
+LOCKED_AT = 300
+SETTLE = 200
+
+
+def modulated_trace(frequency, response, amplitude=1e-12, cycles=3000, resolution=10e-12):
+    """Trace of a track run: lock at row LOCKED_AT, the modulation SETTLE rows later, the ring
+    following it through response, edge times printed to `resolution` as the harness does."""
     k = np.arange(cycles)
-    nominal = k / FREF
-    source = amplitude * np.sin(2 * np.pi * frequency * nominal)
+    start = LOCKED_AT + SETTLE
+    since = (k - start) / FREF
+    source = np.where(k >= start, amplitude * np.sin(2 * np.pi * frequency * since), 0.0)
     h = response(frequency)
-    ring = abs(h) * amplitude * np.sin(2 * np.pi * frequency * nominal + np.angle(h))
+    ring = np.where(k >= start, abs(h) * amplitude
+                    * np.sin(2 * np.pi * frequency * since + np.angle(h)), 0.0)
     zeros = np.zeros(cycles)
-    return {"cycle": k.astype(float), "time_s": nominal + source, "error_s": ring - source,
-            "vp_v": zeros, "vi_v": zeros, "code": zeros, "band": zeros, "ptrim": zeros,
-            "locked": zeros + 1, "state": zeros}
+    edges = np.round((k + 7) / FREF / resolution) * resolution
+    return {"cycle": k + 1.0, "time_s": edges, "error_s": ring - source, "vp_v": zeros,
+            "vi_v": zeros, "code": zeros, "band": zeros, "ptrim": zeros,
+            "locked": (k >= LOCKED_AT).astype(float), "state": zeros}
 
 
 def test_modulation_gain_recovers_the_transfer():
     response = lambda f: 1 / (1 + 1j * f / 10e6)
     for frequency in (2e6, 10e6, 30e6):
         gain = modelbench.modulation_gain(modulated_trace(frequency, response), frequency,
-                                          1e-12, 500)
-        assert gain == pytest.approx(response(frequency), abs=0.01)
+                                          1e-12, SETTLE)
+        assert gain == pytest.approx(response(frequency), abs=1e-6)
 
 
 def test_modulation_gain_tells_a_ring_that_does_not_follow():
-    # error equal to minus the source: the ring stands still, gain 0; equal to the source
-    # with the sign swapped, the ring moves twice
+    # error equal to minus the source: the ring stands still, gain 0; twice the source
     still = modulated_trace(5e6, lambda f: 1e-9)
-    assert abs(modelbench.modulation_gain(still, 5e6, 1e-12, 0)) < 0.01
+    assert abs(modelbench.modulation_gain(still, 5e6, 1e-12, SETTLE)) < 1e-6
     double = modulated_trace(5e6, lambda f: 2.0)
-    assert modelbench.modulation_gain(double, 5e6, 1e-12, 0) == pytest.approx(2.0, abs=0.01)
+    assert modelbench.modulation_gain(double, 5e6, 1e-12, SETTLE) == pytest.approx(2.0)
 
 
-def test_modulation_gain_refuses_an_unmodulated_reference():
+def test_modulation_start_one_cycle_off_shows():
+    # the start taken a cycle late turns the phase by 2 pi f Tref, 72 degrees at 50 MHz
+    trace = modulated_trace(50e6, lambda f: 0.5)
+    late = modelbench.modulation_gain(trace, 50e6, 1e-12, SETTLE + 1)
+    assert abs(late - 0.5) > 0.3
+
+
+def test_modulation_refuses_a_trace_without_lock_or_with_a_gap():
     trace = modulated_trace(5e6, lambda f: 1.0)
-    trace["time_s"] = np.arange(trace["time_s"].size) / FREF
+    unlocked = dict(trace, locked=np.zeros(trace["locked"].size))
     with pytest.raises(MeasurementError):
-        modelbench.modulation_gain(trace, 5e6, 1e-12, 0)
-    # a modulation of twice the requested amplitude
+        modelbench.modulation_gain(unlocked, 5e6, 1e-12, SETTLE)
+    gap = {name: np.delete(values, 1000) for name, values in trace.items()}
     with pytest.raises(MeasurementError):
-        modelbench.modulation_gain(modulated_trace(5e6, lambda f: 1.0, 2e-12), 5e6, 1e-12, 0)
+        modelbench.modulation_gain(gap, 5e6, 1e-12, SETTLE)
+    with pytest.raises(MeasurementError):
+        modelbench.modulation_gain(trace, 5e6, 1e-12, 5000)
 
 
 def fake_model(tmp_path, text, status=0):
