@@ -84,13 +84,15 @@ The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as 
 
 ## Trim
 
-ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. The band that the search finds tells the corner, so groups 0 and 1 carry the fast corner's codes, group 2 the typical and group 3 the slow. The start values bring G nearest 0.25 on the trim law of the note Trim of the proportional path, from G at code 8 of the pump bench (schematic, 50 MHz/V), with N = 18 scaled from N = 20 as T²:
+ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. The band that the search finds tells the corner only in part: at every ratio tt and ff land in the same group, and ss one group up. The reset values were chosen on the logic bench around the model (the note Loop gains and trim table), on the trim law of the note Trim of the proportional path:
 
-| Ratio | Group 0 and 1 (ff) | Group 2 (tt) | Group 3 (ss) | Register |
-|---|---|---|---|---|
-| N = 16 | 1, G 0.245 | 5, G 0.252 | 9, G 0.265 | 0x9511 |
-| N = 18 | 3, G 0.257 | 7, G 0.236 | 10, G 0.237 | 0xA733 |
-| N = 20 | 5, G 0.260 | 8, G 0.228 | 12, G 0.243 | 0xC855 |
+| Ratio | Group of tt and ff | Group of ss | Register |
+|---|---|---|---|
+| N = 16 | group 0: 5, G 0.222 (tt), 0.296 (ff) | group 1: 10, G 0.260 | 0xAAA5 |
+| N = 18 | group 1: 6, G 0.214 (tt), 0.287 (ff) | group 2: 11, G 0.258 | 0xBB66 |
+| N = 20 | group 2: 7, G 0.211 (tt), 0.284 (ff) | group 3: 12, G 0.259 | 0xC777 |
+
+Groups that no corner reaches take the code beside them.
 
 ## Lock detector
 
@@ -117,7 +119,17 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 - Writing CONTROL with bit 1 set restarts from START in any state and clears the error and EVENTS. With bit 0 (auto) clear the sequencer waits in IDLE after START until a restart.
 - The band override skips the search and drives the band from BANDSET. The trim override drives ptrim from BANDSET bits 11:8.
 - The code override drives the DAC from CODESET in every state and holds the integrator with CODESET as its preset, so the integrator starts from that code when the override is cleared.
-- rst_n asserts reset at once and is released on the second rising edge after it rises. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the mid code follow rst_n with no clock edge.
+- rst_n asserts reset at once and is released on the second rising edge after it rises, so a reset pulse of any width resets the logic over two rising edges. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the mid code follow rst_n with no clock edge.
+
+## Timing of the inputs
+
+The flow must treat the inputs as follows:
+
+- `upflag` and `dnflag` are asynchronous, so their paths into `up_meta` and `dn_meta` are excluded from timing.
+- `rst_n` is asynchronous. It resets the synchroniser's two flops directly and also reaches the synchronous resets, the PFD hold and the code through a gate, so its paths are excluded from timing too.
+- `cmp` is held from the comparator's strobe, about 1.3 ns after the rising edge, so it has about 2.3 ns of input delay into one flop in the integrator and one in the lock detector.
+- `count` is read 4 cycles after the gate closes and holds still from then on, so its paths can take 4 cycles.
+- The register bus is an ordinary synchronous input, and `rdata` a combinational output.
 
 ## Verification
 
@@ -125,12 +137,14 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 |---|---|---|
 | Lint, Verilator -Wall, intpath and pllctl | `make rtl-lint` | clean |
 | Band search testbench, Icarus and Verilator | `make rtl-test` | 487 checks pass |
-| Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 131 checks pass |
+| Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 134 checks pass |
 | Reset test, Icarus | `make logic-reset` | reset_unknowns = 0 |
-| Synthesis, Yosys | `make rtl-synth` | no latch in intpath or pllctl |
+| Synthesis, Yosys | `make rtl-synth` | pllctl: 342 flip-flops (one on the falling edge, two with an asynchronous reset), 2359 generic cells, no latch; intpath: no latch |
 
 The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
 
-The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 6 with the outputs left safe, IDLE with auto clear, both overrides and a reset in lock. Every cycle it checks the controls and gains against the state and that no output is unknown.
+The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 6 with the outputs left safe, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
+
+A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 487 checks) and the sequencer testbench (4 of 134 checks).
 
 The reset test holds every input unknown or toggling while rst_n is asserted between clock edges, and counts each output that is unknown after two edges of reset or after release with known inputs, and a run that does not reach lock within 3000 cycles.
