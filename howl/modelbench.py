@@ -35,8 +35,8 @@ TARGET = 5.0e9
 
 # DETECTOR PATH
 # Offsets of the chain decks, s, around the detector's zero. The inner four give the
-# small-signal slope, the outer four the pump's compression.
-PUMP_OFFSETS = np.array([-2, 2, -0.5, 0.5, -5, 5, -8, 8]) * 1e-12
+# small-signal slope, the rest the pump's compression out to the 25 ps of a settling start.
+PUMP_OFFSETS = np.array([-2, 2, -0.5, 0.5, -5, 5, -8, 8, -15, 15, -25, 25]) * 1e-12
 INNER = 4
 COMPARATOR_PAIRS = (("input", "Nina"), ("latch_n", "Nlna"), ("latch_p", "Nlpa"),
                     ("precharge", "Nrsa"))

@@ -14,7 +14,7 @@ The model bench measures every block at the corner in short decks and writes the
 | drift_rel | the same band at 0 °C, 0.735 V and 100 °C, 0.665 V | difference over the centre frequency |
 | dac_tau | DAC and buffer, code 256 to 272, vi loaded by the integral varactor that the centre point measured | one exponential |
 | tail_tau, tail_tau_fast | bias and band bank alone, a 5% step of the bias input with fast low and high | one exponential of the tail current |
-| hold_slope, pump_area_n20, pump_scale, pump_start, pump_width | the pump bench's chain deck at code 8 and N = 20, offsets ±0.5, ±2, ±5 and ±8 ps about the detector's zero | slopes from the inner four, tanh scale from all eight |
+| hold_slope, pump_area_n20, pump_scale, pump_start, pump_width | the pump bench's chain deck at code 8 and N = 20, offsets ±0.5, ±2, ±5, ±8, ±15 and ±25 ps about the detector's zero | slopes from the inner four, tanh scale from all twelve |
 | pump_area_n16 | the chain deck at N = 16, inner four offsets | slope |
 | trim_low, trim_high | the chain deck at codes 0 and 15, ±1 ps | slope over code 8's |
 | cmp_offset | the pump bench's bisection with each matched pair shifted | sigma from 25 mV for one fin, through the share attenuation |
@@ -35,3 +35,9 @@ The loop bench starts the same fits on its second core when its settling deck st
 ## Band runs shorter than six periods
 
 The first run of the band table stopped at band 0 with four rising edges in the 1.2 ns after the settling nanosecond, where the frequency measure wants four whole periods. Band 0 runs near 3.6 GHz at tt, so the band runs now stop at 2.6 ns, which holds six periods at band 0.
+
+## Pump compression fitted too narrowly
+
+The first comparison with the settling run at tt missed its 20% by a little: 22.0%, the largest deviation at cycle 7 (model 9.0 ps, settling run 3.0 ps, from a 27.4 ps start). Its tanh scale of 11.3 ps came from offsets out to ±8 ps only, and the settling run starts at 27 ps, where the fitted pump corrects too little. With the scale alone set by hand to 14, 18 and 25 ps the same comparison gave 14.9%, 12.1% and 12.2% (model against the saved settling run, tt). The chain deck now reaches ±15 and ±25 ps, so the fit covers the errors that a settling start holds.
+
+The loop bench's own figure was lost in that run for another reason. The harness then wrote the cycles before its restart into the step trace, so the trace's time fell back once and the trace reader refused it. The harness now writes from the first stepped cycle, and the figure above was computed from that run's saved waveforms and a model run with the model bench's tt parameters.
