@@ -36,7 +36,8 @@ TARGET = 5.0e9
 # DETECTOR PATH
 # Offsets of the chain decks, s, around the detector's zero. The inner four give the
 # small-signal slope, the rest the pump's compression out to the 25 ps of a settling start.
-PUMP_OFFSETS = np.array([-2, 2, -0.5, 0.5, -5, 5, -8, 8, -15, 15, -25, 25]) * 1e-12
+# Each change stays below a quarter of the 200 ps tap period, as the tap's edges need.
+PUMP_OFFSETS = np.array([-2, 2, -0.5, 0.5, -5, 5, -8, 8, 15, 25, -15, -25]) * 1e-12
 INNER = 4
 COMPARATOR_PAIRS = (("input", "Nina"), ("latch_n", "Nlna"), ("latch_p", "Nlpa"),
                     ("precharge", "Nrsa"))

@@ -154,3 +154,14 @@ def test_budget_loop_gain_and_integral_step(tmp_path):
     assert loop.gain == pytest.approx(25 * pump.trim_ratio(7, 0.5, 2.0) * 49.5e6 * 200e-12)
     # KI / 128 code a decision, 1.485 GHz/V * 1 mV a code
     assert loop.integral_step == pytest.approx(3 / 128 * 1.485e9 * 1e-3)
+
+
+def test_pump_offsets_fit_the_tap_edges():
+    # the chain deck refuses a change of a quarter tap period or more between cycles
+    from howl import pump, pumpchain
+    offsets = np.concatenate([[modelbench.PUMP_OFFSETS[0] + pumpchain.SETTLE] * 2,
+                              modelbench.PUMP_OFFSETS])
+    references = 3.5e-9 + 4e-9 * np.arange(offsets.size)
+    edges = pump.tap_edges(offsets, references, 200e-12, 0.0, references[-1] + 4e-9, 2.6e-9)
+    assert edges.size > 0
+    assert max(abs(modelbench.PUMP_OFFSETS)) >= 25e-12
