@@ -55,8 +55,10 @@ TAIL_RUNS = {"tail_fast": (1, 20e-9, 200e-9, 40e-12), "tail_slow": (0, 1e-6, 14e
 # MODEL RUNS
 SWEEP = np.geomspace(1e6, 50e6, 14)
 PM_AMP = 1e-12
-PM_PERIODS = 12              # whole modulation periods a run, at least PM_CYCLES_LEAST cycles
-PM_CYCLES_LEAST = 2000
+# With 2000 cycles a point the phase noise moved single points of the sweep by about 0.5 dB, and
+# the largest of them read 1.68 dB at N = 20, tt; with 20000 two seeds gave 0.87 and 0.91 dB.
+PM_PERIODS = 100             # whole modulation periods a run, at least PM_CYCLES_LEAST cycles
+PM_CYCLES_LEAST = 20000
 QUIET_CYCLES = 4000
 SETTLE_CYCLES = 500          # after the lock flag, before the modulation
 LOCK_CYCLES = 5000           # 20 us, twice the lock-time limit
