@@ -43,3 +43,7 @@ The first comparison with the settling run at tt missed its 20%: 22.0%, the larg
 The chain deck now reaches ±15 and ±25 ps, so the fit covers the errors of a settling start, but the static pump does not bear out a larger scale. At tt its area saturates near 2.3e-10 V·s (2.22e-10 V·s at 15.8 ps, 2.30e-10 V·s at 22.9 ps), and the fit over all twelve offsets gives 10.3 ps (chain deck, tt). The pump in the loop therefore corrects more at large errors than one isolated cycle of the chain deck shows. Runs of same-signed errors, which charge the share capacitors from cycle to cycle in the settling run but alternate in the chain deck, are the likely cause, and the pump model does not carry that memory yet.
 
 The loop bench's own figure was lost in that run for another reason. The harness then wrote the cycles before its restart into the step trace, so the trace's time fell back once and the trace reader refused it. The harness now writes from the first stepped cycle, and the figure above was computed from that run's saved waveforms and a model run with the model bench's tt parameters.
+
+## Peaking read from short records
+
+The first sweep at tt ran 2000 modulated cycles a point, about 20 periods at 2.5 MHz. With the noise on (0.73 ps rms of phase error) single points of the sweep moved by about 0.5 dB, and the peak of the sweep, the largest of fourteen noisy points, read 1.28, 1.51 and 1.68 dB at N = 16, 18 and 20 (model bench, tt). With 20000 cycles a point two seeds gave 0.99 and 1.12, 1.06 and 0.89, and 0.88 and 0.91 dB, and bandwidths of 10.2 to 11.0 MHz (model, tt parameters of the same run). The sweep now runs at least 20000 cycles a point, which costs under a minute.
