@@ -47,3 +47,7 @@ The loop bench's own figure was lost in that run for another reason. The harness
 ## Peaking read from short records
 
 The first sweep at tt ran 2000 modulated cycles a point, about 20 periods at 2.5 MHz. With the noise on (0.73 ps rms of phase error) single points of the sweep moved by about 0.5 dB, and the peak of the sweep, the largest of fourteen noisy points, read 1.28, 1.51 and 1.68 dB at N = 16, 18 and 20 (model bench, tt). With 20000 cycles a point two seeds gave 0.99 and 1.12, 1.06 and 0.89, and 0.88 and 0.91 dB, and bandwidths of 10.2 to 11.0 MHz (model, tt parameters of the same run). The sweep now runs at least 20000 cycles a point, which costs under a minute.
+
+## No lock at N = 20 at ss
+
+At ss the top band gives 4.92 GHz at mid code (model bench, ss), so the band search, which runs with the DAC at mid code, ends above the top band and the logic gives error code 1 at N = 20, although the DAC's upper half would reach 5.0 GHz on that band (kvi_rel 0.29/V over 0.147 V). N = 16 and 18 lock in 5.1 and 5.7 us. The bench then prints no worst case and fails, so none of its rows is judged at ss. The search's end rule, or a top band that reaches 5.0 GHz at mid code at ss, must change for the loop to lock there.
