@@ -51,3 +51,7 @@ The first sweep at tt ran 2000 modulated cycles a point, about 20 periods at 2.5
 ## No lock at N = 20 at ss
 
 At ss the top band gives 4.92 GHz at mid code (model bench, ss), so the band search, which runs with the DAC at mid code, ends above the top band and the logic gives error code 1 at N = 20, although the DAC's upper half would reach 5.0 GHz on that band (kvi_rel 0.29/V over 0.147 V). N = 16 and 18 lock in 5.1 and 5.7 us. The bench then prints no worst case and fails, so none of its rows is judged at ss. The search's end rule, or a top band that reaches 5.0 GHz at mid code at ss, must change for the loop to lock there.
+
+## Chain deck stopped at ff
+
+At ff the twelve-offset chain deck at N = 20 stopped with "Timestep too small" on refclk at 39.5 ns, the reference edge of the +8 ps cycle (model bench, ff), so the detector's fits and the whole bench failed there. The pump bench's shorter chain decks run at ff. A retry with gear integration, as the loop bench does when its step collapses, is the likely repair and has not been tried.
