@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from howl import modelbench, modelfit, spice
+from howl.measure import MeasurementError
+
+
+def main():
+    clock = spice.Stopwatch()
+    corner = spice.Corner.from_env()
+    folder = corner.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    missing = []
+    try:
+        # BLOCKS AT THE CORNER, THEN THE NOISE FROM THE BUDGET'S DECKS
+        parameters, side = modelbench.measure_blocks(corner, folder / "blocks")
+        for name, value in sorted(side.items()):
+            spice.figure(name, value)
+        settings = modelbench.logic_settings()
+        parameters.update(modelbench.noise_from_budget(corner, folder / "noise", parameters, side,
+                                                       settings))
+        modelfit.write_parameters(folder / "parameters.args", parameters)
+        for name, value in sorted(parameters.items()):
+            if not name.startswith("band_hz_"):
+                spice.figure(name, value)
+
+        # MODEL AT EVERY RATIO
+        results, failures = modelbench.model_runs(parameters, folder / "runs")
+        missing += failures
+        ratios = modelbench.RATIOS
+        names = (("lock_time_us", "lock_time_n%d_us", 1), ("bw", "bw_n%d_mhz", 1e-6),
+                 ("peaking", "peaking_n%d_db", 1), ("rms", "phase_error_rms_n%d_ps", 1e12))
+        for ratio in ratios:
+            for key, name, unit in names:
+                if (ratio, key) in results:
+                    spice.figure(name % ratio, results[(ratio, key)] * unit)
+
+        def every(key):
+            values = [results.get((ratio, key)) for ratio in ratios]
+            return None if None in values else values
+
+        # a worst case is printed only when every ratio gave its figure
+        if every("lock_time_us"):
+            spice.figure("lock_time_us", max(every("lock_time_us")))
+        if every("bw"):
+            spice.figure("bw_min_mhz", min(every("bw")) / 1e6)
+            spice.figure("bw_max_mhz", max(every("bw")) / 1e6)
+        if every("peaking"):
+            spice.figure("peaking_db", max(every("peaking")))
+        if every("rms"):
+            spice.figure("phase_error_rms_ps", min(every("rms")) * 1e12)
+
+        # JITTER AT 5.0 GHZ, THE INTEGRAL PATH LINEARISED AT THE MODEL'S RMS
+        if (20, "rms") in results:
+            jitter, lines = modelbench.jitter_estimate(corner, folder / "budget", parameters, side,
+                                                       settings, results[(20, "rms")])
+            for name, value in sorted(lines.items()):
+                spice.figure("jitter_%s_ps" % name, value)
+            spice.figure("jitter_ps", jitter * 1e12)
+        else:
+            missing.append("jitter_ps: no phase-error rms from the model at N = 20")
+    finally:
+        spice.figure("run_minutes", clock.minutes())
+    if missing:
+        raise MeasurementError("; ".join(missing))
+
+
+if __name__ == "__main__":
+    main()

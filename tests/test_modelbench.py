@@ -1,0 +1,167 @@
+import stat
+
+import numpy as np
+import pytest
+
+from howl import modelbench
+from howl.measure import MeasurementError
+
+FREF = 250e6
+
+
+LOCKED_AT = 300
+SETTLE = 200
+
+
+def modulated_trace(frequency, response, amplitude=1e-12, cycles=3000, resolution=10e-12):
+    """Trace of a track run: lock at row LOCKED_AT, the modulation SETTLE rows later, the ring
+    following it through response, edge times printed to `resolution` as the harness does."""
+    k = np.arange(cycles)
+    start = LOCKED_AT + SETTLE
+    since = (k - start) / FREF
+    source = np.where(k >= start, amplitude * np.sin(2 * np.pi * frequency * since), 0.0)
+    h = response(frequency)
+    ring = np.where(k >= start, abs(h) * amplitude
+                    * np.sin(2 * np.pi * frequency * since + np.angle(h)), 0.0)
+    zeros = np.zeros(cycles)
+    edges = np.round((k + 7) / FREF / resolution) * resolution
+    return {"cycle": k + 1.0, "time_s": edges, "error_s": ring - source, "vp_v": zeros,
+            "vi_v": zeros, "code": zeros, "band": zeros, "ptrim": zeros,
+            "locked": (k >= LOCKED_AT).astype(float), "state": zeros}
+
+
+def test_modulation_gain_recovers_the_transfer():
+    response = lambda f: 1 / (1 + 1j * f / 10e6)
+    for frequency in (2e6, 10e6, 30e6):
+        gain = modelbench.modulation_gain(modulated_trace(frequency, response), frequency,
+                                          1e-12, SETTLE)
+        assert gain == pytest.approx(response(frequency), abs=1e-6)
+
+
+def test_modulation_gain_tells_a_ring_that_does_not_follow():
+    # error equal to minus the source: the ring stands still, gain 0; twice the source
+    still = modulated_trace(5e6, lambda f: 1e-9)
+    assert abs(modelbench.modulation_gain(still, 5e6, 1e-12, SETTLE)) < 1e-6
+    double = modulated_trace(5e6, lambda f: 2.0)
+    assert modelbench.modulation_gain(double, 5e6, 1e-12, SETTLE) == pytest.approx(2.0)
+
+
+def test_modulation_start_one_cycle_off_shows():
+    # the start taken a cycle late turns the phase by 2 pi f Tref, 72 degrees at 50 MHz
+    trace = modulated_trace(50e6, lambda f: 0.5)
+    late = modelbench.modulation_gain(trace, 50e6, 1e-12, SETTLE + 1)
+    assert abs(late - 0.5) > 0.3
+
+
+def test_modulation_refuses_a_trace_without_lock_or_with_a_gap():
+    trace = modulated_trace(5e6, lambda f: 1.0)
+    unlocked = dict(trace, locked=np.zeros(trace["locked"].size))
+    with pytest.raises(MeasurementError):
+        modelbench.modulation_gain(unlocked, 5e6, 1e-12, SETTLE)
+    gap = {name: np.delete(values, 1000) for name, values in trace.items()}
+    with pytest.raises(MeasurementError):
+        modelbench.modulation_gain(gap, 5e6, 1e-12, SETTLE)
+    with pytest.raises(MeasurementError):
+        modelbench.modulation_gain(trace, 5e6, 1e-12, 5000)
+
+
+def fake_model(tmp_path, text, status=0):
+    path = tmp_path / "loopmodel"
+    path.write_text("#!/bin/sh\necho \"$@\" > arguments.txt\ncat <<'END'\n%sEND\nexit %d\n"
+                    % (text, status))
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return path
+
+
+def test_run_model_reads_its_figures(tmp_path):
+    binary = fake_model(tmp_path, "lock_time_us = 6.25\nlocked = 1\nband = 21\n")
+    arguments = modelbench.model_arguments({"vref": 0.35}, mode="lock", ratio=20)
+    figures = modelbench.run_model(arguments, tmp_path / "run", "lock20", binary)
+    assert figures == {"lock_time_us": 6.25, "locked": 1.0, "band": 21.0}
+    assert (tmp_path / "run" / "arguments.txt").read_text().split() == [
+        "+vref=0.35", "+mode=lock", "+ratio=20"]
+
+
+def test_run_model_fails_on_exit_error_or_absence(tmp_path):
+    with pytest.raises(MeasurementError):
+        modelbench.run_model([], tmp_path, "x", fake_model(tmp_path, "locked = 1\n", status=1))
+    with pytest.raises(MeasurementError):
+        modelbench.run_model([], tmp_path, "x",
+                             fake_model(tmp_path, "%Error: missing plusarg vref\n"))
+    with pytest.raises(MeasurementError):
+        modelbench.run_model([], tmp_path, "x", tmp_path / "absent")
+
+
+def test_step_errors_start_at_the_first_stepped_cycle():
+    trace = {"cycle": np.array([1, 2, 3], dtype=float),
+             "error_s": np.array([27e-12, 20e-12, 14e-12])}
+    assert list(modelbench.step_errors(trace, 27e-12)) == [27e-12, 20e-12, 14e-12]
+    # a cycle before a restart is dropped
+    earlier = {"cycle": np.array([1, 0, 1, 2], dtype=float),
+               "error_s": np.array([0, 0, 27e-12, 20e-12])}
+    assert list(modelbench.step_errors(earlier, 27e-12)) == [27e-12, 20e-12]
+    with pytest.raises(MeasurementError):
+        modelbench.step_errors(trace, -27e-12)
+    with pytest.raises(MeasurementError):
+        modelbench.step_errors({"cycle": np.array([2.0, 3.0]), "error_s": np.zeros(2)}, 0.0)
+
+
+PACKAGE = """package pllctl_pkg;
+  localparam logic [7:0] KI_RESET = 8'd3;    // comment
+  localparam logic [7:0] KF_RESET = 8'd8;
+  localparam logic [7:0] KP_RESET = 8'd24;
+  localparam logic [15:0] TRIM16_RESET = 16'hAAA5;
+  localparam logic [15:0] TRIM18_RESET = 16'hBB66;
+  localparam logic [15:0] TRIM20_RESET = 16'hC721;
+endpackage
+"""
+
+
+def test_logic_settings_and_trim_table(tmp_path):
+    path = tmp_path / "pllctl_pkg.sv"
+    path.write_text(PACKAGE)
+    settings = modelbench.logic_settings(path)
+    assert (settings["ki"], settings["kf"], settings["kp"]) == (3, 8, 24)
+    # group 0 in bits 3:0, group 3 in bits 15:12
+    assert [modelbench.trim_code(settings, 20, band) for band in (0, 8, 16, 31)] == [1, 2, 7, 12]
+    with pytest.raises(MeasurementError):
+        modelbench.trim_code(settings, 20, 32)
+
+
+def test_logic_settings_refuse_a_garbled_package(tmp_path):
+    path = tmp_path / "pllctl_pkg.sv"
+    path.write_text(PACKAGE.replace("KP_RESET = 8'd24", "KP_RESET = twenty"))
+    with pytest.raises(MeasurementError):
+        modelbench.logic_settings(path)
+    with pytest.raises(MeasurementError):
+        modelbench.logic_settings(tmp_path / "absent.sv")
+
+
+def test_budget_loop_gain_and_integral_step(tmp_path):
+    pytest.importorskip("howl.budget")
+    path = tmp_path / "pllctl_pkg.sv"
+    path.write_text(PACKAGE)
+    parameters = {"vi_low": 0.2, "vi_high": 0.2 + 447e-3, "kvi_rel": 0.3, "kvi2_rel": 0.0,
+                  "kvp_rel": 0.01, "pump_area_n20": 25.0, "trim_low": 0.5, "trim_high": 2.0,
+                  "hold_slope": 2.5e10}
+    # the ring at 4.95 GHz at mid code needs 1.01% more: 33.7 mV at 0.3/V, 34 codes of 1 mV
+    side = {"f_5g0_ghz": 4.95, "band_5g0": 20}
+    loop = modelbench.budget_loop(parameters, side, modelbench.logic_settings(path))
+    assert loop.code == 256 + 34
+    assert loop.ptrim == 7
+    # G = area * trim ratio * kvco_p * T, 25 * trim(7) * 49.5 MHz/V * 200 ps
+    from howl import pump
+    assert loop.gain == pytest.approx(25 * pump.trim_ratio(7, 0.5, 2.0) * 49.5e6 * 200e-12)
+    # KI / 128 code a decision, 1.485 GHz/V * 1 mV a code
+    assert loop.integral_step == pytest.approx(3 / 128 * 1.485e9 * 1e-3)
+
+
+def test_pump_offsets_fit_the_tap_edges():
+    # the chain deck refuses a change of a quarter tap period or more between cycles
+    from howl import pump, pumpchain
+    offsets = np.concatenate([[modelbench.PUMP_OFFSETS[0] + pumpchain.SETTLE] * 2,
+                              modelbench.PUMP_OFFSETS])
+    references = 3.5e-9 + 4e-9 * np.arange(offsets.size)
+    edges = pump.tap_edges(offsets, references, 200e-12, 0.0, references[-1] + 4e-9, 2.6e-9)
+    assert edges.size > 0
+    assert max(abs(modelbench.PUMP_OFFSETS)) >= 25e-12

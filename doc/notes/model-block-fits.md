@@ -1,0 +1,57 @@
+# Block fits of the loop model
+
+The model bench measures every block at the corner in short decks and writes the model's parameters into its own run folder, then runs the model at N = 16, 18 and 20. The loop bench runs the same fits on its second core while its settling deck runs, and starts the model from the settling run's state. Nothing is cached or committed.
+
+## Where each parameter comes from
+
+| Parameter | Deck | Fit |
+|---|---|---|
+| vref, vi_low, vi_mid, vi_high | DAC, buffer and bias at codes 32, 256 and 479, one operating point each | read directly |
+| band_hz_00 to band_hz_31 | oscillator with its real loads at bands 0, 8, 16, 24 and 31, vp = vref, vi = vi_mid | quadratic in the band code, largest residual printed |
+| kvp_rel | the band nearest 5.0 GHz at vp = vref ± 50 mV | slope over the centre frequency |
+| kvi_rel, kvi2_rel | the same band at vi_low, vi_mid and vi_high | parabola through the three points |
+| div_delay | the centre point with the 2/3 chain | ring edge to divided edge |
+| drift_rel | the same band at 0 °C, 0.735 V and 100 °C, 0.665 V | difference over the centre frequency |
+| dac_tau | DAC and buffer, code 256 to 272, vi loaded by the integral varactor that the centre point measured | one exponential |
+| tail_tau, tail_tau_fast | bias and band bank alone, a 5% step of the bias input with fast low and high | one exponential of the tail current |
+| hold_slope, pump_area_n20, pump_scale, pump_start, pump_width | the pump bench's chain deck at code 8 and N = 20, offsets ±0.5, ±2, ±5, ±8, ±15 and ±25 ps about the detector's zero | slopes from the inner four, tanh scale from all twelve |
+| pump_area_n16 | the chain deck at N = 16, inner four offsets | slope |
+| trim_low, trim_high | the chain deck at codes 0 and 15, ±1 ps | slope over code 8's |
+| cmp_offset | the pump bench's bisection with each matched pair shifted | sigma from 25 mV for one fin, through the share attenuation |
+| hold_noise | the sampler's tap load | kT/C of both hold nodes, differential |
+| da_eff, d_eff, cp_up, cp_dn | the pfd bench's search in two passes, and its charge-pump sweep | the narrower side of each window |
+| r_filter | the filter alone, 1 µA into vp | operating point |
+
+The tail decks have no clock, so their largest step is a fiftieth of the time constant. At 2 ps the slow filter would take seven million points.
+
+## Noise and the jitter estimate
+
+ring_jitter, ref_jitter and hold_noise come from the jitter budget's own decks at the corner, run once with the integral path linearised at the budget's own phase-error rms. The model then runs with them, and the budget runs again at the rms of the model's quiet run at N = 20, which gives jitter_ps (DR9). The reference's noise is stated in the budget, not simulated. The budget's loop takes G from the pump's area at the logic's trim code for the 5.0 GHz band, and the integral step from the logic's KI.
+
+## The comparison in the loop bench
+
+The loop bench starts the same fits on its second core when its settling deck starts, and the two run side by side. The ring's gains and divider delay at the loop's band come from the loop's own fit, so those points are not run twice, and its behavioural ring stands in for the model's ring in the comparison. The model then runs in step mode from the settling run's band, trim code, integrator word, vp and first error, with the same KI, KF and KP and its noise off, and agreement_pct is the largest difference of the two per-cycle errors over the step.
+
+## Band runs shorter than six periods
+
+The first run of the band table stopped at band 0 with four rising edges in the 1.2 ns after the settling nanosecond, where the frequency measure wants four whole periods. Band 0 runs near 3.6 GHz at tt, so the band runs now stop at 2.6 ns, which holds six periods at band 0.
+
+## Comparison with the settling run
+
+The first comparison with the settling run at tt missed its 20%: 22.0%, the largest deviation at cycle 7 (model 9.0 ps, settling run 3.0 ps, from a 27.4 ps start), so the model pulls in more slowly than the transistors. Its tanh scale of 11.3 ps came from offsets out to ±8 ps. With the scale alone set by hand to 14, 18 and 25 ps the same comparison gave 14.9%, 12.1% and 12.2% (model against the saved settling run, tt).
+
+The chain deck now reaches ±15 and ±25 ps, so the fit covers the errors of a settling start, but the static pump does not bear out a larger scale. At tt its area saturates near 2.3e-10 V·s (2.22e-10 V·s at 15.8 ps, 2.30e-10 V·s at 22.9 ps), and the fit over all twelve offsets gives 10.3 ps (chain deck, tt). The pump in the loop therefore corrects more at large errors than one isolated cycle of the chain deck shows. Runs of same-signed errors, which charge the share capacitors from cycle to cycle in the settling run but alternate in the chain deck, are the likely cause, and the pump model does not carry that memory yet.
+
+The loop bench's own figure was lost in that run for another reason. The harness then wrote the cycles before its restart into the step trace, so the trace's time fell back once and the trace reader refused it. The harness now writes from the first stepped cycle, and the figure above was computed from that run's saved waveforms and a model run with the model bench's tt parameters.
+
+## Peaking read from short records
+
+The first sweep at tt ran 2000 modulated cycles a point, about 20 periods at 2.5 MHz. With the noise on (0.73 ps rms of phase error) single points of the sweep moved by about 0.5 dB, and the peak of the sweep, the largest of fourteen noisy points, read 1.28, 1.51 and 1.68 dB at N = 16, 18 and 20 (model bench, tt). With 20000 cycles a point two seeds gave 0.99 and 1.12, 1.06 and 0.89, and 0.88 and 0.91 dB, and bandwidths of 10.2 to 11.0 MHz (model, tt parameters of the same run). The sweep now runs at least 20000 cycles a point, which costs under a minute.
+
+## No lock at N = 20 at ss
+
+At ss the top band gives 4.92 GHz at mid code (model bench, ss), so the band search, which runs with the DAC at mid code, ends above the top band and the logic gives error code 1 at N = 20, although the DAC's upper half would reach 5.0 GHz on that band (kvi_rel 0.29/V over 0.147 V). N = 16 and 18 lock in 5.1 and 5.7 us. The bench then prints no worst case and fails, so none of its rows is judged at ss. The search's end rule, or a top band that reaches 5.0 GHz at mid code at ss, must change for the loop to lock there.
+
+## Chain deck stopped at ff
+
+At ff the twelve-offset chain deck at N = 20 stopped with "Timestep too small" on refclk at 39.5 ns, the reference edge of the +8 ps cycle (model bench, ff), so the detector's fits and the whole bench failed there. The pump bench's shorter chain decks run at ff. A retry with gear integration, as the loop bench does when its step collapses, is the likely repair and has not been tried.
