@@ -50,7 +50,8 @@ def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None):
     # SUPPLIES AND BIAS
     lines += ["vddr vddr 0 {vdd}", "vddb vddb 0 {vdd}", "vddf vddf 0 {vdd}", "vdda vdda 0 {vdd}",
               "iin vdda ib 20u",
-              "xbias vdda 0 ib iband icp idac ivr vrefl vrefh vref bias"]
+              "xbias vdda 0 ib iband icp idac ivr vrefl vrefh vref bias",
+              "xtref vdda 0 iband itail tailref"]
 
     # STATIC CONTROLS
     controls = [("b%d" % i, bit) for i, bit in enumerate(bits(band, 5))]
@@ -62,7 +63,7 @@ def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None):
     lines += ["vvp vps 0 %.6g" % vp, "rvp vps vp 1k"]
 
     # OSCILLATOR AND INTEGRAL PATH
-    lines += ["xbank vddr 0 iband b0 b1 b2 b3 b4 fst tail bandbank",
+    lines += ["xbank vddr 0 itail b0 b1 b2 b3 b4 fst tail bandbank",
               "xring vddr 0 tail vp vi p0 p1 p2 p3 n0 n1 n2 n3 ring",
               "xdac vdda 0 vrefl vrefh c0 c1 c2 c3 c4 c5 c6 c7 c8 vdac dac",
               "xdbuf vdda 0 idac vdac vi dacbuf"]

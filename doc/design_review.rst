@@ -92,7 +92,7 @@ Second review
      - The DAC reaches 0.8 band step each way and the nearest band can be 0.5 step off, which leaves 0.9% for drift. A lock at 0 C and 0.735 V that moves to 100 C and 0.665 V clamps the integrator and hops a band during traffic.
      - serious
      - The DAC's half-range must cover half a band step plus the ring's drift over temperature and supply.
-     - vco bench row ``drift_margin`` in the sign-off configuration: -7.4% against 4.2% of room at tt (margin -3.2%) and -14.0% against 3.8% at ss (margin -10.2%), so the case still fails; ff gives -3.1% against 4.2% (margin +1.0%). The model case that drifts between the extremes after lock is not built yet.
+     - vco bench row ``drift_margin``: with the tail reference of R3-2 the drift is +0.73% against 4.17% of room at tt (margin +3.44%), -2.67% against 3.62% at ss (margin +0.96%) and +3.46% against 4.07% at ff (margin +0.61%), one-bench runs. The model case that drifts between the extremes after lock is not built yet.
    * - R2-2
      - A tail-gate filter below 100 kHz needs about 6.7 us to settle to half a band step, far beyond the 0.1 us allowed before the band search.
      - serious
@@ -126,8 +126,8 @@ The first-cut circuits, benches and notes were read again with three short runs 
    * - R3-2
      - At tt the ring drifts -7.3% from 0 C at 0.735 V to 100 C at 0.665 V at a fixed band and code, against 4.4% of DAC room, so the integrator clamps and the sequencer hops a band during traffic.
      - serious
-     - A tail reference whose temperature coefficient cancels the ring's, and a tail that rejects the supply. Not built yet.
-     - vco bench row ``drift_margin`` at every corner: -3.2% at tt, -10.2% at ss, +1.0% at ff (listed). The model and logic-bench case is not built yet.
+     - Most of the drift was the supply, through tail sources at the edge of saturation. The tail sources now run near threshold at twice the ring's length, and a new block, tailref, adds a PTAT share from a constant-gm cell (16% at tt) to the bias block's current, so the tail current rises with temperature as the ring slows.
+     - vco bench row ``drift_margin`` at every corner: +3.44% at tt, +0.96% at ss, +0.61% at ff (met, one-bench runs). The model and logic-bench case is not built yet.
    * - R3-3
      - The held slope is 12, 21 and 36 mV/ps at ss, tt and ff, and the weak-inversion pair stayed linear within 10% for only about +-1.1 nVt, +-0.9 ps at ff. In lock the phase error is 0.5 to 1 ps rms, so the proportional gain fell with the jitter.
      - serious
@@ -136,7 +136,7 @@ The first-cut circuits, benches and notes were read again with three short runs 
    * - R3-4
      - .noise of the band bank at tt gave 59 pA/rtHz white and 2.5 nA/rtHz at 10 kHz from the base and largest band sources, 0.75 to 1.3 ps through the loop against the 0.5 ps line.
      - moderate
-     - Longer tail devices at a higher overdrive or light degeneration. Not built yet.
+     - Not repaired. A higher overdrive or degeneration costs the headroom that the drift repair (R3-2) needs at ss, hot and at 0.665 V. The near-threshold sources of that repair raise the white noise from 61, 50 and 78 pA/rtHz to 159, 143 and 109 pA/rtHz at tt, ss and ff (.noise of the tail at the 5.0 GHz band, schematic).
      - Jitter budget, not built yet.
    * - R3-5
      - A 60 kohm ladder gives 31 to 38.5 nV/rtHz, 0.57 to 0.96 ps through the loop against a 0.3 ps line.

@@ -125,7 +125,7 @@ def logic_start(preset, vdd):
 
 
 def oscillator(band, ratio, vdd, vp=None, vi=None, divider=True):
-    """Ring, bandbank, bias, every buffer with its real load, sampler and divider chain.
+    """Ring, bandbank, tail reference, bias, every buffer with its real load, sampler and divider chain.
 
     vp and vi are held by sources when given; otherwise they stay free nets for the caller.
     The sampler's reference is held low, so it tracks, as it does between samples.
@@ -135,7 +135,8 @@ def oscillator(band, ratio, vdd, vp=None, vi=None, divider=True):
         "Vdd vdd 0 {vdd}",
         "Iib vdd ibias 20u",
         "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
-        "xbank vdd 0 iband band0 band1 band2 band3 band4 0 tail bandbank",
+        "xtref vdd 0 iband itail tailref",
+        "xbank vdd 0 itail band0 band1 band2 band3 band4 0 tail bandbank",
         "xring vdd 0 tail vp vi p0 p1 p2 p3 n0 n1 n2 n3 ring",
     ]
     lines += static_inputs("band", band, 5, vdd)

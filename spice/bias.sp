@@ -5,7 +5,7 @@
 Nin ibias ibias vss vss nmos_lvt l=40n nfin=8 $ terminates the external 20 uA, 2x length for matching
 Nm1 pb ibias vss vss nmos_lvt l=40n nfin=8 $ 20 uA into the pMOS diode
 Npb pb pb vdd vdd pmos_lvt l=40n nfin=12 $ pMOS reference diode, 20 uA
-Npo1 iband pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the band bank, half of the diode
+Npo1 iband pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the tail reference, half of the diode
 Npo2 icp pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the charge pump
 Npo3 idac pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the DAC buffer
 Nm2 rt ibias vss vss nmos_lvt l=40n nfin=4 $ 10 uA tail of the vref amplifier

@@ -49,12 +49,13 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Oscillator range over 32 bands and the clamp codes | 3.58 to 5.89 GHz | 3.33 to 5.18 GHz | 3.70 to 6.19 GHz | vco bench, one-bench runs |
-| Largest band step, least overlap, least DAC span | 1.9%, 82%, 5.0 steps | 1.7%, 81%, 5.0 steps | 2.0%, 80%, 4.6 steps | as above |
-| Proportional Kvco at 5.0 GHz | 55 MHz/V | 53 MHz/V | 45 MHz/V | as above |
-| qbuf duty at 5.0 GHz, eight clock pins, no mismatch | 49.99 to 50.02% | 50.37 to 50.45% | 49.71 to 49.72% | as above |
-| Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room (margin, limit 0) | -7.4% against 4.2% (-3.2%) | -14.0% against 3.8% (-10.2%) | -3.1% against 4.2% (+1.0%) | as above |
-| vco bench run time | 13.2 min | 14.2 min | 18.2 min | as above |
+| Oscillator range over 32 bands and the clamp codes | 3.60 to 6.00 GHz | 3.59 to 5.66 GHz | 3.70 to 6.24 GHz | vco bench, one-bench runs |
+| Largest band step, least overlap, least DAC span | 2.0%, 81%, 4.9 steps | 1.7%, 81%, 5.0 steps | 2.0%, 80%, 4.5 steps | as above |
+| Proportional Kvco at 5.0 GHz | 55 MHz/V | 54 MHz/V | 44 MHz/V | as above |
+| qbuf duty at 5.0 GHz, eight clock pins, no mismatch | 49.98 to 50.01% | 50.34 to 50.42% | 49.73% | as above |
+| Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room (margin, limit 0) | +0.7% against 4.2% (+3.4%) | -2.7% against 3.6% (+1.0%) | +3.5% against 4.1% (+0.6%) | as above |
+| Ring and buffer power at 5.0 GHz, tail current | 4.26 mW, 4.07 mA | 4.14 mW, 4.13 mA | 4.48 mW, 4.21 mA | as above |
+| vco bench run time | 21.1 min | 18.9 min | 22.8 min | as above |
 | Loop gain G at trim code 8 and 50 MHz/V, N = 20 and 16 | 0.228, 0.361 | 0.141, 0.224 | 0.359, 0.561 | pump bench, one-bench runs |
 | Trim reach in G, trimmed codes at N = 20 | 7.04, code 8 | 6.75, code 12 | 6.55, code 5 | as above |
 | Proportional path linear range at the trimmed code (10% of chord gain) | 5.06 ps | 4.70 ps | 4.48 ps | as above |
@@ -72,7 +73,7 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 
 The integral-path logic, with the PFD hold, passes its self-checking RTL testbench (83 checks) in Icarus and in Verilator and synthesises in Yosys with no latch.
 
-The ring's drift over temperature and supply misses its row at tt and ss: the integrator would clamp and the logic hop a band during traffic. The tail reference that cancels it is the next repair of the ring (Design review, "Review of the first loop's circuits", R3-2).
+The band bank takes its current from a tail reference (tailref) whose PTAT share cancels the ring's slowdown with temperature, and its tail sources run near threshold so that they stay in saturation at 0.665 V, which brings the ring's drift inside the DAC's room at every corner (Design review, "Review of the first loop's circuits", R3-2). The near-threshold sources raise the tail's white noise (R3-4, listed). The settling and ten-cycle figures above were taken before the tail reference and have not been run again with it.
 
 ## Using it
 

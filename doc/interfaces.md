@@ -46,6 +46,7 @@ The reference is 250 MHz with its rising edge at t = 0 of each 4 ns cycle.
 |---|---|
 | ring | vdd vss tail vp vi p0 p1 p2 p3 n0 n1 n2 n3 |
 | bandbank | vdd vss ibias band0..band4 fast tail |
+| tailref | vdd vss iband itail |
 | qbuf | vdd vss in out |
 | auxbuf | vdd vss in out |
 | sampler | vdd vss refclk inp inn holdp holdn pump strobe |

@@ -20,7 +20,7 @@ The buffer inputs are AC-coupled, so at a plain operating point each one sits at
 - With the ring held at one instant but the buffer inputs free, as the loop benches did, the operating point failed with "trouble with node xa2.x", which is what stopped the settling run at ff.
 - Held at its mean level, the ring had to start from its metastable point and each buffer input stood 20 to 30 mV from its running level, which it approaches with a time constant of 100 kohm and about 42 fF.
 
-A zero-state start (`uic`) was not used, because the band bank's gate filter (100 kohm, 25 pF) and the DAC and vref references would start empty and take microseconds to charge.
+A zero-state start (`uic`) was not used, because the band bank's gate filter (20 kohm, 100 pF) and the DAC and vref references would start empty and take microseconds to charge.
 
 ## Still fragile
 

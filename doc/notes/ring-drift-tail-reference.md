@@ -1,0 +1,56 @@
+# Ring drift and the tail reference
+
+The band bank's tail current now comes from its own reference, tailref, instead of straight from the 10 uA of the bias block. tailref sums two shares into one pMOS diode and hands 9.4 uA (tt, 25 C) to the band bank's input:
+
+- a constant share mirrored from the bias block's iband, 84% of the output at tt,
+- a PTAT share from a weak-inversion constant-gm cell (I R = nVt ln 8 on 28 kohm), 16% of the output at tt, which rises by about 45% from 0 C to 100 C.
+
+The band bank's tail sources run at 1.7 uA a fin at twice the ring's length (80 nm), six times the fins of the first cut at the same currents. The gate filter is 20 kohm and 100 pF, a corner near 80 kHz (64 kHz before).
+
+## What failed
+
+At a fixed band and code the ring ran 7.4% slower at tt and 14.0% slower at ss at 100 C and 0.665 V than at 0 C and 0.735 V (vco bench, schematic), against about 4% of DAC room. Exploratory decks of the vco bench's oscillator split the drift into its supply and temperature parts (schematic, code 256):
+
+| Point | tt, band 21 | ss, band 31 |
+|---|---|---|
+| 0 C, 0.735 V | 5.154 GHz, 4.40 mA | 5.577 GHz, 4.75 mA |
+| 0 C, 0.665 V | -5.9%, 3.96 mA | -7.1%, 4.18 mA |
+| 100 C, 0.735 V | -1.2%, 4.47 mA | -4.9%, 4.69 mA |
+| 100 C, 0.665 V | -7.1%, 3.99 mA | -12.0%, 4.07 mA |
+
+The current is that of the ring's supply, tail and band bank together.
+
+Most of the drift came from the supply, through the tail current and not through the ring itself:
+
+- Each tail source ran at 10 uA a fin, about 0.5 V of source-gate voltage. At ss, hot and at 0.665 V, the tail node sits only 0.24 V below vdd, so the sources were at the edge of saturation while the diode that sets their gate was not. In a DC deck of bias and band bank with the tail held at 0.41 V (ss, band 31) the tail current fell by 13% from 0.735 V to 0.665 V. About 7% of that was the tail mirror itself (seen with an ideal 160 uA into the diode) and the rest was drain-voltage pull in the mirrors from the bias block's 20 uA.
+- With the tail fed by an ideal 4.2 mA at 0.735 V, the ring alone slows from 0 C to 100 C by 2.1% at tt, 3.7% at ss and 0.5% at ff (code 256). The integral varactor adds to this as the threshold falls, so the slowdown is 1.7% at code 32 and 3.1% at code 479 (tt).
+
+## Fix
+
+- The tail sources run near threshold, at 1.7 uA a fin. In the same DC deck with an ideal reference the tail mirror's supply loss fell from 7% to about 3%. Degeneration or a higher overdrive gave the loss back (see the note on the tail noise).
+- The PTAT share of tailref lifts the tail current with temperature. The constant share's own mirrors rise by about 6% from 0 C to 100 C as well.
+- The output of tailref is scaled so that the bands keep about the frequencies they had at tt.
+
+The drift in the same exploratory decks, at the band nearest 5.0 GHz at the corner (schematic, code 256):
+
+| Corner | Band | Frequency at the corner | Drift |
+|---|---|---|---|
+| ss | 20 | 4.86 GHz | -2.1% |
+| ff | 22 | 5.30 GHz | +2.8% |
+
+The ring's own slowdown with temperature differs by corner (ss most, ff least), while the PTAT share rises by the same fraction at every corner. The design therefore centres ss and ff about zero and leaves tt near the middle.
+
+## What did not work
+
+A third share was tried that fell as vdd rose, a pMOS copy of (vdd - Vsg)/R taken out of the output diode, so that the tail current would rise at low supply. Its size follows 1/rscale and the pMOS threshold, so it grew at ff and shrank at ss, the opposite of what the ring needs. With 34 kohm the drift was -1.2% at ss (band 16) and +10.3% at ff (band 26); with 136 kohm -3.3% at ss and +1.3% at ff. Without it, and with a larger PTAT share, the spread between ss and ff was the smallest, so the share was dropped.
+
+## vco bench
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band and code at 5.0 GHz | 18, 321 | 22, 288 | 15, 348 |
+| Drift, 0 C at 0.735 V to 100 C at 0.665 V | +0.73% | -2.67% | +3.46% |
+| DAC room, half-range less half a step | 4.17% | 3.62% | 4.07% |
+| drift_margin | +3.44% | +0.96% | +0.61% |
+
+These come from the vco bench (schematic, one-bench runs). ss and ff keep the least margin, 0.96% and 0.61%, on opposite sides, so a larger or smaller PTAT share would buy one back only at the other's expense.
