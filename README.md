@@ -49,13 +49,14 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Oscillator range over 32 bands and the clamp codes | 3.58 to 5.89 GHz | 3.33 to 5.18 GHz | 3.70 to 6.19 GHz | vco bench, one-bench runs |
-| Largest band step, least overlap, least DAC span | 1.9%, 82%, 5.0 steps | 1.7%, 81%, 5.0 steps | 2.0%, 80%, 4.6 steps | as above |
-| Proportional Kvco at 5.0 GHz | 55 MHz/V | 53 MHz/V | 45 MHz/V | as above |
-| qbuf duty at 5.0 GHz, eight clock pins, no mismatch | 49.99 to 50.02% | 50.37 to 50.45% | 49.71 to 49.72% | as above |
-| Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room (margin, limit 0) | -7.4% against 4.2% (-3.2%) | -14.0% against 3.8% (-10.2%) | -3.1% against 4.2% (+1.0%) | as above |
-| vco bench run time | 13.2 min | 14.2 min | 18.2 min | as above |
-| Quadrature error over 30 seeds of threshold mismatch, worst and rms of the 120 spacings (limit 3 degrees, budget 0.7 degree rms) | 2.18, 0.78 degree | 2.59, 0.88 degree | 2.13, 0.73 degree | quad bench, one-bench runs |
+| Oscillator range over 32 bands and the clamp codes | 3.60 to 6.00 GHz | 3.59 to 5.66 GHz | 3.70 to 6.24 GHz | vco bench, one-bench runs |
+| Largest band step, least overlap, least DAC span | 2.0%, 81%, 4.9 steps | 1.7%, 81%, 5.0 steps | 2.0%, 80%, 4.5 steps | as above |
+| Proportional Kvco at 5.0 GHz | 55 MHz/V | 54 MHz/V | 44 MHz/V | as above |
+| qbuf duty at 5.0 GHz, eight clock pins, no mismatch | 49.98 to 50.01% | 50.34 to 50.42% | 49.73% | as above |
+| Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room (margin, limit 0) | +0.7% against 4.2% (+3.4%) | -2.7% against 3.6% (+1.0%) | +3.5% against 4.1% (+0.6%) | as above |
+| Ring and buffer power at 5.0 GHz, tail current | 4.26 mW, 4.07 mA | 4.14 mW, 4.13 mA | 4.48 mW, 4.21 mA | as above |
+| vco bench run time | 21.1 min | 18.9 min | 22.8 min | as above |
+| Quadrature error over 30 seeds of threshold mismatch, worst and rms of the 120 spacings (limit 3 degrees, budget 0.7 degree rms) | 2.18, 0.78 degree | 2.59, 0.88 degree | 2.13, 0.73 degree | quad bench, one-bench runs before the tail reference |
 | Clock-pin duty over the 30 seeds, four pins (limit 48 to 52%) | 49.35 to 50.73% | 49.76 to 51.25% | 49.08 to 50.41% | as above |
 | No mismatch: duty of the four pins, largest spacing error | 49.94 to 49.96%, 0.03 degree | 50.37 to 50.44%, 0.09 degree | 49.66%, 0.01 degree | as above |
 | Band, code and frequency at the 5.0 GHz point, spread of frequency over the seeds | 21, 258, 5.005 GHz, 2.1% | 31, 331, 5.006 GHz, 1.4% | 18, 227, 4.990 GHz, 3.1% | as above |
@@ -82,7 +83,7 @@ The quad bench holds the ring, the band bank, the DAC and bias, and all sixteen 
 
 The integral-path logic, with the PFD hold, passes its self-checking RTL testbench (83 checks) in Icarus and in Verilator and synthesises in Yosys with no latch. The control logic around it (the top `pllctl` with the sequencer, band search, trim, lock detector and registers) passes its unit testbenches in both simulators and the reset test in Icarus, and synthesises with no latch. Its closed-loop bench around the model is not built yet.
 
-The ring's drift over temperature and supply misses its row at tt and ss: the integrator would clamp and the logic hop a band during traffic. The tail reference that cancels it is the next repair of the ring (Design review, "Review of the first loop's circuits", R3-2).
+The band bank takes its current from a tail reference (tailref) whose PTAT share cancels the ring's slowdown with temperature, and its tail sources run near threshold so that they stay in saturation at 0.665 V, which brings the ring's drift inside the DAC's room at every corner (Design review, "Review of the first loop's circuits", R3-2). The near-threshold sources raise the tail's white noise (R3-4, listed). The settling and ten-cycle figures above were taken before the tail reference and have not been run again with it.
 
 ### Jitter budget (estimate)
 
