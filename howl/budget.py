@@ -407,15 +407,18 @@ def random_walk(white, period=1 / FREF):
 
 # BLOCK NOISE DECKS
 
-def supply_lines(vdd):
+def supply_lines(vdd, taps=False):
+    """Supply, bias input and bias block; with taps the DAC references come through dacref."""
+    references = "tapl taph" if taps else "vrefl vrefh"
     return ["Vdd vdd 0 dc {vdd} ac 1", "Iib vdd ibias 20u",
-            "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias"]
+            "xbias vdd 0 ibias iband icp idac ivr %s vref bias" % references]
 
 
 def tail_noise(corner, folder, band, tail_level):
     """Noise current (A^2/Hz) of the band bank's tail at a band, into the tail held at its level."""
     body = supply_lines(corner.vdd) + [
-        "xbank vdd 0 iband band0 band1 band2 band3 band4 fast tail bandbank",
+        "xtref vdd 0 iband itail tailref",
+        "xbank vdd 0 itail band0 band1 band2 band3 band4 fast tail bandbank",
         "Vt ts 0 dc %.6g" % tail_level, "Vm tail ts 0", "Hm o 0 Vm 1",
         "Rcp icp 0 1k", "Rdac idac 0 1k", "Rvr ivr 0 1k"]
     body += pllbench.static_inputs("band", band, 5, corner.vdd)
@@ -432,7 +435,8 @@ def dac_noise(corner, folder, code, vi_load):
 
     The integral varactors load vi with their measured capacitance.
     """
-    body = supply_lines(corner.vdd) + [
+    body = supply_lines(corner.vdd, taps=True) + [
+        "xdref vdd 0 ibias tapl taph vrefl vrefh dacref",
         "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
         "Vac vin vdac dc 0 ac 1",
         "xdbuf vdd 0 idac vin vi dacbuf",

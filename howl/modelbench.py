@@ -79,8 +79,9 @@ def dac_step_deck(corner, name, load):
     vdd = corner.vdd
     before, after = DAC_STEP
     lines = ["Vdd vdd 0 {vdd}", "Iib vdd ibias 20u",
-             "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
+             "xbias vdd 0 ibias iband icp idac ivr tapl taph vref bias",
              "Rband iband 0 1k", "Rcp icp 0 1k", "Rvr ivr 0 1k",
+             "xdref vdd 0 ibias tapl taph vrefl vrefh dacref",
              "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
              "xdbuf vdd 0 idac vdac vi dacbuf",
              "Cvar vi 0 %.6g" % load]
@@ -114,7 +115,8 @@ def tail_deck(corner, name, fast, at, stop, step):
              "Iib vdd ibias pwl(0 20u %g 20u %g %g)" % (at, at + 1e-9, 20e-6 + TAIL_STEP),
              "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
              "Rcp icp 0 1k", "Rdac idac 0 1k", "Rvr ivr 0 1k",
-             "xbank vdd 0 iband band0 band1 band2 band3 band4 fast tail bandbank",
+             "xtref vdd 0 iband itail tailref",
+             "xbank vdd 0 itail band0 band1 band2 band3 band4 fast tail bandbank",
              "Vtail tail 0 %g" % (TAIL_LEVEL * vdd)]
     lines += pllbench.static_inputs("band", 16, 5, vdd)
     lines += pllbench.static_net("fast", fast, vdd)
