@@ -270,10 +270,13 @@ def detector_parameters(corner, folder, log):
     # TRIM ENDS
     pump_source = zero_source + pump_zero - float(np.mean(runs[20]["errors"][inner]
                                                           - PUMP_OFFSETS[inner]))
+    trims = {}
     for code, key in ((0, "trim_low"), (15, "trim_high")):
-        run = pumpchain.run_chain(corner, netlist_text, pumpchain.SPREAD + pump_source,
-                                  "trim%d" % code, level, code=code)
-        found[key] = pumpchain.slope_and_zero(run)[0] / area
+        trims[code] = pumpchain.run_chain(corner, netlist_text, pumpchain.SPREAD + pump_source,
+                                          "trim%d" % code, level, code=code)
+        found[key] = pumpchain.slope_and_zero(trims[code])[0] / area
+    found["share_low"] = modelfit.share_ratio(trims[0]["held"], trims[0]["shared"],
+                                              runs[20]["held"][inner], runs[20]["shared"][inner])
 
     # COMPARATOR OFFSET SIGMA, REFERRED TO THE HELD DIFFERENTIAL THROUGH THE SHARE
     attenuation = np.polyfit(runs[20]["shared"], runs[20]["held"], 1)[0]

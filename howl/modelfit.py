@@ -120,6 +120,25 @@ def tanh_scale(errors, areas, slope):
     return float(scale), float(zero)
 
 
+def share_ratio(held_low, shared_low, held_high, shared_high):
+    """Share divider with ptrim3 low over that with it high, each the slope of the held
+    differential against the pair's own differential."""
+    dividers = []
+    for held, shared in ((held_low, shared_low), (held_high, shared_high)):
+        held = np.asarray(held, dtype=float)
+        shared = np.asarray(shared, dtype=float)
+        if held.shape != shared.shape or held.ndim != 1 or held.size < 2:
+            raise MeasurementError("a share divider needs two or more cycles, one level each")
+        _finite(held, shared)
+        if not np.ptp(shared) > 0:
+            raise MeasurementError("the pair's differential does not move")
+        divider = np.polyfit(shared, held, 1)[0]
+        if not divider > 1:
+            raise MeasurementError("share divider %.3g is not above 1" % divider)
+        dividers.append(divider)
+    return float(dividers[0] / dividers[1])
+
+
 def write_parameters(path, parameters, controls=()):
     """Writes the model's plusargs, one `+name=value` a line, and returns them as a list."""
     arguments = []

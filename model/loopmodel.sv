@@ -56,7 +56,7 @@ module loopmodel;
   always @(negedge clk) begin
     #2;
     if (trace != 0 && cycles > 0)
-      $fdisplay(trace, "%0d %.6e %.6e %.6e %.6e %0d %0d %0d %0d %0d", cycles, edge_now, error, vp,
+      $fdisplay(trace, "%0d %.9e %.6e %.6e %.6e %0d %0d %0d %0d %0d", cycles, edge_now, error, vp,
                 vi, code, band, ptrim, locked, integral_only ? 4'd0 : rdata[7:4]);
   end
 

@@ -16,7 +16,7 @@ module sampler (
   import modelparam::*;
 
   real hold_slope, pump_area_n16, pump_area_n20, pump_scale, trim_low, trim_high;
-  real pump_start, pump_width, hold_noise;
+  real pump_start, pump_width, hold_noise, share_low;
   longint unsigned state;
 
   initial begin
@@ -26,6 +26,7 @@ module sampler (
     pump_scale    = need("pump_scale");
     trim_low      = need("trim_low");
     trim_high     = need("trim_high");
+    share_low     = need("share_low");
     pump_start    = need("pump_start");
     pump_width    = need("pump_width");
     hold_noise    = noise_on() ? need("hold_noise") : 0.0;
@@ -43,6 +44,14 @@ module sampler (
     return code[3] ? cells : trim_low * cells;
   endfunction
 
+  // SHARE DIVIDER
+  // The pair sees the held differential through the share divider, so its tanh scale, referred
+  // to the ring, grows with the divider. Cxe makes the divider share_low times larger with
+  // ptrim3 low.
+  function automatic real scale_at(input logic [3:0] code);
+    return code[3] ? pump_scale : share_low * pump_scale;
+  endfunction
+
   // Area per second of error at code 8 goes as the square of the ring period between the
   // two measured ratios.
   function automatic real area_at(input int n);
@@ -54,7 +63,7 @@ module sampler (
                            / (t16 * t16 - t20 * t20);
   endfunction
 
-  real seen;
+  real seen, scale;
   longint unsigned draw;
 
   always @(posedge step) begin
@@ -64,8 +73,8 @@ module sampler (
     seen       = -held / hold_slope;
     pulse_from = edge_now + pump_start;
     pulse_to   = pulse_from + pump_width;
-    area       = pen ? trim_ratio(ptrim) * area_at(ratio) * pump_scale * $tanh(seen / pump_scale)
-                     : 0.0;
+    scale      = scale_at(ptrim);
+    area       = pen ? trim_ratio(ptrim) * area_at(ratio) * scale * $tanh(seen / scale) : 0.0;
   end
 
 endmodule

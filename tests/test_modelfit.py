@@ -94,3 +94,24 @@ def test_write_parameters(tmp_path):
     assert lines[0] == "+vref=0.35"
     with pytest.raises(MeasurementError):
         modelfit.write_parameters(path, {"vref": float("nan")})
+
+
+def test_share_ratio():
+    shared = np.array([-4.0, -1.5, 1.0, 3.5]) * 1e-3
+    low = modelfit.share_ratio(15.0 * shared + 2e-3, shared, 4.6 * shared[::-1], shared[::-1])
+    assert low == pytest.approx(15.0 / 4.6, rel=1e-9)
+    # swapped sides give the inverse
+    high = modelfit.share_ratio(4.6 * shared, shared, 15.0 * shared, shared)
+    assert high == pytest.approx(4.6 / 15.0, rel=1e-9)
+
+
+def test_share_ratio_refuses_bad_inputs():
+    shared = np.array([-2.0, 0.0, 2.0]) * 1e-3
+    with pytest.raises(MeasurementError):
+        modelfit.share_ratio(15.0 * shared, shared, 4.6 * shared[:2], shared)
+    with pytest.raises(MeasurementError):
+        modelfit.share_ratio(15.0 * shared, np.zeros(3), 4.6 * shared, shared)
+    with pytest.raises(MeasurementError):
+        modelfit.share_ratio(np.array([1e-3, np.nan, 3e-3]), shared, 4.6 * shared, shared)
+    with pytest.raises(MeasurementError):
+        modelfit.share_ratio(0.5 * shared, shared, 4.6 * shared, shared)

@@ -88,6 +88,19 @@ module model_tb;
     g_expected = 2.4 * 0.01 * 25.0 * 10e-12 * $tanh(e0 / 10e-12) / e0;
     check("trim code 15", near(1.0 - e1 / e0, g_expected, 0.02 * g_expected), 1.0 - e1 / e0,
           g_expected);
+
+    // Code 0 at a large error, where the share divider's scale of 3 shows
+    ptrim = 4'd0;
+    init_error = 20e-12;
+    start_again();
+    cycles_of(2);
+    e0 = error;
+    cycles_of(1);
+    e1 = error;
+    g_expected = 0.35 * 0.01 * 25.0 * 30e-12 * $tanh(e0 / 30e-12) / e0;
+    check("trim code 0 at 20 ps", near(1.0 - e1 / e0, g_expected, 0.02 * g_expected),
+          1.0 - e1 / e0, g_expected);
+    init_error = 2e-12;
     ptrim = 4'd8;
     pen = 1'b0;
 

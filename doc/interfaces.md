@@ -146,7 +146,8 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | div_delay | s | ring edge to divided edge at the PFD |
 | hold_slope | V/s | held differential per second of timing error, small signal |
 | pump_area_n16, pump_area_n20 | V·s/s | vp area per second of timing error at ptrim code 8, small signal (N = 18 by T²) |
-| pump_scale | s | tanh scale of the pump: area = pump_area · pump_scale · tanh(error / pump_scale) |
+| pump_scale | s | tanh scale of the pump at codes 8 to 15: area = pump_area · trim · pump_scale · tanh(error / pump_scale) |
+| share_low | 1 | share divider with ptrim3 low over that with it high, which multiplies pump_scale at codes 0 to 7 |
 | trim_low, trim_high | 1 | G(0)/G(8) and G(15)/G(8) of the trim law |
 | pump_start, pump_width | s | pump window after the rising reference edge |
 | cmp_offset | V | comparator offset referred to the held differential |

@@ -17,6 +17,7 @@ The model bench measures every block at the corner in short decks and writes the
 | hold_slope, pump_area_n20, pump_scale, pump_start, pump_width | the pump bench's chain deck at code 8 and N = 20, offsets ±0.5, ±2, ±5, ±8, ±15 and ±25 ps about the detector's zero | slopes from the inner four, tanh scale from all twelve |
 | pump_area_n16 | the chain deck at N = 16, inner four offsets | slope |
 | trim_low, trim_high | the chain deck at codes 0 and 15, ±1 ps | slope over code 8's |
+| share_low | the chain deck at code 0, ±1 ps, and the inner four offsets at code 8 | held over pair differential, code 0's over code 8's |
 | cmp_offset | the pump bench's bisection with each matched pair shifted | sigma from 25 mV for one fin, through the share attenuation |
 | hold_noise | the sampler's tap load | kT/C of both hold nodes, differential |
 | da_eff, d_eff, cp_up, cp_dn | the pfd bench's search in two passes, and its charge-pump sweep | the narrower side of each window |
@@ -40,7 +41,7 @@ The first run of the band table stopped at band 0 with four rising edges in the 
 
 The first comparison with the settling run at tt missed its 20%: 22.0%, the largest deviation at cycle 7 (model 9.0 ps, settling run 3.0 ps, from a 27.4 ps start), so the model pulls in more slowly than the transistors. Its tanh scale of 11.3 ps came from offsets out to ±8 ps. With the scale alone set by hand to 14, 18 and 25 ps the same comparison gave 14.9%, 12.1% and 12.2% (model against the saved settling run, tt).
 
-The chain deck now reaches ±15 and ±25 ps, so the fit covers the errors of a settling start, but the static pump does not bear out a larger scale. At tt its area saturates near 2.3e-10 V·s (2.22e-10 V·s at 15.8 ps, 2.30e-10 V·s at 22.9 ps), and the fit over all twelve offsets gives 10.3 ps (chain deck, tt). The pump in the loop therefore corrects more at large errors than one isolated cycle of the chain deck shows. Runs of same-signed errors, which charge the share capacitors from cycle to cycle in the settling run but alternate in the chain deck, are the likely cause, and the pump model does not carry that memory yet.
+The chain deck now reaches ±15 and ±25 ps, so the fit covers the errors of a settling start, but the static pump does not bear out a larger scale. At tt its area saturates near 2.3e-10 V·s (2.22e-10 V·s at 15.8 ps, 2.30e-10 V·s at 22.9 ps), and the fit over all twelve offsets gives 10.3 ps (chain deck, tt). The pump in the loop therefore corrects more at large errors than one isolated cycle of the chain deck shows. The settling run itself shows no charge carried on the share capacitors. The difference is its trim code 7, where the share divider is three times that of code 8, as the note Pump scale at the low trim codes describes, and the model now scales the tanh with the divider (12.3% from the same saved run).
 
 The loop bench's own figure was lost in that run for another reason. The harness then wrote the cycles before its restart into the step trace, so the trace's time fell back once and the trace reader refused it. The harness now writes from the first stepped cycle, and the figure above was computed from that run's saved waveforms and a model run with the model bench's tt parameters.
 

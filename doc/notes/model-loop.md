@@ -10,7 +10,7 @@ The model closes the loop around the logic top `pllctl` at the reference rate. E
 | ring | f = band_hz(b_eff)·(1 + kvi_rel·Δvi + kvi2_rel·Δvi²)·(1 + drift_rel·drift), Δvi = vi − vi_mid; phase gained over a cycle = f·T + f·kvp_rel·(pump area + charge pump area); random walk of ring_jitter·g a cycle |
 | ring (tail) | b_eff → band with tail_tau, or tail_tau_fast while fast is high, band_hz interpolated between entries |
 | divider | a divided edge where the ring's phase passes each N cycles, plus div_delay; /2 edges counted for the band counter |
-| sampler | holdp − holdn = −hold_slope·error + hold_noise·g; pump area = trim(ptrim)·area(N)·pump_scale·tanh(e/pump_scale) over [pump_start, pump_start + pump_width], only while pen is high |
+| sampler | holdp − holdn = −hold_slope·error + hold_noise·g; pump area = trim(ptrim)·area(N)·s·tanh(e/s) with s = pump_scale, times share_low at codes 0 to 7, over [pump_start, pump_start + pump_width], only while pen is high |
 | comparator | cmp = 1 when holdn − holdp + cmp_offset > 0, latched to the next strobe |
 | pfd | tri-state PFD on the reference and divided edges, reset while hold is high; a pulse wider than the window (da_eff, or d_eff while wide) passes its excess width to the charge pump as ±cp·r_filter·width on vp, and its rising edge sets the sticky flag unless clear is high |
 | dac | vi → vi_low + (code − 32)·(vi_high − vi_low)/447 with dac_tau, averaged over the cycle |
@@ -29,7 +29,7 @@ We made the following choices:
 
 ## Parameters and runs
 
-The parameters are plusargs named in the interfaces note, section Model parameters. The committed sets tests/cases/params_tt.args, params_ss.args and params_ff.args were typed from the last sign-off run (schematic): the band table at code 256 was fitted from the vco bench's clamp-code and gain runs, pump_scale is the pump bench's linear range over 0.584 (where tanh(x)/x is 0.9), dac_tau is 5.3 ns at tt scaled by the dac bench's settling time, tail_tau is the 100 kΩ and 25 pF of the band bank with the corner's rscale and cscale, and div_delay is the ring edge to divided edge of the cycles bench at N = 20. hold_noise is the sampler's kT/C on both hold nodes. ring_jitter (0.79 ps a cycle, the architecture's 1.2 ps ring line through G = 0.25) and ref_jitter (0.2 ps an edge) are estimates. The model bench's fits will replace these sets.
+The parameters are plusargs named in the interfaces note, section Model parameters. The committed sets tests/cases/params_tt.args, params_ss.args and params_ff.args were typed from the last sign-off run (schematic): the band table at code 256 was fitted from the vco bench's clamp-code and gain runs, pump_scale is the pump bench's linear range over 0.584 (where tanh(x)/x is 0.9), share_low is the 3.1 times larger share divider of ptrim3 low (3.18 at tt from the model bench's decks), dac_tau is 5.3 ns at tt scaled by the dac bench's settling time, tail_tau is the 100 kΩ and 25 pF of the band bank with the corner's rscale and cscale, and div_delay is the ring edge to divided edge of the cycles bench at N = 20. hold_noise is the sampler's kT/C on both hold nodes. ring_jitter (0.79 ps a cycle, the architecture's 1.2 ps ring line through G = 0.25) and ref_jitter (0.2 ps an edge) are estimates. The model bench's fits will replace these sets.
 
 `+mode` chooses the run of model/loopmodel.sv:
 
