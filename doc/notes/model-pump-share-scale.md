@@ -41,4 +41,14 @@ With share_low the pull-in agrees to within 2.5 ps, and the largest deviation ha
 
 ## What is left
 
-The remaining deviation comes from vref. Each pump pulse returns its charge through the filter resistor into vref, about 0.12 pC a cycle during pull-in against the 10 pF of Cref, and the regulator then restores it slowly and with an undershoot. vp before each edge rises 30 mV above its rest level during pull-in, falls 12 mV below it by cycle 15 and recovers over some 40 cycles (loop bench, tt, read from vp because vref itself was not saved). A second-order recursion fitted to that level from cycle to cycle has poles at 0.946 a cycle and ±0.23 rad (72 ns and 9 MHz). The ring sees that level as control voltage, and 12 mV below rest (0.6 ps of phase a cycle at 64 MHz/V) holds about 2 ps of standing error through the proportional path, close to the settling run's 1.8 ps near cycle 20. The model holds vref fixed. A vref node with its regulator's response, fitted from a pulse train into the bias alone, is the next repair. Near cycle 0 the model also pumps more than the output mirror allows (vp 0.77 V against 0.60 V), which a limit on the pump's level would remove.
+The remaining deviation comes from vref. Each pump pulse returns its charge through the filter resistor into vref, about 0.12 pC a cycle during pull-in against the 10 pF of Cref, and the regulator then restores it slowly and with an undershoot. vp before each edge rises 30 mV above its rest level during pull-in, falls 12 mV below it by cycle 15 and recovers over some 40 cycles (loop bench, tt, read from vp because vref itself was not saved). A second-order recursion fitted to that level from cycle to cycle has poles at 0.946 a cycle and ±0.23 rad (72 ns and 9 MHz). The bias alone at tt (schematic), with the settling run's pump current of each window, (vp less its level before the window) over 2.2 kΩ, driven into vref from cycle 0 on, gives the same course:
+
+| Cycle | vref, bias alone (mV) | vp before the edge in the loop (mV) |
+|---|---|---|
+| 4 | +23.6 | +29.9 |
+| 8 | +11.8 | +12.9 |
+| 14 | −8.6 | −12.1 |
+| 25 | −5.0 | −6.7 |
+| 40 | −3.0 | −2.9 |
+
+Both are referred to vref's rest level of 0.3498 V. The pulses before cycle 0, which left vp 17.6 mV high at the start of the step, are not in the bias-alone run. The ring sees that level as control voltage, and 12 mV below rest (0.6 ps of phase a cycle at 64 MHz/V) holds about 2 ps of standing error through the proportional path, close to the settling run's 1.8 ps near cycle 20. The model holds vref fixed. A vref node with its regulator's response, fitted from a pulse train into the bias alone, is the next repair. Near cycle 0 the model also pumps more than the output mirror allows (vp 0.77 V against 0.60 V), which a limit on the pump's level would remove.
