@@ -3,7 +3,7 @@ CONFIG := signoff/howlringclock.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps test pytest loop cycles bench signoff pending clean
+.PHONY: all deps test pytest loop cycles bench crossings signoff pending clean
 
 all: test
 
@@ -32,6 +32,10 @@ cycles: deps cosim
 # ONE BENCH AT ONE CORNER: make bench BENCH=vco CORNER=ss
 bench: deps cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CROSSINGS OF THE CORNER RANGES, outside CI: make crossings BENCHES="counter pfd"
+crossings: deps cosim
+	$(PYTHON) benches/crossings.py $(BENCHES)
 
 signoff: deps cosim
 	signoff run $(CONFIG)

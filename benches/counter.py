@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
+import dataclasses
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -19,6 +21,8 @@ SWEEP_POINTS = 2
 STEPS_PER_CYCLE = 50
 
 RATIOS = (20, 18, 16)
+WINDOW = 64 * 4e-9                 # the band search's gate, W = 64 reference cycles
+KIT_FLOPS = ["DFFHQNx1_ASAP7_75t_L", "DFFASRHQNx1_ASAP7_75t_L"]
 BITS = ["q%d" % k for k in range(10)]
 LOGIC_LOAD = "0.5f"                # logic input and wire on each counter output
 
@@ -81,7 +85,8 @@ def deck(corner, title, frequency, chains, gate, stop, data):
     lines += ["C%s %s 0 {%s*cscale}" % (bit, bit, LOGIC_LOAD) for bit in BITS]
 
     # Start from zero state, because the operating point of the kit flip-flops does not
-    # converge with KLU. Steps longer than a fiftieth of the input period stalled the run.
+    # converge with KLU. Steps longer than a fiftieth of the input period stalled the run, so
+    # the sweep's highest points at ff go below 2 ps.
     vectors = ["v(tap)", "v(half)", "v(gatep)", "i(vdiv)", "i(vcnt)"]
     vectors += ["v(fdiv%d)" % ratio for ratio in chains]
     vectors += ["v(%s)" % bit for bit in BITS]
@@ -95,11 +100,12 @@ def gate_time(period, after):
     return (math.ceil(after / period) + 0.75) * period
 
 
-def simulate(corner, name, frequency, chains, gate, stop):
+def simulate(corner, name, frequency, chains, gate, stop, bits=False):
     data = name + ".txt"
     text = deck(corner, "* counter bench, %s" % name, frequency, chains, gate, stop, data)
     spice.run(text, name, corner.folder)
     columns = ["time", "v(tap)", "v(half)", "v(gatep)"] + ["v(fdiv%d)" % r for r in chains]
+    columns += ["v(%s)" % bit for bit in BITS] if bits else []
     return spice.read_table(corner.folder / data, columns)
 
 
@@ -171,6 +177,36 @@ def main_run(corner):
             "power_mw": power * 1e3}
 
 
+# FULL COUNT AT 5.0 GHZ
+def full_count(corner, window=WINDOW):
+    """The whole gate of the band search, so that every counter bit toggles.
+
+    The count's timing at the input rate is judged in the main run and the sweep, with the
+    extracted kit cells and every chain on the /2. Here the kit flip-flops come from the CDL
+    and the /2 drives the counter alone, because 640 counts on the extracted cells would take
+    about an hour.
+    """
+    folder = corner.folder / "full"
+    corner = dataclasses.replace(corner, folder=folder,
+                                 cells=spice.cdl_cells(KIT_FLOPS, folder))
+    print("counter: full count with kit flip-flops from the CDL netlist (%s)"
+          % spice.KIT_CDL.name, flush=True)
+    frequency = 5.0e9
+    period = 1.0 / frequency
+    vdd = corner.vdd
+    opened = gate_time(period, 1.2e-9)
+    gate = (opened, opened + window)
+    read = gate[1] + 1.5e-9
+    stop = read + 1.5e-9
+    table = simulate(corner, "full", frequency, (), gate, stop, bits=True)
+
+    count_error, hold_error, expected = counted(table, read, stop - 0.1e-9, period, vdd)
+    toggled = counter.bits_toggled(table["time"], [table["v(%s)" % bit] for bit in BITS], vdd,
+                                   gate[0], read)
+    return {"full_count_error": count_error, "full_hold_error": hold_error,
+            "full_count_expected": expected, "bits_toggled": toggled}
+
+
 # SWEEP OF THE INPUT FREQUENCY
 def sweep_point(corner, frequency):
     """Whether the dividers (ratios 20 and 16) and the counter work at one input frequency."""
@@ -228,15 +264,24 @@ def main():
     corner = spice.Corner.from_env()
     if corner.process not in RING_TOP_GHZ:
         raise spice.SimulationError("no ring frequency for process %s" % corner.process)
-    results = main_run(corner)
+
+    # The full count runs beside the main run and the sweep, as a second ngspice process.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        full = pool.submit(full_count, corner)
+        results = main_run(corner)
+        divider_top, counter_top = sweep(corner)
+        results.update(full.result())
+
     spice.figure("count_error", results["count_error"], "%d")
     spice.figure("hold_error", results["hold_error"], "%d")
     spice.figure("ratio_error", results["ratio_error"], "%d")
     spice.figure("fdiv_delay_ps", results["fdiv_delay_ps"], "%.1f")
     spice.figure("fdiv_edge_ps", results["fdiv_edge_ps"], "%.1f")
     spice.figure("power_mw", results["power_mw"], "%.3f")
-
-    divider_top, counter_top = sweep(corner)
+    spice.figure("full_count_error", results["full_count_error"], "%d")
+    spice.figure("full_hold_error", results["full_hold_error"], "%d")
+    spice.figure("full_count", results["full_count_expected"], "%d")
+    spice.figure("bits_toggled", results["bits_toggled"], "%d")
     spice.figure("div_fmax_ghz", divider_top, "%.2f")
     spice.figure("counter_fmax_ghz", counter_top, "%.2f")
     spice.figure("run_minutes", watch.minutes(), "%.1f")

@@ -117,3 +117,24 @@ def mean_over(t, v, start, stop):
         raise MeasurementError("no samples between %.4g and %.4g s" % (start, stop))
     ts, vs = t[window], v[window]
     return float(np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts)) / (ts[-1] - ts[0]))
+
+
+def bits_toggled(t, bits, vdd, start, stop):
+    """How many counter outputs cross mid-supply at least once between start and stop."""
+    if len(bits) == 0:
+        raise MeasurementError("no counter bits to check")
+    if vdd <= 0:
+        raise MeasurementError("supply must be positive")
+    t = np.asarray(t, dtype=float)
+    if stop <= start or t.size < 2 or t[0] > start or t[-1] < stop:
+        raise MeasurementError("record does not cover %.4g to %.4g s" % (start, stop))
+    toggled = 0
+    for bit in bits:
+        level = np.asarray(bit, dtype=float)
+        if level.shape != t.shape or not np.all(np.isfinite(level)):
+            raise MeasurementError("a counter bit has no usable trace")
+        edges = np.concatenate([crossings(t, level, 0.5 * vdd, "rise"),
+                                crossings(t, level, 0.5 * vdd, "fall")])
+        if np.any((edges > start) & (edges < stop)):
+            toggled += 1
+    return toggled

@@ -142,3 +142,49 @@ def test_mean_over_known_value():
     assert counter.mean_over(t, v, 0.0, 4.0) == pytest.approx((2 + 6 + 4) / 4)
     with pytest.raises(MeasurementError):
         counter.mean_over(t, v, 5.0, 6.0)
+
+
+# EVERY BIT TOGGLED
+def ripple_bits(counts, stuck=None):
+    """Outputs of a counter clocked once a nanosecond, each sampled every 10 ps."""
+    t = np.arange(0.0, counts + 2.0, 0.01) * 1e-9
+    value = np.clip(np.floor(t / 1e-9), 0, counts).astype(int)
+    bits = [np.where((value >> k) & 1, VDD, 0.0) for k in range(10)]
+    if stuck is not None:
+        bits[stuck] = np.zeros_like(t)
+    return t, bits
+
+
+def test_bits_toggled_full_count():
+    t, bits = ripple_bits(640)
+    assert counter.bits_toggled(t, bits, VDD, 0.0, t[-1]) == 10
+
+
+def test_bits_toggled_short_count_leaves_upper_bits():
+    t, bits = ripple_bits(20)
+    assert counter.bits_toggled(t, bits, VDD, 0.0, t[-1]) == 5
+
+
+def test_bits_toggled_stuck_bit_is_caught():
+    for stuck in (0, 9):
+        t, bits = ripple_bits(640, stuck=stuck)
+        assert counter.bits_toggled(t, bits, VDD, 0.0, t[-1]) == 9
+
+
+def test_bits_toggled_counts_only_inside_window():
+    t, bits = ripple_bits(640)
+    assert counter.bits_toggled(t, bits, VDD, 0.0, 511.5e-9) == 9
+
+
+def test_bits_toggled_missing_input_fails():
+    t, bits = ripple_bits(640)
+    with pytest.raises(MeasurementError):
+        counter.bits_toggled(t, [], VDD, 0.0, t[-1])
+    with pytest.raises(MeasurementError):
+        counter.bits_toggled(t, bits[:9] + [bits[9][:-5]], VDD, 0.0, t[-1])
+    with pytest.raises(MeasurementError):
+        counter.bits_toggled(t[:100], [b[:100] for b in bits], VDD, 0.0, t[-1])
+    garbled = [b.copy() for b in bits]
+    garbled[3][50] = np.nan
+    with pytest.raises(MeasurementError):
+        counter.bits_toggled(t, garbled, VDD, 0.0, t[-1])

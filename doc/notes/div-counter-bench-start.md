@@ -8,4 +8,4 @@ At the fast corner the main deck (5.0 GHz, 4 ps steps) stalled the same way at 1
 
 The counter bench therefore starts from zero state (`uic`) with KLU, ramps its supplies over 100 ps, clears the counter in its first 0.6 ns, and limits the step to a fiftieth of the input period. It also puts 10 GΩ on every node (`rshunt`), far below any leakage that matters on the dynamic nodes of the TSPC divider. In the same work the clocked feedback inverters of div23 were replaced by an inverter and a pass gate, because their series node floated whenever both devices were off and KLU flagged it as singular.
 
-Because of this cost, the gated count in the bench is 20 counts long (q0 to q4 toggle). Bits q5 to q9 are the same ripple stage as q1 to q4 but are not exercised by the bench. A full window of 64 reference cycles (640 counts at 5.0 GHz, every bit) would take roughly an hour a corner and has not been run.
+Because of this cost, the gated count of the main run is 20 counts long (q0 to q4 toggle). A separate deck counts the whole gate of 640 counts so that every bit toggles (Counter bench full count).
