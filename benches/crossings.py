@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -41,10 +42,10 @@ def revision():
     return "revision %s%s" % (commit, " with local changes" if changed else "")
 
 
-def run_bench(bench):
-    """Every crossing of one bench in turn, because runs of one bench share a build folder."""
+def run_bench(bench, corners):
+    """The crossings of one bench in turn, because runs of one bench share a build folder."""
     source = revision()
-    for corner, _, _ in CORNERS:
+    for corner in corners:
         start = time.monotonic()
         result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
                                 cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True,
@@ -52,6 +53,11 @@ def run_bench(bench):
         minutes = (time.monotonic() - start) / 60.0
         text = "exit %d after %.1f min, %s\n%s%s" % (result.returncode, minutes, source,
                                                       result.stdout, result.stderr[-2000:])
+        # signoff prints a few figures only, and empties the bench's folder on its next run
+        printed = (ROOT / "build" / "signoff" / ("crossings.sim." + bench) / "spec" / bench / corner
+                   / "command.log")
+        if printed.is_file():
+            text += "\nbench printed:\n" + printed.read_text(errors="replace")
         log_path(bench, corner).write_text(text)
         print("%s %s: exit %d, %.1f min" % (bench, corner, result.returncode, minutes),
               flush=True)
@@ -62,10 +68,15 @@ def outcome(bench, corner):
     path = log_path(bench, corner)
     if not path.is_file():
         return None
-    lines = path.read_text().splitlines()
+    text = path.read_text()
+    text, _, printed = text.partition("\nbench printed:\n")
+    lines = text.splitlines()
     status = lines[0] if lines else "empty log"
     prefix = "%s %s:" % (bench, corner)
     figures = [line[len(prefix):].strip() for line in lines if line.startswith(prefix)]
+    whole = [line.strip() for line in printed.splitlines() if re.match(r"^\w+ = \S+$", line.strip())]
+    if whole:
+        figures = [", ".join(whole)]
     rows = [line.strip() for line in lines if line.startswith("row ")]
     errors = [line.strip() for line in lines[1:]
               if not line.startswith(prefix) and not line.startswith("row ")
@@ -79,6 +90,12 @@ def write_doc():
             "Each block's shortest bench is run once, outside CI, at the crossings of the "
             "specification's ranges. Every figure is from the schematic. The corners are "
             "defined in benches/crossings.toml on top of the sign-off configuration.", "",
+            "signoff sim judges every row of the configuration at a crossing, rows that the "
+            "sign-off run holds to one corner included. A row of the typical corner alone "
+            "(the resistor spread of the pump, the start of the PFD from hold) is then printed as not measured, and the three "
+            "corner-rated fmax rows of the counter are all printed against one figure, so only "
+            "the row of the nearest corner applies. Lines are copied as signoff printed them.",
+            "",
             "| Crossing | Process, supply, temperature, passives |", "|---|---|"]
     text += ["| %s (%s) | %s |" % (name, words, setting) for name, setting, words in CORNERS]
     for bench in BENCHES:
@@ -101,16 +118,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("benches", nargs="*", default=[b for b in BENCHES if b not in WAITING])
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--corners", nargs="+", default=[name for name, _, _ in CORNERS])
     parser.add_argument("--doc-only", action="store_true")
     options = parser.parse_args()
     unknown = [b for b in options.benches if b not in BENCHES]
+    unknown += [c for c in options.corners if c not in [name for name, _, _ in CORNERS]]
     if unknown:
-        sys.exit("unknown bench %s" % ", ".join(unknown))
+        sys.exit("unknown bench or crossing %s" % ", ".join(unknown))
 
     if not options.doc_only:
         LOGS.mkdir(parents=True, exist_ok=True)
         with ThreadPoolExecutor(max_workers=max(1, options.workers)) as pool:
-            list(pool.map(run_bench, options.benches))
+            list(pool.map(lambda bench: run_bench(bench, options.corners), options.benches))
     write_doc()
 
 
