@@ -69,8 +69,11 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 | vi at the clamp codes 32 and 479 | 0.185 to 0.498 V | 0.178 to 0.472 V | 0.193 to 0.523 V | dac bench, sign-off run |
 | Band counter count error and hold error, divider ratio error at N = 16, 18, 20 | 0 | 0 | 0 | counter bench, sign-off run |
 | Highest input tried at which the /2, the 2/3 chain and the counter all work | 9.36 GHz | 8.64 GHz | 10.8 GHz | counter bench, sign-off run |
+| Full count over 64 reference cycles at 5.0 GHz (640 counts): count error, hold error, bits toggled | 0, 0, 10 | | | counter bench at tt, one-bench run, full-count deck with kit flip-flops from the CDL; the bench took 22.1 min |
 
 The integral-path logic, with the PFD hold, passes its self-checking RTL testbench (83 checks) in Icarus and in Verilator and synthesises in Yosys with no latch.
+
+Each block's shortest bench was also run once at the crossings of the ranges (slow and cold, fast and hot at low supply, and each process corner with the passives spread the other way), outside CI. The DAC met every row at all four, and the counter bench (as it stood before its full count) met its rows at slow and cold and at fast and hot, while its runs with the passives spread were not made. The sampler's kT/C missed its 0.3 mV row with 100 C and cscale 0.8 (0.32 and 0.33 mV), the pump's linear range at N = 20 read 0.43 ps at ff with rscale and cscale 1.2, and the PFD bench ran past its 20 minutes at ff, 0.665 V and 100 C. The record is generated into doc/crossings.md, and each miss has a note in doc/notes.
 
 The ring's drift over temperature and supply misses its row at tt and ss: the integrator would clamp and the logic hop a band during traffic. The tail reference that cancels it is the next repair of the ring (Design review, "Review of the first loop's circuits", R3-2).
 
@@ -83,7 +86,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 | `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about 25 minutes on this machine) |
 | `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbench in Icarus and Verilator, synthesis in Yosys) |
 
-`make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make crossings` runs the shortest bench of each block at the four crossings of the corner ranges, two runs at a time, and writes what each printed into doc/crossings.md (`BENCHES="counter pfd"` picks benches). `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 The sign-off configuration `signoff/howlringclock.toml` holds every bench: counter, dac, pump, pfd, vco, loop and cycles, each at tt, ss and ff. Each bench prints its own run time (`run_minutes`). The longest, loop and cycles, take 25 to 36 minutes a corner on a shared machine, over the half hour a corner that CI aims at, and are the first to speed up.
 

@@ -12,6 +12,7 @@ The bench now runs a full-count deck beside the main run and the sweep, as a sec
 | Count error, hold error | 0, 0 |
 | Bits that toggled | 10 |
 | Time points, iterations a point | 80,742, 3.56 |
-| Run time of the deck | 26.4 min |
+| Run time of the deck alone | 26.4 min |
+| Run time of the whole bench, one-bench run | 22.1 min |
 
-The full-count deck sets the bench's run time, because the main run and the sweep take about 12 minutes at tt. It leaves little room under the 30 minutes on a loaded machine. The next saving would come from fewer forced points at the clock source's edges, since the deck averages 3.2 ps a point against its 4 ps limit.
+The figures come from the deck run alone and from a one-bench run of the whole counter bench at tt, which gave the same count, hold and bits. The full-count deck sets the bench's run time, because the main run and the sweep take about 12 minutes at tt. It leaves little room under the 30 minutes on a loaded machine. The next saving would come from fewer forced points at the clock source's edges, since the deck averages 3.2 ps a point against its 4 ps limit.
