@@ -96,7 +96,17 @@ signoff sim judges every row of the configuration at a crossing, rows that the s
   - row counter_fmax_tt, met on the schematic: 10.8 GHz (at least 7.8) at ff_hot_low
   - row counter_fmax_ss, met on the schematic: 10.8 GHz (at least 7.2) at ff_hot_low
   - row counter_fmax_ff, met on the schematic: 10.8 GHz (at least 9) at ff_hot_low
-- ss_rc_low: not run yet, no run is recorded.
+- ss_rc_low: exit 1 after 10.4 min, revision a9eeb94, the counter bench before its full count.
+  - figures: count_error = 0, hold_error = 0, ratio_error = 0, fdiv_delay_ps = 64.4, fdiv_edge_ps = 63.1, power_mw = 0.031, div_fmax_ghz = 8.64, counter_fmax_ghz = 8.64, run_minutes = 10.3
+  - row band_count, met on the schematic: 0 (at least 0, at most 0) at ss_rc_low
+  - row band_hold, met on the schematic: 0 (at least 0, at most 0) at ss_rc_low
+  - row divide_ratio, met on the schematic: 0 (at most 0) at ss_rc_low
+  - row div_fmax_tt, met on the schematic: 8.64 GHz (at least 7.8) at ss_rc_low
+  - row div_fmax_ss, met on the schematic: 8.64 GHz (at least 7.2) at ss_rc_low
+  - row div_fmax_ff, missed on the schematic: 8.64 GHz (at least 9) at ss_rc_low
+  - row counter_fmax_tt, met on the schematic: 8.64 GHz (at least 7.8) at ss_rc_low
+  - row counter_fmax_ss, met on the schematic: 8.64 GHz (at least 7.2) at ss_rc_low
+  - row counter_fmax_ff, missed on the schematic: 8.64 GHz (at least 9) at ss_rc_low
 - ff_rc_high: not run yet, no run is recorded.
 
 ## PFD bench (pfd)
