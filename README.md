@@ -78,6 +78,7 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 | Power of the DAC, its buffer, dacref and the whole bias block | 0.33 mW | 0.30 mW | 0.37 mW | as above |
 | Band counter count error and hold error, divider ratio error at N = 16, 18, 20 | 0 | 0 | 0 | counter bench, sign-off run |
 | Highest input tried at which the /2, the 2/3 chain and the counter all work | 9.36 GHz | 8.64 GHz | 10.8 GHz | counter bench, sign-off run |
+| Full count over 64 reference cycles at 5.0 GHz (640 counts): count error, hold error, bits toggled | 0, 0, 10 | | | counter bench at tt, one-bench run, full-count deck with kit flip-flops from the CDL; the bench took 22.1 min |
 
 The quad bench holds the ring, the band bank, the DAC and bias, and all sixteen buffers with their real loads (the extracted kit flip-flop's clock pin on each qbuf, the sampler, the divider and 60 fF on the auxiliary buffers), at the band and code that give 5.0 GHz. Each of the seeds 1 to 30 sets delvtrand on every transistor of the ring, the tail sources and the buffers (118 devices), Gaussian with a sigma of 25 mV over the square root of the fin count. The rms is over the 0.7 degree budget at every corner, and the qbuf's first nMOS gives most of it (see the note on quadrature error from that device).
 
@@ -103,6 +104,8 @@ These figures are estimates from simulated sensitivities and device noise, not f
 
 The tail and bias line misses its budget at tt and ff, and the DAC line at tt and ss, as the design review foresaw (R3-4, R3-5). The total still lies well inside the specification's 3.5 ps and its 2.5 ps stretch. These are `make budget` runs at each corner (3 to 4 minutes each on a shared machine), with the band and code of the settling run; the jitter row itself is the model bench's.
 
+Each block's shortest bench was also run once at the crossings of the ranges (slow and cold, fast and hot at low supply, and each process corner with the passives spread the other way), outside CI. The DAC met every row at all four, and the counter bench (as it stood before its full count) met the rows of its nearest corner at slow and cold, at fast and hot and at slow with low passives, while its run at fast with high passives was not made. The sampler's kT/C missed its 0.3 mV row with 100 C and cscale 0.8 (0.32 and 0.33 mV), the pump's linear range at N = 20 read 0.43 ps at ff with rscale and cscale 1.2, and the PFD bench ran past its 20 minutes at ff, 0.665 V and 100 C. The record is generated into doc/crossings.md, and each miss has a note in doc/notes.
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine, from a clone:
@@ -112,7 +115,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 | `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about 25 minutes on this machine) |
 | `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbenches in Icarus and Verilator, the logic's reset test in Icarus, synthesis in Yosys) |
 
-`make budget CORNER=tt` runs the jitter budget at one corner and prints its lines, `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make logic-reset` the logic's reset test (it prints `reset_unknowns`), `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make crossings` runs the shortest bench of each block at the four crossings of the corner ranges, two runs at a time, and writes what each printed into doc/crossings.md (`BENCHES="counter pfd"` picks benches). `make budget CORNER=tt` runs the jitter budget at one corner and prints its lines, `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make logic-reset` the logic's reset test (it prints `reset_unknowns`), `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 The sign-off configuration `signoff/howlringclock.toml` holds every bench: counter, dac, pump, pfd, vco, quad, loop and cycles, each at tt, ss and ff. Each bench prints its own run time (`run_minutes`). The longest, loop and cycles, take 25 to 36 minutes a corner on a shared machine, over the half hour a corner that CI aims at, and are the first to speed up.
 
