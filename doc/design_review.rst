@@ -19,7 +19,7 @@ First review
      - Counting the divided clock over 64 reference cycles resolves only 1.56%, so at ss the chosen band can sit 2.9% from 5.0 GHz while the DAC reaches 1.76%. The integrator clamps, the search repeats with the same counts, and no error is raised.
      - serious
      - A gated ripple counter on the divide-by-2 output (0.2% a count), the nearer of the last two bands kept, one band toward a clamp and back to acquisition, and a failure code when an end band clamps outward.
-     - counter bench rows ``band_count`` and ``band_hold`` (known frequency counted exactly, count held after the gate closes). The band search's RTL testbench keeps the nearer band for a target 2.9% above a band and for every target between the counts of bands 9 and 12, in Icarus and Verilator. The logic bench case with a band 2.9% off and the model's lock time with the target at a band edge are not built yet.
+     - counter bench rows ``band_count`` and ``band_hold`` (known frequency counted exactly, count held after the gate closes). The band search's RTL testbench keeps the nearer band for a target 2.9% above a band and for every target between the counts of bands 9 and 12, in Icarus and Verilator. The logic bench (model around pllctl, Icarus and Verilator) locks with the target at a band edge and 2.9% from a band, and gives the failure code when no band reaches the target. The band search keeps an end band within a 32nd of the target, which the DAC reaches. The model bench's lock time covers every ratio at each corner.
    * - DR2
      - A DAC spanning 0 to vdd against a buffer that follows 0.15 to 0.50 V leaves codes 0 to 115 and 385 to 511 dead at 0.665 V, and the range figures would be read at vi values the loop cannot make.
      - serious
@@ -34,17 +34,17 @@ First review
      - At ss and N = 16 the lock points lie at -235 and +15 ps with a window of 210 ps. The sampler pulls toward -235 ps while the charge pump pushes back, and the integrator holds the standoff.
      - serious
      - Acquire with the pump off and the narrow window Da, then widen to D and start the pump, with the effective D at least Da + T/2 at 4.0 GHz.
-     - pfd bench row ``pfd_window_margin`` (sign-off run, met at every corner in one-bench runs). The sweep of the divider-delay offset over a whole ring period needs the model and the logic bench, not built yet.
+     - pfd bench row ``pfd_window_margin`` (sign-off run, met at every corner in one-bench runs). The logic bench sweeps the divider delay over a whole ring period in eight steps at N = 16 with the tt, ss and ff parameter sets, and every step locks (model).
    * - DR5
      - A filtered up pulse from ref + 140 to ref + 300 ps is never sampled by a reference-clocked flop, so the integrator sees one sign and lock is declared while the PFD fires.
      - serious
      - Sticky up and dn flags set by each filtered pulse, two synchronising flops in the logic, cleared after reading. The charge pump keeps the raw pulses.
-     - pfd bench row ``pfd_flag_min`` (the narrowest filtered pulse sets its flag), in the sign-off run and met at every corner in one-bench runs. The logic bench case with pulses between clock edges is not built yet.
+     - pfd bench row ``pfd_flag_min`` (the narrowest filtered pulse sets its flag), in the sign-off run and met at every corner in one-bench runs. The logic bench case with PFD pulses between clock edges passes (model).
    * - DR6
      - A realistic charge pump moves f by 3 to 5%, far below the third of the excess error a cycle that the dead-zone loop needs, so it limit-cycles by 0.5 to 2 ns.
      - moderate
      - A one-cycle kick KP (up - dn) at the modulator input beside KF.
-     - RTL test of the kick. The model case from 100 MHz off is not built yet.
+     - RTL test of the kick. The logic bench locks from 100 MHz slow and 100 MHz fast with the tt parameter set (model); the model bench does not yet start 100 MHz off at every corner (listed).
    * - DR7
      - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
      - serious
@@ -54,17 +54,17 @@ First review
      - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
      - serious
      - G = 0.25 nominal, 0.17 to 0.33 after trim, from H(z) = G/(z - 1 + G). The pump tail comes from a constant-gm reference on copies of R, so Gm R holds, and the trim reaches more than 4:1 by pump cells and share attenuation.
-     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt (-2.5% and +3.9%, met), and ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner: G at code 8 from 0.141 (ss, N = 20) to 0.561 (ff, N = 16), inside the reach of 0.11 to 0.68, and a reach of 6.6 to 7.0 (met). Bandwidth over ratios and corners needs the model, not built yet.
+     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt (-2.5% and +3.9%, met), and ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner: G at code 8 from 0.141 (ss, N = 20) to 0.561 (ff, N = 16), inside the reach of 0.11 to 0.68, and a reach of 6.6 to 7.0 (met). Model bench rows ``bandwidth_low`` and ``bandwidth_high``: 10.5 to 11.0 MHz at tt (one-bench run, schematic fits, model with noise on); ss and ff as the sign-off run gives them.
    * - DR9
      - A noiseless run sees 2.4 times the comparator gain of a 1.5 ps rms run, so the integral zero moves up and peaking reaches 2 to 3.5 dB.
      - serious
      - KI sized for the smallest phase-error rms at any corner, and peaking measured with seeded noise on.
-     - Not built yet (model).
+     - KI = 1 (1/128 code a decision) puts the integral zero below a tenth of the bandwidth at the model's phase-error rms. The model bench measures bandwidth and peaking with seeded noise on and prints the rms it ran with: 0.71 to 0.74 ps and 0.88 to 1.06 dB at tt (one-bench run, model). Not yet measured at ff (listed).
    * - DR10
      - 7 mA of tail mirrored about 350 times from 20 uA carries the reference device's noise, 1.6 to 3.2 ps after the loop.
      - serious
      - The gate of the tail mirror filtered below 100 kHz, and a tail and bias line in the jitter budget.
-     - The filter is in the bandbank. The budget line from .noise is not built yet.
+     - The filter is in the bandbank. The budget's tail and bias line from .noise is 0.69 ps at tt (model bench, before the tail reference), over its 0.5 ps line (listed).
    * - DR11
      - The simulation cost was stated at half its measured value, so the whole loop on transistors would overrun the run limit in CI.
      - serious
@@ -92,12 +92,12 @@ Second review
      - The DAC reaches 0.8 band step each way and the nearest band can be 0.5 step off, which leaves 0.9% for drift. A lock at 0 C and 0.735 V that moves to 100 C and 0.665 V clamps the integrator and hops a band during traffic.
      - serious
      - The DAC's half-range must cover half a band step plus the ring's drift over temperature and supply.
-     - vco bench row ``drift_margin``: with the tail reference of R3-2 the drift is +0.73% against 4.17% of room at tt (margin +3.44%), -2.67% against 3.62% at ss (margin +0.96%) and +3.46% against 4.07% at ff (margin +0.61%), one-bench runs. The model case that drifts between the extremes after lock is not built yet.
+     - vco bench row ``drift_margin``: with the tail reference of R3-2 the drift is +0.73% against 4.17% of room at tt (margin +3.44%), -2.67% against 3.62% at ss (margin +0.96%) and +3.46% against 4.07% at ff (margin +0.61%), one-bench runs. The logic-bench case that drifts between the extremes after lock holds without a hop at tt and ss and hops at ff (listed): the varactor's curvature leaves the DAC less reach below the lock code than above it.
    * - R2-2
      - A tail-gate filter below 100 kHz needs about 6.7 us to settle to half a band step, far beyond the 0.1 us allowed before the band search.
      - serious
      - A ``fast`` input of the bandbank bypasses the filter resistor during start-up, band search and hops, and is released before phase acquisition.
-     - The bypass is in the bandbank. The sequencer holds fast high from the start (24 cycles for a gate that starts discharged) through the search, frequency acquisition and each hop, and releases it 64 cycles before phase acquisition (sequencer RTL testbench). The model's gate time constant, starting discharged, is not built yet.
+     - The bypass is in the bandbank. The sequencer holds fast high from the start (24 cycles for a gate that starts discharged) through the search, frequency acquisition and each hop, and releases it 64 cycles before phase acquisition (sequencer RTL testbench). The logic-bench case with the tail gate starting discharged locks (model, gate time constants from the model bench's tail deck).
    * - R2-3
      - The search tries bands up to about 5.6 GHz at ss and acquisition can overshoot, so a counter or divider rated only for 5.0 GHz misses edges and the fast band reads slow.
      - serious
@@ -122,37 +122,37 @@ The first-cut circuits, benches and notes were read again with three short runs 
      - G at trim code 8 and N = 20 was 0.26, 0.12 and 0.48 at tt, ss and ff against a trim of 0.67 to 1.29. With the window counted in ring periods G also grows by about 1.25 from N = 20 to N = 16, and a tail of 0.2 vdd/R made Gm R follow vdd/T. About 5:1 of trim was needed and 1.94:1 was there.
      - serious
      - The pump tail comes from a constant-gm reference, 8:1 on two copies of the filter resistor. The trim switches whole pump cells (four fixed, 1.25, 2.5 and 5 more) and a second share capacitance, for a reach of 6.6 to 7.0.
-     - pump bench rows ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner (met). Bandwidth over ratios and corners needs the model, not built yet.
+     - pump bench rows ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner (met). Model bench bandwidth at every ratio (10.5 to 11.0 MHz at tt, one-bench run, model).
    * - R3-2
      - At tt the ring drifts -7.3% from 0 C at 0.735 V to 100 C at 0.665 V at a fixed band and code, against 4.4% of DAC room, so the integrator clamps and the sequencer hops a band during traffic.
      - serious
      - Most of the drift was the supply, through tail sources at the edge of saturation. The tail sources now run near threshold at twice the ring's length, and a new block, tailref, adds a PTAT share from a constant-gm cell (16% at tt) to the bias block's current, so the tail current rises with temperature as the ring slows.
-     - vco bench row ``drift_margin`` at every corner: +3.44% at tt, +0.96% at ss, +0.61% at ff (met, one-bench runs). The model and logic-bench case is not built yet.
+     - vco bench row ``drift_margin`` at every corner: +3.44% at tt, +0.96% at ss, +0.61% at ff (met, one-bench runs). The logic-bench drift case holds at tt and ss and hops at ff (listed).
    * - R3-3
      - The held slope is 12, 21 and 36 mV/ps at ss, tt and ff, and the weak-inversion pair stayed linear within 10% for only about +-1.1 nVt, +-0.9 ps at ff. In lock the phase error is 0.5 to 1 ps rms, so the proportional gain fell with the jitter.
      - serious
      - The held differential is shared onto the pump's input capacitors inside the window, about 4.3 to 5.1:1 at code 8, ahead of a weak-inversion pair with Gm raised by the same factor.
-     - pump bench row ``pump_linear`` at every corner: 5.06, 4.70 and 4.48 ps at tt, ss and ff at the trimmed code, worse of N = 20 and 16 (met). Peaking with noise needs the model, not built yet.
+     - pump bench row ``pump_linear`` at every corner: 5.06, 4.70 and 4.48 ps at tt, ss and ff at the trimmed code, worse of N = 20 and 16 (met). Model bench peaking with noise on: 0.88 to 1.06 dB at tt (one-bench run, model).
    * - R3-4
      - .noise of the band bank at tt gave 59 pA/rtHz white and 2.5 nA/rtHz at 10 kHz from the base and largest band sources, 0.75 to 1.3 ps through the loop against the 0.5 ps line.
      - moderate
      - Not repaired. A higher overdrive or degeneration costs the headroom that the drift repair (R3-2) needs at ss, hot and at 0.665 V. The near-threshold sources of that repair raise the white noise from 61, 50 and 78 pA/rtHz to 159, 143 and 109 pA/rtHz at tt, ss and ff (.noise of the tail at the 5.0 GHz band, schematic).
-     - Jitter budget, not built yet.
+     - Jitter budget (Python, estimate): the tail and bias line is 0.67 ps at tt and 0.85 ps at ff before the tail reference, whose near-threshold sources raise the tail's white noise 1.4 to 2.9 times. Not repaired (listed).
    * - R3-5
      - A 60 kohm ladder gives 31 to 38.5 nV/rtHz, 0.57 to 0.96 ps through the loop against a 0.3 ps line.
      - moderate
      - A 15 kohm ladder from references buffered by dacref. The ladder output reads 17.2 and 20.9 nV/rtHz at 10 MHz at tt and ss, and up to 24.4 and 27.2 nV/rtHz at 1 MHz, where the buffers' amplifiers add to it.
-     - dac bench figures noise_nv_per_rthz and noise_10m_nv_per_rthz. The jitter budget's DAC line is not built yet.
+     - dac bench figures noise_nv_per_rthz and noise_10m_nv_per_rthz. The jitter budget's DAC line was 0.60 and 0.78 ps at tt and ss with the 60 kohm ladder (estimate); with the 15 kohm ladder it comes from the model bench in the sign-off run.
    * - R3-6
      - The counter bench counted 20 of 640 counts, the pump bench ran only at N = 20, and the varactor gates were biased straight from vdd.
      - moderate
      - Pump bench at N = 16 and 20. Varactor gate bias from a node filtered at 25 MHz inside the ring. The full count is not built yet.
-     - pump rows at both ratios (met); vco bench after the gate filter (0.004% of frequency at tt). The counter bench still counts 20 (listed).
+     - pump rows at both ratios (met); vco bench after the gate filter (0.004% of frequency at tt). The counter bench counts the full 640 and row ``band_bits`` checks that every counter bit toggles.
    * - R3-7
      - The settling deck ran at 77 to 145 s a simulated ns and the whole pll failed its operating point, so neither loop run finished.
      - serious
      - KLU in every transient deck, 2 to 3 ps steps, the kit's CDL flip-flops in the two loop runs only, short shared ring fits, and source stepping alone for the operating point.
-     - run_minutes of loop and cycles in the sign-off run at every corner.
+     - run_minutes of every bench in the sign-off run at every corner; every transient deck uses KLU and a 2 to 4 ps maximum step, or says in its code why not.
    * - R3-8
      - The ten-cycle run started with one reference edge in reset and the divider 4 ns ahead of the reference, so dn stayed on, and its preset came from probes with the reference held low, about 3 MHz off. Every held sample lay beyond the linear range.
      - serious
@@ -190,7 +190,7 @@ Review of the changed plan
      - Four times the tail of a linearised pair moves its Gm by only 1.28, so ff at N = 16 is left at G = 0.44.
      - serious
      - The trim switches whole pump cells at a fixed current density and the share attenuation, never the tail alone.
-     - pump bench row ``pump_trim_reach`` (6.6 to 7.0, met). Bandwidth needs the model, not built yet.
+     - pump bench row ``pump_trim_reach`` (6.6 to 7.0, met). Model bench bandwidth at every ratio after trim.
    * - R4-3
      - A pair 10% compressed at 3 ps corrects at most 0.87 ps a cycle at G = 0.17, so from 20 ps it needs 18 cycles to pass below 5 ps.
      - serious
@@ -205,7 +205,7 @@ Review of the changed plan
      - A 15 kohm ladder still misses a 0.3 ps line and needs references below 90 ohm for monotonicity.
      - moderate
      - DAC line of 0.45 ps, buffered references below 90 ohm, 1.2 mW for them. dacref gives 26, 52 and 22 ohm at tt, ss and ff for 0.17 mW at tt.
-     - dac row dac_ref_source (met at tt, ss and ff) and dac_monotonic. The budget's DAC line is not built yet.
+     - dac row dac_ref_source (met at tt, ss and ff) and dac_monotonic. The budget's DAC line comes from the model bench in the sign-off run.
 
 Review of the PFD hold
 ----------------------
@@ -225,7 +225,7 @@ The hold added to the PFD for a wrong start of the ten-cycle run was read again 
      - Hold released on the rising reference edge falls about 70 ps after it, before a divided edge that trails by more than that. The PFD then sees the divided edge first, and dn runs for about 3.6 ns every cycle.
      - serious
      - Hold is released on the falling reference edge, which lies 2 ns from both rising edges in lock.
-     - pfd bench row ``pfd_hold_start`` at tt (released with the divided edge 120 ps late, then 70 ps early); the RTL testbench checks that hold falls only on a falling edge.
+     - pfd bench row ``pfd_hold_start`` at tt (released with the divided edge 120 ps late, then 70 ps early); the RTL testbench checks that hold falls only on a falling edge; the logic bench cases with the divided edge 120 ps late and 70 ps early at release, and with a divided edge before the first reference edge, lock (model).
    * - R5-2
      - The divider runs before the first reference edge and sets dnflag. Hold does not reach the flags and clear is low in reset, so the first read applies -KF and an 8-code kick, about 7 ps of phase, held for the 37 cycles that KI needs.
      - serious
@@ -235,4 +235,4 @@ The hold added to the PFD for a wrong start of the ten-cycle run was read again 
      - One extra divided edge in lock sets dn, and every later divided edge sets it again after the reset, pushing against the sampler. Lock is never declared.
      - serious
      - A flag read while locked pulses hold for one reference cycle together with clear.
-     - RTL testbench (with locked high a read holds for exactly one period, with clear high throughout). ``locked`` is a static input until the lock detector exists, and the logic-bench case with an extra divided edge after lock needs the model, not built yet.
+     - RTL testbench (with locked high a read holds for exactly one period, with clear high throughout). The logic bench case with one extra divided edge after lock recovers (model, pllctl with its lock detector).
