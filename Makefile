@@ -24,7 +24,7 @@ pytest: deps
 test: deps cosim rtl-test rtl-synth model-test pytest
 
 # MAIN JOB: the settling run at the typical corner
-loop: deps cosim
+loop: deps cosim model
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 cycles: deps cosim
@@ -36,14 +36,14 @@ budget: deps
 	@grep -h ' = \|^budget' build/budget/$(CORNER)/spec/budget/$(CORNER)/command.log
 
 # ONE BENCH AT ONE CORNER: make bench BENCH=vco CORNER=ss
-bench: deps cosim
+bench: deps cosim model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CROSSINGS OF THE CORNER RANGES, outside CI: make crossings BENCHES="counter pfd"
-crossings: deps cosim
+crossings: deps cosim model
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
-signoff: deps cosim
+signoff: deps cosim model
 	signoff run $(CONFIG)
 
 pending:
