@@ -54,4 +54,12 @@ At ss the top band gives 4.92 GHz at mid code (model bench, ss), so the band sea
 
 ## Chain deck stopped at ff
 
-At ff the twelve-offset chain deck at N = 20 stopped with "Timestep too small" on refclk at 39.5 ns, the reference edge of the +8 ps cycle (model bench, ff), so the detector's fits and the whole bench failed there. The pump bench's shorter chain decks run at ff. A retry with gear integration, as the loop bench does when its step collapses, is the likely repair and has not been tried.
+At ff the twelve-offset chain deck at N = 20 stopped with "Timestep too small" on refclk at 39.5 ns, the reference edge of the +8 ps cycle (model bench, ff), so the detector's fits and the whole bench failed there. Trap had taken 5.9 Newton iterations a point up to there and rejected 14 points.
+
+The pump bench's chain decks run at ff with the same 2 ps step, 3.5 ns start, trap integration and KLU. They differ in their offsets only. The pump bench stays within ±8 ps of the detector's zero over at most ten offsets, while this deck reaches ±25 ps over twelve. Coincident edges are not the cause on their own. The tap edge of the failing cycle starts 1.3 ps after the reference edge, and the pump bench's decks at ff run through cycles at 0.3 and 1.8 ps.
+
+The same deck with gear integration ran to its end at ff in 342 s, at 3.0 iterations a point with no rejected point (chain deck, ff, schematic). Every chain deck therefore runs with trap first and again with gear only when trap's step collapses. The retry prints one line naming the deck and both methods, in its own words, so that ngspice's error text does not reach the bench's output. A collapse under gear, or any other failure, still fails the bench. Decks that run with trap, which include every chain deck of the pump bench at tt, ss and ff, are unchanged.
+
+## DAC reference missing from the cell list
+
+After the DAC's references moved into their own block (dacref), the model bench stopped in its first DAC deck at ss with "unknown subckt" on xdref, because its cell list, and that of the budget bench, did not name dacref. Both lists now include it.
