@@ -1,9 +1,10 @@
 SHELL := /bin/bash
 CONFIG := signoff/howlringclock.toml
 CORNER ?= tt
+CORNERS ?= tt ss ff
 PYTHON ?= python3
 
-.PHONY: all deps test pytest loop cycles bench budget crossings signoff pending clean
+.PHONY: all deps test pytest loop cycles bench budget crossings model-params signoff pending clean
 
 all: test
 
@@ -42,6 +43,12 @@ bench: deps cosim model
 # CROSSINGS OF THE CORNER RANGES, outside CI: make crossings BENCHES="counter pfd"
 crossings: deps cosim model
 	$(PYTHON) benches/crossings.py $(BENCHES)
+
+# MODEL PARAMETER SETS from a model bench run, its corners in tt, ss and ff below RUN:
+# make model-params RUN=build/modelruns
+model-params: deps
+	$(if $(RUN),,$(error RUN must name the folder of a model bench run))
+	$(PYTHON) -m howl.modelparams $(RUN) $(foreach corner,$(CORNERS),--corner $(corner))
 
 signoff: deps cosim model
 	signoff run $(CONFIG)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -18,7 +19,9 @@ def main():
     missing = []
     try:
         # BLOCKS AT THE CORNER, THEN THE NOISE FROM THE BUDGET'S DECKS
-        parameters, side = modelbench.measure_blocks(corner, folder / "blocks")
+        # HOWL_SERIAL_FITS=1 keeps the bench to one ngspice process when corners share the machine
+        serial = os.environ.get("HOWL_SERIAL_FITS") == "1"
+        parameters, side = modelbench.measure_blocks(corner, folder / "blocks", parallel=not serial)
         for name, value in sorted(side.items()):
             spice.figure(name, value)
         settings = modelbench.logic_settings()

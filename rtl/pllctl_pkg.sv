@@ -13,15 +13,14 @@ package pllctl_pkg;
 
   // TRIM TABLE
   // Each register holds one 4-bit ptrim code for each group of eight bands, group 0 in
-  // bits 3:0. At every ratio tt and ff land in the same group (bands 3 to 5 at N = 16,
-  // 10 to 13 at N = 18, 18 to 21 at N = 20), so that group's code splits the difference,
-  // and ss lands one group up. From G at code 8 in the model's parameter sets (pump bench
-  // area and trim law, vco bench proportional gain at 5.0 GHz), the codes give G of 0.222
-  // and 0.296 (tt, ff) and 0.260 (ss) at N = 16, 0.214, 0.287 and 0.258 at N = 18, and
-  // 0.211, 0.284 and 0.259 at N = 20. Groups no corner reaches take the code beside them.
-  localparam logic [15:0] TRIM16_RESET = 16'hAAA5;
-  localparam logic [15:0] TRIM18_RESET = 16'hBB66;
-  localparam logic [15:0] TRIM20_RESET = 16'hC777;
+  // bits 3:0. With the tail reference every corner lands in the same group at each ratio
+  // (bands 3 to 5 at N = 16, 10 to 13 at N = 18, 17 to 23 at N = 20), so the group no longer
+  // tells the corner and one code serves ss, tt and ff. Each code puts the geometric mean of
+  // G at ss and ff nearest 0.25 (model bench fits, note Loop gains and trim table). Groups
+  // that no corner reaches take the code beside them.
+  localparam logic [15:0] TRIM16_RESET = 16'h8888;
+  localparam logic [15:0] TRIM18_RESET = 16'h8888;
+  localparam logic [15:0] TRIM20_RESET = 16'h9999;
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL  = 4'd0;

@@ -84,13 +84,13 @@ The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as 
 
 ## Trim
 
-ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. The band that the search finds tells the corner only in part: at every ratio tt and ff land in the same group, and ss one group up. The reset values were chosen on the logic bench around the model (the note Loop gains and trim table), on the trim law of the note Trim of the proportional path:
+ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. With the tail reference the bands move together over the corners, and at every ratio tt, ss and ff lock in the same group, so one code serves all three. The reset values follow the model bench's fits (the note Loop gains and trim table) and the trim law of the note Trim of the proportional path:
 
-| Ratio | Group of tt and ff | Group of ss | Register |
-|---|---|---|---|
-| N = 16 | group 0: 5, G 0.222 (tt), 0.296 (ff) | group 1: 10, G 0.260 | 0xAAA5 |
-| N = 18 | group 1: 6, G 0.214 (tt), 0.287 (ff) | group 2: 11, G 0.258 | 0xBB66 |
-| N = 20 | group 2: 7, G 0.211 (tt), 0.284 (ff) | group 3: 12, G 0.259 | 0xC777 |
+| Ratio | Group of tt, ss and ff | Code | G (ss, tt, ff) | Register |
+|---|---|---|---|---|
+| N = 16 | group 0 | 8 | 0.204, 0.300, 0.370 | 0x8888 |
+| N = 18 | group 1 | 8 | 0.179, 0.263, 0.328 | 0x8888 |
+| N = 20 | group 2 | 9 | 0.190, 0.286, 0.357 | 0x9999 |
 
 Groups that no corner reaches take the code beside them.
 

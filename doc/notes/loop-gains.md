@@ -25,4 +25,34 @@ A flag is read at most once every four cycles. Each read adds KF/8 codes to the 
 
 ## Trim table
 
-At every ratio tt and ff find bands in the same group of eight, so one code serves both and splits the difference, and ss finds a band one group up. The codes and the G they give are in the package. Every G lies from 0.21 to 0.30, inside the 0.17 to 0.33 that the architecture allows.
+With the tail reference of the drift repair the bands move together over the corners, and at every ratio tt, ss and ff lock in the same group of eight bands (model bench fits, schematic):
+
+| Ratio | Band tt | Band ss | Band ff | Group |
+|---|---|---|---|---|
+| N = 16 | 4 | 5 | 3 | 0 |
+| N = 18 | 11 | 13 | 10 | 1 |
+| N = 20 | 19 | 23 | 17 | 2 |
+
+The group no longer tells the corner, so one code serves all three. G at a code is kvp_rel · area(N) · trim(code) from the fitted parameters, and G at code 8 spreads 1.84:1 from ss to ff at every ratio. A trim step near code 8 is 16% to 20%, so no code keeps both ss and ff inside 0.17 to 0.33 at N = 16 and N = 20. Each code is the one that puts the geometric mean of G at ss and ff nearest 0.25, and every G then lies inside the 0.155 to 0.40 that the bandwidth of 6 to 20 MHz needs. Groups that no corner reaches take the code of the group beside them, so the registers are 0x8888, 0x8888 and 0x9999.
+
+| Ratio | ptrim | G tt | G ss | G ff |
+|---|---|---|---|---|
+| N = 16 | 8 | 0.300 | 0.204 | 0.370 |
+| N = 18 | 8 | 0.263 | 0.179 | 0.328 |
+| N = 20 | 9 | 0.286 | 0.190 | 0.357 |
+
+The next code down would give 0.157 at ss for N = 16 and 0.161 for N = 20, and the next code up 0.393 at ff for N = 18.
+
+The model bench with this table gave the following (model, noise on, one seed a ratio):
+
+| Corner | N | Bandwidth (MHz) | Peaking (dB) | Lock time (µs) | Error rms (ps) |
+|---|---|---|---|---|---|
+| tt | 16 | 13.7 | 0.67 | 4.41 | 0.68 |
+| tt | 18 | 11.0 | 1.05 | 6.20 | 0.74 |
+| tt | 20 | 12.7 | 0.72 | 5.81 | 0.71 |
+| ss | 16 | 9.0 | 1.21 | 6.84 | 0.75 |
+| ss | 18 | 7.5 | 1.54 | 5.26 | 0.80 |
+| ss | 20 | 8.4 | 0.93 | 7.44 | 0.75 |
+| ff | 16 | 17.4 | 0.56 | 5.36 | 0.66 |
+| ff | 18 | 14.9 | 0.81 | 4.41 | 0.69 |
+| ff | 20 | 16.0 | 0.60 | 4.98 | 0.68 |

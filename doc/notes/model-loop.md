@@ -29,7 +29,7 @@ We made the following choices:
 
 ## Parameters and runs
 
-The parameters are plusargs named in the interfaces note, section Model parameters. The committed sets tests/cases/params_tt.args, params_ss.args and params_ff.args were typed from the last sign-off run (schematic): the band table at code 256 was fitted from the vco bench's clamp-code and gain runs, pump_scale is the pump bench's linear range over 0.584 (where tanh(x)/x is 0.9), share_low is the 3.1 times larger share divider of ptrim3 low (3.18 at tt from the model bench's decks), dac_tau is 5.3 ns at tt scaled by the dac bench's settling time, tail_tau is the 100 kΩ and 25 pF of the band bank with the corner's rscale and cscale, and div_delay is the ring edge to divided edge of the cycles bench at N = 20. hold_noise is the sampler's kT/C on both hold nodes. ring_jitter (0.79 ps a cycle, the architecture's 1.2 ps ring line through G = 0.25) and ref_jitter (0.2 ps an edge) are estimates. The model bench's fits will replace these sets.
+The parameters are plusargs named in the interfaces note, section Model parameters. The committed sets tests/cases/params_tt.args, params_ss.args and params_ff.args are the model bench's fits at each corner on the schematic, copied from a run's parameters.args by `make model-params RUN=folder`, whose first line names the run. They are generated again whenever a circuit of the loop changes.
 
 `+mode` chooses the run of model/loopmodel.sv:
 
