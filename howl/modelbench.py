@@ -118,7 +118,10 @@ def tail_deck(corner, name, fast, at, stop, step):
              "Vtail tail 0 %g" % (TAIL_LEVEL * vdd)]
     lines += pllbench.static_inputs("band", 16, 5, vdd)
     lines += pllbench.static_net("fast", fast, vdd)
+    # The 1 Gohm shunt lets the operating point converge with fast low at ff, where gmin and
+    # source stepping failed. Beside the 100 kohm filter it moves the gate by about 0.01%.
     return corner.preamble("model bench: tail filter, fast %d" % fast) + "\n".join(lines) + """
+.options rshunt=1e9
 .options klu
 .tran %g %g 0 %g
 .control

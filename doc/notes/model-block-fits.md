@@ -63,3 +63,7 @@ The same deck with gear integration ran to its end at ff in 342 s, at 3.0 iterat
 ## DAC reference missing from the cell list
 
 After the DAC's references moved into their own block (dacref), the model bench stopped in its first DAC deck at ss with "unknown subckt" on xdref, because its cell list, and that of the budget bench, did not name dacref. Both lists now include it.
+
+## Tail operating point at ff
+
+With the chain deck mended, the slow tail deck (fast low) failed its operating point at ff. Gmin stepping and source stepping both failed, with a singular matrix at the drain of the band bank's 2 LSB source and every bias node at nan. The same deck converged with a 1 Gohm shunt on every node, with a nodeset on the filter's two nodes, and with the sparse solver in place of KLU (tail deck, ff, schematic). The tail decks now carry the shunt, as the pump decks do. Beside the 100 kohm filter resistor it moves the tail gate by about 0.01%.
