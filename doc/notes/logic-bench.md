@@ -23,20 +23,15 @@ Lock means the lock flag within 10 µs of release, still high 200 cycles later, 
 
 ## Results
 
-Run of `signoff sim signoff/howlringclock.toml logic --corner tt` on the committed parameter sets (model, seed 1), 3.1 minutes with both builds. Icarus and Verilator printed the same lines at every corner, and seeds 2 to 5 failed the same three cases, with the longest lock at 7.73 µs.
+Run of `signoff sim signoff/howlringclock.toml logic --corner tt` on the parameter sets generated from the model bench's fits (model, seed 1) with the trim table 0x8888, 0x8888 and 0x9999, 2.6 minutes with both builds. Icarus and Verilator gave the same verdict in every case.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock_n16 (lock time) | pass (6.88 µs) | pass (5.09 µs) | pass (5.26 µs) |
-| lock_n18 | pass (4.70 µs) | pass (5.06 µs) | pass (4.63 µs) |
-| lock_n20 | pass (5.04 µs) | FAIL (error code 1) | pass (4.73 µs) |
-| drift | FAIL (two hops) | FAIL (no lock) | pass |
-| divider_delay | pass (6.14 to 7.22 µs) | pass (5.05 to 5.25 µs) | pass (5.08 to 5.68 µs) |
+| lock_n16 (lock time) | pass (4.42 µs) | pass (6.85 µs) | pass (5.35 µs) |
+| lock_n18 | pass (6.30 µs) | pass (5.28 µs) | pass (4.41 µs) |
+| lock_n20 | pass (5.95 µs) | pass (7.59 µs) | pass (4.88 µs) |
+| drift | pass | pass | FAIL (two hops) |
+| divider_delay | pass | pass | pass |
 | the twelve cases at tt alone | pass | | |
 
-failures = 3, reset_unknowns = 0.
-
-The two misses are listed:
-
-- drift at tt and ss: the ring drifts 7.4% and 14.0% against about 4% of DAC room (vco bench, drift_margin), so the integrator clamps and the sequencer hops a band. At ss the run does not even lock at N = 20. The case stays as it is until the tail reference that cancels the drift is built (R3-2).
-- lock_n20_ss: the band search refuses a target that the DAC reaches on the top band (the note Band search at the slow corner).
+failures = 1, reset_unknowns = 0. drift at ff is described in the note Drift at the fast corner.

@@ -33,7 +33,7 @@ With the tail reference of the drift repair the bands move together over the cor
 | N = 18 | 11 | 13 | 10 | 1 |
 | N = 20 | 19 | 23 | 17 | 2 |
 
-The group no longer tells the corner, so one code serves all three. G at a code is kvp_rel · area(N) · trim(code) from the fitted parameters, and G at code 8 spreads 1.84:1 from ss to ff at every ratio. A trim step near code 8 is 16% to 20%, so no code keeps both ss and ff inside 0.17 to 0.33 at N = 16 and N = 20. Each code is the one that puts the geometric mean of G at ss and ff nearest 0.25, and every G then lies inside the 0.155 to 0.40 that the bandwidth of 6 to 20 MHz needs. Groups that no corner reaches take the code of the group beside them, so the registers are 0x8888, 0x8888 and 0x9999.
+The group no longer tells the corner, so one code serves all three. G at a code is kvp_rel · area(N) · trim(code) from the fitted parameters, and G at code 8 spreads 1.84:1 from ss to ff at every ratio. A trim step near code 8 is 16% to 20%, so no code keeps both ss and ff inside 0.17 to 0.33 at N = 16 and N = 20. Each code is the one that puts the geometric mean of G at ss and ff nearest 0.25, and every G then lies inside the 0.155 to 0.40 that the bandwidth of 6 to 20 MHz needs. Groups that no corner reaches take the code of the group beside them, so the registers are 0x8888, 0x8888 and 0x9999. The band search on the logic bench ends one band off the nearest at times (band 24 at ss for N = 20, in group 3), which is why the neighbouring groups repeat the code.
 
 | Ratio | ptrim | G tt | G ss | G ff |
 |---|---|---|---|---|
