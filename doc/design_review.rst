@@ -54,17 +54,17 @@ First review
      - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
      - serious
      - G = 0.25 nominal, 0.17 to 0.33 after trim, from H(z) = G/(z - 1 + G). The pump tail comes from a constant-gm reference on copies of R, so Gm R holds, and the trim reaches more than 4:1 by pump cells and share attenuation.
-     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt (-2.5% and +3.9%, met), and ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner: G at code 8 from 0.141 (ss, N = 20) to 0.561 (ff, N = 16), inside the reach of 0.11 to 0.68, and a reach of 6.6 to 7.0 (met). Model bench rows ``bandwidth_low`` and ``bandwidth_high``: 10.5 to 11.0 MHz at tt (one-bench run, schematic fits, model with noise on); ss and ff as the sign-off run gives them.
+     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt (-2.5% and +3.9%, met), and ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner: G at code 8 from 0.141 (ss, N = 20) to 0.561 (ff, N = 16), inside the reach of 0.11 to 0.68, and a reach of 6.6 to 7.0 (met). Model bench rows ``bandwidth_low`` and ``bandwidth_high`` over N = 16, 18 and 20: 11.0 to 13.7, 7.5 to 9.0 and 14.9 to 17.4 MHz at tt, ss and ff (one-bench runs, schematic fits, model with noise on, met). One trim code serves every corner since the tail reference put them in one band group, so G spreads 1.84:1.
    * - DR9
      - A noiseless run sees 2.4 times the comparator gain of a 1.5 ps rms run, so the integral zero moves up and peaking reaches 2 to 3.5 dB.
      - serious
      - KI sized for the smallest phase-error rms at any corner, and peaking measured with seeded noise on.
-     - KI = 1 (1/128 code a decision) puts the integral zero below a tenth of the bandwidth at the model's phase-error rms. The model bench measures bandwidth and peaking with seeded noise on and prints the rms it ran with: 0.71 to 0.74 ps and 0.88 to 1.06 dB at tt (one-bench run, model). Not yet measured at ff (listed).
+     - KI = 1 (1/128 code a decision) puts the integral zero below a tenth of the bandwidth at the model's phase-error rms. The model bench measures bandwidth and peaking with seeded noise on and prints the rms it ran with: least rms 0.68, 0.75 and 0.66 ps, worst peaking 1.05, 1.54 and 0.81 dB at tt, ss and ff (one-bench runs, model). ss at N = 18 misses the 1.5 dB row at the least G of the shared trim code (listed).
    * - DR10
      - 7 mA of tail mirrored about 350 times from 20 uA carries the reference device's noise, 1.6 to 3.2 ps after the loop.
      - serious
      - The gate of the tail mirror filtered below 100 kHz, and a tail and bias line in the jitter budget.
-     - The filter is in the bandbank. The budget's tail and bias line from .noise is 0.69 ps at tt (model bench, before the tail reference), over its 0.5 ps line (listed).
+     - The filter is in the bandbank. The budget's tail and bias line from .noise is 1.65, 1.57 and 1.70 ps at tt, ss and ff (model bench, estimate) with the near-threshold tail sources of the drift repair, over its 0.5 ps line (listed); the total is 1.75 to 1.81 ps.
    * - DR11
      - The simulation cost was stated at half its measured value, so the whole loop on transistors would overrun the run limit in CI.
      - serious
@@ -122,7 +122,7 @@ The first-cut circuits, benches and notes were read again with three short runs 
      - G at trim code 8 and N = 20 was 0.26, 0.12 and 0.48 at tt, ss and ff against a trim of 0.67 to 1.29. With the window counted in ring periods G also grows by about 1.25 from N = 20 to N = 16, and a tail of 0.2 vdd/R made Gm R follow vdd/T. About 5:1 of trim was needed and 1.94:1 was there.
      - serious
      - The pump tail comes from a constant-gm reference, 8:1 on two copies of the filter resistor. The trim switches whole pump cells (four fixed, 1.25, 2.5 and 5 more) and a second share capacitance, for a reach of 6.6 to 7.0.
-     - pump bench rows ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner (met). Model bench bandwidth at every ratio (10.5 to 11.0 MHz at tt, one-bench run, model).
+     - pump bench rows ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner (met). Model bench bandwidth at every ratio and corner: 7.5 to 17.4 MHz (one-bench runs, model, met).
    * - R3-2
      - At tt the ring drifts -7.3% from 0 C at 0.735 V to 100 C at 0.665 V at a fixed band and code, against 4.4% of DAC room, so the integrator clamps and the sequencer hops a band during traffic.
      - serious
@@ -132,7 +132,7 @@ The first-cut circuits, benches and notes were read again with three short runs 
      - The held slope is 12, 21 and 36 mV/ps at ss, tt and ff, and the weak-inversion pair stayed linear within 10% for only about +-1.1 nVt, +-0.9 ps at ff. In lock the phase error is 0.5 to 1 ps rms, so the proportional gain fell with the jitter.
      - serious
      - The held differential is shared onto the pump's input capacitors inside the window, about 4.3 to 5.1:1 at code 8, ahead of a weak-inversion pair with Gm raised by the same factor.
-     - pump bench row ``pump_linear`` at every corner: 5.06, 4.70 and 4.48 ps at tt, ss and ff at the trimmed code, worse of N = 20 and 16 (met). Model bench peaking with noise on: 0.88 to 1.06 dB at tt (one-bench run, model).
+     - pump bench row ``pump_linear`` at every corner: 5.06, 4.70 and 4.48 ps at tt, ss and ff at the trimmed code, worse of N = 20 and 16 (met). Model bench peaking with noise on: worst 1.05, 1.54 and 0.81 dB at tt, ss and ff (one-bench runs, model; ss misses, listed).
    * - R3-4
      - .noise of the band bank at tt gave 59 pA/rtHz white and 2.5 nA/rtHz at 10 kHz from the base and largest band sources, 0.75 to 1.3 ps through the loop against the 0.5 ps line.
      - moderate

@@ -18,7 +18,7 @@ The loop is hybrid. The analog proportional path (sampler, pulsed gm pump with c
 
 ## Results
 
-The loop locks at the typical, slow and fast corners in the settling run, and the whole pll on transistors counts every divided cycle and corrects its phase error with the right sign at all three. The quad bench meets the quadrature and duty rows at all three corners over 30 seeds of threshold mismatch, with its rms over the design's budget. Bandwidth, peaking, jitter and lock time need the fitted model, which is not built yet; they stand in `signoff/pending` with every other open item.
+The loop locks at the typical, slow and fast corners in the settling run, and the whole pll on transistors counts every divided cycle and corrects its phase error with the right sign at all three. The control logic closes its loops around the real-number model: it searches the band, acquires frequency and phase and declares lock at N = 16, 18 and 20 at every corner within 10 µs, and the model bench meets the lock-time, bandwidth and jitter rows at every corner. Peaking misses its 1.5 dB at the slow corner and N = 18 (1.54 dB), and the logic bench's drift case hops bands at the fast corner. These, and every part not yet built, stand in `signoff/pending`.
 
 Every figure below is from the schematic (transistors with estimated wire loads; nothing is extracted) and names its bench. "One-bench run" means `signoff sim signoff/howlringclock.toml BENCH --corner C` of the sign-off configuration on this machine, which shared it with four to seven other runs, so run times vary by about 20%.
 
@@ -43,7 +43,25 @@ Every figure below is from the schematic (transistors with estimated wire loads;
 
 The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator (band runs, a centre point with steps on both varactors, and the DAC's operating points), with the sampler, gm pump, filter, comparator, PFD, charge pump, DAC, DAC buffer and bias as transistors and the logic as RTL through d_cosim. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads; its fits use the kit's extracted cells. The ten-cycle run is the whole pll on transistors, started in lock at N = 20, with every kit flip-flop from the same CDL netlist. The pump's trim code in both runs comes from the pump bench's G at code 8 and trim law at each corner, in place of the trim logic's table. None of these runs has noise on, so no figure here is a random jitter.
 
-The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same figures for every row of the closed-loop table, met lock_tt, lock, lock_start, lock_count and lock_sign at tt, ss and ff, and ended SIGNOFF OPEN after 47 minutes, with every miss on the list of open items. In it the settling run took 27.8, 27.6 and 32.0 minutes and the ten-cycle run 31.4, 31.3 and 25.5 minutes at tt, ss and ff.
+The closed-loop figures above were taken before the tail reference and the DAC's reference buffers; with the DAC buffers alone the settling run at tt gave 1.11 ps from 27.4 ps (one-bench run). An earlier whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same figures for every row of the closed-loop table, met lock_tt, lock, lock_start, lock_count and lock_sign at tt, ss and ff, and ended SIGNOFF OPEN after 47 minutes, with every miss on the list of open items. In it the settling run took 27.8, 27.6 and 32.0 minutes and the ten-cycle run 31.4, 31.3 and 25.5 minutes at tt, ss and ff.
+
+### Loop model and logic
+
+The model bench measures every block at the corner in short decks (ring at five bands, varactor gains, DAC transfer and buffer, tail filter, pump areas at N = 16 and 20 and its trim ends, held slope, PFD windows and charge pump, drift), hands the parameters to the real-number model in model/ (one block a file, event-driven at the reference rate), and runs the model around the logic top `pllctl` at every ratio with seeded noise on. Bandwidth and peaking come from the jitter transfer of a small reference phase modulation, 1 to 50 MHz, over 20000 cycles a point. Jitter is the budget's estimate (below) at the phase-error rms that the model ran with.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Lock time, reset release to lock flag, worst of N = 16, 18, 20 (limit 10 µs) | 6.20 µs | 7.44 µs | 5.36 µs | model bench, one-bench runs (model, schematic fits) |
+| Closed-loop bandwidth at N = 16, 18, 20 (limit 6 to 20 MHz) | 13.7, 11.0, 12.7 MHz | 9.0, 7.5, 8.4 MHz | 17.4, 14.9, 16.0 MHz | as above |
+| Peaking at N = 16, 18, 20 (limit 1.5 dB) | 0.67, 1.05, 0.72 dB | 1.21, 1.54, 0.93 dB | 0.56, 0.81, 0.60 dB | as above |
+| Least phase-error rms the model ran with | 0.68 ps | 0.75 ps | 0.66 ps | as above |
+| Jitter, 10 kHz to 100 MHz at 5.0 GHz (limit 3.5 ps, estimate) | 1.79 ps | 1.75 ps | 1.81 ps | as above |
+| Trim code at N = 16, 18, 20 and the G it gives (estimate) | 8, 8, 9: 0.30, 0.26, 0.29 | 0.20, 0.18, 0.19 | 0.37, 0.33, 0.36 | as above |
+| Model bench run time | 27.5 min | 27.3 min | 31.3 min | as above |
+
+With the tail reference every corner finds its band in the same group of eight at each ratio, so the trim table cannot tell the corners apart and one code serves all three. G then spreads 1.84:1 from ss to ff, and ss runs at the least G and the most peaking (design note Peaking at the slow corner with a shared trim group).
+
+The logic bench (bench logic, no corners) runs `pllctl` around the model in Verilator and in Icarus, with the parameter sets generated from the model bench's fits at tt, ss and ff, and gives the same verdict in both. Every case passes except the drift at ff: lock at N = 16, 18 and 20 at every corner, the divider delay swept over a whole ring period at every corner, the target at a band edge and 2.9% from a band, a start 100 MHz off either way, the tail gate starting discharged, no band that reaches the target at either end (failure code given), PFD pulses between clock edges, a forced phase jump, the PFD released with the divided edge 120 ps late and 70 ps early, and one extra divided edge after lock. At ff the ring rises 5.0% between the temperature and supply extremes while the DAC reaches only about 2.6% below the lock code, so the integrator clamps and the logic hops two bands (design note Drift at the fast corner). The reset test of the logic in Icarus leaves no output unknown.
 
 ### Blocks
 
@@ -82,9 +100,9 @@ The whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same
 
 The quad bench holds the ring, the band bank, the DAC and bias, and all sixteen buffers with their real loads (the extracted kit flip-flop's clock pin on each qbuf, the sampler, the divider and 60 fF on the auxiliary buffers), at the band and code that give 5.0 GHz. Each of the seeds 1 to 30 sets delvtrand on every transistor of the ring, the tail sources and the buffers (118 devices), Gaussian with a sigma of 25 mV over the square root of the fin count. The rms is over the 0.7 degree budget at every corner, and the qbuf's first nMOS gives most of it (see the note on quadrature error from that device).
 
-The integral-path logic, with the PFD hold, passes its self-checking RTL testbench (83 checks) in Icarus and in Verilator and synthesises in Yosys with no latch. The control logic around it (the top `pllctl` with the sequencer, band search, trim, lock detector and registers) passes its unit testbenches in both simulators and the reset test in Icarus, and synthesises with no latch. Its closed-loop bench around the model is not built yet.
+The integral-path logic, with the PFD hold, passes its self-checking RTL testbench (83 checks) in Icarus and in Verilator and synthesises in Yosys with no latch. The control logic around it (the top `pllctl` with the sequencer, band search, trim, lock detector and registers) passes its unit testbenches in both simulators and the reset test in Icarus, and synthesises with no latch. Its closed-loop bench around the model is described above.
 
-The band bank takes its current from a tail reference (tailref) whose PTAT share cancels the ring's slowdown with temperature, and its tail sources run near threshold so that they stay in saturation at 0.665 V, which brings the ring's drift inside the DAC's room at every corner (Design review, "Review of the first loop's circuits", R3-2). The near-threshold sources raise the tail's white noise (R3-4, listed). The settling and ten-cycle figures above were taken before the tail reference and have not been run again with it.
+The band bank takes its current from a tail reference (tailref) whose PTAT share cancels the ring's slowdown with temperature, and its tail sources run near threshold so that they stay in saturation at 0.665 V, which brings the ring's drift inside the DAC's room at every corner (Design review, "Review of the first loop's circuits", R3-2). The near-threshold sources raise the tail's white noise 1.4 to 2.9 times, which makes the tail and bias line the largest of the jitter budget (R3-4, listed). The DAC's ladder is 15 kohm between references buffered by dacref, which holds their source impedance below 90 ohm.
 
 ### Jitter budget (estimate)
 
@@ -92,17 +110,15 @@ These figures are estimates from simulated sensitivities and device noise, not f
 
 | Line (ps rms, its budget) | tt | ss | ff |
 |---|---|---|---|
-| ring (1.2) | 0.61 | 0.58 | 0.63 |
-| reference (0.5) | 0.14 | 0.14 | 0.13 |
-| tail and bias (0.5) | 0.67 | 0.48 | 0.85 |
-| sampler and pump (0.3) | 0.025 | 0.034 | 0.016 |
-| DAC and modulator (0.45) | 0.60 | 0.78 | 0.36 |
-| bang-bang (0.3) | 0.16 | 0.16 | 0.17 |
-| total (limit 3.5) | 1.10 | 1.10 | 1.14 |
-| free ring at 1 MHz | -89.9 dBc/Hz | -90.3 dBc/Hz | -89.6 dBc/Hz |
-| phase-error rms solved for | 1.15 | 1.15 | 1.19 |
+| ring (1.2) | 0.57 | 0.64 | 0.52 |
+| reference (0.5) | 0.14 | 0.11 | 0.15 |
+| tail and bias (0.5) | 1.65 | 1.57 | 1.70 |
+| sampler and pump (0.3) | 0.022 | 0.035 | 0.014 |
+| DAC and modulator (0.45) | 0.35 | 0.42 | 0.29 |
+| bang-bang (0.3) | 0.066 | 0.072 | 0.056 |
+| total (limit 3.5, stretch 2.5) | 1.79 | 1.75 | 1.81 |
 
-The tail and bias line misses its budget at tt and ff, and the DAC line at tt and ss, as the design review foresaw (R3-4, R3-5). The total still lies well inside the specification's 3.5 ps and its 2.5 ps stretch. These are `make budget` runs at each corner (3 to 4 minutes each on a shared machine), with the band and code of the settling run; the jitter row itself is the model bench's.
+These lines come from the model bench's one-bench runs at each corner, with the band and code that the model locked on and the phase-error rms it ran with. The tail and bias line misses its budget at every corner since the drift repair's near-threshold tail sources (R3-4, listed); the DAC line now meets its budget with the 15 kohm ladder. The total still lies inside the specification's 3.5 ps and its 2.5 ps stretch. `make budget CORNER=tt` runs the same budget at one corner outside the sign-off run.
 
 Each block's shortest bench was also run once at the crossings of the ranges (slow and cold, fast and hot at low supply, and each process corner with the passives spread the other way), outside CI. The DAC met every row at all four, and the counter bench (as it stood before its full count) met the rows of its nearest corner at slow and cold, at fast and hot and at slow with low passives, while its run at fast with high passives was not made. The sampler's kT/C missed its 0.3 mV row with 100 C and cscale 0.8 (0.32 and 0.33 mV), the pump's linear range at N = 20 read 0.43 ps at ff with rscale and cscale 1.2, and the PFD bench ran past its 20 minutes at ff, 0.665 V and 100 C. The record is generated into doc/crossings.md, and each miss has a note in doc/notes.
 
