@@ -74,7 +74,7 @@ First review
      - At 1 degree rms the worst of 30 seeds passes 3 degrees with only 78% probability.
      - moderate
      - Mismatch budget of 0.7 degree rms at 5.0 GHz.
-     - quad bench, 30 seeds: worst spacing error 2.18, 2.59 and 2.13 degrees at tt, ss and ff (row ``quad_error`` met), but 0.78, 0.88 and 0.73 degree rms, over the budget. The qbuf's first nMOS gives most of it and is not repaired yet.
+     - quad bench, 30 seeds, with the tail reference: worst spacing error 2.30, 2.49 and 2.21 degrees at tt, ss and ff (row ``quad_error`` met, sign-off run of CI), but 0.78, 0.82 and 0.74 degree rms, over the budget. The qbuf's first nMOS gives most of it and is not repaired yet.
 
 Second review
 -------------

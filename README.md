@@ -59,7 +59,7 @@ The model bench measures every block at the corner in short decks (ring at five 
 | Trim code at N = 16, 18, 20 and the G it gives (estimate) | 8, 8, 9: 0.30, 0.26, 0.29 | 0.20, 0.18, 0.19 | 0.37, 0.33, 0.36 | as above |
 | Model bench run time | 27.5 min | 27.3 min | 31.3 min | as above |
 
-With the tail reference every corner finds its band in the same group of eight at each ratio, so the trim table cannot tell the corners apart and one code serves all three. G then spreads 1.84:1 from ss to ff, and ss runs at the least G and the most peaking (design note Peaking at the slow corner with a shared trim group).
+The sign-off run of CI on a clean clone gave the same lock times and bandwidths within 1.5% at tt and ss, and 1.03 and 1.56 dB of peaking there. With the tail reference every corner finds its band in the same group of eight at each ratio, so the trim table cannot tell the corners apart and one code serves all three. G then spreads 1.84:1 from ss to ff, and ss runs at the least G and the most peaking (design note Peaking at the slow corner with a shared trim group).
 
 The logic bench (bench logic, no corners) runs `pllctl` around the model in Verilator and in Icarus, with the parameter sets generated from the model bench's fits at tt, ss and ff, and gives the same verdict in both. Every case passes except the drift at ff: lock at N = 16, 18 and 20 at every corner, the divider delay swept over a whole ring period at every corner, the target at a band edge and 2.9% from a band, a start 100 MHz off either way, the tail gate starting discharged, no band that reaches the target at either end (failure code given), PFD pulses between clock edges, a forced phase jump, the PFD released with the divided edge 120 ps late and 70 ps early, and one extra divided edge after lock. At ff the ring rises 5.0% between the temperature and supply extremes while the DAC reaches only about 2.6% below the lock code, so the integrator clamps and the logic hops two bands (design note Drift at the fast corner). The reset test of the logic in Icarus leaves no output unknown.
 
@@ -74,11 +74,9 @@ The logic bench (bench logic, no corners) runs `pllctl` around the model in Veri
 | Ring drift from 0 C at 0.735 V to 100 C at 0.665 V, against the DAC's room (margin, limit 0) | +0.7% against 4.2% (+3.4%) | -2.7% against 3.6% (+1.0%) | +3.5% against 4.1% (+0.6%) | as above |
 | Ring and buffer power at 5.0 GHz, tail current | 4.26 mW, 4.07 mA | 4.14 mW, 4.13 mA | 4.48 mW, 4.21 mA | as above |
 | vco bench run time | 21.1 min | 18.9 min | 22.8 min | as above |
-| Quadrature error over 30 seeds of threshold mismatch, worst and rms of the 120 spacings (limit 3 degrees, budget 0.7 degree rms) | 2.18, 0.78 degree | 2.59, 0.88 degree | 2.13, 0.73 degree | quad bench, one-bench runs before the tail reference |
-| Clock-pin duty over the 30 seeds, four pins (limit 48 to 52%) | 49.35 to 50.73% | 49.76 to 51.25% | 49.08 to 50.41% | as above |
-| No mismatch: duty of the four pins, largest spacing error | 49.94 to 49.96%, 0.03 degree | 50.37 to 50.44%, 0.09 degree | 49.66%, 0.01 degree | as above |
-| Band, code and frequency at the 5.0 GHz point, spread of frequency over the seeds | 21, 258, 5.005 GHz, 2.1% | 31, 331, 5.006 GHz, 1.4% | 18, 227, 4.990 GHz, 3.1% | as above |
-| quad bench run time | 21.6 min | 18.2 min | 21.5 min | as above |
+| Quadrature error over 30 seeds of threshold mismatch, worst and rms of the 120 spacings (limit 3 degrees, budget 0.7 degree rms) | 2.30, 0.78 degree | 2.49, 0.82 degree | 2.21, 0.74 degree | quad bench, sign-off run of CI on a clean clone |
+| Clock-pin duty over the 30 seeds, four pins (limit 48 to 52%) | 49.34 to 50.72% | 49.72 to 51.20% | 49.09 to 50.43% | as above |
+| quad bench run time | 32.4 min | 29.1 min | 34.7 min | as above, with eight benches at once on 8 cores |
 | Loop gain G at trim code 8 and 50 MHz/V, N = 20 and 16 | 0.228, 0.361 | 0.141, 0.224 | 0.359, 0.561 | pump bench, one-bench runs |
 | Trim reach in G, trimmed codes at N = 20 | 7.04, code 8 | 6.75, code 12 | 6.55, code 5 | as above |
 | Proportional path linear range at the trimmed code (10% of chord gain) | 5.06 ps | 4.70 ps | 4.48 ps | as above |
