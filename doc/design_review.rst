@@ -49,7 +49,7 @@ First review
      - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
      - serious
      - The first inverter of qbuf and auxbuf AC-coupled and self-biased at its own trip point.
-     - vco bench rows ``vco_duty_low`` and ``vco_duty_high`` at the band and code that give 5.0 GHz, read once the self-biased inputs have settled: 49.99 to 50.02% at tt, 50.37 to 50.45% at ss and 49.71 to 49.72% at ff, in the sign-off configuration. Over 30 seeds of threshold mismatch the quad bench reads 49.35 to 50.73% at tt, 49.76 to 51.25% at ss and 49.08 to 50.41% at ff on the four quadrature pins (rows ``duty_low`` and ``duty_high``, met).
+     - vco bench rows ``vco_duty_low`` and ``vco_duty_high`` at the band and code that give 5.0 GHz, read once the self-biased inputs have settled: 49.99 to 50.02% at tt, 50.37 to 50.45% at ss and 49.71 to 49.72% at ff, in the sign-off configuration. Over 30 seeds of threshold mismatch the quad bench reads 49.34 to 50.72% at tt, 49.72 to 51.20% at ss and 49.09 to 50.43% at ff on the four quadrature pins (sign-off run, with the tail reference) (rows ``duty_low`` and ``duty_high``, met).
    * - DR8
      - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
      - serious
