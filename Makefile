@@ -40,9 +40,10 @@ budget: deps
 bench: deps cosim model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# CROSSINGS OF THE CORNER RANGES, outside CI: make crossings BENCHES="counter pfd"
+# CROSSINGS OF THE CORNER RANGES, outside CI: make crossings BENCHES="counter pfd" WORKERS=4
+WORKERS ?= 2
 crossings: deps cosim model
-	$(PYTHON) benches/crossings.py $(BENCHES)
+	$(PYTHON) benches/crossings.py --workers $(WORKERS) $(BENCHES) $(if $(CROSSINGS),--corners $(CROSSINGS))
 
 # MODEL PARAMETER SETS from a model bench run, its corners in tt, ss and ff below RUN:
 # make model-params RUN=build/modelruns

@@ -19,10 +19,10 @@ CORNERS = [
     ("ff_rc_high", "ff, 0.735 V, 0 C, rscale and cscale 1.2", "fast transistors, high passives"),
 ]
 
-# Shortest bench of each block, longest first so that two workers finish together.
+# Shortest bench of each block, longest first so that the workers finish together.
 BENCHES = ["pump", "counter", "pfd", "vco", "dac"]
 TITLES = {"pump": "Pump", "counter": "Counter", "pfd": "PFD", "vco": "Oscillator", "dac": "DAC"}
-WAITING = {"vco": "waits for the change of the band bank that is under way"}
+WAITING = {}
 
 
 def log_path(bench, corner):
@@ -42,25 +42,22 @@ def revision():
     return "revision %s%s" % (commit, " with local changes" if changed else "")
 
 
-def run_bench(bench, corners):
-    """The crossings of one bench in turn, because runs of one bench share a build folder."""
+def run_bench(bench, corner):
+    """One crossing of one bench, in a run folder of its own so that crossings can run at once."""
     source = revision()
-    for corner in corners:
-        start = time.monotonic()
-        result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
-                                cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True,
-                                text=True)
-        minutes = (time.monotonic() - start) / 60.0
-        text = "exit %d after %.1f min, %s\n%s%s" % (result.returncode, minutes, source,
-                                                      result.stdout, result.stderr[-2000:])
-        # signoff prints a few figures only, and empties the bench's folder on its next run
-        printed = (ROOT / "build" / "signoff" / ("crossings.sim." + bench) / "spec" / bench / corner
-                   / "command.log")
-        if printed.is_file():
-            text += "\nbench printed:\n" + printed.read_text(errors="replace")
-        log_path(bench, corner).write_text(text)
-        print("%s %s: exit %d, %.1f min" % (bench, corner, result.returncode, minutes),
-              flush=True)
+    out = LOGS / "runs" / ("%s.%s" % (bench, corner))
+    start = time.monotonic()
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)],
+                            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    minutes = (time.monotonic() - start) / 60.0
+    text = "exit %d after %.1f min, %s\n%s%s" % (result.returncode, minutes, source,
+                                                  result.stdout, result.stderr[-2000:])
+    # signoff prints a few figures only
+    printed = out / "spec" / bench / corner / "command.log"
+    if printed.is_file():
+        text += "\nbench printed:\n" + printed.read_text(errors="replace")
+    log_path(bench, corner).write_text(text)
+    print("%s %s: exit %d, %.1f min" % (bench, corner, result.returncode, minutes), flush=True)
 
 
 def outcome(bench, corner):
@@ -129,7 +126,8 @@ def main():
     if not options.doc_only:
         LOGS.mkdir(parents=True, exist_ok=True)
         with ThreadPoolExecutor(max_workers=max(1, options.workers)) as pool:
-            list(pool.map(lambda bench: run_bench(bench, options.corners), options.benches))
+            runs = [(bench, corner) for bench in options.benches for corner in options.corners]
+            list(pool.map(lambda run: run_bench(*run), runs))
     write_doc()
 
 
