@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import budget, measure, pllbench, rtl, spice
+from howl import budget, measure, modelbench, pllbench, rtl, spice
 from howl.measure import MeasurementError
 
 RATIO = 20
@@ -199,8 +199,9 @@ def main():
 
     # PROPORTIONAL TRIM AND INTEGRAL STEP, AS IN THE SETTLING RUN
     kvco_p = (fast.frequency - slow.frequency) / (2 * VP_STEP)
-    trim, gain = pllbench.proportional_trim(corner.name, kvco_p)
-    print("cycles: ptrim %d, expected G %.3g at %.3g MHz/V" % (trim, gain, kvco_p / 1e6), flush=True)
+    trim = modelbench.logic_trim(RATIO, band)
+    print("cycles: ptrim %d from the logic's trim table at N = %d, band %d" % (trim, RATIO, band),
+          flush=True)
 
     # WHERE THE FIRST DIVIDED EDGE FALLS
     # The divider runs from the operating point, so the reference must begin before its
@@ -271,7 +272,6 @@ def main():
     spice.figure("preset_code", code.value)
     spice.figure("ki", pllbench.integral_gain(code.per_code))
     spice.figure("ptrim", trim)
-    spice.figure("expected_g", gain)
     spice.figure("fit_kvco_p_mhz_per_v", kvco_p / 1e6)
     spice.figure("run_minutes", clock.minutes())
 

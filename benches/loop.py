@@ -83,8 +83,9 @@ def main():
     preset = int(round(code * 128))
     per_code = (fit.ki + 2 * fit.kii * (vi_target - fit.vi0)) * dac_slope
     ki = pllbench.integral_gain(per_code)
-    trim, gain = pllbench.proportional_trim(corner.name, fit.kp)
-    print("loop: ptrim %d, expected G %.3g at %.3g MHz/V" % (trim, gain, fit.kp / 1e6), flush=True)
+    trim = modelbench.logic_trim(RATIO, band)
+    print("loop: ptrim %d from the logic's trim table at N = %d, band %d" % (trim, RATIO, band),
+          flush=True)
 
     # PHASE AT THE FIRST COUNTED SAMPLE
     # The ring's total phase is fnom*t + theta0 + theta; tap0 rises at whole cycles, fdiv at whole
@@ -217,10 +218,9 @@ def main():
     spice.figure("band", band)
     spice.figure("preset_code", preset / 128)
     spice.figure("ki", ki)
-    spice.figure("integral_step_khz", ki / 128 * per_code / 1e3)
+    spice.figure("integral_step_khz", ki / 256 * per_code / 1e3)
     spice.figure("integral_pull_mhz", pull / 1e6)
     spice.figure("ptrim", trim)
-    spice.figure("expected_g", gain)
     spice.figure("share_offset_mv", 1e3 * (share[0] - np.mean(share[-LAST:])))
     spice.figure("hold_common_v", float(np.mean(held_common[-LAST:])))
     spice.figure("hold_release_ps", 1e12 * hold_delay)

@@ -386,9 +386,16 @@ def logic_settings(path=PACKAGE):
 
 def trim_code(settings, ratio, band):
     """ptrim code of the logic's trim table at a ratio and band."""
+    if "trim%s" % ratio not in settings:
+        raise MeasurementError("no trim register for ratio %r" % ratio)
     if not 0 <= band <= 31:
         raise MeasurementError("band %r is out of range" % band)
     return (settings["trim%d" % ratio] >> (4 * (band // 8))) & 0xF
+
+
+def logic_trim(ratio, band, path=PACKAGE):
+    """ptrim code that the logic takes at a ratio and band, from its trim table at reset."""
+    return trim_code(logic_settings(path), ratio, band)
 
 
 def budget_loop(parameters, side, settings, ratio=20, rms=None):
@@ -408,7 +415,7 @@ def budget_loop(parameters, side, settings, ratio=20, rms=None):
     gain = (parameters["pump_area_n20"] * detector.trim_ratio(ptrim, parameters["trim_low"],
                                                               parameters["trim_high"])
             * kvco_p / (ratio * FREF))
-    return budget.Loop(gain=gain, integral_step=settings["ki"] / 128 * kvco_i * lsb,
+    return budget.Loop(gain=gain, integral_step=settings["ki"] / 256 * kvco_i * lsb,
                        dac_lsb=lsb, hold_slope=parameters["hold_slope"], band=band,
                        code=int(np.clip(code, CLAMP_LOW, CLAMP_HIGH)), ratio=ratio,
                        phase_error_rms=rms, kvco_p=kvco_p, kvco_i=kvco_i, ptrim=ptrim)

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from howl import measure, pump, rtl, spice
+from howl import measure, rtl, spice
 from howl.measure import MeasurementError
 
 FREF = 250e6
@@ -38,12 +38,7 @@ def static_inputs(prefix, value, width, vdd):
     return lines
 
 
-# PROPORTIONAL TRIM
-# Characterisation of the gm pump from the pump bench's one-bench runs at N = 20, which will
-# become the logic's trim table: G at ptrim code 8 for 1 MHz/V of proportional Kvco, and the
-# trim law's measured ratios G(0)/G(8) and G(15)/G(8).
-PUMP_GAIN = {"tt": 4.56e-3, "ss": 2.82e-3, "ff": 7.18e-3}
-TRIM_RATIOS = {"tt": (0.345, 2.43), "ss": (0.337, 2.27), "ff": (0.364, 2.39)}
+# Proportional gain G that the trim table aims at
 G_TARGET = 0.25
 
 # Sampled common mode of the hold nodes (pump bench), where the share capacitors start
@@ -60,19 +55,6 @@ def table_entry(table, corner, what):
     return table[corner]
 
 
-def proportional_trim(corner, kvco_p, target=G_TARGET):
-    """ptrim code that brings G nearest the target at a corner, and the G it should give.
-
-    kvco_p is the ring's proportional gain in Hz/V at the loop's band and code.
-    """
-    if not kvco_p > 0:
-        raise MeasurementError("no positive proportional gain to trim")
-    gain = table_entry(PUMP_GAIN, corner, "pump characterisation") * kvco_p / 1e6
-    low, high = table_entry(TRIM_RATIOS, corner, "trim ratios")
-    code = pump.trim_code(gain, target, low, high)
-    return code, gain * pump.trim_ratio(code, low, high)
-
-
 def share_start(corner, pump_path, level=None):
     """.ic line that starts the pump's share capacitors at the sampled common mode.
 
@@ -86,10 +68,14 @@ def share_start(corner, pump_path, level=None):
 
 
 def integral_gain(per_code):
-    """KI in 1/128 code a cycle for INTEGRAL_STEP, from the ring's Hz per DAC code."""
+    """KI in 1/256 code a cycle for INTEGRAL_STEP, from the ring's Hz per DAC code.
+
+    It is kept to whole 1/128 codes, so the loop and cycles runs keep the integral step in
+    Hz that their figures were made with.
+    """
     if not per_code > 0:
         raise MeasurementError("no positive frequency step per DAC code")
-    return int(np.clip(round(128 * INTEGRAL_STEP / per_code), 1, 255))
+    return 2 * int(np.clip(round(128 * INTEGRAL_STEP / per_code), 1, 127))
 
 
 def static_net(net, bit, vdd):

@@ -7,7 +7,7 @@ module integrator (
   input  logic        cmp,
   input  logic        upflag,      // asynchronous, sticky
   input  logic        dnflag,      // asynchronous, sticky
-  input  logic [7:0]  ki,          // 1/128 code
+  input  logic [7:0]  ki,          // 1/256 code
   input  logic [7:0]  kf,          // 1/8 code
   input  logic [7:0]  kp,          // 1 code
   input  logic [15:0] preset,      // 9.7
@@ -18,16 +18,16 @@ module integrator (
 );
 
   // LIMITS
-  localparam logic signed [18:0] ACC_MIN = 19'sd4096;   // 32.0
-  localparam logic signed [18:0] ACC_MAX = 19'sd61439;  // 479 + 127/128
+  localparam logic signed [19:0] ACC_MIN = 20'sd8192;    // 32.0
+  localparam logic signed [19:0] ACC_MAX = 20'sd122879;  // 479 + 255/256
 
-  function automatic logic [15:0] limit(input logic signed [18:0] value);
+  function automatic logic [16:0] limit(input logic signed [19:0] value);
     if (value < ACC_MIN)
-      return ACC_MIN[15:0];
+      return ACC_MIN[16:0];
     else if (value > ACC_MAX)
-      return ACC_MAX[15:0];
+      return ACC_MAX[16:0];
     else
-      return value[15:0];
+      return value[16:0];
   endfunction
 
   // COMPARATOR SAMPLE
@@ -73,27 +73,31 @@ module integrator (
   end
 
   // ACCUMULATOR
-  logic signed [18:0] bang, frequency, kick, sum, with_kick;
-  logic [15:0] acc, acc_next;
+  // The accumulator carries one bit below the 9.7 word, so the least KI is 1/256 code.
+  logic signed [19:0] bang, frequency, kick, sum, with_kick;
+  logic [16:0] acc, acc_next, start;
+  logic [15:0] word_next;
 
-  assign bang      = cmp_q ? $signed({11'd0, ki}) : -$signed({11'd0, ki});
-  assign frequency = (up & ~dn) ? $signed({7'd0, kf, 4'd0}) :
-                     (dn & ~up) ? -$signed({7'd0, kf, 4'd0}) : 19'sd0;
-  assign kick      = (up & ~dn) ? $signed({4'd0, kp, 7'd0}) :
-                     (dn & ~up) ? -$signed({4'd0, kp, 7'd0}) : 19'sd0;
+  assign bang      = cmp_q ? $signed({12'd0, ki}) : -$signed({12'd0, ki});
+  assign frequency = (up & ~dn) ? $signed({7'd0, kf, 5'd0}) :
+                     (dn & ~up) ? -$signed({7'd0, kf, 5'd0}) : 20'sd0;
+  assign kick      = (up & ~dn) ? $signed({4'd0, kp, 8'd0}) :
+                     (dn & ~up) ? -$signed({4'd0, kp, 8'd0}) : 20'sd0;
   assign sum       = $signed({3'd0, acc}) + bang + frequency;
   assign acc_next  = limit(sum);
   assign with_kick = $signed({3'd0, acc_next}) + kick;
+  assign start     = limit($signed({3'd0, preset, 1'b0}));
+  assign word_next = 16'(limit(with_kick) >> 1);
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      acc        <= limit($signed({3'd0, preset}));
-      word       <= limit($signed({3'd0, preset}));
+      acc        <= start;
+      word       <= start[16:1];
       clamp_low  <= 1'b0;
       clamp_high <= 1'b0;
     end else begin
       acc        <= acc_next;
-      word       <= limit(with_kick);
+      word       <= word_next;
       clamp_low  <= sum <= ACC_MIN;
       clamp_high <= sum >= ACC_MAX;
     end

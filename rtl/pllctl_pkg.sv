@@ -7,7 +7,7 @@ package pllctl_pkg;
   // KI is the least step, sized for the smallest phase-error rms in lock (DR9). KF and KP
   // damp frequency acquisition, KP kicking about three times the phase that KF adds over
   // the four cycles between flag reads (the logic bench around the model, tt, ss and ff).
-  localparam logic [7:0] KI_RESET = 8'd1;    // 1/128 code a comparator decision
+  localparam logic [7:0] KI_RESET = 8'd1;    // 1/256 code a comparator decision
   localparam logic [7:0] KF_RESET = 8'd8;    // 1/8 code a flag read
   localparam logic [7:0] KP_RESET = 8'd24;   // codes for one cycle
 

@@ -128,6 +128,28 @@ def test_logic_settings_and_trim_table(tmp_path):
         modelbench.trim_code(settings, 20, 32)
 
 
+def test_logic_trim_reads_the_group_of_the_band(tmp_path):
+    path = tmp_path / "pllctl_pkg.sv"
+    path.write_text(PACKAGE)
+    # TRIM18 0xBB66: bands 0 to 15 in groups 0 and 1, 16 to 31 in groups 2 and 3
+    assert [modelbench.logic_trim(18, band, path) for band in (7, 8, 16, 31)] == [6, 6, 11, 11]
+    # the ratio picks its own register, TRIM16 0xAAA5 against TRIM20 0xC721 at band 3
+    assert modelbench.logic_trim(16, 3, path) == 5
+    assert modelbench.logic_trim(20, 3, path) == 1
+    with pytest.raises(MeasurementError):
+        modelbench.logic_trim(17, 3, path)
+    with pytest.raises(MeasurementError):
+        modelbench.logic_trim(20, -1, path)
+    with pytest.raises(MeasurementError):
+        modelbench.logic_trim(20, 3, tmp_path / "absent.sv")
+
+
+def test_logic_trim_of_the_committed_table():
+    # the bands that tt, ss and ff lock in at N = 20 all fall in group 2
+    assert {modelbench.logic_trim(20, band) for band in (17, 19, 23)} == {9}
+    assert modelbench.logic_trim(18, 11) == 8
+
+
 def test_logic_settings_refuse_a_garbled_package(tmp_path):
     path = tmp_path / "pllctl_pkg.sv"
     path.write_text(PACKAGE.replace("KP_RESET = 8'd24", "KP_RESET = twenty"))
@@ -152,8 +174,8 @@ def test_budget_loop_gain_and_integral_step(tmp_path):
     # G = area * trim ratio * kvco_p * T, 25 * trim(7) * 49.5 MHz/V * 200 ps
     from howl import pump
     assert loop.gain == pytest.approx(25 * pump.trim_ratio(7, 0.5, 2.0) * 49.5e6 * 200e-12)
-    # KI / 128 code a decision, 1.485 GHz/V * 1 mV a code
-    assert loop.integral_step == pytest.approx(3 / 128 * 1.485e9 * 1e-3)
+    # KI / 256 code a decision, 1.485 GHz/V * 1 mV a code
+    assert loop.integral_step == pytest.approx(3 / 256 * 1.485e9 * 1e-3)
 
 
 def test_pump_offsets_fit_the_tap_edges():

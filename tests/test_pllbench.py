@@ -79,29 +79,6 @@ def test_solve_vi_inverts_the_fit():
         pllbench.solve_vi(fit, 0.35, 6e9, 0.15, 0.50)
 
 
-def test_trim_brings_gain_to_target():
-    # 54.8 MHz/V gives G = 0.25 at code 8 at tt
-    code, gain = pllbench.proportional_trim("tt", 54.83e6)
-    assert code == 8 and gain == pytest.approx(0.25, rel=1e-3)
-    # twice the gain falls into the attenuated codes, half of it into the added cells
-    assert pllbench.proportional_trim("tt", 2 * 54.83e6)[0] == 2
-    code, gain = pllbench.proportional_trim("tt", 54.83e6 / 2)
-    assert code == 13 and gain == pytest.approx(0.125 * (1 + 1.43 * 5 / 7), rel=1e-3)
-
-
-def test_trim_follows_the_corner():
-    # the same ring gain needs more cells at ss and fewer at ff
-    assert pllbench.proportional_trim("ss", 55e6)[0] == 11
-    assert pllbench.proportional_trim("ff", 45e6)[0] == 6
-
-
-def test_trim_needs_a_gain_and_a_known_corner():
-    with pytest.raises(MeasurementError):
-        pllbench.proportional_trim("tt", 0.0)
-    with pytest.raises(MeasurementError):
-        pllbench.proportional_trim("sf", 55e6)
-
-
 def test_share_start_holds_every_share_node():
     line = pllbench.share_start("ss", "xpll.xgm.")
     assert line == ".ic v(xpll.xgm.xp)=0.299 v(xpll.xgm.xn)=0.299 v(xpll.xgm.xpe)=0.299 v(xpll.xgm.xne)=0.299"
@@ -111,8 +88,12 @@ def test_share_start_holds_every_share_node():
 
 
 def test_integral_gain_follows_the_step_per_code():
-    assert pllbench.integral_gain(1.1e6) == round(128 * pllbench.INTEGRAL_STEP / 1.1e6)
-    assert pllbench.integral_gain(0.55e6) == pytest.approx(2 * pllbench.integral_gain(1.1e6), abs=1)
+    # 30 kHz at 0.96 MHz a code is 4/128 code, 8 in 1/256 code
+    assert pllbench.integral_gain(0.96e6) == 8
+    assert pllbench.integral_gain(1.28e6) == 6
+    assert pllbench.integral_gain(0.48e6) == 16
+    # whole 1/128 codes: 30 kHz at 1.1 MHz a code is 3.49/128 code
+    assert pllbench.integral_gain(1.1e6) == 6
     with pytest.raises(MeasurementError):
         pllbench.integral_gain(0.0)
 

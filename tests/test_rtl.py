@@ -102,7 +102,7 @@ def generated_deck(folder, simulator, ki, kf, kp, preset, locked=0):
 @pytest.mark.parametrize("simulator", rtl.SIMULATORS)
 def test_generated_instance(simulator, folder):
     built(simulator)
-    deck = generated_deck(folder, simulator, ki=128, kf=40, kp=60, preset=300 * 128)
+    deck = generated_deck(folder, simulator, ki=255, kf=40, kp=60, preset=300 * 128)
     rtl.run_case(deck, folder / ("generated_%s.log" % simulator), cwd=folder)
     table = read_table(folder / ("generated_%s.txt" % simulator))
 
@@ -111,7 +111,7 @@ def test_generated_instance(simulator, folder):
     code = rtl.codes(table, instants, VDD)
     assert code[2] == 300
 
-    # cmp 1 until 120 ns at one code a cycle, then cmp 0
+    # cmp 1 until 120 ns at 255/256 code a cycle, then cmp 0
     assert 20 <= code[29] - code[5] <= 28
     assert -28 <= code[54] - code[30] <= -20
 
@@ -139,7 +139,7 @@ def test_generated_instance(simulator, folder):
 @pytest.mark.parametrize("simulator", rtl.SIMULATORS)
 def test_generated_instance_holds_on_a_read_while_locked(simulator, folder):
     built(simulator)
-    deck = generated_deck(folder, simulator, ki=128, kf=40, kp=60, preset=300 * 128, locked=1)
+    deck = generated_deck(folder, simulator, ki=255, kf=40, kp=60, preset=300 * 128, locked=1)
     rtl.run_case(deck, folder / ("locked_%s.log" % simulator), cwd=folder)
     table = read_table(folder / ("generated_%s.txt" % simulator))
     t = table["time"]
@@ -174,7 +174,7 @@ def test_instance_beside_the_kit(folder):
         "vdd vdd 0 %g" % VDD,
         STIMULUS.format(vdd=VDD),
         rtl.instance("xint", "refclk", "rst_n", "cmp", "upflag", "dnflag", code, "clear",
-                     "clamp_low", "clamp_high", ki=128, kf=40, kp=60, preset=300 * 128,
+                     "clamp_low", "clamp_high", ki=255, kf=40, kp=60, preset=300 * 128,
                      vdd=VDD),
         ".subckt inverter a y vdd",
         "Nn y a 0 0 nmos_lvt nfin=2 l=20n",
@@ -363,7 +363,7 @@ def test_cosim_log_clean():
 @pytest.mark.parametrize("preset, held", [(300 * 128, 300), (500 * 128, 479), (10 * 128, 32)])
 def test_code_holds_preset_from_first_instant(folder, preset, held):
     built("verilator")
-    deck = generated_deck(folder, "verilator", ki=128, kf=40, kp=60, preset=preset)
+    deck = generated_deck(folder, "verilator", ki=255, kf=40, kp=60, preset=preset)
     rtl.run_case(deck, folder / "preset.log", cwd=folder)
     table = read_table(folder / "generated_verilator.txt")
     # before the first clock edge at 1 ns, and through the reset

@@ -16,12 +16,12 @@ alo lo zero
 ain [clk rst_n cmp upflag dnflag] [dclk drst dcmp dup ddn] to_logic
 
 * INTEGRAL PATH
-* preset 256.0, then in[29:0] with locked 0, kp 8, kf 16 (2 codes) and ki 64 (0.5 code)
+* preset 256.0, then in[29:0] with locked 0, kp 8, kf 16 (2 codes) and ki 128 (0.5 code)
 alogic [hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 +       lo
 +       lo lo lo lo hi lo lo lo
 +       lo lo lo hi lo lo lo lo
-+       lo hi lo lo lo lo lo lo
++       hi lo lo lo lo lo lo lo
 +       ddn dup dcmp drst dclk]
 +      [dhold dhigh dlow dclear dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] intpath
 

@@ -4,8 +4,10 @@
 module intpath_tb;
 
   // LIMITS AND TIMING
-  localparam int ACC_MIN = 4096;   // 32.0
-  localparam int ACC_MAX = 61439;  // 479 + 127/128
+  localparam int ACC_MIN  = 8192;    // 32.0 in 1/256 code
+  localparam int ACC_MAX  = 122879;  // 479 + 255/256
+  localparam int WORD_MIN = 4096;    // 32.0 in 1/128 code
+  localparam int WORD_MAX = 61439;   // 479 + 127/128
   localparam real PERIOD = 4.0;
 
   // STIMULUS
@@ -113,8 +115,8 @@ module intpath_tb;
 
   always @(posedge clk) begin
     if (!rst_n) begin
-      model_acc   = limit(int'(preset));
-      model_word  = model_acc;
+      model_acc   = limit(2 * int'(preset));
+      model_word  = model_acc / 2;
       model_blank = 0;
       model_clear = 1'b0;
       model_low   = 1'b0;
@@ -125,10 +127,10 @@ module intpath_tb;
       model_up   = model_read && model_up_sync && !model_dn_sync;
       model_dn   = model_read && model_dn_sync && !model_up_sync;
       model_sum  = model_acc + (model_cmp ? int'(ki) : -int'(ki))
-                   + (model_up ? 16 * int'(kf) : 0) - (model_dn ? 16 * int'(kf) : 0);
+                   + (model_up ? 32 * int'(kf) : 0) - (model_dn ? 32 * int'(kf) : 0);
       model_acc  = limit(model_sum);
-      model_word = limit(model_acc + (model_up ? 128 * int'(kp) : 0)
-                         - (model_dn ? 128 * int'(kp) : 0));
+      model_word = limit(model_acc + (model_up ? 256 * int'(kp) : 0)
+                         - (model_dn ? 256 * int'(kp) : 0)) / 2;
       model_low  = model_sum <= ACC_MIN;
       model_high = model_sum >= ACC_MAX;
       model_clear = model_read;
@@ -161,7 +163,7 @@ module intpath_tb;
                    model_acc, model_word, model_clear, model_low, model_high);
       end
       if ($signed(dut.dsm.q) < 0 || $signed(dut.dsm.q) > 511 * 128 + 127
-          || word < ACC_MIN || word > ACC_MAX
+          || word < WORD_MIN || word > WORD_MAX
           || y * 128 - word <= -256
           || y * 128 - word >= 256
           || $signed(dut.dsm.v1) <= -128 || $signed(dut.dsm.v1) >= 128
@@ -266,7 +268,7 @@ module intpath_tb;
 
     // reset loads the preset, clamped
     restart(16'(300 * 128 + 5), 8'd0, 8'd0, 8'd0);
-    check(acc == 300 * 128 + 5, "preset not loaded");
+    check(acc == 2 * (300 * 128 + 5) && word == 300 * 128 + 5, "preset not loaded");
     check(code >= 298 && code <= 302, "code not near the preset after reset");
     restart(16'd0, 8'd0, 8'd0, 8'd0);
     check(acc == ACC_MIN, "preset 0 not clamped to 32.0");
@@ -296,16 +298,25 @@ module intpath_tb;
     cycles(3);
     check(acc == acc_before - 200, "a single cmp 1 not counted once");
 
-    // the code follows
+    // the least step is 1/256 code: 256 decisions of ki 1 move the word by one code
+    restart(16'(256 * 128), 8'd1, 8'd0, 8'd0);
+    cmp = 1'b1;
+    cycles(2);
+    word_value = word;
+    cycles(256);
+    check(word == word_value + 128, $sformatf("word %0d after 256 steps of ki 1 from %0d",
+                                              word, word_value));
+
+    // the code follows, half a code a cycle
     restart(16'(200 * 128), 8'd128, 8'd0, 8'd0);
     cmp = 1'b1;
     cycles(40);
-    check(int'(code) >= 200 + 34 && int'(code) <= 200 + 41,
+    check(int'(code) >= 200 + 16 && int'(code) <= 200 + 21,
           $sformatf("code %0d after 40 cycles of cmp 1 from 200", code));
     code_before = int'(code);
     cmp = 1'b0;
     cycles(80);
-    check(int'(code) >= code_before - 84 && int'(code) <= code_before - 76,
+    check(int'(code) >= code_before - 44 && int'(code) <= code_before - 36,
           $sformatf("code %0d after 80 cycles of cmp 0 from %0d", code, code_before));
 
     // up flag: kf once, a kick of kp for one cycle, clear for one cycle
@@ -318,10 +329,10 @@ module intpath_tb;
     for (int i = 0; i < 12; i++) begin
       cycles(1);
       clears += int'(clear);
-      if (word == acc + 9 * 128)
+      if (word == acc / 2 + 9 * 128)
         kicks++;
     end
-    check(acc == acc_before + 24 * 16, "up flag does not add kf once");
+    check(acc == acc_before + 24 * 32, "up flag does not add kf once");
     check(clears == 1, $sformatf("up flag gives %0d clear cycles", clears));
     check(kicks == 1, $sformatf("up flag gives %0d kick cycles", kicks));
     check(!upflag, "up flag not cleared");
@@ -336,10 +347,10 @@ module intpath_tb;
     for (int i = 0; i < 12; i++) begin
       cycles(1);
       clears += int'(clear);
-      if (word == acc - 9 * 128)
+      if (word == acc / 2 - 9 * 128)
         kicks++;
     end
-    check(acc == acc_before - 24 * 16, "dn flag does not subtract kf once");
+    check(acc == acc_before - 24 * 32, "dn flag does not subtract kf once");
     check(clears == 1, $sformatf("dn flag gives %0d clear cycles", clears));
     check(kicks == 1, $sformatf("dn flag gives %0d kick cycles", kicks));
     check(!dnflag, "dn flag not cleared");
@@ -354,7 +365,7 @@ module intpath_tb;
     for (int i = 0; i < 12; i++) begin
       cycles(1);
       clears += int'(clear);
-      check(word == acc, "kick with both flags set");
+      check(word == acc / 2, "kick with both flags set");
     end
     check(acc == acc_before, "both flags move the accumulator");
     check(clears == 1 && !upflag && !dnflag, "both flags not cleared once");
@@ -370,8 +381,8 @@ module intpath_tb;
       clears += int'(clear);
     end
     cycles(6);
-    reads = (acc - acc_before) / 48;
-    check((acc - acc_before) % 48 == 0, "flag step not a multiple of kf");
+    reads = (acc - acc_before) / 96;
+    check((acc - acc_before) % 96 == 0, "flag step not a multiple of kf");
     check(reads == clears, $sformatf("%0d reads against %0d clears", reads, clears));
     check(reads == 15, $sformatf("%0d reads of a flag raised every cycle for 60 cycles", reads));
 
@@ -410,8 +421,8 @@ module intpath_tb;
     check(!clamp_low, "clamp_low held after the accumulator left the bottom");
 
     // modulator mean over 1024 cycles, within one word LSB
-    inputs = '{ACC_MIN, ACC_MIN + 1, 100 * 128 + 64, 255 * 128 + 127, 300 * 128 + 39,
-               400 * 128 + 1, ACC_MAX - 1, ACC_MAX};
+    inputs = '{WORD_MIN, WORD_MIN + 1, 100 * 128 + 64, 255 * 128 + 127, 300 * 128 + 39,
+               400 * 128 + 1, WORD_MAX - 1, WORD_MAX};
     cmp = 1'b0;
     foreach (inputs[n]) begin
       restart(16'(inputs[n]), 8'd0, 8'd0, 8'd0);
@@ -489,9 +500,9 @@ module intpath_tb;
     for (int i = 0; i < 12; i++) begin
       cycles(1);
       clears += int'(clear);
-      kicks += int'(word != acc);
+      kicks += int'(word != acc / 2);
     end
-    check(acc == 256 * 128 && clears == 0 && kicks == 0,
+    check(acc == 256 * 256 && clears == 0 && kicks == 0,
           $sformatf("a flag set before release is read: acc %0d, %0d clears, %0d kicks",
                     acc, clears, kicks));
 
@@ -499,7 +510,7 @@ module intpath_tb;
     falls_before = hold_falls;
     #0.7 raise_up();
     cycles(8);
-    check(acc == 256 * 128 + 24 * 16, "up flag not read after release");
+    check(acc == 256 * 256 + 24 * 32, "up flag not read after release");
     check(hold_falls == falls_before, "hold pulses while not locked");
 
     // R5-3: with locked high a flag read holds the PFD for one cycle with clear
@@ -519,7 +530,7 @@ module intpath_tb;
       holds += int'(hold);
       clears += int'(clear);
     end
-    check(acc == acc_before - 24 * 16, "dn flag not read once while locked");
+    check(acc == acc_before - 24 * 32, "dn flag not read once while locked");
     check(hold_falls == falls_before + 1 && hold_pulses == pulses_before + 1,
           "hold does not pulse once for one cycle after a read while locked");
     check(holds == 2 && clears == 3,
@@ -534,7 +545,7 @@ module intpath_tb;
     #0.1;
     check(!upflag, "a flag set while hold is high is not cleared");
     cycles(10);
-    check(acc == acc_before + 24 * 16, "a flag set in the hold pulse is read");
+    check(acc == acc_before + 24 * 32, "a flag set in the hold pulse is read");
     locked = 1'b0;
 
     // RESULT

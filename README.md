@@ -30,7 +30,7 @@ Every figure below is from the schematic (transistors with estimated wire loads;
 | Settling run: phase error at the first counted sample (at least 20 ps) | 27.4 ps | 30.6 ps | 24.4 ps | as above |
 | Settling run: cycles until the error stays within 5 ps | 7 | 8 | 7 | as above |
 | Settling run: vp and vi ripple over the last 40 cycles | 75 mV, 0.86 mV | 84 mV, 0.52 mV | 90 mV, 1.41 mV | as above |
-| Settling run: band, preset code, trim code and the G it gives, KI and its step a cycle | 21, 249.23, 7 (G 0.245), 3 (27 kHz) | 31, 326.47, 11 (G 0.245), 3 (29 kHz) | 18, 230.09, 7 (G 0.254), 4 (29 kHz) | as above |
+| Settling run: band, preset code, trim code and the G it gives, KI (then in 1/128 code) and its step a cycle | 21, 249.23, 7 (G 0.245), 3 (27 kHz) | 31, 326.47, 11 (G 0.245), 3 (29 kHz) | 18, 230.09, 7 (G 0.254), 4 (29 kHz) | as above |
 | Settling run: fitted Kvco of the proportional and integral varactors | 64 and 1695 MHz/V | 56 and 1545 MHz/V | 41 and 1472 MHz/V | as above |
 | Settling run: run time, and integration tries | 26.3 min, 1 (trap, 3 ps) | 23.8 min, 1 (trap, 3 ps) | 27.6 min, 2 (trap, 2.5 ps) | as above |
 | Ten-cycle run: count error, correction sign | 0, 1 | 0, 1 | 0, 1 | cycles bench, one-bench runs |
@@ -41,7 +41,7 @@ Every figure below is from the schematic (transistors with estimated wire loads;
 | Ten-cycle run: supply power at 5.0 GHz, kit flip-flops from the CDL | 4.89 mW | 4.47 mW | 5.42 mW | as above |
 | Ten-cycle run: run time | 28.0 min | 26.5 min | 28.9 min | as above |
 
-The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator (band runs, a centre point with steps on both varactors, and the DAC's operating points), with the sampler, gm pump, filter, comparator, PFD, charge pump, DAC, DAC buffer and bias as transistors and the logic as RTL through d_cosim. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads; its fits use the kit's extracted cells. The ten-cycle run is the whole pll on transistors, started in lock at N = 20, with every kit flip-flop from the same CDL netlist. The pump's trim code in both runs comes from the pump bench's G at code 8 and trim law at each corner, in place of the trim logic's table. None of these runs has noise on, so no figure here is a random jitter.
+The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator (band runs, a centre point with steps on both varactors, and the DAC's operating points), with the sampler, gm pump, filter, comparator, PFD, charge pump, DAC, DAC buffer and bias as transistors and the logic as RTL through d_cosim. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads; its fits use the kit's extracted cells. The ten-cycle run is the whole pll on transistors, started in lock at N = 20, with every kit flip-flop from the same CDL netlist. The pump's trim code in these runs came from the pump bench's G at code 8 and trim law at each corner. Both benches now take it from the logic's trim table at N = 20 and the band found, as the logic does, and print it. None of these runs has noise on, so no figure here is a random jitter.
 
 The closed-loop figures above were taken before the tail reference and the DAC's reference buffers. With both, the sign-off run of CI on a clean clone gave a settling-run lock error of 0.85, 1.17 and 1.41 ps at tt, ss and ff from 27.4, 30.5 and 24.5 ps, in 38 to 42 minutes with eight benches at once, and the model's response to the same step deviated from the settling run's by 12.3%, 20.06% and 14.0% of the step (row model_agreement, limit 20%). The ten-cycle run there counted every divided cycle and corrected with the right sign at every corner, with a reference spur of -47.7, -58.8 and -43.1 dBc (worst ratio, from its vp ripple) and 4.58 mW at tt, in 42 to 43 minutes. An earlier whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same figures for every row of the closed-loop table, met lock_tt, lock, lock_start, lock_count and lock_sign at tt, ss and ff, and ended SIGNOFF OPEN after 47 minutes, with every miss on the list of open items. In it the settling run took 27.8, 27.6 and 32.0 minutes and the ten-cycle run 31.4, 31.3 and 25.5 minutes at tt, ss and ff.
 
@@ -59,7 +59,7 @@ The model bench measures every block at the corner in short decks (ring at five 
 | Trim code at N = 16, 18, 20 and the G it gives (estimate) | 8, 8, 9: 0.30, 0.26, 0.29 | 0.20, 0.18, 0.19 | 0.37, 0.33, 0.36 | as above |
 | Model bench run time | 27.5 min | 27.3 min | 31.3 min | as above |
 
-The sign-off run of CI on a clean clone gave the same lock times and bandwidths within 1.5% at tt and ss, and 1.03 and 1.56 dB of peaking there. With the tail reference every corner finds its band in the same group of eight at each ratio, so the trim table cannot tell the corners apart and one code serves all three. G then spreads 1.84:1 from ss to ff, and ss runs at the least G and the most peaking (design note Peaking at the slow corner with a shared trim group).
+The sign-off run of CI on a clean clone gave the same lock times and bandwidths within 1.5% at tt and ss, and 1.03 and 1.56 dB of peaking there. With the tail reference every corner finds its band in the same group of eight at each ratio, so the trim table cannot tell the corners apart and one code serves all three. G then spreads 1.84:1 from ss to ff, and ss runs at the least G and the most peaking (design note Peaking at the slow corner with a shared trim group). The integrator now accumulates in 9.8 bits with KI in 1/256 code, which halves the least integral step. Model runs of the logic with this change on the sign-off run's fits gave at most 0.91, 0.59 and 0.56 dB of peaking at ss, tt and ff, with the bandwidth inside 7.5 to 18.0 MHz (model, design note Peaking at the slow corner).
 
 The logic bench (bench logic, no corners) runs `pllctl` around the model in Verilator and in Icarus, with the parameter sets generated from the model bench's fits at tt, ss and ff, and gives the same verdict in both. Every case passes except the drift at ff: lock at N = 16, 18 and 20 at every corner, the divider delay swept over a whole ring period at every corner, the target at a band edge and 2.9% from a band, a start 100 MHz off either way, the tail gate starting discharged, no band that reaches the target at either end (failure code given), PFD pulses between clock edges, a forced phase jump, the PFD released with the divided edge 120 ps late and 70 ps early, and one extra divided edge after lock. At ff the ring rises 5.0% between the temperature and supply extremes while the DAC reaches only about 2.6% below the lock code, so the integrator clamps and the logic hops two bands (design note Drift at the fast corner). The reset test of the logic in Icarus leaves no output unknown.
 

@@ -82,6 +82,18 @@ A 32nd of the target is 3.1%. The DAC reaches about 4.5% either side of mid code
 
 The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as band 16 runs below 8 GHz. The search counts band 16 first and only goes up from a band that reads below 640, by at most 8 bands of at most 3%, which stays below 1024 counts.
 
+## Gains
+
+GAIN_I and GAIN_F hold the integrator's gains. Their reset values are set in `pllctl_pkg`:
+
+| Gain | Unit | Reset |
+|---|---|---|
+| KI | 1/256 code a comparator decision | 1 |
+| KF | 1/8 code a flag read | 8 |
+| KP | 1 code for one cycle | 24 |
+
+The integrator accumulates in 9.8 bits and passes the upper 16 bits (9.7) to the modulator, so KI = 1 moves the DAC's mean code by 1/256 code. This least step keeps the integral zero low enough against the bandwidth at the lowest G of the shared trim codes (design note Peaking at the slow corner).
+
 ## Trim
 
 ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. With the tail reference the bands move together over the corners, and at every ratio tt, ss and ff lock in the same group, so one code serves all three. The reset values follow the model bench's fits (the note Loop gains and trim table) and the trim law of the note Trim of the proportional path:
@@ -139,7 +151,7 @@ The flow must treat the inputs as follows:
 | Band search testbench, Icarus and Verilator | `make rtl-test` | 487 checks pass |
 | Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 134 checks pass |
 | Reset test, Icarus | `make logic-reset` | reset_unknowns = 0 |
-| Synthesis, Yosys | `make rtl-synth` | pllctl: 342 flip-flops (one on the falling edge, two with an asynchronous reset), 2359 generic cells, no latch; intpath: no latch |
+| Synthesis, Yosys | `make rtl-synth` | pllctl: 343 flip-flops (one on the falling edge, two with an asynchronous reset), 2418 generic cells, no latch; intpath: no latch |
 
 The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
 

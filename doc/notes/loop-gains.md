@@ -17,7 +17,7 @@ A bang-bang integral path has the gain sqrt(2/π)/σ for a phase-error rms σ, s
 | ff | 18 | 6 | 0.287 | 13.5 | 1.20 | 0.63 | 0.05 |
 | ff | 20 | 7 | 0.284 | 13.3 | 1.22 | 0.59 | 0.04 |
 
-These are estimates from the linearised loop, with the model's estimated ring and reference noise. KI = 2 would put the zero at 0.16 of the bandwidth at tt, so KI is the least step the register allows. ss at N = 20 does not lock (see the note Band search at the slow corner) and has no row.
+These are estimates from the linearised loop, with the model's estimated ring and reference noise. KI = 2 would put the zero at 0.16 of the bandwidth at tt, so KI is the least step the register allows. ss at N = 20 does not lock (see the note Band search at the slow corner) and has no row. The accumulator has since gained a fractional bit, and KI = 1 is now 1/256 code (note Peaking at the slow corner).
 
 ## Frequency acquisition
 

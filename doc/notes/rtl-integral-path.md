@@ -4,11 +4,11 @@ The integral path turns the comparator's sign and the PFD's sticky flags into th
 
 ## Integrator
 
-The accumulator `acc` holds 9 integer and 7 fractional bits. Each reference cycle it adds KI times the sign of the sampled comparator and KF times (up − dn), and the sum is clamped to 32.0 and 479 + 127/128. The modulator input `word` is the new accumulator plus a kick of KP times (up − dn), clamped to the same range. The kick therefore lasts one cycle and never enters `acc`.
+The accumulator `acc` holds 9 integer and 8 fractional bits. Each reference cycle it adds KI times the sign of the sampled comparator and KF times (up − dn), and the sum is clamped to 32.0 and 479 + 255/256. The modulator input `word` is the new accumulator plus a kick of KP times (up − dn), clamped to the same range, with its last fractional bit dropped (9.7). The kick therefore lasts one cycle and never enters `acc`. The preset is 9.7 and is loaded into the upper 16 bits of `acc`.
 
 | Gain | Bits | Unit | Largest |
 |---|---|---|---|
-| KI | 8 | 1/128 code a cycle | 1.99 codes a cycle |
+| KI | 8 | 1/256 code a cycle | 0.996 code a cycle |
 | KF | 8 | 1/8 code a read | 31.9 codes a read |
 | KP | 8 | 1 code for one cycle | 255 codes |
 
@@ -105,12 +105,12 @@ Verilator is the faster of the two. The 640 ns case deck takes 1.0 s in Verilato
 | Check | Command | Result |
 |---|---|---|
 | Lint | `make rtl-lint` (Verilator -Wall) | clean |
-| Testbench, Icarus | `make rtl-test` | 83 checks pass, no unknown output after reset |
-| Testbench, Verilator | `make rtl-test` | 83 checks pass |
-| Synthesis | `make rtl-synth` (Yosys read_slang) | 76 flip-flops (one on the falling edge), no latch, 880 generic cells |
+| Testbench, Icarus | `make rtl-test` | 84 checks pass, no unknown output after reset |
+| Testbench, Verilator | `make rtl-test` | 84 checks pass |
+| Synthesis | `make rtl-synth` (Yosys read_slang) | 77 flip-flops (one on the falling edge), no latch, 891 generic cells |
 | Co-simulation | `make cosim-test` (tests/test_rtl.py) | both simulators move the code the right way and agree |
 
-The testbench drives intpath through its buses and compares every cycle with a cycle model of the accumulator, the word, the clear and the clamp flags, and every half cycle with a model of hold and clear. It checks the sign and size of each step, the flag protocol, both clamps with the largest steps and kicks pushing outward, the modulator's quantiser and state bounds every cycle, its mean at eight words from 32.0 to 479 + 127/128, and a 20000-cycle random walk across both clamps with `locked` high in some stretches. For the hold it checks the following:
+The testbench drives intpath through its buses and compares every cycle with a cycle model of the accumulator, the word, the clear and the clamp flags, and every half cycle with a model of hold and clear. It checks the sign and size of each step, that 256 decisions of KI = 1 move the word by exactly one code, the flag protocol, both clamps with the largest steps and kicks pushing outward, the modulator's quantiser and state bounds every cycle, its mean at eight words from 32.0 to 479 + 127/128, and a 20000-cycle random walk across both clamps with `locked` high in some stretches. For the hold it checks the following:
 
 - hold and clear are high before the first clock edge, and rise with `rst_n` low without one;
 - hold falls only on a falling edge, exactly half a period after a rising edge, and first on the falling edge after `rst_n` rises;
