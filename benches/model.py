@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import modelbench, modelfit, spice
+from howl import bringup, logicbench, modelbench, modelfit, spice
 from howl.measure import MeasurementError
 
 
@@ -67,6 +67,15 @@ def main():
             spice.figure("jitter_ps", jitter * 1e12)
         else:
             missing.append("jitter_ps: no phase-error rms from the model at N = 20")
+
+        # BRING-UP CODE ON THE MODEL, EVERY RATIO AND A TARGET NO BAND REACHES
+        try:
+            checks = bringup.bringup_runs(logicbench.read_args(folder / "parameters.args"),
+                                          folder / "bringup")
+            for name, value in sorted(checks.items()):
+                spice.figure(name, value)
+        except MeasurementError as error:
+            missing.append("bringup: %s" % error)
     finally:
         spice.figure("run_minutes", clock.minutes())
     if missing:

@@ -161,3 +161,37 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | c_filter | F | ripple capacitor across it, which turns a start level of vp into an area |
 
 Run controls, not fitted: `+ratio`, `+seed`, `+noise` (0 or 1), `+mode`, `+cycles`, `+trace=FILE` and the stimulus of each mode, listed in the note Real-number model of the loop. The logic bench also takes `+corner`.
+
+## Bring-up code
+
+The bring-up code in sw/ is plain C99 and reaches the logic only through three platform functions, so it runs unchanged on the model and on a target. `pll_bringup` writes RATIO, restarts the sequencer with CONTROL = 0x0003 (auto and restart), and reads STATUS every 16 reference cycles. On the lock flag it reads READBACK, prints the band, ptrim and DAC code, and returns 0. When the sequencer reaches FAIL it prints and returns the logic's own error code from STATUS. When neither has happened after `limit` cycles it returns its own time-out code. It waits only through `pll_bus_wait` and never counts time itself.
+
+| Function | Returns | Meaning |
+|---|---|---|
+| `int pll_bringup(unsigned ratio, unsigned limit, struct pll_codes *codes)` | result code | start at N = `ratio` (16, 18 or 20) and wait up to `limit` reference cycles for lock; `codes` receives band, ptrim, DAC code, error code and cycles waited |
+| `int pll_read(unsigned address, unsigned *value)` | 0 or 10 | read one register; an address above 15 is refused without a bus access |
+| `int pll_write(unsigned address, unsigned value)` | 0 or 10 | write one register; an address above 15 or a value above 0xFFFF is refused |
+| `const char *pll_result_text(int result)` | text | a short description of a result code |
+| `int pll_bus_write(unsigned address, unsigned value)` | 0, or nonzero on a failed access | platform: one register write |
+| `int pll_bus_read(unsigned address, unsigned *value)` | 0, or nonzero on a failed access | platform: one register read |
+| `int pll_bus_wait(unsigned cycles)` | 0, or nonzero on a failed wait | platform: return after `cycles` rising reference edges |
+
+| Result | Name | Meaning |
+|---|---|---|
+| 0 | `PLL_OK` | locked (bring-up), or the access was made |
+| 1 to 6 | `PLL_ABOVE_TOP` to `PLL_TOO_MANY_HOPS` | the logic's error code, as in section Registers |
+| 8 | `PLL_TIMEOUT` | no lock and no failure within `limit` cycles |
+| 9 | `PLL_BAD_ARGUMENT` | a ratio other than 16, 18 or 20, or a limit of 0 |
+| 10 | `PLL_BUS_ERROR` | a register access failed or was refused, or STATUS showed FAIL with no error code |
+
+On lock the code prints `band = B`, `ptrim = P` and `code = C` on lines of their own.
+
+In the model the platform functions are model/bringupdpi.c, linked into the Verilator harness model/bringupmodel.sv. Verilator does not allow a timing control inside a DPI-exported task, so the C code runs on its own stack and hands each access back to the harness, which makes it with the same write and read tasks as the other harnesses (model/loopharness.svh) and resumes the code with the result. The harness takes the model parameters and these run controls:
+
+| Plusarg | Meaning |
+|---|---|
+| `+job=bringup` | run `pll_bringup` with `+ratio` and `+limit` |
+| `+job=read`, `+job=write` | one `pll_read` of `+address`, or one `pll_write` of `+value` to `+address` and a read back; prints `value = V` |
+| `+trim_rel` | relative shift of every band, 0 if not given (-0.35 leaves no band that reaches the target) |
+
+After the code returns, the harness prints `result`, and what the logic shows at that moment for comparison: `locked`, `error_seen` (STATUS bits 15:13), `band_seen`, `ptrim_seen` and `waited_cycles`.

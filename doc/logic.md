@@ -147,4 +147,6 @@ The sequencer testbench drives the top with the same counter model, sticky flags
 
 A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 487 checks) and the sequencer testbench (4 of 134 checks).
 
+The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of about 2 µs at tt), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`signoff sim signoff/howlringclock.toml logic --corner tt`, 2.5 minutes) gave 21 failed cases against 1 on the clean logic: no lock at any ratio or corner, and the drift, divider delay, band edge, tail discharged, PFD, phase jump and extra edge cases failed with them. The row logic_bench catches it.
+
 The reset test holds every input unknown or toggling while rst_n is asserted between clock edges, and counts each output that is unknown after two edges of reset or after release with known inputs, and a run that does not reach lock within 3000 cycles.
