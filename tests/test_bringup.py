@@ -7,7 +7,7 @@ from howl import bringup, logicbench, modelbench
 from howl.measure import MeasurementError
 from howl.spice import ROOT
 
-PARAMETERS = ROOT / "tests" / "cases" / "params_tt.args"
+CASES = ROOT / "tests" / "cases"
 
 LOCKED = {"result": 0, "locked": 1, "error_seen": 0, "band": 19, "band_seen": 19, "ptrim": 9,
           "ptrim_seen": 9, "code": 281, "waited_cycles": 1328}
@@ -118,19 +118,22 @@ def test_missing_harness_fails(tmp_path):
 
 # KNOWN ANSWERS OF THE C CODE THROUGH THE VERILATOR HARNESS
 @functools.lru_cache(maxsize=None)
-def arguments():
+def arguments(corner):
     assert bringup.BRINGUP.is_file(), "missing %s: run make model" % bringup.BRINGUP
-    return tuple(logicbench.read_args(PARAMETERS)) + ("+noise=1", "+seed=7")
+    return tuple(logicbench.read_args(CASES / ("params_%s.args" % corner))) + ("+noise=1",
+                                                                               "+seed=7")
 
 
-def harness(tmp_path, name, *controls):
-    return modelbench.run_model(list(arguments()) + list(controls), tmp_path, name,
+def harness(tmp_path, name, *controls, corner="tt"):
+    return modelbench.run_model(list(arguments(corner)) + list(controls), tmp_path, name,
                                 bringup.BRINGUP)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 @pytest.mark.parametrize("ratio", bringup.RATIOS)
-def test_code_locks_and_reports_the_trim_of_its_band(tmp_path, ratio):
-    printed = harness(tmp_path, "lock", "+job=bringup", "+ratio=%d" % ratio, "+limit=5000")
+def test_code_locks_and_reports_the_trim_of_its_band(tmp_path, ratio, corner):
+    printed = harness(tmp_path, "lock", "+job=bringup", "+ratio=%d" % ratio, "+limit=5000",
+                      corner=corner)
     assert bringup.read_result(printed, "lock") == 0
     settings = modelbench.logic_settings()
     assert printed["ptrim"] == modelbench.trim_code(settings, ratio, int(printed["band"]))
