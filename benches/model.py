@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import bringup, logicbench, modelbench, modelfit, spice
+from howl import acquisition, bringup, logicbench, modelbench, modelfit, spice
 from howl.measure import MeasurementError
 
 
@@ -67,6 +67,17 @@ def main():
             spice.figure("jitter_ps", jitter * 1e12)
         else:
             missing.append("jitter_ps: no phase-error rms from the model at N = 20")
+
+        # LOCK FROM 100 MHZ OFF, BAND FORCED (DR6)
+        try:
+            band, times = acquisition.offset_locks(parameters, folder / "offset",
+                                                   modelbench.run_model,
+                                                   modelbench.model_arguments)
+            spice.figure("offset_band", band)
+            for side, value in sorted(times.items()):
+                spice.figure("lock_time_100mhz_%s_us" % side, value)
+        except MeasurementError as error:
+            missing.append("offset lock: %s" % error)
 
         # BRING-UP CODE ON THE MODEL, EVERY RATIO AND A TARGET NO BAND REACHES
         try:

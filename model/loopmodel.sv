@@ -76,6 +76,7 @@ module loopmodel;
     end
 
     if (mode == "lock") begin
+        trim_rel = optional("trim_rel", 0.0);
         start_from_reset();
         run_to_lock();
         repeat (200) @(negedge clk);
