@@ -4,7 +4,8 @@ CORNER ?= tt
 CORNERS ?= tt ss ff
 PYTHON ?= python3
 
-.PHONY: all deps test pytest loop cycles bench budget crossings model-params signoff pending clean
+.PHONY: all deps test pytest loop cycles bench budget crossings model-params datasheet plots \
+        layout-plot signoff pending clean
 
 all: test
 
@@ -50,6 +51,44 @@ crossings: deps cosim model
 model-params: deps
 	$(if $(RUN),,$(error RUN must name the folder of a model bench run))
 	$(PYTHON) -m howl.modelparams $(RUN) $(foreach corner,$(CORNERS),--corner $(corner))
+
+# DATASHEET TABLES from a sign-off run, written between the markers of doc/datasheet.md:
+# make datasheet SIGNOFF_OUT=build/signoff/howlringclock RUN_COMMIT=3b59815
+SIGNOFF_OUT ?= build/signoff/howlringclock
+datasheet:
+	$(if $(RUN_COMMIT),,$(error RUN_COMMIT must give the commit that the sign-off run was made at))
+	$(PYTHON) -m howl.datasheet --values $(SIGNOFF_OUT)/spec/values.csv \
+		--report $(SIGNOFF_OUT)/report.json --run "sign-off run at commit $(RUN_COMMIT)" \
+		--document doc/datasheet.md
+
+# PLOTS OF THE DATASHEET from the run folders below; the budget runs at tt when its spectra are
+# missing, and the layout is drawn only when LAYOUT_GDS names the flow's routed GDS
+PLOT_RUN   ?= $(SIGNOFF_OUT)/spec
+VCO_RUN    ?= $(PLOT_RUN)/vco
+LOOP_RUN   ?= $(PLOT_RUN)/loop/tt
+MODEL_RUN  ?= $(PLOT_RUN)/model/tt/model
+BUDGET_RUN ?= build/budget/tt/spec/budget/tt/budget
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYERS ?= $(or $(PDK_ROOT),/opt/pdk)/asap7/klayout/asap7.lyp
+PLOTS := doc/plots
+
+plots: deps model $(BUDGET_RUN)/spectra.csv
+	$(PYTHON) -m howl.plots tuning $(foreach corner,$(CORNERS),$(corner)=$(VCO_RUN)/$(corner)/vco) \
+		--out $(PLOTS)/tuning.png
+	rm -rf build/plots/lock
+	$(PYTHON) -m howl.plots lock $(MODEL_RUN)/parameters.args --folder build/plots/lock \
+		--out $(PLOTS)/lock.png
+	$(PYTHON) -m howl.plots settling $(LOOP_RUN)/loop $(LOOP_RUN)/command.log \
+		--out $(PLOTS)/settling.png
+	$(PYTHON) -m howl.plots budget $(BUDGET_RUN)/spectra.csv --out $(PLOTS)/budget.png
+	$(if $(LAYOUT_GDS),$(MAKE) layout-plot,@echo "plots: no layout plot, LAYOUT_GDS is not given")
+
+build/budget/tt/spec/budget/tt/budget/spectra.csv:
+	$(MAKE) budget CORNER=tt
+
+layout-plot:
+	$(if $(LAYOUT_GDS),,$(error LAYOUT_GDS must name the routed GDS of the logic's flow))
+	$(KLAYOUT_PYTHON) -m howl.layoutplot $(LAYOUT_GDS) --layers $(LAYERS) --out $(PLOTS)/layout.png
 
 signoff: deps cosim model
 	signoff run $(CONFIG)

@@ -730,6 +730,51 @@ def combine(sources, loop, kvco_p, kvco_i, low=LOW, high=HIGH, carrier=F_OUT):
     return jitter, total, rms, integral, parts
 
 
+SPECTRA = "spectra.csv"
+
+
+def line_densities(parts):
+    """Output timing density (s^2/Hz) of each line, the sum of its parts' densities."""
+    return {line: sum(parts[part] for part in members) for line, members in LINE_PARTS.items()}
+
+
+def write_spectra(path, frequency, lines):
+    """Each line's output timing density against offset, one row an offset."""
+    names = list(LINES)
+    with open(path, "w") as out:
+        out.write("frequency_hz,%s\n" % ",".join("%s_s2_per_hz" % name for name in names))
+        for i, f in enumerate(frequency):
+            out.write("%.6e,%s\n" % (f, ",".join("%.6e" % lines[name][i] for name in names)))
+
+
+def read_spectra(path):
+    """Offsets and each line's timing density from a spectra file; raises on any bad row."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError("missing %s" % path)
+    rows = path.read_text(errors="replace").splitlines()
+    expected = ["frequency_hz"] + ["%s_s2_per_hz" % name for name in LINES]
+    if not rows or rows[0].strip().split(",") != expected:
+        raise MeasurementError("%s: the header is not %s" % (path, ",".join(expected)))
+    values = []
+    for number, row in enumerate(rows[1:], 2):
+        fields = row.strip().split(",")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError("%s: line %d is not numeric" % (path, number))
+        if len(numbers) != len(expected) or not np.all(np.isfinite(numbers)):
+            raise MeasurementError("%s: line %d holds %d usable values, %d wanted"
+                                   % (path, number, len(numbers), len(expected)))
+        values.append(numbers)
+    table = np.array(values)
+    if table.shape[0] < 2 or np.any(np.diff(table[:, 0]) <= 0) or table[0, 0] <= 0:
+        raise MeasurementError("%s: the offsets must be positive and rising" % path)
+    if np.any(table[:, 1:] < 0):
+        raise MeasurementError("%s: a density is negative" % path)
+    return table[:, 0], {name: table[:, 1 + i] for i, name in enumerate(LINES)}
+
+
 def gather(corner, folder, loop, grid):
     """Runs every deck of the budget at the corner and returns the sources and the ring run."""
     folder = Path(folder)
@@ -791,7 +836,8 @@ def estimate(corner, folder, loop):
     decks take about 3.5 minutes on one core at tt: one transient of the oscillator with its
     loads (charge kicks, then steps of tail current, vp and vi), twelve small .noise decks of
     the ring's devices, and .noise of the band bank, the DAC and its buffer, and the sampler
-    with the pump. Every failure raises; nothing is skipped.
+    with the pump. Every failure raises; nothing is skipped. Each line's output timing density
+    over the whole offset grid is written to spectra.csv in folder.
 
     From a command bench:
 
@@ -825,6 +871,8 @@ def estimate(corner, folder, loop):
         raise MeasurementError("the ring's gains are not all positive: %.3g, %.3g Hz/V, %.3g Hz/A"
                                % (kvco_p, kvco_i, run.tail_gain))
     jitter, total, rms, integral, parts = combine(sources, loop, kvco_p, kvco_i)
+    write_spectra(Path(folder) / SPECTRA, sources.frequency,
+                  line_densities(shaped(sources, loop, integral, kvco_p, kvco_i)))
     reference_band = offsets(LOW, RMS_HIGH)
     ref_jitter = jitter_from_phase_noise(reference_band, reference_phase_noise(reference_band), FREF)
     one_mhz = np.interp(1e6, grid, sources.ring) * F_OUT ** 2 / 1e12

@@ -129,7 +129,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 | `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about 25 minutes on this machine) |
 | `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbenches in Icarus and Verilator, the logic's reset test in Icarus, synthesis in Yosys) |
 
-`make crossings` runs the shortest bench of each block at the four crossings of the corner ranges, two runs at a time (`WORKERS=4` for more, each crossing in its own run folder), and writes what each printed into doc/crossings.md (`BENCHES="counter pfd"` picks benches, `CROSSINGS="ff_rc_high"` crossings). `make budget CORNER=tt` runs the jitter budget at one corner and prints its lines, `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make logic-reset` the logic's reset test (it prints `reset_unknowns`), `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make crossings` runs the shortest bench of each block at the four crossings of the corner ranges, two runs at a time (`WORKERS=4` for more, each crossing in its own run folder), and writes what each printed into doc/crossings.md (`BENCHES="counter pfd"` picks benches, `CROSSINGS="ff_rc_high"` crossings). `make budget CORNER=tt` runs the jitter budget at one corner, prints its lines and saves each line's spectrum, `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make logic-reset` the logic's reset test (it prints `reset_unknowns`), `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `make datasheet SIGNOFF_OUT=build/signoff/howlringclock RUN_COMMIT=...` writes the tables of doc/datasheet.md from a sign-off run, and `make plots` draws its plots from that run's folders. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 The sign-off configuration `signoff/howlringclock.toml` holds every bench: counter, dac, pump, pfd, vco, quad, loop and cycles, each at tt, ss and ff. Each bench prints its own run time (`run_minutes`). The longest, loop and cycles, take 25 to 36 minutes a corner on a shared machine, over the half hour a corner that CI aims at, and are the first to speed up.
 
