@@ -238,7 +238,7 @@ Phase error at each reference cycle of the settling run at N = 20 and tt, from a
 
 ![Phase noise of each line of the jitter budget](plots/budget.png)
 
-Output phase noise of each line of the jitter budget at 5.0 GHz and tt, with the rms jitter of each line from 10 kHz to 100 MHz. Estimate, from the budget bench at tt (`make budget CORNER=tt`, netlists as at commit 3b59815), which runs with the design values of the loop (G = 0.25, band 18, code 321) and solves its own phase-error rms (2.0 ps). It gives 1.97 ps in total. The model bench's `jitter` row linearises the integral path at the model's own 0.71 ps instead and gives 1.79 ps. In both the tail and bias line is the largest, and here it leads at every offset above about 25 kHz.
+Output phase noise of each line of the jitter budget at 5.0 GHz and tt, with the rms jitter of each line from 10 kHz to 100 MHz. Estimate, from the budget bench at tt (`make budget CORNER=tt`, netlists as at commit 3b59815), which runs with the design values of the loop (G = 0.25, band 18, code 321) and solves its own phase-error rms (2.0 ps). It gives 1.97 ps in total. The model bench's `jitter` row linearises the integral path at the model's own 0.71 ps instead and gives 1.79 ps. In both the tail and bias line is the largest, and here it leads at every offset above about 25 kHz. The model bench now saves the spectra of its own budget too, so after the next sign-off run `make plots BUDGET_RUN=<run>/spec/model/tt/model/budget` draws the lines of the `jitter` row itself.
 
 ### Routed layout of the logic
 
