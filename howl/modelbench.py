@@ -204,10 +204,14 @@ def oscillator_parameters(corner, folder, log, ring=None):
                kvco_p_mhz_per_v=found["kvp_rel"] * f0 / 1e6,
                kvco_i_mhz_per_v=found["kvi_rel"] * f0 / 1e6, cvi_ff=cvi * 1e15)
 
-    # DRIFT BETWEEN THE TEMPERATURE AND SUPPLY EXTREMES, vi held at the corner's mid level
-    ends = [point(name, band=band, vp=vdd / 2, vi=found["vi_mid"], temp=temp, vdd=vdd)[0].frequency
+    # DRIFT BETWEEN THE TEMPERATURE AND SUPPLY EXTREMES
+    # The integrator holds a code through the drift, so the DAC stays in the deck at the
+    # logic's preset code and its own change with supply and temperature is counted.
+    code = preset_code()
+    ends = [point(name, band=band, vp=vdd / 2, vi=None, code=code, temp=temp, vdd=vdd)[0].frequency
             for name, (temp, vdd) in (("cold", COLD), ("hot", HOT))]
     found["drift_rel"] = (ends[1] - ends[0]) / f0
+    log["drift_code"] = code
 
     # DAC BUFFER INTO THE INTEGRAL VARACTOR
     name = "dacstep"
@@ -382,6 +386,21 @@ def logic_settings(path=PACKAGE):
         found[name.lower()] = int(match.group(2).replace("_", ""),
                                   10 if match.group(1) == "d" else 16)
     return found
+
+
+def preset_code(path=PACKAGE):
+    """The DAC code that the logic presets the integrator to, from WORD_MID in its package."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError("missing %s" % path)
+    match = re.search(r"localparam\s+logic\s*\[15:0\]\s*WORD_MID\s*=\s*16'd(\d+)\s*;",
+                      path.read_text(errors="replace"))
+    if not match:
+        raise MeasurementError("%s: no WORD_MID" % path)
+    code = int(match.group(1)) >> 7
+    if not CLAMP_LOW <= code <= CLAMP_HIGH:
+        raise MeasurementError("%s: preset code %d lies outside the clamps" % (path, code))
+    return code
 
 
 def trim_code(settings, ratio, band):

@@ -286,12 +286,13 @@ def mean_start(vdd, path=""):
 
 
 def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, breaks=(),
-              step=STEP):
+              step=STEP, gates="held"):
     """Runs lines as a KLU transient with steps of at most step; returns the log and the table.
 
     With the ring, the held starts of run_started come first, since they converge at every
     corner; the ring at its running mean with source stepping alone is the fallback, and the
-    only start without the ring. breaks are control lines placed ahead of the run.
+    only start without the ring. breaks are control lines placed ahead of the run, and gates
+    is passed to ring_preset.
     """
     tran = ".options klu\n.tran %g %g 0 %g" % (step, stop, step)
     control = "\n".join([".control"] + list(breaks) + [
@@ -301,7 +302,7 @@ def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, br
     for extra, held in ((([], True), (first, False)) if ring else ((first, False),)):
         try:
             log = run_started(corner, folder, name, "\n".join(list(lines) + extra + [tran, control]),
-                              path=path, ring=held)
+                              path=path, ring=held, gates=gates)
             break
         except spice.SimulationError as error:
             if not OP_FAILURE.search(str(error)):
@@ -313,14 +314,19 @@ def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, br
 
 
 def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=2.2e-9, settle=1.0e-9,
-                   divider=False, steps=(), temp=None, vdd=None):
+                   divider=False, steps=(), temp=None, vdd=None, code=None):
     """One transient of the oscillator core, with the varactor load from control steps.
 
     Each of steps, ("vp" or "vi", time), raises that control by VARACTOR_STEP. Frequency,
     slope and swing come from settle to the first step, the divider's delay from the last
-    divided edge. temp and vdd override the corner's. Returns the oscillation, the
-    capacitance behind each step and the log.
+    divided edge. temp and vdd override the corner's. With code, vi is left out and the DAC
+    reference, ladder and buffer drive the varactor at that code instead. Returns the
+    oscillation, the capacitance behind each step and the log.
     """
+    if (code is None) == (vi is None):
+        raise MeasurementError("run_oscillator takes either vi or code")
+    if code is not None and any(which == "vi" for which, _ in steps):
+        raise MeasurementError("a vi step needs vi from a source, not from the DAC")
     conditions = []
     if vdd is not None:
         corner = dataclasses.replace(corner, vdd=vdd)
@@ -329,15 +335,26 @@ def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=2.2e-9, se
         conditions.append(".temp %g" % temp)
     vdd = corner.vdd
     lines = conditions + oscillator(band, ratio, vdd, divider=divider)
-    for control, level in (("vp", vp), ("vi", vi)):
+    controls = (("vp", vp), ("vi", vi))
+    vectors = ["v(tap0)", "v(fdiv)", "i(vdd)", "i(vvp)", "i(vvi)"]
+    if code is not None:
+        controls = controls[:1]
+        vectors.remove("i(vvi)")
+        lines += ["xdref vdd 0 ibias vrefl vrefh dacl dach dacref",
+                  "xdac vdd 0 dacl dach %s vdac dac" % " ".join("code%d" % i for i in range(9)),
+                  "xdbuf vdd 0 idac vdac vi dacbuf"]
+        lines += static_inputs("code", int(code), 9, vdd)
+    for control, level in controls:
         points = "0 %.6g" % level
         for which, time in steps:
             if which == control:
                 points += " %.6g %.6g %.6g %.6g" % (time, level, time + 10e-12,
                                                     level + VARACTOR_STEP)
         lines.append("V%s %s 0 pwl(%s)" % (control, control, points))
-    vectors = ["v(tap0)", "v(fdiv)", "i(vdd)", "i(vvp)", "i(vvi)"]
-    log, table = transient(corner, folder, name, lines, stop, vectors)
+    # A free vi needs the varactor gates started at their running swing, as in the vco bench,
+    # because gates started from the held instant pull it by several mV for about 10 ns.
+    log, table = transient(corner, folder, name, lines, stop, vectors,
+                           gates="held" if code is None else "running")
     if temp is not None and "Doing analysis at TEMP = %.6f" % temp not in log:
         raise spice.SimulationError("%s did not run at %g C" % (name, temp))
     t = table["time"]

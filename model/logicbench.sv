@@ -150,7 +150,17 @@ module logicbench;
   endtask
 
   // BAND TABLE
+  // The fits give each band at vi_mid (code 256), while the search counts it at the preset
+  // code, so the cases that place the target against a band scale the table to that code.
   real band_hz [0:31];
+
+  function automatic real preset_factor();
+    real level, dv;
+    level = need("vi_low") + (pllctl_pkg::WORD_MID[15:7] - 32.0) * (need("vi_high")
+            - need("vi_low")) / 447.0;
+    dv = level - need("vi_mid");
+    return 1.0 + need("kvi_rel") * dv + need("kvi2_rel") * dv * dv;
+  endfunction
 
   function automatic int nearest_band(input real target);
     int best;
@@ -163,7 +173,7 @@ module logicbench;
   endfunction
 
   // CASES
-  int  waited, hops, hops_after, first_after, widest_ps, stray;
+  int  waited, hops, hops_after, first_after, widest_ps, stray, lock_code;
   real took, target, step_rel, between;
   logic [15:0] status;
   int  b;
@@ -172,7 +182,7 @@ module logicbench;
     if (!$value$plusargs("corner=%s", corner)) $fatal(1, "missing +corner");
     if ($value$plusargs("trace=%s", trace_name)) trace = $fopen(trace_name, "w");
     for (int i = 0; i < 32; i++)
-      band_hz[i] = need($sformatf("band_hz_%02d", i));
+      band_hz[i] = need($sformatf("band_hz_%02d", i)) * preset_factor();
     target = 20 * TARGET_REF;
 
     // LOCK AT EVERY RATIO
@@ -189,6 +199,7 @@ module logicbench;
     until_locked(LOCK_LIMIT, waited);
     hops_now(hops);
     repeat (100) @(negedge clk);
+    lock_code = int'(code);
     for (int i = 1; i <= 100000; i++) begin
       @(negedge clk);
       drift = i / 100000.0;
@@ -196,8 +207,8 @@ module logicbench;
     repeat (500) @(negedge clk);
     hops_now(hops_after);
     verdict($sformatf("drift_%s", corner), waited >= 0 && locked && hops_after == hops,
-            $sformatf("locked %0d, hops %0d before and %0d after, code %0d", locked, hops,
-                      hops_after, code));
+            $sformatf("locked %0d, hops %0d and %0d after, band %0d, code %0d at lock, %0d after",
+                      locked, hops, hops_after, band, lock_code, code));
 
     // DIVIDER DELAY OVER A WHOLE RING PERIOD AT N = 16 (DR4)
     stray = 0;

@@ -41,7 +41,7 @@ module bandsearch
   // the other side. band_step is the step beside an end band: band 31 against the slow
   // band before it, band 0 against the fast band after it. An end band is kept while its
   // miss is within its own step or within reach, a 32nd of the target (3.1%), which the
-  // DAC covers from mid code at every corner with room left for drift.
+  // DAC covers from the preset code at every corner.
   logic               slow;
   logic signed [11:0] miss, other, band_step, reach, allowed;
 

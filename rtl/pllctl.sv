@@ -107,7 +107,7 @@ module pllctl
 
   // INTEGRAL PATH
   // The integrator and modulator are held at their preset outside acquisition, so the
-  // DAC sits at mid code through the search. Under the code override the preset is
+  // DAC sits at the preset code through the search. Under the code override the preset is
   // CODESET, and it follows the override a cycle late, as the integrator's hold does, so
   // the integrator starts from CODESET once the override is cleared.
   logic        integrator_reset_n, pfd_reset_n, preset_set;
@@ -138,8 +138,8 @@ module pllctl
 
   pfdhold pfdhold (.clk, .rst_n (pfd_reset_n), .locked, .flag_clear, .hold, .clear);
 
-  // The DAC shows mid code from the first instant of reset, before any clock edge, and
-  // the preset from the first cycle that the integrator is held.
+  // The DAC shows the code of WORD_MID from the first instant of reset, before any clock
+  // edge, and the preset from the first cycle that the integrator is held.
   assign code = !reset_n ? WORD_MID[15:7]
               : code_override ? code_set
               : !integrator_run ? preset[15:7]

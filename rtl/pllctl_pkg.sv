@@ -5,11 +5,12 @@ package pllctl_pkg;
 
   // LOOP GAINS
   // KI is the least step, sized for the smallest phase-error rms in lock (DR9). KF and KP
-  // damp frequency acquisition, KP kicking about three times the phase that KF adds over
-  // the four cycles between flag reads (the logic bench around the model, tt, ss and ff).
+  // damp frequency acquisition. Near the preset a code moves the ring 1.2 to 1.3 times as
+  // far as at code 256, and KP of 19 or more limit-cycled about the narrow window at ff
+  // while 12 missed lock at ss, so KP is 16 (the logic bench around the model).
   localparam logic [7:0] KI_RESET = 8'd1;    // 1/128 code a comparator decision
   localparam logic [7:0] KF_RESET = 8'd8;    // 1/8 code a flag read
-  localparam logic [7:0] KP_RESET = 8'd24;   // codes for one cycle
+  localparam logic [7:0] KP_RESET = 8'd16;   // codes for one cycle
 
   // TRIM TABLE
   // Each register holds one 4-bit ptrim code for each group of eight bands, group 0 in
@@ -77,6 +78,9 @@ package pllctl_pkg;
   localparam int MAX_HOPS       = 4;    // hops without lock before the error
 
   // PRESET OF THE INTEGRATOR
-  localparam logic [15:0] WORD_MID = 16'd32768;  // 256.0
+  // The varactor's curvature puts the middle of the DAC's frequency range near codes 331,
+  // 314 and 348 at tt, ss and ff, not at 256 (model bench fits). Code 324 splits the spare
+  // reach evenly between the fast corner's rise and the slow corner's fall with drift.
+  localparam logic [15:0] WORD_MID = 16'd41472;  // 324.0
 
 endpackage

@@ -137,6 +137,28 @@ def test_logic_settings_refuse_a_garbled_package(tmp_path):
         modelbench.logic_settings(tmp_path / "absent.sv")
 
 
+def test_preset_code_from_the_integrator_word(tmp_path):
+    path = tmp_path / "pllctl_pkg.sv"
+    path.write_text(PACKAGE.replace("endpackage", "  localparam logic [15:0] WORD_MID = 16'd42496;"
+                                    "  // 332.0\nendpackage"))
+    assert modelbench.preset_code(path) == 332
+    # the fraction below the code's bit 7 is dropped, as the DAC drops it
+    path.write_text(PACKAGE.replace("endpackage", "localparam logic [15:0] WORD_MID = 16'd32895;\n"
+                                    "endpackage"))
+    assert modelbench.preset_code(path) == 256
+
+
+def test_preset_code_refuses_a_missing_garbled_or_clamped_word(tmp_path):
+    path = tmp_path / "pllctl_pkg.sv"
+    for text in (PACKAGE, PACKAGE + "localparam logic [15:0] WORD_MID = 16'hA600;\n",
+                 PACKAGE + "localparam logic [15:0] WORD_MID = 16'd2048;\n"):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            modelbench.preset_code(path)
+    with pytest.raises(MeasurementError):
+        modelbench.preset_code(tmp_path / "absent.sv")
+
+
 def test_budget_loop_gain_and_integral_step(tmp_path):
     pytest.importorskip("howl.budget")
     path = tmp_path / "pllctl_pkg.sv"

@@ -296,7 +296,7 @@ def test_mean_start_holds_every_ring_node():
 def test_transient_falls_back_to_the_mean_start(monkeypatch, tmp_path):
     calls = []
 
-    def run_started(corner, folder, name, body, path="", ring=True):
+    def run_started(corner, folder, name, body, path="", ring=True, gates="held"):
         calls.append((ring, "gminsteps=0" in body))
         if len(calls) == 1:
             raise pllbench.spice.SimulationError("x: Warning: source stepping failed")
@@ -313,7 +313,7 @@ def test_transient_falls_back_to_the_mean_start(monkeypatch, tmp_path):
 
 
 def test_transient_does_not_hide_other_failures(monkeypatch, tmp_path):
-    def run_started(corner, folder, name, body, path="", ring=True):
+    def run_started(corner, folder, name, body, path="", ring=True, gates="held"):
         raise pllbench.spice.SimulationError("x: timestep too small")
 
     class Corner:
@@ -359,3 +359,53 @@ def test_varactor_gates_about_the_running_mean():
         assert np.mean(gi) == pytest.approx(expected, abs=1e-3)
     with pytest.raises(MeasurementError):
         pllbench.starts(VDD, gates="free")
+
+
+def fake_oscillator_run(monkeypatch):
+    """Captures the deck lines and start of run_oscillator and answers with a 5 GHz tap."""
+    seen = {}
+
+    def transient(corner, folder, name, lines, stop, vectors, gates="held"):
+        seen.update(lines=lines, vectors=vectors, gates=gates)
+        tap, fdiv, supply = core()
+        table = {"time": T, "v(tap0)": tap, "v(fdiv)": fdiv, "i(vdd)": supply,
+                 "i(vvp)": np.zeros_like(T), "i(vvi)": np.zeros_like(T)}
+        return "log", {key: table[key] for key in ["time"] + vectors}
+
+    class Corner:
+        vdd = VDD
+
+    monkeypatch.setattr(pllbench, "transient", transient)
+    return Corner, seen
+
+
+def test_oscillator_takes_vi_from_the_dac_at_a_code(monkeypatch, tmp_path):
+    corner, seen = fake_oscillator_run(monkeypatch)
+    result, loads, _ = pllbench.run_oscillator(corner, tmp_path, "o", band=17, vp=0.35, vi=None,
+                                               code=332)
+    assert result.frequency == pytest.approx(5e9, rel=1e-4) and loads == []
+    lines = seen["lines"]
+    assert not any(line.startswith("Vvi ") for line in lines)
+    assert any(line.startswith("xdbuf ") and line.split()[-2] == "vi" for line in lines)
+    levels = {line.split()[0][5:]: float(line.split()[3]) for line in lines
+              if line.startswith("Vcode")}
+    assert sum(1 << int(i) for i, level in levels.items() if level == VDD) == 332
+    assert "i(vvi)" not in seen["vectors"] and seen["gates"] == "running"
+
+
+def test_oscillator_with_vi_keeps_its_source(monkeypatch, tmp_path):
+    corner, seen = fake_oscillator_run(monkeypatch)
+    pllbench.run_oscillator(corner, tmp_path, "o", band=17, vp=0.35, vi=0.34)
+    assert "Vvi vi 0 pwl(0 0.34)" in seen["lines"]
+    assert not any(line.startswith(("xdac", "Vcode")) for line in seen["lines"])
+    assert seen["gates"] == "held"
+
+
+def test_oscillator_takes_vi_or_code_but_not_both(monkeypatch, tmp_path):
+    corner, _ = fake_oscillator_run(monkeypatch)
+    for vi, code in ((0.34, 332), (None, None)):
+        with pytest.raises(MeasurementError):
+            pllbench.run_oscillator(corner, tmp_path, "o", band=17, vp=0.35, vi=vi, code=code)
+    with pytest.raises(MeasurementError):
+        pllbench.run_oscillator(corner, tmp_path, "o", band=17, vp=0.35, vi=None, code=332,
+                                steps=(("vi", 1.5e-9),))

@@ -106,7 +106,7 @@ module reset_tb;
     #0.2;
     mark(14, hold !== 1'b1);
     mark(15, clear !== 1'b1);
-    mark(16, code !== 9'd256);
+    mark(16, code !== WORD_MID[15:7]);
     mark(13, rdata !== 16'd0);
     repeat (2) @(posedge clk);
     checking = 1'b1;

@@ -225,7 +225,7 @@ module sequencer_tb;
         default: begin
           invariant(hold && clear, "PFD not held");
           if (!overridden_code)
-            invariant(code == 9'd256, $sformatf("code %0d outside acquisition", code));
+            invariant(code == WORD_MID[15:7], $sformatf("code %0d outside acquisition", code));
         end
       endcase
       if (state == STATE_FREQ || state == STATE_SETTLE)
@@ -310,7 +310,7 @@ module sequencer_tb;
     // hold, clear and the mid code from the first instant, before any edge
     #0.5;
     check(hold === 1'b1 && clear === 1'b1, "hold and clear not high before the first edge");
-    check(code === 9'd256, "code not at mid before the first edge");
+    check(code === WORD_MID[15:7], "code not at the preset before the first edge");
     cycles(3);
     check(state == STATE_START && !locked && fast && !pen && !wide, "outputs in reset");
     check(rdata == 16'd0, "register read not 0 in reset");
@@ -430,7 +430,7 @@ module sequencer_tb;
     read(ADDR_EVENTS, value);
     check(value[7:0] == 8'd1, "hop not counted");
     cycles(2);
-    check(code == 9'd256, "integrator not preset to mid code on a hop");
+    check(code == WORD_MID[15:7], "integrator not preset on a hop");
     acquire(800, waited);
     check(visits[STATE_SETTLE] == 1, "no release after a hop");
 
@@ -478,7 +478,7 @@ module sequencer_tb;
     wait_state(STATE_FAIL, 400, waited);
     cycles(300);
     check(state == STATE_FAIL && hold && clear && !pen && !wide && !fast && !locked
-          && !gate && code == 9'd256 && band == 5'd31, "outputs after a top band clamp");
+          && !gate && code == WORD_MID[15:7] && band == 5'd31, "outputs after a top band clamp");
     expect_status(0, 0, 1, STATE_FAIL, 3, "top band clamped high");
 
     // BOTTOM BAND CLAMPED LOW
@@ -586,7 +586,7 @@ module sequencer_tb;
     // RESET IN LOCK
     rst_n = 1'b0;
     #0.5;
-    check(hold && clear && code == 9'd256, "reset in lock does not hold at once");
+    check(hold && clear && code == WORD_MID[15:7], "reset in lock does not hold at once");
     cycles(2);
     check(!locked && state == STATE_START && fast && !pen, "reset in lock");
     rst_n = 1'b1;
@@ -596,9 +596,9 @@ module sequencer_tb;
     // The synchroniser stretches it over two rising edges, which load the presets.
     #0.5 rst_n = 1'b0;
     #1 rst_n = 1'b1;
-    check(hold && clear && code == 9'd256, "a short reset pulse does not hold at once");
+    check(hold && clear && code == WORD_MID[15:7], "a short reset pulse does not hold at once");
     cycles(3);
-    check(state == STATE_START && !locked && code == 9'd256 && dut.word == WORD_MID,
+    check(state == STATE_START && !locked && code == WORD_MID[15:7] && dut.word == WORD_MID,
           "a short reset pulse does not reset the logic");
     acquire(2000, waited);
 

@@ -32,7 +32,7 @@ The sequencer moves through the states below. Its state is readable in STATUS bi
 In normal operation the states follow in the order of the table:
 
 - START waits with fast high, so the tail gate charges even if it starts discharged.
-- SEARCH runs the band search with fast high and the DAC at mid code.
+- SEARCH runs the band search with fast high and the DAC at the preset code.
 - FREQ releases the PFD on the next falling reference edge and acquires frequency with the pump off and the narrow window. It ends after 32 cycles with no flag read.
 - SETTLE releases fast and keeps frequency acquisition running while the tail settles on its filter. It ends after 64 cycles, once the last 32 have had no flag read.
 - PHASE widens the window, starts the pump and turns KI on. KF and KP are off, because the PFD is silent at every lock point the sampler can pull to.
@@ -40,7 +40,7 @@ In normal operation the states follow in the order of the table:
 
 A flag read in PHASE sends the loop back to FREQ. A loss of lock in LOCK does the same, on the same band, and adds one to the losses in EVENTS. In both cases fast stays low and SETTLE is skipped, because the band has not changed.
 
-The integrator is held at its preset outside FREQ to LOCK, so the DAC shows mid code (256) from the first instant of reset and through the search and each hop. The PFD is held in the same states, so the charge pump cannot move vp while the counter counts.
+The integrator is held at its preset outside FREQ to LOCK, so the DAC shows the preset code (324) from the first instant of reset and through the search and each hop. The PFD is held in the same states, so the charge pump cannot move vp while the counter counts.
 
 ## Timing and lock-time budget
 
@@ -78,7 +78,17 @@ The search ends out of range in two cases:
 - band 31 reads slow by more than both its own step (its count less that of band 30) and a 32nd of the target, error 1;
 - band 0 reads fast by more than both its own step (the count of band 1 less its own) and a 32nd of the target, error 2.
 
-A 32nd of the target is 3.1%. The DAC reaches about 4.5% either side of mid code at every corner (vco bench), so an end band that misses by less is kept and the integrator pulls it in, with about 1% left for drift. An integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
+Bands are counted at the preset code, 324, which lies near the middle of the DAC's frequency range. The varactor's gain is quadratic in vi, so the range is lopsided about code 256. In the model bench's fits of the last sign-off run, code 32 lies 3.0, 3.0 and 2.5% below code 256 at tt, ss and ff, and code 479 lies 6.8, 5.4 and 7.3% above it, which puts the middle of the range near codes 331, 314 and 348. The ring drifts up at ff and down at ss between the temperature and supply extremes, and code 324 shares the reach left over between the two. From code 324 the DAC reaches:
+
+| Corner | Below the preset code | Above the preset code |
+|---|---|---|
+| tt | 4.6% | 5.0% |
+| ss | 4.3% | 3.9% |
+| ff | 4.1% | 5.5% |
+
+The loop then locks within about one band step (1.0 to 1.3% near 5.0 GHz) of the frequency at the preset code, which leaves room for the ring's drift both ways (note Drift and the lock code).
+
+A 32nd of the target is 3.1%, less than the DAC's least reach of 3.9%, so an end band that misses by less is kept and the integrator pulls it in. An integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
 
 The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as band 16 runs below 8 GHz. The search counts band 16 first and only goes up from a band that reads below 640, by at most 8 bands of at most 3%, which stays below 1024 counts.
 
@@ -100,9 +110,9 @@ The detector runs in PHASE and LOCK. It counts cycles without a flag read or an 
 
 ## Band hops and failure
 
-The integrator's clamp flags toggle when a bang-bang loop is pinned at a limit, so each is scored: two up for a clamped cycle and one down for a free one. A score of 16 is a clamp (8 cycles pinned with KI off, about 32 cycles at half duty). In FREQ to LOCK a clamp high moves the band up by one and a clamp low moves it down, through HOP, with the integrator preset to mid code again. Each hop adds one to EVENTS bits 7:0.
+The integrator's clamp flags toggle when a bang-bang loop is pinned at a limit, so each is scored: two up for a clamped cycle and one down for a free one. A score of 16 is a clamp (8 cycles pinned with KI off, about 32 cycles at half duty). In FREQ to LOCK a clamp high moves the band up by one and a clamp low moves it down, through HOP, with the integrator preset again. Each hop adds one to EVENTS bits 7:0.
 
-The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, fast low, the integrator held at mid code and the band kept, in these cases:
+The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, fast low, the integrator held at the preset code and the band kept, in these cases:
 
 | Error | Case |
 |---|---|
@@ -119,7 +129,7 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 - Writing CONTROL with bit 1 set restarts from START in any state and clears the error and EVENTS. With bit 0 (auto) clear the sequencer waits in IDLE after START until a restart.
 - The band override skips the search and drives the band from BANDSET. The trim override drives ptrim from BANDSET bits 11:8.
 - The code override drives the DAC from CODESET in every state and holds the integrator with CODESET as its preset, so the integrator starts from that code when the override is cleared.
-- rst_n asserts reset at once and is released on the second rising edge after it rises, so a reset pulse of any width resets the logic over two rising edges. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the mid code follow rst_n with no clock edge.
+- rst_n asserts reset at once and is released on the second rising edge after it rises, so a reset pulse of any width resets the logic over two rising edges. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the preset code follow rst_n with no clock edge.
 
 ## Timing of the inputs
 

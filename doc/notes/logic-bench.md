@@ -13,13 +13,15 @@ Lock means the lock flag within 10 µs of release, still high 200 cycles later, 
 | divider_delay | tt, ss, ff | lock at N = 16 with the divider delay moved by 0 to 7/8 of a ring period in eight steps (DR4) |
 | band_edge | tt | the table shifted so that 5.0 GHz lies midway between two bands; lock (DR1) |
 | band_2p9_off | tt | the table stretched to 5.8% steps with 5.0 GHz midway, so the nearest band is 2.9% off; lock (DR1) |
-| start_100mhz_slow, start_100mhz_fast | tt | band forced, ring 100 MHz below or above the target at code 256; lock (DR6) |
+| start_100mhz_slow, start_100mhz_fast | tt | band forced, ring 100 MHz below or above the target at the preset code; lock (DR6) |
 | tail_discharged | tt | tail gate empty at reset; lock (R2-2) |
 | no_band_too_slow, no_band_too_fast | tt | every band 35% slow, or 50% fast; no lock, failed bit set, error code 1 or 3, or 2 or 4 |
 | pfd_between_edges | tt | after lock the divided edge moves 100 ps beyond the wide window, so its filtered pulse lies between clock edges; the lock flag drops within 100 cycles and comes back within 10 µs (DR5) |
 | phase_jump | tt | after lock the ring jumps five cycles (a quarter reference period); locked again within 10 µs with no reset |
 | release_late_120ps, release_early_70ps | tt | band 16 forced at exactly the target, divided edges before the first reference edge and 120 ps after or 70 ps before every reference edge; no PFD pulse of 1 ns or more in the 64 cycles after release, and lock (R5-1, R5-2) |
 | extra_divided_edge | tt | one extra divided edge after lock; no PFD pulse of 1 ns or more from 20 to 84 cycles after it, and locked again (R5-3) |
+
+The model's band table holds each band at vi_mid (code 256), while the search counts it at the preset code. The cases that place the target against a band therefore scale the table by the varactor fit at the preset code. The drift case prints the band and code at lock and the code after the drift.
 
 ## Results
 

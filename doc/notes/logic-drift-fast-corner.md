@@ -10,4 +10,4 @@ With the tail reference the ring still drifts by +5.0% at ff over the case's swe
 
 ## Fix
 
-Not made here, since the trim table cannot move the band or the DAC's reach. The residual drift of the tail reference at ff has to come down below the room under the lock code, or the DAC's range has to be centred on the drift. The case stays as it is.
+Not made here, since the trim table cannot move the band or the DAC's reach. The residual drift of the tail reference at ff has to come down below the room under the lock code, or the DAC's range has to be centred on the drift. The case stays as it is. The preset code was later moved towards the middle of the DAC's range (note Drift and the lock code).
