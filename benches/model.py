@@ -25,8 +25,9 @@ def main():
         for name, value in sorted(side.items()):
             spice.figure(name, value)
         settings = modelbench.logic_settings()
-        parameters.update(modelbench.noise_from_budget(corner, folder / "noise", parameters, side,
-                                                       settings))
+        noise, decks = modelbench.noise_from_budget(corner, folder / "noise", parameters, side,
+                                                    settings)
+        parameters.update(noise)
         modelfit.write_parameters(folder / "parameters.args", parameters)
         for name, value in sorted(parameters.items()):
             if not name.startswith("band_hz_"):
@@ -60,8 +61,8 @@ def main():
 
         # JITTER AT 5.0 GHZ, THE INTEGRAL PATH LINEARISED AT THE MODEL'S RMS
         if (20, "rms") in results:
-            jitter, lines = modelbench.jitter_estimate(corner, folder / "budget", parameters, side,
-                                                       settings, results[(20, "rms")])
+            jitter, lines = modelbench.jitter_estimate(corner, parameters, side, settings,
+                                                       results[(20, "rms")], decks)
             for name, value in sorted(lines.items()):
                 spice.figure("jitter_%s_ps" % name, value)
             spice.figure("jitter_ps", jitter * 1e12)

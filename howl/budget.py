@@ -730,10 +730,62 @@ def combine(sources, loop, kvco_p, kvco_i, low=LOW, high=HIGH, carrier=F_OUT):
     return jitter, total, rms, integral, parts
 
 
-def gather(corner, folder, loop, grid):
-    """Runs every deck of the budget at the corner and returns the sources and the ring run."""
+@dataclasses.dataclass
+class Decks:
+    """What the budget's decks gave at one corner and loop setting.
+
+    No deck depends on the phase-error rms, so an estimate at another rms can reuse them.
+    """
+    setting: tuple            # deck_setting of the corner and loop they ran at
+    sources: Sources
+    run: RingRun
+    details: dict
+
+
+def offset_grid():
+    """The jitter band's offsets and those of the comparator's input error, merged."""
+    return np.union1d(offsets(), offsets(RMS_LOW, RMS_HIGH))
+
+
+def deck_setting(corner, loop):
+    """Everything of the corner and loop that the decks read."""
+    return (corner.name, loop.band, loop.code, loop.ratio, loop.ptrim, loop.hold_slope)
+
+
+def check_decks(decks, corner, loop):
+    """Refuses decks of another setting, or with a missing or broken result."""
+    if not isinstance(decks, Decks):
+        raise MeasurementError("no budget decks to reuse, but %s" % type(decks).__name__)
+    if decks.setting != deck_setting(corner, loop):
+        raise MeasurementError("the budget decks ran at %r, not at %r"
+                               % (decks.setting, deck_setting(corner, loop)))
+    grid = offset_grid()
+    for field in dataclasses.fields(Sources):
+        try:
+            values = np.asarray(getattr(decks.sources, field.name, None), dtype=float)
+        except (TypeError, ValueError):
+            values = np.array(np.nan)
+        if values.shape != grid.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise MeasurementError("budget decks: %s is missing or broken" % field.name)
+    if not np.array_equal(decks.sources.frequency, grid):
+        raise MeasurementError("budget decks: the offsets differ from the budget's grid")
+    try:
+        figures = [getattr(decks.run, name) for name in ("frequency", "tail_gain", "kvco_p",
+                                                         "kvco_i", "vi_load")]
+        figures += [decks.details[name] for name in ("white", "hold_noise")]
+        good = bool(np.all(np.isfinite(np.array(figures, dtype=float))))
+    except (AttributeError, KeyError, TypeError, ValueError):
+        good = False
+    if not good:
+        raise MeasurementError("budget decks: a figure of the ring run or the noise is missing "
+                               "or not finite")
+
+
+def gather(corner, folder, loop):
+    """Runs every deck of the budget at the corner; returns their Decks."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    grid = offset_grid()
 
     # KIT FLOPS FROM THE CDL
     # The eight serializer flops only load the quadrature buffers' outputs, two stages from the
@@ -748,7 +800,7 @@ def gather(corner, folder, loop, grid):
     print(spice.describe("budget ring", log, stop), flush=True)
     run = ring_run_figures(table, plan, control_times, BIAS_POINTS)
     sources, details = noise_sources(corner, folder, loop, run, grid)
-    return sources, run, details
+    return Decks(deck_setting(corner, loop), sources, run, details)
 
 
 def noise_sources(corner, folder, loop, run, grid):
@@ -783,11 +835,12 @@ def noise_sources(corner, folder, loop, run, grid):
     return sources, details
 
 
-def estimate(corner, folder, loop):
+def estimate(corner, folder, loop, decks=None):
     """Jitter budget at 5.0 GHz at one corner, an estimate; every figure it gives is one.
 
     corner is a howl.spice.Corner (spice.Corner.from_env() in a command bench, so the decks take
-    $SIGNOFF_HEADER and $SIGNOFF_NETLIST), folder a run folder of its own, loop a Loop. The
+    $SIGNOFF_HEADER and $SIGNOFF_NETLIST), folder a run folder of its own, loop a Loop. decks,
+    when given, are those of gather at the same corner and setting, and then no deck runs. The
     decks take about 3.5 minutes on one core at tt: one transient of the oscillator with its
     loads (charge kicks, then steps of tail current, vp and vi), twelve small .noise decks of
     the ring's devices, and .noise of the band bank, the DAC and its buffer, and the sampler
@@ -817,8 +870,12 @@ def estimate(corner, folder, loop):
       vi_load_ff     what the oscillator run measured
     """
     loop.check()
-    grid = np.union1d(offsets(), offsets(RMS_LOW, RMS_HIGH))
-    sources, run, details = gather(corner, folder, loop, grid)
+    if decks is None:
+        decks = gather(corner, folder, loop)
+    else:
+        check_decks(decks, corner, loop)
+    sources, run, details = decks.sources, decks.run, decks.details
+    grid = sources.frequency
     kvco_p = run.kvco_p if loop.kvco_p is None else loop.kvco_p
     kvco_i = run.kvco_i if loop.kvco_i is None else loop.kvco_i
     if not (kvco_p > 0 and kvco_i > 0 and run.tail_gain > 0):

@@ -5,9 +5,11 @@ bench, which starts the model from its settling run's state and compares the two
 """
 
 import dataclasses
+import os
 import re
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +44,7 @@ INNER = 4
 COMPARATOR_PAIRS = (("input", "Nina"), ("latch_n", "Nlna"), ("latch_p", "Nlpa"),
                     ("precharge", "Nrsa"))
 PFD_PASSES = 2
+FIT_WORKERS = 3              # ngspice processes at once in the block fits
 
 # DAC BUFFER AND TAIL FILTER
 DAC_STEP = (256, 272)        # one bit changes, so the ladder moves in one edge
@@ -152,31 +155,36 @@ echo capacitance = $&capacitance
 
 # MEASUREMENTS
 
-def oscillator_parameters(corner, folder, log, ring=None):
+def oscillator_parameters(corner, folder, log, pool, ring=None):
     """DAC transfer, band table, varactor gains, divider delay, drift, DAC buffer and tail.
 
-    ring, when given, holds the band, f0, cvi, kvp_rel, kvi_rel, kvi2_rel and div_delay of a
-    fit that the caller has made, and its points are not run again.
+    Every deck runs in pool. ring, when given, holds the band, f0, cvi, kvp_rel, kvi_rel,
+    kvi2_rel and div_delay of a fit that the caller has made, and its points are not run again.
     """
     found = {}
 
-    # DAC TRANSFER, ONE OPERATING POINT AT A TIME
+    # DAC TRANSFER, ONE OPERATING POINT A CODE
+    codes = (CLAMP_LOW, MID_CODE, CLAMP_HIGH)
+    runs = [pool.submit(pllbench.dac_levels, corner, folder / "dac", (code,)) for code in codes]
     levels = {}
-    for code in (CLAMP_LOW, MID_CODE, CLAMP_HIGH):
-        vi, vref = pllbench.dac_levels(corner, folder / "dac", (code,))
+    for code, run in zip(codes, runs):
+        vi, vref = run.result()
         levels[code] = float(vi[0])
     found.update(vref=vref, vi_low=levels[CLAMP_LOW], vi_mid=levels[MID_CODE],
                  vi_high=levels[CLAMP_HIGH])
     if not found["vi_low"] < found["vi_mid"] < found["vi_high"]:
         raise MeasurementError("vi does not rise over codes 32, 256 and 479")
 
-    def point(name, **arguments):
-        result, loads, _ = pllbench.run_oscillator(corner, folder / name, name, **arguments)
-        return result, loads
+    def start(name, **arguments):
+        return pool.submit(pllbench.run_oscillator, corner, folder / name, name, **arguments)
+
+    def frequency(run):
+        return run.result()[0].frequency
 
     # BAND TABLE
-    frequencies = [point("band%02d" % band, band=band, vp=vref, vi=found["vi_mid"],
-                         stop=BAND_STOP)[0].frequency for band in BAND_POINTS]
+    runs = [start("band%02d" % band, band=band, vp=vref, vi=found["vi_mid"], stop=BAND_STOP)
+            for band in BAND_POINTS]
+    frequencies = [frequency(run) for run in runs]
     table, residual = modelfit.band_table(BAND_POINTS, frequencies)
     found.update(("band_hz_%02d" % band, f) for band, f in enumerate(table))
     log["band_fit_residual_pct"] = 100 * residual
@@ -184,13 +192,15 @@ def oscillator_parameters(corner, folder, log, ring=None):
     # GAINS AT THE BAND THAT GIVES 5.0 GHZ, or the caller's own fit of the ring at its band
     if ring is None:
         band = int(np.argmin(np.abs(table - TARGET)))
-        centre, (_, cvi) = point("centre", band=band, vp=vref, vi=found["vi_mid"], stop=5.0e-9,
-                                 divider=True, steps=(("vp", 2.2e-9), ("vi", 3.6e-9)))
+        centre = start("centre", band=band, vp=vref, vi=found["vi_mid"], stop=5.0e-9,
+                       divider=True, steps=(("vp", 2.2e-9), ("vi", 3.6e-9)))
+        vp_low = start("vp_low", band=band, vp=vref - VP_STEP, vi=found["vi_mid"])
+        vp_high = start("vp_high", band=band, vp=vref + VP_STEP, vi=found["vi_mid"])
+        vi_low = start("vi_low", band=band, vp=vref, vi=found["vi_low"])
+        vi_high = start("vi_high", band=band, vp=vref, vi=found["vi_high"])
+        centre, (_, cvi), _ = centre.result()
         f0 = centre.frequency
-        vp_low = point("vp_low", band=band, vp=vref - VP_STEP, vi=found["vi_mid"])[0].frequency
-        vp_high = point("vp_high", band=band, vp=vref + VP_STEP, vi=found["vi_mid"])[0].frequency
-        vi_low = point("vi_low", band=band, vp=vref, vi=found["vi_low"])[0].frequency
-        vi_high = point("vi_high", band=band, vp=vref, vi=found["vi_high"])[0].frequency
+        vp_low, vp_high, vi_low, vi_high = map(frequency, (vp_low, vp_high, vi_low, vi_high))
         kvi2, kvi, _ = np.polyfit(np.array([found["vi_low"], found["vi_mid"], found["vi_high"]])
                                   - found["vi_mid"], [vi_low, f0, vi_high], 2)
         found.update(kvp_rel=(vp_high - vp_low) / (2 * VP_STEP) / f0, kvi_rel=kvi / f0,
@@ -205,25 +215,26 @@ def oscillator_parameters(corner, folder, log, ring=None):
                kvco_i_mhz_per_v=found["kvi_rel"] * f0 / 1e6, cvi_ff=cvi * 1e15)
 
     # DRIFT BETWEEN THE TEMPERATURE AND SUPPLY EXTREMES, vi held at the corner's mid level
-    ends = [point(name, band=band, vp=vdd / 2, vi=found["vi_mid"], temp=temp, vdd=vdd)[0].frequency
+    ends = [start(name, band=band, vp=vdd / 2, vi=found["vi_mid"], temp=temp, vdd=vdd)
             for name, (temp, vdd) in (("cold", COLD), ("hot", HOT))]
-    found["drift_rel"] = (ends[1] - ends[0]) / f0
+    found["drift_rel"] = (frequency(ends[1]) - frequency(ends[0])) / f0
 
     # DAC BUFFER INTO THE INTEGRAL VARACTOR
     name = "dacstep"
-    spice.run(dac_step_deck(corner, name, cvi), name, folder / name)
+    pool.submit(spice.run, dac_step_deck(corner, name, cvi), name, folder / name).result()
     wave = spice.read_table(folder / name / (name + ".txt"), ["time", "v(vi)"])
     found["dac_tau"] = modelfit.time_constant(wave["time"], wave["v(vi)"], DAC_AT + 10e-12)
 
     # TAIL FILTER WITH FAST HIGH AND LOW
     for name, (fast, at, stop, step) in TAIL_RUNS.items():
-        spice.run(tail_deck(corner, name, fast, at, stop, step), name, folder / name)
+        pool.submit(spice.run, tail_deck(corner, name, fast, at, stop, step), name,
+                    folder / name).result()
         wave = spice.read_table(folder / name / (name + ".txt"), ["time", "i(vtail)"])
         found["tail_tau_fast" if fast else "tail_tau"] = modelfit.time_constant(
             wave["time"], wave["i(vtail)"], at + 1e-9)
 
     # FILTER RESISTOR
-    text = spice.run(filter_deck(corner), "filter", folder / "filter")
+    text = pool.submit(spice.run, filter_deck(corner), "filter", folder / "filter").result()
     values = spice.measures(text, ["resistance", "capacitance"])
     found["r_filter"], found["c_filter"] = values["resistance"], values["capacitance"]
     if not (found["r_filter"] > 0 and found["c_filter"] > 0):
@@ -232,19 +243,25 @@ def oscillator_parameters(corner, folder, log, ring=None):
     return found
 
 
-def detector_parameters(corner, folder, log):
-    """Hold slope, pump areas, tanh scale, trim ratios, pump window, comparator offset, kT/C."""
-    corner = dataclasses.replace(corner, folder=folder)
+def detector_parameters(corner, folder, log, pool):
+    """Hold slope, pump areas, tanh scale, trim ratios, pump window, comparator offset, kT/C.
+
+    Every deck runs in pool, in a folder of its own.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = corner.netlist.read_text(errors="replace")
     found = {}
+
+    def start(job, name, *arguments, **options):
+        own = dataclasses.replace(corner, folder=folder / name)
+        return pool.submit(job, own, netlist_text, *arguments, **options)
 
     # COARSE SWEEP UNTIL IT STRADDLES THE DETECTOR'S ZERO
     centre = pumpchain.ZERO_GUESS.get(corner.name, pumpchain.ZERO_GUESS["tt"])
     level = pumpchain.SHARE_GUESS.get(corner.name, pumpchain.SHARE_GUESS["tt"])
     for attempt in range(3):
-        coarse = pumpchain.run_chain(corner, netlist_text, pumpchain.COARSE + centre,
-                                     "coarse%d" % attempt, level)
+        name = "coarse%d" % attempt
+        coarse = start(pumpchain.run_chain, name, pumpchain.COARSE + centre, name, level).result()
         level = float(coarse["level"][-1])
         held = coarse["held"]
         if held.min() < 0 < held.max():
@@ -256,17 +273,16 @@ def detector_parameters(corner, folder, log):
     zero_source = float(np.interp(0.0, held[order], (pumpchain.COARSE + centre)[order]))
 
     # PUMP AT CODE 8, N = 20 WITH THE COMPRESSION, N = 16 SMALL SIGNAL
-    runs = {20: pumpchain.run_chain(corner, netlist_text, PUMP_OFFSETS + zero_source, "pump20",
-                                    level, ratio=20)}
+    runs = {20: start(pumpchain.run_chain, "pump20", PUMP_OFFSETS + zero_source, "pump20",
+                      level, ratio=20).result()}
     level = float(runs[20]["level"][-1])
-    runs[16] = pumpchain.run_chain(corner, netlist_text, PUMP_OFFSETS[:INNER] + zero_source,
-                                   "pump16", level, ratio=16)
+    runs[16] = start(pumpchain.run_chain, "pump16", PUMP_OFFSETS[:INNER] + zero_source,
+                     "pump16", level, ratio=16)
     inner = slice(0, INNER)
     slope, _ = detector.detector_gain(runs[20]["errors"], runs[20]["held"], pumpchain.LINEAR)
     area, pump_zero = pumpchain.slope_and_zero(runs[20], inner)
     found["hold_slope"] = slope
     found["pump_area_n20"] = area
-    found["pump_area_n16"] = pumpchain.slope_and_zero(runs[16], inner)[0]
     scale, _ = modelfit.tanh_scale(runs[20]["errors"], runs[20]["area"], area)
     found["pump_scale"] = scale
     found["pump_start"] = float(np.mean(runs[20]["starts"] - runs[20]["references"]))
@@ -275,10 +291,10 @@ def detector_parameters(corner, folder, log):
     # TRIM ENDS
     pump_source = zero_source + pump_zero - float(np.mean(runs[20]["errors"][inner]
                                                           - PUMP_OFFSETS[inner]))
-    trims = {}
+    trims = {code: start(pumpchain.run_chain, "trim%d" % code, pumpchain.SPREAD + pump_source,
+                         "trim%d" % code, level, code=code) for code in (0, 15)}
     for code, key in ((0, "trim_low"), (15, "trim_high")):
-        trims[code] = pumpchain.run_chain(corner, netlist_text, pumpchain.SPREAD + pump_source,
-                                          "trim%d" % code, level, code=code)
+        trims[code] = trims[code].result()
         found[key] = pumpchain.slope_and_zero(trims[code])[0] / area
     found["share_low"] = modelfit.share_ratio(trims[0]["held"], trims[0]["shared"],
                                               runs[20]["held"][inner], runs[20]["shared"][inner])
@@ -289,11 +305,13 @@ def detector_parameters(corner, folder, log):
         raise MeasurementError("share attenuation %.3g is not above 1" % attenuation)
     gate_common = float(np.mean(runs[20]["gate_common"][inner]))
     subckt = pumpchain.subckt_text(netlist_text, "comparator")
-    nominal = pumpchain.comparator_offset(corner, netlist_text, gate_common, None, "offset")
+    nominal = start(pumpchain.comparator_offset, "offset", gate_common, None, "offset")
+    shifts = {pair: start(pumpchain.comparator_offset, "offset_" + pair, gate_common, device,
+                          "offset_" + pair) for pair, device in COMPARATOR_PAIRS}
+    nominal = nominal.result()
     sensitivity, fins = {}, {}
     for pair, device in COMPARATOR_PAIRS:
-        shifted = pumpchain.comparator_offset(corner, netlist_text, gate_common, device,
-                                              "offset_" + pair)
+        shifted = shifts[pair].result()
         sensitivity[pair] = (shifted - nominal) / pumpchain.SHIFT
         fins[pair] = pumpchain.fins_of(subckt, device)
     sigma = detector.offset_sigma(sensitivity, fins)
@@ -301,20 +319,25 @@ def detector_parameters(corner, folder, log):
 
     # kT/C OF THE TWO HOLD NODES, DIFFERENTIAL
     common = float(np.mean(runs[20]["common"][inner]))
-    tap_load = pumpchain.capacitance(corner, netlist_text, "inp", False, common, "tapload")
+    tap_load = start(pumpchain.capacitance, "tapload", "inp", False, common, "tapload").result()
     ktc = detector.ktc(corner.temp, tap_load)
     found["hold_noise"] = np.sqrt(2) * ktc
+    runs[16] = runs[16].result()
+    found["pump_area_n16"] = pumpchain.slope_and_zero(runs[16], inner)[0]
     log.update(kpd_mv_per_ps=slope * 1e-12 * 1e3, attenuation=attenuation,
                cmp_offset_sigma_mv=sigma * 1e3, ktc_mv=ktc * 1e3,
                g_n20_per_mhz_per_v=pumpchain.gain_per_kvco(area, 20))
     return found
 
 
-def pfd_parameters(corner, folder):
-    corner = dataclasses.replace(corner, folder=folder)
+def pfd_parameters(corner, folder, pool):
+    """Dead-zone windows and pump currents; the pump sweep runs in a folder of its own beside
+    the search."""
     folder.mkdir(parents=True, exist_ok=True)
-    currents = measure_pump(corner)
-    data, _ = search(corner, passes=PFD_PASSES)
+    currents = pool.submit(measure_pump, dataclasses.replace(corner, folder=folder / "pump"))
+    data, _ = pool.submit(search, dataclasses.replace(corner, folder=folder),
+                          passes=PFD_PASSES).result()
+    currents = currents.result()
     windows = {}
     for wide in (0, 1):
         chosen = data["wide"] == wide
@@ -325,38 +348,48 @@ def pfd_parameters(corner, folder):
             "cp_dn": currents["cp_dn_ua"] * 1e-6}
 
 
+def fit_workers(environment=os.environ):
+    """ngspice processes at once in the block fits, FIT_WORKERS unless HOWL_FIT_WORKERS is set."""
+    text = environment.get("HOWL_FIT_WORKERS", "").strip()
+    if not text:
+        return FIT_WORKERS
+    if not text.isdigit() or int(text) < 1:
+        raise MeasurementError("HOWL_FIT_WORKERS must be a whole number from 1, not %r" % text)
+    return int(text)
+
+
 def measure_blocks(corner, folder, parallel=True, ring=None):
     """Every fitted parameter of the model at the corner, and the side figures of the fits.
 
-    With parallel the detector path runs beside the oscillator and the PFD, two ngspice
-    processes at once; without, one at a time. ring is passed to oscillator_parameters.
+    With parallel the oscillator, detector and PFD fits run side by side and their independent
+    decks run fit_workers() at a time; without, one deck at a time. ring is passed to
+    oscillator_parameters.
     """
     folder = Path(folder)
     parameters, log = {}, {}
     failures = []
 
-    def oscillator_and_pfd():
-        parameters.update(oscillator_parameters(corner, folder / "oscillator", log, ring))
-        parameters.update(pfd_parameters(corner, folder / "pfd"))
-
-    def detector_path():
-        parameters.update(detector_parameters(corner, folder / "detector", log))
-
     def guarded(job):
         try:
-            job()
-        except Exception as error:    # raised again below, after the other group ends
+            parameters.update(job())
+        except Exception as error:    # raised again below, after the other groups end
             print("model: a group of block fits failed: %s" % error, flush=True)
             failures.append(error)
 
-    if parallel:
-        side = threading.Thread(target=guarded, args=(detector_path,))
-        side.start()
-        guarded(oscillator_and_pfd)
-        side.join()
-    else:
-        for job in (oscillator_and_pfd, detector_path):
-            guarded(job)
+    with ThreadPoolExecutor(max_workers=fit_workers() if parallel else 1) as pool:
+        # the detector's chain decks take longest, so they are queued first
+        groups = (lambda: detector_parameters(corner, folder / "detector", log, pool),
+                  lambda: pfd_parameters(corner, folder / "pfd", pool),
+                  lambda: oscillator_parameters(corner, folder / "oscillator", log, pool, ring))
+        if parallel:
+            sides = [threading.Thread(target=guarded, args=(group,)) for group in groups]
+            for side in sides:
+                side.start()
+            for side in sides:
+                side.join()
+        else:
+            for group in groups:
+                guarded(group)
     if failures:
         raise failures[0]
     return parameters, log
@@ -416,18 +449,25 @@ def budget_loop(parameters, side, settings, ratio=20, rms=None):
 
 def noise_from_budget(corner, folder, parameters, side, settings):
     """ring_jitter, ref_jitter and hold_noise from the budget's own noise decks, with the
-    integral path linearised at the budget's own phase-error rms."""
+    integral path linearised at the budget's own phase-error rms, and the decks' results."""
     from howl import budget
 
-    result = budget.estimate(corner, folder, budget_loop(parameters, side, settings))
-    return {key: result[key] for key in ("ring_jitter", "ref_jitter", "hold_noise")}
+    loop = budget_loop(parameters, side, settings)
+    decks = budget.gather(corner, folder, loop)
+    result = budget.estimate(corner, folder, loop, decks)
+    return {key: result[key] for key in ("ring_jitter", "ref_jitter", "hold_noise")}, decks
 
 
-def jitter_estimate(corner, folder, parameters, side, settings, rms):
-    """The budget's total jitter in s, and its lines in ps, linearised at the model's rms."""
+def jitter_estimate(corner, parameters, side, settings, rms, decks):
+    """The budget's total jitter in s, and its lines in ps, linearised at the model's rms.
+
+    No deck of the budget depends on the rms, so the decks of noise_from_budget are reused.
+    """
     from howl import budget
 
-    result = budget.estimate(corner, folder, budget_loop(parameters, side, settings, rms=rms))
+    if decks is None:
+        raise MeasurementError("no budget decks from the noise step to reuse")
+    result = budget.estimate(corner, None, budget_loop(parameters, side, settings, rms=rms), decks)
     return result["total_ps"] * 1e-12, result["lines_ps"]
 
 

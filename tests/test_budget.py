@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -124,6 +126,83 @@ def test_solved_rms_reproduces_its_own_gain():
     walk = budget.random_walk(8e-17)
     assert 0.9 * walk / np.sqrt(0.25 * 1.75) < rms < 2 * walk / np.sqrt(0.25 * 1.75)
 
+
+
+# DECKS REUSED AT ANOTHER RMS
+
+def nominal_corner(tmp_path):
+    return spice.Corner(name="tt", process="tt", vdd=0.7, temp=25.0, rscale=1.0, cscale=1.0,
+                        wireload=1.0, header=tmp_path / "header.spice",
+                        netlist=tmp_path / "netlist.spice", folder=tmp_path, seed="")
+
+
+def reuse_loop(rms):
+    return budget.Loop(gain=0.25, integral_step=30e3, dac_lsb=1e-3, hold_slope=27e9, band=21,
+                       code=249, phase_error_rms=rms)
+
+
+def stored_decks(corner, loop):
+    grid = budget.offset_grid()
+    run = budget.RingRun(frequency=5e9, period=0.2e-9, phases=np.arange(20) / 20,
+                         sensitivity=np.full(20, 1e-3), bias_phases=np.arange(12) / 12,
+                         levels={}, tail_gain=0.75e12, kvco_p=50e6, kvco_i=1.5e9,
+                         vi_load=400e-15)
+    details = {"white": 8e-17, "flicker": np.zeros(grid.size), "hold_rms": 2.6e-4,
+               "share_rms": 5e-4, "hold_noise": 0.7e-3, "duty": 0.05}
+    return budget.Decks(budget.deck_setting(corner, loop),
+                        white_sources(grid, reference=1e-30, ring=8e-17), run, details)
+
+
+def test_estimate_reuses_its_decks_at_another_rms(tmp_path, monkeypatch):
+    corner = nominal_corner(tmp_path)
+    decks = stored_decks(corner, reuse_loop(None))
+
+    def no_deck(*arguments):
+        raise AssertionError("a deck ran again")
+
+    monkeypatch.setattr(budget, "gather", no_deck)
+    solved = budget.estimate(corner, None, reuse_loop(None), decks)
+    given = budget.estimate(corner, None, reuse_loop(2e-12), decks)
+    rms = budget.solve_rms(decks.sources, reuse_loop(None), 50e6, 1.5e9)
+    assert solved["phase_error_rms_ps"] == pytest.approx(rms * 1e12, rel=1e-12)
+    assert given["phase_error_rms_ps"] == pytest.approx(2.0, rel=1e-12)
+    _, total, _, _, _ = budget.combine(decks.sources, reuse_loop(2e-12), 50e6, 1.5e9)
+    assert given["total_ps"] == pytest.approx(total * 1e12, rel=1e-12)
+    # 8e-17 /Hz over a 4 ns cycle walks sqrt(8e-17 * 4e-9 / 2) = 0.4 ps
+    assert given["ring_jitter"] == pytest.approx(0.4e-12, rel=1e-9)
+    assert given["hold_noise"] == solved["hold_noise"] == 0.7e-3
+
+
+def test_estimate_refuses_missing_or_garbled_decks(tmp_path):
+    corner = nominal_corner(tmp_path)
+    loop = reuse_loop(1e-12)
+    good = stored_decks(corner, loop)
+    budget.estimate(corner, None, loop, good)
+
+    def broken(part, **changes):
+        return dataclasses.replace(good, **{part: dataclasses.replace(getattr(good, part),
+                                                                      **changes)})
+
+    tail = good.sources.tail.copy()
+    tail[5] = np.nan
+    details = dict(good.details)
+    del details["white"]
+    garbled = [
+        {"sources": good.sources, "run": good.run},
+        dataclasses.replace(good, setting=budget.deck_setting(
+            corner, dataclasses.replace(loop, band=22))),
+        dataclasses.replace(good, setting=budget.deck_setting(
+            dataclasses.replace(corner, name="ss"), loop)),
+        broken("sources", tail=tail),
+        broken("sources", ring=good.sources.ring[:-1]),
+        broken("sources", dac=None),
+        broken("sources", frequency=good.sources.frequency * 1.01),
+        broken("run", kvco_p=np.inf),
+        dataclasses.replace(good, details=details),
+    ]
+    for decks in garbled:
+        with pytest.raises(MeasurementError):
+            budget.estimate(corner, None, loop, decks)
 
 def test_loop_refuses_bad_settings():
     with pytest.raises(MeasurementError):

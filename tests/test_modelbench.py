@@ -165,3 +165,17 @@ def test_pump_offsets_fit_the_tap_edges():
     edges = pump.tap_edges(offsets, references, 200e-12, 0.0, references[-1] + 4e-9, 2.6e-9)
     assert edges.size > 0
     assert max(abs(modelbench.PUMP_OFFSETS)) >= 25e-12
+
+
+def test_jitter_estimate_needs_the_noise_decks():
+    with pytest.raises(MeasurementError):
+        modelbench.jitter_estimate(None, {}, {}, {}, 0.7e-12, None)
+
+
+def test_fit_workers_from_the_environment():
+    assert modelbench.fit_workers({}) == 3
+    assert modelbench.fit_workers({"HOWL_FIT_WORKERS": "1"}) == 1
+    assert modelbench.fit_workers({"HOWL_FIT_WORKERS": " 5 "}) == 5
+    for text in ("0", "-2", "two", "1.5"):
+        with pytest.raises(MeasurementError):
+            modelbench.fit_workers({"HOWL_FIT_WORKERS": text})

@@ -27,7 +27,7 @@ The tail decks have no clock, so their largest step is a fiftieth of the time co
 
 ## Noise and the jitter estimate
 
-ring_jitter, ref_jitter and hold_noise come from the jitter budget's own decks at the corner, run once with the integral path linearised at the budget's own phase-error rms. The model then runs with them, and the budget runs again at the rms of the model's quiet run at N = 20, which gives jitter_ps (DR9). The reference's noise is stated in the budget, not simulated. The budget's loop takes G from the pump's area at the logic's trim code for the 5.0 GHz band, and the integral step from the logic's KI.
+ring_jitter, ref_jitter and hold_noise come from the jitter budget's own decks at the corner, run once with the integral path linearised at the budget's own phase-error rms. The model then runs with them, and the budget is evaluated again from the same decks' results at the rms of the model's quiet run at N = 20, which gives jitter_ps (DR9). No deck of the budget depends on the rms. The reference's noise is stated in the budget, not simulated. The budget's loop takes G from the pump's area at the logic's trim code for the 5.0 GHz band, and the integral step from the logic's KI.
 
 ## The comparison in the loop bench
 
