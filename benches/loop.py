@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import behave, measure, modelbench, pllbench, rtl, spice, transfer
+from howl import behave, measure, modelbench, modelfit, pllbench, rtl, spice, transfer
 from howl.measure import MeasurementError
 
 RATIO = 20
@@ -236,6 +236,7 @@ def main():
         state = dict(ratio=RATIO, band=band, ptrim=trim, word=preset / 128, ki=ki, kf=KF, kp=KP,
                      vp=measure.sample(t, table["v(vp)"], [edges[0]])[0], error=float(errors[0]))
         try:
+            state.update(reference_state(blocks["fit"][0], t, table["v(vp)"], rising, edges[0]))
             spice.figure("agreement_pct", agreement(blocks["fit"][0], fit, band, state, errors,
                                                     folder / "model"))
         except (MeasurementError, spice.SimulationError) as error:
@@ -245,6 +246,15 @@ def main():
         raise MeasurementError("no comparison with the model: %s" % failure)
 
 
+def reference_state(parameters, t, vp, rising, first):
+    """vref's state at the first counted edge, from the pump's pulses in reset through the
+    fitted vref model."""
+    level, current = modelfit.reference_start(t, vp, rising, first, parameters["r_filter"],
+                                              PERIOD / 2, parameters["vref_cap"],
+                                              parameters["vref_gm"], parameters["vref_gi"])
+    return {"vref": level, "vref_current": current}
+
+
 def agreement(parameters, fit, band, state, errors, folder):
     """Largest deviation of the model's step response from the settling run's, in percent of
     the step.
@@ -252,10 +262,15 @@ def agreement(parameters, fit, band, state, errors, folder):
     The behavioural ring of the settling run stands in for the model's ring at its band, so
     that the comparison judges the models of the other blocks.
     """
+    # The ring was fitted about the DAC line's level at code 256, while the model's DAC takes
+    # vi_mid as its own level at that code, so the ring is moved to vi_mid rather than the
+    # DAC to the ring. The two differ by 0.7 mV at ss, about 1 MHz of the ring.
     parameters = dict(parameters)
-    parameters.update({"band_hz_%02d" % band: fit.f0, "vref": fit.vp0, "vi_mid": fit.vi0,
-                       "kvp_rel": fit.kp / fit.f0, "kvi_rel": fit.ki / fit.f0,
-                       "kvi2_rel": fit.kii / fit.f0, "div_delay": fit.divider_delay})
+    frequency, kvi_rel, kvi2_rel = modelfit.ring_about(fit.f0, fit.vi0, fit.ki, fit.kii,
+                                                       parameters["vi_mid"])
+    parameters.update({"band_hz_%02d" % band: frequency, "vref": fit.vp0,
+                       "kvp_rel": fit.kp / frequency, "kvi_rel": kvi_rel, "kvi2_rel": kvi2_rel,
+                       "div_delay": fit.divider_delay})
     model = modelbench.step_response(parameters, folder / "runs", state, len(errors) + 4)
     return transfer.agreement(model, errors, state["error"])
 

@@ -39,6 +39,8 @@ TARGET = 5.0e9
 # Each change stays below a quarter of the 200 ps tap period, as the tap's edges need.
 PUMP_OFFSETS = np.array([-2, 2, -0.5, 0.5, -5, 5, -8, 8, 15, 25, -15, -25]) * 1e-12
 INNER = 4
+CEILING_OFFSETS = np.array([25, 10, -10, -25]) * 1e-12   # the whole tail steered at the ends
+CEILING_CODE = 15
 COMPARATOR_PAIRS = (("input", "Nina"), ("latch_n", "Nlna"), ("latch_p", "Nlpa"),
                     ("precharge", "Nrsa"))
 PFD_PASSES = 2
@@ -51,6 +53,18 @@ TAIL_LEVEL = 0.75            # tail node held at this share of vdd, about where 
 TAIL_STEP = 1e-6             # added to the 20 uA bias input
 FILTER_AT = 1e9              # Hz, where R C2 of about 44 ps gives a quarter radian
 TAIL_RUNS = {"tail_fast": (1, 20e-9, 200e-9, 40e-12), "tail_slow": (0, 1e-6, 14e-6, 20e-9)}
+
+# VREF RECOVERY
+# Eight pulses of about the pump's window and of a settling start's charge (0.08 pC each), then
+# 40 reference cycles of recovery.
+REFERENCE_PULSES = 8
+REFERENCE_CURRENT = 80e-6
+REFERENCE_FIRST = 5e-9
+REFERENCE_DELAY = 0.13e-9
+REFERENCE_WIDTH = 1e-9
+REFERENCE_STOP = 200e-9
+REFERENCE_STEP = 10e-12
+REFERENCE_EDGE = 20e-12
 
 # MODEL RUNS
 SWEEP = np.geomspace(1e6, 50e6, 14)
@@ -131,6 +145,66 @@ run
 %s.endc
 .end
 """ % (step, stop, step, spice.wrdata(name + ".txt", ["i(vtail)"]))
+
+
+def reference_current(t):
+    """The current train of the vref deck at the instants t."""
+    t = np.asarray(t, dtype=float)
+    current = np.zeros_like(t)
+    for pulse in range(REFERENCE_PULSES):
+        start = REFERENCE_FIRST + pulse * TREF + REFERENCE_DELAY
+        current += REFERENCE_CURRENT * np.interp(
+            t, [start, start + REFERENCE_EDGE, start + REFERENCE_WIDTH,
+                start + REFERENCE_WIDTH + REFERENCE_EDGE],
+            [0, 1, 1, 0], left=0, right=0)
+    return current
+
+
+def reference_deck(corner, name):
+    """Bias and filter, a train of pump-sized current pulses into vp, which return through
+    the filter into vref."""
+    vdd = corner.vdd
+    times = sorted({0.0} | {REFERENCE_FIRST + pulse * TREF + REFERENCE_DELAY + offset
+                            for pulse in range(REFERENCE_PULSES)
+                            for offset in (0, REFERENCE_EDGE, REFERENCE_WIDTH,
+                                           REFERENCE_WIDTH + REFERENCE_EDGE)})
+    points = " ".join("%.6g %.6g" % (time, value)
+                      for time, value in zip(times, reference_current(times)))
+    lines = ["Vdd vdd 0 {vdd}", "Iib vdd ibias 20u",
+             "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
+             "Nbandload iband iband 0 0 nmos_lvt l=80n nfin=4",
+             "Rcp icp 0 1k", "Rdac idac 0 1k", "Rvr ivr 0 1k",
+             "xfilt vp vref pfilter",
+             "Ipump 0 vp pwl(%s)" % points]
+    return corner.preamble("model bench: vref recovery") + "\n".join(lines) + """
+.options klu
+.tran %g %g 0 %g
+.control
+run
+%s.endc
+.end
+""" % (REFERENCE_STEP, REFERENCE_STOP, REFERENCE_STEP, spice.wrdata(name + ".txt", ["v(vref)"]))
+
+
+def reference_parameters(corner, folder):
+    """vref_cap, vref_gm and vref_gi of vref's recovery after the pump's pulses."""
+    name = "vref"
+    spice.run(reference_deck(corner, name), name, folder / name)
+    wave = spice.read_table(folder / name / (name + ".txt"), ["time", "v(vref)"])
+    t = np.arange(0.0, REFERENCE_STOP, REFERENCE_STEP)
+    level = np.interp(t, wave["time"], wave["v(vref)"])
+    before = (t > REFERENCE_FIRST - 1e-9) & (t < REFERENCE_FIRST)
+    level -= np.mean(level[before])
+    current = reference_current(t)
+
+    # first guess of the capacitance from the first pulse, before the buffer responds
+    first = REFERENCE_FIRST + REFERENCE_DELAY + REFERENCE_WIDTH + 2 * REFERENCE_EDGE
+    rise = np.interp(first, t, level)
+    if not rise > 0:
+        raise MeasurementError("vref does not rise with the first pulse")
+    guess = REFERENCE_CURRENT * REFERENCE_WIDTH / rise
+    found = modelfit.reference_fit(t, current, level, guess)
+    return dict(zip(("vref_cap", "vref_gm", "vref_gi"), found))
 
 
 def filter_deck(corner):
@@ -280,6 +354,11 @@ def detector_parameters(corner, folder, log):
         trims[code] = pumpchain.run_chain(corner, netlist_text, pumpchain.SPREAD + pump_source,
                                           "trim%d" % code, level, code=code)
         found[key] = pumpchain.slope_and_zero(trims[code])[0] / area
+    # LEVELS THAT VP REACHES OVER THE WINDOW, where the output mirrors run out of headroom
+    ceiling = pumpchain.run_chain(corner, netlist_text, CEILING_OFFSETS + pump_source, "ceiling",
+                                  level, code=CEILING_CODE)
+    found["pump_high"], found["pump_low"] = modelfit.pump_levels(
+        ceiling["t"], ceiling["wave"]["v(vp)"], ceiling["starts"], ceiling["stops"])
     found["share_low"] = modelfit.share_ratio(trims[0]["held"], trims[0]["shared"],
                                               runs[20]["held"][inner], runs[20]["shared"][inner])
 
@@ -304,6 +383,9 @@ def detector_parameters(corner, folder, log):
     tap_load = pumpchain.capacitance(corner, netlist_text, "inp", False, common, "tapload")
     ktc = detector.ktc(corner.temp, tap_load)
     found["hold_noise"] = np.sqrt(2) * ktc
+
+    # VREF RECOVERY AFTER THE PUMP'S PULSES
+    found.update(reference_parameters(corner, folder))
     log.update(kpd_mv_per_ps=slope * 1e-12 * 1e3, attenuation=attenuation,
                cmp_offset_sigma_mv=sigma * 1e3, ktc_mv=ktc * 1e3,
                g_n20_per_mhz_per_v=pumpchain.gain_per_kvco(area, 20))
@@ -567,7 +649,9 @@ def step_response(parameters, folder, state, cycles, name="step"):
                                 cycles=cycles, start_band=state["band"],
                                 start_ptrim=state["ptrim"], start_word="%.6f" % state["word"],
                                 start_vp="%.6g" % state["vp"],
-                                start_error="%.6g" % state["error"], ki=state["ki"],
+                                start_error="%.6g" % state["error"],
+                                start_vref="%.6g" % state["vref"],
+                                start_vref_current="%.6g" % state["vref_current"], ki=state["ki"],
                                 kf=state["kf"], kp=state["kp"], trace=name + ".txt")
     run_model(arguments, folder, name)
     trace = transfer.read_trace(Path(folder) / (name + ".txt"))

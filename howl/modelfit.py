@@ -3,9 +3,11 @@
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import curve_fit, least_squares
+from scipy.signal import lsim
 
 from howl.measure import MeasurementError
+from howl.pump import window_means
 
 BANDS = 32
 
@@ -137,6 +139,152 @@ def share_ratio(held_low, shared_low, held_high, shared_high):
             raise MeasurementError("share divider %.3g is not above 1" % divider)
         dividers.append(divider)
     return float(dividers[0] / dividers[1])
+
+
+def ring_about(f0, vi0, kvi, kvi2, vi):
+    """The ring's parabola in vi re-expanded about another vi.
+
+    f = f0 + kvi (v - vi0) + kvi2 (v - vi0)^2 is rewritten as
+    f1 (1 + kvi_rel (v - vi) + kvi2_rel (v - vi)^2); returns f1, kvi_rel and kvi2_rel,
+    the form that the model's ring takes about vi_mid.
+    """
+    values = np.array([f0, vi0, kvi, kvi2, vi], dtype=float)
+    _finite(values)
+    shift = vi - vi0
+    frequency = f0 + kvi * shift + kvi2 * shift ** 2
+    if not frequency > 0:
+        raise MeasurementError("the ring's frequency at %.4g V is not positive" % vi)
+    return float(frequency), float((kvi + 2 * kvi2 * shift) / frequency), float(kvi2 / frequency)
+
+
+def reference_state(capacitance, conductance, integral):
+    """State-space form of vref's recovery, states (vref less its rest level, buffer current).
+
+    The pump's current i charges the reference capacitance. The buffer's output stage answers
+    at once through its Miller capacitor with the conductance, and its first stage integrates
+    the excess into a further current m:
+    C dv/dt = i - conductance v - m and dm/dt = integral v.
+    """
+    a = np.array([[-conductance / capacitance, -1.0 / capacitance], [integral, 0.0]])
+    b = np.array([[1.0 / capacitance], [0.0]])
+    return a, b, np.array([[1.0, 0.0]]), np.array([[0.0]])
+
+
+def reference_response(t, current, capacitance, conductance, integral):
+    """vref less its rest level for a current into it, from rest at t[0]."""
+    _, level, _ = lsim(reference_state(capacitance, conductance, integral), current, t)
+    return level
+
+
+def reference_fit(t, current, level, guess_capacitance):
+    """Capacitance, conductance and integral gain of vref's recovery from a current train
+    into it.
+
+    level is vref less its rest level. The fit must leave less than a tenth of the largest
+    excursion, and the record must run three decay times past the largest excursion, so
+    that the recovery is seen.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.shape != level.shape or t.size < 100:
+        raise MeasurementError("a reference fit needs 100 or more samples of time, current and "
+                               "level")
+    _finite(t, current, level)
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not rise")
+    if not np.ptp(current) > 0 or not np.ptp(level) > 0:
+        raise MeasurementError("the current or vref does not move")
+    if not guess_capacitance > 0:
+        raise MeasurementError("the capacitance guess must be positive")
+    peak = np.max(np.abs(level))
+
+    # fitted in logarithms, from a recovery of about 10 ns and 10 MHz
+    guess = np.log([guess_capacitance, guess_capacitance / 10e-9,
+                    guess_capacitance * (2 * np.pi * 10e6) ** 2])
+
+    def residual(logs):
+        return (reference_response(t, current, *np.exp(logs)) - level) / peak
+
+    try:
+        found = least_squares(residual, guess, bounds=(guess - 6, guess + 6))
+    except (ValueError, np.linalg.LinAlgError) as error:
+        raise MeasurementError("no recovery fits vref: %s" % error)
+    capacitance, conductance, integral = np.exp(found.x)
+    wiggle = np.max(np.abs(found.fun))
+    if not found.success or wiggle > 0.1:
+        raise MeasurementError("vref does not recover as the buffer's two paths (%.0f%% off)"
+                               % (100 * wiggle))
+    if np.any(np.abs(found.x - guess) > 5.9):
+        raise MeasurementError("the reference fit ran to the end of its range")
+    decay = 2 * capacitance / conductance
+    recovery = np.abs(reference_response(t, current, capacitance, conductance, integral))
+    if t[-1] - t[np.argmax(recovery)] < 3 * decay:
+        raise MeasurementError("the record ends before vref recovers")
+    return float(capacitance), float(conductance), float(integral)
+
+
+def pump_current(t, vp, edges, resistance, window, settled=50e-12):
+    """Current that the pump returns through the filter resistor into vref.
+
+    Over `window` after each reference edge it is vp less its level `settled` before the edge,
+    over the resistance, and zero elsewhere. vp before an edge is taken as vref's own level,
+    since the filter has settled by then.
+    """
+    t = np.asarray(t, dtype=float)
+    vp = np.asarray(vp, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if t.ndim != 1 or t.shape != vp.shape or t.size < 2 or edges.ndim != 1:
+        raise MeasurementError("the pump current needs one vp sample per instant and a list of "
+                               "edges")
+    _finite(t, vp, edges)
+    if not (resistance > 0 and window > 0):
+        raise MeasurementError("the resistance and the window must be positive")
+    if edges.size and (edges.min() - settled < t[0] or edges.max() + window > t[-1]):
+        raise MeasurementError("an edge's window lies outside the waveform")
+    current = np.zeros_like(t)
+    for edge in edges:
+        inside = (t >= edge) & (t < edge + window)
+        current[inside] = (vp[inside] - np.interp(edge - settled, t, vp)) / resistance
+    return current
+
+
+def reference_start(t, vp, edges, until, resistance, window, capacitance, conductance, integral,
+                    step=10e-12):
+    """vref above its rest level, and the buffer's integrated current, at `until`, after the
+    pump pulses of every edge before it, from rest at the waveform's start."""
+    t = np.asarray(t, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges < until - step]
+    if edges.size == 0:
+        raise MeasurementError("no pump pulse before %.4g s" % until)
+    if until > t[-1]:
+        raise MeasurementError("the waveform ends before %.4g s" % until)
+    grid = np.arange(t[0], until + step / 2, step)
+    current = pump_current(grid, np.interp(grid, t, vp), edges, resistance, window)
+    _, _, states = lsim(reference_state(capacitance, conductance, integral), current, grid)
+    level, slow = states[-1]
+    return float(level), float(slow)
+
+
+def pump_levels(t, vp, starts, stops):
+    """Highest and lowest mean level of vp over the pump's windows, which must include a
+    window on each side of vp's level before the first one."""
+    t = np.asarray(t, dtype=float)
+    vp = np.asarray(vp, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if t.ndim != 1 or t.shape != vp.shape or starts.shape != stops.shape or starts.size < 2:
+        raise MeasurementError("pump levels need a waveform and two or more windows")
+    _finite(t, vp, starts, stops)
+    if np.any(stops <= starts) or starts.min() < t[0] or stops.max() > t[-1]:
+        raise MeasurementError("a window is empty or lies outside the waveform")
+    levels = window_means(t, vp, starts, stops)
+    rest = np.interp(starts.min(), t, vp)
+    high, low = max(levels), min(levels)
+    if not low < rest < high:
+        raise MeasurementError("vp does not swing to both sides of %.4g V over the windows" % rest)
+    return float(high), float(low)
 
 
 def write_parameters(path, parameters, controls=()):

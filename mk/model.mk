@@ -1,6 +1,6 @@
 # MODEL SOURCES
 MODEL_SOURCES := model/modelparam.sv model/reference.sv model/ring.sv model/divider.sv \
-                 model/sampler.sv model/comparator.sv model/pfd.sv model/dac.sv \
+                 model/sampler.sv model/vrefbuf.sv model/comparator.sv model/pfd.sv model/dac.sv \
                  model/bandcounter.sv model/pllmodel.sv
 LOOP_SOURCES  := $(LOGIC_SOURCES) rtl/intpath.sv $(MODEL_SOURCES) model/loop.sv
 MODEL_BUILD   := build/model

@@ -13,18 +13,25 @@ module dac (
 );
   import modelparam::*;
 
-  real vi_low, vi_high, dac_tau;
+  real vi_low, vi_mid, vi_high, dac_tau;
 
   initial begin
     vi_low  = need("vi_low");
+    vi_mid  = need("vi_mid");
     vi_high = need("vi_high");
     dac_tau = need("dac_tau");
     vi_now  = 0.0;
     vi      = 0.0;
   end
 
+  // The buffer's gain falls toward the ends of its range, so the level follows a parabola
+  // through the three measured codes. At ss its middle lies 1 mV below the straight line.
   function automatic real level(input logic [8:0] value);
-    return vi_low + (value - 32.0) * (vi_high - vi_low) / 447.0;
+    real x;
+    x = value;
+    return vi_low * (x - 256.0) * (x - 479.0) / ((32.0 - 256.0) * (32.0 - 479.0))
+         + vi_mid * (x - 32.0) * (x - 479.0) / ((256.0 - 32.0) * (256.0 - 479.0))
+         + vi_high * (x - 32.0) * (x - 256.0) / ((479.0 - 32.0) * (479.0 - 256.0));
   endfunction
 
   real target, span, decay, start;

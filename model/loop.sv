@@ -27,6 +27,8 @@ module loop (
   input  real         init_error,
   input  real         init_vp,
   input  real         init_vi,
+  input  real         init_vref,
+  input  real         init_vref_current,
   input  int          first_count,
   input  real         shift,
   input  real         pm_amp,

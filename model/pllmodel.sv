@@ -29,6 +29,8 @@ module pllmodel (
   input  real        init_error,
   input  real        init_vp,      // V, or 0 for vref
   input  real        init_vi,      // V, or 0 for the code's level
+  input  real        init_vref,    // V, vref above its rest level
+  input  real        init_vref_current,  // A, vref buffer's integrated current
   input  int         first_count,
   input  real        shift,
   input  real        pm_amp,
@@ -68,12 +70,12 @@ module pllmodel (
   // STROBES
   logic go_restart = 0, go_ring_restart = 0, go_divider_restart = 0;
   logic go_reference = 0, go_dac = 0, go_start = 0, go_sampler = 0, go_strobe = 0,
-        go_advance = 0, go_divider = 0, go_pfd = 0, go_finish = 0, go_count = 0;
+        go_advance = 0, go_divider = 0, go_pfd = 0, go_vref = 0, go_finish = 0, go_count = 0;
 
   // BLOCKS
   real edge_next, vi_now, phase, pulse_frequency, phase_end, band_eff, held, area;
   real pulse_from, pulse_to, cp_area, edge_a, edge_b, edge_c;
-  real init_area;
+  real init_area, vref_level, vref_area, vref_start;
   int  edges, half_edges;
   logic hold_first, clear_first, hold_second, clear_second, asked;
   real  cycle_start, half, cycle_end;
@@ -90,13 +92,19 @@ module pllmodel (
   ring ring (
     .restart (go_ring_restart), .start (go_start), .advance (go_advance), .finish (go_finish),
     .band, .fast, .vi, .drift, .trim_rel, .spread, .kick, .edge_now, .edge_next, .area, .pulse_from,
-    .pulse_to, .cp_area, .init_band, .discharged, .init_error, .init_area, .error, .phase,
-    .frequency, .pulse_frequency, .phase_end, .band_eff
+    .pulse_to, .cp_area, .vref_area, .init_band, .discharged, .init_error, .init_area, .error,
+    .phase, .frequency, .pulse_frequency, .phase_end, .band_eff
   );
 
   sampler sampler (
-    .step (go_sampler), .pen, .ptrim, .ratio, .error, .edge_now, .held, .area, .pulse_from,
-    .pulse_to
+    .step (go_sampler), .pen, .ptrim, .ratio, .error, .edge_now, .base (vref_level), .held, .area,
+    .pulse_from, .pulse_to
+  );
+
+  vrefbuf vrefbuf (
+    .restart (go_restart), .step (go_vref), .edge_now, .edge_next, .area, .pulse_from, .pulse_to,
+    .cp_area, .init_level (init_vref), .init_current (init_vref_current), .level (vref_level),
+    .level_area (vref_area)
   );
 
   comparator comparator (.strobe (go_strobe), .held, .cmp);
@@ -156,12 +164,14 @@ module pllmodel (
       #0.001 go_advance = 1'b1;
       #0.001 go_divider = 1'b1;
       #0.001 go_pfd = 1'b1;
+      vref_start = vref_level;
+      #0.001 go_vref = 1'b1;
       #0.001 go_finish = 1'b1;
       #0.001 go_count = 1'b1;
       #0.001;
       {go_reference, go_dac, go_start, go_sampler, go_strobe, go_advance, go_divider, go_pfd,
-       go_finish, go_count} = '0;
-      vp     = vref + area / pump_width;
+       go_vref, go_finish, go_count} = '0;
+      vp     = vref + vref_start + area / pump_width;
       skew   = edges > 0 ? edge_a - edge_now : 0.0;
       cycles = cycles + 1;
     end

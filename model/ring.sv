@@ -19,6 +19,7 @@ module ring (
   input  real        pulse_from,   // s
   input  real        pulse_to,     // s
   input  real        cp_area,      // V s, charge pump pulses of the cycle
+  input  real        vref_area,    // V s, vref above its rest level over the cycle
   input  real        init_band,    // effective band at restart
   input  logic       discharged,   // tail gate empty at restart
   input  real        init_error,   // s, 0 degree crossing less reference edge at restart
@@ -115,7 +116,7 @@ module ring (
 
   // CLOSE THE CYCLE
   always @(posedge finish) begin
-    phase   = phase_end + frequency * kvp_rel * cp_area + (kick - applied);
+    phase   = phase_end + frequency * kvp_rel * (cp_area + vref_area) + (kick - applied);
     applied = kick;
     tau     = fast ? tail_tau_fast : tail_tau;
     first   = band_eff;

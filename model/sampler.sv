@@ -8,6 +8,7 @@ module sampler (
   input  int         ratio,
   input  real        error,        // s, 0 degree crossing less the reference edge
   input  real        edge_now,
+  input  real        base,         // V, vref above its rest level at the edge
   output real        held,         // V, holdp less holdn
   output real        area,         // V s on vp, positive raises the ring
   output real        pulse_from,   // s
@@ -16,7 +17,7 @@ module sampler (
   import modelparam::*;
 
   real hold_slope, pump_area_n16, pump_area_n20, pump_scale, trim_low, trim_high;
-  real pump_start, pump_width, hold_noise, share_low;
+  real pump_start, pump_width, hold_noise, share_low, pump_high, pump_low, vref;
   longint unsigned state;
 
   initial begin
@@ -29,6 +30,9 @@ module sampler (
     share_low     = need("share_low");
     pump_start    = need("pump_start");
     pump_width    = need("pump_width");
+    pump_high     = need("pump_high");
+    pump_low      = need("pump_low");
+    vref          = need("vref");
     hold_noise    = noise_on() ? need("hold_noise") : 0.0;
     state         = seeded(3);
     area          = 0.0;
@@ -63,7 +67,7 @@ module sampler (
                            / (t16 * t16 - t20 * t20);
   endfunction
 
-  real seen, scale;
+  real seen, scale, top, bottom;
   longint unsigned draw;
 
   always @(posedge step) begin
@@ -75,6 +79,12 @@ module sampler (
     pulse_to   = pulse_from + pump_width;
     scale      = scale_at(ptrim);
     area       = pen ? trim_ratio(ptrim) * area_at(ratio) * scale * $tanh(seen / scale) : 0.0;
+
+    // The output mirrors run out of headroom, so vp stays between pump_low and pump_high over
+    // the window, wherever vref stands.
+    top        = (pump_high - vref - base) * pump_width;
+    bottom     = (pump_low - vref - base) * pump_width;
+    area       = area > top ? top : area < bottom ? bottom : area;
   end
 
 endmodule

@@ -81,4 +81,4 @@ def test_parameter_file(tmp_path):
 def test_committed_parameter_sets_read():
     for corner in ("tt", "ss", "ff"):
         args = read_args("tests/cases/params_%s.args" % corner)
-        assert len(args) == 32 + 31
+        assert len(args) == 32 + 36

@@ -115,3 +115,148 @@ def test_share_ratio_refuses_bad_inputs():
         modelfit.share_ratio(np.array([1e-3, np.nan, 3e-3]), shared, 4.6 * shared, shared)
     with pytest.raises(MeasurementError):
         modelfit.share_ratio(0.5 * shared, shared, 4.6 * shared, shared)
+
+
+# RING ABOUT ANOTHER VI
+
+def test_ring_about_keeps_the_parabola():
+    law = lambda v: 5.0e9 + 1.5e9 * (v - 0.325) + 3.3e9 * (v - 0.325) ** 2
+    frequency, kvi_rel, kvi2_rel = modelfit.ring_about(5.0e9, 0.325, 1.5e9, 3.3e9, 0.3245)
+    assert frequency == pytest.approx(law(0.3245), rel=1e-12)
+    for v in (0.18, 0.3245, 0.47):
+        moved = frequency * (1 + kvi_rel * (v - 0.3245) + kvi2_rel * (v - 0.3245) ** 2)
+        assert moved == pytest.approx(law(v), rel=1e-12)
+    # a move down lowers the slope, a move up raises it
+    assert modelfit.ring_about(5.0e9, 0.325, 1.5e9, 3.3e9, 0.30)[1] * 5.0e9 < 1.5e9
+    assert modelfit.ring_about(5.0e9, 0.325, 1.5e9, 3.3e9, 0.35)[1] * 5.0e9 > 1.5e9
+
+
+def test_ring_about_refuses_a_broken_fit():
+    with pytest.raises(MeasurementError):
+        modelfit.ring_about(5.0e9, 0.325, np.nan, 3.3e9, 0.3)
+    with pytest.raises(MeasurementError):
+        modelfit.ring_about(5.0e9, 0.325, 1e12, 0.0, 0.3)
+
+
+# VREF RECOVERY
+
+def reference_train(pulses=8, amplitude=80e-6, stop=200e-9):
+    t = np.arange(0, stop, 40e-12)
+    current = np.zeros_like(t)
+    for pulse in range(pulses):
+        start = 5e-9 + 4e-9 * pulse + 0.13e-9
+        current[(t >= start) & (t < start + 1e-9)] = amplitude
+    return t, current
+
+
+def test_reference_response_known_answer():
+    # 10 pF, 1 mS and 1.6e4 S/s put the poles at -2e7 and -8e7 /s, so 10 uA from t = 0 gives
+    # vref = 10 uA / (10 pF * 6e7 /s) * (exp(-2e7 t) - exp(-8e7 t))
+    t = np.linspace(0, 200e-9, 20001)
+    level = modelfit.reference_response(t, np.full_like(t, 10e-6), 10e-12, 1e-3, 1.6e4)
+    want = 10e-6 / 6e-4 * (np.exp(-2e7 * t) - np.exp(-8e7 * t))
+    assert np.max(np.abs(level - want)) < 1e-3 * np.max(want)
+    assert np.max(level) == pytest.approx(np.max(want), rel=1e-3)
+
+
+@pytest.mark.parametrize("capacitance, conductance, integral", [
+    (10e-12, 0.74e-3, 1.54e4), (12e-12, 0.59e-3, 7.7e3), (8e-12, 0.82e-3, 2.5e4)])
+def test_reference_fit_recovers_its_parameters(capacitance, conductance, integral):
+    t, current = reference_train()
+    level = modelfit.reference_response(t, current, capacitance, conductance, integral)
+    found = modelfit.reference_fit(t, current, level, 0.5 * capacitance)
+    assert found == pytest.approx((capacitance, conductance, integral), rel=1e-3)
+
+
+def test_reference_fit_tells_the_capacitance_from_the_conductance():
+    # twice the capacitance, or twice the conductance, must show in its own parameter
+    t, current = reference_train()
+    for double in (0, 1):
+        values = [10e-12, 0.74e-3, 1.54e4]
+        values[double] *= 2
+        level = modelfit.reference_response(t, current, *values)
+        found = modelfit.reference_fit(t, current, level, 10e-12)
+        assert found[double] == pytest.approx(values[double], rel=1e-3)
+        assert found[1 - double] == pytest.approx([10e-12, 0.74e-3][1 - double], rel=1e-3)
+
+
+def test_reference_fit_refuses_a_broken_record():
+    t, current = reference_train()
+    level = modelfit.reference_response(t, current, 10e-12, 0.74e-3, 1.54e4)
+    with pytest.raises(MeasurementError):
+        modelfit.reference_fit(t, current, np.zeros_like(t), 10e-12)
+    with pytest.raises(MeasurementError):
+        modelfit.reference_fit(t[:50], current[:50], level[:50], 10e-12)
+    broken = level.copy()
+    broken[300] = np.nan
+    with pytest.raises(MeasurementError):
+        modelfit.reference_fit(t, current, broken, 10e-12)
+    # a record cut at the end of the pulse train never shows the recovery
+    short = t < 36e-9
+    with pytest.raises(MeasurementError):
+        modelfit.reference_fit(t[short], current[short], level[short], 10e-12)
+    # a level that does not follow the current is not a recovery
+    with pytest.raises(MeasurementError):
+        modelfit.reference_fit(t, current, 1e-3 * np.sin(2 * np.pi * t / 7e-9), 10e-12)
+
+
+def test_pump_current_reads_each_window_against_the_level_before_it():
+    t = np.arange(0, 12e-9, 10e-12)
+    vp = np.full_like(t, 0.35)
+    vp[(t >= 4.2e-9) & (t < 5.2e-9)] = 0.57     # a pulse after the edge at 4 ns
+    vp[t >= 6e-9] = 0.36                        # vref left 10 mV higher
+    vp[(t >= 8.2e-9) & (t < 9.2e-9)] = 0.14     # a pulse of the other sign
+    current = modelfit.pump_current(t, vp, [4e-9, 8e-9], 2200, 2e-9)
+    assert np.max(current) == pytest.approx(0.22 / 2200)
+    assert np.min(current) == pytest.approx(-0.22 / 2200)
+    assert np.all(current[(t > 6e-9) & (t < 8e-9)] == 0)
+    with pytest.raises(MeasurementError):
+        modelfit.pump_current(t, vp, [11e-9], 2200, 2e-9)
+    with pytest.raises(MeasurementError):
+        modelfit.pump_current(t, vp[:-1], [4e-9], 2200, 2e-9)
+
+
+def test_reference_start_follows_the_pulses_before_it():
+    t = np.arange(0, 12e-9, 10e-12)
+    vp = np.full_like(t, 0.35)
+    vp[(t >= 1.13e-9) & (t < 2.13e-9)] = 0.57
+    level, current = modelfit.reference_start(t, vp, [1e-9, 5e-9, 9e-9], 5e-9, 2200, 2e-9,
+                                              10e-12, 1e-3, 1.6e4)
+    grid = np.arange(0, 5e-9 + 5e-12, 10e-12)
+    drive = np.where((grid >= 1.13e-9) & (grid < 2.13e-9), 0.22 / 2200, 0.0)
+    want = modelfit.reference_response(grid, drive, 10e-12, 1e-3, 1.6e4)[-1]
+    assert level == pytest.approx(want, rel=0.02)
+    assert level > 0 and current > 0
+    # a pulse of the other sign gives the other sign
+    level, current = modelfit.reference_start(t, 0.70 - vp, [1e-9, 5e-9], 5e-9, 2200, 2e-9,
+                                              10e-12, 1e-3, 1.6e4)
+    assert level == pytest.approx(-want, rel=0.02) and current < 0
+    with pytest.raises(MeasurementError):
+        modelfit.reference_start(t, vp, [5e-9], 5e-9, 2200, 2e-9, 10e-12, 1e-3, 1.6e4)
+
+
+# PUMP LEVELS
+
+def test_pump_levels_take_the_window_means_in_either_order():
+    t = np.arange(0, 12e-9, 10e-12)
+    vp = np.full_like(t, 0.35)
+    vp[(t >= 1e-9) & (t <= 2e-9)] = 0.60
+    vp[(t >= 5e-9) & (t <= 6e-9)] = 0.10
+    vp[(t >= 9e-9) & (t <= 10e-9)] = 0.55
+    starts, stops = np.array([1e-9, 5e-9, 9e-9]), np.array([2e-9, 6e-9, 10e-9])
+    assert modelfit.pump_levels(t, vp, starts, stops) == pytest.approx((0.60, 0.10), abs=1e-3)
+    assert modelfit.pump_levels(t, vp, starts[::-1], stops[::-1]) == pytest.approx((0.60, 0.10),
+                                                                                  abs=1e-3)
+
+
+def test_pump_levels_refuse_one_sided_or_broken_windows():
+    t = np.arange(0, 12e-9, 10e-12)
+    vp = np.full_like(t, 0.35)
+    vp[(t >= 1e-9) & (t <= 2e-9)] = 0.60
+    vp[(t >= 5e-9) & (t <= 6e-9)] = 0.50
+    with pytest.raises(MeasurementError):
+        modelfit.pump_levels(t, vp, [1e-9, 5e-9], [2e-9, 6e-9])
+    with pytest.raises(MeasurementError):
+        modelfit.pump_levels(t, vp, [1e-9, 5e-9], [2e-9, 13e-9])
+    with pytest.raises(MeasurementError):
+        modelfit.pump_levels(t, vp, [1e-9], [2e-9])

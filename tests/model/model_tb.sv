@@ -17,6 +17,7 @@ module model_tb;
   // TEST CONTROLS
   logic restart = 1'b0, discharged = 1'b0;
   real  init_band = 16.0, init_error = 0.0, init_vp = 0.0, init_vi = 0.0;
+  real  init_vref = 0.0, init_vref_current = 0.0;
   int   first_count = 0;
   real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0;
   real  trim_rel = 0.0, spread = 1.0, kick = 0.0, extra = 0.0, delay_shift = 0.0;
@@ -25,6 +26,26 @@ module model_tb;
   int   pulses, ratio, cycles;
 
   pllmodel model (.*);
+
+  // VREF BUFFER ALONE, with its own round parameters (probe_cap, probe_gm, probe_gi)
+  logic probe_restart = 1'b0, probe_step = 1'b0;
+  real  probe_pulse = 0.0, probe_init = 0.0, probe_level, probe_integral;
+
+  vrefbuf #(.NAME("probe")) probe (
+    .restart (probe_restart), .step (probe_step), .edge_now (0.0), .edge_next (4e-9),
+    .area (probe_pulse), .pulse_from (0.12e-9), .pulse_to (1.12e-9), .cp_area (0.0),
+    .init_level (probe_init), .init_current (0.0), .level (probe_level),
+    .level_area (probe_integral)
+  );
+
+  task automatic probe_cycle(input real start, input real pulse);
+    probe_init    = start;
+    probe_pulse   = pulse;
+    #1 probe_restart = 1'b1;
+    #1 probe_restart = 1'b0;
+    #1 probe_step = 1'b1;
+    #1 probe_step = 1'b0;
+  endtask
 
   int failures = 0;
 
@@ -190,6 +211,28 @@ module model_tb;
     check("tail bypass", near(frequency, 5.1e9, 1e3), frequency, 5.1e9);
     fast = 1'b0;
     band = 5'd16;
+
+    // VREF: C dv/dt = i - gm v - m, dm/dt = gi v with 10 pF, 1 mS and 1.6e4 S/s, poles at
+    // -2e7 and -8e7 /s. From 1 mV at rest, v = (4 exp(-8e7 t) - exp(-2e7 t)) / 3 mV.
+    probe_cycle(1e-3, 0.0);
+    check("vref recovery level", near(probe_level, 6.604933e-4, 1e-6), probe_level, 6.604933e-4);
+    check("vref recovery area", near(probe_integral, 3.282788e-12, 5e-15), probe_integral,
+          3.282788e-12);
+    // 0.1 pC through 2.2 kohm over 1 ns from rest, against a fine numerical solution
+    probe_cycle(0.0, 2.2e-10);
+    check("vref after a pulse", near(probe_level, 7.061533e-3, 1e-5), probe_level, 7.061533e-3);
+    check("vref area after a pulse", near(probe_integral, 2.856206e-11, 5e-14), probe_integral,
+          2.856206e-11);
+
+    // PUMP HEADROOM: a 60 ps error at code 15 would put vp far above pump_high
+    pen = 1'b1;
+    ptrim = 4'd15;
+    init_error = 60e-12;
+    start_again();
+    cycles_of(1);
+    check("pump held at pump_high", near(vp, 0.6, 1e-6), vp, 0.6);
+    pen = 1'b0;
+    ptrim = 4'd8;
 
     $display("failures = %0d", failures);
     if (failures == 0) $display("RESULT pass");

@@ -140,7 +140,7 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | kvp_rel | 1/V | relative frequency change per volt of vp about vref |
 | kvi_rel, kvi2_rel | 1/V, 1/V² | relative frequency change per volt of vi about vi_mid, and its curvature |
 | vref, vi_mid | V | rest level of vp, and vi at DAC code 256 |
-| vi_low, vi_high | V | vi at DAC codes 32 and 479 |
+| vi_low, vi_high | V | vi at DAC codes 32 and 479; the DAC follows the parabola through these and vi_mid |
 | dac_tau | s | time constant of the DAC buffer's output RC |
 | drift_rel | 1 | relative frequency change at a fixed band and code from 0 °C at 0.735 V to 100 °C at 0.665 V |
 | tail_tau, tail_tau_fast | s | time constant of the tail mirror gate with fast low and high |
@@ -151,6 +151,10 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | share_low | 1 | share divider with ptrim3 low over that with it high, which multiplies pump_scale at codes 0 to 7 |
 | trim_low, trim_high | 1 | G(0)/G(8) and G(15)/G(8) of the trim law |
 | pump_start, pump_width | s | pump window after the rising reference edge |
+| pump_high, pump_low | V | highest and lowest mean level of vp over the window, where the pump's output mirrors run out of headroom |
+| vref_cap | F | capacitance on vref that the pump's charge, returned through the filter resistor, lands on |
+| vref_gm | S | conductance with which the vref buffer's output stage answers at once, through its Miller capacitor |
+| vref_gi | S/s | rate at which the buffer's first stage integrates vref's excess into further output current |
 | cmp_offset | V | comparator offset referred to the held differential |
 | hold_noise | V | rms noise of the held differential at each sample (kT/C and comparator) |
 | ring_jitter | s | rms random walk of the free ring's edge for each reference cycle |

@@ -23,13 +23,13 @@ Lock means the lock flag within 10 µs of release, still high 200 cycles later, 
 
 ## Results
 
-Run of `signoff sim signoff/howlringclock.toml logic --corner tt` on the parameter sets generated from the model bench's fits (model, seed 1) with the trim table 0x8888, 0x8888 and 0x9999, 2.6 minutes with both builds. Icarus and Verilator gave the same verdict in every case.
+Run of `signoff sim signoff/howlringclock.toml logic --corner tt` on the parameter sets generated from the model bench's fits (model, seed 1), with the vref buffer and pump levels of the note vref, the DAC's bow and the pump's headroom in the model, and the trim table 0x8888, 0x8888 and 0x9999, 5.1 minutes with both builds. Icarus and Verilator gave the same verdict in every case.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock_n16 (lock time) | pass (4.42 µs) | pass (6.85 µs) | pass (5.35 µs) |
-| lock_n18 | pass (6.30 µs) | pass (5.28 µs) | pass (4.41 µs) |
-| lock_n20 | pass (5.95 µs) | pass (7.59 µs) | pass (4.88 µs) |
+| lock_n16 (lock time) | pass (4.48 µs) | pass (6.94 µs) | pass (5.53 µs) |
+| lock_n18 | pass (6.24 µs) | pass (5.10 µs) | pass (4.58 µs) |
+| lock_n20 | pass (5.77 µs) | pass (7.70 µs) | pass (5.11 µs) |
 | drift | pass | pass | FAIL (two hops) |
 | divider_delay | pass | pass | pass |
 | the twelve cases at tt alone | pass | | |

@@ -18,12 +18,14 @@ The model bench measures every block at the corner in short decks and writes the
 | pump_area_n16 | the chain deck at N = 16, inner four offsets | slope |
 | trim_low, trim_high | the chain deck at codes 0 and 15, ±1 ps | slope over code 8's |
 | share_low | the chain deck at code 0, ±1 ps, and the inner four offsets at code 8 | held over pair differential, code 0's over code 8's |
+| pump_high, pump_low | the chain deck at code 15, offsets +25, +10, −10 and −25 ps | highest and lowest mean of vp over a window |
+| vref_cap, vref_gm, vref_gi | bias and filter alone, eight 1 ns pulses of 80 µA into vp a reference period apart, then 40 cycles | least squares of the buffer's two paths to vref from 5 ns on |
 | cmp_offset | the pump bench's bisection with each matched pair shifted | sigma from 25 mV for one fin, through the share attenuation |
 | hold_noise | the sampler's tap load | kT/C of both hold nodes, differential |
 | da_eff, d_eff, cp_up, cp_dn | the pfd bench's search in two passes, and its charge-pump sweep | the narrower side of each window |
 | r_filter | the filter alone, 1 µA into vp | operating point |
 
-The tail decks have no clock, so their largest step is a fiftieth of the time constant. At 2 ps the slow filter would take seven million points.
+The tail decks have no clock, so their largest step is a fiftieth of the time constant. At 2 ps the slow filter would take seven million points. The vref deck has no clock either, and its fastest edge is the 20 ps edge of its current pulses, so it runs at 10 ps steps. vref recovers over some 27 ns at tt. The vref and ceiling decks took 2.1 minutes together at tt, run alone on a loaded machine, which the detector path of both benches now adds.
 
 ## Noise and the jitter estimate
 
@@ -32,6 +34,8 @@ ring_jitter, ref_jitter and hold_noise come from the jitter budget's own decks a
 ## The comparison in the loop bench
 
 The loop bench starts the same fits on its second core when its settling deck starts, and the two run side by side. The ring's gains and divider delay at the loop's band come from the loop's own fit, so those points are not run twice, and its behavioural ring stands in for the model's ring in the comparison. The model then runs in step mode from the settling run's band, trim code, integrator word, vp and first error, with the same KI, KF and KP and its noise off, and agreement_pct is the largest difference of the two per-cycle errors over the step.
+
+The behavioural ring is fitted about the DAC line's level at code 256, which is not vi_mid, the DAC's own level there (0.66 mV higher at ss). The ring's parabola is therefore re-expanded about vi_mid, which is exact, and the model's DAC keeps its measured levels. The pump fires in the two reset cycles of the settling run too, so vref starts the step 14 to 25 mV high. Its state at the first counted edge (level and buffer current) comes from the fitted vref model driven by the settling run's own pump current before that edge, (vp less its level 50 ps before each edge) over r_filter for half a period after it.
 
 ## Band runs shorter than six periods
 

@@ -7,13 +7,14 @@ The model closes the loop around the logic top `pllctl` at the reference rate. E
 | Module | Equations |
 |---|---|
 | reference | edge k at k·4 ns + step + pm_amp·sin(2π·pm_freq·t) + ref_jitter·g; the logic clock stays on the nominal edges |
-| ring | f = band_hz(b_eff)·(1 + kvi_rel·Δvi + kvi2_rel·Δvi²)·(1 + drift_rel·drift), Δvi = vi − vi_mid; phase gained over a cycle = f·T + f·kvp_rel·(pump area + charge pump area); random walk of ring_jitter·g a cycle |
+| ring | f = band_hz(b_eff)·(1 + kvi_rel·Δvi + kvi2_rel·Δvi²)·(1 + drift_rel·drift), Δvi = vi − vi_mid; phase gained over a cycle = f·T + f·kvp_rel·(pump area + charge pump area + vref's excess over the cycle); random walk of ring_jitter·g a cycle |
 | ring (tail) | b_eff → band with tail_tau, or tail_tau_fast while fast is high, band_hz interpolated between entries |
 | divider | a divided edge where the ring's phase passes each N cycles, plus div_delay; /2 edges counted for the band counter |
-| sampler | holdp − holdn = −hold_slope·error + hold_noise·g; pump area = trim(ptrim)·area(N)·s·tanh(e/s) with s = pump_scale, times share_low at codes 0 to 7, over [pump_start, pump_start + pump_width], only while pen is high |
+| sampler | holdp − holdn = −hold_slope·error + hold_noise·g; pump area = trim(ptrim)·area(N)·s·tanh(e/s) with s = pump_scale, times share_low at codes 0 to 7, over [pump_start, pump_start + pump_width], only while pen is high, and held so that vp (vref, its excess and the pulse) stays between pump_low and pump_high over the window |
+| vref buffer | the pump's area over r_filter is a charge into vref_cap over the window, and the charge pump's a charge spread over the cycle; vref_cap·dv/dt = i − vref_gm·v − m and dm/dt = vref_gi·v, in eight trapezoidal steps for each part of the cycle |
 | comparator | cmp = 1 when holdn − holdp + cmp_offset > 0, latched to the next strobe |
 | pfd | tri-state PFD on the reference and divided edges, reset while hold is high; a pulse wider than the window (da_eff, or d_eff while wide) passes its excess width to the charge pump as ±cp·r_filter·width on vp, and its rising edge sets the sticky flag unless clear is high |
-| dac | vi → vi_low + (code − 32)·(vi_high − vi_low)/447 with dac_tau, averaged over the cycle |
+| dac | vi → the parabola in the code through vi_low, vi_mid and vi_high at codes 32, 256 and 479, with dac_tau, averaged over the cycle |
 | bandcounter | /2 edges added while gate is high, held after, cleared by cclear, 10 bits |
 
 Here g is a unit Gaussian from the model's own xorshift generator, seeded by `+seed` with one stream a block, so Icarus and Verilator draw the same numbers. The error is the ring's 0° crossing nearest the reference edge less that edge, so it lies within half a ring period. area(N) is interpolated between pump_area_n16 and pump_area_n20 in the square of the ring period, and trim() follows the law in the note Trim of the proportional path.
@@ -21,11 +22,11 @@ Here g is a unit Gaussian from the model's own xorshift generator, seeded by `+s
 We made the following choices:
 
 - The filtered PFD output is the excess of the raw pulse over the effective window, starting at the edge plus the window and ending at the closing edge. A pulse that spans several cycles pays its charge pump area cycle by cycle. It sets its flag once, at its rising edge.
-- The charge pump's area moves the ring at the end of its cycle, not at the pulse, so a divided edge in that cycle can be off by up to about 1 ps (30 µA into 2.2 kΩ over a whole cycle).
+- The charge pump's area moves the ring at the end of its cycle, not at the pulse, so a divided edge in that cycle can be off by up to about 1 ps (30 µA into 2.2 kΩ over a whole cycle). vref's excess is applied in the same way.
 - Below band 0 the table falls along its first step to zero, so a tail gate that starts discharged (`discharged`) is an effective band at which the ring stops.
 - The drift term is a position from 0 (0 °C at 0.735 V) to 1 (100 °C at 0.665 V) that a test moves after lock. The band table holds at position 0.
 - kvp_rel is one figure a corner, taken at the band and code that give 5.0 GHz. At ff the vco bench gives 22% less at 4.0 GHz, so G at N = 16 is high by that much at ff.
-- The vp column of the trace is the level of the pump pulse, vref + area/pump_width.
+- The vp column of the trace is the level of the pump pulse, vref + its excess at the edge + area/pump_width.
 
 ## Parameters and runs
 
@@ -37,8 +38,8 @@ The parameters are plusargs named in the interfaces note, section Model paramete
 |---|---|---|
 | lock | cold start from reset, whole sequence, stops 200 cycles after the lock flag | |
 | track | lock, settle, then reference phase modulation | settle_cycles, pm_amp, pm_freq, pm_cycles |
-| step | integral path alone (rtl/intpath.sv, as in the settling run) with band and ptrim fixed, pump on, wide window, from a given state | start_band, start_ptrim, start_word, start_vp, start_error, ki, kf, kp |
+| step | integral path alone (rtl/intpath.sv, as in the settling run) with band and ptrim fixed, pump on, wide window, from a given state | start_band, start_ptrim, start_word, start_vp, start_error, start_vref (V above the rest level), start_vref_current (A), ki, kf, kp |
 
 Every mode takes `+ratio`, `+seed`, `+noise`, `+cycles` (the limit) and the optional `+trace=FILE`. lock and track print lock_time_us, locked, band, ptrim, code, error_code and hops. `+gains` with `+ki`, `+kf` and `+kp` writes the gain registers after release, for tuning, and `+band_override=B` forces band B and skips the search. The trace has one line a cycle: cycle, time_s, error_s, vp_v, vi_v, code, band, ptrim, locked, state.
 
-`make model` builds build/model/verilator/loopmodel and build/model/icarus/loopmodel.vvp. `make model-test` (part of `make test`) runs the known answers of tests/model/model_tb.sv on round-number parameters in both simulators (ring frequency and error sign, G and the trim law, N = 16, band count 640, PFD pulse widths and flags, clear, hold after an extra edge, DAC, tail filter and its bypass) and a lock at tt in both, whose traces must be identical.
+`make model` builds build/model/verilator/loopmodel and build/model/icarus/loopmodel.vvp. `make model-test` (part of `make test`) runs the known answers of tests/model/model_tb.sv on round-number parameters in both simulators (ring frequency and error sign, G and the trim law, N = 16, band count 640, PFD pulse widths and flags, clear, hold after an extra edge, DAC, tail filter and its bypass, the pump held at pump_high, and a vref buffer of its own with two real poles) and a lock at tt in both, whose traces must be identical. The round set puts 1 F on the model's own vref, so that the other known answers see a fixed vref.

@@ -51,4 +51,4 @@ The remaining deviation comes from vref. Each pump pulse returns its charge thro
 | 25 | −5.0 | −6.7 |
 | 40 | −3.0 | −2.9 |
 
-Both are referred to vref's rest level of 0.3498 V. The pulses before cycle 0, which left vp 17.6 mV high at the start of the step, are not in the bias-alone run. The ring sees that level as control voltage, and 12 mV below rest (0.6 ps of phase a cycle at 64 MHz/V) holds about 2 ps of standing error through the proportional path, close to the settling run's 1.8 ps near cycle 20. The model holds vref fixed. A vref node with its regulator's response, fitted from a pulse train into the bias alone, is the next repair. Near cycle 0 the model also pumps more than the output mirror allows (vp 0.77 V against 0.60 V), which a limit on the pump's level would remove.
+Both are referred to vref's rest level of 0.3498 V. The pulses before cycle 0, which left vp 17.6 mV high at the start of the step, are not in the bias-alone run. The ring sees that level as control voltage, and 12 mV below rest (0.6 ps of phase a cycle at 64 MHz/V) holds about 2 ps of standing error through the proportional path, close to the settling run's 1.8 ps near cycle 20. The model holds vref fixed. A vref node with its regulator's response, fitted from a pulse train into the bias alone, is the next repair. Near cycle 0 the model also pumps more than the output mirror allows (vp 0.77 V against 0.60 V), which a limit on the pump's level would remove. Both repairs, and the DAC's bow that set most of the deviation at ss, are in the note vref, the DAC's bow and the pump's headroom in the model.
