@@ -43,7 +43,7 @@ Every figure below is from the schematic (transistors with estimated wire loads;
 
 The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator (band runs, a centre point with steps on both varactors, and the DAC's operating points), with the sampler, gm pump, filter, comparator, PFD, charge pump, DAC, DAC buffer and bias as transistors and the logic as RTL through d_cosim. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads; its fits use the kit's extracted cells. The ten-cycle run is the whole pll on transistors, started in lock at N = 20, with every kit flip-flop from the same CDL netlist. The pump's trim code in both runs comes from the pump bench's G at code 8 and trim law at each corner, in place of the trim logic's table. None of these runs has noise on, so no figure here is a random jitter.
 
-The closed-loop figures above were taken before the tail reference and the DAC's reference buffers. With both, the sign-off run of CI on a clean clone gave a settling-run lock error of 0.85, 1.17 and 1.41 ps at tt, ss and ff from 27.4, 30.5 and 24.5 ps, in 38 to 42 minutes with eight benches at once, and the model's response to the same step deviated from the settling run's by 12.3%, 20.06% and 14.0% of the step (row model_agreement, limit 20%). With the DAC's bow, vref's recovery and the pump's headroom in the model, the same comparison recomputed from that run's saved settling runs gives 4.54%, 6.44% and 6.86% (model against the schematic settling run, not yet a loop bench run). The ten-cycle run there counted every divided cycle and corrected with the right sign at every corner, with a reference spur of -47.7, -58.8 and -43.1 dBc (worst ratio, from its vp ripple) and 4.58 mW at tt, in 42 to 43 minutes. An earlier whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same figures for every row of the closed-loop table, met lock_tt, lock, lock_start, lock_count and lock_sign at tt, ss and ff, and ended SIGNOFF OPEN after 47 minutes, with every miss on the list of open items. In it the settling run took 27.8, 27.6 and 32.0 minutes and the ten-cycle run 31.4, 31.3 and 25.5 minutes at tt, ss and ff.
+The closed-loop figures above were taken before the tail reference and the DAC's reference buffers. With both, the sign-off run of CI on a clean clone gave a settling-run lock error of 0.85, 1.17 and 1.41 ps at tt, ss and ff from 27.4, 30.5 and 24.5 ps, in 38 to 42 minutes with eight benches at once, and the model's response to the same step deviated from the settling run's by 12.3%, 20.06% and 14.0% of the step (row model_agreement, limit 20%). With the DAC's bow, vref's recovery and the pump's headroom in the model, the same comparison recomputed from that run's saved settling runs gives 4.54%, 6.44% and 6.86% (model against the schematic settling run, not yet a loop bench run). The same model widens the jitter transfer to 19.8 to 22.1 MHz at tt and 27.6 to 31.5 MHz at ff (model runs alone on the committed parameter sets), because the pump's charge lifts vref and the ring sees it, so the bandwidth row is expected to miss there until vref is made stiffer. The ten-cycle run there counted every divided cycle and corrected with the right sign at every corner, with a reference spur of -47.7, -58.8 and -43.1 dBc (worst ratio, from its vp ripple) and 4.58 mW at tt, in 42 to 43 minutes. An earlier whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same figures for every row of the closed-loop table, met lock_tt, lock, lock_start, lock_count and lock_sign at tt, ss and ff, and ended SIGNOFF OPEN after 47 minutes, with every miss on the list of open items. In it the settling run took 27.8, 27.6 and 32.0 minutes and the ten-cycle run 31.4, 31.3 and 25.5 minutes at tt, ss and ff.
 
 ### Loop model and logic
 

@@ -56,6 +56,10 @@ Every figure is agreement_pct recomputed from the saved settling runs of the sig
 
 The largest deviations left are at cycle 6 at tt (model 8.94 ps, settling run 10.19 ps), cycle 58 at ss (−1.82 against +0.15 ps) and cycle 10 at ff (1.52 against −0.16 ps). At ss what is left is the comparator offset that the model applies and the settling run lacks. With it set to zero the same comparison gives 3.16% at ss, and tt and ff are unchanged.
 
+## Consequence for the loop
+
+With vref in the model the jitter transfer widens, to 19.8 to 22.1 MHz at tt and 27.6 to 31.5 MHz at ff (model runs alone on the committed parameter sets), beyond the specification's 20 MHz. The note vref adds to the proportional gain has the figures and the fix.
+
 ## Limits
 
 - The charge pump's pulses return through vref too. The model spreads their charge over the cycle, which the step runs never exercise, since the PFD stays silent there.
