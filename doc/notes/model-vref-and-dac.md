@@ -15,7 +15,7 @@ The ring's phase over each reference cycle splits into a part from vi and a part
 | 30 | 0.43 | −4.24 | −5.7 | +0.22 | +0.94 |
 | 40 | −0.46 | −3.33 | −5.0 | +0.30 | +0.82 |
 
-Three things differ from the model.
+The held pair follows the error and is not the cause. Read 0.5 ns after each edge, when the share capacitors have taken their part, it falls monotonically with the error over the whole step (−99.1 mV at 30.5 ps, −29.4 mV at 8.0 ps, +4.1 mV at −1.1 ps), at −3.57 mV/ps within ±3 ps. Three other things differ from the model.
 
 - The model's DAC was the straight line through codes 32 and 479. The buffer bows below that line at mid range, so at the preset code 238 it gave 0.3138 V against 0.3128 V from the DAC's own operating point. Over cycles 10 to 30 the model's vi stood 0.6 to 1.2 mV above the settling run's, which at 1.49 GHz/V is about 1.2 MHz, or 1 ps of phase a cycle. The proportional path holds that with a standing error near −4.8 ps, the deviation that the row read. The behavioural ring was fitted about the DAC line's level at code 256 (0.3252 V), which the comparison also handed the model as vi_mid, while the DAC's own level there is 0.3245 V.
 - vref is not fixed. vp 50 ps before each edge, 2.9 ns after the window, is vref's own level. It starts 15.5 mV high from the two pump pulses of the reset cycles, rises to 30.8 mV by cycle 5, falls to 9.5 mV below rest by cycle 19 and recovers over some 40 cycles. Over a whole cycle that excess is up to 1.23e-10 V·s, against 2.19e-10 V·s from the window itself at cycle 5, so the ring gets about 1.5 ps a cycle more pull-in than from the window alone, and after cycle 14 about 0.45 ps a cycle less.
