@@ -18,16 +18,23 @@ module loopmodel;
   end
 
   // START
-  bit  tuned, forced;
+  bit  tuned, forced, trimmed;
   int  forced_band;
+  logic [47:0] trims;               // TRIM16, TRIM18, TRIM20 from +trim_table
   int  n, limit, settle, pm_cycles;
   real released, locked_at;
 
   task automatic start_from_reset();
     reset_loop(released);
     forced = $value$plusargs("band_override=%d", forced_band);
-    if (n != 20 || tuned || forced) begin
+    trimmed = $value$plusargs("trim_table=%h", trims);
+    if (n != 20 || tuned || forced || trimmed) begin
       write(4'd1, n == 16 ? 16'd0 : n == 18 ? 16'd1 : 16'd2);
+      if (trimmed) begin
+        write(4'd4, trims[47:32]);
+        write(4'd5, trims[31:16]);
+        write(4'd6, trims[15:0]);
+      end
       if (forced)
         write(4'd7, 16'(forced_band));
       if (tuned) begin
@@ -110,6 +117,8 @@ module loopmodel;
         init_band  = band_set;
         init_vp    = need("start_vp");
         init_error = need("start_error");
+        init_vref  = need("start_vref");
+        init_vref_current = need("start_vref_current");
         rst_n      = 1'b0;
         restart    = 1'b1;
         @(negedge clk);

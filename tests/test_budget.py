@@ -161,8 +161,8 @@ def test_estimate_reuses_its_decks_at_another_rms(tmp_path, monkeypatch):
         raise AssertionError("a deck ran again")
 
     monkeypatch.setattr(budget, "gather", no_deck)
-    solved = budget.estimate(corner, None, reuse_loop(None), decks)
-    given = budget.estimate(corner, None, reuse_loop(2e-12), decks)
+    solved = budget.estimate(corner, tmp_path, reuse_loop(None), decks)
+    given = budget.estimate(corner, tmp_path, reuse_loop(2e-12), decks)
     rms = budget.solve_rms(decks.sources, reuse_loop(None), 50e6, 1.5e9)
     assert solved["phase_error_rms_ps"] == pytest.approx(rms * 1e12, rel=1e-12)
     assert given["phase_error_rms_ps"] == pytest.approx(2.0, rel=1e-12)
@@ -177,7 +177,7 @@ def test_estimate_refuses_missing_or_garbled_decks(tmp_path):
     corner = nominal_corner(tmp_path)
     loop = reuse_loop(1e-12)
     good = stored_decks(corner, loop)
-    budget.estimate(corner, None, loop, good)
+    budget.estimate(corner, tmp_path, loop, good)
 
     def broken(part, **changes):
         return dataclasses.replace(good, **{part: dataclasses.replace(getattr(good, part),
@@ -202,7 +202,7 @@ def test_estimate_refuses_missing_or_garbled_decks(tmp_path):
     ]
     for decks in garbled:
         with pytest.raises(MeasurementError):
-            budget.estimate(corner, None, loop, decks)
+            budget.estimate(corner, tmp_path, loop, decks)
 
 def test_loop_refuses_bad_settings():
     with pytest.raises(MeasurementError):
