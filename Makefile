@@ -17,6 +17,7 @@ build/.deps: requirements.txt
 
 -include mk/rtl.mk
 -include mk/model.mk
+-include mk/wireload.mk
 
 # TESTS
 pytest: deps

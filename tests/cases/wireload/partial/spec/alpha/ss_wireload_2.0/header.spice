@@ -1,0 +1,2 @@
+* ss wireload=2.0
+.param vdd=0.7

@@ -1,0 +1,2 @@
+* tt wireload=2.0
+.param vdd=0.7
