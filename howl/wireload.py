@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -230,7 +231,9 @@ def bench_runs(folder, corners, load):
         if any(line.startswith("Traceback") for line in lines):
             states[key] = "failed with a traceback in its log"
         elif not lines or not FINISHED.match(lines[-1]):
-            states[key] = "had not finished, as its log ends before run_minutes"
+            last = max(path.stat().st_mtime for path in header.parent.rglob("*") if path.is_file())
+            states[key] = ("had not finished, as its log ends before run_minutes and nothing in its "
+                           "folder changed after %s" % time.strftime("%H:%M UTC", time.gmtime(last)))
         else:
             states[key] = "finished"
             for line in lines:
@@ -736,8 +739,11 @@ def report(rows, corners, baseline, doubled, area_lines=(), same_circuits=None):
                                                    ("wireload 2", doubled, line.figure[1]))
                          if value is None)
         grouped.setdefault((_row_label(line.row), gaps), []).append(line.corner)
+    merged = {}
     for (label, gaps), where in grouped.items():
-        text.append("- %s at %s: %s." % (label, ", ".join(where), gaps))
+        merged.setdefault((tuple(where), gaps), []).append(label)
+    for (where, gaps), labels in merged.items():
+        text.append("- %s at %s: %s." % (", ".join(labels), ", ".join(where), gaps))
     if not missing:
         text.append("Every row has a figure at both loads.")
     text.append("")

@@ -119,8 +119,7 @@ def test_report_lists_failures_and_missing_figures():
         "wireload 1), a miss." in close
     assert "gain at ss" in close and "speed at ss" not in close
     missing = text.split("## Rows with no figure")[1].split("##")[0]
-    assert "- speed at ss: no figure at wireload 2" in missing
-    assert "- speed_stretch (stretch) at ss: no figure at wireload 2" in missing
+    assert "- speed, speed_stretch (stretch) at ss: no figure at wireload 2" in missing
     assert "| gain | specification | ≤ 10 dB | ss | 5 | 5 | 9.5 | 0.5 | -4.5 |" in lines
     assert "aaaaaaa" in text and "bbbbbbb" in text
 
