@@ -15,13 +15,14 @@ package pllctl_pkg;
   // TRIM TABLE
   // Each register holds one 4-bit ptrim code for each group of eight bands, group 0 in
   // bits 3:0. With the tail reference every corner lands in the same group at each ratio
-  // (bands 3 to 5 at N = 16, 10 to 13 at N = 18, 17 to 23 at N = 20), so the group no longer
-  // tells the corner and one code serves ss, tt and ff. Each code puts the geometric mean of
-  // G at ss and ff nearest 0.25 (model bench fits, note Loop gains and trim table). Groups
-  // that no corner reaches take the code beside them.
-  localparam logic [15:0] TRIM16_RESET = 16'h8888;
-  localparam logic [15:0] TRIM18_RESET = 16'h8888;
-  localparam logic [15:0] TRIM20_RESET = 16'h9999;
+  // (bands 3 to 5 at N = 16, 10 to 13 at N = 18, 16 to 24 at N = 20), so the group no longer
+  // tells the corner and one code serves ss, tt and ff. The pump's charge also lifts vref,
+  // which the ring sees, and that adds about two thirds to the proportional gain, so each
+  // code keeps ff's bandwidth below 20 MHz and ss's peaking below 1.5 dB with the vref
+  // path in the model (note Loop gains and trim table).
+  localparam logic [15:0] TRIM16_RESET = 16'h3333;
+  localparam logic [15:0] TRIM18_RESET = 16'h4444;
+  localparam logic [15:0] TRIM20_RESET = 16'h5555;
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL  = 4'd0;
