@@ -4,7 +4,7 @@ CORNER ?= tt
 CORNERS ?= tt ss ff
 PYTHON ?= python3
 
-.PHONY: all deps test pytest loop cycles bench budget crossings model-params signoff pending clean
+.PHONY: all deps test pytest loop cycles bench budget crossings model-params flow signoff pending clean
 
 all: test
 
@@ -49,6 +49,10 @@ crossings: deps cosim model
 model-params: deps
 	$(if $(RUN),,$(error RUN must name the folder of a model bench run))
 	$(PYTHON) -m howl.modelparams $(RUN) $(foreach corner,$(CORNERS),--corner $(corner))
+
+# OPENROAD FLOW OF THE LOGIC, its reports in build/flow
+flow:
+	flow/run.sh build/flow
 
 signoff: deps cosim model
 	signoff run $(CONFIG)

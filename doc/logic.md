@@ -123,13 +123,27 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 
 ## Timing of the inputs
 
-The flow must treat the inputs as follows:
+The flow constrains the inputs as follows:
 
-- `upflag` and `dnflag` are asynchronous, so their paths into `up_meta` and `dn_meta` are excluded from timing.
-- `rst_n` is asynchronous. It resets the synchroniser's two flops directly and also reaches the synchronous resets, the PFD hold and the code through a gate, so its paths are excluded from timing too.
-- `cmp` is held from the comparator's strobe, about 1.3 ns after the rising edge, so it has about 2.3 ns of input delay into one flop in the integrator and one in the lock detector.
-- `count` is read 4 cycles after the gate closes and holds still from then on, so its paths can take 4 cycles.
-- The register bus is an ordinary synchronous input, and `rdata` a combinational output.
+- `upflag` and `dnflag` are asynchronous. Their paths into `up_meta` and `dn_meta` are false paths, and any other path from them would be timed.
+- `rst_n` is asynchronous at the reset synchroniser, so its paths into the synchroniser's two flops are false paths. Its paths through the gate to the synchronous resets, the PFD hold and the code are timed like the register bus, although only its assertion travels them, because on release the synchroniser still holds reset.
+- `cmp` changes a comparator delay after the strobe, which rises seven ring periods after the reference edge. Its input delay is 1.36 to 1.72 ns (strobe at 1.32 ns at N = 20 and 1.65 ns at N = 16, comparator 38 to 70 ps, pump bench, schematic). It enters one flop in the integrator and one in the lock detector.
+- `count` holds still from two cycles after the gate closes and is read on the fourth edge, so its paths take four cycles, with the hold check kept at the launching edge.
+- The register bus is an ordinary synchronous input with a fifth of the period outside the block either way, and `rdata` a combinational output.
+
+## Layout
+
+The logic goes through the kit's stock OpenROAD flow on the low-threshold cells, by `flow/run.sh` or `make flow`. Synthesis maps at the slow corner. Placement, clock tree, routing and their repair steps see both the slow Liberty (SS, 0.63 V, 100 °C) and the fast one (FF, 0.77 V, 0 °C), which lie outside the specification's supply range on both sides. The routed layout is then timed again with the committed constraints and its extracted parasitics. Every cell and net delay is derated by 5%, late on late paths and early on early ones, so a setup check takes a late launch and an early capture clock and a hold check the reverse. Power is taken at the typical Liberty (TT, 0.70 V, 25 °C) at 250 MHz, with every input toggling once in ten cycles and `cmp` every other cycle.
+
+| Figure | Value |
+|---|---|
+| router violations | 0 |
+| setup slack, slow and fast | 0.868 ns and 1.014 ns |
+| hold slack, slow and fast | 0.054 ns and 0.019 ns |
+| power, typical | 0.217 mW |
+| cell area | 383 µm² in 3061 cells, die 38.2 µm square |
+
+These come from the flow bench (routed layout, run at tt). The worst setup path is the half-cycle path from the falling-edge release flop of the PFD hold to the `clear` and `hold` outputs. The bus inputs have no least delay, while the clock tree reaches the flops about 100 ps after the clock pin, so the repair adds about 430 hold buffers on them.
 
 ## Verification
 
@@ -140,11 +154,14 @@ The flow must treat the inputs as follows:
 | Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 134 checks pass |
 | Reset test, Icarus | `make logic-reset` | reset_unknowns = 0 |
 | Synthesis, Yosys | `make rtl-synth` | pllctl: 342 flip-flops (one on the falling edge, two with an asynchronous reset), 2359 generic cells, no latch; intpath: no latch |
+| OpenROAD flow, routed and timed at the slow and fast corners | `signoff sim signoff/howlringclock.toml flow --corner tt` | as in the section Layout |
 
 The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
 
 The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 6 with the outputs left safe, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
 
 A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 487 checks) and the sequencer testbench (4 of 134 checks).
+
+Another, tests/faults/flow_hold_margin.patch, writes the flow's hold margin with the wrong sign, so the repair steps stop 20 ps short of zero. On a patched copy the flow bench gave a hold slack of -0.015 ns at the fast corner (+0.001 ns at the slow one), so the row flow_hold fails, while setup and routing stayed clean.
 
 The reset test holds every input unknown or toggling while rst_n is asserted between clock edges, and counts each output that is unknown after two edges of reset or after release with known inputs, and a run that does not reach lock within 3000 cycles.

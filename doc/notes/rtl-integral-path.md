@@ -42,7 +42,7 @@ While `locked` is high, a flag read also sets `held` on the next falling edge, s
 
 ## Comparator
 
-`cmp` is held by the comparator's latch from its strobe (about 1.3 ns) to the next strobe. One flop (`cmp_q`) samples it on the next rising reference edge. The flow sees it as an ordinary input with about 2.3 ns of input delay into that flop alone.
+`cmp` is held by the comparator's latch from its strobe (about 1.3 ns) to the next strobe. One flop (`cmp_q`) samples it on the next rising reference edge, and the lock detector has a flop of its own on it. The flow times it as an ordinary input with 1.36 to 1.72 ns of input delay.
 
 ## Modulator
 
