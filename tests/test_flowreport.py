@@ -161,3 +161,6 @@ def test_router_report_and_log_that_disagree_fail():
 def test_incomplete_constraints_fail():
     with pytest.raises(MeasurementError):
         flowreport.check_constraints("Warning: There are 2 unconstrained endpoints.\n")
+    with pytest.raises(MeasurementError):
+        flowreport.check_constraints("Warning: There are 10 input ports missing set_input_delay.\n"
+                                     "  count[0]\n")
