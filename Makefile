@@ -5,7 +5,7 @@ CORNERS ?= tt ss ff
 PYTHON ?= python3
 
 .PHONY: all deps test pytest loop cycles bench budget crossings model-params datasheet plots \
-        layout-plot signoff pending clean
+        layout-plot flow signoff pending clean
 
 all: test
 
@@ -90,6 +90,10 @@ build/budget/tt/spec/budget/tt/budget/spectra.csv:
 layout-plot:
 	$(if $(LAYOUT_GDS),,$(error LAYOUT_GDS must name the routed GDS of the logic's flow))
 	$(KLAYOUT_PYTHON) -m howl.layoutplot $(LAYOUT_GDS) --layers $(LAYERS) --out $(PLOTS)/layout.png
+
+# OPENROAD FLOW OF THE LOGIC, its reports in build/flow
+flow:
+	flow/run.sh build/flow
 
 signoff: deps cosim model
 	signoff run $(CONFIG)
