@@ -1,0 +1,41 @@
+# Planted faults in the circuits
+
+Two faults are planted in the netlists by the sign-off's faults check. Each is a plausible slip in one block's netlist, and each moves a row of the specification well past its limit. The patches are kept in tests/faults and name themselves as deliberate test bugs.
+
+| Fault | Slip | Row | Clean | Faulted |
+|---|---|---|---|---|
+| filter_resistor_doubled | Rf of the proportional filter written as 4.4 kohm | bandwidth_high (at most 20 MHz) | 13.5 MHz at tt | 33.7 MHz at tt |
+| dac_leg_short | leg of DAC bit 5 written as R (15.1 kohm) in place of 2R | dac_monotonic (at most 0) | 0 at tt | 7 at tt |
+
+## Filter resistor
+
+The bias holds two copies of the filter resistor, 4.4 kohm in all, to set the pump tail current. Writing that value into the filter itself is an easy slip, because each of the two lines refers to the other. Gm is still set by the bias, so the pulse area on vp per unit timing error, and with it G, rises by 1.7 to 1.9 times over the trim codes. The logic's trim table is fixed, so nothing in the loop takes the extra gain back out.
+
+The model bench fits the pump from the chain deck and reads the filter alone, so the slip reaches the model through pump_area_n20, pump_area_n16 and r_filter. The trim ratios move only a little, because the output mirrors' conductance loads the larger resistor more as cells are added.
+
+| Figure (model bench, schematic) | tt clean | tt faulted | ff clean | ff faulted |
+|---|---|---|---|---|
+| r_filter | 2.2 kohm | 4.4 kohm | 1.76 kohm | 3.52 kohm |
+| G at code 8, N = 20, per MHz/V | 0.00456 | 0.00861 | 0.00718 | 0.0136 |
+| trim_high | 2.43 | 2.23 | 2.39 | 2.18 |
+| trim_low | 0.345 | 0.344 | 0.364 | 0.363 |
+| bw_max_mhz | 13.5 | 33.7 | 17.4 | 48.6 |
+| bw_min_mhz | 10.9 | 27.7 | 15.5 | 38.3 |
+| peaking_db | 1.03 | 0.36 | 0.83 | 0.37 |
+| lock_time_us | 6.2 | 5.9 | 5.4 | 5.3 |
+
+The clean G and trim ratios come from the pump bench's one-bench runs, the clean r_filter is the netlist value at the corner's rscale, and the clean loop figures come from the last sign-off run. The faulted figures come from the model bench on the patched copy at tt and ff. The loop stays stable with the doubled gain and locks at every ratio, so lock_time, bandwidth_low and peaking still pass. Only bandwidth_high catches the slip, and it does so at tt and ff with a wide margin.
+
+## DAC leg
+
+Every leg of the ladder is 30 kohm and every series arm 15.1 kohm. With Rl5 written as 15.1 kohm, bit 5 weighs more than bits 0 to 4 together, so vi falls at each of the seven carries into bit 5. A nodal model of the ladder with 0.2 kohm switches gave 7 negative steps and a largest DNL of 23 LSB, and the dac bench at tt agreed.
+
+| Figure (dac bench, tt, schematic) | Clean | Faulted |
+|---|---|---|
+| nonmonotonic | 0 | 7 |
+| dead_codes | 0 | 7 |
+| dnl_max_lsb | 0.23 | 23.5 |
+| ref_source_ohm | 25.9 | 25.9 |
+| run_minutes | 2.4 | 3.1 |
+
+The leg of bit 5 was chosen because its error in the nodal model does not depend on the corner and the dac bench takes about three minutes a corner. A slip on the upper legs gives fewer negative steps, and one on bit 8 gives none at all.
