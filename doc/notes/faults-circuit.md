@@ -24,11 +24,11 @@ The model bench fits the pump from the chain deck and reads the filter alone, so
 | peaking_db | 1.03 | 0.36 | 0.83 | 0.37 |
 | lock_time_us | 6.2 | 5.9 | 5.4 | 5.3 |
 
-The clean G and trim ratios come from the pump bench's one-bench runs, the clean r_filter is the netlist value at the corner's rscale, and the clean loop figures come from the last sign-off run. The faulted figures come from the model bench on the patched copy at tt and ff. The loop stays stable with the doubled gain and locks at every ratio, so lock_time, bandwidth_low and peaking still pass. Only bandwidth_high catches the slip, and it does so at tt and ff with a wide margin.
+The clean G and trim ratios come from the pump bench's one-bench runs, the clean r_filter is the netlist value at the corner's rscale, and the clean loop figures come from the last sign-off run. The faulted figures come from the model bench on the patched copy at tt and ff, which took 42.6 minutes at tt with its fits in one process and 24.1 minutes at ff with two. The loop stays stable with the doubled gain and locks at every ratio, so lock_time, bandwidth_low and peaking still pass. Only bandwidth_high catches the slip, and it does so at tt and ff with a wide margin. The slow corner was not run with the fault.
 
 ## DAC leg
 
-Every leg of the ladder is 30 kohm and every series arm 15.1 kohm. With Rl5 written as 15.1 kohm, bit 5 weighs more than bits 0 to 4 together, so vi falls at each of the seven carries into bit 5. A nodal model of the ladder with 0.2 kohm switches gave 7 negative steps and a largest DNL of 23 LSB, and the dac bench at tt agreed.
+Every leg of the ladder is 30 kohm and every series arm 15.1 kohm. With Rl5 written as 15.1 kohm, bit 5 weighs far more than its share. A nodal model of the ladder with 0.2 kohm switches gave a step of 24 LSB at each of the eight codes where bit 5 sets, and steps of -2 to -11 LSB at the seven codes where it clears (64, 128 and so on to 448). The dac bench at tt agreed, with 7 negative steps and a largest DNL of 23.5 LSB.
 
 | Figure (dac bench, tt, schematic) | Clean | Faulted |
 |---|---|---|
