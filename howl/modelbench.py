@@ -46,7 +46,9 @@ CEILING_CODE = 15
 COMPARATOR_PAIRS = (("input", "Nina"), ("latch_n", "Nlna"), ("latch_p", "Nlpa"),
                     ("precharge", "Nrsa"))
 PFD_PASSES = 2
-FIT_WORKERS = 3              # ngspice processes at once in the block fits
+# Two keep the sign-off run's first wave (oscillator, quadrature and model benches at three
+# corners) near the load under which the oscillator and quadrature benches fit their minutes.
+FIT_WORKERS = 2              # ngspice processes at once in the block fits
 
 # DAC BUFFER AND TAIL FILTER
 DAC_STEP = (256, 272)        # one bit changes, so the ladder moves in one edge

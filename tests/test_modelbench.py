@@ -217,7 +217,7 @@ def test_jitter_estimate_needs_the_noise_decks():
 
 
 def test_fit_workers_from_the_environment():
-    assert modelbench.fit_workers({}) == 3
+    assert modelbench.fit_workers({}) == 2
     assert modelbench.fit_workers({"HOWL_FIT_WORKERS": "1"}) == 1
     assert modelbench.fit_workers({"HOWL_FIT_WORKERS": " 5 "}) == 5
     for text in ("0", "-2", "two", "1.5"):
