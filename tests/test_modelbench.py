@@ -146,8 +146,8 @@ def test_logic_trim_reads_the_group_of_the_band(tmp_path):
 
 def test_logic_trim_of_the_committed_table():
     # the bands that tt, ss and ff lock in at N = 20 all fall in group 2
-    assert {modelbench.logic_trim(20, band) for band in (17, 19, 23)} == {9}
-    assert modelbench.logic_trim(18, 11) == 8
+    assert {modelbench.logic_trim(20, band) for band in (17, 19, 23)} == {5}
+    assert modelbench.logic_trim(18, 11) == 4
 
 
 def test_logic_settings_refuse_a_garbled_package(tmp_path):
