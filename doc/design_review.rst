@@ -24,7 +24,7 @@ First review
      - A DAC spanning 0 to vdd against a buffer that follows 0.15 to 0.50 V leaves codes 0 to 115 and 385 to 511 dead at 0.665 V, and the range figures would be read at vi values the loop cannot make.
      - serious
      - R-2R between vrefl and vrefh inside the buffer's range. The vco bench drives vi through dac and dacbuf at the clamp codes.
-     - dac bench rows ``dac_dead_codes`` and ``dac_monotonic`` at every corner; vco bench range figures taken through the DAC.
+     - dac bench rows ``dac_dead_codes`` and ``dac_monotonic`` at every corner; vco bench range figures taken through the DAC. The planted fault tests/faults/dac_leg_short.patch (the leg of bit 5 written as R) gives 7 negative steps against 0 at tt, so ``dac_monotonic`` fails (dac bench at tt on a patched copy, schematic).
    * - DR3
      - At ff and 4.0 GHz, D of 140 ps less a 30 ps reset pulse leaves a silent window of 110 ps each side, narrower than half the 250 ps ring period, so for some divider delays no lock point lies inside and the PFD fires every cycle.
      - serious
@@ -44,7 +44,7 @@ First review
      - A realistic charge pump moves f by 3 to 5%, far below the third of the excess error a cycle that the dead-zone loop needs, so it limit-cycles by 0.5 to 2 ns.
      - moderate
      - A one-cycle kick KP (up - dn) at the modulator input beside KF.
-     - RTL test of the kick. The logic bench locks from 100 MHz slow and 100 MHz fast with the tt parameter set (model); the model bench does not yet start 100 MHz off at every corner (listed).
+     - RTL test of the kick. The logic bench locks from 100 MHz slow and 100 MHz fast with the tt parameter set (model). The model bench starts 100 MHz off either side with the band forced at every corner and prints ``lock_time_100mhz_slow_us`` and ``lock_time_100mhz_fast_us``; no run of it has given these figures yet.
    * - DR7
      - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
      - serious
@@ -54,12 +54,12 @@ First review
      - A band-keyed trim cannot see Kpd moving 0.2 to 1.5 V/rad or R moving 20%, so G spreads from 0.18 to 0.50.
      - serious
      - G = 0.25 nominal, 0.17 to 0.33 after trim, from H(z) = G/(z - 1 + G). The pump tail comes from a constant-gm reference on copies of R, so Gm R holds, and the trim reaches more than 4:1 by pump cells and share attenuation.
-     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt (-2.5% and +3.9%, met), and ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner: G at code 8 from 0.141 (ss, N = 20) to 0.561 (ff, N = 16), inside the reach of 0.11 to 0.68, and a reach of 6.6 to 7.0 (met). Model bench rows ``bandwidth_low`` and ``bandwidth_high`` over N = 16, 18 and 20: 11.0 to 13.7, 7.5 to 9.0 and 14.9 to 17.4 MHz at tt, ss and ff (one-bench runs, schematic fits, model with noise on, met). One trim code serves every corner since the tail reference put them in one band group, so G spreads 1.84:1.
+     - pump bench rows ``pump_r_spread_low`` and ``pump_r_spread_high`` at tt (-2.5% and +3.9%, met), and ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner: G at code 8 from 0.141 (ss, N = 20) to 0.561 (ff, N = 16), inside the reach of 0.11 to 0.68, and a reach of 6.6 to 7.0 (met). Model bench rows ``bandwidth_low`` and ``bandwidth_high`` over N = 16, 18 and 20: 11.0 to 13.7, 7.5 to 9.0 and 14.9 to 17.4 MHz at tt, ss and ff (one-bench runs, schematic fits, model with noise on, met). One trim code serves every corner since the tail reference put them in one band group, so G spreads 1.84:1. These bandwidths were taken with the trim table 0x8888, 0x8888, 0x9999 and without vref's recovery in the model. vref raises the proportional gain 1.7 to 1.9 times, and the table is now 0x3333, 0x4444, 0x5555, for which model runs on that run's fits gave 7.4 to 18.7 MHz over the three corners (model runs, not a model bench run). The planted fault tests/faults/filter_resistor_doubled.patch (the filter resistor written as 4.4 kohm) gives a ``bw_max`` of 33.7 MHz at tt and 48.6 MHz at ff against 13.5 and 17.4 MHz clean, so ``bandwidth_high`` fails (model bench one-bench runs on patched copies, with the trim table of the time). It is planted only at a release, because three model bench reruns would take CI's sign-off past its time.
    * - DR9
      - A noiseless run sees 2.4 times the comparator gain of a 1.5 ps rms run, so the integral zero moves up and peaking reaches 2 to 3.5 dB.
      - serious
      - KI sized for the smallest phase-error rms at any corner, and peaking measured with seeded noise on.
-     - KI = 1 (1/128 code a decision) puts the integral zero below a tenth of the bandwidth at the model's phase-error rms. The model bench measures bandwidth and peaking with seeded noise on and prints the rms it ran with: least rms 0.68, 0.75 and 0.66 ps, worst peaking 1.05, 1.54 and 0.81 dB at tt, ss and ff (one-bench runs, model). ss at N = 18 misses the 1.5 dB row at the least G of the shared trim code (listed).
+     - KI = 1 puts the integral zero below a tenth of the bandwidth at the model's phase-error rms. The integrator now accumulates in 9.8 bits and KI counts 1/256 code a decision, half the former least step. The model bench measures bandwidth and peaking with seeded noise on at every corner and prints the rms it ran with. With KI in 1/128 code it gave a least rms of 0.68, 0.75 and 0.66 ps and worst peaking of 1.05, 1.54 and 0.81 dB at tt, ss and ff (one-bench runs, model), so ss at N = 18 missed the 1.5 dB row (listed). With KI in 1/256 code, the trim table 0x3333, 0x4444, 0x5555 and vref in the model, model runs on the last sign-off run's fits gave at most 0.92, 1.12 and 0.74 dB (model runs, not a model bench run). The next model bench run must confirm it.
    * - DR10
      - 7 mA of tail mirrored about 350 times from 20 uA carries the reference device's noise, 1.6 to 3.2 ps after the loop.
      - serious
@@ -92,12 +92,12 @@ Second review
      - The DAC reaches 0.8 band step each way and the nearest band can be 0.5 step off, which leaves 0.9% for drift. A lock at 0 C and 0.735 V that moves to 100 C and 0.665 V clamps the integrator and hops a band during traffic.
      - serious
      - The DAC's half-range must cover half a band step plus the ring's drift over temperature and supply.
-     - vco bench row ``drift_margin``: with the tail reference of R3-2 the drift is +0.73% against 4.17% of room at tt (margin +3.44%), -2.67% against 3.62% at ss (margin +0.96%) and +3.46% against 4.07% at ff (margin +0.61%), one-bench runs. The logic-bench case that drifts between the extremes after lock holds without a hop at tt and ss and hops at ff (listed): the varactor's curvature leaves the DAC less reach below the lock code than above it.
+     - vco bench row ``drift_margin``: with the tail reference of R3-2 the drift is +0.73% against 4.17% of room at tt (margin +3.44%), -2.67% against 3.62% at ss (margin +0.96%) and +3.46% against 4.07% at ff (margin +0.61%), one-bench runs. In the last sign-off run the logic-bench case that drifts between the extremes after lock held without a hop at tt and ss and hopped at ff, because the varactor's curvature left the DAC less reach below the lock code than above it. The preset and search code is now 324 with KP of 16, and the model bench fits the drift through the DAC at that code. A scratch run of the logic bench with those drift figures (+0.42, -3.18 and +3.51% at tt, ss and ff, schematic decks at code 324) held the drift without a hop at every corner, with 4.5, 0.5 and 0.6% of room left at the clamp (model, Icarus and Verilator). The sign-off run must confirm it.
    * - R2-2
      - A tail-gate filter below 100 kHz needs about 6.7 us to settle to half a band step, far beyond the 0.1 us allowed before the band search.
      - serious
      - A ``fast`` input of the bandbank bypasses the filter resistor during start-up, band search and hops, and is released before phase acquisition.
-     - The bypass is in the bandbank. The sequencer holds fast high from the start (24 cycles for a gate that starts discharged) through the search, frequency acquisition and each hop, and releases it 64 cycles before phase acquisition (sequencer RTL testbench). The logic-bench case with the tail gate starting discharged locks (model, gate time constants from the model bench's tail deck).
+     - The bypass is in the bandbank. The sequencer holds fast high from the start (24 cycles for a gate that starts discharged) through the search, frequency acquisition and each hop, and releases it 64 cycles before phase acquisition (sequencer RTL testbench). The logic-bench case with the tail gate starting discharged locks (model, gate time constants from the model bench's tail deck). The planted fault tests/faults/search_fast_released.patch leaves fast low during the band search, and the logic bench at tt on a patched copy then fails 21 cases against 1 on the clean logic, so ``logic_bench`` fails.
    * - R2-3
      - The search tries bands up to about 5.6 GHz at ss and acquisition can overshoot, so a counter or divider rated only for 5.0 GHz misses edges and the fast band reads slow.
      - serious
@@ -122,12 +122,12 @@ The first-cut circuits, benches and notes were read again with three short runs 
      - G at trim code 8 and N = 20 was 0.26, 0.12 and 0.48 at tt, ss and ff against a trim of 0.67 to 1.29. With the window counted in ring periods G also grows by about 1.25 from N = 20 to N = 16, and a tail of 0.2 vdd/R made Gm R follow vdd/T. About 5:1 of trim was needed and 1.94:1 was there.
      - serious
      - The pump tail comes from a constant-gm reference, 8:1 on two copies of the filter resistor. The trim switches whole pump cells (four fixed, 1.25, 2.5 and 5 more) and a second share capacitance, for a reach of 6.6 to 7.0.
-     - pump bench rows ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner (met). Model bench bandwidth at every ratio and corner: 7.5 to 17.4 MHz (one-bench runs, model, met).
+     - pump bench rows ``pump_gain_n20``, ``pump_gain_n16`` and ``pump_trim_reach`` at every corner (met). Model bench bandwidth at every ratio and corner: 7.5 to 17.4 MHz (one-bench runs, model, met, trim table 0x8888, 0x8888, 0x9999). The pump's charge also lifts vref, which the ring sees, so the proportional gain is 1.7 to 1.9 times the pump's G. The trim table is now 0x3333, 0x4444, 0x5555 for that path, and model runs with vref in the model on the last sign-off run's fits gave 7.4 to 18.7 MHz (model runs, not a model bench run).
    * - R3-2
      - At tt the ring drifts -7.3% from 0 C at 0.735 V to 100 C at 0.665 V at a fixed band and code, against 4.4% of DAC room, so the integrator clamps and the sequencer hops a band during traffic.
      - serious
      - Most of the drift was the supply, through tail sources at the edge of saturation. The tail sources now run near threshold at twice the ring's length, and a new block, tailref, adds a PTAT share from a constant-gm cell (16% at tt) to the bias block's current, so the tail current rises with temperature as the ring slows.
-     - vco bench row ``drift_margin`` at every corner: +3.44% at tt, +0.96% at ss, +0.61% at ff (met, one-bench runs). The logic-bench drift case holds at tt and ss and hops at ff (listed).
+     - vco bench row ``drift_margin`` at every corner: +3.44% at tt, +0.96% at ss, +0.61% at ff (met, one-bench runs). The logic-bench drift case held at tt and ss and hopped at ff in the last sign-off run. With the preset at code 324 and the drift fitted through the DAC (+0.42, -3.18 and +3.51% at tt, ss and ff), a scratch logic-bench run held it at every corner with 4.5, 0.5 and 0.6% of room left (model, see R2-1).
    * - R3-3
      - The held slope is 12, 21 and 36 mV/ps at ss, tt and ff, and the weak-inversion pair stayed linear within 10% for only about +-1.1 nVt, +-0.9 ps at ff. In lock the phase error is 0.5 to 1 ps rms, so the proportional gain fell with the jitter.
      - serious
@@ -157,12 +157,12 @@ The first-cut circuits, benches and notes were read again with three short runs 
      - The ten-cycle run started with one reference edge in reset and the divider 4 ns ahead of the reference, so dn stayed on, and its preset came from probes with the reference held low, about 3 MHz off. Every held sample lay beyond the linear range.
      - serious
      - Reset for two reference edges; the PFD hold of R5-1 to R5-3; the divider's latches started in one state and the first reference edge placed ahead of the first divided edge; the preset from a probe with the reference and the detector running.
-     - cycles bench rows ``lock_count`` and ``lock_sign`` at every corner (met): count error 0 and correction sign 1 at tt, ss and ff, from 10.5, 14.5 and 6.9 ps off the detector's zero to 1.4, 1.2 and -4.0 ps, with hold released 62 ps after the falling reference edge (one-bench runs, schematic).
+     - cycles bench rows ``lock_count`` and ``lock_sign`` at every corner (met): count error 0 and correction sign 1 at tt, ss and ff, from 10.5, 14.5 and 6.9 ps off the detector's zero to 1.4, 1.2 and -4.0 ps, with hold released 62 ps after the falling reference edge (one-bench runs, schematic, ptrim from the pump bench's trim law). The bench now takes ptrim from the logic's trim table at N = 20 and the band found, code 5, and has not run with it yet.
    * - R3-9
      - The settling run gave lock_error 6.16 ps at tt and 9.04 ps at ss: the saturated pump slewed the pull-in at about 1.2 ps a cycle, and a preset about 1.5 MHz off left a standing error that a 60 kHz integral step removed only slowly.
      - serious
      - The linear pump of R3-3, a preset from the operating points of the DAC codes around it, and the integral step and start sized from the pump's full scale.
-     - loop bench rows ``lock_tt``, ``lock`` and ``lock_start`` at every corner (met): 1.26, 1.46 and 1.31 ps over the last 40 of 62 cycles from starts of 27.4, 30.6 and 24.4 ps at tt, ss and ff, inside 5 ps after 7 to 8 cycles, with a 27 to 29 kHz integral step (one-bench runs, schematic with a fitted behavioural ring).
+     - loop bench rows ``lock_tt``, ``lock`` and ``lock_start`` at every corner (met): 1.26, 1.46 and 1.31 ps over the last 40 of 62 cycles from starts of 27.4, 30.6 and 24.4 ps at tt, ss and ff, inside 5 ps after 7 to 8 cycles, with a 27 to 29 kHz integral step (one-bench runs, schematic with a fitted behavioural ring, ptrim from the pump bench's trim law). The bench now takes ptrim from the logic's trim table at N = 20 and the band found, code 5, and has not run with it yet.
    * - R3-10
      - At ff both operating-point starts of the oscillator decks failed at the self-biased input of an auxiliary buffer, and a zero-state start left tap0 swinging 0.1 V after 3 ns.
      - serious

@@ -18,9 +18,9 @@ The loop is hybrid. The analog proportional path (sampler, pulsed gm pump with c
 
 ## Results
 
-The loop locks at the typical, slow and fast corners in the settling run, and the whole pll on transistors counts every divided cycle and corrects its phase error with the right sign at all three. The control logic closes its loops around the real-number model: it searches the band, acquires frequency and phase and declares lock at N = 16, 18 and 20 at every corner within 10 µs, and the model bench meets the lock-time, bandwidth and jitter rows at every corner. Peaking misses its 1.5 dB at the slow corner and N = 18 (1.54 dB), and the logic bench's drift case hops bands at the fast corner. These, and every part not yet built, stand in `signoff/pending`.
+The loop locks at the typical, slow and fast corners in the settling run, and the whole pll on transistors counts every divided cycle and corrects its phase error with the right sign at all three. The control logic closes its loops around the real-number model: it searches the band, acquires frequency and phase and declares lock at N = 16, 18 and 20 at every corner within 10 µs. In the last sign-off run (commit 3b59815) the model bench met the lock-time, bandwidth and jitter rows at every corner, peaking missed its 1.5 dB at the slow corner and N = 18 (1.56 dB), and the logic bench's drift case hopped bands at the fast corner. The logic has changed since to answer both, and the model now holds vref's recovery, which raises the proportional gain, so the trim table has been lowered as well. Model runs on that run's fits meet the bandwidth and peaking rows with the new table, and a scratch logic-bench run with the new preset passed every case, but the next sign-off run must confirm them. Every open row, and every part not yet built, stands in `signoff/pending`.
 
-Every figure below is from the schematic (transistors with estimated wire loads; nothing is extracted) and names its bench. "One-bench run" means `signoff sim signoff/howlringclock.toml BENCH --corner C` of the sign-off configuration on this machine, which shared it with four to seven other runs, so run times vary by about 20%.
+Every figure below names its bench and says whether it is from the schematic (transistors with estimated wire loads; nothing analog is extracted), the model, the routed layout of the logic or an estimate. "One-bench run" means `signoff sim signoff/howlringclock.toml BENCH --corner C` of the sign-off configuration on this machine, which shared it with four to seven other runs, so run times vary by about 20%.
 
 ### Closed loop
 
@@ -41,13 +41,13 @@ Every figure below is from the schematic (transistors with estimated wire loads;
 | Ten-cycle run: supply power at 5.0 GHz, kit flip-flops from the CDL | 4.89 mW | 4.47 mW | 5.42 mW | as above |
 | Ten-cycle run: run time | 28.0 min | 26.5 min | 28.9 min | as above |
 
-The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator (band runs, a centre point with steps on both varactors, and the DAC's operating points), with the sampler, gm pump, filter, comparator, PFD, charge pump, DAC, DAC buffer and bias as transistors and the logic as RTL through d_cosim. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads; its fits use the kit's extracted cells. The ten-cycle run is the whole pll on transistors, started in lock at N = 20, with every kit flip-flop from the same CDL netlist. The pump's trim code in these runs came from the pump bench's G at code 8 and trim law at each corner. Both benches now take it from the logic's trim table at N = 20 and the band found, as the logic does, and print it. None of these runs has noise on, so no figure here is a random jitter.
+The settling run uses a behavioural ring and divider fitted at the corner to the transistor oscillator (band runs, a centre point with steps on both varactors, and the DAC's operating points), with the sampler, gm pump, filter, comparator, PFD, charge pump, DAC, DAC buffer and bias as transistors and the logic as RTL through d_cosim. Its PFD flip-flops come from the kit's CDL netlist (asap7sc7p5t_28_L.cdl) with estimated wire loads; its fits use the kit's extracted cells. The ten-cycle run is the whole pll on transistors, started in lock at N = 20, with every kit flip-flop from the same CDL netlist. The pump's trim code in these runs came from the pump bench's G at code 8 and trim law at each corner. Both benches now take it from the logic's trim table at N = 20 and the band found, as the logic does, and print it. That is code 5 since the table was lowered for the vref path, and neither bench has run with it yet. None of these runs has noise on, so no figure here is a random jitter.
 
-The closed-loop figures above were taken before the tail reference and the DAC's reference buffers. With both, the sign-off run of CI on a clean clone gave a settling-run lock error of 0.85, 1.17 and 1.41 ps at tt, ss and ff from 27.4, 30.5 and 24.5 ps, in 38 to 42 minutes with eight benches at once, and the model's response to the same step deviated from the settling run's by 12.3%, 20.06% and 14.0% of the step (row model_agreement, limit 20%). With the DAC's bow, vref's recovery and the pump's headroom in the model, the same comparison recomputed from that run's saved settling runs gives 4.54%, 6.44% and 6.86% (model against the schematic settling run, not yet a loop bench run). The same model widens the jitter transfer to 19.8 to 22.1 MHz at tt and 27.6 to 31.5 MHz at ff (model runs alone on the committed parameter sets), because the pump's charge lifts vref and the ring sees it, so the bandwidth row is expected to miss there until vref is made stiffer. The ten-cycle run there counted every divided cycle and corrected with the right sign at every corner, with a reference spur of -47.7, -58.8 and -43.1 dBc (worst ratio, from its vp ripple) and 4.58 mW at tt, in 42 to 43 minutes. An earlier whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same figures for every row of the closed-loop table, met lock_tt, lock, lock_start, lock_count and lock_sign at tt, ss and ff, and ended SIGNOFF OPEN after 47 minutes, with every miss on the list of open items. In it the settling run took 27.8, 27.6 and 32.0 minutes and the ten-cycle run 31.4, 31.3 and 25.5 minutes at tt, ss and ff.
+The closed-loop figures above were taken before the tail reference and the DAC's reference buffers. With both, the sign-off run of CI on a clean clone at commit 3b59815 gave a settling-run lock error of 0.85, 1.17 and 1.41 ps at tt, ss and ff from 27.4, 30.5 and 24.5 ps, in 38 to 42 minutes with eight benches at once, and the model's response to the same step deviated from the settling run's by 12.3%, 20.06% and 14.0% of the step (row model_agreement, limit 20%). With the DAC's bow, vref's recovery and the pump's headroom in the model, the same comparison recomputed from that run's saved settling runs gives 4.54%, 6.44% and 6.86% (model against the schematic settling run, not yet a loop bench run). With the trim table of that run, the same model widens the jitter transfer to 19.8 to 22.1 MHz at tt and 27.6 to 31.5 MHz at ff (model runs alone on the committed parameter sets), because the pump's charge lifts vref and the ring sees it. The trim table has since been lowered to take that gain out (section Loop model and logic). The ten-cycle run there counted every divided cycle and corrected with the right sign at every corner, with a reference spur of -47.7, -58.8 and -43.1 dBc (worst ratio, from its vp ripple) and 4.58 mW of analog supply power at tt, in 42 to 43 minutes. An earlier whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same figures for every row of the closed-loop table, met lock_tt, lock, lock_start, lock_count and lock_sign at tt, ss and ff, and ended SIGNOFF OPEN after 47 minutes, with every miss on the list of open items. In it the settling run took 27.8, 27.6 and 32.0 minutes and the ten-cycle run 31.4, 31.3 and 25.5 minutes at tt, ss and ff.
 
 ### Loop model and logic
 
-The model bench measures every block at the corner in short decks (ring at five bands, varactor gains, DAC transfer and buffer, tail filter, pump areas at N = 16 and 20 and its trim ends, held slope, PFD windows and charge pump, drift), hands the parameters to the real-number model in model/ (one block a file, event-driven at the reference rate), and runs the model around the logic top `pllctl` at every ratio with seeded noise on. Bandwidth and peaking come from the jitter transfer of a small reference phase modulation, 1 to 50 MHz, over 20000 cycles a point. Jitter is the budget's estimate (below) at the phase-error rms that the model ran with.
+The model bench measures every block at the corner in short decks (ring at five bands, varactor gains, DAC transfer through three codes and its buffer, tail filter, pump areas at N = 16 and 20, its trim ends and its ceiling, held slope, vref's recovery after a train of pump pulses, PFD windows and charge pump, and the drift through the DAC at the preset code), hands the parameters to the real-number model in model/ (one block a file, event-driven at the reference rate), and runs the model around the logic top `pllctl` at every ratio with seeded noise on. Bandwidth and peaking come from the jitter transfer of a small reference phase modulation, 1 to 50 MHz, over 20000 cycles a point. Jitter is the budget's estimate (below) at the phase-error rms that the model ran with. The table holds one-bench runs of the model bench made with the logic and model as they stood before the changes described below it.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -59,9 +59,20 @@ The model bench measures every block at the corner in short decks (ring at five 
 | Trim code at N = 16, 18, 20 and the G it gives (estimate) | 8, 8, 9: 0.30, 0.26, 0.29 | 0.20, 0.18, 0.19 | 0.37, 0.33, 0.36 | as above |
 | Model bench run time | 27.5 min | 27.3 min | 31.3 min | as above |
 
-The sign-off run of CI on a clean clone gave the same lock times and bandwidths within 1.5% at tt and ss, and 1.03 and 1.56 dB of peaking there. With the tail reference every corner finds its band in the same group of eight at each ratio, so the trim table cannot tell the corners apart and one code serves all three. G then spreads 1.84:1 from ss to ff, and ss runs at the least G and the most peaking (design note Peaking at the slow corner with a shared trim group). The integrator now accumulates in 9.8 bits with KI in 1/256 code, which halves the least integral step. Model runs of the logic with this change on the sign-off run's fits gave at most 0.91, 0.59 and 0.56 dB of peaking at ss, tt and ff, with the bandwidth inside 7.5 to 18.0 MHz (model, design note Peaking at the slow corner).
+The sign-off run of CI on a clean clone at commit 3b59815 gave the same lock times and bandwidths within 1.5% at tt and ss, and 1.03 and 1.56 dB of peaking there.
 
-The logic bench (bench logic, no corners) runs `pllctl` around the model in Verilator and in Icarus, with the parameter sets generated from the model bench's fits at tt, ss and ff, and gives the same verdict in both. Every case passes except the drift at ff: lock at N = 16, 18 and 20 at every corner, the divider delay swept over a whole ring period at every corner, the target at a band edge and 2.9% from a band, a start 100 MHz off either way, the tail gate starting discharged, no band that reaches the target at either end (failure code given), PFD pulses between clock edges, a forced phase jump, the PFD released with the divided edge 120 ps late and 70 ps early, and one extra divided edge after lock. At ff the ring rises 5.0% between the temperature and supply extremes while the DAC reaches only about 2.6% below the lock code, so the integrator clamps and the logic hops two bands (design note Drift at the fast corner). The reset test of the logic in Icarus leaves no output unknown.
+The integrator accumulates in 9.8 bits and KI counts 1/256 code a comparator decision, so its reset value of 1 is half the least step of the runs in the table. The preset and search code is 324 (WORD_MID), which shares the DAC's spare reach between the ring's rise at ff and its fall at ss. KP is 16 codes, because near code 324 a code moves the ring 1.2 to 1.3 times as far as near 256 and a kick of 24 codes carried the phase across the narrow window at ff. With the tail reference every corner finds its band in the same group of eight at each ratio, so one trim code serves all three and G spreads 1.84:1 from ss to ff.
+
+The model holds the DAC's bow through its three measured codes, vref's recovery after the pump's pulses (model/vrefbuf.sv) and the pump's headroom. The pump's charge returns through the filter resistor into vref, which the ring sees, so the proportional gain is about 1.7 to 1.9 times the G of the pump and trim alone. The trim table is therefore 0x3333, 0x4444 and 0x5555, codes 3, 4 and 5 at N = 16, 18 and 20. Model runs of the loop (seed 1, noise on) on the last sign-off run's fits with the vref parameters added give the following (model, not a model bench run, design note vref adds to the proportional gain):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bandwidth at N = 16, 18, 20 (limit 6 to 20 MHz) | 12.7, 12.3, 12.3 MHz | 8.0, 7.4, 7.8 MHz | 18.1, 17.3, 18.7 MHz |
+| Peaking at N = 16, 18, 20 (limit 1.5 dB) | 0.92, 0.82, 0.65 dB | 0.98, 1.09, 1.12 dB | 0.66, 0.74, 0.67 dB |
+
+The model bench also starts the loop 100 MHz off either side with the band forced and prints lock_time_100mhz_slow_us and lock_time_100mhz_fast_us (DR6). It runs the C bring-up code of sw/ at every ratio and once with every band 35% slow, and prints bringup_locked and bringup_unreachable. On the last sign-off run's fits the bring-up code locked at every ratio at tt, ss and ff and returned error code 1 for the target that no band reaches (model, design note Bring-up code on the model). The bench runs the budget's decks once for both jitter estimates and the block fits three at a time, which took it from 28.1 to 18.5 minutes at tt on a loaded machine (model bench at tt, two runs, design note Model bench run time).
+
+The logic bench (bench logic, no corners) runs `pllctl` around the model in Verilator and in Icarus, with the parameter sets generated from the model bench's fits at tt, ss and ff, and gives the same verdict in both. Its cases are lock at N = 16, 18 and 20 at every corner, the divider delay swept over a whole ring period at every corner, the target at a band edge and 2.9% from a band, a start 100 MHz off either way, the tail gate starting discharged, no band that reaches the target at either end (failure code given), PFD pulses between clock edges, a forced phase jump, the PFD released with the divided edge 120 ps late and 70 ps early, one extra divided edge after lock, and a drift from 0 °C at 0.735 V to 100 °C at 0.665 V after lock. In the last sign-off run every case passed except the drift at ff, where the loop had locked at code 265 near the former preset of 256 and the DAC reached only about 2.6% below the lock code, so the integrator clamped and the logic hopped two bands. With the preset at 324, KP of 16 and the drift fitted through the DAC at that code (+0.42, -3.18 and +3.51% at tt, ss and ff, schematic decks), a scratch run with the trim table of the time passed every case in both simulators, drift included, with 4.5, 0.5 and 0.6% of room left at the clamp and the worst lock at 9.18 µs (model, design note Drift and the lock code). The reset test of the logic in Icarus leaves no output unknown.
 
 ### Blocks
 
@@ -102,6 +113,20 @@ The integral-path logic, with the PFD hold, passes its self-checking RTL testben
 
 The band bank takes its current from a tail reference (tailref) whose PTAT share cancels the ring's slowdown with temperature, and its tail sources run near threshold so that they stay in saturation at 0.665 V, which brings the ring's drift inside the DAC's room at every corner (Design review, "Review of the first loop's circuits", R3-2). The near-threshold sources raise the tail's white noise 1.4 to 2.9 times, which makes the tail and bias line the largest of the jitter budget (R3-4, listed). The DAC's ladder is 15 kohm between references buffered by dacref, which holds their source impedance below 90 ohm.
 
+### Logic layout
+
+The logic goes through the kit's stock OpenROAD flow on the low-threshold cells, placed at 30% utilisation and a density of 0.50. Placement, clock tree, routing and their repairs see both the slow Liberty (SS, 0.63 V, 100 °C) and the fast one (FF, 0.77 V, 0 °C), and the routed layout is timed again with its extracted parasitics and every delay derated by 5%. Power is taken at the typical Liberty (TT, 0.70 V, 25 °C) at 250 MHz.
+
+| Figure | Value | Run |
+|---|---|---|
+| Router violations | 0 | flow bench, one-bench runs (routed layout) |
+| Setup slack, slow and fast | 0.868 ns, 1.014 ns | as above |
+| Hold slack, slow and fast | 0.054 ns, 0.019 ns | as above |
+| Logic power at TT | 0.217 mW | as above |
+| Cell area and die | 383 µm², 38.2 µm square | as above |
+| Flow run time | 14 to 17 min on three threads | as above |
+| Supply power at 5.0 GHz and tt, analog and logic (goal 26 mW) | 4.58 + 0.217 = 4.80 mW | ten-cycle run of the sign-off run at commit 3b59815 (schematic) and the flow bench (routed layout) |
+
 ### Jitter budget (estimate)
 
 These figures are estimates from simulated sensitivities and device noise, not from a noisy simulation: ngspice has no periodic noise analysis and its devices are silent in transient. The ring's impulse sensitivity comes from charge kicks in one transient and its devices' noise from .noise at twelve bias points of its cycle; the other blocks' noise comes from .noise of their schematics, and the reference noise is stated (-150 dBc/Hz at 250 MHz, 1/f below 100 kHz). Each source goes through the sampled hybrid loop at G = 0.25 with the bang-bang path linearised at the phase-error rms that the budget solves for, and is integrated from 10 kHz to 100 MHz at 5.0 GHz (design note Jitter budget).
@@ -118,7 +143,11 @@ These figures are estimates from simulated sensitivities and device noise, not f
 
 These lines come from the model bench's one-bench runs at each corner, with the band and code that the model locked on and the phase-error rms it ran with. The tail and bias line misses its budget at every corner since the drift repair's near-threshold tail sources (R3-4, listed); the DAC line now meets its budget with the 15 kohm ladder. The total still lies inside the specification's 3.5 ps and its 2.5 ps stretch. `make budget CORNER=tt` runs the same budget at one corner outside the sign-off run.
 
-Each block's shortest bench was also run once at the crossings of the ranges (slow and cold, fast and hot at low supply, and each process corner with the passives spread the other way), outside CI. The DAC met every row at all four, and the counter bench (as it stood before its full count) met the rows of its nearest corner at slow and cold, at fast and hot and at slow with low passives, while its run at fast with high passives was not made. The sampler's kT/C missed its 0.3 mV row with 100 C and cscale 0.8 (0.32 and 0.33 mV), the pump's linear range at N = 20 read 0.43 ps at ff with rscale and cscale 1.2, and the PFD bench ran past its 20 minutes at ff, 0.665 V and 100 C. The record is generated into doc/crossings.md, and each miss has a note in doc/notes.
+Each block's shortest bench was also run at the crossings of the ranges (slow and cold, fast and hot at low supply, and each process corner with the passives spread the other way), outside CI. The DAC met every row at all four. The counter bench (as it stood before its full count) met the rows of its nearest corner at slow and cold, at fast and hot and at slow with low passives. The sampler's kT/C missed its 0.3 mV row with 100 C and cscale 0.8 (0.32 and 0.33 mV), the pump's linear range at N = 20 read 0.43 ps at ff with rscale and cscale 1.2, and the PFD bench ran past its 20 minutes at ff, 0.665 V and 100 C.
+
+The vco bench met every row at slow and cold. At slow with low passives it missed only kvco_p, with 38.06 MHz/V against at least 40, because the proportional varactor's gain is lowest at the slow corner and falls further with low passives. At fast with high passives it stopped with its own error, "frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz", from a band point that had not settled in its window, and at fast and hot it ran past its 40 minutes on a loaded machine and is being run again. The counter bench at fast with high passives stopped in its transient with "Timestep too small" at node srcr, its clock source's node. The cause of neither stop has been found (design note Oscillator and counter at the crossings). The record is generated into doc/crossings.md.
+
+The doubled wire load is run by `make wireload`, which repeats every bench at wireload = 2 and writes doc/wireload.md with each row's margin beside its margin at the normal load, and an area estimate. Its first doubled run timed out on a loaded machine, so the report has no doubled-load figures yet and lists every row as missing at wireload 2. The area from the netlists is 28,875 µm² (estimate, basis in the report).
 
 ## Using it
 
@@ -129,13 +158,37 @@ Two commands do all the set-up on a fresh machine, from a clone:
 | `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about 25 minutes on this machine) |
 | `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbenches in Icarus and Verilator, the logic's reset test in Icarus, synthesis in Yosys) |
 
-`make crossings` runs the shortest bench of each block at the four crossings of the corner ranges, two runs at a time (`WORKERS=4` for more, each crossing in its own run folder), and writes what each printed into doc/crossings.md (`BENCHES="counter pfd"` picks benches, `CROSSINGS="ff_rc_high"` crossings). `make budget CORNER=tt` runs the jitter budget at one corner, prints its lines and saves each line's spectrum, `make bench BENCH=vco CORNER=ss` runs one bench at one corner, `make logic-reset` the logic's reset test (it prints `reset_unknowns`), `make cycles` the ten-cycle run of the whole pll on transistors, and `make signoff` the whole sign-off, as CI does. `make datasheet SIGNOFF_OUT=build/signoff/howlringclock RUN_COMMIT=...` writes the tables of doc/datasheet.md from a sign-off run, and `make plots` draws its plots from that run's folders. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Other jobs have targets of their own:
 
-The sign-off configuration `signoff/howlringclock.toml` holds every bench: counter, dac, pump, pfd, vco, quad, loop and cycles, each at tt, ss and ff. Each bench prints its own run time (`run_minutes`). The longest, loop and cycles, take 25 to 36 minutes a corner on a shared machine, over the half hour a corner that CI aims at, and are the first to speed up.
+| Command | What it does |
+|---|---|
+| `make bench BENCH=vco CORNER=ss` | one bench at one corner |
+| `make cycles` | the ten-cycle run of the whole pll on transistors |
+| `make budget CORNER=tt` | the jitter budget at one corner, printing its lines and saving each line's spectrum |
+| `make logic-reset` | the logic's reset test, which prints `reset_unknowns` |
+| `make flow` | the logic's OpenROAD flow into build/flow, routed and timed at the slow and fast corners (about 15 minutes on three threads) |
+| `make crossings` | the shortest bench of each block at the four crossings of the corner ranges, two runs at a time (`WORKERS=4` for more, each crossing in its own run folder), written into doc/crossings.md (`BENCHES="counter pfd"` picks benches, `CROSSINGS="ff_rc_high"` crossings) |
+| `make wireload` | every bench at wireload = 2 (about two hours on five cores), then the report doc/wireload.md; `make wireload-doc WIRELOAD_RUN=... PARTIAL=1` writes the report from a run that has not finished |
+| `make datasheet SIGNOFF_OUT=build/signoff/howlringclock RUN_COMMIT=...` | the tables of doc/datasheet.md from a sign-off run |
+| `make plots` | the datasheet's plots from that run's folders |
+| `make signoff` | the whole sign-off, as CI does |
+
+The bring-up code in sw/ runs on the model through the Verilator harness that `make model` builds, build/model/verilator/bringupmodel. It takes the plusargs of a parameter set such as tests/cases/params_tt.args with `+job=bringup +ratio=20 +limit=5000`, and prints the band, ptrim and DAC code on lock or the logic's error code (Block interfaces, section Bring-up code). The model bench runs it at every corner. `.ci/run` installs what it needs, builds everything from source, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+
+The sign-off configuration `signoff/howlringclock.toml` holds every bench: counter, dac, pump, pfd, vco, quad, model, loop and cycles, each at tt, ss and ff, and logic and flow, which have no corners. Each bench prints its own run time (`run_minutes`). The longest, loop and cycles, take 25 to 36 minutes a corner on a shared machine, over the half hour a corner that CI aims at, and are the first to speed up.
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`, with ngspice 45, Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/howlringclock.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's rows, copied unchanged in `signoff/howlringclock.limits.toml`, and to the project's own rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. Every row not yet met and every part of the specification not yet built stands there with its reason.
+The project needs the machine's sign-off command, `signoff`, with ngspice 45, Verilator, Icarus Verilog, Yosys, the ASAP7 kit under `$PDK_ROOT` and, for the logic's layout, the OpenROAD flow scripts under `$FLOW_HOME`. `signoff run signoff/howlringclock.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's rows, copied unchanged in `signoff/howlringclock.limits.toml`, and to the project's own rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. Every row not yet met and every part of the specification not yet built stands there with its reason.
+
+The faults check of the sign-off plants each deliberate bug of tests/faults in a copy after the whole run and reruns the row that must catch it, with a quarter of the cores. The filter and layout faults are planted only at a release (`release = true`), because three model bench reruns or a whole flow would take CI's sign-off past its time.
+
+| Fault | Slip | Row | Clean | Faulted | Run |
+|---|---|---|---|---|---|
+| search_fast_released | fast left low during the band search | logic_bench | 1 failed case (the drift at ff, as it then was) | 21 failed cases | logic bench at tt on a patched copy (model) |
+| dac_leg_short | leg of DAC bit 5 written as R | dac_monotonic | 0 negative steps | 7 | dac bench at tt on a patched copy (schematic) |
+| filter_resistor_doubled (release) | filter resistor written as 4.4 kohm | bandwidth_high | 13.5 MHz at tt, 17.4 MHz at ff | 33.7 and 48.6 MHz | model bench one-bench runs on patched copies, trim table of the time (model) |
+| flow_hold_margin (release) | hold margin of the repair with the wrong sign | flow_hold | 0.019 ns at the fast corner | -0.015 ns | flow bench on a patched copy (routed layout) |
 
 ## Layout of the repository
 
@@ -143,9 +196,12 @@ The project needs the machine's sign-off command, `signoff`, with ngspice 45, Ve
 |---|---|
 | spice/ | one subcircuit a block, and the top netlist pll |
 | rtl/ | the control logic and its integral path |
+| model/ | the real-number model of the loop, its harnesses and the bring-up DPI glue |
+| flow/ | the OpenROAD flow of the logic: configuration, constraints and report script |
+| sw/ | the C bring-up code |
 | benches/ | the benches that signoff runs |
 | howl/ | Python shared by the benches: deck running, waveform measurements, the behavioural ring for the settling run, the pump's trim law, the jitter budget and the spur |
-| tests/ | pytest and RTL tests; tests/cases holds the project's own test inputs |
+| tests/ | pytest and RTL tests; tests/cases holds the project's own test inputs and tests/faults the planted faults |
 | doc/ | block interfaces, the design review and the design notes, one failure a note |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 

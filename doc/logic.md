@@ -100,21 +100,29 @@ GAIN_I and GAIN_F hold the integrator's gains. Their reset values are set in `pl
 |---|---|---|
 | KI | 1/256 code a comparator decision | 1 |
 | KF | 1/8 code a flag read | 8 |
-| KP | 1 code for one cycle | 24 |
+| KP | 1 code for one cycle | 16 |
 
-The integrator accumulates in 9.8 bits and passes the upper 16 bits (9.7) to the modulator, so KI = 1 moves the DAC's mean code by 1/256 code. This least step keeps the integral zero low enough against the bandwidth at the lowest G of the shared trim codes (design note Peaking at the slow corner).
+The integrator accumulates in 9.8 bits and passes the upper 16 bits (9.7) to the modulator, so KI = 1 moves the DAC's mean code by 1/256 code. This least step keeps the integral zero low enough against the bandwidth at the lowest G of the shared trim codes (design note Peaking at the slow corner). Near the preset code a code moves the ring 1.2 to 1.3 times as far as near code 256, so KP is 16. On the logic bench around the model, KP of 19 or more limit-cycled about the narrow window at ff and 12 missed lock at ss (design note Drift and the lock code).
 
 ## Trim
 
-ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. With the tail reference the bands move together over the corners, and at every ratio tt, ss and ff lock in the same group, so one code serves all three. The reset values follow the model bench's fits (the note Loop gains and trim table) and the trim law of the note Trim of the proportional path:
+ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. With the tail reference the bands move together over the corners, and at every ratio tt, ss and ff lock in the same group, so one code serves all three. Groups that no corner reaches take the code beside them.
 
-| Ratio | Group of tt, ss and ff | Code | G (ss, tt, ff) | Register |
-|---|---|---|---|---|
-| N = 16 | group 0 | 8 | 0.204, 0.300, 0.370 | 0x8888 |
-| N = 18 | group 1 | 8 | 0.179, 0.263, 0.328 | 0x8888 |
-| N = 20 | group 2 | 9 | 0.190, 0.286, 0.357 | 0x9999 |
+| Ratio | Group of tt, ss and ff | Code | Register |
+|---|---|---|---|
+| N = 16 | group 0 | 3 | 0x3333 |
+| N = 18 | group 1 | 4 | 0x4444 |
+| N = 20 | group 2 | 5 | 0x5555 |
 
-Groups that no corner reaches take the code beside them.
+The pump's charge returns through the filter resistor into vref, and the ring sees vref's excess as well as the pulse, so the proportional gain is about 1.7 to 1.9 times the G of the pump and trim alone (design note vref adds to the proportional gain). The codes were therefore chosen on the model with vref's recovery in it. Each keeps the bandwidth at ff below 20 MHz and the peaking at ss below 1.5 dB. Model runs of the loop (seed 1, noise on) on the committed parameter sets, which hold the last sign-off run's fits with the vref parameters added, gave these figures (model, not a model bench run):
+
+| Ratio, code | Bandwidth ss, tt, ff | Peaking ss, tt, ff |
+|---|---|---|
+| N = 16, code 3 | 8.0, 12.7, 18.1 MHz | 0.98, 0.92, 0.66 dB |
+| N = 18, code 4 | 7.4, 12.3, 17.3 MHz | 1.09, 0.82, 0.74 dB |
+| N = 20, code 5 | 7.8, 12.3, 18.7 MHz | 1.12, 0.65, 0.67 dB |
+
+The table has little room either way. Code 4 at N = 16 gives 20.7 MHz at ff, and code 3 at N = 18 and code 4 at N = 20 give 1.49 and 1.45 dB at ss. The settling and ten-cycle runs take ptrim from this table at N = 20 and the band found, as the logic does.
 
 ## Lock detector
 

@@ -17,3 +17,5 @@ Bring-up at every ratio with noise on (seeds 23, 25 and 27), and once at N = 20 
 | Every band 35% slow | error code 1 at band 31 after 464 cycles | the same | the same |
 
 The time to lock is counted from the restart that the code writes, in the 16-cycle steps at which it reads STATUS, so it can run up to 64 ns beyond the lock flag.
+
+These runs used the trim table of the time, codes 8, 8 and 9. With the present table the code reads ptrim 3, 4 and 5 at N = 16, 18 and 20. The model bench runs the same cases on its own fits and prints bringup_locked and bringup_unreachable.

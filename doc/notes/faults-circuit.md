@@ -7,6 +7,8 @@ Two faults are planted in the netlists by the sign-off's faults check. Each is a
 | filter_resistor_doubled | Rf of the proportional filter written as 4.4 kohm | bandwidth_high (at most 20 MHz) | 13.5 MHz at tt | 33.7 MHz at tt |
 | dac_leg_short | leg of DAC bit 5 written as R (15.1 kohm) in place of 2R | dac_monotonic (at most 0) | 0 at tt | 7 at tt |
 
+The faults check reruns each fault's row in a copy with a quarter of the cores, after the whole run. The DAC fault reruns the dac bench, about three minutes a corner. The filter fault would rerun the model bench at tt, ss and ff, 20 to 25 minutes each alone, which would take CI's sign-off past its time, so it is planted only at a release (release = true). The same holds for the layout fault of the logic's flow, which reruns the whole flow, about 15 minutes on three threads (Control logic, section Verification).
+
 ## Filter resistor
 
 The bias holds two copies of the filter resistor, 4.4 kohm in all, to set the pump tail current. Writing that value into the filter itself is an easy slip, because each of the two lines refers to the other. Gm is still set by the bias, so the pulse area on vp per unit timing error, and with it G, rises by 1.7 to 1.9 times over the trim codes. The logic's trim table is fixed, so nothing in the loop takes the extra gain back out.
@@ -24,7 +26,7 @@ The model bench fits the pump from the chain deck and reads the filter alone, so
 | peaking_db | 1.03 | 0.36 | 0.83 | 0.37 |
 | lock_time_us | 6.2 | 5.9 | 5.4 | 5.3 |
 
-The clean G and trim ratios come from the pump bench's one-bench runs, the clean r_filter is the netlist value at the corner's rscale, and the clean loop figures come from the last sign-off run. The faulted figures come from the model bench on the patched copy at tt and ff, which took 42.6 minutes at tt with its fits in one process and 24.1 minutes at ff with two. The loop stays stable with the doubled gain and locks at every ratio, so lock_time, bandwidth_low and peaking still pass. Only bandwidth_high catches the slip, and it does so at tt and ff with a wide margin. The slow corner was not run with the fault.
+Both the clean and the faulted loop figures were taken with the trim table of the time, codes 8, 8 and 9 (0x8888, 0x8888, 0x9999), before the table was lowered for the vref path. The clean G and trim ratios come from the pump bench's one-bench runs, the clean r_filter is the netlist value at the corner's rscale, and the clean loop figures come from the last sign-off run. The faulted figures come from the model bench on the patched copy at tt and ff, which took 42.6 minutes at tt with its fits in one process and 24.1 minutes at ff with two. The loop stays stable with the doubled gain and locks at every ratio, so lock_time, bandwidth_low and peaking still pass. Only bandwidth_high catches the slip, and it does so at tt and ff with a wide margin. The slow corner was not run with the fault.
 
 ## DAC leg
 

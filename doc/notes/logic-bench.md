@@ -37,3 +37,5 @@ Run of `signoff sim signoff/howlringclock.toml logic --corner tt` on the paramet
 | the twelve cases at tt alone | pass | | |
 
 failures = 1, reset_unknowns = 0. drift at ff is described in the note Drift at the fast corner.
+
+With the preset at code 324, KP of 16 and the drift fitted through the DAC at that code, a scratch run passed every case, drift at ff included (note Drift and the lock code). The trim table is now 0x3333, 0x4444 and 0x5555, and the logic bench has not run with it in a sign-off run yet.

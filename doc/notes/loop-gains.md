@@ -21,7 +21,7 @@ These are estimates from the linearised loop, with the model's estimated ring an
 
 ## Frequency acquisition
 
-A flag is read at most once every four cycles. Each read adds KF/8 codes to the integrator and kicks the modulator input by KP codes for one cycle. At tt one code is about 1.1 MHz, which slips the phase by 0.9 ps a cycle. KF = 8 and KP = 24 give a kick of about 21 ps against the 3.5 ps that one read adds to the slip over the four cycles to the next, so the dead-zone loop is damped. KF = 8 still slews 100 MHz in about 1.5 µs.
+A flag is read at most once every four cycles. Each read adds KF/8 codes to the integrator and kicks the modulator input by KP codes for one cycle. At tt one code is about 1.1 MHz, which slips the phase by 0.9 ps a cycle. KF = 8 and KP = 24 give a kick of about 21 ps against the 3.5 ps that one read adds to the slip over the four cycles to the next, so the dead-zone loop is damped. KF = 8 still slews 100 MHz in about 1.5 µs. KP has since been lowered to 16, because near the preset code of 324 a code moves the ring further than near 256 and a kick of 24 codes limit-cycled about the narrow window at ff (note Drift and the lock code).
 
 ## Trim table
 
@@ -33,7 +33,17 @@ With the tail reference of the drift repair the bands move together over the cor
 | N = 18 | 11 | 13 | 10 | 1 |
 | N = 20 | 19 | 23 | 17 | 2 |
 
-The group no longer tells the corner, so one code serves all three. G at a code is kvp_rel · area(N) · trim(code) from the fitted parameters, and G at code 8 spreads 1.84:1 from ss to ff at every ratio. A trim step near code 8 is 16% to 20%, so no code keeps both ss and ff inside 0.17 to 0.33 at N = 16 and N = 20. Each code is the one that puts the geometric mean of G at ss and ff nearest 0.25, and every G then lies inside the 0.155 to 0.40 that the bandwidth of 6 to 20 MHz needs. Groups that no corner reaches take the code of the group beside them, so the registers are 0x8888, 0x8888 and 0x9999. The band search on the logic bench ends one band off the nearest at times (band 24 at ss for N = 20, in group 3), which is why the neighbouring groups repeat the code.
+The group no longer tells the corner, so one code serves all three. Groups that no corner reaches take the code of the group beside them. The band search on the logic bench ends one band off the nearest at times (band 24 at ss for N = 20, in group 3), which is why the neighbouring groups repeat the code. The registers are 0x3333, 0x4444 and 0x5555.
+
+| Ratio | ptrim | Register |
+|---|---|---|
+| N = 16 | 3 | 0x3333 |
+| N = 18 | 4 | 0x4444 |
+| N = 20 | 5 | 0x5555 |
+
+### First sizing, without vref
+
+G at a code is kvp_rel · area(N) · trim(code) from the fitted parameters, and G at code 8 spreads 1.84:1 from ss to ff at every ratio. A trim step near code 8 is 16% to 20%, so no code keeps both ss and ff inside 0.17 to 0.33 at N = 16 and N = 20. Each code was the one that put the geometric mean of G at ss and ff nearest 0.25, which gave codes 8, 8 and 9 (0x8888, 0x8888 and 0x9999):
 
 | Ratio | ptrim | G tt | G ss | G ff |
 |---|---|---|---|---|
@@ -41,9 +51,7 @@ The group no longer tells the corner, so one code serves all three. G at a code 
 | N = 18 | 8 | 0.263 | 0.179 | 0.328 |
 | N = 20 | 9 | 0.286 | 0.190 | 0.357 |
 
-The next code down would give 0.157 at ss for N = 16 and 0.161 for N = 20, and the next code up 0.393 at ff for N = 18.
-
-The model bench with this table gave the following (model, noise on, one seed a ratio):
+The model bench of the last sign-off run with this table gave the following (model, noise on, one seed a ratio):
 
 | Corner | N | Bandwidth (MHz) | Peaking (dB) | Lock time (µs) | Error rms (ps) |
 |---|---|---|---|---|---|
@@ -56,3 +64,15 @@ The model bench with this table gave the following (model, noise on, one seed a 
 | ff | 16 | 17.4 | 0.56 | 5.36 | 0.66 |
 | ff | 18 | 14.9 | 0.81 | 4.41 | 0.69 |
 | ff | 20 | 16.0 | 0.60 | 4.98 | 0.68 |
+
+### Codes with the vref path
+
+The pump's charge returns through the filter resistor into vref, and the ring sees vref's excess as well as the pulse, so the proportional gain is about 1.7 to 1.9 times the G above (note vref adds to the proportional gain). Once the model held vref's recovery, codes 8, 8 and 9 gave up to 31.3 MHz at ff. The codes were therefore chosen again from model runs (`howl.modelbench.model_runs`, seed 1, noise on) on the committed parameter sets, which held the last sign-off run's fits with the vref parameters added:
+
+| Corner | Codes 4, 4, 5: bandwidth at N = 16, 18, 20 | Peaking | Codes 3, 3, 4: bandwidth | Peaking |
+|---|---|---|---|---|
+| tt | 14.5, 12.3, 12.3 MHz | 0.87, 0.82, 0.65 dB | 12.7, 10.7, 11.3 MHz | 0.92, 0.94, 0.80 dB |
+| ss | 8.7, 7.4, 7.8 MHz | 0.83, 1.09, 1.12 dB | 8.0, 6.9, 7.2 MHz | 0.98, 1.49, 1.45 dB |
+| ff | 20.7, 17.3, 18.7 MHz | 0.51, 0.74, 0.67 dB | 18.1, 15.4, 16.7 MHz | 0.66, 0.83, 0.72 dB |
+
+N = 16 takes code 3, because code 4 gives 20.7 MHz at ff. N = 18 takes code 4 and N = 20 code 5, because code 3 at N = 18 and code 4 at N = 20 give 1.49 and 1.45 dB at ss. The chosen table gives 7.4 to 18.7 MHz and at most 1.12 dB of peaking over the three corners (model, model runs alone, not yet a model bench run).

@@ -51,3 +51,17 @@ The worst peaking falls to 0.91 dB at ss and N = 18. The bandwidth stays inside 
 The logic bench with this change passes every case except the drift at ff, which fails as before (note Drift at the fast corner).
 
 The loop and cycles benches size KI for an integral step of 30 kHz a cycle. They keep KI to whole 1/128 codes, so their step in Hz is unchanged and a KI of 4 in 1/128 code is now written as 8.
+
+## Attempt 3: trim table with vref in the model
+
+Once the model held vref's recovery after the pump's pulses, the proportional gain came out 1.7 to 1.9 times the G that the trim table was sized for (note vref adds to the proportional gain). With codes 8, 8 and 9 the peaking fell to at most 0.52 dB at ss, but the bandwidth rose to 20.3 to 22.5 MHz at tt and 27.5 to 31.3 MHz at ff, over the 20 MHz limit.
+
+The trim table is now 0x3333, 0x4444 and 0x5555, codes 3, 4 and 5 at N = 16, 18 and 20, with KI = 1 in 1/256 code as in attempt 2. Model runs (`howl.modelbench.model_runs`, seed 1, noise on) on the committed parameter sets, which held the last sign-off run's fits with the vref parameters added, gave the following (model, model runs alone):
+
+| Corner | Bandwidth at N = 16, 18, 20 (MHz) | Peaking at N = 16, 18, 20 (dB) |
+|---|---|---|
+| tt | 12.7, 12.3, 12.3 | 0.92, 0.82, 0.65 |
+| ss | 8.0, 7.4, 7.8 | 0.98, 1.09, 1.12 |
+| ff | 18.1, 17.3, 18.7 | 0.66, 0.74, 0.67 |
+
+This is the first table that meets both bandwidth and peaking with vref in the model. ss is again the corner of the most peaking, 1.12 dB at N = 20, because the lower codes bring G at ss back down. The next code down at N = 18 or N = 20 gives 1.49 or 1.45 dB at ss, and the next code up at N = 16 gives 20.7 MHz at ff, so the table has little room either way. The model bench's next run at every corner will give the figures of record.
