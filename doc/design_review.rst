@@ -44,7 +44,7 @@ First review
      - A realistic charge pump moves f by 3 to 5%, far below the third of the excess error a cycle that the dead-zone loop needs, so it limit-cycles by 0.5 to 2 ns.
      - moderate
      - A one-cycle kick KP (up - dn) at the modulator input beside KF.
-     - RTL test of the kick. The logic bench locks from 100 MHz slow and 100 MHz fast with the tt parameter set (model). The model bench starts 100 MHz off either side with the band forced at every corner and prints ``lock_time_100mhz_slow_us`` and ``lock_time_100mhz_fast_us``; no run of it has given these figures yet.
+     - RTL test of the kick. The logic bench locks from 100 MHz slow and 100 MHz fast with the tt parameter set (model). The model bench starts 100 MHz off either side with the band forced at every corner and prints ``lock_time_100mhz_slow_us`` and ``lock_time_100mhz_fast_us``, but no run of it has given these figures yet.
    * - DR7
      - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
      - serious

@@ -143,6 +143,8 @@ These figures are estimates from simulated sensitivities and device noise, not f
 
 These lines come from the model bench's one-bench runs at each corner, with the band and code that the model locked on and the phase-error rms it ran with. The tail and bias line misses its budget at every corner since the drift repair's near-threshold tail sources (R3-4, listed); the DAC line now meets its budget with the 15 kohm ladder. The total still lies inside the specification's 3.5 ps and its 2.5 ps stretch. `make budget CORNER=tt` runs the same budget at one corner outside the sign-off run.
 
+### Crossings and wire loads
+
 Each block's shortest bench was also run at the crossings of the ranges (slow and cold, fast and hot at low supply, and each process corner with the passives spread the other way), outside CI. The DAC met every row at all four. The counter bench (as it stood before its full count) met the rows of its nearest corner at slow and cold, at fast and hot and at slow with low passives. The sampler's kT/C missed its 0.3 mV row with 100 C and cscale 0.8 (0.32 and 0.33 mV), the pump's linear range at N = 20 read 0.43 ps at ff with rscale and cscale 1.2, and the PFD bench ran past its 20 minutes at ff, 0.665 V and 100 C.
 
 The vco bench met every row at slow and cold. At slow with low passives it missed only kvco_p, with 38.06 MHz/V against at least 40, because the proportional varactor's gain is lowest at the slow corner and falls further with low passives. At fast with high passives it stopped with its own error, "frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz", from a band point that had not settled in its window, and at fast and hot it ran past its 40 minutes on a loaded machine and is being run again. The counter bench at fast with high passives stopped in its transient with "Timestep too small" at node srcr, its clock source's node. The cause of neither stop has been found (design note Oscillator and counter at the crossings). The record is generated into doc/crossings.md.
@@ -168,7 +170,7 @@ Other jobs have targets of their own:
 | `make logic-reset` | the logic's reset test, which prints `reset_unknowns` |
 | `make flow` | the logic's OpenROAD flow into build/flow, routed and timed at the slow and fast corners (about 15 minutes on three threads) |
 | `make crossings` | the shortest bench of each block at the four crossings of the corner ranges, two runs at a time (`WORKERS=4` for more, each crossing in its own run folder), written into doc/crossings.md (`BENCHES="counter pfd"` picks benches, `CROSSINGS="ff_rc_high"` crossings) |
-| `make wireload` | every bench at wireload = 2 (about two hours on five cores), then the report doc/wireload.md; `make wireload-doc WIRELOAD_RUN=... PARTIAL=1` writes the report from a run that has not finished |
+| `make wireload` | every bench at wireload = 2 (about two hours on five cores), then the report doc/wireload.md (`make wireload-doc WIRELOAD_RUN=... PARTIAL=1` writes it from a run that has not finished) |
 | `make datasheet SIGNOFF_OUT=build/signoff/howlringclock RUN_COMMIT=...` | the tables of doc/datasheet.md from a sign-off run |
 | `make plots` | the datasheet's plots from that run's folders |
 | `make signoff` | the whole sign-off, as CI does |
