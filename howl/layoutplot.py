@@ -35,7 +35,7 @@ def render(gds, out, layers=None, width=WIDTH, height=HEIGHT):
     view.max_hier()
     view.zoom_fit()
     out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(out), width, height, OVERSAMPLING, 0, 0, db.DBox(), True)
+    view.save_image_with_options(str(out), width, height, 0, OVERSAMPLING, 0, db.DBox(), False)
     box = tops[0].dbbox()
     print("layout: %s, top cell %s, %.1f by %.1f um, wrote %s (%d bytes)"
           % (gds, tops[0].name, box.width(), box.height(), out, out.stat().st_size))

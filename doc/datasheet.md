@@ -242,4 +242,6 @@ Output phase noise of each line of the jitter budget at 5.0 GHz and tt, with the
 
 ### Routed layout of the logic
 
-The plot of the logic's routed layout is not made yet. `make layout-plot LAYOUT_GDS=<routed GDS>` draws it with the klayout module into doc/plots/layout.png.
+![Routed layout of pllctl](plots/layout.png)
+
+The logic `pllctl` as routed by the flow bench (one-bench run, routed layout, 38.2 um square die), drawn by `make layout-plot LAYOUT_GDS=<routed GDS>` with the klayout module and the kit's layer properties.
