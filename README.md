@@ -45,21 +45,26 @@ The settling run uses a behavioural ring and divider fitted at the corner to the
 
 The closed-loop figures above were taken before the tail reference and the DAC's reference buffers. With both, the sign-off run of CI on a clean clone at commit 3b59815 gave a settling-run lock error of 0.85, 1.17 and 1.41 ps at tt, ss and ff from 27.4, 30.5 and 24.5 ps, in 38 to 42 minutes with eight benches at once, and the model's response to the same step deviated from the settling run's by 12.3%, 20.06% and 14.0% of the step (row model_agreement, limit 20%). With the DAC's bow, vref's recovery and the pump's headroom in the model, the same comparison recomputed from that run's saved settling runs gives 4.54%, 6.44% and 6.86% (model against the schematic settling run, not yet a loop bench run). With the trim table of that run, the same model widens the jitter transfer to 19.8 to 22.1 MHz at tt and 27.6 to 31.5 MHz at ff (model runs alone on the committed parameter sets), because the pump's charge lifts vref and the ring sees it. The trim table has since been lowered to take that gain out (section Loop model and logic). The ten-cycle run there counted every divided cycle and corrected with the right sign at every corner, with a reference spur of -47.7, -58.8 and -43.1 dBc (worst ratio, from its vp ripple) and 4.58 mW of analog supply power at tt, in 42 to 43 minutes. An earlier whole sign-off run of CI (`.ci/run` on a clean clone, 8 cores) gave the same figures for every row of the closed-loop table, met lock_tt, lock, lock_start, lock_count and lock_sign at tt, ss and ff, and ended SIGNOFF OPEN after 47 minutes, with every miss on the list of open items. In it the settling run took 27.8, 27.6 and 32.0 minutes and the ten-cycle run 31.4, 31.3 and 25.5 minutes at tt, ss and ff.
 
+With ptrim 5 from the logic's trim table at N = 20, the settling run at ss gave a lock error of 1.08 ps over the last 40 cycles from a start of 30.6 ps, inside 5 ps after 11 cycles, and the model with vref's recovery deviated from it by 9.62% of the step (loop bench, one-bench run at commit c3adcb4, 37.6 minutes, schematic with a fitted behavioural ring). The settling run at tt and ff and the ten-cycle run have not run with the new table outside the sign-off run.
+
 ### Loop model and logic
 
-The model bench measures every block at the corner in short decks (ring at five bands, varactor gains, DAC transfer through three codes and its buffer, tail filter, pump areas at N = 16 and 20, its trim ends and its ceiling, held slope, vref's recovery after a train of pump pulses, PFD windows and charge pump, and the drift through the DAC at the preset code), hands the parameters to the real-number model in model/ (one block a file, event-driven at the reference rate), and runs the model around the logic top `pllctl` at every ratio with seeded noise on. Bandwidth and peaking come from the jitter transfer of a small reference phase modulation, 1 to 50 MHz, over 20000 cycles a point. Jitter is the budget's estimate (below) at the phase-error rms that the model ran with. The table holds one-bench runs of the model bench made with the logic and model as they stood before the changes described below it.
+The model bench measures every block at the corner in short decks (ring at five bands, varactor gains, DAC transfer through three codes and its buffer, tail filter, pump areas at N = 16 and 20, its trim ends and its ceiling, held slope, vref's recovery after a train of pump pulses, PFD windows and charge pump, and the drift through the DAC at the preset code), hands the parameters to the real-number model in model/ (one block a file, event-driven at the reference rate), and runs the model around the logic top `pllctl` at every ratio with seeded noise on. Bandwidth and peaking come from the jitter transfer of a small reference phase modulation, 1 to 50 MHz, over 20000 cycles a point. Jitter is the budget's estimate (below) at the phase-error rms that the model ran with. The table holds one-bench runs of the model bench with the logic and model described below it.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Lock time, reset release to lock flag, worst of N = 16, 18, 20 (limit 10 µs) | 6.20 µs | 7.44 µs | 5.36 µs | model bench, one-bench runs (model, schematic fits) |
-| Closed-loop bandwidth at N = 16, 18, 20 (limit 6 to 20 MHz) | 13.7, 11.0, 12.7 MHz | 9.0, 7.5, 8.4 MHz | 17.4, 14.9, 16.0 MHz | as above |
-| Peaking at N = 16, 18, 20 (limit 1.5 dB) | 0.67, 1.05, 0.72 dB | 1.21, 1.54, 0.93 dB | 0.56, 0.81, 0.60 dB | as above |
-| Least phase-error rms the model ran with | 0.68 ps | 0.75 ps | 0.66 ps | as above |
-| Jitter, 10 kHz to 100 MHz at 5.0 GHz (limit 3.5 ps, estimate) | 1.79 ps | 1.75 ps | 1.81 ps | as above |
-| Trim code at N = 16, 18, 20 and the G it gives (estimate) | 8, 8, 9: 0.30, 0.26, 0.29 | 0.20, 0.18, 0.19 | 0.37, 0.33, 0.36 | as above |
-| Model bench run time | 27.5 min | 27.3 min | 31.3 min | as above |
+| Lock time, reset release to lock flag, worst of N = 16, 18, 20 (limit 10 µs) | 5.91 µs | 5.98 µs | 5.93 µs | model bench, one-bench runs at commit c3adcb4 (model, schematic fits) |
+| Lock time from 100 MHz slow and fast, band forced, N = 20 (DR6) | 3.82, 6.68 µs | 4.27, 9.54 µs | 4.04, 9.51 µs | as above |
+| Closed-loop bandwidth at N = 16, 18, 20 (limit 6 to 20 MHz) | 12.7, 12.3, 12.4 MHz | 8.3, 8.5, 7.9 MHz | 17.7, 18.0, 18.8 MHz | as above |
+| Peaking at N = 16, 18, 20 (limit 1.5 dB) | 0.96, 1.07, 0.84 dB | 1.35, 1.13, 1.28 dB | 0.57, 0.76, 0.64 dB | as above |
+| Least phase-error rms the model ran with | 0.76 ps | 0.84 ps | 0.71 ps | as above |
+| Jitter, 10 kHz to 100 MHz at 5.0 GHz (limit 3.5 ps, estimate) | 2.36 ps | 2.39 ps | 2.37 ps | as above |
+| Jitter lines: tail and bias, ring, DAC and modulator (estimate) | 2.19, 0.74, 0.49 ps | 2.15, 0.85, 0.60 ps | 2.24, 0.66, 0.37 ps | as above |
+| Bring-up code: every ratio locked, unreachable target reported | 1, 1 | 1, 1 | 1, 1 | as above |
+| Trim code at N = 16, 18, 20 | 3, 4, 5 | 3, 4, 5 | 3, 4, 5 | as above |
+| Model bench run time | 27.9 min | 27.9 min | 30.8 min | as above, three corners at once with two fit workers each beside other runs |
 
-The sign-off run of CI on a clean clone at commit 3b59815 gave the same lock times and bandwidths within 1.5% at tt and ss, and 1.03 and 1.56 dB of peaking there.
+The sign-off run of CI at commit 3b59815, before the changes below, gave 6.20, 7.44 and 5.37 µs, 10.9 to 17.4 MHz and 1.03, 1.56 and 0.83 dB at tt, ss and ff, so peaking then missed at ss. The jitter estimate is higher now because the budget's loop takes G from the pump and trim alone: it leaves out the proportional gain that vref adds, so it reads the loop's bandwidth low and passes more of the tail and ring noise than the loop does.
 
 The integrator accumulates in 9.8 bits and KI counts 1/256 code a comparator decision, so its reset value of 1 is half the least step of the runs in the table. The preset and search code is 324 (WORD_MID), which shares the DAC's spare reach between the ring's rise at ff and its fall at ss. KP is 16 codes, because near code 324 a code moves the ring 1.2 to 1.3 times as far as near 256 and a kick of 24 codes carried the phase across the narrow window at ff. With the tail reference every corner finds its band in the same group of eight at each ratio, so one trim code serves all three and G spreads 1.84:1 from ss to ff.
 
@@ -72,7 +77,7 @@ The model holds the DAC's bow through its three measured codes, vref's recovery 
 
 The model bench also starts the loop 100 MHz off either side with the band forced and prints lock_time_100mhz_slow_us and lock_time_100mhz_fast_us (DR6). It runs the C bring-up code of sw/ at every ratio and once with every band 35% slow, and prints bringup_locked and bringup_unreachable. On the last sign-off run's fits the bring-up code locked at every ratio at tt, ss and ff and returned error code 1 for the target that no band reaches (model, design note Bring-up code on the model). The bench runs the budget's decks once for both jitter estimates and the block fits three at a time, which took it from 28.1 to 18.5 minutes at tt on a loaded machine (model bench at tt, two runs, design note Model bench run time).
 
-The logic bench (bench logic, no corners) runs `pllctl` around the model in Verilator and in Icarus, with the parameter sets generated from the model bench's fits at tt, ss and ff, and gives the same verdict in both. Its cases are lock at N = 16, 18 and 20 at every corner, the divider delay swept over a whole ring period at every corner, the target at a band edge and 2.9% from a band, a start 100 MHz off either way, the tail gate starting discharged, no band that reaches the target at either end (failure code given), PFD pulses between clock edges, a forced phase jump, the PFD released with the divided edge 120 ps late and 70 ps early, one extra divided edge after lock, and a drift from 0 °C at 0.735 V to 100 °C at 0.665 V after lock. In the last sign-off run every case passed except the drift at ff, where the loop had locked at code 265 near the former preset of 256 and the DAC reached only about 2.6% below the lock code, so the integrator clamped and the logic hopped two bands. With the preset at 324, KP of 16 and the drift fitted through the DAC at that code (+0.42, -3.18 and +3.51% at tt, ss and ff, schematic decks), a scratch run with the trim table of the time passed every case in both simulators, drift included, with 4.5, 0.5 and 0.6% of room left at the clamp and the worst lock at 9.18 µs (model, design note Drift and the lock code). The reset test of the logic in Icarus leaves no output unknown.
+The logic bench (bench logic, no corners) runs `pllctl` around the model in Verilator and in Icarus, with the parameter sets generated from the model bench's fits at tt, ss and ff, and gives the same verdict in both. Its cases are lock at N = 16, 18 and 20 at every corner, the divider delay swept over a whole ring period at every corner, the target at a band edge and 2.9% from a band, a start 100 MHz off either way, the tail gate starting discharged, no band that reaches the target at either end (failure code given), PFD pulses between clock edges, a forced phase jump, the PFD released with the divided edge 120 ps late and 70 ps early, one extra divided edge after lock, and a drift from 0 °C at 0.735 V to 100 °C at 0.665 V after lock. In the last sign-off run every case passed except the drift at ff, where the loop had locked at code 265 near the former preset of 256 and the DAC reached only about 2.6% below the lock code, so the integrator clamped and the logic hopped two bands. With the preset at 324, KP of 16 and the drift fitted through the DAC at that code (+0.42, -3.18 and +3.51% at tt, ss and ff, schematic decks), a scratch run with the trim table of the time passed every case in both simulators, drift included, with 4.5, 0.5 and 0.6% of room left at the clamp and the worst lock at 9.18 µs (model, design note Drift and the lock code). With the parameter sets generated from the model bench runs in the table above (tests/cases/params_*.args, make model-params) and the trim table 0x3333, 0x4444 and 0x5555, the logic bench passes every case in both simulators (logic bench, one-bench run, 4.2 minutes, failures 0). The reset test of the logic in Icarus leaves no output unknown.
 
 ### Blocks
 
