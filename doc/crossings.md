@@ -107,7 +107,20 @@ signoff sim judges every row of the configuration at a crossing, rows that the s
   - row counter_fmax_tt, met on the schematic: 8.64 GHz (at least 7.8) at ss_rc_low
   - row counter_fmax_ss, met on the schematic: 8.64 GHz (at least 7.2) at ss_rc_low
   - row counter_fmax_ff, missed on the schematic: 8.64 GHz (at least 9) at ss_rc_low
-- ff_rc_high: not run yet, no run is recorded.
+- ff_rc_high: exit 1 after 39.2 min, revision 02854c3.
+  - figures: results = main_run(corner)
+  - row band_count, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row band_hold, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row band_count_full, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row band_hold_full, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row band_bits, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row divide_ratio, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row div_fmax_tt, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row div_fmax_ss, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row div_fmax_ff, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row counter_fmax_tt, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row counter_fmax_ss, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+  - row counter_fmax_ff, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
 
 ## PFD bench (pfd)
 
@@ -150,10 +163,50 @@ signoff sim judges every row of the configuration at a crossing, rows that the s
 
 ## Oscillator bench (vco)
 
-- ss_cold: not run yet, waits for the change of the band bank that is under way.
-- ff_hot_low: not run yet, waits for the change of the band bank that is under way.
-- ss_rc_low: not run yet, waits for the change of the band bank that is under way.
-- ff_rc_high: not run yet, waits for the change of the band bank that is under way.
+- ss_cold: exit 0 after 39.8 min, revision 02854c3.
+  - figures: f_low_ghz = 3.30554, f_high_ghz = 5.59437, f_max_ghz = 5.65444, overlap_pct = 81.5548, step_max_pct = 2.0477, span_steps_min = 4.96165, vi_low_v = 0.170449, vi_high_v = 0.47181, vref_v = 0.3325, qbuf_cin_ff = 0.0702996, auxbuf_cin_ff = 0.235135, band_4g0 = 8, code_4g0 = 281, kvco_p_4g0_mhz_per_v = 51.0334, kvco_i_4g0_mhz_per_v = 1370.2, band_4g5 = 16, code_4g5 = 287, kvco_p_4g5_mhz_per_v = 57.46, kvco_i_4g5_mhz_per_v = 1503.83, band_5g0 = 25, code_5g0 = 283, kvco_p_5g0_mhz_per_v = 63.4089, kvco_i_5g0_mhz_per_v = 1630.29, f5_ghz = 5.01466, duty5_min_pct = 49.9364, duty5_max_pct = 50.0211, tail_ma = 3.90602, ring_power_mw = 2.59751, buffer_power_mw = 1.39006, flop_power_mw = 0.0439795, power_mw = 3.98757, aux_swing_v = 0.622708, aux_rise_ps = 24.4312, aux_slope_v_per_ns = 26.0325, drift_pct = -3.1346, drift_room_pct = 4.34818, drift_margin_pct = 1.21358, run_minutes = 39.7381
+  - row range_low, met on the schematic: 3.30554 GHz (at most 4) at ss_cold
+  - row range_high, met on the schematic: 5.59437 GHz (at least 5) at ss_cold
+  - row band_overlap, met on the schematic: 81.5548 % (at least 15) at ss_cold
+  - row band_step, met on the schematic: 2.0477 % (at most 3) at ss_cold
+  - row dac_span_steps, met on the schematic: 4.96165 (at least 1.6) at ss_cold
+  - row kvco_p, met on the schematic: 63.4089 MHz/V (at least 40, at most 74) at ss_cold
+  - row drift_margin, met on the schematic: 1.21358 % (at least 0) at ss_cold
+  - row vco_duty_low, met on the schematic: 49.9364 % (at least 49) at ss_cold
+  - row vco_duty_high, met on the schematic: 50.0211 % (at most 51) at ss_cold
+- ff_hot_low: exit 1 after 40.0 min, revision c3adcb4 with local changes.
+  - figures: the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+  - row range_low, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+  - row range_high, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+  - row band_overlap, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+  - row band_step, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+  - row dac_span_steps, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+  - row kvco_p, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+  - row drift_margin, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+  - row vco_duty_low, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+  - row vco_duty_high, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
+- ss_rc_low: exit 1 after 38.3 min, revision 02854c3.
+  - figures: f_low_ghz = 3.81779, f_high_ghz = 5.92731, f_max_ghz = 5.97742, overlap_pct = 75.7946, step_max_pct = 1.75891, span_steps_min = 3.86891, vi_low_v = 0.172995, vi_high_v = 0.467607, vref_v = 0.3325, qbuf_cin_ff = 0.295036, auxbuf_cin_ff = 0.104581, band_4g0 = 1, code_4g0 = 290, kvco_p_4g0_mhz_per_v = 27.3139, kvco_i_4g0_mhz_per_v = 957.01, band_4g5 = 8, code_4g5 = 326, kvco_p_4g5_mhz_per_v = 32.3716, kvco_i_4g5_mhz_per_v = 1056.55, band_5g0 = 17, code_5g0 = 291, kvco_p_5g0_mhz_per_v = 38.0615, kvco_i_5g0_mhz_per_v = 1163.67, f5_ghz = 5.00011, duty5_min_pct = 50.2848, duty5_max_pct = 50.3857, tail_ma = 4.11923, ring_power_mw = 2.73929, buffer_power_mw = 1.0599, flop_power_mw = 0.0443463, power_mw = 3.79919, aux_swing_v = 0.649099, aux_rise_ps = 24.5854, aux_slope_v_per_ns = 20.4326, drift_pct = -1.33694, drift_room_pct = 2.88231, drift_margin_pct = 1.54538, run_minutes = 38.1979
+  - row range_low, met on the schematic: 3.81779 GHz (at most 4) at ss_rc_low
+  - row range_high, met on the schematic: 5.92731 GHz (at least 5) at ss_rc_low
+  - row band_overlap, met on the schematic: 75.7946 % (at least 15) at ss_rc_low
+  - row band_step, met on the schematic: 1.75891 % (at most 3) at ss_rc_low
+  - row dac_span_steps, met on the schematic: 3.86891 (at least 1.6) at ss_rc_low
+  - row kvco_p, missed on the schematic: 38.0615 MHz/V (at least 40, at most 74) at ss_rc_low
+  - row drift_margin, met on the schematic: 1.54538 % (at least 0) at ss_rc_low
+  - row vco_duty_low, met on the schematic: 50.2848 % (at least 49) at ss_rc_low
+  - row vco_duty_high, met on the schematic: 50.3857 % (at most 51) at ss_rc_low
+- ff_rc_high: exit 1 after 36.6 min, revision 02854c3.
+  - figures: run_minutes = 36.5433
+  - row range_low, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
+  - row range_high, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
+  - row band_overlap, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
+  - row band_step, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
+  - row dac_span_steps, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
+  - row kvco_p, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
+  - row drift_margin, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
+  - row vco_duty_low, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
+  - row vco_duty_high, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
 
 ## DAC bench (dac)
 
