@@ -44,7 +44,7 @@ First review
      - A realistic charge pump moves f by 3 to 5%, far below the third of the excess error a cycle that the dead-zone loop needs, so it limit-cycles by 0.5 to 2 ns.
      - moderate
      - A one-cycle kick KP (up - dn) at the modulator input beside KF.
-     - RTL test of the kick. The logic bench locks from 100 MHz slow and 100 MHz fast with the tt parameter set (model). The model bench starts 100 MHz off either side with the band forced at every corner and prints ``lock_time_100mhz_slow_us`` and ``lock_time_100mhz_fast_us``, but no run of it has given these figures yet.
+     - RTL test of the kick. The logic bench locks from 100 MHz slow and 100 MHz fast with the tt parameter set (model). The model bench starts 100 MHz off either side with the band forced at every corner and prints ``lock_time_100mhz_slow_us`` and ``lock_time_100mhz_fast_us``: 3.82 and 6.68 µs at tt, 4.27 and 9.54 µs at ss, 4.04 and 9.51 µs at ff (model bench, one-bench runs at commit c3adcb4, model, noise on). The loop goes quiet from either side at every corner.
    * - DR7
      - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
      - serious
@@ -59,7 +59,7 @@ First review
      - A noiseless run sees 2.4 times the comparator gain of a 1.5 ps rms run, so the integral zero moves up and peaking reaches 2 to 3.5 dB.
      - serious
      - KI sized for the smallest phase-error rms at any corner, and peaking measured with seeded noise on.
-     - KI = 1 puts the integral zero below a tenth of the bandwidth at the model's phase-error rms. The integrator now accumulates in 9.8 bits and KI counts 1/256 code a decision, half the former least step. The model bench measures bandwidth and peaking with seeded noise on at every corner and prints the rms it ran with. With KI in 1/128 code it gave a least rms of 0.68, 0.75 and 0.66 ps and worst peaking of 1.05, 1.54 and 0.81 dB at tt, ss and ff (one-bench runs, model), so ss at N = 18 missed the 1.5 dB row (listed). With KI in 1/256 code, the trim table 0x3333, 0x4444, 0x5555 and vref in the model, model runs on the last sign-off run's fits gave at most 0.92, 1.12 and 0.74 dB (model runs, not a model bench run). The next model bench run must confirm it.
+     - KI = 1 puts the integral zero below a tenth of the bandwidth at the model's phase-error rms. The integrator now accumulates in 9.8 bits and KI counts 1/256 code a decision, half the former least step. The model bench measures bandwidth and peaking with seeded noise on at every corner and prints the rms it ran with. With KI in 1/128 code it gave a least rms of 0.68, 0.75 and 0.66 ps and worst peaking of 1.05, 1.54 and 0.81 dB at tt, ss and ff (one-bench runs, model), so ss at N = 18 missed the 1.5 dB row (listed). With KI in 1/256 code, the trim table 0x3333, 0x4444, 0x5555 and vref in the model, model runs on the last sign-off run's fits gave at most 0.92, 1.12 and 0.74 dB (model runs, not a model bench run), and the model bench gave at most 1.07, 1.35 and 0.76 dB at a least rms of 0.76, 0.84 and 0.71 ps at tt, ss and ff (one-bench runs at commit c3adcb4, model, noise on), inside the 1.5 dB row.
    * - DR10
      - 7 mA of tail mirrored about 350 times from 20 uA carries the reference device's noise, 1.6 to 3.2 ps after the loop.
      - serious
@@ -92,7 +92,7 @@ Second review
      - The DAC reaches 0.8 band step each way and the nearest band can be 0.5 step off, which leaves 0.9% for drift. A lock at 0 C and 0.735 V that moves to 100 C and 0.665 V clamps the integrator and hops a band during traffic.
      - serious
      - The DAC's half-range must cover half a band step plus the ring's drift over temperature and supply.
-     - vco bench row ``drift_margin``: with the tail reference of R3-2 the drift is +0.73% against 4.17% of room at tt (margin +3.44%), -2.67% against 3.62% at ss (margin +0.96%) and +3.46% against 4.07% at ff (margin +0.61%), one-bench runs. In the last sign-off run the logic-bench case that drifts between the extremes after lock held without a hop at tt and ss and hopped at ff, because the varactor's curvature left the DAC less reach below the lock code than above it. The preset and search code is now 324 with KP of 16, and the model bench fits the drift through the DAC at that code. A scratch run of the logic bench with those drift figures (+0.42, -3.18 and +3.51% at tt, ss and ff, schematic decks at code 324) held the drift without a hop at every corner, with 4.5, 0.5 and 0.6% of room left at the clamp (model, Icarus and Verilator). The sign-off run must confirm it.
+     - vco bench row ``drift_margin``: with the tail reference of R3-2 the drift is +0.73% against 4.17% of room at tt (margin +3.44%), -2.67% against 3.62% at ss (margin +0.96%) and +3.46% against 4.07% at ff (margin +0.61%), one-bench runs. In the last sign-off run the logic-bench case that drifts between the extremes after lock held without a hop at tt and ss and hopped at ff, because the varactor's curvature left the DAC less reach below the lock code than above it. The preset and search code is now 324 with KP of 16, and the model bench fits the drift through the DAC at that code. A scratch run of the logic bench with those drift figures (+0.42, -3.18 and +3.51% at tt, ss and ff, schematic decks at code 324) held the drift without a hop at every corner, with 4.5, 0.5 and 0.6% of room left at the clamp (model, Icarus and Verilator). With the parameter sets generated from the model bench at commit c3adcb4 (drift +0.42, -3.18 and +3.51%) and the trim table 0x3333, 0x4444 and 0x5555, the logic bench passes every case, the drift at every corner included (logic bench, one-bench run, failures 0).
    * - R2-2
      - A tail-gate filter below 100 kHz needs about 6.7 us to settle to half a band step, far beyond the 0.1 us allowed before the band search.
      - serious
@@ -127,7 +127,7 @@ The first-cut circuits, benches and notes were read again with three short runs 
      - At tt the ring drifts -7.3% from 0 C at 0.735 V to 100 C at 0.665 V at a fixed band and code, against 4.4% of DAC room, so the integrator clamps and the sequencer hops a band during traffic.
      - serious
      - Most of the drift was the supply, through tail sources at the edge of saturation. The tail sources now run near threshold at twice the ring's length, and a new block, tailref, adds a PTAT share from a constant-gm cell (16% at tt) to the bias block's current, so the tail current rises with temperature as the ring slows.
-     - vco bench row ``drift_margin`` at every corner: +3.44% at tt, +0.96% at ss, +0.61% at ff (met, one-bench runs). The logic-bench drift case held at tt and ss and hopped at ff in the last sign-off run. With the preset at code 324 and the drift fitted through the DAC (+0.42, -3.18 and +3.51% at tt, ss and ff), a scratch logic-bench run held it at every corner with 4.5, 0.5 and 0.6% of room left (model, see R2-1).
+     - vco bench row ``drift_margin`` at every corner: +3.44% at tt, +0.96% at ss, +0.61% at ff (met, one-bench runs). The logic-bench drift case held at tt and ss and hopped at ff in the last sign-off run. With the preset at code 324 and the drift fitted through the DAC (+0.42, -3.18 and +3.51% at tt, ss and ff), a scratch logic-bench run held it at every corner with 4.5, 0.5 and 0.6% of room left, and the logic bench on the parameter sets generated at commit c3adcb4 holds it at every corner (model, see R2-1).
    * - R3-3
      - The held slope is 12, 21 and 36 mV/ps at ss, tt and ff, and the weak-inversion pair stayed linear within 10% for only about +-1.1 nVt, +-0.9 ps at ff. In lock the phase error is 0.5 to 1 ps rms, so the proportional gain fell with the jitter.
      - serious
