@@ -15,7 +15,7 @@ The doubled run had not finished when this was written. Its figures were read fr
 
 The margin is the figure less the limit for a minimum and the limit less the figure for a maximum, the smaller of the two for a two-sided row, so a negative margin misses. Where a bench prints a figure more than once, the value with the least margin is shown. The span of a two-sided row is max − min. For a one-sided row it is the distance from the limit to the figure at wireload 1 at the same corner, so a row is flagged when doubling the wire load takes more than four fifths of the margin it had. A row held at fewer corners is shown at its own corners only. Stretch rows gate nothing.
 
-Of the 173 pairs of row and corner, 0 have a figure at both loads, 0 fail at wireload 2 and 0 lie within a fifth of their span or beyond it.
+Of the 173 pairs of row and corner, 6 have a figure at both loads, 0 fail at wireload 2 and 0 lie within a fifth of their span or beyond it.
 
 ## Rows that fail at wireload 2
 
@@ -27,33 +27,25 @@ None.
 
 ## Rows with no figure
 
-- range_low, range_high, band_overlap, band_step, dac_span_steps, kvco_p, drift_margin, vco_duty_low, vco_duty_high at tt: no figure at wireload 2, because bench vco had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:05 UTC.
-- range_low, range_high, band_overlap, band_step, dac_span_steps, kvco_p, drift_margin, vco_duty_low, vco_duty_high at ss, ff: no figure at wireload 2, because bench vco had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:04 UTC.
-- quad_error, quad_error_stretch (stretch), duty_low, duty_high at tt, ss: no figure at wireload 2, because bench quad had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:04 UTC.
-- quad_error, quad_error_stretch (stretch), duty_low, duty_high at ff: no figure at wireload 2, because bench quad had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:16 UTC.
-- lock_time, bandwidth_low, bandwidth_high, peaking, jitter, jitter_stretch (stretch) at tt: no figure at wireload 2, because bench model had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:22 UTC.
-- lock_time, bandwidth_low, bandwidth_high, peaking, jitter, jitter_stretch (stretch) at ss: no figure at wireload 2, because bench model had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:21 UTC.
-- lock_time, bandwidth_low, bandwidth_high, peaking, jitter, jitter_stretch (stretch) at ff: no figure at wireload 2, because bench model had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:23 UTC.
-- bringup_lock at tt: no figure at wireload 1, because signoff reported "3 of 3 runs gave no value: at tt, no line 'bringup_locked = number' was printed; see build/signoff/howlringclock/spec/model/tt/command.log"; no figure at wireload 2, because bench model had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:22 UTC.
-- bringup_lock at ss: no figure at wireload 1, because signoff reported "3 of 3 runs gave no value: at tt, no line 'bringup_locked = number' was printed; see build/signoff/howlringclock/spec/model/tt/command.log"; no figure at wireload 2, because bench model had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:21 UTC.
-- bringup_lock at ff: no figure at wireload 1, because signoff reported "3 of 3 runs gave no value: at tt, no line 'bringup_locked = number' was printed; see build/signoff/howlringclock/spec/model/tt/command.log"; no figure at wireload 2, because bench model had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:23 UTC.
-- bringup_unreachable at tt: no figure at wireload 1, because signoff reported "3 of 3 runs gave no value: at tt, no line 'bringup_unreachable = number' was printed; see build/signoff/howlringclock/spec/model/tt/command.log"; no figure at wireload 2, because bench model had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:22 UTC.
-- bringup_unreachable at ss: no figure at wireload 1, because signoff reported "3 of 3 runs gave no value: at tt, no line 'bringup_unreachable = number' was printed; see build/signoff/howlringclock/spec/model/tt/command.log"; no figure at wireload 2, because bench model had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:21 UTC.
-- bringup_unreachable at ff: no figure at wireload 1, because signoff reported "3 of 3 runs gave no value: at tt, no line 'bringup_unreachable = number' was printed; see build/signoff/howlringclock/spec/model/tt/command.log"; no figure at wireload 2, because bench model had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:23 UTC.
-- lock_tt, lock, lock_start, model_agreement at tt: no figure at wireload 2, because bench loop had not finished, as its log ends before run_minutes and nothing in its folder changed after 11:23 UTC.
-- lock, lock_start, model_agreement at ss, ff: no figure at wireload 2, because bench loop had not started.
+- range_low, range_high, band_overlap, band_step, dac_span_steps, kvco_p, drift_margin, vco_duty_low, vco_duty_high at tt, ss, ff: no figure at wireload 2, because bench vco had not started.
+- quad_error, quad_error_stretch (stretch), duty_low, duty_high at tt, ss, ff: no figure at wireload 2, because bench quad had not started.
+- lock_time, bandwidth_low, bandwidth_high, peaking, jitter, jitter_stretch (stretch) at tt, ss, ff: no figure at wireload 2, because bench model had not started.
+- bringup_lock at tt, ss, ff: no figure at wireload 1, because signoff reported "3 of 3 runs gave no value: at tt, no line 'bringup_locked = number' was printed; see build/signoff/howlringclock/spec/model/tt/command.log"; no figure at wireload 2, because bench model had not started.
+- bringup_unreachable at tt, ss, ff: no figure at wireload 1, because signoff reported "3 of 3 runs gave no value: at tt, no line 'bringup_unreachable = number' was printed; see build/signoff/howlringclock/spec/model/tt/command.log"; no figure at wireload 2, because bench model had not started.
+- lock_tt at tt: no figure at wireload 2, because bench loop had not started.
+- lock, lock_start, model_agreement at tt, ss, ff: no figure at wireload 2, because bench loop had not started.
 - lock_count, lock_sign, spur at tt, ss, ff: no figure at wireload 2, because bench cycles had not started.
 - power_analog (stretch) at tt: no figure at wireload 2, because bench cycles had not started.
-- power_logic (stretch) at tt: no figure at wireload 1, because the configuration has no bench flow; no figure at wireload 2, because the configuration has no bench flow.
+- power_logic (stretch) at tt: no figure at wireload 1, because bench flow had not started; no figure at wireload 2, because bench flow had not started.
 - logic_bench, logic_reset at tt: no figure at wireload 2, because bench logic had not started.
-- flow_routing, flow_setup, flow_hold at tt: no figure at wireload 1, because signoff reported "there is no [[bench]] named flow yet"; no figure at wireload 2, because the configuration has no bench flow.
-- dac_dead_codes, dac_monotonic, dac_ref_source at tt, ss, ff: no figure at wireload 2, because bench dac had not started.
+- flow_routing, flow_setup, flow_hold at tt: no figure at wireload 1, because signoff reported "there is no [[bench]] named flow yet"; no figure at wireload 2, because bench flow had not started.
+- dac_dead_codes, dac_monotonic, dac_ref_source at ss: no figure at wireload 2, because bench dac failed with a traceback in its log.
 - band_count, band_hold, band_count_full, band_hold_full, band_bits, divide_ratio at tt, ss, ff: no figure at wireload 2, because bench counter had not started.
 - div_fmax_tt, counter_fmax_tt at tt: no figure at wireload 2, because bench counter had not started.
 - div_fmax_ss, counter_fmax_ss at ss: no figure at wireload 2, because bench counter had not started.
 - div_fmax_ff, counter_fmax_ff at ff: no figure at wireload 2, because bench counter had not started.
-- pump_r_spread_low, pump_r_spread_high at tt: no figure at wireload 2, because bench pump had not started.
-- pump_gain_n20, pump_gain_n16, pump_trim_reach, pump_linear, pump_tail_headroom, cmp_sign, detector_sign, cmp_delay, cmp_offset, sampler_ktc at tt, ss, ff: no figure at wireload 2, because bench pump had not started.
+- pump_r_spread_low, pump_r_spread_high, pump_gain_n20, pump_gain_n16, pump_trim_reach, pump_linear, pump_tail_headroom, cmp_sign, detector_sign, cmp_delay, cmp_offset, sampler_ktc at tt: no figure at wireload 2, because bench pump had not finished, as its log ends before run_minutes and nothing in its folder changed after 12:54 UTC.
+- pump_gain_n20, pump_gain_n16, pump_trim_reach, pump_linear, pump_tail_headroom, cmp_sign, detector_sign, cmp_delay, cmp_offset, sampler_ktc at ss, ff: no figure at wireload 2, because bench pump had not finished, as its log ends before run_minutes and nothing in its folder changed after 12:50 UTC.
 - pfd_window_margin, pfd_narrow_low, pfd_narrow_high, pfd_flag_min, cp_up_current, cp_dn_current at tt, ss, ff: no figure at wireload 2, because bench pfd had not started.
 - pfd_hold_start at tt: no figure at wireload 2, because bench pfd had not started.
 
@@ -132,15 +124,15 @@ None.
 | flow_routing | specification | ≤ 0 | tt | none |  | none |  |  |
 | flow_setup | specification | ≥ 0 ns | tt | none |  | none |  |  |
 | flow_hold | specification | ≥ 0 ns | tt | none |  | none |  |  |
-| dac_dead_codes | project | ≤ 0 | tt | 0 | 0 | none |  |  |
+| dac_dead_codes | project | ≤ 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | dac_dead_codes | project | ≤ 0 | ss | 0 | 0 | none |  |  |
-| dac_dead_codes | project | ≤ 0 | ff | 0 | 0 | none |  |  |
-| dac_monotonic | project | ≤ 0 | tt | 0 | 0 | none |  |  |
+| dac_dead_codes | project | ≤ 0 | ff | 0 | 0 | 0 | 0 | 0 |
+| dac_monotonic | project | ≤ 0 | tt | 0 | 0 | 0 | 0 | 0 |
 | dac_monotonic | project | ≤ 0 | ss | 0 | 0 | none |  |  |
-| dac_monotonic | project | ≤ 0 | ff | 0 | 0 | none |  |  |
-| dac_ref_source | project | ≤ 90 ohm | tt | 25.92 | 64.08 | none |  |  |
+| dac_monotonic | project | ≤ 0 | ff | 0 | 0 | 0 | 0 | 0 |
+| dac_ref_source | project | ≤ 90 ohm | tt | 25.92 | 64.08 | 25.92 | 64.08 | 0 |
 | dac_ref_source | project | ≤ 90 ohm | ss | 52 | 38 | none |  |  |
-| dac_ref_source | project | ≤ 90 ohm | ff | 22.23 | 67.77 | none |  |  |
+| dac_ref_source | project | ≤ 90 ohm | ff | 22.23 | 67.77 | 22.45 | 67.55 | -0.22 |
 | band_count | project | ≥ 0 and ≤ 0 | tt | 0 | 0 | none |  |  |
 | band_count | project | ≥ 0 and ≤ 0 | ss | 0 | 0 | none |  |  |
 | band_count | project | ≥ 0 and ≤ 0 | ff | 0 | 0 | none |  |  |
