@@ -154,7 +154,7 @@ Each block's shortest bench was also run at the crossings of the ranges (slow an
 
 The vco bench met every row at slow and cold. At slow with low passives it missed only kvco_p, with 38.06 MHz/V against at least 40, because the proportional varactor's gain is lowest at the slow corner and falls further with low passives. At fast with high passives it stopped with its own error, "frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz", from a band point that had not settled in its window, and at fast and hot it ran past its 40 minutes on a loaded machine and is being run again. The counter bench at fast with high passives stopped in its transient with "Timestep too small" at node srcr, its clock source's node. The cause of neither stop has been found (design note Oscillator and counter at the crossings). The record is generated into doc/crossings.md.
 
-The doubled wire load is run by `make wireload`, which repeats every bench at wireload = 2 and writes doc/wireload.md with each row's margin beside its margin at the normal load, and an area estimate. Its first doubled run timed out on a loaded machine, so the report has no doubled-load figures yet and lists every row as missing at wireload 2. The area from the netlists is 28,875 µm² (estimate, basis in the report).
+The doubled wire load is run by `make wireload`, which repeats every bench at wireload = 2 and writes doc/wireload.md with each row's margin beside its margin at the normal load, and an area estimate. Its first doubled run timed out on a loaded machine, and a second run of the short benches was stopped after the dac bench had finished at tt and ff, so the report holds those 6 row-corner pairs (every one met, margins within 0.3 ohm of the normal load) and lists the other 167 as missing at wireload 2. The area from the netlists is 28,875 µm² (estimate, basis in the report).
 
 ## Using it
 
