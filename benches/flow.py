@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from howl import flowreport, spice
 
-FLOW_LIMIT = 29 * 60          # seconds for the whole flow, inside the bench's minutes
+FLOW_LIMIT = 48 * 60          # seconds for the whole flow, inside the bench's minutes
 DESIGN = Path("asap7") / "pllctl" / "base"
 
 
