@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import junction
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # Lines of an ngspice log that void a run. An aborted transient can still exit 0.
@@ -71,7 +73,21 @@ class Corner:
         lines = [title, ".include %s" % self.header]
         if self.cells is not None:
             lines.append(".include %s" % self.cells)
-        return "\n".join(lines + [".include %s" % self.netlist, ".options method=trap", ""])
+        return "\n".join(lines + [".include %s" % self.junction_netlist(), ".options method=trap",
+                                  ""])
+
+    def junction_netlist(self):
+        """A copy of signoff's netlist whose kit cells carry the junction geometry of their fins.
+
+        The hand-written cells carry it already; the kit's extracted cells come without.
+        """
+        path = Path(self.folder) / "netlist_junctions.spice"
+        text = junction.stamp(Path(self.netlist).read_text(errors="replace"))
+        if not path.is_file() or path.read_text(errors="replace") != text:
+            scratch = path.with_name("%s.%d.tmp" % (path.name, os.getpid() ^ id(text)))
+            scratch.write_text(text)
+            scratch.replace(path)
+        return path
 
 
 def spiceinit(folder):
@@ -97,7 +113,7 @@ def run(text, name, folder):
     spiceinit(folder)
     deck = folder / (name + ".sp")
     log = folder / (name + ".log")
-    deck.write_text(text)
+    deck.write_text(junction.stamp(text))
     result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
                             stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                             stderr=subprocess.PIPE, text=True)
@@ -234,7 +250,8 @@ def cdl_cell(cell, cdl_text, extracted_text):
         parameters = [word for word in words[6:] if not word.lower().startswith("w=")]
         if not any(word.lower().startswith("nfin=") for word in parameters):
             raise SimulationError("%s: device %s has no fin count" % (cell, words[0]))
-        lines.append("N%s %s %s %s" % (words[0], " ".join(nets), model, " ".join(parameters)))
+        lines.append(junction.stamp("N%s %s %s %s" % (words[0], " ".join(nets), model,
+                                                       " ".join(parameters))))
         internal += [net for net in nets if net not in ports and net not in internal]
     lines += ["Cw%s %s %s {0.15f*wireload*cscale}" % (net, net, rename[by_name["VSS"]])
               for net in internal]

@@ -1,9 +1,9 @@
 .subckt bandbank vdd vss ibias band0 band1 band2 band3 band4 fast tail
 
 * REFERENCE
-Nd   ibias ibias vss vss nmos_lvt l=40n nfin=4     $ terminates the 9.5 uA from tailref, 2x length for matching
-Nm   pd    ibias vss vss nmos_lvt l=40n nfin=64    $ 160 uA into the pMOS diode, so pd is low in impedance for fast
-Npd  pd    pd    vdd vdd pmos_lvt l=80n nfin=96    $ 1.7 uA a fin, the density of every tail source
+Nd   ibias ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ terminates the 9.5 uA from tailref, 2x length for matching
+Nm   pd    ibias vss vss nmos_lvt l=40n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ 160 uA into the pMOS diode, so pd is low in impedance for fast
+Npd  pd    pd    vdd vdd pmos_lvt l=80n nfin=96 asej={96*1.755e-16} adej={96*1.755e-16} psej={96*6.7e-08} pdej={96*6.7e-08} $ 1.7 uA a fin, the density of every tail source
 
 * GATE FILTER
 * The filter sets the noise of the whole tail current, so its corner sits below 100 kHz at every corner.
@@ -11,31 +11,31 @@ Npd  pd    pd    vdd vdd pmos_lvt l=80n nfin=96    $ 1.7 uA a fin, the density o
 * so Rf is kept at 20 kohm and the corner is set by Cf.
 Rf   pd  pg  {20k*rscale}                           $ 2 us with Cf, 1.3 us at the low spread
 Cf   pg  vdd {100p*cscale}                          $ to vdd, so the tail vsg follows supply steps
-Nfs  pd  fast pg vss nmos_lvt l=20n nfin=64        $ bypass during search and hops, twice the fins for the larger Cf
+Nfs  pd  fast pg vss nmos_lvt l=20n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ bypass during search and hops, twice the fins for the larger Cf
 
 * BASE SOURCE
 * Every tail source runs near threshold at 1.7 uA a fin and twice the ring's length, because at
 * ss, 100 C and 0.665 V the tail node sits only 0.24 V below vdd. At 10 uA a fin the mirror
 * alone lost 7% of its current from 0.735 V to 0.665 V at ss and band 31.
-Nb   tail pg vdd vdd pmos_lvt l=80n nfin=1680      $ 2.8 mA, puts band 0 below 4.0 GHz at every corner
+Nb   tail pg vdd vdd pmos_lvt l=80n nfin=1680 asej={1680*1.755e-16} adej={1680*1.755e-16} psej={1680*6.7e-08} pdej={1680*6.7e-08} $ 2.8 mA, puts band 0 below 4.0 GHz at every corner
 
 * BAND SOURCES
 * Each weighted source has its gate switched between pg and vdd, so no series switch eats tail headroom.
-Ns0  g0 band0 pg vss nmos_lvt l=20n nfin=2         $ passes pg, a static load on the filter
-Nu0  g0 band0 vdd vdd pmos_lvt l=20n nfin=2        $ turns the source off
-Nt0  tail g0 vdd vdd pmos_lvt l=80n nfin=48        $ LSB, 80 uA, 1.9% of f at band 0
-Ns1  g1 band1 pg vss nmos_lvt l=20n nfin=2         $ as Ns0
-Nu1  g1 band1 vdd vdd pmos_lvt l=20n nfin=2        $ as Nu0
-Nt1  tail g1 vdd vdd pmos_lvt l=80n nfin=96        $ 2 LSB
-Ns2  g2 band2 pg vss nmos_lvt l=20n nfin=2         $ as Ns0
-Nu2  g2 band2 vdd vdd pmos_lvt l=20n nfin=2        $ as Nu0
-Nt2  tail g2 vdd vdd pmos_lvt l=80n nfin=192       $ 4 LSB
-Ns3  g3 band3 pg vss nmos_lvt l=20n nfin=2         $ as Ns0
-Nu3  g3 band3 vdd vdd pmos_lvt l=20n nfin=2        $ as Nu0
-Nt3  tail g3 vdd vdd pmos_lvt l=80n nfin=384       $ 8 LSB
-Ns4  g4 band4 pg vss nmos_lvt l=20n nfin=2         $ as Ns0
-Nu4  g4 band4 vdd vdd pmos_lvt l=20n nfin=2        $ as Nu0
-Nt4  tail g4 vdd vdd pmos_lvt l=80n nfin=768       $ 16 LSB
+Ns0  g0 band0 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ passes pg, a static load on the filter
+Nu0  g0 band0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ turns the source off
+Nt0  tail g0 vdd vdd pmos_lvt l=80n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ LSB, 80 uA, 1.9% of f at band 0
+Ns1  g1 band1 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Ns0
+Nu1  g1 band1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0
+Nt1  tail g1 vdd vdd pmos_lvt l=80n nfin=96 asej={96*1.755e-16} adej={96*1.755e-16} psej={96*6.7e-08} pdej={96*6.7e-08} $ 2 LSB
+Ns2  g2 band2 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Ns0
+Nu2  g2 band2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0
+Nt2  tail g2 vdd vdd pmos_lvt l=80n nfin=192 asej={192*1.755e-16} adej={192*1.755e-16} psej={192*6.7e-08} pdej={192*6.7e-08} $ 4 LSB
+Ns3  g3 band3 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Ns0
+Nu3  g3 band3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0
+Nt3  tail g3 vdd vdd pmos_lvt l=80n nfin=384 asej={384*1.755e-16} adej={384*1.755e-16} psej={384*6.7e-08} pdej={384*6.7e-08} $ 8 LSB
+Ns4  g4 band4 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Ns0
+Nu4  g4 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0
+Nt4  tail g4 vdd vdd pmos_lvt l=80n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ 16 LSB
 
 * WIRE LOAD
 Cw1 pd   vss {0.15f*wireload*cscale}

@@ -2,14 +2,14 @@
 .subckt bias vdd vss ibias iband icp idac ivr vrefl vrefh vref
 
 * INPUT AND PMOS MIRRORS
-Nin ibias ibias vss vss nmos_lvt l=40n nfin=8 $ terminates the external 20 uA, 2x length for matching
-Nm1 pb ibias vss vss nmos_lvt l=40n nfin=8 $ 20 uA into the pMOS diode
-Npb pb pb vdd vdd pmos_lvt l=40n nfin=12 $ pMOS reference diode, 20 uA
-Npo1 iband pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the tail reference, half of the diode
-Npo2 icp pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the charge pump
-Npo3 idac pb vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA to the DAC buffer
-Nm2 rt ibias vss vss nmos_lvt l=40n nfin=4 $ 10 uA tail of the vref amplifier
-Nm3 vref ibias vss vss nmos_lvt l=40n nfin=16 $ 40 uA class-A sink of the vref output
+Nin ibias ibias vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ terminates the external 20 uA, 2x length for matching
+Nm1 pb ibias vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ 20 uA into the pMOS diode
+Npb pb pb vdd vdd pmos_lvt l=40n nfin=12 asej={12*1.755e-16} adej={12*1.755e-16} psej={12*6.7e-08} pdej={12*6.7e-08} $ pMOS reference diode, 20 uA
+Npo1 iband pb vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 10 uA to the tail reference, half of the diode
+Npo2 icp pb vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 10 uA to the charge pump
+Npo3 idac pb vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 10 uA to the DAC buffer
+Nm2 rt ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ 10 uA tail of the vref amplifier
+Nm3 vref ibias vss vss nmos_lvt l=40n nfin=16 asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ 40 uA class-A sink of the vref output
 
 * REFERENCE TAP
 Rt1 vdd vmid {100k*rscale}
@@ -20,16 +20,16 @@ Rt2 vmid vss {100k*rscale}
 * resistor in its source, so I R = nVt ln 8, and the weak-inversion pump pair's Gm = I/2nVt then
 * holds Gm R over the resistor spread, temperature and supply. The 1x device runs denser than the
 * pair, so its I R falls a little with the current while the pair's Gm/I rises.
-Ncr1 gr gr vdd vdd pmos_lvt l=40n nfin=48 $ 1x, 0.36 uA a fin
-Ncr2 dr gr sr vdd pmos_lvt l=40n nfin=384 $ 8x
+Ncr1 gr gr vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ 1x, 0.36 uA a fin
+Ncr2 dr gr sr vdd pmos_lvt l=40n nfin=384 asej={384*1.755e-16} adej={384*1.755e-16} psej={384*6.7e-08} pdej={384*6.7e-08} $ 8x
 Rcr vdd sr {4.4k*rscale} $ two copies of the 2.2 kohm filter resistor
-Ncn1 gr dr vss vss nmos_lvt l=80n nfin=16 $ forces equal currents, 2x length against the drain mismatch
-Ncn2 dr dr vss vss nmos_lvt l=80n nfin=16
-Npvo ivr gr vdd vdd pmos_lvt l=40n nfin=48 $ copy of the 1x device into the pump's diode, 17 uA at tt
+Ncn1 gr dr vss vss nmos_lvt l=80n nfin=16 asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ forces equal currents, 2x length against the drain mismatch
+Ncn2 dr dr vss vss nmos_lvt l=80n nfin=16 asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08}
+Npvo ivr gr vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ copy of the 1x device into the pump's diode, 17 uA at tt
 * The loop also rests at zero current. Nst pulls gr down until dr rises and Nsu turns it off.
 Rsu vdd su {2meg*rscale}
-Nsu su dr vss vss nmos_lvt l=20n nfin=4 $ holds su near 2 mV once the loop runs
-Nst gr su vss vss nmos_lvt l=20n nfin=1
+Nsu su dr vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ holds su near 2 mV once the loop runs
+Nst gr su vss vss nmos_lvt l=20n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
 
 * DAC REFERENCES
 * The taps drive only the gates of the dacref amplifiers, so the string carries 12 uA.
@@ -41,11 +41,11 @@ Cdl vrefl vss {2p*cscale}
 
 * VREF BUFFER
 * Pump pulses return through vref, so its output must stay low in impedance down to DC.
-Nrn1 ra vref rt vss nmos_lvt l=40n nfin=8 $ nMOS pair at vdd/2, 5 uA each
-Nrn2 rg vmid rt vss nmos_lvt l=40n nfin=8 $ matched to Nrn1
-Nrl1 ra ra vdd vdd pmos_lvt l=40n nfin=6 $ mirror load
-Nrl2 rg ra vdd vdd pmos_lvt l=40n nfin=6 $ mirror load output
-Nro vref rg vdd vdd pmos_lvt l=40n nfin=48 $ 8x the load density, so 40 uA at zero offset
+Nrn1 ra vref rt vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ nMOS pair at vdd/2, 5 uA each
+Nrn2 rg vmid rt vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ matched to Nrn1
+Nrl1 ra ra vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ mirror load
+Nrl2 rg ra vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ mirror load output
+Nro vref rg vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ 8x the load density, so 40 uA at zero offset
 Rz rg rz {2k*rscale}
 Ccc rz vref {5p*cscale}
 Cref vref vss {10p*cscale}

@@ -1,34 +1,34 @@
 .subckt comparator vdd vss holdp holdn strobe cmp
 
 * STRONGARM
-Ntl tl strobe vss vss nmos_lvt nfin=8 l=20n          $ fast start of the evaluation
-Nina da holdp tl vss nmos_lvt nfin=64 l=20n          $ 3.1 mV sigma a device, pair near 4.4 mV
-Ninb db holdn tl vss nmos_lvt nfin=64 l=20n
-Nlna oa ob da vss nmos_lvt nfin=8 l=20n              $ latch gain, offset divided by the pair's gain
-Nlnb ob oa db vss nmos_lvt nfin=8 l=20n
-Nlpa oa ob vdd vdd pmos_lvt nfin=8 l=20n             $ matches the nMOS latch
-Nlpb ob oa vdd vdd pmos_lvt nfin=8 l=20n
-Nrsa oa strobe vdd vdd pmos_lvt nfin=4 l=20n         $ precharge within the 2 ns low phase
-Nrsb ob strobe vdd vdd pmos_lvt nfin=4 l=20n
-Nrda da strobe vdd vdd pmos_lvt nfin=2 l=20n         $ clears the internal nodes, so no memory of the last decision
-Nrdb db strobe vdd vdd pmos_lvt nfin=2 l=20n
+Ntl tl strobe vss vss nmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ fast start of the evaluation
+Nina da holdp tl vss nmos_lvt nfin=64 l=20n asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ 3.1 mV sigma a device, pair near 4.4 mV
+Ninb db holdn tl vss nmos_lvt nfin=64 l=20n asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08}
+Nlna oa ob da vss nmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ latch gain, offset divided by the pair's gain
+Nlnb ob oa db vss nmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08}
+Nlpa oa ob vdd vdd pmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ matches the nMOS latch
+Nlpb ob oa vdd vdd pmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08}
+Nrsa oa strobe vdd vdd pmos_lvt nfin=4 l=20n asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ precharge within the 2 ns low phase
+Nrsb ob strobe vdd vdd pmos_lvt nfin=4 l=20n asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08}
+Nrda da strobe vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ clears the internal nodes, so no memory of the last decision
+Nrdb db strobe vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
 
 * SET-RESET LATCH
 * ob falls when holdn is the higher input, which sets cmp.
-Nsana sx ob vss vss nmos_lvt nfin=2 l=20n            $ NAND2, stacked nMOS doubled
-Nsanb q qb sx vss nmos_lvt nfin=2 l=20n
-Nsapa q ob vdd vdd pmos_lvt nfin=1 l=20n
-Nsapb q qb vdd vdd pmos_lvt nfin=1 l=20n
-Nsbna rx oa vss vss nmos_lvt nfin=2 l=20n
-Nsbnb qb q rx vss nmos_lvt nfin=2 l=20n
-Nsbpa qb oa vdd vdd pmos_lvt nfin=1 l=20n
-Nsbpb qb q vdd vdd pmos_lvt nfin=1 l=20n
+Nsana sx ob vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ NAND2, stacked nMOS doubled
+Nsanb q qb sx vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Nsapa q ob vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Nsapb q qb vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Nsbna rx oa vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Nsbnb qb q rx vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Nsbpa qb oa vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Nsbpb qb q vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
 
 * OUTPUT
-Nocn cmp qb vss vss nmos_lvt nfin=2 l=20n            $ drives a flip-flop data pin
-Nocp cmp qb vdd vdd pmos_lvt nfin=2 l=20n
-Ndmn qd q vss vss nmos_lvt nfin=2 l=20n              $ dummy, balances the latch outputs
-Ndmp qd q vdd vdd pmos_lvt nfin=2 l=20n
+Nocn cmp qb vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ drives a flip-flop data pin
+Nocp cmp qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Ndmn qd q vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ dummy, balances the latch outputs
+Ndmp qd q vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
 
 * WIRE LOAD
 Cwtl tl vss {0.15f*wireload*cscale}

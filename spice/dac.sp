@@ -2,46 +2,46 @@
 .subckt dac vdd vss vrefl vrefh code0 code1 code2 code3 code4 code5 code6 code7 code8 out
 
 * CODE INVERTERS
-Nin0 cb0 code0 vss vss nmos_lvt l=20n nfin=4 $ drives 80 switch fins well inside a 4 ns update
-Nip0 cb0 code0 vdd vdd pmos_lvt l=20n nfin=6 $ 3:2 balances the weaker pMOS edge
-Nin1 cb1 code1 vss vss nmos_lvt l=20n nfin=4 $ as bit 0
-Nip1 cb1 code1 vdd vdd pmos_lvt l=20n nfin=6 $ as bit 0
-Nin2 cb2 code2 vss vss nmos_lvt l=20n nfin=4 $ as bit 0
-Nip2 cb2 code2 vdd vdd pmos_lvt l=20n nfin=6 $ as bit 0
-Nin3 cb3 code3 vss vss nmos_lvt l=20n nfin=4 $ as bit 0
-Nip3 cb3 code3 vdd vdd pmos_lvt l=20n nfin=6 $ as bit 0
-Nin4 cb4 code4 vss vss nmos_lvt l=20n nfin=4 $ as bit 0
-Nip4 cb4 code4 vdd vdd pmos_lvt l=20n nfin=6 $ as bit 0
-Nin5 cb5 code5 vss vss nmos_lvt l=20n nfin=4 $ as bit 0
-Nip5 cb5 code5 vdd vdd pmos_lvt l=20n nfin=6 $ as bit 0
-Nin6 cb6 code6 vss vss nmos_lvt l=20n nfin=4 $ as bit 0
-Nip6 cb6 code6 vdd vdd pmos_lvt l=20n nfin=6 $ as bit 0
-Nin7 cb7 code7 vss vss nmos_lvt l=20n nfin=4 $ as bit 0
-Nip7 cb7 code7 vdd vdd pmos_lvt l=20n nfin=6 $ as bit 0
-Nin8 cb8 code8 vss vss nmos_lvt l=20n nfin=4 $ as bit 0
-Nip8 cb8 code8 vdd vdd pmos_lvt l=20n nfin=6 $ as bit 0
+Nin0 cb0 code0 vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ drives 80 switch fins well inside a 4 ns update
+Nip0 cb0 code0 vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 3:2 balances the weaker pMOS edge
+Nin1 cb1 code1 vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as bit 0
+Nip1 cb1 code1 vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ as bit 0
+Nin2 cb2 code2 vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as bit 0
+Nip2 cb2 code2 vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ as bit 0
+Nin3 cb3 code3 vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as bit 0
+Nip3 cb3 code3 vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ as bit 0
+Nin4 cb4 code4 vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as bit 0
+Nip4 cb4 code4 vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ as bit 0
+Nin5 cb5 code5 vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as bit 0
+Nip5 cb5 code5 vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ as bit 0
+Nin6 cb6 code6 vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as bit 0
+Nip6 cb6 code6 vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ as bit 0
+Nin7 cb7 code7 vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as bit 0
+Nip7 cb7 code7 vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ as bit 0
+Nin8 cb8 code8 vss vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as bit 0
+Nip8 cb8 code8 vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ as bit 0
 
 * LEG SWITCHES
 * Every leg has the same pair, so the switch resistance adds equally to each 2R.
-Nsp0 leg0 cb0 vrefh vdd pmos_lvt l=20n nfin=48 $ 0.2 kohm at |vgs| 0.5 V, 0.7% of 2R
-Nsn0 leg0 cb0 vrefl vss nmos_lvt l=20n nfin=32 $ 0.2 kohm at vgs 0.52 V, equal to the pMOS at tt
-Nsp1 leg1 cb1 vrefh vdd pmos_lvt l=20n nfin=48 $ as bit 0
-Nsn1 leg1 cb1 vrefl vss nmos_lvt l=20n nfin=32 $ as bit 0
-Nsp2 leg2 cb2 vrefh vdd pmos_lvt l=20n nfin=48 $ as bit 0
-Nsn2 leg2 cb2 vrefl vss nmos_lvt l=20n nfin=32 $ as bit 0
-Nsp3 leg3 cb3 vrefh vdd pmos_lvt l=20n nfin=48 $ as bit 0
-Nsn3 leg3 cb3 vrefl vss nmos_lvt l=20n nfin=32 $ as bit 0
-Nsp4 leg4 cb4 vrefh vdd pmos_lvt l=20n nfin=48 $ as bit 0
-Nsn4 leg4 cb4 vrefl vss nmos_lvt l=20n nfin=32 $ as bit 0
-Nsp5 leg5 cb5 vrefh vdd pmos_lvt l=20n nfin=48 $ as bit 0
-Nsn5 leg5 cb5 vrefl vss nmos_lvt l=20n nfin=32 $ as bit 0
-Nsp6 leg6 cb6 vrefh vdd pmos_lvt l=20n nfin=48 $ as bit 0
-Nsn6 leg6 cb6 vrefl vss nmos_lvt l=20n nfin=32 $ as bit 0
-Nsp7 leg7 cb7 vrefh vdd pmos_lvt l=20n nfin=48 $ as bit 0
-Nsn7 leg7 cb7 vrefl vss nmos_lvt l=20n nfin=32 $ as bit 0
-Nsp8 leg8 cb8 vrefh vdd pmos_lvt l=20n nfin=48 $ as bit 0
-Nsn8 leg8 cb8 vrefl vss nmos_lvt l=20n nfin=32 $ as bit 0
-Nst legt vdd vrefl vss nmos_lvt l=20n nfin=32 $ termination leg, always on, same resistance as a leg switch
+Nsp0 leg0 cb0 vrefh vdd pmos_lvt l=20n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ 0.2 kohm at |vgs| 0.5 V, 0.7% of 2R
+Nsn0 leg0 cb0 vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ 0.2 kohm at vgs 0.52 V, equal to the pMOS at tt
+Nsp1 leg1 cb1 vrefh vdd pmos_lvt l=20n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ as bit 0
+Nsn1 leg1 cb1 vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as bit 0
+Nsp2 leg2 cb2 vrefh vdd pmos_lvt l=20n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ as bit 0
+Nsn2 leg2 cb2 vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as bit 0
+Nsp3 leg3 cb3 vrefh vdd pmos_lvt l=20n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ as bit 0
+Nsn3 leg3 cb3 vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as bit 0
+Nsp4 leg4 cb4 vrefh vdd pmos_lvt l=20n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ as bit 0
+Nsn4 leg4 cb4 vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as bit 0
+Nsp5 leg5 cb5 vrefh vdd pmos_lvt l=20n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ as bit 0
+Nsn5 leg5 cb5 vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as bit 0
+Nsp6 leg6 cb6 vrefh vdd pmos_lvt l=20n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ as bit 0
+Nsn6 leg6 cb6 vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as bit 0
+Nsp7 leg7 cb7 vrefh vdd pmos_lvt l=20n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ as bit 0
+Nsn7 leg7 cb7 vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as bit 0
+Nsp8 leg8 cb8 vrefh vdd pmos_lvt l=20n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ as bit 0
+Nsn8 leg8 cb8 vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as bit 0
+Nst legt vdd vrefl vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ termination leg, always on, same resistance as a leg switch
 
 * LADDER
 * R is 15 kohm, whose 4kTR at the output is 16 nV/rtHz at tt and 19 nV/rtHz at ss. Its code

@@ -3,49 +3,49 @@
 
 * BIAS
 * The mirrors take their gate from the bias block's 8-fin input diode, 2.5 uA a fin.
-Nbp pbias ibias vss vss nmos_lvt l=40n nfin=4 $ 10 uA into the pMOS diode
-Npb pbias pbias vdd vdd pmos_lvt l=40n nfin=6 $ pMOS bias diode, 1.7 uA a fin
-Nth th ibias vss vss nmos_lvt l=40n nfin=4 $ 10 uA tail of the high-side amplifier
-Ntl tl pbias vdd vdd pmos_lvt l=40n nfin=6 $ 10 uA tail of the low-side amplifier
+Nbp pbias ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ 10 uA into the pMOS diode
+Npb pbias pbias vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ pMOS bias diode, 1.7 uA a fin
+Nth th ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ 10 uA tail of the high-side amplifier
+Ntl tl pbias vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 10 uA tail of the low-side amplifier
 
 * HIGH-SIDE AMPLIFIER
 * Each amplifier only trims the follower's offset, so it is slow. Its 20 pF holds the loop near
 * 1 MHz, which keeps the amplifier's own noise out of the band around the PLL's bandwidth.
-Nha ha taph th vss nmos_lvt l=40n nfin=16 $ nMOS pair for inputs near 0.5 V
-Nhb hb vrefh th vss nmos_lvt l=40n nfin=16 $ matched to Nha
-Nhla ha ha vdd vdd pmos_lvt l=40n nfin=8 $ diode load at 5 uA, vsg near 0.3 V keeps the pair saturated
-Nhlb hb hb vdd vdd pmos_lvt l=40n nfin=8 $ matched to Nhla
-Nhu gh ha vdd vdd pmos_lvt l=40n nfin=8 $ mirrored output swings to either rail
-Nhm hm hb vdd vdd pmos_lvt l=40n nfin=8 $ 1:1 copy of the feedback side
-Nhmd hm hm vss vss nmos_lvt l=40n nfin=8 $ turns that copy into the pull-down
-Nhd gh hm vss vss nmos_lvt l=40n nfin=8 $ 1:1 pull-down of the output
+Nha ha taph th vss nmos_lvt l=40n nfin=16 asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ nMOS pair for inputs near 0.5 V
+Nhb hb vrefh th vss nmos_lvt l=40n nfin=16 asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ matched to Nha
+Nhla ha ha vdd vdd pmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ diode load at 5 uA, vsg near 0.3 V keeps the pair saturated
+Nhlb hb hb vdd vdd pmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ matched to Nhla
+Nhu gh ha vdd vdd pmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ mirrored output swings to either rail
+Nhm hm hb vdd vdd pmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ 1:1 copy of the feedback side
+Nhmd hm hm vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ turns that copy into the pull-down
+Nhd gh hm vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ 1:1 pull-down of the output
 Cch gh vss {20p*cscale} $ dominant pole near 1 MHz with 150 uS of pair gm
 
 * HIGH-SIDE FOLLOWER
 * A flipped follower with an nMOS shunt. The pMOS source feeds the ladder and the shunt from
 * 0.15 V of headroom and may leave saturation. The loop gain sits in Nh1 and Nh2, which stay saturated.
-Nh0 vrefh pbias vdd vdd pmos_lvt l=40n nfin=60 $ about 100 uA, above the sense current and the ladder current together
-Nh1 xh gh vrefh vdd pmos_lvt l=40n nfin=128 $ common-gate sense in weak inversion, for gm and a low saturation voltage
-Nhs xh ibias vss vss nmos_lvt l=40n nfin=16 $ 40 uA sense current
-Nh2 vrefh xh vss vss nmos_lvt l=40n nfin=48 $ shunt, saturated at 0.5 V
+Nh0 vrefh pbias vdd vdd pmos_lvt l=40n nfin=60 asej={60*1.755e-16} adej={60*1.755e-16} psej={60*6.7e-08} pdej={60*6.7e-08} $ about 100 uA, above the sense current and the ladder current together
+Nh1 xh gh vrefh vdd pmos_lvt l=40n nfin=128 asej={128*1.755e-16} adej={128*1.755e-16} psej={128*6.7e-08} pdej={128*6.7e-08} $ common-gate sense in weak inversion, for gm and a low saturation voltage
+Nhs xh ibias vss vss nmos_lvt l=40n nfin=16 asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ 40 uA sense current
+Nh2 vrefh xh vss vss nmos_lvt l=40n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ shunt, saturated at 0.5 V
 Ch vrefh vss {20p*cscale} $ 10 pF left a peak of 1.8 times the flat impedance near 1 GHz at ff
 
 * LOW-SIDE AMPLIFIER
-Nla la tapl tl vdd pmos_lvt l=40n nfin=24 $ pMOS pair for inputs near 0.15 V
-Nlb lb vrefl tl vdd pmos_lvt l=40n nfin=24 $ matched to Nla
-Nlla la la vss vss nmos_lvt l=40n nfin=8 $ diode load at 5 uA
-Nllb lb lb vss vss nmos_lvt l=40n nfin=8 $ matched to Nlla
-Nld gl la vss vss nmos_lvt l=40n nfin=8 $ 1:1 pull-down of the output
-Nlm lm lb vss vss nmos_lvt l=40n nfin=8 $ 1:1 copy of the feedback side
-Nlmd lm lm vdd vdd pmos_lvt l=40n nfin=8 $ turns that copy into the pull-up
-Nlu gl lm vdd vdd pmos_lvt l=40n nfin=8 $ mirrored output swings to either rail
+Nla la tapl tl vdd pmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ pMOS pair for inputs near 0.15 V
+Nlb lb vrefl tl vdd pmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ matched to Nla
+Nlla la la vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ diode load at 5 uA
+Nllb lb lb vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ matched to Nlla
+Nld gl la vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ 1:1 pull-down of the output
+Nlm lm lb vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ 1:1 copy of the feedback side
+Nlmd lm lm vdd vdd pmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ turns that copy into the pull-up
+Nlu gl lm vdd vdd pmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ mirrored output swings to either rail
 Ccl gl vss {20p*cscale} $ as Cch
 
 * LOW-SIDE FOLLOWER
-Nl0 vrefl ibias vss vss nmos_lvt l=40n nfin=40 $ 100 uA sink, may leave saturation at 0.15 V
-Nl1 xl gl vrefl vss nmos_lvt l=40n nfin=128 $ common-gate sense in weak inversion
-Nls xl pbias vdd vdd pmos_lvt l=40n nfin=24 $ 40 uA sense current
-Nl2 vrefl xl vdd vdd pmos_lvt l=40n nfin=48 $ shunt, saturated at 0.55 V
+Nl0 vrefl ibias vss vss nmos_lvt l=40n nfin=40 asej={40*1.755e-16} adej={40*1.755e-16} psej={40*6.7e-08} pdej={40*6.7e-08} $ 100 uA sink, may leave saturation at 0.15 V
+Nl1 xl gl vrefl vss nmos_lvt l=40n nfin=128 asej={128*1.755e-16} adej={128*1.755e-16} psej={128*6.7e-08} pdej={128*6.7e-08} $ common-gate sense in weak inversion
+Nls xl pbias vdd vdd pmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ 40 uA sense current
+Nl2 vrefl xl vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ shunt, saturated at 0.55 V
 Cl vrefl vss {20p*cscale} $ as Ch
 
 * WIRE LOAD

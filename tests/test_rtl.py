@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from howl import measure, rtl, spice
+from howl import junction, measure, rtl, spice
 from howl.measure import MeasurementError, sample
 from howl.spice import ROOT, SimulationError, measures, read_table
 
@@ -177,8 +177,8 @@ def test_instance_beside_the_kit(folder):
                      "clamp_low", "clamp_high", ki=255, kf=40, kp=60, preset=300 * 128,
                      vdd=VDD),
         ".subckt inverter a y vdd",
-        "Nn y a 0 0 nmos_lvt nfin=2 l=20n",
-        "Np y a vdd vdd pmos_lvt nfin=2 l=20n",
+        "Nn y a 0 0 nmos_lvt nfin=2 l=20n " + junction.geometry(2),
+        "Np y a vdd vdd pmos_lvt nfin=2 l=20n " + junction.geometry(2),
         "cy y 0 0.5f",
         ".ends",
         "x0 code0 y0 vdd inverter",
