@@ -1,6 +1,7 @@
 import pytest
+from pathlib import Path
 
-from howl import spice
+from howl import junction, spice
 from howl.spice import SimulationError
 
 
@@ -111,7 +112,8 @@ def test_cdl_cell_takes_the_extracted_port_order():
     text = spice.cdl_cell("LATCHx1", CDL, EXTRACTED)
     lines = text.splitlines()
     assert lines[0] == ".subckt LATCHx1 VSS VDD CLK D QN"
-    assert lines[1] == "NMM1 QN net1 VSS VSS nmos_lvt l=20n nfin=3"
+    assert lines[1] == ("NMM1 QN net1 VSS VSS nmos_lvt l=20n nfin=3 "
+                        "asej={3*1.755e-16} adej={3*1.755e-16} psej={3*6.7e-08} pdej={3*6.7e-08}")
     assert "w=" not in text.lower().replace("wireload", "")
     assert "Cwnet1 net1 VSS {0.15f*wireload*cscale}" in lines
     assert not any(line.startswith("CwQN") or line.startswith("CwCLK") for line in lines)
@@ -137,3 +139,17 @@ def test_kit_flops_convert(tmp_path):
     text = path.read_text()
     assert text.startswith(".subckt DFFHQNx1_ASAP7_75t_L VSS VDD CLK D QN\n")
     assert text.count("nmos_lvt") + text.count("pmos_lvt") == 24
+
+
+def test_preamble_includes_the_netlist_with_junctions(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED.replace("M0 VSS", "N0 VSS"))
+    corner = spice.Corner(name="tt", process="tt", vdd=0.7, temp=25.0, rscale=1.0, cscale=1.0,
+                          wireload=1.0, header=tmp_path / "header.spice", netlist=netlist,
+                          folder=tmp_path, seed="")
+    text = corner.preamble("* title")
+    included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert str(netlist) not in included
+    stamped = Path(included[-1]).read_text()
+    assert "nfin=3 asej={3*1.755e-16}" in stamped
+    assert junction.missing(stamped) == []
