@@ -53,14 +53,17 @@ model-params: deps
 	$(if $(RUN),,$(error RUN must name the folder of a model bench run))
 	$(PYTHON) -m howl.modelparams $(RUN) $(foreach corner,$(CORNERS),--corner $(corner))
 
-# DATASHEET TABLES from a sign-off run, written between the markers of doc/datasheet.md:
+# DATASHEET AND README TABLES from a sign-off run, written between the markers of doc/datasheet.md and README.md:
 # make datasheet SIGNOFF_OUT=build/signoff/howlringclock RUN_COMMIT=3b59815
 SIGNOFF_OUT ?= build/signoff/howlringclock
 datasheet:
 	$(if $(RUN_COMMIT),,$(error RUN_COMMIT must give the commit that the sign-off run was made at))
 	$(PYTHON) -m howl.datasheet --values $(SIGNOFF_OUT)/spec/values.csv \
 		--report $(SIGNOFF_OUT)/report.json --run "sign-off run at commit $(RUN_COMMIT)" \
-		--document doc/datasheet.md
+		--cost $(SIGNOFF_OUT)/spec --document doc/datasheet.md
+	$(PYTHON) -m howl.datasheet --values $(SIGNOFF_OUT)/spec/values.csv \
+		--report $(SIGNOFF_OUT)/report.json --run "sign-off run at commit $(RUN_COMMIT)" \
+		--summary --cost $(SIGNOFF_OUT)/spec --document README.md
 
 # PLOTS OF THE DATASHEET from the run folders below; the budget runs at tt when its spectra are
 # missing, and the layout is drawn only when LAYOUT_GDS names the flow's routed GDS

@@ -153,3 +153,41 @@ def test_splice_replaces_only_the_marked_text():
 def test_splice_needs_its_markers():
     with pytest.raises(MeasurementError):
         datasheet.splice("# Sheet\n", tables())
+
+
+# README SUMMARY AND RUN COST
+
+def test_summary_holds_the_specification_rows_only():
+    text = datasheet.summary(VALUES, REPORT, LIMITS, PROJECT, "test run")
+    cells = row(text, "range_high")
+    assert cells[1:5] == ["at least 5 GHz", "6.001", "5.663", "schematic"]
+    assert cells[-1] == "met"
+    assert row(text, "peaking")[-1] == "missed"
+    assert "| `kvco_p` |" not in text
+
+
+def write_log(folder, bench, corner, text):
+    path = folder / bench / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_run_cost_reads_each_bench_and_corner(tmp_path):
+    write_log(tmp_path, "vco", "tt", "f = 1\nrun_minutes = 20.5\ncpu_minutes = 41\n")
+    write_log(tmp_path, "vco", "ss", "run_minutes = 10\ncpu_minutes = 12.5\n")
+    write_log(tmp_path, "logic", "tt", "cpu_minutes = 3\nrun_minutes = 2\n")
+    cost = datasheet.run_cost(tmp_path)
+    assert cost == {("vco", "tt"): (20.5, 41.0), ("vco", "ss"): (10.0, 12.5),
+                    ("logic", "tt"): (2.0, 3.0)}
+    lines = datasheet.cost_lines(cost)
+    assert lines[0] == "| Bench | tt run, CPU (min) | ss run, CPU (min) |"
+    assert "| vco | 20.5, 41.0 | 10.0, 12.5 |" in lines
+    assert lines[-1] == "The benches took 56 CPU-minutes in all."
+
+
+def test_run_cost_refuses_a_bench_without_its_figures(tmp_path):
+    write_log(tmp_path, "vco", "tt", "run_minutes = 20.5\n")
+    with pytest.raises(MeasurementError, match="cpu_minutes"):
+        datasheet.run_cost(tmp_path)
+    with pytest.raises(MeasurementError, match="no bench logs"):
+        datasheet.run_cost(tmp_path / "empty")
