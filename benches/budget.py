@@ -49,7 +49,7 @@ def main():
             spice.figure(name, result[name])
         spice.figure("dac_lsb_mv", lsb * 1e3)
     finally:
-        spice.figure("run_minutes", clock.minutes())
+        clock.close()
 
 
 if __name__ == "__main__":

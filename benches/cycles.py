@@ -273,7 +273,7 @@ def main():
     spice.figure("ki", pllbench.integral_gain(code.per_code))
     spice.figure("ptrim", trim)
     spice.figure("fit_kvco_p_mhz_per_v", kvco_p / 1e6)
-    spice.figure("run_minutes", clock.minutes())
+    clock.close()
 
 
 if __name__ == "__main__":

@@ -49,7 +49,7 @@ def main():
     spice.figure("hold_slack_ns", worst["hold"], "%.4f")
     spice.figure("power_mw", power, "%.4f")
     spice.figure("area_um2", area, "%.2f")
-    spice.figure("run_minutes", watch.minutes(), "%.2f")
+    watch.close("%.2f")
 
 
 if __name__ == "__main__":

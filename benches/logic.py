@@ -62,7 +62,7 @@ def main():
         print("failed %s" % name)
     spice.figure("failures", len(failed), "%d")
     spice.figure("reset_unknowns", unknowns, "%d")
-    spice.figure("run_minutes", watch.minutes(), "%.2f")
+    watch.close("%.2f")
 
 
 if __name__ == "__main__":

@@ -241,7 +241,7 @@ def main():
                                                     folder / "model"))
         except (MeasurementError, spice.SimulationError) as error:
             failure = error
-    spice.figure("run_minutes", clock.minutes())
+    clock.close()
     if failure is not None:
         raise MeasurementError("no comparison with the model: %s" % failure)
 

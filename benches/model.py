@@ -90,7 +90,7 @@ def main():
         except MeasurementError as error:
             missing.append("bringup: %s" % error)
     finally:
-        spice.figure("run_minutes", clock.minutes())
+        clock.close()
     if missing:
         raise MeasurementError("; ".join(missing))
 

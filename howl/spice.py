@@ -198,6 +198,11 @@ class Stopwatch:
             total += usage.ru_utime + usage.ru_stime
         return total / 60.0
 
+    def close(self, fmt="%.6g"):
+        """Prints the CPU minutes, then the run minutes, which every bench prints last."""
+        figure("cpu_minutes", self.cpu_minutes(), fmt)
+        figure("run_minutes", self.minutes(), fmt)
+
 
 def figure(name, value, fmt="%.6g"):
     """Prints a figure the way signoff reads it."""

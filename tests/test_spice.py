@@ -176,3 +176,9 @@ def test_preamble_includes_the_netlist_with_junctions(tmp_path):
     stamped = Path(included[-1]).read_text()
     assert "nfin=3 asej={3*1.755e-16}" in stamped
     assert junction.missing(stamped) == []
+
+
+def test_close_prints_run_minutes_last(capsys):
+    spice.Stopwatch().close("%.2f")
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["cpu_minutes", "run_minutes"]
