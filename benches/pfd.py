@@ -9,13 +9,14 @@ import numpy as np
 from howl import spice
 from howl.measure import MeasurementError
 from howl.pfd import effective_window
-from howl.pfddecks import RESOLUTION, flag_check, hold_check, measure_pump, search
+from howl.pfddecks import RESOLUTION, deck_flops, flag_check, hold_check, measure_pump, search
 
 
 def main():
     watch = spice.Stopwatch()
     corner = spice.Corner.from_env()
     corner.folder.mkdir(parents=True, exist_ok=True)
+    print("pfd: " + deck_flops(corner), flush=True)
 
     pump = measure_pump(corner)
     data, _ = search(corner)

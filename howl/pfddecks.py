@@ -1,9 +1,11 @@
 """Decks of the dead-zone PFD and charge pump and the search of its windows, shared by the pfd
 and model benches."""
 
+from pathlib import Path
+
 import numpy as np
 
-from howl import spice
+from howl import junction, spice
 from howl.measure import MeasurementError, crossings, sample
 from howl.pfd import cycle_pulses, effective_window, hold_start, pairing_errors, window_bracket
 
@@ -24,6 +26,8 @@ RESOLUTION = 1.01 * FINE
 POINTS = 5
 PASSES = 4
 DPIN = "0.59f"              # D pin of a synchronising flop, from the kit Liberty at tt
+FLOPS = ("DFFASRHQNx1_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L")
+MODELS = ("nmos_lvt", "pmos_lvt")
 
 # Hold start: two cycles held, three after release with the divided edge late, one cycle whose
 # large error sets upflag, a one-cycle hold in which the divided edge moves early, and three
@@ -44,6 +48,44 @@ def header(corner, title):
     # pin of the kit flops. The sparse solver in place of KLU, because KLU with gear stops the
     # same way on refclk at tt and ff and runs no faster on these decks.
     return corner.preamble(title) + ".options method=gear\n"
+
+
+def flop_basis(text, cells=FLOPS):
+    """Line naming the netlist that each kit flip-flop comes from and its junction geometry.
+
+    text holds the decks' includes in order, and ngspice keeps the first definition of a
+    subcircuit, so the first one found is the one described. An extracted cell instantiates
+    its own parasitic networks (PM_ cells), a cell written from the CDL does not.
+    """
+    kinds, counts = set(), []
+    for cell in cells:
+        lines = spice._subckt_lines(text, cell)
+        if lines is None:
+            raise MeasurementError("kit flip-flop %s is not in the decks' netlist" % cell)
+        body = lines[1:-1]
+        devices = [line for line in body
+                   if any(word.lower() in MODELS for word in line.split("$")[0].split()[1:])]
+        if not devices:
+            raise MeasurementError("kit flip-flop %s has no transistor" % cell)
+        bare = junction.missing("\n".join(devices))
+        if bare:
+            raise MeasurementError("%s: %d of %d devices lack the junction geometry of their fins "
+                                   "(%s)" % (cell, len(bare), len(devices), ", ".join(bare[:3])))
+        parasitic = "pm_%s%%" % cell.lower()
+        extracted = any(line.lower().startswith("x") and parasitic in line.lower()
+                        for line in body)
+        kinds.add("extracted" if extracted else "CDL")
+        counts.append("%s %d devices" % (cell, len(devices)))
+    if len(kinds) != 1:
+        raise MeasurementError("kit flip-flops come from both the extracted and the CDL netlist")
+    return ("kit flip-flops from the kit's %s netlist, junction geometry of their fins on every "
+            "device: %s" % (kinds.pop(), ", ".join(counts)))
+
+
+def deck_flops(corner):
+    """flop_basis of the netlists that the decks include."""
+    paths = ([corner.cells] if corner.cells is not None else []) + [corner.junction_netlist()]
+    return flop_basis("\n".join(Path(path).read_text(errors="replace") for path in paths))
 
 
 def ps(seconds):

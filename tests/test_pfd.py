@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from howl import pfd
+from howl import junction, pfd, pfddecks
 from howl.measure import MeasurementError
 
 PS = 1e-12
@@ -235,3 +235,55 @@ def test_hold_start_rejects_garbled_input():
         pfd.hold_start(tolerance=10 * PS, **dict(case, dn=np.array([0.0, np.nan])))
     with pytest.raises(MeasurementError):
         pfd.hold_start(tolerance=0.0, **case)
+
+
+# NETLIST OF THE KIT FLIP-FLOPS
+
+ASR = "DFFASRHQNx1_ASAP7_75t_L"
+HQN = "DFFHQNx1_ASAP7_75t_L"
+
+
+def flop(cell, fins, extracted=True, stamped=True):
+    """A kit flip-flop as the extracted netlist or the CDL writes it, one device a fin count."""
+    lines = [".subckt %s VSS VDD CLK D QN" % cell]
+    for k, nfin in enumerate(fins):
+        device = "NM%d N_%d_d N_%d_g VSS VSS nmos_lvt l=2e-08 nfin=%d $x=0.071" % (k, k, k, nfin)
+        lines.append(junction.stamp(device) if stamped else device)
+    if extracted:
+        lines += ["x_PM_%s%%CLK vss CLK N_0_g PM_%s%%CLK" % (cell, cell), "cc_1 N_0_g N_1_d 0.012f"]
+    else:
+        lines.append("CwN_0_g N_0_g VSS {0.15f*wireload*cscale}")
+    return "\n".join(lines + [".ends %s" % cell, ""])
+
+
+def test_basis_of_stamped_extracted_flops():
+    line = pfddecks.flop_basis(flop(ASR, [2, 3, 1]) + flop(HQN, [1, 2]))
+    assert "extracted" in line and "CDL" not in line
+    assert "%s 3 devices" % ASR in line and "%s 2 devices" % HQN in line
+
+
+def test_basis_names_cdl_flops():
+    line = pfddecks.flop_basis(flop(ASR, [2], extracted=False) + flop(HQN, [1], extracted=False))
+    assert "CDL" in line and "extracted" not in line
+
+
+def test_basis_takes_the_first_definition():
+    cdl = flop(ASR, [2], extracted=False) + flop(HQN, [1], extracted=False)
+    assert "CDL" in pfddecks.flop_basis(cdl + flop(ASR, [2]) + flop(HQN, [1]))
+    with pytest.raises(MeasurementError, match="both"):
+        pfddecks.flop_basis(flop(ASR, [2]) + cdl)
+
+
+def test_basis_refuses_a_flop_without_junctions():
+    with pytest.raises(MeasurementError, match="1 of 2"):
+        pfddecks.flop_basis(flop(ASR, [2, 3]).replace("asej={3*", "asej={2*")
+                            + flop(HQN, [1]))
+    with pytest.raises(MeasurementError, match="junction"):
+        pfddecks.flop_basis(flop(ASR, [2]) + flop(HQN, [1], stamped=False))
+
+
+def test_basis_refuses_a_missing_or_empty_flop():
+    with pytest.raises(MeasurementError, match=HQN):
+        pfddecks.flop_basis(flop(ASR, [2]))
+    with pytest.raises(MeasurementError, match="no transistor"):
+        pfddecks.flop_basis(flop(ASR, []) + flop(HQN, [1]))
