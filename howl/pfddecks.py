@@ -22,6 +22,7 @@ COARSE = {0: [100e-12], 1: [200e-12, 700e-12]}
 EXTEND = {0: 100e-12, 1: 300e-12}
 FINE = 4e-12
 LEAD = 5e-12                # least excess of the edge over error less width
+CLEARED = (1.2e-9, 2.0e-9)  # clear in each search cycle, after its reference edge
 RESOLUTION = 1.01 * FINE
 POINTS = 5
 PASSES = 4
@@ -269,7 +270,13 @@ def search(corner, passes=PASSES):
     plan = [(0, 0.0), (1, 0.0)] + [(w, s * m) for w, s in keys for m in COARSE[w]]
 
     for number in range(passes):
-        _, _, skew, pulses = run_pfd(corner, [(0, 0.0)] + plan, "sweep%d" % number)
+        # Both flags are cleared in every cycle, so each pulse meets a clear flag as in the flag
+        # deck and in acquisition. A flag left set takes the Miller load of its 14-fin set
+        # device off up or dn and lets a runt at the window edge reach half supply.
+        clears = [(START + k * PERIOD + CLEARED[0], START + k * PERIOD + CLEARED[1])
+                  for k in range(1, len(plan) + 1)]
+        _, _, skew, pulses = run_pfd(corner, [(0, 0.0)] + plan, "sweep%d" % number,
+                                     clears=clears)
         found["wide"] += [w for w, _ in plan]
         found["skew"] += list(skew[1:])
         for short, long in (("up", "up"), ("dn", "dn"), ("upr", "xpfd.upr"), ("dnr", "xpfd.dnr")):

@@ -35,14 +35,14 @@ NPW wideb wide vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.755e-16} adej={1*1.755e-1
 NNW wideb wide vss vss nmos_lvt l=20n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ select complement
 
 * UP PULSE FILTER
-NPU1 ua1 upr vdd vdd pmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NNU1 ua1 upr vss vss nmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NPU2 ua2 ua1 vdd vdd pmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NNU2 ua2 ua1 vss vss nmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NPU3 ua3 ua2 vdd vdd pmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NNU3 ua3 ua2 vss vss nmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NPU4 ua4 ua3 vdd vdd pmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow tap, long gate tracks the reset path
-NNU4 ua4 ua3 vss vss nmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow tap, long gate tracks the reset path
+NPU1 ua1 upr vdd vdd pmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NNU1 ua1 upr vss vss nmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NPU2 ua2 ua1 vdd vdd pmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NNU2 ua2 ua1 vss vss nmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NPU3 ua3 ua2 vdd vdd pmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NNU3 ua3 ua2 vss vss nmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NPU4 ua4 ua3 vdd vdd pmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow tap, long gate tracks the reset path
+NNU4 ua4 ua3 vss vss nmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow tap, long gate tracks the reset path
 NPU5 ud1 ua4 vdd vdd pmos_lvt l=180n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ wide chain, long gate for delay
 NNU5 ud1 ua4 vss vss nmos_lvt l=180n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ wide chain, long gate for delay
 NPU6 ud2 ud1 vdd vdd pmos_lvt l=180n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ wide chain, long gate for delay
@@ -84,14 +84,14 @@ NPU23 ucm clr vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16
 
 
 * DN PULSE FILTER
-NPD1 da1 dnr vdd vdd pmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NND1 da1 dnr vss vss nmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NPD2 da2 da1 vdd vdd pmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NND2 da2 da1 vss vss nmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NPD3 da3 da2 vdd vdd pmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NND3 da3 da2 vss vss nmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
-NPD4 da4 da3 vdd vdd pmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow tap, long gate tracks the reset path
-NND4 da4 da3 vss vss nmos_lvt l=95n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow tap, long gate tracks the reset path
+NPD1 da1 dnr vdd vdd pmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NND1 da1 dnr vss vss nmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NPD2 da2 da1 vdd vdd pmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NND2 da2 da1 vss vss nmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NPD3 da3 da2 vdd vdd pmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NND3 da3 da2 vss vss nmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow chain, long gate tracks the reset path
+NPD4 da4 da3 vdd vdd pmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow tap, long gate tracks the reset path
+NND4 da4 da3 vss vss nmos_lvt l=100n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ narrow tap, long gate tracks the reset path
 NPD5 dd1 da4 vdd vdd pmos_lvt l=180n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ wide chain, long gate for delay
 NND5 dd1 da4 vss vss nmos_lvt l=180n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ wide chain, long gate for delay
 NPD6 dd2 dd1 vdd vdd pmos_lvt l=180n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ wide chain, long gate for delay
