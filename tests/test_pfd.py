@@ -287,3 +287,30 @@ def test_basis_refuses_a_missing_or_empty_flop():
         pfddecks.flop_basis(flop(ASR, [2]))
     with pytest.raises(MeasurementError, match="no transistor"):
         pfddecks.flop_basis(flop(ASR, []) + flop(HQN, [1]))
+
+
+# SEARCH DECKS
+
+def test_search_clears_the_flags_between_the_pulses_of_every_cycle(monkeypatch):
+    calls = []
+
+    def fake_run(corner, plan, name, clears=(), **options):
+        calls.append((plan, list(clears)))
+        skew = np.array([error for _, error in plan])
+        window = np.where(np.array([wide for wide, _ in plan]) == 1, 320 * PS, 30 * PS)
+        up = np.where(skew > window, skew - window, 0.0)[1:]
+        dn = np.where(-skew > window, -skew - window, 0.0)[1:]
+        raw = {"xpfd.upr": 96 * PS + np.maximum(skew, 0)[1:],
+               "xpfd.dnr": 96 * PS + np.maximum(-skew, 0)[1:]}
+        return None, None, skew, dict(raw, up=up, dn=dn)
+
+    monkeypatch.setattr(pfddecks, "run_pfd", fake_run)
+    pfddecks.search(None, passes=2)
+    assert len(calls) == 2
+    for plan, clears in calls:
+        assert len(clears) == len(plan) - 1
+        late = max(error for _, error in plan) + 100 * PS
+        early = -min(error for _, error in plan)
+        for k, (rise, fall) in enumerate(clears, start=1):
+            edge = pfddecks.START + k * pfddecks.PERIOD
+            assert edge + late < rise < fall < edge + pfddecks.PERIOD - early

@@ -16,3 +16,17 @@ We widened the set devices to 14 fins and gave the pull-up device gated by the f
 | ff | 24.25 ps | 0.333 V | 24.8 ps |
 
 At both corners the flag therefore sets at least 0.25 ps of error before up first reaches half supply. The flag deck also shows each flag reset by a one-cycle clear at tt, ss and ff.
+
+## Runt measured against a set flag
+
+With junction geometry on the hand-written devices and the kit flops still without it, the pfd bench stopped at tt in its flag deck with "no filtered pulse at the narrowest error (wide 1, sign -1)". We reran its decks on that basis (schematic, tt, bench settings). The search had put the narrowest dn pulse of the wide setting at an error of -333.9 ps, a runt 2.9 ps wide that peaked at 0.362 V. In the flag deck, at 0.5 ps more error, dn peaked at 0.347 V and never reached half supply (0.35 V), although dnflag did set.
+
+The search decks raised clear only at the start, so every pulse after the first met a flag that was already set. A clear flag is set by its 14-fin set device, whose drain falls while up or dn is still rising, and its gate-drain capacitance then loads the pulse. A deck that ran the same error twice, with dnflag clear and then set, showed the size of the effect.
+
+| Error | dnflag before the pulse | Peak of dn | Filtered dn width |
+|---|---|---|---|
+| -334.4 ps | clear | 0.348 V | none |
+| -334.4 ps | set | 0.402 V | 7.2 ps |
+| -333.9 ps | set | 0.362 V | 2.9 ps |
+
+A runt at the window edge is therefore about 0.75 ps of error wider against a set flag, more than the 0.5 ps that the flag deck adds. The search decks now pulse clear in every cycle, from 1.2 to 2.0 ns after each reference edge, so each pulse meets a clear flag as in the flag deck and in acquisition. In the next tt run (kit flops with junctions, narrow chain at 100 nm) the narrowest up pulse of the wide setting was 0.9 ps wide at 323.6 ps and peaked at 0.355 V in the search, and the flag deck at 324.1 ps gave 6.4 ps and 0.388 V, which is the step that 0.5 ps of error should give.
