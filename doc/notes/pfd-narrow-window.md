@@ -19,4 +19,4 @@ We lengthened the narrow stages to 100 nm. The wide chain is fed from the narrow
 | ss | 133.1 ps | 49.7 ps | 53.5 ps | 466.2 ps | 471.1 ps | 262.7 ps |
 | ff | 73.7 ps | 24.8 ps | 26.3 ps | 255.0 ps | 256.7 ps | 78.7 ps |
 
-At ff the narrow window follows the reset pulse exactly (0.77 of tt for both), but at ss it grows to 1.54 of tt against 1.38, because the long-gate stages lose more speed at low supply and high temperature than the flops do. From the up window at ff to the dn window at ss it spans a factor of 2.2, so 100 nm leaves about 5 ps to each row and no length can leave much more. The dn window is 1.5 to 4 ps wider than the up window at every corner.
+At ff the narrow window follows the reset pulse exactly (0.77 of tt for both), but at ss it grows to 1.54 of tt against 1.38, because the long-gate stages lose more speed at low supply and high temperature than the flops do. From the up window at ff to the dn window at ss it spans a factor of 2.2. The 100 nm chain leaves 4.8 ps to the lower row at ff and 6.5 ps to the upper row at ss, and no length of this chain can leave more than about 5.3 ps to both. The dn window is 1.5 to 4 ps wider than the up window at every corner.
