@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from howl import pfd
+from howl import junction, pfd, pfddecks
 from howl.measure import MeasurementError
 
 PS = 1e-12
@@ -235,3 +235,82 @@ def test_hold_start_rejects_garbled_input():
         pfd.hold_start(tolerance=10 * PS, **dict(case, dn=np.array([0.0, np.nan])))
     with pytest.raises(MeasurementError):
         pfd.hold_start(tolerance=0.0, **case)
+
+
+# NETLIST OF THE KIT FLIP-FLOPS
+
+ASR = "DFFASRHQNx1_ASAP7_75t_L"
+HQN = "DFFHQNx1_ASAP7_75t_L"
+
+
+def flop(cell, fins, extracted=True, stamped=True):
+    """A kit flip-flop as the extracted netlist or the CDL writes it, one device a fin count."""
+    lines = [".subckt %s VSS VDD CLK D QN" % cell]
+    for k, nfin in enumerate(fins):
+        device = "NM%d N_%d_d N_%d_g VSS VSS nmos_lvt l=2e-08 nfin=%d $x=0.071" % (k, k, k, nfin)
+        lines.append(junction.stamp(device) if stamped else device)
+    if extracted:
+        lines += ["x_PM_%s%%CLK vss CLK N_0_g PM_%s%%CLK" % (cell, cell), "cc_1 N_0_g N_1_d 0.012f"]
+    else:
+        lines.append("CwN_0_g N_0_g VSS {0.15f*wireload*cscale}")
+    return "\n".join(lines + [".ends %s" % cell, ""])
+
+
+def test_basis_of_stamped_extracted_flops():
+    line = pfddecks.flop_basis(flop(ASR, [2, 3, 1]) + flop(HQN, [1, 2]))
+    assert "extracted" in line and "CDL" not in line
+    assert "%s 3 devices" % ASR in line and "%s 2 devices" % HQN in line
+
+
+def test_basis_names_cdl_flops():
+    line = pfddecks.flop_basis(flop(ASR, [2], extracted=False) + flop(HQN, [1], extracted=False))
+    assert "CDL" in line and "extracted" not in line
+
+
+def test_basis_takes_the_first_definition():
+    cdl = flop(ASR, [2], extracted=False) + flop(HQN, [1], extracted=False)
+    assert "CDL" in pfddecks.flop_basis(cdl + flop(ASR, [2]) + flop(HQN, [1]))
+    with pytest.raises(MeasurementError, match="both"):
+        pfddecks.flop_basis(flop(ASR, [2]) + cdl)
+
+
+def test_basis_refuses_a_flop_without_junctions():
+    with pytest.raises(MeasurementError, match="1 of 2"):
+        pfddecks.flop_basis(flop(ASR, [2, 3]).replace("asej={3*", "asej={2*")
+                            + flop(HQN, [1]))
+    with pytest.raises(MeasurementError, match="junction"):
+        pfddecks.flop_basis(flop(ASR, [2]) + flop(HQN, [1], stamped=False))
+
+
+def test_basis_refuses_a_missing_or_empty_flop():
+    with pytest.raises(MeasurementError, match=HQN):
+        pfddecks.flop_basis(flop(ASR, [2]))
+    with pytest.raises(MeasurementError, match="no transistor"):
+        pfddecks.flop_basis(flop(ASR, []) + flop(HQN, [1]))
+
+
+# SEARCH DECKS
+
+def test_search_clears_the_flags_between_the_pulses_of_every_cycle(monkeypatch):
+    calls = []
+
+    def fake_run(corner, plan, name, clears=(), **options):
+        calls.append((plan, list(clears)))
+        skew = np.array([error for _, error in plan])
+        window = np.where(np.array([wide for wide, _ in plan]) == 1, 320 * PS, 30 * PS)
+        up = np.where(skew > window, skew - window, 0.0)[1:]
+        dn = np.where(-skew > window, -skew - window, 0.0)[1:]
+        raw = {"xpfd.upr": 96 * PS + np.maximum(skew, 0)[1:],
+               "xpfd.dnr": 96 * PS + np.maximum(-skew, 0)[1:]}
+        return None, None, skew, dict(raw, up=up, dn=dn)
+
+    monkeypatch.setattr(pfddecks, "run_pfd", fake_run)
+    pfddecks.search(None, passes=2)
+    assert len(calls) == 2
+    for plan, clears in calls:
+        assert len(clears) == len(plan) - 1
+        late = max(error for _, error in plan) + 100 * PS
+        early = -min(error for _, error in plan)
+        for k, (rise, fall) in enumerate(clears, start=1):
+            edge = pfddecks.START + k * pfddecks.PERIOD
+            assert edge + late < rise < fall < edge + pfddecks.PERIOD - early
