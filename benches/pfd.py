@@ -56,7 +56,7 @@ def main():
         spice.figure("hold_pairing_ps", pairing * 1e12, "%.1f")
     for name, value in pump.items():
         spice.figure(name, value, "%.2f")
-    spice.figure("run_minutes", watch.minutes(), "%.2f")
+    watch.close("%.2f")
 
 
 if __name__ == "__main__":
