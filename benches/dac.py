@@ -232,6 +232,7 @@ def main():
     spice.figure("noise_10m_nv_per_rthz", density["dout"][2] * 1e9, "%.2f")
     spice.figure("noise_vi_nv_per_rthz", density["vi"][0] * 1e9, "%.2f")
     spice.figure("run_minutes", watch.minutes(), "%.2f")
+    spice.figure("cpu_minutes", watch.cpu_minutes(), "%.2f")
 
 
 if __name__ == "__main__":

@@ -193,6 +193,7 @@ def main():
     figure("ktc_mv", detector.ktc(corner.temp, tap_load) * 1e3)
     figure("tap_load_ff", tap_load * 1e15)
     figure("run_minutes", clock.minutes())
+    figure("cpu_minutes", clock.cpu_minutes())
 
 
 if __name__ == "__main__":

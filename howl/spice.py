@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -185,6 +186,17 @@ class Stopwatch:
 
     def minutes(self):
         return (time.monotonic() - self.start) / 60.0
+
+    def cpu_minutes(self):
+        """User and system time of this process and its children since the process began.
+
+        Children count only once they have been waited for, as every ngspice run is.
+        """
+        total = 0.0
+        for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+            usage = resource.getrusage(who)
+            total += usage.ru_utime + usage.ru_stime
+        return total / 60.0
 
 
 def figure(name, value, fmt="%.6g"):

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from howl import spice
@@ -111,7 +114,8 @@ def test_cdl_cell_takes_the_extracted_port_order():
     text = spice.cdl_cell("LATCHx1", CDL, EXTRACTED)
     lines = text.splitlines()
     assert lines[0] == ".subckt LATCHx1 VSS VDD CLK D QN"
-    assert lines[1] == "NMM1 QN net1 VSS VSS nmos_lvt l=20n nfin=3"
+    assert lines[1] == ("NMM1 QN net1 VSS VSS nmos_lvt l=20n nfin=3 asej={3*1.755e-16} "
+                        "adej={3*1.755e-16} psej={3*6.7e-08} pdej={3*6.7e-08}")
     assert "w=" not in text.lower().replace("wireload", "")
     assert "Cwnet1 net1 VSS {0.15f*wireload*cscale}" in lines
     assert not any(line.startswith("CwQN") or line.startswith("CwCLK") for line in lines)
@@ -137,3 +141,23 @@ def test_kit_flops_convert(tmp_path):
     text = path.read_text()
     assert text.startswith(".subckt DFFHQNx1_ASAP7_75t_L VSS VDD CLK D QN\n")
     assert text.count("nmos_lvt") + text.count("pmos_lvt") == 24
+
+
+# CPU TIME
+BURN = "import time\nwhile time.process_time() < %g:\n    pass\n"
+
+
+def test_cpu_minutes_count_a_busy_child():
+    watch = spice.Stopwatch()
+    before = watch.cpu_minutes()
+    subprocess.run([sys.executable, "-c", BURN % 0.6], check=True)
+    spent = (watch.cpu_minutes() - before) * 60.0
+    assert 0.6 <= spent < 1.1
+
+
+def test_cpu_minutes_skip_a_sleeping_child():
+    watch = spice.Stopwatch()
+    before = watch.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(1.0)"], check=True)
+    assert (watch.cpu_minutes() - before) * 60.0 < 0.4
+    assert watch.minutes() * 60.0 >= 1.0
