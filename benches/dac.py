@@ -17,7 +17,9 @@ NOISE_CODES = [CLAMP_LOW, 256, CLAMP_HIGH]
 NOISE_BAND = (1e6, 100e6)      # around the loop's 6 to 20 MHz bandwidth
 
 # TIMING
-HOLD, GUARD = 60e-9, 10e-9      # 8 time constants of the RC at ss, and the stillness check
+# Every hold must outlast the slow tails of the buffer and the reference amplifiers, not only
+# the RC. With bit 5's leg at R, 60 ns holds left vi moving by 48 uV over the guard at ss.
+HOLD, GUARD = 120e-9, 10e-9
 START_AT, RISE_AT, FALL_AT, STOP_AT = 2e-9, 60e-9, 160e-9, 260e-9
 PULSE_AT = 240e-9
 
@@ -62,9 +64,12 @@ def static_deck(corner):
         lines.append("Vc%d cs%d 0 %s" % (k, k, pwl(points)))
     # The default reltol of 1e-3 allows 0.3 mV at vi, half an LSB, so it is tightened. The deck
     # holds each code for a quasi-static level and has no clock, so its step is 1 ns, not 2 to 4 ps.
+    # Gear, because trap rings from one 1 ns point to the next on the supply currents through
+    # the junction capacitance (7 uA on i(vdac) at tt, which voided the stillness check).
     return (corner.preamble("dac static sweep") + circuit() + "\n".join(lines) + """
 .options reltol=1e-5 vntol=1e-7
 .options klu
+.options method=gear
 .tran 1n %g 0 1n
 .control
 run
