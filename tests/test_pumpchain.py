@@ -7,8 +7,11 @@ from howl.spice import SimulationError
 
 
 def corner(folder):
+    # The preamble stamps a copy of the netlist, so the file must exist.
+    netlist = Path(folder) / "cells.sp"
+    netlist.write_text("* no cells\n")
     return spice.Corner(name="ff", process="ff", vdd=0.735, temp=0.0, rscale=1.0, cscale=1.0,
-                        wireload=1.0, header=Path("header.spice"), netlist=Path("cells.sp"),
+                        wireload=1.0, header=Path("header.spice"), netlist=netlist,
                         folder=folder, seed="")
 
 
