@@ -21,11 +21,11 @@ The dac bench measures the row dac_ref_source with a 1 A AC current into each re
 
 | Corner | vrefh | vrefl | dacref power |
 |---|---|---|---|
-| tt | 22.7 ohm | 25.9 ohm | 0.17 mW |
-| ss | 43.0 ohm | 52.0 ohm | 0.15 mW |
-| ff | 18.8 ohm | 22.2 ohm | 0.18 mW |
+| tt | 25.8 ohm | 29.2 ohm | 0.17 mW |
+| ss | 43.1 ohm | 52.0 ohm | 0.15 mW |
+| ff | 26.8 ohm | 31.2 ohm | 0.18 mW |
 
-These come from the dac bench (schematic). The worst point lies between 10 and 50 MHz, on the follower's flat region, and the amplifier loop brings it below 2 ohm under 10 kHz. Each amplifier's input pair has 16 or 24 fins, so mismatch moves each reference by about 9 mV (one sigma, estimate), which shifts the DAC's span and does not affect its monotonicity.
+These come from the dac bench with the junction geometry on every device (one-bench runs, schematic). At ss the worst point lies near 10 MHz, on the follower's flat region. At tt and ff it lies near 250 to 450 MHz at code 511, where the junction capacitance has brought back a small rise of the follower's own loop (before the geometry, 22.7 and 25.9 ohm at tt and 18.8 and 22.2 ohm at ff). The amplifier loop brings the impedance below 2 ohm under 10 kHz. Each amplifier's input pair has 16 or 24 fins, so mismatch moves each reference by about 9 mV (one sigma, estimate), which shifts the DAC's span and does not affect its monotonicity.
 
 ## Noise
 

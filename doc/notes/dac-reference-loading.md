@@ -6,4 +6,4 @@ We first sized the references as a plain divider of about 200 uA with a 20 kohm 
 
 The ladder now uses R = 15 kohm, so that its 4kTR at the output is 16 nV/rtHz at tt and 19 nV/rtHz at ss. Each code then toggles about 8 uA through the references, and monotonicity needs them below about 90 ohm, so they come from the dacref buffers (see the note DAC reference buffers). The divider string only drives the buffers' amplifier gates, so it is 60 kohm and carries 12 uA.
 
-The leg switches were doubled (48 pMOS and 32 nMOS fins) with the ladder, so their 0.2 kohm stays under 1% of 2R, and each series arm carries R plus half a switch. The dac bench gives no dead or negative step, with a DNL of 0.22 LSB at tt, 0.43 LSB at ss and 0.20 LSB at ff (schematic). The DAC with its buffer, references and the whole bias block draws 0.33 mW at tt, of which dacref is 0.17 mW.
+The leg switches were doubled (48 pMOS and 32 nMOS fins) with the ladder, so their 0.2 kohm stays under 1% of 2R, and each series arm carries R plus half a switch. The dac bench gives no dead or negative step, with a DNL of 0.17 LSB at tt, 0.36 LSB at ss and 0.12 LSB at ff (one-bench runs with the junction geometry, schematic). The DAC with its buffer, references and the whole bias block draws 0.33 mW at tt, of which dacref is 0.17 mW.

@@ -10,15 +10,15 @@ The default reltol of 1e-3 allows about 0.3 mV at vi, half an LSB. With it, the 
 
 With the junction geometry on every device, the sweep with 60 ns holds and trap integration failed in two ways.
 
-- At tt the clean bench stopped on i(vdac), which alternated by 7 uA from one 1 ns point to the next at hold 192. This is trap's undamped ringing on a capacitive current through an ideal source, and the junction capacitance on the supplies now carries it. The static deck uses gear, which removed it (drift below 1e-11 A at tt).
-- vi has a slow tail after every code step. The buffer recovers from a large step with a time constant of about 10 ns, and the reference amplifiers then pull vrefh and vrefl back with one of about 100 ns or more. With 60 ns holds the clean sweep left 10.4 uV of drift at ss against the 13.7 uV tolerance. With bit 5's leg written as R (the planted fault), code 32 steps by 24 LSB and still moved by 48 uV, so the faulted bench stopped before it printed nonmonotonic.
+- At tt the clean bench stopped on i(vdac), which alternated by 7 uA from one 1 ns point to the next at hold 192. This is trap's undamped ringing on a capacitive current through an ideal source, and the junction capacitance on the supplies now carries it. The static deck now uses gear, which removes it.
+- vi has a slow tail after every code step. The buffer recovers from a large step with a time constant of about 10 ns, and the reference amplifiers then pull vrefh and vrefl back with one of 100 ns or more (estimates from the waveforms). With 60 ns holds the clean sweep left 10.4 uV of drift at ss against the 13.7 uV tolerance (exploratory run of the bench's deck, schematic). With bit 5's leg written as R (the planted fault), code 32 steps by 24 LSB and still moved by 48 uV, so the faulted bench stopped before it printed nonmonotonic.
 
-We doubled the hold to 120 ns. The largest drift of vi over the last 10 ns of a hold then reads as follows (exploratory runs of the bench's static deck, schematic):
+We doubled the hold to 120 ns. The largest drift of vi over the last 10 ns of a hold is then read from the static sweeps of the dac bench (one-bench runs, schematic), the faulted ones on a patched copy of the tree:
 
 | Corner | Clean | Faulted (bit 5 leg at R) | Tolerance |
 |---|---|---|---|
-| tt | 6.0 uV | | 14.4 uV |
-| ss | 7.2 uV | 10.0 uV | 13.7 uV |
-| ff | | 8.3 uV | 15.1 uV |
+| tt | 6.0 uV | 7.9 uV | 14.4 uV |
+| ss | 7.3 uV | 10.2 uV | 13.7 uV |
+| ff | 6.0 uV | 8.3 uV | 15.1 uV |
 
-The ss figures were read 120 ns into the holds of a sweep with 160 ns holds, which gave 6.1 uV clean and 8.2 uV faulted at its own hold ends. The static sweep now takes about 2.5 CPU-minutes a corner, against about 1.5 before.
+In the faulted sweeps the worst hold is now code 480, on the references' slow tail, and no longer code 32. The supply currents drift by less than 1e-11 A. A hold of 160 ns at ss (exploratory run of the same deck) gave 6.1 uV clean and 8.2 uV faulted, so a longer hold buys little. The whole bench now takes 3.3 to 3.9 CPU-minutes a corner (cpu_minutes of the same runs).

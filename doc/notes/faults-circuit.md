@@ -7,7 +7,7 @@ Two faults are planted in the netlists by the sign-off's faults check. Each is a
 | filter_resistor_doubled | Rf of the proportional filter written as 4.4 kohm | bandwidth_high (at most 20 MHz) | 13.5 MHz at tt | 33.7 MHz at tt |
 | dac_leg_short | leg of DAC bit 5 written as R (15.1 kohm) in place of 2R | dac_monotonic (at most 0) | 0 at tt | 7 at tt |
 
-The faults check reruns each fault's row in a copy with a quarter of the cores, after the whole run. The DAC fault reruns the dac bench, about three minutes a corner. The filter fault would rerun the model bench at tt, ss and ff, 20 to 25 minutes each alone, which would take CI's sign-off past its time, so it is planted only at a release (release = true). The same holds for the layout fault of the logic's flow, which reruns the whole flow, about 15 minutes on three threads (Control logic, section Verification).
+The faults check reruns each fault's row in a copy with a quarter of the cores, after the whole run. The DAC fault reruns the dac bench, about four CPU-minutes a corner. The filter fault would rerun the model bench at tt, ss and ff, 20 to 25 minutes each alone, which would take CI's sign-off past its time, so it is planted only at a release (release = true). The same holds for the layout fault of the logic's flow, which reruns the whole flow, about 15 minutes on three threads (Control logic, section Verification).
 
 ## Filter resistor
 
@@ -32,12 +32,16 @@ Both the clean and the faulted loop figures were taken with the trim table of th
 
 Every leg of the ladder is 30 kohm and every series arm 15.1 kohm. With Rl5 written as 15.1 kohm, bit 5 weighs far more than its share. A nodal model of the ladder with 0.2 kohm switches gave a step of 24 LSB at each of the eight codes where bit 5 sets, and steps of -2 to -11 LSB at the seven codes where it clears (64, 128 and so on to 448). The dac bench at tt agreed, with 7 negative steps and a largest DNL of 23.5 LSB.
 
-| Figure (dac bench, tt, schematic) | Clean | Faulted |
-|---|---|---|
-| nonmonotonic | 0 | 7 |
-| dead_codes | 0 | 7 |
-| dnl_max_lsb | 0.23 | 23.5 |
-| ref_source_ohm | 25.9 | 25.9 |
-| run_minutes | 2.4 | 3.1 |
+| Figure (dac bench, schematic) | tt clean | tt faulted | ss clean | ss faulted | ff clean | ff faulted |
+|---|---|---|---|---|---|---|
+| nonmonotonic | 0 | 7 | 0 | 7 | 0 | 7 |
+| dead_codes | 0 | 7 | 0 | 7 | 0 | 7 |
+| dnl_max_lsb | 0.17 | 23.5 | 0.36 | 23.7 | 0.12 | 23.4 |
+| ref_source_ohm | 29.2 | 29.2 | 52.0 | 52.0 | 31.2 | 31.2 |
+| cpu_minutes | 3.9 | 4.2 | 3.5 | 3.3 | 3.8 | 3.7 |
 
-The leg of bit 5 was chosen because its error in the nodal model does not depend on the corner and the dac bench takes about three minutes a corner. A slip on the upper legs gives fewer negative steps, and one on bit 8 gives none at all.
+These are one-bench runs with the junction geometry, the faulted ones on a patched copy of the tree.
+
+With 60 ns holds the faulted bench stopped at ss and ff in its own stillness check, because vi at code 32, after a step of 24 LSB, still moved by 48 uV over the last 10 ns of its hold, and the row had no figure there. The static sweep now holds every code for 120 ns (see the note Static sweep of the DAC), every hold of the faulted sweep passes the check, and nonmonotonic reads 7 at every corner.
+
+The leg of bit 5 was chosen because its error in the nodal model does not depend on the corner and the dac bench takes about four CPU-minutes a corner. A slip on the upper legs gives fewer negative steps, and one on bit 8 gives none at all.
