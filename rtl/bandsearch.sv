@@ -5,7 +5,7 @@ module bandsearch
   import pllctl_pkg::*;
 (
   input  logic       clk,
-  input  logic       rst_n,       // synchronous to clk
+  input  logic       rst_n,       // asserted asynchronously, released on clk
   input  logic       run,         // low holds the search at its start
   input  logic [9:0] target,
   input  logic [9:0] count,
@@ -53,8 +53,8 @@ module bandsearch
   assign reach     = 12'(target >> 5);
   assign allowed   = band_step > reach ? band_step : reach;
 
-  always_ff @(posedge clk) begin
-    if (!rst_n || !run) begin
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       stage      <= STAGE_SETTLE;
       timer      <= 7'd0;
       bit_index  <= 3'd4;
@@ -70,8 +70,23 @@ module bandsearch
       fast_band  <= 5'd0;
       slow_count <= 10'd0;
       fast_count <= 10'd0;
-      if (!rst_n)
-        last_count <= 10'd0;
+      last_count <= 10'd0;
+    end else if (!run) begin
+      stage      <= STAGE_SETTLE;
+      timer      <= 7'd0;
+      bit_index  <= 3'd4;
+      prefix     <= 5'd0;
+      band       <= 5'd16;
+      gate       <= 1'b0;
+      cclear     <= 1'b0;
+      done       <= 1'b0;
+      error      <= ERROR_NONE;
+      have_slow  <= 1'b0;
+      have_fast  <= 1'b0;
+      slow_band  <= 5'd0;
+      fast_band  <= 5'd0;
+      slow_count <= 10'd0;
+      fast_count <= 10'd0;
     end else begin
       case (stage)
         STAGE_SETTLE: begin

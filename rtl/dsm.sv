@@ -8,7 +8,8 @@
 // both states stay below one code in magnitude for any input sequence.
 module dsm (
   input  logic        clk,
-  input  logic        rst_n,   // synchronous to clk
+  input  logic        rst_n,   // asserted asynchronously, released on clk
+  input  logic        run,     // low loads the word, synchronous to clk
   input  logic [15:0] word,    // 9.7, 32.0 to 479 + 127/128
   output logic [8:0]  code
 );
@@ -28,8 +29,12 @@ module dsm (
   assign difference = $signed({3'd0, word}) - $signed({3'd0, y, 7'd0});
 
   // INTEGRATORS
-  always_ff @(posedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      v1   <= 12'sd0;
+      v2   <= 12'sd0;
+      code <= 9'd32;
+    end else if (!run) begin
       v1   <= 12'sd0;
       v2   <= 12'sd0;
       code <= word[15:7];

@@ -3,7 +3,8 @@
 
 module integrator (
   input  logic        clk,
-  input  logic        rst_n,       // synchronous to clk
+  input  logic        rst_n,       // asserted asynchronously, released on clk
+  input  logic        run,         // low holds the preset, synchronous to clk
   input  logic        cmp,
   input  logic        upflag,      // asynchronous, sticky
   input  logic        dnflag,      // asynchronous, sticky
@@ -40,8 +41,14 @@ module integrator (
 
   logic read, up, dn;
 
-  always_ff @(posedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      cmp_q   <= 1'b0;
+      up_meta <= 1'b0;
+      up_sync <= 1'b0;
+      dn_meta <= 1'b0;
+      dn_sync <= 1'b0;
+    end else if (!run) begin
       cmp_q   <= 1'b0;
       up_meta <= 1'b0;
       up_sync <= 1'b0;
@@ -62,8 +69,11 @@ module integrator (
   assign up   = read & up_sync;
   assign dn   = read & dn_sync;
 
-  always_ff @(posedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      clear <= 1'b0;
+      blank <= 2'd0;
+    end else if (!run) begin
       clear <= 1'b0;
       blank <= 2'd0;
     end else begin
@@ -89,8 +99,15 @@ module integrator (
   assign start     = limit($signed({3'd0, preset, 1'b0}));
   assign word_next = 16'(limit(with_kick) >> 1);
 
-  always_ff @(posedge clk) begin
+  // The asynchronous reset loads a constant, as the kit's flops need, and the preset is
+  // loaded while run is low. A user of the word must hold run low for an edge after reset.
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      acc        <= ACC_MIN[16:0];
+      word       <= ACC_MIN[16:1];
+      clamp_low  <= 1'b0;
+      clamp_high <= 1'b0;
+    end else if (!run) begin
       acc        <= start;
       word       <= start[16:1];
       clamp_low  <= 1'b0;

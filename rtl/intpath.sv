@@ -30,12 +30,14 @@ module intpath (
   logic [8:0]  code;
   logic        flag_clear, clear, hold, clamp_low, clamp_high;
 
+  // The co-simulation holds rst_n over whole clock edges, so the integrator and modulator
+  // take it as their synchronous run and load the preset input, as the logic top does.
   integrator integrator (
-    .clk, .rst_n, .cmp, .upflag, .dnflag, .ki, .kf, .kp, .preset,
+    .clk, .rst_n (1'b1), .run (rst_n), .cmp, .upflag, .dnflag, .ki, .kf, .kp, .preset,
     .word, .clear (flag_clear), .clamp_low, .clamp_high
   );
 
-  dsm dsm (.clk, .rst_n, .word, .code);
+  dsm dsm (.clk, .rst_n (1'b1), .run (rst_n), .word, .code);
 
   pfdhold pfdhold (.clk, .rst_n, .locked, .flag_clear, .hold, .clear);
 

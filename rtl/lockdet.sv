@@ -5,7 +5,7 @@ module lockdet
   import pllctl_pkg::*;
 (
   input  logic clk,
-  input  logic rst_n,      // synchronous to clk
+  input  logic rst_n,      // asserted asynchronously, released on clk
   input  logic run,        // low clears the detector
   input  logic cmp,
   input  logic flag_read,  // one cycle after the integrator reads a flag
@@ -23,8 +23,16 @@ module lockdet
   assign upset     = flag_read | clamp;
   assign ones_next = ones + 7'(cmp_q);
 
-  always_ff @(posedge clk) begin
-    if (!rst_n || !run) begin
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cmp_q    <= 1'b0;
+      quiet    <= 9'd0;
+      position <= 6'd0;
+      ones     <= 7'd0;
+      balanced <= 1'b0;
+      locked   <= 1'b0;
+      lost     <= 1'b0;
+    end else if (!run) begin
       cmp_q    <= 1'b0;
       quiet    <= 9'd0;
       position <= 6'd0;

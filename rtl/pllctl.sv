@@ -29,9 +29,9 @@ module pllctl
 );
 
   // RESET SYNCHRONISER
-  // Asserted at once, released on the second rising edge. Everything after it takes the
-  // synchronised reset as a synchronous one, and the PFD hold and the code take it
-  // directly. rst_n also enters it directly, so it acts before the flops have a state.
+  // Asserted at once, released on the second rising edge. rst_n also enters the gate behind
+  // it, so every flop after it is reset asynchronously, before the first clock edge, and the
+  // PFD hold and the code follow it with no edge at all.
   logic [1:0] reset_sync;
   logic       reset_n;
 
@@ -110,19 +110,18 @@ module pllctl
   // DAC sits at the preset code through the search. Under the code override the preset is
   // CODESET, and it follows the override a cycle late, as the integrator's hold does, so
   // the integrator starts from CODESET once the override is cleared.
-  logic        integrator_reset_n, pfd_reset_n, preset_set;
+  logic        pfd_reset_n, preset_set;
   logic [7:0]  ki, kf, kp;
   logic [15:0] preset, word;
   logic [8:0]  modulated;
 
-  always_ff @(posedge clk) begin
+  always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n)
       preset_set <= 1'b0;
     else
       preset_set <= code_override;
   end
 
-  assign integrator_reset_n = reset_n & integrator_run;
   assign pfd_reset_n        = reset_n & pfd_run;
   assign preset             = preset_set ? {code_set, 7'd0} : WORD_MID;
   assign ki                 = integral_gain ? ki_set : 8'd0;
@@ -130,11 +129,11 @@ module pllctl
   assign kp                 = frequency_gains ? kp_set : 8'd0;
 
   integrator integrator (
-    .clk, .rst_n (integrator_reset_n), .cmp, .upflag, .dnflag, .ki, .kf, .kp, .preset,
+    .clk, .rst_n (reset_n), .run (integrator_run), .cmp, .upflag, .dnflag, .ki, .kf, .kp, .preset,
     .word, .clear (flag_clear), .clamp_low, .clamp_high
   );
 
-  dsm dsm (.clk, .rst_n (integrator_reset_n), .word, .code (modulated));
+  dsm dsm (.clk, .rst_n (reset_n), .run (integrator_run), .word, .code (modulated));
 
   pfdhold pfdhold (.clk, .rst_n (pfd_reset_n), .locked, .flag_clear, .hold, .clear);
 

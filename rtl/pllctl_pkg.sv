@@ -47,6 +47,7 @@ package pllctl_pkg;
   localparam logic [2:0] ERROR_BOTTOM     = 3'd4;
   localparam logic [2:0] ERROR_RATIO      = 3'd5;
   localparam logic [2:0] ERROR_HOPS       = 3'd6;
+  localparam logic [2:0] ERROR_TIMEOUT    = 3'd7;
 
   // SEQUENCER STATES
   typedef enum logic [3:0] {
@@ -77,6 +78,12 @@ package pllctl_pkg;
   localparam int BALANCE_HIGH   = 48;
   localparam int CLAMP_SCORE    = 16;   // filtered clamp, +2 a clamped cycle, -1 otherwise
   localparam int MAX_HOPS       = 4;    // hops without lock before the error
+
+  // ACQUISITION TIME-OUT
+  // The model took up to 9.54 us (about 2390 cycles) to lock from 100 MHz off with the band
+  // forced at ss and ff. The count runs from the end of the search or the loss of lock, over
+  // hops too, and 3000 cycles (12 us) leaves a quarter of margin over the slowest lock.
+  localparam int ACQUIRE_CYCLES = 3000;
 
   // PRESET OF THE INTEGRATOR
   // The varactor's curvature puts the middle of the DAC's frequency range near codes 331,

@@ -5,7 +5,7 @@ module regs
   import pllctl_pkg::*;
 (
   input  logic        clk,
-  input  logic        rst_n,         // synchronous to clk
+  input  logic        rst_n,         // asserted asynchronously, released on clk
   input  logic [3:0]  addr,
   input  logic [15:0] wdata,
   input  logic        we,
@@ -43,7 +43,7 @@ module regs
 );
 
   // WRITES
-  always_ff @(posedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       auto          <= 1'b1;
       restart       <= 1'b0;

@@ -5,7 +5,7 @@ module sequencer
   import pllctl_pkg::*;
 (
   input  logic       clk,
-  input  logic       rst_n,           // synchronous to clk
+  input  logic       rst_n,           // asserted asynchronously, released on clk
 
   // SETTINGS
   input  logic       auto,
@@ -57,6 +57,7 @@ module sequencer
   logic       requested;           // restart written, so start whatever auto says
   logic [2:0] hops_unlocked;       // hops since the last lock
   logic [4:0] score_high, score_low;
+  logic [11:0] acquiring;          // cycles of acquisition since the search or the last lock
 
   // FILTERED CLAMPS
   // A bang-bang integrator pinned at a limit toggles its clamp flag, so each clamp is
@@ -79,10 +80,14 @@ module sequencer
   assign end_band = band_override || (hop_up && band == 5'd31) || (hop_down && band == 5'd0);
   assign too_many = hops_unlocked == 3'(MAX_HOPS);
 
-  logic looping;
+  logic looping, acquisition, expired;
 
   assign looping = state == STATE_FREQ || state == STATE_SETTLE || state == STATE_PHASE
                    || state == STATE_LOCK;
+  assign acquisition = state == STATE_FREQ || state == STATE_SETTLE || state == STATE_PHASE
+                       || state == STATE_HOP;
+  assign expired = acquisition && state != STATE_HOP
+                   && acquiring >= 12'(ACQUIRE_CYCLES - 1);
 
   // NEXT STATE
   always_comb begin
@@ -135,6 +140,9 @@ module sequencer
         next = STATE_FAIL;
     endcase
 
+    if (expired && next != STATE_LOCK)
+      next = STATE_FAIL;
+
     if (looping && (hop_up || hop_down) && (end_band || too_many))
       next = STATE_FAIL;
     else if (looping && (hop_up || hop_down))
@@ -145,7 +153,7 @@ module sequencer
   end
 
   // REGISTERS
-  always_ff @(posedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= STATE_START;
       timer         <= 8'd0;
@@ -155,6 +163,7 @@ module sequencer
       hops_unlocked <= 3'd0;
       score_high    <= 5'd0;
       score_low     <= 5'd0;
+      acquiring     <= 12'd0;
       band          <= 5'd16;
       ratio         <= 2'd2;
       error         <= ERROR_NONE;
@@ -169,6 +178,13 @@ module sequencer
         quiet <= 6'd0;
       else if (quiet != 6'(QUIET_CYCLES - 1))
         quiet <= quiet + 6'd1;
+
+      // ACQUISITION TIME
+      // Cleared on lock and on a new start, and kept through a hop.
+      if (next == STATE_LOCK || next == STATE_START || !acquisition)
+        acquiring <= 12'd0;
+      else if (acquiring != 12'hfff)
+        acquiring <= acquiring + 12'd1;
 
       if (looping && integrator_run) begin
         score_high <= score(score_high, clamp_high);
@@ -211,7 +227,8 @@ module sequencer
           error <= search_error;
 
         if (looping && next == STATE_FAIL)
-          error <= too_many && !end_band ? ERROR_HOPS
+          error <= !(hop_up || hop_down) ? ERROR_TIMEOUT
+                 : too_many && !end_band ? ERROR_HOPS
                  : (hop_up ? ERROR_TOP_CLAMP : ERROR_BOTTOM);
 
         if (next == STATE_HOP && state != STATE_HOP) begin
@@ -230,7 +247,7 @@ module sequencer
 
   // CONTROLS
   // Registered from the next state, so each analog control changes once, on the clock.
-  always_ff @(posedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       search_run      <= 1'b0;
       fast            <= 1'b1;

@@ -3,7 +3,7 @@
 
 module trim (
   input  logic        clk,
-  input  logic        rst_n,      // synchronous to clk
+  input  logic        rst_n,      // asserted asynchronously, released on clk
   input  logic [1:0]  ratio,      // 0, 1, 2 for N = 16, 18, 20
   input  logic [1:0]  group,      // band[4:3]
   input  logic [15:0] trim16,
@@ -20,7 +20,7 @@ module trim (
   assign table_row = ratio == 2'd0 ? trim16 : (ratio == 2'd1 ? trim18 : trim20);
   assign field     = table_row[{group, 2'b00} +: 4];
 
-  always_ff @(posedge clk) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       ptrim <= 4'd8;
     else

@@ -1,4 +1,4 @@
-// Reset test of the logic top: unknown and toggling inputs in reset, no unknown output after two edges.
+// Reset test of the logic top: every output known and at its reset value before any clock edge.
 `timescale 1ns / 1ps
 
 module reset_tb;
@@ -27,6 +27,7 @@ module reset_tb;
               .band, .fast, .sel, .ptrim, .pen, .wide, .clear, .hold, .code, .gate, .cclear,
               .locked);
 
+  // The first rising edge is at 2 ns, after reset has been asserted and the outputs sampled.
   always #(PERIOD / 2) clk = ~clk;
 
   // INPUTS
@@ -49,11 +50,27 @@ module reset_tb;
 
   // OUTPUTS
   // Each output that is ever unknown once checking has begun is counted once.
-  localparam int OUTPUTS = 18;
+  localparam int OUTPUTS = 16;
   string names[OUTPUTS] = '{"rdata", "band", "fast", "sel", "ptrim", "pen", "wide", "clear",
                             "hold", "code", "gate", "cclear", "locked", "rdata in reset",
-                            "hold before an edge", "clear before an edge",
-                            "code before an edge", "no lock after release"};
+                            "no lock after release", "reset in lock"};
+
+  // RESET VALUES BEFORE ANY EDGE
+  // Each output that is unknown or off its reset value before an edge is counted once, as
+  // the output's own name with "before an edge".
+  bit early[13];
+
+  task automatic expect_reset(input string when);
+    bit [12:0] wrong;
+    wrong = {rdata !== 16'd0, band !== 5'd16, fast !== 1'b1, sel !== 3'b010,
+             ptrim !== 4'd8, pen !== 1'b0, wide !== 1'b0, clear !== 1'b1, hold !== 1'b1,
+             code !== WORD_MID[15:7], gate !== 1'b0, cclear !== 1'b0, locked !== 1'b0};
+    for (int i = 0; i < 13; i++)
+      if (wrong[12 - i] && !early[i]) begin
+        early[i] = 1'b1;
+        $display("%s unknown or off its reset value %s, at %0t", names[i], when, $time);
+      end
+  endtask
   bit unknown[OUTPUTS];
   bit checking = 1'b0;
 
@@ -101,13 +118,10 @@ module reset_tb;
     wdata = 16'bx;
     we    = 1'bx;
 
-    // reset asserted between edges, with every input unknown or toggling
-    #5.3 rst_n = 1'b0;
-    #0.2;
-    mark(14, hold !== 1'b1);
-    mark(15, clear !== 1'b1);
-    mark(16, code !== WORD_MID[15:7]);
-    mark(13, rdata !== 16'd0);
+    // reset asserted before the first edge, with every input unknown or toggling
+    #0.5 rst_n = 1'b0;
+    #0.2 expect_reset("at assertion");
+    #1.1 expect_reset("before the first edge");
     repeat (2) @(posedge clk);
     checking = 1'b1;
     repeat (RESET_EDGES - 2) @(posedge clk);
@@ -123,11 +137,18 @@ module reset_tb;
     dnflag = 1'b0;
     rst_n  = 1'b1;
     repeat (RUN_CYCLES) @(posedge clk);
-    mark(17, dut.state != STATE_LOCK);
+    mark(14, dut.state != STATE_LOCK);
+
+    // reset again in lock, between edges
+    #1.3 rst_n = 1'b0;
+    #0.2 expect_reset("in lock");
+    mark(15, dut.state != STATE_START);
 
     failures = 0;
     foreach (unknown[i])
       failures += int'(unknown[i]);
+    foreach (early[i])
+      failures += int'(early[i]);
     $display("reset_unknowns = %0d", failures);
     $finish;
   end

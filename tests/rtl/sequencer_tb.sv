@@ -300,7 +300,7 @@ module sequencer_tb;
 
   // TESTS
   int waited, release_cycle, lock_cycle, start_band, holds_before, lock_rise;
-  int found_band;
+  int found_band, acquire_start;
 
   initial begin
     $timeformat(-9, 1, " ns", 8);
@@ -537,6 +537,52 @@ module sequencer_tb;
     read(ADDR_EVENTS, value);
     check(value == 16'(MAX_HOPS), $sformatf("EVENTS %h after the hops", value));
     write(ADDR_GAIN_F, {KP_RESET, KF_RESET});
+
+    // ACQUISITION TIME-OUT
+    // Eight ones in 64 never balance, so PHASE never locks and the run fails exactly
+    // ACQUIRE_CYCLES after FREQ is first entered, with error 7.
+    cmp_mode = 2;
+    ones_per_window = 8;
+    restart_with(16'h0001);
+    wait_state(STATE_FREQ, 1000, waited);
+    acquire_start = cycle;
+    wait_state(STATE_FAIL, ACQUIRE_CYCLES + 10, waited);
+    check(cycle - acquire_start == ACQUIRE_CYCLES,
+          $sformatf("time-out after %0d cycles of acquisition", cycle - acquire_start));
+    expect_status(0, 0, 1, STATE_FAIL, 7, "acquisition time-out");
+    check(hold && clear && !pen && !fast && code == WORD_MID[15:7], "outputs after a time-out");
+
+    // A hop does not clear the count.
+    write(ADDR_GAIN_F, {KP_RESET, 8'd255});
+    restart_with(16'h0001);
+    wait_state(STATE_FREQ, 1000, waited);
+    acquire_start = cycle;
+    flag_mode = 1;
+    wait_state(STATE_HOP, 200, waited);
+    flag_mode = 0;
+    wait_state(STATE_FAIL, ACQUIRE_CYCLES + 10, waited);
+    check(cycle - acquire_start == ACQUIRE_CYCLES,
+          $sformatf("time-out %0d cycles after acquisition began, a hop between",
+                    cycle - acquire_start));
+    expect_status(0, 0, 1, STATE_FAIL, 7, "time-out after a hop");
+    read(ADDR_EVENTS, value);
+    check(value == 16'h0001, $sformatf("EVENTS %h, one hop before the time-out", value));
+    write(ADDR_GAIN_F, {KP_RESET, KF_RESET});
+
+    // Lock clears it: a loss late in the count gets the whole count again.
+    restart_with(16'h0001);
+    wait_state(STATE_FREQ, 1000, waited);
+    acquire(ACQUIRE_CYCLES - 10, waited);
+    cycles(ACQUIRE_CYCLES - 500);
+    ones_per_window = 8;
+    raise_dn();
+    wait_state(STATE_FREQ, 8, waited);
+    acquire_start = cycle;
+    wait_state(STATE_FAIL, ACQUIRE_CYCLES + 10, waited);
+    check(cycle - acquire_start == ACQUIRE_CYCLES,
+          $sformatf("time-out %0d cycles after a loss of lock", cycle - acquire_start));
+    expect_status(0, 0, 1, STATE_FAIL, 7, "time-out after a loss of lock");
+    ones_per_window = 32;
 
     // NO AUTOMATIC START
     // Clearing auto in the start wait leaves the logic idle until a restart.
