@@ -7,11 +7,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from howl import logicbench, spice
+from howl import logicbench, modelparams, spice
+from howl.measure import MeasurementError
 
 CORNERS = ("tt", "ss", "ff")
 SEED = 1
 RUN_LIMIT = 600               # seconds for one simulator at one corner
+
+# Only Verilator runs every drift case, because Icarus takes about a minute for each.
+EVERY_DRIFT = {"verilator": True, "icarus": False}
 
 
 def run(command, log, cwd=ROOT):
@@ -37,16 +41,35 @@ def main():
     # BUILD
     run(["make", "--no-print-directory", "logic-bench"] + builds, folder / "build.log")
 
+    # PARAMETER SETS OF THIS TREE
+    # HOWL_LOGIC_PARAMS names a folder of scratch sets (make logic-params-scratch) to run
+    # before the committed sets are generated again.
+    sets = Path(os.environ.get("HOWL_LOGIC_PARAMS") or ROOT / "tests" / "cases")
+    print("parameter sets from %s" % sets)
+    paths = {corner: sets / ("params_%s.args" % corner) for corner in CORNERS}
+    try:
+        for path in paths.values():
+            modelparams.check_set(path)
+    except MeasurementError as error:
+        raise SystemExit(str(error))
+
     # CASES IN BOTH SIMULATORS AT EVERY CORNER
     images = {"verilator": [str(folder / "model" / "verilator" / "logicbench")],
               "icarus": ["vvp", "-n", str(folder / "model" / "icarus" / "logicbench.vvp")]}
-    runs = {}
+    runs, expected = {}, {}
     for corner in CORNERS:
-        args = logicbench.read_args(ROOT / "tests" / "cases" / ("params_%s.args" % corner))
+        args = logicbench.read_args(paths[corner])
         for simulator, image in images.items():
+            every = EVERY_DRIFT[simulator]
             command = image + args + ["+seed=%d" % SEED, "+noise=1", "+corner=%s" % corner]
+            command += ["+every_drift"] if every else []
             text = run(command, folder / ("%s_%s.log" % (simulator, corner)))
-            runs[(simulator, corner)] = logicbench.parse_cases(text)
+            expected[(simulator, corner)] = logicbench.expected_cases(corner, every)
+            try:
+                runs[(simulator, corner)] = logicbench.parse_cases(
+                    text, expected[(simulator, corner)])
+            except MeasurementError as error:
+                raise SystemExit("%s at %s: %s" % (simulator, corner, error))
             for name, passed in runs[(simulator, corner)].items():
                 print("case %-24s %-9s %s" % (name, simulator, "pass" if passed else "FAIL"))
 
@@ -57,7 +80,7 @@ def main():
     run(["make", "--no-print-directory", str(image)] + builds, folder / "reset_build.log")
     unknowns = logicbench.parse_unknowns(run(["vvp", "-n", str(image)], folder / "reset.log"))
 
-    failed = logicbench.failed_cases(runs)
+    failed = logicbench.failed_cases(runs, expected)
     for name in failed:
         print("failed %s" % name)
     spice.figure("failures", len(failed), "%d")

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import acquisition, bringup, logicbench, modelbench, modelfit, spice
+from howl import acquisition, bringup, logicbench, modelbench, modelfit, modelparams, spice
 from howl.measure import MeasurementError
 
 
@@ -29,6 +29,7 @@ def main():
                                                     settings)
         parameters.update(noise)
         modelfit.write_parameters(folder / "parameters.args", parameters)
+        modelparams.write_hash(folder)
         for name, value in sorted(parameters.items()):
             if not name.startswith("band_hz_"):
                 spice.figure(name, value)
@@ -38,7 +39,9 @@ def main():
         missing += failures
         ratios = modelbench.RATIOS
         names = (("lock_time_us", "lock_time_n%d_us", 1), ("bw", "bw_n%d_mhz", 1e-6),
-                 ("peaking", "peaking_n%d_db", 1), ("rms", "phase_error_rms_n%d_ps", 1e12))
+                 ("peaking", "peaking_n%d_db", 1), ("peak", "peak_n%d_mhz", 1e-6),
+                 ("peaking_small", "peaking_small_n%d_db", 1),
+                 ("rms", "phase_error_rms_n%d_ps", 1e12))
         for ratio in ratios:
             for key, name, unit in names:
                 if (ratio, key) in results:

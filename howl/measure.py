@@ -100,11 +100,9 @@ def detector_zero(offset, held, linear):
         raise MeasurementError("offsets and held voltages differ in length")
     chosen = np.abs(held) < linear
     if np.count_nonzero(chosen) < 2 or np.ptp(offset[chosen]) == 0:
-        if np.count_nonzero(chosen) >= 1:
-            # one point, or all on one offset: take the nearest sample as the zero
-            i = np.argmin(np.abs(held))
-            return float(offset[i])
-        raise MeasurementError("no held sample lies on the waveform's slope")
+        raise MeasurementError("%d held samples on the waveform's slope at %d offsets, two "
+                               "wanted" % (np.count_nonzero(chosen),
+                                           np.unique(offset[chosen]).size))
     slope, intercept = np.polyfit(offset[chosen], held[chosen], 1)
     if slope >= 0:
         raise MeasurementError("held voltage rises with a late ring; tap or sign swapped")

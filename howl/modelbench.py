@@ -31,8 +31,10 @@ CLAMP_LOW, CLAMP_HIGH, MID_CODE = pllbench.CLAMP_LOW, pllbench.CLAMP_HIGH, 256
 BAND_POINTS = (0, 8, 16, 24, 31)
 BAND_STOP = 2.6e-9           # six whole periods after the settling nanosecond at band 0
 VP_STEP = 0.05
-COLD = (0.0, 0.735)
-HOT = (100.0, 0.665)
+# The drift is fitted along both diagonals of temperature and supply, as (temp, vdd) pairs
+# from the cold end to the hot end.
+DIAGONALS = {"drift_rel": ((0.0, 0.735), (100.0, 0.665)),
+             "drift_cross_rel": ((0.0, 0.665), (100.0, 0.735))}
 TARGET = 5.0e9
 
 # DETECTOR PATH
@@ -74,6 +76,7 @@ REFERENCE_EDGE = 20e-12
 # MODEL RUNS
 SWEEP = np.geomspace(1e6, 50e6, 14)
 PM_AMP = 1e-12
+PM_AMP_SMALL = 0.4e-12       # the peak again, below the loop's own phase-error rms (DR9)
 # With 2000 cycles a point the phase noise moved single points of the sweep by about 0.5 dB, and
 # the largest of them read 1.68 dB at N = 20, tt; with 20000 two seeds gave 0.87 and 0.91 dB.
 PM_PERIODS = 100             # whole modulation periods a run, at least PM_CYCLES_LEAST cycles
@@ -290,14 +293,8 @@ def oscillator_parameters(corner, folder, log, pool, ring=None):
                kvco_p_mhz_per_v=found["kvp_rel"] * f0 / 1e6,
                kvco_i_mhz_per_v=found["kvi_rel"] * f0 / 1e6, cvi_ff=cvi * 1e15)
 
-    # DRIFT BETWEEN THE TEMPERATURE AND SUPPLY EXTREMES
-    # The integrator holds a code through the drift, so the DAC stays in the deck at the
-    # logic's preset code and its own change with supply and temperature is counted.
-    code = preset_code()
-    ends = [start(name, band=band, vp=vdd / 2, vi=None, code=code, temp=temp, vdd=vdd)
-            for name, (temp, vdd) in (("cold", COLD), ("hot", HOT))]
-    found["drift_rel"] = (frequency(ends[1]) - frequency(ends[0])) / f0
-    log["drift_code"] = code
+    found.update(drift_parameters(start, band, f0))
+    log["drift_code"] = preset_code()
 
     # DAC BUFFER INTO THE INTEGRAL VARACTOR
     name = "dacstep"
@@ -320,6 +317,25 @@ def oscillator_parameters(corner, folder, log, pool, ring=None):
     if not (found["r_filter"] > 0 and found["c_filter"] > 0):
         raise MeasurementError("the filter gives R %.3g and C %.3g" % (found["r_filter"],
                                                                        found["c_filter"]))
+    return found
+
+
+def drift_parameters(start, band, f0, stop=BAND_STOP):
+    """Relative frequency change along each diagonal of temperature and supply at one band.
+
+    The integrator holds a code through the drift, so the DAC stays in the deck at the logic's
+    preset code and its own change with supply and temperature is counted. start(name,
+    **arguments) submits one oscillator run.
+    """
+    code = preset_code()
+    runs = {}
+    for key, ends in DIAGONALS.items():
+        runs[key] = [start("%s_%s" % (key, side), band=band, vp=vdd / 2, vi=None, code=code,
+                           temp=temp, vdd=vdd, stop=stop)
+                     for side, (temp, vdd) in zip(("cold", "hot"), ends)]
+    found = {}
+    for key, (cold, hot) in runs.items():
+        found[key] = (hot.result()[0].frequency - cold.result()[0].frequency) / f0
     return found
 
 
@@ -707,9 +723,42 @@ def model_runs(parameters, folder, seed=1):
                 gains.append(modulation_gain(trace, frequency, PM_AMP, SETTLE_CYCLES))
             results[(ratio, "bw")] = transfer.bandwidth(SWEEP, gains)
             results[(ratio, "peaking")] = transfer.peaking(SWEEP, gains)
+
+            # the peak with a smaller stimulus, at the sweep's peak frequency
+            peak = peak_frequency(SWEEP, gains)
+            cycles = max(PM_CYCLES_LEAST, int(np.ceil(PM_PERIODS * FREF / peak)))
+            name = "peak%d" % ratio
+            run_model(model_arguments(parameters, mode="track", seed=seed + 1000 * ratio + 99,
+                                      settle_cycles=SETTLE_CYCLES, pm_amp=PM_AMP_SMALL,
+                                      pm_freq="%.6g" % peak, pm_cycles=cycles,
+                                      trace=name + ".txt", **common), folder, name)
+            trace = locked_trace(folder, name, cycles)
+            small = modulation_gain(trace, peak, PM_AMP_SMALL, SETTLE_CYCLES)
+            results[(ratio, "peak")] = peak
+            results[(ratio, "peaking_small")] = float(20 * np.log10(abs(small)))
         except MeasurementError as error:
             failures.append("N = %d: %s" % (ratio, error))
     return results, failures
+
+
+def peak_frequency(frequencies, gains):
+    """Frequency of the sweep's largest gain, refined by a parabola in log f and dB through the
+    three points around it, as the peaking is."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitudes = np.abs(np.asarray(gains, dtype=complex))
+    if frequencies.ndim != 1 or frequencies.shape != magnitudes.shape or frequencies.size < 3:
+        raise MeasurementError("a sweep needs three or more frequencies, one gain each")
+    if not np.all(np.isfinite(magnitudes)) or np.any(magnitudes <= 0):
+        raise MeasurementError("a gain of the sweep is not positive and finite")
+    db = 20 * np.log10(magnitudes)
+    k = int(np.argmax(db))
+    if k == 0 or k == db.size - 1:
+        return float(frequencies[k])
+    x = np.log(frequencies[k - 1:k + 2])
+    a, b, _ = np.polyfit(x - x[1], db[k - 1:k + 2], 2)
+    if a >= 0:
+        return float(frequencies[k])
+    return float(np.exp(x[1] - b / (2 * a)))
 
 
 def step_response(parameters, folder, state, cycles, name="step"):

@@ -86,3 +86,10 @@ model-test: $(MODEL_BUILD)/icarus/model_tb.vvp $(MODEL_BUILD)/verilator/model_tb
 		test $$status -eq 0 && grep -q '^locked = 1$$' $(MODEL_BUILD)/verilator/lock.log
 	cmp $(MODEL_BUILD)/icarus/lock.trace $(MODEL_BUILD)/verilator/lock.trace
 	test $$(wc -l < $(MODEL_BUILD)/icarus/lock.trace) -gt 1000
+
+# SCRATCH PARAMETER SETS
+# The committed sets under the tree's sources hash, in build/logicparams, for a logic bench
+# run before the sets are generated again: HOWL_LOGIC_PARAMS=build/logicparams. Never committed.
+.PHONY: logic-params-scratch
+logic-params-scratch:
+	$(PYTHON) -m howl.modelparams --scratch build/logicparams

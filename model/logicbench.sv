@@ -8,6 +8,9 @@ module logicbench;
 
   localparam int LOCK_LIMIT = 2500;   // 10 us of reference cycles
   localparam real TARGET_REF = 250.0e6;
+  localparam int DRIFT_CYCLES = 100000;
+  localparam real EDGE_PLACE = 0.45;  // band steps between the target and its band
+  localparam logic [7:0] KP_CYCLING = 8'd64;
 
   // TRACE
   int trace = 0;
@@ -79,6 +82,7 @@ module logicbench;
     first_count = 0;
     shift       = 0.0;
     drift       = 0.0;
+    drift_cross = 0.0;
     trim_rel    = 0.0;
     spread      = 1.0;
     kick        = 0.0;
@@ -129,8 +133,61 @@ module logicbench;
     return best;
   endfunction
 
+  // DRIFT AFTER LOCK
+  // The ring drifts in 400 us from 0 C to 100 C, with the supply from 0.735 V to 0.665 V or
+  // from 0.665 V to 0.735 V, and is held for 2 us. The ramp is far faster than any temperature
+  // change, but slow enough for the integral step of KI = 1. The target is placed where the
+  // table puts it (mid), or 0.45 of a band step below (low) or above (high) its band.
+  task automatic drift_case(input int n, input int place, input bit crossed);
+    string name, where, supply;
+    real goal, step;
+    int nearest, waited, hops, hops_after, lock_code, lowest, highest;
+    logic [15:0] status;
+    where = "mid";
+    if (place == 1) where = "low";
+    if (place == 2) where = "high";
+    supply = crossed ? "vhigh" : "vlow";
+    name = $sformatf("drift_n%0d_%s_%s_%s", n, where, supply, corner);
+    defaults();
+    goal = n * TARGET_REF;
+    nearest = nearest_band(goal);
+    step = nearest < 31 ? band_hz[nearest + 1] / band_hz[nearest] - 1.0
+                        : band_hz[31] / band_hz[30] - 1.0;
+    if (place == 1)
+      trim_rel = goal / (band_hz[nearest] * (1.0 - EDGE_PLACE * step)) - 1.0;
+    else if (place == 2)
+      trim_rel = goal / (band_hz[nearest] * (1.0 + EDGE_PLACE * step)) - 1.0;
+    begin_run(n, 16'h0001, 16'h0000);
+    until_locked(LOCK_LIMIT, waited);
+    if (waited < 0) begin
+      verdict(name, 1'b0, "no lock before the drift");
+      return;
+    end
+    hops_now(hops);
+    repeat (100) @(negedge clk);
+    lock_code = int'(code);
+    lowest = lock_code;
+    highest = lock_code;
+    for (int i = 1; i <= DRIFT_CYCLES; i++) begin
+      @(negedge clk);
+      if (crossed)
+        drift_cross = real'(i) / DRIFT_CYCLES;
+      else
+        drift = real'(i) / DRIFT_CYCLES;
+      if (int'(code) < lowest) lowest = int'(code);
+      if (int'(code) > highest) highest = int'(code);
+    end
+    repeat (500) @(negedge clk);
+    hops_now(hops_after);
+    read(4'd9, status);
+    verdict(name, locked && hops_after == hops && status[15:13] == 3'd0,
+            $sformatf("locked %0d, hops %0d, band %0d, code %0d at lock, %0d to %0d in the drift, %0d after",
+                      locked, hops_after - hops, band, lock_code, lowest, highest, code));
+  endtask
+
   // CASES
-  int  waited, hops, hops_after, first_after, widest_ps, stray, lock_code;
+  int  waited, hops, hops_after, first_after, widest_ps, stray, lock_code, losses;
+  logic [15:0] events;
   real took, target, step_rel, between;
   logic [15:0] status;
   int  b;
@@ -148,24 +205,14 @@ module logicbench;
       lock_case($sformatf("lock_n%0d_%s", n, corner), n, 16'h0001, 16'h0000);
     end
 
-    // DRIFT BETWEEN THE EXTREMES AFTER LOCK (R2-1, R3-2)
-    // From 0 C at 0.735 V to 100 C at 0.665 V in 400 us, then held for 2 us. The ramp is far
-    // faster than any temperature change, but slow enough for the integral step of KI = 1.
-    defaults();
-    begin_run(20, 16'h0001, 16'h0000);
-    until_locked(LOCK_LIMIT, waited);
-    hops_now(hops);
-    repeat (100) @(negedge clk);
-    lock_code = int'(code);
-    for (int i = 1; i <= 100000; i++) begin
-      @(negedge clk);
-      drift = i / 100000.0;
-    end
-    repeat (500) @(negedge clk);
-    hops_now(hops_after);
-    verdict($sformatf("drift_%s", corner), waited >= 0 && locked && hops_after == hops,
-            $sformatf("locked %0d, hops %0d and %0d after, band %0d, code %0d at lock, %0d after",
-                      locked, hops, hops_after, band, lock_code, code));
+    // DRIFT AFTER LOCK ALONG BOTH DIAGONALS, THREE PLACEMENTS A RATIO (R6-4, R7-1)
+    // Icarus takes about a minute a case, so without +every_drift only N = 20 drifts, with
+    // the target where the table puts it.
+    for (int n = 16; n <= 20; n += 2)
+      for (int place = 0; place < 3; place++)
+        for (int crossed = 0; crossed < 2; crossed++)
+          if ($test$plusargs("every_drift") || (n == 20 && place == 0))
+            drift_case(n, place, crossed != 0);
 
     // DIVIDER DELAY OVER A WHOLE RING PERIOD AT N = 16 (DR4)
     stray = 0;
@@ -183,23 +230,63 @@ module logicbench;
     verdict($sformatf("divider_delay_%s", corner), stray == 0,
             $sformatf("%0d of 8 delays missed lock", stray));
 
+    // TARGET MIDWAY BETWEEN TWO BANDS (DR1)
+    defaults();
+    b = nearest_band(target);
+    if (band_hz[b] > target) b = b - 1;
+    trim_rel = target / $sqrt(band_hz[b] * band_hz[b + 1]) - 1.0;
+    lock_case({"band_edge_", corner}, 20, 16'h0001, 16'h0000);
+
+    // NEAREST BANDS 2.9% EITHER SIDE OF THE TARGET (DR1)
+    defaults();
+    b = nearest_band(target);
+    step_rel = band_hz[17] / band_hz[16] - 1.0;
+    spread = $ln(1.058) / $ln(1.0 + step_rel);
+    between = band_hz[16] * $pow(band_hz[b] / band_hz[16], spread);
+    trim_rel = target / (between * 1.029) - 1.0;
+    lock_case({"band_2p9_off_", corner}, 20, 16'h0001, 16'h0000);
+
+    // DIVIDED EDGE BEFORE THE FIRST REFERENCE EDGE, 120 ps LATE AND 70 ps EARLY (R5-1, R5-2)
+    // Band 16, the band the logic drives in reset, is forced and runs exactly at the target,
+    // and the divider counts through reset, so divided edges come before the first reference
+    // edge of the run and then 120 ps after, or 70 ps before, every reference edge.
+    for (int j = 0; j < 2; j++) begin
+      defaults();
+      trim_rel = target / band_hz[16] - 1.0;
+      delay_shift = (j == 0 ? 120e-12 : -70e-12) - need("div_delay");
+      begin_run(20, 16'h0005, 16'd16);
+      widest_ps = 0;
+      for (int i = 0; i < 64; i++) begin
+        @(negedge clk);
+        #3;
+        if (widest * 1e12 > widest_ps) widest_ps = int'(widest * 1e12);
+      end
+      until_locked(LOCK_LIMIT, waited);
+      verdict(j == 0 ? {"release_late_120ps_", corner} : {"release_early_70ps_", corner},
+              widest_ps < 1000 && waited >= 0,
+              $sformatf("longest PFD pulse %0d ps in 64 cycles, locked after %0d more",
+                        widest_ps, waited));
+    end
+
+    // ONE EXTRA DIVIDED EDGE AFTER LOCK (R5-3)
+    defaults();
+    begin_run(20, 16'h0001, 16'h0000);
+    until_locked(LOCK_LIMIT, waited);
+    repeat (100) @(negedge clk);
+    extra = edge_now + 6.0e-9;
+    repeat (20) @(negedge clk);
+    widest_ps = 0;
+    for (int i = 0; i < 64; i++) begin
+      @(negedge clk);
+      #3;
+      if (widest * 1e12 > widest_ps) widest_ps = int'(widest * 1e12);
+    end
+    until_locked(LOCK_LIMIT, waited);
+    verdict({"extra_divided_edge_", corner}, widest_ps < 1000 && waited >= 0,
+            $sformatf("longest PFD pulse %0d ps from 20 to 84 cycles after, locked after %0d",
+                      widest_ps, waited));
+
     if (corner == "tt") begin
-      // TARGET MIDWAY BETWEEN TWO BANDS (DR1)
-      defaults();
-      b = nearest_band(target);
-      if (band_hz[b] > target) b = b - 1;
-      trim_rel = target / $sqrt(band_hz[b] * band_hz[b + 1]) - 1.0;
-      lock_case("band_edge", 20, 16'h0001, 16'h0000);
-
-      // NEAREST BANDS 2.9% EITHER SIDE OF THE TARGET (DR1)
-      defaults();
-      b = nearest_band(target);
-      step_rel = band_hz[17] / band_hz[16] - 1.0;
-      spread = $ln(1.058) / $ln(1.0 + step_rel);
-      between = band_hz[16] * $pow(band_hz[b] / band_hz[16], spread);
-      trim_rel = target / (between * 1.029) - 1.0;
-      lock_case("band_2p9_off", 20, 16'h0001, 16'h0000);
-
       // START 100 MHz OFF, BAND FORCED (DR6)
       defaults();
       b = nearest_band(target);
@@ -254,56 +341,45 @@ module logicbench;
                         waited));
 
       // FORCED PHASE JUMP AFTER LOCK, NO RESET
+      // Lock must drop, the loss be counted in EVENTS, and lock return.
       defaults();
       begin_run(20, 16'h0001, 16'h0000);
       until_locked(LOCK_LIMIT, waited);
       repeat (100) @(negedge clk);
+      read(4'd12, events);
+      losses = int'(events[15:8]);
       kick = 5.0;
-      repeat (5) @(negedge clk);
-      until_locked(LOCK_LIMIT, waited);
-      read(4'd9, status);
-      verdict("phase_jump", waited >= 0 && status[15:13] == 3'd0,
-              $sformatf("a quarter reference period; locked again after %0d cycles", waited));
-
-      // DIVIDED EDGE BEFORE THE FIRST REFERENCE EDGE, 120 ps LATE AND 70 ps EARLY (R5-1, R5-2)
-      // Band 16, the band the logic drives in reset, is forced and runs exactly at the target,
-      // and the divider counts through reset, so divided edges come before the first reference
-      // edge of the run and then 120 ps after, or 70 ps before, every reference edge.
-      for (int j = 0; j < 2; j++) begin
-        defaults();
-        trim_rel = target / band_hz[16] - 1.0;
-        delay_shift = (j == 0 ? 120e-12 : -70e-12) - need("div_delay");
-        begin_run(20, 16'h0005, 16'd16);
-        widest_ps = 0;
-        for (int i = 0; i < 64; i++) begin
-          @(negedge clk);
-          #3;
-          if (widest * 1e12 > widest_ps) widest_ps = int'(widest * 1e12);
-        end
-        until_locked(LOCK_LIMIT, waited);
-        verdict(j == 0 ? "release_late_120ps" : "release_early_70ps",
-                widest_ps < 1000 && waited >= 0,
-                $sformatf("longest PFD pulse %0d ps in 64 cycles, locked after %0d more",
-                          widest_ps, waited));
+      first_after = -1;
+      for (int i = 0; i < 100 && first_after < 0; i++) begin
+        @(posedge clk);
+        #1;
+        if (!locked) first_after = i;
       end
+      until_locked(LOCK_LIMIT, waited);
+      read(4'd12, events);
+      read(4'd9, status);
+      verdict("phase_jump", first_after >= 0 && waited >= 0 && status[15:13] == 3'd0
+              && int'(events[15:8]) > losses,
+              $sformatf("a quarter reference period; lock dropped after %0d cycles, %0d losses, locked again after %0d",
+                        first_after, int'(events[15:8]) - losses, waited));
 
-      // ONE EXTRA DIVIDED EDGE AFTER LOCK (R5-3)
+      // ACQUISITION TIME-OUT WITH A KP THAT LIMIT-CYCLES (R6-5, R7-3)
       defaults();
       begin_run(20, 16'h0001, 16'h0000);
-      until_locked(LOCK_LIMIT, waited);
-      repeat (100) @(negedge clk);
-      extra = edge_now + 6.0e-9;
-      repeat (20) @(negedge clk);
-      widest_ps = 0;
-      for (int i = 0; i < 64; i++) begin
-        @(negedge clk);
-        #3;
-        if (widest * 1e12 > widest_ps) widest_ps = int'(widest * 1e12);
+      write(4'd3, {KP_CYCLING, pllctl_pkg::KF_RESET});
+      write(4'd0, 16'h0003);
+      stray = -1;
+      waited = -1;
+      for (int i = 0; i < pllctl_pkg::ACQUIRE_CYCLES + 1000 && stray < 0; i++) begin
+        @(posedge clk);
+        #1;
+        if (locked) waited = i;
+        if (loop.pllctl.failed) stray = i;
       end
-      until_locked(LOCK_LIMIT, waited);
-      verdict("extra_divided_edge", widest_ps < 1000 && waited >= 0,
-              $sformatf("longest PFD pulse %0d ps from 20 to 84 cycles after, locked after %0d",
-                        widest_ps, waited));
+      read(4'd9, status);
+      verdict("acquisition_timeout", waited < 0 && status[2] && status[15:13] == 3'd7,
+              $sformatf("KP %0d: locked %0d, failed after %0d cycles, error code %0d",
+                        KP_CYCLING, waited >= 0, stray, status[15:13]));
     end
 
     $display("failures = %0d", failures);

@@ -35,6 +35,7 @@ module loop (
   input  real         pm_freq,
   input  real         pm_from,
   input  real         drift,
+  input  real         drift_cross,
   input  real         trim_rel,
   input  real         spread,
   input  real         kick,

@@ -37,6 +37,7 @@ module pllmodel (
   input  real        pm_freq,
   input  real        pm_from,
   input  real        drift,
+  input  real        drift_cross,
   input  real        trim_rel,
   input  real        spread,
   input  real        kick,
@@ -91,7 +92,7 @@ module pllmodel (
 
   ring ring (
     .restart (go_ring_restart), .start (go_start), .advance (go_advance), .finish (go_finish),
-    .band, .fast, .vi, .drift, .trim_rel, .spread, .kick, .edge_now, .edge_next, .area, .pulse_from,
+    .band, .fast, .vi, .drift, .drift_cross, .trim_rel, .spread, .kick, .edge_now, .edge_next, .area, .pulse_from,
     .pulse_to, .cp_area, .vref_area, .init_band, .discharged, .init_error, .init_area, .error,
     .phase, .frequency, .pulse_frequency, .phase_end, .band_eff
   );

@@ -9,7 +9,8 @@ module ring (
   input  logic [4:0] band,
   input  logic       fast,
   input  real        vi,           // V, mean over the cycle
-  input  real        drift,        // 0 at one extreme of temperature and supply, 1 at the other
+  input  real        drift,        // 0 at 0 C and 0.735 V, 1 at 100 C and 0.665 V
+  input  real        drift_cross,  // 0 at 0 C and 0.665 V, 1 at 100 C and 0.735 V
   input  real        trim_rel,     // relative frequency offset asked by a test
   input  real        spread,       // band steps stretched by this power about band 16 by a test
   input  real        kick,         // ring cycles, cumulative phase jumps asked by a test
@@ -36,7 +37,20 @@ module ring (
   // FITTED PARAMETERS
   real band_hz [0:31];
   real kvp_rel, kvi_rel, kvi2_rel, vi_mid, drift_rel, tail_tau, tail_tau_fast, ring_jitter;
+  real drift_cross_rel;
+  bit  have_cross = 1'b0;
   longint unsigned state;
+
+  // DRIFT ALONG EITHER DIAGONAL
+  // The second diagonal's fit is read on its first use, so a run that never drifts along it
+  // also takes a parameter set that lacks it.
+  function automatic real drifted();
+    if (drift_cross != 0.0 && !have_cross) begin
+      drift_cross_rel = need("drift_cross_rel");
+      have_cross = 1'b1;
+    end
+    return 1.0 + drift_rel * drift + (have_cross ? drift_cross_rel * drift_cross : 0.0);
+  endfunction
 
   initial begin
     for (int i = 0; i < 32; i++)
@@ -87,7 +101,7 @@ module ring (
     band_eff  = discharged ? -entry(0) / (entry(1) - entry(0)) : init_band;
     dv        = vi - vi_mid;
     frequency = band_frequency(band_eff) * (1.0 + kvi_rel * dv + kvi2_rel * dv * dv)
-                * (1.0 + drift_rel * drift) * (1.0 + trim_rel);
+                * drifted() * (1.0 + trim_rel);
     phase     = -init_error * frequency;
     applied   = kick;
     carried   = init_area;
@@ -97,7 +111,7 @@ module ring (
   always @(posedge start) begin
     dv        = vi - vi_mid;
     frequency = band_frequency(band_eff) * (1.0 + kvi_rel * dv + kvi2_rel * dv * dv)
-                * (1.0 + drift_rel * drift) * (1.0 + trim_rel);
+                * drifted() * (1.0 + trim_rel);
     draw      = next(state);
     state     = next(draw);
     phase     = phase - frequency * ring_jitter * gauss(draw, state);

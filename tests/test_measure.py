@@ -107,6 +107,15 @@ def test_detector_zero_refuses_saturated_samples():
         measure.detector_zero(offset, held, 0.25)
 
 
+@pytest.mark.parametrize("offset, held", [
+    ([-30e-12, 1e-12, 30e-12], [0.3, -0.03, -0.3]),          # one sample on the slope
+    ([-30e-12, 1e-12, 1e-12, 30e-12], [0.3, -0.03, -0.02, -0.3]),   # two on one offset
+])
+def test_detector_zero_refuses_fewer_than_two_offsets_on_the_slope(offset, held):
+    with pytest.raises(MeasurementError):
+        measure.detector_zero(np.array(offset), np.array(held), 0.25)
+
+
 def test_phase_errors_worst_in_either_order():
     offset = np.array([12e-12, 1e-12, 0.0, -1e-12, -4e-12])
     held = -30e9 * offset

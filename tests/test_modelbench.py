@@ -182,7 +182,6 @@ def test_preset_code_refuses_a_missing_garbled_or_clamped_word(tmp_path):
 
 
 def test_budget_loop_gain_and_integral_step(tmp_path):
-    pytest.importorskip("howl.budget")
     path = tmp_path / "pllctl_pkg.sv"
     path.write_text(PACKAGE)
     parameters = {"vi_low": 0.2, "vi_high": 0.2 + 447e-3, "kvi_rel": 0.3, "kvi2_rel": 0.0,
@@ -223,3 +222,62 @@ def test_fit_workers_from_the_environment():
     for text in ("0", "-2", "two", "1.5"):
         with pytest.raises(MeasurementError):
             modelbench.fit_workers({"HOWL_FIT_WORKERS": text})
+
+
+# PEAK FREQUENCY
+
+def second_order(frequencies, natural, damping):
+    ratio = np.asarray(frequencies) / natural
+    return 1 / np.sqrt((1 - ratio ** 2) ** 2 + (2 * damping * ratio) ** 2)
+
+
+def test_peak_frequency_of_a_known_resonance():
+    sweep = np.geomspace(1e6, 50e6, 14)
+    # a second-order section at damping 0.25 peaks at 0.935 of its natural frequency; the
+    # sweep steps by 35%, so the parabola finds it within 10%
+    found = modelbench.peak_frequency(sweep, second_order(sweep, 8e6, 0.25))
+    assert found == pytest.approx(8e6 * np.sqrt(1 - 2 * 0.25 ** 2), rel=0.1)
+    found = modelbench.peak_frequency(sweep, second_order(sweep, 16e6, 0.25))
+    assert found == pytest.approx(16e6 * np.sqrt(1 - 2 * 0.25 ** 2), rel=0.1)
+
+
+def test_peak_frequency_at_the_end_of_a_falling_sweep():
+    sweep = np.geomspace(1e6, 50e6, 14)
+    assert modelbench.peak_frequency(sweep, 1 / (1 + sweep / 5e6)) == sweep[0]
+
+
+def test_peak_frequency_refuses_a_garbled_sweep():
+    with pytest.raises(MeasurementError):
+        modelbench.peak_frequency([1e6, 2e6], [1.0, 1.1])
+    with pytest.raises(MeasurementError):
+        modelbench.peak_frequency([1e6, 2e6, 4e6], [1.0, np.nan, 0.5])
+
+
+# DRIFT ALONG BOTH DIAGONALS
+
+class Done:
+    def __init__(self, frequency):
+        self.frequency = frequency
+
+    def result(self):
+        return (self, None, None)
+
+
+def test_drift_of_each_diagonal_from_its_own_ends():
+    frequencies = {("drift_rel", "cold"): 5.00e9, ("drift_rel", "hot"): 5.05e9,
+                   ("drift_cross_rel", "cold"): 5.10e9, ("drift_cross_rel", "hot"): 4.90e9}
+    seen = {}
+
+    def start(name, **arguments):
+        key, side = name.rsplit("_", 1)
+        seen[(key, side)] = (arguments["temp"], arguments["vdd"], arguments["code"])
+        return Done(frequencies[(key, side)])
+
+    found = modelbench.drift_parameters(start, 18, 5.0e9)
+    assert found["drift_rel"] == pytest.approx(0.01)
+    assert found["drift_cross_rel"] == pytest.approx(-0.04)
+    code = modelbench.preset_code()
+    assert seen[("drift_rel", "cold")] == (0.0, 0.735, code)
+    assert seen[("drift_rel", "hot")] == (100.0, 0.665, code)
+    assert seen[("drift_cross_rel", "cold")] == (0.0, 0.665, code)
+    assert seen[("drift_cross_rel", "hot")] == (100.0, 0.735, code)

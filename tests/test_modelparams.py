@@ -5,10 +5,16 @@ from howl.logicbench import read_args
 from howl.measure import MeasurementError
 
 
-def make_run(top, corner, lines, netlists=("ring.schematic.spice", "dac.schematic.spice")):
+HASH = "0123456789abcdef" * 4
+
+
+def make_run(top, corner, lines, netlists=("ring.schematic.spice", "dac.schematic.spice"),
+             sources=HASH):
     folder = top / corner / "spec" / "model" / corner / "model"
     folder.mkdir(parents=True)
     (folder / "parameters.args").write_text("\n".join(lines) + "\n")
+    if sources is not None:
+        (folder / "sources.sha256").write_text(sources + "\n")
     (top / corner / "netlists").mkdir()
     for name in netlists:
         (top / corner / "netlists" / name).write_text("* cell\n")
@@ -30,6 +36,8 @@ def test_copies_every_value_under_a_generated_header(tmp_path):
     assert "model bench at ss on the schematic" in lines[0]
     assert "+kvp_rel=0.011043" in lines and "+ring_jitter=7.9e-13" in lines
     assert len(read_args(target)) == len(modelparams.NAMES)
+    assert lines[1] == "# sources sha256 " + HASH
+    assert modelparams.set_hash(target) == HASH
 
 
 def test_corner_folder_given_directly(tmp_path):
@@ -67,3 +75,85 @@ def test_run_without_netlists_fails(tmp_path):
     make_run(tmp_path, "tt", full_set(), netlists=())
     with pytest.raises(MeasurementError):
         modelparams.generate(tmp_path, "tt", folder=tmp_path)
+
+
+@pytest.mark.parametrize("sources", [None, "not a hash", HASH[:-1]])
+def test_run_without_a_sources_hash_fails(tmp_path, sources):
+    make_run(tmp_path, "tt", full_set(), sources=sources)
+    with pytest.raises(MeasurementError):
+        modelparams.generate(tmp_path, "tt", folder=tmp_path)
+    assert not (tmp_path / "params_tt.args").exists()
+
+
+# SOURCES HASH
+
+def make_tree(root):
+    (root / "spice").mkdir(parents=True)
+    (root / "howl").mkdir()
+    (root / "benches").mkdir()
+    (root / "spice" / "ring.sp").write_text("* ring\nM1 a b c d nmos\n")
+    (root / "spice" / "dac.sp").write_text("* dac\n")
+    (root / "howl" / "modelbench.py").write_text("STEP = 1\n")
+    (root / "benches" / "model.py").write_text("main()\n")
+    return root
+
+
+def test_hash_is_steady_and_follows_every_source(tmp_path):
+    root = make_tree(tmp_path)
+    first = modelparams.source_hash(root)
+    assert first == modelparams.source_hash(root)
+    assert len(first) == 64
+    (root / "spice" / "ring.sp").write_text("* ring\nM1 a b c d nmos nfin=3\n")
+    second = modelparams.source_hash(root)
+    assert second != first
+    (root / "howl" / "modelbench.py").write_text("STEP = 2\n")
+    assert modelparams.source_hash(root) != second
+
+
+def test_hash_ignores_files_outside_the_sources(tmp_path):
+    root = make_tree(tmp_path)
+    first = modelparams.source_hash(root)
+    (root / "howl" / "plots.py").write_text("x = 1\n")
+    (root / "spice" / "notes.txt").write_text("x\n")
+    assert modelparams.source_hash(root) == first
+
+
+def test_hash_needs_netlists(tmp_path):
+    with pytest.raises(MeasurementError):
+        modelparams.source_hash(tmp_path)
+
+
+def test_set_of_another_tree_is_refused(tmp_path):
+    root = make_tree(tmp_path / "tree")
+    path = tmp_path / "params_tt.args"
+    path.write_text("# header\n# sources sha256 %s\n+cp_up=3e-05\n" % modelparams.source_hash(root))
+    assert modelparams.check_set(path, root) == modelparams.source_hash(root)
+    (root / "spice" / "dac.sp").write_text("* dac, resized\n")
+    with pytest.raises(MeasurementError, match="make model-params"):
+        modelparams.check_set(path, root)
+
+
+@pytest.mark.parametrize("lines", [
+    ["# header", "+cp_up=3e-05"],                                          # no hash line
+    ["# sources sha256 %s" % HASH, "# sources sha256 %s" % HASH, "+cp_up=3e-05"],   # two
+])
+def test_set_without_one_hash_line_is_refused(tmp_path, lines):
+    root = make_tree(tmp_path / "tree")
+    path = tmp_path / "params_tt.args"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="make model-params"):
+        modelparams.check_set(path, root)
+
+
+def test_scratch_copies_take_the_tree_hash(tmp_path):
+    root = make_tree(tmp_path / "tree")
+    sets = tmp_path / "sets"
+    sets.mkdir()
+    for corner in modelparams.CORNERS:
+        (sets / ("params_%s.args" % corner)).write_text(
+            "# generated\n# sources sha256 %s\n+cp_up=3e-05\n" % HASH)
+    targets = modelparams.scratch(tmp_path / "scratch", sets, root)
+    for target in targets:
+        assert modelparams.check_set(target, root)
+        assert read_args(target) == ["+cp_up=3e-05"]
+        assert "Never commit" in target.read_text().splitlines()[0]

@@ -19,7 +19,7 @@ module model_tb;
   real  init_band = 16.0, init_error = 0.0, init_vp = 0.0, init_vi = 0.0;
   real  init_vref = 0.0, init_vref_current = 0.0;
   int   first_count = 0;
-  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0;
+  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0, drift_cross = 0.0;
   real  trim_rel = 0.0, spread = 1.0, kick = 0.0, extra = 0.0, delay_shift = 0.0;
 
   real  error, vp, vi, frequency, widest, edge_now, skew;
