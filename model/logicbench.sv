@@ -134,14 +134,25 @@ module logicbench;
   endfunction
 
   // DRIFT AFTER LOCK
-  // The ring drifts in 400 us from 0 C to 100 C, with the supply from 0.735 V to 0.665 V or
-  // from 0.665 V to 0.735 V, and is held for 2 us. The ramp is far faster than any temperature
-  // change, but slow enough for the integral step of KI = 1. The target is placed where the
-  // table puts it (mid), or 0.45 of a band step below (low) or above (high) its band.
+  // The ring drifts from 0 C to 100 C, with the supply from 0.735 V to 0.665 V or from 0.665 V
+  // to 0.735 V, and is held for 2 us. The ramp is far faster than any temperature change, so
+  // it is made long enough for the integral step of KI = 1 to follow it at half duty, and at
+  // least 400 us. The target is placed where the table puts it (mid), or 0.45 of a band step
+  // below (low) or above (high) its band.
+  function automatic int drift_cycles(input real rel);
+    real level, per_code, codes;
+    level = need("vi_low") + (pllctl_pkg::WORD_MID[15:7] - 32.0) * (need("vi_high")
+            - need("vi_low")) / 447.0;
+    per_code = (need("kvi_rel") + 2.0 * need("kvi2_rel") * (level - need("vi_mid")))
+               * (need("vi_high") - need("vi_low")) / 447.0;
+    codes = (rel < 0.0 ? -rel : rel) / per_code;
+    return codes * 512.0 > DRIFT_CYCLES ? int'($ceil(codes * 512.0)) : DRIFT_CYCLES;
+  endfunction
+
   task automatic drift_case(input int n, input int place, input bit crossed);
     string name, where, supply;
     real goal, step;
-    int nearest, waited, hops, hops_after, lock_code, lowest, highest;
+    int nearest, waited, hops, hops_after, lock_code, lowest, highest, ramp;
     logic [15:0] status;
     where = "mid";
     if (place == 1) where = "low";
@@ -168,12 +179,13 @@ module logicbench;
     lock_code = int'(code);
     lowest = lock_code;
     highest = lock_code;
-    for (int i = 1; i <= DRIFT_CYCLES; i++) begin
+    ramp = drift_cycles(need(crossed ? "drift_cross_rel" : "drift_rel"));
+    for (int i = 1; i <= ramp; i++) begin
       @(negedge clk);
       if (crossed)
-        drift_cross = real'(i) / DRIFT_CYCLES;
+        drift_cross = real'(i) / ramp;
       else
-        drift = real'(i) / DRIFT_CYCLES;
+        drift = real'(i) / ramp;
       if (int'(code) < lowest) lowest = int'(code);
       if (int'(code) > highest) highest = int'(code);
     end
@@ -181,11 +193,13 @@ module logicbench;
     hops_now(hops_after);
     read(4'd9, status);
     verdict(name, locked && hops_after == hops && status[15:13] == 3'd0,
-            $sformatf("locked %0d, hops %0d, band %0d, code %0d at lock, %0d to %0d in the drift, %0d after",
-                      locked, hops_after - hops, band, lock_code, lowest, highest, code));
+            $sformatf("locked %0d, hops %0d, band %0d, code %0d at lock, %0d to %0d in %0d cycles, %0d after, error %0d",
+                      locked, hops_after - hops, band, lock_code, lowest, highest, ramp, code,
+                      status[15:13]));
   endtask
 
   // CASES
+  string name;
   int  waited, hops, hops_after, first_after, widest_ps, stray, lock_code, losses;
   logic [15:0] events;
   real took, target, step_rel, between;
@@ -262,7 +276,8 @@ module logicbench;
         if (widest * 1e12 > widest_ps) widest_ps = int'(widest * 1e12);
       end
       until_locked(LOCK_LIMIT, waited);
-      verdict(j == 0 ? {"release_late_120ps_", corner} : {"release_early_70ps_", corner},
+      name = j == 0 ? "release_late_120ps" : "release_early_70ps";
+      verdict({name, "_", corner},
               widest_ps < 1000 && waited >= 0,
               $sformatf("longest PFD pulse %0d ps in 64 cycles, locked after %0d more",
                         widest_ps, waited));

@@ -97,7 +97,7 @@ The logic is one top, `pllctl` in rtl/pllctl.sv, clocked by the reference. It ho
 | Port | Direction | Meaning |
 |---|---|---|
 | clk | in | reference clock, 250 MHz |
-| rst_n | in | reset, asserted asynchronously, released synchronously inside |
+| rst_n | in | reset, asserted asynchronously on every flop and output, released synchronously inside |
 | addr[3:0], wdata[15:0], we | in | register write on the rising clock edge while we is high |
 | rdata[15:0] | out | register at addr, combinational |
 | cmp | in | comparator decision, held from its strobe to the next |
@@ -126,7 +126,7 @@ Sixteen 16-bit registers on a 4-bit address. Unlisted bits read 0.
 | 11 | COUNT | r | 9:0 last band count | |
 | 12 | EVENTS | r | 7:0 band hops since start; 15:8 losses of lock, both saturating | |
 
-Error codes: 0 none, 1 the search ended above the top band (target too high), 2 the search ended below the bottom band (target too low), 3 the top band clamped high, 4 the bottom band clamped low, 5 invalid ratio, 6 a fifth band hop was due without a lock since the last one. Under the band override a clamp gives 3 or 4 at any band, because the band cannot move.
+Error codes: 0 none, 1 the search ended above the top band (target too high), 2 the search ended below the bottom band (target too low), 3 the top band clamped high, 4 the bottom band clamped low, 5 invalid ratio, 6 a fifth band hop was due without a lock since the last one, 7 no lock within 3000 cycles of acquisition (12 µs from the end of the search or a loss of lock, hops included). Under the band override a clamp gives 3 or 4 at any band, because the band cannot move.
 
 The design values of GAIN_I, GAIN_F and the trim registers are set in rtl/pllctl_pkg.sv. Reads give 0 while reset is asserted.
 

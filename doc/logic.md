@@ -40,6 +40,8 @@ In normal operation the states follow in the order of the table:
 
 A flag read in PHASE sends the loop back to FREQ. A loss of lock in LOCK does the same, on the same band, and adds one to the losses in EVENTS. In both cases fast stays low and SETTLE is skipped, because the band has not changed.
 
+An acquisition counter bounds FREQ, SETTLE and PHASE. It counts every cycle from the end of the search, or from a loss of lock, through those states and through any hop, and it is cleared only by lock and by a new start. When it reaches 3000 cycles (12 µs) outside LOCK, the run fails with error 7. A loop that limit-cycles about the narrow window therefore ends in FAIL rather than staying busy with error 0.
+
 The integrator is held at its preset outside FREQ to LOCK, so the DAC shows the preset code (324) from the first instant of reset and through the search and each hop. The PFD is held in the same states, so the charge pump cannot move vp while the counter counts.
 
 ## Timing and lock-time budget
@@ -57,7 +59,11 @@ No step of the logic depends on the ratio, so the cycle counts below hold at N =
 | PHASE, 256 quiet cycles and a balanced window | 257 | 1.03 µs |
 | Release to lock, least | 815 | 3.26 µs |
 
-The least time to lock is 3.26 µs, or 3.61 µs when band 0 is counted. The rest of the 10 µs of the specification, 1685 cycles or 6.7 µs, is left for frequency acquisition from the error that the search leaves (at most about half a band step) and for one band hop. A hop costs 16 cycles in HOP, then FREQ, SETTLE and PHASE again, 369 cycles at the least. The acquisition time itself depends on the gains and the block models, so the lock time is shown by the model, not here.
+| Acquisition time-out, from the end of the search | 3000 | 12.0 µs |
+
+The least time to lock is 3.26 µs, or 3.61 µs when band 0 is counted. The rest of the 10 µs of the specification, 1685 cycles or 6.7 µs, is left for frequency acquisition from the error that the search leaves (at most about half a band step) and for one band hop. A hop costs 16 cycles in HOP, then FREQ, SETTLE and PHASE again, 369 cycles at the least.
+
+The acquisition time depends on the gains and the block models, so it is measured on the model. The slowest acquisition measured is 9.51 to 9.54 µs from 100 MHz off with the band forced, at ss and ff (model bench, DR6 case), which is about 2390 cycles after the search would have ended. The time-out is sized from it with a quarter of margin. It lies past the 10 µs of the specification on purpose, because a count inside the lock-time budget (7.8 µs or less) would turn these measured acquisitions into failures. A run that never locks ends in FAIL at most 3549 cycles (14.2 µs) after release, band 0 counted.
 
 Each count of the search takes 87 cycles:
 
@@ -142,6 +148,7 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 | 4 | band 0 clamped low, or any band clamped low under the band override |
 | 5 | RATIO was 3 at the start |
 | 6 | a fifth hop was due without a lock since the last one |
+| 7 | 3000 cycles of acquisition without lock |
 
 ## Overrides, restart and reset
 
@@ -149,14 +156,15 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 - Writing CONTROL with bit 1 set restarts from START in any state and clears the error and EVENTS. With bit 0 (auto) clear the sequencer waits in IDLE after START until a restart.
 - The band override skips the search and drives the band from BANDSET. The trim override drives ptrim from BANDSET bits 11:8.
 - The code override drives the DAC from CODESET in every state and holds the integrator with CODESET as its preset, so the integrator starts from that code when the override is cleared.
-- rst_n asserts reset at once and is released on the second rising edge after it rises, so a reset pulse of any width resets the logic over two rising edges. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the preset code follow rst_n with no clock edge.
+- rst_n asserts reset at once and is released on the second rising edge after it rises, so a reset pulse of any width resets the logic over two rising edges. Every flop behind the synchroniser takes the gated reset asynchronously, so every output takes its reset value as rst_n falls, before any clock edge and with the reference absent. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the preset code follow rst_n with no clock edge.
+- The integrator and the modulator reset to a constant, as the kit's asynchronous flops need, and load the preset synchronously while the sequencer holds them. The code is the preset's in both cases.
 
 ## Timing of the inputs
 
 The flow constrains the inputs as follows:
 
 - `upflag` and `dnflag` are asynchronous. Their paths into `up_meta` and `dn_meta` are false paths, and any other path from them would be timed.
-- `rst_n` is asynchronous at the reset synchroniser, so its paths into the synchroniser's two flops are false paths. Its paths through the gate to the synchronous resets, the PFD hold and the code are timed like the register bus, although only its assertion travels them, because on release the synchroniser still holds reset.
+- `rst_n` is asynchronous at the reset synchroniser, so its paths into the synchroniser's two flops are false paths. Its paths through the gate to the flops' asynchronous resets (recovery and removal), the PFD hold and the code are timed like the register bus, although only its assertion travels them, because on release the synchroniser still holds reset.
 - `cmp` changes a comparator delay after the strobe, which rises seven ring periods after the reference edge. Its input delay is 1.36 to 1.72 ns (strobe at 1.32 ns at N = 20 and 1.65 ns at N = 16, comparator 38 to 70 ps, pump bench, schematic). It enters one flop in the integrator and one in the lock detector.
 - `count` holds still from two cycles after the gate closes and is read on the fourth edge, so its paths take four cycles, with the hold check kept at the launching edge.
 - The register bus is an ordinary synchronous input with a fifth of the period outside the block either way, and `rdata` a combinational output.

@@ -9,19 +9,26 @@ Lock means the lock flag within 10 µs of release, still high 200 cycles later, 
 | Case | Corners | Check |
 |---|---|---|
 | lock_n16, lock_n18, lock_n20 | tt, ss, ff | cold start and lock at each ratio |
-| drift | tt, ss, ff | after lock at N = 20 the ring drifts from 0 °C at 0.735 V to 100 °C at 0.665 V over 400 µs and is held 2 µs; still locked, no band hop (R2-1, R3-2) |
+| drift_nN_PLACE_SUPPLY | tt, ss, ff | after lock at N = 16, 18 or 20 the ring drifts from 0 °C to 100 °C with the supply falling from 0.735 V to 0.665 V (vlow) or rising from 0.665 V to 0.735 V (vhigh), and is held 2 µs; still locked, error code 0, no band hop (R6-4, R7-1) |
 | divider_delay | tt, ss, ff | lock at N = 16 with the divider delay moved by 0 to 7/8 of a ring period in eight steps (DR4) |
-| band_edge | tt | the table shifted so that 5.0 GHz lies midway between two bands; lock (DR1) |
-| band_2p9_off | tt | the table stretched to 5.8% steps with 5.0 GHz midway, so the nearest band is 2.9% off; lock (DR1) |
+| band_edge | tt, ss, ff | the table shifted so that 5.0 GHz lies midway between two bands; lock (DR1) |
+| band_2p9_off | tt, ss, ff | the table stretched to 5.8% steps with 5.0 GHz midway, so the nearest band is 2.9% off; lock (DR1) |
+| release_late_120ps, release_early_70ps | tt, ss, ff | band 16 forced at exactly the target, divided edges before the first reference edge and 120 ps after or 70 ps before every reference edge; no PFD pulse of 1 ns or more in the 64 cycles after release, and lock (R5-1, R5-2) |
+| extra_divided_edge | tt, ss, ff | one extra divided edge after lock; no PFD pulse of 1 ns or more from 20 to 84 cycles after it, and locked again (R5-3) |
 | start_100mhz_slow, start_100mhz_fast | tt | band forced, ring 100 MHz below or above the target at the preset code; lock (DR6) |
 | tail_discharged | tt | tail gate empty at reset; lock (R2-2) |
 | no_band_too_slow, no_band_too_fast | tt | every band 35% slow, or 50% fast; no lock, failed bit set, error code 1 or 3, or 2 or 4 |
 | pfd_between_edges | tt | after lock the divided edge moves 100 ps beyond the wide window, so its filtered pulse lies between clock edges; the lock flag drops within 100 cycles and comes back within 10 µs (DR5) |
-| phase_jump | tt | after lock the ring jumps five cycles (a quarter reference period); locked again within 10 µs with no reset |
-| release_late_120ps, release_early_70ps | tt | band 16 forced at exactly the target, divided edges before the first reference edge and 120 ps after or 70 ps before every reference edge; no PFD pulse of 1 ns or more in the 64 cycles after release, and lock (R5-1, R5-2) |
-| extra_divided_edge | tt | one extra divided edge after lock; no PFD pulse of 1 ns or more from 20 to 84 cycles after it, and locked again (R5-3) |
+| phase_jump | tt | after lock the ring jumps five cycles (a quarter reference period); the lock flag drops within 100 cycles, the loss is counted in EVENTS, and lock returns within 10 µs with no reset |
+| acquisition_timeout | tt | KP written to 64, which limit-cycles about the narrow window; no lock, failed bit set, error code 7 (R6-5, R7-3) |
 
-The model's band table holds each band at vi_mid (code 256), while the search counts it at the preset code. The cases that place the target against a band therefore scale the table by the varactor fit at the preset code. The drift case prints the band and code at lock and the code after the drift.
+Each case name but those at tt alone ends in the corner. The drift is placed three ways at each ratio: where the table puts the target (mid), and with the target 0.45 of a band step below (low) or above (high) the band that the search should find, by shifting the whole table. The ramp is at least 400 µs and long enough for KI = 1 to follow the fitted drift at half duty (512 cycles a code at the DAC's slope at the preset code). Each drift case prints the band and code at lock, the lowest and highest code during the drift, the ramp's length, and the code and error code after it.
+
+Icarus takes about a minute for each drift case, so Verilator runs all eighteen drift cases at each corner and Icarus the two at N = 20 with the target where the table puts it. Every other case runs in both. The bench checks each run against its own list of expected cases, so a case that a run does not print fails the bench.
+
+The model's band table holds each band at vi_mid (code 256), while the search counts it at the preset code. The cases that place the target against a band therefore scale the table by the varactor fit at the preset code.
+
+The bench first checks that each parameter set carries the sources hash of the tree (note Real-number model of the loop, section Parameters and runs). A set from other sources stops it with a message to run `make model-params`.
 
 ## Results
 

@@ -11,3 +11,11 @@ A flag is read at most once every four cycles and carries only a sign. KF = 16 a
 ## Fix
 
 KF = 8 and KP = 24, so the kick is about six times the slip that one read adds over four cycles (the note Loop gains and trim table). Every lock case at tt and ff then locks within 7.5 µs.
+
+## Time-out of acquisition
+
+KP is writable, and KP of 19 or more limit-cycled about the narrow window at ff. FREQ and SETTLE left only after 32 quiet cycles and no counter bounded them, so such a loop stayed busy with error code 0 and never failed.
+
+The sequencer now counts the cycles of acquisition (FREQ, SETTLE, PHASE and any hop between them) from the end of the search or a loss of lock, clears the count only on lock or a new start, and fails with error code 7 at 3000 cycles. The count is sized from the slowest acquisition the model measured, 9.51 to 9.54 µs from 100 MHz off with the band forced at ss and ff. A count of 7.8 µs or less, inside the lock-time budget, would have failed those runs.
+
+The logic bench's acquisition_timeout case writes KP = 64 at tt, after which the loop never locks and fails 3460 cycles after the restart with error code 7 (model, committed tt fits, Verilator and Icarus alike). The 3460 cycles are the 3000 of the count, the 24 of START and the 436 of the search.

@@ -11,7 +11,8 @@ The model bench measures every block at the corner in short decks and writes the
 | kvp_rel | the band nearest 5.0 GHz at vp = vref ± 50 mV | slope over the centre frequency |
 | kvi_rel, kvi2_rel | the same band at vi_low, vi_mid and vi_high | parabola through the three points |
 | div_delay | the centre point with the 2/3 chain | ring edge to divided edge |
-| drift_rel | the same band at 0 °C, 0.735 V and 100 °C, 0.665 V | difference over the centre frequency |
+| drift_rel | the same band, DAC at the preset code, at 0 °C, 0.735 V and 100 °C, 0.665 V | difference over the centre frequency |
+| drift_cross_rel | the same, at 0 °C, 0.665 V and 100 °C, 0.735 V | difference over the centre frequency |
 | dac_tau | DAC and buffer, code 256 to 272, vi loaded by the integral varactor that the centre point measured | one exponential |
 | tail_tau, tail_tau_fast | bias and band bank alone, a 5% step of the bias input with fast low and high | one exponential of the tail current |
 | hold_slope, pump_area_n20, pump_scale, pump_start, pump_width | the pump bench's chain deck at code 8 and N = 20, offsets ±0.5, ±2, ±5, ±8, ±15 and ±25 ps about the detector's zero | slopes from the inner four, tanh scale from all twelve |
