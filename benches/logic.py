@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,8 +14,9 @@ from howl.measure import MeasurementError
 CORNERS = ("tt", "ss", "ff")
 SEED = 1
 RUN_LIMIT = 600               # seconds for one simulator at one corner
+WORKERS = 2                   # simulator runs at once; Icarus takes 1.5 to 2 minutes a corner
 
-# Only Verilator runs every drift case, because Icarus takes about a minute for each.
+# Only Verilator runs every drift case, because Icarus takes 25 to 60 s for each.
 EVERY_DRIFT = {"verilator": True, "icarus": False}
 
 
@@ -56,18 +58,23 @@ def main():
     # CASES IN BOTH SIMULATORS AT EVERY CORNER
     images = {"verilator": [str(folder / "model" / "verilator" / "logicbench")],
               "icarus": ["vvp", "-n", str(folder / "model" / "icarus" / "logicbench.vvp")]}
-    runs, expected = {}, {}
+    runs, expected, texts = {}, {}, {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for corner in CORNERS:
+            args = logicbench.read_args(paths[corner])
+            for simulator in ("icarus", "verilator"):
+                every = EVERY_DRIFT[simulator]
+                command = images[simulator] + args + ["+seed=%d" % SEED, "+noise=1",
+                                                      "+corner=%s" % corner]
+                command += ["+every_drift"] if every else []
+                expected[(simulator, corner)] = logicbench.expected_cases(corner, every)
+                texts[(simulator, corner)] = pool.submit(
+                    run, command, folder / ("%s_%s.log" % (simulator, corner)))
     for corner in CORNERS:
-        args = logicbench.read_args(paths[corner])
-        for simulator, image in images.items():
-            every = EVERY_DRIFT[simulator]
-            command = image + args + ["+seed=%d" % SEED, "+noise=1", "+corner=%s" % corner]
-            command += ["+every_drift"] if every else []
-            text = run(command, folder / ("%s_%s.log" % (simulator, corner)))
-            expected[(simulator, corner)] = logicbench.expected_cases(corner, every)
+        for simulator in images:
             try:
                 runs[(simulator, corner)] = logicbench.parse_cases(
-                    text, expected[(simulator, corner)])
+                    texts[(simulator, corner)].result(), expected[(simulator, corner)])
             except MeasurementError as error:
                 raise SystemExit("%s at %s: %s" % (simulator, corner, error))
             for name, passed in runs[(simulator, corner)].items():

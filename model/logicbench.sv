@@ -220,7 +220,7 @@ module logicbench;
     end
 
     // DRIFT AFTER LOCK ALONG BOTH DIAGONALS, THREE PLACEMENTS A RATIO (R6-4, R7-1)
-    // Icarus takes about a minute a case, so without +every_drift only N = 20 drifts, with
+    // Icarus takes 25 to 60 s a drift case, so without +every_drift only N = 20 drifts, with
     // the target where the table puts it.
     for (int n = 16; n <= 20; n += 2)
       for (int place = 0; place < 3; place++)

@@ -188,20 +188,20 @@ These come from the flow bench (routed layout, run at tt). The worst setup path 
 | Test | Command | Result |
 |---|---|---|
 | Lint, Verilator -Wall, intpath and pllctl | `make rtl-lint` | clean |
-| Band search testbench, Icarus and Verilator | `make rtl-test` | 487 checks pass |
-| Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 134 checks pass |
+| Band search testbench, Icarus and Verilator | `make rtl-test` | 488 checks pass |
+| Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 151 checks pass |
 | Reset test, Icarus | `make logic-reset` | reset_unknowns = 0 |
-| Synthesis, Yosys | `make rtl-synth` | pllctl: 343 flip-flops (one on the falling edge, two with an asynchronous reset), 2418 generic cells, no latch; intpath: no latch |
+| Synthesis, Yosys | `make rtl-synth` | pllctl: 355 flip-flops (one on the falling edge, the rest with an asynchronous reset or set), 2707 generic cells, no latch; intpath: no latch |
 | OpenROAD flow, routed and timed at the slow and fast corners | `signoff sim signoff/howlringclock.toml flow --corner tt` | as in the section Layout |
 
 The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
 
-The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 6 with the outputs left safe, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
+The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 7 with the outputs left safe, the acquisition time-out at exactly 3000 cycles from the search, with a hop counted in and from a loss of lock, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
 
-A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 487 checks) and the sequencer testbench (4 of 134 checks).
+A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 488 checks) and the sequencer testbench (6 of 151 checks).
 
-The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of about 2 µs at tt), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`signoff sim signoff/howlringclock.toml logic --corner tt`, 2.5 minutes) gave 21 failed cases against 1 on the clean logic: no lock at any ratio or corner, and the drift, divider delay, band edge, tail discharged, PFD, phase jump and extra edge cases failed with them. The row logic_bench catches it.
+The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of about 2 µs at tt), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the scratch sets of the note Logic bench around the model, 2.8 minutes) gave 72 failed cases against 32 on the clean logic with the same sets: no lock at N = 16 and 18 at any corner or at N = 20 at tt and ss, and the drift, divider delay, band edge, 2.9% off, tail discharged, PFD, phase jump and extra edge cases failed with them. The row logic_bench catches it.
 
 Another, tests/faults/flow_hold_margin.patch, writes the flow's hold margin with the wrong sign, so the repair steps stop 20 ps short of zero. On a patched copy the flow bench gave a hold slack of -0.015 ns at the fast corner (+0.001 ns at the slow one), so the row flow_hold fails, while setup and routing stayed clean.
 
-The reset test holds every input unknown or toggling while rst_n is asserted between clock edges, and counts each output that is unknown after two edges of reset or after release with known inputs, and a run that does not reach lock within 3000 cycles.
+The reset test holds every input unknown or toggling, asserts rst_n 0.5 ns after time zero and checks every output against its reset value 0.2 ns and 1.3 ns later, before the first rising edge at 2 ns. It then counts each output that is unknown after two edges of reset or after release with known inputs, a run that does not reach lock within 3000 cycles, and a reset in lock that does not return every output to its reset value and the sequencer to START before the next edge.

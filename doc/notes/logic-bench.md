@@ -24,7 +24,7 @@ Lock means the lock flag within 10 µs of release, still high 200 cycles later, 
 
 Each case name but those at tt alone ends in the corner. The drift is placed three ways at each ratio: where the table puts the target (mid), and with the target 0.45 of a band step below (low) or above (high) the band that the search should find, by shifting the whole table. The ramp is at least 400 µs and long enough for KI = 1 to follow the fitted drift at half duty (512 cycles a code at the DAC's slope at the preset code). Each drift case prints the band and code at lock, the lowest and highest code during the drift, the ramp's length, and the code and error code after it.
 
-Icarus takes about a minute for each drift case, so Verilator runs all eighteen drift cases at each corner and Icarus the two at N = 20 with the target where the table puts it. Every other case runs in both. The bench checks each run against its own list of expected cases, so a case that a run does not print fails the bench.
+Icarus takes 25 to 60 s for each drift case (24 s for 100000 cycles), so Verilator runs all eighteen drift cases at each corner and Icarus the two at N = 20 with the target where the table puts it. Every other case runs in both. The bench checks each run against its own list of expected cases, so a case that a run does not print fails the bench.
 
 The model's band table holds each band at vi_mid (code 256), while the search counts it at the preset code. The cases that place the target against a band therefore scale the table by the varactor fit at the preset code.
 
@@ -32,17 +32,21 @@ The bench first checks that each parameter set carries the sources hash of the t
 
 ## Results
 
-Run of `signoff sim signoff/howlringclock.toml logic --corner tt` on the parameter sets generated from the model bench's fits (model, seed 1), with the vref buffer and pump levels of the note vref, the DAC's bow and the pump's headroom in the model, and the trim table 0x8888, 0x8888 and 0x9999, 5.1 minutes with both builds. Icarus and Verilator gave the same verdict in every case.
+The committed parameter sets predate the sources hash and drift_cross_rel, so the bench refuses them until they are generated again. We ran it on scratch copies (`make logic-params-scratch`) with drift_cross_rel added from the scratch drift decks of the note Drift along both diagonals: `HOWL_LOGIC_PARAMS=build/logicparams python3 benches/logic.py` (model, seed 1, 7.0 minutes alone with the runs one at a time). Every case before the first drift gave the same figures in both simulators. The cases after it see different noise draws in the two, because Verilator runs sixteen more drift cases first.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock_n16 (lock time) | pass (4.48 µs) | pass (6.94 µs) | pass (5.53 µs) |
-| lock_n18 | pass (6.24 µs) | pass (5.10 µs) | pass (4.58 µs) |
-| lock_n20 | pass (5.77 µs) | pass (7.70 µs) | pass (5.11 µs) |
-| drift | pass | pass | FAIL (two hops) |
+| lock_n16 (lock time) | pass (3.93 µs) | pass (5.09 µs) | pass (4.28 µs) |
+| lock_n18 | pass (5.68 µs) | pass (5.40 µs) | pass (5.84 µs) |
+| lock_n20 | pass (4.38 µs) | pass (5.73 µs) | pass (3.48 µs) |
+| drift, first diagonal (vlow) | 9 of 9 pass | N = 16 fails at all three placements (one hop, code at the clamp 481) | 9 of 9 pass |
+| drift, second diagonal (vhigh) | 9 of 9 fail | 9 of 9 fail | 9 of 9 fail |
 | divider_delay | pass | pass | pass |
-| the twelve cases at tt alone | pass | | |
+| band_edge | pass (4.92 µs) | pass (8.55 µs) | pass (5.96 µs) |
+| band_2p9_off | pass (7.37 µs) | FAIL in both, no lock in 10 µs (code 216 at 10 µs) | pass (8.76 µs, Icarus 7.32 µs) |
+| release_late_120ps | pass | pass | pass |
+| release_early_70ps | pass | pass | FAIL in Verilator, no lock within 2500 cycles of the 64 checked (widest pulse 71 ps); Icarus passed |
+| extra_divided_edge | pass | pass | pass |
+| the eight cases at tt alone | pass | | |
 
-failures = 1, reset_unknowns = 0. drift at ff is described in the note Drift at the fast corner.
-
-With the preset at code 324, KP of 16 and the drift fitted through the DAC at that code, a scratch run passed every case, drift at ff included (note Drift and the lock code). The trim table is now 0x3333, 0x4444 and 0x5555, and the logic bench has not run with it in a sign-off run yet.
+failures = 32, reset_unknowns = 0. The drift cases are described in the note Drift along both diagonals. release_early_70ps at ff passed in Verilator and failed in Icarus (widest pulse 70 ps) in an earlier run whose drift cases drew different noise, so it fails on some noise draws. phase_jump dropped lock 4 cycles after the jump, counted one loss and locked again 620 cycles later, and acquisition_timeout failed 3460 cycles after the restart with error code 7.
