@@ -40,9 +40,6 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     builds = ["MODEL_BUILD=%s" % (folder / "model"), "RTL_BUILD=%s" % (folder / "rtl")]
 
-    # BUILD
-    run(["make", "--no-print-directory", "logic-bench"] + builds, folder / "build.log")
-
     # PARAMETER SETS OF THIS TREE
     # HOWL_LOGIC_PARAMS names a folder of scratch sets (make logic-params-scratch) to run
     # before the committed sets are generated again.
@@ -54,6 +51,9 @@ def main():
             modelparams.check_set(path)
     except MeasurementError as error:
         raise SystemExit(str(error))
+
+    # BUILD
+    run(["make", "--no-print-directory", "logic-bench"] + builds, folder / "build.log")
 
     # CASES IN BOTH SIMULATORS AT EVERY CORNER
     images = {"verilator": [str(folder / "model" / "verilator" / "logicbench")],

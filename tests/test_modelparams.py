@@ -157,3 +157,12 @@ def test_scratch_copies_take_the_tree_hash(tmp_path):
         assert modelparams.check_set(target, root)
         assert read_args(target) == ["+cp_up=3e-05"]
         assert "Never commit" in target.read_text().splitlines()[0]
+
+
+def test_hash_written_by_the_bench_is_read_back(tmp_path):
+    root = make_tree(tmp_path / "tree")
+    folder = tmp_path / "model"
+    folder.mkdir()
+    (folder / "parameters.args").write_text("+cp_up=3e-05\n")
+    modelparams.write_hash(folder, root)
+    assert modelparams.run_hash(folder / "parameters.args") == modelparams.source_hash(root)

@@ -32,7 +32,7 @@ The bench first checks that each parameter set carries the sources hash of the t
 
 ## Results
 
-The committed parameter sets predate the sources hash and drift_cross_rel, so the bench refuses them until they are generated again. We ran it on scratch copies (`make logic-params-scratch`) with drift_cross_rel added from the scratch drift decks of the note Drift along both diagonals: `HOWL_LOGIC_PARAMS=build/logicparams python3 benches/logic.py` (model, seed 1, 7.0 minutes alone with the runs one at a time). Every case before the first drift gave the same figures in both simulators. The cases after it see different noise draws in the two, because Verilator runs sixteen more drift cases first.
+The committed parameter sets predate the sources hash and drift_cross_rel, so the bench refuses them until they are generated again. We ran it on scratch copies (`make logic-params-scratch`) with drift_cross_rel added from the scratch drift decks of the note Drift along both diagonals: `HOWL_LOGIC_PARAMS=build/logicparams python3 benches/logic.py` (model, seed 1, 4.7 minutes with two simulator runs at once on a machine at a load of about 12, 7.0 minutes with the runs one at a time). Every case before the first drift gave the same figures in both simulators. The cases after it see different noise draws in the two, because Verilator runs sixteen more drift cases first.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
@@ -49,4 +49,4 @@ The committed parameter sets predate the sources hash and drift_cross_rel, so th
 | extra_divided_edge | pass | pass | pass |
 | the eight cases at tt alone | pass | | |
 
-failures = 32, reset_unknowns = 0. The drift cases are described in the note Drift along both diagonals. release_early_70ps at ff passed in Verilator and failed in Icarus (widest pulse 70 ps) in an earlier run whose drift cases drew different noise, so it fails on some noise draws. phase_jump dropped lock 4 cycles after the jump, counted one loss and locked again 620 cycles later, and acquisition_timeout failed 3460 cycles after the restart with error code 7.
+failures = 32, reset_unknowns = 0. The drift cases are described in the note Drift along both diagonals. release_early_70ps at ff passed in Verilator and failed in Icarus (widest pulse 70 ps) in an earlier run whose drift cases drew different noise, so it fails on some noise draws. phase_jump dropped lock 4 cycles after the jump, counted one loss and locked again 618 cycles later, and acquisition_timeout failed 3460 cycles after the restart with error code 7.
