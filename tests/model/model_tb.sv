@@ -85,6 +85,18 @@ module model_tb;
     check("late ring error sign", near(error, 3e-12, 0.3e-12), error, 3e-12);
     check("late ring cmp", cmp == 1'b1, cmp, 1.0);
 
+    // DRIFT ALONG EACH DIAGONAL: -5% and +3% of the round set, each on its own position
+    drift = 1.0;
+    cycles_of(2);
+    check("drift along the first diagonal", near(frequency, 4.75e9, 5e3), frequency, 4.75e9);
+    drift = 0.0;
+    drift_cross = 1.0;
+    cycles_of(2);
+    check("drift along the second diagonal", near(frequency, 5.15e9, 5e3), frequency, 5.15e9);
+    drift_cross = 0.0;
+    cycles_of(2);
+    check("no drift", near(frequency, 5.0e9, 5e3), frequency, 5.0e9);
+
     // PROPORTIONAL PATH: each cycle removes G of the error, G = kvp trim area(N) tanh'
     pen = 1'b1;
     init_error = 2e-12;
