@@ -20,7 +20,7 @@ TYPICAL_ONLY = ("start_100mhz_slow", "start_100mhz_fast", "tail_discharged", "no
 
 
 def expected_cases(corner, every_drift=True):
-    """Names of every case that a run at the corner must print, in the bench's order.
+    """Names of every case that a run at the corner must print.
 
     Without every_drift (+every_drift not given) the drift runs at N = 20 with the target
     where the table puts it, on both diagonals.

@@ -25,8 +25,8 @@ LINE = re.compile(r"\+([a-z_0-9]+)=([-+0-9.eE]+)")
 # The netlists and the model bench's own code. A set made from other sources is refused by
 # the logic bench.
 SOURCES = ("spice/*.sp", "benches/model.py", "howl/modelbench.py", "howl/modelfit.py",
-           "howl/pllbench.py", "howl/pfddecks.py", "howl/pumpchain.py", "howl/pump.py",
-           "howl/junction.py")
+           "howl/pllbench.py", "howl/pfddecks.py", "howl/pfd.py", "howl/pumpchain.py",
+           "howl/pump.py", "howl/budget.py", "howl/junction.py", "howl/spice.py")
 HASH_FILE = "sources.sha256"
 HASH_LINE = re.compile(r"^# sources sha256 ([0-9a-f]{64})$")
 
@@ -69,6 +69,9 @@ def run_hash(source):
 
 def set_hash(path):
     """The sources hash of a parameter set, from its own line."""
+    if not Path(path).is_file():
+        raise MeasurementError("missing parameter set %s; run make model-params "
+                               "RUN=<model bench run>" % path)
     found = [HASH_LINE.match(line) for line in Path(path).read_text().splitlines()]
     found = [match.group(1) for match in found if match]
     if len(found) != 1:

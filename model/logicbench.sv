@@ -219,15 +219,6 @@ module logicbench;
       lock_case($sformatf("lock_n%0d_%s", n, corner), n, 16'h0001, 16'h0000);
     end
 
-    // DRIFT AFTER LOCK ALONG BOTH DIAGONALS, THREE PLACEMENTS A RATIO (R6-4, R7-1)
-    // Icarus takes 25 to 60 s a drift case, so without +every_drift only N = 20 drifts, with
-    // the target where the table puts it.
-    for (int n = 16; n <= 20; n += 2)
-      for (int place = 0; place < 3; place++)
-        for (int crossed = 0; crossed < 2; crossed++)
-          if ($test$plusargs("every_drift") || (n == 20 && place == 0))
-            drift_case(n, place, crossed != 0);
-
     // DIVIDER DELAY OVER A WHOLE RING PERIOD AT N = 16 (DR4)
     stray = 0;
     for (int k = 0; k < 8; k++) begin
@@ -396,6 +387,16 @@ module logicbench;
               $sformatf("KP %0d: locked %0d, failed after %0d cycles, error code %0d",
                         KP_CYCLING, waited >= 0, stray, status[15:13]));
     end
+
+    // DRIFT AFTER LOCK ALONG BOTH DIAGONALS, THREE PLACEMENTS A RATIO (R6-4, R7-1)
+    // Icarus takes 25 to 60 s a drift case, so without +every_drift only N = 20 drifts, with
+    // the target where the table puts it. The drift comes last, so that every other case draws
+    // the same noise in both simulators.
+    for (int n = 16; n <= 20; n += 2)
+      for (int place = 0; place < 3; place++)
+        for (int crossed = 0; crossed < 2; crossed++)
+          if ($test$plusargs("every_drift") || (n == 20 && place == 0))
+            drift_case(n, place, crossed != 0);
 
     $display("failures = %0d", failures);
     $finish;

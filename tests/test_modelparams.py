@@ -166,3 +166,9 @@ def test_hash_written_by_the_bench_is_read_back(tmp_path):
     (folder / "parameters.args").write_text("+cp_up=3e-05\n")
     modelparams.write_hash(folder, root)
     assert modelparams.run_hash(folder / "parameters.args") == modelparams.source_hash(root)
+
+
+def test_missing_set_is_refused(tmp_path):
+    root = make_tree(tmp_path / "tree")
+    with pytest.raises(MeasurementError, match="make model-params"):
+        modelparams.check_set(tmp_path / "params_ss.args", root)

@@ -12,7 +12,7 @@ The kept results carry the setting they ran at. The second estimate fails when t
 
 The detector, PFD and oscillator fits run as three groups at once, and every deck of every group goes through one queue of at most three ngspice processes. HOWL_FIT_WORKERS sets another count, and HOWL_SERIAL_FITS=1 still gives one. Within a group, the decks that wait on nothing else run together:
 
-- the three DAC operating points, then the five band points, then the centre and four gain points, then the two drift points
+- the three DAC operating points, then the five band points, then the centre and four gain points, then the four drift points (two on each diagonal, 2.6 ns each), and after the sweep one more model run a ratio at the peak frequency
 - once pump20 has run, the detector's pump16, both trim ends, the five comparator offsets and the tap load
 - the PFD's pump sweep beside its window search
 

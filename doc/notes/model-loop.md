@@ -30,7 +30,7 @@ We made the following choices:
 
 ## Parameters and runs
 
-The parameters are plusargs named in the interfaces note, section Model parameters. The committed sets tests/cases/params_tt.args, params_ss.args and params_ff.args are the model bench's fits at each corner on the schematic, copied from a run's parameters.args by `make model-params RUN=folder`, whose first line names the run. The second line carries the sha256 of the sources that the model bench ran on (every netlist in spice/ and the bench's own code, sorted by name), which the bench writes beside its parameters as sources.sha256. The logic bench refuses a set whose hash differs from the tree's and asks for `make model-params`, so the sets are generated again whenever a circuit of the loop or the bench changes. `make logic-params-scratch` writes copies of the committed sets under the tree's hash into build/logicparams, for a logic bench run with `HOWL_LOGIC_PARAMS=build/logicparams` before that. They are never committed.
+The parameters are plusargs named in the interfaces note, section Model parameters. The committed sets tests/cases/params_tt.args, params_ss.args and params_ff.args are the model bench's fits at each corner on the schematic, copied from a run's parameters.args by `make model-params RUN=folder`, whose first line names the run. The second line carries the sha256 of the sources that the model bench ran on (every netlist in spice/ and the code that writes and fits its decks, sorted by name), which the bench writes beside its parameters as sources.sha256. The logic bench refuses a set whose hash differs from the tree's and asks for `make model-params`, so the sets are generated again whenever a circuit of the loop or the bench changes. `make logic-params-scratch` writes copies of the committed sets under the tree's hash into build/logicparams, for a logic bench run with `HOWL_LOGIC_PARAMS=build/logicparams` before that. They are never committed.
 
 `+mode` chooses the run of model/loopmodel.sv:
 
