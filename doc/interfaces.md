@@ -143,6 +143,7 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | vi_low, vi_high | V | vi at DAC codes 32 and 479; the DAC follows the parabola through these and vi_mid |
 | dac_tau | s | time constant of the DAC buffer's output RC |
 | drift_rel | 1 | relative frequency change at a fixed band and code from 0 °C at 0.735 V to 100 °C at 0.665 V |
+| drift_cross_rel | 1 | the same from 0 °C at 0.665 V to 100 °C at 0.735 V; read only by a run that drifts along that diagonal |
 | tail_tau, tail_tau_fast | s | time constant of the tail mirror gate with fast low and high |
 | div_delay | s | ring edge to divided edge at the PFD |
 | hold_slope | V/s | held differential per second of timing error, small signal |

@@ -92,7 +92,7 @@ Bands are counted at the preset code, 324, which lies near the middle of the DAC
 | ss | 4.3% | 3.9% |
 | ff | 4.1% | 5.5% |
 
-The loop then locks within about one band step (1.0 to 1.3% near 5.0 GHz) of the frequency at the preset code, which leaves room for the ring's drift both ways (note Drift and the lock code).
+The loop then locks within about one band step (1.0 to 1.3% near 5.0 GHz) of the frequency at the preset code, which leaves room for the ring's drift both ways (note Drift and the lock code). That holds on the diagonal from 0 °C at 0.735 V to 100 °C at 0.665 V. On the other diagonal the ring drifts 9.9 to 12.9% on the present netlists, far past this reach, and the logic bench's drift cases along it fail at every corner (note Drift along both diagonals).
 
 A 32nd of the target is 3.1%, less than the DAC's least reach of 3.9%, so an end band that misses by less is kept and the integrator pulls it in. An integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
 
