@@ -181,7 +181,7 @@ The logic goes through the kit's stock OpenROAD flow on the low-threshold cells,
 | power, typical | 0.311 mW |
 | cell area | 401 µm² in 3157 cells |
 
-These come from the flow bench (routed layout, one-bench run at tt, 10.5 minutes), with every flop but the PFD's release flop a DFFASRHQNx1 on its asynchronous reset or set. The recovery and removal checks of those resets are timed from rst_n through the reset gate, like the register bus, and from the synchroniser. The power rose from 0.217 mW with the synchronous resets, mostly in the larger flops on the clock tree. The worst setup path is the half-cycle path from the falling-edge release flop of the PFD hold to the `clear` and `hold` outputs. The bus inputs have no least delay, while the clock tree reaches the flops about 100 ps after the clock pin, so the repair adds about 430 hold buffers on them.
+These come from the flow bench (routed layout, one-bench run at tt, 10.5 minutes), with every flop but the PFD's release flop a DFFASRHQNx1 on its asynchronous reset or set. The recovery and removal checks of those resets are timed from rst_n through the reset gate, like the register bus, and from the synchroniser. The power rose from 0.217 mW with the synchronous resets. Of the 0.311 mW the flops take 35%, the combinational cells 37% and the clock tree 28%. The worst setup path is the half-cycle path from the falling-edge release flop of the PFD hold to the `clear` and `hold` outputs. The bus inputs have no least delay, while the clock tree reaches the flops about 100 ps after the clock pin, so the repair adds about 430 hold buffers on them.
 
 ## Verification
 
