@@ -32,21 +32,23 @@ The bench first checks that each parameter set carries the sources hash of the t
 
 ## Results
 
-The committed parameter sets predate the sources hash and drift_cross_rel, so the bench refuses them until they are generated again. We ran it on scratch copies (`make logic-params-scratch`) with drift_cross_rel added from the scratch drift decks of the note Drift along both diagonals: `HOWL_LOGIC_PARAMS=build/logicparams python3 benches/logic.py` (model, seed 1, 4.7 minutes with two simulator runs at once on a machine at a load of about 12, 7.0 minutes with the runs one at a time). Every case before the first drift gave the same figures in both simulators. The cases after it see different noise draws in the two, because Verilator runs sixteen more drift cases first.
+The committed parameter sets predate the sources hash and drift_cross_rel, so the bench refuses them until they are generated again. We ran it on scratch copies (`make logic-params-scratch`) with drift_cross_rel added from the scratch drift decks of the note Drift along both diagonals: `HOWL_LOGIC_PARAMS=build/logicparams python3 benches/logic.py` (model, seed 1, 4.1 minutes with two simulator runs at once on a machine at a load of about 12). Every case but the drift gave the same line in both simulators, lock times included.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
 | lock_n16 (lock time) | pass (3.93 µs) | pass (5.09 µs) | pass (4.28 µs) |
 | lock_n18 | pass (5.68 µs) | pass (5.40 µs) | pass (5.84 µs) |
 | lock_n20 | pass (4.38 µs) | pass (5.73 µs) | pass (3.48 µs) |
-| drift, first diagonal (vlow) | 9 of 9 pass | N = 16 fails at all three placements (one hop, code at the clamp 481) | 9 of 9 pass |
+| drift, first diagonal (vlow) | 9 of 9 pass, codes 274 to 355 | N = 16 fails at all three placements (one hop, code at the clamp 481), N = 18 and 20 pass (highest code 479) | 9 of 9 pass, lowest code 93 |
 | drift, second diagonal (vhigh) | 9 of 9 fail | 9 of 9 fail | 9 of 9 fail |
 | divider_delay | pass | pass | pass |
-| band_edge | pass (4.92 µs) | pass (8.55 µs) | pass (5.96 µs) |
-| band_2p9_off | pass (7.37 µs) | FAIL in both, no lock in 10 µs (code 216 at 10 µs) | pass (8.76 µs, Icarus 7.32 µs) |
+| band_edge | pass (5.00 µs) | pass (8.05 µs) | pass (5.99 µs) |
+| band_2p9_off | pass (7.18 µs) | FAIL, no lock in 10 µs (code 216 then) | pass (7.68 µs) |
 | release_late_120ps | pass | pass | pass |
-| release_early_70ps | pass | pass | FAIL in Verilator, no lock within 2500 cycles of the 64 checked (widest pulse 71 ps); Icarus passed |
+| release_early_70ps | pass | pass | pass (widest pulse 67 ps, lock 345 cycles later) |
 | extra_divided_edge | pass | pass | pass |
 | the eight cases at tt alone | pass | | |
 
-failures = 32, reset_unknowns = 0. The drift cases are described in the note Drift along both diagonals. release_early_70ps at ff passed in Verilator and failed in Icarus (widest pulse 70 ps) in an earlier run whose drift cases drew different noise, so it fails on some noise draws. phase_jump dropped lock 4 cycles after the jump, counted one loss and locked again 618 cycles later, and acquisition_timeout failed 3460 cycles after the restart with error code 7.
+failures = 31, reset_unknowns = 0. The drift cases are described in the note Drift along both diagonals. phase_jump dropped lock 4 cycles after the jump, counted one loss and locked again 618 cycles later, and acquisition_timeout failed 3460 cycles after the restart with error code 7.
+
+release_early_70ps at ff is marginal. In two earlier runs, whose drift cases came before it and so changed its noise draws, it failed once in Icarus (widest pulse 70 ps) and once in Verilator (71 ps), each time with no lock within 2500 cycles.

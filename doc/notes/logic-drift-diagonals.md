@@ -22,9 +22,9 @@ We ran the logic bench (model, Verilator for all eighteen drift cases, Icarus fo
 
 | Corner | First diagonal (vlow) | Second diagonal (vhigh) |
 |---|---|---|
-| tt | all nine pass, codes 274 to 356 | all nine fail, error 7 after the code reached 31 to 45 |
-| ss | N = 16 fails at all three placements (one hop each, the code at the clamp 481); N = 18 and 20 pass, highest code 479 | all nine fail, one to four hops, then error 7 or no lock |
-| ff | all nine pass, lowest code 94 | all nine fail, error 7 after the code reached 31 to 94 |
+| tt | all nine pass, codes 274 to 355 | all nine fail, error 7 after the code reached 41 to 46 |
+| ss | N = 16 fails at all three placements (one hop each, the code at the clamp 481); N = 18 and 20 pass, highest code 479 | all nine fail, one to four hops, then error 7, or three hops and lock again at N = 16 high |
+| ff | all nine pass, lowest code 93 | all nine fail, error 7 after the code reached 31 to 96 |
 
 On the second diagonal the loop follows the ring down until the varactor's gain flattens near the bottom of the DAC's range, loses lock, and the acquisition counter ends the run with error 7. The hops at ss come where the clamp is reached first.
 
