@@ -200,7 +200,7 @@ The sequencer testbench drives the top with the same counter model, sticky flags
 
 A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 488 checks) and the sequencer testbench (6 of 151 checks).
 
-The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of about 2 µs at tt), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the scratch sets of the note Logic bench around the model, 2.8 minutes) gave 72 failed cases against 32 on the clean logic with the same sets: no lock at N = 16 and 18 at any corner or at N = 20 at tt and ss, and the drift, divider delay, band edge, 2.9% off, tail discharged, PFD, phase jump and extra edge cases failed with them. The row logic_bench catches it.
+The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of about 2 µs at tt), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the scratch sets of the note Logic bench around the model, 2.8 minutes) gave 72 failed cases against 31 on the clean logic with the same sets: no lock at N = 16 and 18 at any corner or at N = 20 at tt and ss, and 51 drift cases, the divider delay, band edge, 2.9% off, tail discharged, PFD, phase jump, extra edge and early release cases failed with them. The row logic_bench catches it.
 
 Another, tests/faults/flow_hold_margin.patch, writes the flow's hold margin with the wrong sign, so the repair steps stop 20 ps short of zero. On a patched copy the flow bench gave a hold slack of -0.015 ns at the fast corner (+0.001 ns at the slow one), so the row flow_hold fails, while setup and routing stayed clean.
 
