@@ -19,7 +19,7 @@ module model_tb;
   real  init_band = 16.0, init_error = 0.0, init_vp = 0.0, init_vi = 0.0;
   real  init_vref = 0.0, init_vref_current = 0.0;
   int   first_count = 0;
-  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0;
+  real  shift = 0.0, pm_amp = 0.0, pm_freq = 0.0, pm_from = 0.0, drift = 0.0, drift_cross = 0.0;
   real  trim_rel = 0.0, spread = 1.0, kick = 0.0, extra = 0.0, delay_shift = 0.0;
 
   real  error, vp, vi, frequency, widest, edge_now, skew;
@@ -84,6 +84,18 @@ module model_tb;
     check("free ring holds its error", near(error, e0, 0.2e-12), error, e0);
     check("late ring error sign", near(error, 3e-12, 0.3e-12), error, 3e-12);
     check("late ring cmp", cmp == 1'b1, cmp, 1.0);
+
+    // DRIFT ALONG EACH DIAGONAL: -5% and +3% of the round set, each on its own position
+    drift = 1.0;
+    cycles_of(2);
+    check("drift along the first diagonal", near(frequency, 4.75e9, 5e3), frequency, 4.75e9);
+    drift = 0.0;
+    drift_cross = 1.0;
+    cycles_of(2);
+    check("drift along the second diagonal", near(frequency, 5.15e9, 5e3), frequency, 5.15e9);
+    drift_cross = 0.0;
+    cycles_of(2);
+    check("no drift", near(frequency, 5.0e9, 5e3), frequency, 5.0e9);
 
     // PROPORTIONAL PATH: each cycle removes G of the error, G = kvp trim area(N) tanh'
     pen = 1'b1;

@@ -40,6 +40,8 @@ In normal operation the states follow in the order of the table:
 
 A flag read in PHASE sends the loop back to FREQ. A loss of lock in LOCK does the same, on the same band, and adds one to the losses in EVENTS. In both cases fast stays low and SETTLE is skipped, because the band has not changed.
 
+An acquisition counter bounds FREQ, SETTLE and PHASE. It counts every cycle from the end of the search, or from a loss of lock, through those states and through any hop, and it is cleared only by lock and by a new start. When it reaches 3000 cycles (12 µs) outside LOCK, the run fails with error 7. A loop that limit-cycles about the narrow window therefore ends in FAIL rather than staying busy with error 0.
+
 The integrator is held at its preset outside FREQ to LOCK, so the DAC shows the preset code (324) from the first instant of reset and through the search and each hop. The PFD is held in the same states, so the charge pump cannot move vp while the counter counts.
 
 ## Timing and lock-time budget
@@ -57,7 +59,11 @@ No step of the logic depends on the ratio, so the cycle counts below hold at N =
 | PHASE, 256 quiet cycles and a balanced window | 257 | 1.03 µs |
 | Release to lock, least | 815 | 3.26 µs |
 
-The least time to lock is 3.26 µs, or 3.61 µs when band 0 is counted. The rest of the 10 µs of the specification, 1685 cycles or 6.7 µs, is left for frequency acquisition from the error that the search leaves (at most about half a band step) and for one band hop. A hop costs 16 cycles in HOP, then FREQ, SETTLE and PHASE again, 369 cycles at the least. The acquisition time itself depends on the gains and the block models, so the lock time is shown by the model, not here.
+| Acquisition time-out, from the end of the search | 3000 | 12.0 µs |
+
+The least time to lock is 3.26 µs, or 3.61 µs when band 0 is counted. The rest of the 10 µs of the specification, 1685 cycles or 6.7 µs, is left for frequency acquisition from the error that the search leaves (at most about half a band step) and for one band hop. A hop costs 16 cycles in HOP, then FREQ, SETTLE and PHASE again, 369 cycles at the least.
+
+The acquisition time depends on the gains and the block models, so it is measured on the model. The slowest acquisition measured is 9.51 to 9.54 µs from 100 MHz off with the band forced, at ss and ff (model bench, DR6 case), which is about 2390 cycles after the search would have ended. The time-out is sized from it with a quarter of margin. It lies past the 10 µs of the specification on purpose, because a count inside the lock-time budget (7.8 µs or less) would turn these measured acquisitions into failures. A run that never locks ends in FAIL at most 3549 cycles (14.2 µs) after release, band 0 counted.
 
 Each count of the search takes 87 cycles:
 
@@ -86,7 +92,7 @@ Bands are counted at the preset code, 324, which lies near the middle of the DAC
 | ss | 4.3% | 3.9% |
 | ff | 4.1% | 5.5% |
 
-The loop then locks within about one band step (1.0 to 1.3% near 5.0 GHz) of the frequency at the preset code, which leaves room for the ring's drift both ways (note Drift and the lock code).
+The loop then locks within about one band step (1.0 to 1.3% near 5.0 GHz) of the frequency at the preset code, which leaves room for the ring's drift both ways (note Drift and the lock code). That holds on the diagonal from 0 °C at 0.735 V to 100 °C at 0.665 V. On the other diagonal the ring drifts 9.9 to 12.9% on the present netlists, far past this reach, and the logic bench's drift cases along it fail at every corner (note Drift along both diagonals).
 
 A 32nd of the target is 3.1%, less than the DAC's least reach of 3.9%, so an end band that misses by less is kept and the integrator pulls it in. An integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
 
@@ -142,6 +148,7 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 | 4 | band 0 clamped low, or any band clamped low under the band override |
 | 5 | RATIO was 3 at the start |
 | 6 | a fifth hop was due without a lock since the last one |
+| 7 | 3000 cycles of acquisition without lock |
 
 ## Overrides, restart and reset
 
@@ -149,14 +156,15 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 - Writing CONTROL with bit 1 set restarts from START in any state and clears the error and EVENTS. With bit 0 (auto) clear the sequencer waits in IDLE after START until a restart.
 - The band override skips the search and drives the band from BANDSET. The trim override drives ptrim from BANDSET bits 11:8.
 - The code override drives the DAC from CODESET in every state and holds the integrator with CODESET as its preset, so the integrator starts from that code when the override is cleared.
-- rst_n asserts reset at once and is released on the second rising edge after it rises, so a reset pulse of any width resets the logic over two rising edges. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the preset code follow rst_n with no clock edge.
+- rst_n asserts reset at once and is released on the second rising edge after it rises, so a reset pulse of any width resets the logic over two rising edges. Every flop behind the synchroniser takes the gated reset asynchronously, so every output takes its reset value as rst_n falls, before any clock edge and with the reference absent. Registers accept writes from the third rising edge after release, and read 0 while reset is asserted. hold, clear and the preset code follow rst_n with no clock edge.
+- The integrator and the modulator reset to a constant, as the kit's asynchronous flops need, and load the preset synchronously while the sequencer holds them. The code is the preset's in both cases.
 
 ## Timing of the inputs
 
 The flow constrains the inputs as follows:
 
 - `upflag` and `dnflag` are asynchronous. Their paths into `up_meta` and `dn_meta` are false paths, and any other path from them would be timed.
-- `rst_n` is asynchronous at the reset synchroniser, so its paths into the synchroniser's two flops are false paths. Its paths through the gate to the synchronous resets, the PFD hold and the code are timed like the register bus, although only its assertion travels them, because on release the synchroniser still holds reset.
+- `rst_n` is asynchronous at the reset synchroniser, so its paths into the synchroniser's two flops are false paths. Its paths through the gate to the flops' asynchronous resets (recovery and removal), the PFD hold and the code are timed like the register bus, although only its assertion travels them, because on release the synchroniser still holds reset.
 - `cmp` changes a comparator delay after the strobe, which rises seven ring periods after the reference edge. Its input delay is 1.36 to 1.72 ns (strobe at 1.32 ns at N = 20 and 1.65 ns at N = 16, comparator 38 to 70 ps, pump bench, schematic). It enters one flop in the integrator and one in the lock detector.
 - `count` holds still from two cycles after the gate closes and is read on the fourth edge, so its paths take four cycles, with the hold check kept at the launching edge.
 - The register bus is an ordinary synchronous input with a fifth of the period outside the block either way, and `rdata` a combinational output.
@@ -168,32 +176,32 @@ The logic goes through the kit's stock OpenROAD flow on the low-threshold cells,
 | Figure | Value |
 |---|---|
 | router violations | 0 |
-| setup slack, slow and fast | 0.868 ns and 1.014 ns |
-| hold slack, slow and fast | 0.054 ns and 0.019 ns |
-| power, typical | 0.217 mW |
-| cell area | 383 µm² in 3061 cells, die 38.2 µm square |
+| setup slack, slow and fast | 0.872 ns and 1.017 ns |
+| hold slack, slow and fast | 0.052 ns and 0.016 ns |
+| power, typical | 0.311 mW |
+| cell area | 401 µm² in 3157 cells |
 
-These come from the flow bench (routed layout, run at tt). The worst setup path is the half-cycle path from the falling-edge release flop of the PFD hold to the `clear` and `hold` outputs. The bus inputs have no least delay, while the clock tree reaches the flops about 100 ps after the clock pin, so the repair adds about 430 hold buffers on them.
+These come from the flow bench (routed layout, one-bench run at tt, 10.5 minutes), with every flop but the PFD's release flop a DFFASRHQNx1 on its asynchronous reset or set. The recovery and removal checks of those resets are timed from rst_n through the reset gate, like the register bus, and from the synchroniser. The power rose from 0.217 mW with the synchronous resets. Of the 0.311 mW the flops take 35%, the combinational cells 37% and the clock tree 28%. The worst setup path is the half-cycle path from the falling-edge release flop of the PFD hold to the `clear` and `hold` outputs. The bus inputs have no least delay, while the clock tree reaches the flops about 100 ps after the clock pin, so the repair adds about 430 hold buffers on them.
 
 ## Verification
 
 | Test | Command | Result |
 |---|---|---|
 | Lint, Verilator -Wall, intpath and pllctl | `make rtl-lint` | clean |
-| Band search testbench, Icarus and Verilator | `make rtl-test` | 487 checks pass |
-| Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 134 checks pass |
+| Band search testbench, Icarus and Verilator | `make rtl-test` | 488 checks pass |
+| Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 151 checks pass |
 | Reset test, Icarus | `make logic-reset` | reset_unknowns = 0 |
-| Synthesis, Yosys | `make rtl-synth` | pllctl: 343 flip-flops (one on the falling edge, two with an asynchronous reset), 2418 generic cells, no latch; intpath: no latch |
+| Synthesis, Yosys | `make rtl-synth` | pllctl: 355 flip-flops (one on the falling edge, the rest with an asynchronous reset or set), 2707 generic cells, no latch; intpath: no latch |
 | OpenROAD flow, routed and timed at the slow and fast corners | `signoff sim signoff/howlringclock.toml flow --corner tt` | as in the section Layout |
 
 The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
 
-The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 6 with the outputs left safe, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
+The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 7 with the outputs left safe, the acquisition time-out at exactly 3000 cycles from the search, with a hop counted in and from a loss of lock, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
 
-A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 487 checks) and the sequencer testbench (4 of 134 checks).
+A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 488 checks) and the sequencer testbench (6 of 151 checks).
 
-The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of about 2 µs at tt), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`signoff sim signoff/howlringclock.toml logic --corner tt`, 2.5 minutes) gave 21 failed cases against 1 on the clean logic: no lock at any ratio or corner, and the drift, divider delay, band edge, tail discharged, PFD, phase jump and extra edge cases failed with them. The row logic_bench catches it.
+The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of about 2 µs at tt), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the scratch sets of the note Logic bench around the model, 2.8 minutes) gave 72 failed cases against 31 on the clean logic with the same sets: no lock at N = 16 and 18 at any corner or at N = 20 at tt and ss, and 51 drift cases, the divider delay, band edge, 2.9% off, tail discharged, PFD, phase jump, extra edge and early release cases failed with them. The row logic_bench catches it.
 
 Another, tests/faults/flow_hold_margin.patch, writes the flow's hold margin with the wrong sign, so the repair steps stop 20 ps short of zero. On a patched copy the flow bench gave a hold slack of -0.015 ns at the fast corner (+0.001 ns at the slow one), so the row flow_hold fails, while setup and routing stayed clean.
 
-The reset test holds every input unknown or toggling while rst_n is asserted between clock edges, and counts each output that is unknown after two edges of reset or after release with known inputs, and a run that does not reach lock within 3000 cycles.
+The reset test holds every input unknown or toggling, asserts rst_n 0.5 ns after time zero and checks every output against its reset value 0.2 ns and 1.3 ns later, before the first rising edge at 2 ns. It then counts each output that is unknown after two edges of reset or after release with known inputs, a run that does not reach lock within 3000 cycles, and a reset in lock that does not return every output to its reset value and the sequencer to START before the next edge.
