@@ -21,7 +21,7 @@
 #define PLL_CONTROL_RESTART 0x0002u
 
 /* RESULTS */
-/* 1 to 6 are the logic's own error codes from STATUS bits 15:13. */
+/* 1 to 7 are the logic's own error codes from STATUS bits 15:13. */
 enum pll_result {
     PLL_OK              = 0,   /* locked, or the access made */
     PLL_ABOVE_TOP       = 1,
@@ -30,6 +30,7 @@ enum pll_result {
     PLL_BOTTOM_CLAMP    = 4,
     PLL_INVALID_RATIO   = 5,
     PLL_TOO_MANY_HOPS   = 6,
+    PLL_ACQUIRE_TIMEOUT = 7,
     PLL_TIMEOUT         = 8,
     PLL_BAD_ARGUMENT    = 9,
     PLL_BUS_ERROR       = 10
