@@ -189,8 +189,7 @@ def full_count(corner, window=WINDOW):
     folder = corner.folder / "full"
     corner = dataclasses.replace(corner, folder=folder,
                                  cells=spice.cdl_cells(KIT_FLOPS, folder))
-    print("counter: full count with kit flip-flops from the CDL netlist (%s)"
-          % spice.KIT_CDL.name, flush=True)
+    print_basis(corner, "full count")
     frequency = 5.0e9
     period = 1.0 / frequency
     vdd = corner.vdd
@@ -259,11 +258,26 @@ def sweep(corner):
     return highest(0), highest(1)
 
 
+def print_basis(corner, runs):
+    """Prints which netlist each kit flip-flop of the runs comes from, and its junctions."""
+    sources = []
+    if corner.cells is not None:
+        sources.append(("the CDL netlist (%s)" % spice.KIT_CDL.name, Path(corner.cells)))
+    sources.append(("the extracted netlist that signoff supplies", corner.junction_netlist()))
+    basis = counter.kit_basis([(label, path.read_text(errors="replace"))
+                               for label, path in sources], KIT_FLOPS)
+    for cell, (label, devices, stamped) in basis.items():
+        print("counter: %s with %s from %s, junction geometry on %d of %d transistors"
+              % (runs, cell, label, stamped, devices), flush=True)
+
+
 def main():
     watch = spice.Stopwatch()
     corner = spice.Corner.from_env()
     if corner.process not in RING_TOP_GHZ:
         raise spice.SimulationError("no ring frequency for process %s" % corner.process)
+
+    print_basis(corner, "main run and sweep")
 
     # The full count runs beside the main run and the sweep, as a second ngspice process.
     with ThreadPoolExecutor(max_workers=1) as pool:

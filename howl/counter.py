@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from howl.junction import KEYS as JUNCTION_KEYS, MODELS
 from howl.measure import MeasurementError, crossings
 
 
@@ -138,3 +139,48 @@ def bits_toggled(t, bits, vdd, start, stop):
         if np.any((edges > start) & (edges < stop)):
             toggled += 1
     return toggled
+
+
+def kit_basis(sources, cells):
+    """Where each kit cell is defined and how many of its transistors carry junction geometry.
+
+    sources are (label, netlist text) pairs in the order the deck includes them. ngspice keeps
+    the first definition of a subcircuit, so that one is the cell the run simulates. Returns
+    {cell: (label, devices, stamped)}.
+    """
+    found = {}
+    for label, text in sources:
+        current = None
+        for line in _joined_lines(text):
+            words = line.split("$")[0].split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt" and len(words) >= 2:
+                current = words[1] if words[1] in cells and words[1] not in found else None
+                if current:
+                    found[current] = [label, 0, 0]
+            elif keyword == ".ends":
+                current = None
+            elif current and words[0][0] in "mMnN" and any(w.lower() in MODELS for w in words[1:]):
+                keys = {w.split("=")[0].lower() for w in words[1:] if "=" in w}
+                found[current][1] += 1
+                found[current][2] += int(set(JUNCTION_KEYS) <= keys)
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise MeasurementError("kit cells %s are defined in no netlist of the deck"
+                               % ", ".join(missing))
+    empty = [cell for cell in cells if found[cell][1] == 0]
+    if empty:
+        raise MeasurementError("kit cells %s hold no transistor" % ", ".join(empty))
+    return {cell: tuple(found[cell]) for cell in cells}
+
+
+def _joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines

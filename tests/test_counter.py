@@ -188,3 +188,42 @@ def test_bits_toggled_missing_input_fails():
     garbled[3][50] = np.nan
     with pytest.raises(MeasurementError):
         counter.bits_toggled(t, garbled, VDD, 0.0, t[-1])
+
+
+# NETLIST BASIS OF THE KIT CELLS
+STAMP = "asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}"
+EXTRACTED = """.subckt FLOP VSS VDD CLK QN
+NM0 QN CLK VSS VSS nmos_lvt l=2e-08 nfin=2 %s $x=0.071
+NM1 QN CLK VDD VDD pmos_lvt l=2e-08 nfin=2
++ %s
+R0 QN N_1 10
+.ends FLOP
+""" % (STAMP, STAMP)
+SCHEMATIC = """.subckt FLOP VSS VDD CLK QN
+NMM0 QN CLK VSS VSS nmos_lvt l=20n nfin=2 %s
+NMM1 QN CLK VDD VDD pmos_lvt l=20n nfin=2
+NMM2 QN CLK VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.755e-16}
+.ends FLOP
+""" % STAMP
+
+
+def test_kit_basis_counts_stamped_devices():
+    basis = counter.kit_basis([("extracted", EXTRACTED)], ["FLOP"])
+    assert basis == {"FLOP": ("extracted", 2, 2)}
+    basis = counter.kit_basis([("cdl", SCHEMATIC)], ["FLOP"])
+    assert basis == {"FLOP": ("cdl", 3, 1)}
+
+
+def test_kit_basis_first_definition_wins_in_both_orders():
+    sources = [("cdl", SCHEMATIC), ("extracted", EXTRACTED)]
+    assert counter.kit_basis(sources, ["FLOP"])["FLOP"] == ("cdl", 3, 1)
+    assert counter.kit_basis(sources[::-1], ["FLOP"])["FLOP"] == ("extracted", 2, 2)
+
+
+def test_kit_basis_missing_or_empty_cell_fails():
+    with pytest.raises(MeasurementError):
+        counter.kit_basis([("extracted", EXTRACTED)], ["FLOP", "OTHER"])
+    with pytest.raises(MeasurementError):
+        counter.kit_basis([("empty", ".subckt FLOP A B\nR0 A B 1\n.ends FLOP\n")], ["FLOP"])
+    with pytest.raises(MeasurementError):
+        counter.kit_basis([], ["FLOP"])
