@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import dataclasses
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -90,7 +91,8 @@ def deck(corner, title, frequency, chains, gate, stop, data):
     vectors = ["v(tap)", "v(half)", "v(gatep)", "i(vdiv)", "i(vcnt)"]
     vectors += ["v(fdiv%d)" % ratio for ratio in chains]
     vectors += ["v(%s)" % bit for bit in BITS]
-    lines += [".tran %.4g %.6e uic" % (period / STEPS_PER_CYCLE, stop), ".control", "run",
+    step = counter.max_step(period, STEPS_PER_CYCLE, os.environ.get("HOWL_COUNTER_STEP_PS"))
+    lines += [".tran %.4g %.6e uic" % (step, stop), ".control", "run", "rusage all",
               spice.wrdata(data, vectors).rstrip(), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -103,7 +105,8 @@ def gate_time(period, after):
 def simulate(corner, name, frequency, chains, gate, stop, bits=False):
     data = name + ".txt"
     text = deck(corner, "* counter bench, %s" % name, frequency, chains, gate, stop, data)
-    spice.run(text, name, corner.folder)
+    log = spice.run(text, name, corner.folder)
+    print("counter: " + spice.describe(name, log, stop), flush=True)
     columns = ["time", "v(tap)", "v(half)", "v(gatep)"] + ["v(fdiv%d)" % r for r in chains]
     columns += ["v(%s)" % bit for bit in BITS] if bits else []
     return spice.read_table(corner.folder / data, columns)
@@ -278,6 +281,9 @@ def main():
         raise spice.SimulationError("no ring frequency for process %s" % corner.process)
 
     print_basis(corner, "main run and sweep")
+    if os.environ.get("HOWL_COUNTER_STEP_PS"):
+        print("counter: maximum step fixed at %s ps" % os.environ["HOWL_COUNTER_STEP_PS"],
+              flush=True)
 
     # The full count runs beside the main run and the sweep, as a second ngspice process.
     with ThreadPoolExecutor(max_workers=1) as pool:

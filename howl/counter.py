@@ -141,6 +141,20 @@ def bits_toggled(t, bits, vdd, start, stop):
     return toggled
 
 
+def max_step(period, steps, fixed_ps=None):
+    """Largest time step: period/steps, or fixed_ps picoseconds where it is given."""
+    if not fixed_ps:
+        return period / steps
+    try:
+        step = float(fixed_ps) * 1e-12
+    except ValueError:
+        raise MeasurementError("step %r ps is not a number" % (fixed_ps,))
+    if not 0 < step <= period / 20:
+        raise MeasurementError("a %s ps step does not fit a %.1f ps period"
+                               % (fixed_ps, period * 1e12))
+    return step
+
+
 def kit_basis(sources, cells):
     """Where each kit cell is defined and how many of its transistors carry junction geometry.
 

@@ -227,3 +227,19 @@ def test_kit_basis_missing_or_empty_cell_fails():
         counter.kit_basis([("empty", ".subckt FLOP A B\nR0 A B 1\n.ends FLOP\n")], ["FLOP"])
     with pytest.raises(MeasurementError):
         counter.kit_basis([], ["FLOP"])
+
+
+# TIME STEP
+def test_max_step_default_and_fixed():
+    assert counter.max_step(200e-12, 50) == pytest.approx(4e-12)
+    assert counter.max_step(200e-12, 50, "2") == pytest.approx(2e-12)
+    assert counter.max_step(1 / 9.36e9, 50, "4") == pytest.approx(4e-12)
+
+
+def test_max_step_bad_value_fails():
+    with pytest.raises(MeasurementError):
+        counter.max_step(200e-12, 50, "four")
+    with pytest.raises(MeasurementError):
+        counter.max_step(1 / 9.36e9, 50, "6")
+    with pytest.raises(MeasurementError):
+        counter.max_step(200e-12, 50, "-2")
