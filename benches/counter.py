@@ -20,6 +20,7 @@ RATING = 1.2
 SWEEP_UP = 1.2
 SWEEP_POINTS = 2
 STEPS_PER_CYCLE = 50
+COUNT_STEP_PS = 4                  # decks that read only counts and ratios
 
 RATIOS = (20, 18, 16)
 WINDOW = 64 * 4e-9                 # the band search's gate, W = 64 reference cycles
@@ -44,7 +45,7 @@ def pwl(points, vdd, edge=20e-12):
     return "PWL(" + " ".join(text) + ")"
 
 
-def deck(corner, title, frequency, chains, gate, stop, data):
+def deck(corner, title, frequency, chains, gate, stop, data, step):
     """One /2 drives the band counter and one 2/3 chain for each ratio in chains.
 
     The first chain is the measured one: its supply goes into the power figure. The other
@@ -86,12 +87,10 @@ def deck(corner, title, frequency, chains, gate, stop, data):
     lines += ["C%s %s 0 {%s*cscale}" % (bit, bit, LOGIC_LOAD) for bit in BITS]
 
     # Start from zero state, because the operating point of the kit flip-flops does not
-    # converge with KLU. Steps longer than a fiftieth of the input period stalled the run, so
-    # the sweep's highest points at ff go below 2 ps.
+    # converge with KLU.
     vectors = ["v(tap)", "v(half)", "v(gatep)", "i(vdiv)", "i(vcnt)"]
     vectors += ["v(fdiv%d)" % ratio for ratio in chains]
     vectors += ["v(%s)" % bit for bit in BITS]
-    step = counter.max_step(period, STEPS_PER_CYCLE, os.environ.get("HOWL_COUNTER_STEP_PS"))
     lines += [".tran %.4g %.6e uic" % (step, stop), ".control", "run", "rusage all",
               spice.wrdata(data, vectors).rstrip(), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -102,9 +101,21 @@ def gate_time(period, after):
     return (math.ceil(after / period) + 0.75) * period
 
 
-def simulate(corner, name, frequency, chains, gate, stop, bits=False):
+def time_step(period, counts_only):
+    """Largest step of a deck, unless HOWL_COUNTER_STEP_PS fixes it for a comparison.
+
+    Decks that read only counts and ratios take 4 ps, which gave the same figures as 2 ps at
+    tt. The main run keeps a fiftieth of the period, because its delay and rise time read
+    0.6 and 0.8 ps longer at 4 ps than at 2 ps.
+    """
+    fixed = os.environ.get("HOWL_COUNTER_STEP_PS") or (COUNT_STEP_PS if counts_only else None)
+    return counter.max_step(period, STEPS_PER_CYCLE, fixed)
+
+
+def simulate(corner, name, frequency, chains, gate, stop, bits=False, counts_only=True):
     data = name + ".txt"
-    text = deck(corner, "* counter bench, %s" % name, frequency, chains, gate, stop, data)
+    step = time_step(1.0 / frequency, counts_only)
+    text = deck(corner, "* counter bench, %s" % name, frequency, chains, gate, stop, data, step)
     log = spice.run(text, name, corner.folder)
     print("counter: " + spice.describe(name, log, stop), flush=True)
     columns = ["time", "v(tap)", "v(half)", "v(gatep)"] + ["v(fdiv%d)" % r for r in chains]
@@ -158,7 +169,7 @@ def main_run(corner):
     stop = run_length(period)
     gate = (gate_time(period, 1.2e-9), gate_time(period, 9.2e-9))
     read = gate[1] + 1.5e-9
-    table = simulate(corner, "main", frequency, RATIOS, gate, stop)
+    table = simulate(corner, "main", frequency, RATIOS, gate, stop, counts_only=False)
 
     count_error, hold_error, expected = counted(table, read, stop - 0.1e-9, period, vdd)
     error, _ = counter.ratio_error(ratios(table, RATIOS, vdd), {r: r for r in RATIOS})
