@@ -105,8 +105,8 @@ def time_step(period, counts_only):
     """Largest step of a deck, unless HOWL_COUNTER_STEP_PS fixes it for a comparison.
 
     Decks that read only counts and ratios take 4 ps, which gave the same figures as 2 ps at
-    tt. The main run keeps a fiftieth of the period, because its delay and rise time read
-    0.6 and 0.8 ps longer at 4 ps than at 2 ps.
+    tt. The main run reads timing and keeps a fiftieth of the period (4 ps at 5.0 GHz). Its
+    delay and rise time read 0.6 and 0.8 ps longer there than at 2 ps.
     """
     fixed = os.environ.get("HOWL_COUNTER_STEP_PS") or (COUNT_STEP_PS if counts_only else None)
     return counter.max_step(period, STEPS_PER_CYCLE, fixed)
