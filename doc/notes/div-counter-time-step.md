@@ -33,3 +33,15 @@ Every count and ratio is the same at both steps. The delay and the rise time mov
 - The main run keeps a fiftieth of the period.
 
 Before the change, steps above a fiftieth of the period had stalled the sweep at ff. We therefore ran the ff sweep points alone at 4 ps (10.8 and 9.0 GHz, fixed step, sweep decks of the bench). Both dividers and the counter worked at both points, in 114 and 135 s against 312 and 233 s at a fiftieth of the period.
+
+## Bench at the new step
+
+The bench as changed was run at ss and ff, one-bench runs with two at a time. At tt the 4 ps run above has the same decks. Every figure equals that of the runs at a fiftieth of the period (note Dividers and band counter with junction geometry).
+
+| Corner | Wall | CPU | Full-count deck: points, iterations a point, seconds |
+|---|---|---|---|
+| tt | 20.5 min | 31.0 min | 80,736, 3.52, 1227 |
+| ss | 15.7 min | 23.2 min | 80,736, 3.50, 940 |
+| ff | 12.4 min | 18.6 min | 80,764, 3.51, 740 |
+
+The machine was less loaded for the ss and ff runs than for tt, so their minutes are not comparable with the tt row.
