@@ -315,7 +315,7 @@ def main():
     spice.figure("bits_toggled", results["bits_toggled"], "%d")
     spice.figure("div_fmax_ghz", divider_top, "%.2f")
     spice.figure("counter_fmax_ghz", counter_top, "%.2f")
-    spice.figure("run_minutes", watch.minutes(), "%.1f")
+    watch.close("%.1f")
 
 
 if __name__ == "__main__":
