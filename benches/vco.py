@@ -22,8 +22,8 @@ DUTY_WINDOW = 2e-9             # duty, power and edges from the last window only
 DUTY_DRIFT = 0.1               # percentage points allowed between the last two windows
 SAMPLER_LOAD = "60f"           # dummy taps carry the sampler's input in track
 WORKERS = 2
-COLD = (0.0, 0.735)
-HOT = (100.0, 0.665)
+DRIFT_POINTS = {"cold_low": vco.COLD_LOW, "cold_high": vco.COLD_HIGH,
+                "hot_low": vco.HOT_LOW, "hot_high": vco.HOT_HIGH}
 
 QUAD_TAPS = [("p0", "ck0"), ("p1", "cq1"), ("p2", "ck90"), ("p3", "cq3"),
              ("n0", "ck180"), ("n1", "cq5"), ("n2", "ck270"), ("n3", "cq7")]
@@ -183,7 +183,7 @@ def measure_corner(corner, folder):
             for band in sorted(set(BANDS[i] for i in chosen))
             for tag, vp in (("pl", vref - VP_STEP), ("ph", vref + VP_STEP))]
     runner.many(jobs)
-    codes = {}
+    codes, middles = {}, {}
     for index, target in zip(chosen, TARGETS):
         band = BANDS[index]
         runs = {tag: runner.frequency("k%02d_%s" % (band, tag)) for tag in ("pl", "ph")}
@@ -191,6 +191,7 @@ def measure_corner(corner, folder):
         kp = vco.gain(runs["pl"][2], runs["pl"][0], runs["ph"][2], runs["ph"][0])
         ki = vco.gain(ends[0][1], ends[0][0], ends[1][1], ends[1][0])
         middle_f = (runs["pl"][0] + runs["ph"][0]) / 2
+        middles[target] = middle_f
         codes[target] = vco.code_for([LOW_CODE, MID_CODE, HIGH_CODE],
                                      [low[index], middle_f, high[index]], target)
         spice.figure("band_%s" % label(target), band)
@@ -202,7 +203,7 @@ def measure_corner(corner, folder):
     # The duty run starts from the ring mean that the clamp runs of its band measured, and is
     # long enough for the self-biased buffer inputs to reach their running level.
     index5 = chosen[2]
-    band5, code5 = BANDS[index5], codes[5.0e9]
+    band5, code5, middle5 = BANDS[index5], codes[5.0e9], middles[5.0e9]
     ring_mean = np.mean([runner.frequency("b%02d_c%d" % (band5, code))[3]
                          for code in (LOW_CODE, HIGH_CODE)])
     quad = ["v(%s)" % out for _, out in QUAD_TAPS]
@@ -211,7 +212,7 @@ def measure_corner(corner, folder):
         duty_job = pool.submit(runner.point, "duty5", band5, code5, vref, DUTY_STOP, wide,
                                mean=ring_mean)
         drift_jobs = [pool.submit(runner.point, name, band5, code5, vdd / 2, temp=temp, vdd=vdd)
-                      for name, (temp, vdd) in (("cold", COLD), ("hot", HOT))]
+                      for name, (temp, vdd) in DRIFT_POINTS.items()]
         duty_job.result()
         table = runner.table("duty5", wide)
         t = table["time"]
@@ -245,14 +246,19 @@ def measure_corner(corner, folder):
         # A drift point that does not converge fails the bench after the figures above.
         for job in drift_jobs:
             job.result()
-    f_cold = runner.frequency("cold")[0]
-    f_hot = runner.frequency("hot")[0]
-    drift = 100 * (f_hot - f_cold) / f5
+    points = {point: runner.frequency(name)[0] for name, point in DRIFT_POINTS.items()}
+    excursion, first, second = vco.drift(points, f5)
     step5 = max(steps[max(index5 - 1, 0)], steps[min(index5, steps.size - 1)])
-    room = 100 * (high[index5] - low[index5]) / 2 / f5 - 100 * step5 / 2
-    spice.figure("drift_pct", drift)
-    spice.figure("drift_room_pct", room)
-    spice.figure("drift_margin_pct", room - abs(drift))
+    span5 = (high[index5] - low[index5]) / f5
+    centre = vco.code_for([LOW_CODE, MID_CODE, HIGH_CODE], [low[index5], middle5, high[index5]],
+                          (low[index5] + high[index5]) / 2)
+    spice.figure("drift_pct", 100 * excursion)
+    spice.figure("drift_diag1_pct", 100 * first)
+    spice.figure("drift_diag2_pct", 100 * second)
+    spice.figure("drift_span_pct", 100 * span5)
+    spice.figure("drift_margin_pct", 100 * vco.drift_margin(span5, excursion, step5,
+                                                            HIGH_CODE - LOW_CODE))
+    spice.figure("code_centre_5g0", centre)
 
 
 def main():

@@ -141,3 +141,40 @@ def tap_edges(t, v, start):
     index = np.clip(np.searchsorted(t, mids), 1, t.size - 1)
     slopes = (v[index] - v[index - 1]) / (t[index] - t[index - 1])
     return swing, float(np.mean(rises)), float(np.mean(slopes))
+
+
+# TEMPERATURE AND SUPPLY DRIFT
+COLD_LOW, COLD_HIGH, HOT_LOW, HOT_HIGH = (0.0, 0.665), (0.0, 0.735), (100.0, 0.665), (100.0, 0.735)
+EXTREMES = (COLD_LOW, COLD_HIGH, HOT_LOW, HOT_HIGH)
+
+
+def drift(frequencies, reference):
+    """Largest excursion between the four extremes and the change along each diagonal.
+
+    frequencies maps (temperature, supply) to the settled frequency at one band and code. The
+    first diagonal runs from 0 C at 0.735 V to 100 C at 0.665 V, the second from 0 C at 0.665 V
+    to 100 C at 0.735 V. All three are fractions of reference; the diagonals keep their sign.
+    """
+    missing = [point for point in EXTREMES if point not in frequencies]
+    if missing:
+        raise MeasurementError("drift point missing: %s" % ", ".join("%g C at %g V" % p for p in missing))
+    values = np.array([frequencies[point] for point in EXTREMES], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0) and np.isfinite(reference)
+            and reference > 0):
+        raise MeasurementError("drift from a frequency that is not finite and positive")
+    largest = (np.max(values) - np.min(values)) / reference
+    first = (frequencies[HOT_LOW] - frequencies[COLD_HIGH]) / reference
+    second = (frequencies[HOT_HIGH] - frequencies[COLD_LOW]) / reference
+    return float(largest), float(first), float(second)
+
+
+def drift_margin(span, excursion, step, counts):
+    """DAC span less twice the drift, one band step and two DAC counts, all as fractions of f.
+
+    counts is the number of DAC counts between the clamp codes, so one count is span / counts.
+    """
+    if not np.isfinite([span, excursion, step]).all() or span <= 0 or excursion < 0 or step < 0:
+        raise MeasurementError("drift margin from a span, drift or step out of range")
+    if counts < 1:
+        raise MeasurementError("the DAC span holds no count")
+    return float(span - (2 * excursion + step + 2 * span / counts))

@@ -2,40 +2,40 @@
 
 * MAIN INVERTERS
 * Stage k drives pk from p(k-1) and nk from n(k-1); stage 0 takes the crossed pair n3 and p3.
-Nmpp0   p0  n3   tail vdd  pmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ 800 fins set 3.5 mW at 5 GHz; 2x length for flicker noise
-Nmnp0   p0  n3   vss  vss  nmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ equal to the pMOS, whose drive per fin is close at 0.4 V
-Nmpn0   n0  p3   tail vdd  pmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmpp0
-Nmnn0   n0  p3   vss  vss  nmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmnp0
-Nmpp1   p1  p0   tail vdd  pmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmpp0
-Nmnp1   p1  p0   vss  vss  nmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmnp0
-Nmpn1   n1  n0   tail vdd  pmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmpp0
-Nmnn1   n1  n0   vss  vss  nmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmnp0
-Nmpp2   p2  p1   tail vdd  pmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmpp0
-Nmnp2   p2  p1   vss  vss  nmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmnp0
-Nmpn2   n2  n1   tail vdd  pmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmpp0
-Nmnn2   n2  n1   vss  vss  nmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmnp0
-Nmpp3   p3  p2   tail vdd  pmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmpp0
-Nmnp3   p3  p2   vss  vss  nmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmnp0
-Nmpn3   n3  n2   tail vdd  pmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmpp0
-Nmnn3   n3  n2   vss  vss  nmos_lvt l=40n nfin=800 asej={800*1.755e-16} adej={800*1.755e-16} psej={800*6.7e-08} pdej={800*6.7e-08} $ as Nmnp0
+Nmpp0   p0  n3   tail vdd  pmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ 600 fins, so the junctions leave band 31 above 5.25 GHz at ss; 2x length for flicker noise
+Nmnp0   p0  n3   vss  vss  nmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ equal to the pMOS, whose drive per fin is close at 0.4 V
+Nmpn0   n0  p3   tail vdd  pmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmpp0
+Nmnn0   n0  p3   vss  vss  nmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmnp0
+Nmpp1   p1  p0   tail vdd  pmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmpp0
+Nmnp1   p1  p0   vss  vss  nmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmnp0
+Nmpn1   n1  n0   tail vdd  pmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmpp0
+Nmnn1   n1  n0   vss  vss  nmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmnp0
+Nmpp2   p2  p1   tail vdd  pmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmpp0
+Nmnp2   p2  p1   vss  vss  nmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmnp0
+Nmpn2   n2  n1   tail vdd  pmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmpp0
+Nmnn2   n2  n1   vss  vss  nmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmnp0
+Nmpp3   p3  p2   tail vdd  pmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmpp0
+Nmnp3   p3  p2   vss  vss  nmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmnp0
+Nmpn3   n3  n2   tail vdd  pmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmpp0
+Nmnn3   n3  n2   vss  vss  nmos_lvt l=40n nfin=600 asej={600*1.755e-16} adej={600*1.755e-16} psej={600*6.7e-08} pdej={600*6.7e-08} $ as Nmnp0
 
 * LATCH INVERTERS
-Nlpp0   n0  p0   tail vdd  pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ half the main inverter holds pk and nk apart without stalling
-Nlnp0   n0  p0   vss  vss  nmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as the latch pMOS
-Nlpn0   p0  n0   tail vdd  pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlpp0
-Nlnn0   p0  n0   vss  vss  nmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlnp0
-Nlpp1   n1  p1   tail vdd  pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlpp0
-Nlnp1   n1  p1   vss  vss  nmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlnp0
-Nlpn1   p1  n1   tail vdd  pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlpp0
-Nlnn1   p1  n1   vss  vss  nmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlnp0
-Nlpp2   n2  p2   tail vdd  pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlpp0
-Nlnp2   n2  p2   vss  vss  nmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlnp0
-Nlpn2   p2  n2   tail vdd  pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlpp0
-Nlnn2   p2  n2   vss  vss  nmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlnp0
-Nlpp3   n3  p3   tail vdd  pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlpp0
-Nlnp3   n3  p3   vss  vss  nmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlnp0
-Nlpn3   p3  n3   tail vdd  pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlpp0
-Nlnn3   p3  n3   vss  vss  nmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ as Nlnp0
+Nlpp0   n0  p0   tail vdd  pmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ a third of the main inverter holds pk and nk apart and costs less speed than half
+Nlnp0   n0  p0   vss  vss  nmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as the latch pMOS
+Nlpn0   p0  n0   tail vdd  pmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlpp0
+Nlnn0   p0  n0   vss  vss  nmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlnp0
+Nlpp1   n1  p1   tail vdd  pmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlpp0
+Nlnp1   n1  p1   vss  vss  nmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlnp0
+Nlpn1   p1  n1   tail vdd  pmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlpp0
+Nlnn1   p1  n1   vss  vss  nmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlnp0
+Nlpp2   n2  p2   tail vdd  pmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlpp0
+Nlnp2   n2  p2   vss  vss  nmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlnp0
+Nlpn2   p2  n2   tail vdd  pmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlpp0
+Nlnn2   p2  n2   vss  vss  nmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlnp0
+Nlpp3   n3  p3   tail vdd  pmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlpp0
+Nlnp3   n3  p3   vss  vss  nmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlnp0
+Nlpn3   p3  n3   tail vdd  pmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlpp0
+Nlnn3   p3  n3   vss  vss  nmos_lvt l=40n nfin=200 asej={200*1.755e-16} adej={200*1.755e-16} psej={200*6.7e-08} pdej={200*6.7e-08} $ as Nlnp0
 
 * VARACTOR GATE BIAS
 * The gate resistors return to a filtered copy of vdd, so supply ripple at the reference

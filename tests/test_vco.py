@@ -208,3 +208,60 @@ def test_flat_tap_fails():
     t = np.linspace(0, 1e-9, 500)
     with pytest.raises(MeasurementError):
         vco.tap_edges(t, np.full_like(t, 0.3), 0.0)
+
+
+# DRIFT OVER TEMPERATURE AND SUPPLY
+def drift_points(cold_low, cold_high, hot_low, hot_high):
+    return {vco.COLD_LOW: cold_low, vco.COLD_HIGH: cold_high,
+            vco.HOT_LOW: hot_low, vco.HOT_HIGH: hot_high}
+
+
+def test_drift_known_answer():
+    points = drift_points(4.90e9, 5.10e9, 4.80e9, 5.05e9)
+    largest, first, second = vco.drift(points, 5.0e9)
+    assert largest == pytest.approx(0.06)
+    assert first == pytest.approx(-0.06)
+    assert second == pytest.approx(0.03)
+
+
+def test_drift_diagonals_keep_their_order():
+    _, first, second = vco.drift(drift_points(5.05e9, 4.80e9, 5.10e9, 4.90e9), 5.0e9)
+    assert first == pytest.approx(0.06)
+    assert second == pytest.approx(-0.03)
+
+
+def test_drift_largest_excursion_off_the_diagonals():
+    largest, first, second = vco.drift(drift_points(5.0e9, 5.2e9, 5.1e9, 5.1e9), 5.0e9)
+    assert largest == pytest.approx(0.04)
+    assert abs(first) < largest and abs(second) < largest
+    largest_swapped, _, _ = vco.drift(drift_points(5.2e9, 5.0e9, 5.1e9, 5.1e9), 5.0e9)
+    assert largest_swapped == pytest.approx(0.04)
+
+
+def test_drift_missing_point_fails():
+    points = drift_points(4.9e9, 5.1e9, 4.8e9, 5.05e9)
+    del points[vco.HOT_HIGH]
+    with pytest.raises(MeasurementError):
+        vco.drift(points, 5.0e9)
+
+
+def test_drift_garbled_point_fails():
+    with pytest.raises(MeasurementError):
+        vco.drift(drift_points(4.9e9, float("nan"), 4.8e9, 5.05e9), 5.0e9)
+    with pytest.raises(MeasurementError):
+        vco.drift(drift_points(4.9e9, 5.1e9, 4.8e9, 5.05e9), 0.0)
+
+
+def test_drift_margin_known_answer():
+    # 10% of span over 447 counts, 3% of drift and 2% of band step: 10 - 6 - 2 - 2 * 10 / 447
+    assert vco.drift_margin(0.10, 0.03, 0.02, 447) == pytest.approx(0.02 - 0.2 / 447)
+    assert vco.drift_margin(0.10, 0.02, 0.03, 447) == pytest.approx(0.03 - 0.2 / 447)
+
+
+def test_drift_margin_refuses_a_bad_input():
+    with pytest.raises(MeasurementError):
+        vco.drift_margin(0.10, -0.01, 0.02, 447)
+    with pytest.raises(MeasurementError):
+        vco.drift_margin(float("nan"), 0.01, 0.02, 447)
+    with pytest.raises(MeasurementError):
+        vco.drift_margin(0.10, 0.01, 0.02, 0)
