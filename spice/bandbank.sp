@@ -2,16 +2,27 @@
 
 * REFERENCE
 Nd   ibias ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ terminates the 9.5 uA from tailref, 2x length for matching
-Nm   pd    ibias vss vss nmos_lvt l=40n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ 160 uA into the pMOS diode, so pd is low in impedance for fast
-Npd  pd    pd    vdd vdd pmos_lvt l=80n nfin=96 asej={96*1.755e-16} adej={96*1.755e-16} psej={96*6.7e-08} pdej={96*6.7e-08} $ 1.7 uA a fin, the density of every tail source
+Nm   x     ibias vss vss nmos_lvt l=40n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ 160 uA out of the reference source, drain held near the tail voltage
+Npd  x     pa    vdd vdd pmos_lvt l=80n nfin=96 asej={96*1.755e-16} adej={96*1.755e-16} psej={96*6.7e-08} pdej={96*6.7e-08} $ 1.7 uA a fin, the density of every tail source
+
+* DRAIN REGULATION
+* The amplifier holds the reference source's drain at the tail voltage, so it sees the tail sources'
+* own source-drain voltage at every supply and their drain pull no longer moves the tail current.
+Na1  a1    x     as  vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ input pair at the tail voltage
+Na2  pa    tail  as  vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08}
+Nal1 a1    a1    vdd vdd pmos_lvt l=80n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ mirror load
+Nal2 pa    a1    vdd vdd pmos_lvt l=80n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08}
+Nat  as    ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ 9.5 uA, the reference's own current
+Cpa  pa    vdd   {20p*cscale}                       $ dominant pole, far below the pole at x with Rf open
+Nsk  pa    ibias vss vss nmos_lvt l=80n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ start-up pull on pa, absorbed by the amplifier's offset
 
 * GATE FILTER
 * The filter sets the noise of the whole tail current, so its corner sits below 100 kHz at every corner.
 * Gate leakage of the tail sources flows through Rf and lowers the tail current most when hot,
 * so Rf is kept at 20 kohm and the corner is set by Cf.
-Rf   pd  pg  {20k*rscale}                           $ 2 us with Cf, 1.3 us at the low spread
+Rf   pa  pg  {20k*rscale}                           $ 2 us with Cf, 1.3 us at the low spread
 Cf   pg  vdd {100p*cscale}                          $ to vdd, so the tail vsg follows supply steps
-Nfs  pd  fast pg vss nmos_lvt l=20n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ bypass during search and hops, twice the fins for the larger Cf
+Nfs  pa  fast pg vss nmos_lvt l=20n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ bypass during search and hops, twice the fins for the larger Cf
 
 * BASE SOURCE
 * Every tail source runs near threshold at 1.7 uA a fin and twice the ring's length, because at
@@ -38,7 +49,10 @@ Nu4  g4 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16
 Nt4  tail g4 vdd vdd pmos_lvt l=80n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ 16 LSB
 
 * WIRE LOAD
-Cw1 pd   vss {0.15f*wireload*cscale}
+Cw1 x    vss {0.15f*wireload*cscale}
+Cw9 pa   vss {0.15f*wireload*cscale}
+Cw10 a1  vss {0.15f*wireload*cscale}
+Cw11 as  vss {0.15f*wireload*cscale}
 Cw2 pg   vss {0.15f*wireload*cscale}
 Cw3 g0   vss {0.15f*wireload*cscale}
 Cw4 g1   vss {0.15f*wireload*cscale}
