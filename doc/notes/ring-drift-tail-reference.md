@@ -54,3 +54,51 @@ A third share was tried that fell as vdd rose, a pMOS copy of (vdd - Vsg)/R take
 | drift_margin | +3.44% | +0.96% | +0.61% |
 
 These come from the vco bench (schematic, one-bench runs). ss and ff keep the least margin, 0.96% and 0.61%, on opposite sides, so a larger or smaller PTAT share would buy one back only at the other's expense.
+
+## Both diagonals
+
+The drift above was read on one diagonal only, from 0 C at 0.735 V to 100 C at 0.665 V, where the PTAT share's rise cancels most of the supply loss. The vco bench now runs all four extremes of temperature and supply at the 5.0 GHz point and takes the largest excursion between any two of them. On the other diagonal, 0 C at 0.665 V to 100 C at 0.735 V, the two terms add.
+
+With the re-sized ring (600 and 200 fins) on the landed tail, exploratory decks of the vco bench's oscillator gave these figures at band 16 and code 256 (schematic, 2.2 ns runs, % of the mean of the four points):
+
+| Corner | 0 C, 0.665 V | 0 C, 0.735 V | 100 C, 0.665 V | 100 C, 0.735 V | Largest excursion |
+|---|---|---|---|---|---|
+| tt | 4.481 GHz | 4.748 GHz | 4.792 GHz | 5.061 GHz | 12.2% |
+| ss | 4.262 GHz | 4.544 GHz | 4.452 GHz | 4.737 GHz | 10.6% |
+| ff | 4.680 GHz | 4.945 GHz | 5.117 GHz | 5.375 GHz | 13.8% |
+
+The first diagonal moved by only 0.9%, -2.0% and 3.4%, but the second one carried the whole excursion. Against a DAC span of about 10% of f, the span would have to be more than twice as large.
+
+### Where the supply term came from
+
+A DC deck of bias, tailref and band bank, with the tail held at 0.40 V at band 16, split the tail current's change from 0.665 V to 0.735 V at 0 C (tt):
+
+| Design | Tail current | tailref output | iband from bias |
+|---|---|---|---|
+| Landed | +10.6% | +6.5% | +3.8% |
+| Band bank regulated | +6.4% | +6.5% | +3.8% |
+| Band bank and tailref regulated | +3.5% | +3.6% | +3.8% |
+
+Every mirror output in the chain had a drain that moved with vdd while its diode's drain did not. The band bank's tail sources were the largest part, because their drain sits at the tail voltage, which hardly moves with vdd. The remaining 3.5% is that of iband, which the bias block delivers.
+
+### Fix
+
+- The band bank's reference source has its drain held at the tail voltage by a five-transistor amplifier that drives its gate, and the gate filter follows the amplifier. The reference then works at the tail sources' own source-drain voltage, and its sink (Nm) at a fixed drain voltage.
+- tailref's output pair is regulated the same way, with the diode side held at the band bank's input voltage.
+- Each loop has its dominant pole on the amplifier's output (20 pF in the band bank, 30 pF in tailref). A 20 mV step on the tail settled without overshoot, and one on vdd within 300 ns, at tt, ss and ff with the fast bypass open and closed (transient decks of bias, tailref and band bank with the tail held by a source, schematic).
+- Each amplifier has a weak start-up pull on its output, because with the output at vdd and no current anywhere both inputs sit low and the loop could rest.
+
+### PTAT share
+
+With the supply term gone, the PTAT share overcorrected. The same four-point decks, for each size of the PTAT share, with the regulated mirrors:
+
+| PTAT share | tt | ss | ff |
+|---|---|---|---|
+| 12 fins (landed) | 5.5% | 3.8% | 7.3% |
+| 4 fins | 3.3% | 1.8% | 5.0% |
+| 1 fin | 2.0% | 3.0% | 3.5% |
+| none | 2.1% | 2.2% | 3.6% |
+
+Without the share the tail current still rises by about 4% from 0 C to 100 C, which is the rise of iband. The ring at ff speeds up with temperature at a fixed code (2.8% at 0.665 V) while at ss it slows (-0.6%), so any share that helps one corner hurts the other. The PTAT cell and its start-up were removed, and the constant share grew from 8 to 10 fins to keep the output near 9.4 uA.
+
+The remaining excursion is largest at ff (3.6%, mostly temperature) and the supply term is about 1.1 to 1.6% of f at every corner, from iband.

@@ -1,0 +1,51 @@
+# Ring re-sized for junction capacitance
+
+With the junction geometry on every transistor, each ring node carried about 2400 fins of drain junction (about 80 fF) on top of the gates, and the landed ring lost a quarter of its speed. range_high failed at every corner. We cut the fins of the inverters, which lowers the node capacitance faster than the current density rises, and then moved the tail current onto regulated mirrors for the drift.
+
+## What changed
+
+- The main inverters went from 800 to 600 fins and the latch inverters from 400 to 200, so the latch is a third of the main inverter instead of half.
+- The band bank's reference source is no longer a diode. A small amplifier holds its drain at the tail voltage, so it runs at the tail sources' own source-drain voltage at every supply (see the note on the ring drift and the tail reference).
+- The tail reference lost its PTAT share. Its output pair is regulated the same way, with the diode side's drain held at the band bank's input voltage, and the constant share grew from 8 to 10 fins to keep the current.
+- Varactors, coupling capacitors, buffers and the band weights are unchanged.
+
+The new tail reference and the regulation raised the tail current of band 0 at code 32 by 7% at tt, 12% at ss and 1% at ff, which is why band 0 rose from the ring-only step to the committed design.
+
+## Range before and after
+
+Exploratory decks of the vco bench's oscillator at one band and code (schematic, 2.2 ns runs, counted from 0.6 ns). The power is that of the ring's supply, which feeds the ring and the band bank.
+
+| Design | Corner | Band 0, code 32 | Power | Band 31, code 479 | Power |
+|---|---|---|---|---|---|
+| Landed sizes, junctions in | tt | 2.686 GHz | 1.93 mW | 4.454 GHz | 3.50 mW |
+| Landed sizes, junctions in | ss | 2.639 GHz | 1.77 mW | 4.148 GHz | 3.14 mW |
+| Landed sizes, junctions in | ff | 2.817 GHz | 2.21 mW | 4.737 GHz | 4.04 mW |
+| 600/200 fins, landed tail | tt | 3.510 GHz | 1.92 mW | 5.905 GHz | 3.46 mW |
+| 600/200 fins, landed tail | ss | 3.424 GHz | 1.74 mW | 5.409 GHz | 3.05 mW |
+| 600/200 fins, landed tail | ff | 3.693 GHz | 2.20 mW | 6.313 GHz | 4.01 mW |
+| 600/200 fins, regulated tail | tt | 3.699 GHz | 2.07 mW | 6.225 GHz | 3.76 mW |
+| 600/200 fins, regulated tail | ss | 3.689 GHz | 1.95 mW | 5.818 GHz | 3.44 mW |
+| 600/200 fins, regulated tail | ff | 3.722 GHz | 2.23 mW | 6.388 GHz | 4.09 mW |
+
+The last three rows are the committed design. Band 0 now moves by only 1% across the corners, because the tail current no longer follows the supply and the process as it did.
+
+## Sizes that were tried
+
+The same decks at tt (band 0 at code 32 and band 31 at code 479), ss (band 31 at code 479) and ff (band 0 at code 32), all with the landed tail:
+
+| Main / latch fins | tt, band 0 | tt, band 31 | ss, band 31 | ff, band 0 |
+|---|---|---|---|---|
+| 800 / 400 (landed) | 2.686 GHz | 4.454 GHz | 4.148 GHz | 2.817 GHz |
+| 800 / 200 | 3.285 GHz | 5.528 GHz | 5.170 GHz | 3.444 GHz |
+| 600 / 200 | 3.510 GHz | 5.905 GHz | 5.409 GHz | 3.693 GHz |
+| 400 / 200 | 3.647 GHz | 6.100 GHz | 5.390 GHz | 3.863 GHz |
+| 400 / 200, integral varactor and its coupling halved | 4.170 GHz | 6.574 GHz | 5.804 GHz | 4.441 GHz |
+| 400 / 100 | 4.382 GHz | 7.484 GHz | 6.627 GHz | 4.624 GHz |
+
+- The latch share is the strongest lever. It adds capacitance and fights every transition.
+- With 400 main fins the tail voltage rose by 50 to 80 mV against the landed ring, and at ss, 100 C and 0.665 V the tail current of band 31 fell from 4.7 to 4.4 mA because the tail sources ran out of headroom. With 600 fins the tail sat at 0.44 V there and carried 4.6 mA.
+- Halving the integral varactor and its coupling bought 8% at band 31 but cuts the DAC span, which the drift margin needs.
+
+## Still to check
+
+The tail sources keep their density of 1.7 uA a fin, so the tail noise of the band bank was not measured again. The two regulation amplifiers add their own noise ahead of the gate filter.
