@@ -2,14 +2,17 @@
 
 * REFERENCE
 Nd   ibias ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ terminates the 9.5 uA from tailref, 2x length for matching
-Nm   x     ibias vss vss nmos_lvt l=40n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ 160 uA out of the reference source, drain held near the tail voltage
+Nm   x     ibias vss vss nmos_lvt l=40n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ 160 uA out of the reference source at a fixed drain voltage
 Npd  x     pa    vdd vdd pmos_lvt l=80n nfin=96 asej={96*1.755e-16} adej={96*1.755e-16} psej={96*6.7e-08} pdej={96*6.7e-08} $ 1.7 uA a fin, the density of every tail source
 
 * DRAIN REGULATION
-* The amplifier holds the reference source's drain at the tail voltage, so it sees the tail sources'
-* own source-drain voltage at every supply and their drain pull no longer moves the tail current.
-Na1  a1    x     as  vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ input pair at the tail voltage
-Na2  pa    tail  as  vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08}
+* The amplifier holds the reference source's drain at the input diode's voltage, which like the
+* tail voltage does not follow vdd, so the reference and the tail sources lose or gain the same
+* source-drain voltage with the supply. The tail node itself is not sensed because an operating
+* point with the ring held at one instant puts it far from its running level, and the gate then
+* starts microseconds away from its running value.
+Na1  a1    x     as  vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ input pair near 0.3 V
+Na2  pa    ibias as  vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08}
 Nal1 a1    a1    vdd vdd pmos_lvt l=80n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ mirror load
 Nal2 pa    a1    vdd vdd pmos_lvt l=80n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08}
 Nat  as    ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ 9.5 uA, the reference's own current
