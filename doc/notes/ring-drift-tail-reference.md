@@ -76,16 +76,17 @@ A DC deck of bias, tailref and band bank, with the tail held at 0.40 V at band 1
 | Design | Tail current | tailref output | iband from bias |
 |---|---|---|---|
 | Landed | +10.6% | +6.5% | +3.8% |
-| Band bank regulated | +6.4% | +6.5% | +3.8% |
-| Band bank and tailref regulated | +3.5% | +3.6% | +3.8% |
+| Band bank regulated to the tail voltage | +6.4% | +6.5% | +3.8% |
+| Band bank (to the tail voltage) and tailref regulated | +3.5% | +3.6% | +3.8% |
+| Band bank (to its input diode) and tailref regulated | +4.4% | +3.7% | +3.8% |
 
 Every mirror output in the chain had a drain that moved with vdd while its diode's drain did not. The band bank's tail sources were the largest part, because their drain sits at the tail voltage, which hardly moves with vdd. The remaining 3.5% is that of iband, which the bias block delivers.
 
 ### Fix
 
-- The band bank's reference source has its drain held at the tail voltage by a five-transistor amplifier that drives its gate, and the gate filter follows the amplifier. The reference then works at the tail sources' own source-drain voltage, and its sink (Nm) at a fixed drain voltage.
+- The band bank's reference source has its drain held by a five-transistor amplifier that drives its gate, and the gate filter follows the amplifier. The drain is held at the voltage of the bank's input diode (about 0.33 V), which like the tail voltage does not follow vdd, so the reference and the tail sources see the same change of source-drain voltage with the supply. Its sink (Nm) then works at a fixed drain voltage too.
 - tailref's output pair is regulated the same way, with the diode side held at the band bank's input voltage.
-- Each loop has its dominant pole on the amplifier's output (20 pF in the band bank, 30 pF in tailref). A 20 mV step on the tail settled without overshoot, and one on vdd within 300 ns, at tt, ss and ff with the fast bypass open and closed (transient decks of bias, tailref and band bank with the tail held by a source, schematic).
+- Each loop has its dominant pole on the amplifier's output (20 pF in the band bank, 30 pF in tailref). A 20 mV step on vdd settled within 300 ns at tt, ss and ff with the fast bypass open and closed (transient decks of bias, tailref and band bank with the tail held by a source, schematic).
 - Each amplifier has a weak start-up pull on its output, because with the output at vdd and no current anywhere both inputs sit low and the loop could rest.
 
 ### PTAT share
@@ -98,7 +99,14 @@ With the supply term gone, the PTAT share overcorrected. The same four-point dec
 | 4 fins | 3.3% | 1.8% | 5.0% |
 | 1 fin | 2.0% | 3.0% | 3.5% |
 | none | 2.1% | 2.2% | 3.6% |
+| none, band bank regulated to its input diode | 2.2% | 3.7% | 3.7% |
 
 Without the share the tail current still rises by about 4% from 0 C to 100 C, which is the rise of iband. The ring at ff speeds up with temperature at a fixed code (2.8% at 0.665 V) while at ss it slows (-0.6%), so any share that helps one corner hurts the other. The PTAT cell and its start-up were removed, and the constant share grew from 8 to 10 fins to keep the output near 9.4 uA.
 
-The remaining excursion is largest at ff (3.6%, mostly temperature) and the supply term is about 1.1 to 1.6% of f at every corner, from iband.
+With the band bank regulated to its input diode, the supply term is 1.7 to 2.2% of f and the temperature term -1.5% at ss and +2.1% at ff, so ss and ff both reach 3.7% on one diagonal each. With the landed integral varactor the DAC span at band 16 was 8.3% at ss against about 9% that twice this drift and one band step need, so the integral varactors and their coupling capacitors grew by 1.2 times, which gave 9.8% at ss and 11.8% at ff at the same band.
+
+### Regulating to the tail voltage failed
+
+The first version held the reference's drain at the tail voltage itself. Its figures are the rows above marked so. In the vco bench at ss, band 2 at code 479 then ran at 5.79 GHz, the frequency of band 31, between 4.09 GHz at band 1 and 4.23 GHz at band 3. Every oscillator deck finds its operating point with the ring held at one instant of its cycle. In the failing deck that operating point left the amplifier off balance, with the reference's drain at 0.58 V, the tail at 0.43 V and the tail gate at 0.21 V against about 0.29 V when running, and the 20 pF and 100 pF on the gate then held it there for microseconds after the ring started. We did not trace why the solver settled there. Through the tail node the tail current also raises the sensed voltage, so the loop holds a second path with the opposite sign, and the held ring makes that path unlike the running one.
+
+The amplifier now senses the input diode, whose voltage does not depend on the ring. In the exploratory decks band 2 at code 479 then ran at 4.121, 4.007 and 4.155 GHz at tt, ss and ff.

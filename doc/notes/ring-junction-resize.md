@@ -5,11 +5,12 @@ With the junction geometry on every transistor, each ring node carried about 240
 ## What changed
 
 - The main inverters went from 800 to 600 fins and the latch inverters from 400 to 200, so the latch is a third of the main inverter instead of half.
-- The band bank's reference source is no longer a diode. A small amplifier holds its drain at the tail voltage, so it runs at the tail sources' own source-drain voltage at every supply (see the note on the ring drift and the tail reference).
+- The band bank's reference source is no longer a diode. A small amplifier holds its drain at the voltage of the bank's input diode, which does not follow vdd, so the reference loses or gains source-drain voltage with the supply as the tail sources do (see the note on the ring drift and the tail reference).
 - The tail reference lost its PTAT share. Its output pair is regulated the same way, with the diode side's drain held at the band bank's input voltage, and the constant share grew from 8 to 10 fins to keep the current.
-- Varactors, coupling capacitors, buffers and the band weights are unchanged.
+- The integral varactors grew from 640 to 768 fins and their coupling capacitors from 160 to 192 fF, for the DAC span at ss that the drift margin needs.
+- The proportional varactors, the buffers and the band weights are unchanged.
 
-The new tail reference and the regulation raised the tail current of band 0 at code 32 by 7% at tt, 12% at ss and 1% at ff, which is why band 0 rose from the ring-only step to the committed design.
+The new tail reference and the regulation raised the ring's supply current at band 0 and code 32 by 4% at tt and 6% at ss and lowered it by 3% at ff, and the larger integral varactor took about 2% off every band.
 
 ## Range before and after
 
@@ -23,11 +24,11 @@ Exploratory decks of the vco bench's oscillator at one band and code (schematic,
 | 600/200 fins, landed tail | tt | 3.510 GHz | 1.92 mW | 5.905 GHz | 3.46 mW |
 | 600/200 fins, landed tail | ss | 3.424 GHz | 1.74 mW | 5.409 GHz | 3.05 mW |
 | 600/200 fins, landed tail | ff | 3.693 GHz | 2.20 mW | 6.313 GHz | 4.01 mW |
-| 600/200 fins, regulated tail | tt | 3.699 GHz | 2.07 mW | 6.225 GHz | 3.76 mW |
-| 600/200 fins, regulated tail | ss | 3.689 GHz | 1.95 mW | 5.818 GHz | 3.44 mW |
-| 600/200 fins, regulated tail | ff | 3.722 GHz | 2.23 mW | 6.388 GHz | 4.09 mW |
+| Committed design | tt | 3.443 GHz | 1.98 mW | 5.881 GHz | 3.57 mW |
+| Committed design | ss | 3.421 GHz | 1.85 mW | 5.446 GHz | 3.20 mW |
+| Committed design | ff | 3.460 GHz | 2.15 mW | 6.052 GHz | 3.90 mW |
 
-The last three rows are the committed design. Band 0 now moves by only 1% across the corners, because the tail current no longer follows the supply and the process as it did.
+Band 0 now moves by only 1% across the corners, because the tail current no longer rises with the supply as it did.
 
 ## Sizes that were tried
 
@@ -44,7 +45,7 @@ The same decks at tt (band 0 at code 32 and band 31 at code 479), ss (band 31 at
 
 - The latch share is the strongest lever. It adds capacitance and fights every transition.
 - With 400 main fins the tail voltage rose by 50 to 80 mV against the landed ring, and at ss, 100 C and 0.665 V the tail current of band 31 fell from 4.7 to 4.4 mA because the tail sources ran out of headroom. With 600 fins the tail sat at 0.44 V there and carried 4.6 mA.
-- Halving the integral varactor and its coupling bought 8% at band 31 but cuts the DAC span, which the drift margin needs.
+- Halving the integral varactor and its coupling bought 8% at band 31 but cuts the DAC span, which the drift margin needs. The span went the other way in the end (see above).
 
 ## Still to check
 
