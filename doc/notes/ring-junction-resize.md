@@ -7,7 +7,7 @@ With the junction geometry on every transistor, each ring node carried about 240
 - The main inverters went from 800 to 600 fins and the latch inverters from 400 to 200, so the latch is a third of the main inverter instead of half.
 - The band bank's reference source is no longer a diode. A small amplifier holds its drain at the voltage of the bank's input diode, which does not follow vdd, so the reference loses or gains source-drain voltage with the supply as the tail sources do (see the note on the ring drift and the tail reference).
 - The tail reference lost its PTAT share. Its output pair is regulated the same way, with the diode side's drain held at the band bank's input voltage, and the constant share grew from 8 to 10 fins to keep the current.
-- The integral varactors grew from 640 to 768 fins and their coupling capacitors from 160 to 192 fF, for the DAC span at ss that the drift margin needs.
+- The integral varactors grew from 640 to 768 fins and their coupling capacitors from 160 to 192 fF, for the DAC span at ss that the drift margin needs. Their bias resistors went from 2 to 1.67 kohm to keep the gates' time constant.
 - The proportional varactors, the buffers and the band weights are unchanged.
 
 The new tail reference and the regulation raised the ring's supply current at band 0 and code 32 by 4% at tt and 6% at ss and lowered it by 3% at ff, and the larger integral varactor took about 2% off every band.
@@ -46,6 +46,10 @@ The same decks at tt (band 0 at code 32 and band 31 at code 479), ss (band 31 at
 - The latch share is the strongest lever. It adds capacitance and fights every transition.
 - With 400 main fins the tail voltage rose by 50 to 80 mV against the landed ring, and at ss, 100 C and 0.665 V the tail current of band 31 fell from 4.7 to 4.4 mA because the tail sources ran out of headroom. With 600 fins the tail sat at 0.44 V there and carried 4.6 mA.
 - Halving the integral varactor and its coupling bought 8% at band 31 but cuts the DAC span, which the drift margin needs. The span went the other way in the end (see above).
+
+## Integral varactor gates that settled too slowly
+
+With the larger coupling capacitors and the 2 kohm bias resistors, every band from 24 to 31 at code 479 failed the vco bench's settling check at ss. Band 27 went from 5.164 GHz in its first period to 5.276 GHz in its eighth and was still rising by 0.2% between the halves of the count. The gate's time constant had grown with the coupling capacitor by 1.2 times, and at the high clamp code the varactor's share of the node is largest. With 1.67 kohm, the landed product of resistor and coupling capacitor, the same deck at ss ran at 5.255 GHz and passed the check (exploratory deck with the bench's 1.7 ns window and 0.2% tolerance). The range figures in the tables above are from 2 kohm.
 
 ## Still to check
 
