@@ -30,4 +30,4 @@ The noise and the headroom pull against each other. A tail source's white noise 
 
 Not repaired. The tail and bias line of the jitter budget is not built, so the effect in ps is not computed here. Ways that keep both the headroom and the noise, such as a regulated drain on the reference diode that lets the sources run at a higher overdrive, are not tried yet.
 
-The band bank's reference source now has its drain regulated to the tail voltage, for the drift (see the note on the ring drift and the tail reference). The tail sources still run at 1.7 uA a fin, so this alone does not lower their noise, and the two regulation amplifiers add noise of their own ahead of the gate filter. The noise was not measured again after that change.
+The band bank's reference source now has its drain regulated, for the drift (see the note on the ring drift and the tail reference). The tail sources still run at 1.7 uA a fin, so this alone does not lower their noise, and the two regulation amplifiers add noise of their own ahead of the gate filter. The noise was not measured again after that change.
