@@ -47,6 +47,27 @@ The same decks at tt (band 0 at code 32 and band 31 at code 479), ss (band 31 at
 - With 400 main fins the tail voltage rose by 50 to 80 mV against the landed ring, and at ss, 100 C and 0.665 V the tail current of band 31 fell from 4.7 to 4.4 mA because the tail sources ran out of headroom. With 600 fins the tail sat at 0.44 V there and carried 4.6 mA.
 - Halving the integral varactor and its coupling bought 8% at band 31 but cuts the DAC span, which the drift margin needs. The span went the other way in the end (see above).
 
+## vco bench
+
+One-bench runs of the vco bench on the schematic. tt is at the committed design, ff one commit earlier with 2 kohm integral bias resistors. ss stopped in its range runs (see below), so only its clamp points that settled are given.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f_low (band 0, code 32) | 3.424 GHz | 3.405 GHz | 3.460 GHz |
+| f_high (band 31, code 479) | 5.859 GHz | about 5.43 GHz, not settled | 6.052 GHz |
+| Band overlap | 83.4% | | 83.3% |
+| Largest band step | 2.04% | | 2.11% |
+| DAC span in band steps | 5.40 | | 5.30 |
+| Band and code at 5.0 GHz | 21, 314 | | 19, 327 |
+| kvco_p at 5.0 GHz | 54.0 MHz/V | | 45.2 MHz/V |
+| Clock-pin duty at 5.0 GHz | 50.47 to 50.50% | | 50.33 to 50.34% |
+| Ring and buffer power at 5.0 GHz | 4.58 mW | | 4.72 mW |
+| Drift, largest excursion | 2.40% | | 2.41% |
+| Drift, first and second diagonal | -2.40%, +1.09% | | -0.34%, +2.41% |
+| DAC span at the 5.0 GHz band | 11.17% | | 11.81% |
+| drift_margin | +5.13% | | +5.64% |
+| DAC code at the span's centre | 316 | | 330 |
+
 ## Integral varactor gates that settled too slowly
 
 With the larger coupling capacitors and the 2 kohm bias resistors, every band from 24 to 31 at code 479 failed the vco bench's settling check at ss. Band 27 went from 5.164 GHz in its first period to 5.276 GHz in its eighth and was still rising by 0.2% between the halves of the count. The gate's time constant had grown with the coupling capacitor by 1.2 times, and at the high clamp code the varactor's share of the node is largest. With 1.67 kohm, the landed product of resistor and coupling capacitor, the same deck at ss ran at 5.255 GHz and passed the check (exploratory deck with the bench's 1.7 ns window and 0.2% tolerance). The range figures in the tables above are from 2 kohm.
