@@ -72,7 +72,7 @@ One-bench runs of the vco bench on the schematic. tt is at the committed design,
 
 With the larger coupling capacitors and the 2 kohm bias resistors, every band from 24 to 31 at code 479 failed the vco bench's settling check at ss. Band 27 went from 5.164 GHz in its first period to 5.276 GHz in its eighth and was still rising by 0.2% between the halves of the count. The gate's time constant had grown with the coupling capacitor by 1.2 times, and at the high clamp code the varactor's share of the node is largest. With 1.67 kohm, the landed product of resistor and coupling capacitor, the same deck at ss ran at 5.255 GHz and passed the check (exploratory deck with the bench's 1.7 ns window and 0.2% tolerance). The range figures in the tables above are from 2 kohm.
 
-This is not enough. In the vco bench at ss with 1.67 kohm, bands 28 to 31 at code 479 still moved by 0.21 to 0.23% between the halves of the count against 0.2% (band 31 from 5.425 to 5.437 GHz), and the bench stopped before its gains, duty and drift. Bands 24 to 27 passed. Either the gates need a shorter time constant still, at a cost in frequency, or the start must put the integral varactor gates nearer their running charge at the high clamp code.
+This is not enough. In the vco bench at ss with 1.67 kohm, bands 28 to 31 at code 479 still moved by 0.21 to 0.23% between the halves of the count against 0.2% (band 31 from 5.425 to 5.437 GHz), and the bench stopped before its gains, duty and drift. Bands 24 to 27 passed. Either the gates need a shorter time constant still, at a cost in frequency, or the start must put the integral varactor gates nearer their running charge at the high clamp code. With 1.33 kohm, band 31 at code 479 passed the check at ss at 5.410 GHz and ran at 5.979 GHz at ff (exploratory decks with the bench's window and tolerance), which is not yet in the design.
 
 ## Still to check
 
