@@ -4,7 +4,7 @@ CORNER ?= tt
 CORNERS ?= tt ss ff
 PYTHON ?= python3
 
-.PHONY: all deps test pytest loop cycles bench budget crossings model-params datasheet plots \
+.PHONY: all deps test pytest loop cycles bench budget crossings dac-ranges model-params datasheet plots \
         layout-plot flow signoff pending clean
 
 all: test
@@ -46,6 +46,10 @@ bench: deps cosim model
 WORKERS ?= 2
 crossings: deps cosim model
 	$(PYTHON) benches/crossings.py --workers $(WORKERS) $(BENCHES) $(if $(CROSSINGS),--corners $(CROSSINGS))
+
+# DAC BENCH OVER THE RANGES, outside CI: make dac-ranges WORKERS=3 POINTS="ss_665mv_0c_rc08"
+dac-ranges: deps cosim model
+	$(PYTHON) benches/crossings.py --workers $(WORKERS) --ranges $(POINTS)
 
 # MODEL PARAMETER SETS from a model bench run, its corners in tt, ss and ff below RUN:
 # make model-params RUN=build/modelruns

@@ -108,7 +108,66 @@ def write_doc():
             text += ["  - figures: %s" % line for line in figures]
             text += ["  - %s" % line for line in rows]
             text += ["  - printed: %s" % line for line in errors[-5:]]
-    DOC.write_text("\n".join(text) + "\n")
+    ranges = DOC.read_text().partition("\n" + RANGE_HEADING + "\n") if DOC.is_file() else ("", "", "")
+    kept = ranges[1] + ranges[2] if ranges[1] else ""
+    DOC.write_text("\n".join(text) + "\n" + kept)
+
+
+# DAC OVER THE RANGES
+RANGES = "benches/ranges.toml"
+RANGE_LOGS = LOGS / "ranges"
+RANGE_HEADING = "## DAC bench over the ranges"
+RANGE_FIGURES = ["ref_settle_ns", "ref_source_ohm", "nonmonotonic", "dead_codes", "cpu_minutes",
+                 "run_minutes"]
+
+
+def range_points():
+    text = (ROOT / RANGES).read_text()
+    return re.findall(r'^name = "(\w+)"', text, re.MULTILINE)
+
+
+def run_range(point):
+    out = RANGE_LOGS / "runs" / point
+    start = time.monotonic()
+    result = subprocess.run(["signoff", "sim", RANGES, "dac", "--corner", point, "--out", str(out)],
+                            cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    minutes = (time.monotonic() - start) / 60.0
+    printed = out / "spec" / "dac" / point / "command.log"
+    text = "exit %d after %.1f min, %s\n%s" % (result.returncode, minutes, revision(),
+                                               printed.read_text(errors="replace")
+                                               if printed.is_file() else result.stderr[-2000:])
+    (RANGE_LOGS / ("%s.log" % point)).write_text(text)
+    print("dac %s: exit %d, %.1f min" % (point, result.returncode, minutes), flush=True)
+
+
+def range_row(point):
+    path = RANGE_LOGS / ("%s.log" % point)
+    if not path.is_file():
+        return "| %s | not run |%s" % (point, " |" * len(RANGE_FIGURES))
+    text = path.read_text(errors="replace")
+    status = text.splitlines()[0]
+    found = dict(re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+    cells = [found.get(name, "none") for name in RANGE_FIGURES]
+    if not status.startswith("exit 0"):
+        errors = [line for line in text.splitlines()[1:] if "rror" in line]
+        status += " (%s)" % errors[-1].strip()[:120] if errors else ""
+    return "| %s | %s | %s |" % (point, status, " | ".join(cells))
+
+
+def write_ranges():
+    """Replaces the ranges section of the crossings document and leaves the rest as it is."""
+    text = DOC.read_text()
+    before = text.split("\n" + RANGE_HEADING + "\n")[0].rstrip("\n")
+    section = ["", RANGE_HEADING, "",
+               "The dac bench alone runs at every process corner with both ends of the supply, "
+               "the temperature and the passive spread (rscale and cscale together), 24 points "
+               "defined in benches/ranges.toml (`make dac-ranges`). Every figure is from the "
+               "schematic, and the limits are those of the rows dac_ref_settle (4 ns), "
+               "dac_ref_source (90 ohm), dac_monotonic and dac_dead_codes (0).", "",
+               "| Point | Run | ref_settle_ns | ref_source_ohm | nonmonotonic | dead_codes "
+               "| cpu_minutes | run_minutes |", "|---|---|---|---|---|---|---|---|"]
+    section += [range_row(point) for point in range_points()]
+    DOC.write_text(before + "\n" + "\n".join(section) + "\n")
 
 
 def main():
@@ -117,7 +176,20 @@ def main():
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--corners", nargs="+", default=[name for name, _, _ in CORNERS])
     parser.add_argument("--doc-only", action="store_true")
+    parser.add_argument("--ranges", nargs="*", metavar="POINT",
+                        help="the dac bench at these points of benches/ranges.toml, all if none")
     options = parser.parse_args()
+    if options.ranges is not None:
+        points = options.ranges or range_points()
+        unknown = [p for p in points if p not in range_points()]
+        if unknown:
+            sys.exit("unknown point %s" % ", ".join(unknown))
+        if not options.doc_only:
+            RANGE_LOGS.mkdir(parents=True, exist_ok=True)
+            with ThreadPoolExecutor(max_workers=max(1, options.workers)) as pool:
+                list(pool.map(run_range, points))
+        write_ranges()
+        return
     unknown = [b for b in options.benches if b not in BENCHES]
     unknown += [c for c in options.corners if c not in [name for name, _, _ in CORNERS]]
     if unknown:

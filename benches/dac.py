@@ -23,6 +23,13 @@ HOLD, GUARD = 120e-9, 10e-9
 START_AT, RISE_AT, FALL_AT, STOP_AT = 2e-9, 60e-9, 160e-9, 260e-9
 PULSE_AT = 240e-9
 
+# REFERENCE STEPS
+# The MSB carry both ways and the full clamp range both ways, each held 100 ns so that the end
+# of a hold gives the final value. Codes 255 and 32 start the holds of 256 and 479.
+REFERENCE_CODES = [255, 256, 255, 32, 479, 32]
+REFERENCE_EDGES = [20e-9, 120e-9, 220e-9, 320e-9, 420e-9]
+REFERENCE_STOP = 520e-9
+
 
 def circuit():
     # The consumers' nMOS diodes and the 0.3 pF varactor stand in for the band bank,
@@ -106,6 +113,28 @@ run
 """ % (STOP_AT, spice.wrdata("settle.txt", ["v(vi)", "v(vref)"])))
 
 
+def reference_deck(corner):
+    edge = 20e-12
+    lines = []
+    for k in range(9):
+        points = [(0.0, dac.bits(REFERENCE_CODES[0])[k] * corner.vdd)]
+        for old, new, at in zip(REFERENCE_CODES, REFERENCE_CODES[1:], REFERENCE_EDGES):
+            points += [(at, dac.bits(old)[k] * corner.vdd), (at + edge, dac.bits(new)[k] * corner.vdd)]
+        points.append((REFERENCE_STOP, dac.bits(REFERENCE_CODES[-1])[k] * corner.vdd))
+        lines.append("Vc%d cs%d 0 %s" % (k, k, pwl(points)))
+    # Gear, as in the static sweep, so the switches' charge kick does not ring from point to point.
+    return (corner.preamble("dac reference steps") + circuit() + "\n".join(lines) + """
+.options reltol=1e-5 vntol=1e-7
+.options klu
+.options method=gear
+.tran 5p %g 0 20p
+.control
+run
+%s.endc
+.end
+""" % (REFERENCE_STOP, spice.wrdata("reference.txt", ["v(vrefh)", "v(vrefl)"])))
+
+
 def static_codes(code, vdd):
     return "\n".join("Vc%d cs%d 0 %.6g" % (k, k, bit * vdd) for k, bit in enumerate(dac.bits(code)))
 
@@ -173,6 +202,14 @@ def main():
     after = wave["time"] >= PULSE_AT
     kick = np.max(np.abs(wave["v(vref)"][after] - before))
 
+    # REFERENCE STEPS
+    spice.run(reference_deck(corner), "reference", folder)
+    steps = spice.read_table(folder / "reference.txt", ["time", "v(vrefh)", "v(vrefl)"])
+    reference_settle = {
+        node: dac.slowest_hold_settle(steps["time"], [steps[node]], REFERENCE_EDGES,
+                                      REFERENCE_STOP, 0.1 * result.lsb, GUARD)
+        for node in ("v(vrefh)", "v(vrefl)")}
+
     # REFERENCE SOURCE IMPEDANCE
     sweeps = {}
     for code in SMALL_SIGNAL_CODES:
@@ -214,6 +251,9 @@ def main():
     spice.figure("vi_at_0", vi[0], "%.4f")
     spice.figure("vi_at_511", vi[-1], "%.4f")
     spice.figure("settle_ns", settle * 1e9, "%.3f")
+    spice.figure("ref_settle_vrefh_ns", reference_settle["v(vrefh)"] * 1e9, "%.3f")
+    spice.figure("ref_settle_vrefl_ns", reference_settle["v(vrefl)"] * 1e9, "%.3f")
+    spice.figure("ref_settle_ns", max(reference_settle.values()) * 1e9, "%.3f")
     spice.figure("ivr_ua", values["i(vmvr)"][mid] * 1e6, "%.3f")
     spice.figure("icp_ua", values["i(vmcp)"][mid] * 1e6, "%.3f")
     spice.figure("iband_ua", values["i(vmband)"][mid] * 1e6, "%.3f")

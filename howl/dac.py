@@ -102,6 +102,54 @@ def slowest_settle(t, v, edges, targets, tolerance):
                for start, stop, target in zip(edges, ends, targets))
 
 
+def hold_settle(t, v, start, end, tolerance, guard):
+    """Time from a step at start until v stays within tolerance of its level at end.
+
+    The level at end is the final value, so v must move by less than a fifth of tolerance over
+    the last guard seconds before end. A v that never leaves the band settles at once (zero).
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise DacError("time and value differ in shape or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise DacError("waveform holds a non-finite value")
+    if not tolerance > 0 or not 0 < guard < end - start:
+        raise DacError("tolerance and guard must be positive, the guard inside the hold")
+    if start < t[0] or end > t[-1]:
+        raise DacError("hold %.4g to %.4g s lies outside the waveform" % (start, end))
+    final = float(np.interp(end, t, v))
+    tail = (t >= end - guard) & (t <= end)
+    drift = float(np.max(np.abs(v[tail] - final), initial=0.0))
+    drift = max(drift, abs(float(np.interp(end - guard, t, v)) - final))
+    if drift > 0.2 * tolerance:
+        raise DacError("still moves by %.3g over the last %.3g s of the hold at %.4g s"
+                       % (drift, guard, start))
+    window = (t > start) & (t < end)
+    tw = np.concatenate(([start], t[window], [end]))
+    error = np.abs(np.concatenate(([np.interp(start, t, v)], v[window], [final])) - final)
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # interpolate the last exit from the band
+    e0, e1 = error[last], error[last + 1]
+    crossing = tw[last] + (e0 - tolerance) * (tw[last + 1] - tw[last]) / (e0 - e1)
+    return float(crossing - start)
+
+
+def slowest_hold_settle(t, waves, edges, stop, tolerance, guard):
+    """Largest hold_settle over every wave and every hold; each hold runs to the next edge."""
+    if len(edges) < 1 or not waves:
+        raise DacError("at least one edge and one wave are needed")
+    if any(b <= a for a, b in zip(edges, list(edges[1:]) + [stop])):
+        raise DacError("edges must rise and end before the stop")
+    # each hold ends a thousandth of itself before the next edge
+    ends = [b - 1e-3 * (b - a) for a, b in zip(edges, list(edges[1:]) + [stop])]
+    return max(hold_settle(t, v, start, end, tolerance, guard)
+               for v in waves for start, end in zip(edges, ends))
+
+
 def _spectrum(freq, value):
     freq = np.asarray(freq, dtype=float)
     value = np.asarray(value, dtype=float)

@@ -24,11 +24,14 @@ Cch gh vss {20p*cscale} $ dominant pole near 1 MHz with 150 uS of pair gm
 * HIGH-SIDE FOLLOWER
 * A flipped follower with an nMOS shunt. The pMOS source feeds the ladder and the shunt from
 * 0.15 V of headroom and may leave saturation. The loop gain sits in Nh1 and Nh2, which stay saturated.
-Nh0 vrefh pbias vdd vdd pmos_lvt l=40n nfin=60 asej={60*1.755e-16} adej={60*1.755e-16} psej={60*6.7e-08} pdej={60*6.7e-08} $ about 100 uA, above the sense current and the ladder current together
+* The amplifier is far too slow to help within a reference period, so the follower alone must hold
+* each reference within 0.1 LSB of its final value when a code step moves the ladder current by 8 uA.
+* That takes the shunts at three times their first current.
+Nh0 vrefh pbias vdd vdd pmos_lvt l=40n nfin=180 asej={180*1.755e-16} adej={180*1.755e-16} psej={180*6.7e-08} pdej={180*6.7e-08} $ about 300 uA, so the shunt keeps most of it at any code
 Nh1 xh gh vrefh vdd pmos_lvt l=40n nfin=128 asej={128*1.755e-16} adej={128*1.755e-16} psej={128*6.7e-08} pdej={128*6.7e-08} $ common-gate sense in weak inversion, for gm and a low saturation voltage
 Nhs xh ibias vss vss nmos_lvt l=40n nfin=16 asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ 40 uA sense current
-Nh2 vrefh xh vss vss nmos_lvt l=40n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ shunt, saturated at 0.5 V
-Ch vrefh vss {20p*cscale} $ 10 pF left a peak of 1.8 times the flat impedance near 1 GHz at ff
+Nh2 vrefh xh vss vss nmos_lvt l=40n nfin=144 asej={144*1.755e-16} adej={144*1.755e-16} psej={144*6.7e-08} pdej={144*6.7e-08} $ shunt, saturated at 0.5 V, its gm sets the follower's impedance
+Ch vrefh vss {40p*cscale} $ halves the switches' charge kick and keeps the follower's loop damped
 
 * LOW-SIDE AMPLIFIER
 Nla la tapl tl vdd pmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ pMOS pair for inputs near 0.15 V
@@ -42,11 +45,11 @@ Nlu gl lm vdd vdd pmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} ps
 Ccl gl vss {20p*cscale} $ as Cch
 
 * LOW-SIDE FOLLOWER
-Nl0 vrefl ibias vss vss nmos_lvt l=40n nfin=40 asej={40*1.755e-16} adej={40*1.755e-16} psej={40*6.7e-08} pdej={40*6.7e-08} $ 100 uA sink, may leave saturation at 0.15 V
+Nl0 vrefl ibias vss vss nmos_lvt l=40n nfin=120 asej={120*1.755e-16} adej={120*1.755e-16} psej={120*6.7e-08} pdej={120*6.7e-08} $ 300 uA sink, may leave saturation at 0.15 V
 Nl1 xl gl vrefl vss nmos_lvt l=40n nfin=128 asej={128*1.755e-16} adej={128*1.755e-16} psej={128*6.7e-08} pdej={128*6.7e-08} $ common-gate sense in weak inversion
 Nls xl pbias vdd vdd pmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ 40 uA sense current
-Nl2 vrefl xl vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ shunt, saturated at 0.55 V
-Cl vrefl vss {20p*cscale} $ as Ch
+Nl2 vrefl xl vdd vdd pmos_lvt l=40n nfin=144 asej={144*1.755e-16} adej={144*1.755e-16} psej={144*6.7e-08} pdej={144*6.7e-08} $ shunt, saturated at 0.55 V
+Cl vrefl vss {40p*cscale} $ as Ch
 
 * WIRE LOAD
 Cw1 pbias vss {0.15f*wireload*cscale}

@@ -122,6 +122,80 @@ def test_unsettled_or_truncated_fails():
         dac.settle_time(t, v, 10e-9, 100e-9, 0.0, 40e-3)   # no step seen
 
 
+# REFERENCE SETTLING
+
+def glitch(final, kick, tau, start=20e-9, end=120e-9, points=20001):
+    """A reference that jumps by kick at start and decays back to final with tau."""
+    t = np.linspace(0, end + 10e-9, points)
+    v = np.where(t < start, final, final + kick * np.exp(-(t - start) / tau))
+    return t, v
+
+
+def test_hold_settle_known_answer():
+    t, v = glitch(0.16, 1e-3, 1e-9)
+    found = dac.hold_settle(t, v, 20e-9, 120e-9, 72e-6, 10e-9)
+    assert found == pytest.approx(1e-9 * np.log(1e-3 / 72e-6), rel=0.01)
+    t, v = glitch(0.52, -1e-3, 1e-9)
+    found = dac.hold_settle(t, v, 20e-9, 120e-9, 72e-6, 10e-9)
+    assert found == pytest.approx(1e-9 * np.log(1e-3 / 72e-6), rel=0.01)
+
+
+def test_hold_settle_tolerance_by_a_factor_of_two():
+    t, v = glitch(0.16, 1e-3, 2e-9)
+    tight = dac.hold_settle(t, v, 20e-9, 120e-9, 36e-6, 10e-9)
+    loose = dac.hold_settle(t, v, 20e-9, 120e-9, 72e-6, 10e-9)
+    assert tight - loose == pytest.approx(2e-9 * np.log(2), rel=0.02)
+
+
+def test_hold_settle_inside_the_band_is_zero():
+    t, v = glitch(0.16, 50e-6, 1e-9)
+    assert dac.hold_settle(t, v, 20e-9, 120e-9, 72e-6, 10e-9) == 0.0
+
+
+def test_slowest_hold_settle_in_both_orders():
+    t = np.linspace(0, 230e-9, 46001)
+    def wave(tau_first, tau_second, final=0.16):
+        v = np.full_like(t, final)
+        for start, tau in ((20e-9, tau_first), (120e-9, tau_second)):
+            after = t >= start
+            v[after] += 1e-3 * np.exp(-(t[after] - start) / tau)
+        return v
+    slow, fast = 1.5e-9, 0.5e-9
+    for first, second in ((slow, fast), (fast, slow)):
+        found = dac.slowest_hold_settle(t, [wave(first, second), wave(fast, fast, 0.52)],
+                                        [20e-9, 120e-9], 220e-9, 72e-6, 10e-9)
+        assert found == pytest.approx(slow * np.log(1e-3 / 72e-6), rel=0.01)
+
+
+def test_hold_settle_slow_tail_fails():
+    # the level at the end of the hold is still moving, so it is no final value
+    t, v = glitch(0.16, 1e-3, 50e-9)
+    with pytest.raises(dac.DacError):
+        dac.hold_settle(t, v, 20e-9, 120e-9, 72e-6, 10e-9)
+    t, v = glitch(0.16, 1e-3, 1e-9)
+    v = v + 30e-6 * np.sin(2 * np.pi * t / 7e-9)     # rings for ever
+    with pytest.raises(dac.DacError):
+        dac.hold_settle(t, v, 20e-9, 120e-9, 72e-6, 10e-9)
+
+
+def test_hold_settle_missing_or_garbled_fails():
+    t, v = glitch(0.16, 1e-3, 1e-9)
+    with pytest.raises(dac.DacError):
+        dac.hold_settle(t[:10000], v[:10000], 20e-9, 120e-9, 72e-6, 10e-9)
+    with pytest.raises(dac.DacError):
+        dac.hold_settle(t, v[:-1], 20e-9, 120e-9, 72e-6, 10e-9)
+    broken = v.copy()
+    broken[5000] = np.nan
+    with pytest.raises(dac.DacError):
+        dac.hold_settle(t, broken, 20e-9, 120e-9, 72e-6, 10e-9)
+    with pytest.raises(dac.DacError):
+        dac.hold_settle(t, v, 20e-9, 120e-9, 0.0, 10e-9)
+    with pytest.raises(dac.DacError):
+        dac.slowest_hold_settle(t, [], [20e-9], 120e-9, 72e-6, 10e-9)
+    with pytest.raises(dac.DacError):
+        dac.slowest_hold_settle(t, [v], [120e-9, 20e-9], 125e-9, 72e-6, 10e-9)
+
+
 # HELD LEVELS
 
 def staircase(levels, hold, tau, points=200):
