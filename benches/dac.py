@@ -25,10 +25,11 @@ PULSE_AT = 240e-9
 
 # REFERENCE STEPS
 # The MSB carry both ways and the full clamp range both ways, each held 100 ns so that the end
-# of a hold gives the final value. Codes 255 and 32 start the holds of 256 and 479.
-REFERENCE_CODES = [255, 256, 255, 32, 479, 32]
-REFERENCE_EDGES = [20e-9, 120e-9, 220e-9, 320e-9, 420e-9]
-REFERENCE_STOP = 520e-9
+# of a hold gives the final value. The run starts from code 0, because the operating point at
+# code 255 failed at tt, 0.735 V, 0 C with the passives at 1.2.
+REFERENCE_CODES = [0, 255, 256, 255, 32, 479, 32]
+REFERENCE_EDGES = [2e-9, 120e-9, 220e-9, 320e-9, 420e-9, 520e-9]
+REFERENCE_STOP = 620e-9
 
 
 def circuit():
@@ -206,7 +207,7 @@ def main():
     spice.run(reference_deck(corner), "reference", folder)
     steps = spice.read_table(folder / "reference.txt", ["time", "v(vrefh)", "v(vrefl)"])
     reference_settle = {
-        node: dac.slowest_hold_settle(steps["time"], [steps[node]], REFERENCE_EDGES,
+        node: dac.slowest_hold_settle(steps["time"], [steps[node]], REFERENCE_EDGES[1:],
                                       REFERENCE_STOP, 0.1 * result.lsb, GUARD)
         for node in ("v(vrefh)", "v(vrefl)")}
 

@@ -4,8 +4,8 @@ The dacref block buffers the two divider taps of the bias block into vrefh and v
 
 | Side | Amplifier input pair | Sense device | Shunt | Standing source |
 |---|---|---|---|---|
-| vrefh (sources the ladder current) | nMOS | pMOS common gate, 128 fins, 40 uA | nMOS to vss, 48 fins | pMOS from vdd, about 100 uA |
-| vrefl (sinks the ladder current) | pMOS | nMOS common gate, 128 fins, 40 uA | pMOS from vdd, 48 fins | nMOS to vss, about 100 uA |
+| vrefh (sources the ladder current) | nMOS | pMOS common gate, 128 fins, 40 uA | nMOS to vss, 144 fins | pMOS from vdd, about 300 uA |
+| vrefl (sinks the ladder current) | pMOS | nMOS common gate, 128 fins, 40 uA | pMOS from vdd, 144 fins | nMOS to vss, about 300 uA |
 
 ## First cut
 
@@ -25,7 +25,7 @@ The dac bench measures the row dac_ref_source with a 1 A AC current into each re
 | ss | 43.1 ohm | 52.0 ohm | 0.15 mW |
 | ff | 26.8 ohm | 31.2 ohm | 0.18 mW |
 
-These come from the dac bench with the junction geometry on every device (one-bench runs, schematic). At ss the worst point lies near 10 MHz, on the follower's flat region. At tt and ff it lies near 250 to 450 MHz at code 511, where the junction capacitance has brought back a small rise of the follower's own loop (before the geometry, 22.7 and 25.9 ohm at tt and 18.8 and 22.2 ohm at ff). The amplifier loop brings the impedance below 2 ohm under 10 kHz. Each amplifier's input pair has 16 or 24 fins, so mismatch moves each reference by about 9 mV (one sigma, estimate), which shifts the DAC's span and does not affect its monotonicity.
+These come from the dac bench with the junction geometry on every device (one-bench runs, schematic), with the first shunts of 48 fins, about 100 uA from each standing source and 20 pF on each output. The shunts now run at three times that current with 40 pF on each output, so that a code step settles within a reference period (see the note DAC reference settling), and the same bench gives 15.3, 14.3 and 19.7 ohm at tt, ss and ff. At ss the worst point lies near 10 MHz, on the follower's flat region. At tt and ff it lies near 250 to 450 MHz at code 511, where the junction capacitance has brought back a small rise of the follower's own loop (before the geometry, 22.7 and 25.9 ohm at tt and 18.8 and 22.2 ohm at ff). The amplifier loop brings the impedance below 2 ohm under 10 kHz. Each amplifier's input pair has 16 or 24 fins, so mismatch moves each reference by about 9 mV (one sigma, estimate), which shifts the DAC's span and does not affect its monotonicity.
 
 ## Noise
 
