@@ -267,7 +267,7 @@ def main():
     try:
         measure_corner(corner, corner.folder / "vco")
     finally:
-        spice.figure("run_minutes", clock.minutes())
+        clock.close()
 
 
 if __name__ == "__main__":

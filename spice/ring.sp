@@ -48,49 +48,49 @@ Cgb gb  vss {6.4p*cscale}  $ 25 MHz corner with Rgb, a tenth of the 250 MHz refe
 * sweeps the C-V step whatever the tail voltage. A gate tied straight to a ring node
 * stays below threshold once vp or vi rises past about tail - 0.25 V.
 Ccip0   p0  gip0   {192f*cscale}   $ 2.5x the varactor's largest capacitance
-Rbip0   gb  gip0   {1.67k*rscale}   $ keeps the gate's 0.32 ns with the larger coupling; 1 kohm loads the node and costs 6% of f
+Rbip0   gb  gip0   {1.33k*rscale}   $ gate settles in 0.26 ns, so band 31 at ss settles inside the count; 1 kohm loads the node and costs 6% of f
 Nvip0   vi  gip0   vi  vss  nmos_lvt l=40n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ integral, 768 fins so the DAC span at ss covers twice the drift, a band step and two counts
 Ccpp0   p0  gpp0   {7.5f*cscale}   $ 3x the varactor's largest capacitance
 Rbpp0   gb  gpp0   {20k*rscale}   $ 0.2 ns with Cc and the varactor, so the gate follows the ring above 1 GHz
 Nvpp0   vp  gpp0   vp  vss  nmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ proportional, 50 MHz/V at the band that gives 5 GHz
 Ccip1   p1  gip1   {192f*cscale}
-Rbip1   gb  gip1   {1.67k*rscale}
+Rbip1   gb  gip1   {1.33k*rscale}
 Nvip1   vi  gip1   vi  vss  nmos_lvt l=40n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ as Nvip0
 Ccpp1   p1  gpp1   {7.5f*cscale}
 Rbpp1   gb  gpp1   {20k*rscale}
 Nvpp1   vp  gpp1   vp  vss  nmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ as Nvpp0
 Ccip2   p2  gip2   {192f*cscale}
-Rbip2   gb  gip2   {1.67k*rscale}
+Rbip2   gb  gip2   {1.33k*rscale}
 Nvip2   vi  gip2   vi  vss  nmos_lvt l=40n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ as Nvip0
 Ccpp2   p2  gpp2   {7.5f*cscale}
 Rbpp2   gb  gpp2   {20k*rscale}
 Nvpp2   vp  gpp2   vp  vss  nmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ as Nvpp0
 Ccip3   p3  gip3   {192f*cscale}
-Rbip3   gb  gip3   {1.67k*rscale}
+Rbip3   gb  gip3   {1.33k*rscale}
 Nvip3   vi  gip3   vi  vss  nmos_lvt l=40n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ as Nvip0
 Ccpp3   p3  gpp3   {7.5f*cscale}
 Rbpp3   gb  gpp3   {20k*rscale}
 Nvpp3   vp  gpp3   vp  vss  nmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ as Nvpp0
 Ccin0   n0  gin0   {192f*cscale}
-Rbin0   gb  gin0   {1.67k*rscale}
+Rbin0   gb  gin0   {1.33k*rscale}
 Nvin0   vi  gin0   vi  vss  nmos_lvt l=40n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ as Nvip0
 Ccpn0   n0  gpn0   {7.5f*cscale}
 Rbpn0   gb  gpn0   {20k*rscale}
 Nvpn0   vp  gpn0   vp  vss  nmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ as Nvpp0
 Ccin1   n1  gin1   {192f*cscale}
-Rbin1   gb  gin1   {1.67k*rscale}
+Rbin1   gb  gin1   {1.33k*rscale}
 Nvin1   vi  gin1   vi  vss  nmos_lvt l=40n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ as Nvip0
 Ccpn1   n1  gpn1   {7.5f*cscale}
 Rbpn1   gb  gpn1   {20k*rscale}
 Nvpn1   vp  gpn1   vp  vss  nmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ as Nvpp0
 Ccin2   n2  gin2   {192f*cscale}
-Rbin2   gb  gin2   {1.67k*rscale}
+Rbin2   gb  gin2   {1.33k*rscale}
 Nvin2   vi  gin2   vi  vss  nmos_lvt l=40n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ as Nvip0
 Ccpn2   n2  gpn2   {7.5f*cscale}
 Rbpn2   gb  gpn2   {20k*rscale}
 Nvpn2   vp  gpn2   vp  vss  nmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ as Nvpp0
 Ccin3   n3  gin3   {192f*cscale}
-Rbin3   gb  gin3   {1.67k*rscale}
+Rbin3   gb  gin3   {1.33k*rscale}
 Nvin3   vi  gin3   vi  vss  nmos_lvt l=40n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ as Nvip0
 Ccpn3   n3  gpn3   {7.5f*cscale}
 Rbpn3   gb  gpn3   {20k*rscale}
