@@ -126,7 +126,7 @@ The first-cut circuits, benches and notes were read again with three short runs 
    * - R3-2
      - At tt the ring drifts -7.3% from 0 C at 0.735 V to 100 C at 0.665 V at a fixed band and code, against 4.4% of DAC room, so the integrator clamps and the sequencer hops a band during traffic.
      - serious
-     - Most of the drift was the supply, through tail sources at the edge of saturation. The tail sources now run near threshold at twice the ring's length, and a new block, tailref, adds a PTAT share from a constant-gm cell (16% at tt) to the bias block's current, so the tail current rises with temperature as the ring slows.
+     - Most of the drift was the supply, through tail sources at the edge of saturation. The tail sources first ran near threshold at twice the ring's length, with a PTAT share in a new block, tailref. Since the review of the landed design (R7-1) the PTAT share is gone and both tail mirrors are regulated: the band bank's reference source and tailref's output pair hold their drains at the voltage of their outputs, which cuts the tail current's supply term from 10.6% to about 4.4%.
      - vco bench row ``drift_margin`` at every corner: +3.44% at tt, +0.96% at ss, +0.61% at ff (met, one-bench runs). The logic-bench drift case held at tt and ss and hopped at ff in the last sign-off run. With the preset at code 324 and the drift fitted through the DAC (+0.42, -3.18 and +3.51% at tt, ss and ff), a scratch logic-bench run held it at every corner with 4.5, 0.5 and 0.6% of room left, and the logic bench on the parameter sets generated at commit c3adcb4 holds it at every corner (model, see R2-1).
    * - R3-3
      - The held slope is 12, 21 and 36 mV/ps at ss, tt and ff, and the weak-inversion pair stayed linear within 10% for only about +-1.1 nVt, +-0.9 ps at ff. In lock the phase error is 0.5 to 1 ps rms, so the proportional gain fell with the jitter.

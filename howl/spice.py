@@ -83,6 +83,7 @@ class Corner:
         The hand-written cells carry it already; the kit's extracted cells come without.
         """
         path = Path(self.folder) / "netlist_junctions.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
         text = junction.stamp(Path(self.netlist).read_text(errors="replace"))
         if not path.is_file() or path.read_text(errors="replace") != text:
             scratch = path.with_name("%s.%d.tmp" % (path.name, os.getpid() ^ id(text)))

@@ -169,7 +169,7 @@ def test_preamble_includes_the_netlist_with_junctions(tmp_path):
     netlist.write_text(EXTRACTED.replace("M0 VSS", "N0 VSS"))
     corner = spice.Corner(name="tt", process="tt", vdd=0.7, temp=25.0, rscale=1.0, cscale=1.0,
                           wireload=1.0, header=tmp_path / "header.spice", netlist=netlist,
-                          folder=tmp_path, seed="")
+                          folder=tmp_path / "not" / "made", seed="")
     text = corner.preamble("* title")
     included = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
     assert str(netlist) not in included
