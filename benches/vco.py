@@ -22,6 +22,10 @@ DUTY_WINDOW = 2e-9             # duty, power and edges from the last window only
 DUTY_DRIFT = 0.1               # percentage points allowed between the last two windows
 SAMPLER_LOAD = "60f"           # dummy taps carry the sampler's input in track
 WORKERS = 2
+# The drift points run away from the corner's own temperature and supply, where the start's
+# presets fit less well; at ss one was still 0.21% off its settled frequency in STOP.
+DRIFT_SETTLE = 1.2e-9
+DRIFT_STOP = 2.6e-9
 DRIFT_POINTS = {"cold_low": vco.COLD_LOW, "cold_high": vco.COLD_HIGH,
                 "hot_low": vco.HOT_LOW, "hot_high": vco.HOT_HIGH}
 
@@ -124,13 +128,13 @@ class Runner:
     def table(self, name, vectors=BASIC):
         return spice.read_table(self.folder / (name + ".dat"), vectors)
 
-    def frequency(self, name):
+    def frequency(self, name, settle=SETTLE):
         """Settled frequency, mean vi and vp, and the running mean of a ring node."""
         table = self.table(name)
         t = table["time"]
-        f = vco.settled_frequency(t, table["v(p0)"] - table["v(n0)"], SETTLE, least=3,
+        f = vco.settled_frequency(t, table["v(p0)"] - table["v(n0)"], settle, least=3,
                                   tolerance=DRIFT)
-        later = t >= SETTLE
+        later = t >= settle
         ring = 0.5 * (table["v(p0)"][later] + table["v(n0)"][later])
         return (f, float(np.mean(table["v(vi)"][later])), float(np.mean(table["v(vp)"][later])),
                 float(np.mean(ring)))
@@ -211,7 +215,8 @@ def measure_corner(corner, folder):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         duty_job = pool.submit(runner.point, "duty5", band5, code5, vref, DUTY_STOP, wide,
                                mean=ring_mean)
-        drift_jobs = [pool.submit(runner.point, name, band5, code5, vdd / 2, temp=temp, vdd=vdd)
+        drift_jobs = [pool.submit(runner.point, name, band5, code5, vdd / 2, DRIFT_STOP,
+                                  temp=temp, vdd=vdd)
                       for name, (temp, vdd) in DRIFT_POINTS.items()]
         duty_job.result()
         table = runner.table("duty5", wide)
@@ -246,7 +251,8 @@ def measure_corner(corner, folder):
         # A drift point that does not converge fails the bench after the figures above.
         for job in drift_jobs:
             job.result()
-    points = {point: runner.frequency(name)[0] for name, point in DRIFT_POINTS.items()}
+    points = {point: runner.frequency(name, DRIFT_SETTLE)[0]
+              for name, point in DRIFT_POINTS.items()}
     excursion, first, second = vco.drift(points, f5)
     step5 = max(steps[max(index5 - 1, 0)], steps[min(index5, steps.size - 1)])
     span5 = (high[index5] - low[index5]) / f5

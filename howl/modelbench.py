@@ -19,7 +19,7 @@ from howl import pump as detector
 from howl import pumpchain
 from howl.measure import MeasurementError
 from howl.pfd import effective_window
-from howl.pfddecks import RESOLUTION, measure_pump, search
+from howl.pfddecks import PASSES, RESOLUTION, measure_pump, search
 
 MODEL = spice.ROOT / "build" / "model" / "verilator" / "loopmodel"
 RATIOS = (16, 18, 20)
@@ -47,7 +47,9 @@ CEILING_OFFSETS = np.array([25, 10, -10, -25]) * 1e-12   # the whole tail steere
 CEILING_CODE = 15
 COMPARATOR_PAIRS = (("input", "Nina"), ("latch_n", "Nlna"), ("latch_p", "Nlpa"),
                     ("precharge", "Nrsa"))
-PFD_PASSES = 2
+# The search stops once every edge is bracketed within its resolution. With the junction
+# geometry two passes left the narrow window at ss between 50 and 100 ps.
+PFD_PASSES = PASSES
 # Two keep the sign-off run's first wave (oscillator, quadrature and model benches at three
 # corners) near the load under which the oscillator and quadrature benches fit their minutes.
 FIT_WORKERS = 2              # ngspice processes at once in the block fits
@@ -144,9 +146,9 @@ def tail_deck(corner, name, fast, at, stop, step):
     lines += pllbench.static_net("fast", fast, vdd)
     # The 1 Gohm shunt lets the operating point converge with fast low at ff, where gmin and
     # source stepping failed. Beside the 100 kohm filter it moves the gate by about 0.01%.
+    # KLU found no operating point with the regulated tail mirrors; the sparse solver does.
     return corner.preamble("model bench: tail filter, fast %d" % fast) + "\n".join(lines) + """
 .options rshunt=1e9
-.options klu
 .tran %g %g 0 %g
 .control
 run
