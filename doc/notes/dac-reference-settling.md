@@ -47,3 +47,11 @@ Before the change the same bench gave 29.2 ohm and 0.329 mW at tt, of which dacr
 ## Operating point of the step deck
 
 The step deck first started at code 255. At tt, 0.735 V, 0 C with rscale and cscale at 1.2 its operating point failed (timestep too small, trouble with node ibias), while the static sweep at code 0 started. The deck now starts at code 0 like the static sweep and the settling run, goes to code 255 at 2 ns and makes its first measured step at 120 ns. At that point it then gave 1.51 ns on vrefh and 1.70 ns on vrefl (exploratory run of the bench's deck, schematic).
+
+## Range points
+
+The dac bench ran at the 24 corners of the ranges (section DAC bench over the ranges of Crossings of the corner ranges). Every deck started, and ref_settle_ns stayed between 0.98 and 2.97 ns, worst at ff, 0.735 V, 0 C with the passives at 0.8, which is the ff corner.
+
+At ss, 0.665 V, 100 C with the passives at 0.8 the bench found one dead code, the MSB step (255 to 256) at 0.044 LSB. The first references stopped the bench at the same point because hold 32 still moved, and their sweep there put the MSB step at -0.004 LSB. Between codes 255 and 256 vrefl now moves by 55 uV and vrefh by 40 uV, which shifts vi by less than 0.01 LSB, so the references are not the cause. The cause is in the ladder. Each series arm carries R plus a fixed 0.1 kohm for half a switch, and that 0.1 kohm scales with rscale while the switches do not. With the passives at 0.8 and hot, slow switches, the MSB leg comes out light. At the other slow or hot points with the passives at 0.8 the MSB step lies between 0.27 and 0.63 LSB, and with the passives at 1.2 it rises to 1.43 LSB.
+
+Switches of twice the width (96 pMOS and 64 nMOS fins, series arms at R plus 50 ohm) gave no dead code at that point, with a DNL of 0.48 LSB and ref_settle_ns of 2.90 ns (exploratory run of the dac bench on a copy, schematic). At the ff corner the static deck then found no operating point (trouble with node ibias), so that change was not kept.
