@@ -226,3 +226,34 @@ signoff sim judges every row of the configuration at a crossing, rows that the s
   - figures: dead_codes=0, nonmonotonic=0, dnl_max_lsb=0.3958, lsb_mv=0.7391, vi_min_v=0.1926, vi_max_v=0.5231, vi_at_0=0.1691, vi_at_511=0.5468, settle_ns=23.753, ivr_ua=13.017, icp_ua=10.557, iband_ua=10.557, vref_v=0.3674, vrefl_v=0.1656, vrefh_v=0.551, vref_kick_mv=8.117, power_mw=0.543, run_minutes=2.14
   - row dac_dead_codes, met on the schematic: 0 (at most 0) at ff_rc_high
   - row dac_monotonic, met on the schematic: 0 (at most 0) at ff_rc_high
+
+## DAC bench over the ranges
+
+The dac bench alone runs at every process corner with both ends of the supply, the temperature and the passive spread (rscale and cscale together), 24 points defined in benches/ranges.toml (`make dac-ranges`). Every figure is from the schematic, and the limits are those of the rows dac_ref_settle (4 ns), dac_ref_source (90 ohm), dac_monotonic and dac_dead_codes (0).
+
+| Point | Run | ref_settle_ns | ref_source_ohm | nonmonotonic | dead_codes | cpu_minutes | run_minutes |
+|---|---|---|---|---|---|---|---|
+| tt_665mv_0c_rc08 | exit 0 after 2.6 min, revision 1e7f602 with local changes | 2.164 | 17.27 | 0 | 0 | 2.49 | 2.53 |
+| tt_665mv_0c_rc12 | exit 0 after 2.4 min, revision 1e7f602 with local changes | 1.714 | 12.62 | 0 | 0 | 2.39 | 2.43 |
+| tt_665mv_100c_rc08 | exit 0 after 2.2 min, revision 1b0bba0 with local changes | 1.967 | 18.04 | 0 | 0 | 2.21 | 2.22 |
+| tt_665mv_100c_rc12 | exit 0 after 2.1 min, revision 1b0bba0 with local changes | 1.873 | 13.90 | 0 | 0 | 2.13 | 2.13 |
+| tt_735mv_0c_rc08 | exit 0 after 2.7 min, revision 1b0bba0 with local changes | 2.160 | 18.77 | 0 | 0 | 2.72 | 2.72 |
+| tt_735mv_0c_rc12 | exit 0 after 2.7 min, revision 1b0bba0 with local changes | 1.698 | 13.53 | 0 | 0 | 2.67 | 2.67 |
+| tt_735mv_100c_rc08 | exit 0 after 2.3 min, revision 1b0bba0 with local changes | 2.572 | 18.79 | 0 | 0 | 2.28 | 2.28 |
+| tt_735mv_100c_rc12 | exit 0 after 2.3 min, revision 1b0bba0 with local changes | 2.029 | 14.10 | 0 | 0 | 2.26 | 2.26 |
+| ss_665mv_0c_rc08 | exit 0 after 2.5 min, revision 1e7f602 | 2.170 | 16.25 | 0 | 0 | 2.50 | 2.50 |
+| ss_665mv_0c_rc12 | exit 0 after 2.4 min, revision 1e7f602 with local changes | 1.726 | 12.17 | 0 | 0 | 2.43 | 2.43 |
+| ss_665mv_100c_rc08 | exit 1 after 2.3 min, revision 1e7f602 with local changes | 2.058 | 17.89 | 0 | 1 | 2.27 | 2.27 |
+| ss_665mv_100c_rc12 | exit 0 after 2.2 min, revision 1e7f602 with local changes | 1.103 | 14.29 | 0 | 0 | 2.20 | 2.20 |
+| ss_735mv_0c_rc08 | exit 0 after 2.7 min, revision 1e7f602 with local changes | 2.254 | 18.10 | 0 | 0 | 2.70 | 2.70 |
+| ss_735mv_0c_rc12 | exit 0 after 2.7 min, revision 1e7f602 with local changes | 1.744 | 13.20 | 0 | 0 | 2.66 | 2.65 |
+| ss_735mv_100c_rc08 | exit 0 after 2.5 min, revision 1e7f602 with local changes | 2.004 | 18.53 | 0 | 0 | 2.46 | 2.46 |
+| ss_735mv_100c_rc12 | exit 0 after 2.3 min, revision 1e7f602 with local changes | 0.975 | 14.22 | 0 | 0 | 2.30 | 2.30 |
+| ff_665mv_0c_rc08 | exit 0 after 2.5 min, revision 1e7f602 with local changes | 2.107 | 18.06 | 0 | 0 | 2.53 | 2.53 |
+| ff_665mv_0c_rc12 | exit 0 after 2.4 min, revision 1e7f602 with local changes | 1.684 | 13.09 | 0 | 0 | 2.43 | 2.43 |
+| ff_665mv_100c_rc08 | exit 0 after 2.3 min, revision 1e7f602 with local changes | 2.482 | 18.68 | 0 | 0 | 2.29 | 2.29 |
+| ff_665mv_100c_rc12 | exit 0 after 2.3 min, revision 1e7f602 with local changes | 2.044 | 14.00 | 0 | 0 | 2.24 | 2.24 |
+| ff_735mv_0c_rc08 | exit 0 after 2.7 min, revision 1e7f602 with local changes | 2.967 | 19.66 | 0 | 0 | 2.71 | 2.72 |
+| ff_735mv_0c_rc12 | exit 0 after 2.7 min, revision 1e7f602 with local changes | 1.661 | 14.19 | 0 | 0 | 2.68 | 2.68 |
+| ff_735mv_100c_rc08 | exit 0 after 2.4 min, revision 1e7f602 with local changes | 2.518 | 19.34 | 0 | 0 | 2.38 | 2.38 |
+| ff_735mv_100c_rc12 | exit 0 after 2.3 min, revision 1e7f602 with local changes | 2.056 | 14.39 | 0 | 0 | 2.29 | 2.29 |
