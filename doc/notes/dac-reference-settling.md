@@ -30,7 +30,7 @@ A faster amplifier makes things worse. It reacts to the switches' kick and then 
 
 The follower's impedance falls with the shunt's gm, so each shunt now has 144 fins and each standing source about 300 uA (180 pMOS fins on vrefh, 120 nMOS fins on vrefl). Each reference carries 40 pF in place of 20 pF, which halves the kick and keeps the follower's faster loop damped. The amplifiers and their 20 pF compensation are unchanged, so their noise stays below a few MHz.
 
-During the change vrefl kept its 20 pF for one run by mistake. At ff it then rang near 600 MHz and took 3.47 ns against 2.08 ns on vrefh (dac bench, one-bench run at ff). With 40 pF it takes 3.04 ns, and part of that ringing remains at ff, which is where the margin is smallest.
+During the change vrefl kept its 20 pF for one run by mistake. At ff it then rang near 600 MHz and took 3.47 ns against 2.08 ns on vrefh (dac bench, one-bench run at ff). With 40 pF it takes 2.97 ns, and part of that ringing remains at ff, which is where the margin is smallest.
 
 ## Results
 
@@ -38,11 +38,11 @@ The dac bench steps the code 255, 256, 255, 32, 479, 32 with 100 ns holds and pr
 
 | Corner | ref_settle_ns | vrefh | vrefl | ref_source_ohm | DNL | Power, all four blocks | dacref |
 |---|---|---|---|---|---|---|---|
-| tt | 1.75 ns | 1.51 ns | 1.75 ns | 15.3 ohm | 0.064 LSB | 0.589 mW | 0.426 mW |
-| ss | 1.07 ns | 1.07 ns | 1.01 ns | 14.3 ohm | 0.253 LSB | 0.542 mW | 0.391 mW |
-| ff | 3.04 ns | 2.08 ns | 3.04 ns | 19.7 ohm | 0.082 LSB | 0.645 mW | 0.458 mW |
+| tt | 1.72 ns | 1.50 ns | 1.72 ns | 15.3 ohm | 0.064 LSB | 0.589 mW | 0.426 mW |
+| ss | 1.10 ns | 1.10 ns | 1.06 ns | 14.3 ohm | 0.253 LSB | 0.542 mW | 0.391 mW |
+| ff | 2.97 ns | 2.08 ns | 2.97 ns | 19.7 ohm | 0.082 LSB | 0.645 mW | 0.458 mW |
 
-Before the change the same bench gave 29.2 ohm and 0.329 mW at tt, of which dacref took 0.166 mW. The ladder output noise did not move: 24.4 nV/rtHz worst between 1 and 100 MHz, 31.4 at 100 kHz and 17.2 at 10 MHz at tt. The bench now takes 2.9 to 3.5 CPU-minutes a corner.
+Before the change the same bench gave 29.2 ohm and 0.329 mW at tt, of which dacref took 0.166 mW. The ladder output noise did not move: 24.4 nV/rtHz worst between 1 and 100 MHz, 31.4 at 100 kHz and 17.2 at 10 MHz at tt. The bench now takes 2.3 to 2.7 CPU-minutes a corner.
 
 ## Operating point of the step deck
 
