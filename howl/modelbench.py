@@ -61,7 +61,7 @@ DAC_AT = 10e-9
 TAIL_LEVEL = 0.75            # tail node held at this share of vdd, about where the ring holds it
 TAIL_STEP = 1e-6             # added to the 20 uA bias input
 FILTER_AT = 1e9              # Hz, where R C2 of about 44 ps gives a quarter radian
-TAIL_RUNS = {"tail_fast": (1, 20e-9, 200e-9, 40e-12), "tail_slow": (0, 1e-6, 14e-6, 20e-9)}
+TAIL_RUNS = {"tail_fast": (1, 20e-9, 1e-6, 100e-12), "tail_slow": (0, 1e-6, 14e-6, 20e-9)}
 
 # VREF RECOVERY
 # Eight pulses of about the pump's window and of a settling start's charge (0.08 pC each), then
@@ -309,8 +309,10 @@ def oscillator_parameters(corner, folder, log, pool, ring=None):
         pool.submit(spice.run, tail_deck(corner, name, fast, at, stop, step), name,
                     folder / name).result()
         wave = spice.read_table(folder / name / (name + ".txt"), ["time", "i(vtail)"])
+        # The regulated mirrors of the tail reference and the band bank put a fast pole ahead
+        # of the gate's, which the dead time takes up.
         found["tail_tau_fast" if fast else "tail_tau"] = modelfit.time_constant(
-            wave["time"], wave["i(vtail)"], at + 1e-9)
+            wave["time"], wave["i(vtail)"], at + 1e-9, delay=True)
 
     # FILTER RESISTOR
     text = pool.submit(spice.run, filter_deck(corner), "filter", folder / "filter").result()

@@ -44,11 +44,13 @@ def band_table(bands, frequencies, degree=2):
     return table, residual
 
 
-def time_constant(t, y, start):
+def time_constant(t, y, start, delay=False):
     """Time constant of a settling y(t) = final + (initial - final) exp(-(t - start)/tau).
 
     Samples before start are ignored. The record must run for more than one time constant,
     so that the final value is seen, and the step must be clear of the wiggle around the fit.
+    With delay, the exponential may start a dead time after start, which takes up a fast pole
+    ahead of the slow one; the dead time is fitted and not returned.
     """
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -67,19 +69,28 @@ def time_constant(t, y, start):
     reached = np.nonzero((y - y[0]) / step >= 1 - np.exp(-1))[0]
     guess = t[reached[0]] if reached.size and t[reached[0]] > 0 else t[-1] / 3
 
-    def settling(time, final, initial, tau):
-        return final + (initial - final) * np.exp(-time / tau)
+    def settling(time, final, initial, tau, dead=0.0):
+        return final + (initial - final) * np.exp(-np.maximum(time - dead, 0.0) / tau)
 
     try:
-        (final, initial, tau), _ = curve_fit(settling, t, y, p0=(y[-1], y[0], guess),
-                                             maxfev=5000)
+        if delay:
+            (final, initial, tau, dead), _ = curve_fit(settling, t, y,
+                                                       p0=(y[-1], y[0], guess, 0.1 * guess),
+                                                       maxfev=20000)
+            if not 0 <= dead < tau:
+                raise MeasurementError("the dead time %.3g s is not below the time constant"
+                                       % dead)
+        else:
+            (final, initial, tau), _ = curve_fit(settling, t, y, p0=(y[-1], y[0], guess),
+                                                 maxfev=5000)
+            dead = 0.0
     except (RuntimeError, ValueError) as error:
         raise MeasurementError("no exponential fits the step: %s" % error)
     if not tau > 0:
         raise MeasurementError("the fitted time constant is not positive")
     if t[-1] < 1.0 * tau:
         raise MeasurementError("the record ends at %.3g of the time constant" % (t[-1] / tau))
-    wiggle = np.max(np.abs(settling(t, final, initial, tau) - y))
+    wiggle = np.max(np.abs(settling(t, final, initial, tau, dead) - y))
     if wiggle > 0.1 * abs(final - initial):
         raise MeasurementError("the step does not settle as one exponential (%.0f%% off)"
                                % (100 * wiggle / abs(final - initial)))

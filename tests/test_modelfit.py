@@ -260,3 +260,27 @@ def test_pump_levels_refuse_one_sided_or_broken_windows():
         modelfit.pump_levels(t, vp, [1e-9, 5e-9], [2e-9, 13e-9])
     with pytest.raises(MeasurementError):
         modelfit.pump_levels(t, vp, [1e-9], [2e-9])
+
+
+@pytest.mark.parametrize("tau, dead", [(38e-9, 8e-9), (150e-9, 3e-9)])
+def test_time_constant_with_a_dead_time(tau, dead):
+    t = np.linspace(0, 8 * tau, 4000)
+    y = 3.7 + 0.17 * (1 - np.exp(-np.maximum(t - dead, 0) / tau))
+    assert modelfit.time_constant(t, y, 0.0, delay=True) == pytest.approx(tau, rel=0.01)
+
+
+def test_a_long_dead_time_needs_the_delayed_fit():
+    t = np.linspace(0, 300e-9, 4000)
+    y = 3.7 + 0.17 * (1 - np.exp(-np.maximum(t - 8e-9, 0) / 38e-9))
+    try:
+        plain = modelfit.time_constant(t, y, 0.0)
+    except MeasurementError:
+        plain = None
+    assert plain is None or abs(plain / 38e-9 - 1) > 0.05
+
+
+def test_time_constant_with_a_dead_time_refuses_two_equal_poles_far_apart():
+    t = np.linspace(0, 2e-6, 4000)
+    y = 1 - 0.5 * np.exp(-t / 10e-9) - 0.5 * np.exp(-t / 400e-9)
+    with pytest.raises(MeasurementError):
+        modelfit.time_constant(t, y, 0.0, delay=True)
