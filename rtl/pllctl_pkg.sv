@@ -7,9 +7,11 @@ package pllctl_pkg;
   // KI is the least step, sized for the smallest phase-error rms in lock (DR9). KF and KP
   // damp frequency acquisition. Near the preset a code moves the ring 1.2 to 1.3 times as
   // far as at code 256, and KP of 19 or more limit-cycled about the narrow window at ff
-  // while 12 missed lock at ss, so KP is 16 (the logic bench around the model).
+  // while 12 missed lock at ss, so KP is 16 (the logic bench around the model). With the
+  // junction capacitance the integral varactor's gain rose by about a sixth, and KF of 8
+  // limit-cycled in FREQ at ff and N = 20 until the acquisition time-out, so KF is 4.
   localparam logic [7:0] KI_RESET = 8'd1;    // 1/256 code a comparator decision
-  localparam logic [7:0] KF_RESET = 8'd8;    // 1/8 code a flag read
+  localparam logic [7:0] KF_RESET = 8'd4;    // 1/8 code a flag read
   localparam logic [7:0] KP_RESET = 8'd16;   // codes for one cycle
 
   // TRIM TABLE

@@ -54,7 +54,7 @@ Sixteen 16-bit registers sit on a 4-bit address. Unlisted bits read 0, and every
 | 0 | CONTROL | rw | 0 auto start after reset, 1 restart (write 1, reads 0), 2 band override from BANDSET, 3 code override from CODESET, 4 trim override from BANDSET | 0x0001 |
 | 1 | RATIO | rw | 1:0 ratio: 0 for N = 16, 1 for N = 18, 2 for N = 20, 3 invalid | 2 |
 | 2 | GAIN_I | rw | 7:0 KI in 1/256 code for each comparator decision | 1 |
-| 3 | GAIN_F | rw | 7:0 KF in 1/8 code for each flag, 15:8 KP in codes for one cycle | KF 8, KP 16 |
+| 3 | GAIN_F | rw | 7:0 KF in 1/8 code for each flag, 15:8 KP in codes for one cycle | KF 4, KP 16 |
 | 4 | TRIM16 | rw | ptrim at N = 16 for band groups 0 to 3, 4 bits each from bits 3:0 | 0x3333 |
 | 5 | TRIM18 | rw | as TRIM16 at N = 18 | 0x4444 |
 | 6 | TRIM20 | rw | as TRIM16 at N = 20 | 0x5555 |
