@@ -260,7 +260,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
      - The comparator decides after the share, so its offset reaches the ring divided by the share (about 14.5 at the trim codes in use): 2.6, 4.6 and 1.5 ps sigma at tt, ss and ff, and a reference spur near -35 dBc at three sigma at ss.
      - serious
      - A sample of the held voltage of the comparator's own, ahead of the share. Not built yet.
-     - not built yet (listed in the open items).
+     - not built yet (listed).
    * - R6-3
      - vref is a class-A buffer that sinks 40 uA against about 305 uA of pump tail. R·Cref puts a pole and zero inside the loop bandwidth and the proportional gain comes out 1.7 to 1.9 times the pump's G.
      - serious
@@ -299,8 +299,8 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R6-10
      - The budget's tail and bias line is 3 to 4 times the tail sources' own floor.
      - moderate
-     - Degenerated or regulated tail sources and filtered band gates. Not built yet.
-     - not built yet (listed under DR10 and R3-4).
+     - Degenerated or regulated tail sources and filtered band gates. The tail mirrors are now regulated for the drift (R7-1), which does not lower their noise; the noise repair is not built yet.
+     - the model bench's budget, tail and bias line at every corner (listed under DR10 and R3-4).
    * - R6-11
      - The pump's linear range was read at codes the logic never uses.
      - moderate
@@ -309,8 +309,8 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R6-12
      - The DAC's references recovered slowly from a code step, and the DAC decks did not start everywhere in the ranges.
      - moderate
-     - References that recover within a reference period everywhere in the ranges. Not built yet.
-     - not built yet (listed).
+     - The reference followers' shunts and standing currents run at three times their first current and each reference carries 40 pF, so a code step settles through the followers alone (design note DAC reference settling).
+     - dac bench row ``dac_ref_settle`` (at most 4 ns) at every corner; the dac bench at the 24 corners of the ranges (process, both supply ends, both temperature ends, both passive spreads) settled within 0.98 to 2.97 ns and started everywhere (doc/crossings.md). One of those points, ss at 0.665 V, 100 C and passives at 0.8, has one dead code at the MSB step, from the ladder's switches against its resistors (listed).
    * - R7-1
      - The drift was checked on one diagonal only, while on the other the supply and temperature terms add.
      - serious
