@@ -8,6 +8,7 @@ import numpy as np
 from benches import vco as vco_bench
 from howl import measure, pllbench, quad, spice, vco
 from howl.measure import MeasurementError
+from howl.spice import SimulationError
 
 TARGET = 5.0e9
 LOW_CODE, MID_CODE, HIGH_CODE = vco_bench.LOW_CODE, vco_bench.MID_CODE, vco_bench.HIGH_CODE
@@ -42,6 +43,7 @@ CALIBRATION_OFFSET = 20e-3
 CALIBRATION = {1: "n1n", 3: "n1p", 5: "n2n", 7: "n2p"}
 MEASURED = (0, 2, 4, 6)        # ck0, ck90, ck180, ck270
 
+KLU = ".options klu\n"
 PHASES = pllbench.PHASES
 GATES = ["xring.g%s%s" % (kind, side) for kind in ("i", "p") for side in
          [node[0] + node[1] for node in PHASES]]
@@ -68,8 +70,18 @@ class Bench:
 
     def run(self, name, band, code, stop, vectors, alters=(), presets=(), mean=None):
         body = oscillator(name, band, code, self.corner.vdd, stop, vectors, alters, presets)
-        log = pllbench.run_started(self.corner, self.folder / name, name, body, mean=mean,
-                                   gates="running")
+        try:
+            log = pllbench.run_started(self.corner, self.folder / name, name, body, mean=mean,
+                                       gates="running")
+        except SimulationError as error:
+            # KLU can miss the operating point of the regulated tail mirrors from a seed's
+            # start, where the sparse solver finds it; any other failure stands.
+            if "operating point" not in str(error) or KLU not in body:
+                raise
+            print("quad: %s found no operating point with KLU; run again with the sparse solver"
+                  % name, file=sys.stderr, flush=True)
+            log = pllbench.run_started(self.corner, self.folder / name, name,
+                                       body.replace(KLU, ""), mean=mean, gates="running")
         print(spice.describe(name, log, stop), file=sys.stderr, flush=True)
         return spice.read_table(self.folder / name / (name + ".dat"), ["time"] + list(vectors))
 

@@ -274,7 +274,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R6-5
      - Acquisition had no time-out, and a KP that limit-cycles kept the logic busy with error 0.
      - serious
-     - An acquisition counter of 3000 reference cycles over FREQ, SETTLE and PHASE ends them with error code 7 and FAIL; it is cleared on lock and not on a band hop.
+     - An acquisition counter of 4000 reference cycles over FREQ, SETTLE and PHASE ends them with error code 7 and FAIL; it is cleared on lock and not on a band hop.
      - sequencer testbench case; logic bench case with a limit-cycling KP.
    * - R6-6
      - band, fast, pen, wide, gate, cclear, ptrim, sel and locked reset synchronously and were checked only after two clock edges.
@@ -324,7 +324,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R7-3
      - An acquisition time-out inside the lock-time budget would fail measured acquisitions of 9.5 us.
      - serious
-     - The count is 3000 cycles (12 us), cleared on lock and not on a band hop.
+     - The count is 4000 cycles (16 us), half again over the slowest acquisition the model measures (10.6 us from 100 MHz fast at ss), cleared on lock and not on a band hop.
      - sequencer testbench; logic bench.
    * - R7-4
      - The kit's cells cannot carry junctions as signoff supplies them.

@@ -82,10 +82,11 @@ package pllctl_pkg;
   localparam int MAX_HOPS       = 4;    // hops without lock before the error
 
   // ACQUISITION TIME-OUT
-  // The model took up to 9.54 us (about 2390 cycles) to lock from 100 MHz off with the band
-  // forced at ss and ff. The count runs from the end of the search or the loss of lock, over
-  // hops too, and 3000 cycles (12 us) leaves a quarter of margin over the slowest lock.
-  localparam int ACQUIRE_CYCLES = 3000;
+  // The model took up to 10.6 us (about 2660 cycles) to lock from 100 MHz fast with the band
+  // forced at ss, with the junction capacitance and KF of 4. The count runs from the end of
+  // the search or the loss of lock, over hops too, and 4000 cycles (16 us) leaves half again
+  // over the slowest lock.
+  localparam int ACQUIRE_CYCLES = 4000;
 
   // PRESET OF THE INTEGRATOR
   // The varactor's curvature puts the middle of the DAC's frequency range near codes 331,

@@ -33,7 +33,7 @@ const char *pll_result_text(int result)
     case PLL_BOTTOM_CLAMP:  return "the bottom band clamped low";
     case PLL_INVALID_RATIO: return "invalid ratio";
     case PLL_TOO_MANY_HOPS: return "a fifth band hop without lock";
-    case PLL_ACQUIRE_TIMEOUT: return "acquisition ran past its 3000 cycles";
+    case PLL_ACQUIRE_TIMEOUT: return "acquisition ran past its 4000 cycles";
     case PLL_TIMEOUT:       return "no lock within the limit";
     case PLL_BAD_ARGUMENT:  return "bad argument";
     case PLL_BUS_ERROR:     return "register access failed";

@@ -231,3 +231,46 @@ def test_offsets_scale_with_fins_and_repeat_with_seed():
 
 def test_alter_lines():
     assert quad.alter_lines({"n.xq0.n1p": 1.5e-3}) == ["alter @n.xq0.n1p[delvtrand]=0.0015"]
+
+
+# SEED RUNS THAT MISS THE OPERATING POINT WITH KLU
+
+def quad_bench(monkeypatch, tmp_path, failures):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from benches import quad as quad_bench_module
+    from howl import spice
+    bodies = []
+
+    def run_started(corner, folder, name, body, **options):
+        bodies.append(body)
+        if failures:
+            raise spice.SimulationError(failures.pop(0))
+        return "log"
+
+    monkeypatch.setattr(quad_bench_module.pllbench, "run_started", run_started)
+    monkeypatch.setattr(quad_bench_module.spice, "describe", lambda *arguments: "")
+    monkeypatch.setattr(quad_bench_module.spice, "read_table", lambda *arguments: {})
+    monkeypatch.setattr(quad_bench_module, "oscillator",
+                        lambda *arguments: "deck\n.options klu\nlines\n")
+    corner = type("Corner", (), {"vdd": 0.7})()
+    return quad_bench_module.Bench(corner, tmp_path), bodies, spice.SimulationError
+
+
+def test_a_missed_operating_point_runs_again_without_klu(monkeypatch, tmp_path):
+    bench, bodies, _ = quad_bench(monkeypatch, tmp_path, [
+        "seed09: Error: The operating point could not be simulated successfully."])
+    bench.run("seed09", 27, 304, 1e-9, [])
+    assert len(bodies) == 2
+    assert ".options klu" in bodies[0] and ".options klu" not in bodies[1]
+
+
+def test_other_failures_and_a_second_miss_stand(monkeypatch, tmp_path):
+    bench, bodies, error = quad_bench(monkeypatch, tmp_path, ["seed01: timestep too small"])
+    with pytest.raises(error, match="timestep"):
+        bench.run("seed01", 27, 304, 1e-9, [])
+    assert len(bodies) == 1
+    bench, bodies, error = quad_bench(monkeypatch, tmp_path, [
+        "seed02: operating point could not", "seed02: operating point could not"])
+    with pytest.raises(error):
+        bench.run("seed02", 27, 304, 1e-9, [])
+    assert len(bodies) == 2

@@ -76,7 +76,7 @@ The error codes in STATUS are:
 | 4 | the bottom band clamped low, or any band under the band override |
 | 5 | RATIO was 3 at the start |
 | 6 | a fifth band hop was due without a lock since the last one |
-| 7 | acquisition (FREQ, SETTLE and PHASE) ran 3000 reference cycles without lock |
+| 7 | acquisition (FREQ, SETTLE and PHASE) ran 4000 reference cycles without lock |
 
 RATIO is taken at the start of calibration, so a new ratio needs a restart. Registers accept writes from the third rising edge after reset is released.
 

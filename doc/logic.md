@@ -40,7 +40,7 @@ In normal operation the states follow in the order of the table:
 
 A flag read in PHASE sends the loop back to FREQ. A loss of lock in LOCK does the same, on the same band, and adds one to the losses in EVENTS. In both cases fast stays low and SETTLE is skipped, because the band has not changed.
 
-An acquisition counter bounds FREQ, SETTLE and PHASE. It counts every cycle from the end of the search, or from a loss of lock, through those states and through any hop, and it is cleared only by lock and by a new start. When it reaches 3000 cycles (12 µs) outside LOCK, the run fails with error 7. A loop that limit-cycles about the narrow window therefore ends in FAIL rather than staying busy with error 0.
+An acquisition counter bounds FREQ, SETTLE and PHASE. It counts every cycle from the end of the search, or from a loss of lock, through those states and through any hop, and it is cleared only by lock and by a new start. When it reaches 4000 cycles (16 µs) outside LOCK, the run fails with error 7. A loop that limit-cycles about the narrow window therefore ends in FAIL rather than staying busy with error 0.
 
 The integrator is held at its preset outside FREQ to LOCK, so the DAC shows the preset code (324) from the first instant of reset and through the search and each hop. The PFD is held in the same states, so the charge pump cannot move vp while the counter counts.
 
@@ -59,11 +59,11 @@ No step of the logic depends on the ratio, so the cycle counts below hold at N =
 | PHASE, 256 quiet cycles and a balanced window | 257 | 1.03 µs |
 | Release to lock, least | 815 | 3.26 µs |
 
-| Acquisition time-out, from the end of the search | 3000 | 12.0 µs |
+| Acquisition time-out, from the end of the search | 4000 | 16.0 µs |
 
 The least time to lock is 3.26 µs, or 3.61 µs when band 0 is counted. The rest of the 10 µs of the specification, 1685 cycles or 6.7 µs, is left for frequency acquisition from the error that the search leaves (at most about half a band step) and for one band hop. A hop costs 16 cycles in HOP, then FREQ, SETTLE and PHASE again, 369 cycles at the least.
 
-The acquisition time depends on the gains and the block models, so it is measured on the model. The slowest acquisition measured is 9.51 to 9.54 µs from 100 MHz off with the band forced, at ss and ff (model bench, DR6 case), which is about 2390 cycles after the search would have ended. The time-out is sized from it with a quarter of margin. It lies past the 10 µs of the specification on purpose, because a count inside the lock-time budget (7.8 µs or less) would turn these measured acquisitions into failures. A run that never locks ends in FAIL at most 3549 cycles (14.2 µs) after release, band 0 counted.
+The acquisition time depends on the gains and the block models, so it is measured on the model. The slowest acquisition measured is 10.6 µs from 100 MHz fast with the band forced at ss (model at the parameters of the sign-off run's model bench, DR6 case, with KF of 4), which is about 2660 cycles after the search would have ended. The time-out is sized from it with half again as margin. With 3000 cycles this acquisition ran into the time-out in the sign-off run. It lies past the 10 µs of the specification on purpose, because a count inside the lock-time budget (7.8 µs or less) would turn these measured acquisitions into failures. A run that never locks ends in FAIL at most 4549 cycles (18.2 µs) after release, band 0 counted.
 
 Each count of the search takes 87 cycles:
 
@@ -148,7 +148,7 @@ The run fails, and the sequencer waits in FAIL with the PFD held, the pump off, 
 | 4 | band 0 clamped low, or any band clamped low under the band override |
 | 5 | RATIO was 3 at the start |
 | 6 | a fifth hop was due without a lock since the last one |
-| 7 | 3000 cycles of acquisition without lock |
+| 7 | 4000 cycles of acquisition without lock |
 
 ## Overrides, restart and reset
 
@@ -196,7 +196,7 @@ These come from the flow bench (routed layout, one-bench run at tt, 10.5 minutes
 
 The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
 
-The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 7 with the outputs left safe, the acquisition time-out at exactly 3000 cycles from the search, with a hop counted in and from a loss of lock, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
+The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 7 with the outputs left safe, the acquisition time-out at exactly ACQUIRE_CYCLES (4000) cycles from the search, with a hop counted in and from a loss of lock, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
 
 A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 488 checks) and the sequencer testbench (6 of 151 checks).
 
