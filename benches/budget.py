@@ -8,11 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from howl import budget, pllbench, spice
 from howl.measure import MeasurementError
 
-# Band and DAC code at 5.0 GHz from the vco bench with the tail reference, and the held slope
-# from the pump bench, at each corner (one-bench runs, schematic). The model bench passes its
-# own fits instead.
-SETTING = {"tt": (18, 321), "ss": (22, 288), "ff": (15, 348)}
-HOLD_SLOPE = {"tt": 27.1e9, "ss": 15.3e9, "ff": 46.8e9}     # V/s
+# Band and DAC code at 5.0 GHz from the vco bench, and the held slope from the model bench's
+# fits, at each corner (sign-off run on the schematic with junctions). The model bench passes
+# its own fits instead.
+SETTING = {"tt": (21, 334), "ss": (27, 304), "ff": (20, 327)}
+HOLD_SLOPE = {"tt": 24.2e9, "ss": 13.6e9, "ff": 40.4e9}     # V/s
 TOLERANCE = 0.03          # the ring must run within 3% of 5.0 GHz at the setting
 
 
