@@ -255,7 +255,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
      - No transistor carried junction geometry, so every source and drain junction was simulated at zero capacitance. With per-fin geometry on every device, band 31 at code 479 fell from 6.00 to 4.45 GHz at tt, 5.66 to 4.15 GHz at ss and 6.24 to 4.74 GHz at ff, so range_high failed at every corner.
      - serious
      - Every device in spice/ carries ASEJ, ADEJ, PSEJ and PDEJ from its fin count (6.5 nm by 27 nm a fin, full perimeter, design note Junction geometry), every bench deck and the kit's flip-flops are stamped with the same rule, and the ring is re-sized for range (design note Ring re-sized for junctions).
-     - tests/test_junction.py on every device of spice/; every bench of the sign-off run on the schematic with junctions, with the vco rows range_low, range_high and band_overlap at every corner.
+     - tests/test_junction.py on every device of spice/; every bench of the sign-off run on the schematic with junctions (commit ecf0d63). The vco bench gives band 0 at code 32 at 3.39, 3.38 and 3.41 GHz and band 31 at code 479 at 5.82, 5.41 and 5.98 GHz at tt, ss and ff, with 80.7 to 82.9% band overlap (rows range_low, range_high and band_overlap met). The pfd, counter, pump and dac rows hold at every corner with no other change of size than the PFD's narrow chain (100 nm gates).
    * - R6-2
      - The comparator decides after the share, so its offset reaches the ring divided by the share (about 14.5 at the trim codes in use): 2.6, 4.6 and 1.5 ps sigma at tt, ss and ff, and a reference spur near -35 dBc at three sigma at ss.
      - serious
@@ -270,7 +270,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
      - The drift case ran at one ratio and one placement. At ss and N = 16 both off-centre placements hopped a band during the drift.
      - serious
      - Drift cases on both diagonals at N = 16, 18 and 20 with the target at both edges of its band and at 5.0 GHz, at every corner's parameters; a case that fails stays in as a listed miss.
-     - logic bench drift cases (model, Verilator and Icarus).
+     - logic bench drift cases (model, Verilator and Icarus). Every case at tt and ff holds; at ss the nine cases on the first diagonal hop a band, because the ring drifts 5.65% there (listed under logic_bench and drift_margin).
    * - R6-5
      - Acquisition had no time-out, and a KP that limit-cycles kept the logic busy with error 0.
      - serious
@@ -314,8 +314,8 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R7-1
      - The drift was checked on one diagonal only, while on the other the supply and temperature terms add.
      - serious
-     - The vco bench runs all four temperature and supply extremes and drift_margin holds the DAC's span against twice the largest excursion plus one band step and two counts.
-     - vco bench rows drift_margin at every corner; logic bench drift cases on both diagonals.
+     - The vco bench runs all four temperature and supply extremes and drift_margin holds the DAC's span against twice the largest excursion plus one band step and two counts. The tail mirrors are regulated and the PTAT share is gone, which cut the tail current's supply term from 10.6% to 4.4% and the largest excursion from 10.6 to 13.8% to 2.4 to 5.7%.
+     - vco bench row drift_margin: +4.82% at tt and +4.20% at ff, -2.96% at ss, where the ring drifts 5.65% on the first diagonal against a span of 9.31% (listed); logic bench drift cases on both diagonals.
    * - R7-2
      - With the comparator ahead of the share, the pump's own offset sets the lock point.
      - serious
