@@ -77,3 +77,24 @@ This is not enough. In the vco bench at ss with 1.67 kohm, bands 28 to 31 at cod
 ## Still to check
 
 The tail sources keep their density of 1.7 uA a fin, so the tail noise of the band bank was not measured again. The two regulation amplifiers add their own noise ahead of the gate filter.
+
+## In the sign-off run
+
+The vco bench of the sign-off run at commit ecf0d63, with 1.33 kohm integral bias resistors and the longer drift points (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f_low (band 0, code 32) | 3.393 GHz | 3.380 GHz | 3.413 GHz |
+| f_high (band 31, code 479) | 5.825 GHz | 5.410 GHz | 5.979 GHz |
+| Band overlap | 82.5% | 82.9% | 80.7% |
+| Largest band step | 2.07% | 1.79% | 2.20% |
+| DAC span in band steps | 5.12 | 5.38 | 4.56 |
+| Band and code at 5.0 GHz | 21, 334 | 27, 304 | 20, 327 |
+| kvco_p at 5.0 GHz | 54.0 MHz/V | 51.2 MHz/V | 45.9 MHz/V |
+| Clock-pin duty at 5.0 GHz | 50.48 to 50.52% | 50.69 to 50.78% | 50.31 to 50.32% |
+| Ring and buffer power at 5.0 GHz | 4.59 mW | 4.51 mW | 4.77 mW |
+| Drift, first and second diagonal | -2.41%, +1.15% | -5.65%, -0.44% | -0.17%, +2.78% |
+| drift_margin | +4.82% | -2.96% | +4.20% |
+| DAC code at the span's centre | 317 | 304 | 330 |
+
+At ss the ring slows by 5.65% from 0 C at 0.735 V to 100 C at 0.665 V at band 27, more than the 3.7% of the exploratory decks at band 16, so drift_margin is missed there. The preset code 324 lies within the centre codes of tt and ff and 20 codes above that of ss.
