@@ -324,7 +324,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R7-3
      - An acquisition time-out inside the lock-time budget would fail measured acquisitions of 9.5 us.
      - serious
-     - The count is 4000 cycles (16 us), half again over the slowest acquisition the model measures (10.6 us from 100 MHz fast at ss), cleared on lock and not on a band hop.
+     - The count is 4000 cycles (16 us), a fifth over the slowest acquisition the model measures (13.4 us from 100 MHz fast at ss), cleared on lock and not on a band hop.
      - sequencer testbench; logic bench.
    * - R7-4
      - The kit's cells cannot carry junctions as signoff supplies them.

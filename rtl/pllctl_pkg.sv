@@ -82,9 +82,9 @@ package pllctl_pkg;
   localparam int MAX_HOPS       = 4;    // hops without lock before the error
 
   // ACQUISITION TIME-OUT
-  // The model took up to 10.6 us (about 2660 cycles) to lock from 100 MHz fast with the band
-  // forced at ss, with the junction capacitance and KF of 4. The count runs from the end of
-  // the search or the loss of lock, over hops too, and 4000 cycles (16 us) leaves half again
+  // The model bench took up to 13.4 us (about 3340 cycles) to lock from 100 MHz fast with the
+  // band forced at ss, with the junction capacitance and KF of 4. The count runs from the end
+  // of the search or the loss of lock, over hops too, and 4000 cycles (16 us) leaves a fifth
   // over the slowest lock.
   localparam int ACQUIRE_CYCLES = 4000;
 

@@ -63,7 +63,7 @@ No step of the logic depends on the ratio, so the cycle counts below hold at N =
 
 The least time to lock is 3.26 µs, or 3.61 µs when band 0 is counted. The rest of the 10 µs of the specification, 1685 cycles or 6.7 µs, is left for frequency acquisition from the error that the search leaves (at most about half a band step) and for one band hop. A hop costs 16 cycles in HOP, then FREQ, SETTLE and PHASE again, 369 cycles at the least.
 
-The acquisition time depends on the gains and the block models, so it is measured on the model. The slowest acquisition measured is 10.6 µs from 100 MHz fast with the band forced at ss (model at the parameters of the sign-off run's model bench, DR6 case, with KF of 4), which is about 2660 cycles after the search would have ended. The time-out is sized from it with half again as margin. With 3000 cycles this acquisition ran into the time-out in the sign-off run. It lies past the 10 µs of the specification on purpose, because a count inside the lock-time budget (7.8 µs or less) would turn these measured acquisitions into failures. A run that never locks ends in FAIL at most 4549 cycles (18.2 µs) after release, band 0 counted.
+The acquisition time depends on the gains and the block models, so it is measured on the model. The slowest acquisition measured is 13.4 µs from 100 MHz fast with the band forced at ss (model bench, DR6 case, with KF of 4), which is about 3340 cycles. The time-out is sized from it with a fifth as margin. With 3000 cycles this acquisition ran into the time-out. It lies past the 10 µs of the specification on purpose, because a count inside the lock-time budget (7.8 µs or less) would turn these measured acquisitions into failures. A run that never locks ends in FAIL at most 4549 cycles (18.2 µs) after release, band 0 counted.
 
 Each count of the search takes 87 cycles:
 

@@ -18,4 +18,4 @@ KF is now 4 (half a code a flag) and KP stays 16. Every run locked within 7.2 us
 
 ## The time-out against the start 100 MHz fast
 
-In the sign-off run with KF of 4, the model bench at ss stopped in its DR6 case: from 100 MHz fast with band 28 forced, the integrator walked the code from the preset 324 down to about 150 at an eighth of a code a cycle, and the acquisition time-out of 3000 cycles ended the run with error 7 just as PHASE began. The same case with the gains written through the registers locked after 10.6 us at KF of 4 and of 8 (the loop model at the run's ss parameters). The ring now needs about 175 codes for 100 MHz at ss, because the DAC span in frequency is smaller there. The time-out is now 4000 cycles (16 us), half again over that acquisition.
+In the sign-off run with KF of 4, the model bench at ss stopped in its DR6 case: from 100 MHz fast with band 28 forced, the integrator walked the code from the preset 324 down to about 150 at an eighth of a code a cycle, and the acquisition time-out of 3000 cycles ended the run with error 7 just as PHASE began. The same case with the gains written through the registers locked after 10.6 us at KF of 4 and of 8 (the loop model at the run's ss parameters). The ring now needs about 175 codes for 100 MHz at ss, because the DAC span in frequency is smaller there. The time-out is now 4000 cycles (16 us). The model bench at ss then locked from 100 MHz fast after 13.4 us (one-bench run, model with schematic fits), a little over 3340 cycles, so the time-out leaves a fifth of margin.
