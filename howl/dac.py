@@ -43,17 +43,23 @@ def steps(levels, codes=None):
                  dnl_max=float(np.max(np.abs(step / lsb - 1.0))))
 
 
-def held_levels(t, v, hold, count, guard, tolerance):
-    """Value of v at the end of each of count holds, each hold long; raises where v still moves.
-
-    v must change by no more than tolerance over the last guard seconds of every hold.
-    """
+def waveform(t, v):
+    """Time and value as float arrays of one shape, three samples at least, every one finite."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 3:
         raise DacError("time and value differ in shape or are too short")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise DacError("waveform holds a non-finite value")
+    return t, v
+
+
+def held_levels(t, v, hold, count, guard, tolerance):
+    """Value of v at the end of each of count holds, each hold long; raises where v still moves.
+
+    v must change by no more than tolerance over the last guard seconds of every hold.
+    """
+    t, v = waveform(t, v)
     if not 0 < guard < hold:
         raise DacError("guard must lie inside the hold")
     ends = hold * np.arange(1, count + 1) - 1e-3 * hold
@@ -70,12 +76,7 @@ def held_levels(t, v, hold, count, guard, tolerance):
 
 def settle_time(t, v, start, stop, target, tolerance):
     """Time from start until v stays within tolerance of target, looking no later than stop."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise DacError("time and value differ in shape or are too short")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise DacError("waveform holds a non-finite value")
+    t, v = waveform(t, v)
     if tolerance <= 0 or stop <= start:
         raise DacError("tolerance and window must be positive")
     if start < t[0] or stop > t[-1]:
@@ -108,12 +109,7 @@ def hold_settle(t, v, start, end, tolerance, guard):
     The level at end is the final value, so v must move by less than a fifth of tolerance over
     the last guard seconds before end. A v that never leaves the band settles at once (zero).
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise DacError("time and value differ in shape or are too short")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise DacError("waveform holds a non-finite value")
+    t, v = waveform(t, v)
     if not tolerance > 0 or not 0 < guard < end - start:
         raise DacError("tolerance and guard must be positive, the guard inside the hold")
     if start < t[0] or end > t[-1]:
