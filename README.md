@@ -22,7 +22,7 @@ Two commands do all the set-up on a fresh machine, from a clone:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about 30 minutes on this machine) |
+| `make loop` | installs the Python packages, builds the logic for co-simulation and runs the main job, the settling run of the loop at the typical corner (about 20 minutes on this machine) |
 | `make test` | installs the Python packages, builds the logic and passes the tests (pytest, the RTL testbenches in Icarus and Verilator, the logic's reset test in Icarus, synthesis in Yosys) |
 
 ## Results

@@ -126,7 +126,7 @@ Sixteen 16-bit registers on a 4-bit address. Unlisted bits read 0.
 | 11 | COUNT | r | 9:0 last band count | |
 | 12 | EVENTS | r | 7:0 band hops since start; 15:8 losses of lock, both saturating | |
 
-Error codes: 0 none, 1 the search ended above the top band (target too high), 2 the search ended below the bottom band (target too low), 3 the top band clamped high, 4 the bottom band clamped low, 5 invalid ratio, 6 a fifth band hop was due without a lock since the last one, 7 no lock within 3000 cycles of acquisition (12 µs from the end of the search or a loss of lock, hops included). Under the band override a clamp gives 3 or 4 at any band, because the band cannot move.
+Error codes: 0 none, 1 the search ended above the top band (target too high), 2 the search ended below the bottom band (target too low), 3 the top band clamped high, 4 the bottom band clamped low, 5 invalid ratio, 6 a fifth band hop was due without a lock since the last one, 7 no lock within 4000 cycles of acquisition (16 µs from the end of the search or a loss of lock, hops included). Under the band override a clamp gives 3 or 4 at any band, because the band cannot move.
 
 The design values of GAIN_I, GAIN_F and the trim registers are set in rtl/pllctl_pkg.sv. Reads give 0 while reset is asserted.
 
