@@ -290,8 +290,11 @@ def summary(values_path, report_path, limits_path, project_path, run, cost=None)
         cells = [number(found[corner][0]) if corner in found
                  else (NOT_RUN if corner in held else NOT_HELD) for corner in corners]
         unit = row.get("unit", "")
-        lines.append("| `%s` | %s%s | %s | %s | %s |" % (
-            row["name"], limit_text(row), " " + unit if unit else "", " | ".join(cells),
+        limit = limit_text(dict(row, corners=None)) + (" " + unit if unit else "")
+        if row.get("corners"):
+            limit += " at %s" % ", ".join(row["corners"])
+        lines.append("| `%s` | %s | %s | %s | %s |" % (
+            row["name"], limit, " | ".join(cells),
             basis(row, [entry[2] for entry in found.values()], estimates),
             status(row, verdicts, bool(found))))
     if cost is not None:
