@@ -44,7 +44,7 @@ First review
      - A realistic charge pump moves f by 3 to 5%, far below the third of the excess error a cycle that the dead-zone loop needs, so it limit-cycles by 0.5 to 2 ns.
      - moderate
      - A one-cycle kick KP (up - dn) at the modulator input beside KF.
-     - RTL test of the kick. The logic bench locks from 100 MHz slow and 100 MHz fast with the tt parameter set (model). The model bench starts 100 MHz off either side with the band forced at every corner and prints ``lock_time_100mhz_slow_us`` and ``lock_time_100mhz_fast_us``: 3.45 and 8.01 µs at tt and 2.96 and 7.78 µs at ff in the sign-off run at commit 41d77ff, and 2.73 and 13.36 µs at ss in a one-bench run after it (model with the schematic fits with junctions, KF of 4, noise on). The loop goes quiet from either side at every corner. From 100 MHz fast at ss it takes longer than the 10 µs of a lock from reset, because the DAC's span in frequency is smallest there; no row holds this case.
+     - RTL test of the kick. The logic bench locks from 100 MHz slow and 100 MHz fast with the tt parameter set (model). The model bench starts 100 MHz off either side with the band forced at every corner and prints ``lock_time_100mhz_slow_us`` and ``lock_time_100mhz_fast_us``: 3.45 and 8.01 µs at tt, 2.73 and 13.36 µs at ss and 2.96 and 7.78 µs at ff in the sign-off run at commit ecf0d63 (model with the schematic fits with junctions, KF of 4, noise on). The loop goes quiet from either side at every corner. From 100 MHz fast at ss it takes longer than the 10 µs of a lock from reset, because the DAC's span in frequency is smallest there; no row holds this case.
    * - DR7
      - At ff, 5.0 GHz needs a strongly starved ring that swings about 0.46 V around 0.23 V, while a plain inverter trips near 0.37 V, so duty falls to about 29%.
      - serious

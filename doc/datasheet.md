@@ -213,14 +213,15 @@ The benches took 325 CPU-minutes in all.
 
 ### Open rows
 
-The rows below are open in that run, and each stands in the list of open items:
+The rows below are open in that run, and each stands in the list of open items with its figure:
 
-- Peaking reads 1.56 dB at ss and N = 18 against 1.5 dB. With the tail reference every corner locks in the same band group, so one trim code serves all three and ss runs at the least G. The integrator now accumulates in 9.8 bits with KI in 1/256 code, and the trim table is 0x3333, 0x4444 and 0x5555, lowered for the gain that vref's recovery adds. Model runs on that run's fits with vref in the model gave 7.4 to 18.7 MHz of bandwidth and at most 1.12 dB of peaking over the three corners (model, design note Peaking at the slow corner). The next sign-off run must confirm it.
-- The model agreed with the settling run within 12.3% and 14.0% of the step at tt and ff, and 20.06% at ss against 20%. The model now holds the DAC's bow, vref's recovery after the pump's pulses and the pump's headroom, and the same comparison recomputed from that run's saved settling runs gives 4.54, 6.44 and 6.86% at tt, ss and ff (model against schematic, not yet a loop bench run).
-- The logic bench failed its drift case at ff. The ring rose 5.0% between the temperature and supply extremes while the DAC reached only about 2.6% below the lock code, so the integrator clamped and the logic hopped two bands. The preset is now code 324 with KP of 16, and the model bench fits the drift through the DAC at that code. With drift figures of +0.42, -3.18 and +3.51% at tt, ss and ff from scratch runs of those decks, every case of the logic bench passed in Icarus and Verilator, with 4.5, 0.5 and 0.6% of room left at the clamp (model, design note Drift and the lock code).
-- The quadrature error meets its 3 degree row at every corner but misses the 1.5 degree stretch row.
+- Peaking reads 1.54 dB at ss and N = 18 against 1.5 dB (1.31 and 1.35 dB at N = 16 and 20). The trim table is keyed on ratio and band group, which no longer tells ss from ff, so a higher code for ss lifts ff's bandwidth, already 19.1 MHz, toward 20 MHz (design note Peaking at the slow corner).
+- The drift margin at ss is -2.96%. The ring slows by 5.65% from 0 °C at 0.735 V to 100 °C at 0.665 V at the 5.0 GHz band, against a DAC span of 9.31% that must hold twice the drift, a band step and two counts. tt and ff keep +4.82% and +4.20% (design note Ring re-sized for junctions).
+- The logic bench fails 10 cases, all at ss's parameters: the nine drift cases on the same diagonal hop a band, and the start 2.9% from a band does not lock within 10 µs. Every case at tt and ff passes, and the reset test finds no unknown output.
+- While the clean logic bench fails, the planted logic fault cannot fail it, so that fault stands open too. The DAC fault is caught at every corner.
+- The quadrature error meets its 3 degree row at every corner but misses the 1.5 degree stretch row, and its rms (0.82 to 0.97 degree) is over the 0.7 degree budget.
 
-The routed flow of the logic gives 0.217 mW at the typical corner (flow bench, routed layout). With 4.58 mW of analog supply power at 5.0 GHz and tt in the ten-cycle run on transistors (schematic, kit flip-flops from the CDL), the total is 4.80 mW against the 26 mW row. The half-rate 2.5 GHz output mode is later work.
+The routed flow of the logic gives 0.321 mW at the typical corner (flow bench, routed layout, asynchronous resets on every flop). With 5.25 mW of analog supply power at 5.0 GHz and tt in the ten-cycle run on transistors (schematic with junctions, kit flip-flops from the CDL), the total is 5.57 mW against the 26 mW row. The half-rate 2.5 GHz output mode is later work.
 
 ## Plots
 
@@ -236,7 +237,7 @@ Ring frequency at the DAC clamp codes 32 (solid) and 479 (dashed) for each of th
 
 ![Model lock transient at N = 20](plots/lock.png)
 
-Lock from reset release at N = 20 and tt. Model, its parameters fitted by the model bench of the sign-off run at commit ecf0d63 at tt, with the logic as RTL, seeded noise on (seed 21, as the model bench) and a trace. The run locks after 5.71 µs on band 22 at code 303. The search tries band 16 first and keeps band 19, FREQ and SETTLE pull the frequency in with the PFD, and PHASE hands over to the sampler. The noise of this run comes from the budget's estimates of the ring, reference and held noise, so its phase error in lock is an estimate too.
+Lock from reset release at N = 20 and tt. Model, its parameters fitted by the model bench of the sign-off run at commit ecf0d63 at tt, with the logic as RTL, seeded noise on (seed 21, as the model bench) and a trace. The run locks after 5.71 µs on band 22 at code 303. The search tries band 16 first and keeps band 22, FREQ and SETTLE pull the frequency in with the PFD, and PHASE hands over to the sampler. The noise of this run comes from the budget's estimates of the ring, reference and held noise, so its phase error in lock is an estimate too.
 
 ### Settling on transistors
 
