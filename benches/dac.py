@@ -43,8 +43,8 @@ Vdacref vddr 0 {vdd}
 Vext vdde 0 {vdd}
 Iref vdde ibias 20u
 Xbias vddb 0 ibias iband icp idac ivr tapl taph vref bias
-Vmband iband mband 0
-Nband mband mband 0 0 nmos_lvt l=40n nfin=4
+Vmband mband iband 0
+Nband mband mband vddb vddb pmos_lvt l=80n nfin=32
 Vmcp icp mcp 0
 Ncp mcp mcp 0 0 nmos_lvt l=40n nfin=4
 Vmvr ivr mvr 0

@@ -116,7 +116,7 @@ def main():
         "Vdd vdd 0 {vdd}",
         "Iib vdd ibias 20u",
         "xbias vdd 0 ibias iband icp idac ivr tapl taph vref bias",
-        "Nbandload iband iband 0 0 nmos_lvt l=80n nfin=4",
+        "Nbandload iband iband vdd vdd pmos_lvt l=80n nfin=32",
         "xsamp vdd 0 refclk tap0 tap180 holdp holdn pump strobe sampler",
         "xgm vdd 0 holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ivr vp gmpump",
         "xfilt vp vref pfilter",

@@ -55,7 +55,7 @@ def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None):
     lines += ["vddr vddr 0 {vdd}", "vddb vddb 0 {vdd}", "vddf vddf 0 {vdd}", "vdda vdda 0 {vdd}",
               "iin vdda ib 20u",
               "xbias vdda 0 ib iband icp idac ivr tapl taph vref bias",
-              "xtref vdda 0 iband itail tailref"]
+              "xtref vdda 0 ib iband itail tailref"]
 
     # STATIC CONTROLS
     controls = [("b%d" % i, bit) for i, bit in enumerate(bits(band, 5))]

@@ -417,7 +417,7 @@ def supply_lines(vdd, taps=False):
 def tail_noise(corner, folder, band, tail_level):
     """Noise current (A^2/Hz) of the band bank's tail at a band, into the tail held at its level."""
     body = supply_lines(corner.vdd) + [
-        "xtref vdd 0 iband itail tailref",
+        "xtref vdd 0 ibias iband itail tailref",
         "xbank vdd 0 itail band0 band1 band2 band3 band4 fast tail bandbank",
         "Vt ts 0 dc %.6g" % tail_level, "Vm tail ts 0", "Hm o 0 Vm 1",
         "Rcp icp 0 1k", "Rdac idac 0 1k", "Rvr ivr 0 1k"]
@@ -441,7 +441,7 @@ def dac_noise(corner, folder, code, vi_load):
         "Vac vin vdac dc 0 ac 1",
         "xdbuf vdd 0 idac vin vi dacbuf",
         "Cvar vi 0 %.6g" % vi_load,
-        "Rband iband 0 1k", "Rcp icp 0 1k", "Rvr ivr 0 1k"]
+        "Nbandload iband iband vdd vdd pmos_lvt l=80n nfin=32", "Rcp icp 0 1k", "Rvr ivr 0 1k"]
     body += pllbench.static_inputs("code", int(code), 9, corner.vdd)
     folder = Path(folder)
     text = corner.preamble("* dac noise") + "\n".join(body + [
@@ -466,7 +466,7 @@ def detector_lines(corner, pump_on, ptrim):
         "xgm vdd 0 holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ivr vp gmpump",
         "xfilt vp vref pfilter",
         "xcmp vdd 0 holdp holdn strobe cmp comparator",
-        "Rband iband 0 1k", "Rcp icp 0 1k", "Rdac idac 0 1k"]
+        "Nbandload iband iband vdd vdd pmos_lvt l=80n nfin=32", "Rcp icp 0 1k", "Rdac idac 0 1k"]
     body += pllbench.static_inputs("ptrim", ptrim, 4, vdd)
     body += pllbench.static_net("pen", 1, vdd) + pllbench.static_net("pump", int(pump_on), vdd)
     return [pllbench.starts(vdd, ring=False)[0]] + body

@@ -104,7 +104,7 @@ def dac_step_deck(corner, name, load):
     before, after = DAC_STEP
     lines = ["Vdd vdd 0 {vdd}", "Iib vdd ibias 20u",
              "xbias vdd 0 ibias iband icp idac ivr tapl taph vref bias",
-             "Rband iband 0 1k", "Rcp icp 0 1k", "Rvr ivr 0 1k",
+             "Nbandload iband iband vdd vdd pmos_lvt l=80n nfin=32", "Rcp icp 0 1k", "Rvr ivr 0 1k",
              "xdref vdd 0 ibias tapl taph vrefl vrefh dacref",
              "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
              "xdbuf vdd 0 idac vdac vi dacbuf",
@@ -139,7 +139,7 @@ def tail_deck(corner, name, fast, at, stop, step):
              "Iib vdd ibias pwl(0 20u %g 20u %g %g)" % (at, at + 1e-9, 20e-6 + TAIL_STEP),
              "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
              "Rcp icp 0 1k", "Rdac idac 0 1k", "Rvr ivr 0 1k",
-             "xtref vdd 0 iband itail tailref",
+             "xtref vdd 0 ibias iband itail tailref",
              "xbank vdd 0 itail band0 band1 band2 band3 band4 fast tail bandbank",
              "Vtail tail 0 %g" % (TAIL_LEVEL * vdd)]
     lines += pllbench.static_inputs("band", 16, 5, vdd)
@@ -182,7 +182,7 @@ def reference_deck(corner, name):
                       for time, value in zip(times, reference_current(times)))
     lines = ["Vdd vdd 0 {vdd}", "Iib vdd ibias 20u",
              "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
-             "Nbandload iband iband 0 0 nmos_lvt l=80n nfin=4",
+             "Nbandload iband iband vdd vdd pmos_lvt l=80n nfin=32",
              "Rcp icp 0 1k", "Rdac idac 0 1k", "Rvr ivr 0 1k",
              "xfilt vp vref pfilter",
              "Ipump 0 vp pwl(%s)" % points]

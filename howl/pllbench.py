@@ -122,7 +122,7 @@ def oscillator(band, ratio, vdd, vp=None, vi=None, divider=True):
         "Vdd vdd 0 {vdd}",
         "Iib vdd ibias 20u",
         "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
-        "xtref vdd 0 iband itail tailref",
+        "xtref vdd 0 ibias iband itail tailref",
         "xbank vdd 0 itail band0 band1 band2 band3 band4 0 tail bandbank",
         "xring vdd 0 tail vp vi p0 p1 p2 p3 n0 n1 n2 n3 ring",
     ]
@@ -449,7 +449,7 @@ def dac_levels(corner, folder, codes):
                  "xdref vdd 0 ibias tapl taph vrefl vrefh dacref",
                  "xdac vdd 0 vrefl vrefh %s vdac dac" % " ".join("code%d" % i for i in range(9)),
                  "xdbuf vdd 0 idac vdac vi dacbuf",
-                 "Rband iband 0 1k", "Rcp icp 0 1k", "Rvr ivr 0 1k"]
+                 "Nbandload iband iband vdd vdd pmos_lvt l=80n nfin=32", "Rcp icp 0 1k", "Rvr ivr 0 1k"]
         lines += static_inputs("code", int(code), 9, corner.vdd)
         deck = corner.preamble("dac transfer at code %d" % code) + "\n".join(lines) + """
 .op

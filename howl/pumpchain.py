@@ -140,8 +140,8 @@ def chain_deck(corner, netlist_text, source_offsets, name, share_level, rscale=N
         ".ic " + " ".join("v(%s)=%.4g" % (node, share_level) for node in SHARE_NODES),
         "Ibias 0 ibref 20u",
         "Xbias vdd 0 ibref iband icp idac ivr vrefl vrefh vref bias",
-        # the band bank, charge pump and DAC buffer end these mirrors in their own diodes
-        "Nband iband iband 0 0 nmos_lvt nfin=8 l=40n",
+        # the tail reference, charge pump and DAC buffer end these mirrors in their own diodes
+        "Nband iband iband vdd vdd pmos_lvt l=80n nfin=32",
         "Ncp icp icp 0 0 nmos_lvt nfin=8 l=40n",
         "Ndac idac idac 0 0 nmos_lvt nfin=8 l=40n",
         "Vhigh high 0 %g" % vdd,
@@ -368,7 +368,7 @@ def ac_deck(corner, netlist_text, node, refclk_level, common, name):
         nodeset(vdd),
         "Ibias 0 ibref 20u",
         "Xbias vdd 0 ibref iband icp idac ivr vrefl vrefh vref bias",
-        "Nband iband iband 0 0 nmos_lvt nfin=8 l=40n",
+        "Nband iband iband vdd vdd pmos_lvt l=80n nfin=32",
         "Ncp icp icp 0 0 nmos_lvt nfin=8 l=40n",
         "Ndac idac idac 0 0 nmos_lvt nfin=8 l=40n",
         "Vhigh high 0 %g" % vdd,

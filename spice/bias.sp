@@ -5,7 +5,7 @@
 Nin ibias ibias vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ terminates the external 20 uA, 2x length for matching
 Nm1 pb ibias vss vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ 20 uA into the pMOS diode
 Npb pb pb vdd vdd pmos_lvt l=40n nfin=12 asej={12*1.755e-16} adej={12*1.755e-16} psej={12*6.7e-08} pdej={12*6.7e-08} $ pMOS reference diode, 20 uA
-Npo1 iband pb vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 10 uA to the tail reference, half of the diode
+Nm4 iband ibias vss vss nmos_lvt l=40n nfin=9 asej={9*1.755e-16} adej={9*1.755e-16} psej={9*6.7e-08} pdej={9*6.7e-08} $ 22.5 uA sunk from the tail reference's regulated node, so its drain sits near the input diode's voltage at every supply
 Npo2 icp pb vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 10 uA to the charge pump
 Npo3 idac pb vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 10 uA to the DAC buffer
 Nm2 rt ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ 10 uA tail of the vref amplifier

@@ -7,7 +7,7 @@
 xbias vdd vss ibias iband icp idac ivr tapl taph vref bias
 
 * OSCILLATOR
-xtref vdd vss iband itail tailref
+xtref vdd vss ibias iband itail tailref
 xbank vdd vss itail band0 band1 band2 band3 band4 fast tail bandbank
 xring vdd vss tail vp vi p0 p1 p2 p3 n0 n1 n2 n3 ring
 
