@@ -110,3 +110,31 @@ With the band bank regulated to its input diode, the supply term is 1.7 to 2.2% 
 The first version held the reference's drain at the tail voltage itself. Its figures are the rows above marked so. In the vco bench at ss, band 2 at code 479 then ran at 5.79 GHz, the frequency of band 31, between 4.09 GHz at band 1 and 4.23 GHz at band 3. Every oscillator deck finds its operating point with the ring held at one instant of its cycle. In the failing deck that operating point left the amplifier off balance, with the reference's drain at 0.58 V, the tail at 0.43 V and the tail gate at 0.21 V against about 0.29 V when running, and the 20 pF and 100 pF on the gate then held it there for microseconds after the ring started. We did not trace why the solver settled there. Through the tail node the tail current also raises the sensed voltage, so the loop holds a second path with the opposite sign, and the held ring makes that path unlike the running one.
 
 The amplifier now senses the input diode, whose voltage does not depend on the ring. In the exploratory decks band 2 at code 479 then ran at 4.121, 4.007 and 4.155 GHz at tt, ss and ff.
+
+## The bias block's share of the supply term
+
+In the sign-off run at commit ecf0d63 the ring at ss drifted 5.65% at the 5.0 GHz band (band 27, code 304), from 5.288 GHz at 0 C and 0.735 V to 5.003 GHz at 100 C and 0.665 V, against a DAC span of 9.31%, so drift_margin was -2.96%. The supply and temperature terms added on the first diagonal, 2.5% and 3.0%.
+
+A DC deck of bias, tailref and band bank at ss, band 27, with the tail held at 0.44 V, gave these currents from 0.665 V to 0.735 V:
+
+| Point | iband from bias | Tail current |
+|---|---|---|
+| 0 C | +4.1% | +5.4% |
+| 100 C | +4.3% | +6.5% |
+
+The regulated mirrors of tailref and the band bank held their own part to about 1.3%. The rest came from the bias block. iband was a pMOS copy (Npo1) of a diode fed by an nMOS copy (Nm1) of the input. Nm1's drain sits at vdd less the pMOS diode's voltage and Npo1's drain at tailref's input diode, so both output drains moved by the whole 70 mV while their diodes did not. Near threshold this moves the current by about 2% a stage at 40 nm. At 80 nm and 160 nm the change was +4.6% and +5.8%, because the longer devices sit deeper in weak inversion.
+
+The fix takes the stage out. The bias block's Nm4 now sinks 22.5 uA straight from tailref's reference node, which the amplifier holds at the band bank's input voltage, so its drain sits within about 20 mV of the input diode's at every supply. tailref takes its amplifier's tail and start-up pull from the bias block's input diode, which became its fifth port. The tail current then changed by +1.4% and +2.3% from 0.665 V to 0.735 V in the same deck.
+
+With the supply term gone, the ring's own temperature term showed. The same DC deck gave -2.1% of tail current from 0 C to 100 C, because iband no longer rose with temperature, and the four drift decks of the vco bench (exploratory, schematic, the ecf0d63 run's 5.0 GHz band and code at each corner) gave a temperature term of -2.8%, -4.8% and -0.7% at tt, ss and ff. The ring slows with temperature at every corner now, so a PTAT share can centre them, which it could not while the supply term had opposite signs on the two diagonals.
+
+The PTAT share is the weak-inversion constant-gm cell of the earlier tail reference, feeding the regulated node, so its output also works at a fixed drain voltage. The constant share went from 25 uA to 22.5 uA to keep the bands in place.
+
+| Design | tt | ss | ff |
+|---|---|---|---|
+| Sign-off run at ecf0d63 | 2.42% | 5.52% | 2.78% |
+| Constant share from the bias block's sink, no PTAT share | 3.22% | 4.85% | 1.64% |
+| With a 7-fin PTAT output | 0.84% | 2.98% | 2.51% |
+| With an 8-fin PTAT output (committed) | 0.62% | 2.84% | 2.69% |
+
+These are the largest excursion between the four points as a share of their mean (exploratory decks with the ring of ecf0d63, schematic). The first row is the same measurement on the run's own drift decks. The deck at ss, 100 C and 0.665 V found no operating point with KLU until the PTAT cell was in, and did without KLU.
