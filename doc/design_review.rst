@@ -126,8 +126,8 @@ The first-cut circuits, benches and notes were read again with three short runs 
    * - R3-2
      - At tt the ring drifts -7.3% from 0 C at 0.735 V to 100 C at 0.665 V at a fixed band and code, against 4.4% of DAC room, so the integrator clamps and the sequencer hops a band during traffic.
      - serious
-     - Most of the drift was the supply, through tail sources at the edge of saturation. The tail sources first ran near threshold at twice the ring's length, with a PTAT share in a new block, tailref. Since the review of the landed design (R7-1) the PTAT share is gone and both tail mirrors are regulated: the band bank's reference source and tailref's output pair hold their drains at the voltage of their outputs, which cuts the tail current's supply term from 10.6% to about 4.4%.
-     - vco bench row ``drift_margin`` at every corner: +3.44% at tt, +0.96% at ss, +0.61% at ff (met, one-bench runs). The logic-bench drift case held at tt and ss and hopped at ff in the last sign-off run. With the preset at code 324 and the drift fitted through the DAC (+0.42, -3.18 and +3.51% at tt, ss and ff), a scratch logic-bench run held it at every corner with 4.5, 0.5 and 0.6% of room left, and the logic bench on the parameter sets generated at commit c3adcb4 holds it at every corner (model, see R2-1).
+     - Most of the drift was the supply, through tail sources at the edge of saturation. The tail sources first ran near threshold at twice the ring's length, with a PTAT share in a new block, tailref. Since the review of the landed design (R7-1) both tail mirrors are regulated (the band bank's reference source and tailref's output pair hold their drains at the voltage of their outputs), the bias block sinks tailref's constant share from its regulated node, and a PTAT share centres the temperature term between ss and ff.
+     - vco bench row ``drift_margin`` at every corner, with the drift taken as the largest excursion between the four extremes (R7-1): +8.27%, +2.92% and +4.99% at tt, ss and ff (one-bench runs at commit af58417, schematic). Logic bench drift cases on both diagonals at every ratio and corner.
    * - R3-3
      - The held slope is 12, 21 and 36 mV/ps at ss, tt and ff, and the weak-inversion pair stayed linear within 10% for only about +-1.1 nVt, +-0.9 ps at ff. In lock the phase error is 0.5 to 1 ps rms, so the proportional gain fell with the jitter.
      - serious
@@ -314,8 +314,8 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R7-1
      - The drift was checked on one diagonal only, while on the other the supply and temperature terms add.
      - serious
-     - The vco bench runs all four temperature and supply extremes and drift_margin holds the DAC's span against twice the largest excursion plus one band step and two counts. The tail mirrors are regulated and the PTAT share is gone, which cut the tail current's supply term from 10.6% to 4.4% and the largest excursion from 10.6 to 13.8% to 2.4 to 5.7%.
-     - vco bench row drift_margin: +4.82% at tt and +4.20% at ff, -2.96% at ss, where the ring drifts 5.65% on the first diagonal against a span of 9.31% (listed); logic bench drift cases on both diagonals.
+     - The vco bench runs all four temperature and supply extremes and drift_margin holds the DAC's span against twice the largest excursion plus one band step and two counts. The tail mirrors are regulated, and the bias block sinks the tail reference's constant share straight from its regulated node, which cut the tail current's supply term from 5.4% to 1.4% at ss (design note on the ring drift). A PTAT share then centres the ring's temperature term between ss and ff.
+     - vco bench row drift_margin: +8.27%, +2.92% and +4.99% at tt, ss and ff, from drifts of 0.71%, 2.71% and 2.34% (one-bench runs at commit af58417, schematic; 5.65% at ss in the sign-off run at ecf0d63); logic bench drift cases on both diagonals.
    * - R7-2
      - With the comparator ahead of the share, the pump's own offset sets the lock point.
      - serious
