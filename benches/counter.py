@@ -21,6 +21,7 @@ SWEEP_UP = 1.2
 SWEEP_POINTS = 2
 STEPS_PER_CYCLE = 50
 COUNT_STEP_PS = 4                  # decks that read only counts and ratios
+FULL_COUNT_STEP_PS = 6             # the full count at 5.0 GHz, 33 steps an input cycle
 
 RATIOS = (20, 18, 16)
 WINDOW = 64 * 4e-9                 # the band search's gate, W = 64 reference cycles
@@ -101,20 +102,22 @@ def gate_time(period, after):
     return (math.ceil(after / period) + 0.75) * period
 
 
-def time_step(period, counts_only):
+def time_step(period, counts_only, count_step=COUNT_STEP_PS):
     """Largest step of a deck, unless HOWL_COUNTER_STEP_PS fixes it for a comparison.
 
-    Decks that read only counts and ratios take 4 ps, which gave the same figures as 2 ps at
-    tt. The main run reads timing and keeps a fiftieth of the period (4 ps at 5.0 GHz). Its
+    Decks that read only counts and ratios take count_step picoseconds; 4 ps gave the same
+    figures as 2 ps at tt, and the full count gave the same counts at 6 ps as at 4 ps at every
+    corner. The main run reads timing and keeps a fiftieth of the period (4 ps at 5.0 GHz). Its
     delay and rise time read 0.6 and 0.8 ps longer there than at 2 ps.
     """
-    fixed = os.environ.get("HOWL_COUNTER_STEP_PS") or (COUNT_STEP_PS if counts_only else None)
+    fixed = os.environ.get("HOWL_COUNTER_STEP_PS") or (count_step if counts_only else None)
     return counter.max_step(period, STEPS_PER_CYCLE, fixed)
 
 
-def simulate(corner, name, frequency, chains, gate, stop, bits=False, counts_only=True):
+def simulate(corner, name, frequency, chains, gate, stop, bits=False, counts_only=True,
+             count_step=COUNT_STEP_PS):
     data = name + ".txt"
-    step = time_step(1.0 / frequency, counts_only)
+    step = time_step(1.0 / frequency, counts_only, count_step)
     text = deck(corner, "* counter bench, %s" % name, frequency, chains, gate, stop, data, step)
     log = spice.run(text, name, corner.folder)
     print("counter: " + spice.describe(name, log, stop), flush=True)
@@ -211,7 +214,8 @@ def full_count(corner, window=WINDOW):
     gate = (opened, opened + window)
     read = gate[1] + 1.5e-9
     stop = read + 1.5e-9
-    table = simulate(corner, "full", frequency, (), gate, stop, bits=True)
+    table = simulate(corner, "full", frequency, (), gate, stop, bits=True,
+                     count_step=FULL_COUNT_STEP_PS)
 
     count_error, hold_error, expected = counted(table, read, stop - 0.1e-9, period, vdd)
     toggled = counter.bits_toggled(table["time"], [table["v(%s)" % bit] for bit in BITS], vdd,

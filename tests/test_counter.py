@@ -243,3 +243,22 @@ def test_max_step_bad_value_fails():
         counter.max_step(1 / 9.36e9, 50, "6")
     with pytest.raises(MeasurementError):
         counter.max_step(200e-12, 50, "-2")
+
+
+# STEPS OF THE BENCH'S DECKS
+
+def test_bench_steps(monkeypatch):
+    from benches import counter as bench
+    monkeypatch.delenv("HOWL_COUNTER_STEP_PS", raising=False)
+    period = 1 / 5.0e9
+    assert bench.time_step(period, False) == pytest.approx(4e-12)
+    assert bench.time_step(1 / 7.8e9, False) == pytest.approx(period / 50 * 5.0 / 7.8)
+    assert bench.time_step(1 / 7.8e9, True) == pytest.approx(4e-12)
+    assert bench.time_step(period, True, bench.FULL_COUNT_STEP_PS) == pytest.approx(6e-12)
+
+
+def test_bench_step_fixed_for_a_comparison(monkeypatch):
+    from benches import counter as bench
+    monkeypatch.setenv("HOWL_COUNTER_STEP_PS", "2")
+    assert bench.time_step(1 / 5.0e9, True, bench.FULL_COUNT_STEP_PS) == pytest.approx(2e-12)
+    assert bench.time_step(1 / 5.0e9, False) == pytest.approx(2e-12)
