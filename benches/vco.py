@@ -17,6 +17,9 @@ SETTLE = 0.6e-9                # from the start to the first counted edge
 STOP = 1.7e-9                  # three whole periods at 3.4 GHz
 DRIFT = 2e-3                   # frequency change allowed between the halves of a count
 STEP = 2e-12                   # 4 ps stopped at ff on a flop clock edge, with either solver
+# Decks that read only frequency take 2.5 ps. Against 2 ps the ring reads 0.025% slow at 6.0 GHz,
+# half the error of 2 ps itself against 1 ps; 3 ps read 0.066% slow. The duty run keeps 2 ps.
+FREQUENCY_STEP = 2.5e-12
 DUTY_STOP = 10e-9
 DUTY_WINDOW = 2e-9             # duty, power and edges from the last window only
 DUTY_DRIFT = 0.1               # percentage points allowed between the last two windows
@@ -40,7 +43,7 @@ def bits(value, count):
     return [(value >> i) & 1 for i in range(count)]
 
 
-def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None):
+def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None, step=STEP):
     """The oscillator with its buffers, loads, DAC and bias at one band, code and vp.
 
     The start and the corner's models come from pllbench.run_started.
@@ -87,7 +90,7 @@ def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None):
     lines += ["cd%s %s 0 {%s*cscale}" % (out, out, SAMPLER_LOAD)
               for _, out in AUX_TAPS if out not in ("tap0", "tap180")]
 
-    lines += [".control", "tran 1p %g 0 %g" % (stop, STEP), "rusage all"]
+    lines += [".control", "tran 1p %g 0 %g" % (stop, step), "rusage all"]
     lines += [spice.wrdata(name + ".dat", vectors), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -111,8 +114,9 @@ class Runner:
         self.corner = corner
         self.folder = folder
 
-    def point(self, name, band, code, vp, stop=STOP, vectors=BASIC, temp=None, vdd=None, mean=None):
-        body = deck(name, band, code, vp, stop, vectors, temp, vdd)
+    def point(self, name, band, code, vp, stop=STOP, vectors=BASIC, temp=None, vdd=None, mean=None,
+              step=FREQUENCY_STEP):
+        body = deck(name, band, code, vp, stop, vectors, temp, vdd, step)
         log = pllbench.run_started(self.corner, self.folder, name, body, vdd=vdd, mean=mean,
                                    gates="running")
         if temp is not None and "Doing analysis at TEMP = %.6f" % temp not in log:
@@ -214,7 +218,7 @@ def measure_corner(corner, folder):
     wide = BASIC + quad + ["v(tap0)", "i(vddr)", "i(vddb)", "i(vddf)"]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         duty_job = pool.submit(runner.point, "duty5", band5, code5, vref, DUTY_STOP, wide,
-                               mean=ring_mean)
+                               mean=ring_mean, step=STEP)
         drift_jobs = [pool.submit(runner.point, name, band5, code5, vdd / 2, DRIFT_STOP,
                                   temp=temp, vdd=vdd)
                       for name, (temp, vdd) in DRIFT_POINTS.items()]

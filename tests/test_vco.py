@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from howl.measure import MeasurementError
 from howl import vco
+from benches import vco as vco_bench
 
 
 def ring_wave(frequency, stop, step=1e-12, chirp=0.0):
@@ -265,3 +266,24 @@ def test_drift_margin_refuses_a_bad_input():
         vco.drift_margin(float("nan"), 0.01, 0.02, 447)
     with pytest.raises(MeasurementError):
         vco.drift_margin(0.10, 0.01, 0.02, 0)
+
+
+
+# TIME STEP OF THE BENCH'S DECKS
+
+def first_deck(monkeypatch, tmp_path, **options):
+    from howl import pllbench
+    decks = []
+    monkeypatch.setattr(pllbench, "run_started",
+                        lambda corner, folder, name, body, **kw: decks.append(body) or "")
+    vco_bench.Runner(None, tmp_path).point("p", 20, 256, 0.35, **options)
+    return decks[0].splitlines()
+
+
+def test_frequency_decks_take_2_5_ps(monkeypatch, tmp_path):
+    assert "tran 1p 1.7e-09 0 2.5e-12" in first_deck(monkeypatch, tmp_path)
+
+
+def test_duty_deck_keeps_2_ps(monkeypatch, tmp_path):
+    lines = first_deck(monkeypatch, tmp_path, stop=1e-8, step=vco_bench.STEP)
+    assert "tran 1p 1e-08 0 2e-12" in lines
