@@ -17,9 +17,11 @@ SETTLE = 0.6e-9                # from the start to the first counted edge
 STOP = 1.7e-9                  # three whole periods at 3.4 GHz
 DRIFT = 2e-3                   # frequency change allowed between the halves of a count
 STEP = 2e-12                   # 4 ps stopped at ff on a flop clock edge, with either solver
-# Decks that read only frequency take 2.5 ps. Against 2 ps the ring reads 0.025% slow at 6.0 GHz,
-# half the error of 2 ps itself against 1 ps; 3 ps read 0.066% slow. The duty run keeps 2 ps.
-FREQUENCY_STEP = 2.5e-12
+# The range decks take 2.5 ps. Against 2 ps the ring reads 0.025% slow at 6.0 GHz, half the
+# error of 2 ps itself against 1 ps. The gain decks keep 2 ps, because Kvco_p moved by 0.5% at
+# 2.5 ps where 1 ps and 2 ps agree within 0.15%, and so do the drift decks, which are held
+# against the duty run's frequency.
+RANGE_STEP = 2.5e-12
 DUTY_STOP = 10e-9
 DUTY_WINDOW = 2e-9             # duty, power and edges from the last window only
 DUTY_DRIFT = 0.1               # percentage points allowed between the last two windows
@@ -115,7 +117,7 @@ class Runner:
         self.folder = folder
 
     def point(self, name, band, code, vp, stop=STOP, vectors=BASIC, temp=None, vdd=None, mean=None,
-              step=FREQUENCY_STEP):
+              step=STEP):
         body = deck(name, band, code, vp, stop, vectors, temp, vdd, step)
         log = pllbench.run_started(self.corner, self.folder, name, body, vdd=vdd, mean=mean,
                                    gates="running")
@@ -153,9 +155,9 @@ def measure_corner(corner, folder):
     runner = Runner(corner, folder)
 
     # RANGE OVER EVERY BAND AT BOTH CLAMP CODES
-    jobs = [("b%02d_c%d" % (band, code), dict(band=band, code=code, vp=vref))
+    jobs = [("b%02d_c%d" % (band, code), dict(band=band, code=code, vp=vref, step=RANGE_STEP))
             for band in BANDS for code in (LOW_CODE, HIGH_CODE)]
-    jobs.append(("fmax", dict(band=BANDS[-1], code=511, vp=vref + 0.2)))
+    jobs.append(("fmax", dict(band=BANDS[-1], code=511, vp=vref + 0.2, step=RANGE_STEP)))
     cin = spice.measures(spice.run(cin_deck(corner), "cin", folder), ["cq", "ca"])
     runner.many(jobs)
 
@@ -218,7 +220,7 @@ def measure_corner(corner, folder):
     wide = BASIC + quad + ["v(tap0)", "i(vddr)", "i(vddb)", "i(vddf)"]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         duty_job = pool.submit(runner.point, "duty5", band5, code5, vref, DUTY_STOP, wide,
-                               mean=ring_mean, step=STEP)
+                               mean=ring_mean)
         drift_jobs = [pool.submit(runner.point, name, band5, code5, vdd / 2, DRIFT_STOP,
                                   temp=temp, vdd=vdd)
                       for name, (temp, vdd) in DRIFT_POINTS.items()]

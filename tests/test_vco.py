@@ -269,6 +269,7 @@ def test_drift_margin_refuses_a_bad_input():
 
 
 
+
 # TIME STEP OF THE BENCH'S DECKS
 
 def first_deck(monkeypatch, tmp_path, **options):
@@ -280,10 +281,10 @@ def first_deck(monkeypatch, tmp_path, **options):
     return decks[0].splitlines()
 
 
-def test_frequency_decks_take_2_5_ps(monkeypatch, tmp_path):
-    assert "tran 1p 1.7e-09 0 2.5e-12" in first_deck(monkeypatch, tmp_path)
+def test_decks_keep_2_ps_unless_told(monkeypatch, tmp_path):
+    assert "tran 1p 1.7e-09 0 2e-12" in first_deck(monkeypatch, tmp_path)
 
 
-def test_duty_deck_keeps_2_ps(monkeypatch, tmp_path):
-    lines = first_deck(monkeypatch, tmp_path, stop=1e-8, step=vco_bench.STEP)
-    assert "tran 1p 1e-08 0 2e-12" in lines
+def test_range_decks_take_2_5_ps(monkeypatch, tmp_path):
+    lines = first_deck(monkeypatch, tmp_path, step=vco_bench.RANGE_STEP)
+    assert "tran 1p 1.7e-09 0 2.5e-12" in lines
