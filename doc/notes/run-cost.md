@@ -128,7 +128,7 @@ The spacings do not follow the square of the step, so the error is not a smooth 
 
 ## Ten-cycle run
 
-Its decks hold the whole pll at 2 ps (the note on the run time of the loop benches). The probe runs two reference periods and reads the frequency over the second. Over the first half of that period alone the frequency read 11 to 17 MHz higher at the three corners, because the PFD and the reference pull the ring within each period. Over a whole period that ends half a period earlier (a probe of 1.5 periods) it moved by 0.25 to 0.82 MHz, up to 0.6 of a DAC code at tt, enough to change the code that the ten cycles start from. The probe stays as it is.
+Its decks hold the whole pll at 2 ps (the note on the run time of the loop benches). The probe runs two reference periods and reads the frequency over the second. Over the first half of that period alone the frequency read 11 to 17 MHz higher at the three corners, because the PFD and the reference pull the ring within each period. Over a whole period that ends half a period earlier (a probe of 1.5 periods) it moved by 0.25 to 0.82 MHz, up to 0.6 of a DAC code at tt, which can change the rounded code that the ten cycles start from. The probe stays as it is.
 
 ## Expected cost
 
