@@ -79,6 +79,8 @@ The full count (64 reference cycles on the /2 of 5.0 GHz, 80,736 points at 4 ps)
 | ss | 80,736, 282,846 | 57,309, 213,437 | 0, 0, 640, 10 at both steps |
 | ff | 80,757, 283,609 | 57,309, 222,009 | 0, 0, 640, 10 at both steps |
 
+The bench as changed gave every figure of the sign-off run at ss again (counter bench, one-bench run at ss, on the circuit with the supply-free tail, which the counter does not hold), with the full count in 57,309 points at 3.72 iterations a point. It took 9.3 CPU-minutes, against 11.9 in the sign-off run under a heavier load.
+
 At 8 ps the full count stopped with "timestep too small" at the clock source's node 4.7 ns into the run at ff, so 6 ps leaves one step of margin.
 
 The main run reads delay and rise time and keeps a fiftieth of the period. The sweep sets the highest working input and keeps 4 ps, because a coarser step could move the frequency at which the dividers fail.
