@@ -17,10 +17,9 @@ SETTLE = 0.6e-9                # from the start to the first counted edge
 STOP = 1.7e-9                  # three whole periods at 3.4 GHz
 DRIFT = 2e-3                   # frequency change allowed between the halves of a count
 STEP = 2e-12                   # 4 ps stopped at ff on a flop clock edge, with either solver
-# The range decks take 2.5 ps. Against 2 ps the ring reads 0.025% slow at 6.0 GHz, half the
-# error of 2 ps itself against 1 ps. The gain decks keep 2 ps, because Kvco_p moved by 0.5% at
-# 2.5 ps where 1 ps and 2 ps agree within 0.15%, and so do the drift decks, which are held
-# against the duty run's frequency.
+# The range decks take 2.5 ps, which reads the ring at most 0.025% slow against 2 ps. Kvco_p
+# moved by 0.5% at that step, so the gain decks, and the drift decks held against the duty
+# run, keep 2 ps.
 RANGE_STEP = 2.5e-12
 DUTY_STOP = 10e-9
 DUTY_WINDOW = 2e-9             # duty, power and edges from the last window only
