@@ -65,7 +65,7 @@ All 75 frequency decks of the ff corner were rerun at 2.5 ps and at 3 ps, and th
 
 The gain decks of band 20 at 1 ps gave Kvco_p = 45.80 MHz/V, so 2 ps reads it 0.06 MHz/V high, while 2.5 ps moved it by 0.23 and 3 ps by -0.33. Kvco_p is the difference of two frequencies 9 MHz apart, and a 0.001% difference in their truncation errors shows in it. The bench therefore runs the 64 range decks and fmax at 2.5 ps, and keeps the gain decks, the drift decks (held against the duty run's frequency) and the duty run at 2 ps. The range decks hold 79 to 81% of the bench's ngspice time at each corner, and at 2.5 ps they took 14% fewer iterations at ff (201,546 against 235,254). code_5g0 comes from the range decks and the gain decks, and can move by one code where they differ in step.
 
-The bench with every frequency deck at 2.5 ps ran through at ff on the circuit with the supply-free tail (vco bench, one-bench run at ff, 16.3 CPU-minutes on a loaded machine). It gave f_low 3.341 GHz, f_high 5.867 GHz, overlap 80.5%, largest band step 2.22%, Kvco_p 45.8 MHz/V at 5.0 GHz and a drift margin of 5.02%.
+The bench with every frequency deck at 2.5 ps ran through at ff on the circuit with the supply-free tail (vco bench, one-bench run at ff, 16.3 CPU-minutes on a loaded machine). It gave f_low 3.341 GHz, f_high 5.867 GHz, overlap 80.5%, largest band step 2.22%, Kvco_p 45.8 MHz/V at 5.0 GHz and a drift margin of 5.02%. The bench as committed, with only the range decks at 2.5 ps, ran at tt on the same circuit in 13.4 CPU-minutes (vco bench, one-bench run at tt) and met every row: f_low 3.355 GHz, f_high 5.767 GHz, overlap 82.4%, largest band step 2.11%, least DAC span 5.0 steps, Kvco_p 54.1 MHz/V at 5.0 GHz, drift margin 8.27% and qbuf duty 50.48 to 50.51%. Most of the move of the range against the sign-off run (3.393 and 5.825 GHz at tt) comes from the new tail, not from the step.
 
 Fewer and longer decks do not help this bench. Every deck starts from its own operating point, which holds the tail filter (time constant 1.3 to 3.0 us in the model's fits) and the DAC buffer (5.5 to 10 ns) at their settled levels, and the ring then settles within the 0.6 ns before its count. A band or code step within one deck would wait on those time constants, against the 0.6 ns and the 2.4 s operating point that it saves. A shorter deck fails the bench's own checks at every corner: with 0.4 to 0.5 ns of settling and 1.3 to 1.5 ns of run, the slowest bands give fewer than the three periods that the count needs, and one at ss was still moving by 0.2%.
 
