@@ -29,6 +29,7 @@ A figure's resolution is taken as the error of its measurement at the step the b
 | full count at 8 ps | counter, full count at ff | | stops 4.7 ns into the run | no |
 | full count at 6 ps instead of 4 ps | counter, full count at tt, ss, ff | -22 to -25% | none (counts) | yes |
 | settling run at 4 ps instead of 3 ps | loop, settling deck at tt | -21% | start_error 0.14 ps, more than the 3 ps error of about 0.09 ps | no |
+| settling run at 3.5 ps | loop, settling deck at tt, ss, ff | -12% | start_error 0.05 to 0.06 ps, share offset 0.7 mV at ff | no |
 | settling run shortened from 62 to 58 cycles or fewer | loop, settling deck at tt, ss, ff | -6% or more | lock_error up to 0.9 ps | no |
 | quadrature seeds at 2.5 ps instead of 2 ps | quad, seeds 1 and 16 at ff | -22% | 0.027 degree on one spacing, whose error at 2 ps is 0.003 degree | no |
 | probe of 1.5 periods in the ten-cycle bench | cycles, probe at tt, ss, ff | -25% of the probe | probe error 0.25 to 0.82 MHz | no |
@@ -98,7 +99,16 @@ The settling deck (62 reference cycles after the release, trap at 3 ps, 86,804 p
 | vi_ripple_mv | 0.877 | 0.877 |
 | detector zero | 5.637 ps | 5.654 ps |
 
-A 3 ps step had moved the offsets by 0.05 ps against 2 ps, so the 3 ps deck's own error is about 0.09 ps, and the start error's move of 0.14 ps is larger. The step stays at 3 ps.
+A 3 ps step had moved the offsets by 0.05 ps against 2 ps, so the 3 ps deck's own error is about 0.09 ps, and the start error's move of 0.14 ps is larger. At 3.5 ps the deck ran through at every corner in 12 to 13% fewer iterations:
+
+| Figure | tt: 3 ps, 3.5 ps | ss: 3 ps, 3.5 ps | ff: 3 ps, 3.5 ps |
+|---|---|---|---|
+| lock_error_ps | 1.6007, 1.5879 | 1.5965, 1.5979 | 1.3075, 1.3006 |
+| start_error_ps | 26.711, 26.773 | 29.512, 29.562 | 23.908, 23.970 |
+| share_offset_mv | 34.05, 33.99 | 26.71, 26.77 | 44.79, 45.52 |
+| rejected points | 4, 55 | 4, 4 | 74, 212 |
+
+The start error moved the other way from its move at 4 ps, so the step's error here is not a smooth bias. Its moves of 0.05 to 0.06 ps match the whole difference between 2 ps and 3 ps, and the share offset at ff moved by 0.7 mV where 2 ps and 3 ps held samples within 0.12 mV. The step stays at 3 ps.
 
 The lock rows judge the last 40 cycles, which begin 22 cycles after the release. Cutting the stored waveforms short of 62 cycles (the deck is causal and its step fixed, so a shorter run gives the same waveform up to its end) moves the lock error at once:
 
