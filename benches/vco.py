@@ -17,6 +17,10 @@ SETTLE = 0.6e-9                # from the start to the first counted edge
 STOP = 1.7e-9                  # three whole periods at 3.4 GHz
 DRIFT = 2e-3                   # frequency change allowed between the halves of a count
 STEP = 2e-12                   # 4 ps stopped at ff on a flop clock edge, with either solver
+# The range decks take 2.5 ps, which reads the ring at most 0.025% slow against 2 ps. Kvco_p
+# moved by 0.5% at that step, so the gain decks, and the drift decks held against the duty
+# run, keep 2 ps.
+RANGE_STEP = 2.5e-12
 DUTY_STOP = 10e-9
 DUTY_WINDOW = 2e-9             # duty, power and edges from the last window only
 DUTY_DRIFT = 0.1               # percentage points allowed between the last two windows
@@ -40,7 +44,7 @@ def bits(value, count):
     return [(value >> i) & 1 for i in range(count)]
 
 
-def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None):
+def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None, step=STEP):
     """The oscillator with its buffers, loads, DAC and bias at one band, code and vp.
 
     The start and the corner's models come from pllbench.run_started.
@@ -87,7 +91,7 @@ def deck(name, band, code, vp, stop, vectors, temp=None, vdd=None):
     lines += ["cd%s %s 0 {%s*cscale}" % (out, out, SAMPLER_LOAD)
               for _, out in AUX_TAPS if out not in ("tap0", "tap180")]
 
-    lines += [".control", "tran 1p %g 0 %g" % (stop, STEP), "rusage all"]
+    lines += [".control", "tran 1p %g 0 %g" % (stop, step), "rusage all"]
     lines += [spice.wrdata(name + ".dat", vectors), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -111,8 +115,9 @@ class Runner:
         self.corner = corner
         self.folder = folder
 
-    def point(self, name, band, code, vp, stop=STOP, vectors=BASIC, temp=None, vdd=None, mean=None):
-        body = deck(name, band, code, vp, stop, vectors, temp, vdd)
+    def point(self, name, band, code, vp, stop=STOP, vectors=BASIC, temp=None, vdd=None, mean=None,
+              step=STEP):
+        body = deck(name, band, code, vp, stop, vectors, temp, vdd, step)
         log = pllbench.run_started(self.corner, self.folder, name, body, vdd=vdd, mean=mean,
                                    gates="running")
         if temp is not None and "Doing analysis at TEMP = %.6f" % temp not in log:
@@ -149,9 +154,9 @@ def measure_corner(corner, folder):
     runner = Runner(corner, folder)
 
     # RANGE OVER EVERY BAND AT BOTH CLAMP CODES
-    jobs = [("b%02d_c%d" % (band, code), dict(band=band, code=code, vp=vref))
+    jobs = [("b%02d_c%d" % (band, code), dict(band=band, code=code, vp=vref, step=RANGE_STEP))
             for band in BANDS for code in (LOW_CODE, HIGH_CODE)]
-    jobs.append(("fmax", dict(band=BANDS[-1], code=511, vp=vref + 0.2)))
+    jobs.append(("fmax", dict(band=BANDS[-1], code=511, vp=vref + 0.2, step=RANGE_STEP)))
     cin = spice.measures(spice.run(cin_deck(corner), "cin", folder), ["cq", "ca"])
     runner.many(jobs)
 
