@@ -9,7 +9,7 @@ Nm4 iband ibias vss vss nmos_lvt l=40n nfin=9 asej={9*1.755e-16} adej={9*1.755e-
 Npo2 icp pb vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 10 uA to the charge pump
 Npo3 idac pb vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ 10 uA to the DAC buffer
 Nm2 rt ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ 10 uA tail of the vref amplifier
-Nm3 vref ibias vss vss nmos_lvt l=40n nfin=16 asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ 40 uA class-A sink of the vref output
+Nm3 vref ibias vss vss nmos_lvt l=40n nfin=16 asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ 40 uA of the vref follower's standing sink, beside Nrk
 
 * REFERENCE TAP
 Rt1 vdd vmid {100k*rscale}
@@ -40,15 +40,23 @@ Cdh vrefh vss {2p*cscale}
 Cdl vrefl vss {2p*cscale}
 
 * VREF BUFFER
-* Pump pulses return through vref, so its output must stay low in impedance down to DC.
-Nrn1 ra vref rt vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ nMOS pair at vdd/2, 5 uA each
-Nrn2 rg vmid rt vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ matched to Nrn1
+* Every pump pulse returns through the filter resistor into vref, in either direction, and the
+* ring sees vref's excursion on vp as if it came from the pump. A flipped follower gives the low
+* impedance over the loop's band, and a slow amplifier moves its gate until vref equals vmid.
+Nrn1 ra vmid rt vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ nMOS pair at vdd/2, 5 uA each
+Nrn2 rg vref rt vss nmos_lvt l=40n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ matched to Nrn1
 Nrl1 ra ra vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ mirror load
-Nrl2 rg ra vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ mirror load output
-Nro vref rg vdd vdd pmos_lvt l=40n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ 8x the load density, so 40 uA at zero offset
-Rz rg rz {2k*rscale}
-Ccc rz vref {5p*cscale}
-Cref vref vss {10p*cscale}
+Nrl2 rg ra vdd vdd pmos_lvt l=40n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ mirror load output, swings up to the sense gate
+Crg rg vss {20p*cscale} $ holds the amplifier's loop near 1 MHz, below the follower's
+
+* The follower's nMOS sense device has vref at its source. The shunt is a pMOS from vdd, so it
+* sources up to the standing sink plus the pump's current and falls near zero when the pump
+* drives the whole current into vref.
+Nrs xr rg vref vss nmos_lvt l=40n nfin=128 asej={128*1.755e-16} adej={128*1.755e-16} psej={128*6.7e-08} pdej={128*6.7e-08} $ common-gate sense in weak inversion, for gm and a low saturation voltage
+Nrc xr pb vdd vdd pmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ 40 uA sense current
+Nrh vref xr vdd vdd pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ shunt, 450 uA at rest
+Nrk vref ibias vss vss nmos_lvt l=40n nfin=164 asej={164*1.755e-16} adej={164*1.755e-16} psej={164*6.7e-08} pdej={164*6.7e-08} $ 410 uA standing sink, with Nm3 above the pump's 380 uA at code 15
+Cref vref vss {20p*cscale} $ damps the follower's loop
 
 * WIRE LOAD
 Cw1 pb vss {0.15f*wireload*cscale}
@@ -66,6 +74,6 @@ Cw14 vrefh vss {0.15f*wireload*cscale}
 Cw15 vrefl vss {0.15f*wireload*cscale}
 Cw16 ra vss {0.15f*wireload*cscale}
 Cw17 rg vss {0.15f*wireload*cscale}
-Cw18 rz vss {0.15f*wireload*cscale}
+Cw18 xr vss {0.15f*wireload*cscale}
 Cw19 vref vss {0.15f*wireload*cscale}
 .ends bias
