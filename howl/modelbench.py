@@ -193,14 +193,24 @@ def reference_deck(corner, name):
 run
 %s.endc
 .end
-""" % (REFERENCE_STEP, REFERENCE_STOP, REFERENCE_STEP, spice.wrdata(name + ".txt", ["v(vref)"]))
+""" % (REFERENCE_STEP, REFERENCE_STOP, REFERENCE_STEP,
+       spice.wrdata(name + ".txt", ["v(vref)", "v(vp)"]))
 
 
-def reference_parameters(corner, folder):
-    """vref_cap, vref_gm and vref_gi of vref's recovery after the pump's pulses."""
+def reference_parameters(corner, folder, log=None):
+    """vref_cap, vref_gm and vref_gi of vref's recovery after the pump's pulses.
+
+    log, when given, takes prop_ratio: the first pulse's proportional correction as the ring
+    sees it over that of the pump and filter alone.
+    """
     name = "vref"
     spice.run(reference_deck(corner, name), name, folder / name)
-    wave = spice.read_table(folder / name / (name + ".txt"), ["time", "v(vref)"])
+    wave = spice.read_table(folder / name / (name + ".txt"), ["time", "v(vref)", "v(vp)"])
+    if log is not None:
+        log["prop_ratio"] = modelfit.proportional_ratio(wave["time"], wave["v(vp)"],
+                                                        wave["v(vref)"], REFERENCE_FIRST, TREF)
+    grid = np.linspace(REFERENCE_FIRST, REFERENCE_FIRST + TREF, 2001)
+    pulse_area = np.trapezoid(np.interp(grid, wave["time"], wave["v(vp)"] - wave["v(vref)"]), grid)
     t = np.arange(0.0, REFERENCE_STOP, REFERENCE_STEP)
     level = np.interp(t, wave["time"], wave["v(vref)"])
     before = (t > REFERENCE_FIRST - 1e-9) & (t < REFERENCE_FIRST)
@@ -213,7 +223,7 @@ def reference_parameters(corner, folder):
     if not rise > 0:
         raise MeasurementError("vref does not rise with the first pulse")
     guess = REFERENCE_CURRENT * REFERENCE_WIDTH / rise
-    found = modelfit.reference_fit(t, current, level, guess)
+    found = modelfit.reference_fit(t, current, level, guess, pulse_area, TREF)
     return dict(zip(("vref_cap", "vref_gm", "vref_gi"), found))
 
 
@@ -431,7 +441,7 @@ def detector_parameters(corner, folder, log, pool):
     found["pump_area_n16"] = pumpchain.slope_and_zero(runs[16], inner)[0]
 
     # VREF RECOVERY AFTER THE PUMP'S PULSES
-    found.update(reference_parameters(corner, folder))
+    found.update(reference_parameters(corner, folder, log))
     log.update(kpd_mv_per_ps=slope * 1e-12 * 1e3, attenuation=attenuation,
                cmp_offset_sigma_mv=sigma * 1e3, ktc_mv=ktc * 1e3,
                g_n20_per_mhz_per_v=pumpchain.gain_per_kvco(area, 20))
@@ -541,12 +551,12 @@ def preset_code(path=PACKAGE):
 
 
 def trim_code(settings, ratio, band):
-    """ptrim code of the logic's trim table at a ratio and band."""
+    """ptrim code of the logic's trim table at a ratio and band, keyed on band[3:2]."""
     if "trim%s" % ratio not in settings:
         raise MeasurementError("no trim register for ratio %r" % ratio)
     if not 0 <= band <= 31:
         raise MeasurementError("band %r is out of range" % band)
-    return (settings["trim%d" % ratio] >> (4 * (band // 8))) & 0xF
+    return (settings["trim%d" % ratio] >> (4 * ((band >> 2) & 3))) & 0xF
 
 
 def logic_trim(ratio, band, path=PACKAGE):
@@ -701,6 +711,9 @@ def model_runs(parameters, folder, seed=1):
                 raise MeasurementError("N = %d: no lock within %d cycles (error code %d)"
                                        % (ratio, LOCK_CYCLES, locked["error_code"]))
             results[(ratio, "lock_time_us")] = locked["lock_time_us"]
+            for key in ("band", "ptrim", "code"):
+                if key in locked:
+                    results[(ratio, key)] = int(locked[key])
         except MeasurementError as error:
             failures.append(str(error))
 

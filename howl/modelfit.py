@@ -187,13 +187,37 @@ def reference_response(t, current, capacitance, conductance, integral):
     return level
 
 
-def reference_fit(t, current, level, guess_capacitance):
+def cycle_areas_agree(t, difference, pulse_area, period):
+    """Whether a difference of levels integrates to less than a hundredth of pulse_area over
+    every whole period of the record."""
+    if pulse_area is None or period is None:
+        return False
+    if not (pulse_area > 0 and period > 0):
+        raise MeasurementError("the pulse area and period must be positive")
+    edges = np.arange(t[0], t[-1] - period / 2, period)
+    if edges.size < 2:
+        raise MeasurementError("the record holds fewer than two periods")
+    for start in edges:
+        grid = np.linspace(start, min(start + period, t[-1]), 401)
+        if abs(np.trapezoid(np.interp(grid, t, difference), grid)) > 0.01 * pulse_area:
+            return False
+    return True
+
+
+RECOVERY_STARTS = ((10e-9, 10e6), (1e-9, 100e6), (0.2e-9, 1e9))   # s, Hz
+
+
+def reference_fit(t, current, level, guess_capacitance, pulse_area=None, period=None):
     """Capacitance, conductance and integral gain of vref's recovery from a current train
     into it.
 
     level is vref less its rest level. The fit must leave less than a tenth of the largest
     excursion, and the record must run three decay times past the largest excursion, so
-    that the recovery is seen.
+    that the recovery is seen. A follower whose own loop rings within a pulse cannot be
+    followed that closely by two states. When pulse_area (V s, the filter's deflection for one
+    pulse) and period (s) are given, such a fit still passes if vref's area over every
+    period differs from the record's by less than a hundredth of pulse_area, since that
+    area is all the ring sees of vref.
     """
     t = np.asarray(t, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -210,20 +234,27 @@ def reference_fit(t, current, level, guess_capacitance):
         raise MeasurementError("the capacitance guess must be positive")
     peak = np.max(np.abs(level))
 
-    # fitted in logarithms, from a recovery of about 10 ns and 10 MHz
-    guess = np.log([guess_capacitance, guess_capacitance / 10e-9,
-                    guess_capacitance * (2 * np.pi * 10e6) ** 2])
-
     def residual(logs):
         return (reference_response(t, current, *np.exp(logs)) - level) / peak
 
-    try:
-        found = least_squares(residual, guess, bounds=(guess - 6, guess + 6))
-    except (ValueError, np.linalg.LinAlgError) as error:
-        raise MeasurementError("no recovery fits vref: %s" % error)
+    # Fitted in logarithms from several starts, a class-A buffer recovering over about 10 ns
+    # at 10 MHz up to a follower recovering within a nanosecond at 1 GHz, and the best kept.
+    best = None
+    for recovery, ringing in RECOVERY_STARTS:
+        start = np.log([guess_capacitance, guess_capacitance / recovery,
+                        guess_capacitance * (2 * np.pi * ringing) ** 2])
+        try:
+            found = least_squares(residual, start, bounds=(start - 6, start + 6))
+        except (ValueError, np.linalg.LinAlgError) as error:
+            raise MeasurementError("no recovery fits vref: %s" % error)
+        if found.success and (best is None or found.cost < best[0].cost):
+            best = (found, start)
+    if best is None:
+        raise MeasurementError("no recovery fits vref")
+    found, guess = best
     capacitance, conductance, integral = np.exp(found.x)
     wiggle = np.max(np.abs(found.fun))
-    if not found.success or wiggle > 0.1:
+    if wiggle > 0.1 and not cycle_areas_agree(t, found.fun * peak, pulse_area, period):
         raise MeasurementError("vref does not recover as the buffer's two paths (%.0f%% off)"
                                % (100 * wiggle))
     if np.any(np.abs(found.x - guess) > 5.9):
@@ -233,6 +264,40 @@ def reference_fit(t, current, level, guess_capacitance):
     if t[-1] - t[np.argmax(recovery)] < 3 * decay:
         raise MeasurementError("the record ends before vref recovers")
     return float(capacitance), float(conductance), float(integral)
+
+
+def proportional_ratio(t, vp, vref, start, period, rest=1e-9):
+    """The proportional correction of one pump pulse as the ring sees it, over that of the pump
+    and filter alone.
+
+    The ring's varactor sees vp against ground, so the correction is vp's deflection from its
+    rest level integrated over the cycle [start, start + period]. With an ideal vref the
+    deflection would be vp less vref alone, which a current into vp sets whatever vref does.
+    Rest levels are the means over `rest` before start.
+    """
+    t, vp, vref = (np.asarray(x, dtype=float) for x in (t, vp, vref))
+    if t.ndim != 1 or t.shape != vp.shape or t.shape != vref.shape or t.size < 10:
+        raise MeasurementError("a proportional ratio needs 10 or more samples of time, vp and "
+                               "vref")
+    _finite(t, vp, vref)
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not rise")
+    if not (period > 0 and rest > 0):
+        raise MeasurementError("the period and rest span must be positive")
+    if start - rest < t[0] or start + period > t[-1]:
+        raise MeasurementError("the cycle from %.3g s and its rest span are not all in the record"
+                               % start)
+    before = (t >= start - rest) & (t < start)
+    if np.count_nonzero(before) < 2:
+        raise MeasurementError("fewer than two samples before the pulse")
+    grid = np.linspace(start, start + period, 2001)
+    seen = np.interp(grid, t, vp) - np.mean(vp[before])
+    alone = np.interp(grid, t, vp - vref) - np.mean((vp - vref)[before])
+    seen_area = np.trapezoid(seen, grid)
+    alone_area = np.trapezoid(alone, grid)
+    if not alone_area > 0:
+        raise MeasurementError("vp does not rise above vref with the pulse")
+    return float(seen_area / alone_area)
 
 
 def pump_current(t, vp, edges, resistance, window, settled=50e-12):

@@ -15,16 +15,14 @@ package pllctl_pkg;
   localparam logic [7:0] KP_RESET = 8'd16;   // codes for one cycle
 
   // TRIM TABLE
-  // Each register holds one 4-bit ptrim code for each group of eight bands, group 0 in
-  // bits 3:0. With the tail reference every corner lands in the same group at each ratio
-  // (bands 3 to 5 at N = 16, 10 to 13 at N = 18, 16 to 24 at N = 20), so the group no longer
-  // tells the corner and one code serves ss, tt and ff. The pump's charge also lifts vref,
-  // which the ring sees, and that adds about two thirds to the proportional gain, so each
-  // code keeps ff's bandwidth below 20 MHz and ss's peaking below 1.5 dB with the vref
-  // path in the model (note Loop gains and trim table).
-  localparam logic [15:0] TRIM16_RESET = 16'h3333;
-  localparam logic [15:0] TRIM18_RESET = 16'h4444;
-  localparam logic [15:0] TRIM20_RESET = 16'h5555;
+  // Each register holds one 4-bit ptrim code for each group of four bands, band[3:2], group 0
+  // in bits 3:0. At one ratio every corner's band lies within a span of twelve, so the groups
+  // do not alias, and the band at the ratio tells the corner (the slow corner four or more
+  // bands above the fast one). With vref stiff the proportional gain is the pump's G, so the
+  // codes stay at 8 and above, clear of the share capacitance that codes 0 to 7 switch in.
+  localparam logic [15:0] TRIM16_RESET = 16'hAA88;
+  localparam logic [15:0] TRIM18_RESET = 16'h888A;
+  localparam logic [15:0] TRIM20_RESET = 16'hAA98;
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL  = 4'd0;

@@ -1,11 +1,11 @@
-// Proportional-path trim code from the table of the selected ratio and the band group.
+// Proportional-path trim code from the table of the selected ratio and the band's group of four.
 `timescale 1ns / 1ps
 
 module trim (
   input  logic        clk,
   input  logic        rst_n,      // asserted asynchronously, released on clk
   input  logic [1:0]  ratio,      // 0, 1, 2 for N = 16, 18, 20
-  input  logic [1:0]  group,      // band[4:3]
+  input  logic [1:0]  group,      // band[3:2]
   input  logic [15:0] trim16,
   input  logic [15:0] trim18,
   input  logic [15:0] trim20,

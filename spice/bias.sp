@@ -56,7 +56,7 @@ Nrs xr rg vref vss nmos_lvt l=40n nfin=128 asej={128*1.755e-16} adej={128*1.755e
 Nrc xr pb vdd vdd pmos_lvt l=40n nfin=24 asej={24*1.755e-16} adej={24*1.755e-16} psej={24*6.7e-08} pdej={24*6.7e-08} $ 40 uA sense current
 Nrh vref xr vdd vdd pmos_lvt l=40n nfin=400 asej={400*1.755e-16} adej={400*1.755e-16} psej={400*6.7e-08} pdej={400*6.7e-08} $ shunt, 450 uA at rest
 Nrk vref ibias vss vss nmos_lvt l=40n nfin=164 asej={164*1.755e-16} adej={164*1.755e-16} psej={164*6.7e-08} pdej={164*6.7e-08} $ 410 uA standing sink, with Nm3 above the pump's 380 uA at code 15
-Cref vref vss {20p*cscale} $ damps the follower's loop
+Cref vref vss {30p*cscale} $ damps the follower's loop
 
 * WIRE LOAD
 Cw1 pb vss {0.15f*wireload*cscale}
