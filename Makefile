@@ -34,7 +34,7 @@ cycles: deps cosim
 	signoff sim $(CONFIG) cycles --corner $(CORNER)
 
 # JITTER BUDGET AT ONE CORNER, an estimate: make budget CORNER=ss
-budget: deps
+budget: deps model
 	signoff sim benches/budget.toml budget --corner $(CORNER) --out build/budget/$(CORNER)
 	@grep -h ' = \|^budget' build/budget/$(CORNER)/spec/budget/$(CORNER)/command.log
 

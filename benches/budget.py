@@ -1,18 +1,13 @@
-"""The jitter budget at one corner with the loop's design values, outside the sign-off run."""
+"""The jitter budget at one corner on the model's committed parameter set, outside the sign-off run."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from howl import budget, pllbench, spice
+from howl import budget, modelbench, modelparams, spice
 from howl.measure import MeasurementError
 
-# Band and DAC code at 5.0 GHz from the vco bench, and the held slope from the model bench's
-# fits, at each corner (sign-off run on the schematic with junctions). The model bench passes
-# its own fits instead.
-SETTING = {"tt": (21, 334), "ss": (27, 304), "ff": (20, 327)}
-HOLD_SLOPE = {"tt": 24.2e9, "ss": 13.6e9, "ff": 40.4e9}     # V/s
 TOLERANCE = 0.03          # the ring must run within 3% of 5.0 GHz at the setting
 
 
@@ -21,16 +16,19 @@ def main():
     corner = spice.Corner.from_env()
     folder = corner.folder / "budget"
     try:
-        band, code = pllbench.table_entry(SETTING, corner.name, "band and code")
-        levels, _ = pllbench.dac_levels(corner, folder / "lsb", (pllbench.CLAMP_LOW, pllbench.CLAMP_HIGH))
-        lsb = (levels[1] - levels[0]) / (pllbench.CLAMP_HIGH - pllbench.CLAMP_LOW)
-        loop = budget.Loop(gain=pllbench.G_TARGET, integral_step=pllbench.INTEGRAL_STEP,
-                           dac_lsb=lsb, band=band, code=code,
-                           hold_slope=pllbench.table_entry(HOLD_SLOPE, corner.name, "held slope"))
+        # LOOP FROM THE MODEL'S FITS, at the band and trim code the logic locks at
+        path = modelparams.CASES / ("params_%s.args" % corner.name)
+        if not path.is_file():
+            raise MeasurementError("no model parameter set for corner %s (%s)"
+                                   % (corner.name, path))
+        modelparams.check_set(path)
+        parameters = {name: float(value) for name, value in modelparams.read_parameters(path)}
+        band, _ = modelbench.lock_band(parameters, folder / "setting")
+        loop = modelbench.budget_loop(parameters, {}, modelbench.logic_settings(), band=band)
         result = budget.estimate(corner, folder, loop)
         if abs(result["ring_frequency_ghz"] / 5.0 - 1) > TOLERANCE:
             raise MeasurementError("band %d, code %d gives %.3f GHz, not 5.0 GHz"
-                                   % (band, code, result["ring_frequency_ghz"]))
+                                   % (loop.band, loop.code, result["ring_frequency_ghz"]))
 
         print("budget: every figure below is an estimate from simulated sensitivities and device "
               "noise, with a stated reference noise", flush=True)
@@ -47,7 +45,12 @@ def main():
                      "ring_frequency_ghz", "kvco_p_mhz_per_v", "kvco_i_mhz_per_v",
                      "tail_mhz_per_ua", "vi_load_ff"):
             spice.figure(name, result[name])
-        spice.figure("dac_lsb_mv", lsb * 1e3)
+        spice.figure("band", loop.band)
+        spice.figure("code", loop.code)
+        spice.figure("ptrim", loop.ptrim)
+        spice.figure("gain", loop.gain)
+        spice.figure("vref_share_sum", sum(loop.vref_shares))
+        spice.figure("dac_lsb_mv", loop.dac_lsb * 1e3)
     finally:
         clock.close()
 

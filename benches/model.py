@@ -25,8 +25,12 @@ def main():
         for name, value in sorted(side.items()):
             spice.figure(name, value)
         settings = modelbench.logic_settings()
+        # the budget's loop at the band and trim code that the logic locks at for 5.0 GHz
+        band, ptrim = modelbench.lock_band(parameters, folder / "setting")
+        spice.figure("budget_band", band)
+        spice.figure("budget_ptrim", ptrim)
         noise, decks = modelbench.noise_from_budget(corner, folder / "noise", parameters, side,
-                                                    settings)
+                                                    settings, band)
         parameters.update(noise)
         modelfit.write_parameters(folder / "parameters.args", parameters)
         modelparams.write_hash(folder)
@@ -64,12 +68,20 @@ def main():
 
         # JITTER AT 5.0 GHZ, THE INTEGRAL PATH LINEARISED AT THE MODEL'S RMS
         if (20, "rms") in results:
-            jitter, lines = modelbench.jitter_estimate(corner, folder / "budget", parameters,
-                                                       side, settings, results[(20, "rms")],
-                                                       decks)
+            jitter, lines, result = modelbench.jitter_estimate(
+                corner, folder / "budget", parameters, side, settings, results[(20, "rms")],
+                decks, band)
             for name, value in sorted(lines.items()):
                 spice.figure("jitter_%s_ps" % name, value)
             spice.figure("jitter_ps", jitter * 1e12)
+
+            # THE BUDGET'S BANDWIDTH BESIDE THE MODEL'S, N = 20
+            spice.figure("budget_bw_mhz", result["bandwidth_mhz"])
+            if (20, "bw") in results:
+                spice.figure("budget_bw_error_pct", modelbench.relative_error_pct(
+                    result["bandwidth_mhz"] * 1e6, results[(20, "bw")]))
+            else:
+                missing.append("budget_bw_error_pct: no bandwidth from the model at N = 20")
         else:
             missing.append("jitter_ps: no phase-error rms from the model at N = 20")
 

@@ -517,7 +517,9 @@ class Loop:
     path is linearised (None solves it from the budget's own sources), kvco_p and kvco_i the
     ring's gains in Hz/V (None takes the ring run's own), dac_lsb the DAC step at vi in V,
     hold_slope the held differential per second of timing error (V/s), band and code the
-    oscillator's setting at 5.0 GHz, ptrim the pump's trim code.
+    oscillator's setting at 5.0 GHz, ptrim the pump's trim code. vref_shares holds vref's
+    excursion over each cycle from the pulse's own on, as a share of the pulse's area on vp;
+    the ring sees it beside the pulse, so the proportional path is G (1 + sum of share_k z^-k).
     """
     gain: float
     integral_step: float
@@ -530,6 +532,7 @@ class Loop:
     kvco_p: float = None
     kvco_i: float = None
     ptrim: int = 8
+    vref_shares: tuple = ()
 
     def check(self):
         for name in ("gain", "integral_step", "dac_lsb", "hold_slope"):
@@ -544,6 +547,9 @@ class Loop:
             raise MeasurementError("band %r or code %r out of range" % (self.band, self.code))
         if self.phase_error_rms is not None and not self.phase_error_rms > 0:
             raise MeasurementError("phase-error rms must be positive")
+        shares = np.asarray(self.vref_shares, dtype=float)
+        if shares.ndim != 1 or not np.all(np.isfinite(shares)):
+            raise MeasurementError("vref's shares must be a finite sequence")
 
 
 def integral_gain(step, rms):
@@ -557,50 +563,64 @@ def unit_delay(frequency, fref=FREF):
     return np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / fref)
 
 
-def correction(frequency, gain, integral, carrier=F_OUT, fref=FREF):
-    """C(z) = G + a/(z - 1): the sampled proportional path and the integral path, whose
-    decision acts one cycle later; a is the integral gain (Hz/s) as a timing correction a cycle."""
+def proportional(frequency, gain, vref_shares=(), fref=FREF):
+    """G (1 + sum of share_k z^-k): the pulse's own correction and vref's excursion after it."""
     z = unit_delay(frequency, fref)
-    return gain + integral / (fref * carrier) / (z - 1)
+    shares = np.asarray(vref_shares, dtype=float)
+    if shares.size == 0:
+        return gain * np.ones_like(z)
+    powers = np.power.outer(1 / np.atleast_1d(z), np.arange(shares.size))
+    echo = powers @ shares
+    return gain * (1 + (echo if np.ndim(z) else echo[0]))
 
 
-def reference_transfer(frequency, gain, integral=0.0, carrier=F_OUT, fref=FREF):
+def correction(frequency, gain, integral, carrier=F_OUT, fref=FREF, vref_shares=()):
+    """C(z) = G (1 + V(z)) + a/(z - 1): the sampled proportional path with vref's excursion
+    V(z), and the integral path, whose decision acts one cycle later; a is the integral gain
+    (Hz/s) as a timing correction a cycle."""
+    z = unit_delay(frequency, fref)
+    return proportional(frequency, gain, vref_shares, fref) + integral / (fref * carrier) / (z - 1)
+
+
+def reference_transfer(frequency, gain, integral=0.0, carrier=F_OUT, fref=FREF, vref_shares=()):
     """Timing of the output over the reference's (or detector's) timing: C/(z - 1 + C)."""
     z = unit_delay(frequency, fref)
-    c = correction(frequency, gain, integral, carrier, fref)
+    c = correction(frequency, gain, integral, carrier, fref, vref_shares)
     return c / (z - 1 + c)
 
 
-def ring_transfer(frequency, gain, integral=0.0, carrier=F_OUT, fref=FREF):
+def ring_transfer(frequency, gain, integral=0.0, carrier=F_OUT, fref=FREF, vref_shares=()):
     """Output timing over the free ring's timing: (z - 1)/(z - 1 + C)."""
     z = unit_delay(frequency, fref)
-    c = correction(frequency, gain, integral, carrier, fref)
+    c = correction(frequency, gain, integral, carrier, fref, vref_shares)
     return (z - 1) / (z - 1 + c)
 
 
-def decision_transfer(frequency, gain, integral, step, carrier=F_OUT, fref=FREF):
+def decision_transfer(frequency, gain, integral, step, carrier=F_OUT, fref=FREF, vref_shares=()):
     """Output timing (s) over the bang-bang decision's quantisation error (unit, sign less
     its linear part): b/((z - 1)(z - 1 + C)) with b the step as timing a cycle."""
     z = unit_delay(frequency, fref)
-    c = correction(frequency, gain, integral, carrier, fref)
+    c = correction(frequency, gain, integral, carrier, fref, vref_shares)
     return step / (fref * carrier) / ((z - 1) * (z - 1 + c))
 
 
-def bandwidth(gain, integral=0.0, fref=FREF):
+def bandwidth(gain, integral=0.0, fref=FREF, vref_shares=()):
     """-3 dB frequency of the reference transfer, by bisection below fref/2."""
     low, high = 1e3, fref / 2 * 0.999
-    if abs(reference_transfer(high, gain, integral, fref=fref)) ** 2 > 0.5:
+    if abs(reference_transfer(high, gain, integral, fref=fref, vref_shares=vref_shares)) ** 2 > 0.5:
         raise MeasurementError("the reference transfer stays above -3 dB to fref/2")
     # the transfer can peak, so start from the top and walk down to the last crossing
     grid = np.logspace(np.log10(low), np.log10(high), 2000)
-    magnitude = np.abs(reference_transfer(grid, gain, integral, fref=fref)) ** 2
+    magnitude = np.abs(reference_transfer(grid, gain, integral, fref=fref,
+                                          vref_shares=vref_shares)) ** 2
     above = np.nonzero(magnitude >= 0.5)[0]
     if above.size == 0:
         raise MeasurementError("the reference transfer is below -3 dB at %.3g Hz" % low)
     low, high = grid[above[-1]], grid[above[-1] + 1]
     for _ in range(60):
         middle = np.sqrt(low * high)
-        if abs(reference_transfer(middle, gain, integral, fref=fref)) ** 2 >= 0.5:
+        if abs(reference_transfer(middle, gain, integral, fref=fref,
+                                 vref_shares=vref_shares)) ** 2 >= 0.5:
             low = middle
         else:
             high = middle
@@ -668,9 +688,12 @@ LINE_PARTS = {"ring": ("ring",), "reference": ("reference",), "tail_bias": ("tai
 def shaped(sources, loop, integral, kvco_p, kvco_i, carrier=F_OUT):
     """Output timing density (s^2/Hz) of each part of the budget at the sources' offsets."""
     f = sources.frequency
-    ring_side = np.abs(ring_transfer(f, loop.gain, integral, carrier)) ** 2 / (2 * np.pi * f) ** 2
-    reference_side = np.abs(reference_transfer(f, loop.gain, integral, carrier)) ** 2
-    decision = np.abs(decision_transfer(f, loop.gain, integral, loop.integral_step, carrier)) ** 2
+    ring_side = np.abs(ring_transfer(f, loop.gain, integral, carrier,
+                                     vref_shares=loop.vref_shares)) ** 2 / (2 * np.pi * f) ** 2
+    reference_side = np.abs(reference_transfer(f, loop.gain, integral, carrier,
+                                               vref_shares=loop.vref_shares)) ** 2
+    decision = np.abs(decision_transfer(f, loop.gain, integral, loop.integral_step, carrier,
+                                         vref_shares=loop.vref_shares)) ** 2
     proportional = (kvco_p / carrier) ** 2
     integral_varactor = (kvco_i / carrier) ** 2
     return {
@@ -689,7 +712,8 @@ def comparator_error(sources, loop, integral, kvco_p, kvco_i, carrier=F_OUT):
     """rms timing error at the comparator's input: every source through (z - 1)/(z - 1 + C),
     the quantisation through its own transfer."""
     f = sources.frequency
-    ring_side = np.abs(ring_transfer(f, loop.gain, integral, carrier)) ** 2
+    ring_side = np.abs(ring_transfer(f, loop.gain, integral, carrier,
+                                     vref_shares=loop.vref_shares)) ** 2
     parts = shaped(sources, loop, integral, kvco_p, kvco_i, carrier)
     free = (sources.ring + sources.tail + (kvco_p / carrier) ** 2 * sources.pump
             + (kvco_i / carrier) ** 2 * (sources.dac + loop.dac_lsb ** 2 * sources.modulator)) \
@@ -942,7 +966,7 @@ def estimate(corner, folder, loop, decks=None):
         "ref_jitter": ref_jitter,
         "phase_error_rms_ps": 1e12 * rms,
         "integral_hz_per_ps": integral * 1e-12,
-        "bandwidth_mhz": bandwidth(loop.gain, integral) / 1e6,
+        "bandwidth_mhz": bandwidth(loop.gain, integral, vref_shares=loop.vref_shares) / 1e6,
         "ring_dbc_1mhz": float(phase_to_dbc(one_mhz)),
         "ring_frequency_ghz": run.frequency / 1e9,
         "kvco_p_mhz_per_v": kvco_p / 1e6,

@@ -564,12 +564,68 @@ def logic_trim(ratio, band, path=PACKAGE):
     return trim_code(logic_settings(path), ratio, band)
 
 
-def budget_loop(parameters, side, settings, ratio=20, rms=None):
-    """The budget's Loop at 5.0 GHz from the fitted parameters and the logic's settings."""
+VREF_CYCLES = 2000           # cycles of vref's excursion after a pulse that the budget keeps
+VREF_POINTS = 4001           # samples of the pulse's own cycle
+
+
+def vref_shares(parameters, cycles=VREF_CYCLES):
+    """vref's excursion over each cycle after a pump pulse, as a share of the pulse's area.
+
+    The model's vref buffer is driven by a pulse of unit area on vp, area/r_filter over the
+    pump's window, from rest; cycle 0 is the pulse's own, from its reference edge.
+    """
+    from scipy.linalg import expm
+    from scipy.signal import lsim
+
+    capacitance, conductance, integral = (parameters[key] for key in
+                                          ("vref_cap", "vref_gm", "vref_gi"))
+    resistance, start, width = (parameters[key] for key in
+                                ("r_filter", "pump_start", "pump_width"))
+    if not all(value > 0 for value in (capacitance, conductance, integral, resistance, width)):
+        raise MeasurementError("vref's parameters and the pump's window must be positive")
+    if not 0 <= start < start + width <= TREF:
+        raise MeasurementError("the pump's window does not lie within a reference cycle")
+    system = modelfit.reference_state(capacitance, conductance, integral)
+    t = np.linspace(0.0, TREF, VREF_POINTS)
+    current = np.where((t >= start) & (t <= start + width), 1 / (resistance * width), 0.0)
+    _, level, state = lsim(system, current, t)
+    shares = [np.trapezoid(level, t)]
+    a = system[0]
+    step = expm(a * TREF)
+    area = np.linalg.solve(a, step - np.eye(2))[0]
+    x = state[-1]
+    for _ in range(cycles - 1):
+        shares.append(float(area @ x))
+        x = step @ x
+    return np.array(shares)
+
+
+def lock_band(parameters, folder, ratio=20):
+    """Band and trim code that the logic locks at on the model, noise off."""
+    figures = run_model(model_arguments(parameters, mode="lock", seed=1, noise=0, ratio=ratio,
+                                        cycles=LOCK_CYCLES), folder, "setting%d" % ratio)
+    for key in ("locked", "band", "ptrim"):
+        if key not in figures:
+            raise MeasurementError("setting%d: the model printed no %s" % (ratio, key))
+    if figures["locked"] != 1:
+        raise MeasurementError("N = %d: no lock with the noise off" % ratio)
+    return int(figures["band"]), int(figures["ptrim"])
+
+
+def budget_loop(parameters, side, settings, ratio=20, rms=None, band=None):
+    """The budget's Loop at 5.0 GHz from the model's fitted parameters and the logic's settings.
+
+    band is the band that the model locks at; without it the band nearest 5.0 GHz at mid code.
+    G is the model's small-signal pump area at the band's trim code, and vref's excursion after
+    each pulse adds to it as in the model's ring.
+    """
     from howl import budget
 
-    f0 = side["f_5g0_ghz"] * 1e9
-    band = int(side["band_5g0"])
+    if band is None:
+        f0 = side["f_5g0_ghz"] * 1e9
+        band = int(side["band_5g0"])
+    else:
+        f0 = parameters["band_hz_%02d" % band]
     lsb = (parameters["vi_high"] - parameters["vi_low"]) / (CLAMP_HIGH - CLAMP_LOW)
     a, b = parameters["kvi2_rel"], parameters["kvi_rel"]
     need = TARGET / f0 - 1
@@ -584,22 +640,32 @@ def budget_loop(parameters, side, settings, ratio=20, rms=None):
     return budget.Loop(gain=gain, integral_step=settings["ki"] / 256 * kvco_i * lsb,
                        dac_lsb=lsb, hold_slope=parameters["hold_slope"], band=band,
                        code=int(np.clip(code, CLAMP_LOW, CLAMP_HIGH)), ratio=ratio,
-                       phase_error_rms=rms, kvco_p=kvco_p, kvco_i=kvco_i, ptrim=ptrim)
+                       phase_error_rms=rms, kvco_p=kvco_p, kvco_i=kvco_i, ptrim=ptrim,
+                       vref_shares=tuple(vref_shares(parameters)))
 
 
-def noise_from_budget(corner, folder, parameters, side, settings):
+def relative_error_pct(estimate, measured):
+    """|estimate - measured| over measured, in percent."""
+    if not (np.isfinite(estimate) and np.isfinite(measured) and measured > 0 and estimate > 0):
+        raise MeasurementError("bandwidths %r and %r must be positive and finite"
+                               % (estimate, measured))
+    return float(100 * abs(estimate - measured) / measured)
+
+
+def noise_from_budget(corner, folder, parameters, side, settings, band=None):
     """ring_jitter, ref_jitter and hold_noise from the budget's own noise decks, with the
     integral path linearised at the budget's own phase-error rms, and the decks' results."""
     from howl import budget
 
-    loop = budget_loop(parameters, side, settings)
+    loop = budget_loop(parameters, side, settings, band=band)
     decks = budget.gather(corner, folder, loop)
     result = budget.estimate(corner, folder, loop, decks)
     return {key: result[key] for key in ("ring_jitter", "ref_jitter", "hold_noise")}, decks
 
 
-def jitter_estimate(corner, folder, parameters, side, settings, rms, decks):
-    """The budget's total jitter in s, and its lines in ps, linearised at the model's rms.
+def jitter_estimate(corner, folder, parameters, side, settings, rms, decks, band=None):
+    """The budget's total jitter in s, its lines in ps and its whole result, linearised at the
+    model's rms.
 
     No deck of the budget depends on the rms, so the decks of noise_from_budget are reused.
     """
@@ -608,9 +674,9 @@ def jitter_estimate(corner, folder, parameters, side, settings, rms, decks):
     if decks is None:
         raise MeasurementError("no budget decks from the noise step to reuse")
     Path(folder).mkdir(parents=True, exist_ok=True)
-    result = budget.estimate(corner, folder, budget_loop(parameters, side, settings, rms=rms),
-                             decks)
-    return result["total_ps"] * 1e-12, result["lines_ps"]
+    result = budget.estimate(corner, folder, budget_loop(parameters, side, settings, rms=rms,
+                                                         band=band), decks)
+    return result["total_ps"] * 1e-12, result["lines_ps"], result
 
 
 # MODEL RUNS

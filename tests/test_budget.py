@@ -45,6 +45,27 @@ def test_bandwidth_of_sampled_loop():
     assert budget.bandwidth(0.40) == pytest.approx(20.8e6, rel=0.01)
 
 
+def test_proportional_path_with_vref_shares():
+    assert budget.proportional(1e6, 0.25) == pytest.approx(0.25)
+    assert budget.proportional(1e6, 0.25, (0.5,)) == pytest.approx(0.375)
+    # a share one cycle late turns by a quarter turn at a quarter of the reference
+    assert budget.proportional(budget.FREF / 4, 0.2, (0.0, 0.5)) == pytest.approx(0.2 - 0.1j)
+    values = budget.proportional(np.array([1e6, budget.FREF / 4]), 0.2, (0.0, 0.5))
+    assert values[1] == pytest.approx(0.2 - 0.1j)
+
+
+def test_bandwidth_with_vref_shares():
+    # a share of 1 in the pulse's own cycle doubles G at every frequency
+    assert budget.bandwidth(0.25, vref_shares=(1.0,)) == pytest.approx(budget.bandwidth(0.5),
+                                                                       rel=1e-6)
+    # an excursion that comes back later widens the loop less than one that stays
+    late = budget.bandwidth(0.25, vref_shares=(0.0, 1.0))
+    assert budget.bandwidth(0.25) < late
+    with pytest.raises(MeasurementError):
+        budget.Loop(gain=0.25, integral_step=1e5, dac_lsb=1e-3, hold_slope=2e10, band=20,
+                    code=300, vref_shares=(np.nan,)).check()
+
+
 def test_reference_and_ring_transfers_sum_to_one():
     f = np.array([1e4, 1e6, 3e7])
     integral = budget.integral_gain(30e3, 1e-12)

@@ -122,8 +122,10 @@ def test_logic_settings_and_trim_table(tmp_path):
     path.write_text(PACKAGE)
     settings = modelbench.logic_settings(path)
     assert (settings["ki"], settings["kf"], settings["kp"]) == (3, 8, 24)
-    # group 0 in bits 3:0, group 3 in bits 15:12
-    assert [modelbench.trim_code(settings, 20, band) for band in (0, 8, 16, 31)] == [1, 2, 7, 12]
+    # group band[3:2], group 0 in bits 3:0 and group 3 in bits 15:12, so bands 16 to 31 take
+    # the codes of bands 0 to 15
+    assert ([modelbench.trim_code(settings, 20, band) for band in (0, 4, 8, 12, 16, 21, 31)]
+            == [1, 2, 7, 12, 1, 2, 12])
     with pytest.raises(MeasurementError):
         modelbench.trim_code(settings, 20, 32)
 
@@ -131,8 +133,9 @@ def test_logic_settings_and_trim_table(tmp_path):
 def test_logic_trim_reads_the_group_of_the_band(tmp_path):
     path = tmp_path / "pllctl_pkg.sv"
     path.write_text(PACKAGE)
-    # TRIM18 0xBB66: bands 0 to 15 in groups 0 and 1, 16 to 31 in groups 2 and 3
-    assert [modelbench.logic_trim(18, band, path) for band in (7, 8, 16, 31)] == [6, 6, 11, 11]
+    # TRIM18 0xBB66: bands 0 to 7 and 16 to 23 in groups 0 and 1, the rest in groups 2 and 3
+    assert ([modelbench.logic_trim(18, band, path) for band in (3, 7, 8, 15, 16, 24)]
+            == [6, 6, 11, 11, 6, 11])
     # the ratio picks its own register, TRIM16 0xAAA5 against TRIM20 0xC721 at band 3
     assert modelbench.logic_trim(16, 3, path) == 5
     assert modelbench.logic_trim(20, 3, path) == 1
@@ -186,17 +189,72 @@ def test_budget_loop_gain_and_integral_step(tmp_path):
     path.write_text(PACKAGE)
     parameters = {"vi_low": 0.2, "vi_high": 0.2 + 447e-3, "kvi_rel": 0.3, "kvi2_rel": 0.0,
                   "kvp_rel": 0.01, "pump_area_n20": 25.0, "trim_low": 0.5, "trim_high": 2.0,
-                  "hold_slope": 2.5e10}
+                  "hold_slope": 2.5e10, "vref_cap": 10e-12, "vref_gm": 1e-3, "vref_gi": 1.0,
+                  "r_filter": 1e3, "pump_start": 0.13e-9, "pump_width": 1e-9}
     # the ring at 4.95 GHz at mid code needs 1.01% more: 33.7 mV at 0.3/V, 34 codes of 1 mV
     side = {"f_5g0_ghz": 4.95, "band_5g0": 20}
     loop = modelbench.budget_loop(parameters, side, modelbench.logic_settings(path))
     assert loop.code == 256 + 34
-    assert loop.ptrim == 7
-    # G = area * trim ratio * kvco_p * T, 25 * trim(7) * 49.5 MHz/V * 200 ps
+    # band 20 is group 1 of TRIM20 0xC721
+    assert loop.ptrim == 2
+    assert sum(loop.vref_shares) == pytest.approx(1.0, rel=0.01)
+    # G = area * trim ratio * kvco_p * T, 25 * trim(2) * 49.5 MHz/V * 200 ps
     from howl import pump
-    assert loop.gain == pytest.approx(25 * pump.trim_ratio(7, 0.5, 2.0) * 49.5e6 * 200e-12)
+    assert loop.gain == pytest.approx(25 * pump.trim_ratio(2, 0.5, 2.0) * 49.5e6 * 200e-12)
     # KI / 256 code a decision, 1.485 GHz/V * 1 mV a code
     assert loop.integral_step == pytest.approx(3 / 256 * 1.485e9 * 1e-3)
+
+
+def test_budget_loop_at_the_locked_band(tmp_path):
+    path = tmp_path / "pllctl_pkg.sv"
+    path.write_text(PACKAGE)
+    parameters = {"vi_low": 0.2, "vi_high": 0.2 + 447e-3, "kvi_rel": 0.3, "kvi2_rel": 0.0,
+                  "kvp_rel": 0.01, "pump_area_n20": 25.0, "trim_low": 0.5, "trim_high": 2.0,
+                  "hold_slope": 2.5e10, "vref_cap": 10e-12, "vref_gm": 1e-3, "vref_gi": 1.0,
+                  "r_filter": 1e3, "pump_start": 0.13e-9, "pump_width": 1e-9,
+                  "band_hz_26": 5.1e9}
+    side = {"f_5g0_ghz": 4.95, "band_5g0": 20}
+    # band 26 is group 2 of TRIM20 0xC721, and its own frequency sets the gains
+    loop = modelbench.budget_loop(parameters, side, modelbench.logic_settings(path), band=26)
+    assert (loop.band, loop.ptrim) == (26, 7)
+    assert loop.kvco_p == pytest.approx(0.01 * 5.1e9)
+    assert loop.code < 256
+
+
+def test_vref_shares_known_answers():
+    base = {"vref_cap": 10e-12, "vref_gm": 1e-3, "vref_gi": 1.0, "r_filter": 1e3,
+            "pump_start": 0.13e-9, "pump_width": 1e-9}
+    # first order with 10 ns: the whole excursion integrates to 1 / (R gm) = 1 of the pulse
+    shares = modelbench.vref_shares(base)
+    assert np.sum(shares) == pytest.approx(1.0, rel=0.01)
+    # over the pulse's own cycle: the charge's exponential from the middle of the window
+    assert shares[0] == pytest.approx(1 - np.exp(-(4e-9 - 0.63e-9) / 10e-9), rel=0.03)
+    assert np.all(np.diff(shares[:20]) < 0)
+    # twice the conductance halves it
+    doubled = modelbench.vref_shares(dict(base, vref_gm=2e-3))
+    assert np.sum(doubled) == pytest.approx(0.5, rel=0.01)
+    # an integrating first stage takes the whole area back
+    assert abs(np.sum(modelbench.vref_shares(dict(base, vref_gi=1e4)))) < 1e-3
+
+
+def test_vref_shares_refuse_a_broken_set():
+    base = {"vref_cap": 10e-12, "vref_gm": 1e-3, "vref_gi": 1.0, "r_filter": 1e3,
+            "pump_start": 0.13e-9, "pump_width": 1e-9}
+    for key, value in (("vref_gm", 0.0), ("r_filter", -1.0), ("pump_width", 4e-9),
+                       ("pump_start", -1e-9)):
+        with pytest.raises(MeasurementError):
+            modelbench.vref_shares(dict(base, **{key: value}))
+    with pytest.raises(KeyError):
+        modelbench.vref_shares({key: base[key] for key in base if key != "vref_cap"})
+
+
+def test_relative_error_in_both_orders():
+    assert modelbench.relative_error_pct(11e6, 10e6) == pytest.approx(10.0)
+    assert modelbench.relative_error_pct(9e6, 10e6) == pytest.approx(10.0)
+    assert modelbench.relative_error_pct(10e6, 11e6) == pytest.approx(100 / 11)
+    for estimate, measured in ((np.nan, 10e6), (10e6, 0.0), (-1.0, 10e6), (10e6, np.inf)):
+        with pytest.raises(MeasurementError):
+            modelbench.relative_error_pct(estimate, measured)
 
 
 def test_pump_offsets_fit_the_tap_edges():

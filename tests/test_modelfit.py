@@ -200,6 +200,89 @@ def test_reference_fit_refuses_a_broken_record():
         modelfit.reference_fit(t, current, 1e-3 * np.sin(2 * np.pi * t / 7e-9), 10e-12)
 
 
+def test_reference_fit_follows_a_fast_follower():
+    # a follower of 30 pF and 50 mS recovers in 0.6 ns, far from the class-A start
+    t = np.arange(0, 200e-9, 20e-12)
+    current = np.zeros_like(t)
+    for pulse in range(8):
+        start = 5e-9 + 4e-9 * pulse + 0.13e-9
+        current[(t >= start) & (t < start + 1e-9)] = 80e-6
+    level = modelfit.reference_response(t, current, 30e-12, 50e-3, 2e5)
+    found = modelfit.reference_fit(t, current, level, 80e-15 / np.max(level))
+    assert found == pytest.approx((30e-12, 50e-3, 2e5), rel=1e-2)
+
+
+def test_reference_fit_passes_a_misfit_only_when_the_cycle_areas_agree():
+    t, current = reference_train()
+    level = modelfit.reference_response(t, current, 10e-12, 0.74e-3, 1.54e4)
+    # a ringing of a tenth of a period and a fifth of the peak: its area over a period is zero
+    ringing = level + 0.2 * np.max(level) * np.sin(2 * np.pi * t / 0.4e-9) * (current > 0)
+    with pytest.raises(MeasurementError):
+        modelfit.reference_fit(t, current, ringing, 10e-12)
+    found = modelfit.reference_fit(t, current, ringing, 10e-12, pulse_area=80e-6 * 1e-9 * 2200,
+                                   period=4e-9)
+    assert found[1] == pytest.approx(0.74e-3, rel=0.05)
+
+
+def test_cycle_areas_agree_at_a_hundredth_of_the_pulse():
+    t = np.arange(0, 40e-9, 10e-12)
+    step = np.where((t >= 4e-9) & (t < 5e-9), 1.0, 0.0)
+    # areas of 0.5e-9 and 2e-9 V s in one period against a pulse of 1e-7 V s
+    assert modelfit.cycle_areas_agree(t, 0.5 * step, 1e-7, 4e-9)
+    assert not modelfit.cycle_areas_agree(t, 2.0 * step, 1e-7, 4e-9)
+    assert not modelfit.cycle_areas_agree(t, -2.0 * step, 1e-7, 4e-9)
+    assert not modelfit.cycle_areas_agree(t, step, None, 4e-9)
+    with pytest.raises(MeasurementError):
+        modelfit.cycle_areas_agree(t, step, 1e-7, 0.0)
+    with pytest.raises(MeasurementError):
+        modelfit.cycle_areas_agree(t, step, 1e-7, 30e-9)
+
+
+# PROPORTIONAL RATIO
+
+def ratio_record(vref_peak=10e-3, tau=0.5e-9):
+    # a pulse of 100 mV for 1 ns across the filter from 5 ns, and vref lifted from the pulse's
+    # end with an exponential decay
+    t = np.arange(0, 20e-9, 1e-12)
+    vref = 0.35 + np.where(t >= 6e-9, vref_peak * np.exp(-(t - 6e-9) / tau), 0.0)
+    vp = vref + np.where((t >= 5e-9) & (t < 6e-9), 0.1, 0.0)
+    return t, vp, vref
+
+
+def test_proportional_ratio_known_answer():
+    # 1e-10 V s from the filter, 10 mV * 0.5 ns = 5e-12 V s from vref: 1.05
+    t, vp, vref = ratio_record()
+    assert modelfit.proportional_ratio(t, vp, vref, 4.5e-9, 4e-9) == pytest.approx(1.05, abs=1e-3)
+    t, vp, vref = ratio_record(vref_peak=20e-3)
+    assert modelfit.proportional_ratio(t, vp, vref, 4.5e-9, 4e-9) == pytest.approx(1.10, abs=1e-3)
+    # vref falling after the pulse takes the correction back
+    t, vp, vref = ratio_record(vref_peak=-10e-3)
+    assert modelfit.proportional_ratio(t, vp, vref, 4.5e-9, 4e-9) == pytest.approx(0.95, abs=1e-3)
+    # an ideal vref gives exactly one
+    t, vp, vref = ratio_record(vref_peak=0.0)
+    assert modelfit.proportional_ratio(t, vp, vref, 4.5e-9, 4e-9) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_proportional_ratio_refuses_swapped_or_broken_records():
+    t, vp, vref = ratio_record()
+    with pytest.raises(MeasurementError):
+        modelfit.proportional_ratio(t, vref, vp, 4.5e-9, 4e-9)
+    broken = vp.copy()
+    broken[6000] = np.nan
+    with pytest.raises(MeasurementError):
+        modelfit.proportional_ratio(t, broken, vref, 4.5e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        modelfit.proportional_ratio(t, vp, vref, 18e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        modelfit.proportional_ratio(t, vp, vref, 0.5e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        modelfit.proportional_ratio(t[::-1], vp, vref, 4.5e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        modelfit.proportional_ratio(t, vp[:-1], vref, 4.5e-9, 4e-9)
+    with pytest.raises(MeasurementError):
+        modelfit.proportional_ratio(t, np.full_like(t, 0.35), vref, 4.5e-9, 4e-9)
+
+
 def test_pump_current_reads_each_window_against_the_level_before_it():
     t = np.arange(0, 12e-9, 10e-12)
     vp = np.full_like(t, 0.35)
