@@ -517,9 +517,8 @@ class Loop:
     path is linearised (None solves it from the budget's own sources), kvco_p and kvco_i the
     ring's gains in Hz/V (None takes the ring run's own), dac_lsb the DAC step at vi in V,
     hold_slope the held differential per second of timing error (V/s), band and code the
-    oscillator's setting at 5.0 GHz, ptrim the pump's trim code. vref_shares holds vref's
-    excursion over each cycle from the pulse's own on, as a share of the pulse's area on vp;
-    the ring sees it beside the pulse, so the proportional path is G (1 + sum of share_k z^-k).
+    oscillator's setting at 5.0 GHz, ptrim the pump's trim code. vref_shares, dac_tau and
+    integral_latency shape the two paths as the model does (Paths).
     """
     gain: float
     integral_step: float
@@ -533,6 +532,11 @@ class Loop:
     kvco_i: float = None
     ptrim: int = 8
     vref_shares: tuple = ()
+    dac_tau: float = 0.0
+    integral_latency: int = 0
+
+    def paths(self):
+        return Paths(tuple(self.vref_shares), self.dac_tau, self.integral_latency)
 
     def check(self):
         for name in ("gain", "integral_step", "dac_lsb", "hold_slope"):
@@ -547,9 +551,7 @@ class Loop:
             raise MeasurementError("band %r or code %r out of range" % (self.band, self.code))
         if self.phase_error_rms is not None and not self.phase_error_rms > 0:
             raise MeasurementError("phase-error rms must be positive")
-        shares = np.asarray(self.vref_shares, dtype=float)
-        if shares.ndim != 1 or not np.all(np.isfinite(shares)):
-            raise MeasurementError("vref's shares must be a finite sequence")
+        self.paths().check()
 
 
 def integral_gain(step, rms):
@@ -563,10 +565,38 @@ def unit_delay(frequency, fref=FREF):
     return np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / fref)
 
 
-def proportional(frequency, gain, vref_shares=(), fref=FREF):
+@dataclasses.dataclass(frozen=True)
+class Paths:
+    """How the loop's two paths reach the ring beyond G and a/(z - 1).
+
+    vref_shares holds vref's excursion over each cycle from the pulse's own on, as a share of
+    the pulse's area on vp; the ring sees it beside the pulse, so the proportional path is
+    G (1 + sum of share_k z^-k). The integral path's code reaches the DAC integral_latency
+    cycles later than a/(z - 1) has it, and the DAC follows the code with dac_tau (s) and is
+    averaged over each cycle. The defaults leave C(z) = G + a/(z - 1).
+    """
+    vref_shares: tuple = ()
+    dac_tau: float = 0.0
+    integral_latency: int = 0
+
+    def check(self):
+        shares = np.asarray(self.vref_shares, dtype=float)
+        if shares.ndim != 1 or not np.all(np.isfinite(shares)):
+            raise MeasurementError("vref's shares must be a finite sequence")
+        if not (np.isfinite(self.dac_tau) and self.dac_tau >= 0):
+            raise MeasurementError("the DAC's time constant must be zero or positive")
+        if isinstance(self.integral_latency, bool) or self.integral_latency not in range(8):
+            raise MeasurementError("integral latency %r is not a whole number of cycles from 0 "
+                                   "to 7" % (self.integral_latency,))
+
+
+PLAIN = Paths()
+
+
+def proportional(frequency, gain, paths=PLAIN, fref=FREF):
     """G (1 + sum of share_k z^-k): the pulse's own correction and vref's excursion after it."""
     z = unit_delay(frequency, fref)
-    shares = np.asarray(vref_shares, dtype=float)
+    shares = np.asarray(paths.vref_shares, dtype=float)
     if shares.size == 0:
         return gain * np.ones_like(z)
     powers = np.power.outer(1 / np.atleast_1d(z), np.arange(shares.size))
@@ -574,45 +604,60 @@ def proportional(frequency, gain, vref_shares=(), fref=FREF):
     return gain * (1 + (echo if np.ndim(z) else echo[0]))
 
 
-def correction(frequency, gain, integral, carrier=F_OUT, fref=FREF, vref_shares=()):
-    """C(z) = G (1 + V(z)) + a/(z - 1): the sampled proportional path with vref's excursion
-    V(z), and the integral path, whose decision acts one cycle later; a is the integral gain
-    (Hz/s) as a timing correction a cycle."""
+def dac_response(frequency, paths=PLAIN, fref=FREF):
+    """The integral path's code to the ring, over a/(z - 1): z^-latency times the DAC's
+    cycle average, (1 - k) + k (1 - b)/(z - b) with b = exp(-T/tau), k = tau/T (1 - b)."""
     z = unit_delay(frequency, fref)
-    return proportional(frequency, gain, vref_shares, fref) + integral / (fref * carrier) / (z - 1)
+    late = z ** -paths.integral_latency
+    if paths.dac_tau == 0:
+        return late
+    period = 1 / fref
+    decay = np.exp(-period / paths.dac_tau)
+    share = paths.dac_tau / period * (1 - decay)
+    return late * ((1 - share) + share * (1 - decay) / (z - decay))
 
 
-def reference_transfer(frequency, gain, integral=0.0, carrier=F_OUT, fref=FREF, vref_shares=()):
+def correction(frequency, gain, integral, carrier=F_OUT, fref=FREF, paths=PLAIN):
+    """C(z) = G (1 + V(z)) + a D(z)/(z - 1): the sampled proportional path with vref's
+    excursion V(z), and the integral path, whose decision acts one cycle later, through the
+    DAC's response D(z); a is the integral gain (Hz/s) as a timing correction a cycle."""
+    z = unit_delay(frequency, fref)
+    return (proportional(frequency, gain, paths, fref)
+            + integral / (fref * carrier) * dac_response(frequency, paths, fref) / (z - 1))
+
+
+def reference_transfer(frequency, gain, integral=0.0, carrier=F_OUT, fref=FREF, paths=PLAIN):
     """Timing of the output over the reference's (or detector's) timing: C/(z - 1 + C)."""
     z = unit_delay(frequency, fref)
-    c = correction(frequency, gain, integral, carrier, fref, vref_shares)
+    c = correction(frequency, gain, integral, carrier, fref, paths)
     return c / (z - 1 + c)
 
 
-def ring_transfer(frequency, gain, integral=0.0, carrier=F_OUT, fref=FREF, vref_shares=()):
+def ring_transfer(frequency, gain, integral=0.0, carrier=F_OUT, fref=FREF, paths=PLAIN):
     """Output timing over the free ring's timing: (z - 1)/(z - 1 + C)."""
     z = unit_delay(frequency, fref)
-    c = correction(frequency, gain, integral, carrier, fref, vref_shares)
+    c = correction(frequency, gain, integral, carrier, fref, paths)
     return (z - 1) / (z - 1 + c)
 
 
-def decision_transfer(frequency, gain, integral, step, carrier=F_OUT, fref=FREF, vref_shares=()):
+def decision_transfer(frequency, gain, integral, step, carrier=F_OUT, fref=FREF, paths=PLAIN):
     """Output timing (s) over the bang-bang decision's quantisation error (unit, sign less
     its linear part): b/((z - 1)(z - 1 + C)) with b the step as timing a cycle."""
     z = unit_delay(frequency, fref)
-    c = correction(frequency, gain, integral, carrier, fref, vref_shares)
-    return step / (fref * carrier) / ((z - 1) * (z - 1 + c))
+    c = correction(frequency, gain, integral, carrier, fref, paths)
+    return (step / (fref * carrier) * dac_response(frequency, paths, fref)
+            / ((z - 1) * (z - 1 + c)))
 
 
-def bandwidth(gain, integral=0.0, fref=FREF, vref_shares=()):
+def bandwidth(gain, integral=0.0, fref=FREF, paths=PLAIN):
     """-3 dB frequency of the reference transfer, by bisection below fref/2."""
     low, high = 1e3, fref / 2 * 0.999
-    if abs(reference_transfer(high, gain, integral, fref=fref, vref_shares=vref_shares)) ** 2 > 0.5:
+    if abs(reference_transfer(high, gain, integral, fref=fref, paths=paths)) ** 2 > 0.5:
         raise MeasurementError("the reference transfer stays above -3 dB to fref/2")
     # the transfer can peak, so start from the top and walk down to the last crossing
     grid = np.logspace(np.log10(low), np.log10(high), 2000)
     magnitude = np.abs(reference_transfer(grid, gain, integral, fref=fref,
-                                          vref_shares=vref_shares)) ** 2
+                                          paths=paths)) ** 2
     above = np.nonzero(magnitude >= 0.5)[0]
     if above.size == 0:
         raise MeasurementError("the reference transfer is below -3 dB at %.3g Hz" % low)
@@ -620,7 +665,7 @@ def bandwidth(gain, integral=0.0, fref=FREF, vref_shares=()):
     for _ in range(60):
         middle = np.sqrt(low * high)
         if abs(reference_transfer(middle, gain, integral, fref=fref,
-                                 vref_shares=vref_shares)) ** 2 >= 0.5:
+                                 paths=paths)) ** 2 >= 0.5:
             low = middle
         else:
             high = middle
@@ -689,11 +734,11 @@ def shaped(sources, loop, integral, kvco_p, kvco_i, carrier=F_OUT):
     """Output timing density (s^2/Hz) of each part of the budget at the sources' offsets."""
     f = sources.frequency
     ring_side = np.abs(ring_transfer(f, loop.gain, integral, carrier,
-                                     vref_shares=loop.vref_shares)) ** 2 / (2 * np.pi * f) ** 2
+                                     paths=loop.paths())) ** 2 / (2 * np.pi * f) ** 2
     reference_side = np.abs(reference_transfer(f, loop.gain, integral, carrier,
-                                               vref_shares=loop.vref_shares)) ** 2
+                                               paths=loop.paths())) ** 2
     decision = np.abs(decision_transfer(f, loop.gain, integral, loop.integral_step, carrier,
-                                         vref_shares=loop.vref_shares)) ** 2
+                                         paths=loop.paths())) ** 2
     proportional = (kvco_p / carrier) ** 2
     integral_varactor = (kvco_i / carrier) ** 2
     return {
@@ -713,7 +758,7 @@ def comparator_error(sources, loop, integral, kvco_p, kvco_i, carrier=F_OUT):
     the quantisation through its own transfer."""
     f = sources.frequency
     ring_side = np.abs(ring_transfer(f, loop.gain, integral, carrier,
-                                     vref_shares=loop.vref_shares)) ** 2
+                                     paths=loop.paths())) ** 2
     parts = shaped(sources, loop, integral, kvco_p, kvco_i, carrier)
     free = (sources.ring + sources.tail + (kvco_p / carrier) ** 2 * sources.pump
             + (kvco_i / carrier) ** 2 * (sources.dac + loop.dac_lsb ** 2 * sources.modulator)) \
@@ -966,7 +1011,7 @@ def estimate(corner, folder, loop, decks=None):
         "ref_jitter": ref_jitter,
         "phase_error_rms_ps": 1e12 * rms,
         "integral_hz_per_ps": integral * 1e-12,
-        "bandwidth_mhz": bandwidth(loop.gain, integral, vref_shares=loop.vref_shares) / 1e6,
+        "bandwidth_mhz": bandwidth(loop.gain, integral, paths=loop.paths()) / 1e6,
         "ring_dbc_1mhz": float(phase_to_dbc(one_mhz)),
         "ring_frequency_ghz": run.frequency / 1e9,
         "kvco_p_mhz_per_v": kvco_p / 1e6,

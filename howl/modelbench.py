@@ -564,6 +564,10 @@ def logic_trim(ratio, band, path=PACKAGE):
     return trim_code(logic_settings(path), ratio, band)
 
 
+# The comparator's decision of a sample enters the integrator at the next clock edge and the
+# modulator's code one edge later, so the DAC moves two cycles after the pump's pulse, one more
+# than a/(z - 1) has it.
+INTEGRAL_LATENCY = 1
 VREF_CYCLES = 2000           # cycles of vref's excursion after a pulse that the budget keeps
 VREF_POINTS = 4001           # samples of the pulse's own cycle
 
@@ -617,7 +621,8 @@ def budget_loop(parameters, side, settings, ratio=20, rms=None, band=None):
 
     band is the band that the model locks at; without it the band nearest 5.0 GHz at mid code.
     G is the model's small-signal pump area at the band's trim code, and vref's excursion after
-    each pulse adds to it as in the model's ring.
+    each pulse adds to it as in the model's ring. The integral path reaches the ring through the
+    model's DAC, with its time constant and the logic's latency.
     """
     from howl import budget
 
@@ -641,7 +646,8 @@ def budget_loop(parameters, side, settings, ratio=20, rms=None, band=None):
                        dac_lsb=lsb, hold_slope=parameters["hold_slope"], band=band,
                        code=int(np.clip(code, CLAMP_LOW, CLAMP_HIGH)), ratio=ratio,
                        phase_error_rms=rms, kvco_p=kvco_p, kvco_i=kvco_i, ptrim=ptrim,
-                       vref_shares=tuple(vref_shares(parameters)))
+                       vref_shares=tuple(vref_shares(parameters)), dac_tau=parameters["dac_tau"],
+                       integral_latency=INTEGRAL_LATENCY)
 
 
 def relative_error_pct(estimate, measured):

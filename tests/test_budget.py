@@ -47,23 +47,44 @@ def test_bandwidth_of_sampled_loop():
 
 def test_proportional_path_with_vref_shares():
     assert budget.proportional(1e6, 0.25) == pytest.approx(0.25)
-    assert budget.proportional(1e6, 0.25, (0.5,)) == pytest.approx(0.375)
+    assert budget.proportional(1e6, 0.25, budget.Paths((0.5,))) == pytest.approx(0.375)
     # a share one cycle late turns by a quarter turn at a quarter of the reference
-    assert budget.proportional(budget.FREF / 4, 0.2, (0.0, 0.5)) == pytest.approx(0.2 - 0.1j)
-    values = budget.proportional(np.array([1e6, budget.FREF / 4]), 0.2, (0.0, 0.5))
+    late = budget.Paths((0.0, 0.5))
+    assert budget.proportional(budget.FREF / 4, 0.2, late) == pytest.approx(0.2 - 0.1j)
+    values = budget.proportional(np.array([1e6, budget.FREF / 4]), 0.2, late)
     assert values[1] == pytest.approx(0.2 - 0.1j)
 
 
 def test_bandwidth_with_vref_shares():
     # a share of 1 in the pulse's own cycle doubles G at every frequency
-    assert budget.bandwidth(0.25, vref_shares=(1.0,)) == pytest.approx(budget.bandwidth(0.5),
-                                                                       rel=1e-6)
-    # an excursion that comes back later widens the loop less than one that stays
-    late = budget.bandwidth(0.25, vref_shares=(0.0, 1.0))
-    assert budget.bandwidth(0.25) < late
+    assert (budget.bandwidth(0.25, paths=budget.Paths((1.0,)))
+            == pytest.approx(budget.bandwidth(0.5), rel=1e-6))
+    # an excursion a cycle later still widens the loop
+    assert budget.bandwidth(0.25) < budget.bandwidth(0.25, paths=budget.Paths((0.0, 1.0)))
     with pytest.raises(MeasurementError):
         budget.Loop(gain=0.25, integral_step=1e5, dac_lsb=1e-3, hold_slope=2e10, band=20,
                     code=300, vref_shares=(np.nan,)).check()
+
+
+def test_dac_response_known_answers():
+    # one cycle of latency is a quarter turn back at a quarter of the reference
+    assert budget.dac_response(budget.FREF / 4, budget.Paths(integral_latency=1)) \
+        == pytest.approx(-1j)
+    assert budget.dac_response(budget.FREF / 4) == pytest.approx(1.0)
+    # the DAC's lag keeps unit gain at low frequency and costs phase, more with a longer tau
+    slow = budget.dac_response(1e3, budget.Paths(dac_tau=7.4e-9))
+    assert abs(slow) == pytest.approx(1.0, abs=1e-4)
+    phases = [np.angle(budget.dac_response(10e6, budget.Paths(dac_tau=tau)))
+              for tau in (1e-9, 4e-9, 16e-9)]
+    assert 0 > phases[0] > phases[1] > phases[2]
+    # a lagging integral path narrows the loop
+    plain = budget.bandwidth(0.25, 2e16)
+    assert budget.bandwidth(0.25, 2e16, paths=budget.Paths(dac_tau=7.4e-9,
+                                                           integral_latency=1)) < plain
+    for bad in (budget.Paths(dac_tau=-1e-9), budget.Paths(integral_latency=-1),
+                budget.Paths(integral_latency=1.5), budget.Paths(vref_shares=(np.inf,))):
+        with pytest.raises(MeasurementError):
+            bad.check()
 
 
 def test_reference_and_ring_transfers_sum_to_one():

@@ -190,7 +190,7 @@ def test_budget_loop_gain_and_integral_step(tmp_path):
     parameters = {"vi_low": 0.2, "vi_high": 0.2 + 447e-3, "kvi_rel": 0.3, "kvi2_rel": 0.0,
                   "kvp_rel": 0.01, "pump_area_n20": 25.0, "trim_low": 0.5, "trim_high": 2.0,
                   "hold_slope": 2.5e10, "vref_cap": 10e-12, "vref_gm": 1e-3, "vref_gi": 1.0,
-                  "r_filter": 1e3, "pump_start": 0.13e-9, "pump_width": 1e-9}
+                  "r_filter": 1e3, "pump_start": 0.13e-9, "pump_width": 1e-9, "dac_tau": 5e-9}
     # the ring at 4.95 GHz at mid code needs 1.01% more: 33.7 mV at 0.3/V, 34 codes of 1 mV
     side = {"f_5g0_ghz": 4.95, "band_5g0": 20}
     loop = modelbench.budget_loop(parameters, side, modelbench.logic_settings(path))
@@ -198,6 +198,7 @@ def test_budget_loop_gain_and_integral_step(tmp_path):
     # band 20 is group 1 of TRIM20 0xC721
     assert loop.ptrim == 2
     assert sum(loop.vref_shares) == pytest.approx(1.0, rel=0.01)
+    assert (loop.dac_tau, loop.integral_latency) == (5e-9, modelbench.INTEGRAL_LATENCY)
     # G = area * trim ratio * kvco_p * T, 25 * trim(2) * 49.5 MHz/V * 200 ps
     from howl import pump
     assert loop.gain == pytest.approx(25 * pump.trim_ratio(2, 0.5, 2.0) * 49.5e6 * 200e-12)
@@ -211,7 +212,7 @@ def test_budget_loop_at_the_locked_band(tmp_path):
     parameters = {"vi_low": 0.2, "vi_high": 0.2 + 447e-3, "kvi_rel": 0.3, "kvi2_rel": 0.0,
                   "kvp_rel": 0.01, "pump_area_n20": 25.0, "trim_low": 0.5, "trim_high": 2.0,
                   "hold_slope": 2.5e10, "vref_cap": 10e-12, "vref_gm": 1e-3, "vref_gi": 1.0,
-                  "r_filter": 1e3, "pump_start": 0.13e-9, "pump_width": 1e-9,
+                  "r_filter": 1e3, "pump_start": 0.13e-9, "pump_width": 1e-9, "dac_tau": 5e-9,
                   "band_hz_26": 5.1e9}
     side = {"f_5g0_ghz": 4.95, "band_5g0": 20}
     # band 26 is group 2 of TRIM20 0xC721, and its own frequency sets the gains
