@@ -30,3 +30,7 @@ We ran `howl.modelbench.model_runs` (seed 1, noise on) on the committed paramete
 N = 16 takes code 3, because code 4 gives 20.7 MHz at ff. N = 18 takes code 4 and N = 20 code 5, because the next code down gives 1.49 and 1.45 dB at ss, which leaves almost no margin below 1.5 dB. The registers are 0x3333, 0x4444 and 0x5555. With them the bandwidth lies between 7.4 MHz (ss) and 18.7 MHz (ff), and the worst peaking is 1.12 dB at ss (model, as above). The model bench's own run at every corner is still to confirm these figures.
 
 The settling and ten-cycle runs take ptrim from this table at N = 20, which is now code 5.
+
+## Fix: a stiff vref
+
+The lower codes left ss at 7.3 to 7.7 MHz with up to 1.54 dB of peaking in the model bench of the last sign-off run, and with an ideal vref they would have put ss near 5.5 MHz. vref is now a flipped follower that sources and sinks the pump's whole current, with its own loop at 126 to 562 MHz (note A stiff vref for the proportional filter). One pulse's correction as the ring sees it is then 1.009 times that of the pump and filter alone at tt (model bench, prop_ratio), and the trim codes are back at 7 and above (note Loop gains and trim table).

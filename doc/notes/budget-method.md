@@ -34,13 +34,22 @@ The proportional path corrects G times the timing error each reference cycle. Th
 |---|---|
 | reference, detector | C / (z - 1 + C) |
 | ring, tail, pump, DAC, modulator (frequency noise, integrated to phase) | (z - 1) / (z - 1 + C) |
-| bang-bang decision error | b / ((z - 1)(z - 1 + C)), b = step / (f_ref f_out) |
+| bang-bang decision error | b D / ((z - 1)(z - 1 + C)), b = step / (f_ref f_out) |
 
 These are the sampled forms of equations 1 and 2 of A Ring-Oscillator Sub-Sampling PLL With Hybrid Loop Using Generator-Based Design Flow (section III-A). G = 0.25 gives 11.5 MHz with the integral path off. When the caller gives no rms, the budget solves for it: the rms of the comparator's input from 1 kHz to 125 MHz, every source included, must reproduce the gain it was linearised at. The model bench passes the rms that its runs had instead.
 
+The loop is built from the model's fitted parameters at the band and trim code at which the model locks for 5.0 GHz, so the budget and the model share one loop. Two terms of the model enter C(z) beside G and a:
+
+- vref's excursion after each pulse. The fitted vref buffer, driven by a pulse of unit area on vp over the pump's window, gives vref's area in the pulse's own cycle and in each of the 2000 cycles after it, as shares v_k of the pulse's area. The proportional path is then G (1 + Σ v_k z^-k), as the ring sees vp against ground.
+- the integral path's delay. The decision enters the integrator at the next clock edge and the modulator's code one edge later, a cycle later than a/(z - 1) has it, and the model's DAC follows the code with dac_tau, averaged over each cycle. The integral term becomes a D(z)/(z - 1) with D(z) = z^-1 ((1 - k) + k (1 - b)/(z - b)), b = exp(-T/dac_tau), k = (dac_tau/T)(1 - b).
+
+Before these terms the budget's G came from the pump and trim alone. On the fits of the last sign-off run (class-A vref, codes 3, 4 and 5) that loop gave 8.5 MHz at N = 20 at tt against the model's 12.6 MHz. With vref's shares it gave 13.8 MHz, and with the DAC's delay as well 12.8 MHz, and at ss 7.8 MHz against 7.7 MHz (budget loop on that run's parameter sets, linearised at the model's quiet rms at N = 20). The model bench prints the budget's bandwidth beside its own at N = 20 (budget_bw_mhz, budget_bw_error_pct).
+
+`make budget` takes the model's committed parameter set of the corner, which must have been made from the sources of the tree, and finds the band by a lock of the model with the noise off.
+
 ## Results
 
-`make budget` at each corner, estimates from schematic-level decks, with G = 0.25, a 30 kHz integral step, the rms solved as above, the band and code of the settling run and the held slope of the pump bench.
+`make budget` at each corner as it then stood, estimates from schematic-level decks, with G = 0.25, a 30 kHz integral step, the rms solved as above, the band and code of the settling run and the held slope of the pump bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -58,7 +58,7 @@ The largest deviations left are at cycle 6 at tt (model 8.94 ps, settling run 10
 
 ## Consequence for the loop
 
-With vref in the model the jitter transfer widens, to 19.8 to 22.1 MHz at tt and 27.6 to 31.5 MHz at ff (model runs alone on the committed parameter sets), beyond the specification's 20 MHz. The note vref adds to the proportional gain has the figures and the fix.
+With vref in the model the jitter transfer widens, to 19.8 to 22.1 MHz at tt and 27.6 to 31.5 MHz at ff (model runs alone on the committed parameter sets), beyond the specification's 20 MHz. The note vref adds to the proportional gain has the figures and the fix. vref has since become a stiff follower, and the same two-state model now fits a recovery within about a nanosecond (note A stiff vref for the proportional filter).
 
 ## Limits
 
