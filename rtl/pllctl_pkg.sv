@@ -16,13 +16,14 @@ package pllctl_pkg;
 
   // TRIM TABLE
   // Each register holds one 4-bit ptrim code for each group of four bands, band[3:2], group 0
-  // in bits 3:0. At one ratio every corner's band lies within a span of twelve, so the groups
-  // do not alias, and the band at the ratio tells the corner (the slow corner four or more
-  // bands above the fast one). With vref stiff the proportional gain is the pump's G, so the
-  // codes stay at 8 and above, clear of the share capacitance that codes 0 to 7 switch in.
-  localparam logic [15:0] TRIM16_RESET = 16'hAA88;
-  localparam logic [15:0] TRIM18_RESET = 16'h888A;
-  localparam logic [15:0] TRIM20_RESET = 16'hAA98;
+  // in bits 3:0. At one ratio every corner's band lies within a span of four, so the groups do
+  // not alias. At N = 18 and 20 the slow corner locks two bands above tt and takes a higher
+  // code (bands 14 and 16, 23 and 25). At N = 16 tt, ss and ff all lock at band 7, so code 7
+  // serves all three; code 8 there gives 21 MHz at ff (model bench fits). With vref stiff the
+  // proportional gain is the pump's G (note Loop gains and trim table).
+  localparam logic [15:0] TRIM16_RESET = 16'hA977;
+  localparam logic [15:0] TRIM18_RESET = 16'h87AA;
+  localparam logic [15:0] TRIM20_RESET = 16'hBA87;
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL  = 4'd0;

@@ -148,9 +148,10 @@ def test_logic_trim_reads_the_group_of_the_band(tmp_path):
 
 
 def test_logic_trim_of_the_committed_table():
-    # the bands that tt, ss and ff lock in at N = 20 all fall in group 2
-    assert {modelbench.logic_trim(20, band) for band in (17, 19, 23)} == {5}
-    assert modelbench.logic_trim(18, 11) == 4
+    # tt and ff lock at bands 23 and 22 at N = 20 and take code 8, ss at band 25 takes code 10
+    assert [modelbench.logic_trim(20, band) for band in (22, 23, 25)] == [8, 8, 10]
+    assert [modelbench.logic_trim(18, band) for band in (14, 16)] == [8, 10]
+    assert modelbench.logic_trim(16, 7) == 7
 
 
 def test_logic_settings_refuse_a_garbled_package(tmp_path):
