@@ -25,21 +25,45 @@ A flag is read at most once every four cycles. Each read adds KF/8 codes to the 
 
 ## Trim table
 
-With the tail reference of the drift repair the bands move together over the corners, and at every ratio tt, ss and ff lock in the same group of eight bands (model bench fits, schematic):
+vref is now stiff (note A stiff vref for the proportional filter), so the proportional gain is the pump's G within about 1%, and the table is keyed on the band's group of four, band[3:2], in place of the group of eight. Each register holds the four codes of one ratio. At one ratio every corner's band lies within a span of four, so bands 16 to 31 can share the groups of bands 0 to 15 without aliasing. The model bench gives these bands at the logic's lock (model bench fits, schematic):
 
-| Ratio | Band tt | Band ss | Band ff | Group |
-|---|---|---|---|---|
-| N = 16 | 4 | 5 | 3 | 0 |
-| N = 18 | 11 | 13 | 10 | 1 |
-| N = 20 | 19 | 23 | 17 | 2 |
+| Ratio | Band tt | Band ss | Band ff |
+|---|---|---|---|
+| N = 16 | 7 | 7 | 7 |
+| N = 18 | 14 | 16 | 14 |
+| N = 20 | 23 | 25 | 22 |
 
-The group no longer tells the corner, so one code serves all three. Groups that no corner reaches take the code of the group beside them. The band search on the logic bench ends one band off the nearest at times (band 24 at ss for N = 20, in group 3), which is why the neighbouring groups repeat the code. The registers are 0x3333, 0x4444 and 0x5555.
+At N = 18 and 20 the slow corner locks two bands above tt and ff, in a group of its own, so it takes a higher code. tt and ff share a group at every ratio, and at N = 16 all three corners lock at band 7.
 
-| Ratio | ptrim | Register |
+We ran the model (`howl.modelbench.model_runs`, seed 1, noise on) on the parameter sets of the model bench at each corner with every code from 7 up. Bandwidth in MHz at N = 16, 18 and 20 (model, model bench fits, schematic):
+
+| Code | tt | ss | ff |
+|---|---|---|---|
+| 7 | 10.9, 9.5, 8.9 | 6.1, 5.5, 5.1 | 17.6, 14.0, 12.6 |
+| 8 | 13.9, 11.4, 10.4 | 8.3, 6.9, 6.4 | 21.0, 16.4, 14.3 |
+| 9 | 18.2, 14.9, 12.7 | 9.7, 8.2, 7.4 | 27.6, 22.2, 18.8 |
+| 10 | 22.8, 18.3, 15.8 | 11.4, 9.7, 8.6 | not run |
+| 11 | 28.1, 22.4, 20.5 | 13.1, 11.5, 9.7 | not run |
+
+Code 7 switches in the share capacitance and its G is 0.84 of code 8's, but at ss the bandwidth falls by 0.73, because the bang-bang path's zero sits higher against a lower G. A code of the ss group must also serve tt should tt lock one band higher, so the ss groups take code 10 rather than 11.
+
+| Ratio | Groups 3, 2, 1, 0 | Register | tt | ss | ff |
+|---|---|---|---|---|---|
+| N = 16 | 10, 9, 7, 7 | 0xA977 | 7 | 7 | 7 |
+| N = 18 | 8, 7, 10, 10 | 0x87AA | 8 | 10 | 8 |
+| N = 20 | 11, 10, 8, 7 | 0xBA87 | 8 | 10 | 8 |
+
+Groups that no corner reaches take the code of the neighbouring corner, higher toward the slower bands. With this table the model gives (model, model bench fits, schematic):
+
+| Corner | Bandwidth at N = 16, 18, 20 (MHz) | Peaking at N = 16, 18, 20 (dB) |
 |---|---|---|
-| N = 16 | 3 | 0x3333 |
-| N = 18 | 4 | 0x4444 |
-| N = 20 | 5 | 0x5555 |
+| tt | 10.9, 11.4, 10.4 | 0.60, 0.65, 0.67 |
+| ss | 6.1, 9.7, 8.6 | 1.24, 0.68, 0.87 |
+| ff | 17.6, 16.4, 14.3 | 0.49, 0.45, 0.51 |
+
+At N = 16 the band does not tell the corner, and G at one code spreads about 2.5:1 from ss to ff, wider than one trim step leaves inside 6 to 20 MHz. Code 8 gives 21.0 MHz at ff, and code 7 leaves ss at 6.1 MHz with 1.24 dB. A gain measured at start-up (for example the held slope, or the phase step that one pump pulse gives) would tell the corner where the band cannot.
+
+## Earlier tables
 
 ### First sizing, without vref
 

@@ -65,3 +65,7 @@ The trim table is now 0x3333, 0x4444 and 0x5555, codes 3, 4 and 5 at N = 16, 18 
 | ff | 18.1, 17.3, 18.7 | 0.66, 0.74, 0.67 |
 
 This is the first table that meets both bandwidth and peaking with vref in the model. ss is again the corner of the most peaking, 1.12 dB at N = 20, because the lower codes bring G at ss back down. The next code down at N = 18 or N = 20 gives 1.49 or 1.45 dB at ss, and the next code up at N = 16 gives 20.7 MHz at ff, so the table has little room either way. The model bench's next run at every corner will give the figures of record.
+
+## Attempt 4: trim table with a stiff vref
+
+With vref stiff the lowered codes would have left ss near 5.5 MHz (note vref adds to the proportional gain). The table is now keyed on the band's group of four and takes codes 7 to 10 (note Loop gains and trim table). ss is again the corner of the most peaking, 1.24 dB at N = 16 with code 7, where tt, ss and ff all lock at band 7 and one code must serve all three.
