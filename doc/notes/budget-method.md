@@ -43,7 +43,7 @@ The loop is built from the model's fitted parameters at the band and trim code a
 - vref's excursion after each pulse. The fitted vref buffer, driven by a pulse of unit area on vp over the pump's window, gives vref's area in the pulse's own cycle and in each of the 2000 cycles after it, as shares v_k of the pulse's area. The proportional path is then G (1 + Σ v_k z^-k), as the ring sees vp against ground.
 - the integral path's delay. The decision enters the integrator at the next clock edge and the modulator's code one edge later, a cycle later than a/(z - 1) has it, and the model's DAC follows the code with dac_tau, averaged over each cycle. The integral term becomes a D(z)/(z - 1) with D(z) = z^-1 ((1 - k) + k (1 - b)/(z - b)), b = exp(-T/dac_tau), k = (dac_tau/T)(1 - b).
 
-Before these terms the budget's G came from the pump and trim alone. On the fits of the last sign-off run (class-A vref, codes 3, 4 and 5) that loop gave 8.5 MHz at N = 20 at tt against the model's 12.6 MHz. With vref's shares it gave 13.8 MHz, and with the DAC's delay as well 12.8 MHz, and at ss 7.8 MHz against 7.7 MHz (budget loop on that run's parameter sets, linearised at the model's quiet rms at N = 20). The model bench prints the budget's bandwidth beside its own at N = 20 (budget_bw_mhz, budget_bw_error_pct).
+Before these terms the budget's G came from the pump and trim alone. On the fits of the last sign-off run (class-A vref, codes 3, 4 and 5) that loop gave 8.5 MHz at N = 20 at tt against the model's 12.6 MHz. With vref's shares it gave 13.8 MHz, and with the DAC's delay as well 12.8 MHz, and at ss 7.8 MHz against 7.7 MHz (budget loop on that run's parameter sets, linearised at the model's quiet rms at N = 20). With the stiff vref the first model bench run at tt read 12.8 MHz at N = 20 (code 9), where the budget gave 14.5 MHz with vref's shares alone, 13% high, and 13.4 MHz with the DAC's delay. The model's jitter transfer lay 0.2 to 0.5 dB below the budget's from 6 to 15 MHz with the same phase, which is the integral path arriving later than a/(z - 1) has it. The model bench prints the budget's bandwidth beside its own at N = 20 (budget_bw_mhz, budget_bw_error_pct).
 
 `make budget` takes the model's committed parameter set of the corner, which must have been made from the sources of the tree, and finds the band by a lock of the model with the noise off.
 
