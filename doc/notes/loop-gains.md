@@ -61,6 +61,14 @@ Groups that no corner reaches take the code of the neighbouring corner, higher t
 | ss | 6.1, 9.7, 8.6 | 1.24, 0.68, 0.87 |
 | ff | 17.6, 16.4, 14.3 | 0.49, 0.45, 0.51 |
 
+The model bench with this table, its own fits and its own noise figures, one run at each corner, gave (model bench, schematic):
+
+| Corner | Bandwidth at N = 16, 18, 20 (MHz) | Peaking at N = 16, 18, 20 (dB) | Budget's bandwidth at N = 20 |
+|---|---|---|---|
+| tt | 11.2, 11.5, 10.5 | 0.71, 0.51, 0.71 | 10.9 MHz, 4.2% off |
+| ss | 6.4, 9.7, 8.7 | 1.24, 0.75, 0.85 | 8.8 MHz, 0.9% off |
+| ff | 17.8, 16.9, 15.1 | 0.48, 0.51, 0.40 | 15.3 MHz, 1.6% off |
+
 At N = 16 the band does not tell the corner, and G at one code spreads about 2.5:1 from ss to ff, wider than one trim step leaves inside 6 to 20 MHz. Code 8 gives 21.0 MHz at ff, and code 7 leaves ss at 6.1 MHz with 1.24 dB. A gain measured at start-up (for example the held slope, or the phase step that one pump pulse gives) would tell the corner where the band cannot.
 
 ## Earlier tables
