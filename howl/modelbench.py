@@ -193,14 +193,24 @@ def reference_deck(corner, name):
 run
 %s.endc
 .end
-""" % (REFERENCE_STEP, REFERENCE_STOP, REFERENCE_STEP, spice.wrdata(name + ".txt", ["v(vref)"]))
+""" % (REFERENCE_STEP, REFERENCE_STOP, REFERENCE_STEP,
+       spice.wrdata(name + ".txt", ["v(vref)", "v(vp)"]))
 
 
-def reference_parameters(corner, folder):
-    """vref_cap, vref_gm and vref_gi of vref's recovery after the pump's pulses."""
+def reference_parameters(corner, folder, log=None):
+    """vref_cap, vref_gm and vref_gi of vref's recovery after the pump's pulses.
+
+    log, when given, takes prop_ratio: the first pulse's proportional correction as the ring
+    sees it over that of the pump and filter alone.
+    """
     name = "vref"
     spice.run(reference_deck(corner, name), name, folder / name)
-    wave = spice.read_table(folder / name / (name + ".txt"), ["time", "v(vref)"])
+    wave = spice.read_table(folder / name / (name + ".txt"), ["time", "v(vref)", "v(vp)"])
+    if log is not None:
+        log["prop_ratio"] = modelfit.proportional_ratio(wave["time"], wave["v(vp)"],
+                                                        wave["v(vref)"], REFERENCE_FIRST, TREF)
+    grid = np.linspace(REFERENCE_FIRST, REFERENCE_FIRST + TREF, 2001)
+    pulse_area = np.trapezoid(np.interp(grid, wave["time"], wave["v(vp)"] - wave["v(vref)"]), grid)
     t = np.arange(0.0, REFERENCE_STOP, REFERENCE_STEP)
     level = np.interp(t, wave["time"], wave["v(vref)"])
     before = (t > REFERENCE_FIRST - 1e-9) & (t < REFERENCE_FIRST)
@@ -213,7 +223,7 @@ def reference_parameters(corner, folder):
     if not rise > 0:
         raise MeasurementError("vref does not rise with the first pulse")
     guess = REFERENCE_CURRENT * REFERENCE_WIDTH / rise
-    found = modelfit.reference_fit(t, current, level, guess)
+    found = modelfit.reference_fit(t, current, level, guess, pulse_area, TREF)
     return dict(zip(("vref_cap", "vref_gm", "vref_gi"), found))
 
 
@@ -431,7 +441,7 @@ def detector_parameters(corner, folder, log, pool):
     found["pump_area_n16"] = pumpchain.slope_and_zero(runs[16], inner)[0]
 
     # VREF RECOVERY AFTER THE PUMP'S PULSES
-    found.update(reference_parameters(corner, folder))
+    found.update(reference_parameters(corner, folder, log))
     log.update(kpd_mv_per_ps=slope * 1e-12 * 1e3, attenuation=attenuation,
                cmp_offset_sigma_mv=sigma * 1e3, ktc_mv=ktc * 1e3,
                g_n20_per_mhz_per_v=pumpchain.gain_per_kvco(area, 20))
@@ -541,12 +551,12 @@ def preset_code(path=PACKAGE):
 
 
 def trim_code(settings, ratio, band):
-    """ptrim code of the logic's trim table at a ratio and band."""
+    """ptrim code of the logic's trim table at a ratio and band, keyed on band[3:2]."""
     if "trim%s" % ratio not in settings:
         raise MeasurementError("no trim register for ratio %r" % ratio)
     if not 0 <= band <= 31:
         raise MeasurementError("band %r is out of range" % band)
-    return (settings["trim%d" % ratio] >> (4 * (band // 8))) & 0xF
+    return (settings["trim%d" % ratio] >> (4 * ((band >> 2) & 3))) & 0xF
 
 
 def logic_trim(ratio, band, path=PACKAGE):
@@ -554,12 +564,73 @@ def logic_trim(ratio, band, path=PACKAGE):
     return trim_code(logic_settings(path), ratio, band)
 
 
-def budget_loop(parameters, side, settings, ratio=20, rms=None):
-    """The budget's Loop at 5.0 GHz from the fitted parameters and the logic's settings."""
+# The comparator's decision of a sample enters the integrator at the next clock edge and the
+# modulator's code one edge later, so the DAC moves two cycles after the pump's pulse, one more
+# than a/(z - 1) has it.
+INTEGRAL_LATENCY = 1
+VREF_CYCLES = 2000           # cycles of vref's excursion after a pulse that the budget keeps
+VREF_POINTS = 4001           # samples of the pulse's own cycle
+
+
+def vref_shares(parameters, cycles=VREF_CYCLES):
+    """vref's excursion over each cycle after a pump pulse, as a share of the pulse's area.
+
+    The model's vref buffer is driven by a pulse of unit area on vp, area/r_filter over the
+    pump's window, from rest; cycle 0 is the pulse's own, from its reference edge.
+    """
+    from scipy.linalg import expm
+    from scipy.signal import lsim
+
+    capacitance, conductance, integral = (parameters[key] for key in
+                                          ("vref_cap", "vref_gm", "vref_gi"))
+    resistance, start, width = (parameters[key] for key in
+                                ("r_filter", "pump_start", "pump_width"))
+    if not all(value > 0 for value in (capacitance, conductance, integral, resistance, width)):
+        raise MeasurementError("vref's parameters and the pump's window must be positive")
+    if not 0 <= start < start + width <= TREF:
+        raise MeasurementError("the pump's window does not lie within a reference cycle")
+    system = modelfit.reference_state(capacitance, conductance, integral)
+    t = np.linspace(0.0, TREF, VREF_POINTS)
+    current = np.where((t >= start) & (t <= start + width), 1 / (resistance * width), 0.0)
+    _, level, state = lsim(system, current, t)
+    shares = [np.trapezoid(level, t)]
+    a = system[0]
+    step = expm(a * TREF)
+    area = np.linalg.solve(a, step - np.eye(2))[0]
+    x = state[-1]
+    for _ in range(cycles - 1):
+        shares.append(float(area @ x))
+        x = step @ x
+    return np.array(shares)
+
+
+def lock_band(parameters, folder, ratio=20):
+    """Band and trim code that the logic locks at on the model, noise off."""
+    figures = run_model(model_arguments(parameters, mode="lock", seed=1, noise=0, ratio=ratio,
+                                        cycles=LOCK_CYCLES), folder, "setting%d" % ratio)
+    for key in ("locked", "band", "ptrim"):
+        if key not in figures:
+            raise MeasurementError("setting%d: the model printed no %s" % (ratio, key))
+    if figures["locked"] != 1:
+        raise MeasurementError("N = %d: no lock with the noise off" % ratio)
+    return int(figures["band"]), int(figures["ptrim"])
+
+
+def budget_loop(parameters, side, settings, ratio=20, rms=None, band=None):
+    """The budget's Loop at 5.0 GHz from the model's fitted parameters and the logic's settings.
+
+    band is the band that the model locks at; without it the band nearest 5.0 GHz at mid code.
+    G is the model's small-signal pump area at the band's trim code, and vref's excursion after
+    each pulse adds to it as in the model's ring. The integral path reaches the ring through the
+    model's DAC, with its time constant and the logic's latency.
+    """
     from howl import budget
 
-    f0 = side["f_5g0_ghz"] * 1e9
-    band = int(side["band_5g0"])
+    if band is None:
+        f0 = side["f_5g0_ghz"] * 1e9
+        band = int(side["band_5g0"])
+    else:
+        f0 = parameters["band_hz_%02d" % band]
     lsb = (parameters["vi_high"] - parameters["vi_low"]) / (CLAMP_HIGH - CLAMP_LOW)
     a, b = parameters["kvi2_rel"], parameters["kvi_rel"]
     need = TARGET / f0 - 1
@@ -574,22 +645,33 @@ def budget_loop(parameters, side, settings, ratio=20, rms=None):
     return budget.Loop(gain=gain, integral_step=settings["ki"] / 256 * kvco_i * lsb,
                        dac_lsb=lsb, hold_slope=parameters["hold_slope"], band=band,
                        code=int(np.clip(code, CLAMP_LOW, CLAMP_HIGH)), ratio=ratio,
-                       phase_error_rms=rms, kvco_p=kvco_p, kvco_i=kvco_i, ptrim=ptrim)
+                       phase_error_rms=rms, kvco_p=kvco_p, kvco_i=kvco_i, ptrim=ptrim,
+                       vref_shares=tuple(vref_shares(parameters)), dac_tau=parameters["dac_tau"],
+                       integral_latency=INTEGRAL_LATENCY)
 
 
-def noise_from_budget(corner, folder, parameters, side, settings):
+def relative_error_pct(estimate, measured):
+    """|estimate - measured| over measured, in percent."""
+    if not (np.isfinite(estimate) and np.isfinite(measured) and measured > 0 and estimate > 0):
+        raise MeasurementError("bandwidths %r and %r must be positive and finite"
+                               % (estimate, measured))
+    return float(100 * abs(estimate - measured) / measured)
+
+
+def noise_from_budget(corner, folder, parameters, side, settings, band=None):
     """ring_jitter, ref_jitter and hold_noise from the budget's own noise decks, with the
     integral path linearised at the budget's own phase-error rms, and the decks' results."""
     from howl import budget
 
-    loop = budget_loop(parameters, side, settings)
+    loop = budget_loop(parameters, side, settings, band=band)
     decks = budget.gather(corner, folder, loop)
     result = budget.estimate(corner, folder, loop, decks)
     return {key: result[key] for key in ("ring_jitter", "ref_jitter", "hold_noise")}, decks
 
 
-def jitter_estimate(corner, folder, parameters, side, settings, rms, decks):
-    """The budget's total jitter in s, and its lines in ps, linearised at the model's rms.
+def jitter_estimate(corner, folder, parameters, side, settings, rms, decks, band=None):
+    """The budget's total jitter in s, its lines in ps and its whole result, linearised at the
+    model's rms.
 
     No deck of the budget depends on the rms, so the decks of noise_from_budget are reused.
     """
@@ -598,9 +680,9 @@ def jitter_estimate(corner, folder, parameters, side, settings, rms, decks):
     if decks is None:
         raise MeasurementError("no budget decks from the noise step to reuse")
     Path(folder).mkdir(parents=True, exist_ok=True)
-    result = budget.estimate(corner, folder, budget_loop(parameters, side, settings, rms=rms),
-                             decks)
-    return result["total_ps"] * 1e-12, result["lines_ps"]
+    result = budget.estimate(corner, folder, budget_loop(parameters, side, settings, rms=rms,
+                                                         band=band), decks)
+    return result["total_ps"] * 1e-12, result["lines_ps"], result
 
 
 # MODEL RUNS
@@ -701,6 +783,9 @@ def model_runs(parameters, folder, seed=1):
                 raise MeasurementError("N = %d: no lock within %d cycles (error code %d)"
                                        % (ratio, LOCK_CYCLES, locked["error_code"]))
             results[(ratio, "lock_time_us")] = locked["lock_time_us"]
+            for key in ("band", "ptrim", "code"):
+                if key in locked:
+                    results[(ratio, key)] = int(locked[key])
         except MeasurementError as error:
             failures.append(str(error))
 
