@@ -20,11 +20,12 @@ Cpa  pa    vdd   {20p*cscale}                       $ dominant pole, far below t
 Nsk  pa    ibias vss vss nmos_lvt l=80n nfin=1 asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ start-up pull on pa, absorbed by the amplifier's offset
 
 * GATE FILTER
-* The filter sets the noise of the whole tail current, so its corner sits below 100 kHz at every corner.
+* The reference chain's noise reaches the tail about 460 times over, so the corner sits near
+* 27 kHz (40 kHz at the low spread) to keep it below the sources' own noise above 1 MHz.
 * Gate leakage of the tail sources flows through Rf and lowers the tail current most when hot,
 * so Rf is kept at 20 kohm and the corner is set by Cf.
-Rf   pa  pg  {20k*rscale}                           $ 2 us with Cf, 1.3 us at the low spread
-Cf   pg  vdd {100p*cscale}                          $ to vdd, so the tail vsg follows supply steps
+Rf   pa  pg  {20k*rscale}                           $ 6 us with Cf, 3.8 us at the low spread
+Cf   pg  vdd {300p*cscale}                          $ to vdd, so the tail vsg follows supply steps
 Nfs  pa  fast pg vss nmos_lvt l=20n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ bypass during search and hops, twice the fins for the larger Cf
 
 * BASE SOURCE
@@ -35,19 +36,22 @@ Nb   tail pg vdd vdd pmos_lvt l=80n nfin=1680 asej={1680*1.755e-16} adej={1680*1
 
 * BAND SOURCES
 * Each weighted source has its gate switched between pg and vdd, so no series switch eats tail headroom.
-Ns0  g0 band0 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ passes pg, a static load on the filter
+* A pass switch's channel noise sits on its source's gate unfiltered, 4kT Ron times gm squared at
+* the tail, and with 2 fins it gave 85% of the tail noise. Each switch's fins follow the square of
+* its weight, so every band adds the same small share.
+Ns0  g0 band0 pg vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ passes pg, 4kT Ron below the base source's noise
 Nu0  g0 band0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ turns the source off
 Nt0  tail g0 vdd vdd pmos_lvt l=80n nfin=48 asej={48*1.755e-16} adej={48*1.755e-16} psej={48*6.7e-08} pdej={48*6.7e-08} $ LSB, 80 uA, 1.9% of f at band 0
-Ns1  g1 band1 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Ns0
+Ns1  g1 band1 pg vss nmos_lvt l=20n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ as Ns0
 Nu1  g1 band1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0
 Nt1  tail g1 vdd vdd pmos_lvt l=80n nfin=96 asej={96*1.755e-16} adej={96*1.755e-16} psej={96*6.7e-08} pdej={96*6.7e-08} $ 2 LSB
-Ns2  g2 band2 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Ns0
+Ns2  g2 band2 pg vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as Ns0
 Nu2  g2 band2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0
 Nt2  tail g2 vdd vdd pmos_lvt l=80n nfin=192 asej={192*1.755e-16} adej={192*1.755e-16} psej={192*6.7e-08} pdej={192*6.7e-08} $ 4 LSB
-Ns3  g3 band3 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Ns0
+Ns3  g3 band3 pg vss nmos_lvt l=20n nfin=128 asej={128*1.755e-16} adej={128*1.755e-16} psej={128*6.7e-08} pdej={128*6.7e-08} $ as Ns0
 Nu3  g3 band3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0
 Nt3  tail g3 vdd vdd pmos_lvt l=80n nfin=384 asej={384*1.755e-16} adej={384*1.755e-16} psej={384*6.7e-08} pdej={384*6.7e-08} $ 8 LSB
-Ns4  g4 band4 pg vss nmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Ns0
+Ns4  g4 band4 pg vss nmos_lvt l=20n nfin=512 asej={512*1.755e-16} adej={512*1.755e-16} psej={512*6.7e-08} pdej={512*6.7e-08} $ as Ns0
 Nu4  g4 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0
 Nt4  tail g4 vdd vdd pmos_lvt l=80n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ 16 LSB
 
