@@ -1,11 +1,27 @@
 # Tail noise over its jitter line
 
-The budget's tail and bias line is 0.67 ps at tt and 0.85 ps at ff against its 0.5 ps line, and 0.48 ps at ss (make budget, schematic decks, estimate).
+The budget's tail and bias line was 2.08, 2.02 and 2.19 ps at tt, ss and ff against its 0.5 ps line (model bench of the sign-off run, schematic decks, estimate). Earlier, before the tail reference of the drift repair, it was 0.67, 0.48 and 0.85 ps (make budget).
 
 ## Cause
 
-The band bank filters the gate of its tail sources below 100 kHz, but the sources' own channel noise reaches the tail unfiltered. At band 21 at tt the .noise of the bias block and band bank gives 4.0 nA/√Hz at 10 kHz, 0.95 nA/√Hz at 100 kHz and 61 pA/√Hz white at 1 GHz into the tail held at its running level. The ring moves 0.76 MHz for each uA of tail current at tt and ff and 0.66 MHz/uA at ss (kick run of the budget), so the flicker of the tail sources acts as frequency noise that the loop's high-pass leaves largely in place from a few MHz down to the integral path's corner. The flicker figures are the BSIM-CMG defaults, since the kit's card has no noise parameters.
+The ring moves 0.76 MHz for each uA of tail current at tt and ff and 0.63 to 0.66 MHz/uA at ss (kick run of the budget), so the tail's current noise acts as frequency noise that the loop's high-pass leaves in place from a few MHz down to the integral path's corner. Most of the line lies between 1 and 30 MHz, above the gate filter's corner. There the band switches' channel noise dominated, then the reference chain and the filter resistor passing the corner, and last the tail sources' own noise. The note on the tail noise of the band bank has the split by device.
+
+The flicker figures are the BSIM-CMG defaults, since the kit's card has no noise parameters.
 
 ## Fix
 
-The tail sources need less flicker for their current: longer devices at a higher overdrive, or light source degeneration, as in the design review's case R3-4. The budget must then be run again at every corner, at the band that gives 5.0 GHz there.
+The band switches' fins now follow the square of their weight (4 to 512 fins) and the gate filter's capacitor grew from 100 to 300 pF, which puts its corner near 27 kHz.
+
+The budget at the band and code that give 5.0 GHz after the change (make budget with band 23, 26 and 23 and code 312 at tt, ss and ff, schematic decks, estimate):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tail and bias line (0.5 ps) | 0.33 ps | 0.25 ps | 0.38 ps |
+| ring line (1.2 ps) | 0.52 ps | 0.48 ps | 0.56 ps |
+| DAC and modulator line (0.45 ps) | 0.49 ps | 0.48 ps | 0.46 ps |
+| total | 0.81 ps | 0.75 ps | 0.84 ps |
+| phase-error rms solved for | 0.88 ps | 0.82 ps | 0.91 ps |
+| ring frequency at the setting | 5.034 GHz | 5.021 GHz | 5.042 GHz |
+| df/dI of the tail | 0.76 MHz/uA | 0.63 MHz/uA | 0.79 MHz/uA |
+
+The model bench passes the phase-error rms of its own runs, which gives a wider loop and a larger tail line than make budget. Weighted with the loop transfer of the sign-off run's model bench, the tail deck gives 0.41, 0.40 and 0.43 ps (exploratory copy of the budget's tail deck at the model bench's bands, estimate).
