@@ -110,3 +110,17 @@ With the band bank regulated to its input diode, the supply term is 1.7 to 2.2% 
 The first version held the reference's drain at the tail voltage itself. Its figures are the rows above marked so. In the vco bench at ss, band 2 at code 479 then ran at 5.79 GHz, the frequency of band 31, between 4.09 GHz at band 1 and 4.23 GHz at band 3. Every oscillator deck finds its operating point with the ring held at one instant of its cycle. In the failing deck that operating point left the amplifier off balance, with the reference's drain at 0.58 V, the tail at 0.43 V and the tail gate at 0.21 V against about 0.29 V when running, and the 20 pF and 100 pF on the gate then held it there for microseconds after the ring started. We did not trace why the solver settled there. Through the tail node the tail current also raises the sensed voltage, so the loop holds a second path with the opposite sign, and the held ring makes that path unlike the running one.
 
 The amplifier now senses the input diode, whose voltage does not depend on the ring. In the exploratory decks band 2 at code 479 then ran at 4.121, 4.007 and 4.155 GHz at tt, ss and ff.
+
+## Supply-free constant share and the PTAT share again
+
+iband still carried 3.5 to 3.8% of supply change from the bias block's pMOS mirror stage. The bias block now sinks the constant share (22.5 uA through Nm4) straight from tailref's regulated node, whose voltage does not follow vdd, so the pMOS stage is out of the tail's path. With the supply term gone the ring's own temperature drift was left, which slows at ss and speeds up at ff, so a small PTAT share (8 fins of output, 11% of tailref's output at tt) came back to centre ss and ff.
+
+Four drift points at the 5.0 GHz band and code 312 (exploratory copies of the vco bench's drift decks with the bench's own starts, schematic, % of the frequency at the corner's own temperature and supply):
+
+| Corner | Band | Largest excursion | First diagonal | Second diagonal |
+|---|---|---|---|---|
+| tt | 24 | 0.76% | +0.03% | -0.76% |
+| ss | 26 | 2.72% | -2.70% | -2.29% |
+| ff | 23 | 2.16% | +2.16% | +0.97% |
+
+The vco bench at ss gave drift_pct 2.71% and drift_margin_pct 2.92% at band 26 and code 312 (one-bench run of that design at ss).
