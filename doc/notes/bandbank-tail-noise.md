@@ -71,8 +71,9 @@ Over bands 15 to 31 the same decks gave at most 0.45, 0.43 and 0.49 ps, at band 
 ### Checks
 
 - Drift: the vco bench's four drift decks at the 5.0 GHz band and code 312 (exploratory copies of the bench's decks with the bench's own starts, schematic) gave 0.81% at tt (band 23), 2.72% at ss (band 26) and 2.16% at ff (band 23), as % of the frequency at the corner's own temperature and supply. The landed design gave the same within 0.01%: the change moves no DC current.
+- The vco bench at ss met every row with this change: drift_pct 2.69% and drift_margin_pct 2.97% at band 26 and code 308, 4.50 mW of ring and buffers (one-bench run at ss, schematic).
 - Band hops: a hop from band 15 to 16 with fast asserted (transient of bias, tailref and band bank with the tail held at 0.44 V, ss) settled to within 0.1% of its final current in about 60 ns, as in the landed design, and pg moved by 0.08 mV.
-- The model bench's tail step (its own deck at ss) gave tail_tau 9.0 us and tail_tau_fast 0.43 us, against 3.0 and 0.16 us in the sign-off run. That step moves the reference, which a band hop does not.
+- The model bench's tail step (its own deck, exploratory) gave tail_tau 6.2, 9.0 and 3.9 us and tail_tau_fast 0.18, 0.43 and 0.10 us at tt, ss and ff, against 2.1, 3.0 and 1.3 us and 66, 159 and 37 ns in the sign-off run. That step moves the reference, which a band hop does not. Three times the regulation amplifier's current with three times Cpa brought tail_tau_fast at ss only to 0.31 us and moved the tail current by 0.3%, so it was not kept.
 - In a check of the vco bench's first start alone (ngspice straight to source stepping) at ff, 3 of 96 points failed their operating point with the 512-fin switch and 2 of 96 with the landed design. The bench tries two more starts, which ran at the point we repeated (band 23, code 312).
 
 ## Status
