@@ -21,11 +21,13 @@ Nsk  pa    ibias vss vss nmos_lvt l=80n nfin=1 asej={1*1.755e-16} adej={1*1.755e
 
 * GATE FILTER
 * The reference chain's noise reaches the tail about 460 times over, so the corner sits near
-* 27 kHz (40 kHz at the low spread) to keep it below the sources' own noise above 1 MHz.
-* Gate leakage of the tail sources flows through Rf and lowers the tail current most when hot,
-* so Rf is kept at 20 kohm and the corner is set by Cf.
-Rf   pa  pg  {20k*rscale}                           $ 6 us with Cf, 3.8 us at the low spread
-Cf   pg  vdd {300p*cscale}                          $ to vdd, so the tail vsg follows supply steps
+* 20 kHz (31 kHz at the low spread) to keep it below the sources' own noise above 1 MHz.
+* The corner is set by Rf, because the bypass shorts Rf but not Cf, and a larger Cf slowed the
+* tail's response to a reference step with fast asserted from 0.16 to 0.43 us at ss.
+* Gate leakage of the tail sources flows through Rf and lowers the tail current by about 1% at
+* ss, 100 C, which the PTAT share of tailref takes up.
+Rf   pa  pg  {80k*rscale}                           $ 8 us with Cf, 5.1 us at the low spread
+Cf   pg  vdd {100p*cscale}                          $ to vdd, so the tail vsg follows supply steps
 Nfs  pa  fast pg vss nmos_lvt l=20n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ bypass during search and hops, twice the fins for the larger Cf
 
 * BASE SOURCE

@@ -15,7 +15,7 @@ Ncr2 dr    gr    sr  vdd pmos_lvt l=40n nfin=64 asej={64*1.755e-16} adej={64*1.7
 Rcr  vdd   sr    {28k*rscale}                  $ 2.7 uA at tt
 Ncn1 gr    dr    vss vss nmos_lvt l=80n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ forces equal currents, long against the drain mismatch
 Ncn2 dr    dr    vss vss nmos_lvt l=80n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08}
-Nmp  iband dr    vss vss nmos_lvt l=80n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ 11% of the output at tt
+Nmp  iband dr    vss vss nmos_lvt l=80n nfin=12 asej={12*1.755e-16} adej={12*1.755e-16} psej={12*6.7e-08} pdej={12*6.7e-08} $ 16% of the output at tt
 
 * PTAT START-UP
 * The cell also rests at zero current. Nst pulls gr down until dr rises and Nsu turns it off.
