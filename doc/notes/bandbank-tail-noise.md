@@ -49,7 +49,8 @@ Each band's pass switch (Ns0 to Ns4) sits between the filtered gate pg and its s
 ### Fix
 
 - The switches' fins follow the square of their source's weight (4, 8, 32, 128 and 512 fins), so each band adds the same noise power and Ns4's Ron falls by 256 times.
-- Cf grew from 100 pF to 300 pF, which moves the filter corner from 80 kHz to 27 kHz (40 kHz at ff's spread). Rf stays at 20 kohm.
+- Rf grew from 20 to 80 kohm with Cf at 100 pF, which moves the filter corner from 80 kHz to 20 kHz (31 kHz at ff's spread).
+- The gate leakage of the tail sources now drops about 1.8 mV across Rf at ss, 100 C, and lowers the tail current there by about 1%. tailref's PTAT share grew from 8 to 12 fins (16% of its output at tt), which takes that up and centres ss and ff again.
 
 Line of the same decks, in ps:
 
@@ -60,22 +61,26 @@ Line of the same decks, in ps:
 | Switches 4 to 512 fins | 0.62 | 0.56 | 0.78 |
 | Switches 4 to 512 fins, Cf 200 pF | 0.45 | 0.43 | 0.50 |
 | Switches 4 to 512 fins, Cf 300 pF | 0.41 | 0.40 | 0.43 |
+| Switches 4 to 512 fins, Rf 60 kohm | 0.44 | 0.42 | 0.48 |
+| Switches 4 to 512 fins, Rf 80 kohm, PTAT 12 fins | 0.43 | 0.41 | 0.46 |
 
-Over bands 15 to 31 the same decks gave at most 0.45, 0.43 and 0.49 ps, at band 31. What is left is mostly the own noise of the base source Nb and of the largest band source, 45% of the line's power at tt.
+At the bands that give 5.0 GHz with the last design (21, 24 and 20) the same decks gave 0.40, 0.39 and 0.43 ps. Band 31 at ff gave 0.53 ps, because the tail's own noise grows with its current, but no corner runs there at 5.0 GHz. What is left is mostly the own noise of the base source Nb and of the largest band source, and Rf at ff.
 
-### What we did not use
+### A larger Cf
 
-- A larger Rf instead of Cf. With 60 kohm and the 256-fin switches the line was 0.49, 0.46 and 0.53 ps, but the tail sources' gate leakage through Rf lowered the tail current at ss, 100 C by 0.8% (4.544 to 4.507 mA), which slows the ring at the point where ss already runs slowest. Cf moves no DC level.
-- Narrower switches. The 256-fin set misses the line at ff band 31 (0.55 ps with Cf 300 pF).
+Cf at 300 pF with Rf at 20 kohm gave the lowest line and moved no DC level, and the drift stayed at 0.81%, 2.72% and 2.16% at tt, ss and ff. The fast bypass shorts Rf but not Cf, so the regulation amplifier then drove 320 pF during search, and the model bench's tail step with fast asserted took 0.18, 0.43 and 0.10 us at tt, ss and ff (66, 159 and 37 ns before). The circuit itself does not need that speed for a hop: a hop from band 15 to 16 with fast asserted settled to within 0.1% of its final current in about 60 ns with either Cf (transient of bias, tailref and band bank with the tail held at 0.44 V, ss), since a hop does not move pg. The loop model, however, settles every band change with the time constant of that step, and its band search at ss then chose band 5 instead of 7 at N = 16 and band 29 instead of 25 at N = 20. The model bench at ss missed lock_time with 13.9 us and peaking with 1.63 dB (one-bench run at ss). Rerunning its lock runs with only tail_tau_fast changed gave 6.4, 7.7, 7.3 and 14.4 us at N = 16 for 159, 180, 200 and 224 ns, so the model's search sits near a cliff at about 0.2 us at ss.
+
+Three times the regulation amplifier's current with three times Cpa brought the step at ss only to 0.31 us and moved the tail current by 0.3%, so it was not kept. A larger Rf leaves the bypassed path as it was. With Rf at 60 kohm and the PTAT share at 8 fins, the drift at ss grew from 2.72% to 3.16% (ff 1.39%), which the larger PTAT share then centred.
 
 ### Checks
 
-- Drift: the vco bench's four drift decks at the 5.0 GHz band and code 312 (exploratory copies of the bench's decks with the bench's own starts, schematic) gave 0.81% at tt (band 23), 2.72% at ss (band 26) and 2.16% at ff (band 23), as % of the frequency at the corner's own temperature and supply. The landed design gave the same within 0.01%: the change moves no DC current.
-- The vco bench at ss met every row with this change: drift_pct 2.69% and drift_margin_pct 2.97% at band 26 and code 308, 4.50 mW of ring and buffers (one-bench run at ss, schematic).
-- Band hops: a hop from band 15 to 16 with fast asserted (transient of bias, tailref and band bank with the tail held at 0.44 V, ss) settled to within 0.1% of its final current in about 60 ns, as in the landed design, and pg moved by 0.08 mV.
-- The model bench's tail step (its own deck, exploratory) gave tail_tau 6.2, 9.0 and 3.9 us and tail_tau_fast 0.18, 0.43 and 0.10 us at tt, ss and ff, against 2.1, 3.0 and 1.3 us and 66, 159 and 37 ns in the sign-off run. That step moves the reference, which a band hop does not. Three times the regulation amplifier's current with three times Cpa brought tail_tau_fast at ss only to 0.31 us and moved the tail current by 0.3%, so it was not kept.
+- Drift: the vco bench's four drift decks at code 312 (exploratory copies of the bench's decks with the bench's own starts, schematic, % of the frequency at the corner's own temperature and supply) gave 0.44% at tt (band 21), 2.83% at ss (band 23, code 327) and 2.82% at ff (band 20), and 2.64% and 2.31% at ff bands 19 and 21. The landed design gave 0.76%, 2.72% and 2.16% at its own bands.
+- The vco bench at ss met every row: band 23 and code 327 at 5.0 GHz, drift_pct 2.81%, drift_margin_pct 2.33% (2.92% with the landed design), range 3.53 to 5.56 GHz, 4.49 mW of ring and buffers (one-bench run at ss, schematic).
+- The model bench at ss met every row: tail and bias line 0.40 ps, jitter 1.08 ps, lock_time 8.64 us, peaking 1.44 dB, tail_tau 11.7 us and tail_tau_fast 0.16 us (one-bench run at ss, model with schematic fits).
+- Band hops: the hop from band 15 to 16 at ss settled to within 0.13% at 60 ns and 0.04% at 300 ns (0.10% and 0.02% in the landed design), and pg moved by less than 0.1 mV.
+- The model bench's slow tail step at ss has a record of 13 us against its 11.7 us time constant. The fit converged, but with less room than before.
 - In a check of the vco bench's first start alone (ngspice straight to source stepping) at ff, 3 of 96 points failed their operating point with the 512-fin switch and 2 of 96 with the landed design. The bench tries two more starts, which ran at the point we repeated (band 23, code 312).
 
 ## Status
 
-The budget's tail and bias line is 0.33, 0.25 and 0.38 ps at tt, ss and ff (make budget at the band and code that give 5.0 GHz after this change, estimate). The note on the budget's tail line has the other lines. The flicker figures are still the BSIM-CMG defaults.
+The budget's tail and bias line is 0.31, 0.24 and 0.35 ps at tt, ss and ff (make budget at bands 21, 24 and 20 and code 312, estimate), and 0.40 ps in the model bench at ss. The note on the budget's tail line has the other lines. The flicker figures are still the BSIM-CMG defaults.

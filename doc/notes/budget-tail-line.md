@@ -10,18 +10,18 @@ The flicker figures are the BSIM-CMG defaults, since the kit's card has no noise
 
 ## Fix
 
-The band switches' fins now follow the square of their weight (4 to 512 fins) and the gate filter's capacitor grew from 100 to 300 pF, which puts its corner near 27 kHz.
+The band switches' fins now follow the square of their weight (4 to 512 fins), and Rf grew from 20 to 80 kohm, which puts the gate filter's corner near 20 kHz. The note on the tail noise of the band bank has the steps and why Cf was not grown instead.
 
-The budget at the band and code that give 5.0 GHz after the change (make budget with band 23, 26 and 23 and code 312 at tt, ss and ff, schematic decks, estimate):
+The budget after the change (make budget at bands 21, 24 and 20 and code 312 at tt, ss and ff, schematic decks, estimate):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| tail and bias line (0.5 ps) | 0.33 ps | 0.25 ps | 0.38 ps |
-| ring line (1.2 ps) | 0.52 ps | 0.48 ps | 0.56 ps |
-| DAC and modulator line (0.45 ps) | 0.49 ps | 0.48 ps | 0.46 ps |
-| total | 0.81 ps | 0.75 ps | 0.84 ps |
-| phase-error rms solved for | 0.88 ps | 0.82 ps | 0.91 ps |
-| ring frequency at the setting | 5.034 GHz | 5.021 GHz | 5.042 GHz |
-| df/dI of the tail | 0.76 MHz/uA | 0.63 MHz/uA | 0.79 MHz/uA |
+| tail and bias line (0.5 ps) | 0.31 ps | 0.24 ps | 0.35 ps |
+| ring line (1.2 ps) | 0.52 ps | 0.47 ps | 0.56 ps |
+| DAC and modulator line (0.45 ps) | 0.51 ps | 0.48 ps | 0.46 ps |
+| total | 0.82 ps | 0.75 ps | 0.83 ps |
+| phase-error rms solved for | 0.88 ps | 0.82 ps | 0.89 ps |
+| ring frequency at the setting | 5.090 GHz | 5.060 GHz | 5.061 GHz |
+| df/dI of the tail | 0.76 MHz/uA | 0.62 MHz/uA | 0.79 MHz/uA |
 
-The model bench passes the phase-error rms of its own runs, which gives a wider loop and a larger tail line than make budget. Weighted with the loop transfer of the sign-off run's model bench, the tail deck gives 0.41, 0.40 and 0.43 ps (exploratory copy of the budget's tail deck at the model bench's bands, estimate).
+The model bench passes the phase-error rms of its own runs, which gives a larger tail line than make budget. At ss it gave 0.40 ps for the tail and bias line and 1.08 ps in all (one-bench run at ss). Weighted with the loop transfer of the sign-off run's model bench, the tail deck gives 0.40, 0.39 and 0.43 ps at the same bands (exploratory copy of the budget's tail deck, estimate).
