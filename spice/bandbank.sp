@@ -24,7 +24,7 @@ Nsk  pa    ibias vss vss nmos_lvt l=80n nfin=1 asej={1*1.755e-16} adej={1*1.755e
 * 20 kHz (31 kHz at the low spread) to keep it below the sources' own noise above 1 MHz.
 * The corner is set by Rf, because the bypass shorts Rf but not Cf, and a larger Cf slowed the
 * tail's response to a reference step with fast asserted from 0.16 to 0.43 us at ss.
-* Gate leakage of the tail sources flows through Rf and lowers the tail current by about 1% at
+* Gate leakage of the tail sources flows through Rf and lowers the tail current by about 1.2% at
 * ss, 100 C, which the PTAT share of tailref takes up.
 Rf   pa  pg  {80k*rscale}                           $ 8 us with Cf, 5.1 us at the low spread
 Cf   pg  vdd {100p*cscale}                          $ to vdd, so the tail vsg follows supply steps

@@ -50,7 +50,7 @@ Each band's pass switch (Ns0 to Ns4) sits between the filtered gate pg and its s
 
 - The switches' fins follow the square of their source's weight (4, 8, 32, 128 and 512 fins), so each band adds the same noise power and Ns4's Ron falls by 256 times.
 - Rf grew from 20 to 80 kohm with Cf at 100 pF, which moves the filter corner from 80 kHz to 20 kHz (31 kHz at ff's spread).
-- The gate leakage of the tail sources now drops about 1.8 mV across Rf at ss, 100 C, and lowers the tail current there by about 1%. tailref's PTAT share grew from 8 to 12 fins (16% of its output at tt), which takes that up and centres ss and ff again.
+- The gate leakage of the tail sources now drops about 1.8 mV across Rf at ss, 100 C, and lowers the tail current there by about 1.2%. tailref's PTAT share grew from 8 to 12 fins (16% of its output at tt), which takes that up and centres ss and ff again.
 
 Line of the same decks, in ps:
 
@@ -64,7 +64,7 @@ Line of the same decks, in ps:
 | Switches 4 to 512 fins, Rf 60 kohm | 0.44 | 0.42 | 0.48 |
 | Switches 4 to 512 fins, Rf 80 kohm, PTAT 12 fins | 0.43 | 0.41 | 0.46 |
 
-At the bands that give 5.0 GHz with the last design (21, 24 and 20) the same decks gave 0.40, 0.39 and 0.43 ps. Band 31 at ff gave 0.53 ps, because the tail's own noise grows with its current, but no corner runs there at 5.0 GHz. What is left is mostly the own noise of the base source Nb and of the largest band source, and Rf at ff.
+At the bands near 5.0 GHz with the last design (21, 24 and 20, as in make budget) the same decks gave 0.40, 0.39 and 0.43 ps. Band 31 at ff gave 0.53 ps, because the tail's own noise grows with its current, but no corner runs there at 5.0 GHz. What is left is mostly the own noise of the base source Nb and of the largest band source, and Rf at ff.
 
 ### A larger Cf
 

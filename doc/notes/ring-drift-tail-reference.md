@@ -125,4 +125,4 @@ Four drift points at the 5.0 GHz band and code 312 (exploratory copies of the vc
 
 The vco bench at ss gave drift_pct 2.71% and drift_margin_pct 2.92% at band 26 and code 312 (one-bench run of that design at ss).
 
-The band bank's filter resistor later grew from 20 to 80 kohm for the tail noise, and the gate leakage of the tail sources through it lowers the tail current by about 1% at ss, 100 C. The PTAT share grew from 8 to 12 fins (16% of the output at tt) to take this up. The same four-point decks then gave 0.44% at tt (band 21), 2.83% at ss (band 23, code 327) and 2.31 to 2.82% at ff (bands 19 to 21), and the vco bench at ss gave drift_pct 2.81% and drift_margin_pct 2.33% (one-bench run at ss). The note on the tail noise of the band bank has the reasons.
+The band bank's filter resistor later grew from 20 to 80 kohm for the tail noise, and the gate leakage of the tail sources through it lowers the tail current by about 1.2% at ss, 100 C. The PTAT share grew from 8 to 12 fins (16% of the output at tt) to take this up. The same four-point decks then gave 0.44% at tt (band 21), 2.83% at ss (band 23, code 327) and 2.31 to 2.82% at ff (bands 19 to 21), and the vco bench at ss gave drift_pct 2.81% and drift_margin_pct 2.33% (one-bench run at ss). The note on the tail noise of the band bank has the reasons.
