@@ -138,3 +138,7 @@ The PTAT share is the weak-inversion constant-gm cell of the earlier tail refere
 | With an 8-fin PTAT output (committed) | 0.62% | 2.84% | 2.69% |
 
 These are the largest excursion between the four points as a share of their mean (exploratory decks with the ring of ecf0d63, schematic). The first row is the same measurement on the run's own drift decks. The deck at ss, 100 C and 0.665 V found no operating point with KLU until the PTAT cell was in, and did without KLU.
+
+### After the tail noise repair
+
+The band bank's filter resistor later grew from 20 to 80 kohm for the tail noise, and the gate leakage of the tail sources through it lowers the tail current by about 1.2% at ss, 100 C. The PTAT share grew from 8 to 12 fins (16% of the output at tt) to take this up. The same four-point decks then gave 0.44% at tt (band 21), 2.83% at ss (band 23, code 327) and 2.31 to 2.82% at ff (bands 19 to 21), and the vco bench at ss gave drift_pct 2.81% and drift_margin_pct 2.33% (one-bench run at ss). The note on the tail noise of the band bank has the reasons.
