@@ -30,3 +30,7 @@ The running level of the input sets the duty. It sits where the first inverter's
 | 11 fins | 49.71% | 49.99 to 50.01% | 50.41 to 50.50% |
 
 One fin less on the second pMOS moved the duty by only 0.1 point. The first pMOS of qbuf now has 11 fins, which centres the three corners in the window. auxbuf keeps 8 fins, because the sampler and the divider use its edges and not its duty. Each ring node still carries one qbuf and one auxbuf, so every node sees the same load.
+
+## Duty after the mismatch repair
+
+The first inverter of qbuf later grew to 36 and 33 fins and the second to 24 and 16 fins, to bring the quadrature mismatch under 0.7 degree rms (see the note on quadrature error from the qbuf's first nMOS). N1p stays at 11/12 of N1n, which keeps the trip point and the duty. With a first pMOS at half the nMOS instead, the pin's duty rose to 52.2 to 52.3% at tt.
