@@ -83,7 +83,17 @@ The quad bench with the new sizes (schematic, 30 seeds, one-bench runs).
 | Corner | Band, code | rms | Worst | Duty over the seeds | Spacing with no mismatch |
 |---|---|---|---|---|---|
 | tt | 26, 270 | 0.59 degree | 1.79 degrees | 50.01 to 51.02% | 0.17 degree |
+| ss | 30, 267 | 0.61 degree | 1.74 degrees | 50.22 to 51.27% | 0.25 degree |
+| ff | 26, 256 | 0.56 degree | 1.66 degrees | 49.85 to 50.84% | 0.06 degree |
 
-The fit of the tt run gives 0.44 degree to N1n, 0.13 to N1p, 0.07 to N2n, 0.14 to N2p and 0.35 to the rest.
+The budget's 0.7 degree is met at every corner, and the worst spacing is under 1.8 degrees against the row's 3. The stretch row's 1.5 degrees is still missed. The fit of each run gives these shares.
+
+| Corner | N1n | N1p | N2n | N2p | Rest |
+|---|---|---|---|---|---|
+| tt | 0.44 degree | 0.13 degree | 0.07 degree | 0.14 degree | 0.35 degree |
+| ss | 0.49 degree | 0.12 degree | 0.06 degree | 0.20 degree | 0.30 degree |
+| ff | 0.41 degree | 0.15 degree | 0.02 degree | 0.08 degree | 0.36 degree |
+
+N1n still gives the largest share, but the rest of the ring now comes close to it.
 
 The spacing with no mismatch (zero_phase_error_deg) rose from 0.04 to 0.17 degree at tt and from 0.10 to 0.25 degree at ss. It is not a steady error. The self-biased inputs of the p and n halves start apart, by 0.046 vdd over the first nanosecond of the tt reference run against 0.013 vdd before the change, and meet with a time constant near 4 ns, so the 10 ns reference run ends less settled than before. In the 14 ns exploratory runs the same spacing fell to 0.09 degree at ss and 0.01 degree at ff. Every seed starts from the reference run's last instant, so this residue is inside the rms above.
