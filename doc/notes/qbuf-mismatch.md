@@ -50,7 +50,7 @@ We drew these conclusions.
 - The edge shift per mV hardly moves as the first inverter grows, so its share falls as one over the square root of the fins while the load grows with the fins.
 - A first pMOS below 11/12 of the nMOS lowers the trip point and lifts the duty by about 2 points, so N1p must grow with N1n.
 - A coupling capacitor of 80 fF instead of 40 fF gave the same edge shift, so little of the ring's swing is lost across it, and it stays at 40 fF.
-- Four times the fins would give 0.05 degree more margin for another 1% of ring frequency, which the range at ss cannot spare.
+- Four times the fins would lower the total by about 0.04 degree and take range_high at ss to 5.26 GHz (runs below), too close to the 5.25 GHz kept for layout.
 
 A longer first nMOS would match better for the same load, but the quad bench draws each offset from the fins alone (25 mV/sqrt(fins) at any length), so it could not show the gain. We kept 20 nm.
 
@@ -62,13 +62,13 @@ The buffers' first inverters hang on every ring node through their 40 fF couplin
 
 | Change | Ring frequency | Shift |
 |---|---|---|
-| Buffers as before | 5.000 GHz | |
+| First inverters as before | 5.000 GHz | |
 | 10 fF more on every ring node | 4.785 GHz | -4.3% |
 | First inverters three times larger | 4.880 GHz | -2.4% |
 
-A ring node therefore carries about 223 fF, and the larger first inverters add about 5.5 fF to it (8.2 fF from both buffers, about 0.064 fF a fin of first inverter). At ss, band 31 and code 479, the point that sets range_high, the same runs fell from 5.443 to 5.318 GHz (-2.3%). The vco bench at ss with the new sizes (one-bench run, schematic) then gave range_high of 5.319 GHz, against 5.41 GHz in the sign-off run at commit ecf0d63 before the tail reference changed, and 50.58 to 50.74% duty at the 5.0 GHz point. Its buffer power was 1.66 mW against 1.46 mW in that sign-off run.
+A ring node therefore carries about 223 fF, and the larger first inverters add about 5.5 fF to it. In the sizes tried above each step of 12 nMOS fins cost about the same frequency (-1.24%, -1.15%, -1.08%), so the load grows in proportion to the fins, about 0.064 fF a fin of first inverter, or 8.2 fF a node from both buffers now. At ss, band 31 and code 479, the point that sets range_high, the same runs fell from 5.443 to 5.318 GHz (-2.3%). The vco bench at ss with the new sizes (one-bench run, schematic) then gave range_high of 5.319 GHz, against 5.41 GHz in the sign-off run at commit ecf0d63 before the tail reference changed, and 50.58 to 50.74% duty at the 5.0 GHz point. Its buffer power was 1.66 mW against 1.46 mW in that sign-off run.
 
-The vco bench's qbuf_cin_ff and auxbuf_cin_ff come from a small-signal run with the input at its self-bias point, where the Miller gain of the first inverter decides most of the figure. The table gives them from the same AC deck before and after. They are not the running load, which the frequency shift above measures.
+The vco bench's qbuf_cin_ff and auxbuf_cin_ff come from a small-signal run at 5 GHz with the input at its self-bias point. The table gives them before (sign-off run at commit ecf0d63) and after (the bench's AC deck in an exploratory run, and the vco bench at ss). qbuf's figure jumped from 0.41 to 5.5 fF between one and two times the fins at tt, while the ring's frequency moved in equal steps, so it does not follow the running load, which the frequency shift above measures.
 
 | Corner | qbuf before | qbuf after | auxbuf before | auxbuf after |
 |---|---|---|---|---|
