@@ -66,7 +66,13 @@ The buffers' first inverters hang on every ring node through their 40 fF couplin
 | 10 fF more on every ring node | 4.785 GHz | -4.3% |
 | First inverters three times larger | 4.880 GHz | -2.4% |
 
-A ring node therefore carries about 223 fF, and the larger first inverters add about 5.5 fF to it. In the sizes tried above each step of 12 nMOS fins cost about the same frequency (-1.24%, -1.15%, -1.08%), so the load grows in proportion to the fins, about 0.064 fF a fin of first inverter, or 8.2 fF a node from both buffers now. At ss, band 31 and code 479, the point that sets range_high, the same runs fell from 5.443 to 5.318 GHz (-2.3%), and to 5.261 GHz with four times the fins. The vco bench at ss with the new sizes (one-bench run, schematic) then gave range_high of 5.319 GHz, against 5.41 GHz in the sign-off run at commit ecf0d63 before the tail reference changed, and 50.58 to 50.74% duty at the 5.0 GHz point. Its buffer power was 1.66 mW against 1.46 mW in that sign-off run.
+A ring node therefore carries about 223 fF, and the larger first inverters add about 5.5 fF to it. In the sizes tried above each step of 12 nMOS fins cost about the same frequency (-1.24%, -1.15%, -1.08%), so the load grows in proportion to the fins, about 0.064 fF a fin of first inverter, or 8.2 fF a node from both buffers now. At ss, band 31 and code 479, the point that sets range_high, the same runs fell from 5.443 to 5.318 GHz (-2.3%), and to 5.261 GHz with four times the fins. The vco bench with the new sizes (one-bench runs, schematic) gave the figures below, beside the sign-off run at commit ecf0d63, which came before the tail reference changed. Every vco row was met at each corner.
+
+| Corner | range_high | Duty at 5.0 GHz | Buffer power | range_high at ecf0d63 | Buffer power at ecf0d63 |
+|---|---|---|---|---|---|
+| tt | 5.623 GHz | 50.41 to 50.52% | 1.73 mW | 5.825 GHz | 1.52 mW |
+| ss | 5.319 GHz | 50.58 to 50.74% | 1.66 mW | 5.410 GHz | 1.46 mW |
+| ff | 5.709 GHz | 50.34 to 50.36% | 1.84 mW | 5.979 GHz | 1.49 mW |
 
 The vco bench's qbuf_cin_ff and auxbuf_cin_ff come from a small-signal run at 5 GHz with the input at its self-bias point. The table gives them before (sign-off run at commit ecf0d63) and after (the bench's AC deck in an exploratory run, and the vco bench at ss). qbuf's figure jumped from 0.41 to 5.5 fF between one and two times the fins at tt, while the ring's frequency moved in equal steps, so it does not follow the running load, which the frequency shift above measures.
 
