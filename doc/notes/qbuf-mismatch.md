@@ -74,6 +74,8 @@ A ring node therefore carries about 223 fF, and the larger first inverters add a
 | ss | 5.319 GHz | 50.58 to 50.74% | 1.66 mW | 5.410 GHz | 1.46 mW |
 | ff | 5.709 GHz | 50.34 to 50.36% | 1.84 mW | 5.979 GHz | 1.49 mW |
 
+The pump bench feeds its sampler through two auxbufs. At tt (one-bench run, schematic) it met every row, with Kpd at 0.806 V/rad and the pair's linear range at 5.12 ps, against 0.805 V/rad and 5.34 ps at commit ecf0d63.
+
 The vco bench's qbuf_cin_ff and auxbuf_cin_ff come from a small-signal run at 5 GHz with the input at its self-bias point. The table gives them before (sign-off run at commit ecf0d63) and after (the bench's AC deck in an exploratory run, and the vco bench at ss). qbuf's figure jumped from 0.41 to 5.5 fF between one and two times the fins at tt, while the ring's frequency moved in equal steps, so it does not follow the running load, which the frequency shift above measures.
 
 | Corner | qbuf before | qbuf after | auxbuf before | auxbuf after |
