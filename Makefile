@@ -67,7 +67,7 @@ datasheet:
 		--cost $(SIGNOFF_OUT)/spec --document doc/datasheet.md
 	$(PYTHON) -m howl.datasheet --values $(SIGNOFF_OUT)/spec/values.csv \
 		--report $(SIGNOFF_OUT)/report.json --run "sign-off run at commit $(RUN_COMMIT)" \
-		--summary --cost $(SIGNOFF_OUT)/spec --document README.md
+		--summary --merit --cost $(SIGNOFF_OUT)/spec --document README.md
 
 # PLOTS OF THE DATASHEET from the run folders below; the budget runs at tt when its spectra are
 # missing, and the layout is drawn only when LAYOUT_GDS names the flow's routed GDS

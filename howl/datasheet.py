@@ -4,6 +4,7 @@ the locked limits and of the project's configuration."""
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -265,8 +266,42 @@ def generate(values_path, report_path, limits_path, project_path, run):
     return "\n".join(lines) + "\n"
 
 
-def summary(values_path, report_path, limits_path, project_path, run, cost=None):
-    """One table of the specification's rows for the README, and the run's cost when given."""
+def figure_of_merit(jitter_ps, power_mw):
+    """10 log10 of the rms jitter squared (s^2) times the power (mW), in dB."""
+    if not (jitter_ps > 0 and power_mw > 0) or jitter_ps == float("inf") or power_mw == float("inf"):
+        raise MeasurementError("figure of merit from jitter %r ps and power %r mW" % (jitter_ps, power_mw))
+    return 10 * math.log10((jitter_ps * 1e-12) ** 2 * power_mw)
+
+
+def merit_lines(values, corners):
+    """Jitter, power and the figure of merit at each corner.
+
+    The power is the analog power of the ten-cycle run at the corner and the logic's power from
+    the routed flow at its typical Liberty, the only one it reports.
+    """
+    missing = [(row, corner) for corner in corners
+               for row in ("jitter", "power_analog_corner") if (row, corner) not in values]
+    if ("power_logic", "tt") not in values:
+        missing.append(("power_logic", "tt"))
+    if missing:
+        raise MeasurementError("figure of merit without %s" % ", ".join("%s at %s" % m for m in missing))
+    logic = values[("power_logic", "tt")][0]
+    lines = ["| Corner | Jitter (ps, estimate) | Analog power (mW) | Logic power (mW) | Figure of merit (dB) |",
+             "|---|---|---|---|---|"]
+    for corner in corners:
+        jitter, analog = values[("jitter", corner)][0], values[("power_analog_corner", corner)][0]
+        lines.append("| %s | %s | %s | %s | %.1f |" % (corner, number(jitter), number(analog),
+                                                      number(logic),
+                                                      figure_of_merit(jitter, analog + logic)))
+    lines += ["", "The figure of merit is 10 log10 of the jitter squared (in s^2) times the power "
+              "(in mW). The logic's power is that of the routed flow at its typical Liberty at "
+              "every corner."]
+    return lines
+
+
+def summary(values_path, report_path, limits_path, project_path, run, cost=None, merit=False):
+    """One table of the specification's rows for the README, the figure of merit at each corner
+    when merit is set, and the run's cost when given."""
     limits, project = read_toml(limits_path), read_toml(project_path)
     specification = rows_of(limits, limits_path)
     corners = [corner["name"] for corner in limits.get("corner", [])]
@@ -297,6 +332,8 @@ def summary(values_path, report_path, limits_path, project_path, run, cost=None)
             row["name"], limit, " | ".join(cells),
             basis(row, [entry[2] for entry in found.values()], estimates),
             status(row, verdicts, bool(found))))
+    if merit:
+        lines += [""] + merit_lines(values, corners)
     if cost is not None:
         lines += [""] + cost_lines(cost)
     lines += ["", END]
@@ -366,12 +403,14 @@ def main(argv=None):
     parser.add_argument("--summary", action="store_true",
                         help="one table of the specification's rows, for the README")
     parser.add_argument("--cost", help="spec folder of the run, whose bench logs give its cost")
+    parser.add_argument("--merit", action="store_true",
+                        help="with --summary, the figure of merit at each corner")
     options = parser.parse_args(argv)
     try:
         cost = run_cost(options.cost) if options.cost else None
         if options.summary:
             tables = summary(options.values, options.report, options.limits, options.project,
-                             options.run, cost)
+                             options.run, cost, options.merit)
         else:
             tables = generate(options.values, options.report, options.limits, options.project,
                               options.run)

@@ -191,3 +191,38 @@ def test_run_cost_refuses_a_bench_without_its_figures(tmp_path):
         datasheet.run_cost(tmp_path)
     with pytest.raises(MeasurementError, match="no bench logs"):
         datasheet.run_cost(tmp_path / "empty")
+
+
+# FIGURE OF MERIT
+
+def test_figure_of_merit_known_answers():
+    assert datasheet.figure_of_merit(1.0, 1.0) == pytest.approx(-240.0)
+    assert datasheet.figure_of_merit(2.0, 5.0) == pytest.approx(-240 + 20 * 0.30103 + 6.9897, abs=1e-3)
+    assert datasheet.figure_of_merit(0.5, 1.0) < datasheet.figure_of_merit(1.0, 1.0) - 6
+
+
+@pytest.mark.parametrize("jitter, power", [(0, 5), (1, 0), (-1, 5), (float("nan"), 5), (1, float("inf"))])
+def test_figure_of_merit_refuses_a_figure_out_of_range(jitter, power):
+    with pytest.raises(MeasurementError):
+        datasheet.figure_of_merit(jitter, power)
+
+
+def merit_values():
+    return {("jitter", "tt"): (2.0, "ps", ""), ("jitter", "ss"): (1.0, "ps", ""),
+            ("power_analog_corner", "tt"): (4.5, "mW", ""),
+            ("power_analog_corner", "ss"): (9.5, "mW", ""),
+            ("power_logic", "tt"): (0.5, "mW", "")}
+
+
+def test_merit_lines_add_the_logic_to_each_corner():
+    lines = datasheet.merit_lines(merit_values(), ["tt", "ss"])
+    assert "| tt | 2 | 4.5 | 0.5 | -227.0 |" in lines
+    assert "| ss | 1 | 9.5 | 0.5 | -230.0 |" in lines
+
+
+@pytest.mark.parametrize("gone", [("jitter", "ss"), ("power_analog_corner", "tt"), ("power_logic", "tt")])
+def test_merit_lines_refuse_a_missing_figure(gone):
+    values = merit_values()
+    del values[gone]
+    with pytest.raises(MeasurementError, match=gone[0]):
+        datasheet.merit_lines(values, ["tt", "ss"])
