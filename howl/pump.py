@@ -1,5 +1,7 @@
 """Measurements of the sampling detector path: detector gain, pump pulse area, comparator offset."""
 
+import re
+
 import numpy as np
 
 from howl import measure
@@ -274,6 +276,77 @@ def offset_sigma(sensitivities, fins, sigma_one_fin=25e-3):
             raise MeasurementError("pair %s has no fins" % name)
         total += 2.0 * (gain * sigma_one_fin / np.sqrt(fins[name])) ** 2
     return float(np.sqrt(total))
+
+
+# MISMATCH
+
+def table_codes(package_text):
+    """ptrim codes of the trim table's reset values, by ratio, from the logic's package.
+
+    Each register holds four 4-bit codes, one for each group of eight bands. A ratio whose codes
+    differ between groups gets every one of them.
+    """
+    codes = {}
+    for ratio in (16, 18, 20):
+        found = re.findall(r"\bTRIM%d_RESET\s*=\s*16'h([0-9a-fA-F_]{4,5})\s*;" % ratio, package_text)
+        if len(found) != 1:
+            raise MeasurementError("TRIM%d_RESET found %d times in the package" % (ratio, len(found)))
+        digits = found[0].replace("_", "")
+        if len(digits) != 4:
+            raise MeasurementError("TRIM%d_RESET is not four hex digits" % ratio)
+        codes[ratio] = sorted({int(digit, 16) for digit in digits})
+    return codes
+
+
+def mismatch(fins, seed, sigma_one_fin=25e-3):
+    """Threshold shifts (V) for named devices from their fin counts, fixed by the seed."""
+    if not fins:
+        raise MeasurementError("no devices to shift")
+    generator = np.random.default_rng(seed)
+    shifts = {}
+    for name in sorted(fins):
+        if not fins[name] > 0:
+            raise MeasurementError("device %s has no fins" % name)
+        shifts[name] = float(generator.normal(0.0, sigma_one_fin / np.sqrt(fins[name])))
+    return shifts
+
+
+def zero_of(differential, current):
+    """Input differential (V) at which a rising output current crosses zero, interpolated.
+
+    The current must rise with the differential (a late ring pumps vp up) and cross zero once.
+    """
+    x = np.asarray(differential, dtype=float)
+    y = np.asarray(current, dtype=float)
+    if x.shape != y.shape or x.size < 3 or not np.all(np.diff(x) > 0):
+        raise MeasurementError("sweep needs three or more rising differentials, one current each")
+    if not np.all(np.isfinite(y)):
+        raise MeasurementError("a pump current is not finite")
+    if not y[-1] > y[0]:
+        raise MeasurementError("pump current falls with the differential; pump sign swapped")
+    changes = np.nonzero(np.diff(np.sign(y)) != 0)[0]
+    if changes.size != 1:
+        raise MeasurementError("pump current crosses zero %d times in the sweep" % changes.size)
+    k = changes[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def zero_spread(pump_zeros, comparator_zeros, held_slope):
+    """Mean and sigma (s) over seeds of the pump's zero less the comparator's zero at the ring.
+
+    Both zeros are held differentials (V, holdn - holdp) of the same seeds, and held_slope (V/s)
+    refers them to the ring's timing.
+    """
+    pump = np.asarray(pump_zeros, dtype=float)
+    comparator = np.asarray(comparator_zeros, dtype=float)
+    if pump.shape != comparator.shape or pump.ndim != 1 or pump.size < 3:
+        raise MeasurementError("need three or more seeds with both zeros")
+    if not (np.all(np.isfinite(pump)) and np.all(np.isfinite(comparator))):
+        raise MeasurementError("a zero is not finite")
+    if not held_slope > 0:
+        raise MeasurementError("held slope %r is not positive; tap or sign swapped" % (held_slope,))
+    difference = (pump - comparator) / held_slope
+    return float(np.mean(difference)), float(np.std(difference, ddof=1))
 
 
 # NOISE

@@ -2,6 +2,7 @@
 shared by the pump and model benches."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -10,7 +11,7 @@ from howl import pump as detector
 from howl.spice import SimulationError
 
 REFERENCE_PERIOD = 4e-9
-TAP_PERIOD = {20: 200e-12, 16: 250e-12}   # 5.0 and 4.0 GHz
+TAP_PERIOD = {20: 200e-12, 18: 1 / 4.5e9, 16: 250e-12}   # 5.0, 4.5 and 4.0 GHz
 EDGE = 20e-12
 FIRST_EDGE = 3.5e-9                   # the ring-clocked stages clear and the tap buffers' coupling settles
 SWITCH_AFTER = 2.5e-9                 # the tap phase moves near here, while the sampler tracks
@@ -95,7 +96,7 @@ def pwl(points):
 
 PROBES = ["v(refclk)", "v(inp)", "v(holdp)", "v(holdn)", "v(pump)", "v(strobe)", "v(vp)",
           "v(vref)", "v(cmp)", "v(xgmpump.xp)", "v(xgmpump.xn)", "v(xgmpump.sf)",
-          "v(xgmpump.cf)", "@n.xgmpump.ntf[vdssat]"]
+          "v(xgmpump.cf)", "@n.xgmpump.ntf[vdssat]", "v(xcomparator.q)"]
 
 
 def chain_deck(corner, netlist_text, source_offsets, name, share_level, rscale=None,
@@ -209,8 +210,10 @@ def read_chain(path, vdd, cycles, name, tap_period, skip):
     starts = np.array([first_after(t, wave["v(pump)"], half, "rise", r) for r in references])
     stops = np.array([first_after(t, wave["v(pump)"], half, "fall", s) for s in starts])
     strobes = np.array([first_after(t, wave["v(strobe)"], half, "rise", r) for r in references])
-    if np.any(strobes < stops) or np.any(strobes - references > REFERENCE_PERIOD / 2):
-        raise SimulationError("%s: strobe outside the hold phase after the pump window" % name)
+    releases = np.array([first_after(t, wave["v(strobe)"], half, "fall", s) for s in strobes])
+    # The comparator keeps its own sample from the strobe's rise, which must come before the share
+    if np.any(strobes > starts):
+        raise SimulationError("%s: strobe rises after the pump window opens" % name)
     if t[-1] < references[-1] + REFERENCE_PERIOD - 2 * EDGE:
         raise SimulationError("%s: run ends before the last cycle" % name)
 
@@ -234,7 +237,7 @@ def read_chain(path, vdd, cycles, name, tap_period, skip):
     return {"t": t, "wave": wave, "references": references, "errors": errors, "held": held,
             "common": common, "shared": shared, "gate_common": gate_common,
             "headroom": headroom, "level": level, "area": area, "starts": starts, "stops": stops,
-            "strobes": strobes, "ends": ends}
+            "strobes": strobes, "releases": releases, "ends": ends}
 
 
 def first_after(t, v, level, edge, after):
@@ -280,33 +283,51 @@ def sign_deck(corner, netlist_text, common):
                                                   REFERENCE_PERIOD / 4, REFERENCE_PERIOD),
         ".control",
         "tran 2p %g 0 2p" % stop,
-        spice.wrdata("sign.dat", ["v(strobe)", "v(cmp)"]),
+        spice.wrdata("sign.dat", ["v(strobe)", "v(cmp)", "v(xcomparator.q)"]),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", steps
 
 
-def offset_deck(corner, netlist_text, common, device=None):
-    """Bisects the differential input at which the latch turns, with one device shifted."""
+def shifted_cell(netlist_text, cell, shifts, name):
+    """A copy of a subcircuit, renamed, with delvtrand written on each named device."""
+    text = subckt_text(netlist_text, cell)
+    for device, shift in shifts.items():
+        text, count = re.subn(r"^([ \t]*%s[ \t][^$\n]*?)[ \t]*(\$[^\n]*)?$" % re.escape(device),
+                              r"\g<1> delvtrand=%.6g" % shift, text, flags=re.MULTILINE)
+        if count != 1:
+            raise SimulationError("%s device %s found %d times" % (cell, device, count))
+    text = re.sub(r"(\.subckt\s+)%s\b" % cell, r"\g<1>" + name, text, count=1, flags=re.IGNORECASE)
+    return re.sub(r"(\.ends\s+)%s\b" % cell, r"\g<1>" + name, text, count=1, flags=re.IGNORECASE)
+
+
+def device_fins(subckt):
+    """Fin count of every kit FinFET in a subcircuit, by device name."""
+    found = re.findall(r"^\s*(N\w+)\s[^\n]*?\b[np]mos_lvt\b[^\n]*?\bnfin=(\d+)", subckt,
+                       re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise SimulationError("subcircuit has no FinFET with a fin count")
+    return {name: int(fins) for name, fins in found}
+
+
+def offset_deck(corner, netlist_text, common, device=None, shifts=None):
+    """Bisects the differential input at which the latch turns, with one device shifted by SHIFT
+    or with a set of shifts."""
     vdd = corner.vdd
     cell = "comparator"
     extra = []
     if device is not None:
-        text = subckt_text(netlist_text, "comparator")
-        shifted, count = re.subn(r"^([ \t]*%s[ \t][^$\n]*?)[ \t]*(\$[^\n]*)?$" % re.escape(device),
-                                 r"\1 delvtrand=%g" % SHIFT, text, flags=re.MULTILINE)
-        if count != 1:
-            raise SimulationError("comparator device %s found %d times" % (device, count))
+        shifts = {device: SHIFT}
+    if shifts:
         cell = "comparator_shifted"
-        extra = [re.sub(r"(\.subckt\s+)comparator\b", r"\1" + cell, shifted, count=1,
-                        flags=re.IGNORECASE).replace(".ends comparator", ".ends " + cell)]
+        extra = [shifted_cell(netlist_text, "comparator", shifts, cell)]
     lines = [head(corner, "comparator offset")] + extra
     lines += comparator_lines(corner, netlist_text, cell)
     lines += [
         "Vhn hnsrc 0 %g" % common,
         "Vhp hpsrc 0 %g" % common,
-        "Vst st 0 pulse(0 %g 0.3n %g %g 1n 4n)" % (vdd, EDGE, EDGE),
+        "Vst st 0 pulse(0 %g 0.1n %g %g 1n 4n)" % (vdd, EDGE, EDGE),
         ".control",
         "let low = %g" % -BISECT_SPAN,
         "let high = %g" % BISECT_SPAN,
@@ -315,7 +336,7 @@ def offset_deck(corner, netlist_text, common, device=None):
         "  let middle = (low + high) / 2",
         "  alter vhn dc = %g + middle / 2" % common,
         "  alter vhp dc = %g - middle / 2" % common,
-        "  tran 2p 1.2n 0 2p",
+        "  tran 2p 0.6n 0 2p",
         "  let last = length(time) - 1",
         "  let turned = v(xcomparator.oa)[last] - v(xcomparator.ob)[last]",
         "  if turned > 0",
@@ -334,13 +355,73 @@ def offset_deck(corner, netlist_text, common, device=None):
     return "\n".join(lines) + "\n"
 
 
-def comparator_offset(corner, netlist_text, common, device, name):
-    log = spice.run(offset_deck(corner, netlist_text, common, device), name, corner.folder)
+def comparator_offset(corner, netlist_text, common, device, name, shifts=None, folder=None):
+    log = spice.run(offset_deck(corner, netlist_text, common, device, shifts), name,
+                    folder or corner.folder)
     found = spice.measures(log, ["offset_low", "offset_high"])
     low, high = found["offset_low"], found["offset_high"]
     if not -BISECT_SPAN < low <= high < BISECT_SPAN:
         raise SimulationError("%s: offset outside the bisection span" % name)
     return (low + high) / 2
+
+
+# PUMP ZERO
+
+PUMP_PAIRS = ("Nfa", "Nfb", "N0a", "N0b", "N1a", "N1b", "N2a", "N2b")
+PUMP_MIRRORS = ("Nda", "Ndb", "Nma", "Npc", "Npo", "Nso")
+ZERO_SPAN = 40e-3                     # differential (V) at the pair swept each way
+ZERO_STEP = 0.5e-3
+
+
+def zero_deck(corner, netlist_text, common, codes, shifts, name):
+    """DC sweeps of the gm pump's output current into vref against the differential at its pair.
+
+    The window is held open, so the share switches connect the pair to the driven hold nodes,
+    and vp is tied to vref through a source that reads the current. One sweep runs at each code.
+    """
+    vdd = corner.vdd
+    cell = "gmpump_shifted" if shifts else "gmpump"
+    lines = [head(corner, name, transient=False)]
+    if shifts:
+        lines.append(shifted_cell(netlist_text, "gmpump", shifts, cell))
+    lines += [
+        "Vdd vdd 0 %g" % vdd,
+        "Vd dif 0 0",
+        "Ehn holdn 0 vol='%g + v(dif) / 2'" % common,
+        "Ehp holdp 0 vol='%g - v(dif) / 2'" % common,
+        "Ibias 0 ibref 20u",
+        "Xbias vdd 0 ibref iband icp idac ivr vrefl vrefh vref bias",
+        "Nband iband iband vdd vdd pmos_lvt l=80n nfin=32",
+        "Ncp icp icp 0 0 nmos_lvt nfin=8 l=40n",
+        "Ndac idac idac 0 0 nmos_lvt nfin=8 l=40n",
+        "Vpump pump 0 %g" % vdd,
+        "Vpen pen 0 %g" % vdd,
+    ] + ["Vtrim%d ptrim%d 0 0" % (bit, bit) for bit in range(4)] + [
+        "Xgmpump vdd 0 holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ivr vp %s" % cell,
+        "Vmeas vp vref 0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+    ]
+    for code in codes:
+        lines += ["alter vtrim%d dc = %g" % (bit, vdd if code >> bit & 1 else 0.0)
+                  for bit in range(4)]
+        lines += ["dc vd %g %g %g" % (-ZERO_SPAN, ZERO_SPAN + ZERO_STEP / 2, ZERO_STEP),
+                  "wrdata %s_code%d.dat i(vmeas)" % (name, code),
+                  "destroy"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_zeros(corner, netlist_text, common, codes, shifts, name, folder):
+    """Differential at the pair (V, holdn - holdp) at which the pump's output is zero, by code."""
+    spice.run(zero_deck(corner, netlist_text, common, codes, shifts, name), name, folder)
+    zeros = {}
+    for code in codes:
+        table = spice.read_table(Path(folder) / ("%s_code%d.dat" % (name, code)), ["v-sweep", "i(vmeas)"])
+        zeros[code] = detector.zero_of(table["v-sweep"], table["i(vmeas)"])
+    return zeros
 
 
 # HOLD CAPACITANCE
@@ -390,6 +471,33 @@ def ac_deck(corner, netlist_text, node, refclk_level, common, name):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def comparator_load_deck(corner, netlist_text, common, name):
+    """Capacitance that the comparator puts on holdp while its strobe is low and it samples."""
+    lines = [head(corner, name, transient=False)]
+    lines += [
+        "Vdd vdd 0 %g" % corner.vdd,
+        "Vcommon common 0 %g" % common,
+        "Rcp common holdp 100k",
+        "Vhn holdn 0 %g" % common,
+        "Vst strobe 0 0",
+        "Iac 0 holdp dc 0 ac 1",
+        "Xcomparator vdd 0 holdp holdn strobe cmp comparator",
+        cmp_load(netlist_text, "strobe"),
+        ".control",
+        "ac lin 1 10meg 10meg",
+        "let farads = imag(1 / v(holdp)) / (2 * pi * 1e7)",
+        "echo capacitance = $&farads",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_load(corner, netlist_text, common, name):
+    log = spice.run(comparator_load_deck(corner, netlist_text, common, name), name, corner.folder)
+    return spice.measures(log, ["capacitance"])["capacitance"]
 
 
 def capacitance(corner, netlist_text, node, refclk_level, common, name):

@@ -98,12 +98,20 @@ Npon pump pumpb vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-
 Npop pump pumpb vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
 
 * STROBE
-* From the seventh stage to the falling reference edge, one ring period after the window closes.
-Nstna stx q7 vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ NAND2, stacked nMOS doubled
-Nstnb strobeb rbuf stx vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
-Nstpa strobeb q7 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
-Nstpb strobeb rbuf vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
-Nsbn strobe strobeb vss vss nmos_lvt nfin=6 l=20n asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ drives the comparator tail and four precharge gates
+* From the reference edge, two inverters late so that the hold switches are open and the
+* comparator's own sample has settled to the hold nodes, to the seventh stage, one ring period
+* after the window closes. The comparator keeps its sample from the rise, ahead of the share.
+Nrd1n rd1 rbuf vss vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ delay pair
+Nrd1p rd1 rbuf vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Nrd2n rd2 rd1 vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Nrd2p rd2 rd1 vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Nq7n q7b q7 vss vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ minimum inverter
+Nq7p q7b q7 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Nstna stx q7b vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ NAND2, stacked nMOS doubled
+Nstnb strobeb rd2 stx vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Nstpa strobeb q7b vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Nstpb strobeb rd2 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Nsbn strobe strobeb vss vss nmos_lvt nfin=6 l=20n asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ drives the comparator's pMOS sample switches and clock inverter
 Nsbp strobe strobeb vdd vdd pmos_lvt nfin=6 l=20n asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08}
 
 * WIRE LOAD
@@ -128,6 +136,9 @@ Cwq6 q6 vss {0.15f*wireload*cscale}
 Cwm7 m7 vss {0.15f*wireload*cscale}
 Cwq7 q7 vss {0.15f*wireload*cscale}
 Cwq6b q6b vss {0.15f*wireload*cscale}
+Cwq7b q7b vss {0.15f*wireload*cscale}
+Cwrd1 rd1 vss {0.15f*wireload*cscale}
+Cwrd2 rd2 vss {0.15f*wireload*cscale}
 Cwpumpb pumpb vss {0.15f*wireload*cscale}
 Cwpump pump vss {0.15f*wireload*cscale}
 Cwstrobeb strobeb vss {0.15f*wireload*cscale}
