@@ -288,9 +288,11 @@ def table_codes(package_text):
     """
     codes = {}
     for ratio in (16, 18, 20):
-        found = re.findall(r"\bTRIM%d_RESET\s*=\s*16'h([0-9a-fA-F_]{4,5})\s*;" % ratio, package_text)
+        pattern = r"\bTRIM%d_RESET\s*=\s*16'h([0-9a-fA-F_]{4,5})\s*;" % ratio
+        found = re.findall(pattern, package_text)
         if len(found) != 1:
-            raise MeasurementError("TRIM%d_RESET found %d times in the package" % (ratio, len(found)))
+            raise MeasurementError("TRIM%d_RESET found %d times in the package"
+                                   % (ratio, len(found)))
         digits = found[0].replace("_", "")
         if len(digits) != 4:
             raise MeasurementError("TRIM%d_RESET is not four hex digits" % ratio)

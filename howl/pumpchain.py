@@ -419,7 +419,8 @@ def pump_zeros(corner, netlist_text, common, codes, shifts, name, folder):
     spice.run(zero_deck(corner, netlist_text, common, codes, shifts, name), name, folder)
     zeros = {}
     for code in codes:
-        table = spice.read_table(Path(folder) / ("%s_code%d.dat" % (name, code)), ["v-sweep", "i(vmeas)"])
+        table = spice.read_table(Path(folder) / ("%s_code%d.dat" % (name, code)),
+                                 ["v-sweep", "i(vmeas)"])
         zeros[code] = detector.zero_of(table["v-sweep"], table["i(vmeas)"])
     return zeros
 

@@ -313,3 +313,96 @@ def test_chord_range_floor_passes_a_sample_next_to_the_zero():
     area[2] += 25.0 * 0.02e-12            # 20% off the line, but only 0.02 ps of error
     assert pump.chord_range(errors, area, 25.0, 0.0) < 0.1e-12
     assert pump.chord_range(errors, area, 25.0, 0.0, floor=25.0 * 0.05e-12) == pytest.approx(4e-12)
+
+
+# TRIM TABLE AND MISMATCH
+
+PACKAGE = """
+  localparam logic [15:0] TRIM16_RESET = 16'h3333;
+  localparam logic [15:0] TRIM18_RESET = 16'h4444;
+  localparam logic [15:0] TRIM20_RESET = 16'h5a55;
+"""
+
+
+def test_table_codes_known_and_every_group():
+    assert pump.table_codes(PACKAGE) == {16: [3], 18: [4], 20: [5, 10]}
+
+
+def test_table_codes_missing_or_garbled_fail():
+    with pytest.raises(MeasurementError):
+        pump.table_codes(PACKAGE.replace("TRIM18_RESET", "TRIM18_OLD"))
+    with pytest.raises(MeasurementError):
+        pump.table_codes(PACKAGE.replace("16'h4444", "16'h444"))
+    with pytest.raises(MeasurementError):
+        pump.table_codes(PACKAGE + PACKAGE)
+
+
+def test_table_codes_of_the_logic():
+    from pathlib import Path
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "pllctl_pkg.sv").read_text()
+    codes = pump.table_codes(text)
+    assert sorted(codes) == [16, 18, 20]
+    assert all(0 <= code <= 15 for found in codes.values() for code in found)
+
+
+def test_mismatch_is_fixed_by_seed_and_scales_with_fins():
+    fins = {"Na": 1, "Nb": 100}
+    assert pump.mismatch(fins, 7) == pump.mismatch(fins, 7)
+    assert pump.mismatch(fins, 7) != pump.mismatch(fins, 8)
+    draws = np.array([list(pump.mismatch(fins, seed).values()) for seed in range(2000)])
+    assert np.std(draws[:, 0]) == pytest.approx(25e-3, rel=0.06)
+    assert np.std(draws[:, 1]) == pytest.approx(2.5e-3, rel=0.06)
+
+
+def test_mismatch_needs_fins():
+    with pytest.raises(MeasurementError):
+        pump.mismatch({}, 1)
+    with pytest.raises(MeasurementError):
+        pump.mismatch({"Na": 0}, 1)
+
+
+def test_zero_of_known_line():
+    x = np.linspace(-0.04, 0.04, 161)
+    assert pump.zero_of(x, 2e-3 * (x - 3.1e-3)) == pytest.approx(3.1e-3, abs=1e-7)
+    assert pump.zero_of(x, 4e-3 * (x + 5.0e-3)) == pytest.approx(-5.0e-3, abs=1e-7)
+
+
+def test_zero_of_swapped_sign_or_no_crossing_fails():
+    x = np.linspace(-0.04, 0.04, 161)
+    with pytest.raises(MeasurementError):
+        pump.zero_of(x, -2e-3 * x)
+    with pytest.raises(MeasurementError):
+        pump.zero_of(x, 2e-3 * (x + 0.05))
+    with pytest.raises(MeasurementError):
+        pump.zero_of(x[:2], x[:2])
+    with pytest.raises(MeasurementError):
+        pump.zero_of(x, np.where(x > 0.01, np.nan, x))
+
+
+def test_zero_spread_known_answer():
+    rng = np.random.default_rng(3)
+    comparator = rng.normal(0.0, 5e-3, 200)
+    own = rng.normal(0.0, 10e-3, 200)
+    mean, sigma = pump.zero_spread(comparator + own + 2e-3, comparator, 25e-3 / 1e-12)
+    assert mean == pytest.approx(np.mean(own + 2e-3) / 25e9)
+    assert sigma == pytest.approx(np.std(own, ddof=1) / 25e9)
+
+
+def test_zero_spread_takes_the_difference_not_the_sum():
+    zeros = np.array([-4e-3, 1e-3, 6e-3, -2e-3])
+    mean, sigma = pump.zero_spread(zeros, zeros, 25e9)
+    assert mean == 0 and sigma == 0
+    _, summed = pump.zero_spread(zeros, -zeros, 25e9)
+    assert summed == pytest.approx(2 * np.std(zeros, ddof=1) / 25e9)
+
+
+def test_zero_spread_bad_input_fails():
+    zeros = np.array([-4e-3, 1e-3, 6e-3])
+    with pytest.raises(MeasurementError):
+        pump.zero_spread(zeros, zeros, -25e9)
+    with pytest.raises(MeasurementError):
+        pump.zero_spread(zeros, zeros[:2], 25e9)
+    with pytest.raises(MeasurementError):
+        pump.zero_spread(zeros[:2], zeros[:2], 25e9)
+    with pytest.raises(MeasurementError):
+        pump.zero_spread(np.array([np.nan, 1e-3, 2e-3]), zeros, 25e9)

@@ -60,3 +60,32 @@ def test_other_failures_and_a_collapsed_gear_run_fail(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="Timestep too small"):
         pumpchain.run_chain(corner(tmp_path), "", [-2e-12, 2e-12], "pump20", 0.3)
     assert len(decks) == 2
+
+
+CELL = """.subckt cellx vdd vss a b
+Nina da a tl vss nmos_lvt nfin=64 l=20n $ pair
+Ninb db b tl vss nmos_lvt nfin=64 l=20n
+Ntl tl ck vss vss nmos_lvt nfin=8 l=20n
+Cwa da vss {0.15f*wireload*cscale}
+.ends cellx
+"""
+
+
+def test_shifted_cell_writes_each_shift_once_and_renames():
+    text = pumpchain.shifted_cell(CELL, "cellx", {"Nina": 2e-3, "Ntl": -1e-3}, "cellx_s1")
+    assert text.startswith(".subckt cellx_s1 ") and text.rstrip().endswith(".ends cellx_s1")
+    assert "nfin=64 l=20n delvtrand=0.002" in text and "nfin=8 l=20n delvtrand=-0.001" in text
+    assert text.count("delvtrand") == 2
+
+
+def test_shifted_cell_missing_device_fails():
+    with pytest.raises(SimulationError):
+        pumpchain.shifted_cell(CELL, "cellx", {"Nlna": 2e-3}, "cellx_s1")
+    with pytest.raises(SimulationError):
+        pumpchain.shifted_cell(CELL, "celly", {"Nina": 2e-3}, "celly_s1")
+
+
+def test_device_fins_reads_every_finfet():
+    assert pumpchain.device_fins(CELL) == {"Nina": 64, "Ninb": 64, "Ntl": 8}
+    with pytest.raises(SimulationError):
+        pumpchain.device_fins(".subckt empty a\nR1 a 0 1k\n.ends empty\n")
