@@ -211,9 +211,10 @@ def read_chain(path, vdd, cycles, name, tap_period, skip):
     stops = np.array([first_after(t, wave["v(pump)"], half, "fall", s) for s in starts])
     strobes = np.array([first_after(t, wave["v(strobe)"], half, "rise", r) for r in references])
     releases = np.array([first_after(t, wave["v(strobe)"], half, "fall", s) for s in strobes])
-    # The comparator keeps its own sample from the strobe's rise, which must come before the share
-    if np.any(strobes > starts):
-        raise SimulationError("%s: strobe rises after the pump window opens" % name)
+    # The comparator decides on the hold nodes before the share divides them, and its precharge
+    # comes after the window
+    if np.any(strobes > starts) or np.any(releases < stops):
+        raise SimulationError("%s: strobe high into the pump window" % name)
     if t[-1] < references[-1] + REFERENCE_PERIOD - 2 * EDGE:
         raise SimulationError("%s: run ends before the last cycle" % name)
 

@@ -87,31 +87,29 @@ Nl7nc q7 inn t7b vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16}
 Nl7nd t7b m7 vss vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
 
 * PUMP WINDOW
-* High from the first stage to the sixth, five ring periods (1.0 ns at 5.0 GHz).
-Nq6n q6b q6 vss vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ minimum inverter
-Nq6p q6b q6 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
-Npwna pwx q1 vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ NAND2, stacked nMOS doubled
-Npwnb pumpb q6b pwx vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
-Npwpa pumpb q1 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
-Npwpb pumpb q6b vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+* High from the second stage to the seventh, five ring periods (1.0 ns at 5.0 GHz). The first
+* period after the reference edge is left to the comparator, which must have decided, with both
+* its drains back at ground, before the share moves the hold nodes.
+Nq7n q7b q7 vss vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ minimum inverter
+Nq7p q7b q7 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Npwna pwx q2 vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ NAND2, stacked nMOS doubled
+Npwnb pumpb q7b pwx vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Npwpa pumpb q2 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Npwpb pumpb q7b vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
 Npon pump pumpb vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ drives the enable gate of the pump
 Npop pump pumpb vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
 
 * STROBE
-* From the reference edge, two inverters late so that the hold switches are open and the
-* comparator's own sample has settled to the hold nodes, to the seventh stage, one ring period
-* after the window closes. The comparator keeps its sample from the rise, ahead of the share.
-Nrd1n rd1 rbuf vss vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ delay pair
+* The buffered reference four inverters late, so the hold switches are open before the
+* comparator's tail turns on. The strobe falls with the reference, after the window, so the
+* precharge kick lands on hold nodes that track again.
+Nrd1n rd1 rbuf vss vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ delay
 Nrd1p rd1 rbuf vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
-Nrd2n rd2 rd1 vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
-Nrd2p rd2 rd1 vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
-Nq7n q7b q7 vss vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08} $ minimum inverter
-Nq7p q7b q7 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
-Nstna stx q7b vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ NAND2, stacked nMOS doubled
-Nstnb strobeb rd2 stx vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
-Nstpa strobeb q7b vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
-Nstpb strobeb rd2 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
-Nsbn strobe strobeb vss vss nmos_lvt nfin=6 l=20n asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ drives the comparator's pMOS sample switches and clock inverter
+Nrd2n rd2 rd1 vss vss nmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Nrd2p rd2 rd1 vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-16} psej={1*6.7e-08} pdej={1*6.7e-08}
+Nsdn strobeb rd2 vss vss nmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Nsdp strobeb rd2 vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08}
+Nsbn strobe strobeb vss vss nmos_lvt nfin=6 l=20n asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ drives the comparator tail and four precharge gates
 Nsbp strobe strobeb vdd vdd pmos_lvt nfin=6 l=20n asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08}
 
 * WIRE LOAD
@@ -135,7 +133,6 @@ Cwq5 q5 vss {0.15f*wireload*cscale}
 Cwq6 q6 vss {0.15f*wireload*cscale}
 Cwm7 m7 vss {0.15f*wireload*cscale}
 Cwq7 q7 vss {0.15f*wireload*cscale}
-Cwq6b q6b vss {0.15f*wireload*cscale}
 Cwq7b q7b vss {0.15f*wireload*cscale}
 Cwrd1 rd1 vss {0.15f*wireload*cscale}
 Cwrd2 rd2 vss {0.15f*wireload*cscale}
