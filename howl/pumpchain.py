@@ -88,6 +88,13 @@ def nodeset(vdd):
     return ".nodeset " + levels
 
 
+def comparator_nodeset(vdd):
+    # The set-reset and release latches hold whatever the operating point leaves, and their
+    # balanced state stopped gmin stepping in the comparator's offset deck.
+    return (".nodeset v(xcomparator.q)=0 v(xcomparator.qb)=%g v(xcomparator.lt)=0 "
+            "v(xcomparator.ltb)=%g" % (vdd, vdd))
+
+
 def pwl(points):
     return "pwl(" + " ".join("%.6e %.6g" % p for p in points) + ")"
 
@@ -153,6 +160,7 @@ def chain_deck(corner, netlist_text, source_offsets, name, share_level, rscale=N
         "Xpfilter vp vref pfilter",
         "Cvar vp 0 %g" % VP_LOAD,
         "Xcomparator vdd 0 holdp holdn strobe cmp comparator",
+        comparator_nodeset(vdd),
         cmp_load(netlist_text, "refclk"),
         ".control",
         "save " + " ".join(PROBES),
@@ -261,6 +269,7 @@ def comparator_lines(corner, netlist_text, cell="comparator"):
         "Chn holdn 0 {%s*cscale}" % HOLD_CAP,
         "Rst st strobe 100",
         "Xcomparator vdd 0 holdp holdn strobe cmp %s" % cell,
+        comparator_nodeset(corner.vdd),
         cmp_load(netlist_text, "strobe"),
     ]
 
@@ -486,6 +495,7 @@ def comparator_load_deck(corner, netlist_text, common, name):
         "Vst strobe 0 0",
         "Iac 0 holdp dc 0 ac 1",
         "Xcomparator vdd 0 holdp holdn strobe cmp comparator",
+        comparator_nodeset(corner.vdd),
         cmp_load(netlist_text, "strobe"),
         ".control",
         "ac lin 1 10meg 10meg",

@@ -30,4 +30,4 @@ The held slope is not constant over a few picoseconds. The tap buffers' edges ar
 
 ## Comparator offset
 
-The comparator strobes after the window, when Cx has been disconnected but the hold nodes keep the shared value, so it sees the attenuated differential. Its 4.7 mV sigma, referred to the ring, grows by the attenuation at the trimmed code, to 0.8 to 1.5 ps. The integral path locks where the comparator balances, so the lock point moves by that much. The proportional path then pumps a standing correction each cycle, which the integral path holds. At G = 0.25 and 1.5 ps this is a sawtooth of 0.38 ps peak to peak within each reference cycle (12 mrad peak to peak at 5.0 GHz), whose fundamental is about -54 dBc (estimate). That is well inside the specification's -35 dBc, but at two sigma it exceeds the spur budget's 10 mrad peak.
+The comparator used to strobe after the window, on hold nodes that kept the shared value, so its offset reached the ring multiplied by the share's attenuation. It now decides on the hold nodes before the share, and the offset between its zero and the pump's is measured by a mismatch run (see "Comparator ahead of the share").

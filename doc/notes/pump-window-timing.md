@@ -4,6 +4,6 @@ The first sampler made the pump window and the comparator strobe from a chain of
 
 Device delay and the corner's capacitor scale move together (slow devices with cscale 1.2, fast with 0.8), so no choice of stage helps much. An RC delay made with the filter's own resistor scale was no better, since G would then follow rscale and undo the V/R bias of the pump.
 
-We now count the window in ring periods. A seven-stage C2MOS shift register, clocked by the 180 degree tap with the 0 degree tap as its complement, carries the buffered reference edge. The pump is high from the first stage to the sixth (five ring periods, 1.0 ns at 5.0 GHz) and the strobe rises at the seventh. The clock edge comes half a ring period after the lock point, so the register samples the reference edge away from its own transition. Both taps see the same clock load. The window scales with the ring period, which follows the proportional gain of the ring over the tuning range and is left to the trim.
+We now count the window in ring periods. A seven-stage C2MOS shift register, clocked by the 180 degree tap with the 0 degree tap as its complement, carries the buffered reference edge. The pump is high from the second stage to the seventh (five ring periods, 1.0 ns at 5.0 GHz). The first ring period is left to the comparator, whose strobe is the buffered reference itself (see "Comparator ahead of the share"). The clock edge comes half a ring period after the lock point, so the register samples the reference edge away from its own transition. Both taps see the same clock load. The window scales with the ring period, which follows the proportional gain of the ring over the tuning range and is left to the trim.
 
-The register does not run while the ring is stopped, so the pump window and strobe exist only once the ring oscillates.
+The register does not run while the ring is stopped, so the pump window exists only once the ring oscillates. The strobe follows the reference whether the ring runs or not.
