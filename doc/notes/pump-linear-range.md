@@ -6,7 +6,7 @@ The pair runs in weak inversion at 0.08 uA a fin, from a constant-gm tail. Its d
 
 ## Figures
 
-From the pump bench (schematic). The linear range and the comparator offset are taken at the code that trims G nearest 0.25 at 50 MHz/V.
+From the pump bench (schematic), before junction geometry, when the linear range and the comparator offset were taken at the code that trimmed G nearest 0.25 at 50 MHz/V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -22,7 +22,7 @@ From the pump bench (schematic). The linear range and the comparator offset are 
 
 The bench sweeps the tap's phase over ten offsets from -7 to +7 ps around the pump's zero, one reference cycle each, through the real tap buffers, sampler, share, pump and filter. The small-signal slope of vp area against timing error is the straight-line fit of the four offsets nearest the zero. The linear range is the smaller offset, early or late, at which area over offset leaves that slope by 10%, interpolated between sweep points. This is the chord gain, the measure behind the 10% compression at 3 ps that the loop's pull-in is sized for.
 
-The range is taken at the trimmed code, because that is where the loop runs. At ff and N = 16 code 8 gives G = 0.56, and the trim moves to code 1, with 3.1 times the attenuation of code 8.
+The range is taken at the trim table's code for each ratio (N = 16, 18 and 20), read from the logic's reset values, because that is where the loop runs. The codes in the table (3, 4 and 5) switch in Cxe, with about 3.1 times the attenuation of code 8.
 
 ## The detector's own curvature
 

@@ -1,0 +1,52 @@
+# Comparator ahead of the share
+
+The comparator decides on the hold nodes themselves, before the pump's share divides them, so its offset reaches the ring undivided. Its strobe is the buffered reference four inverters late. It rises about 45 ps after the reference edge at tt and 60 ps at ss, once the hold switches are open. The pump window now runs from the shift register's second stage to its seventh, so the share starts one ring period later than before (0.33 ns after the reference edge at tt). By then the StrongARM has decided and both its drains are back at ground, so the hold nodes keep only a common-mode kick. In an exploratory chain deck at ss the drains were within 0.1 mV of ground at the share's start in every cycle (schematic). The strobe falls with the reference, after the window, so the precharge kick lands on hold nodes that track again.
+
+The decision is ready about 0.1 ns after the reference edge, inside the hold window of the logic's flop that samples cmp on that edge. A latch in the comparator therefore holds cmp while the strobe is high and passes the new decision when it falls. cmp then changes 2.08 ns after the rising reference edge at tt at both ratios, where it used to change 1.36 to 1.72 ns after it.
+
+The loads are those of the design before. The input pair sits on the hold nodes as it did, and the shift register's clock load is unchanged, so the tap load in tracking is 64.9 fF at tt, as before.
+
+## Offset between the two zeros
+
+In lock the integral path parks the phase where the comparator balances, and the proportional path then pumps toward its own zero every cycle. The standing correction is set by the difference between the two zeros, so the pump bench measures that difference over a mismatch run.
+
+- Each of 30 fixed seeds draws delvtrand of 25 mV/sqrt(fins) sigma on every comparator device and on the pump's pairs and output mirrors.
+- The comparator's zero is bisected at its input in short transients at the hold common mode.
+- The pump's zero is read in DC with the window held open at each code of the trim table. The share switches are then closed, so the pair sees the driven differential. The zero is multiplied by the share's attenuation at that code, measured in the transient sweep, to give a held differential.
+- Both held differentials are referred to the ring by the held slope at each ratio, and cmp_offset_ps is the sigma of their difference at the worst ratio.
+
+The run adds about 3 CPU-minutes a corner. With 30 seeds a sigma is known to about 13%.
+
+| Figure (pump bench, one-bench runs, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Trim table codes at N = 20, 18 and 16 | 5, 4, 3 | 5, 4, 3 | 5, 4, 3 |
+| Share attenuation at those codes | 14.0 to 14.1 | | |
+| Held slope at 5.0, 4.5 and 4.0 GHz (mV/ps) | 24.7, 24.9, 25.1 | | |
+| Pump's zero, sigma at the held node (mV), N = 20, 18, 16 | 47.3, 48.9, 54.7 | | |
+| Pump's zero, sigma at the ring (ps), N = 20, 18, 16 | 1.92, 1.96, 2.18 | | |
+| Comparator's zero, sigma at the held node (mV) | 5.42 | | |
+| Comparator's zero, sigma at the ring (ps), N = 20 | 0.22 | | |
+| Difference of the zeros, sigma at the ring (ps), worst ratio | 2.19 | | |
+| Difference of the zeros, mean at the ring (ps), worst ratio | 0.29 | | |
+
+The pump's own offset sets the figure. At the trim table's codes (3, 4 and 5) ptrim3 switches in Cxe, and the share multiplies the pump's offset at its pair by about 14 on the way to the held node.
+
+## The pump's own offset
+
+DC decks of the pump with the bench's mismatch on one group of devices at a time gave these sigmas at the pair, over 16 seeds at tt (exploratory, schematic).
+
+| Devices shifted | Code 3 | Code 5 | Code 8 |
+|---|---|---|---|
+| Output mirrors as built (160 fins, l = 40 nm) | 3.92 mV | 3.63 mV | 4.53 mV |
+| Pairs | 1.00 mV | 0.94 mV | 1.09 mV |
+| Mirrors with 4 times the fins | | 2.43 mV | 2.69 mV |
+| Mirrors at l = 160 nm | | 2.55 mV | 3.46 mV |
+| Mirrors with twice the fins at l = 80 nm | | 2.70 mV | 3.29 mV |
+
+Larger mirrors run at a lower current density, and their larger gm/I takes back much of what their smaller threshold spread gives, so four times the fins gains only a factor of 1.5. More to the point, the pairs alone give about 1 mV at the pair, which is 14 mV at the held node at codes 3 to 5 and about 1 ps at ss. No mirror size meets the 1 ps row at those codes. Off the codes with Cxe the attenuation is about 4.5, and four times the mirror fins would bring the difference near 0.5 ps at tt and 0.9 ps at ss (estimate from the figures above). The mirrors are therefore left as they are until the trim table moves off Cxe, because their extra capacitance on vp and on the pair drains would change the pump's window response for little gain at the present codes.
+
+## First attempt: a sample of its own
+
+The comparator first took its own copy of the held differential, through 16-fin transmission gates onto 16 fF a side, which opened at the strobe's rise. That added 20 fF to each tap's load (84.7 fF against 64.9 fF at tt), and the held slope fell from 25.3 to 18.3 mV/ps, so G at code 8 and N = 20 fell from 0.21 to 0.15 at tt (pump bench, one-bench run at tt, schematic). At ss it would have fallen below the row's 0.11. The comparator's own kick-back also pulled its 16 fF down by about 46 mV at tt, which starved the input pair. At ss its offset sigma rose to 6.95 mV against the 5 mV row, 5.67 mV with 6 fF, and with no capacitor it never decided (exploratory comparator decks at ss, schematic).
+
+Deciding on the hold nodes, with the window a ring period later, keeps the 54 fF hold capacitors as the kick-back's load and leaves the tap load alone.
