@@ -8,10 +8,10 @@ Nsbp sb strobe vdd vdd pmos_lvt nfin=1 l=20n asej={1*1.755e-16} adej={1*1.755e-1
 Ntl tl strobe vss vss nmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ fast start of the evaluation
 Nina da holdp tl vss nmos_lvt nfin=64 l=20n asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ 3.1 mV sigma a device, pair near 4.4 mV
 Ninb db holdn tl vss nmos_lvt nfin=64 l=20n asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08}
-Nlna oa ob da vss nmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ latch gain, offset divided by the pair's gain
-Nlnb ob oa db vss nmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08}
-Nlpa oa ob vdd vdd pmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ matches the nMOS latch
-Nlpb ob oa vdd vdd pmos_lvt nfin=8 l=20n asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08}
+Nlna oa ob da vss nmos_lvt nfin=16 l=20n asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ at the 0.28 V hold level of ss, 8 fins gave 2.2 mV of the offset
+Nlnb ob oa db vss nmos_lvt nfin=16 l=20n asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08}
+Nlpa oa ob vdd vdd pmos_lvt nfin=16 l=20n asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08} $ matches the nMOS latch
+Nlpb ob oa vdd vdd pmos_lvt nfin=16 l=20n asej={16*1.755e-16} adej={16*1.755e-16} psej={16*6.7e-08} pdej={16*6.7e-08}
 Nrsa oa strobe vdd vdd pmos_lvt nfin=4 l=20n asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ precharge within the 2 ns low phase
 Nrsb ob strobe vdd vdd pmos_lvt nfin=4 l=20n asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08}
 Nrda da strobe vdd vdd pmos_lvt nfin=2 l=20n asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ clears the internal nodes, so no memory of the last decision
