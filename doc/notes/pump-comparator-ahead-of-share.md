@@ -45,6 +45,10 @@ DC decks of the pump with the bench's mismatch on one group of devices at a time
 
 Larger mirrors run at a lower current density, and their larger gm/I takes back much of what their smaller threshold spread gives, so four times the fins gains only a factor of 1.5. More to the point, the pairs alone give about 1 mV at the pair, which is 14 mV at the held node at codes 3 to 5 and about 1 ps at ss. No mirror size meets the 1 ps row at those codes. Off the codes with Cxe the attenuation is about 4.5, and four times the mirror fins would bring the difference near 0.5 ps at tt and 0.9 ps at ss (estimate from the figures above). The mirrors are therefore left as they are until the trim table moves off Cxe, because their extra capacitance on vp and on the pair drains would change the pump's window response for little gain at the present codes.
 
+## Latch at the lower hold level
+
+The comparator used to see the pair's common mode, 0.300 V at ss in the sign-off run at commit ecf0d63 (4.76 mV of offset sigma there), and now sees the hold level, 0.285 V at ss. With 8-fin latch devices its offset sigma at ss rose to 5.35 mV against the 5 mV row, 2.15 mV of it from the nMOS latch (pump bench, one-bench run at ss, schematic). A 96-fin input pair made it worse (5.9 mV), because the latch's share grew as the drains slowed. The latch devices now have 16 fins a side, which gave 4.52, 4.45 and 4.52 mV at tt, ss and ff in exploratory comparator decks (schematic).
+
 ## First attempt: a sample of its own
 
 The comparator first took its own copy of the held differential, through 16-fin transmission gates onto 16 fF a side, which opened at the strobe's rise. That added 20 fF to each tap's load (84.7 fF against 64.9 fF at tt), and the held slope fell from 25.3 to 18.3 mV/ps, so G at code 8 and N = 20 fell from 0.21 to 0.15 at tt (pump bench, one-bench run at tt, schematic). At ss it would have fallen below the row's 0.11. The comparator's own kick-back also pulled its 16 fF down by about 46 mV at tt, which starved the input pair. At ss its offset sigma rose to 6.95 mV against the 5 mV row, 5.67 mV with 6 fF, and with no capacitor it never decided (exploratory comparator decks at ss, schematic).
