@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from howl import pumpchain, spice
@@ -89,3 +90,37 @@ def test_device_fins_reads_every_finfet():
     assert pumpchain.device_fins(CELL) == {"Nina": 64, "Ninb": 64, "Ntl": 8}
     with pytest.raises(SimulationError):
         pumpchain.device_fins(".subckt empty a\nR1 a 0 1k\n.ends empty\n")
+
+
+def chain_table(path, strobe_rise, strobe_fall):
+    """A chain deck's output with two reference cycles and the strobe at the given delays."""
+    t = np.arange(0.0, 11.5e-9, 1e-12)
+    references = np.array([3.5e-9, 7.5e-9])
+
+    def pulse(start, stop):
+        return np.where(np.any([(t >= r + start) & (t < r + stop) for r in references], axis=0),
+                        0.7, 0.0)
+
+    waves = {"v(refclk)": pulse(0.0, 2e-9), "v(inp)": np.where((t % 200e-12) < 100e-12, 0.7, 0.0),
+             "v(pump)": pulse(0.33e-9, 1.33e-9), "v(strobe)": pulse(strobe_rise, strobe_fall)}
+    columns = ["time"] + pumpchain.PROBES
+    data = np.column_stack([t] + [waves.get(name, np.full(t.size, 0.3)) for name in columns[1:]])
+    lines = [" ".join(columns)] + [" ".join("%.6e" % x for x in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_chain_takes_a_strobe_ahead_of_the_window(tmp_path):
+    path = chain_table(tmp_path / "good.dat", 0.05e-9, 2.05e-9)
+    run = pumpchain.read_chain(path, 0.7, 2, "good", 200e-12, 0)
+    assert run["strobes"] - run["references"] == pytest.approx([0.05e-9] * 2, abs=2e-12)
+    assert run["releases"] - run["references"] == pytest.approx([2.05e-9] * 2, abs=2e-12)
+
+
+def test_read_chain_refuses_a_strobe_inside_the_window(tmp_path):
+    with pytest.raises(SimulationError):
+        pumpchain.read_chain(chain_table(tmp_path / "late.dat", 0.5e-9, 2.05e-9), 0.7, 2, "late",
+                             200e-12, 0)
+    with pytest.raises(SimulationError):
+        pumpchain.read_chain(chain_table(tmp_path / "short.dat", 0.05e-9, 1.0e-9), 0.7, 2,
+                             "short", 200e-12, 0)
