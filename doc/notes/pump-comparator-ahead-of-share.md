@@ -6,6 +6,21 @@ The decision is ready about 0.1 ns after the reference edge, inside the hold win
 
 The loads are those of the design before. The input pair sits on the hold nodes as it did, and the shift register's clock load is unchanged, so the tap load in tracking is 64.9 fF at tt, as before.
 
+The other rows of the pump bench with this design, at the trim table's codes, are below. The pump's rows hardly moved; the vp ripple while the sampler tracks rose because the window ends a ring period closer to the falling reference edge, and it has no row.
+
+| Figure (pump bench, one-bench runs, schematic) | tt | ss | ff |
+|---|---|---|---|
+| G at code 8, N = 20 and 16, 50 MHz/V | 0.208, 0.327 | 0.129, 0.199 | 0.332, 0.522 |
+| G at the table's codes, N = 20, 18 and 16, 50 MHz/V | 0.155, 0.175, 0.195 | 0.090, 0.102, 0.114 | 0.261, 0.294, 0.331 |
+| Linear range at the table's codes, N = 20, 18 and 16 (ps) | 6.68, 6.99, 6.84 | 6.37, 6.18, 4.90 | 4.83, 4.88, 4.99 |
+| Tail headroom (mV) | 78.2 | 79.9 | 85.2 |
+| Comparator decision delay (ns) | 0.095 | 0.128 | 0.070 |
+| Comparator offset sigma from the pairs' sensitivities (mV) | 4.54 | 4.70 | 4.51 |
+| cmp change after the rising reference edge (ns) | 2.08 | 2.11 | 2.06 |
+| Hold kT/C (mV) | 0.254 | 0.264 | 0.265 |
+| vp ripple while tracking (mV) | 2.96 | 5.06 | 2.18 |
+| CPU-minutes of the bench | 12.8 | 11.1 | 12.4 |
+
 ## Offset between the two zeros
 
 In lock the integral path parks the phase where the comparator balances, and the proportional path then pumps toward its own zero every cycle. The standing correction is set by the difference between the two zeros, so the pump bench measures that difference over a mismatch run.
@@ -20,14 +35,16 @@ The run adds about 3 CPU-minutes a corner. With 30 seeds a sigma is known to abo
 | Figure (pump bench, one-bench runs, schematic) | tt | ss | ff |
 |---|---|---|---|
 | Trim table codes at N = 20, 18 and 16 | 5, 4, 3 | 5, 4, 3 | 5, 4, 3 |
-| Share attenuation at those codes | 14.0 to 14.1 | | |
-| Held slope at 5.0, 4.5 and 4.0 GHz (mV/ps) | 24.7, 24.9, 25.1 | | |
-| Pump's zero, sigma at the held node (mV), N = 20, 18, 16 | 47.3, 48.9, 54.7 | | |
-| Pump's zero, sigma at the ring (ps), N = 20, 18, 16 | 1.92, 1.96, 2.18 | | |
-| Comparator's zero, sigma at the held node (mV) | 5.42 | | |
-| Comparator's zero, sigma at the ring (ps), N = 20 | 0.22 | | |
-| Difference of the zeros, sigma at the ring (ps), worst ratio | 2.19 | | |
-| Difference of the zeros, mean at the ring (ps), worst ratio | 0.29 | | |
+| Share attenuation at those codes | 14.07, 14.03, 13.98 | 14.03, 14.01, 13.99 | 14.07, 14.02, 13.97 |
+| Held slope at 5.0, 4.5 and 4.0 GHz (mV/ps) | 24.7, 24.9, 25.1 | 14.2, 14.5, 14.9 | 41.8, 41.8, 41.7 |
+| Pump's zero, sigma at the held node (mV), N = 20, 18, 16 | 47.3, 48.9, 54.7 | 47.4, 49.1, 54.9 | 47.1, 48.6, 54.4 |
+| Pump's zero, sigma at the ring (ps), N = 20, 18, 16 | 1.92, 1.96, 2.18 | 3.34, 3.37, 3.68 | 1.13, 1.16, 1.30 |
+| Comparator's zero, sigma at the held node (mV) | 5.12 | 5.18 | 5.12 |
+| Comparator's zero, sigma at the ring (ps), N = 20, 18, 16 | 0.21, 0.21, 0.20 | 0.36, 0.36, 0.35 | 0.12, 0.12, 0.12 |
+| Difference of the zeros, sigma at the ring (ps), worst ratio (cmp_offset_ps) | 2.18 | 3.69 | 1.31 |
+| Difference of the zeros, mean at the ring (ps), same ratio | 0.29 | 0.46 | 0.12 |
+
+For the model's spur with both offsets at three sigma, the pump's zero is therefore 142 to 165 mV at the held node (3.4 to 6.5 ps at the ring, worst at ss and N = 16) and the comparator's 15.4 to 15.5 mV (0.37 to 1.1 ps).
 
 The pump's own offset sets the figure. At the trim table's codes (3, 4 and 5) ptrim3 switches in Cxe, and the share multiplies the pump's offset at its pair by about 14 on the way to the held node.
 
