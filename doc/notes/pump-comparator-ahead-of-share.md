@@ -2,11 +2,11 @@
 
 The comparator decides on the hold nodes themselves, before the pump's share divides them, so its offset reaches the ring undivided. Its strobe is the buffered reference four inverters late. It rises about 45 ps after the reference edge at tt and 60 ps at ss, once the hold switches are open. The pump window now runs from the shift register's second stage to its seventh, so the share starts one ring period later than before (0.33 ns after the reference edge at tt). By then the StrongARM has decided and both its drains are back at ground, so the hold nodes keep only a common-mode kick. In an exploratory chain deck at ss the drains were within 0.1 mV of ground at the share's start in every cycle (schematic). The strobe falls with the reference, after the window, so the precharge kick lands on hold nodes that track again.
 
-The decision is ready about 0.1 ns after the reference edge, inside the hold window of the logic's flop that samples cmp on that edge. A latch in the comparator therefore holds cmp while the strobe is high and passes the new decision when it falls. cmp then changes 2.08 ns after the rising reference edge at tt at both ratios, where it used to change 1.36 to 1.72 ns after it.
+The decision is ready about 0.1 ns after the reference edge, inside the hold window of the logic's flop that samples cmp on that edge. A latch in the comparator therefore holds cmp while the strobe is high and passes the new decision when it falls. cmp then changes 2.06 to 2.11 ns after the rising reference edge at every corner and at both ratios, where it used to change 1.36 to 1.72 ns after it.
 
 The loads are those of the design before. The input pair sits on the hold nodes as it did, and the shift register's clock load is unchanged, so the tap load in tracking is 64.9 fF at tt, as before.
 
-The other rows of the pump bench with this design, at the trim table's codes, are below. The pump's rows hardly moved; the vp ripple while the sampler tracks rose because the window ends a ring period closer to the falling reference edge, and it has no row.
+The other rows of the pump bench with this design, at the trim table's codes, are below. The pump's rows hardly moved. The vp ripple while the sampler tracks rose, because the window now ends a ring period closer to the falling reference edge. It has no row.
 
 | Figure (pump bench, one-bench runs, schematic) | tt | ss | ff |
 |---|---|---|---|
@@ -44,7 +44,7 @@ The run adds about 3 CPU-minutes a corner. With 30 seeds a sigma is known to abo
 | Difference of the zeros, sigma at the ring (ps), worst ratio (cmp_offset_ps) | 2.18 | 3.69 | 1.31 |
 | Difference of the zeros, mean at the ring (ps), same ratio | 0.29 | 0.46 | 0.12 |
 
-For the model's spur with both offsets at three sigma, the pump's zero is therefore 142 to 165 mV at the held node (3.4 to 6.5 ps at the ring, worst at ss and N = 16) and the comparator's 15.4 to 15.5 mV (0.37 to 1.1 ps).
+For the model's spur with both offsets at three sigma, the pump's zero is therefore 142 to 165 mV at the held node (3.4 to 11.1 ps at the ring, worst at ss and N = 16) and the comparator's 15.4 to 15.5 mV (0.37 to 1.1 ps).
 
 The pump's own offset sets the figure. At the trim table's codes (3, 4 and 5) ptrim3 switches in Cxe, and the share multiplies the pump's offset at its pair by about 14 on the way to the held node.
 
@@ -64,10 +64,10 @@ Larger mirrors run at a lower current density, and their larger gm/I takes back 
 
 ## Latch at the lower hold level
 
-The comparator used to see the pair's common mode, 0.300 V at ss in the sign-off run at commit ecf0d63 (4.76 mV of offset sigma there), and now sees the hold level, 0.285 V at ss. With 8-fin latch devices its offset sigma at ss rose to 5.35 mV against the 5 mV row, 2.15 mV of it from the nMOS latch (pump bench, one-bench run at ss, schematic). A 96-fin input pair made it worse (5.9 mV), because the latch's share grew as the drains slowed. The latch devices now have 16 fins a side, which gave 4.52, 4.45 and 4.52 mV at tt, ss and ff in exploratory comparator decks (schematic).
+The comparator used to see the pair's common mode, 0.300 V at ss in the sign-off run at commit ecf0d63 (4.76 mV of offset sigma there), and now sees the hold level, 0.285 V at ss. With 8-fin latch devices its offset sigma at ss rose to 5.35 mV against the 5 mV row, 2.15 mV of it from the nMOS latch (pump bench, one-bench run at ss, schematic). A 96-fin input pair made it worse (5.9 mV in an exploratory deck), because the latch's share grew. The latch devices now have 16 fins a side, which gave 4.52, 4.45 and 4.52 mV at tt, ss and ff in exploratory comparator decks (schematic).
 
 ## First attempt: a sample of its own
 
-The comparator first took its own copy of the held differential, through 16-fin transmission gates onto 16 fF a side, which opened at the strobe's rise. That added 20 fF to each tap's load (84.7 fF against 64.9 fF at tt), and the held slope fell from 25.3 to 18.3 mV/ps, so G at code 8 and N = 20 fell from 0.21 to 0.15 at tt (pump bench, one-bench run at tt, schematic). At ss it would have fallen below the row's 0.11. The comparator's own kick-back also pulled its 16 fF down by about 46 mV at tt, which starved the input pair. At ss its offset sigma rose to 6.95 mV against the 5 mV row, 5.67 mV with 6 fF, and with no capacitor it never decided (exploratory comparator decks at ss, schematic).
+The comparator first took its own copy of the held differential, through 16-fin transmission gates onto 16 fF a side, which opened at the strobe's rise. That added 20 fF to each tap's load (84.7 fF against 64.9 fF at tt), and the held slope fell from 25.3 to 18.3 mV/ps, so G at code 8 and N = 20 fell from 0.21 to 0.15 at tt (pump bench, one-bench run at tt, schematic). At ss it would have fallen to about 0.09, below the row's 0.11 (estimate). The comparator's own kick-back also pulled its 16 fF down by about 46 mV at tt (exploratory comparator deck), which starved the input pair. At ss its offset sigma rose to 6.95 mV against the 5 mV row, 5.67 mV with 6 fF, and with no capacitor it never decided (exploratory comparator decks at ss, schematic).
 
 Deciding on the hold nodes, with the window a ring period later, keeps the 54 fF hold capacitors as the kick-back's load and leaves the tap load alone.
