@@ -6,7 +6,7 @@ The pair runs in weak inversion at 0.08 uA a fin, from a constant-gm tail. Its d
 
 ## Figures
 
-From the pump bench (schematic). The linear range and the comparator offset are taken at the code that trims G nearest 0.25 at 50 MHz/V.
+From the pump bench (schematic), before junction geometry, when the linear range and the comparator offset were taken at the code that trimmed G nearest 0.25 at 50 MHz/V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -22,7 +22,7 @@ From the pump bench (schematic). The linear range and the comparator offset are 
 
 The bench sweeps the tap's phase over ten offsets from -7 to +7 ps around the pump's zero, one reference cycle each, through the real tap buffers, sampler, share, pump and filter. The small-signal slope of vp area against timing error is the straight-line fit of the four offsets nearest the zero. The linear range is the smaller offset, early or late, at which area over offset leaves that slope by 10%, interpolated between sweep points. This is the chord gain, the measure behind the 10% compression at 3 ps that the loop's pull-in is sized for.
 
-The range is taken at the trimmed code, because that is where the loop runs. At ff and N = 16 code 8 gives G = 0.56, and the trim moves to code 1, with 3.1 times the attenuation of code 8.
+The range is taken at the trim table's code for each ratio (N = 16, 18 and 20), read from the logic's reset values, because that is where the loop runs. The codes in the table (3, 4 and 5) switch in Cxe, with about 3.1 times the attenuation of code 8.
 
 ## The detector's own curvature
 
@@ -30,4 +30,4 @@ The held slope is not constant over a few picoseconds. The tap buffers' edges ar
 
 ## Comparator offset
 
-The comparator strobes after the window, when Cx has been disconnected but the hold nodes keep the shared value, so it sees the attenuated differential. Its 4.7 mV sigma, referred to the ring, grows by the attenuation at the trimmed code, to 0.8 to 1.5 ps. The integral path locks where the comparator balances, so the lock point moves by that much. The proportional path then pumps a standing correction each cycle, which the integral path holds. At G = 0.25 and 1.5 ps this is a sawtooth of 0.38 ps peak to peak within each reference cycle (12 mrad peak to peak at 5.0 GHz), whose fundamental is about -54 dBc (estimate). That is well inside the specification's -35 dBc, but at two sigma it exceeds the spur budget's 10 mrad peak.
+The comparator used to strobe after the window, on hold nodes that kept the shared value, so its offset reached the ring multiplied by the share's attenuation. It now decides on the hold nodes before the share, and the offset between its zero and the pump's is measured by a mismatch run (see "Comparator ahead of the share").
