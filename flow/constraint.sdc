@@ -29,13 +29,12 @@ set_output_delay -clock refclk -max $outside [all_outputs]
 set_output_delay -clock refclk -min 0 [all_outputs]
 
 # COMPARATOR
-# cmp changes once a cycle, a comparator delay after the strobe. The strobe rises seven
-# ring periods after the reference edge, 1.32 to 1.33 ns at N = 20 and 1.65 ns at N = 16
-# (pump bench, fine runs of the last sign-off run, schematic). The comparator's delay is the
-# pump bench's cmp_delay_ns in the last sign-off run (spec/values.csv): 70.1 ps at ss is the
-# worst, 37.6 ps at ff the least.
-set_input_delay -clock refclk -max [expr {1654 + 70.1}] [get_ports cmp]
-set_input_delay -clock refclk -min [expr {1320 + 37.6}] [get_ports cmp]
+# cmp changes once a cycle, when the strobe falls with the reference and the comparator's
+# latch passes its decision on. The pump bench's cmp_change_min_ns and cmp_change_max_ns gave
+# 2.06 to 2.11 ns after the rising reference edge at every corner and ratio (one-bench runs at
+# commit d01b155, schematic).
+set_input_delay -clock refclk -max 2110 [get_ports cmp]
+set_input_delay -clock refclk -min 2060 [get_ports cmp]
 
 # ASYNCHRONOUS INPUTS
 # Each exception names exactly the first flops of its synchroniser. A pattern that matched

@@ -414,14 +414,13 @@ def detector_parameters(corner, folder, log, pool):
     found["share_low"] = modelfit.share_ratio(trims[0]["held"], trims[0]["shared"],
                                               runs[20]["held"][inner], runs[20]["shared"][inner])
 
-    # COMPARATOR OFFSET SIGMA, REFERRED TO THE HELD DIFFERENTIAL THROUGH THE SHARE
-    attenuation = np.polyfit(runs[20]["shared"], runs[20]["held"], 1)[0]
-    if not attenuation > 1:
-        raise MeasurementError("share attenuation %.3g is not above 1" % attenuation)
-    gate_common = float(np.mean(runs[20]["gate_common"][inner]))
+    # COMPARATOR OFFSET SIGMA AT THE HELD DIFFERENTIAL
+    # The comparator strobes on the hold nodes ahead of the share, so its offset reaches the
+    # held voltage undivided, at the hold common mode.
+    hold_common = float(np.mean(runs[20]["common"][inner]))
     subckt = pumpchain.subckt_text(netlist_text, "comparator")
-    nominal = start(pumpchain.comparator_offset, "offset", gate_common, None, "offset")
-    shifts = {pair: start(pumpchain.comparator_offset, "offset_" + pair, gate_common, device,
+    nominal = start(pumpchain.comparator_offset, "offset", hold_common, None, "offset")
+    shifts = {pair: start(pumpchain.comparator_offset, "offset_" + pair, hold_common, device,
                           "offset_" + pair) for pair, device in COMPARATOR_PAIRS}
     nominal = nominal.result()
     sensitivity, fins = {}, {}
@@ -430,7 +429,7 @@ def detector_parameters(corner, folder, log, pool):
         sensitivity[pair] = (shifted - nominal) / pumpchain.SHIFT
         fins[pair] = pumpchain.fins_of(subckt, device)
     sigma = detector.offset_sigma(sensitivity, fins)
-    found["cmp_offset"] = sigma * attenuation
+    found["cmp_offset"] = sigma
 
     # kT/C OF THE TWO HOLD NODES, DIFFERENTIAL
     common = float(np.mean(runs[20]["common"][inner]))
@@ -442,6 +441,7 @@ def detector_parameters(corner, folder, log, pool):
 
     # VREF RECOVERY AFTER THE PUMP'S PULSES
     found.update(reference_parameters(corner, folder, log))
+    attenuation = np.polyfit(runs[20]["shared"], runs[20]["held"], 1)[0]
     log.update(kpd_mv_per_ps=slope * 1e-12 * 1e3, attenuation=attenuation,
                cmp_offset_sigma_mv=sigma * 1e3, ktc_mv=ktc * 1e3,
                g_n20_per_mhz_per_v=pumpchain.gain_per_kvco(area, 20))

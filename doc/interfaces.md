@@ -10,7 +10,7 @@ Every analog block is one hand-written SPICE subcircuit in spice/, named as the 
 - Buses are listed LSB first in port lists, with the bit number in the name (`band0 band1 ... band4`).
 - Digital control inputs are full-swing CMOS levels and are static during a loop run unless stated.
 - Flip-flops are kit cells: `DFFHQNx1_ASAP7_75t_L`, and `DFFASRHQNx1_ASAP7_75t_L` where an asynchronous set or reset is needed.
-- Bias currents flow out of the bias block into each consumer's `ibias` port, 10 uA each unless stated, and each consumer terminates its port in its own diode-connected nMOS.
+- Bias currents flow out of the bias block into each consumer's `ibias` port, 10 uA each unless stated, and each consumer terminates its port in its own diode-connected nMOS. The tail reference is the exception: the bias block sinks 22.5 uA from tailref's `iband`, which tailref holds at the band bank's input voltage, and tailref takes its amplifier's bias from the bias block's input diode on its own `ibias` port.
 - Benches drive clocks through 100 ohm with 20 ps edges, drive static controls through 1 kohm, and load each block with its real next stage.
 
 ## Signs
@@ -34,9 +34,10 @@ The reference is 250 MHz with its rising edge at t = 0 of each 4 ns cycle.
 | Event | Time after the rising reference edge |
 |---|---|
 | sampler opens (hold) | 0, plus the switch driver's delay |
-| pump window | about 0.1 ns to 1.1 ns (Tp near 1 ns) |
-| comparator strobe rises | about 1.3 ns, after the pump window |
+| comparator strobe rises, decision on the held differential | about 40 to 60 ps, before the share |
+| pump window | about 0.33 ns to 1.3 ns (Tp near 1 ns), one ring period after the strobe |
 | sampler closes again (track) | 2 ns, on the falling reference edge |
+| cmp changes (comparator's latch passes the decision as the strobe falls) | 2.06 to 2.11 ns |
 | logic samples cmp, upflag, dnflag | next rising reference edge |
 | logic releases hold | 2 ns, on the falling reference edge |
 
@@ -46,7 +47,7 @@ The reference is 250 MHz with its rising edge at t = 0 of each 4 ns cycle.
 |---|---|
 | ring | vdd vss tail vp vi p0 p1 p2 p3 n0 n1 n2 n3 |
 | bandbank | vdd vss ibias band0..band4 fast tail |
-| tailref | vdd vss iband itail |
+| tailref | vdd vss ibias iband itail |
 | qbuf | vdd vss in out |
 | auxbuf | vdd vss in out |
 | sampler | vdd vss refclk inp inn holdp holdn pump strobe |
@@ -100,7 +101,7 @@ The logic is one top, `pllctl` in rtl/pllctl.sv, clocked by the reference. It ho
 | rst_n | in | reset, asserted asynchronously on every flop and output, released synchronously inside |
 | addr[3:0], wdata[15:0], we | in | register write on the rising clock edge while we is high |
 | rdata[15:0] | out | register at addr, combinational |
-| cmp | in | comparator decision, held from its strobe to the next |
+| cmp | in | comparator decision, passed on as the strobe falls and held to the next |
 | upflag, dnflag | in | sticky PFD flags, asynchronous |
 | count[9:0] | in | band counter q0..q9, read only after the gate has closed |
 | band[4:0], fast, sel[2:0], ptrim[3:0], pen, wide, clear, hold, code[8:0], gate, cclear | out | as the pll ports |
