@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import budget, measure, modelbench, pllbench, rtl, spice
+from howl import budget, measure, modelbench, pllbench, pumpchain, rtl, spice
 from howl.measure import MeasurementError
 
 RATIO = 20
@@ -74,6 +74,7 @@ def pll_lines(corner, band, code, vi, trim, first=None, release=None, pump=True)
     lines += pllbench.logic(pllbench.integral_gain(code.per_code), KF, KP, code.value * 128, vdd)
     lines.append(".ic v(xpll.vi)=%.6g" % vi)
     lines.append(pllbench.share_start(corner.name, "xpll.xgm."))
+    lines.append(pumpchain.comparator_nodeset(vdd, "xpll.xcmp"))
     lines.append(".ic %s" % " ".join("v(xpll.%s)=%g" % (node, level * vdd)
                                      for node, level in DIVIDER_STATE.items()))
     return lines

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import behave, measure, modelbench, modelfit, pllbench, rtl, spice, transfer
+from howl import behave, measure, modelbench, modelfit, pllbench, pumpchain, rtl, spice, transfer
 from howl.measure import MeasurementError
 
 RATIO = 20
@@ -121,6 +121,7 @@ def main():
         "xgm vdd 0 holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ivr vp gmpump",
         "xfilt vp vref pfilter",
         "xcmp vdd 0 holdp holdn strobe cmp comparator",
+        pumpchain.comparator_nodeset(vdd, "xcmp"),
         "xpfd vdd 0 refclk fdiv wide clear hold up dn upflag dnflag dzpfd",
         "xcp vdd 0 up dn icp vp chargepump",
         "xdref vdd 0 ibias tapl taph vrefl vrefh dacref",

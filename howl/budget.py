@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from howl import measure, pllbench, spice
+from howl import measure, pllbench, pumpchain, spice
 from howl.measure import MeasurementError
 
 FREF = pllbench.FREF
@@ -465,7 +465,7 @@ def detector_lines(corner, pump_on, ptrim):
         "xsamp vdd 0 refclk tap0 tap180 holdp holdn spump strobe sampler",
         "xgm vdd 0 holdp holdn pump pen ptrim0 ptrim1 ptrim2 ptrim3 ivr vp gmpump",
         "xfilt vp vref pfilter",
-        "xcmp vdd 0 holdp holdn strobe cmp comparator",
+        "xcmp vdd 0 holdp holdn strobe cmp comparator", pumpchain.comparator_nodeset(vdd, "xcmp"),
         "Nbandload iband iband vdd vdd pmos_lvt l=80n nfin=32", "Rcp icp 0 1k", "Rdac idac 0 1k"]
     body += pllbench.static_inputs("ptrim", ptrim, 4, vdd)
     body += pllbench.static_net("pen", 1, vdd) + pllbench.static_net("pump", int(pump_on), vdd)

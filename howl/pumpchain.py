@@ -88,11 +88,11 @@ def nodeset(vdd):
     return ".nodeset " + levels
 
 
-def comparator_nodeset(vdd):
+def comparator_nodeset(vdd, instance="xcomparator"):
     # The set-reset and release latches hold whatever the operating point leaves, and their
     # balanced state stopped gmin stepping in the comparator's offset deck.
-    return (".nodeset v(xcomparator.q)=0 v(xcomparator.qb)=%g v(xcomparator.lt)=0 "
-            "v(xcomparator.ltb)=%g" % (vdd, vdd))
+    return (".nodeset v({0}.q)=0 v({0}.qb)={1:g} v({0}.lt)=0 v({0}.ltb)={1:g}"
+            .format(instance, vdd))
 
 
 def pwl(points):
@@ -473,6 +473,7 @@ def ac_deck(corner, netlist_text, node, refclk_level, common, name):
         "Xpfilter vp vref pfilter",
         "Cvar vp 0 %g" % VP_LOAD,
         "Xcomparator vdd 0 holdp holdn strobe cmp comparator",
+        comparator_nodeset(vdd),
         cmp_load(netlist_text, "refclk"),
         ".control",
         "ac lin 1 10meg 10meg",
