@@ -80,9 +80,9 @@ def pll_lines(corner, band, code, vi, trim, first=None, release=None, pump=True)
     return lines
 
 
-def run_pll(corner, folder, name, lines, stop, vectors, breaks=()):
+def run_pll(corner, folder, name, lines, stop, vectors, breaks=(), start=None, used=None):
     log, table = pllbench.transient(corner, folder, name, lines, stop, vectors, path="xpll.",
-                                    breaks=breaks)
+                                    breaks=breaks, start=start, used=used)
     rtl.check_cosim_log(log, name)
     print(spice.describe(name, log, float(table["time"][-1])), flush=True)
     return table
@@ -207,9 +207,13 @@ def main():
     # WHERE THE FIRST DIVIDED EDGE FALLS
     # The divider runs from the operating point, so the reference must begin before its
     # first edge or the PFD pairs the two a cycle apart.
+    # The probe and the ten cycles must hold the ring at the same instant as this run, or the
+    # first reference edge lands half a ring period off, so they take its start.
+    used = []
     table = run_pll(corner, folder, "edge", pll_lines(corner, band, code, vi, trim), 4.6e-9,
                     ["v(xpll.tap0)", "v(fdiv)"],
-                    breaks=["stop when v(fdiv) > %.4g when time > 0.1n" % (0.8 * vdd)])
+                    breaks=["stop when v(fdiv) > %.4g when time > 0.1n" % (0.8 * vdd)], used=used)
+    start = used[0]
     t = table["time"]
     divided = measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise")
     if divided.size == 0:
@@ -234,7 +238,7 @@ def main():
     stop = first + 2 * PERIOD
     table = run_pll(corner, folder, "probe", pll_lines(corner, band, code, vi, trim, first=first,
                                                     pump=False),
-                    stop, vectors)
+                    stop, vectors, start=start)
     t = table["time"]
     references = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
     measure.reference_lead(references, measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise"),
@@ -266,7 +270,7 @@ def main():
     stop = first + (CYCLES - 0.75) * PERIOD + 0.05e-9
     table = run_pll(corner, folder, "cycles",
                     pll_lines(corner, band, code, vi, trim, first=first, release=release), stop,
-                    vectors)
+                    vectors, start=start)
     for name, value in ten_cycle_figures(table, first, vdd, target, kvco_p).items():
         spice.figure(name, value)
     spice.figure("band", band)

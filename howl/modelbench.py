@@ -551,12 +551,12 @@ def preset_code(path=PACKAGE):
 
 
 def trim_code(settings, ratio, band):
-    """ptrim code of the logic's trim table at a ratio and band, keyed on band[3:2]."""
+    """ptrim code of the logic's trim table at a ratio and band, keyed on band[2:1]."""
     if "trim%s" % ratio not in settings:
         raise MeasurementError("no trim register for ratio %r" % ratio)
     if not 0 <= band <= 31:
         raise MeasurementError("band %r is out of range" % band)
-    return (settings["trim%d" % ratio] >> (4 * ((band >> 2) & 3))) & 0xF
+    return (settings["trim%d" % ratio] >> (4 * ((band >> 1) & 3))) & 0xF
 
 
 def logic_trim(ratio, band, path=PACKAGE):

@@ -203,18 +203,28 @@ def starts(vdd, path="", ring=True, mean=None, gates="held"):
             common + held)
 
 
-def run_started(corner, folder, name, body, path="", ring=True, vdd=None, mean=None, gates="held"):
+def run_started(corner, folder, name, body, path="", ring=True, vdd=None, mean=None, gates="held",
+                only=None, used=None):
     """Runs a deck with each start in turn until it completes.
 
     vdd is the deck's own supply where it overrides the corner's; gates is passed to ring_preset.
+    only, when given, holds the indices of the starts to try; used, when given, is a list that the
+    index of the start that completed is appended to.
     """
     failures = []
-    for start in starts(corner.vdd if vdd is None else vdd, path, ring, mean, gates):
+    for index, start in enumerate(starts(corner.vdd if vdd is None else vdd, path, ring, mean,
+                                         gates)):
+        if only is not None and index not in only:
+            continue
         try:
-            return spice.run(corner.preamble(name) + start + body, name, folder)
+            log = spice.run(corner.preamble(name) + start + body, name, folder)
         except spice.SimulationError as error:
             failures.append(str(error))
-    raise spice.SimulationError("; ".join(failures))
+            continue
+        if used is not None:
+            used.append(index)
+        return log
+    raise spice.SimulationError("; ".join(failures) or "%s: no start %r" % (name, only))
 
 
 # RUNNING LEVELS OF THE COUPLED NODES
@@ -271,31 +281,46 @@ def mean_start(vdd, path=""):
                                for node in RING_INSTANT)
 
 
+def same_instant(index, held):
+    """Indices of the starts of run_started that hold the ring at the same instant as index."""
+    return {0, 2} if held and index in (0, 2) else {index}
+
+
 def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, breaks=(),
-              step=STEP, gates="held"):
+              step=STEP, gates="held", start=None, used=None):
     """Runs lines as a KLU transient with steps of at most step; returns the log and the table.
 
     With the ring, the held starts of run_started come first, since they converge at every
     corner; the ring at its running mean with source stepping alone is the fallback, and the
     only start without the ring. breaks are control lines placed ahead of the run, and gates
-    is passed to ring_preset.
+    is passed to ring_preset. start, when given, pins the run to one start, as (group, index)
+    that used received from an earlier run: decks that must begin at the same instant of the
+    ring take the start of the first one.
     """
     tran = ".options klu\n.tran %g %g 0 %g" % (step, stop, step)
     control = "\n".join([".control"] + list(breaks) + [
         "run", "rusage all", spice.wrdata(name + ".txt", vectors) + ".endc", ".end", ""])
     first = ([mean_start(corner.vdd, path)] if ring else []) + [".options gminsteps=0"]
     failures = []
-    for extra, held in ((([], True), (first, False)) if ring else ((first, False),)):
+    groups = (([], True), (first, False)) if ring else ((first, False),)
+    for group, (extra, held) in enumerate(groups):
+        if start is not None and group != start[0]:
+            continue
+        index = []
         try:
             log = run_started(corner, folder, name, "\n".join(list(lines) + extra + [tran, control]),
-                              path=path, ring=held, gates=gates)
+                              path=path, ring=held, gates=gates,
+                              only=None if start is None else same_instant(start[1], held),
+                              used=index)
             break
         except spice.SimulationError as error:
-            if not OP_FAILURE.search(str(error)):
+            if not OP_FAILURE.search(str(error)) or start is not None:
                 raise
             failures.append(str(error))
     else:
         raise spice.SimulationError("; ".join(failures))
+    if used is not None:
+        used.append((group, index[0]))
     return log, spice.read_table(folder / (name + ".txt"), ["time"] + list(vectors))
 
 

@@ -101,7 +101,7 @@ module pllctl
 
   // TRIM
   trim trim (
-    .clk, .rst_n (reset_n), .ratio, .group (band[3:2]), .trim16, .trim18, .trim20,
+    .clk, .rst_n (reset_n), .ratio, .group (band[2:1]), .trim16, .trim18, .trim20,
     .override (trim_override), .forced (ptrim_set), .ptrim
   );
 

@@ -15,15 +15,15 @@ package pllctl_pkg;
   localparam logic [7:0] KP_RESET = 8'd16;   // codes for one cycle
 
   // TRIM TABLE
-  // Each register holds one 4-bit ptrim code for each group of four bands, band[3:2], group 0
-  // in bits 3:0. At one ratio every corner's band lies within a span of four, so the groups do
-  // not alias. At N = 18 and 20 the slow corner locks two bands above tt and takes a higher
-  // code (bands 14 and 16, 23 and 25). At N = 16 tt, ss and ff all lock at band 7, so code 7
-  // serves all three; code 8 there gives 21 MHz at ff (model bench fits). With vref stiff the
-  // proportional gain is the pump's G (note Loop gains and trim table).
-  localparam logic [15:0] TRIM16_RESET = 16'hA977;
-  localparam logic [15:0] TRIM18_RESET = 16'h87AA;
-  localparam logic [15:0] TRIM20_RESET = 16'hBA87;
+  // Each register holds one 4-bit ptrim code for each group of two bands, band[2:1], group 0
+  // in bits 3:0, so bands eight apart share a code. The slow corner locks two bands above tt
+  // and ff at N = 18 and 20 (15 against 13, 25 against 22 and 21), in a group of its own, and
+  // takes code 11. At N = 16 tt, ss and ff all lock at band 6, so one code serves all three:
+  // code 8 leaves ss at 7.5 MHz and puts ff at 20.4 MHz, while code 7 leaves ss at 5.7 MHz
+  // with 1.6 dB of peaking (model, model bench fits; note Loop gains and trim table).
+  localparam logic [15:0] TRIM16_RESET = 16'h8888;
+  localparam logic [15:0] TRIM18_RESET = 16'hB88B;
+  localparam logic [15:0] TRIM20_RESET = 16'h98BB;
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL  = 4'd0;

@@ -5,7 +5,7 @@ module trim (
   input  logic        clk,
   input  logic        rst_n,      // asserted asynchronously, released on clk
   input  logic [1:0]  ratio,      // 0, 1, 2 for N = 16, 18, 20
-  input  logic [1:0]  group,      // band[3:2]
+  input  logic [1:0]  group,      // band[2:1]
   input  logic [15:0] trim16,
   input  logic [15:0] trim18,
   input  logic [15:0] trim20,

@@ -122,10 +122,10 @@ def test_logic_settings_and_trim_table(tmp_path):
     path.write_text(PACKAGE)
     settings = modelbench.logic_settings(path)
     assert (settings["ki"], settings["kf"], settings["kp"]) == (3, 8, 24)
-    # group band[3:2], group 0 in bits 3:0 and group 3 in bits 15:12, so bands 16 to 31 take
-    # the codes of bands 0 to 15
-    assert ([modelbench.trim_code(settings, 20, band) for band in (0, 4, 8, 12, 16, 21, 31)]
-            == [1, 2, 7, 12, 1, 2, 12])
+    # group band[2:1], group 0 in bits 3:0 and group 3 in bits 15:12, so bands eight apart
+    # share a code
+    assert ([modelbench.trim_code(settings, 20, band) for band in (0, 2, 4, 6, 8, 21, 31)]
+            == [1, 2, 7, 12, 1, 7, 12])
     with pytest.raises(MeasurementError):
         modelbench.trim_code(settings, 20, 32)
 
@@ -133,12 +133,12 @@ def test_logic_settings_and_trim_table(tmp_path):
 def test_logic_trim_reads_the_group_of_the_band(tmp_path):
     path = tmp_path / "pllctl_pkg.sv"
     path.write_text(PACKAGE)
-    # TRIM18 0xBB66: bands 0 to 7 and 16 to 23 in groups 0 and 1, the rest in groups 2 and 3
-    assert ([modelbench.logic_trim(18, band, path) for band in (3, 7, 8, 15, 16, 24)]
+    # TRIM18 0xBB66: bands 0 to 3 of every eight in groups 0 and 1, bands 4 to 7 in 2 and 3
+    assert ([modelbench.logic_trim(18, band, path) for band in (1, 3, 5, 7, 9, 13)]
             == [6, 6, 11, 11, 6, 11])
-    # the ratio picks its own register, TRIM16 0xAAA5 against TRIM20 0xC721 at band 3
-    assert modelbench.logic_trim(16, 3, path) == 5
-    assert modelbench.logic_trim(20, 3, path) == 1
+    # the ratio picks its own register, TRIM16 0xAAA5 against TRIM20 0xC721 at band 1
+    assert modelbench.logic_trim(16, 1, path) == 5
+    assert modelbench.logic_trim(20, 1, path) == 1
     with pytest.raises(MeasurementError):
         modelbench.logic_trim(17, 3, path)
     with pytest.raises(MeasurementError):
@@ -148,10 +148,11 @@ def test_logic_trim_reads_the_group_of_the_band(tmp_path):
 
 
 def test_logic_trim_of_the_committed_table():
-    # tt and ff lock at bands 23 and 22 at N = 20 and take code 8, ss at band 25 takes code 10
-    assert [modelbench.logic_trim(20, band) for band in (22, 23, 25)] == [8, 8, 10]
-    assert [modelbench.logic_trim(18, band) for band in (14, 16)] == [8, 10]
-    assert modelbench.logic_trim(16, 7) == 7
+    # at N = 20 tt and ff lock at bands 22 and 21 and take codes 9 and 8, ss at band 25 code 11;
+    # at N = 18 tt and ff at band 13 take code 8 and ss at band 15 code 11
+    assert [modelbench.logic_trim(20, band) for band in (22, 21, 25)] == [9, 8, 11]
+    assert [modelbench.logic_trim(18, band) for band in (13, 15)] == [8, 11]
+    assert modelbench.logic_trim(16, 6) == 8
 
 
 def test_logic_settings_refuse_a_garbled_package(tmp_path):
@@ -196,13 +197,13 @@ def test_budget_loop_gain_and_integral_step(tmp_path):
     side = {"f_5g0_ghz": 4.95, "band_5g0": 20}
     loop = modelbench.budget_loop(parameters, side, modelbench.logic_settings(path))
     assert loop.code == 256 + 34
-    # band 20 is group 1 of TRIM20 0xC721
-    assert loop.ptrim == 2
+    # band 20 is group 2 of TRIM20 0xC721
+    assert loop.ptrim == 7
     assert sum(loop.vref_shares) == pytest.approx(1.0, rel=0.01)
     assert (loop.dac_tau, loop.integral_latency) == (5e-9, modelbench.INTEGRAL_LATENCY)
-    # G = area * trim ratio * kvco_p * T, 25 * trim(2) * 49.5 MHz/V * 200 ps
+    # G = area * trim ratio * kvco_p * T, 25 * trim(7) * 49.5 MHz/V * 200 ps
     from howl import pump
-    assert loop.gain == pytest.approx(25 * pump.trim_ratio(2, 0.5, 2.0) * 49.5e6 * 200e-12)
+    assert loop.gain == pytest.approx(25 * pump.trim_ratio(7, 0.5, 2.0) * 49.5e6 * 200e-12)
     # KI / 256 code a decision, 1.485 GHz/V * 1 mV a code
     assert loop.integral_step == pytest.approx(3 / 256 * 1.485e9 * 1e-3)
 
@@ -216,9 +217,9 @@ def test_budget_loop_at_the_locked_band(tmp_path):
                   "r_filter": 1e3, "pump_start": 0.13e-9, "pump_width": 1e-9, "dac_tau": 5e-9,
                   "band_hz_26": 5.1e9}
     side = {"f_5g0_ghz": 4.95, "band_5g0": 20}
-    # band 26 is group 2 of TRIM20 0xC721, and its own frequency sets the gains
+    # band 26 is group 1 of TRIM20 0xC721, and its own frequency sets the gains
     loop = modelbench.budget_loop(parameters, side, modelbench.logic_settings(path), band=26)
-    assert (loop.band, loop.ptrim) == (26, 7)
+    assert (loop.band, loop.ptrim) == (26, 2)
     assert loop.kvco_p == pytest.approx(0.01 * 5.1e9)
     assert loop.code < 256
 

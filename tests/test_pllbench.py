@@ -277,7 +277,8 @@ def test_mean_start_holds_every_ring_node():
 def test_transient_falls_back_to_the_mean_start(monkeypatch, tmp_path):
     calls = []
 
-    def run_started(corner, folder, name, body, path="", ring=True, gates="held"):
+    def run_started(corner, folder, name, body, path="", ring=True, gates="held", only=None,
+                    used=None):
         calls.append((ring, "gminsteps=0" in body))
         if len(calls) == 1:
             raise pllbench.spice.SimulationError("x: Warning: source stepping failed")
@@ -294,7 +295,8 @@ def test_transient_falls_back_to_the_mean_start(monkeypatch, tmp_path):
 
 
 def test_transient_does_not_hide_other_failures(monkeypatch, tmp_path):
-    def run_started(corner, folder, name, body, path="", ring=True, gates="held"):
+    def run_started(corner, folder, name, body, path="", ring=True, gates="held", only=None,
+                    used=None):
         raise pllbench.spice.SimulationError("x: timestep too small")
 
     class Corner:
@@ -390,3 +392,57 @@ def test_oscillator_takes_vi_or_code_but_not_both(monkeypatch, tmp_path):
     with pytest.raises(MeasurementError):
         pllbench.run_oscillator(corner, tmp_path, "o", band=17, vp=0.35, vi=None, code=332,
                                 steps=(("vi", 1.5e-9),))
+
+
+# PINNED STARTS
+
+class FakeCorner:
+    vdd = 0.7
+
+    def preamble(self, name):
+        return ""
+
+
+def failing_runs(monkeypatch, failing):
+    """spice.run that fails the starts whose text marks them as one of the failing indices."""
+    texts = pllbench.starts(0.7)
+    tried = []
+
+    def run(text, name, folder):
+        index = next(k for k, start in enumerate(texts) if text.startswith(start))
+        tried.append(index)
+        if index in failing:
+            raise pllbench.spice.SimulationError("%s: timestep too small" % name)
+        return "log"
+
+    monkeypatch.setattr(pllbench.spice, "run", run)
+    return tried
+
+
+def test_the_start_that_completed_is_reported(monkeypatch):
+    tried = failing_runs(monkeypatch, {0})
+    used = []
+    assert pllbench.run_started(FakeCorner(), ".", "edge", "", used=used) == "log"
+    assert tried == [0, 1] and used == [1]
+
+
+def test_a_pinned_start_keeps_the_same_instant(monkeypatch):
+    tried = failing_runs(monkeypatch, {0})
+    used = []
+    pllbench.run_started(FakeCorner(), ".", "probe", "", only=pllbench.same_instant(0, True),
+                         used=used)
+    assert tried == [0, 2] and used == [2]
+
+
+def test_a_pinned_start_that_fails_is_not_swapped_for_another(monkeypatch):
+    tried = failing_runs(monkeypatch, {1})
+    with pytest.raises(pllbench.spice.SimulationError):
+        pllbench.run_started(FakeCorner(), ".", "probe", "", only=pllbench.same_instant(1, True))
+    assert tried == [1]
+
+
+def test_same_instant_pairs_the_held_starts_only():
+    assert pllbench.same_instant(0, True) == {0, 2}
+    assert pllbench.same_instant(2, True) == {0, 2}
+    assert pllbench.same_instant(1, True) == {1}
+    assert pllbench.same_instant(0, False) == {0}

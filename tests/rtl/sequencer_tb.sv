@@ -341,7 +341,7 @@ module sequencer_tb;
     check(locked, "locked low in lock");
     check(int'(band) == nearest(640), $sformatf("band %0d, nearest %0d", band, nearest(640)));
     check(sel == 3'b010, "sel not N = 20");
-    check(ptrim == table_trim(2, int'(band[3:2])), $sformatf("ptrim %0d in band %0d", ptrim, band));
+    check(ptrim == table_trim(2, int'(band[2:1])), $sformatf("ptrim %0d in band %0d", ptrim, band));
     expect_status(1, 0, 0, STATE_LOCK, 0, "locked");
     read(ADDR_READBACK, value);
     check(value[8:0] == code && value[15:12] == ptrim && value[11:9] == 3'd0, "READBACK");
@@ -462,7 +462,7 @@ module sequencer_tb;
             $sformatf("band %0d at ratio %0d, nearest %0d", band, ratio,
                       nearest(512 + 64 * ratio)));
       check(sel == 3'(ratio), "sel");
-      check(ptrim == table_trim(ratio, int'(band[3:2])), "ptrim from the ratio's table");
+      check(ptrim == table_trim(ratio, int'(band[2:1])), "ptrim from the ratio's table");
       check(visits[STATE_SEARCH] == 1, "no search after a restart");
     end
     write(ADDR_RATIO, 16'd2);

@@ -117,7 +117,7 @@ Sixteen 16-bit registers on a 4-bit address. Unlisted bits read 0.
 | 1 | RATIO | rw | 1:0 ratio, 0 N = 16, 1 N = 18, 2 N = 20, 3 invalid | 2 |
 | 2 | GAIN_I | rw | 7:0 KI, 1/256 code for each comparator decision | 0x0001 |
 | 3 | GAIN_F | rw | 7:0 KF, 1/8 code for each flag; 15:8 KP, codes for one cycle | design value |
-| 4 | TRIM16 | rw | four 4-bit ptrim codes at N = 16, bits 3:0 for bands 0 to 7 up to 15:12 for bands 24 to 31 | design value |
+| 4 | TRIM16 | rw | four 4-bit ptrim codes at N = 16 keyed on band[2:1], bits 3:0 for group 0 up to 15:12 for group 3 | design value |
 | 5 | TRIM18 | rw | as TRIM16, N = 18 | design value |
 | 6 | TRIM20 | rw | as TRIM16, N = 20 | design value |
 | 7 | BANDSET | rw | 4:0 band, 11:8 ptrim, used under the overrides | 0 |

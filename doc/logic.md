@@ -112,23 +112,24 @@ The integrator accumulates in 9.8 bits and passes the upper 16 bits (9.7) to the
 
 ## Trim
 
-ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[4:3]. With the tail reference the bands move together over the corners, and at every ratio tt, ss and ff lock in the same group, so one code serves all three. Groups that no corner reaches take the code beside them.
+ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[2:1], so bands eight apart share a code. With the tail reference the bands move together over the corners, but the slow corner still locks two bands above tt and ff at N = 18 and 20, in a group of its own, and takes a higher code. vref is stiff, so the proportional gain is the pump's G.
 
-| Ratio | Group of tt, ss and ff | Code | Register |
+| Ratio | Bands at lock, tt, ss, ff | Codes, tt, ss, ff | Register |
 |---|---|---|---|
-| N = 16 | group 0 | 3 | 0x3333 |
-| N = 18 | group 1 | 4 | 0x4444 |
-| N = 20 | group 2 | 5 | 0x5555 |
+| N = 16 | 6, 6, 6 | 8, 8, 8 | 0x8888 |
+| N = 18 | 13, 15, 13 | 8, 11, 8 | 0xB88B |
+| N = 20 | 22, 25, 21 | 9, 11, 8 | 0x98BB |
 
-The pump's charge returns through the filter resistor into vref, and the ring sees vref's excess as well as the pulse, so the proportional gain is about 1.7 to 1.9 times the G of the pump and trim alone (design note vref adds to the proportional gain). The codes were therefore chosen on the model with vref's recovery in it. Each keeps the bandwidth at ff below 20 MHz and the peaking at ss below 1.5 dB. Model runs of the loop (seed 1, noise on) on the committed parameter sets, which hold the last sign-off run's fits with the vref parameters added, gave these figures (model, not a model bench run):
+Model runs of the loop (seed 1, noise on) on the fits of model bench runs at each corner, with every group of the table at one code, gave these bandwidths (model):
 
-| Ratio, code | Bandwidth ss, tt, ff | Peaking ss, tt, ff |
-|---|---|---|
-| N = 16, code 3 | 8.0, 12.7, 18.1 MHz | 0.98, 0.92, 0.66 dB |
-| N = 18, code 4 | 7.4, 12.3, 17.3 MHz | 1.09, 0.82, 0.74 dB |
-| N = 20, code 5 | 7.8, 12.3, 18.7 MHz | 1.12, 0.65, 0.67 dB |
+| Code | ss at N = 16, 18, 20 | tt | ff |
+|---|---|---|---|
+| 7 | 5.7, 5.4, 4.6 MHz | 10.9, 9.7, 8.8 MHz | 15.7, 12.8, 11.3 MHz |
+| 8 | 7.5, 6.4, 6.0 MHz | 13.9, 11.2, 10.2 MHz | 20.4, 16.7, 15.2 MHz |
+| 9 | 9.1, 7.5, 7.1 MHz | 17.8, 14.0, 13.0 MHz | 26.3, 22.0, 19.0 MHz |
+| 11 | 12.2, 10.0, 9.3 MHz | 26.8, 21.9, 19.2 MHz | 42.9, 32.7, 28.6 MHz |
 
-The table has little room either way. Code 4 at N = 16 gives 20.7 MHz at ff, and code 3 at N = 18 and code 4 at N = 20 give 1.49 and 1.45 dB at ss. The settling and ten-cycle runs take ptrim from this table at N = 20 and the band found, as the logic does.
+At N = 16 every corner locks at band 6, so one code must serve all three, and G at one code spreads about 2.7 to 1 from ss to ff, which is more than one trim step leaves inside 6 to 20 MHz once ss needs 1.5 dB of peaking or less. Code 8 puts ff at 20.4 MHz, and code 7 leaves ss at 5.7 MHz with 1.6 dB. A gain measured at start-up would tell the corners apart where the band cannot.
 
 ## Lock detector
 
