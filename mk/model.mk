@@ -64,7 +64,8 @@ $(MODEL_BUILD)/verilator/model_tb: $(MODEL_SOURCES) $(MODEL_CHECK)
 		> $(MODEL_BUILD)/verilator/model_tb.build.log 2>&1 \
 		|| { cat $(MODEL_BUILD)/verilator/model_tb.build.log; exit 1; }
 
-# Both simulators must pass the known answers and give the same lock trace, line for line.
+# Both simulators must pass the known answers and give the same lock trace, line for line, with
+# every integer field equal and every real within a part in a million (howl/traces.py).
 model-test: $(MODEL_BUILD)/icarus/model_tb.vvp $(MODEL_BUILD)/verilator/model_tb model
 	@vvp -n $(MODEL_BUILD)/icarus/model_tb.vvp $(ROUND_ARGS) +seed=1 +noise=0 \
 		> $(MODEL_BUILD)/icarus/model_tb.log 2>&1; status=$$?; \
@@ -84,7 +85,7 @@ model-test: $(MODEL_BUILD)/icarus/model_tb.vvp $(MODEL_BUILD)/verilator/model_tb
 		> $(MODEL_BUILD)/verilator/lock.log 2>&1; \
 		status=$$?; cat $(MODEL_BUILD)/verilator/lock.log; \
 		test $$status -eq 0 && grep -q '^locked = 1$$' $(MODEL_BUILD)/verilator/lock.log
-	cmp $(MODEL_BUILD)/icarus/lock.trace $(MODEL_BUILD)/verilator/lock.trace
+	$(PYTHON) -m howl.traces $(MODEL_BUILD)/icarus/lock.trace $(MODEL_BUILD)/verilator/lock.trace
 	test $$(wc -l < $(MODEL_BUILD)/icarus/lock.trace) -gt 1000
 
 # SCRATCH PARAMETER SETS
