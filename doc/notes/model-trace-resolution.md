@@ -8,4 +8,4 @@ The harness now prints time_s with ten significant digits, 0.01 ps at 30 us, so 
 
 ## Icarus and Verilator a last digit apart
 
-With the parameter sets of the stiff vref and the comparator's own sample, the lock trace at tt printed error_s as -5.759968e-14 in Icarus and -5.759967e-14 in Verilator on two of 1703 lines, while every code, band, ptrim and state agreed. The two simulators agree on each real to a few ulp, and a value on a rounding boundary of the seven printed digits prints a last digit apart. The model test now compares the traces field by field: every integer field must be equal and every real within a part in a million, still a hundred times finer than the seventh digit's step at most values.
+With the parameter sets of the stiff vref and the comparator's own sample, the lock trace at tt printed error_s as -5.759968e-14 in Icarus and -5.759967e-14 in Verilator on two of 1703 lines, while every code, band, ptrim and state agreed. The two simulators agree on each real to a few ulp, and a value on a rounding boundary of the seven printed digits prints a last digit apart. The model test now compares the traces field by field: every integer field must be equal and every real within a part in a million, about one step of the seventh printed digit.
