@@ -25,6 +25,40 @@ A flag is read at most once every four cycles. Each read adds KF/8 codes to the 
 
 ## Trim table
 
+The table is keyed on band[2:1], so each register holds one code for each of four groups of two bands, and bands eight apart share a code. After the comparator took its own sample and the pump window moved one ring period later, the slow corner's G fell further behind tt and ff, and the bands moved with the quieter tail. The model bench runs at commit 57827e5 lock at these bands (model, model bench fits, schematic):
+
+| Ratio | Band tt | Band ss | Band ff |
+|---|---|---|---|
+| N = 16 | 6 | 6 | 6 |
+| N = 18 | 13 | 15 | 13 |
+| N = 20 | 22 | 25 | 21 |
+
+With band[3:2], bands 13 and 15 share a group, so ss could not take its own code at N = 18. With band[2:1] they fall in groups 2 and 3, and at N = 20 bands 25, 22 and 21 fall in groups 0, 3 and 2.
+
+Model runs (`howl.modelbench.model_runs`, seed 1, noise on) on those fits with every group at one code gave these bandwidths and peaking at N = 16, 18 and 20 (model):
+
+| Code | ss | tt | ff |
+|---|---|---|---|
+| 7 | 5.7, 5.4, 4.6 MHz; 1.63, 2.26, 2.01 dB | 10.9, 9.7, 8.8 MHz | 15.7, 12.8, 11.3 MHz |
+| 8 | 7.5, 6.4, 6.0 MHz; 1.21, 1.71, 1.50 dB | 13.9, 11.2, 10.2 MHz | 20.4, 16.7, 15.2 MHz |
+| 9 | 9.1, 7.5, 7.1 MHz; 0.97, 1.38, 1.20 dB | 17.8, 14.0, 13.0 MHz | 26.3, 22.0, 19.0 MHz |
+| 10 | 10.6, 8.8, 8.3 MHz; 0.82, 1.14, 0.99 dB | 22.2, 17.7, 16.2 MHz | 34.2, 26.4, 23.3 MHz |
+| 11 | 12.2, 10.0, 9.3 MHz; 0.68, 0.96, 0.79 dB | 26.8, 21.9, 19.2 MHz | 42.9, 32.7, 28.6 MHz |
+
+| Ratio | Groups 3, 2, 1, 0 | Register | tt | ss | ff |
+|---|---|---|---|---|---|
+| N = 16 | 8, 8, 8, 8 | 0x8888 | 8 | 8 | 8 |
+| N = 18 | 11, 8, 8, 11 | 0xB88B | 8 | 11 | 8 |
+| N = 20 | 9, 8, 11, 11 | 0x98BB | 9 | 11 | 8 |
+
+ss takes code 11 at N = 18 and 20, where its peaking is below 1 dB. Group 0 at N = 18 takes ss's code too, since ss may lock one band higher at band 16. The model bench with this table gave 13.5, 11.2 and 13.0 MHz at tt, 7.1, 10.6 and 9.2 MHz at ss and 20.7, 16.5 and 14.1 MHz at ff, with the most peaking 1.19 dB at ss and N = 16 (model bench runs at commit 57827e5).
+
+At N = 16 every corner locks at band 6, and G at one code spreads about 2.7 to 1 from ss to ff. Code 8 puts ff at 20.4 to 20.7 MHz, over the 20 MHz limit, and code 7 leaves ss at 5.7 MHz with 1.63 dB, under both of its limits. Code 8 misses by less, so it stands, and bandwidth_high at ff and N = 16 is listed. The band cannot tell the corner at N = 16. A gain measured at start-up (the held slope, or the phase step of one pump pulse) could.
+
+## Earlier tables
+
+### Keyed on band[3:2], before the comparator's own sample
+
 vref is now stiff (note A stiff vref for the proportional filter), so the proportional gain is the pump's G within about 1%, and the table is keyed on the band's group of four, band[3:2], in place of the group of eight. Each register holds the four codes of one ratio. At one ratio every corner's band lies within a span of four, so bands 16 to 31 can share the groups of bands 0 to 15 without aliasing. The model bench gives these bands at the logic's lock (model bench fits, schematic):
 
 | Ratio | Band tt | Band ss | Band ff |
@@ -70,8 +104,6 @@ The model bench with this table, its own fits and its own noise figures, one run
 | ff | 17.8, 16.9, 15.1 | 0.48, 0.51, 0.40 | 15.3 MHz, 1.6% off |
 
 At N = 16 the band does not tell the corner, and G at one code spreads about 2.5:1 from ss to ff, wider than one trim step leaves inside 6 to 20 MHz. Code 8 gives 21.0 MHz at ff, and code 7 leaves ss at 6.1 MHz with 1.24 dB. A gain measured at start-up (for example the held slope, or the phase step that one pump pulse gives) would tell the corner where the band cannot.
-
-## Earlier tables
 
 ### First sizing, without vref
 
