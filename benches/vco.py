@@ -14,7 +14,7 @@ VP_STEP = 0.1                  # volts either side of vref for the proportional 
 TARGETS = (4.0e9, 4.5e9, 5.0e9)
 BANDS = list(range(32))
 SETTLE = 0.6e-9                # from the start to the first counted edge
-STOP = 1.7e-9                  # three whole periods at 3.4 GHz
+STOP = 1.82e-9                 # four periods at 3.3 GHz after SETTLE, so three whole ones at any phase
 DRIFT = 2e-3                   # frequency change allowed between the halves of a count
 STEP = 2e-12                   # 4 ps stopped at ff on a flop clock edge, with either solver
 # The range decks take 2.5 ps, which reads the ring at most 0.025% slow against 2 ps. Kvco_p

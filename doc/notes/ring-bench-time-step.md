@@ -11,3 +11,7 @@ Three changes each let the same deck through:
 The bench now uses 2 ps, which costs no more than the tighter truncation control and leaves margin against the fastest clock edges at ff.
 
 In the sign-off configuration's runs of the vco bench the 2 ps step took 3.6 to 4.1 Newton iterations a point with no rejected point at ff, tt and ss, and the bench finished in 13 to 18 minutes a corner on two ngspice processes.
+
+## Range decks too short below 3.4 GHz
+
+The range decks ran to 1.7 ns, three whole periods at 3.4 GHz after the 0.6 ns settle. With the quieter tail and the larger buffers, band 0 at code 32 came out at 3.355 GHz at tt, and in the sign-off run at commit 8b0d564 one of those decks held only three rising edges after the settle, so the bench stopped before its figures. A count of three whole periods needs four periods of window when the first edge can fall anywhere in the first one, so the decks now run to 1.82 ns, four periods at 3.3 GHz after the settle.
