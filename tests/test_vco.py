@@ -282,9 +282,9 @@ def first_deck(monkeypatch, tmp_path, **options):
 
 
 def test_decks_keep_2_ps_unless_told(monkeypatch, tmp_path):
-    assert "tran 1p 1.7e-09 0 2e-12" in first_deck(monkeypatch, tmp_path)
+    assert "tran 1p 1.82e-09 0 2e-12" in first_deck(monkeypatch, tmp_path)
 
 
 def test_range_decks_take_2_5_ps(monkeypatch, tmp_path):
     lines = first_deck(monkeypatch, tmp_path, step=vco_bench.RANGE_STEP)
-    assert "tran 1p 1.7e-09 0 2.5e-12" in lines
+    assert "tran 1p 1.82e-09 0 2.5e-12" in lines
