@@ -19,6 +19,7 @@ START = 14e-12        # tap0 crossing after the first reference edge; the detect
                       # late by corner, so the run starts 7 ps or more from it
 KF, KP = 16, 8
 LINEAR = 0.3          # V of held difference over which the detector's zero is fitted
+PROBES = 3           # probe runs at most, each with the code the last one asked for
 WINDOW = 0.1e-9       # divided edge allowed ahead of the first reference edge, well inside Da
 VP_STEP = 0.05        # V on vp either side of vref for the proportional gain
 HOLD_LATEST = 0.2e-9  # hold falls within this of the falling reference edge that releases it
@@ -234,22 +235,34 @@ def main():
     # charge pump holds vp about 60 mV low, several MHz off the running loop. The ring still
     # slows by about 0.1% over the first reference period as the buffers' self-bias settles,
     # so the frequency is taken over the second.
+    # Near the preset the DAC's step in frequency is not the mean of the three codes, and one
+    # correction left the ring 7 MHz off at ss, beyond what the proportional path holds over
+    # ten cycles. The probe is repeated until it asks for no other code, each time with the
+    # step per code that the last correction gave.
     vectors = ["v(refclk)", "v(xpll.tap0)", "v(fdiv)", "v(xpll.vp)", "v(xpll.vi)"]
-    stop = first + 2 * PERIOD
-    table = run_pll(corner, folder, "probe", pll_lines(corner, band, code, vi, trim, first=first,
-                                                    pump=False),
-                    stop, vectors, start=start)
-    t = table["time"]
-    references = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
-    measure.reference_lead(references, measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise"),
-                           WINDOW)
-    span = t >= stop - PERIOD
-    frequency = measure.frequency(t[span], table["v(xpll.tap0)"][span],
-                                  tap_level(t, table["v(xpll.tap0)"], first), least=15)
-    spice.figure("probe_error_mhz", (frequency - target) / 1e6)
+    for probe in range(PROBES):
+        stop = first + 2 * PERIOD
+        name = "probe" if probe == 0 else "probe%d" % (probe + 1)
+        table = run_pll(corner, folder, name, pll_lines(corner, band, code, vi, trim, first=first,
+                                                       pump=False),
+                        stop, vectors, start=start)
+        t = table["time"]
+        references = measure.crossings(t, table["v(refclk)"], vdd / 2, "rise")
+        measure.reference_lead(references, measure.crossings(t, table["v(fdiv)"], vdd / 2, "rise"),
+                               WINDOW)
+        span = t >= stop - PERIOD
+        frequency = measure.frequency(t[span], table["v(xpll.tap0)"][span],
+                                      tap_level(t, table["v(xpll.tap0)"], first), least=15)
+        spice.figure("probe_error_mhz" if probe == 0 else "probe%d_error_mhz" % (probe + 1),
+                     (frequency - target) / 1e6)
 
-    corrected = code.value + (target - frequency) / per_code
-    if int(round(corrected)) != code.value:
+        # from the second probe on, the step per code is the one the last correction gave
+        if probe > 0 and code.value != last[0] and (frequency - last[1]) / (code.value - last[0]) > 0:
+            per_code = (frequency - last[1]) / (code.value - last[0])
+        last = (code.value, frequency)
+        corrected = code.value + (target - frequency) / per_code
+        if int(round(corrected)) == code.value:
+            break
         value, levels = pllbench.code_for(corner, folder, vi + (corrected - code.value) * dac_slope,
                                           corrected)
         # the ring's phase at the first reference edge moves with its new frequency
@@ -258,6 +271,7 @@ def main():
         if code.value not in levels:
             raise MeasurementError("code %d lies outside the DAC codes simulated" % code.value)
         vi = levels[code.value]
+    spice.figure("probes", probe + 1)
 
     # TEN CYCLES FROM THAT STATE
     # rst_n rises a quarter period after the last rising edge in reset, a quarter period clear

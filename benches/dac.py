@@ -7,6 +7,8 @@ import numpy as np
 
 from howl import dac, spice
 
+KLU = ".options klu\n"
+
 CODES = 512
 CLAMP_LOW, CLAMP_HIGH = 32, 479
 STEP_LOW, STEP_HIGH = 240, 272   # 32 codes across the major carry
@@ -175,7 +177,17 @@ def main():
     folder = corner.folder
 
     # STATIC SWEEP
-    spice.run(static_deck(corner), "static", folder)
+    # KLU missed the operating point of the static deck at ff with one leg of the ladder
+    # changed, where the sparse solver finds it.
+    text = static_deck(corner)
+    try:
+        spice.run(text, "static", folder)
+    except spice.SimulationError as error:
+        if "operating point" not in str(error) or KLU not in text:
+            raise
+        print("dac: the static deck found no operating point with KLU; run again with the sparse "
+              "solver", flush=True)
+        spice.run(text.replace(KLU, ""), "static", folder)
     table = spice.read_table(folder / "static.txt", ["time"] + PROBES)
     nominal_lsb = 0.525 * corner.vdd / (CODES - 1)
     stillness = {"v(vi)": 0.02 * nominal_lsb, "v(dout)": 0.02 * nominal_lsb}

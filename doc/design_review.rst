@@ -64,7 +64,7 @@ First review
      - 7 mA of tail mirrored about 350 times from 20 uA carries the reference device's noise, 1.6 to 3.2 ps after the loop.
      - serious
      - The gate of the tail mirror filtered below 100 kHz, and a tail and bias line in the jitter budget.
-     - The filter is in the bandbank. The budget's tail and bias line from .noise is 1.65, 1.57 and 1.70 ps at tt, ss and ff (model bench, estimate) with the near-threshold tail sources of the drift repair, over its 0.5 ps line (listed); the total is 1.75 to 1.81 ps.
+     - The filter is in the band bank. The budget's tail and bias line from .noise is 0.32, 0.28 and 0.37 ps at tt, ss and ff against its 0.5 ps line, and the total 0.72, 0.78 and 0.74 ps (model bench of the sign-off run at commit 8b0d564, estimate), since the band switches were sized to the square of their weight and the gate filter's corner moved to 20 kHz (R6-10).
    * - DR11
      - The simulation cost was stated at half its measured value, so the whole loop on transistors would overrun the run limit in CI.
      - serious
@@ -73,8 +73,8 @@ First review
    * - DR12
      - At 1 degree rms the worst of 30 seeds passes 3 degrees with only 78% probability.
      - moderate
-     - Mismatch budget of 0.7 degree rms at 5.0 GHz.
-     - quad bench, 30 seeds, with the tail reference: worst spacing error 2.30, 2.49 and 2.21 degrees at tt, ss and ff (row ``quad_error`` met, sign-off run of CI), but 0.78, 0.82 and 0.74 degree rms, over the budget. The qbuf's first nMOS gives most of it and is not repaired yet.
+     - Mismatch budget of 0.7 degree rms at 5.0 GHz. qbuf's first inverter is three times larger and its second twice, and each auxbuf's first inverter grew by the same factor, so every ring node carries the same load.
+     - quad bench, 30 seeds: worst spacing error 1.75, 1.75 and 1.63 degrees and 0.59, 0.61 and 0.57 degree rms at tt, ss and ff (sign-off run at commit 8b0d564, schematic), inside the budget.
 
 Second review
 -------------
@@ -136,8 +136,8 @@ The first-cut circuits, benches and notes were read again with three short runs 
    * - R3-4
      - .noise of the band bank at tt gave 59 pA/rtHz white and 2.5 nA/rtHz at 10 kHz from the base and largest band sources, 0.75 to 1.3 ps through the loop against the 0.5 ps line.
      - moderate
-     - Not repaired. A higher overdrive or degeneration costs the headroom that the drift repair (R3-2) needs at ss, hot and at 0.665 V. The near-threshold sources of that repair raise the white noise from 61, 50 and 78 pA/rtHz to 159, 143 and 109 pA/rtHz at tt, ss and ff (.noise of the tail at the 5.0 GHz band, schematic).
-     - Jitter budget (Python, estimate): the tail and bias line is 0.67 ps at tt and 0.85 ps at ff before the tail reference, whose near-threshold sources raise the tail's white noise 1.4 to 2.9 times. Not repaired (listed).
+     - The band switches, whose channel noise sat unfiltered on each source's gate and gave most of the line, are sized to the square of their weight (4 to 512 fins), and the gate filter's resistor grew to 80 kohm for a 20 kHz corner. The sources still run near threshold for the drift's headroom; their own noise is now less than half of a line within its budget (design note on the band bank's tail noise).
+     - Jitter budget (Python, estimate): tail and bias line 0.32, 0.28 and 0.37 ps at tt, ss and ff against 0.5 ps (model bench of the sign-off run at commit 8b0d564).
    * - R3-5
      - A 60 kohm ladder gives 31 to 38.5 nV/rtHz, 0.57 to 0.96 ps through the loop against a 0.3 ps line.
      - moderate
@@ -259,13 +259,13 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R6-2
      - The comparator decides after the share, so its offset reaches the ring divided by the share (about 14.5 at the trim codes in use): 2.6, 4.6 and 1.5 ps sigma at tt, ss and ff, and a reference spur near -35 dBc at three sigma at ss.
      - serious
-     - A sample of the held voltage of the comparator's own, ahead of the share. Not built yet.
-     - not built yet (listed).
+     - The comparator strobes on the hold nodes 40 to 60 ps after the reference edge, before the share, and a latch passes its decision to cmp as the strobe falls; the pump window starts one ring period later. The model takes the comparator's offset at the held differential.
+     - pump bench: the comparator's zero is 5.1 to 5.2 mV sigma at the held node, 0.21, 0.36 and 0.12 ps at the ring at tt, ss and ff (one-bench runs at commit d01b155, 30 seeds); row cmp_offset_mv met at every corner in the sign-off run at commit 8b0d564.
    * - R6-3
      - vref is a class-A buffer that sinks 40 uA against about 305 uA of pump tail. R·Cref puts a pole and zero inside the loop bandwidth and the proportional gain comes out 1.7 to 1.9 times the pump's G.
      - serious
-     - vref that sources and sinks the pump's whole pulse current with its own loop well above the loop bandwidth, and a trim table refitted after it. Not built yet; the model holds vref's recovery meanwhile.
-     - not built yet (listed).
+     - vref is a flipped follower with a pMOS shunt and a 450 uA standing sink, so it sources and sinks the pump's whole current with its own loop at 126 to 562 MHz; the amplifier only trims the follower's offset. The trim table was refitted after it (R7-5).
+     - model bench row prop_ratio: 1.009, 1.013 and 1.005 at tt, ss and ff (sign-off run at commit 8b0d564, schematic decks of bias and filter).
    * - R6-4
      - The drift case ran at one ratio and one placement. At ss and N = 16 both off-centre placements hopped a band during the drift.
      - serious
@@ -284,8 +284,8 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R6-7
      - The jitter budget's loop takes G from the pump and trim alone, not the model's loop with vref's path.
      - moderate
-     - The budget's loop from the model's fitted parameters, its bandwidth printed beside the model's. Not built yet.
-     - not built yet (listed).
+     - The budget's loop takes G, vref's excursion, the DAC's time constant and the logic's latency from the model's fitted parameters, at the band and trim code that the model locks at.
+     - model bench row budget_bandwidth: the budget's bandwidth at N = 20 is 13.1, 9.4 and 15.0 MHz against the model's 13.0, 9.2 and 14.1 MHz, 1.1%, 1.5% and 6.3% apart (sign-off run at commit 8b0d564).
    * - R6-8
      - The documents were not one run.
      - serious
@@ -299,13 +299,13 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R6-10
      - The budget's tail and bias line is 3 to 4 times the tail sources' own floor.
      - moderate
-     - Degenerated or regulated tail sources and filtered band gates. The tail mirrors are now regulated for the drift (R7-1), which does not lower their noise; the noise repair is not built yet.
-     - the model bench's budget, tail and bias line at every corner (listed under DR10 and R3-4).
+     - Band switches sized to the square of their weight, the gate filter's corner at 20 kHz with an 80 kohm resistor, and the PTAT share at 12 fins to take up the gate leakage through it.
+     - the model bench's budget, tail and bias line 0.32, 0.28 and 0.37 ps at tt, ss and ff (sign-off run at commit 8b0d564, estimate).
    * - R6-11
      - The pump's linear range was read at codes the logic never uses.
      - moderate
-     - Linear range and G read at the trim table's codes for each ratio. Not built yet.
-     - not built yet (listed).
+     - The pump bench reads G, the linear range and the tail's headroom at the trim table's codes for every ratio, parsed from the logic's package.
+     - pump bench row pump_linear at the table's codes, worst ratio, in the sign-off run at commit 8b0d564.
    * - R6-12
      - The DAC's references recovered slowly from a code step, and the DAC decks did not start everywhere in the ranges.
      - moderate
@@ -319,8 +319,8 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R7-2
      - With the comparator ahead of the share, the pump's own offset sets the lock point.
      - serious
-     - A row on the difference between the pump's zero and the comparator's zero from a fixed-seed mismatch run. Not built yet.
-     - not built yet (listed).
+     - The pump bench runs 30 fixed seeds of mismatch on the comparator and on the pump's pairs and mirrors and prints the sigma of the difference between the pump's zero and the comparator's zero at the ring (row cmp_offset, at most 1 ps). The trim table now stays on codes without Cxe. The model does not carry the pump's own offset yet.
+     - pump bench row cmp_offset (listed where it fails); the spur with both offsets at three sigma is not built (listed).
    * - R7-3
      - An acquisition time-out inside the lock-time budget would fail measured acquisitions of 9.5 us.
      - serious
@@ -334,5 +334,5 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R7-5
      - A stiff vref with the present trim table would put ss below 6 MHz.
      - moderate
-     - The trim refitted after vref and keyed on something that tells the corner. Not built yet, since vref is not changed yet.
-     - not built yet (listed).
+     - The trim table is refitted for the stiff vref and the comparator's own sample and keyed on band[2:1], which separates ss's lock band from tt's and ff's at N = 18 and 20. At N = 16 all three lock at band 6, so one code serves them and ff reaches 20.7 MHz.
+     - model bench bandwidth 11.2 to 13.5, 7.1 to 10.6 and 14.1 to 20.7 MHz at tt, ss and ff, peaking at most 1.19 dB (sign-off run at commit 8b0d564); bandwidth_high at ff and N = 16 listed.

@@ -23,7 +23,7 @@ package pllctl_pkg;
   // with 1.6 dB of peaking (model, model bench fits; note Loop gains and trim table).
   localparam logic [15:0] TRIM16_RESET = 16'h8888;
   localparam logic [15:0] TRIM18_RESET = 16'hB88B;
-  localparam logic [15:0] TRIM20_RESET = 16'h98BB;
+  localparam logic [15:0] TRIM20_RESET = 16'h88BB;
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL  = 4'd0;

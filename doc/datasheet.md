@@ -57,7 +57,7 @@ Sixteen 16-bit registers sit on a 4-bit address. Unlisted bits read 0, and every
 | 3 | GAIN_F | rw | 7:0 KF in 1/8 code for each flag, 15:8 KP in codes for one cycle | KF 4, KP 16 |
 | 4 | TRIM16 | rw | ptrim at N = 16 for band groups 0 to 3 (band[2:1]), 4 bits each from bits 3:0 | 0x8888 |
 | 5 | TRIM18 | rw | as TRIM16 at N = 18 | 0xB88B |
-| 6 | TRIM20 | rw | as TRIM16 at N = 20 | 0x98BB |
+| 6 | TRIM20 | rw | as TRIM16 at N = 20 | 0x88BB |
 | 7 | BANDSET | rw | 4:0 band, 11:8 ptrim, used under the overrides | 0 |
 | 8 | CODESET | rw | 8:0 DAC code, used under the code override | 256 |
 | 9 | STATUS | r | 0 locked, 1 busy, 2 failed, 7:4 state, 12:8 band, 15:13 error code | |

@@ -118,7 +118,7 @@ ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running rati
 |---|---|---|---|
 | N = 16 | 6, 6, 6 | 8, 8, 8 | 0x8888 |
 | N = 18 | 13, 15, 13 | 8, 11, 8 | 0xB88B |
-| N = 20 | 22, 25, 21 | 9, 11, 8 | 0x98BB |
+| N = 20 | 22, 25, 21 | 8, 11, 8 | 0x88BB |
 
 Model runs of the loop (seed 1, noise on) on the fits of model bench runs at each corner, with every group of the table at one code, gave these bandwidths (model):
 

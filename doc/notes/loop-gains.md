@@ -49,9 +49,9 @@ Model runs (`howl.modelbench.model_runs`, seed 1, noise on) on those fits with e
 |---|---|---|---|---|---|
 | N = 16 | 8, 8, 8, 8 | 0x8888 | 8 | 8 | 8 |
 | N = 18 | 11, 8, 8, 11 | 0xB88B | 8 | 11 | 8 |
-| N = 20 | 9, 8, 11, 11 | 0x98BB | 9 | 11 | 8 |
+| N = 20 | 8, 8, 11, 11 | 0x88BB | 8 | 11 | 8 |
 
-ss takes code 11 at N = 18 and 20, where its peaking is below 1 dB. Group 0 at N = 18 takes ss's code too, since ss may lock one band higher at band 16. The model bench with this table gave 13.5, 11.2 and 13.0 MHz at tt, 7.1, 10.6 and 9.2 MHz at ss and 20.7, 16.5 and 14.1 MHz at ff, with the most peaking 1.19 dB at ss and N = 16 (model bench runs at commit 57827e5).
+ss takes code 11 at N = 18 and 20, where its peaking is below 1 dB. tt took code 9 at N = 20 at first, but the settling run's deck at tt found no operating point with KLU at code 9 (it did at code 8, and at code 9 without KLU), so tt takes code 8 there, 10.2 MHz with 0.77 dB. Group 0 at N = 18 takes ss's code too, since ss may lock one band higher at band 16. The model bench with code 9 for tt at N = 20 gave 13.5, 11.2 and 13.0 MHz at tt, 7.1, 10.6 and 9.2 MHz at ss and 20.7, 16.5 and 14.1 MHz at ff, with the most peaking 1.19 dB at ss and N = 16 (model bench runs at commit 57827e5).
 
 At N = 16 every corner locks at band 6, and G at one code spreads about 2.7 to 1 from ss to ff. Code 8 puts ff at 20.4 to 20.7 MHz, over the 20 MHz limit, and code 7 leaves ss at 5.7 MHz with 1.63 dB, under both of its limits. Code 8 misses by less, so it stands, and bandwidth_high at ff and N = 16 is listed. The band cannot tell the corner at N = 16. A gain measured at start-up (the held slope, or the phase step of one pump pulse) could.
 
