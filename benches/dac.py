@@ -171,23 +171,29 @@ setplot noise1
 """ % (output, spice.wrdata("noise.txt", ["onoise_spectrum"])))
 
 
+def run(text, name, folder):
+    """spice.run, again with the sparse solver when KLU finds no operating point.
+
+    KLU missed the operating points of the static and settling decks at ff with one leg of
+    the ladder changed, where the sparse solver finds them.
+    """
+    try:
+        return spice.run(text, name, folder)
+    except spice.SimulationError as error:
+        if "operating point" not in str(error) or KLU not in text:
+            raise
+        print("dac: %s found no operating point with KLU; run again with the sparse solver" % name,
+              flush=True)
+        return spice.run(text.replace(KLU, ""), name, folder)
+
+
 def main():
     watch = spice.Stopwatch()
     corner = spice.Corner.from_env()
     folder = corner.folder
 
     # STATIC SWEEP
-    # KLU missed the operating point of the static deck at ff with one leg of the ladder
-    # changed, where the sparse solver finds it.
-    text = static_deck(corner)
-    try:
-        spice.run(text, "static", folder)
-    except spice.SimulationError as error:
-        if "operating point" not in str(error) or KLU not in text:
-            raise
-        print("dac: the static deck found no operating point with KLU; run again with the sparse "
-              "solver", flush=True)
-        spice.run(text.replace(KLU, ""), "static", folder)
+    run(static_deck(corner), "static", folder)
     table = spice.read_table(folder / "static.txt", ["time"] + PROBES)
     nominal_lsb = 0.525 * corner.vdd / (CODES - 1)
     stillness = {"v(vi)": 0.02 * nominal_lsb, "v(dout)": 0.02 * nominal_lsb}
@@ -207,7 +213,7 @@ def main():
     reference_power = corner.vdd * -values["i(vdacref)"]
 
     # SETTLING RUN
-    spice.run(settling_deck(corner), "settle", folder)
+    run(settling_deck(corner), "settle", folder)
     wave = spice.read_table(folder / "settle.txt", ["time", "v(vi)", "v(vref)"])
     settle = dac.slowest_settle(wave["time"], wave["v(vi)"], [RISE_AT, FALL_AT],
                                 [vi[STEP_HIGH], vi[STEP_LOW]], result.lsb)
@@ -216,7 +222,7 @@ def main():
     kick = np.max(np.abs(wave["v(vref)"][after] - before))
 
     # REFERENCE STEPS
-    spice.run(reference_deck(corner), "reference", folder)
+    run(reference_deck(corner), "reference", folder)
     steps = spice.read_table(folder / "reference.txt", ["time", "v(vrefh)", "v(vrefl)"])
     reference_settle = {
         node: dac.slowest_hold_settle(steps["time"], [steps[node]], REFERENCE_EDGES[1:],
@@ -228,7 +234,7 @@ def main():
     for code in SMALL_SIGNAL_CODES:
         for node in ("vrefh", "vrefl"):
             name = "z%s%d" % (node, code)
-            spice.run(impedance_deck(corner, code, node), name, folder / name)
+            run(impedance_deck(corner, code, node), name, folder / name)
             sweeps[code, node] = spice.read_table(folder / name / "impedance.txt",
                                                   ["frequency", "source", "ladder"])
     # the ladder's own bandwidth is that of v(dout) over v(vrefh), whatever the reference does
@@ -245,7 +251,7 @@ def main():
     for output in ("dout", "vi"):
         for code in NOISE_CODES:
             name = "n%s%d" % (output, code)
-            spice.run(noise_deck(corner, code, output), name, folder / name)
+            run(noise_deck(corner, code, output), name, folder / name)
             spectrum = spice.read_table(folder / name / "noise.txt",
                                         ["frequency", "onoise_spectrum"])
             band = dac.worst_within(spectrum["frequency"], spectrum["onoise_spectrum"], *NOISE_BAND)
