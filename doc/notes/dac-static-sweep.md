@@ -22,3 +22,7 @@ We doubled the hold to 120 ns. The largest drift of vi over the last 10 ns of a 
 | ff | 6.0 uV | 8.3 uV | 15.1 uV |
 
 In the faulted sweeps the worst hold is now code 480, on the references' slow tail, and no longer code 32. The supply currents drift by less than 1e-11 A. A hold of 160 ns at ss (exploratory run of the same deck) gave 6.1 uV clean and 8.2 uV faulted, so a longer hold buys little. The whole bench now takes 3.3 to 3.9 CPU-minutes a corner (cpu_minutes of the same runs).
+
+## The planted ladder fault at ff
+
+With one leg of the ladder written as R (the planted DAC fault), KLU found no operating point for the static deck at ff, and then none for the settling deck, so the bench stopped before it printed its monotonicity and the fault was not caught at ff (sign-off run at commit 8b0d564). Every deck of the bench now runs again with the sparse solver when KLU misses its operating point. A one-bench run of the patched copy at ff then gave 7 non-monotonic and 7 dead codes.

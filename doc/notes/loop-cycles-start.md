@@ -51,3 +51,11 @@ The pump's linear range (R3-3) and the PFD hold (R5-1 to R5-3) ended the standin
 | Run time | 28.0 min | 26.5 min | 28.9 min |
 
 At ff the error passes through zero and ends 4 ps the other side. Ten cycles do not tell whether a frequency offset left after the code's correction or an overshoot of the proportional path causes it; the settling run at ff holds within 1.3 ps over its last 40 cycles.
+
+## The same instant of the ring in every run
+
+The ten-cycle run takes the ring's phase at the first reference edge from the edge run, which holds the reference low. Each run tries the starts of the operating point in turn, and the second start holds the ring half a period later than the first. In a one-bench run at tt after the comparator took its own sample, the edge run's first start failed and its second completed, while the probe and the ten cycles completed on the first, so the ten cycles began 89.5 ps off and ended 50 ps off, with 460 mV of vp ripple and a spur of -39.7 dBc. The probe and the ten cycles now take the start that the edge run completed on (or the same instant with ngspice's whole sequence), and fail rather than begin elsewhere. The rerun at tt began 9.8 ps off and ended at -2.0 ps.
+
+## Probing until no other code is wanted
+
+At ss the first probe found the ring 14.8 MHz fast, and the code that it asked for left the ring 7.6 MHz off, because near the preset the step per code is not the mean step of the three codes that gave the guess. The ten cycles then ended 47 ps off with the wrong sign of correction (sign-off run at commit 8b0d564). The probe now repeats, at most three times, until it asks for no other code, and from the second probe on it takes the step per code that the last correction gave. A one-bench run at ss with three probes and the mean step gave 14.8, 7.6 and -1.8 MHz, the right sign and -41.3 dBc.
