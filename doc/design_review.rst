@@ -127,7 +127,7 @@ The first-cut circuits, benches and notes were read again with three short runs 
      - At tt the ring drifts -7.3% from 0 C at 0.735 V to 100 C at 0.665 V at a fixed band and code, against 4.4% of DAC room, so the integrator clamps and the sequencer hops a band during traffic.
      - serious
      - Most of the drift was the supply, through tail sources at the edge of saturation. The tail sources first ran near threshold at twice the ring's length, with a PTAT share in a new block, tailref. Since the review of the landed design (R7-1) both tail mirrors are regulated (the band bank's reference source and tailref's output pair hold their drains at the voltage of their outputs), the bias block sinks tailref's constant share from its regulated node, and a PTAT share centres the temperature term between ss and ff.
-     - vco bench row ``drift_margin`` at every corner, with the drift taken as the largest excursion between the four extremes (R7-1): +8.27%, +2.92% and +4.99% at tt, ss and ff (one-bench runs at commit af58417, schematic). Logic bench drift cases on both diagonals at every ratio and corner.
+     - vco bench row ``drift_margin`` at every corner, with the drift taken as the largest excursion between the four extremes (R7-1): +8.27%, +2.52% and +3.62% at tt, ss and ff (sign-off run at commit 5ce7237, schematic). Logic bench drift cases on both diagonals at every ratio and corner.
    * - R3-3
      - The held slope is 12, 21 and 36 mV/ps at ss, tt and ff, and the weak-inversion pair stayed linear within 10% for only about +-1.1 nVt, +-0.9 ps at ff. In lock the phase error is 0.5 to 1 ps rms, so the proportional gain fell with the jitter.
      - serious
@@ -285,7 +285,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
      - The jitter budget's loop takes G from the pump and trim alone, not the model's loop with vref's path.
      - moderate
      - The budget's loop takes G, vref's excursion, the DAC's time constant and the logic's latency from the model's fitted parameters, at the band and trim code that the model locks at.
-     - model bench row budget_bandwidth: the budget's bandwidth at N = 20 is 13.1, 9.4 and 15.0 MHz against the model's 13.0, 9.2 and 14.1 MHz, 1.1%, 1.5% and 6.3% apart (sign-off run at commit 8b0d564).
+     - model bench row budget_bandwidth: the budget's bandwidth at N = 20 is 5.1%, 1.5% and 6.3% from the model's at tt, ss and ff (sign-off runs at commits 5ce7237 for tt and ss and 8b0d564 for ff).
    * - R6-8
      - The documents were not one run.
      - serious
@@ -315,7 +315,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
      - The drift was checked on one diagonal only, while on the other the supply and temperature terms add.
      - serious
      - The vco bench runs all four temperature and supply extremes and drift_margin holds the DAC's span against twice the largest excursion plus one band step and two counts. The tail mirrors are regulated, and the bias block sinks the tail reference's constant share straight from its regulated node, which cut the tail current's supply term from 5.4% to 1.4% at ss (design note on the ring drift). A PTAT share then centres the ring's temperature term between ss and ff.
-     - vco bench row drift_margin: +8.27%, +2.92% and +4.99% at tt, ss and ff, from drifts of 0.71%, 2.71% and 2.34% (one-bench runs at commit af58417, schematic; 5.65% at ss in the sign-off run at ecf0d63); logic bench drift cases on both diagonals.
+     - vco bench row drift_margin: +8.27%, +2.52% and +3.62% at tt, ss and ff, from drifts of 0.57%, 2.78% and 2.81% (sign-off run at commit 5ce7237, schematic; 5.65% at ss in the sign-off run at ecf0d63); logic bench drift cases on both diagonals.
    * - R7-2
      - With the comparator ahead of the share, the pump's own offset sets the lock point.
      - serious
@@ -335,4 +335,4 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
      - A stiff vref with the present trim table would put ss below 6 MHz.
      - moderate
      - The trim table is refitted for the stiff vref and the comparator's own sample and keyed on band[2:1], which separates ss's lock band from tt's and ff's at N = 18 and 20. At N = 16 all three lock at band 6, so one code serves them and ff reaches 20.7 MHz.
-     - model bench bandwidth 11.2 to 13.5, 7.1 to 10.6 and 14.1 to 20.7 MHz at tt, ss and ff, peaking at most 1.19 dB (sign-off run at commit 8b0d564); bandwidth_high at ff and N = 16 listed.
+     - model bench bandwidth 10.2 to 13.5, 7.1 to 10.6 and 14.1 to 20.7 MHz at tt, ss and ff, peaking at most 1.19 dB (sign-off runs at commits 5ce7237 for tt and ss and 8b0d564 for ff); bandwidth_high at ff and N = 16 listed.
