@@ -237,8 +237,8 @@ def main():
     # so the frequency is taken over the second.
     # Near the preset the DAC's step in frequency is not the mean of the three codes, and one
     # correction left the ring 7 MHz off at ss, beyond what the proportional path holds over
-    # ten cycles. The probe is repeated until it asks for no other code, each time with the
-    # step per code that the last correction gave.
+    # ten cycles. The probe is repeated until it asks for no other code, with the mean step per
+    # code; the step that one correction gave overshot at ss (14.8, 7.6 and -10.2 MHz).
     vectors = ["v(refclk)", "v(xpll.tap0)", "v(fdiv)", "v(xpll.vp)", "v(xpll.vi)"]
     for probe in range(PROBES):
         stop = first + 2 * PERIOD
@@ -256,10 +256,6 @@ def main():
         spice.figure("probe_error_mhz" if probe == 0 else "probe%d_error_mhz" % (probe + 1),
                      (frequency - target) / 1e6)
 
-        # from the second probe on, the step per code is the one the last correction gave
-        if probe > 0 and code.value != last[0] and (frequency - last[1]) / (code.value - last[0]) > 0:
-            per_code = (frequency - last[1]) / (code.value - last[0])
-        last = (code.value, frequency)
         corrected = code.value + (target - frequency) / per_code
         if int(round(corrected)) == code.value:
             break

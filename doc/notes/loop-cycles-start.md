@@ -58,4 +58,4 @@ The ten-cycle run takes the ring's phase at the first reference edge from the ed
 
 ## Probing until no other code is wanted
 
-At ss the first probe found the ring 14.8 MHz fast, and the code that it asked for left the ring 7.6 MHz off, because near the preset the step per code is not the mean step of the three codes that gave the guess. The ten cycles then ended 47 ps off with the wrong sign of correction (sign-off run at commit 8b0d564). The probe now repeats, at most three times, until it asks for no other code, and from the second probe on it takes the step per code that the last correction gave. A one-bench run at ss with three probes and the mean step gave 14.8, 7.6 and -1.8 MHz, the right sign and -41.3 dBc.
+At ss the first probe found the ring 14.8 MHz fast, and the code that it asked for left the ring 7.6 MHz off, because near the preset the step per code is not the mean step of the three codes that gave the guess. The ten cycles then ended 47 ps off with the wrong sign of correction (sign-off run at commit 8b0d564). The probe now repeats, at most three times, until it asks for no other code. A one-bench run at ss with three probes gave 14.8, 7.6 and -1.8 MHz, the right sign and -41.3 dBc. Taking the step per code that the last correction gave, in place of the mean step, overshot at ss in the sign-off run at commit 5ce7237 (14.8, 7.6 and -10.2 MHz), so the mean step stays. Why one correction gives only half the change that the mean step predicts is not traced.
