@@ -15,69 +15,20 @@ signoff sim judges every row of the configuration at a crossing, rows that the s
 
 ## Pump bench (pump)
 
-- ss_cold: exit 1 after 21.7 min.
-  - figures: kpd_v_per_rad=0.52924, kpd_v_per_ps=0.016627, kpd_linear_ps=6.9333, detector_zero_ps=-3.0269, attenuation=4.3207, attenuation_trimmed_n20=4.43, hold_common_v=0.30057, pair_common_v=0.30985, vp_area_per_rad=4.4759e-10, g_per_kvco=0.0028123, g_n20_at_50mhz_per_v=0.14062, g_n20_at_58mhz_per_v=0.16311, g_n16_at_50mhz_per_v=0.22123, kvco_for_target_mhz_per_v=88.895, gm_r_tp_ps=845.73, g_trim0_ratio=0.34959, g_trim15_ratio=2.5733, trim_reach=7.3609, ptrim_n20=11, ptrim_n16=9, g_trimmed_n20=0.2414, g_trimmed_n16=0.28268, linear_n20_ps=6.9648, linear_n16_ps=5.1851, linear_ps=5.1851, tail_headroom_mv=39.162, pump_window_ns=1.0085, pump_start_ns=0.12539, strobe_ns=1.324, pump_leak_mv=22.642 and 10 more
-  - row pump_r_spread_low, not measured: 1 of 1 runs gave no value: at ss_cold, no line 'g_r08_pct = number' was printed (only: kpd_v_per_rad, kpd_v_per_ps, kpd_linear_ps, detector_zero_ps, attenuation, attenuation_trimmed_n20, hold_common_v, pair_common_v and 32 more); see build/signoff/crossings.sim.pump/spec/pump/ss_cold/command.log
-  - row pump_r_spread_high, not measured: 1 of 1 runs gave no value: at ss_cold, no line 'g_r12_pct = number' was printed (only: kpd_v_per_rad, kpd_v_per_ps, kpd_linear_ps, detector_zero_ps, attenuation, attenuation_trimmed_n20, hold_common_v, pair_common_v and 32 more); see build/signoff/crossings.sim.pump/spec/pump/ss_cold/command.log
-  - row pump_gain_n20, met on the schematic: 0.140616 (at least 0.11, at most 0.68) at ss_cold
-  - row pump_gain_n16, met on the schematic: 0.221233 (at least 0.11, at most 0.68) at ss_cold
-  - row pump_trim_reach, met on the schematic: 7.36094 (at least 4) at ss_cold
-  - row pump_linear, met on the schematic: 5.18506 ps (at least 3) at ss_cold
-  - row pump_tail_headroom, met on the schematic: 39.1619 mV (at least 0) at ss_cold
-  - row cmp_sign, met on the schematic: 1 (at least 1) at ss_cold
-  - row detector_sign, met on the schematic: 1 (at least 1) at ss_cold
-  - row cmp_delay, met on the schematic: 0.0722864 ns (at most 1) at ss_cold
-  - row cmp_offset, met on the schematic: 4.62584 mV (at most 5) at ss_cold
-  - row sampler_ktc, met on the schematic: 0.231998 mV (at most 0.3) at ss_cold
-- ff_hot_low: exit 1 after 23.1 min.
-  - figures: kpd_v_per_rad=1.1118, kpd_v_per_ps=0.034929, kpd_linear_ps=3.3067, detector_zero_ps=5.9412, attenuation=5.0941, attenuation_trimmed_n20=5.0815, hold_common_v=0.32547, pair_common_v=0.32446, vp_area_per_rad=8.6492e-10, g_per_kvco=0.0054345, g_n20_at_50mhz_per_v=0.27172, g_n20_at_58mhz_per_v=0.3152, g_n16_at_50mhz_per_v=0.42505, kvco_for_target_mhz_per_v=46.003, gm_r_tp_ps=777.94, g_trim0_ratio=0.35971, g_trim15_ratio=2.1578, trim_reach=5.9989, ptrim_n20=8, ptrim_n16=4, g_trimmed_n20=0.27056, g_trimmed_n16=0.27979, linear_n20_ps=4.5822, linear_n16_ps=5.7905, linear_ps=4.5822, tail_headroom_mv=57.274, pump_window_ns=1.0055, pump_start_ns=0.12594, strobe_ns=1.3252, pump_leak_mv=40.89 and 10 more
-  - row pump_r_spread_low, not measured: 1 of 1 runs gave no value: at ff_hot_low, no line 'g_r08_pct = number' was printed (only: kpd_v_per_rad, kpd_v_per_ps, kpd_linear_ps, detector_zero_ps, attenuation, attenuation_trimmed_n20, hold_common_v, pair_common_v and 32 more); see build/signoff/crossings.sim.pump/spec/pump/ff_hot_low/command.log
-  - row pump_r_spread_high, not measured: 1 of 1 runs gave no value: at ff_hot_low, no line 'g_r12_pct = number' was printed (only: kpd_v_per_rad, kpd_v_per_ps, kpd_linear_ps, detector_zero_ps, attenuation, attenuation_trimmed_n20, hold_common_v, pair_common_v and 32 more); see build/signoff/crossings.sim.pump/spec/pump/ff_hot_low/command.log
-  - row pump_gain_n20, met on the schematic: 0.271724 (at least 0.11, at most 0.68) at ff_hot_low
-  - row pump_gain_n16, met on the schematic: 0.425045 (at least 0.11, at most 0.68) at ff_hot_low
-  - row pump_trim_reach, met on the schematic: 5.99888 (at least 4) at ff_hot_low
-  - row pump_linear, met on the schematic: 4.58218 ps (at least 3) at ff_hot_low
-  - row pump_tail_headroom, met on the schematic: 57.2738 mV (at least 0) at ff_hot_low
-  - row cmp_sign, met on the schematic: 1 (at least 1) at ff_hot_low
-  - row detector_sign, met on the schematic: 1 (at least 1) at ff_hot_low
-  - row cmp_delay, met on the schematic: 0.0447795 ns (at most 1) at ff_hot_low
-  - row cmp_offset, met on the schematic: 4.94926 mV (at most 5) at ff_hot_low
-  - row sampler_ktc, missed on the schematic: 0.320951 mV (at most 0.3) at ff_hot_low
-- ss_rc_low: exit 1 after 20.2 min.
-  - figures: kpd_v_per_rad=0.7049, kpd_v_per_ps=0.022145, kpd_linear_ps=6.887, detector_zero_ps=3.9945, attenuation=4.9143, attenuation_trimmed_n20=5.1664, hold_common_v=0.31112, pair_common_v=0.31447, vp_area_per_rad=5.2644e-10, g_per_kvco=0.0033077, g_n20_at_50mhz_per_v=0.16539, g_n20_at_58mhz_per_v=0.19185, g_n16_at_50mhz_per_v=0.26201, kvco_for_target_mhz_per_v=75.581, gm_r_tp_ps=746.83, g_trim0_ratio=0.3618, g_trim15_ratio=2.1136, trim_reach=5.8418, ptrim_n20=11, ptrim_n16=8, g_trimmed_n20=0.26454, g_trimmed_n16=0.26189, linear_n20_ps=6.4358, linear_n16_ps=6.309, linear_ps=6.309, tail_headroom_mv=22.427, pump_window_ns=1.0077, pump_start_ns=0.13038, strobe_ns=1.3289, pump_leak_mv=41.824 and 10 more
-  - row pump_r_spread_low, not measured: 1 of 1 runs gave no value: at ss_rc_low, no line 'g_r08_pct = number' was printed (only: kpd_v_per_rad, kpd_v_per_ps, kpd_linear_ps, detector_zero_ps, attenuation, attenuation_trimmed_n20, hold_common_v, pair_common_v and 32 more); see build/signoff/crossings.sim.pump/spec/pump/ss_rc_low/command.log
-  - row pump_r_spread_high, not measured: 1 of 1 runs gave no value: at ss_rc_low, no line 'g_r12_pct = number' was printed (only: kpd_v_per_rad, kpd_v_per_ps, kpd_linear_ps, detector_zero_ps, attenuation, attenuation_trimmed_n20, hold_common_v, pair_common_v and 32 more); see build/signoff/crossings.sim.pump/spec/pump/ss_rc_low/command.log
-  - row pump_gain_n20, met on the schematic: 0.165386 (at least 0.11, at most 0.68) at ss_rc_low
-  - row pump_gain_n16, met on the schematic: 0.262008 (at least 0.11, at most 0.68) at ss_rc_low
-  - row pump_trim_reach, met on the schematic: 5.84178 (at least 4) at ss_rc_low
-  - row pump_linear, met on the schematic: 6.30898 ps (at least 3) at ss_rc_low
-  - row pump_tail_headroom, met on the schematic: 22.4269 mV (at least 0) at ss_rc_low
-  - row cmp_sign, met on the schematic: 1 (at least 1) at ss_rc_low
-  - row detector_sign, met on the schematic: 1 (at least 1) at ss_rc_low
-  - row cmp_delay, met on the schematic: 0.0629668 ns (at most 1) at ss_rc_low
-  - row cmp_offset, met on the schematic: 4.84606 mV (at most 5) at ss_rc_low
-  - row sampler_ktc, missed on the schematic: 0.325704 mV (at most 0.3) at ss_rc_low
-- ff_rc_high: exit 1 after 19.8 min.
-  - figures: kpd_v_per_rad=1.0308, kpd_v_per_ps=0.032382, kpd_linear_ps=4.9491, detector_zero_ps=1.534, attenuation=4.4487, attenuation_trimmed_n20=14.848, hold_common_v=0.3535, pair_common_v=0.35646, vp_area_per_rad=9.6964e-10, g_per_kvco=0.0060924, g_n20_at_50mhz_per_v=0.30462, g_n20_at_58mhz_per_v=0.35336, g_n16_at_50mhz_per_v=0.47992, kvco_for_target_mhz_per_v=41.035, gm_r_tp_ps=940.71, g_trim0_ratio=0.33398, g_trim15_ratio=2.5432, trim_reach=7.6146, ptrim_n20=7, ptrim_n16=3, g_trimmed_n20=0.25744, g_trimmed_n16=0.27437, linear_n20_ps=0.42518, linear_n16_ps=5.406, linear_ps=0.42518, tail_headroom_mv=88.579, pump_window_ns=1.0056, pump_start_ns=0.11964, strobe_ns=1.3191, pump_leak_mv=25.228 and 10 more
-  - row pump_r_spread_low, not measured: 1 of 1 runs gave no value: at ff_rc_high, no line 'g_r08_pct = number' was printed (only: kpd_v_per_rad, kpd_v_per_ps, kpd_linear_ps, detector_zero_ps, attenuation, attenuation_trimmed_n20, hold_common_v, pair_common_v and 32 more); see build/signoff/crossings.sim.pump/spec/pump/ff_rc_high/command.log
-  - row pump_r_spread_high, not measured: 1 of 1 runs gave no value: at ff_rc_high, no line 'g_r12_pct = number' was printed (only: kpd_v_per_rad, kpd_v_per_ps, kpd_linear_ps, detector_zero_ps, attenuation, attenuation_trimmed_n20, hold_common_v, pair_common_v and 32 more); see build/signoff/crossings.sim.pump/spec/pump/ff_rc_high/command.log
-  - row pump_gain_n20, met on the schematic: 0.30462 (at least 0.11, at most 0.68) at ff_rc_high
-  - row pump_gain_n16, met on the schematic: 0.479924 (at least 0.11, at most 0.68) at ff_rc_high
-  - row pump_trim_reach, met on the schematic: 7.61459 (at least 4) at ff_rc_high
-  - row pump_linear, missed on the schematic: 0.425184 ps (at least 3) at ff_rc_high
-  - row pump_tail_headroom, met on the schematic: 88.5786 mV (at least 0) at ff_rc_high
-  - row cmp_sign, met on the schematic: 1 (at least 1) at ff_rc_high
-  - row detector_sign, met on the schematic: 1 (at least 1) at ff_rc_high
-  - row cmp_delay, met on the schematic: 0.0407497 ns (at most 1) at ff_rc_high
-  - row cmp_offset, met on the schematic: 4.61629 mV (at most 5) at ff_rc_high
-  - row sampler_ktc, met on the schematic: 0.229056 mV (at most 0.3) at ff_rc_high
+- ss_cold: not run yet, no run is recorded.
+- ff_hot_low: not run yet, no run is recorded.
+- ss_rc_low: not run yet, no run is recorded.
+- ff_rc_high: not run yet, no run is recorded.
 
 ## Counter bench (counter)
 
-- ss_cold: exit 1 after 11.1 min, revision a9eeb94, the counter bench before its full count.
-  - figures: count_error = 0, hold_error = 0, ratio_error = 0, fdiv_delay_ps = 65.5, fdiv_edge_ps = 60.3, power_mw = 0.031, div_fmax_ghz = 8.64, counter_fmax_ghz = 8.64, run_minutes = 11.1
+- ss_cold: exit 1 after 27.8 min, revision 9c137a4.
+  - figures: count_error = 0, hold_error = 0, ratio_error = 0, fdiv_delay_ps = 78.7, fdiv_edge_ps = 66.4, power_mw = 0.038, full_count_error = 0, full_hold_error = 0, full_count = 640, bits_toggled = 10, div_fmax_ghz = 8.64, counter_fmax_ghz = 8.64, cpu_minutes = 12.1, run_minutes = 27.5
   - row band_count, met on the schematic: 0 (at least 0, at most 0) at ss_cold
   - row band_hold, met on the schematic: 0 (at least 0, at most 0) at ss_cold
+  - row band_count_full, met on the schematic: 0 (at least 0, at most 0) at ss_cold
+  - row band_hold_full, met on the schematic: 0 (at least 0, at most 0) at ss_cold
+  - row band_bits, met on the schematic: 10 (at least 10) at ss_cold
   - row divide_ratio, met on the schematic: 0 (at most 0) at ss_cold
   - row div_fmax_tt, met on the schematic: 8.64 GHz (at least 7.8) at ss_cold
   - row div_fmax_ss, met on the schematic: 8.64 GHz (at least 7.2) at ss_cold
@@ -85,10 +36,13 @@ signoff sim judges every row of the configuration at a crossing, rows that the s
   - row counter_fmax_tt, met on the schematic: 8.64 GHz (at least 7.8) at ss_cold
   - row counter_fmax_ss, met on the schematic: 8.64 GHz (at least 7.2) at ss_cold
   - row counter_fmax_ff, missed on the schematic: 8.64 GHz (at least 9) at ss_cold
-- ff_hot_low: exit 0 after 12.1 min, revision a9eeb94, the counter bench before its full count.
-  - figures: count_error = 0, hold_error = 0, ratio_error = 0, fdiv_delay_ps = 49.8, fdiv_edge_ps = 5.3, power_mw = 0.036, div_fmax_ghz = 10.80, counter_fmax_ghz = 10.80, run_minutes = 12.1
+- ff_hot_low: exit 0 after 27.6 min, revision 9c137a4.
+  - figures: count_error = 0, hold_error = 0, ratio_error = 0, fdiv_delay_ps = 58.5, fdiv_edge_ps = 62.7, power_mw = 0.043, full_count_error = 0, full_hold_error = 0, full_count = 640, bits_toggled = 10, div_fmax_ghz = 10.80, counter_fmax_ghz = 10.80, cpu_minutes = 11.8, run_minutes = 27.2
   - row band_count, met on the schematic: 0 (at least 0, at most 0) at ff_hot_low
   - row band_hold, met on the schematic: 0 (at least 0, at most 0) at ff_hot_low
+  - row band_count_full, met on the schematic: 0 (at least 0, at most 0) at ff_hot_low
+  - row band_hold_full, met on the schematic: 0 (at least 0, at most 0) at ff_hot_low
+  - row band_bits, met on the schematic: 10 (at least 10) at ff_hot_low
   - row divide_ratio, met on the schematic: 0 (at most 0) at ff_hot_low
   - row div_fmax_tt, met on the schematic: 10.8 GHz (at least 7.8) at ff_hot_low
   - row div_fmax_ss, met on the schematic: 10.8 GHz (at least 7.2) at ff_hot_low
@@ -96,10 +50,13 @@ signoff sim judges every row of the configuration at a crossing, rows that the s
   - row counter_fmax_tt, met on the schematic: 10.8 GHz (at least 7.8) at ff_hot_low
   - row counter_fmax_ss, met on the schematic: 10.8 GHz (at least 7.2) at ff_hot_low
   - row counter_fmax_ff, met on the schematic: 10.8 GHz (at least 9) at ff_hot_low
-- ss_rc_low: exit 1 after 10.4 min, revision a9eeb94, the counter bench before its full count.
-  - figures: count_error = 0, hold_error = 0, ratio_error = 0, fdiv_delay_ps = 64.4, fdiv_edge_ps = 63.1, power_mw = 0.031, div_fmax_ghz = 8.64, counter_fmax_ghz = 8.64, run_minutes = 10.3
+- ss_rc_low: exit 1 after 14.0 min, revision 9c137a4.
+  - figures: count_error = 0, hold_error = 0, ratio_error = 0, fdiv_delay_ps = 78.2, fdiv_edge_ps = 69.1, power_mw = 0.038, full_count_error = 0, full_hold_error = 0, full_count = 640, bits_toggled = 10, div_fmax_ghz = 8.64, counter_fmax_ghz = 8.64, cpu_minutes = 11.9, run_minutes = 14.0
   - row band_count, met on the schematic: 0 (at least 0, at most 0) at ss_rc_low
   - row band_hold, met on the schematic: 0 (at least 0, at most 0) at ss_rc_low
+  - row band_count_full, met on the schematic: 0 (at least 0, at most 0) at ss_rc_low
+  - row band_hold_full, met on the schematic: 0 (at least 0, at most 0) at ss_rc_low
+  - row band_bits, met on the schematic: 10 (at least 10) at ss_rc_low
   - row divide_ratio, met on the schematic: 0 (at most 0) at ss_rc_low
   - row div_fmax_tt, met on the schematic: 8.64 GHz (at least 7.8) at ss_rc_low
   - row div_fmax_ss, met on the schematic: 8.64 GHz (at least 7.2) at ss_rc_low
@@ -107,125 +64,73 @@ signoff sim judges every row of the configuration at a crossing, rows that the s
   - row counter_fmax_tt, met on the schematic: 8.64 GHz (at least 7.8) at ss_rc_low
   - row counter_fmax_ss, met on the schematic: 8.64 GHz (at least 7.2) at ss_rc_low
   - row counter_fmax_ff, missed on the schematic: 8.64 GHz (at least 9) at ss_rc_low
-- ff_rc_high: exit 1 after 39.2 min, revision 02854c3.
-  - figures: results = main_run(corner)
-  - row band_count, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row band_hold, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row band_count_full, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row band_hold_full, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row band_bits, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row divide_ratio, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row div_fmax_tt, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row div_fmax_ss, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row div_fmax_ff, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row counter_fmax_tt, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row counter_fmax_ss, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
-  - row counter_fmax_ff, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench counter exited with 1: howl.spice.SimulationError: main: doAnalyses: TRAN:  Timestep too small; time = 9.662e-09, timestep = 5e-24: trouble with node "srcr"; run simulation(s) aborted; Error: incomplete or empty netlist; see build/crossings/runs/counter.ff_rc_high/spec/counter/ff_rc_high/command.log
+- ff_rc_high: exit 0 after 13.8 min, revision 9c137a4.
+  - figures: count_error = 0, hold_error = 0, ratio_error = 0, fdiv_delay_ps = 52.3, fdiv_edge_ps = 58.9, power_mw = 0.052, full_count_error = 0, full_hold_error = 0, full_count = 640, bits_toggled = 10, div_fmax_ghz = 10.80, counter_fmax_ghz = 10.80, cpu_minutes = 11.6, run_minutes = 13.7
+  - row band_count, met on the schematic: 0 (at least 0, at most 0) at ff_rc_high
+  - row band_hold, met on the schematic: 0 (at least 0, at most 0) at ff_rc_high
+  - row band_count_full, met on the schematic: 0 (at least 0, at most 0) at ff_rc_high
+  - row band_hold_full, met on the schematic: 0 (at least 0, at most 0) at ff_rc_high
+  - row band_bits, met on the schematic: 10 (at least 10) at ff_rc_high
+  - row divide_ratio, met on the schematic: 0 (at most 0) at ff_rc_high
+  - row div_fmax_tt, met on the schematic: 10.8 GHz (at least 7.8) at ff_rc_high
+  - row div_fmax_ss, met on the schematic: 10.8 GHz (at least 7.2) at ff_rc_high
+  - row div_fmax_ff, met on the schematic: 10.8 GHz (at least 9) at ff_rc_high
+  - row counter_fmax_tt, met on the schematic: 10.8 GHz (at least 7.8) at ff_rc_high
+  - row counter_fmax_ss, met on the schematic: 10.8 GHz (at least 7.2) at ff_rc_high
+  - row counter_fmax_ff, met on the schematic: 10.8 GHz (at least 9) at ff_rc_high
 
 ## PFD bench (pfd)
 
-- ss_cold: exit 1 after 8.5 min, revision 623c4d8 with local changes.
-  - figures: da_eff_up_ps=33.4, da_eff_dn_ps=36.3, da_eff_ps=33.4, da_eff_max_ps=36.3, d_eff_up_ps=349.2, d_eff_dn_ps=352.5, d_eff_ps=349.2, d_margin_ps=162.9, reset_pulse_ps=100.1, flag_min_ok=1, cp_up_ua=28.37, cp_dn_ua=28.66, cp_mismatch_pct=1.05, cp_droop_pct=8.44, run_minutes=8.49
-  - row pfd_window_margin, met on the schematic: 162.9 ps (at least 0) at ss_cold
-  - row pfd_narrow_low, met on the schematic: 33.4 ps (at least 20) at ss_cold
-  - row pfd_narrow_high, met on the schematic: 36.3 ps (at most 60) at ss_cold
+- ss_cold: exit 1 after 3.9 min, revision 9c137a4.
+  - figures: da_eff_up_ps = 35.9, da_eff_dn_ps = 39.3, da_eff_ps = 35.9, da_eff_max_ps = 39.3, d_eff_up_ps = 381.0, d_eff_dn_ps = 389.0, d_eff_ps = 381.0, d_margin_ps = 191.7, reset_pulse_ps = 124.3, flag_min_ok = 1, cp_up_ua = 28.37, cp_dn_ua = 28.66, cp_mismatch_pct = 1.05, cp_droop_pct = 8.44, cpu_minutes = 3.75, run_minutes = 3.86
+  - row pfd_window_margin, met on the schematic: 191.7 ps (at least 0) at ss_cold
+  - row pfd_narrow_low, met on the schematic: 35.9 ps (at least 20) at ss_cold
+  - row pfd_narrow_high, met on the schematic: 39.3 ps (at most 60) at ss_cold
   - row pfd_flag_min, met on the schematic: 1 (at least 1) at ss_cold
   - row cp_up_current, met on the schematic: 28.37 uA (at least 20, at most 50) at ss_cold
   - row cp_dn_current, met on the schematic: 28.66 uA (at least 20, at most 50) at ss_cold
-  - row pfd_hold_start, not measured: 1 of 1 runs gave no value: at ss_cold, no line 'hold_start_ok = number' was printed (only: da_eff_up_ps, da_eff_dn_ps, da_eff_ps, da_eff_max_ps, d_eff_up_ps, d_eff_dn_ps, d_eff_ps, d_margin_ps and 7 more); see build/signoff/crossings.sim.pfd/spec/pfd/ss_cold/command.log
-- ff_hot_low: exit 1 after 20.0 min, revision 623c4d8 with local changes.
-  - figures: the command of bench pfd had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.pfd/spec/pfd/ff_hot_low/command.log
-  - row pfd_window_margin, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench pfd had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.pfd/spec/pfd/ff_hot_low/command.log
-  - row pfd_narrow_low, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench pfd had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.pfd/spec/pfd/ff_hot_low/command.log
-  - row pfd_narrow_high, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench pfd had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.pfd/spec/pfd/ff_hot_low/command.log
-  - row pfd_flag_min, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench pfd had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.pfd/spec/pfd/ff_hot_low/command.log
-  - row cp_up_current, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench pfd had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.pfd/spec/pfd/ff_hot_low/command.log
-  - row cp_dn_current, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench pfd had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.pfd/spec/pfd/ff_hot_low/command.log
-  - row pfd_hold_start, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench pfd had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.pfd/spec/pfd/ff_hot_low/command.log
-- ss_rc_low: exit 1 after 9.1 min, revision 623c4d8 with local changes.
-  - figures: da_eff_up_ps=35, da_eff_dn_ps=37.4, da_eff_ps=35, da_eff_max_ps=37.4, d_eff_up_ps=375.3, d_eff_dn_ps=378.1, d_eff_ps=375.3, d_margin_ps=187.9, reset_pulse_ps=101.2, flag_min_ok=1, cp_up_ua=29.61, cp_dn_ua=29.59, cp_mismatch_pct=0.08, cp_droop_pct=13.59, run_minutes=9.02
-  - row pfd_window_margin, met on the schematic: 187.9 ps (at least 0) at ss_rc_low
-  - row pfd_narrow_low, met on the schematic: 35 ps (at least 20) at ss_rc_low
-  - row pfd_narrow_high, met on the schematic: 37.4 ps (at most 60) at ss_rc_low
+  - row pfd_hold_start, not measured: 1 of 1 runs gave no value: at ss_cold, no line 'hold_start_ok = number' was printed (only: da_eff_up_ps, da_eff_dn_ps, da_eff_ps, da_eff_max_ps, d_eff_up_ps, d_eff_dn_ps, d_eff_ps, d_margin_ps and 8 more); see build/crossings/runs/pfd.ss_cold/spec/pfd/ss_cold/command.log
+- ff_hot_low: exit 1 after 8.7 min, revision 9c137a4.
+  - figures: da_eff_up_ps = 36.0, da_eff_dn_ps = 38.1, da_eff_ps = 36.0, da_eff_max_ps = 38.1, d_eff_up_ps = 345.6, d_eff_dn_ps = 348.2, d_eff_ps = 345.6, d_margin_ps = 157.5, reset_pulse_ps = 88.8, flag_min_ok = 1, cp_up_ua = 32.60, cp_dn_ua = 31.66, cp_mismatch_pct = 2.93, cp_droop_pct = 9.45, cpu_minutes = 8.26, run_minutes = 8.63
+  - row pfd_window_margin, met on the schematic: 157.5 ps (at least 0) at ff_hot_low
+  - row pfd_narrow_low, met on the schematic: 36 ps (at least 20) at ff_hot_low
+  - row pfd_narrow_high, met on the schematic: 38.1 ps (at most 60) at ff_hot_low
+  - row pfd_flag_min, met on the schematic: 1 (at least 1) at ff_hot_low
+  - row cp_up_current, met on the schematic: 32.6 uA (at least 20, at most 50) at ff_hot_low
+  - row cp_dn_current, met on the schematic: 31.66 uA (at least 20, at most 50) at ff_hot_low
+  - row pfd_hold_start, not measured: 1 of 1 runs gave no value: at ff_hot_low, no line 'hold_start_ok = number' was printed (only: da_eff_up_ps, da_eff_dn_ps, da_eff_ps, da_eff_max_ps, d_eff_up_ps, d_eff_dn_ps, d_eff_ps, d_margin_ps and 8 more); see build/crossings/runs/pfd.ff_hot_low/spec/pfd/ff_hot_low/command.log
+- ss_rc_low: exit 1 after 3.9 min, revision 9c137a4.
+  - figures: da_eff_up_ps = 38.2, da_eff_dn_ps = 41.3, da_eff_ps = 38.2, da_eff_max_ps = 41.3, d_eff_up_ps = 413.9, d_eff_dn_ps = 421.7, d_eff_ps = 413.9, d_margin_ps = 222.6, reset_pulse_ps = 127.0, flag_min_ok = 1, cp_up_ua = 29.61, cp_dn_ua = 29.59, cp_mismatch_pct = 0.08, cp_droop_pct = 13.59, cpu_minutes = 3.74, run_minutes = 3.88
+  - row pfd_window_margin, met on the schematic: 222.6 ps (at least 0) at ss_rc_low
+  - row pfd_narrow_low, met on the schematic: 38.2 ps (at least 20) at ss_rc_low
+  - row pfd_narrow_high, met on the schematic: 41.3 ps (at most 60) at ss_rc_low
   - row pfd_flag_min, met on the schematic: 1 (at least 1) at ss_rc_low
   - row cp_up_current, met on the schematic: 29.61 uA (at least 20, at most 50) at ss_rc_low
   - row cp_dn_current, met on the schematic: 29.59 uA (at least 20, at most 50) at ss_rc_low
-  - row pfd_hold_start, not measured: 1 of 1 runs gave no value: at ss_rc_low, no line 'hold_start_ok = number' was printed (only: da_eff_up_ps, da_eff_dn_ps, da_eff_ps, da_eff_max_ps, d_eff_up_ps, d_eff_dn_ps, d_eff_ps, d_margin_ps and 7 more); see build/signoff/crossings.sim.pfd/spec/pfd/ss_rc_low/command.log
-- ff_rc_high: exit 1 after 9.8 min, revision 623c4d8 with local changes.
-  - figures: da_eff_up_ps=26.1, da_eff_dn_ps=31.5, da_eff_ps=26.1, da_eff_max_ps=31.5, d_eff_up_ps=259, d_eff_dn_ps=260.7, d_eff_ps=259, d_margin_ps=77.5, reset_pulse_ps=63.8, flag_min_ok=1, cp_up_ua=32.55, cp_dn_ua=31.78, cp_mismatch_pct=2.4, cp_droop_pct=5.29, run_minutes=9.74
-  - row pfd_window_margin, met on the schematic: 77.5 ps (at least 0) at ff_rc_high
-  - row pfd_narrow_low, met on the schematic: 26.1 ps (at least 20) at ff_rc_high
-  - row pfd_narrow_high, met on the schematic: 31.5 ps (at most 60) at ff_rc_high
+  - row pfd_hold_start, not measured: 1 of 1 runs gave no value: at ss_rc_low, no line 'hold_start_ok = number' was printed (only: da_eff_up_ps, da_eff_dn_ps, da_eff_ps, da_eff_max_ps, d_eff_up_ps, d_eff_dn_ps, d_eff_ps, d_margin_ps and 8 more); see build/crossings/runs/pfd.ss_rc_low/spec/pfd/ss_rc_low/command.log
+- ff_rc_high: exit 1 after 3.0 min, revision 9c137a4.
+  - figures: da_eff_up_ps = 29.3, da_eff_dn_ps = 31.2, da_eff_ps = 29.3, da_eff_max_ps = 31.2, d_eff_up_ps = 274.9, d_eff_dn_ps = 277.3, d_eff_ps = 274.9, d_margin_ps = 93.7, reset_pulse_ps = 76.8, flag_min_ok = 1, cp_up_ua = 32.55, cp_dn_ua = 31.78, cp_mismatch_pct = 2.40, cp_droop_pct = 5.29, cpu_minutes = 2.86, run_minutes = 2.98
+  - row pfd_window_margin, met on the schematic: 93.7 ps (at least 0) at ff_rc_high
+  - row pfd_narrow_low, met on the schematic: 29.3 ps (at least 20) at ff_rc_high
+  - row pfd_narrow_high, met on the schematic: 31.2 ps (at most 60) at ff_rc_high
   - row pfd_flag_min, met on the schematic: 1 (at least 1) at ff_rc_high
   - row cp_up_current, met on the schematic: 32.55 uA (at least 20, at most 50) at ff_rc_high
   - row cp_dn_current, met on the schematic: 31.78 uA (at least 20, at most 50) at ff_rc_high
-  - row pfd_hold_start, not measured: 1 of 1 runs gave no value: at ff_rc_high, no line 'hold_start_ok = number' was printed (only: da_eff_up_ps, da_eff_dn_ps, da_eff_ps, da_eff_max_ps, d_eff_up_ps, d_eff_dn_ps, d_eff_ps, d_margin_ps and 7 more); see build/signoff/crossings.sim.pfd/spec/pfd/ff_rc_high/command.log
+  - row pfd_hold_start, not measured: 1 of 1 runs gave no value: at ff_rc_high, no line 'hold_start_ok = number' was printed (only: da_eff_up_ps, da_eff_dn_ps, da_eff_ps, da_eff_max_ps, d_eff_up_ps, d_eff_dn_ps, d_eff_ps, d_margin_ps and 8 more); see build/crossings/runs/pfd.ff_rc_high/spec/pfd/ff_rc_high/command.log
 
 ## Oscillator bench (vco)
 
-- ss_cold: exit 0 after 39.8 min, revision 02854c3.
-  - figures: f_low_ghz = 3.30554, f_high_ghz = 5.59437, f_max_ghz = 5.65444, overlap_pct = 81.5548, step_max_pct = 2.0477, span_steps_min = 4.96165, vi_low_v = 0.170449, vi_high_v = 0.47181, vref_v = 0.3325, qbuf_cin_ff = 0.0702996, auxbuf_cin_ff = 0.235135, band_4g0 = 8, code_4g0 = 281, kvco_p_4g0_mhz_per_v = 51.0334, kvco_i_4g0_mhz_per_v = 1370.2, band_4g5 = 16, code_4g5 = 287, kvco_p_4g5_mhz_per_v = 57.46, kvco_i_4g5_mhz_per_v = 1503.83, band_5g0 = 25, code_5g0 = 283, kvco_p_5g0_mhz_per_v = 63.4089, kvco_i_5g0_mhz_per_v = 1630.29, f5_ghz = 5.01466, duty5_min_pct = 49.9364, duty5_max_pct = 50.0211, tail_ma = 3.90602, ring_power_mw = 2.59751, buffer_power_mw = 1.39006, flop_power_mw = 0.0439795, power_mw = 3.98757, aux_swing_v = 0.622708, aux_rise_ps = 24.4312, aux_slope_v_per_ns = 26.0325, drift_pct = -3.1346, drift_room_pct = 4.34818, drift_margin_pct = 1.21358, run_minutes = 39.7381
-  - row range_low, met on the schematic: 3.30554 GHz (at most 4) at ss_cold
-  - row range_high, met on the schematic: 5.59437 GHz (at least 5) at ss_cold
-  - row band_overlap, met on the schematic: 81.5548 % (at least 15) at ss_cold
-  - row band_step, met on the schematic: 2.0477 % (at most 3) at ss_cold
-  - row dac_span_steps, met on the schematic: 4.96165 (at least 1.6) at ss_cold
-  - row kvco_p, met on the schematic: 63.4089 MHz/V (at least 40, at most 74) at ss_cold
-  - row drift_margin, met on the schematic: 1.21358 % (at least 0) at ss_cold
-  - row vco_duty_low, met on the schematic: 49.9364 % (at least 49) at ss_cold
-  - row vco_duty_high, met on the schematic: 50.0211 % (at most 51) at ss_cold
-- ff_hot_low: exit 1 after 40.0 min, revision c3adcb4 with local changes.
-  - figures: the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-  - row range_low, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-  - row range_high, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-  - row band_overlap, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-  - row band_step, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-  - row dac_span_steps, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-  - row kvco_p, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-  - row drift_margin, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-  - row vco_duty_low, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-  - row vco_duty_high, not measured: 1 of 1 runs gave no value: at ff_hot_low, the command of bench vco had not finished after 40 minutes (patience = 3 triples every time-out); see build/crossings/runs/vco.ff_hot_low/spec/vco/ff_hot_low/command.log
-- ss_rc_low: exit 1 after 38.3 min, revision 02854c3.
-  - figures: f_low_ghz = 3.81779, f_high_ghz = 5.92731, f_max_ghz = 5.97742, overlap_pct = 75.7946, step_max_pct = 1.75891, span_steps_min = 3.86891, vi_low_v = 0.172995, vi_high_v = 0.467607, vref_v = 0.3325, qbuf_cin_ff = 0.295036, auxbuf_cin_ff = 0.104581, band_4g0 = 1, code_4g0 = 290, kvco_p_4g0_mhz_per_v = 27.3139, kvco_i_4g0_mhz_per_v = 957.01, band_4g5 = 8, code_4g5 = 326, kvco_p_4g5_mhz_per_v = 32.3716, kvco_i_4g5_mhz_per_v = 1056.55, band_5g0 = 17, code_5g0 = 291, kvco_p_5g0_mhz_per_v = 38.0615, kvco_i_5g0_mhz_per_v = 1163.67, f5_ghz = 5.00011, duty5_min_pct = 50.2848, duty5_max_pct = 50.3857, tail_ma = 4.11923, ring_power_mw = 2.73929, buffer_power_mw = 1.0599, flop_power_mw = 0.0443463, power_mw = 3.79919, aux_swing_v = 0.649099, aux_rise_ps = 24.5854, aux_slope_v_per_ns = 20.4326, drift_pct = -1.33694, drift_room_pct = 2.88231, drift_margin_pct = 1.54538, run_minutes = 38.1979
-  - row range_low, met on the schematic: 3.81779 GHz (at most 4) at ss_rc_low
-  - row range_high, met on the schematic: 5.92731 GHz (at least 5) at ss_rc_low
-  - row band_overlap, met on the schematic: 75.7946 % (at least 15) at ss_rc_low
-  - row band_step, met on the schematic: 1.75891 % (at most 3) at ss_rc_low
-  - row dac_span_steps, met on the schematic: 3.86891 (at least 1.6) at ss_rc_low
-  - row kvco_p, missed on the schematic: 38.0615 MHz/V (at least 40, at most 74) at ss_rc_low
-  - row drift_margin, met on the schematic: 1.54538 % (at least 0) at ss_rc_low
-  - row vco_duty_low, met on the schematic: 50.2848 % (at least 49) at ss_rc_low
-  - row vco_duty_high, met on the schematic: 50.3857 % (at most 51) at ss_rc_low
-- ff_rc_high: exit 1 after 36.6 min, revision 02854c3.
-  - figures: run_minutes = 36.5433
-  - row range_low, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
-  - row range_high, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
-  - row band_overlap, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
-  - row band_step, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
-  - row dac_span_steps, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
-  - row kvco_p, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
-  - row drift_margin, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
-  - row vco_duty_low, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
-  - row vco_duty_high, not measured: 1 of 1 runs gave no value: at ff_rc_high, the command of bench vco exited with 1: howl.measure.MeasurementError: frequency still moving: 3.93469e+09 Hz then 3.92557e+09 Hz; see build/crossings/runs/vco.ff_rc_high/spec/vco/ff_rc_high/command.log
+- ss_cold: not run yet, no run is recorded.
+- ff_hot_low: not run yet, no run is recorded.
+- ss_rc_low: not run yet, no run is recorded.
+- ff_rc_high: not run yet, no run is recorded.
 
 ## DAC bench (dac)
 
-- ss_cold: exit 0 after 2.8 min, revision a9eeb94 with local changes.
-  - figures: dead_codes=0, nonmonotonic=0, dnl_max_lsb=0.3792, lsb_mv=0.6609, vi_min_v=0.1761, vi_max_v=0.4721, vi_at_0=0.1554, vi_at_511=0.4931, settle_ns=26.665, ivr_ua=12.401, icp_ua=9.828, iband_ua=9.828, vref_v=0.3321, vrefl_v=0.1498, vrefh_v=0.4985, vref_kick_mv=8.19, power_mw=0.4375, run_minutes=2.75
-  - row dac_dead_codes, met on the schematic: 0 (at most 0) at ss_cold
-  - row dac_monotonic, met on the schematic: 0 (at most 0) at ss_cold
-- ff_hot_low: exit 0 after 2.0 min, revision a9eeb94 with local changes.
-  - figures: dead_codes=0, nonmonotonic=0, dnl_max_lsb=0.3762, lsb_mv=0.6597, vi_min_v=0.1763, vi_max_v=0.472, vi_at_0=0.1559, vi_at_511=0.4931, settle_ns=13.93, ivr_ua=27.207, icp_ua=10.606, iband_ua=10.606, vref_v=0.3323, vrefl_v=0.1498, vrefh_v=0.4985, vref_kick_mv=12.161, power_mw=0.6415, run_minutes=1.92
-  - row dac_dead_codes, met on the schematic: 0 (at most 0) at ff_hot_low
-  - row dac_monotonic, met on the schematic: 0 (at most 0) at ff_hot_low
-- ss_rc_low: exit 0 after 2.5 min, revision a9eeb94 with local changes.
-  - figures: dead_codes=0, nonmonotonic=0, dnl_max_lsb=0.4399, lsb_mv=0.6523, vi_min_v=0.1783, vi_max_v=0.4714, vi_at_0=0.1588, vi_at_511=0.4922, settle_ns=15.458, ivr_ua=28.19, icp_ua=10.14, iband_ua=10.14, vref_v=0.332, vrefl_v=0.1498, vrefh_v=0.4985, vref_kick_mv=12.253, power_mw=0.6334, run_minutes=2.45
-  - row dac_dead_codes, met on the schematic: 0 (at most 0) at ss_rc_low
-  - row dac_monotonic, met on the schematic: 0 (at most 0) at ss_rc_low
-- ff_rc_high: exit 0 after 2.2 min, revision a9eeb94 with local changes.
-  - figures: dead_codes=0, nonmonotonic=0, dnl_max_lsb=0.3958, lsb_mv=0.7391, vi_min_v=0.1926, vi_max_v=0.5231, vi_at_0=0.1691, vi_at_511=0.5468, settle_ns=23.753, ivr_ua=13.017, icp_ua=10.557, iband_ua=10.557, vref_v=0.3674, vrefl_v=0.1656, vrefh_v=0.551, vref_kick_mv=8.117, power_mw=0.543, run_minutes=2.14
-  - row dac_dead_codes, met on the schematic: 0 (at most 0) at ff_rc_high
-  - row dac_monotonic, met on the schematic: 0 (at most 0) at ff_rc_high
+- ss_cold: not run yet, no run is recorded.
+- ff_hot_low: not run yet, no run is recorded.
+- ss_rc_low: not run yet, no run is recorded.
+- ff_rc_high: not run yet, no run is recorded.
 
 ## DAC bench over the ranges
 
