@@ -92,14 +92,15 @@ Rxne xn xne {20meg*rscale}
 
 * PUMP CELLS
 * Each cell is a pair of 176 fins a side and a tail of 110 fins, 1.7 times the reference current,
-* at fixed densities (pair 0.08 uA a fin), so Gm follows the cell count. Four cells pump
-* at every code and ptrim0..2 add 1.25, 2.5 and 5. A pMOS switch in each tail source turns the
+* at fixed densities (pair 0.08 uA a fin), so Gm follows the cell count. 3.68 cells pump
+* at every code and ptrim0..2 add 1.25, 2.5 and 5. The fixed share sets G at code 8, which
+* every corner takes at N = 16, so it sits between ff's bandwidth and ss's peaking there. A pMOS switch in each tail source turns the
 * cells off outside the window, because switching the tail gates drew their charge from pb each
 * cycle.
 Nswf sf swf vdd vdd pmos_lvt nfin=128 l=20n asej={128*1.755e-16} adej={128*1.755e-16} psej={128*6.7e-08} pdej={128*6.7e-08} $ 6 mV at 115 uA
-Ntf cf pb sf vdd pmos_lvt nfin=440 l=40n asej={440*1.755e-16} adej={440*1.755e-16} psej={440*6.7e-08} pdej={440*6.7e-08} $ four cells
-Nfa da xp cf vdd pmos_lvt nfin=704 l=40n asej={704*1.755e-16} adej={704*1.755e-16} psej={704*6.7e-08} pdej={704*6.7e-08} $ weak inversion, so Gm keeps in step with I
-Nfb db xn cf vdd pmos_lvt nfin=704 l=40n asej={704*1.755e-16} adej={704*1.755e-16} psej={704*6.7e-08} pdej={704*6.7e-08}
+Ntf cf pb sf vdd pmos_lvt nfin=405 l=40n asej={405*1.755e-16} adej={405*1.755e-16} psej={405*6.7e-08} pdej={405*6.7e-08} $ 3.68 cells
+Nfa da xp cf vdd pmos_lvt nfin=648 l=40n asej={648*1.755e-16} adej={648*1.755e-16} psej={648*6.7e-08} pdej={648*6.7e-08} $ weak inversion, so Gm keeps in step with I
+Nfb db xn cf vdd pmos_lvt nfin=648 l=40n asej={648*1.755e-16} adej={648*1.755e-16} psej={648*6.7e-08} pdej={648*6.7e-08}
 Nsw0 s0 t0b vdd vdd pmos_lvt nfin=40 l=20n asej={40*1.755e-16} adej={40*1.755e-16} psej={40*6.7e-08} pdej={40*6.7e-08}
 Nt0 c0 pb s0 vdd pmos_lvt nfin=138 l=40n asej={138*1.755e-16} adej={138*1.755e-16} psej={138*6.7e-08} pdej={138*6.7e-08} $ 1.25 cells
 N0a da xp c0 vdd pmos_lvt nfin=220 l=40n asej={220*1.755e-16} adej={220*1.755e-16} psej={220*6.7e-08} pdej={220*6.7e-08}

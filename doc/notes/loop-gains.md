@@ -55,6 +55,21 @@ ss takes code 11 at N = 18 and 20, where its peaking is below 1 dB. tt took code
 
 At N = 16 every corner locks at band 6, and G at one code spreads about 2.7 to 1 from ss to ff. Code 8 puts ff at 20.4 to 20.7 MHz, over the 20 MHz limit, and code 7 leaves ss at 5.7 MHz with 1.63 dB, under both of its limits. Code 8 misses by less, so it stands, and bandwidth_high at ff and N = 16 is listed. The band cannot tell the corner at N = 16. A gain measured at start-up (the held slope, or the phase step of one pump pulse) could.
 
+### Fewer fixed cells
+
+The table cannot give N = 16 a code of its own at each corner, so the code that all three share must sit between ff's bandwidth and ss's bandwidth and peaking. Code 8 is the least code without Cxe, and G there is set by the cells that pump at every code. We ran the model on the model bench fits of the committed parameter sets (commit 077100b) with G at code 8 scaled as if the fixed cells were fewer, and code 15 keeping its 8.75 switched cells, at the present table (model, seed 1, noise on):
+
+| Fixed cells | ss, N = 16 | ff, N = 16 | tt, N = 18 (peaking) |
+|---|---|---|---|
+| 4.00 (as built) | 7.10 MHz, 1.19 dB | 20.68 MHz | 0.98 dB |
+| 3.84 | 6.85 MHz, 1.26 dB | 19.50 MHz | 1.02 dB |
+| 3.76 | 6.73 MHz, 1.28 dB | 18.87 MHz | 1.02 dB |
+| 3.68 | 6.60 MHz, 1.34 dB | 18.23 MHz | 1.09 dB |
+| 3.60 | 6.49 MHz, 1.38 dB | 17.57 MHz | 1.11 dB |
+| 3.50 | 6.36 MHz, 1.42 dB | 16.95 MHz | 1.16 dB |
+
+3.68 cells leaves about a tenth of each limit's value on all three sides at N = 16 (6.60 against 6 MHz, 18.23 against 20 MHz, 1.34 against 1.5 dB). Every other ratio and corner stays inside its limits, with 8.8 MHz the least bandwidth (ss, N = 20) and 1.09 dB the most peaking (tt, N = 18). The pump's fixed tail is therefore 405 fins and its pairs 648 fins a side, at the cells' own densities. G at code 8 falls by the same 8%, which leaves G at N = 20 and ss about 0.119 against the 0.11 of pump_gain_n20. The model bench's fits on the new netlist give the figures of record.
+
 ## Earlier tables
 
 ### Keyed on band[3:2], before the comparator's own sample

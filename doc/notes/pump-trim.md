@@ -1,6 +1,6 @@
 # Trim of the proportional path
 
-The pump is built of cells, each a pair of 176 fins a side and a tail of 110 fins at fixed current densities, so a cell's Gm does not depend on how many others pump. Four cells pump at every code and ptrim0, ptrim1 and ptrim2 add 1.25, 2.5 and 5 cells. ptrim3 low adds 570 fF to each share capacitor, about 3.1 times the attenuation of code 8. Trimming the attenuation keeps the linear range in picoseconds at constant G, which suits the corners with a steep held slope, and they are the ones that use the low codes.
+The pump is built of cells, each a pair of 176 fins a side and a tail of 110 fins at fixed current densities, so a cell's Gm does not depend on how many others pump. 3.68 cells pump at every code (four before the loop's bandwidth at N = 16 was refitted, note Loop gains and trim table) and ptrim0, ptrim1 and ptrim2 add 1.25, 2.5 and 5 cells. ptrim3 low adds 570 fF to each share capacitor, about 3.1 times the attenuation of code 8. Trimming the attenuation keeps the linear range in picoseconds at constant G, which suits the corners with a steep held slope, and they are the ones that use the low codes.
 
 ## Law
 
@@ -9,7 +9,7 @@ With k = code mod 8, r0 the measured ratio G(0)/G(8) and r15 the measured ratio 
     G(code)/G(8) = 1 + (r15 - 1) k/7           for codes 8 to 15
     G(code)/G(8) = r0 (1 + (r15 - 1) k/7)      for codes 0 to 7
 
-With ideal cells r15 would be 12.75/4 = 3.2. The output mirrors' own conductance loads the 2.2 kohm filter resistor more as cells are added (an estimated 11% at code 8 and 29% at code 15, from the measured r15), and the added pairs' gate capacitance raises the attenuation a little, so the measured r15 is lower and the first steps are slightly larger than the law gives. trim_code() in the bench's measurement module picks the code whose G comes nearest the target as a ratio, and the loop bench's choice of ptrim should follow the same law.
+With ideal cells r15 would be 12.43/3.68 = 3.4 (12.75/4 = 3.2 with the four fixed cells of the measurement below). The output mirrors' own conductance loads the 2.2 kohm filter resistor more as cells are added (an estimated 11% at code 8 and 29% at code 15, from the measured r15), and the added pairs' gate capacitance raises the attenuation a little, so the measured r15 is lower and the first steps are slightly larger than the law gives. trim_code() in the bench's measurement module picks the code whose G comes nearest the target as a ratio, and the loop bench's choice of ptrim should follow the same law.
 
 | Figure (pump bench, schematic) | tt | ss | ff |
 |---|---|---|---|
