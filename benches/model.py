@@ -66,6 +66,23 @@ def main():
         if every("rms"):
             spice.figure("phase_error_rms_ps", min(every("rms")) * 1e12)
 
+        # REFERENCE SPUR, BOTH OFFSETS AT THREE SIGMA WITH THEIR ZEROS PARTED
+        try:
+            spurs = modelbench.offset_spurs(parameters, side, folder / "spur")
+            for ratio, found in sorted(spurs.items()):
+                spice.figure("spur_offset_n%d_dbc" % ratio, found["spur_dbc"])
+            worst = max(spurs, key=lambda ratio: spurs[ratio]["spur_dbc"])
+            found = spurs[worst]
+            spice.figure("spur_offset_dbc", found["spur_dbc"])
+            spice.figure("spur_offset_ratio", worst)
+            spice.figure("spur_offset_ptrim", found["ptrim"])
+            for name in ("pump_offset", "cmp_offset"):
+                spice.figure("spur_%s_mv" % name, found[name] * 1e3)
+                spice.figure("spur_%s_ps" % name, found[name] / parameters["hold_slope"] * 1e12)
+            spice.figure("spur_lock_error_ps", found["error"] * 1e12)
+        except MeasurementError as error:
+            missing.append("spur_offset_dbc: %s" % error)
+
         # JITTER AT 5.0 GHZ, THE INTEGRAL PATH LINEARISED AT THE MODEL'S RMS
         if (20, "rms") in results:
             jitter, lines, result = modelbench.jitter_estimate(

@@ -429,7 +429,28 @@ def detector_parameters(corner, folder, log, pool):
         sensitivity[pair] = (shifted - nominal) / pumpchain.SHIFT
         fins[pair] = pumpchain.fins_of(subckt, device)
     sigma = detector.offset_sigma(sensitivity, fins)
-    found["cmp_offset"] = sigma
+
+    # PUMP'S OWN ZERO AT THE TRIM TABLE'S CODES
+    # DC decks with one pair or mirror device shifted at a time; the share multiplies the zero
+    # at the pair by its attenuation on the way to the hold node.
+    codes = sorted({code for table in detector.table_codes(PACKAGE.read_text()).values()
+                    for code in table})
+    gate_common = float(np.mean(runs[20]["gate_common"][inner]))
+    moves = pumpchain.zero_sensitivities(
+        corner, netlist_text, gate_common, codes, folder / "pumpzero",
+        submit=lambda job, *arguments: pool.submit(job, *arguments))
+    pump_fins = pumpchain.device_fins(pumpchain.subckt_text(netlist_text, "gmpump"))
+    attenuation = np.polyfit(runs[20]["shared"], runs[20]["held"], 1)[0]
+    for code in codes:
+        pair = pumpchain.zero_sigma(moves[code], {device: pump_fins.get(device, 0)
+                                                  for device in moves[code]})
+        held = pair * attenuation * (found["share_low"] if code < 8 else 1.0)
+        log["pump_offset_pair_code%d_mv" % code] = pair * 1e3
+        log["pump_offset_sigma_code%d_mv" % code] = held * 1e3
+
+    # Both offsets are zero in every normal run; the spur runs set them at three sigma.
+    found["cmp_offset"] = 0.0
+    found["pump_offset"] = 0.0
 
     # kT/C OF THE TWO HOLD NODES, DIFFERENTIAL
     common = float(np.mean(runs[20]["common"][inner]))
@@ -441,7 +462,6 @@ def detector_parameters(corner, folder, log, pool):
 
     # VREF RECOVERY AFTER THE PUMP'S PULSES
     found.update(reference_parameters(corner, folder, log))
-    attenuation = np.polyfit(runs[20]["shared"], runs[20]["held"], 1)[0]
     log.update(kpd_mv_per_ps=slope * 1e-12 * 1e3, attenuation=attenuation,
                cmp_offset_sigma_mv=sigma * 1e3, ktc_mv=ktc * 1e3,
                g_n20_per_mhz_per_v=pumpchain.gain_per_kvco(area, 20))
@@ -876,3 +896,123 @@ def step_errors(trace, start):
         raise MeasurementError("the step trace starts at %.3g s, not the starting error %.3g s"
                                % (errors[0], start))
     return errors
+
+
+# REFERENCE SPUR WITH THE OFFSETS AT THREE SIGMA
+
+SPUR_SIGMAS = 3.0
+SPUR_SETTLE = 500            # cycles after the lock flag before the spur's record
+SPUR_CYCLES = 2000           # whole reference cycles whose pump pulses give the spur
+RIPPLE_COLUMNS = ("cycle", "edge_s", "from_s", "to_s", "area_vs", "locked")
+STEP_EDGE = 1e-15            # rise and fall of the rebuilt pulse, s
+SPUR_POINTS = 256            # even samples a cycle of the rebuilt vp
+
+
+def opposed_offsets(pump_sigma, cmp_sigma, count=SPUR_SIGMAS):
+    """The pump's and the comparator's offsets (V, added to holdn less holdp) at count sigma,
+    with the signs that part their two zeros most."""
+    sigmas = np.array([pump_sigma, cmp_sigma, count], dtype=float)
+    if not (np.all(np.isfinite(sigmas)) and np.all(sigmas > 0)):
+        raise MeasurementError("offset sigmas %r and %r must be positive and finite"
+                               % (pump_sigma, cmp_sigma))
+    pairs = [(pump * count * pump_sigma, comparator * count * cmp_sigma)
+             for pump in (1, -1) for comparator in (1, -1)]
+    return max(pairs, key=lambda pair: abs(pair[0] - pair[1]))
+
+
+def read_ripple(path):
+    """The pump pulses that the model writes with +ripple, as a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError("missing pump pulse record %s" % path)
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
+             if line.strip()]
+    if not lines or tuple(lines[0]) != RIPPLE_COLUMNS:
+        raise MeasurementError("%s: the first line does not name %s" % (path, RIPPLE_COLUMNS))
+    try:
+        data = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise MeasurementError("%s: a line is not numeric" % path)
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(RIPPLE_COLUMNS):
+        raise MeasurementError("%s: fewer than two whole lines" % path)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError("%s: a value is not finite" % path)
+    if np.any(np.diff(data[:, 0]) != 1):
+        raise MeasurementError("%s: the cycles do not follow one another" % path)
+    return {name: data[:, k] for k, name in enumerate(RIPPLE_COLUMNS)}
+
+
+def ripple_wave(ripple, cycles):
+    """vp less its rest level over the last `cycles` cycles, one pump pulse of the recorded area
+    a cycle, and the end of the last cycle."""
+    if not (isinstance(cycles, (int, np.integer)) and cycles >= 1):
+        raise MeasurementError("the spur needs one or more whole cycles, not %r" % (cycles,))
+    edges, starts, stops, areas = (np.asarray(ripple[key], dtype=float)[-cycles:]
+                                   for key in ("edge_s", "from_s", "to_s", "area_vs"))
+    if edges.size < cycles:
+        raise MeasurementError("%d cycles recorded, %d wanted" % (edges.size, cycles))
+    if not np.all(np.asarray(ripple["locked"])[-cycles:] == 1):
+        raise MeasurementError("the loop is not locked through the last %d cycles" % cycles)
+    if cycles > 1 and np.max(np.abs(np.diff(edges) - TREF)) > 1e-12:
+        raise MeasurementError("the reference edges are not one period apart")
+    ends = edges + TREF
+    if np.any(starts <= edges) or np.any(stops <= starts + 2 * STEP_EDGE) or np.any(stops >= ends):
+        raise MeasurementError("a pump window does not lie within its reference cycle")
+    levels = areas / (stops - starts)
+    zero = np.zeros_like(edges)
+    t = np.append(np.column_stack([edges, starts, starts + STEP_EDGE, stops - STEP_EDGE,
+                                   stops]).ravel(), ends[-1])
+    v = np.append(np.column_stack([zero, zero, levels, levels, zero]).ravel(), 0.0)
+    # The spur's Fourier sum is a trapezoid rule, which wants many points a cycle.
+    grid = np.union1d(t, np.linspace(edges[0], ends[-1], cycles * SPUR_POINTS + 1))
+    return grid, np.interp(grid, t, v)
+
+
+def offset_spur_dbc(ripple, kvco_p, cycles=SPUR_CYCLES):
+    """Reference spur at the ring (dBc) from the recorded pump pulses, through kvco_p (Hz/V).
+
+    The ten-cycle run's measure of the control ripple is applied to the model's vp, whose pulses
+    carry the whole proportional correction. vref's excursion is left out, since the model
+    lumps it at the end of each cycle and its mean over a cycle is zero in lock.
+    """
+    from howl import budget
+
+    t, vp = ripple_wave(ripple, cycles)
+    return budget.spur_dbc(t, vp, kvco_p, cycles=cycles, end=t[-1])
+
+
+def offset_spurs(parameters, side, folder, ratios=RATIOS):
+    """The model locked at each ratio with both offsets at three sigma of the trim code it
+    locks at, noise off; the spur, the offsets and the lock point by ratio."""
+    folder = Path(folder)
+    if not side.get("cmp_offset_sigma_mv", 0) > 0:
+        raise MeasurementError("no comparator offset sigma from the block fits")
+    comparator_sigma = side["cmp_offset_sigma_mv"] * 1e-3
+    found = {}
+    for ratio in ratios:
+        common = dict(ratio=ratio, noise=0, seed=1, cycles=LOCK_CYCLES)
+        plain = run_model(model_arguments(parameters, mode="lock", **common), folder,
+                          "plain%d" % ratio)
+        if plain.get("locked") != 1 or "ptrim" not in plain:
+            raise MeasurementError("N = %d: no lock without the offsets" % ratio)
+        code = int(plain["ptrim"])
+        key = "pump_offset_sigma_code%d_mv" % code
+        if not side.get(key, 0) > 0:
+            raise MeasurementError("N = %d: no pump offset sigma at code %d" % (ratio, code))
+        pump, comparator = opposed_offsets(side[key] * 1e-3, comparator_sigma)
+        shifted = dict(parameters, pump_offset=pump, cmp_offset=comparator)
+        name = "spur%d" % ratio
+        figures = run_model(model_arguments(shifted, mode="track", settle_cycles=SPUR_SETTLE,
+                                            pm_amp=0, pm_freq=1e6, pm_cycles=SPUR_CYCLES,
+                                            trace=name + ".txt", ripple=name + "_pulses.txt",
+                                            **common), folder, name)
+        if figures.get("ptrim") != code:
+            raise MeasurementError("N = %d: the offsets moved the trim code from %d to %r"
+                                   % (ratio, code, figures.get("ptrim")))
+        trace = locked_trace(folder, name, SPUR_CYCLES)
+        spur = offset_spur_dbc(read_ripple(folder / (name + "_pulses.txt")),
+                               parameters["kvp_rel"] * ratio * FREF)
+        found[ratio] = {"spur_dbc": spur, "ptrim": code, "pump_offset": pump,
+                        "cmp_offset": comparator,
+                        "error": float(np.mean(trace["error_s"][-SPUR_CYCLES:]))}
+    return found

@@ -435,6 +435,49 @@ def pump_zeros(corner, netlist_text, common, codes, shifts, name, folder):
     return zeros
 
 
+def zero_sensitivities(corner, netlist_text, common, codes, folder, devices=None, submit=None):
+    """Move of the pump's zero at its pair (V of zero a V of threshold) for each device, by code.
+
+    Each device is shifted by SHIFT in a DC deck of its own beside the nominal deck. submit,
+    when given, runs each deck as submit(job, *arguments) and returns its future. devices are
+    the pairs and output mirrors unless named.
+    """
+    devices = tuple(devices or PUMP_PAIRS + PUMP_MIRRORS)
+    folder = Path(folder)
+
+    def run(shifts, name):
+        arguments = (corner, netlist_text, common, codes, shifts, name, folder / name)
+        if submit is None:
+            return pump_zeros(*arguments)
+        return submit(pump_zeros, *arguments)
+
+    nominal = run(None, "zero")
+    shifted = {device: run({device: SHIFT}, "zero_" + device) for device in devices}
+    if submit is not None:
+        nominal = nominal.result()
+        shifted = {device: job.result() for device, job in shifted.items()}
+    return {code: {device: (shifted[device][code] - nominal[code]) / SHIFT
+                   for device in devices} for code in codes}
+
+
+def zero_sigma(sensitivities, fins, sigma_one_fin=25e-3):
+    """Sigma (V) of a zero from each device's sensitivity to its own threshold.
+
+    Every device draws its own threshold of sigma_one_fin / sqrt(fins), so the variances add
+    device by device; a matched pair is named as its two halves.
+    """
+    if not sensitivities or set(sensitivities) != set(fins):
+        raise SimulationError("sensitivities and fin counts name different devices")
+    total = 0.0
+    for device, gain in sensitivities.items():
+        if not np.isfinite(gain):
+            raise SimulationError("the zero's sensitivity to %s is not finite" % device)
+        if not fins[device] > 0:
+            raise SimulationError("device %s has no fins" % device)
+        total += (gain * sigma_one_fin / np.sqrt(fins[device])) ** 2
+    return float(np.sqrt(total))
+
+
 # HOLD CAPACITANCE
 
 def ac_deck(corner, netlist_text, node, refclk_level, common, name):

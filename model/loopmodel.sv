@@ -10,11 +10,20 @@ module loopmodel;
   int  trace = 0;
   string trace_name;
 
+  // PUMP PULSES
+  // The pump's window and area of every cycle, for the reference spur. The trace's vp column
+  // carries vref's excess as well, so the pulse alone is read from the model.
+  int  ripple = 0;
+  string ripple_name;
+
   always @(negedge clk) begin
     #2;
     if (trace != 0 && cycles > 0)
       $fdisplay(trace, "%0d %.9e %.6e %.6e %.6e %0d %0d %0d %0d %0d", cycles, edge_now, error, vp,
                 vi, code, band, ptrim, locked, integral_only ? 4'd0 : rdata[7:4]);
+    if (ripple != 0 && cycles > 0)
+      $fdisplay(ripple, "%0d %.12e %.12e %.12e %.9e %0d", cycles, edge_now, loop.model.pulse_from,
+                loop.model.pulse_to, loop.model.area, locked);
   end
 
   // START
@@ -81,6 +90,11 @@ module loopmodel;
       if (trace == 0) $fatal(1, "cannot write %s", trace_name);
       $fdisplay(trace, "cycle time_s error_s vp_v vi_v code band ptrim locked state");
     end
+    if ($value$plusargs("ripple=%s", ripple_name)) begin
+      ripple = $fopen(ripple_name, "w");
+      if (ripple == 0) $fatal(1, "cannot write %s", ripple_name);
+      $fdisplay(ripple, "cycle edge_s from_s to_s area_vs locked");
+    end
 
     if (mode == "lock") begin
         trim_rel = optional("trim_rel", 0.0);
@@ -136,6 +150,7 @@ module loopmodel;
       $fatal(1, "unknown +mode=%s", mode);
 
     if (trace != 0) $fclose(trace);
+    if (ripple != 0) $fclose(ripple);
     $finish;
   end
 

@@ -18,6 +18,7 @@ module sampler (
 
   real hold_slope, pump_area_n16, pump_area_n20, pump_scale, trim_low, trim_high;
   real pump_start, pump_width, hold_noise, share_low, pump_high, pump_low, vref;
+  real pump_offset;                 // V, the pump's own zero, added to holdn less holdp
   longint unsigned state;
 
   initial begin
@@ -33,6 +34,8 @@ module sampler (
     pump_high     = need("pump_high");
     pump_low      = need("pump_low");
     vref          = need("vref");
+    // Zero in every normal run; a set made before the offset existed runs as one with it zero.
+    pump_offset   = optional("pump_offset", 0.0);
     hold_noise    = noise_on() ? need("hold_noise") : 0.0;
     state         = seeded(3);
     area          = 0.0;
@@ -74,7 +77,7 @@ module sampler (
     draw       = next(state);
     state      = next(draw);
     held       = -hold_slope * error + hold_noise * gauss(draw, state);
-    seen       = -held / hold_slope;
+    seen       = (pump_offset - held) / hold_slope;
     pulse_from = edge_now + pump_start;
     pulse_to   = pulse_from + pump_width;
     scale      = scale_at(ptrim);

@@ -342,3 +342,102 @@ def test_drift_of_each_diagonal_from_its_own_ends():
     assert seen[("drift_rel", "hot")] == (100.0, 0.665, code)
     assert seen[("drift_cross_rel", "cold")] == (0.0, 0.665, code)
     assert seen[("drift_cross_rel", "hot")] == (100.0, 0.735, code)
+
+
+# REFERENCE SPUR WITH THE OFFSETS
+
+def pulses(areas, start=0.33e-9, width=1e-9, first=1e-6, locked=None):
+    areas = np.asarray(areas, dtype=float)
+    edges = first + np.arange(areas.size) / FREF
+    return {"cycle": np.arange(areas.size) + 1.0, "edge_s": edges, "from_s": edges + start,
+            "to_s": edges + start + width, "area_vs": areas,
+            "locked": np.ones(areas.size) if locked is None else np.asarray(locked, float)}
+
+
+def test_offset_spur_of_known_pulses():
+    # 1e-10 V s a cycle through 45 MHz/V moves the ring by 4.5e-3 of a cycle; a 1 ns pulse in 4 ns
+    # keeps sinc(pi / 4) = 0.900 of that at the fundamental: -47.85 dBc
+    want = 20 * np.log10(45e6 * 1e-10 * np.sinc(0.25))
+    assert modelbench.offset_spur_dbc(pulses(np.full(400, 1e-10)), 45e6, 400) == \
+        pytest.approx(want, abs=0.5)
+    # twice the area is 6 dB more
+    double = modelbench.offset_spur_dbc(pulses(np.full(400, 2e-10)), 45e6, 400)
+    assert double - want == pytest.approx(6.02, abs=0.1)
+    # a wider pulse keeps less of its fundamental: sinc(pi / 2) = 0.637
+    wide = modelbench.offset_spur_dbc(pulses(np.full(400, 1e-10), width=2e-9), 45e6, 400)
+    assert wide == pytest.approx(20 * np.log10(45e6 * 1e-10 * np.sinc(0.5)), abs=0.1)
+
+
+def test_offset_spur_reads_the_last_cycles_only():
+    areas = np.concatenate([np.full(100, 5e-10), np.full(200, 1e-10)])
+    want = 20 * np.log10(45e6 * 1e-10 * np.sinc(0.25))
+    assert modelbench.offset_spur_dbc(pulses(areas), 45e6, 200) == pytest.approx(want, abs=0.1)
+
+
+def test_opposed_offsets_part_the_zeros_most_in_both_orders():
+    for pump_sigma, cmp_sigma in ((20e-3, 5e-3), (5e-3, 20e-3)):
+        pump, comparator = modelbench.opposed_offsets(pump_sigma, cmp_sigma)
+        assert abs(pump) == pytest.approx(3 * pump_sigma)
+        assert abs(comparator) == pytest.approx(3 * cmp_sigma)
+        assert np.sign(pump) == -np.sign(comparator)
+        assert abs(pump - comparator) == pytest.approx(3 * (pump_sigma + cmp_sigma))
+        # the same signs would leave only the difference of the two
+        assert abs(pump - comparator) > abs(3 * pump_sigma - 3 * cmp_sigma)
+
+
+def test_opposed_offsets_refuse_a_missing_sigma():
+    for pump_sigma, cmp_sigma in ((0.0, 5e-3), (5e-3, -1e-3), (np.nan, 5e-3), (5e-3, None)):
+        with pytest.raises((MeasurementError, TypeError)):
+            modelbench.opposed_offsets(pump_sigma, cmp_sigma)
+
+
+def write_pulses(path, ripple):
+    rows = zip(*(ripple[name] for name in modelbench.RIPPLE_COLUMNS))
+    path.write_text(" ".join(modelbench.RIPPLE_COLUMNS) + "\n"
+                    + "".join("%d %.12e %.12e %.12e %.9e %d\n" % row for row in rows))
+
+
+def test_read_ripple_of_a_written_record(tmp_path):
+    ripple = pulses(np.linspace(1e-10, 2e-10, 50))
+    write_pulses(tmp_path / "pulses.txt", ripple)
+    read = modelbench.read_ripple(tmp_path / "pulses.txt")
+    assert read["area_vs"] == pytest.approx(ripple["area_vs"], rel=1e-8)
+    assert read["edge_s"][1] - read["edge_s"][0] == pytest.approx(1 / FREF, rel=1e-9)
+
+
+def test_read_ripple_refuses_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(MeasurementError):
+        modelbench.read_ripple(tmp_path / "none.txt")
+    ripple = pulses(np.full(10, 1e-10))
+    write_pulses(tmp_path / "good.txt", ripple)
+    text = (tmp_path / "good.txt").read_text().splitlines()
+    cases = {"header": ["cycle edge_s area_vs"] + text[1:],
+             "number": text[:3] + [" ".join(text[3].split()[:4] + ["abc", "1"])] + text[4:],
+             "short": text[:3] + [" ".join(text[3].split()[:-1])] + text[4:],
+             "gap": text[:3] + text[4:],
+             "empty": text[:1]}
+    for name, lines in cases.items():
+        (tmp_path / name).write_text("\n".join(lines) + "\n")
+        with pytest.raises(MeasurementError):
+            modelbench.read_ripple(tmp_path / name)
+
+
+def test_offset_spur_refuses_unlocked_short_or_misplaced_pulses():
+    locked = np.ones(400)
+    locked[-3] = 0
+    with pytest.raises(MeasurementError):
+        modelbench.offset_spur_dbc(pulses(np.full(400, 1e-10), locked=locked), 45e6, 400)
+    with pytest.raises(MeasurementError):
+        modelbench.offset_spur_dbc(pulses(np.full(100, 1e-10)), 45e6, 400)
+    with pytest.raises(MeasurementError):
+        modelbench.offset_spur_dbc(pulses(np.full(400, 1e-10), start=3.5e-9), 45e6, 400)
+    with pytest.raises(MeasurementError):
+        modelbench.offset_spur_dbc(pulses(np.full(400, 1e-10)), 45e6, 0)
+    broken = pulses(np.full(400, 1e-10))
+    broken["edge_s"] = broken["edge_s"].copy()
+    broken["edge_s"][200:] += 0.5e-9
+    with pytest.raises(MeasurementError):
+        modelbench.offset_spur_dbc(broken, 45e6, 400)
+    # still pulses leave no ripple, which only a broken record gives
+    with pytest.raises(MeasurementError):
+        modelbench.offset_spur_dbc(pulses(np.zeros(400)), 45e6, 400)

@@ -124,3 +124,39 @@ def test_read_chain_refuses_a_strobe_inside_the_window(tmp_path):
     with pytest.raises(SimulationError):
         pumpchain.read_chain(chain_table(tmp_path / "short.dat", 0.05e-9, 1.0e-9), 0.7, 2,
                              "short", 200e-12, 0)
+
+
+# PUMP'S OWN ZERO
+
+def test_zero_sigma_adds_each_device_by_its_fins():
+    # 0.5 V/V on 100 fins and 2 V/V on 400 fins: 1.25 mV and 2.5 mV of 25 mV/sqrt(fins)
+    sigma = pumpchain.zero_sigma({"Na": 0.5, "Nb": -2.0}, {"Na": 100, "Nb": 400})
+    assert sigma == pytest.approx(np.hypot(1.25e-3, 2.5e-3), rel=1e-9)
+    assert pumpchain.zero_sigma({"Na": 0.5}, {"Na": 25}) == pytest.approx(2.5e-3, rel=1e-9)
+
+
+def test_zero_sigma_refuses_a_garbled_input():
+    with pytest.raises(SimulationError):
+        pumpchain.zero_sigma({"Na": 0.5}, {"Nb": 100})
+    with pytest.raises(SimulationError):
+        pumpchain.zero_sigma({}, {})
+    with pytest.raises(SimulationError):
+        pumpchain.zero_sigma({"Na": 0.5}, {"Na": 0})
+    with pytest.raises(SimulationError):
+        pumpchain.zero_sigma({"Na": np.nan}, {"Na": 100})
+
+
+def test_zero_sensitivities_take_each_device_against_the_nominal(tmp_path, monkeypatch):
+    # A pump whose zero moves by gain x shift for each shifted device, by code
+    gains = {8: {"Nfa": 0.4, "Nso": -1.5}, 11: {"Nfa": 0.3, "Nso": -1.0}}
+
+    def zeros(corner, netlist_text, common, codes, shifts, name, folder):
+        return {code: 0.002 + sum(gains[code][device] * shift
+                                  for device, shift in (shifts or {}).items())
+                for code in codes}
+
+    monkeypatch.setattr(pumpchain, "pump_zeros", zeros)
+    moves = pumpchain.zero_sensitivities(None, "", 0.3, (8, 11), tmp_path, ("Nfa", "Nso"))
+    for code in (8, 11):
+        for device in ("Nfa", "Nso"):
+            assert moves[code][device] == pytest.approx(gains[code][device], rel=1e-9)

@@ -246,6 +246,16 @@ module model_tb;
     pen = 1'b0;
     ptrim = 4'd8;
 
+    // PUMP'S OWN ZERO: 25 mV added to holdn less holdp parks the proportional path 1 ps early
+    pen = 1'b1;
+    init_error = 2e-12;
+    model.sampler.pump_offset = 25e-3;
+    start_again();
+    cycles_of(60);
+    check("pump offset moves its zero", near(error, -1e-12, 0.05e-12), error, -1e-12);
+    model.sampler.pump_offset = 0.0;
+    pen = 1'b0;
+
     $display("failures = %0d", failures);
     if (failures == 0) $display("RESULT pass");
     $finish;
