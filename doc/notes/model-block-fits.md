@@ -21,7 +21,9 @@ The model bench measures every block at the corner in short decks and writes the
 | share_low | the chain deck at code 0, ±1 ps, and the inner four offsets at code 8 | held over pair differential, code 0's over code 8's |
 | pump_high, pump_low | the chain deck at code 15, offsets +25, +10, −10 and −25 ps | highest and lowest mean of vp over a window |
 | vref_cap, vref_gm, vref_gi | bias and filter alone, eight 1 ns pulses of 80 µA into vp a reference period apart, then 40 cycles | least squares of the buffer's two paths to vref from 5 ns on |
-| cmp_offset | the pump bench's bisection with each matched pair shifted | sigma from 25 mV for one fin, through the share attenuation |
+| cmp_offset, pump_offset | none | zero in every normal run; the spur runs set them from the two sigmas below |
+| comparator's offset sigma | the pump bench's bisection with each matched pair shifted | sigma from 25 mV for one fin, at the hold node |
+| pump's offset sigma, by trim code | DC decks of the pump with one pair or mirror device shifted by 5 mV, at each code of the trim table | sigma from 25 mV for one fin at the pair, times the share attenuation at the code |
 | hold_noise | the sampler's tap load | kT/C of both hold nodes, differential |
 | da_eff, d_eff, cp_up, cp_dn | the pfd bench's search in two passes, and its charge-pump sweep | the narrower side of each window |
 | r_filter | the filter alone, 1 µA into vp | operating point |

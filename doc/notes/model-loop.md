@@ -10,7 +10,7 @@ The model closes the loop around the logic top `pllctl` at the reference rate. E
 | ring | f = band_hz(b_eff)·(1 + kvi_rel·Δvi + kvi2_rel·Δvi²)·(1 + drift_rel·drift + drift_cross_rel·drift_cross), Δvi = vi − vi_mid; phase gained over a cycle = f·T + f·kvp_rel·(pump area + charge pump area + vref's excess over the cycle); random walk of ring_jitter·g a cycle |
 | ring (tail) | b_eff → band with tail_tau, or tail_tau_fast while fast is high, band_hz interpolated between entries |
 | divider | a divided edge where the ring's phase passes each N cycles, plus div_delay; /2 edges counted for the band counter |
-| sampler | holdp − holdn = −hold_slope·error + hold_noise·g; pump area = trim(ptrim)·area(N)·s·tanh(e/s) with s = pump_scale, times share_low at codes 0 to 7, over [pump_start, pump_start + pump_width], only while pen is high, and held so that vp (vref, its excess and the pulse) stays between pump_low and pump_high over the window |
+| sampler | holdp − holdn = −hold_slope·error + hold_noise·g; pump area = trim(ptrim)·area(N)·s·tanh(e/s) with e = (pump_offset + holdn − holdp)/hold_slope and s = pump_scale, times share_low at codes 0 to 7, over [pump_start, pump_start + pump_width], only while pen is high, and held so that vp (vref, its excess and the pulse) stays between pump_low and pump_high over the window |
 | vref buffer | the pump's area over r_filter is a charge into vref_cap over the window, and the charge pump's a charge spread over the cycle; vref_cap·dv/dt = i − vref_gm·v − m and dm/dt = vref_gi·v, in eight trapezoidal steps for each part of the cycle |
 | comparator | cmp = 1 when holdn − holdp + cmp_offset > 0, latched to the next strobe |
 | pfd | tri-state PFD on the reference and divided edges, reset while hold is high; a pulse wider than the window (da_eff, or d_eff while wide) passes its excess width to the charge pump as ±cp·r_filter·width on vp, and its rising edge sets the sticky flag unless clear is high |
@@ -40,7 +40,7 @@ The parameters are plusargs named in the interfaces note, section Model paramete
 | track | lock, settle, then reference phase modulation | settle_cycles, pm_amp, pm_freq, pm_cycles |
 | step | integral path alone (rtl/intpath.sv, as in the settling run) with band and ptrim fixed, pump on, wide window, from a given state | start_band, start_ptrim, start_word, start_vp, start_error, start_vref (V above the rest level), start_vref_current (A), ki, kf, kp |
 
-Every mode takes `+ratio`, `+seed`, `+noise`, `+cycles` (the limit) and the optional `+trace=FILE`. lock and track print lock_time_us, locked, band, ptrim, code, error_code and hops. `+gains` with `+ki`, `+kf` and `+kp` writes the gain registers after release, for tuning, and `+band_override=B` forces band B and skips the search. The trace has one line a cycle: cycle, time_s, error_s, vp_v, vi_v, code, band, ptrim, locked, state.
+Every mode takes `+ratio`, `+seed`, `+noise`, `+cycles` (the limit) and the optional `+trace=FILE` and `+ripple=FILE`. The second writes the pump's window and area of every cycle (cycle, edge_s, from_s, to_s, area_vs, locked), which the trace's vp column mixes with vref's excess. lock and track print lock_time_us, locked, band, ptrim, code, error_code and hops. `+gains` with `+ki`, `+kf` and `+kp` writes the gain registers after release, for tuning, and `+band_override=B` forces band B and skips the search. The trace has one line a cycle: cycle, time_s, error_s, vp_v, vi_v, code, band, ptrim, locked, state.
 
 `make model` builds build/model/verilator/loopmodel and build/model/icarus/loopmodel.vvp. `make model-test` (part of `make test`) runs the known answers of tests/model/model_tb.sv on round-number parameters in both simulators (ring frequency and error sign, G and the trim law, N = 16, band count 640, PFD pulse widths and flags, clear, hold after an extra edge, DAC, tail filter and its bypass, the pump held at pump_high, and a vref buffer of its own with two real poles) and a lock at tt in both, whose traces must be identical. The round set puts 1 F on the model's own vref, so that the other known answers see a fixed vref.
 

@@ -54,7 +54,7 @@ Every figure is agreement_pct recomputed from the saved settling runs of the sig
 - With the DAC mended alone, tt got worse. There the DAC's bow had hidden a pull-in that was slower than the transistors', the missing vref excess.
 - With vref added, tt came to 4.54% but ss and ff pulled in too fast (cycle 4 at ss, model 9.96 ps against 15.96 ps), because the tanh overstates the pump at large errors where its output runs out of headroom. The clamp does not bind at tt.
 
-The largest deviations left are at cycle 6 at tt (model 8.94 ps, settling run 10.19 ps), cycle 58 at ss (−1.82 against +0.15 ps) and cycle 10 at ff (1.52 against −0.16 ps). At ss what is left is the comparator offset that the model applies and the settling run lacks. With it set to zero the same comparison gives 3.16% at ss, and tt and ff are unchanged.
+The largest deviations left are at cycle 6 at tt (model 8.94 ps, settling run 10.19 ps), cycle 58 at ss (−1.82 against +0.15 ps) and cycle 10 at ff (1.52 against −0.16 ps). At ss what is left is the comparator offset that the model applies and the settling run lacks. With it set to zero the same comparison gives 3.16% at ss, and tt and ff are unchanged. The model now runs with the comparator's offset at zero, as the note Reference spur with both offsets describes.
 
 ## Consequence for the loop
 
