@@ -911,7 +911,10 @@ SPUR_POINTS = 256            # even samples a cycle of the rebuilt vp
 def opposed_offsets(pump_sigma, cmp_sigma, count=SPUR_SIGMAS):
     """The pump's and the comparator's offsets (V, added to holdn less holdp) at count sigma,
     with the signs that part their two zeros most."""
-    sigmas = np.array([pump_sigma, cmp_sigma, count], dtype=float)
+    try:
+        sigmas = np.array([pump_sigma, cmp_sigma, count], dtype=float)
+    except (TypeError, ValueError):
+        sigmas = np.array([np.nan])
     if not (np.all(np.isfinite(sigmas)) and np.all(sigmas > 0)):
         raise MeasurementError("offset sigmas %r and %r must be positive and finite"
                                % (pump_sigma, cmp_sigma))

@@ -386,8 +386,9 @@ def test_opposed_offsets_part_the_zeros_most_in_both_orders():
 
 
 def test_opposed_offsets_refuse_a_missing_sigma():
-    for pump_sigma, cmp_sigma in ((0.0, 5e-3), (5e-3, -1e-3), (np.nan, 5e-3), (5e-3, None)):
-        with pytest.raises((MeasurementError, TypeError)):
+    for pump_sigma, cmp_sigma in ((0.0, 5e-3), (5e-3, -1e-3), (np.nan, 5e-3), (5e-3, None),
+                                  ("x", 5e-3)):
+        with pytest.raises(MeasurementError):
             modelbench.opposed_offsets(pump_sigma, cmp_sigma)
 
 
