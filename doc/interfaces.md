@@ -157,7 +157,8 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | vref_cap | F | capacitance on vref that the pump's charge, returned through the filter resistor, lands on |
 | vref_gm | S | conductance with which the vref buffer's output stage answers at once, through its Miller capacitor |
 | vref_gi | S/s | rate at which the buffer's first stage integrates vref's excess into further output current |
-| cmp_offset | V | comparator offset referred to the held differential |
+| cmp_offset | V | comparator offset added to holdn − holdp, zero in normal runs |
+| pump_offset | V | the pump's own offset added to holdn − holdp, zero in normal runs |
 | hold_noise | V | rms noise of the held differential at each sample (kT/C and comparator) |
 | ring_jitter | s | rms random walk of the free ring's edge for each reference cycle |
 | ref_jitter | s | rms jitter of each reference edge |
