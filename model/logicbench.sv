@@ -10,7 +10,7 @@ module logicbench;
   localparam real TARGET_REF = 250.0e6;
   localparam int DRIFT_CYCLES = 100000;
   localparam real EDGE_PLACE = 0.45;  // band steps between the target and its band
-  localparam logic [7:0] KP_CYCLING = 8'd64;
+  localparam int KICK_CYCLES = 200;  // between phase jumps in the time-out case
 
   // TRACE
   int trace = 0;
@@ -369,23 +369,33 @@ module logicbench;
               $sformatf("a quarter reference period; lock dropped after %0d cycles, %0d losses, locked again after %0d",
                         first_after, int'(events[15:8]) - losses, waited));
 
-      // ACQUISITION TIME-OUT WITH A KP THAT LIMIT-CYCLES (R6-5, R7-3)
+      // ACQUISITION TIME-OUT UNDER REPEATED PHASE JUMPS (R6-5, R7-3)
+      // From the end of the search the ring jumps a quarter reference period every
+      // KICK_CYCLES, fewer than the 32 quiet cycles of FREQ and the 256 of PHASE that lock
+      // takes, so the loop never locks on the band it found and the acquisition count must
+      // end the run. The gains stay at their reset values.
       defaults();
       begin_run(20, 16'h0001, 16'h0000);
-      write(4'd3, {KP_CYCLING, pllctl_pkg::KF_RESET});
-      write(4'd0, 16'h0003);
       stray = -1;
       waited = -1;
-      for (int i = 0; i < pllctl_pkg::ACQUIRE_CYCLES + 1000 && stray < 0; i++) begin
+      first_after = -1;
+      for (int i = 0; i < pllctl_pkg::ACQUIRE_CYCLES + 1500 && stray < 0; i++) begin
         @(posedge clk);
         #1;
         if (locked) waited = i;
         if (loop.pllctl.failed) stray = i;
+        read(4'd9, status);
+        if (first_after < 0 && status[7:4] >= 4'(pllctl_pkg::STATE_HOP)
+            && status[7:4] != 4'(pllctl_pkg::STATE_FAIL))
+          first_after = i;
+        if (first_after >= 0 && stray < 0 && (i - first_after) % KICK_CYCLES == 0)
+          kick = kick + 5.0;
       end
       read(4'd9, status);
       verdict("acquisition_timeout", waited < 0 && status[2] && status[15:13] == 3'd7,
-              $sformatf("KP %0d: locked %0d, failed after %0d cycles, error code %0d",
-                        KP_CYCLING, waited >= 0, stray, status[15:13]));
+              $sformatf("a quarter period every %0d cycles from cycle %0d: locked %0d, failed after %0d cycles on band %0d, error code %0d",
+                        KICK_CYCLES, first_after, waited >= 0, stray, status[12:8],
+                        status[15:13]));
     end
 
     // DRIFT AFTER LOCK ALONG BOTH DIAGONALS, THREE PLACEMENTS A RATIO (R6-4, R7-1)
