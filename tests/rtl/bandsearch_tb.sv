@@ -43,15 +43,31 @@ module bandsearch_tb;
   // A ripple counter of the divide-by-2 output, in units of 1e-9 count. Its outputs are
   // unknown while the gate is open and for two cycles after it closes, so an early read
   // shows up as an unknown band.
+  // With lag_ns above zero the oscillator follows each band change through a first-order
+  // tail of that time constant, so each count leans toward the band counted before it.
   longint accumulated = 0;
   int     since_close = 0;
+  real    lag_ns = 0.0;
+  real    band_eff = 16.0;
+
+  function automatic longint lagged_hz();
+    int  low;
+    real part;
+    if (lag_ns == 0.0)
+      return band_hz[band];
+    low  = band_eff >= 31.0 ? 30 : int'($floor(band_eff));
+    part = band_eff - low;
+    return longint'(band_hz[low] + part * (band_hz[low + 1] - band_hz[low]));
+  endfunction
 
   always @(posedge clk) begin
     if (cclear)
       accumulated <= 0;
     else if (gate)
-      accumulated <= accumulated + band_hz[band] * 2;
+      accumulated <= accumulated + lagged_hz() * 2;
     since_close <= gate ? 0 : since_close + 1;
+    if (lag_ns > 0.0)
+      band_eff <= band + (band_eff - band) * $exp(-PERIOD / lag_ns);
   end
 
   assign count = (gate || since_close < 2) ? 10'bx : 10'(accumulated / 1000000000);
@@ -117,10 +133,12 @@ module bandsearch_tb;
   end
 
   // REFERENCE ANSWER
-  // For a rising table the binary search and the nearer of the last two bands give the
-  // band nearest the target, ties to the lower band. An end band is an error when its step
-  // falls, or when it misses the target by more than both its own step and a 32nd of the
-  // target.
+  // For a rising table the search gives the band nearest the target, ties to the lower
+  // band. An end band is an error when its step falls, or when it misses the target by more
+  // than both its own step and a 32nd of the target. The binary search takes five counts,
+  // and the walk after it one more to count the neighbour toward the target, and another to
+  // count the last band of the binary search again when its own count came from the other
+  // side. An end band that the walk would leave ends it at once.
   function automatic bit end_band_kept(int step, int miss, int t);
     return step > 0 && (miss <= step || miss <= t / 32);
   endfunction
@@ -143,10 +161,44 @@ module bandsearch_tb;
   task automatic answer(output int expect_band, output int expect_error, output int measured);
     int counts[32];
     int t = int'(target);
+    int trial, previous, prefix, toward;
+    bit slow, walking, up, side;
     foreach (counts[b])
       counts[b] = expected_count(b);
     expect_error = 0;
-    measured = counts[1] >= t ? 6 : 5;
+
+    // counts of the binary search and the walk
+    trial = 16;
+    previous = 16;
+    prefix = 0;
+    for (int bit_index = 4; bit_index > 0; bit_index--) begin
+      slow = counts[trial] < t;
+      prefix = slow ? trial : prefix;
+      previous = trial;
+      trial = prefix | (1 << (bit_index - 1));
+    end
+    measured = 5;
+    walking = 1'b0;
+    up = 1'b0;
+    side = 1'b0;
+    forever begin
+      slow = counts[trial] < t;
+      if (walking && slow != up) begin
+        if (!side)
+          measured++;
+        break;
+      end
+      if (slow ? trial == 31 : trial == 0)
+        break;
+      toward = slow ? trial + 1 : trial - 1;
+      side = !walking && previous == toward;
+      walking = 1'b1;
+      up = slow;
+      previous = trial;
+      trial = toward;
+      measured++;
+    end
+
     if (counts[31] < t) begin
       expect_band = 31;
       if (!end_band_kept(counts[31] - counts[30], t - counts[31], t))
@@ -189,6 +241,36 @@ module bandsearch_tb;
     found = band;
     repeat (3) @(posedge clk);
     #1 check(done && band == found, $sformatf("%s: result not held", name));
+  endtask
+
+  // With the tail lagging, the number of counts depends on how far each count leans, so
+  // only the band is checked: the nearer of the two about the target, or either of them when
+  // the target lies within a count of their middle.
+  task automatic lagging_search(input string name);
+    int t = int'(target);
+    int low, cycles;
+    run = 1'b0;
+    @(posedge clk);
+    #1 band_eff = 16.0;
+    run = 1'b1;
+    cycles = 0;
+    while (!done && cycles < 16 * STEP_CYCLES) begin
+      @(posedge clk);
+      #1 cycles++;
+    end
+    check(done === 1'b1 && error == ERROR_NONE,
+          $sformatf("%s: done %b, error %0d", name, done, error));
+    low = 0;
+    for (int b = 0; b < 31; b++)
+      if (expected_count(b) < t && expected_count(b + 1) >= t)
+        low = b;
+    if (2 * t < expected_count(low) + expected_count(low + 1) - 2)
+      check(int'(band) == low, $sformatf("%s: band %0d, expected %0d", name, band, low));
+    else if (2 * t > expected_count(low) + expected_count(low + 1) + 2)
+      check(int'(band) == low + 1, $sformatf("%s: band %0d, expected %0d", name, band, low + 1));
+    else
+      check(int'(band) == low || int'(band) == low + 1,
+            $sformatf("%s: band %0d, expected %0d or %0d", name, band, low, low + 1));
   endtask
 
   // TESTS
@@ -271,6 +353,18 @@ module bandsearch_tb;
     run = 1'b1;
     repeat (2 * STEP_CYCLES + 7) @(posedge clk);
     search("search restarted in its third count");
+
+    // a tail that follows each band change with 160 ns, as at ss, where the binary search
+    // alone can end a band or two from the target
+    geometric(64'd3560000000, 15000);
+    lag_ns = 160.0;
+    lower = expected_count(2);
+    upper = expected_count(9);
+    for (int t = lower; t <= upper; t++) begin
+      target = 10'(t);
+      lagging_search($sformatf("target %0d, tail lagging", t));
+    end
+    lag_ns = 0.0;
 
     check(protocol_errors == 0, $sformatf("%0d protocol errors", protocol_errors));
     if (errors == 0)

@@ -7,7 +7,7 @@ module sequencer_tb;
 
   localparam real PERIOD = 4.0;
   localparam int STEP_CYCLES   = BAND_CYCLES + CLEAR_CYCLES + GATE_CYCLES + RIPPLE_CYCLES + 1;
-  localparam int SEARCH_CYCLES = 5 * STEP_CYCLES + 1;
+  localparam int SEARCH_CYCLES = 6 * STEP_CYCLES + 1;   // five binary counts and one neighbour
   localparam int PHASE_CYCLES  = LOCK_CYCLES + 1;
   localparam int LOCK_BUDGET   = 2 + START_CYCLES + SEARCH_CYCLES + QUIET_CYCLES
                                  + RELEASE_CYCLES + PHASE_CYCLES - 1;
@@ -503,7 +503,7 @@ module sequencer_tb;
     restart_with(16'h0001);
     wait_state(STATE_FAIL, 1000, waited);
     expect_status(0, 0, 1, STATE_FAIL, 2, "target below the bottom band");
-    check(spent[STATE_SEARCH] == SEARCH_CYCLES + STEP_CYCLES,
+    check(spent[STATE_SEARCH] == SEARCH_CYCLES,
           $sformatf("search %0d cycles with band 0 counted", spent[STATE_SEARCH]));
 
     // INVALID RATIO
