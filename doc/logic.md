@@ -6,7 +6,7 @@ The control logic is one top, `pllctl`, clocked by the 250 MHz reference. It sta
 |---|---|
 | `pllctl` | top, reset synchroniser, integrator preset and code selection |
 | `sequencer` | states, band hops, failure codes, event counters |
-| `bandsearch` | binary search on the band counter, nearer of the last two bands |
+| `bandsearch` | binary search on the band counter, then a walk to the nearer of the two bands about the target |
 | `trim` | ptrim from the table of the running ratio, by band group |
 | `lockdet` | lock and loss of lock |
 | `regs` | the sixteen registers |
@@ -52,18 +52,18 @@ No step of the logic depends on the ratio, so the cycle counts below hold at N =
 |---|---|---|
 | Reset synchroniser | 2 | 8 ns |
 | START | 24 | 96 ns |
-| SEARCH, 5 counts of 87 cycles and one to hand over | 436 | 1.74 µs |
-| SEARCH when band 0 is counted too | 523 | 2.09 µs |
+| SEARCH, 6 counts of 87 cycles and one to hand over | 523 | 2.09 µs |
+| SEARCH when the last band of the binary search is counted again | 610 | 2.44 µs |
 | FREQ, least | 32 | 128 ns |
 | SETTLE, least | 64 | 256 ns |
 | PHASE, 256 quiet cycles and a balanced window | 257 | 1.03 µs |
-| Release to lock, least | 815 | 3.26 µs |
+| Release to lock, least | 902 | 3.61 µs |
 
 | Acquisition time-out, from the end of the search | 4000 | 16.0 µs |
 
-The least time to lock is 3.26 µs, or 3.61 µs when band 0 is counted. The rest of the 10 µs of the specification, 1685 cycles or 6.7 µs, is left for frequency acquisition from the error that the search leaves (at most about half a band step) and for one band hop. A hop costs 16 cycles in HOP, then FREQ, SETTLE and PHASE again, 369 cycles at the least.
+The least time to lock is 3.61 µs, or 3.96 µs when the last band of the binary search is counted again. Each band that the walk crosses beyond the first adds 87 cycles. The rest of the 10 µs of the specification, 1598 cycles or 6.4 µs, is left for frequency acquisition from the error that the search leaves (at most about half a band step) and for one band hop. A hop costs 16 cycles in HOP, then FREQ, SETTLE and PHASE again, 369 cycles at the least.
 
-The acquisition time depends on the gains and the block models, so it is measured on the model. The slowest acquisition measured is 13.4 µs from 100 MHz fast with the band forced at ss (model bench, DR6 case, with KF of 4), which is about 3340 cycles. The time-out is sized from it with a fifth as margin. With 3000 cycles this acquisition ran into the time-out. It lies past the 10 µs of the specification on purpose, because a count inside the lock-time budget (7.8 µs or less) would turn these measured acquisitions into failures. A run that never locks ends in FAIL at most 4549 cycles (18.2 µs) after release, band 0 counted.
+The acquisition time depends on the gains and the block models, so it is measured on the model. The slowest acquisition measured is 13.4 µs from 100 MHz fast with the band forced at ss (model bench, DR6 case, with KF of 4), which is about 3340 cycles. The time-out is sized from it with a fifth as margin. With 3000 cycles this acquisition ran into the time-out. It lies past the 10 µs of the specification on purpose, because a count inside the lock-time budget (7.8 µs or less) would turn these measured acquisitions into failures. A run that never locks ends in FAIL 4636 cycles (18.5 µs) after release when the search takes seven counts, and 87 cycles later for each further count of the walk.
 
 Each count of the search takes 87 cycles:
 
@@ -77,26 +77,34 @@ Each count of the search takes 87 cycles:
 
 ## Band search
 
-The counter counts the divide-by-2 output over W = 64 reference cycles, so the target is 32·N counts (512, 576 and 640). A band reads slow when its count is below the target. The search sets band bits from bit 4 down, keeping each bit that reads slow, and remembers the last slow and the last fast band with their counts. For a rising table these are the two bands on either side of the target, and the search keeps the one whose count is nearer, the lower one on a tie. When every band reads fast, band 0 has not been counted, so a sixth count is made on it.
+The counter counts the divide-by-2 output over W = 64 reference cycles, so the target is 32·N counts (512, 576 and 640). A band reads slow when its count is below the target. The search first sets band bits from bit 4 down, keeping each bit that reads slow.
+
+The tail gate follows each band change through its fast filter, whose time constant (36, 65 and 159 ns at ff, tt and ss in the model bench's fits) is comparable with the 16 cycles of settling. Each count therefore leans toward the band counted before it, by about 0.3 of the distance at ss. After the binary search's jumps of 8 and 4 bands this can misplace the target by more than a band (note Band search and the tail's lag). The binary search is therefore followed by a walk of single steps:
+
+- From the last band of the binary search the walk counts the next band toward the target, and goes on in that direction while the bands still read on the same side.
+- Once a band reads on the other side, the target lies between it and the band before it. The count of the new band leans toward the other by one step's lag. If the other band's count came from the opposite side, that band is counted once more, from the new band.
+- Both counts then lean toward each other by the same amount, so the search keeps the band whose count is nearer the target, the lower one on a tie.
+
+When the last band of the binary search and the band before it already lie on either side of the target, the walk takes one count, otherwise two. Band 0 is reached by the walk when every band reads fast.
 
 The search ends out of range in two cases:
 
-- band 31 reads slow by more than both its own step (its count less that of band 30) and a 32nd of the target, error 1;
-- band 0 reads fast by more than both its own step (the count of band 1 less its own) and a 32nd of the target, error 2.
+- the walk reaches band 31, which reads slow by more than both its own step (its count less that of band 30) and a 32nd of the target, error 1;
+- the walk reaches band 0, which reads fast by more than both its own step (the count of band 1 less its own) and a 32nd of the target, error 2.
 
-Bands are counted at the preset code, 324, which lies near the middle of the DAC's frequency range. The varactor's gain is quadratic in vi, so the range is lopsided about code 256. In the model bench's fits of the last sign-off run, code 32 lies 3.0, 3.0 and 2.5% below code 256 at tt, ss and ff, and code 479 lies 6.8, 5.4 and 7.3% above it, which puts the middle of the range near codes 331, 314 and 348. The ring drifts up at ff and down at ss between the temperature and supply extremes, and code 324 shares the reach left over between the two. From code 324 the DAC reaches:
+Bands are counted at the preset code, 324, which lies near the middle of the DAC's frequency range. The varactor's gain is quadratic in vi, so the range is lopsided about code 256. The ring drifts up at ff and down at ss between the temperature and supply extremes, and code 324 shares the reach left over between the two. With the committed parameter sets the middle of the range lies near codes 326, 308 and 346 at tt, ss and ff, and from code 324 the DAC reaches:
 
-| Corner | Below the preset code | Above the preset code |
-|---|---|---|
-| tt | 4.6% | 5.0% |
-| ss | 4.3% | 3.9% |
-| ff | 4.1% | 5.5% |
+| Corner | Below the preset code | Above the preset code | Drift on the two diagonals |
+|---|---|---|---|
+| tt | 5.3% | 5.4% | −0.4%, −1.0% |
+| ss | 4.9% | 4.2% | −3.4%, −2.6% |
+| ff | 4.7% | 6.1% | +2.4%, +1.2% |
 
-The loop then locks within about one band step (1.0 to 1.3% near 5.0 GHz) of the frequency at the preset code, which leaves room for the ring's drift both ways (note Drift and the lock code). That holds on the diagonal from 0 °C at 0.735 V to 100 °C at 0.665 V. On the other diagonal the ring drifts 9.9 to 12.9% on the present netlists, far past this reach, and the logic bench's drift cases along it fail at every corner (note Drift along both diagonals).
+The loop then locks within about half a band step (0.4 to 0.9% near 4 to 5 GHz) of the frequency at the preset code, which leaves room for the ring's drift both ways (note Drift and the lock code). At ss and N = 16 the room is thin. With the target 0.45 of a band step above band 6, the lock code is 352 and the DAC reaches 3.5% above it against a fall of 3.45%, so the logic bench's drift_n16_high_vlow_ss reaches the clamp and hops (note Band search and the tail's lag).
 
 A 32nd of the target is 3.1%, less than the DAC's least reach of 3.9%, so an end band that misses by less is kept and the integrator pulls it in. An integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
 
-The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as band 16 runs below 8 GHz. The search counts band 16 first and only goes up from a band that reads below 640, by at most 8 bands of at most 3%, which stays below 1024 counts.
+The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as band 16 runs below 8 GHz. The search counts band 16 first and only goes up from a band that reads below the target, by at most 8 bands of at most 3% in the binary search and one band in each step of the walk, which stays below 1024 counts.
 
 ## Gains
 
@@ -105,7 +113,7 @@ GAIN_I and GAIN_F hold the integrator's gains. Their reset values are set in `pl
 | Gain | Unit | Reset |
 |---|---|---|
 | KI | 1/256 code a comparator decision | 1 |
-| KF | 1/8 code a flag read | 8 |
+| KF | 1/8 code a flag read | 4 |
 | KP | 1 code for one cycle | 16 |
 
 The integrator accumulates in 9.8 bits and passes the upper 16 bits (9.7) to the modulator, so KI = 1 moves the DAC's mean code by 1/256 code. This least step keeps the integral zero low enough against the bandwidth at the lowest G of the shared trim codes (design note Peaking at the slow corner). Near the preset code a code moves the ring 1.2 to 1.3 times as far as near code 256, so KP is 16. On the logic bench around the model, KP of 19 or more limit-cycled about the narrow window at ff and 12 missed lock at ss (design note Drift and the lock code).
@@ -189,19 +197,19 @@ These come from the flow bench (routed layout, one-bench run at tt, 10.5 minutes
 | Test | Command | Result |
 |---|---|---|
 | Lint, Verilator -Wall, intpath and pllctl | `make rtl-lint` | clean |
-| Band search testbench, Icarus and Verilator | `make rtl-test` | 488 checks pass |
+| Band search testbench, Icarus and Verilator | `make rtl-test` | 594 checks pass |
 | Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 151 checks pass |
 | Reset test, Icarus | `make logic-reset` | reset_unknowns = 0 |
 | Synthesis, Yosys | `make rtl-synth` | pllctl: 355 flip-flops (one on the falling edge, the rest with an asynchronous reset or set), 2707 generic cells, no latch; intpath: no latch |
 | OpenROAD flow, routed and timed at the slow and fast corners | `signoff sim signoff/howlringclock.toml flow --corner tt` | as in the section Layout |
 
-The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
+The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. For every target between the counts of bands 2 and 9 of a table with 1.5% steps it checks the band again with the oscillator following each band change through a 160 ns lag, as the tail does at ss, and accepts either band only when the target lies within a count of their middle. The search without the walk fails 29 of these targets. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
 
 The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 7 with the outputs left safe, the acquisition time-out at exactly ACQUIRE_CYCLES (4000) cycles from the search, with a hop counted in and from a loss of lock, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
 
-A deliberate test bug, tests/rtl/nearer_band.patch, makes the search keep the farther of the last two bands. Applied to a copy, it fails the band search testbench (78 of 488 checks) and the sequencer testbench (6 of 151 checks).
+A deliberate test bug, tests/rtl/nearer_band.patch, makes the walk keep the farther of the two bands about the target. Applied to a copy, it fails the band search testbench (114 of 594 checks) and the sequencer testbench (6 of 151 checks).
 
-The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of about 2 µs at tt), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the scratch sets of the note Logic bench around the model, 2.8 minutes) gave 72 failed cases against 31 on the clean logic with the same sets: no lock at N = 16 and 18 at any corner or at N = 20 at tt and ss, and 51 drift cases, the divider delay, band edge, 2.9% off, tail discharged, PFD, phase jump, extra edge and early release cases failed with them. The row logic_bench catches it.
+The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of 5 to 12 µs in the committed fits), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the committed parameter sets, 0.6 minutes) gave 79 failed cases against 1 on the clean logic: no lock at any ratio and corner (the search ended near band 0 or 31, with error 1 or 2 at N = 16 and 20), all 54 drift cases, and the divider delay, band edge, 2.9% off, extra edge, tail discharged, PFD, phase jump and time-out cases. The row logic_bench fails on the clean logic as well (drift_n16_high_vlow_ss), so the faults check can count the catch only once that case passes.
 
 Another, tests/faults/flow_hold_margin.patch, writes the flow's hold margin with the wrong sign, so the repair steps stop 20 ps short of zero. On a patched copy the flow bench gave a hold slack of -0.015 ns at the fast corner (+0.001 ns at the slow one), so the row flow_hold fails, while setup and routing stayed clean.
 

@@ -20,7 +20,7 @@ Lock means the lock flag within 10 µs of release, still high 200 cycles later, 
 | no_band_too_slow, no_band_too_fast | tt | every band 35% slow, or 50% fast; no lock, failed bit set, error code 1 or 3, or 2 or 4 |
 | pfd_between_edges | tt | after lock the divided edge moves 100 ps beyond the wide window, so its filtered pulse lies between clock edges; the lock flag drops within 100 cycles and comes back within 10 µs (DR5) |
 | phase_jump | tt | after lock the ring jumps five cycles (a quarter reference period); the lock flag drops within 100 cycles, the loss is counted in EVENTS, and lock returns within 10 µs with no reset |
-| acquisition_timeout | tt | KP written to 64, which limit-cycles about the narrow window; no lock, failed bit set, error code 7 (R6-5, R7-3) |
+| acquisition_timeout | tt | reset gains, the ring jumps a quarter reference period every 200 cycles from the end of the search; no lock, failed bit set, error code 7 (R6-5, R7-3) |
 
 Each case name but those at tt alone ends in the corner. The drift is placed three ways at each ratio: where the table puts the target (mid), and with the target 0.45 of a band step below (low) or above (high) the band that the search should find, by shifting the whole table. The ramp is at least 400 µs and long enough for KI = 1 to follow the fitted drift at half duty (512 cycles a code at the DAC's slope at the preset code). Each drift case prints the band and code at lock, the lowest and highest code during the drift, the ramp's length, and the code and error code after it.
 
@@ -32,23 +32,22 @@ The bench first checks that each parameter set carries the sources hash of the t
 
 ## Results
 
-The committed parameter sets predate the sources hash and drift_cross_rel, so the bench refuses them until they are generated again. We ran it on scratch copies (`make logic-params-scratch`) with drift_cross_rel added from the scratch drift decks of the note Drift along both diagonals: `HOWL_LOGIC_PARAMS=build/logicparams python3 benches/logic.py` (model, seed 1, 4.1 minutes with two simulator runs at once on a machine at a load of about 12). Every case but the drift gave the same line in both simulators, lock times included.
+On the committed parameter sets, with the band search's walk, the bench (one-bench run at tt, `signoff sim`, commit 41476b8, model, seed 1, 2.9 CPU-minutes and 1.9 minutes with two simulator runs at once) gave failures = 1 and reset_unknowns = 0. Every case but the drift gave the same line in both simulators, lock times included.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock_n16 (lock time) | pass (3.93 µs) | pass (5.09 µs) | pass (4.28 µs) |
-| lock_n18 | pass (5.68 µs) | pass (5.40 µs) | pass (5.84 µs) |
-| lock_n20 | pass (4.38 µs) | pass (5.73 µs) | pass (3.48 µs) |
-| drift, first diagonal (vlow) | 9 of 9 pass, codes 274 to 355 | N = 16 fails at all three placements (one hop, code at the clamp 481), N = 18 and 20 pass (highest code 479) | 9 of 9 pass, lowest code 93 |
-| drift, second diagonal (vhigh) | 9 of 9 fail | 9 of 9 fail | 9 of 9 fail |
+| lock_n16 (lock time) | pass (5.18 µs) | pass (4.86 µs) | pass (4.51 µs) |
+| lock_n18 | pass (6.61 µs) | pass (5.85 µs) | pass (5.84 µs) |
+| lock_n20 | pass (5.58 µs) | pass (5.25 µs) | pass (5.20 µs) |
+| drift, 18 cases a corner | 18 of 18 pass, codes 296 to 384 | 17 of 18 pass, codes 295 to 481; drift_n16_high_vlow_ss hops once | 18 of 18 pass, codes 198 to 351 |
 | divider_delay | pass | pass | pass |
-| band_edge | pass (5.00 µs) | pass (8.05 µs) | pass (5.99 µs) |
-| band_2p9_off | pass (7.18 µs) | FAIL, no lock in 10 µs (code 216 then) | pass (7.68 µs) |
-| release_late_120ps | pass | pass | pass |
-| release_early_70ps | pass | pass | pass (widest pulse 67 ps, lock 345 cycles later) |
-| extra_divided_edge | pass | pass | pass |
+| band_edge | pass (6.76 µs) | pass (4.83 µs) | pass (6.09 µs) |
+| band_2p9_off | pass (8.83 µs) | pass (8.58 µs) | pass (7.75 µs) |
+| release_late_120ps (widest pulse) | pass (136 ps) | pass (176 ps) | pass (125 ps) |
+| release_early_70ps | pass (58 ps) | pass (29 ps) | pass (67 ps) |
+| extra_divided_edge | pass (46 ps) | pass (65 ps) | pass (33 ps) |
 | the eight cases at tt alone | pass | | |
 
-failures = 31, reset_unknowns = 0. The drift cases are described in the note Drift along both diagonals. phase_jump dropped lock 4 cycles after the jump, counted one loss and locked again 618 cycles later, and acquisition_timeout failed 3460 cycles after the restart with error code 7.
+drift_n16_high_vlow_ss locks on band 6 at code 352, and the ring's fall of 3.45% at ss leaves about two codes below the clamp, so the loop reaches it and hops (note Band search and the tail's lag). phase_jump dropped lock 4 cycles after the jump, counted one loss and locked again 546 cycles later. acquisition_timeout failed 4544 cycles after the restart with error code 7 on band 22, the band of lock_n20_tt.
 
-release_early_70ps at ff is marginal. In two earlier runs, whose drift cases came before it and so changed its noise draws, it failed once in Icarus (widest pulse 70 ps) and once in Verilator (71 ps), each time with no lock within 2500 cycles.
+release_early_70ps at ff has been marginal. In two earlier runs, whose drift cases came before it and so changed its noise draws, it failed once in Icarus (widest pulse 70 ps) and once in Verilator (71 ps), each time with no lock within 2500 cycles.
