@@ -43,6 +43,6 @@ With the target 0.45 of a band step above band 6 at ss, the walk keeps band 6 (c
 | lock code with the target 0.45 of a step above band 6 | 352 |
 | reach above the lock code | 3.49% |
 
-The design's margin holds the drift with the lock within half a band step of the span's middle. In this case the lock lies 1.04% above the middle, 0.37% from the preset code and 0.67% from the placement, and leaves 0.04% (about two codes) above the drift's end. The loop dithers about its code and lags the ramp by a few codes, so it reaches the clamp. No choice between the two neighbouring bands mends this, because band 6 is the nearer one and the counts tie.
+The design's margin holds the drift with the lock within half a band step of the span's middle, and its 0.72% lets the lock lie up to 1.10% above the middle at ss. In this case the lock lies 1.04% above the middle, 0.37% from the preset code and 0.67% from the placement, and leaves 0.04% (about two codes) above the drift's end. The loop dithers about its code and lags the ramp by a few codes, so it reaches the clamp. No choice between the two neighbouring bands mends this, because band 6 is the nearer one and the counts tie.
 
 We tried the preset code lower, on scratch copies of the logic (model, all cases in Verilator at the three corners, committed sets). At code 316 every case passed, but drift_n16_high_vlow_ss still came within four codes of the clamp (code 477) and band_2p9_off_tt took 9.28 µs. At code 308 band_2p9_off_ff did not lock within 10 µs. The preset also sets the model bench's drift decks and the start of the transistor loop runs, so it stays at 324. The case stays in the bench as a listed miss.
