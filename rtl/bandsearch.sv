@@ -11,6 +11,7 @@ module bandsearch
   input  logic [9:0] count,
   output logic [4:0] band,
   output logic       gate,
+  output logic       bottom,      // the DAC at the bottom of its span, the middle half of the gate
   output logic       cclear,
   output logic       done,
   output logic [2:0] error,
@@ -79,6 +80,7 @@ module bandsearch
       prefix     <= 5'd0;
       band       <= 5'd16;
       gate       <= 1'b0;
+      bottom     <= 1'b0;
       cclear     <= 1'b0;
       done       <= 1'b0;
       error      <= ERROR_NONE;
@@ -99,6 +101,7 @@ module bandsearch
       prefix     <= 5'd0;
       band       <= 5'd16;
       gate       <= 1'b0;
+      bottom     <= 1'b0;
       cclear     <= 1'b0;
       done       <= 1'b0;
       error      <= ERROR_NONE;
@@ -134,6 +137,10 @@ module bandsearch
 
         STAGE_GATE: begin
           timer <= timer + 7'd1;
+          if (timer == 7'(GATE_CYCLES / 4 - 1))
+            bottom <= 1'b1;
+          if (timer == 7'(3 * GATE_CYCLES / 4 - 1))
+            bottom <= 1'b0;
           if (timer == 7'(GATE_CYCLES - 1)) begin
             timer <= 7'd0;
             gate  <= 1'b0;

@@ -90,13 +90,14 @@ module pllctl
   // BAND SEARCH
   // The target is 32 N counts of the divide-by-2 output over the gate.
   logic [9:0] target;
+  logic       span_bottom;
 
   assign target = 10'd512 + {2'd0, ratio, 6'd0};
 
   bandsearch bandsearch (
     .clk, .rst_n (reset_n), .run (search_run), .target, .count,
-    .band (search_band), .gate, .cclear, .done (search_done), .error (search_error),
-    .last_count
+    .band (search_band), .gate, .bottom (span_bottom), .cclear, .done (search_done),
+    .error (search_error), .last_count
   );
 
   // TRIM
@@ -141,6 +142,7 @@ module pllctl
   // edge, and the preset from the first cycle that the integrator is held.
   assign code = !reset_n ? WORD_MID[15:7]
               : code_override ? code_set
+              : search_run ? (span_bottom ? CODE_BOTTOM : CODE_TOP)
               : !integrator_run ? preset[15:7]
               : modulated;
 

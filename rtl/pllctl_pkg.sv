@@ -93,4 +93,11 @@ package pllctl_pkg;
   // reach evenly between the fast corner's rise and the slow corner's fall with drift.
   localparam logic [15:0] WORD_MID = 16'd41472;  // 324.0
 
+  // CODES OF THE SEARCH
+  // Each count is taken with the DAC at the top of its span for the first and last quarter of
+  // the gate and at the bottom for the middle half, so it reads the band at the middle of the
+  // span in frequency, wherever the corner puts that.
+  localparam logic [8:0] CODE_BOTTOM = 9'd32;
+  localparam logic [8:0] CODE_TOP    = 9'd479;
+
 endpackage

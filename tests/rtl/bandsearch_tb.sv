@@ -14,12 +14,12 @@ module bandsearch_tb;
   logic [9:0] target = 10'd640;
   logic [9:0] count;
   logic [4:0] band;
-  logic       gate, cclear, done;
+  logic       gate, bottom, cclear, done;
   logic [2:0] error;
   logic [9:0] last_count;
 
-  bandsearch dut (.clk, .rst_n, .run, .target, .count, .band, .gate, .cclear, .done, .error,
-                  .last_count);
+  bandsearch dut (.clk, .rst_n, .run, .target, .count, .band, .gate, .bottom, .cclear, .done,
+                  .error, .last_count);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -94,10 +94,10 @@ module bandsearch_tb;
   int protocol_errors = 0;
   logic [4:0] last_band = 5'd16;
   logic last_gate = 1'b0, last_cclear = 1'b0;
-  logic [10:0] outputs;
+  logic [11:0] outputs;
 
   // Icarus can get $isunknown of a concatenation wrong, so it is taken on one vector.
-  assign outputs = {band, gate, cclear, done, error};
+  assign outputs = {band, gate, bottom, cclear, done, error};
 
   task automatic protocol(input bit ok, input string what);
     if (!ok) begin
@@ -119,6 +119,9 @@ module bandsearch_tb;
       end
       if (gate)
         gate_length++;
+      protocol(bottom == (gate && gate_length > GATE_CYCLES / 4
+                          && gate_length <= 3 * GATE_CYCLES / 4),
+               $sformatf("bottom %b %0d cycles into the gate", bottom, gate_length));
       if (!gate && last_gate) begin
         protocol(gate_length == GATE_CYCLES, $sformatf("gate open %0d cycles", gate_length));
         gate_length = 0;

@@ -215,13 +215,24 @@ module sequencer_tb;
     end
   endtask
 
+  // Cycles since the gate opened, 1 on its first cycle
+  int gate_age = 0;
+
   always @(negedge clk) begin
     #0.5;
     if (rst_n && dut.reset_n) begin
       invariant(!$isunknown(controls) && !$isunknown(code) && !$isunknown(rdata),
                 "unknown output");
+      gate_age = gate ? gate_age + 1 : 0;
       case (state)
         STATE_FREQ, STATE_SETTLE, STATE_PHASE, STATE_LOCK: ;
+        STATE_SEARCH: begin
+          invariant(hold && clear, "PFD not held");
+          if (!overridden_code)
+            invariant(code == (gate_age > GATE_CYCLES / 4 && gate_age <= 3 * GATE_CYCLES / 4
+                               ? CODE_BOTTOM : CODE_TOP),
+                      $sformatf("code %0d in the search, %0d cycles into the gate", code, gate_age));
+        end
         default: begin
           invariant(hold && clear, "PFD not held");
           if (!overridden_code)
