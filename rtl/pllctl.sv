@@ -107,10 +107,11 @@ module pllctl
   );
 
   // INTEGRAL PATH
-  // The integrator and modulator are held at their preset outside acquisition, so the
-  // DAC sits at the preset code through the search. Under the code override the preset is
-  // CODESET, and it follows the override a cycle late, as the integrator's hold does, so
-  // the integrator starts from CODESET once the override is cleared.
+  // The integrator and modulator are held at their preset outside acquisition. During the
+  // search the DAC swings between the ends of its span instead, so that each count reads the
+  // band at the middle of the span. Under the code override the preset is CODESET, and it
+  // follows the override a cycle late, as the integrator's hold does, so the integrator
+  // starts from CODESET once the override is cleared.
   logic        pfd_reset_n, preset_set;
   logic [7:0]  ki, kf, kp;
   logic [15:0] preset, word;

@@ -16,9 +16,9 @@ package pllctl_pkg;
 
   // TRIM TABLE
   // Each register holds one 4-bit ptrim code for each group of two bands, band[2:1], group 0
-  // in bits 3:0, so bands eight apart share a code. The slow corner locks two bands above tt
-  // and ff at N = 18 and 20 (15 against 13, 25 against 22 and 21), in a group of its own, and
-  // takes code 11. At N = 16 tt, ss and ff all lock at band 6, so one code serves all three:
+  // in bits 3:0, so bands eight apart share a code. The slow corner locks two or more bands
+  // above tt and ff at N = 18 and 20 (15 against 13, 26 against 22 and 20), in a group of its
+  // own, and takes code 11. At N = 16 tt, ss and ff all lock at band 6, so one code serves all three:
   // code 8 leaves ss at 7.5 MHz and puts ff at 20.4 MHz, while code 7 leaves ss at 5.7 MHz
   // with 1.6 dB of peaking (model, model bench fits; note Loop gains and trim table).
   localparam logic [15:0] TRIM16_RESET = 16'h8888;
@@ -88,9 +88,9 @@ package pllctl_pkg;
   localparam int ACQUIRE_CYCLES = 4000;
 
   // PRESET OF THE INTEGRATOR
-  // The varactor's curvature puts the middle of the DAC's frequency range near codes 331,
-  // 314 and 348 at tt, ss and ff, not at 256 (model bench fits). Code 324 splits the spare
-  // reach evenly between the fast corner's rise and the slow corner's fall with drift.
+  // The varactor's curvature puts the middle of the DAC's frequency range near codes 326,
+  // 308 and 346 at tt, ss and ff, not at 256 (model bench fits). Acquisition starts from
+  // code 324, which lies between them.
   localparam logic [15:0] WORD_MID = 16'd41472;  // 324.0
 
   // CODES OF THE SEARCH

@@ -21,7 +21,7 @@ The sequencer moves through the states below. Its state is readable in STATUS bi
 |---|---|---|---|---|---|---|---|
 | 0 | IDLE | kept | low | held | low | held at preset | none |
 | 1 | START | 16 (first trial) | high | held | low | held at preset | none |
-| 2 | SEARCH | trial band | high | held | low | held at preset | none |
+| 2 | SEARCH | trial band | high | held | low | held at preset, DAC at code 479 or 32 | none |
 | 3 | HOP | one band on | high | held | low | held at preset | none |
 | 4 | FREQ | found band | high after a band change | running, window Da | low | running | KF, KP |
 | 5 | SETTLE | found band | low | running, window Da | low | running | KF, KP |
@@ -32,7 +32,7 @@ The sequencer moves through the states below. Its state is readable in STATUS bi
 In normal operation the states follow in the order of the table:
 
 - START waits with fast high, so the tail gate charges even if it starts discharged.
-- SEARCH runs the band search with fast high and the DAC at the preset code.
+- SEARCH runs the band search with fast high and the DAC swinging between the ends of its span.
 - FREQ releases the PFD on the next falling reference edge and acquires frequency with the pump off and the narrow window. It ends after 32 cycles with no flag read.
 - SETTLE releases fast and keeps frequency acquisition running while the tail settles on its filter. It ends after 64 cycles, once the last 32 have had no flag read.
 - PHASE widens the window, starts the pump and turns KI on. KF and KP are off, because the PFD is silent at every lock point the sampler can pull to.
@@ -42,7 +42,7 @@ A flag read in PHASE sends the loop back to FREQ. A loss of lock in LOCK does th
 
 An acquisition counter bounds FREQ, SETTLE and PHASE. It counts every cycle from the end of the search, or from a loss of lock, through those states and through any hop, and it is cleared only by lock and by a new start. When it reaches 4000 cycles (16 µs) outside LOCK, the run fails with error 7. A loop that limit-cycles about the narrow window therefore ends in FAIL rather than staying busy with error 0.
 
-The integrator is held at its preset outside FREQ to LOCK, so the DAC shows the preset code (324) from the first instant of reset and through the search and each hop. The PFD is held in the same states, so the charge pump cannot move vp while the counter counts.
+The integrator is held at its preset outside FREQ to LOCK, so the DAC shows the preset code (324) from the first instant of reset and through each hop. During the search the DAC is driven to codes 479 and 32 instead (section Band search). The PFD is held in the same states, so the charge pump cannot move vp while the counter counts.
 
 ## Timing and lock-time budget
 
@@ -71,7 +71,7 @@ Each count of the search takes 87 cycles:
 |---|---|
 | tail settling on the new band, fast high | 16 |
 | cclear high | 2 |
-| gate high (W) | 64 |
+| gate high (W), DAC at code 479, 32 for the middle 32 cycles, then 479 | 64 |
 | ripple settling, then count read | 4 |
 | decision | 1 |
 
@@ -92,17 +92,19 @@ The search ends out of range in two cases:
 - the walk reaches band 31, which reads slow by more than both its own step (its count less that of band 30) and a 32nd of the target, error 1;
 - the walk reaches band 0, which reads fast by more than both its own step (the count of band 1 less its own) and a 32nd of the target, error 2.
 
-Bands are counted at the preset code, 324, which lies near the middle of the DAC's frequency range. The varactor's gain is quadratic in vi, so the range is lopsided about code 256. The ring drifts up at ff and down at ss between the temperature and supply extremes, and code 324 shares the reach left over between the two. With the committed parameter sets the middle of the range lies near codes 326, 308 and 346 at tt, ss and ff, and from code 324 the DAC reaches:
+Each band is counted at the middle of the DAC's span in frequency. The DAC sits at code 479 from the start of the search, and is driven to code 32 for the middle half of each gate, from its 16th cycle to its 48th. The count is then the mean of the band's frequencies at the two ends of the span, whatever the corner's varactor curve. The step at the 16th cycle and the step back at the 48th lie inside the gate and are alike, so the DAC's settling (6 to 10 ns) adds to one half what it takes from the other. Only the varactor's curvature leaves a difference, and the count reads 0.18 to 0.23% low, worked from the committed fits' curvature and DAC time constants.
 
-| Corner | Below the preset code | Above the preset code | Drift on the two diagonals |
+The loop therefore locks within about half a band step of the middle of the span at every corner, which is where the specification's drift margin (the span less twice the drift, one band step and two DAC counts) places it. Acquisition starts from the preset code, 324. With the committed parameter sets the middle of the span lies near codes 326, 308 and 346 at tt, ss and ff:
+
+| Corner | Span, code 32 to 479 | Middle of the span | Drift on the two diagonals |
 |---|---|---|---|
-| tt | 5.3% | 5.4% | −0.4%, −1.0% |
-| ss | 4.9% | 4.2% | −3.4%, −2.6% |
-| ff | 4.7% | 6.1% | +2.4%, +1.2% |
+| tt | 10.7% | code 326 | −0.4%, −1.0% |
+| ss | 9.1% | code 308 | −3.4%, −2.6% |
+| ff | 10.7% | code 346 | +2.4%, +1.2% |
 
-The loop then locks within about half a band step (0.4 to 0.9% near 4 to 5 GHz) of the frequency at the preset code, which leaves room for the ring's drift both ways (note Drift and the lock code). At ss and N = 16 the room is thin. With the target 0.45 of a band step above band 6, the lock code is 352 and the DAC reaches 3.5% above it against a fall of 3.45%, so the logic bench's drift_n16_high_vlow_ss reaches the clamp and hops (note Band search and the tail's lag).
+Before the search counted at the middle, it counted at the preset code. At ss the preset lies 0.37% above the middle, and at N = 16 with the target 0.45 of a band step above band 6 the loop locked at code 352 and left two codes between the end of the ring's fall and the clamp (note Band search and the tail's lag).
 
-A 32nd of the target is 3.1%, less than the DAC's least reach of 3.9%, so an end band that misses by less is kept and the integrator pulls it in. An integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
+A 32nd of the target is 3.1%, less than the DAC's least reach of 4.5% from the middle of its span, so an end band that misses by less is kept and the integrator pulls it in. An integrator clamp there then ends the run with error 3 or 4. A falling step at either end counts as out of range.
 
 The 10-bit counter wraps above 8 GHz. This cannot mislead the search as long as band 16 runs below 8 GHz. The search counts band 16 first and only goes up from a band that reads below the target, by at most 8 bands of at most 3% in the binary search and one band in each step of the walk, which stays below 1024 counts.
 
@@ -120,13 +122,13 @@ The integrator accumulates in 9.8 bits and passes the upper 16 bits (9.7) to the
 
 ## Trim
 
-ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[2:1], so bands eight apart share a code. With the tail reference the bands move together over the corners, but the slow corner still locks two bands above tt and ff at N = 18 and 20, in a group of its own, and takes a higher code. vref is stiff, so the proportional gain is the pump's G.
+ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[2:1], so bands eight apart share a code. With the tail reference the bands move together over the corners, but the slow corner still locks two or more bands above tt and ff at N = 18 and 20, in a group of its own, and takes a higher code. The bands at lock are those of the logic bench on the committed parameter sets. vref is stiff, so the proportional gain is the pump's G.
 
 | Ratio | Bands at lock, tt, ss, ff | Codes, tt, ss, ff | Register |
 |---|---|---|---|
 | N = 16 | 6, 6, 6 | 8, 8, 8 | 0x8888 |
 | N = 18 | 13, 15, 13 | 8, 11, 8 | 0xB88B |
-| N = 20 | 22, 25, 21 | 8, 11, 8 | 0x88BB |
+| N = 20 | 22, 26, 20 | 8, 11, 8 | 0x88BB |
 
 Model runs of the loop (seed 1, noise on) on the fits of model bench runs at each corner, with every group of the table at one code, gave these bandwidths (model):
 
@@ -205,11 +207,11 @@ These come from the flow bench (routed layout, one-bench run at tt at commit 414
 
 The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. For every target between the counts of bands 2 and 9 of a table with 1.5% steps it checks the band again with the oscillator following each band change through a 160 ns lag, as the tail does at ss, and accepts either band only when the target lies within a count of their middle. The search without the walk fails 29 of these targets. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.
 
-The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 7 with the outputs left safe, the acquisition time-out at exactly ACQUIRE_CYCLES (4000) cycles from the search, with a hop counted in and from a loss of lock, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state and that no output is unknown.
+The sequencer testbench drives the top with the same counter model, sticky flags from tasks and a comparator with a set number of ones in every 64 cycles. It checks every step's cycle count, the register reset values and fields, the loss of lock on a flag with its one-period hold, a flag in PHASE, lock with 16 and 48 ones but not 15 or 49, a hop each way, restarts at N = 16 and 18, the failure codes 1 to 7 with the outputs left safe, the acquisition time-out at exactly ACQUIRE_CYCLES (4000) cycles from the search, with a hop counted in and from a loss of lock, IDLE with auto clear, both overrides, a reset in lock and a reset pulse between two edges. Every cycle it checks the controls and gains against the state, the DAC code against the state and, in the search, against the cycle of the gate, and that no output is unknown.
 
 A deliberate test bug, tests/rtl/nearer_band.patch, makes the walk keep the farther of the two bands about the target. Applied to a copy, it fails the band search testbench (114 of 594 checks) and the sequencer testbench (6 of 151 checks).
 
-The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of 5 to 12 µs in the committed fits), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the committed parameter sets, 0.6 minutes) gave 79 failed cases against 1 on the clean logic: no lock at any ratio and corner (the search ended near band 0 or 31, with error 1 or 2 at N = 16 and 20), all 54 drift cases, and the divider delay, band edge, 2.9% off, extra edge, tail discharged, PFD, phase jump and time-out cases. The row logic_bench fails on the clean logic as well (drift_n16_high_vlow_ss), so the faults check can count the catch only once that case passes.
+The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of 5 to 12 µs in the committed fits), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the committed parameter sets, 0.6 minutes) gave 79 failed cases against none on the clean logic: no lock at any ratio and corner (the search ended near band 0 or 31, with error 1 or 2 at N = 16 and 20), all 54 drift cases, and the divider delay, band edge, 2.9% off, extra edge, tail discharged, PFD, phase jump and time-out cases. The row logic_bench catches it.
 
 Another, tests/faults/flow_hold_margin.patch, writes the flow's hold margin with the wrong sign, so the repair steps stop 20 ps short of zero. On a patched copy the flow bench gave a hold slack of -0.015 ns at the fast corner (+0.001 ns at the slow one), so the row flow_hold fails, while setup and routing stayed clean.
 
