@@ -28,9 +28,9 @@ The band search testbench now also runs every target between bands 2 and 9 of a 
 
 On the committed sets the logic bench (one-bench run at tt, `signoff sim`, commit 41476b8, model) then passed both low cases at ss, locked on band 6 at codes 295 and 297, and failed one case, drift_n16_high_vlow_ss. The lock times moved by −1.5 to +1.7 µs against the run before, and the longest is 8.83 µs (band_2p9_off_tt, 8.71 µs before).
 
-## The case that still fails
+## The lock code at ss and the preset
 
-With the target 0.45 of a band step above band 6 at ss, the walk keeps band 6 (counts 511 and 513 for bands 6 and 7, a tie, so the lower band). Before the walk the lean had picked band 7, and the case passed. Band 6 is the nearer band, and the loop locks at code 352. Worked from the ss set (model fits, not a run):
+With the walk, one case still failed. With the target 0.45 of a band step above band 6 at ss, the walk kept band 6 (counts 511 and 513 for bands 6 and 7, a tie, so the lower band), and the loop locked at code 352. drift_n16_high_vlow_ss then reached the clamp at code 481 and hopped. Before the walk the lean had picked band 7, and the case passed. Worked from the ss set (model fits, not a run):
 
 | Figure | Value |
 |---|---|
@@ -43,6 +43,12 @@ With the target 0.45 of a band step above band 6 at ss, the walk keeps band 6 (c
 | lock code with the target 0.45 of a step above band 6 | 352 |
 | reach above the lock code | 3.49% |
 
-The design's margin holds the drift with the lock within half a band step of the span's middle, and its 0.72% lets the lock lie up to 1.10% above the middle at ss. In this case the lock lies 1.04% above the middle, 0.37% from the preset code and 0.67% from the placement, and leaves 0.04% (about two codes) above the drift's end. The loop dithers about its code and lags the ramp by a few codes, so it reaches the clamp. No choice between the two neighbouring bands mends this, because band 6 is the nearer one and the counts tie.
+The specification's drift margin holds the drift with the lock within half a band step of the span's middle, and its 0.72% lets the lock lie up to 1.10% above the middle at ss. Here the lock lay 1.04% above the middle, 0.37% from the preset code and 0.67% from the placement, and left 0.04% (about two codes) above the drift's end. The loop dithers about its code and lags the ramp by a few codes, so it reached the clamp. Band 6 is the nearer band at the preset code, so no choice between the two neighbours counted there mends this. The search counted the bands at a code that sits at a different place in the span at each corner (codes 326, 308 and 346 are the middles at tt, ss and ff).
 
-We tried the preset code lower, on scratch copies of the logic (model, all cases in Verilator at the three corners, committed sets). At code 316 every case passed, but drift_n16_high_vlow_ss still came within four codes of the clamp (code 477) and band_2p9_off_tt took 9.28 µs. At code 308 band_2p9_off_ff did not lock within 10 µs. The preset also sets the model bench's drift decks and the start of the transistor loop runs, so it stays at 324. The case stays in the bench as a listed miss.
+We first tried the preset code lower, on scratch copies of the logic (model, all cases in Verilator at the three corners, committed sets). At code 316 every case passed, but drift_n16_high_vlow_ss still came within four codes of the clamp (code 477) and band_2p9_off_tt took 9.28 µs. At code 308 band_2p9_off_ff did not lock within 10 µs.
+
+## Fix: counting at the middle of the span
+
+The search now counts each band with the DAC at code 479 for the first and last quarter of the gate and at code 32 for the middle half, so the count is the band's mean frequency at the two ends of the span, which is its frequency at the middle of the span at every corner (doc Control logic, section Band search). The two steps of the DAC lie inside the gate and cancel but for the varactor's curvature, which makes the count read 0.18 to 0.23% low (worked from the committed fits). The loop then locks within about half a band step of the middle, as the drift margin assumes. Acquisition still starts from code 324.
+
+On the committed sets the logic bench (one-bench run at tt, `signoff sim`, commit 407d8a1, model) passed every case, failures = 0. drift_n16_high_vlow_ss now locks on band 7 at code 290 and ends the ramp at code 431, 50 codes below the clamp. Over all drift cases the code stayed between 290 and 379 at tt, 289 and 459 at ss, and 235 and 358 at ff. The longest lock is band_2p9_off_ss at 9.74 µs (8.58 µs before, same band and lock code). At N = 20 the loop now locks on band 26 at ss and band 20 at ff (25 and 21 before), in the same trim groups.
