@@ -187,12 +187,12 @@ The logic goes through the kit's stock OpenROAD flow on the low-threshold cells,
 | Figure | Value |
 |---|---|
 | router violations | 0 |
-| setup slack, slow and fast | 0.859 ns and 1.010 ns |
-| hold slack, slow and fast | 0.056 ns and 0.017 ns |
-| power, typical | 0.312 mW |
-| cell area | 418 µm² in 3318 cells |
+| setup slack, slow and fast | 0.864 ns and 1.013 ns |
+| hold slack, slow and fast | 0.056 ns and 0.018 ns |
+| power, typical | 0.333 mW |
+| cell area | 415 µm² in 3284 cells |
 
-These come from the flow bench (routed layout, one-bench run at tt at commit 41476b8, 5.4 minutes), with every flop but the PFD's release flop a DFFASRHQNx1 on its asynchronous reset or set. The recovery and removal checks of those resets are timed from rst_n through the reset gate, like the register bus, and from the synchroniser. The power rose from 0.217 mW with the synchronous resets. Of the 0.312 mW the flops take 35%, the combinational cells 34% and the clock tree 31%. The worst setup path is the half-cycle path from the falling-edge release flop of the PFD hold to the `clear` and `hold` outputs. The bus inputs have no least delay, while the clock tree reaches the flops about 100 ps after the clock pin, so the repair adds about 460 hold buffers on them.
+These come from the flow bench (routed layout, one-bench run at tt at commit 407d8a1, 6.2 minutes), with every flop but the PFD's release flop a DFFASRHQNx1 on its asynchronous reset or set. The recovery and removal checks of those resets are timed from rst_n through the reset gate, like the register bus, and from the synchroniser. The power rose from 0.217 mW with the synchronous resets. Of the 0.333 mW the flops take 34%, the combinational cells 37% and the clock tree 29%. The worst setup path is the half-cycle path from the falling-edge release flop of the PFD hold to the `clear` and `hold` outputs. The bus inputs have no least delay, while the clock tree reaches the flops about 100 ps after the clock pin, so the repair adds about 450 hold buffers on them.
 
 ## Verification
 
@@ -202,7 +202,7 @@ These come from the flow bench (routed layout, one-bench run at tt at commit 414
 | Band search testbench, Icarus and Verilator | `make rtl-test` | 594 checks pass |
 | Sequencer and lock detector testbench, Icarus and Verilator | `make rtl-test` | 151 checks pass |
 | Reset test, Icarus | `make logic-reset` | reset_unknowns = 0 |
-| Synthesis, Yosys | `make rtl-synth` | pllctl: 367 flip-flops (one on the falling edge, the rest with an asynchronous reset or set), 2821 generic cells, no latch; intpath: no latch |
+| Synthesis, Yosys | `make rtl-synth` | pllctl: 368 flip-flops (one on the falling edge, the rest with an asynchronous reset or set), 2836 generic cells, no latch; intpath: no latch |
 | OpenROAD flow, routed and timed at the slow and fast corners | `signoff sim signoff/howlringclock.toml flow --corner tt` | as in the section Layout |
 
 The band search testbench feeds a counter model from tables of band frequencies. It checks the band and error against the nearest band for three corner-like tables at every ratio and for every target between the counts of bands 9 and 12, a target 2.9% above a band, exact counts, both end bands within and beyond one step, a falling top step and a search restarted midway. For every target between the counts of bands 2 and 9 of a table with 1.5% steps it checks the band again with the oscillator following each band change through a 160 ns lag, as the tail does at ss, and accepts either band only when the target lies within a count of their middle. The search without the walk fails 29 of these targets. On every count it checks that cclear precedes the gate, that the gate stays open 64 cycles on a band that has settled and that the band holds until the count is read. The model's count is unknown while the gate is open and for two cycles after, so an early read fails.

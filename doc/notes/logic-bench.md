@@ -32,22 +32,22 @@ The bench first checks that each parameter set carries the sources hash of the t
 
 ## Results
 
-On the committed parameter sets, with the band search's walk, the bench (one-bench run at tt, `signoff sim`, commit 41476b8, model, seed 1, 2.9 CPU-minutes and 1.9 minutes with two simulator runs at once) gave failures = 1 and reset_unknowns = 0. Every case but the drift gave the same line in both simulators, lock times included.
+On the committed parameter sets the bench (one-bench run at tt, `signoff sim`, commit 407d8a1, model, seed 1, 2.9 CPU-minutes and 1.8 minutes with two simulator runs at once) gave failures = 0 and reset_unknowns = 0. Every case but the drift gave the same line in both simulators, lock times included.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock_n16 (lock time) | pass (5.18 µs) | pass (4.86 µs) | pass (4.51 µs) |
-| lock_n18 | pass (6.61 µs) | pass (5.85 µs) | pass (5.84 µs) |
-| lock_n20 | pass (5.58 µs) | pass (5.25 µs) | pass (5.20 µs) |
-| drift, 18 cases a corner | 18 of 18 pass, codes 296 to 384 | 17 of 18 pass, codes 295 to 481; drift_n16_high_vlow_ss hops once | 18 of 18 pass, codes 198 to 351 |
+| lock_n16 (lock time) | pass (6.37 µs) | pass (5.56 µs) | pass (4.13 µs) |
+| lock_n18 | pass (7.63 µs) | pass (4.73 µs) | pass (5.44 µs) |
+| lock_n20 | pass (5.44 µs) | pass (7.48 µs) | pass (6.55 µs) |
+| drift, 18 cases a corner | 18 of 18 pass, codes 290 to 379 | 18 of 18 pass, codes 289 to 459 | 18 of 18 pass, codes 235 to 358 |
 | divider_delay | pass | pass | pass |
-| band_edge | pass (6.76 µs) | pass (4.83 µs) | pass (6.09 µs) |
-| band_2p9_off | pass (8.83 µs) | pass (8.58 µs) | pass (7.75 µs) |
-| release_late_120ps (widest pulse) | pass (136 ps) | pass (176 ps) | pass (125 ps) |
-| release_early_70ps | pass (58 ps) | pass (29 ps) | pass (67 ps) |
-| extra_divided_edge | pass (46 ps) | pass (65 ps) | pass (33 ps) |
+| band_edge | pass (6.55 µs) | pass (6.52 µs) | pass (7.27 µs) |
+| band_2p9_off | pass (6.32 µs) | pass (9.74 µs) | pass (8.17 µs) |
+| release_late_120ps (widest pulse) | pass (138 ps) | pass (176 ps) | pass (129 ps) |
+| release_early_70ps | pass (58 ps) | pass (28 ps) | pass (67 ps) |
+| extra_divided_edge | pass (45 ps) | pass (120 ps) | pass (37 ps) |
 | the eight cases at tt alone | pass | | |
 
-drift_n16_high_vlow_ss locks on band 6 at code 352, and the ring's fall of 3.45% at ss leaves about two codes below the clamp, so the loop reaches it and hops (note Band search and the tail's lag). phase_jump dropped lock 4 cycles after the jump, counted one loss and locked again 546 cycles later. acquisition_timeout failed 4544 cycles after the restart with error code 7 on band 22, the band of lock_n20_tt.
+phase_jump dropped lock 4 cycles after the jump, counted one loss and locked again 587 cycles later. acquisition_timeout failed 4544 cycles after the restart with error code 7 on band 22, the band of lock_n20_tt. band_2p9_off_ss is the closest to its limit, 0.26 µs inside the 10 µs.
 
 release_early_70ps at ff has been marginal. In two earlier runs, whose drift cases came before it and so changed its noise draws, it failed once in Icarus (widest pulse 70 ps) and once in Verilator (71 ps), each time with no lock within 2500 cycles.

@@ -24,4 +24,4 @@ The logic bench's acquisition_timeout case writes KP = 64 at tt, after which the
 
 The count was later raised to 4000 cycles (doc Control logic, section Timing and lock-time budget). On the parameter sets of the re-sized ring, KP = 64 no longer limit-cycled at tt. The loop locked and acquisition_timeout failed with error code 0 (logic bench, one-bench run at commit 1ec1f05, committed sets). With the band search's walk the same write timed out again at tt, after 4547 cycles, because the loop then started from another band (logic bench at commit 630c814). Whether a written gain limit-cycles thus depends on the band, the code and the corner's fits. A KF large enough to kick the loop out of the window still lets the code land within a code or two of the target now and then, and once PHASE is reached the written KF and KP are off, so no gain setting is sure to prevent lock.
 
-The case now keeps the reset gains and lets the ring jump a quarter reference period (five ring cycles at N = 20) every 200 cycles from the end of the search. Lock takes at least 32 quiet cycles in FREQ and 256 in PHASE after the last flag, so the loop never locks, while the band it has found is the one on which lock_n20 locks. The check is unchanged: no lock, the failed bit set and error code 7. With the case list at tt run on each corner's committed set (model, Verilator), the run failed with error code 7 exactly 4000 cycles after the search, on bands 22, 25 and 21 at tt, ss and ff, the bands of lock_n20 at those corners. In the logic bench (one-bench run at commit 41476b8) it failed 4544 cycles after the restart in Verilator and in Icarus.
+The case now keeps the reset gains and lets the ring jump a quarter reference period (five ring cycles at N = 20) every 200 cycles from the end of the search. Lock takes at least 32 quiet cycles in FREQ and 256 in PHASE after the last flag, so the loop never locks, while the band it has found is the one on which lock_n20 locks. The check is unchanged: no lock, the failed bit set and error code 7. With the case list at tt run on each corner's committed set (model, Verilator, logic of commit 407d8a1), the run failed with error code 7 exactly 4000 cycles after the search, on bands 22, 26 and 20 at tt, ss and ff, the bands of lock_n20 at those corners. In the logic bench (one-bench run at tt at commit 407d8a1) it failed 4544 cycles after the restart in Verilator and in Icarus.
