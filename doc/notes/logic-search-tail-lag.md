@@ -16,7 +16,7 @@ The search had ended on band 4, a band and a half from the target. We ran the ca
 | 2 | 490 | 512 | 2.29 |
 | 3 | 489 | 512 | 2.92 |
 
-The tail gate follows a band change through its fast filter, tail_tau_fast of 159 ns at ss (65 ns at tt, 36 ns at ff), while each count waits only 16 cycles (64 ns) before the gate opens. Averaged over the gate, a count leans toward the band counted before it by about 0.32 of the distance at ss. Band 4, counted just after band 8, read exactly the target instead of about 500, so the search went down and kept band 4 as the nearer of bands 3 and 4. Band 4 at the preset code runs 2.4% below the target, and the loop pulled it in only at code 420.
+The tail gate follows a band change through its fast filter, tail_tau_fast of 159 ns at ss (65 ns at tt, 36 ns at ff), while each count waits only 16 cycles (64 ns) before the gate opens. Averaged over the gate, a count leans toward the band counted before it by about 0.32 of the distance at ss. Band 4, counted just after band 8, read exactly the target instead of about 500, so the search went down and kept band 4 as the nearer of bands 3 and 4. Band 4 at the preset code runs 2.4% below the target (worked from the ss set), and the loop pulled it in only at code 420.
 
 A longer settling time would remove the lean, but 3 time constants at ss cost about 100 more cycles in each of the five counts, 2 µs in all, while the 2.9%-off case already locks in 8.7 µs of the 10 µs.
 
@@ -49,6 +49,6 @@ We first tried the preset code lower, on scratch copies of the logic (model, all
 
 ## Fix: counting at the middle of the span
 
-The search now counts each band with the DAC at code 479 for the first and last quarter of the gate and at code 32 for the middle half, so the count is the band's mean frequency at the two ends of the span, which is its frequency at the middle of the span at every corner (doc Control logic, section Band search). The two steps of the DAC lie inside the gate and cancel but for the varactor's curvature, which makes the count read 0.18 to 0.23% low (worked from the committed fits). The loop then locks within about half a band step of the middle, as the drift margin assumes. Acquisition still starts from code 324.
+The search now counts each band with the DAC at code 479 for the first and last quarter of the gate and at code 32 for the middle half, so the count is the band's mean frequency at the two ends of the span, which is its frequency at the middle of the span at every corner (doc Control logic, section Band search). The two steps of the DAC lie inside the gate and cancel but for the varactor's curvature, which makes the count read 0.18 to 0.23% low (worked from the committed fits). The loop then locks within about half a band step of the middle, as the drift margin assumes. Acquisition still starts from code 324. The cancellation assumes that the DAC settles alike up and down. The model's DAC is first-order, and no transistor run has stepped the DAC between codes 32 and 479 yet. A difference of 5 ns between its rise and its fall would move a count by about 0.1%.
 
 On the committed sets the logic bench (one-bench run at tt, `signoff sim`, commit 407d8a1, model) passed every case, failures = 0. drift_n16_high_vlow_ss now locks on band 7 at code 290 and ends the ramp at code 431, 50 codes below the clamp. Over all drift cases the code stayed between 290 and 379 at tt, 289 and 459 at ss, and 235 and 358 at ff. The longest lock is band_2p9_off_ss at 9.74 µs (8.58 µs before, same band and lock code). At N = 20 the loop now locks on band 26 at ss and band 20 at ff (25 and 21 before), in the same trim groups.
