@@ -11,3 +11,5 @@ At ss the top band runs at 4.907 GHz at code 256 (vco bench, schematic), 1.9% be
 ## Fix
 
 Not made, since the band search is not part of the model. The search should allow the DAC's reach before it gives code 1 or 2 (the same holds at the bottom band), and leave the outward clamp of an end band to give codes 3 and 4. The case lock_n20_ss stays in the logic bench as a listed miss until then.
+
+The search now keeps an end band that misses the target by less than a 32nd of it, which the DAC reaches from the middle of its span at every corner (doc Control logic, section Band search). lock_n20_ss passes on the committed parameter sets, on band 26 (logic bench, one-bench run at tt at commit 407d8a1).
