@@ -90,13 +90,14 @@ module pllctl
   // BAND SEARCH
   // The target is 32 N counts of the divide-by-2 output over the gate.
   logic [9:0] target;
+  logic       span_bottom;
 
   assign target = 10'd512 + {2'd0, ratio, 6'd0};
 
   bandsearch bandsearch (
     .clk, .rst_n (reset_n), .run (search_run), .target, .count,
-    .band (search_band), .gate, .cclear, .done (search_done), .error (search_error),
-    .last_count
+    .band (search_band), .gate, .bottom (span_bottom), .cclear, .done (search_done),
+    .error (search_error), .last_count
   );
 
   // TRIM
@@ -106,10 +107,11 @@ module pllctl
   );
 
   // INTEGRAL PATH
-  // The integrator and modulator are held at their preset outside acquisition, so the
-  // DAC sits at the preset code through the search. Under the code override the preset is
-  // CODESET, and it follows the override a cycle late, as the integrator's hold does, so
-  // the integrator starts from CODESET once the override is cleared.
+  // The integrator and modulator are held at their preset outside acquisition. During the
+  // search the DAC swings between the ends of its span instead, so that each count reads the
+  // band at the middle of the span. Under the code override the preset is CODESET, and it
+  // follows the override a cycle late, as the integrator's hold does, so the integrator
+  // starts from CODESET once the override is cleared.
   logic        pfd_reset_n, preset_set;
   logic [7:0]  ki, kf, kp;
   logic [15:0] preset, word;
@@ -141,6 +143,7 @@ module pllctl
   // edge, and the preset from the first cycle that the integrator is held.
   assign code = !reset_n ? WORD_MID[15:7]
               : code_override ? code_set
+              : search_run ? (span_bottom ? CODE_BOTTOM : CODE_TOP)
               : !integrator_run ? preset[15:7]
               : modulated;
 
