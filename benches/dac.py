@@ -7,7 +7,6 @@ import numpy as np
 
 from howl import dac, spice
 
-KLU = ".options klu\n"
 
 CODES = 512
 CLAMP_LOW, CLAMP_HIGH = 32, 479
@@ -172,19 +171,7 @@ setplot noise1
 
 
 def run(text, name, folder):
-    """spice.run, again with the sparse solver when KLU finds no operating point.
-
-    KLU missed the operating points of the static and settling decks at ff with one leg of
-    the ladder changed, where the sparse solver finds them.
-    """
-    try:
-        return spice.run(text, name, folder)
-    except spice.SimulationError as error:
-        if "operating point" not in str(error) or KLU not in text:
-            raise
-        print("dac: %s found no operating point with KLU; run again with the sparse solver" % name,
-              flush=True)
-        return spice.run(text.replace(KLU, ""), name, folder)
+    return spice.run_sparse_retry(text, name, folder, "dac")
 
 
 def main():

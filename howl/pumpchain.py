@@ -366,8 +366,8 @@ def offset_deck(corner, netlist_text, common, device=None, shifts=None):
 
 
 def comparator_offset(corner, netlist_text, common, device, name, shifts=None, folder=None):
-    log = spice.run(offset_deck(corner, netlist_text, common, device, shifts), name,
-                    folder or corner.folder)
+    log = spice.run_sparse_retry(offset_deck(corner, netlist_text, common, device, shifts), name,
+                                 folder or corner.folder, "comparator offset")
     found = spice.measures(log, ["offset_low", "offset_high"])
     low, high = found["offset_low"], found["offset_high"]
     if not -BISECT_SPAN < low <= high < BISECT_SPAN:

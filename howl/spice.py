@@ -129,6 +129,24 @@ def run(text, name, folder):
     return log_text
 
 
+KLU = ".options klu\n"
+
+
+def run_sparse_retry(text, name, folder, who):
+    """run, again with ngspice's own sparse solver when KLU finds no operating point.
+
+    KLU misses some operating points that the sparse solver finds (the DAC's faulted ladder at
+    ff, the comparator's offset decks at ff), so only that failure is retried.
+    """
+    try:
+        return run(text, name, folder)
+    except SimulationError as error:
+        if "operating point" not in str(error) or KLU not in text:
+            raise
+        print("%s: %s found no operating point with KLU; run again with the sparse solver"
+              % (who, name), flush=True)
+        return run(text.replace(KLU, ""), name, folder)
+
 def run_many(jobs, folder, workers=1):
     """Runs (name, text) pairs, at most `workers` ngspice processes at once, each in its own
     folder under folder."""

@@ -182,3 +182,37 @@ def test_close_prints_run_minutes_last(capsys):
     spice.Stopwatch().close("%.2f")
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["cpu_minutes", "run_minutes"]
+
+
+# SPARSE SOLVER AFTER KLU
+
+def _fake_runs(monkeypatch, failure):
+    decks = []
+
+    def fake(text, name, folder):
+        decks.append(text)
+        if spice.KLU in text and failure:
+            raise SimulationError(failure)
+        return "log of %s" % name
+
+    monkeypatch.setattr(spice, "run", fake)
+    return decks
+
+
+def test_sparse_retry_drops_klu_after_a_missed_operating_point(monkeypatch):
+    decks = _fake_runs(monkeypatch, "deck: Error: The operating point could not be simulated")
+    assert spice.run_sparse_retry("* deck\n.options klu\n.end\n", "deck", ".", "test") == "log of deck"
+    assert len(decks) == 2 and spice.KLU in decks[0] and spice.KLU not in decks[1]
+
+
+def test_sparse_retry_keeps_other_failures(monkeypatch):
+    decks = _fake_runs(monkeypatch, "deck: Error: timestep too small")
+    with pytest.raises(SimulationError):
+        spice.run_sparse_retry("* deck\n.options klu\n.end\n", "deck", ".", "test")
+    assert len(decks) == 1
+
+
+def test_sparse_retry_runs_once_without_klu(monkeypatch):
+    decks = _fake_runs(monkeypatch, "deck: Error: The operating point could not be simulated")
+    assert spice.run_sparse_retry("* deck\n.end\n", "deck", ".", "test") == "log of deck"
+    assert len(decks) == 1
