@@ -18,8 +18,8 @@ First review
    * - DR1
      - Counting the divided clock over 64 reference cycles resolves only 1.56%, so at ss the chosen band can sit 2.9% from 5.0 GHz while the DAC reaches 1.76%. The integrator clamps, the search repeats with the same counts, and no error is raised.
      - serious
-     - A gated ripple counter on the divide-by-2 output (0.2% a count), the nearer of the last two bands kept, one band toward a clamp and back to acquisition, and a failure code when an end band clamps outward.
-     - counter bench rows ``band_count`` and ``band_hold`` (known frequency counted exactly, count held after the gate closes). The band search's RTL testbench keeps the nearer band for a target 2.9% above a band and for every target between the counts of bands 9 and 12, in Icarus and Verilator. The logic bench (model around pllctl, Icarus and Verilator) locks with the target at a band edge and 2.9% from a band, and gives the failure code when no band reaches the target. The band search keeps an end band within a 32nd of the target, which the DAC reaches. The model bench's lock time covers every ratio at each corner.
+     - A gated ripple counter on the divide-by-2 output (0.2% a count), the nearer of the last two bands kept, one band toward a clamp and back to acquisition, and a failure code when an end band clamps outward. After the binary search the logic steps one band at a time until a band reads on the other side of the target, because each count leaned toward the band counted before it while the tail settled (159 ns at ss against a 64 ns wait), and each count holds the DAC at codes 479 and 32 for half the gate each, so it reads the band at the middle of the DAC's span (design note Band search and the tail's lag).
+     - counter bench rows ``band_count`` and ``band_hold`` (known frequency counted exactly, count held after the gate closes). The band search's RTL testbench keeps the nearer band for a target 2.9% above a band and for every target between the counts of bands 9 and 12, in Icarus and Verilator. It also sweeps targets with a tail that lags by 160 ns, which the search without the walk fails at 29 targets. The logic bench (model around pllctl, Icarus and Verilator) locks with the target at a band edge and 2.9% from a band, and gives the failure code when no band reaches the target. The band search keeps an end band within a 32nd of the target, which the DAC reaches. The model bench's lock time covers every ratio at each corner.
    * - DR2
      - A DAC spanning 0 to vdd against a buffer that follows 0.15 to 0.50 V leaves codes 0 to 115 and 385 to 511 dead at 0.665 V, and the range figures would be read at vi values the loop cannot make.
      - serious
@@ -97,7 +97,7 @@ Second review
      - A tail-gate filter below 100 kHz needs about 6.7 us to settle to half a band step, far beyond the 0.1 us allowed before the band search.
      - serious
      - A ``fast`` input of the bandbank bypasses the filter resistor during start-up, band search and hops, and is released before phase acquisition.
-     - The bypass is in the bandbank. The sequencer holds fast high from the start (24 cycles for a gate that starts discharged) through the search, frequency acquisition and each hop, and releases it 64 cycles before phase acquisition (sequencer RTL testbench). The logic-bench case with the tail gate starting discharged locks (model, gate time constants from the model bench's tail deck). The planted fault tests/faults/search_fast_released.patch leaves fast low during the band search, and the logic bench at tt on a patched copy then fails 21 cases against 1 on the clean logic, so ``logic_bench`` fails.
+     - The bypass is in the bandbank. The sequencer holds fast high from the start (24 cycles for a gate that starts discharged) through the search, frequency acquisition and each hop, and releases it 64 cycles before phase acquisition (sequencer RTL testbench). The logic-bench case with the tail gate starting discharged locks (model, gate time constants from the model bench's tail deck). The planted fault tests/faults/search_fast_released.patch leaves fast low during the band search, and the logic bench on a patched copy then fails 79 cases against none on the clean logic, so ``logic_bench`` fails.
    * - R2-3
      - The search tries bands up to about 5.6 GHz at ss and acquisition can overshoot, so a counter or divider rated only for 5.0 GHz misses edges and the fast band reads slow.
      - serious
@@ -275,7 +275,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
      - Acquisition had no time-out, and a KP that limit-cycles kept the logic busy with error 0.
      - serious
      - An acquisition counter of 4000 reference cycles over FREQ, SETTLE and PHASE ends them with error code 7 and FAIL; it is cleared on lock and not on a band hop.
-     - sequencer testbench case; logic bench case with a limit-cycling KP.
+     - sequencer testbench case; logic bench case acquisition_timeout, which jumps the ring's phase a quarter reference period every 200 cycles after the search at the reset gains, so lock (288 quiet cycles) never comes, and gets error code 7 exactly 4000 cycles after the search at every corner. A KP of 64 no longer limit-cycles on the present fits, so it no longer served.
    * - R6-6
      - band, fast, pen, wide, gate, cclear, ptrim, sel and locked reset synchronously and were checked only after two clock edges.
      - moderate
