@@ -234,6 +234,8 @@ def main():
         figure("g_table_n%d_per_mhz_per_v" % ratio, min(trimmed[key] for key in keys))
         figure("g_table_n%d_at_50mhz_per_v" % ratio,
                min(trimmed[key] for key in keys) * TARGET_KVCO)
+        for key in keys:
+            figure("g_n%d_code%d_at_50mhz_per_v" % key, trimmed[key] * TARGET_KVCO)
         figure("linear_n%d_ps" % ratio, linear[least] * 1e12)
         figure("held_slope_n%d_mv_per_ps" % ratio, held_slope[least] * 1e-9)
         figure("attenuation_n%d" % ratio, shares[least])

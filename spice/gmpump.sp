@@ -119,12 +119,27 @@ N2b db xn c2 vdd pmos_lvt nfin=880 l=40n asej={880*1.755e-16} adej={880*1.755e-1
 * turned twice to source into vp while the holdn side is mirrored once to sink from it. The
 * diodes are left to discharge on their own outside the window. Clamped to the rails, they took
 * 150 ps to charge the pair drains again, and the slower holdp side let vp dip by 55 mV.
-Nda da da vss vss nmos_lvt nfin=160 l=40n asej={160*1.755e-16} adej={160*1.755e-16} psej={160*6.7e-08} pdej={160*6.7e-08} $ up to 190 uA at code 15
-Ndb db db vss vss nmos_lvt nfin=160 l=40n asej={160*1.755e-16} adej={160*1.755e-16} psej={160*6.7e-08} pdej={160*6.7e-08}
-Nma pc da vss vss nmos_lvt nfin=160 l=40n asej={160*1.755e-16} adej={160*1.755e-16} psej={160*6.7e-08} pdej={160*6.7e-08}
-Npc pc pc vdd vdd pmos_lvt nfin=160 l=40n asej={160*1.755e-16} adej={160*1.755e-16} psej={160*6.7e-08} pdej={160*6.7e-08}
-Npo vp pc vdd vdd pmos_lvt nfin=152 l=40n asej={152*1.755e-16} adej={152*1.755e-16} psej={152*6.7e-08} pdej={152*6.7e-08} $ 5% below Npc, against its larger drain voltage
-Nso vp db vss vss nmos_lvt nfin=160 l=40n asej={160*1.755e-16} adej={160*1.755e-16} psej={160*6.7e-08} pdej={160*6.7e-08} $ sinks the holdn side
+* Every mirror device is degenerated, because the pump's zero is its mirrors' threshold spread
+* times their gm/I over the pair's, and the pairs and mirrors all sit near weak inversion. The
+* nMOS drop is held to about 50 mV at code 11, since the diodes set the pair drains.
+Nda da da rda vss nmos_lvt nfin=480 l=40n asej={480*1.755e-16} adej={480*1.755e-16} psej={480*6.7e-08} pdej={480*6.7e-08} $ up to 190 uA at code 15
+Ndb db db rdb vss nmos_lvt nfin=480 l=40n asej={480*1.755e-16} adej={480*1.755e-16} psej={480*6.7e-08} pdej={480*6.7e-08}
+Nma pc da rma vss nmos_lvt nfin=480 l=40n asej={480*1.755e-16} adej={480*1.755e-16} psej={480*6.7e-08} pdej={480*6.7e-08}
+Npc pc pc rpc vdd pmos_lvt nfin=480 l=40n asej={480*1.755e-16} adej={480*1.755e-16} psej={480*6.7e-08} pdej={480*6.7e-08}
+Npo vp pc rpo vdd pmos_lvt nfin=456 l=40n asej={456*1.755e-16} adej={456*1.755e-16} psej={456*6.7e-08} pdej={456*6.7e-08} $ 5% below Npc, against its larger drain voltage
+Nso vp db rso vss nmos_lvt nfin=480 l=40n asej={480*1.755e-16} adej={480*1.755e-16} psej={480*6.7e-08} pdej={480*6.7e-08} $ sinks the holdn side
+Rda rda vss {400*rscale}                             $ gm R near 1 at code 8
+Rdb rdb vss {400*rscale}
+Rma rma vss {400*rscale}
+Rso rso vss {400*rscale}
+Rpc vdd rpc {700*rscale}                             $ vp keeps 0.17 V across Npo at code 15 and ss
+Rpo vdd rpo {700*rscale}
+* The degenerated diodes see the pair drains' 2000 fins of junction through a larger resistance,
+* and the pulse came 0.1 ns later and lost 10% of its area in the hold half at N = 16. Cma and
+* Cso bypass the output devices' resistors, and their zero cancels the diodes' pole. The
+* mirrors' DC ratio, and with it the pump's zero, is unchanged.
+Cma rma vss {500f*cscale}
+Cso rso vss {500f*cscale}
 
 * WIRE LOAD
 Cwenx enx vss {0.15f*wireload*cscale}
@@ -166,4 +181,10 @@ Cwpc pc vss {0.15f*wireload*cscale}
 Cwpb pb vss {0.15f*wireload*cscale}
 Cwsr sr vss {0.15f*wireload*cscale}
 Cwvp vp vss {0.15f*wireload*cscale}
+Cwrda rda vss {0.15f*wireload*cscale}
+Cwrdb rdb vss {0.15f*wireload*cscale}
+Cwrma rma vss {0.15f*wireload*cscale}
+Cwrso rso vss {0.15f*wireload*cscale}
+Cwrpc rpc vss {0.15f*wireload*cscale}
+Cwrpo rpo vss {0.15f*wireload*cscale}
 .ends gmpump
