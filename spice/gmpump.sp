@@ -132,14 +132,16 @@ Rda rda vss {400*rscale}                             $ gm R near 1 at code 8
 Rdb rdb vss {400*rscale}
 Rma rma vss {400*rscale}
 Rso rso vss {400*rscale}
-Rpc vdd rpc {700*rscale}                             $ vp keeps 0.17 V across Npo at code 15 and ss
+Rpc vdd rpc {700*rscale}                             $ Npo keeps 0.18 V of drain at code 15 and ss
 Rpo vdd rpo {700*rscale}
 * The degenerated diodes see the pair drains' 2000 fins of junction through a larger resistance,
 * and the pulse came 0.1 ns later and lost 10% of its area in the hold half at N = 16. Cma and
-* Cso bypass the output devices' resistors, and their zero cancels the diodes' pole. The
-* mirrors' DC ratio, and with it the pump's zero, is unchanged.
-Cma rma vss {500f*cscale}
-Cso rso vss {500f*cscale}
+* Cso bypass the output devices' resistors, and their zero cancels the diodes' pole. Cpo does
+* the same for pc, or the source side lagged the sink side and doubled vp's dip at the window
+* edges. None of them moves the mirrors' DC ratio, and with it the pump's zero.
+Cma rma vss {400f*cscale}
+Cso rso vss {400f*cscale}
+Cpo vdd rpo {300f*cscale}
 
 * WIRE LOAD
 Cwenx enx vss {0.15f*wireload*cscale}
