@@ -60,7 +60,7 @@ DC decks of the pump with the bench's mismatch on one group of devices at a time
 | Mirrors at l = 160 nm | | 2.55 mV | 3.46 mV |
 | Mirrors with twice the fins at l = 80 nm | | 2.70 mV | 3.29 mV |
 
-Larger mirrors run at a lower current density, and their larger gm/I takes back much of what their smaller threshold spread gives, so four times the fins gains only a factor of 1.5. More to the point, the pairs alone give about 1 mV at the pair, which is 14 mV at the held node at codes 3 to 5 and about 1 ps at ss. No mirror size meets the 1 ps row at those codes. Off the codes with Cxe the attenuation is about 4.5, and four times the mirror fins would bring the difference near 0.5 ps at tt and 0.9 ps at ss (estimate from the figures above). The mirrors are therefore left as they are until the trim table moves off Cxe, because their extra capacitance on vp and on the pair drains would change the pump's window response for little gain at the present codes.
+Larger mirrors run at a lower current density, and their larger gm/I takes back much of what their smaller threshold spread gives, so four times the fins gains only a factor of 1.5. More to the point, the pairs alone give about 1 mV at the pair, which is 14 mV at the held node at codes 3 to 5 and about 1 ps at ss. No mirror size meets the 1 ps row at those codes. Off the codes with Cxe the attenuation is about 4.5, and four times the mirror fins would bring the difference near 0.5 ps at tt and 0.9 ps at ss (estimate from the figures above). The mirrors were therefore left as they were while the table used Cxe. The table has since moved to codes 8 and 11, and the mirrors are now degenerated (see Degenerated output mirrors).
 
 ## Latch at the lower hold level
 
