@@ -27,6 +27,22 @@ SIGMA_ONE_FIN = 25e-3
 SEEDS = range(1, 31)
 COMPARATOR_SEED = 1000                # added to the seed, so the two blocks draw apart
 WORKERS = 3
+NUDGE = 0.5e-3                        # common mode step (V) for a second try of a bisection
+
+
+def comparator_zero(corner, netlist_text, common, device, name, shifts=None, folder=None):
+    # The operating point of one bisection step can fail with the latch near its balance. At ff
+    # one step failed at a common mode 1 uV from one that passed in every step. The deck then
+    # runs once more 0.5 mV higher, which moves the offset by less than the bisection's 20 uV
+    # step, and a second failure stops the bench.
+    try:
+        return comparator_offset(corner, netlist_text, common, device, name, shifts, folder)
+    except SimulationError as error:
+        if "operating point" not in str(error).lower():
+            raise
+    print("%s: no operating point in a bisection step, rerun %.1f mV higher"
+          % (name, NUDGE * 1e3), flush=True)
+    return comparator_offset(corner, netlist_text, common + NUDGE, device, name, shifts, folder)
 
 
 def mismatch_seed(corner, netlist_text, seed, pump_common, hold_common, codes):
@@ -37,9 +53,9 @@ def mismatch_seed(corner, netlist_text, seed, pump_common, hold_common, codes):
     comparator_fins = device_fins(subckt_text(netlist_text, "comparator"))
     pump = pump_zeros(corner, netlist_text, pump_common, codes,
                       detector.mismatch(chosen, seed, SIGMA_ONE_FIN), "pump", folder)
-    comparator = comparator_offset(corner, netlist_text, hold_common, None, "comparator",
-                                   detector.mismatch(comparator_fins, COMPARATOR_SEED + seed,
-                                                     SIGMA_ONE_FIN), folder)
+    comparator = comparator_zero(corner, netlist_text, hold_common, None, "comparator",
+                                 detector.mismatch(comparator_fins, COMPARATOR_SEED + seed,
+                                                   SIGMA_ONE_FIN), folder)
     return pump, comparator
 
 
@@ -173,11 +189,11 @@ def main():
         for run in fine.values()])
 
     subckt = subckt_text(netlist_text, "comparator")
-    nominal = comparator_offset(corner, netlist_text, common, None, "offset")
+    nominal = comparator_zero(corner, netlist_text, common, None, "offset")
     sensitivity, fins = {}, {}
     for pair, device in (("input", "Nina"), ("latch_n", "Nlna"), ("latch_p", "Nlpa"),
                          ("precharge", "Nrsa")):
-        shifted = comparator_offset(corner, netlist_text, common, device, "offset_" + pair)
+        shifted = comparator_zero(corner, netlist_text, common, device, "offset_" + pair)
         sensitivity[pair] = (shifted - nominal) / SHIFT
         fins[pair] = fins_of(subckt, device)
     if abs(sensitivity["input"]) < 0.5:
