@@ -406,3 +406,55 @@ def test_zero_spread_bad_input_fails():
         pump.zero_spread(zeros[:2], zeros[:2], 25e9)
     with pytest.raises(MeasurementError):
         pump.zero_spread(np.array([np.nan, 1e-3, 2e-3]), zeros, 25e9)
+
+
+# COMPARATOR BISECTION RETRY
+
+def _failing_offset(failures, message, calls):
+    from howl.spice import SimulationError
+
+    def offset(corner, netlist_text, common, device, name, shifts=None, folder=None):
+        calls.append(common)
+        if len(calls) <= failures:
+            raise SimulationError(name + ": " + message)
+        return 1.5e-3
+    return offset
+
+
+def test_comparator_zero_reruns_once_higher(monkeypatch):
+    from benches import pump as bench
+    calls = []
+    monkeypatch.setattr(bench, "comparator_offset", _failing_offset(
+        1, "Error: The operating point could not be simulated successfully.", calls))
+    assert bench.comparator_zero(None, "", 0.3, None, "offset") == 1.5e-3
+    assert calls == [0.3, pytest.approx(0.3005)]
+
+
+def test_comparator_zero_first_try_stands(monkeypatch):
+    from benches import pump as bench
+    calls = []
+    monkeypatch.setattr(bench, "comparator_offset", _failing_offset(0, "", calls))
+    assert bench.comparator_zero(None, "", 0.3, None, "offset") == 1.5e-3
+    assert calls == [0.3]
+
+
+def test_comparator_zero_stops_on_a_second_failure(monkeypatch):
+    from benches import pump as bench
+    from howl.spice import SimulationError
+    calls = []
+    monkeypatch.setattr(bench, "comparator_offset", _failing_offset(
+        2, "Error: The operating point could not be simulated successfully.", calls))
+    with pytest.raises(SimulationError):
+        bench.comparator_zero(None, "", 0.3, None, "offset")
+    assert len(calls) == 2
+
+
+def test_comparator_zero_passes_other_failures_on(monkeypatch):
+    from benches import pump as bench
+    from howl.spice import SimulationError
+    calls = []
+    monkeypatch.setattr(bench, "comparator_offset", _failing_offset(
+        1, "offset outside the bisection span", calls))
+    with pytest.raises(SimulationError):
+        bench.comparator_zero(None, "", 0.3, None, "offset")
+    assert calls == [0.3]
