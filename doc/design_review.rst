@@ -319,8 +319,8 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R7-2
      - With the comparator ahead of the share, the pump's own offset sets the lock point.
      - serious
-     - The pump bench runs 30 fixed seeds of mismatch on the comparator and on the pump's pairs and mirrors and prints the sigma of the difference between the pump's zero and the comparator's zero at the ring (row cmp_offset, at most 1 ps). The trim table now stays on codes without Cxe. The model does not carry the pump's own offset yet.
-     - pump bench row cmp_offset (listed where it fails); the spur with both offsets at three sigma is not built (listed).
+     - The pump's output mirrors are degenerated, with lead capacitors on the mirrored side, so their threshold spread reaches the pair about three times less. The pump bench runs 30 fixed seeds of mismatch on the comparator and the pump and prints cmp_offset (at most 1 ps). The model carries the pump's and the comparator's offsets, both zero in normal runs, and the model bench fits the pump's sigma from DC sensitivities.
+     - pump bench row cmp_offset: 0.43, 0.73 and 0.26 ps at tt, ss and ff (one-bench runs on the degenerated mirrors, schematic); model bench row spur_offsets with both offsets at three sigma and signs opposed: -54.9, -53.3 and -56.8 dBc (model bench runs at commit 27d55c3, model on schematic fits).
    * - R7-3
      - An acquisition time-out inside the lock-time budget would fail measured acquisitions of 9.5 us.
      - serious
@@ -334,5 +334,5 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R7-5
      - A stiff vref with the present trim table would put ss below 6 MHz.
      - moderate
-     - The trim table is refitted for the stiff vref and the comparator's own sample and keyed on band[2:1], which separates ss's lock band from tt's and ff's at N = 18 and 20. At N = 16 all three lock at band 6, so one code serves them and ff reaches 20.7 MHz.
-     - model bench bandwidth 10.2 to 13.5, 7.1 to 10.6 and 14.1 to 20.7 MHz at tt, ss and ff, peaking at most 1.19 dB (sign-off runs at commits 5ce7237 for tt and ss and 8b0d564 for ff); bandwidth_high at ff and N = 16 listed.
+     - The trim table is keyed on band[2:1], which separates ss's lock band from tt's and ff's at N = 18 and 20. At N = 16 every corner locks at band 6 and shares code 8, so the pump's fixed cells were cut from 4 to 3.68 to put that code between ff's bandwidth and ss's bandwidth and peaking (design note Loop gains and trim table).
+     - model bench bandwidth 9.9 to 12.5, 7.4 to 8.8 and 13.9 to 17.4 MHz at tt, ss and ff, peaking at most 0.99 dB (model bench runs at commit 27d55c3, model on schematic fits).
