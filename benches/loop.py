@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import behave, measure, modelbench, modelfit, pllbench, pumpchain, rtl, spice, transfer
+from howl import (behave, fitshare, measure, modelbench, modelfit, pllbench, pumpchain, rtl, spice,
+                  transfer)
 from howl.measure import MeasurementError
 
 RATIO = 20
@@ -152,7 +153,8 @@ def main():
                "v(fdiv)", "v(up)", "v(dn)", "v(rst_n)", "v(hold)", "v(xgm.xp)", "v(xgm.xn)"]
 
     # The model's block fits run on the second core while the settling deck runs on the first.
-    # The ring's gains at the loop's band come from the loop's own fit.
+    # The ring's gains at the loop's band come from the loop's own fit. The detector and PFD
+    # fits are the model bench's at this corner: whichever bench comes first makes them.
     blocks = {}
     ring = {"band": band, "f0": fit.f0, "cvi": cvi, "kvp_rel": fit.kp / fit.f0,
             "kvi_rel": fit.ki / fit.f0, "kvi2_rel": fit.kii / fit.f0,
@@ -161,7 +163,7 @@ def main():
     def fit_blocks():
         try:
             blocks["fit"] = modelbench.measure_blocks(corner, folder / "model", parallel=False,
-                                                      ring=ring)
+                                                      ring=ring, share=fitshare.store(corner))
         except Exception as error:    # reported with the comparison, after the loop's figures
             blocks["error"] = error
 

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from howl import acquisition, bringup, logicbench, modelbench, modelfit, modelparams, spice
+from howl import acquisition, bringup, fitshare, logicbench, modelbench, modelfit, modelparams, spice
 from howl.measure import MeasurementError
 
 
@@ -21,7 +21,8 @@ def main():
         # BLOCKS AT THE CORNER, THEN THE NOISE FROM THE BUDGET'S DECKS
         # HOWL_SERIAL_FITS=1 keeps the bench to one ngspice process when corners share the machine
         serial = os.environ.get("HOWL_SERIAL_FITS") == "1"
-        parameters, side = modelbench.measure_blocks(corner, folder / "blocks", parallel=not serial)
+        parameters, side = modelbench.measure_blocks(corner, folder / "blocks", parallel=not serial,
+                                                     share=fitshare.store(corner))
         for name, value in sorted(side.items()):
             spice.figure(name, value)
         settings = modelbench.logic_settings()

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from howl import measure, modelfit, pllbench, spice, transfer
+from howl import fitshare, measure, modelfit, pllbench, spice, transfer
 from howl import pump as detector
 from howl import pumpchain
 from howl.measure import MeasurementError
@@ -398,14 +398,15 @@ def detector_parameters(corner, folder, log, pool):
     found["pump_start"] = float(np.mean(runs[20]["starts"] - runs[20]["references"]))
     found["pump_width"] = float(np.mean(runs[20]["stops"] - runs[20]["starts"]))
 
-    # TRIM ENDS
+    # TRIM ENDS AND THE BOW BETWEEN THEM
     pump_source = zero_source + pump_zero - float(np.mean(runs[20]["errors"][inner]
                                                           - PUMP_OFFSETS[inner]))
     trims = {code: start(pumpchain.run_chain, "trim%d" % code, pumpchain.SPREAD + pump_source,
-                         "trim%d" % code, level, code=code) for code in (0, 15)}
-    for code, key in ((0, "trim_low"), (15, "trim_high")):
-        trims[code] = trims[code].result()
-        found[key] = pumpchain.slope_and_zero(trims[code])[0] / area
+                         "trim%d" % code, level, code=code) for code in (0, 15, detector.BOW_CODE)}
+    ratios = {code: pumpchain.slope_and_zero(trims[code].result())[0] / area for code in trims}
+    found["trim_low"], found["trim_high"] = ratios[0], ratios[15]
+    found["trim_bow"] = detector.trim_bow(ratios[detector.BOW_CODE], ratios[15])
+    trims = {code: trims[code].result() for code in trims}
     # LEVELS THAT VP REACHES OVER THE WINDOW, where the output mirrors run out of headroom
     ceiling = pumpchain.run_chain(corner, netlist_text, CEILING_OFFSETS + pump_source, "ceiling",
                                   level, code=CEILING_CODE)
@@ -496,16 +497,27 @@ def fit_workers(environment=os.environ):
     return int(text)
 
 
-def measure_blocks(corner, folder, parallel=True, ring=None):
+def measure_blocks(corner, folder, parallel=True, ring=None, share=None):
     """Every fitted parameter of the model at the corner, and the side figures of the fits.
 
     With parallel the oscillator, detector and PFD fits run side by side and their independent
     decks run fit_workers() at a time; without, one deck at a time. ring is passed to
-    oscillator_parameters.
+    oscillator_parameters. With share (a folder, fitshare.store), the detector and PFD groups
+    are fitted once for every bench of the run that asks at this corner.
     """
     folder = Path(folder)
     parameters, log = {}, {}
     failures = []
+
+    def shared(group, job):
+        if share is None:
+            return job(log)
+        own = {}
+        found, side, fitted = fitshare.once(share, group, lambda: (job(own), own))
+        print("model: %s fits %s" % (group, "made and stored for the run" if fitted
+                                      else "read from the run's store"), flush=True)
+        log.update(side)
+        return found
 
     def guarded(job):
         try:
@@ -516,8 +528,9 @@ def measure_blocks(corner, folder, parallel=True, ring=None):
 
     with ThreadPoolExecutor(max_workers=fit_workers() if parallel else 1) as pool:
         # the detector's chain decks take longest, so they are queued first
-        groups = (lambda: detector_parameters(corner, folder / "detector", log, pool),
-                  lambda: pfd_parameters(corner, folder / "pfd", pool),
+        groups = (lambda: shared("detector", lambda side: detector_parameters(
+                      corner, folder / "detector", side, pool)),
+                  lambda: shared("pfd", lambda side: pfd_parameters(corner, folder / "pfd", pool)),
                   lambda: oscillator_parameters(corner, folder / "oscillator", log, pool, ring))
         if parallel:
             sides = [threading.Thread(target=guarded, args=(group,)) for group in groups]
@@ -660,7 +673,8 @@ def budget_loop(parameters, side, settings, ratio=20, rms=None, band=None):
     kvco_i = (b + 2 * a * dv) * f0
     ptrim = trim_code(settings, ratio, band)
     gain = (parameters["pump_area_n20"] * detector.trim_ratio(ptrim, parameters["trim_low"],
-                                                              parameters["trim_high"])
+                                                              parameters["trim_high"],
+                                                              parameters["trim_bow"])
             * kvco_p / (ratio * FREF))
     return budget.Loop(gain=gain, integral_step=settings["ki"] / 256 * kvco_i * lsb,
                        dac_lsb=lsb, hold_slope=parameters["hold_slope"], band=band,

@@ -215,26 +215,43 @@ def zero_error_wave(errors, waves, zero):
 
 # TRIM
 
-def trim_ratio(code, low, high):
-    """G at a ptrim code over G at code 8, from the measured ratios at codes 0 and 15.
+def trim_ratio(code, low, high, bow=0.0):
+    """G at a ptrim code over G at code 8, from the measured ratios at codes 0, 11 and 15.
 
-    ptrim0..2 add 1.25, 2.5 and 5 pump cells to the four that always pump, so G rises in equal
-    steps from code 8 to code 15. ptrim3 low adds share capacitance, which scales every step by
-    the ratio at code 0. With ideal cells high is 12.75/4.
+    ptrim0..2 add 1.25, 2.5 and 5 pump cells to the fixed ones, in equal steps k = code & 7 from
+    code 8 to code 15. G follows a parabola in k through 1 at code 8 and high at code 15, bowed
+    by bow at code 11 (k = 3), because the pair's gm falls behind its tail current as cells
+    add up. ptrim3 low adds share capacitance, which scales every step by the ratio at code 0.
     """
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 15:
         raise MeasurementError("ptrim code %r is not an integer from 0 to 15" % (code,))
     if not 0 < low < 1 < high:
         raise MeasurementError("trim ratios %r and %r do not straddle code 8" % (low, high))
-    step = 1 + (high - 1) * (code & 7) / 7
+    if not np.isfinite(bow):
+        raise MeasurementError("trim bow %r is not finite" % (bow,))
+    k = code & 7
+    step = 1 + (high - 1) * k / 7 + bow * k * (7 - k) / 12
     return step if code & 8 else step * low
 
 
-def trim_code(gain_at_code8, target, low, high):
+BOW_CODE = 11        # the code between the ends at which the law's bow is measured
+
+
+def trim_bow(ratio_mid, high, code=BOW_CODE):
+    """The law's bow from G at code over G at code 8, measured, and the ratio at code 15."""
+    k = code & 7
+    if not (code & 8 and 0 < k < 7):
+        raise MeasurementError("the bow is measured between codes 8 and 15, not at %r" % (code,))
+    if not (np.isfinite(ratio_mid) and ratio_mid > 0 and np.isfinite(high) and high > 1):
+        raise MeasurementError("ratios %r and %r do not give a bow" % (ratio_mid, high))
+    return float((ratio_mid - 1 - (high - 1) * k / 7) / (k * (7 - k) / 12))
+
+
+def trim_code(gain_at_code8, target, low, high, bow=0.0):
     """ptrim code whose G comes nearest the target, as a ratio, from G at code 8."""
     if not (gain_at_code8 > 0 and target > 0):
         raise MeasurementError("no positive loop gain to trim")
-    misses = [abs(np.log(gain_at_code8 * trim_ratio(code, low, high) / target))
+    misses = [abs(np.log(gain_at_code8 * trim_ratio(code, low, high, bow) / target))
               for code in range(16)]
     return int(np.argmin(misses))
 

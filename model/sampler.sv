@@ -16,7 +16,7 @@ module sampler (
 );
   import modelparam::*;
 
-  real hold_slope, pump_area_n16, pump_area_n20, pump_scale, trim_low, trim_high;
+  real hold_slope, pump_area_n16, pump_area_n20, pump_scale, trim_low, trim_high, trim_bow;
   real pump_start, pump_width, hold_noise, share_low, pump_high, pump_low, vref;
   real pump_offset;                 // V, the pump's own zero, added to holdn less holdp
   longint unsigned state;
@@ -28,6 +28,7 @@ module sampler (
     pump_scale    = need("pump_scale");
     trim_low      = need("trim_low");
     trim_high     = need("trim_high");
+    trim_bow      = need("trim_bow");
     share_low     = need("share_low");
     pump_start    = need("pump_start");
     pump_width    = need("pump_width");
@@ -43,11 +44,14 @@ module sampler (
   end
 
   // TRIM LAW
-  // Codes 8 to 15 add pump cells in equal steps up to trim_high; codes 0 to 7 repeat them
+  // Codes 8 to 15 add pump cells in equal steps, and G follows a parabola in the step k through
+  // 1 at code 8, 1 + (trim_high - 1) * 3/7 + trim_bow at code 11 and trim_high at code 15: the
+  // gm of the pair falls behind its tail current as the cells add up. Codes 0 to 7 repeat them
   // with the share attenuation of ptrim3 low, which scales every step by trim_low.
   function automatic real trim_ratio(input logic [3:0] code);
-    real cells;
-    cells = 1.0 + (trim_high - 1.0) * code[2:0] / 7.0;
+    real k, cells;
+    k     = real'(code[2:0]);
+    cells = 1.0 + (trim_high - 1.0) * k / 7.0 + trim_bow * k * (7.0 - k) / 12.0;
     return code[3] ? cells : trim_low * cells;
   endfunction
 

@@ -118,6 +118,6 @@ def test_parameter_file(tmp_path):
 def test_committed_parameter_sets_read():
     for corner in ("tt", "ss", "ff"):
         args = read_args("tests/cases/params_%s.args" % corner)
-        # 32 band frequencies and 38 block parameters, the drift of both diagonals among them
-        assert len(args) == 32 + 38
+        # 32 band frequencies and 39 block parameters, the drift of both diagonals among them
+        assert len(args) == 32 + 39
         assert any(arg.startswith("+drift_cross_rel=") for arg in args)

@@ -191,6 +191,7 @@ def test_budget_loop_gain_and_integral_step(tmp_path):
     path.write_text(PACKAGE)
     parameters = {"vi_low": 0.2, "vi_high": 0.2 + 447e-3, "kvi_rel": 0.3, "kvi2_rel": 0.0,
                   "kvp_rel": 0.01, "pump_area_n20": 25.0, "trim_low": 0.5, "trim_high": 2.0,
+                  "trim_bow": 0.3,
                   "hold_slope": 2.5e10, "vref_cap": 10e-12, "vref_gm": 1e-3, "vref_gi": 1.0,
                   "r_filter": 1e3, "pump_start": 0.13e-9, "pump_width": 1e-9, "dac_tau": 5e-9}
     # the ring at 4.95 GHz at mid code needs 1.01% more: 33.7 mV at 0.3/V, 34 codes of 1 mV
@@ -203,7 +204,7 @@ def test_budget_loop_gain_and_integral_step(tmp_path):
     assert (loop.dac_tau, loop.integral_latency) == (5e-9, modelbench.INTEGRAL_LATENCY)
     # G = area * trim ratio * kvco_p * T, 25 * trim(7) * 49.5 MHz/V * 200 ps
     from howl import pump
-    assert loop.gain == pytest.approx(25 * pump.trim_ratio(7, 0.5, 2.0) * 49.5e6 * 200e-12)
+    assert loop.gain == pytest.approx(25 * pump.trim_ratio(7, 0.5, 2.0, 0.3) * 49.5e6 * 200e-12)
     # KI / 256 code a decision, 1.485 GHz/V * 1 mV a code
     assert loop.integral_step == pytest.approx(3 / 256 * 1.485e9 * 1e-3)
 
@@ -213,6 +214,7 @@ def test_budget_loop_at_the_locked_band(tmp_path):
     path.write_text(PACKAGE)
     parameters = {"vi_low": 0.2, "vi_high": 0.2 + 447e-3, "kvi_rel": 0.3, "kvi2_rel": 0.0,
                   "kvp_rel": 0.01, "pump_area_n20": 25.0, "trim_low": 0.5, "trim_high": 2.0,
+                  "trim_bow": 0.3,
                   "hold_slope": 2.5e10, "vref_cap": 10e-12, "vref_gm": 1e-3, "vref_gi": 1.0,
                   "r_filter": 1e3, "pump_start": 0.13e-9, "pump_width": 1e-9, "dac_tau": 5e-9,
                   "band_hz_26": 5.1e9}

@@ -285,6 +285,34 @@ def test_trim_ratio_known_codes():
     assert pump.trim_ratio(11, 0.4, 2.4) == pytest.approx(1.6)
 
 
+def test_trim_ratio_bows_through_code_11():
+    # k = 3 at code 11: 1 + 1.4 * 3/7 + 0.3 = 1.9; k = 6 at code 14: 1 + 1.2 + 0.3 * 6/12
+    assert pump.trim_ratio(11, 0.4, 2.4, 0.3) == pytest.approx(1.9)
+    assert pump.trim_ratio(14, 0.4, 2.4, 0.3) == pytest.approx(2.35)
+    assert pump.trim_ratio(3, 0.4, 2.4, 0.3) == pytest.approx(0.4 * 1.9)
+    # the ends stay where they were measured
+    assert pump.trim_ratio(8, 0.4, 2.4, 0.3) == pytest.approx(1.0)
+    assert pump.trim_ratio(15, 0.4, 2.4, 0.3) == pytest.approx(2.4)
+    with pytest.raises(MeasurementError):
+        pump.trim_ratio(11, 0.4, 2.4, float("nan"))
+
+
+def test_trim_bow_from_the_middle_code():
+    # G at code 11 of 1.71 against 1 + 0.932 * 3/7 on the line, as at ss
+    assert pump.trim_bow(1.71, 1.932) == pytest.approx(1.71 - 1 - 0.932 * 3 / 7)
+    assert pump.trim_bow(1.71, 1.932) > 0
+    assert pump.trim_bow(1.2, 1.932) < 0
+    bow = pump.trim_bow(1.71, 1.932)
+    assert pump.trim_ratio(11, 0.4, 1.932, bow) == pytest.approx(1.71)
+    # code 13 (k = 5) gives its own bow, which meets the ratio there
+    bow = pump.trim_bow(1.8, 1.932, code=13)
+    assert pump.trim_ratio(13, 0.4, 1.932, bow) == pytest.approx(1.8)
+    for ratio, high, code in ((1.7, 1.9, 8), (1.7, 1.9, 15), (1.7, 1.9, 3), (0.0, 1.9, 11),
+                              (1.7, 1.0, 11), (float("nan"), 1.9, 11)):
+        with pytest.raises(MeasurementError):
+            pump.trim_bow(ratio, high, code=code)
+
+
 def test_trim_ratio_rejects_bad_codes_and_ratios():
     for code in (-1, 16, 3.5, True, "8"):
         with pytest.raises(MeasurementError):
@@ -300,6 +328,13 @@ def test_trim_code_brings_gain_to_target_from_either_side():
     assert pump.trim_code(0.5, 0.25, 0.4, 2.4) == 1        # 0.48 times 0.5
     assert pump.trim_code(0.05, 0.25, 0.4, 2.4) == 15
     assert pump.trim_code(2.0, 0.25, 0.4, 2.4) == 0
+
+
+def test_trim_code_follows_the_bow():
+    # with the bow, code 11 gives 1.9 and code 12 gives 1.8 + 0.3 = 2.1: a gain of 0.13 needs
+    # 1.92 times, nearest code 11; on the straight law (1.6 at 11, 2.0 at 13) code 13 is nearest
+    assert pump.trim_code(0.13, 0.25, 0.4, 2.4, 0.3) == 11
+    assert pump.trim_code(0.13, 0.25, 0.4, 2.4) == 13
 
 
 def test_trim_code_needs_a_gain():

@@ -152,6 +152,7 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | pump_scale | s | tanh scale of the pump at codes 8 to 15: area = pump_area · trim · pump_scale · tanh(error / pump_scale) |
 | share_low | 1 | share divider with ptrim3 low over that with it high, which multiplies pump_scale at codes 0 to 7 |
 | trim_low, trim_high | 1 | G(0)/G(8) and G(15)/G(8) of the trim law |
+| trim_bow | 1 | bow of the trim law's parabola at code 11: G(11)/G(8) less the straight line's 1 + (trim_high - 1) * 3/7 |
 | pump_start, pump_width | s | pump window after the rising reference edge |
 | pump_high, pump_low | V | highest and lowest mean level of vp over the window, where the pump's output mirrors run out of headroom |
 | vref_cap | F | capacitance on vref that the pump's charge, returned through the filter resistor, lands on |
