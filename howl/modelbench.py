@@ -407,11 +407,12 @@ def detector_parameters(corner, folder, log, pool):
     found["trim_low"], found["trim_high"] = ratios[0], ratios[15]
     found["trim_bow"] = detector.trim_bow(ratios[detector.BOW_CODE], ratios[15])
     trims = {code: trims[code].result() for code in trims}
-    # LEVELS THAT VP REACHES OVER THE WINDOW, where the output mirrors run out of headroom
+    # LEVELS THAT HOLD THE LARGEST PULSES, where the output mirrors run out of headroom
     ceiling = pumpchain.run_chain(corner, netlist_text, CEILING_OFFSETS + pump_source, "ceiling",
                                   level, code=CEILING_CODE)
-    found["pump_high"], found["pump_low"] = modelfit.pump_levels(
-        ceiling["t"], ceiling["wave"]["v(vp)"], ceiling["starts"], ceiling["stops"])
+    rest = float(np.interp(ceiling["references"][0], ceiling["t"], ceiling["wave"]["v(vref)"]))
+    found["pump_high"], found["pump_low"] = modelfit.pump_levels(ceiling["area"], rest,
+                                                                 found["pump_width"])
     found["share_low"] = modelfit.share_ratio(trims[0]["held"], trims[0]["shared"],
                                               runs[20]["held"][inner], runs[20]["shared"][inner])
 

@@ -343,24 +343,24 @@ def reference_start(t, vp, edges, until, resistance, window, capacitance, conduc
     return float(level), float(slow)
 
 
-def pump_levels(t, vp, starts, stops):
-    """Highest and lowest mean level of vp over the pump's windows, which must include a
-    window on each side of vp's level before the first one."""
-    t = np.asarray(t, dtype=float)
-    vp = np.asarray(vp, dtype=float)
-    starts = np.asarray(starts, dtype=float)
-    stops = np.asarray(stops, dtype=float)
-    if t.ndim != 1 or t.shape != vp.shape or starts.shape != stops.shape or starts.size < 2:
-        raise MeasurementError("pump levels need a waveform and two or more windows")
-    _finite(t, vp, starts, stops)
-    if np.any(stops <= starts) or starts.min() < t[0] or stops.max() > t[-1]:
-        raise MeasurementError("a window is empty or lies outside the waveform")
-    levels = window_means(t, vp, starts, stops)
-    rest = np.interp(starts.min(), t, vp)
-    high, low = max(levels), min(levels)
-    if not low < rest < high:
-        raise MeasurementError("vp does not swing to both sides of %.4g V over the windows" % rest)
-    return float(high), float(low)
+def pump_levels(areas, rest, width):
+    """Levels of vp over the pump's window whose areas above rest match the largest and least
+    pulse areas that the pump reached, (high, low).
+
+    The areas are the whole pulses, the window and the filter's tail after it, as the pump's
+    slope is fitted, so the model's ceiling holds the same charge; the mean of vp over the window
+    alone leaves out the tail, which at ss was a third of the pulse. The areas must fall on both
+    sides of zero.
+    """
+    areas = np.asarray(areas, dtype=float)
+    if areas.ndim != 1 or areas.size < 2:
+        raise MeasurementError("pump levels need two or more pulse areas")
+    _finite(areas, np.asarray([rest, width], dtype=float))
+    if not width > 0:
+        raise MeasurementError("the pump's window must be longer than zero")
+    if not areas.min() < 0 < areas.max():
+        raise MeasurementError("the pulse areas do not fall on both sides of zero")
+    return float(rest + areas.max() / width), float(rest + areas.min() / width)
 
 
 def write_parameters(path, parameters, controls=()):

@@ -87,8 +87,9 @@ module sampler (
     scale      = scale_at(ptrim);
     area       = pen ? trim_ratio(ptrim) * area_at(ratio) * scale * $tanh(seen / scale) : 0.0;
 
-    // The output mirrors run out of headroom, so vp stays between pump_low and pump_high over
-    // the window, wherever vref stands.
+    // The output mirrors run out of headroom, so a pulse holds no more than a window at
+    // pump_high or pump_low would, wherever vref stands. Both are fitted from the areas of
+    // whole pulses, the filter's tail after the window included.
     top        = (pump_high - vref - base) * pump_width;
     bottom     = (pump_low - vref - base) * pump_width;
     area       = area > top ? top : area < bottom ? bottom : area;

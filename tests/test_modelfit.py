@@ -320,29 +320,26 @@ def test_reference_start_follows_the_pulses_before_it():
 
 # PUMP LEVELS
 
-def test_pump_levels_take_the_window_means_in_either_order():
-    t = np.arange(0, 12e-9, 10e-12)
-    vp = np.full_like(t, 0.35)
-    vp[(t >= 1e-9) & (t <= 2e-9)] = 0.60
-    vp[(t >= 5e-9) & (t <= 6e-9)] = 0.10
-    vp[(t >= 9e-9) & (t <= 10e-9)] = 0.55
-    starts, stops = np.array([1e-9, 5e-9, 9e-9]), np.array([2e-9, 6e-9, 10e-9])
-    assert modelfit.pump_levels(t, vp, starts, stops) == pytest.approx((0.60, 0.10), abs=1e-3)
-    assert modelfit.pump_levels(t, vp, starts[::-1], stops[::-1]) == pytest.approx((0.60, 0.10),
-                                                                                  abs=1e-3)
+def test_pump_levels_hold_the_largest_areas_in_either_order():
+    # 0.27 nVs above a rest of 0.33 V over a 1 ns window is 0.60 V; -0.23 nVs is 0.10 V
+    areas = np.array([2.7e-10, -2.3e-10, 1.2e-10, -0.4e-10])
+    assert modelfit.pump_levels(areas, 0.33, 1e-9) == pytest.approx((0.60, 0.10), abs=1e-9)
+    assert modelfit.pump_levels(areas[::-1], 0.33, 1e-9) == pytest.approx((0.60, 0.10), abs=1e-9)
+    # a window twice as long halves the swing
+    assert modelfit.pump_levels(areas, 0.33, 2e-9) == pytest.approx((0.465, 0.215), abs=1e-9)
 
 
-def test_pump_levels_refuse_one_sided_or_broken_windows():
-    t = np.arange(0, 12e-9, 10e-12)
-    vp = np.full_like(t, 0.35)
-    vp[(t >= 1e-9) & (t <= 2e-9)] = 0.60
-    vp[(t >= 5e-9) & (t <= 6e-9)] = 0.50
+def test_pump_levels_refuse_one_sided_broken_or_missing_areas():
     with pytest.raises(MeasurementError):
-        modelfit.pump_levels(t, vp, [1e-9, 5e-9], [2e-9, 6e-9])
+        modelfit.pump_levels([2.7e-10, 1.2e-10], 0.33, 1e-9)
     with pytest.raises(MeasurementError):
-        modelfit.pump_levels(t, vp, [1e-9, 5e-9], [2e-9, 13e-9])
+        modelfit.pump_levels([2.7e-10, np.nan, -1e-10], 0.33, 1e-9)
     with pytest.raises(MeasurementError):
-        modelfit.pump_levels(t, vp, [1e-9], [2e-9])
+        modelfit.pump_levels([2.7e-10], 0.33, 1e-9)
+    with pytest.raises(MeasurementError):
+        modelfit.pump_levels([2.7e-10, -1e-10], 0.33, 0.0)
+    with pytest.raises(MeasurementError):
+        modelfit.pump_levels([], 0.33, 1e-9)
 
 
 @pytest.mark.parametrize("tau, dead", [(38e-9, 8e-9), (150e-9, 3e-9)])

@@ -122,6 +122,17 @@ module model_tb;
     check("trim code 15", near(1.0 - e1 / e0, g_expected, 0.02 * g_expected), 1.0 - e1 / e0,
           g_expected);
 
+    // Code 11 on the bowed law: 1 + 1.4 * 3/7 + 0.3 = 1.9 times code 8
+    ptrim = 4'd11;
+    start_again();
+    cycles_of(2);
+    e0 = error;
+    cycles_of(1);
+    e1 = error;
+    g_expected = 1.9 * 0.01 * 25.0 * 10e-12 * $tanh(e0 / 10e-12) / e0;
+    check("trim code 11", near(1.0 - e1 / e0, g_expected, 0.02 * g_expected), 1.0 - e1 / e0,
+          g_expected);
+
     // Code 0 at a large error, where the share divider's scale of 3 shows
     ptrim = 4'd0;
     init_error = 20e-12;

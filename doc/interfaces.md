@@ -154,7 +154,7 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | trim_low, trim_high | 1 | G(0)/G(8) and G(15)/G(8) of the trim law |
 | trim_bow | 1 | bow of the trim law's parabola at code 11: G(11)/G(8) less the straight line's 1 + (trim_high - 1) * 3/7 |
 | pump_start, pump_width | s | pump window after the rising reference edge |
-| pump_high, pump_low | V | highest and lowest mean level of vp over the window, where the pump's output mirrors run out of headroom |
+| pump_high, pump_low | V | levels of vp over the window that hold the largest and least whole-pulse areas (window and filter tail, against vref) of the ceiling decks at code 15, where the pump's output mirrors run out of headroom |
 | vref_cap | F | capacitance on vref that the pump's charge, returned through the filter resistor, lands on |
 | vref_gm | S | conductance with which the vref buffer's output stage answers at once, through its Miller capacitor |
 | vref_gi | S/s | rate at which the buffer's first stage integrates vref's excess into further output current |
