@@ -4,8 +4,8 @@ The model bench and the loop bench fit the same detector and PFD decks at each c
 same netlist and header. The first bench to reach a group fits it under a file lock and stores
 the result; a bench that comes later at the same corner waits on the lock and reads it. The store
 lies in the run's own output folder, which signoff empties at the start of every run, and its key
-holds the corner's settings, the project's folder and the bytes of the netlist, the header and the
-logic's package (whose trim table names the codes that the detector's fits read), so a patched
+holds the corner's settings, the project's folder and the statements of the netlist, the header
+and the logic's package (whose trim table names the codes that the detector's fits read), so a patched
 copy or another corner never reads it.
 """
 
@@ -23,8 +23,8 @@ PACKAGE = "rtl/pllctl_pkg.sv"
 
 
 def key(corner, root=ROOT):
-    """Hex digest of the corner's settings, the project's folder and the bytes of the netlist,
-    the header and the logic's package."""
+    """Hex digest of the corner's settings, the project's folder and the statements of the
+    netlist, the header and the logic's package."""
     digest = hashlib.sha256()
     for value in (corner.name, corner.process, corner.vdd, corner.temp, corner.rscale,
                   corner.cscale, corner.wireload, corner.seed, str(Path(root).resolve())):
@@ -33,8 +33,14 @@ def key(corner, root=ROOT):
         path = Path(path)
         if not path.is_file():
             raise MeasurementError("missing %s" % path)
-        digest.update(path.read_bytes() + b"\0")
+        digest.update(statements(path.read_bytes()) + b"\0")
     return digest.hexdigest()
+
+
+def statements(text):
+    """The lines of a netlist less its whole-line comments: signoff heads each bench's copy of
+    the cells with a comment that names the bench."""
+    return b"\n".join(line for line in text.splitlines() if not line.lstrip().startswith(b"*"))
 
 
 def store(corner, root=ROOT):

@@ -42,6 +42,15 @@ def test_key_follows_netlist_corner_and_package(tmp_path):
     assert fitshare.key(corner, project) != second
 
 
+def test_key_passes_over_comment_lines_only(tmp_path):
+    corner, project = corner_at(tmp_path, netlist="* The cells of bench loop\nx1 a b cell\n")
+    first = fitshare.key(corner, project)
+    (tmp_path / "netlist.sp").write_text("* The cells of bench model\nx1 a b cell\n")
+    assert fitshare.key(corner, project) == first
+    (tmp_path / "netlist.sp").write_text("* The cells of bench model\nx1 a c cell\n")
+    assert fitshare.key(corner, project) != first
+
+
 def test_key_refuses_missing_netlist(tmp_path):
     corner, project = corner_at(tmp_path)
     (tmp_path / "netlist.sp").unlink()
