@@ -16,4 +16,6 @@ Two, both in how the model reads the pump's fits, and both seen only at ss, the 
 - The model bench measures code 11 beside codes 0 and 15, and the law is a parabola in the step k = code & 7 through codes 8, 11 and 15 (parameter trim_bow, 0.31 at ss). The same law serves the jitter budget's loop gain and the trim code search.
 - pump_high and pump_low are the levels whose window holds the ceiling decks' largest and least whole-pulse areas, taken against vref at the first reference edge.
 
-The bow alone left the agreement at 22.33%, because the first twelve cycles stayed on the ceiling. With the ceiling in whole-pulse areas as well (0.598 and 0.066 V, set by hand from the chain decks at code 15) the same rerun gave 7.44%. Both reruns are the model's step from the settling run's stored state, not loop bench runs. The figures of the loop bench with both fixes are those of the next sign-off run.
+The bow alone left the agreement at 22.33%, because the first twelve cycles stayed on the ceiling. With the ceiling in whole-pulse areas as well (0.598 and 0.066 V, set by hand from the chain decks at code 15) the same rerun gave 7.44%.
+
+The model bench with both fixes (commit 5a792fb, one run at each corner) fitted trim_bow at 0.153, 0.311 and 0.112 and pump_high at 0.658, 0.591 and 0.685 V at tt, ss and ff, and met every model row: bandwidth 7.37 to 17.42 MHz, peaking at most 1.00 dB, lock time at most 7.68 us, offset spur at most -51.6 dBc. The model's step rerun on those parameter sets from stored settling runs (tt and ff from loop bench runs at commit 5e2a77f, ss from the run at 8dfc8ac; the circuits are the same) gave 2.69%, 6.61% and 4.76%. These reruns are not loop bench runs; the loop bench's own figures are those of the sign-off run.

@@ -25,3 +25,7 @@ We also saw alternate ring periods differ, because the divide-by-2 on p2 loads e
 - Every mean is over an even number of ring periods.
 
 The bench's reading of seed 4 at tt lies within 0.07 degree and 0.05 points of the last 2 ns of a 4.5 ns run of the same seed from the same kind of start, and the bench's figures carry about that uncertainty.
+
+## Time-out at tt in the sign-off run at commit 77f9bb8
+
+In the whole sign-off run at commit 77f9bb8, beside the oscillator and model benches at three corners, the quadrature bench at tt ran past its 50 minutes at seed 26 of 30, so its rows had no value at tt. Seeds 7, 9, 10 and 11 found no operating point with KLU and took 4 to 7 minutes each with the sparse solver's retry, against about a minute for every other seed; at ss and ff the bench took 27.1 and 33.2 minutes. The seeds are fixed, so the same four retry in every run at tt. The bench's limit is now 75 minutes, as the loop benches'; a start for those seeds that KLU can take is the fix that would bring the bench's time down, and is not made yet.

@@ -153,3 +153,9 @@ Costs after the changes are estimated from the iterations of the reruns, scaled 
 | all benches | | | 325 before, 313 after |
 
 The pump bench's mismatch run adds a few minutes a corner to this. The run stays well above 250 CPU-minutes, because its largest parts are fixed by what they measure: the settling deck's 62 cycles at 3 ps, the whole-pll decks at 2 ps, the model's block fits inside the loop bench (8.6 to 9.1 minutes a corner, by their share of the bench's ngspice time), and the full count's 64 reference cycles.
+
+## Detector and PFD fits made once a run
+
+The loop bench fits the model's blocks for its comparison on one core beside the settling deck: the detector, PFD and oscillator groups. The detector and PFD groups are the same decks on the same netlist as the model bench's at that corner. They are now fitted once a run (the module howl/fitshare.py): the first of the two benches to reach a group fits it under a file lock in the run's output folder, keyed on the corner and the netlist's statements, and the other reads it. The figures are the same, because the decks are the same; only the oscillator group, which the loop bench runs about its own band, stays in both.
+
+Before the change, the doubled wire-load run at commit 8dfc8ac (five benches at once on a machine that also carried other runs) gave the loop bench 55.2, 56.5 and 57.6 CPU-minutes at tt, ss and ff, and all its benches but the pump bench 700 CPU-minutes. The sign-off run with the change is in the section below.
