@@ -301,7 +301,7 @@ def merit_lines(values, corners):
 
 def summary(values_path, report_path, limits_path, project_path, run, cost=None, merit=False):
     """One table of the specification's rows for the README, the figure of merit at each corner
-    when merit is set, and the run's cost when given."""
+    when merit is set, and the run's total cost when given."""
     limits, project = read_toml(limits_path), read_toml(project_path)
     specification = rows_of(limits, limits_path)
     corners = [corner["name"] for corner in limits.get("corner", [])]
@@ -335,7 +335,7 @@ def summary(values_path, report_path, limits_path, project_path, run, cost=None,
     if merit:
         lines += [""] + merit_lines(values, corners)
     if cost is not None:
-        lines += [""] + cost_lines(cost)
+        lines += ["", cost_total(cost)]
     lines += ["", END]
     return "\n".join(lines) + "\n"
 
@@ -381,6 +381,12 @@ def cost_lines(cost):
     total = sum(entry[1] for entry in cost.values())
     lines += ["", "The benches took %.0f CPU-minutes in all." % total]
     return lines
+
+
+def cost_total(cost):
+    """One line of the run's cost for the README; the datasheet holds each bench's."""
+    return ("The benches took %.0f CPU-minutes in all (doc/datasheet.md, section Run cost, gives "
+            "each bench at each corner)." % sum(entry[1] for entry in cost.values()))
 
 
 def splice(document, tables):

@@ -183,6 +183,7 @@ def test_run_cost_reads_each_bench_and_corner(tmp_path):
     assert lines[0] == "| Bench | tt run, CPU (min) | ss run, CPU (min) |"
     assert "| vco | 20.5, 41.0 | 10.0, 12.5 |" in lines
     assert lines[-1] == "The benches took 56 CPU-minutes in all."
+    assert datasheet.cost_total(cost).startswith("The benches took 56 CPU-minutes in all (")
 
 
 def test_run_cost_refuses_a_bench_without_its_figures(tmp_path):

@@ -213,15 +213,11 @@ The benches took 325 CPU-minutes in all.
 
 ### Open rows
 
-The rows below are open in that run, and each stands in the list of open items with its figure:
+The tables above are from the sign-off run at commit ecf0d63, which is older than the present design: the pump's 3.68 fixed cells and degenerated output mirrors, the band search's walk one band at a time, and the model's trim law bowed through code 11 with its pump ceiling in whole-pulse areas all came later. Their open rows there are met on the present design: the drift margin at ss in the whole sign-off run at commit 8dfc8ac, peaking at ss (at most 1.00 dB at any corner) in the model bench runs at commit 5a792fb, and the logic bench with no failed case on the parameter sets of those runs (logic bench run at commit 77f9bb8); and the list of open items (signoff/pending) holds what stands open now, each with its figure and reason.
 
-- Peaking reads 1.54 dB at ss and N = 18 against 1.5 dB (1.31 and 1.35 dB at N = 16 and 20). The trim table is keyed on ratio and band group, which no longer tells ss from ff, so a higher code for ss lifts ff's bandwidth, already 19.1 MHz, toward 20 MHz (design note Peaking at the slow corner).
-- The drift margin at ss is -2.96%. The ring slows by 5.65% from 0 °C at 0.735 V to 100 °C at 0.665 V at the 5.0 GHz band, against a DAC span of 9.31% that must hold twice the drift, a band step and two counts. tt and ff keep +4.82% and +4.20% (design note Ring re-sized for junctions).
-- The logic bench fails 10 cases, all at ss's parameters: the nine drift cases on the same diagonal hop a band, and the start 2.9% from a band does not lock within 10 µs. Every case at tt and ff passes, and the reset test finds no unknown output.
-- While the clean logic bench fails, the planted logic fault cannot fail it, so that fault stands open too. The DAC fault is caught at every corner.
-- The quadrature error meets its 3 degree row at every corner but misses the 1.5 degree stretch row, and its rms (0.82 to 0.97 degree) is over the 0.7 degree budget.
+In the whole sign-off run of `.ci/run` at commit 77f9bb8 the loop bench gave a model agreement of 2.69%, 6.62% and 4.76% at tt, ss and ff with lock errors of 1.75, 2.23 and 1.49 ps (schematic with the behavioural ring), and the model bench met every model row. The quadrature bench stopped at its limit at tt in that run (design note Short mismatch runs of the quad bench), so no single run holds every row of the present design yet; the list of open items says so under one-record.
 
-The routed flow of the logic gives 0.321 mW at the typical corner (flow bench, routed layout, asynchronous resets on every flop). With 5.25 mW of analog supply power at 5.0 GHz and tt in the ten-cycle run on transistors (schematic with junctions, kit flip-flops from the CDL), the total is 5.57 mW against the 26 mW row. The half-rate 2.5 GHz output mode is later work.
+The routed flow of the logic gave 0.321 mW at the typical corner in the run at ecf0d63 (flow bench, routed layout, asynchronous resets on every flop). With 5.25 mW of analog supply power at 5.0 GHz and tt in that run's ten-cycle run on transistors, the total was 5.57 mW against the 26 mW row. The half-rate 2.5 GHz output mode is later work.
 
 ## Plots
 

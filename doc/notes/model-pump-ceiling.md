@@ -18,4 +18,4 @@ Two, both in how the model reads the pump's fits, and both seen only at ss, the 
 
 The bow alone left the agreement at 22.33%, because the first twelve cycles stayed on the ceiling. With the ceiling in whole-pulse areas as well (0.598 and 0.066 V, set by hand from the chain decks at code 15) the same rerun gave 7.44%.
 
-The model bench with both fixes (commit 5a792fb, one run at each corner) fitted trim_bow at 0.153, 0.311 and 0.112 and pump_high at 0.658, 0.591 and 0.685 V at tt, ss and ff, and met every model row: bandwidth 7.37 to 17.42 MHz, peaking at most 1.00 dB, lock time at most 7.68 us, offset spur at most -51.6 dBc. The model's step rerun on those parameter sets from stored settling runs (tt and ff from loop bench runs at commit 5e2a77f, ss from the run at 8dfc8ac; the circuits are the same) gave 2.69%, 6.61% and 4.76%. These reruns are not loop bench runs; the loop bench's own figures are those of the sign-off run.
+The model bench with both fixes (commit 5a792fb, one run at each corner) fitted trim_bow at 0.153, 0.311 and 0.112 and pump_high at 0.658, 0.591 and 0.685 V at tt, ss and ff, and met every model row: bandwidth 7.37 to 17.42 MHz, peaking at most 1.00 dB, lock time at most 7.68 us, offset spur at most -51.6 dBc. The model's step rerun on those parameter sets from stored settling runs (tt and ff from loop bench runs at commit 5e2a77f, ss from the run at 8dfc8ac; the circuits are the same) gave 2.69%, 6.61% and 4.76%. These reruns are not loop bench runs. The loop bench in the whole sign-off run of `.ci/run` at commit 77f9bb8 gave 2.69%, 6.62% and 4.76% at tt, ss and ff (row model_agreement met at every corner), with lock errors of 1.75, 2.23 and 1.49 ps.

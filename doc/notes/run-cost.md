@@ -158,4 +158,4 @@ The pump bench's mismatch run adds a few minutes a corner to this. The run stays
 
 The loop bench fits the model's blocks for its comparison on one core beside the settling deck: the detector, PFD and oscillator groups. The detector and PFD groups are the same decks on the same netlist as the model bench's at that corner. They are now fitted once a run (the module howl/fitshare.py): the first of the two benches to reach a group fits it under a file lock in the run's output folder, keyed on the corner and the netlist's statements, and the other reads it. The figures are the same, because the decks are the same; only the oscillator group, which the loop bench runs about its own band, stays in both.
 
-Before the change, the doubled wire-load run at commit 8dfc8ac (five benches at once on a machine that also carried other runs) gave the loop bench 55.2, 56.5 and 57.6 CPU-minutes at tt, ss and ff, and all its benches but the pump bench 700 CPU-minutes. The sign-off run with the change is in the section below.
+Before the change, the doubled wire-load run at commit 8dfc8ac (five benches at once on a machine that also carried other runs) gave the loop bench 55.2, 56.5 and 57.6 CPU-minutes at tt, ss and ff, and all its benches but the pump bench 700 CPU-minutes. In the whole sign-off run of `.ci/run` at commit 77f9bb8 the loop bench read both groups from the model bench's store at every corner and took 33.0, 34.3 and 34.9 CPU-minutes, with the model bench at 38.0, 40.8 and 39.4 and the oscillator bench at 35.9, 33.1 and 39.4. The two runs differ in load and wire load, so the saving of about 22 CPU-minutes a corner is an estimate. The run stays far above 250 CPU-minutes: the oscillator, model and loop benches at three corners and the quadrature bench at ss and ff took 367 CPU-minutes between them, with the quadrature bench at tt (stopped at its limit), the ten-cycle, counter, pump, PFD, DAC, logic and flow benches on top.
