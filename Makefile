@@ -4,7 +4,7 @@ CORNER ?= tt
 CORNERS ?= tt ss ff
 PYTHON ?= python3
 
-.PHONY: all deps test pytest loop cycles bench budget crossings dac-ranges model-params datasheet plots \
+.PHONY: all deps test pytest loop cycles bench budget crossings dac-ranges startup model-params datasheet plots \
         layout-plot flow signoff pending clean
 
 all: test
@@ -50,6 +50,10 @@ crossings: deps cosim model
 # DAC BENCH OVER THE RANGES, outside CI: make dac-ranges WORKERS=3 POINTS="ss_665mv_0c_rc08"
 dac-ranges: deps cosim model
 	$(PYTHON) benches/crossings.py --workers $(WORKERS) --ranges $(POINTS)
+
+# POWER-UP OF THE TAIL CURRENT at tt, ss at 0 C and ff at 100 C, outside CI: make startup
+startup: deps
+	$(PYTHON) -m howl.startup --workers 3
 
 # MODEL PARAMETER SETS from a model bench run, its corners in tt, ss and ff below RUN:
 # make model-params RUN=build/modelruns

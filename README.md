@@ -94,6 +94,7 @@ The benches took 325 CPU-minutes in all.
 | `make budget CORNER=tt` | the jitter budget at one corner, printing its lines and saving each line's spectrum |
 | `make logic-reset` | the logic's reset test, which prints `reset_unknowns` |
 | `make flow` | the logic's OpenROAD flow into build/flow, routed and timed at the slow and fast corners |
+| `make startup` | the power-up run of bias, tail reference, band bank and DAC chain at tt, ss at 0 °C and ff at 100 °C, printing when the tail current settles |
 | `make model-params RUN=...` | the logic bench's parameter sets from a model bench run at tt, ss and ff |
 | `make crossings` | the shortest bench of each block at the four crossings of the corner ranges, written into doc/crossings.md |
 | `make wireload` | every bench at wireload = 2, then the report doc/wireload.md |

@@ -25,7 +25,7 @@ The IP is the analog top `pll` and the logic top `pllctl`. The pins that a user 
 | refclk | pll, pllctl (clk) | in | 250 MHz reference, rising edge sampled |
 | ibias | pll | in | 20 µA bias current from vdd |
 | ck0, ck90, ck180, ck270 | pll | out | quadrature phases, each loaded by one serializer input flop |
-| rst_n | pllctl | in | reset, asserted asynchronously, released synchronously inside |
+| rst_n | pllctl | in | reset, asserted asynchronously, released synchronously inside, held low for at least 20 µs after power-up (section Operating conditions) |
 | addr[3:0], wdata[15:0], we | pllctl | in | register write on the rising clock edge while we is high |
 | rdata[15:0] | pllctl | out | register at addr, combinational |
 | locked | pllctl | out | lock flag |
@@ -34,7 +34,7 @@ The two tops are joined by these nets, named as the ports of `pll`:
 
 | Net | From | Function |
 |---|---|---|
-| band0..band4, fast | pllctl | tail band, and the bypass of the tail mirror's filter during start-up, search and hops |
+| band0..band4, fast | pllctl | tail band, and the bypass of the tail mirror's filter during START, search and hops |
 | sel0..sel2 | pllctl | divider ratio, N/2 = 8 + 4 sel2 + 2 sel1 + sel0 |
 | ptrim0..ptrim3, pen | pllctl | pump trim and pump enable |
 | wide, clear, hold | pllctl | PFD window select, flag clear and PFD hold |
@@ -90,6 +90,9 @@ RATIO is taken at the start of calibration, so a new ratio needs a restart. Regi
 | Ratio and output | N = 16, 18, 20 for 4.0, 4.5, 5.0 GHz |
 | Bias input | 20 µA into ibias |
 | Clock loads | one kit flip-flop clock pin (DFFHQNx1) on each quadrature phase |
+| Reset after power-up | rst_n low for at least 20 µs once vdd and ibias are up |
+
+The 20 µs cover the power-up of the bias and the tail current in the note Block interfaces, section Logic top. The band search needs a running ring, so rst_n released at power-up ends the search above the top band with error 1, and no lock follows until a restart.
 
 Every figure is taken at three corners:
 

@@ -67,7 +67,7 @@ The reference is 250 MHz with its rising edge at t = 0 of each 4 ns cycle.
 
 Notes on the ports:
 
-- `fast` bypasses the filter resistor of the tail mirror gate, so the tail settles within a search step during start-up, band search and hops. It is released before phase acquisition.
+- `fast` bypasses the filter resistor of the tail mirror gate, so the tail settles within a search step after each band change of the search and each hop. It is released before phase acquisition. At power-up the gate slews down from vdd at the regulation amplifier's current even with fast high (section Logic top).
 - `pen` enables the gm pump. It is low during frequency acquisition.
 - `wide` selects the wide PFD window D; low selects the narrow window Da.
 - `clear` clears the sticky PFD flags. The logic holds it high while `rst_n` is low or `hold` is high, and for one reference cycle after it has read a flag.
@@ -98,7 +98,7 @@ The logic is one top, `pllctl` in rtl/pllctl.sv, clocked by the reference. It ho
 | Port | Direction | Meaning |
 |---|---|---|
 | clk | in | reference clock, 250 MHz |
-| rst_n | in | reset, asserted asynchronously on every flop and output, released synchronously inside |
+| rst_n | in | reset, asserted asynchronously on every flop and output, released synchronously inside. After power-up it must stay low until the bias and the tail current have settled, at least 20 µs |
 | addr[3:0], wdata[15:0], we | in | register write on the rising clock edge while we is high |
 | rdata[15:0] | out | register at addr, combinational |
 | cmp | in | comparator decision, passed on as the strobe falls and held to the next |
@@ -106,6 +106,16 @@ The logic is one top, `pllctl` in rtl/pllctl.sv, clocked by the reference. It ho
 | count[9:0] | in | band counter q0..q9, read only after the gate has closed |
 | band[4:0], fast, sel[2:0], ptrim[3:0], pen, wide, clear, hold, code[8:0], gate, cclear | out | as the pll ports |
 | locked | out | lock flag |
+
+The band search needs a running ring. At power-up the tail current comes up only after the bias, the tail reference and the band bank's gate regulation have started, and the gate then slews from vdd to its level at the regulation amplifier's current. We powered up bias, tailref, bandbank (fast high, at the band near 5.0 GHz) and the DAC chain from a 10 ns supply ramp with 20 µA into ibias, the tail held at 0.6 vdd (`make startup`, schematic, run of 2026-12-23 at commit 7f95e11). The tail current stays within 2% of its final value from these times after the start of the ramp:
+
+| Point | Models, vdd, temperature, rscale and cscale | Band | Tail current | Settled within 2% |
+|---|---|---|---|---|
+| tt | TT, 0.70 V, 25 °C, 1.0 | 23 | 4.51 mA | 10.1 µs |
+| ss, cold | SS, 0.665 V, 0 °C, 1.2 | 27 | 4.70 mA | 13.5 µs |
+| ff, hot | FF, 0.735 V, 100 °C, 0.8 | 22 | 4.80 mA | 6.3 µs |
+
+Unlike the sign-off corners, the slow point is taken cold and the fast point hot. At tt the tail reference's output gate settles within 5 mV after 4.8 µs and the band bank's gate leaves vdd only then (5.2 µs), so the rest of the 10.1 µs is the gate's slew. The DAC buffer's output vi settles within 1.5 µs at every point. rst_n must therefore be held low for at least 20 µs after vdd and ibias are up. If rst_n is released at power-up, the search counts a ring that does not run yet, every band reads slow, and the search ends above the top band with error 1. No lock follows until a restart (CONTROL bit 1, as the bring-up code writes it).
 
 ## Registers
 

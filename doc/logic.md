@@ -31,7 +31,7 @@ The sequencer moves through the states below. Its state is readable in STATUS bi
 
 In normal operation the states follow in the order of the table:
 
-- START waits with fast high, so the tail gate charges even if it starts discharged.
+- START waits 24 cycles with fast high before the first count. It does not charge a tail gate that starts at vdd, which slews down at the regulation amplifier's current for microseconds even with the bias running, so after power-up rst_n is held low until the tail has settled (note Block interfaces, section Logic top).
 - SEARCH runs the band search with fast high and the DAC swinging between the ends of its span.
 - FREQ releases the PFD on the next falling reference edge and acquires frequency with the pump off and the narrow window. It ends after 32 cycles with no flag read.
 - SETTLE releases fast and keeps frequency acquisition running while the tail settles on its filter. It ends after 64 cycles, once the last 32 have had no flag read.
@@ -130,16 +130,7 @@ ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running rati
 | N = 18 | 13, 15, 13 | 8, 11, 8 | 0xB88B |
 | N = 20 | 22, 26, 20 | 8, 11, 8 | 0x88BB |
 
-Model runs of the loop (seed 1, noise on) on the fits of model bench runs at each corner, with every group of the table at one code, gave these bandwidths (model):
-
-| Code | ss at N = 16, 18, 20 | tt | ff |
-|---|---|---|---|
-| 7 | 5.7, 5.4, 4.6 MHz | 10.9, 9.7, 8.8 MHz | 15.7, 12.8, 11.3 MHz |
-| 8 | 7.5, 6.4, 6.0 MHz | 13.9, 11.2, 10.2 MHz | 20.4, 16.7, 15.2 MHz |
-| 9 | 9.1, 7.5, 7.1 MHz | 17.8, 14.0, 13.0 MHz | 26.3, 22.0, 19.0 MHz |
-| 11 | 12.2, 10.0, 9.3 MHz | 26.8, 21.9, 19.2 MHz | 42.9, 32.7, 28.6 MHz |
-
-At N = 16 every corner locks at band 6, so one code must serve all three, and G at one code spreads about 2.7 to 1 from ss to ff, which is more than one trim step leaves inside 6 to 20 MHz once ss needs 1.5 dB of peaking or less. Code 8 puts ff at 20.4 MHz, and code 7 leaves ss at 5.7 MHz with 1.6 dB. A gain measured at start-up would tell the corners apart where the band cannot.
+At N = 16 every corner locks at band 6, so one code must serve all three, and G at one code spreads about 2.7 to 1 from ss to ff. The pump's 3.68 fixed cells place the shared code 8 between ff's bandwidth limit and ss's bandwidth and peaking limits. Model runs (seed 1, noise on) on the model bench fits at commit 077100b, with G at code 8 scaled to 3.68 fixed cells, gave 18.23 MHz at ff and 6.60 MHz with 1.34 dB at ss, at N = 16 (model, design note Loop gains and trim table, section Fewer fixed cells). The model bench runs at commit 5a792fb, one at each corner, gave 7.37 to 17.42 MHz and at most 1.00 dB of peaking over every corner and ratio (model, design note The model's pump ceiling and trim law at ss). A gain measured at start-up would tell the corners apart where the band cannot.
 
 ## Lock detector
 
