@@ -336,3 +336,8 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
      - moderate
      - The trim table is keyed on band[2:1], which separates ss's lock band from tt's and ff's at N = 18 and 20. At N = 16 every corner locks at band 6 and shares code 8, so the pump's fixed cells were cut from 4 to 3.68 to put that code between ff's bandwidth and ss's bandwidth and peaking (design note Loop gains and trim table).
      - model bench bandwidth 9.9 to 12.5, 7.4 to 8.8 and 13.9 to 17.4 MHz at tt, ss and ff, peaking at most 0.99 dB (model bench runs at commit 27d55c3, model on schematic fits).
+   * - R8-1
+     - The ring runs faster with fast high, so the search reads bands fast and the loop drifts after fast falls.
+     - serious
+     - Not mended (design note Ring drift after fast is released).
+     - not yet covered; listed as open.
