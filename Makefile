@@ -3,6 +3,7 @@ CONFIG := signoff/howlringclock.toml
 CORNER ?= tt
 CORNERS ?= tt ss ff
 PYTHON ?= python3
+TEST_WORKERS ?= 4
 
 .PHONY: all deps test pytest loop cycles bench budget crossings dac-ranges startup model-params datasheet plots \
         layout-plot flow signoff pending clean
@@ -22,7 +23,7 @@ build/.deps: requirements.txt
 
 # TESTS
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) tests
 
 test: deps cosim rtl-test rtl-synth model-test pytest
 

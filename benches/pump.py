@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -43,6 +44,19 @@ def comparator_zero(corner, netlist_text, common, device, name, shifts=None, fol
     print("%s: no operating point in a bisection step, rerun %.1f mV higher"
           % (name, NUDGE * 1e3), flush=True)
     return comparator_offset(corner, netlist_text, common + NUDGE, device, name, shifts, folder)
+
+
+COMPARATOR_DEVICES = (("nominal", None), ("input", "Nina"), ("latch_n", "Nlna"),
+                      ("latch_p", "Nlpa"), ("precharge", "Nrsa"))
+
+
+def sign_run(corner, netlist_text, common):
+    """The comparator's sign deck in the corner's folder; returns its waves and the steps."""
+    text, steps = sign_deck(corner, netlist_text, common)
+    spice.run(text, "sign", corner.folder)
+    wave = spice.read_table(corner.folder / "sign.dat",
+                            ["time", "v(strobe)", "v(cmp)", "v(xcomparator.q)"])
+    return wave, steps
 
 
 def mismatch_seed(corner, netlist_text, seed, pump_common, hold_common, codes):
@@ -99,192 +113,209 @@ def main():
           for ratio in (20, 16)}
     area_rad = base_slope * TAP_PERIOD[20] / (2 * np.pi)
 
-    # Trim ends
-    trim = {}
-    for code in (0, 15):
-        run = run_chain(corner, netlist_text, SPREAD + pump_source, "trim%d" % code, level,
-                        code=code)
-        trim[code] = slope_and_zero(run)[0] / base_slope
+    # Every deck from here on waits only on the fine runs, so they run side by side, each in a
+    # folder of its own because every run writes its ngspice start-up file there.
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        def start(job, name, *arguments, **options):
+            own = dataclasses.replace(corner, folder=corner.folder / name)
+            return pool.submit(job, own, netlist_text, *arguments, **options)
 
-    # G, linear range, headroom, held slope and share at the trim table's codes for each ratio
-    codes = detector.table_codes(PACKAGE.read_text())
-    linear, trimmed, held_slope, shares, headroom = {}, {}, {}, {}, []
-    sweep_inner = nearest(SWEEP, SMALL)
-    for ratio in RATIOS:
-        for code in codes[ratio]:
-            run = run_chain(corner, netlist_text, SWEEP + pump_source,
-                            "sweep%d_code%d" % (ratio, code), level, code=code, ratio=ratio)
-            small, centre_zero = slope_and_zero(run, sweep_inner)
-            key = (ratio, code)
-            linear[key] = detector.chord_range(run["errors"], run["area"], small, centre_zero,
-                                               floor=small * CHORD_FLOOR)
-            trimmed[key] = gain_per_kvco(small, ratio)
-            held_slope[key] = detector.detector_gain(run["errors"][sweep_inner],
-                                                     run["held"][sweep_inner], linear=LINEAR)[0]
-            shares[key] = np.polyfit(run["shared"], run["held"], 1)[0]
-            headroom.append(run["headroom"].min())
-            if ratio == 20 and code == codes[20][0]:
-                span = detector.linear_range(run["errors"], run["held"], slope, zero, floor=2e-3)
-    headroom += [fine[20]["headroom"].min(), fine[16]["headroom"].min()]
+        codes = detector.table_codes(PACKAGE.read_text())
+        sweeps = {}
+        for ratio in RATIOS:
+            for code in codes[ratio]:
+                name = "sweep%d_code%d" % (ratio, code)
+                sweeps[(ratio, code)] = start(run_chain, name, SWEEP + pump_source, name, level,
+                                              code=code, ratio=ratio)
+        spreads = {}
+        if corner.name == "tt":
+            for rscale in (0.8, 1.2):
+                name = "r%02d" % round(10 * rscale)
+                spreads[rscale] = start(run_chain, name, SPREAD + pump_source, name, level,
+                                        rscale=rscale)
+        trims = {code: start(run_chain, "trim%d" % code, SPREAD + pump_source, "trim%d" % code,
+                             level, code=code) for code in (0, 15)}
+        common = float(np.mean(fine[20]["common"][inner]))
+        gate_common = float(np.mean(fine[20]["gate_common"][inner]))
+        signs = start(sign_run, "sign", common)
+        zeros = {}
+        for pair, device in COMPARATOR_DEVICES:
+            name = "offset" if device is None else "offset_" + pair
+            zeros[pair] = start(comparator_zero, name, common, device, name)
+        loads = (start(capacitance, "tapload", "inp", False, common, "tapload"),
+                 start(comparator_load, "cmpload", common, "cmpload"))
+        all_codes = sorted({code for ratio in RATIOS for code in codes[ratio]})
+        seeds = [pool.submit(mismatch_seed, corner, netlist_text, seed, gate_common, common,
+                             all_codes) for seed in SEEDS]
 
-    # Attenuation of the share at code 8, from held and shared
-    attenuation = np.polyfit(fine[20]["shared"], fine[20]["held"], 1)[0]
-    if not min([attenuation] + list(shares.values())) > 1:
-        raise SimulationError("a share attenuation is not above 1")
+        # Trim ends
+        trim = {code: slope_and_zero(run.result())[0] / base_slope for code, run in trims.items()}
 
-    # Waveforms at the pump's zero, from the two cycles nearest it
-    t = fine[20]["t"]
-    cycle = np.linspace(0.0, REFERENCE_PERIOD * 0.999, 4000)
-    vp_waves = np.array([np.interp(r + cycle, t, fine[20]["wave"]["v(vp)"]
-                                   - fine[20]["wave"]["v(vref)"])
-                         for r in fine[20]["references"][inner]])
-    at_zero = detector.zero_error_wave(fine[20]["errors"][inner], vp_waves, pump_zero)
-    hold_phase = cycle < REFERENCE_PERIOD / 2
-    common = float(np.mean(fine[20]["common"][inner]))
-    gate_common = float(np.mean(fine[20]["gate_common"][inner]))
+        # G, linear range, headroom, held slope and share at the trim table's codes for each ratio
+        linear, trimmed, held_slope, shares, headroom = {}, {}, {}, {}, []
+        sweep_inner = nearest(SWEEP, SMALL)
+        for ratio in RATIOS:
+            for code in codes[ratio]:
+                run = sweeps[(ratio, code)].result()
+                small, centre_zero = slope_and_zero(run, sweep_inner)
+                key = (ratio, code)
+                linear[key] = detector.chord_range(run["errors"], run["area"], small, centre_zero,
+                                                   floor=small * CHORD_FLOOR)
+                trimmed[key] = gain_per_kvco(small, ratio)
+                held_slope[key] = detector.detector_gain(run["errors"][sweep_inner],
+                                                         run["held"][sweep_inner], linear=LINEAR)[0]
+                shares[key] = np.polyfit(run["shared"], run["held"], 1)[0]
+                headroom.append(run["headroom"].min())
+                if ratio == 20 and code == codes[20][0]:
+                    span = detector.linear_range(run["errors"], run["held"], slope, zero, floor=2e-3)
+        headroom += [fine[20]["headroom"].min(), fine[16]["headroom"].min()]
 
-    # The comparator decides on its own sample of the held differential and releases the
-    # decision to cmp when the strobe falls
-    chain_sign_ok = True
-    for ratio in (20, 16):
-        run = fine[ratio]
-        decided = detector.decisions(run["t"], run["wave"]["v(cmp)"], run["releases"], 0.3e-9,
-                                     corner.vdd / 2)
-        clear = np.abs(run["held"]) > 1e-3
-        chain_sign_ok &= bool(np.all(decided[clear] == (run["held"][clear] > 0)))
-    window = float(np.mean(fine[20]["stops"] - fine[20]["starts"]))
-    pump_start = float(np.mean(fine[20]["starts"] - fine[20]["references"]))
-    strobe_time = float(np.mean(fine[20]["strobes"] - fine[20]["references"]))
-    release_times = np.concatenate([run["releases"] - run["references"] for run in fine.values()])
+        # Attenuation of the share at code 8, from held and shared
+        attenuation = np.polyfit(fine[20]["shared"], fine[20]["held"], 1)[0]
+        if not min([attenuation] + list(shares.values())) > 1:
+            raise SimulationError("a share attenuation is not above 1")
 
-    # Resistor spread of the pump, filter and bias at the typical corner (DR8)
-    spread = {}
-    if corner.name == "tt":
-        for rscale in (0.8, 1.2):
-            run = run_chain(corner, netlist_text, SPREAD + pump_source,
-                            "r%02d" % round(10 * rscale), level, rscale=rscale)
-            spread[rscale] = 100.0 * (slope_and_zero(run)[0] / base_slope - 1)
+        # Waveforms at the pump's zero, from the two cycles nearest it
+        t = fine[20]["t"]
+        cycle = np.linspace(0.0, REFERENCE_PERIOD * 0.999, 4000)
+        vp_waves = np.array([np.interp(r + cycle, t, fine[20]["wave"]["v(vp)"]
+                                       - fine[20]["wave"]["v(vref)"])
+                             for r in fine[20]["references"][inner]])
+        at_zero = detector.zero_error_wave(fine[20]["errors"][inner], vp_waves, pump_zero)
+        hold_phase = cycle < REFERENCE_PERIOD / 2
 
-    # Comparator sign, decision delay and offset, at the hold common mode it samples
-    text, steps = sign_deck(corner, netlist_text, common)
-    spice.run(text, "sign", corner.folder)
-    sign_wave = spice.read_table(corner.folder / "sign.dat",
-                                 ["time", "v(strobe)", "v(cmp)", "v(xcomparator.q)"])
-    rises = measure.crossings(sign_wave["time"], sign_wave["v(strobe)"], corner.vdd / 2, "rise")
-    if rises.size != len(steps):
-        raise SimulationError("sign run: %d strobes for %d steps" % (rises.size, len(steps)))
-    got = detector.decisions(sign_wave["time"], sign_wave["v(cmp)"], rises, 1.3e-9,
-                             corner.vdd / 2)
-    want = [1 if s > 0 else 0 for s in steps]
-    sign_ok = int(list(got) == want)
-    delays = detector.decision_delays(sign_wave["time"], sign_wave["v(strobe)"],
-                                      sign_wave["v(xcomparator.q)"], corner.vdd / 2, least=2)
-    chain_delays = np.concatenate([
-        detector.decision_delays(run["t"], run["wave"]["v(strobe)"],
-                                 run["wave"]["v(xcomparator.q)"], corner.vdd / 2, least=1)
-        for run in fine.values()])
-    release_delays = np.concatenate([
-        detector.decision_delays(run["t"], corner.vdd - run["wave"]["v(strobe)"],
-                                 run["wave"]["v(cmp)"], corner.vdd / 2, least=1)
-        for run in fine.values()])
+        # The comparator decides on its own sample of the held differential and releases the
+        # decision to cmp when the strobe falls
+        chain_sign_ok = True
+        for ratio in (20, 16):
+            run = fine[ratio]
+            decided = detector.decisions(run["t"], run["wave"]["v(cmp)"], run["releases"], 0.3e-9,
+                                         corner.vdd / 2)
+            clear = np.abs(run["held"]) > 1e-3
+            chain_sign_ok &= bool(np.all(decided[clear] == (run["held"][clear] > 0)))
+        window = float(np.mean(fine[20]["stops"] - fine[20]["starts"]))
+        pump_start = float(np.mean(fine[20]["starts"] - fine[20]["references"]))
+        strobe_time = float(np.mean(fine[20]["strobes"] - fine[20]["references"]))
+        release_times = np.concatenate([run["releases"] - run["references"] for run in fine.values()])
 
-    subckt = subckt_text(netlist_text, "comparator")
-    nominal = comparator_zero(corner, netlist_text, common, None, "offset")
-    sensitivity, fins = {}, {}
-    for pair, device in (("input", "Nina"), ("latch_n", "Nlna"), ("latch_p", "Nlpa"),
-                         ("precharge", "Nrsa")):
-        shifted = comparator_zero(corner, netlist_text, common, device, "offset_" + pair)
-        sensitivity[pair] = (shifted - nominal) / SHIFT
-        fins[pair] = fins_of(subckt, device)
-    if abs(sensitivity["input"]) < 0.5:
-        raise SimulationError("input pair moves the offset by only %.2f of its shift"
-                              % sensitivity["input"])
-    sigma = detector.offset_sigma(sensitivity, fins)
+        # Resistor spread of the pump, filter and bias at the typical corner (DR8)
+        spread = {rscale: 100.0 * (slope_and_zero(run.result())[0] / base_slope - 1)
+                  for rscale, run in spreads.items()}
 
-    # Offset between the pump's zero and the comparator's zero, over the seeds, each referred to
-    # the held differential and then to the ring at each ratio's table code. The pump's zero is
-    # read in DC at the pair, which the share divides by its attenuation at that code.
-    all_codes = sorted({code for ratio in RATIOS for code in codes[ratio]})
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        found = list(pool.map(lambda seed: mismatch_seed(corner, netlist_text, seed, gate_common,
-                                                         common, all_codes), SEEDS))
-    comparator_zeros = np.array([comparator for _, comparator in found])
-    offsets = {}
-    for key in held_slope:
-        pump_held = np.array([pump[key[1]] for pump, _ in found]) * shares[key]
-        offsets[key] = detector.zero_spread(pump_held, comparator_zeros, held_slope[key])
-        offsets[key] += (float(np.std(pump_held, ddof=1)),)
-    worst = max(offsets, key=lambda key: offsets[key][1])
+        # Comparator sign, decision delay and offset, at the hold common mode it samples
+        sign_wave, steps = signs.result()
+        rises = measure.crossings(sign_wave["time"], sign_wave["v(strobe)"], corner.vdd / 2, "rise")
+        if rises.size != len(steps):
+            raise SimulationError("sign run: %d strobes for %d steps" % (rises.size, len(steps)))
+        got = detector.decisions(sign_wave["time"], sign_wave["v(cmp)"], rises, 1.3e-9,
+                                 corner.vdd / 2)
+        want = [1 if s > 0 else 0 for s in steps]
+        sign_ok = int(list(got) == want)
+        delays = detector.decision_delays(sign_wave["time"], sign_wave["v(strobe)"],
+                                          sign_wave["v(xcomparator.q)"], corner.vdd / 2, least=2)
+        chain_delays = np.concatenate([
+            detector.decision_delays(run["t"], run["wave"]["v(strobe)"],
+                                     run["wave"]["v(xcomparator.q)"], corner.vdd / 2, least=1)
+            for run in fine.values()])
+        release_delays = np.concatenate([
+            detector.decision_delays(run["t"], corner.vdd - run["wave"]["v(strobe)"],
+                                     run["wave"]["v(cmp)"], corner.vdd / 2, least=1)
+            for run in fine.values()])
 
-    # Tap load, tracking, which holds the hold capacitor and the comparator's own sample. kT/C
-    # takes the hold node alone, the tap load less the comparator's, because the operating
-    # point in hold failed to converge at ss. The switch's tap side makes it a few percent
-    # high, the comparator switch's hold side a little low.
-    tap_load = capacitance(corner, netlist_text, "inp", False, common, "tapload")
-    sample_load = comparator_load(corner, netlist_text, common, "cmpload")
-    if not 0 < sample_load < tap_load:
-        raise SimulationError("comparator load %.3g F against a tap load of %.3g F"
-                              % (sample_load, tap_load))
+        subckt = subckt_text(netlist_text, "comparator")
+        nominal = zeros["nominal"].result()
+        sensitivity, fins = {}, {}
+        for pair, device in COMPARATOR_DEVICES[1:]:
+            sensitivity[pair] = (zeros[pair].result() - nominal) / SHIFT
+            fins[pair] = fins_of(subckt, device)
+        if abs(sensitivity["input"]) < 0.5:
+            raise SimulationError("input pair moves the offset by only %.2f of its shift"
+                                  % sensitivity["input"])
+        sigma = detector.offset_sigma(sensitivity, fins)
 
-    figure("kpd_v_per_rad", kpd_rad)
-    figure("kpd_v_per_ps", slope * 1e-12)
-    figure("kpd_linear_ps", span * 1e12)
-    figure("detector_zero_ps", zero * 1e12)
-    figure("attenuation", attenuation)
-    figure("hold_common_v", common)
-    figure("pair_common_v", gate_common)
-    figure("vp_area_per_rad", area_rad)
-    figure("g_per_kvco", g8[20] / TARGET_KVCO)
-    figure("g_n20_at_50mhz_per_v", g8[20])
-    figure("g_n20_at_58mhz_per_v", g8[20] * MEASURED_KVCO / TARGET_KVCO)
-    figure("g_n16_at_50mhz_per_v", g8[16])
-    figure("kvco_for_target_mhz_per_v", TARGET_G / g8[20] * TARGET_KVCO)
-    figure("gm_r_tp_ps", area_rad / kpd_rad * 1e12)
-    figure("g_trim0_ratio", trim[0])
-    figure("g_trim15_ratio", trim[15])
-    figure("trim_reach", trim[15] / trim[0])
-    for ratio in RATIOS:
-        keys = [(ratio, code) for code in codes[ratio]]
-        least = min(keys, key=lambda key: linear[key])
-        figure("ptrim_n%d" % ratio, least[1])
-        figure("g_table_n%d_per_mhz_per_v" % ratio, min(trimmed[key] for key in keys))
-        figure("g_table_n%d_at_50mhz_per_v" % ratio,
-               min(trimmed[key] for key in keys) * TARGET_KVCO)
-        for key in keys:
-            figure("g_n%d_code%d_at_50mhz_per_v" % key, trimmed[key] * TARGET_KVCO)
-        figure("linear_n%d_ps" % ratio, linear[least] * 1e12)
-        figure("held_slope_n%d_mv_per_ps" % ratio, held_slope[least] * 1e-9)
-        figure("attenuation_n%d" % ratio, shares[least])
-        worst_key = max(keys, key=lambda key: offsets[key][1])
-        mean, spread_sigma, pump_sigma = offsets[worst_key]
-        figure("pump_zero_sigma_n%d_mv" % ratio, pump_sigma * 1e3)
-        figure("pump_zero_sigma_n%d_ps" % ratio, pump_sigma / held_slope[worst_key] * 1e12)
-        figure("cmp_zero_sigma_n%d_ps" % ratio,
-               float(np.std(comparator_zeros, ddof=1)) / held_slope[worst_key] * 1e12)
-        figure("cmp_offset_mean_n%d_ps" % ratio, mean * 1e12)
-        figure("cmp_offset_n%d_ps" % ratio, spread_sigma * 1e12)
-    figure("linear_ps", min(linear.values()) * 1e12)
-    figure("tail_headroom_mv", min(headroom) * 1e3)
-    for rscale, value in spread.items():
-        figure("g_r%02d_pct" % round(10 * rscale), value)
-    figure("pump_window_ns", window * 1e9)
-    figure("pump_start_ns", pump_start * 1e9)
-    figure("strobe_ns", strobe_time * 1e9)
-    figure("cmp_change_min_ns", float(np.min(release_times) + release_delays.min()) * 1e9)
-    figure("cmp_change_max_ns", float(np.max(release_times) + release_delays.max()) * 1e9)
-    figure("pump_leak_mv", float(np.max(np.abs(at_zero[hold_phase]))) * 1e3)
-    figure("vp_track_ripple_mv", float(np.ptp(at_zero[~hold_phase])) * 1e3)
-    figure("cmp_delay_ns", float(max(delays.max(), chain_delays.max())) * 1e9)
-    figure("cmp_release_ns", float(release_delays.max()) * 1e9)
-    figure("cmp_offset_mv", nominal * 1e3)
-    figure("cmp_offset_sigma_mv", sigma * 1e3)
-    figure("cmp_zero_sigma_mv", float(np.std(comparator_zeros, ddof=1)) * 1e3)
-    figure("cmp_offset_ps", offsets[worst][1] * 1e12)
-    figure("cmp_sign_ok", sign_ok)
-    figure("chain_sign_ok", int(chain_sign_ok))
-    figure("ktc_mv", detector.ktc(corner.temp, tap_load - sample_load) * 1e3)
-    figure("tap_load_ff", tap_load * 1e15)
-    figure("comparator_load_ff", sample_load * 1e15)
+        # Offset between the pump's zero and the comparator's zero, over the seeds, each referred to
+        # the held differential and then to the ring at each ratio's table code. The pump's zero is
+        # read in DC at the pair, which the share divides by its attenuation at that code.
+        found = [run.result() for run in seeds]
+        comparator_zeros = np.array([comparator for _, comparator in found])
+        offsets = {}
+        for key in held_slope:
+            pump_held = np.array([pump[key[1]] for pump, _ in found]) * shares[key]
+            offsets[key] = detector.zero_spread(pump_held, comparator_zeros, held_slope[key])
+            offsets[key] += (float(np.std(pump_held, ddof=1)),)
+        worst = max(offsets, key=lambda key: offsets[key][1])
+
+        # Tap load, tracking, which holds the hold capacitor and the comparator's own sample. kT/C
+        # takes the hold node alone, the tap load less the comparator's, because the operating
+        # point in hold failed to converge at ss. The switch's tap side makes it a few percent
+        # high, the comparator switch's hold side a little low.
+        tap_load, sample_load = (run.result() for run in loads)
+        if not 0 < sample_load < tap_load:
+            raise SimulationError("comparator load %.3g F against a tap load of %.3g F"
+                                  % (sample_load, tap_load))
+
+        figure("kpd_v_per_rad", kpd_rad)
+        figure("kpd_v_per_ps", slope * 1e-12)
+        figure("kpd_linear_ps", span * 1e12)
+        figure("detector_zero_ps", zero * 1e12)
+        figure("attenuation", attenuation)
+        figure("hold_common_v", common)
+        figure("pair_common_v", gate_common)
+        figure("vp_area_per_rad", area_rad)
+        figure("g_per_kvco", g8[20] / TARGET_KVCO)
+        figure("g_n20_at_50mhz_per_v", g8[20])
+        figure("g_n20_at_58mhz_per_v", g8[20] * MEASURED_KVCO / TARGET_KVCO)
+        figure("g_n16_at_50mhz_per_v", g8[16])
+        figure("kvco_for_target_mhz_per_v", TARGET_G / g8[20] * TARGET_KVCO)
+        figure("gm_r_tp_ps", area_rad / kpd_rad * 1e12)
+        figure("g_trim0_ratio", trim[0])
+        figure("g_trim15_ratio", trim[15])
+        figure("trim_reach", trim[15] / trim[0])
+        for ratio in RATIOS:
+            keys = [(ratio, code) for code in codes[ratio]]
+            least = min(keys, key=lambda key: linear[key])
+            figure("ptrim_n%d" % ratio, least[1])
+            figure("g_table_n%d_per_mhz_per_v" % ratio, min(trimmed[key] for key in keys))
+            figure("g_table_n%d_at_50mhz_per_v" % ratio,
+                   min(trimmed[key] for key in keys) * TARGET_KVCO)
+            for key in keys:
+                figure("g_n%d_code%d_at_50mhz_per_v" % key, trimmed[key] * TARGET_KVCO)
+            figure("linear_n%d_ps" % ratio, linear[least] * 1e12)
+            figure("held_slope_n%d_mv_per_ps" % ratio, held_slope[least] * 1e-9)
+            figure("attenuation_n%d" % ratio, shares[least])
+            worst_key = max(keys, key=lambda key: offsets[key][1])
+            mean, spread_sigma, pump_sigma = offsets[worst_key]
+            figure("pump_zero_sigma_n%d_mv" % ratio, pump_sigma * 1e3)
+            figure("pump_zero_sigma_n%d_ps" % ratio, pump_sigma / held_slope[worst_key] * 1e12)
+            figure("cmp_zero_sigma_n%d_ps" % ratio,
+                   float(np.std(comparator_zeros, ddof=1)) / held_slope[worst_key] * 1e12)
+            figure("cmp_offset_mean_n%d_ps" % ratio, mean * 1e12)
+            figure("cmp_offset_n%d_ps" % ratio, spread_sigma * 1e12)
+        figure("linear_ps", min(linear.values()) * 1e12)
+        figure("tail_headroom_mv", min(headroom) * 1e3)
+        for rscale, value in spread.items():
+            figure("g_r%02d_pct" % round(10 * rscale), value)
+        figure("pump_window_ns", window * 1e9)
+        figure("pump_start_ns", pump_start * 1e9)
+        figure("strobe_ns", strobe_time * 1e9)
+        figure("cmp_change_min_ns", float(np.min(release_times) + release_delays.min()) * 1e9)
+        figure("cmp_change_max_ns", float(np.max(release_times) + release_delays.max()) * 1e9)
+        figure("pump_leak_mv", float(np.max(np.abs(at_zero[hold_phase]))) * 1e3)
+        figure("vp_track_ripple_mv", float(np.ptp(at_zero[~hold_phase])) * 1e3)
+        figure("cmp_delay_ns", float(max(delays.max(), chain_delays.max())) * 1e9)
+        figure("cmp_release_ns", float(release_delays.max()) * 1e9)
+        figure("cmp_offset_mv", nominal * 1e3)
+        figure("cmp_offset_sigma_mv", sigma * 1e3)
+        figure("cmp_zero_sigma_mv", float(np.std(comparator_zeros, ddof=1)) * 1e3)
+        figure("cmp_offset_ps", offsets[worst][1] * 1e12)
+        figure("cmp_sign_ok", sign_ok)
+        figure("chain_sign_ok", int(chain_sign_ok))
+        figure("ktc_mv", detector.ktc(corner.temp, tap_load - sample_load) * 1e3)
+        figure("tap_load_ff", tap_load * 1e15)
+        figure("comparator_load_ff", sample_load * 1e15)
+    finally:
+        pool.shutdown(cancel_futures=True)
     clock.close()
 
 
