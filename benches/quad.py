@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -16,6 +17,7 @@ GUESSES = (16, 24)
 SEARCH_STOP = vco_bench.STOP
 FREQUENCY_TOLERANCE = 0.01     # the 5.0 GHz point, relative, in the reference run
 SEEDS = range(1, 31)
+WORKERS = 2
 
 # The reference run starts from the presets of every oscillator deck, and every seed run starts
 # from the reference run's last instant, so a seed needs only as long as its own mismatch
@@ -33,6 +35,14 @@ SEED_STOP = 1.8e-9
 SEED_WINDOW = 0.8e-9
 SEED_DEGREES = 0.5
 SEED_PERCENT = 0.2
+
+# From the reference run's last instant, KLU met a singular matrix on seeds 7, 9, 10 and 11 at
+# tt from every start of run_started, and only the sparse solver's retry found their operating
+# point. After source stepping (start 0) a seed therefore tries ngspice's whole sequence
+# (start 2) from nodesets at the reference run's operating point on every node that it does not
+# hold, then the other starts without them. The flops, the sampler and the divider take no
+# nodeset, because their states follow the ring.
+FREE = tuple("xf%d." % k for k in range(8)) + ("xsamp.", "xdiv.")
 
 # CALIBRATION OF THE SELF-BIASED INPUTS
 # Each qbuf input settles where its first inverter's output has the same mean as the input,
@@ -68,18 +78,26 @@ class Bench:
         self.corner = corner
         self.folder = folder
 
-    def run(self, name, band, code, stop, vectors, alters=(), presets=(), mean=None):
-        body = oscillator(name, band, code, self.corner.vdd, stop, vectors, alters, presets)
-        try:
-            log = pllbench.run_started(self.corner, self.folder / name, name, body, mean=mean,
-                                       gates="running")
-        except SimulationError as error:
-            # KLU can miss the operating point of the regulated tail mirrors from a seed's
-            # start, where the sparse solver finds it; any other failure stands.
-            if "operating point" not in str(error) or KLU not in body:
-                raise
+    def run(self, name, band, code, stop, vectors, alters=(), presets=(), mean=None,
+            tries=((None, ()),)):
+        """The deck with KLU from each (starts, extra presets) of tries in turn, then with the
+        sparse solver from every start and the presets alone."""
+        for starts, extra in tries:
+            body = oscillator(name, band, code, self.corner.vdd, stop, vectors, alters,
+                              list(presets) + list(extra))
+            try:
+                log = pllbench.run_started(self.corner, self.folder / name, name, body,
+                                           mean=mean, gates="running", only=starts)
+                break
+            except SimulationError as error:
+                # KLU can miss an operating point that the sparse solver finds; any other
+                # failure stands.
+                if "operating point" not in str(error) or KLU not in body:
+                    raise
+        else:
             print("quad: %s found no operating point with KLU; run again with the sparse solver"
                   % name, file=sys.stderr, flush=True)
+            body = oscillator(name, band, code, self.corner.vdd, stop, vectors, alters, presets)
             log = pllbench.run_started(self.corner, self.folder / name, name,
                                        body.replace(KLU, ""), mean=mean, gates="running")
         print(spice.describe(name, log, stop), file=sys.stderr, flush=True)
@@ -204,37 +222,61 @@ def measure_corner(corner, folder):
     for k, role in CALIBRATION.items():
         state["xq%d.x" % k] -= shift[role] * CALIBRATION_OFFSET
 
+    # Operating point of the reference run as nodesets
+    solution = quad.initial_solution((folder / "reference" / "reference.log")
+                                     .read_text(errors="replace"))
+    driven = {line.split()[1] for line in
+              vco_bench.deck("seed", band, code, vdd / 2, SEED_STOP, []).splitlines()
+              if line[:1].lower() == "v"}
+    guess = ".nodeset " + " ".join("v(%s)=%.6g" % (node, value)
+                                   for node, value in solution.items()
+                                   if node not in state and node not in driven
+                                   and not node.startswith(FREE))
+
     # MISMATCH RUN
     devices = mismatch_devices(corner.netlist.read_text(errors="replace"))
     spice.figure("sigma_one_fin_mv", 1e3 * quad.SIGMA_ONE_FIN)
     spice.figure("mismatch_devices", len(devices))
+
+    def seed_run(seed):
+        offsets = quad.threshold_offsets(devices, seed)
+        presets = dict(state)
+        for k in range(8):
+            presets["xq%d.x" % k] += sum(shift[role] * offsets["n.xq%d.%s" % (k, role)]
+                                         for role in shift)
+        lines = [".ic " + " ".join("v(%s)=%.6g" % item for item in presets.items())]
+        tries = (({0}, ()), ({2}, [guess]), ({1, 2}, ()))
+        table = bench.run("seed%02d" % seed, band, code, SEED_STOP, vco_bench.BASIC + PINS,
+                          quad.alter_lines(offsets), lines, tries=tries)
+        t = table["time"]
+        frequency = vco.settled_frequency(t, table["v(p0)"] - table["v(n0)"],
+                                          SEED_STOP - 2 * SEED_WINDOW, least=3,
+                                          tolerance=vco_bench.DRIFT)
+        spacing, duty = quad.settled(t, [table[pin] for pin in PINS], vdd / 2, SEED_WINDOW,
+                                     SEED_DEGREES, SEED_PERCENT, least=2, even=True)
+        return frequency, spacing, duty
+
+    # Seeds run side by side, each in its own folder, and are written in seed order, so the
+    # figures are those of a serial run. The first failure stops the seeds not yet started.
     spacings, duties, frequencies = [], [], []
-    with open(folder / "seeds.csv", "w") as out:
+    with open(folder / "seeds.csv", "w") as out, ThreadPoolExecutor(max_workers=WORKERS) as pool:
         out.write("seed,f_ghz,%s,%s\n" % (",".join("spacing_%s" % p for p in quad.PINS),
                                           ",".join("duty_%s" % p for p in quad.PINS)))
-        for seed in SEEDS:
-            offsets = quad.threshold_offsets(devices, seed)
-            presets = dict(state)
-            for k in range(8):
-                presets["xq%d.x" % k] += sum(shift[role] * offsets["n.xq%d.%s" % (k, role)]
-                                             for role in shift)
-            lines = [".ic " + " ".join("v(%s)=%.6g" % item for item in presets.items())]
-            name = "seed%02d" % seed
-            table = bench.run(name, band, code, SEED_STOP, vco_bench.BASIC + PINS,
-                              quad.alter_lines(offsets), lines)
-            t = table["time"]
-            frequency = vco.settled_frequency(t, table["v(p0)"] - table["v(n0)"],
-                                              SEED_STOP - 2 * SEED_WINDOW, least=3,
-                                              tolerance=vco_bench.DRIFT)
-            spacing, duty = quad.settled(t, [table[pin] for pin in PINS], vdd / 2, SEED_WINDOW,
-                                         SEED_DEGREES, SEED_PERCENT, least=2, even=True)
-            spacings.append(spacing)
-            duties.append(duty)
-            frequencies.append(frequency)
-            out.write("%d,%.6f,%s,%s\n" % (seed, frequency / 1e9,
-                                           ",".join("%.4f" % s for s in spacing),
-                                           ",".join("%.4f" % d for d in duty)))
-            out.flush()
+        futures = [pool.submit(seed_run, seed) for seed in SEEDS]
+        try:
+            for seed, future in zip(SEEDS, futures):
+                frequency, spacing, duty = future.result()
+                spacings.append(spacing)
+                duties.append(duty)
+                frequencies.append(frequency)
+                out.write("%d,%.6f,%s,%s\n" % (seed, frequency / 1e9,
+                                               ",".join("%.4f" % s for s in spacing),
+                                               ",".join("%.4f" % d for d in duty)))
+                out.flush()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
     for key, value in quad.worst(spacings, duties).items():
         spice.figure(key, value)

@@ -128,6 +128,35 @@ def worst(spacing_runs, duty_runs):
             "duty_max_pct": float(np.max(duty_runs))}
 
 
+def initial_solution(log):
+    """Node voltages of the Initial Transient Solution table in an ngspice log.
+
+    Branch currents are left out. A log without the table, or with an empty one, raises.
+    """
+    lines = log.splitlines()
+    try:
+        head = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise MeasurementError("no Initial Transient Solution in the log")
+    rules = [index for index in range(head + 1, len(lines)) if lines[index].startswith("----")]
+    if len(rules) < 2:
+        raise MeasurementError("Initial Transient Solution without its header")
+    found = {}
+    for line in lines[rules[1] + 1:]:
+        words = line.split()
+        if len(words) != 2:
+            break
+        try:
+            value = float(words[1])
+        except ValueError:
+            break
+        if "#" not in words[0]:
+            found[words[0]] = value
+    if not found:
+        raise MeasurementError("Initial Transient Solution holds no node")
+    return found
+
+
 # MISMATCH
 
 def subcircuit_devices(netlist, cell, net=None):

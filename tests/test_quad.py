@@ -233,6 +233,36 @@ def test_alter_lines():
     assert quad.alter_lines({"n.xq0.n1p": 1.5e-3}) == ["alter @n.xq0.n1p[delvtrand]=0.0015"]
 
 
+# OPERATING POINT OF A LOG
+
+LOG = """Using KLU as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vddr                                       0.7
+xbank.pa                              0.412345
+n.xbank.nt1#di                          0.5
+vvp#branch                            -1.2e-06
+tail                                  0.291
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_initial_solution_reads_node_voltages():
+    assert quad.initial_solution(LOG) == {"vddr": 0.7, "xbank.pa": 0.412345, "tail": 0.291}
+
+
+@pytest.mark.parametrize("log", ["Using KLU as Direct Linear Solver\n",
+                                 LOG.split("vddr")[0]])
+def test_log_without_a_solution_fails(log):
+    with pytest.raises(MeasurementError):
+        quad.initial_solution(log)
+
+
 # SEED RUNS THAT MISS THE OPERATING POINT WITH KLU
 
 def quad_bench(monkeypatch, tmp_path, failures):
@@ -274,3 +304,21 @@ def test_other_failures_and_a_second_miss_stand(monkeypatch, tmp_path):
     with pytest.raises(error):
         bench.run("seed02", 27, 304, 1e-9, [])
     assert len(bodies) == 2
+
+
+def test_a_seed_tries_its_starts_in_turn_before_the_sparse_solver(monkeypatch, tmp_path):
+    missed = "Error: The operating point could not be simulated successfully."
+    bench, bodies, _ = quad_bench(monkeypatch, tmp_path, [missed, missed])
+    module = sys.modules["benches.quad"]
+    monkeypatch.setattr(module, "oscillator", lambda *arguments: "deck\n.options klu\n"
+                        + "\n".join(arguments[-1]) + "\n")
+    chosen = []
+    stub = module.pllbench.run_started
+    monkeypatch.setattr(module.pllbench, "run_started", lambda *arguments, **options:
+                        chosen.append(options.get("only")) or stub(*arguments, **options))
+    bench.run("seed07", 23, 264, 1e-9, [], presets=[".ic v(p0)=0.3"],
+              tries=(({0}, ()), ({2}, [".nodeset v(tail)=0.29"])))
+    assert chosen == [{0}, {2}, None]
+    assert ".nodeset" not in bodies[0] and ".nodeset v(tail)=0.29" in bodies[1]
+    assert ".options klu" not in bodies[2] and ".nodeset" not in bodies[2]
+    assert all(".ic v(p0)=0.3" in body for body in bodies)
