@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from howl import acquisition, bringup, fitshare, logicbench, modelbench, modelfit, modelparams, spice
-from howl.measure import MeasurementError
+from howl.measure import MeasurementError, NotLocked
 
 
 def main():
@@ -16,7 +16,7 @@ def main():
     corner = spice.Corner.from_env()
     folder = corner.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    missing = []
+    missing, unlocked = [], []
     try:
         # BLOCKS AT THE CORNER, THEN THE NOISE FROM THE BUDGET'S DECKS
         # HOWL_SERIAL_FITS=1 keeps the bench to one ngspice process when corners share the machine
@@ -27,9 +27,14 @@ def main():
             spice.figure(name, value)
         settings = modelbench.logic_settings()
         # the budget's loop at the band and trim code that the logic locks at for 5.0 GHz
-        band, ptrim = modelbench.lock_band(parameters, folder / "setting")
+        # without that lock, the band nearest 5.0 GHz at mid code
+        try:
+            band, ptrim = modelbench.lock_band(parameters, folder / "setting")
+            spice.figure("budget_ptrim", ptrim)
+        except NotLocked as error:
+            unlocked.append("budget band: %s" % error)
+            band = int(side["band_5g0"])
         spice.figure("budget_band", band)
-        spice.figure("budget_ptrim", ptrim)
         noise, decks = modelbench.noise_from_budget(corner, folder / "noise", parameters, side,
                                                     settings, band)
         parameters.update(noise)
@@ -40,10 +45,12 @@ def main():
                 spice.figure(name, value)
 
         # MODEL AT EVERY RATIO
-        results, failures = modelbench.model_runs(parameters, folder / "runs")
+        results, failures, stopped = modelbench.model_runs(parameters, folder / "runs")
         missing += failures
+        unlocked += stopped
         ratios = modelbench.RATIOS
-        names = (("lock_time_us", "lock_time_n%d_us", 1), ("bw", "bw_n%d_mhz", 1e-6),
+        names = (("lock_time_us", "lock_time_n%d_us", 1), ("lock_losses", "lock_losses_n%d", 1),
+                 ("first_loss_us", "first_loss_n%d_us", 1), ("bw", "bw_n%d_mhz", 1e-6),
                  ("peaking", "peaking_n%d_db", 1), ("peak", "peak_n%d_mhz", 1e-6),
                  ("peaking_small", "peaking_small_n%d_db", 1),
                  ("rms", "phase_error_rms_n%d_ps", 1e12))
@@ -59,6 +66,8 @@ def main():
         # a worst case is printed only when every ratio gave its figure
         if every("lock_time_us"):
             spice.figure("lock_time_us", max(every("lock_time_us")))
+        if every("lock_losses"):
+            spice.figure("lock_losses", max(every("lock_losses")))
         if every("bw"):
             spice.figure("bw_min_mhz", min(every("bw")) / 1e6)
             spice.figure("bw_max_mhz", max(every("bw")) / 1e6)
@@ -81,6 +90,8 @@ def main():
                 spice.figure("spur_%s_mv" % name, found[name] * 1e3)
                 spice.figure("spur_%s_ps" % name, found[name] / parameters["hold_slope"] * 1e12)
             spice.figure("spur_lock_error_ps", found["error"] * 1e12)
+        except NotLocked as error:
+            unlocked.append("spur_offset_dbc: %s" % error)
         except MeasurementError as error:
             missing.append("spur_offset_dbc: %s" % error)
 
@@ -100,6 +111,8 @@ def main():
                     result["bandwidth_mhz"] * 1e6, results[(20, "bw")]))
             else:
                 missing.append("budget_bw_error_pct: no bandwidth from the model at N = 20")
+        elif any(text.startswith("N = 20:") for text in stopped):
+            unlocked.append("jitter_ps: no phase-error rms from the model at N = 20")
         else:
             missing.append("jitter_ps: no phase-error rms from the model at N = 20")
 
@@ -111,6 +124,8 @@ def main():
             spice.figure("offset_band", band)
             for side, value in sorted(times.items()):
                 spice.figure("lock_time_100mhz_%s_us" % side, value)
+        except NotLocked as error:
+            unlocked.append("offset lock: %s" % error)
         except MeasurementError as error:
             missing.append("offset lock: %s" % error)
 
@@ -124,6 +139,9 @@ def main():
             missing.append("bringup: %s" % error)
     finally:
         clock.close()
+    # A run that did not lock leaves its figures unprinted, so their rows fail, and the rest stand
+    for text in unlocked:
+        print("no lock: %s" % text.replace(" = ", " "), flush=True)
     if missing:
         raise MeasurementError("; ".join(missing))
 

@@ -339,5 +339,5 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R8-1
      - The ring runs faster with fast high, so the search reads bands fast and the loop drifts after fast falls.
      - serious
-     - Not mended (design note Ring drift after fast is released).
-     - not yet covered; listed as open.
+     - Not mended after three attempts (design note Ring drift after fast is released). The model carries the shift, fitted at each corner.
+     - model bench rows tail_fast_shift and lock_hold, and lock_time; missed, listed as open.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from howl.measure import MeasurementError
+from howl.measure import MeasurementError, NotLocked
 
 TARGET = 5.0e9
 OFFSET = 100e6
@@ -47,7 +47,7 @@ def offset_locks(parameters, folder, run_model, arguments):
             if key not in figures:
                 raise MeasurementError("%s: the model printed no %s" % (name, key))
         if figures["locked"] != 1 or not figures["lock_time_us"] > 0:
-            raise MeasurementError("%s: no lock within %d cycles from %+.0f MHz"
+            raise NotLocked("%s: no lock within %d cycles from %+.0f MHz"
                                    % (name, CYCLES, (1 if side == "fast" else -1) * OFFSET / 1e6))
         found[side] = figures["lock_time_us"]
     return band, found

@@ -7,6 +7,11 @@ class MeasurementError(ValueError):
     pass
 
 
+class NotLocked(MeasurementError):
+    """A loop run that ran to its end without the lock it was to reach: a result, not a fault
+    of the run."""
+
+
 def _trace(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)

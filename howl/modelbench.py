@@ -17,7 +17,7 @@ import numpy as np
 from howl import fitshare, measure, modelfit, pllbench, spice, transfer
 from howl import pump as detector
 from howl import pumpchain
-from howl.measure import MeasurementError
+from howl.measure import MeasurementError, NotLocked
 from howl.pfd import effective_window
 from howl.pfddecks import PASSES, RESOLUTION, measure_pump, search
 
@@ -86,6 +86,7 @@ PM_CYCLES_LEAST = 20000
 QUIET_CYCLES = 4000
 SETTLE_CYCLES = 500          # after the lock flag, before the modulation
 LOCK_CYCLES = 5000           # 20 us, twice the lock-time limit
+HOLD_CYCLES = 12500          # 50 us after the first lock, well past the tail filter's drift
 MODEL_SECONDS = 120          # a model run that takes longer has hung
 
 
@@ -304,6 +305,15 @@ def oscillator_parameters(corner, folder, log, pool, ring=None):
     log.update(band_5g0=band, f_5g0_ghz=f0 / 1e9, band_table_error_pct=100 * (table[band] / f0 - 1),
                kvco_p_mhz_per_v=found["kvp_rel"] * f0 / 1e6,
                kvco_i_mhz_per_v=found["kvi_rel"] * f0 / 1e6, cvi_ff=cvi * 1e15)
+
+    # TAIL BYPASS
+    # The leakage into the tail gate drops across the filter resistor only while the bypass is
+    # open, so the ring runs faster with fast high. The node shunts of the other decks draw about
+    # as much as that leakage, so this pair runs without them.
+    pair = {fast: start("fast%d" % fast, band=band, vp=vref, vi=found["vi_mid"], stop=BAND_STOP,
+                        fast=bool(fast), shunt=False) for fast in (0, 1)}
+    found["fast_rel"] = frequency(pair[1]) / frequency(pair[0]) - 1
+    log["fast_shift_pct"] = 100 * found["fast_rel"]
 
     found.update(drift_parameters(start, band, f0))
     log["drift_code"] = preset_code()
@@ -646,7 +656,7 @@ def lock_band(parameters, folder, ratio=20):
         if key not in figures:
             raise MeasurementError("setting%d: the model printed no %s" % (ratio, key))
     if figures["locked"] != 1:
-        raise MeasurementError("N = %d: no lock with the noise off" % ratio)
+        raise NotLocked("N = %d: no lock with the noise off" % ratio)
     return int(figures["band"]), int(figures["ptrim"])
 
 
@@ -794,33 +804,42 @@ def locked_trace(folder, name, cycles):
         raise MeasurementError("%s: %d cycles in the trace, %d wanted"
                                % (name, trace["error_s"].size, cycles))
     if not np.all(trace["locked"][-cycles:] == 1):
-        raise MeasurementError("%s: the loop is not locked through the last %d cycles"
+        raise NotLocked("%s: the loop is not locked through the last %d cycles"
                                % (name, cycles))
     return trace
 
 
 def model_runs(parameters, folder, seed=1):
-    """Lock at every ratio, the jitter transfer sweep and the quiet rms.
+    """Lock at every ratio, held for HOLD_CYCLES, the jitter transfer sweep and the quiet rms.
 
-    Returns the figures that could be taken, keyed (ratio, name), and the failures as text.
+    Returns the figures that could be taken, keyed (ratio, name), the failures as text and
+    the runs that did not lock as text.
     """
     folder = Path(folder)
-    results, failures = {}, []
+    results, failures, unlocked = {}, [], []
     for ratio in RATIOS:
         common = dict(ratio=ratio, noise=1, cycles=LOCK_CYCLES)
         try:
             locked = run_model(model_arguments(parameters, mode="lock", seed=seed + ratio,
-                                               **common), folder, "lock%d" % ratio)
+                                               hold_cycles=HOLD_CYCLES, **common),
+                               folder, "lock%d" % ratio)
             for key in ("lock_time_us", "locked", "error_code"):
                 if key not in locked:
                     raise MeasurementError("lock%d: the model printed no %s" % (ratio, key))
-            if locked["locked"] != 1 or not locked["lock_time_us"] > 0:
-                raise MeasurementError("N = %d: no lock within %d cycles (error code %d)"
-                                       % (ratio, LOCK_CYCLES, locked["error_code"]))
+            if not locked["lock_time_us"] > 0:
+                raise NotLocked("N = %d: no lock within %d cycles (error code %d)"
+                                % (ratio, LOCK_CYCLES, locked["error_code"]))
+            for key in ("lock_losses", "first_loss_us"):
+                if key not in locked:
+                    raise MeasurementError("lock%d: the model printed no %s" % (ratio, key))
             results[(ratio, "lock_time_us")] = locked["lock_time_us"]
-            for key in ("band", "ptrim", "code"):
+            results[(ratio, "lock_losses")] = int(locked["lock_losses"])
+            results[(ratio, "first_loss_us")] = locked["first_loss_us"]
+            for key in ("band", "ptrim", "code", "error_code"):
                 if key in locked:
                     results[(ratio, key)] = int(locked[key])
+        except NotLocked as error:
+            unlocked.append(str(error))
         except MeasurementError as error:
             failures.append(str(error))
 
@@ -860,9 +879,11 @@ def model_runs(parameters, folder, seed=1):
             small = modulation_gain(trace, peak, PM_AMP_SMALL, SETTLE_CYCLES)
             results[(ratio, "peak")] = peak
             results[(ratio, "peaking_small")] = float(20 * np.log10(abs(small)))
+        except NotLocked as error:
+            unlocked.append("N = %d: %s" % (ratio, error))
         except MeasurementError as error:
             failures.append("N = %d: %s" % (ratio, error))
-    return results, failures
+    return results, failures, unlocked
 
 
 def peak_frequency(frequencies, gains):
@@ -1011,8 +1032,10 @@ def offset_spurs(parameters, side, folder, ratios=RATIOS):
         common = dict(ratio=ratio, noise=0, seed=1, cycles=LOCK_CYCLES)
         plain = run_model(model_arguments(parameters, mode="lock", **common), folder,
                           "plain%d" % ratio)
-        if plain.get("locked") != 1 or "ptrim" not in plain:
-            raise MeasurementError("N = %d: no lock without the offsets" % ratio)
+        if plain.get("locked") != 1:
+            raise NotLocked("N = %d: no lock without the offsets" % ratio)
+        if "ptrim" not in plain:
+            raise MeasurementError("N = %d: the model printed no ptrim" % ratio)
         code = int(plain["ptrim"])
         key = "pump_offset_sigma_code%d_mv" % code
         if not side.get(key, 0) > 0:

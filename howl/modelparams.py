@@ -14,7 +14,8 @@ CORNERS = ("tt", "ss", "ff")
 NAMES = tuple("band_hz_%02d" % band for band in range(32)) + (
     "kvp_rel", "kvi_rel", "kvi2_rel", "vref", "vi_mid", "vi_low", "vi_high", "dac_tau", "drift_rel",
     "drift_cross_rel",
-    "tail_tau", "tail_tau_fast", "div_delay", "hold_slope", "pump_area_n16", "pump_area_n20",
+    "tail_tau", "tail_tau_fast", "fast_rel", "div_delay", "hold_slope", "pump_area_n16",
+    "pump_area_n20",
     "pump_scale", "trim_low", "trim_high", "trim_bow", "share_low", "pump_start", "pump_width", "pump_high",
     "pump_low", "vref_cap", "vref_gm", "vref_gi", "cmp_offset", "pump_offset",
     "hold_noise", "ring_jitter", "ref_jitter", "da_eff", "d_eff", "cp_up", "cp_dn", "r_filter",

@@ -111,11 +111,12 @@ def logic_start(preset, vdd):
     return ".ic " + " ".join(levels + ["v(hold)=%.4g" % vdd, "v(clear)=%.4g" % vdd])
 
 
-def oscillator(band, ratio, vdd, vp=None, vi=None, divider=True):
+def oscillator(band, ratio, vdd, vp=None, vi=None, divider=True, fast=False):
     """Ring, bandbank, tail reference, bias, every buffer with its real load, sampler and divider chain.
 
     vp and vi are held by sources when given; otherwise they stay free nets for the caller.
-    The sampler's reference is held low, so it tracks, as it does between samples.
+    The sampler's reference is held low, so it tracks, as it does between samples. fast closes
+    the band bank's filter bypass.
     """
     select = {16: 0, 18: 1, 20: 2}[ratio]
     lines = [
@@ -123,7 +124,8 @@ def oscillator(band, ratio, vdd, vp=None, vi=None, divider=True):
         "Iib vdd ibias 20u",
         "xbias vdd 0 ibias iband icp idac ivr vrefl vrefh vref bias",
         "xtref vdd 0 ibias iband itail tailref",
-        "xbank vdd 0 itail band0 band1 band2 band3 band4 0 tail bandbank",
+        "xbank vdd 0 itail band0 band1 band2 band3 band4 %s tail bandbank"
+        % ("vdd" if fast else "0"),
         "xring vdd 0 tail vp vi p0 p1 p2 p3 n0 n1 n2 n3 ring",
     ]
     lines += static_inputs("band", band, 5, vdd)
@@ -182,15 +184,17 @@ class Oscillation:
 RING_INSTANT = {"p0": 0.4, "n0": 0, "p1": 0, "n1": 0.4, "p2": 0.4, "n2": 0, "p3": 0.1, "n3": 0.3}
 
 
-def starts(vdd, path="", ring=True, mean=None, gates="held"):
+def starts(vdd, path="", ring=True, mean=None, gates="held", shunt=True):
     """Operating-point settings to try in turn; path names the instance holding the ring.
 
     With the ring, the same instant is tried first with source stepping alone, then half a
     period later, then with ngspice's whole sequence. mean is the running mean of a ring node
     in volts, when a run at the same point has measured it. gates is passed to ring_preset.
+    Without shunt the 1 Gohm node shunts are left out, since they draw as much as the
+    leakage that flows through the band bank's filter resistor.
     """
-    common = ".options gmin=1e-9 rshunt=1e9\n.nodeset %s\n" % " ".join(
-        "v(%sxsamp.q%d)=0 v(%sxsamp.m%d)=%g" % (path, k, path, k, vdd) for k in range(1, 8))
+    common = ".options gmin=1e-9%s\n.nodeset %s\n" % (" rshunt=1e9" if shunt else "", " ".join(
+        "v(%sxsamp.q%d)=0 v(%sxsamp.m%d)=%g" % (path, k, path, k, vdd) for k in range(1, 8)))
     if not ring:
         return (common,)
     mean = RING_MEAN * vdd if mean is None else mean
@@ -204,16 +208,16 @@ def starts(vdd, path="", ring=True, mean=None, gates="held"):
 
 
 def run_started(corner, folder, name, body, path="", ring=True, vdd=None, mean=None, gates="held",
-                only=None, used=None):
+                only=None, used=None, shunt=True):
     """Runs a deck with each start in turn until it completes.
 
     vdd is the deck's own supply where it overrides the corner's; gates is passed to ring_preset.
     only, when given, holds the indices of the starts to try; used, when given, is a list that the
-    index of the start that completed is appended to.
+    index of the start that completed is appended to. shunt is passed to starts.
     """
     failures = []
     for index, start in enumerate(starts(corner.vdd if vdd is None else vdd, path, ring, mean,
-                                         gates)):
+                                         gates, shunt)):
         if only is not None and index not in only:
             continue
         try:
@@ -287,7 +291,7 @@ def same_instant(index, held):
 
 
 def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, breaks=(),
-              step=STEP, gates="held", start=None, used=None):
+              step=STEP, gates="held", start=None, used=None, shunt=True):
     """Runs lines as a KLU transient with steps of at most step; returns the log and the table.
 
     With the ring, the held starts of run_started come first, since they converge at every
@@ -295,7 +299,7 @@ def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, br
     only start without the ring. breaks are control lines placed ahead of the run, and gates
     is passed to ring_preset. start, when given, pins the run to one start, as (group, index)
     that used received from an earlier run: decks that must begin at the same instant of the
-    ring take the start of the first one.
+    ring take the start of the first one. shunt is passed to starts.
     """
     tran = ".options klu\n.tran %g %g 0 %g" % (step, stop, step)
     control = "\n".join([".control"] + list(breaks) + [
@@ -311,7 +315,7 @@ def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, br
             log = run_started(corner, folder, name, "\n".join(list(lines) + extra + [tran, control]),
                               path=path, ring=held, gates=gates,
                               only=None if start is None else same_instant(start[1], held),
-                              used=index)
+                              used=index, shunt=shunt)
             break
         except spice.SimulationError as error:
             if not OP_FAILURE.search(str(error)) or start is not None:
@@ -325,14 +329,16 @@ def transient(corner, folder, name, lines, stop, vectors, path="", ring=True, br
 
 
 def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=2.2e-9, settle=1.0e-9,
-                   divider=False, steps=(), temp=None, vdd=None, code=None):
+                   divider=False, steps=(), temp=None, vdd=None, code=None, fast=False,
+                   shunt=True):
     """One transient of the oscillator core, with the varactor load from control steps.
 
     Each of steps, ("vp" or "vi", time), raises that control by VARACTOR_STEP. Frequency,
     slope and swing come from settle to the first step, the divider's delay from the last
     divided edge. temp and vdd override the corner's. With code, vi is left out and the DAC
-    reference, ladder and buffer drive the varactor at that code instead. Returns the
-    oscillation, the capacitance behind each step and the log.
+    reference, ladder and buffer drive the varactor at that code instead. fast closes the
+    tail filter's bypass, and shunt is passed to starts. Returns the oscillation, the
+    capacitance behind each step and the log.
     """
     if (code is None) == (vi is None):
         raise MeasurementError("run_oscillator takes either vi or code")
@@ -345,7 +351,7 @@ def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=2.2e-9, se
     if temp is not None:
         conditions.append(".temp %g" % temp)
     vdd = corner.vdd
-    lines = conditions + oscillator(band, ratio, vdd, divider=divider)
+    lines = conditions + oscillator(band, ratio, vdd, divider=divider, fast=fast)
     controls = (("vp", vp), ("vi", vi))
     vectors = ["v(tap0)", "v(fdiv)", "i(vdd)", "i(vvp)", "i(vvi)"]
     if code is not None:
@@ -365,7 +371,7 @@ def run_oscillator(corner, folder, name, band, vp, vi, ratio=20, stop=2.2e-9, se
     # A free vi needs the varactor gates started at their running swing, as in the vco bench,
     # because gates started from the held instant pull it by several mV for about 10 ns.
     log, table = transient(corner, folder, name, lines, stop, vectors,
-                           gates="held" if code is None else "running")
+                           gates="held" if code is None else "running", shunt=shunt)
     if temp is not None and "Doing analysis at TEMP = %.6f" % temp not in log:
         raise spice.SimulationError("%s did not run at %g C" % (name, temp))
     t = table["time"]

@@ -30,8 +30,8 @@ module loopmodel;
   bit  tuned, forced, trimmed;
   int  forced_band;
   logic [47:0] trims;               // TRIM16, TRIM18, TRIM20 from +trim_table
-  int  n, limit, settle, pm_cycles;
-  real released, locked_at;
+  int  n, limit, settle, pm_cycles, hold, losses;
+  real released, locked_at, lost_at;
 
   task automatic start_from_reset();
     reset_loop(released);
@@ -64,6 +64,25 @@ module loopmodel;
     end
   endtask
 
+  // HOLD
+  // Counts every fall of the lock flag over the cycles after the first lock.
+  task automatic hold_lock();
+    bit was;
+    losses  = 0;
+    lost_at = -1.0;
+    was     = locked;
+    repeat (hold) begin
+      @(posedge clk);
+      #1;
+      if (was && !locked) begin
+        losses++;
+        if (lost_at < 0.0)
+          lost_at = $realtime * 1e-12;
+      end
+      was = locked;
+    end
+  endtask
+
   task automatic report();
     logic [15:0] status, events;
     read(4'd9, status);
@@ -75,6 +94,10 @@ module loopmodel;
     $display("code = %0d", code);
     $display("error_code = %0d", status[15:13]);
     $display("hops = %0d", events[7:0]);
+    if (hold > 0 && locked_at >= 0.0) begin
+      $display("lock_losses = %0d", losses);
+      $display("first_loss_us = %.4f", lost_at < 0.0 ? -1.0 : (lost_at - released) * 1e6);
+    end
   endtask
 
   string mode;
@@ -98,8 +121,11 @@ module loopmodel;
 
     if (mode == "lock") begin
         trim_rel = optional("trim_rel", 0.0);
+        hold     = int'(optional("hold_cycles", 0.0));
         start_from_reset();
         run_to_lock();
+        if (hold > 0 && locked_at >= 0.0)
+          hold_lock();
         repeat (200) @(negedge clk);
         report();
     end

@@ -36,7 +36,8 @@ module ring (
 
   // FITTED PARAMETERS
   real band_hz [0:31];
-  real kvp_rel, kvi_rel, kvi2_rel, vi_mid, drift_rel, tail_tau, tail_tau_fast, ring_jitter;
+  real kvp_rel, kvi_rel, kvi2_rel, vi_mid, drift_rel, tail_tau, tail_tau_fast, fast_rel;
+  real ring_jitter;
   real drift_cross_rel;
   bit  have_cross = 1'b0;
   longint unsigned state;
@@ -62,6 +63,7 @@ module ring (
     drift_rel     = need("drift_rel");
     tail_tau      = need("tail_tau");
     tail_tau_fast = need("tail_tau_fast");
+    fast_rel      = need("fast_rel");
     ring_jitter   = noise_on() ? need("ring_jitter") : 0.0;
     state         = seeded(2);
     phase         = 0.0;
@@ -97,11 +99,22 @@ module ring (
   real dv, applied, carried, tau, first, width;
   longint unsigned draw;
 
+  // TAIL BYPASS
+  // With the bypass closed the leakage into the tail gate no longer drops across the filter
+  // resistor, so the ring runs faster by fast_rel. The lift follows the gate, through the
+  // bypass while fast is high and through the filter once it falls.
+  real lift;
+
+  function automatic real tuned();
+    dv = vi - vi_mid;
+    return band_frequency(band_eff) * (1.0 + kvi_rel * dv + kvi2_rel * dv * dv)
+           * drifted() * (1.0 + trim_rel) * (1.0 + lift);
+  endfunction
+
   always @(posedge restart) begin
     band_eff  = discharged ? -entry(0) / (entry(1) - entry(0)) : init_band;
-    dv        = vi - vi_mid;
-    frequency = band_frequency(band_eff) * (1.0 + kvi_rel * dv + kvi2_rel * dv * dv)
-                * drifted() * (1.0 + trim_rel);
+    lift      = fast ? fast_rel : 0.0;
+    frequency = tuned();
     phase     = -init_error * frequency;
     applied   = kick;
     carried   = init_area;
@@ -109,9 +122,7 @@ module ring (
 
   // SAMPLE
   always @(posedge start) begin
-    dv        = vi - vi_mid;
-    frequency = band_frequency(band_eff) * (1.0 + kvi_rel * dv + kvi2_rel * dv * dv)
-                * drifted() * (1.0 + trim_rel);
+    frequency = tuned();
     draw      = next(state);
     state     = next(draw);
     phase     = phase - frequency * ring_jitter * gauss(draw, state);
@@ -135,6 +146,8 @@ module ring (
     tau     = fast ? tail_tau_fast : tail_tau;
     first   = band_eff;
     band_eff = band + (first - band) * $exp(-(edge_next - edge_now) / tau);
+    lift     = (fast ? fast_rel : 0.0)
+               + (lift - (fast ? fast_rel : 0.0)) * $exp(-(edge_next - edge_now) / tau);
   end
 
 endmodule

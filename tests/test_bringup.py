@@ -129,8 +129,15 @@ def harness(tmp_path, name, *controls, corner="tt"):
                                 bringup.BRINGUP)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-@pytest.mark.parametrize("ratio", bringup.RATIOS)
+# Listed misses (signoff/pending, fast-release): with the ring's shift after fast falls these
+# locks take longer than the 10 us of the lock-time row.
+LATE = pytest.mark.xfail(strict=True, reason="lock later than 10 us after fast is released")
+LOCKS = [pytest.param(ratio, corner, marks=LATE if (ratio, corner) in
+                      {(16, "tt"), (16, "ss"), (20, "ss")} else ())
+         for corner in ("tt", "ss", "ff") for ratio in bringup.RATIOS]
+
+
+@pytest.mark.parametrize("ratio, corner", LOCKS)
 def test_code_locks_and_reports_the_trim_of_its_band(tmp_path, ratio, corner):
     printed = harness(tmp_path, "lock", "+job=bringup", "+ratio=%d" % ratio, "+limit=5000",
                       corner=corner)

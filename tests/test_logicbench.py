@@ -118,6 +118,8 @@ def test_parameter_file(tmp_path):
 def test_committed_parameter_sets_read():
     for corner in ("tt", "ss", "ff"):
         args = read_args("tests/cases/params_%s.args" % corner)
-        # 32 band frequencies and 39 block parameters, the drift of both diagonals among them
-        assert len(args) == 32 + 39
+        # 32 band frequencies and 40 block parameters, the drift of both diagonals and the
+        # bypass shift among them
+        assert len(args) == 32 + 40
         assert any(arg.startswith("+drift_cross_rel=") for arg in args)
+        assert any(arg.startswith("+fast_rel=") for arg in args)

@@ -278,7 +278,7 @@ def test_transient_falls_back_to_the_mean_start(monkeypatch, tmp_path):
     calls = []
 
     def run_started(corner, folder, name, body, path="", ring=True, gates="held", only=None,
-                    used=None):
+                    used=None, shunt=True):
         calls.append((ring, "gminsteps=0" in body))
         if len(calls) == 1:
             raise pllbench.spice.SimulationError("x: Warning: source stepping failed")
@@ -296,7 +296,7 @@ def test_transient_falls_back_to_the_mean_start(monkeypatch, tmp_path):
 
 def test_transient_does_not_hide_other_failures(monkeypatch, tmp_path):
     def run_started(corner, folder, name, body, path="", ring=True, gates="held", only=None,
-                    used=None):
+                    used=None, shunt=True):
         raise pllbench.spice.SimulationError("x: timestep too small")
 
     class Corner:
@@ -348,8 +348,8 @@ def fake_oscillator_run(monkeypatch):
     """Captures the deck lines and start of run_oscillator and answers with a 5 GHz tap."""
     seen = {}
 
-    def transient(corner, folder, name, lines, stop, vectors, gates="held"):
-        seen.update(lines=lines, vectors=vectors, gates=gates)
+    def transient(corner, folder, name, lines, stop, vectors, gates="held", shunt=True):
+        seen.update(lines=lines, vectors=vectors, gates=gates, shunt=shunt)
         tap, fdiv, supply = core()
         table = {"time": T, "v(tap0)": tap, "v(fdiv)": fdiv, "i(vdd)": supply,
                  "i(vvp)": np.zeros_like(T), "i(vvi)": np.zeros_like(T)}
@@ -446,3 +446,18 @@ def test_same_instant_pairs_the_held_starts_only():
     assert pllbench.same_instant(2, True) == {0, 2}
     assert pllbench.same_instant(1, True) == {1}
     assert pllbench.same_instant(0, False) == {0}
+
+
+def test_starts_leave_out_the_shunts_on_request():
+    assert all("rshunt=1e9" in start for start in pllbench.starts(0.7))
+    assert not any("rshunt" in start for start in pllbench.starts(0.7, shunt=False))
+    assert all("gmin=1e-9" in start for start in pllbench.starts(0.7, shunt=False))
+
+
+def test_oscillator_closes_the_bypass_with_fast():
+    def bank(lines):
+        return [line for line in lines if line.endswith("bandbank")]
+    assert bank(pllbench.oscillator(16, 20, 0.7)) == [
+        "xbank vdd 0 itail band0 band1 band2 band3 band4 0 tail bandbank"]
+    assert bank(pllbench.oscillator(16, 20, 0.7, fast=True)) == [
+        "xbank vdd 0 itail band0 band1 band2 band3 band4 vdd tail bandbank"]

@@ -229,10 +229,15 @@ module model_tb;
     cycles_of(100);
     e0 = 5.0e9 + 0.1e9 * (1.0 - $exp(-100.0 * 4e-9 / 2.5e-6));
     check("tail filter", near(frequency, e0, 3e5), frequency, e0);
+    // with the bypass closed the band settles at once and the ring runs fast_rel (1%) higher,
+    // which then decays with the filter's 2.5 us once the bypass opens
     fast = 1'b1;
     cycles_of(10);
-    check("tail bypass", near(frequency, 5.1e9, 1e3), frequency, 5.1e9);
+    check("tail bypass", near(frequency, 5.151e9, 1e3), frequency, 5.151e9);
     fast = 1'b0;
+    cycles_of(100);
+    e0 = 5.1e9 * (1.0 + 0.01 * $exp(-100.0 * 4e-9 / 2.5e-6));
+    check("bypass lift decays", near(frequency, e0, 3e5), frequency, e0);
     band = 5'd16;
 
     // VREF: C dv/dt = i - gm v - m, dm/dt = gi v with 10 pF, 1 mS and 1.6e4 S/s, poles at

@@ -156,6 +156,7 @@ The real-number model of the loop (model/) takes every fitted figure as a plusar
 | drift_rel | 1 | relative frequency change at a fixed band and code from 0 °C at 0.735 V to 100 °C at 0.665 V |
 | drift_cross_rel | 1 | the same from 0 °C at 0.665 V to 100 °C at 0.735 V; read only by a run that drifts along that diagonal |
 | tail_tau, tail_tau_fast | s | time constant of the tail mirror gate with fast low and high |
+| fast_rel | 1 | ring frequency with fast high over low, less one, at the band nearest 5.0 GHz (oscillator decks without node shunts) |
 | div_delay | s | ring edge to divided edge at the PFD |
 | hold_slope | V/s | held differential per second of timing error, small signal |
 | pump_area_n16, pump_area_n20 | V·s/s | vp area per second of timing error at ptrim code 8, small signal (N = 18 by T²) |

@@ -202,7 +202,7 @@ The sequencer testbench drives the top with the same counter model, sticky flags
 
 A deliberate test bug, tests/rtl/nearer_band.patch, makes the walk keep the farther of the two bands about the target. Applied to a copy, it fails the band search testbench (114 of 594 checks) and the sequencer testbench (6 of 151 checks).
 
-The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of 5 to 12 µs in the committed fits), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the committed parameter sets, 0.6 minutes) gave 79 failed cases against none on the clean logic: no lock at any ratio and corner (the search ended near band 0 or 31, with error 1 or 2 at N = 16 and 20), all 54 drift cases, and the divider delay, band edge, 2.9% off, extra edge, tail discharged, PFD, phase jump and time-out cases. The row logic_bench catches it.
+The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of 5 to 12 µs in the committed fits), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the committed parameter sets, 0.6 minutes) gave 79 failed cases against none on the clean logic: no lock at any ratio and corner (the search ended near band 0 or 31, with error 1 or 2 at N = 16 and 20), all 54 drift cases, and the divider delay, band edge, 2.9% off, extra edge, tail discharged, PFD, phase jump and time-out cases. The row logic_bench caught it while the row passed. With the ring's shift after fast falls in the parameter sets, the row fails without the fault as well (30 cases, design note Ring drift after fast is released), so this fault is listed as open until that is mended.
 
 Another, tests/faults/flow_hold_margin.patch, writes the flow's hold margin with the wrong sign, so the repair steps stop 20 ps short of zero. On a patched copy the flow bench gave a hold slack of -0.015 ns at the fast corner (+0.001 ns at the slow one), so the row flow_hold fails, while setup and routing stayed clean.
 
