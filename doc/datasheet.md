@@ -220,7 +220,7 @@ The tables above are from the sign-off run at commit ecf0d63, which is older tha
 
 In the whole sign-off run of `.ci/run` at commit 77f9bb8 the loop bench gave a model agreement of 2.69%, 6.62% and 4.76% at tt, ss and ff with lock errors of 1.75, 2.23 and 1.49 ps (schematic with the behavioural ring), and the model bench met every model row. The quadrature bench stopped at its limit at tt in that run (design note Short mismatch runs of the quad bench), so no single run holds every row of the present design yet; the list of open items says so under one-record.
 
-The loop model now carries the ring's shift with the tail filter's bypass (design note Ring drift after fast is released). In the model bench runs of 2026-12-23 from which the committed parameter sets were made (schematic fits, one run a corner), the ring ran 0.236%, 1.070% and 0.132% faster with fast high at tt, ss and ff, against the row's 0.1%. The worst lock took 9.66, 12.51 and 9.26 µs. At ss the lock fell 3 times at every ratio after it was first reached, and the quiet and tracking runs, the lock at N = 20 with the noise off and the lock without offsets at N = 16 did not lock. The bandwidth, peaking, jitter and spur rows have no value at ss. On those sets the logic bench failed 30 cases. Every one of these rows is listed as open.
+The loop model now carries the ring's shift with the tail filter's bypass (design note Ring drift after fast is released). In the model bench runs of 2026-12-23 from which the committed parameter sets were made (schematic fits, one run a corner), the ring ran 0.236%, 1.070% and 0.132% faster with fast high at tt, ss and ff, against the row's 0.1%. The worst lock took 9.66, 12.51 and 9.26 µs. At ss the lock fell 3 times at every ratio after it was first reached, and the quiet and tracking runs, the lock at N = 20 with the noise off and the lock without offsets at N = 16 did not lock. The bandwidth, peaking, jitter and spur rows have no value at ss. On those sets the logic bench failed 30 cases. Every one of these rows is listed as open. The whole of `.ci/run` on a clean clone at commit 6f0970b, with these sets, took 66.5 minutes on 8 cores and ended SIGNOFF OPEN, with the same figures from its own model bench runs.
 
 The routed flow of the logic gave 0.321 mW at the typical corner in the run at ecf0d63 (flow bench, routed layout, asynchronous resets on every flop). With 5.25 mW of analog supply power at 5.0 GHz and tt in that run's ten-cycle run on transistors, the total was 5.57 mW against the 26 mW row. The half-rate 2.5 GHz output mode is later work.
 
