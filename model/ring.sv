@@ -103,7 +103,7 @@ module ring (
   // With the bypass closed the leakage into the tail gate no longer drops across the filter
   // resistor, so the ring runs faster by fast_rel. The lift follows the gate, through the
   // bypass while fast is high and through the filter once it falls.
-  real lift;
+  real lift, settled;
 
   function automatic real tuned();
     dv = vi - vi_mid;
@@ -146,8 +146,8 @@ module ring (
     tau     = fast ? tail_tau_fast : tail_tau;
     first   = band_eff;
     band_eff = band + (first - band) * $exp(-(edge_next - edge_now) / tau);
-    lift     = (fast ? fast_rel : 0.0)
-               + (lift - (fast ? fast_rel : 0.0)) * $exp(-(edge_next - edge_now) / tau);
+    settled  = fast ? fast_rel : 0.0;
+    lift     = settled + (lift - settled) * $exp(-(edge_next - edge_now) / tau);
   end
 
 endmodule
