@@ -7,6 +7,6 @@ Only the coarse sweep and the two fine runs depend on one another (each fine run
 | Pump bench, tt, schematic, alone on the machine | run_minutes | cpu_minutes |
 |---|---|---|
 | decks one at a time (commit ab3bfb4) | 19.0 | 21.8 |
-| one queue of three after the fine runs | 10.6 | 22.9 |
+| one queue of three after the fine runs (commit 3c11fc9) | 10.6 | 22.9 |
 
 Every figure that the two runs printed agrees digit for digit.
