@@ -299,7 +299,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
    * - R6-10
      - The budget's tail and bias line is 3 to 4 times the tail sources' own floor.
      - moderate
-     - Band switches sized to the square of their weight, the gate filter's corner at 20 kHz with an 80 kohm resistor, and the PTAT share at 12 fins to take up the gate leakage through it.
+     - Band switches sized to the square of their weight, the gate filter's corner at 20 kHz with an 80 kohm resistor, and the PTAT share at 12 fins.
      - the model bench's budget, tail and bias line 0.32, 0.28 and 0.37 ps at tt, ss and ff (sign-off run at commit 8b0d564, estimate).
    * - R6-11
      - The pump's linear range was read at codes the logic never uses.
@@ -337,7 +337,7 @@ The landed design was read again as a whole, block netlists, benches, logic, mod
      - The trim table is keyed on band[2:1], which separates ss's lock band from tt's and ff's at N = 18 and 20. At N = 16 every corner locks at band 6 and shares code 8, so the pump's fixed cells were cut from 4 to 3.68 to put that code between ff's bandwidth and ss's bandwidth and peaking (design note Loop gains and trim table).
      - model bench bandwidth 9.9 to 12.5, 7.4 to 8.8 and 13.9 to 17.4 MHz at tt, ss and ff, peaking at most 0.99 dB (model bench runs at commit 27d55c3, model on schematic fits).
    * - R8-1
-     - The ring runs faster with fast high, so the search reads bands fast and the loop drifts after fast falls.
+     - The ring ran faster with fast high, so the loop drifted after fast fell.
      - serious
-     - Not mended after three attempts (design note Ring drift after fast is released). The model carries the shift, fitted at each corner.
-     - model bench rows tail_fast_shift and lock_hold, and lock_time; missed, listed as open.
+     - A leakage replica gives the reference's gate the filter resistor's drop (design note Ring drift after fast is released).
+     - model bench rows tail_fast_shift and lock_hold.

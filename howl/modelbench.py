@@ -308,8 +308,9 @@ def oscillator_parameters(corner, folder, log, pool, ring=None):
 
     # TAIL BYPASS
     # The leakage into the tail gate drops across the filter resistor only while the bypass is
-    # open, so the ring runs faster with fast high. The node shunts of the other decks draw about
-    # as much as that leakage, so this pair runs without them.
+    # open, and the bank's replica gives the reference the same drop; the ring's shift between
+    # fast high and low is what the two leave. The node shunts of the other decks draw about as
+    # much as that leakage, so this pair runs without them.
     pair = {fast: start("fast%d" % fast, band=band, vp=vref, vi=found["vi_mid"], stop=BAND_STOP,
                         fast=bool(fast), shunt=False) for fast in (0, 1)}
     found["fast_rel"] = frequency(pair[1]) / frequency(pair[0]) - 1
@@ -330,9 +331,11 @@ def oscillator_parameters(corner, folder, log, pool, ring=None):
                     folder / name).result()
         wave = spice.read_table(folder / name / (name + ".txt"), ["time", "i(vtail)"])
         # The regulated mirrors of the tail reference and the band bank put a fast pole ahead
-        # of the gate's, which the dead time takes up.
+        # of the gate's, which the dead time takes up with the bypass closed. With it open the
+        # pole and the leakage replica's own lead are tens of ns against microseconds, a few
+        # parts in a thousand of the fit, so that step is fitted without a dead time.
         found["tail_tau_fast" if fast else "tail_tau"] = modelfit.time_constant(
-            wave["time"], wave["i(vtail)"], at + 1e-9, delay=True)
+            wave["time"], wave["i(vtail)"], at + 1e-9, delay=bool(fast))
 
     # FILTER RESISTOR
     text = pool.submit(spice.run, filter_deck(corner), "filter", folder / "filter").result()

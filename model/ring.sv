@@ -100,9 +100,9 @@ module ring (
   longint unsigned draw;
 
   // TAIL BYPASS
-  // With the bypass closed the leakage into the tail gate no longer drops across the filter
-  // resistor, so the ring runs faster by fast_rel. The lift follows the gate, through the
-  // bypass while fast is high and through the filter once it falls.
+  // The ring runs faster by fast_rel with the bypass closed: what the bank's leakage replica
+  // leaves of the leakage drop across the filter resistor, fitted at each corner. The lift
+  // follows the gate, through the bypass while fast is high and through the filter once it falls.
   real lift, settled;
 
   function automatic real tuned();

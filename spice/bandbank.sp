@@ -3,7 +3,7 @@
 * REFERENCE
 Nd   ibias ibias vss vss nmos_lvt l=40n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ terminates the 9.5 uA from tailref, 2x length for matching
 Nm   x     ibias vss vss nmos_lvt l=40n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ 160 uA out of the reference source at a fixed drain voltage
-Npd  x     pa    vdd vdd pmos_lvt l=80n nfin=96 asej={96*1.755e-16} adej={96*1.755e-16} psej={96*6.7e-08} pdej={96*6.7e-08} $ 1.7 uA a fin, the density of every tail source
+Npd  x     pr    vdd vdd pmos_lvt l=80n nfin=96 asej={96*1.755e-16} adej={96*1.755e-16} psej={96*6.7e-08} pdej={96*6.7e-08} $ 1.7 uA a fin, the density of every tail source; gate behind the leakage replica
 
 * DRAIN REGULATION
 * The amplifier holds the reference source's drain at the input diode's voltage, which like the
@@ -24,8 +24,8 @@ Nsk  pa    ibias vss vss nmos_lvt l=80n nfin=1 asej={1*1.755e-16} adej={1*1.755e
 * 20 kHz (31 kHz at the low spread) to keep it below the sources' own noise above 1 MHz.
 * The corner is set by Rf, because the bypass shorts Rf but not Cf, and a larger Cf slowed the
 * tail's response to a reference step with fast asserted from 0.16 to 0.43 us at ss.
-* Gate leakage of the tail sources flows through Rf and lowers the tail current by about 1.2% at
-* ss, 100 C, which the PTAT share of tailref takes up.
+* The leakage into pg drops across Rf only while the bypass is open; the replica below gives the
+* reference's gate the same drop.
 Rf   pa  pg  {80k*rscale}                           $ 8 us with Cf, 5.1 us at the low spread
 Cf   pg  vdd {100p*cscale}                          $ to vdd, so the tail vsg follows supply steps
 Nfs  pa  fast pg vss nmos_lvt l=20n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ bypass during search and hops, twice the fins for the larger Cf
@@ -57,6 +57,36 @@ Ns4  g4 band4 pg vss nmos_lvt l=20n nfin=512 asej={512*1.755e-16} adej={512*1.75
 Nu4  g4 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0
 Nt4  tail g4 vdd vdd pmos_lvt l=80n nfin=768 asej={768*1.755e-16} adej={768*1.755e-16} psej={768*6.7e-08} pdej={768*6.7e-08} $ 16 LSB
 
+* LEAKAGE REPLICA
+* Gate tunnelling of the tail sources and the off-state leakage of the pull-ups of the bands that
+* are on flow into pg, about 28 nA at ss, 100 C and band 31, and drop across Rf only while the
+* bypass is open: up to 2.7 mV, 2.3% of the tail current (DC decks of bias, tail reference and
+* bank with the tail held at 0.75 vdd). The reference's gate sits behind Rr, a copy of Rf that
+* carries the leakage of a copy of the gate network on pg, so the amplifier lowers pa by the same
+* drop and the tail current is the same with the bypass open or closed, at every band.
+Rr   pa  pr  {80k*rscale}                          $ equal to Rf, so equal leakage gives an equal drop
+Cr   pr  pa  {4p*cscale}                           $ keeps pr on pa above 0.5 MHz, so the reference loop gains no pole; 0.32 us with Rr, far inside Rf Cf
+Nfr  pa  fast pr vss nmos_lvt l=20n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ as Nfs, closed with it and leaking as it does
+* A dummy gate has its drain at vdd and leaks more than a tail source's gate. In the DC decks the
+* two drops matched with dummies of about 1/1.1, 1/1.35 and 1/1.55 of their sources' fins at ss,
+* tt and ff, so each has its source's fins over 1.3.
+Ndb  vdd pr  vdd vdd pmos_lvt l=80n nfin=1218 asej={1218*1.755e-16} adej={1218*1.755e-16} psej={1218*6.7e-08} pdej={1218*6.7e-08} $ dummy of Nb, 1680 fins less Npd's 96, over 1.3
+Nsr0 hr0 band0 pr vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as Ns0
+Nur0 hr0 band0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0, leaking as it does
+Ndr0 vdd hr0 vdd vdd pmos_lvt l=80n nfin=37 asej={37*1.755e-16} adej={37*1.755e-16} psej={37*6.7e-08} pdej={37*6.7e-08} $ dummy of Nt0, over 1.3
+Nsr1 hr1 band1 pr vss nmos_lvt l=20n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ as Ns1
+Nur1 hr1 band1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu1, leaking as it does
+Ndr1 vdd hr1 vdd vdd pmos_lvt l=80n nfin=74 asej={74*1.755e-16} adej={74*1.755e-16} psej={74*6.7e-08} pdej={74*6.7e-08} $ dummy of Nt1, over 1.3
+Nsr2 hr2 band2 pr vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as Ns2
+Nur2 hr2 band2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu2, leaking as it does
+Ndr2 vdd hr2 vdd vdd pmos_lvt l=80n nfin=148 asej={148*1.755e-16} adej={148*1.755e-16} psej={148*6.7e-08} pdej={148*6.7e-08} $ dummy of Nt2, over 1.3
+Nsr3 hr3 band3 pr vss nmos_lvt l=20n nfin=128 asej={128*1.755e-16} adej={128*1.755e-16} psej={128*6.7e-08} pdej={128*6.7e-08} $ as Ns3
+Nur3 hr3 band3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu3, leaking as it does
+Ndr3 vdd hr3 vdd vdd pmos_lvt l=80n nfin=295 asej={295*1.755e-16} adej={295*1.755e-16} psej={295*6.7e-08} pdej={295*6.7e-08} $ dummy of Nt3, over 1.3
+Nsr4 hr4 band4 pr vss nmos_lvt l=20n nfin=512 asej={512*1.755e-16} adej={512*1.755e-16} psej={512*6.7e-08} pdej={512*6.7e-08} $ as Ns4
+Nur4 hr4 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu4, leaking as it does
+Ndr4 vdd hr4 vdd vdd pmos_lvt l=80n nfin=591 asej={591*1.755e-16} adej={591*1.755e-16} psej={591*6.7e-08} pdej={591*6.7e-08} $ dummy of Nt4, over 1.3
+
 * WIRE LOAD
 Cw1 x    vss {0.15f*wireload*cscale}
 Cw9 pa   vss {0.15f*wireload*cscale}
@@ -69,4 +99,10 @@ Cw5 g2   vss {0.15f*wireload*cscale}
 Cw6 g3   vss {0.15f*wireload*cscale}
 Cw7 g4   vss {0.15f*wireload*cscale}
 Cw8 tail vss {0.15f*wireload*cscale}
+Cw12 pr  vss {0.15f*wireload*cscale}
+Cw13 hr0 vss {0.15f*wireload*cscale}
+Cw14 hr1 vss {0.15f*wireload*cscale}
+Cw15 hr2 vss {0.15f*wireload*cscale}
+Cw16 hr3 vss {0.15f*wireload*cscale}
+Cw17 hr4 vss {0.15f*wireload*cscale}
 .ends bandbank

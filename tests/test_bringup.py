@@ -129,12 +129,7 @@ def harness(tmp_path, name, *controls, corner="tt"):
                                 bringup.BRINGUP)
 
 
-# Listed misses (signoff/pending, fast-release): with the ring's shift after fast falls these
-# locks take longer than the 10 us of the lock-time row.
-LATE = pytest.mark.xfail(strict=True, reason="lock later than 10 us after fast is released")
-LOCKS = [pytest.param(ratio, corner, marks=LATE if (ratio, corner) in
-                      {(16, "tt"), (16, "ss"), (20, "ss")} else ())
-         for corner in ("tt", "ss", "ff") for ratio in bringup.RATIOS]
+LOCKS = [(ratio, corner) for corner in ("tt", "ss", "ff") for ratio in bringup.RATIOS]
 
 
 @pytest.mark.parametrize("ratio, corner", LOCKS)

@@ -8,12 +8,17 @@ CASES = "tests/cases/params_%s.args"
 
 
 # LOSSES OF LOCK IN THE LOOP MODEL, against the falls of the flag in its own trace
-@pytest.mark.parametrize("corner, losses", [("tt", 0), ("ss", 3)])
-def test_hold_counts_the_falls_of_the_lock_flag(tmp_path, corner, losses):
+# The ss set with the ring's shift of the bank without its leakage replica (fast_rel 0.68%,
+# design note Ring drift after fast is released) loses lock twice; the tt set holds it.
+@pytest.mark.parametrize("corner, shift, losses", [("tt", None, 0), ("ss", 0.0068, 2)])
+def test_hold_counts_the_falls_of_the_lock_flag(tmp_path, corner, shift, losses):
     assert modelbench.MODEL.is_file(), "missing %s: run make model" % modelbench.MODEL
-    arguments = logicbench.read_args(CASES % corner) + [
-        "+mode=lock", "+ratio=20", "+noise=1", "+seed=21", "+cycles=5000",
-        "+hold_cycles=%d" % modelbench.HOLD_CYCLES, "+trace=lock.txt"]
+    arguments = logicbench.read_args(CASES % corner)
+    if shift is not None:
+        arguments = [arg for arg in arguments if not arg.startswith("+fast_rel=")]
+        arguments.append("+fast_rel=%g" % shift)
+    arguments += ["+mode=lock", "+ratio=20", "+noise=1", "+seed=21", "+cycles=5000",
+                  "+hold_cycles=%d" % modelbench.HOLD_CYCLES, "+trace=lock.txt"]
     figures = modelbench.run_model(arguments, tmp_path, "lock")
     trace = transfer.read_trace(tmp_path / "lock.txt")
     locked = trace["locked"].astype(int)

@@ -149,9 +149,10 @@ def test_logic_trim_reads_the_group_of_the_band(tmp_path):
 
 def test_logic_trim_of_the_committed_table():
     # at N = 20 tt and ff lock at bands 22 and 21 and take code 8, ss at band 25 code 11;
-    # at N = 18 tt and ff at band 13 take code 8 and ss at band 15 code 11
+    # at N = 18 ff at band 13 takes code 8, and tt at band 14 and ss at band 15 share code 9;
+    # band 16, one above ss, takes code 11
     assert [modelbench.logic_trim(20, band) for band in (22, 21, 25)] == [8, 8, 11]
-    assert [modelbench.logic_trim(18, band) for band in (13, 15)] == [8, 11]
+    assert [modelbench.logic_trim(18, band) for band in (13, 14, 15, 16)] == [8, 9, 9, 11]
     assert modelbench.logic_trim(16, 6) == 8
 
 

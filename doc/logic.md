@@ -122,13 +122,13 @@ The integrator accumulates in 9.8 bits and passes the upper 16 bits (9.7) to the
 
 ## Trim
 
-ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[2:1], so bands eight apart share a code. With the tail reference the bands move together over the corners, but the slow corner still locks two or more bands above tt and ff at N = 18 and 20, in a group of its own, and takes a higher code. The bands at lock are those of the logic bench on the committed parameter sets. vref is stiff, so the proportional gain is the pump's G.
+ptrim is the 4-bit field of TRIM16, TRIM18 or TRIM20, chosen by the running ratio, at bits 4·g + 3 to 4·g for band group g = band[2:1], so bands eight apart share a code. With the tail reference the bands move together over the corners. At N = 20 the slow corner locks three or more bands above tt and ff, in a group of its own, and takes a higher code. At N = 18 tt and ss lock in one group, which takes code 9, between tt's bandwidth limit and ss's peaking limit. The bands at lock are those of the logic bench on the committed parameter sets. vref is stiff, so the proportional gain is the pump's G.
 
 | Ratio | Bands at lock, tt, ss, ff | Codes, tt, ss, ff | Register |
 |---|---|---|---|
 | N = 16 | 6, 6, 6 | 8, 8, 8 | 0x8888 |
-| N = 18 | 13, 15, 13 | 8, 11, 8 | 0xB88B |
-| N = 20 | 22, 26, 20 | 8, 11, 8 | 0x88BB |
+| N = 18 | 14, 15, 13 | 9, 9, 8 | 0x988B |
+| N = 20 | 22, 25, 21 | 8, 11, 8 | 0x88BB |
 
 At N = 16 every corner locks at band 6, so one code must serve all three, and G at one code spreads about 2.7 to 1 from ss to ff. The pump's 3.68 fixed cells place the shared code 8 between ff's bandwidth limit and ss's bandwidth and peaking limits. Model runs (seed 1, noise on) on the model bench fits at commit 077100b, with G at code 8 scaled to 3.68 fixed cells, gave 18.23 MHz at ff and 6.60 MHz with 1.34 dB at ss, at N = 16 (model, design note Loop gains and trim table, section Fewer fixed cells). The model bench runs at commit 5a792fb, one at each corner, gave 7.37 to 17.42 MHz and at most 1.00 dB of peaking over every corner and ratio (model, design note The model's pump ceiling and trim law at ss). A gain measured at start-up would tell the corners apart where the band cannot.
 
@@ -202,7 +202,7 @@ The sequencer testbench drives the top with the same counter model, sticky flags
 
 A deliberate test bug, tests/rtl/nearer_band.patch, makes the walk keep the farther of the two bands about the target. Applied to a copy, it fails the band search testbench (114 of 594 checks) and the sequencer testbench (6 of 151 checks).
 
-The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of 5 to 12 µs in the committed fits), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the committed parameter sets, 0.6 minutes) gave 79 failed cases against none on the clean logic: no lock at any ratio and corner (the search ended near band 0 or 31, with error 1 or 2 at N = 16 and 20), all 54 drift cases, and the divider delay, band edge, 2.9% off, extra edge, tail discharged, PFD, phase jump and time-out cases. The row logic_bench caught it while the row passed. With the ring's shift after fast falls in the parameter sets, the row fails without the fault as well (30 cases, design note Ring drift after fast is released), so this fault is listed as open until that is mended.
+The planted logic fault of the sign-off configuration, tests/faults/search_fast_released.patch, leaves fast low during the band search, a slip in the list of states that hold it. The tail gate then follows each trial band only through its slow filter (tail_tau of 5 to 12 µs in the committed fits), so the search reads bands that the tail has not reached. Applied to a copy, the logic bench (`benches/logic.py` on the committed parameter sets, 0.6 minutes) gave 79 failed cases against none on the clean logic: no lock at any ratio and corner (the search ended near band 0 or 31, with error 1 or 2 at N = 16 and 20), all 54 drift cases, and the divider delay, band edge, 2.9% off, extra edge, tail discharged, PFD, phase jump and time-out cases. The row logic_bench caught it while the row passed. On the present parameter sets, from the model bench runs with the band bank's leakage replica, a patched copy again gave 79 failed cases against none on the clean logic (logic bench runs of 2026-12-24).
 
 Another, tests/faults/flow_hold_margin.patch, writes the flow's hold margin with the wrong sign, so the repair steps stop 20 ps short of zero. On a patched copy the flow bench gave a hold slack of -0.015 ns at the fast corner (+0.001 ns at the slow one), so the row flow_hold fails, while setup and routing stayed clean.
 

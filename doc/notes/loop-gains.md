@@ -70,6 +70,19 @@ The table cannot give N = 16 a code of its own at each corner, so the code that 
 
 3.68 cells leaves about a tenth of each limit's value on all three sides at N = 16 (6.60 against 6 MHz, 18.23 against 20 MHz, 1.34 against 1.5 dB). Every other ratio and corner stays inside its limits, with 8.8 MHz the least bandwidth (ss, N = 20) and 1.09 dB the most peaking (tt, N = 18). The pump's fixed tail is therefore 405 fins and its pairs 648 fins a side, at the cells' own densities. G at code 8 falls by the same 8%, which leaves G at N = 20 and ss about 0.119 against the 0.11 of pump_gain_n20. The model bench's fits on the new netlist give the figures of record.
 
+### Code 9 at N = 18
+
+Once the bank's leakage replica took away the ring's shift with fast, the search at tt and N = 18 chose band 14 in place of 13, which shares group 3 with ss's band 15. On the first model bench run with the replica (table 0xB88B) tt then took code 11 and gave 25.3 MHz, against the 20 MHz limit. Model runs at N = 18 (`howl.modelbench.model_runs`, seed 1, noise on) on the fits of that run, with group 3 at one code (model, schematic fits):
+
+| Group 3 code | tt, band 14 | ss, band 15 |
+|---|---|---|
+| 8 | 11.1 MHz, 0.65 dB | 6.24 MHz, 1.61 dB |
+| 9 | 15.6 MHz, 0.49 dB | 7.9 MHz, 1.15 dB |
+| 10 | 21.2 MHz, 0.37 dB | 9.7 MHz, 0.88 dB |
+| 11 | 25.3 MHz, 0.25 dB | |
+
+ff locked at band 13 (group 2, code 8) at 15.4 MHz with 0.65 dB. Code 9 is the one code that holds both tt and ss, so TRIM18 is 0x988B. ff would take code 9 too if it locked at band 14, where the section Trim table gave it 22.0 MHz at code 9 on older fits.
+
 ## Earlier tables
 
 ### Keyed on band[3:2], before the comparator's own sample
