@@ -18,8 +18,8 @@ package pllctl_pkg;
   // Each register holds one 4-bit ptrim code for each group of two bands, band[2:1], group 0
   // in bits 3:0, so bands eight apart share a code. At N = 20 the slow corner locks three or
   // more bands above tt and ff (25 against 22 and 21), in a group of its own, and takes code 11.
-  // At N = 18 tt locks at band 14 and ss at 15, one group, which takes code 9 (tt 16.4 MHz, ss
-  // 7.8 MHz with 0.89 dB of peaking), and ff at band 13 keeps code 8; code 8 left ss with 1.61 dB
+  // At N = 18 tt locks at band 14 and ss at 15, one group, which takes code 9 (tt 15.9 MHz, ss
+  // 8.1 MHz with 0.67 dB of peaking), and ff at band 13 keeps code 8; code 8 left ss with 1.61 dB
   // and code 11 put tt at 25.3 MHz. At N = 16 tt, ss and ff all lock at band 6, so one code serves all three:
   // code 8 leaves ss at 7.5 MHz and puts ff at 20.4 MHz, while code 7 leaves ss at 5.7 MHz
   // with 1.6 dB of peaking (model, model bench fits; note Loop gains and trim table).

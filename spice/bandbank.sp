@@ -67,25 +67,27 @@ Nt4  tail g4 vdd vdd pmos_lvt l=80n nfin=768 asej={768*1.755e-16} adej={768*1.75
 Rr   pa  pr  {80k*rscale}                          $ equal to Rf, so equal leakage gives an equal drop
 Cr   pr  pa  {4p*cscale}                           $ keeps pr on pa above 0.5 MHz, so the reference loop gains no pole; 0.32 us with Rr, far inside Rf Cf
 Nfr  pa  fast pr vss nmos_lvt l=20n nfin=64 asej={64*1.755e-16} adej={64*1.755e-16} psej={64*6.7e-08} pdej={64*6.7e-08} $ as Nfs, closed with it and leaking as it does
-* A dummy gate has its drain at vdd and leaks more than a tail source's gate. In the DC decks the
-* two drops matched with dummies of about 1/1.1, 1/1.35 and 1/1.55 of their sources' fins at ss,
-* tt and ff, so each has its source's fins over 1.3.
-Ndb  vdd pr  vdd vdd pmos_lvt l=80n nfin=1218 asej={1218*1.755e-16} adej={1218*1.755e-16} psej={1218*6.7e-08} pdej={1218*6.7e-08} $ dummy of Nb, 1680 fins less Npd's 96, over 1.3
+* Each dummy is 800 nm long with its drain at vss, so it sits in saturation as its source does,
+* leaks 7.4 to 8.0 times as much a fin as an 80 nm tail source and draws 0.13 uA a fin (41 uA in
+* all at band 0, 82 uA at band 31). With each dummy at its source's fins over 7.5 the two drops
+* matched within 0.013 mV over the corners and bands (DC decks). Dummies with drain and source
+* both at vdd leaked alike but left the oscillator decks without an operating point.
+Ndb  vss pr  vdd vdd pmos_lvt l=800n nfin=211 asej={211*1.755e-16} adej={211*1.755e-16} psej={211*6.7e-08} pdej={211*6.7e-08} $ dummy of Nb, 1680 fins less Npd's 96, over 7.5
 Nsr0 hr0 band0 pr vss nmos_lvt l=20n nfin=4 asej={4*1.755e-16} adej={4*1.755e-16} psej={4*6.7e-08} pdej={4*6.7e-08} $ as Ns0
 Nur0 hr0 band0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu0, leaking as it does
-Ndr0 vdd hr0 vdd vdd pmos_lvt l=80n nfin=37 asej={37*1.755e-16} adej={37*1.755e-16} psej={37*6.7e-08} pdej={37*6.7e-08} $ dummy of Nt0, over 1.3
+Ndr0 vss hr0 vdd vdd pmos_lvt l=800n nfin=6 asej={6*1.755e-16} adej={6*1.755e-16} psej={6*6.7e-08} pdej={6*6.7e-08} $ dummy of Nt0, over 7.5
 Nsr1 hr1 band1 pr vss nmos_lvt l=20n nfin=8 asej={8*1.755e-16} adej={8*1.755e-16} psej={8*6.7e-08} pdej={8*6.7e-08} $ as Ns1
 Nur1 hr1 band1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu1, leaking as it does
-Ndr1 vdd hr1 vdd vdd pmos_lvt l=80n nfin=74 asej={74*1.755e-16} adej={74*1.755e-16} psej={74*6.7e-08} pdej={74*6.7e-08} $ dummy of Nt1, over 1.3
+Ndr1 vss hr1 vdd vdd pmos_lvt l=800n nfin=13 asej={13*1.755e-16} adej={13*1.755e-16} psej={13*6.7e-08} pdej={13*6.7e-08} $ dummy of Nt1, over 7.5
 Nsr2 hr2 band2 pr vss nmos_lvt l=20n nfin=32 asej={32*1.755e-16} adej={32*1.755e-16} psej={32*6.7e-08} pdej={32*6.7e-08} $ as Ns2
 Nur2 hr2 band2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu2, leaking as it does
-Ndr2 vdd hr2 vdd vdd pmos_lvt l=80n nfin=148 asej={148*1.755e-16} adej={148*1.755e-16} psej={148*6.7e-08} pdej={148*6.7e-08} $ dummy of Nt2, over 1.3
+Ndr2 vss hr2 vdd vdd pmos_lvt l=800n nfin=26 asej={26*1.755e-16} adej={26*1.755e-16} psej={26*6.7e-08} pdej={26*6.7e-08} $ dummy of Nt2, over 7.5
 Nsr3 hr3 band3 pr vss nmos_lvt l=20n nfin=128 asej={128*1.755e-16} adej={128*1.755e-16} psej={128*6.7e-08} pdej={128*6.7e-08} $ as Ns3
 Nur3 hr3 band3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu3, leaking as it does
-Ndr3 vdd hr3 vdd vdd pmos_lvt l=80n nfin=295 asej={295*1.755e-16} adej={295*1.755e-16} psej={295*6.7e-08} pdej={295*6.7e-08} $ dummy of Nt3, over 1.3
+Ndr3 vss hr3 vdd vdd pmos_lvt l=800n nfin=51 asej={51*1.755e-16} adej={51*1.755e-16} psej={51*6.7e-08} pdej={51*6.7e-08} $ dummy of Nt3, over 7.5
 Nsr4 hr4 band4 pr vss nmos_lvt l=20n nfin=512 asej={512*1.755e-16} adej={512*1.755e-16} psej={512*6.7e-08} pdej={512*6.7e-08} $ as Ns4
 Nur4 hr4 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-08} pdej={2*6.7e-08} $ as Nu4, leaking as it does
-Ndr4 vdd hr4 vdd vdd pmos_lvt l=80n nfin=591 asej={591*1.755e-16} adej={591*1.755e-16} psej={591*6.7e-08} pdej={591*6.7e-08} $ dummy of Nt4, over 1.3
+Ndr4 vss hr4 vdd vdd pmos_lvt l=800n nfin=102 asej={102*1.755e-16} adej={102*1.755e-16} psej={102*6.7e-08} pdej={102*6.7e-08} $ dummy of Nt4, over 7.5
 
 * WIRE LOAD
 Cw1 x    vss {0.15f*wireload*cscale}

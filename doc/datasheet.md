@@ -220,7 +220,7 @@ The tables above are from the sign-off run at commit ecf0d63, which is older tha
 
 In the whole sign-off run of `.ci/run` at commit 77f9bb8 the loop bench gave a model agreement of 2.69%, 6.62% and 4.76% at tt, ss and ff with lock errors of 1.75, 2.23 and 1.49 ps (schematic with the behavioural ring), and the model bench met every model row. The quadrature bench stopped at its limit at tt in that run (design note Short mismatch runs of the quad bench), so no single run holds every row of the present design yet; the list of open items says so under one-record.
 
-The band bank gives the reference's gate the same leakage drop as the tail filter's through a replica (design note Ring drift after fast is released), so the ring holds its frequency when fast falls. In the model bench runs of 2026-12-24 from which the committed parameter sets were made (schematic fits, one run a corner), the ring ran -0.019%, +0.017% and -0.036% faster with fast high at tt, ss and ff, against the row's 0.1% either way. The worst lock took 6.74, 6.92 and 5.98 µs and the lock flag never fell in the 50 µs after it. The bandwidth was 10.2 to 16.4, 6.9 to 9.9 and 13.1 to 17.9 MHz, with at most 0.71, 1.12 and 0.58 dB of peaking, and every model row was met at every corner. At N = 18 tt and ss now lock in one band group, which takes code 9 (TRIM18 0x988B, design note Loop gains and trim table). On those sets the logic bench failed no case.
+The band bank gives the reference's gate the same leakage drop as the tail filter's through a replica (design note Ring drift after fast is released), so the ring holds its frequency when fast falls. In the model bench runs of 2026-12-24 from which the committed parameter sets were made (schematic fits, one run a corner), the ring ran -0.013%, -0.007% and -0.017% faster with fast high at tt, ss and ff, against the row's 0.1% either way. The worst lock took 6.84, 7.08 and 5.98 µs and the lock flag never fell in the 50 µs after it. The bandwidth was 10.3 to 15.9, 7.4 to 10.4 and 12.8 to 17.1 MHz, with at most 0.77, 1.24 and 0.63 dB of peaking, and every model row was met at every corner. At N = 18 tt and ss now lock in one band group, which takes code 9 (TRIM18 0x988B, design note Loop gains and trim table). On those sets the logic bench failed no case.
 
 The routed flow of the logic gave 0.321 mW at the typical corner in the run at ecf0d63 (flow bench, routed layout, asynchronous resets on every flop). With 5.25 mW of analog supply power at 5.0 GHz and tt in that run's ten-cycle run on transistors, the total was 5.57 mW against the 26 mW row. The half-rate 2.5 GHz output mode is later work.
 
