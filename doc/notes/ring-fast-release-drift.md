@@ -45,6 +45,6 @@ Model bench runs of 2026-12-24 with the landed replica, one at each corner, sche
 
 Every model row was met at every corner and every run locked. Without the shift the search at tt and N = 18 chose band 14 in place of 13, in the trim group of ss's band 15, and the first run gave tt 25.3 MHz at code 11, so that group takes code 9 (design note Loop gains and trim table). On these sets the logic bench failed no case, the planted search fault gave 79 failed cases on a patched copy, and the bring-up tests lock within 10 µs at every ratio and corner.
 
-With fast low the ring now runs faster than before, by about 1% at ss, 0.25% at tt and 0.16% at ff (the first form's oscillator decks without shunts, band 27 at ss: 5.026 against 4.974 GHz), since the drop that slowed it is gone; the model bench's band nearest 5.0 GHz at ss moved from 27 to 26. The quadrature bench started every seed at tt, ss and ff with the landed form (one-bench runs of 2026-12-24, quad_error 1.75, 1.69 and 1.52 deg).
+With fast low the ring now runs faster than before, by about 1% at ss, 0.25% at tt and 0.16% at ff (the first form's oscillator decks without shunts, band 27 at ss: 5.026 against 4.974 GHz), since the drop that slowed it is gone; the model bench's band nearest 5.0 GHz at ss moved from 27 to 26. The whole `.ci/run` at commit 6a373bc on a clean clone ended SIGNOFF PASS after 69 minutes on 8 cores, with the same model figures. The quadrature bench started every seed at tt, ss and ff with the landed form (one-bench runs of 2026-12-24, quad_error 1.75, 1.69 and 1.52 deg).
 
 The same DC decks showed another effect that the model does not carry. With `fast` high, a step from band 15 to band 16 left the tail 63% of the step high 64 ns later at tt, recovering over microseconds, while steps that change fewer bits settled within a few percent (transient of bias, tail reference and band bank with the tail node held). The band search's counts at that step are not checked on transistors.
