@@ -8,8 +8,9 @@ CASES = "tests/cases/params_%s.args"
 
 
 # LOSSES OF LOCK IN THE LOOP MODEL, against the falls of the flag in its own trace
-# The ss set with the ring's shift of the bank without its leakage replica (fast_rel 0.68%,
-# design note Ring drift after fast is released) loses lock twice; the tt set holds it.
+# The ss set with fast_rel raised to 0.68%, within the 0.68 to 1.07% that the bank showed at ss
+# without its leakage replica (design note Ring drift after fast is released), loses lock twice;
+# the tt set as committed holds it.
 @pytest.mark.parametrize("corner, shift, losses", [("tt", None, 0), ("ss", 0.0068, 2)])
 def test_hold_counts_the_falls_of_the_lock_flag(tmp_path, corner, shift, losses):
     assert modelbench.MODEL.is_file(), "missing %s: run make model" % modelbench.MODEL
